@@ -1,0 +1,105 @@
+cml_predrv and cml_driver into the channel, PRBS7 at 2.5 Gb/s
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/cml_predrv.spice
+.include $ROOT/cells/cml_driver.spice
+.include $ROOT/cells/pad_esd.spice
+.include $ROOT/channel/channel.spice
+
+* supplies, split to measure each cell
+vsup VDD 0 {vdd}
+vpre VDD VDD_PRE 0
+vdrv VDD VDD_DRV 0
+
+* reference current and bias
+iref IREF 0 {50u*iref_scale}
+rref IREF 0 1meg
+Xbias IREF EN VBN IB VDD 0 bias
+rib VDD IB 10k
+
+* controls
+ven EN 0 {vdd}
+vhalf HALF 0 0
+vbal BAL 0 0
+
+* mcml_mux2-like source, PRBS7 (x^7 + x^6 + 1) from 0.2 ns, 0.55 V below vdd, 50 ohm legs, 40 ps edges
+vbit BIT 0 pwl(
++ 0p 1 3000p 1 3040p 0 5400p 0 5440p 1 5800p 1 5840p 0 7800p 0 7840p 1 8600p 1
++ 8640p 0 10200p 0 10240p 1 10600p 1 10640p 0 11000p 0 11040p 1 11400p 1 11440p 0 12600p 0
++ 12640p 1 14200p 1 14240p 0 15000p 0 15040p 1 15400p 1 15440p 0 16600p 0 16640p 1 17000p 1
++ 17040p 0 17400p 0 17440p 1 18200p 1 18240p 0 19000p 0 19040p 1 20200p 1 20240p 0 20600p 0
++ 20640p 1 21000p 1 21040p 0 21400p 0 21440p 1 21800p 1 21840p 0 22600p 0 22640p 1 24600p 1
++ 24640p 0 25000p 0 25040p 1 25400p 1 25440p 0 27000p 0 27040p 1 28200p 1 28240p 0 29400p 0
++ 29440p 1 29800p 1 29840p 0 30600p 0 30640p 1 31000p 1 31040p 0 31800p 0 31840p 1 32600p 1
++ 32640p 0 33000p 0 33040p 1 33800p 1 33840p 0 34200p 0 34240p 1 34600p 1 34640p 0 35000p 0
++ 35040p 1 35800p 1 35840p 0 36200p 0 36240p 1 37800p 1 37840p 0 38200p 0 38240p 1 39000p 1
++ 39040p 0 40200p 0 40240p 1 41000p 1 41040p 0 41400p 0 41440p 1 41800p 1 41840p 0 42600p 0
++ 42640p 1 43000p 1 43040p 0 43400p 0 43440p 1 44600p 1 44640p 0 45000p 0 45040p 1 46200p 1
++ 46240p 0 47000p 0 47040p 1 47800p 1 47840p 0 48600p 0 48640p 1 49000p 1 49040p 0 49400p 0
++ 49440p 1 49800p 1 49840p 0 50200p 0 50240p 1 50600p 1 50640p 0 51000p 0 51040p 1 53800p 1
++ 53840p 0 56200p 0 56240p 1 56600p 1 56640p 0 58600p 0 58640p 1)
+bsp SRC_P 0 v={vdd}-0.55*(1-v(BIT))
+bsn SRC_N 0 v={vdd}-0.55*v(BIT)
+rsp SRC_P A_P 50
+rsn SRC_N A_N 50
+
+* driver chain
+Xpre A_P A_N Y_P Y_N EN HALF BAL VBN VDD_PRE 0 cml_predrv
+Xdrv Y_P Y_N PAD_P PAD_N EN HALF VBN VDD_DRV 0 cml_driver
+Xpadp PAD_P VDD 0 pad_esd
+Xpadn PAD_N VDD 0 pad_esd
+
+* quiet neighbours and clock pair, held at the line level through 50 ohm legs
+vquiet QUIET 0 {vdd-0.15}
+ra1p QUIET A1_P 50
+ra1n QUIET A1_N 50
+ra2p QUIET A2_P 50
+ra2n QUIET A2_N 50
+rckp QUIET CK_P 50
+rckn QUIET CK_N 50
+Xpada1p A1_P VDD 0 pad_esd
+Xpada1n A1_N VDD 0 pad_esd
+Xpada2p A2_P VDD 0 pad_esd
+Xpada2n A2_N VDD 0 pad_esd
+Xpadckp CK_P VDD 0 pad_esd
+Xpadckn CK_N VDD 0 pad_esd
+
+Xchannel A1_P A1_N PAD_P PAD_N A2_P A2_N CK_P CK_N
++ F1_P F1_N FAR_P FAR_N F2_P F2_N FCK_P FCK_N 0 channel
+
+* unterminated far end
+Xfarp FAR_P VDD 0 pad_esd
+Xfarn FAR_N VDD 0 pad_esd
+Xfar1p F1_P VDD 0 pad_esd
+Xfar1n F1_N VDD 0 pad_esd
+Xfar2p F2_P VDD 0 pad_esd
+Xfar2n F2_N VDD 0 pad_esd
+Xfarckp FCK_P VDD 0 pad_esd
+Xfarckn FCK_N VDD 0 pad_esd
+
+.control
+tran 5p 56.4n
+let pad = v(pad_p) - v(pad_n)
+let far = v(far_p) - v(far_n)
+
+* one full pattern period after the line has settled
+meas tran pad_max max pad from=4.4n to=55.2n
+meas tran pad_min min pad from=4.4n to=55.2n
+meas tran far_max max far from=4.4n to=55.2n
+meas tran far_min min far from=4.4n to=55.2n
+meas tran i_all avg i(vsup) from=4.4n to=55.2n
+meas tran i_pre avg i(vpre) from=4.4n to=55.2n
+meas tran i_drv avg i(vdrv) from=4.4n to=55.2n
+
+* settled levels at the ends of the longest runs, seven ones and six zeros
+meas tran high avg pad from=53.3n to=53.7n
+meas tran low avg pad from=55.7n to=56.1n
+
+let swing_mvppd = 1000*(pad_max - pad_min)
+let settled_mvppd = 1000*(high - low)
+let far_mvppd = 1000*(far_max - far_min)
+let supply_ma = -1000*i_all
+let predrv_ma = 1000*i_pre
+let driver_ma = 1000*i_drv
+print swing_mvppd settled_mvppd far_mvppd supply_ma predrv_ma driver_ma
+.endc
+.end

@@ -1,0 +1,192 @@
+* spalatch lane: one data lane and both dies' clock paths through the interposer
+.include header.spice
+.include cells.spice
+.include stdcells.spice
+.include $ROOT/benches/lane_loads.spice
+.include $ROOT/channel/channel.spice
+.include stimulus.spice
+
+* supplies, one per counted domain, ramped from zero
+vtx vdd_tx 0 pwl(0 0 1n {vdd})
+vtxc vdd_txc 0 pwl(0 0 1n {vdd})
+vrx vdd_rx 0 pwl(0 0 1n {vdd})
+vrxc vdd_rxc 0 pwl(0 0 1n {vdd})
+vnb vdd_nb 0 pwl(0 0 1n {vdd})
+
+* host controls through their drivers' resistance
+ven en_src 0 pwl(0 0 1n {vdd})
+ren en_src en 1k
+vhalf half 0 0
+vbal bal 0 0
+vrst rst_src 0 pwl(0 0 1n {vdd} {t_reset} {vdd} {t_reset+100p} 0)
+rrst rst_src rst 1k
+vrstb rstb_src 0 pwl(0 0 {t_release} 0 {t_release+100p} {vdd})
+rrstb rstb_src rstb 1k
+
+* reference currents, one a die
+iref_n iref_near 0 pwl(0 0 0.5n 0 0.6n {50u*iref_scale})
+rref_n iref_near 0 1meg
+cref_n iref_near 0 1p
+iref_f iref_far 0 pwl(0 0 0.5n 0 0.6n {50u*iref_scale})
+rref_f iref_far 0 1meg
+cref_f iref_far 0 1p
+
+* I and Q at 1.25 GHz, Q 200 ps late, 50 ohm a leg
+vip ip_src 0 pulse({vcm_ck-vsw_ck} {vcm_ck+vsw_ck} 0 {t_edge_ck} {t_edge_ck} {400p-t_edge_ck} 800p)
+vin in_src 0 pulse({vcm_ck+vsw_ck} {vcm_ck-vsw_ck} 0 {t_edge_ck} {t_edge_ck} {400p-t_edge_ck} 800p)
+vqp qp_src 0 pulse({vcm_ck-vsw_ck} {vcm_ck+vsw_ck} 200p {t_edge_ck} {t_edge_ck} {400p-t_edge_ck} 800p)
+vqn qn_src 0 pulse({vcm_ck+vsw_ck} {vcm_ck-vsw_ck} 200p {t_edge_ck} {t_edge_ck} {400p-t_edge_ck} 800p)
+rip ip_src ck_i_p 50
+rin in_src ck_i_n 50
+rqp qp_src ck_q_p 50
+rqn qn_src ck_q_n 50
+
+* near die bias
+xbias_n iref_near en vbn_n ib_n vdd_txc 0 bias
+rib_n vdd_txc ib_n 10k
+
+* near die I path
+xckin_i ck_i_p ck_i_n ick_p ick_n en vbn_n vdd_txc 0 clk_rx_in
+xitree ick_p ick_n
++ il0_p il0_n il1_p il1_n il2_p il2_n il3_p il3_n il4_p il4_n il5_p il5_n il6_p il6_n il7_p il7_n
++ idiv_p idiv_n en half vbn_n vdd_txc 0 tx_itree
+xdiv_n idiv_p idiv_n c625_p c625_n c625q_p c625q_n rst en half vbn_n vdd_txc 0 mcml_div2
+xc625 c625_p c625_n
++ k0a_p k0a_n k0b_p k0b_n k1a_p k1a_n k1b_p k1b_n k2a_p k2a_n k2b_p k2b_n k3a_p k3a_n k3b_p k3b_n
++ k4a_p k4a_n k4b_p k4b_n k5a_p k5a_n k5b_p k5b_n k6a_p k6a_n k6b_p k6b_n k7a_p k7a_n k7b_p k7b_n
++ kw_p kw_n en vdd_txc 0 tx_ck625tree
+xword_n ck312 ck312b kw_p ck312b rstb vdd_txc 0 sg13g2_dfrbp_1
+
+* seven other lanes on the near trees
+xli1 il1_p il1_n vbn_n vdd_nb 0 ckload
+xli2 il2_p il2_n vbn_n vdd_nb 0 ckload
+xli3 il3_p il3_n vbn_n vdd_nb 0 ckload
+xli4 il4_p il4_n vbn_n vdd_nb 0 ckload
+xli5 il5_p il5_n vbn_n vdd_nb 0 ckload
+xli6 il6_p il6_n vbn_n vdd_nb 0 ckload
+xli7 il7_p il7_n vbn_n vdd_nb 0 ckload
+xlk1 k1a_p k1a_n k1b_p k1b_n vbn_n vdd_nb 0 ckload2
+xlk2 k2a_p k2a_n k2b_p k2b_n vbn_n vdd_nb 0 ckload2
+xlk3 k3a_p k3a_n k3b_p k3b_n vbn_n vdd_nb 0 ckload2
+xlk4 k4a_p k4a_n k4b_p k4b_n vbn_n vdd_nb 0 ckload2
+xlk5 k5a_p k5a_n k5b_p k5b_n vbn_n vdd_nb 0 ckload2
+xlk6 k6a_p k6a_n k6b_p k6b_n vbn_n vdd_nb 0 ckload2
+xlk7 k7a_p k7a_n k7b_p k7b_n vbn_n vdd_nb 0 ckload2
+
+* word launch on the near die's own 312.5 MHz
+xlaunch0 d0 d0b ck312 w0 rstb vdd_nb 0 sg13g2_dfrbp_1
+xlaunch1 d1 d1b ck312 w1 rstb vdd_nb 0 sg13g2_dfrbp_1
+xlaunch2 d2 d2b ck312 w2 rstb vdd_nb 0 sg13g2_dfrbp_1
+xlaunch3 d3 d3b ck312 w3 rstb vdd_nb 0 sg13g2_dfrbp_1
+xlaunch4 d4 d4b ck312 w4 rstb vdd_nb 0 sg13g2_dfrbp_1
+xlaunch5 d5 d5b ck312 w5 rstb vdd_nb 0 sg13g2_dfrbp_1
+xlaunch6 d6 d6b ck312 w6 rstb vdd_nb 0 sg13g2_dfrbp_1
+xlaunch7 d7 d7b ck312 w7 rstb vdd_nb 0 sg13g2_dfrbp_1
+
+* near die data lane
+xser d0 d1 d2 d3 d4 d5 d6 d7 ck312 ck312b o0_p o0_n o1_p o1_n o2_p o2_n o3_p o3_n vdd_tx 0 ser8to4
+xrank1a o0_p o0_n o2_p o2_n k0a_p k0a_n r1a_p r1a_n en half vbn_n vdd_tx 0 mcml_mux2
+xrank1b o1_p o1_n o3_p o3_n k0b_p k0b_n r1b_p r1b_n en half vbn_n vdd_tx 0 mcml_mux2
+xrank2 r1a_p r1a_n r1b_p r1b_n il0_p il0_n r2_p r2_n en half vbn_n vdd_tx 0 mcml_mux2
+xpredrv r2_p r2_n pd_p pd_n en half bal vbn_n vdd_tx 0 cml_predrv
+xdriver pd_p pd_n tx_p tx_n en half vbn_n vdd_tx 0 cml_driver
+xpad_tp tx_p vdd_tx 0 pad_esd
+xpad_tn tx_n vdd_tx 0 pad_esd
+
+* forwarded clock: Q branch and replica cell
+xckin_q ck_q_p ck_q_n qck_p qck_n en vbn_n vdd_txc 0 clk_rx_in
+xqbranch qck_p qck_n qb_p qb_n en half vbn_n vdd_txc 0 tx_qbranch
+xreplica vdd_txc 0 0 vdd_txc qb_p qb_n rp_p rp_n en half vbn_n vdd_txc 0 mcml_mux2
+xpredrv_c rp_p rp_n pc_p pc_n en half bal vbn_n vdd_txc 0 cml_predrv
+xdriver_c pc_p pc_n txck_p txck_n en half vbn_n vdd_txc 0 cml_driver
+xpad_cp txck_p vdd_txc 0 pad_esd
+xpad_cn txck_n vdd_txc 0 pad_esd
+
+* neighbour lanes: CML-like sources, 50 ohm legs, 40 ps edges
+ra1p agg1_p_src a1_p 50
+ra1n agg1_n_src a1_n 50
+ra2p agg2_p_src a2_p 50
+ra2n agg2_n_src a2_n 50
+
+* interposer
+xchannel a1_p a1_n tx_p tx_n a2_p a2_n txck_p txck_n
++ f1_p f1_n rx_p rx_n f2_p f2_n rxck_p rxck_n 0 channel
+xpad_f1p f1_p vdd_nb 0 pad_esd
+xpad_f1n f1_n vdd_nb 0 pad_esd
+xpad_f2p f2_p vdd_nb 0 pad_esd
+xpad_f2n f2_n vdd_nb 0 pad_esd
+
+* far die bias
+xbias_f iref_far en vbn_f ib_f vdd_rxc 0 bias
+
+* far die clock path
+xpad_rcp rxck_p vdd_rxc 0 pad_esd
+xpad_rcn rxck_n vdd_rxc 0 pad_esd
+xfclk rxck_p rxck_n fa_p fa_n en half vbn_f vdd_rxc 0 fclk_amp
+xdeskew fa_p fa_n ds0 ds1 ds2 ds3 ib_f dk_p dk_n en vdd_rxc 0 deskew
+xrtree dk_p dk_n
++ rl0_p rl0_n rl1_p rl1_n rl2_p rl2_n rl3_p rl3_n rl4_p rl4_n rl5_p rl5_n rl6_p rl6_n rl7_p rl7_n
++ rdiv_p rdiv_n en half vbn_f vdd_rxc 0 rx_ck1250tree
+xdiv_f rdiv_p rdiv_n fqa_p fqa_n fqb_p fqb_n rst en half vbn_f vdd_rxc 0 mcml_div2
+xr625 fqa_p fqa_n fqb_p fqb_n
++ ea0_p ea0_n ea1_p ea1_n ea2_p ea2_n ea3_p ea3_n ea4_p ea4_n ea5_p ea5_n ea6_p ea6_n ea7_p ea7_n
++ eb0_p eb0_n eb1_p eb1_n eb2_p eb2_n eb3_p eb3_n eb4_p eb4_n eb5_p eb5_n eb6_p eb6_n eb7_p eb7_n
++ ew_p ew_n en vdd_rxc 0 rx_ck625tree
+xword_f fck312 fck312b ew_n fck312b rstb vdd_rxc 0 sg13g2_dfrbp_1
+
+* seven other lanes on the far trees
+xlr1 rl1_p rl1_n vbn_f vdd_nb 0 ckload
+xlr2 rl2_p rl2_n vbn_f vdd_nb 0 ckload
+xlr3 rl3_p rl3_n vbn_f vdd_nb 0 ckload
+xlr4 rl4_p rl4_n vbn_f vdd_nb 0 ckload
+xlr5 rl5_p rl5_n vbn_f vdd_nb 0 ckload
+xlr6 rl6_p rl6_n vbn_f vdd_nb 0 ckload
+xlr7 rl7_p rl7_n vbn_f vdd_nb 0 ckload
+xle1 ea1_p ea1_n eb1_p eb1_n vbn_f vdd_nb 0 ckload2
+xle2 ea2_p ea2_n eb2_p eb2_n vbn_f vdd_nb 0 ckload2
+xle3 ea3_p ea3_n eb3_p eb3_n vbn_f vdd_nb 0 ckload2
+xle4 ea4_p ea4_n eb4_p eb4_n vbn_f vdd_nb 0 ckload2
+xle5 ea5_p ea5_n eb5_p eb5_n vbn_f vdd_nb 0 ckload2
+xle6 ea6_p ea6_n eb6_p eb6_n vbn_f vdd_nb 0 ckload2
+xle7 ea7_p ea7_n eb7_p eb7_n vbn_f vdd_nb 0 ckload2
+
+* far die data lane
+xpad_rp rx_p vdd_rx 0 pad_esd
+xpad_rn rx_n vdd_rx 0 pad_esd
+xrxamp rx_p rx_n os0 os1 os2 os3 os4 os5 ra_p ra_n en half vbn_f vdd_rx 0 rx_amp
+xdemux1 ra_p ra_n rl0_p rl0_n qe_p qe_n qo_p qo_n en half vbn_f vdd_rx 0 demux12
+xdemux2a qe_p qe_n ea0_p ea0_n qee_p qee_n qeo_p qeo_n en half vbn_f vdd_rx 0 demux12
+xdemux2b qo_p qo_n eb0_p eb0_n qoe_p qoe_n qoo_p qoo_n en half vbn_f vdd_rx 0 demux12
+xconv0 qee_p qee_n s0 s0b vdd_rx 0 cml2cmos
+xconv1 qeo_p qeo_n s1 s1b vdd_rx 0 cml2cmos
+xconv2 qoe_p qoe_n s2 s2b vdd_rx 0 cml2cmos
+xconv3 qoo_p qoo_n s3 s3b vdd_rx 0 cml2cmos
+xdes s0 s1 s2 s3 fck312 fck312b q0 q1 q2 q3 q4 q5 q6 q7 vdd_rx 0 des4to8
+
+* far die word register inputs as the des4to8 load
+xload0 c0 q0 vdd_nb 0 sg13g2_inv_1
+xload1 c1 q1 vdd_nb 0 sg13g2_inv_1
+xload2 c2 q2 vdd_nb 0 sg13g2_inv_1
+xload3 c3 q3 vdd_nb 0 sg13g2_inv_1
+xload4 c4 q4 vdd_nb 0 sg13g2_inv_1
+xload5 c5 q5 vdd_nb 0 sg13g2_inv_1
+xload6 c6 q6 vdd_nb 0 sg13g2_inv_1
+xload7 c7 q7 vdd_nb 0 sg13g2_inv_1
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+rusage all
+let tx = v(tx_p) - v(tx_n)
+let rx = v(rx_p) - v(rx_n)
+let txck = v(txck_p) - v(txck_n)
+let itx = -i(vtx)
+let itxc = -i(vtxc)
+let irx = -i(vrx)
+let irxc = -i(vrxc)
+wrdata lane_analog.txt tx rx txck itx itxc irx irxc
+wrdata lane_words.txt v(fck312) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(ck312) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
+.endc
+.end

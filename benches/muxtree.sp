@@ -1,0 +1,194 @@
+near-die 4:1 mux tree, rank-1 to rank-2 setup and hold
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/clk_rx_in.spice
+.include $ROOT/cells/tx_itree.spice
+.include $ROOT/cells/mcml_div2.spice
+.include $ROOT/cells/cml2cmos.spice
+.include $ROOT/cells/tx_ck625tree.spice
+.include $ROOT/cells/mcml_latch.spice
+.include $ROOT/cells/mcml_ckbuf.spice
+.include $ROOT/cells/mcml_mux2.spice
+.include $ROOT/cells/cml_predrv.spice
+.include $ROOT/benches/lane_loads.spice
+
+vsup VDD 0 {vdd}
+ven EN 0 {vdd}
+vhalf HALF 0 0
+vbal BAL 0 0
+
+* bias
+iref IREF 0 {50u*iref_scale}
+rref IREF 0 100k
+xbias IREF EN VBN IB VDD 0 bias
+rib VDD IB 10k
+
+* rest of the die's tails on VBN, without them the bias loop rings
+vdie die_tails 0 0.3
+xdie die_tails VBN 0 0 sg13_lv_nmos w=4u l=0.5u m=1000
+
+* I at 1.25 GHz, 600 mVppd, 50 ohm legs, rising at k * 800 ps
+vip ip_src 0 pulse({vdd-0.45} {vdd-0.15} 0 50p 50p 350p 800p)
+vin in_src 0 pulse({vdd-0.15} {vdd-0.45} 0 50p 50p 350p 800p)
+rip ip_src I_P 50
+rin in_src I_N 50
+
+* RST falls at 2.35 ns, while the divider's clock is low, so CK625 rises after the I edge at 2.4 ns
+vrst rst_src 0 pwl(0 {vdd} 2.35n {vdd} 2.4n 0)
+rrst rst_src RST 1k
+
+* clock path
+xckin I_P I_N ick_p ick_n EN VBN VDD 0 clk_rx_in
+xitree ick_p ick_n
++ il0_p il0_n il1_p il1_n il2_p il2_n il3_p il3_n il4_p il4_n il5_p il5_n il6_p il6_n il7_p il7_n
++ idiv_p idiv_n EN HALF VBN VDD 0 tx_itree
+xdiv idiv_p idiv_n c625_p c625_n c625q_p c625q_n RST EN HALF VBN VDD 0 mcml_div2
+cwqb c625q_p 0 10f $ wire estimate, unused divider output
+cwqbn c625q_n 0 10f $ wire estimate, unused divider output
+xc625 c625_p c625_n
++ k0a_p k0a_n k0b_p k0b_n k1a_p k1a_n k1b_p k1b_n k2a_p k2a_n k2b_p k2b_n k3a_p k3a_n k3b_p k3b_n
++ k4a_p k4a_n k4b_p k4b_n k5a_p k5a_n k5b_p k5b_n k6a_p k6a_n k6b_p k6b_n k7a_p k7a_n k7b_p k7b_n
++ kw_p kw_n EN VDD 0 tx_ck625tree
+cword kw_p 0 5f $ word-clock flip-flop clock pin, estimate
+cwordn kw_n 0 5f $ word-clock flip-flop clock pin, estimate
+
+* seven other lanes on both trees
+xli1 il1_p il1_n VBN VDD 0 ckload
+xli2 il2_p il2_n VBN VDD 0 ckload
+xli3 il3_p il3_n VBN VDD 0 ckload
+xli4 il4_p il4_n VBN VDD 0 ckload
+xli5 il5_p il5_n VBN VDD 0 ckload
+xli6 il6_p il6_n VBN VDD 0 ckload
+xli7 il7_p il7_n VBN VDD 0 ckload
+xlk1 k1a_p k1a_n k1b_p k1b_n VBN VDD 0 ckload2
+xlk2 k2a_p k2a_n k2b_p k2b_n VBN VDD 0 ckload2
+xlk3 k3a_p k3a_n k3b_p k3b_n VBN VDD 0 ckload2
+xlk4 k4a_p k4a_n k4b_p k4b_n VBN VDD 0 ckload2
+xlk5 k5a_p k5a_n k5b_p k5b_n VBN VDD 0 ckload2
+xlk6 k6a_p k6a_n k6b_p k6b_n VBN VDD 0 ckload2
+xlk7 k7a_p k7a_n k7b_p k7b_n VBN VDD 0 ckload2
+
+* Rank-1 data: four PRBS7 phases at 625 Mb/s, rail-to-rail through 500 ohm (a static CMOS output),
+* with edges at 3.7 ns + k * 1.6 ns, half a CK625 period from its rising edge.
+vo0p o0p_src 0 pwl(
++ 0p 0 8470p 0 8530p {vdd} 10070p {vdd} 10130p 0 11670p 0
++ 11730p {vdd} 14870p {vdd} 14930p 0 18070p 0 18130p {vdd} 22870p {vdd}
++ 22930p 0 24470p 0 24530p {vdd} 26070p {vdd} 26130p 0 27670p 0
++ 27730p {vdd} 29270p {vdd} 29330p 0 32470p 0 32530p {vdd} 40470p {vdd}
++ 40530p 0)
+vo0n o0n_src 0 pwl(
++ 0p {vdd} 8470p {vdd} 8530p 0 10070p 0 10130p {vdd} 11670p {vdd}
++ 11730p 0 14870p 0 14930p {vdd} 18070p {vdd} 18130p 0 22870p 0
++ 22930p {vdd} 24470p {vdd} 24530p 0 26070p 0 26130p {vdd} 27670p {vdd}
++ 27730p 0 29270p 0 29330p {vdd} 32470p {vdd} 32530p 0 40470p 0
++ 40530p {vdd})
+vo2p o2p_src 0 pwl(
++ 0p 0 5270p 0 5330p {vdd} 6870p {vdd} 6930p 0 10070p 0
++ 10130p {vdd} 11670p {vdd} 11730p 0 13270p 0 13330p {vdd} 18070p {vdd}
++ 18130p 0 19670p 0 19730p {vdd} 24470p {vdd} 24530p 0 27670p 0
++ 27730p {vdd} 30870p {vdd} 30930p 0 34070p 0 34130p {vdd} 35670p {vdd}
++ 35730p 0 37270p 0 37330p {vdd} 38870p {vdd} 38930p 0 40470p 0
++ 40530p {vdd})
+vo2n o2n_src 0 pwl(
++ 0p {vdd} 5270p {vdd} 5330p 0 6870p 0 6930p {vdd} 10070p {vdd}
++ 10130p 0 11670p 0 11730p {vdd} 13270p {vdd} 13330p 0 18070p 0
++ 18130p {vdd} 19670p {vdd} 19730p 0 24470p 0 24530p {vdd} 27670p {vdd}
++ 27730p 0 30870p 0 30930p {vdd} 34070p {vdd} 34130p 0 35670p 0
++ 35730p {vdd} 37270p {vdd} 37330p 0 38870p 0 38930p {vdd} 40470p {vdd}
++ 40530p 0)
+vo1p o1p_src 0 pwl(
++ 0p 0 8470p 0 8530p {vdd} 10070p {vdd} 10130p 0 13270p 0
++ 13330p {vdd} 14870p {vdd} 14930p 0 18070p 0 18130p {vdd} 21270p {vdd}
++ 21330p 0 22870p 0 22930p {vdd} 26070p {vdd} 26130p 0 27670p 0
++ 27730p {vdd} 29270p {vdd} 29330p 0 30870p 0 30930p {vdd} 34070p {vdd}
++ 34130p 0 35670p 0 35730p {vdd})
+vo1n o1n_src 0 pwl(
++ 0p {vdd} 8470p {vdd} 8530p 0 10070p 0 10130p {vdd} 13270p {vdd}
++ 13330p 0 14870p 0 14930p {vdd} 18070p {vdd} 18130p 0 21270p 0
++ 21330p {vdd} 22870p {vdd} 22930p 0 26070p 0 26130p {vdd} 27670p {vdd}
++ 27730p 0 29270p 0 29330p {vdd} 30870p {vdd} 30930p 0 34070p 0
++ 34130p {vdd} 35670p {vdd} 35730p 0)
+vo3p o3p_src 0 pwl(
++ 0p 0 13270p 0 13330p {vdd} 14870p {vdd} 14930p 0 22870p 0
++ 22930p {vdd} 26070p {vdd} 26130p 0 32470p 0 32530p {vdd} 34070p {vdd}
++ 34130p 0 35670p 0 35730p {vdd} 37270p {vdd} 37330p 0)
+vo3n o3n_src 0 pwl(
++ 0p {vdd} 13270p {vdd} 13330p 0 14870p 0 14930p {vdd} 22870p {vdd}
++ 22930p 0 26070p 0 26130p {vdd} 32470p {vdd} 32530p 0 34070p 0
++ 34130p {vdd} 35670p {vdd} 35730p 0 37270p 0 37330p {vdd})
+ro0p o0p_src o0_p 500
+ro0n o0n_src o0_n 500
+ro1p o1p_src o1_p 500
+ro1n o1n_src o1_n 500
+ro2p o2p_src o2_p 500
+ro2n o2n_src o2_n 500
+ro3p o3p_src o3_p 500
+ro3n o3n_src o3_n 500
+
+* the tree
+xrank1a o0_p o0_n o2_p o2_n k0a_p k0a_n r1a_p r1a_n EN HALF VBN VDD 0 mcml_mux2
+xrank1b o1_p o1_n o3_p o3_n k0b_p k0b_n r1b_p r1b_n EN HALF VBN VDD 0 mcml_mux2
+cwr1ap r1a_p 0 10f $ wire estimate, rank 1 to rank 2
+cwr1an r1a_n 0 10f $ wire estimate, rank 1 to rank 2
+cwr1bp r1b_p 0 10f $ wire estimate, rank 1 to rank 2
+cwr1bn r1b_n 0 10f $ wire estimate, rank 1 to rank 2
+xrank2 r1a_p r1a_n r1b_p r1b_n il0_p il0_n r2_p r2_n EN HALF VBN VDD 0 mcml_mux2
+cwr2p r2_p 0 10f $ wire estimate
+cwr2n r2_n 0 10f $ wire estimate
+xpre r2_p r2_n p_p p_n EN HALF BAL VBN VDD 0 cml_predrv
+cdrvp p_p 0 40f $ driver input pair, estimate
+cdrvn p_n 0 40f $ driver input pair, estimate
+
+.control
+save v(il0_p) v(il0_n) v(r1a_p) v(r1a_n) v(r1b_p) v(r1b_n) v(r2_p) v(r2_n) v(k0a_p) v(k0a_n) v(c625_p) v(c625_n) v(xrank2.ckp) v(xrank2.ckn)
+tran 10p 36n
+let ck = v(il0_p) - v(il0_n)
+let ckint = v(xrank2.ckp) - v(xrank2.ckn)
+let da = v(r1a_p) - v(r1a_n)
+let db = v(r1b_p) - v(r1b_n)
+let setup_worst = 1
+let hold_worst = 1
+let crossings = 0
+
+* Each rank-1 output crossing after 8 ns is placed between the rank-2 clock edges around it.
+* The loops stop at 29 ns, so a PRBS7 run of seven bits still leaves a crossing to find.
+let n = 1
+while n <= 2
+  let k = 1
+  while k <= 60
+    let td = -1
+    if n = 1
+      meas tran td when da=0 cross=$&k
+    else
+      meas tran td when db=0 cross=$&k
+    end
+    if td > 29n
+      break
+    end
+    if td > 8n
+      let crossings = crossings + 1
+      let tstart = td - 800p
+      let tstop = td + 800p
+      meas tran tbefore when ck=0 rise=last from=$&tstart to=$&td
+      meas tran tafter when ck=0 rise=1 from=$&td to=$&tstop
+      if td - tbefore < hold_worst
+        let hold_worst = td - tbefore
+      end
+      if tafter - td < setup_worst
+        let setup_worst = tafter - td
+      end
+    end
+    let k = k + 1
+  end
+  let n = n + 1
+end
+meas tran ckbuf_delay trig ck val=0 rise=20 targ ckint val=0 rise=20
+let setup_ps = setup_worst * 1e12
+let hold_ps = hold_worst * 1e12
+let ckbuf_delay_ps = ckbuf_delay * 1e12
+echo "crossings_checked = $&crossings"
+echo "setup_ps = $&setup_ps"
+echo "hold_ps = $&hold_ps"
+echo "rank2_ckbuf_delay_ps = $&ckbuf_delay_ps"
+wrdata muxtree_nodes.txt ck da db v(r2_p)-v(r2_n) v(k0a_p)-v(k0a_n) v(c625_p)-v(c625_n) ckint
+.endc
+.end

@@ -1,0 +1,68 @@
+.subckt bias IREF EN VBN IB VDD VSS
+
+* enable
+xenp enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u $ drives switch gates only
+xenn enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ drives switch gates only
+xon vddon enb VDD VDD sg13_lv_pmos w=8u l=0.13u $ about 15 mV drop at 30 uA
+
+* reference input
+xpin IREF enb VSS VSS sg13_lv_nmos w=2u l=0.13u $ takes the whole reference current while disabled
+xcas pgate vcas IREF VSS sg13_lv_nmos w=16u l=0.5u ng=4 $ low current density so the pin sits 40 to 110 mV above VSS
+xrcas vddon vcas VSS rppd w=0.5u l=50u $ about 26 kohm, 30 uA into xcasd
+xcasd vcas vcas VSS VSS sg13_lv_nmos w=3u l=0.5u $ master of the pin cascode and the amplifier tails
+xcasoff vcas enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum switch
+
+* three quarters of iref times 11 kohm
+xr1 VDD ref25 VSS rppd w=1u l=10.43u $ 2.75 kohm, a quarter of 11 kohm
+xr2 ref25 ref50 VSS rppd w=1u l=10.43u $ 2.75 kohm
+xr3 ref50 ref75 VSS rppd w=1u l=10.43u $ 2.75 kohm
+xpdiode pgate pgate ref75 VDD sg13_lv_pmos w=25u l=0.25u ng=5 $ wide and short for a low VSG, so xcas keeps its headroom at 1.14 V
+xpoff pgate EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ minimum switch
+
+* deskew current, iref / 2.5
+xrc1 VDD copy1 VSS rppd w=1u l=26.49u $ 6.875 kohm, 2.5 times xr1
+xrc2 copy1 copy2 VSS rppd w=1u l=26.49u $ 6.875 kohm
+xrc3 copy2 copytop VSS rppd w=1u l=26.49u $ 6.875 kohm
+xpcopy nref pgate copytop VDD sg13_lv_pmos w=10u l=0.25u ng=2 $ two fifths of xpdiode at the same density
+xndiode nref nref VSS VSS sg13_lv_nmos w=8u l=4u ng=2 $ long, so the copy holds while the deskew pin moves
+xnoff nref enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum switch
+xdeskew IB nref VSS VSS sg13_lv_nmos w=8u l=4u ng=2 $ equal to xndiode for 20 uA
+
+* replica of one tail unit
+xs1 VDD rep25 VSS rsil w=0.5u l=202.9u $ 2.75 kohm, narrow to keep its own capacitance small
+xs2 rep25 rep50 VSS rsil w=0.5u l=202.9u $ 2.75 kohm
+xs3 rep50 rep75 VSS rsil w=0.5u l=202.9u $ 2.75 kohm
+xs4 rep75 rep VSS rsil w=0.5u l=202.9u $ 2.75 kohm
+xrs rep copy2 tailtop VSS sg13_lv_nmos w=2u l=0.5u $ narrow so the unit below sits near 0.3 V like a latch tail
+xrt tailtop VBN VSS VSS sg13_lv_nmos w=4u l=0.5u $ one tail unit
+
+* error amplifier
+xot otatail vcas VSS VSS sg13_lv_nmos w=9u l=0.5u ng=2 $ 90 uA tail
+xia otaa rep75 otatail VSS sg13_lv_nmos w=16u l=0.5u ng=2 $ near weak inversion for gm
+xib otab ref75 otatail VSS sg13_lv_nmos w=16u l=0.5u ng=2 $ matches xia
+xla otaa otaa VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 $ short so the mirror pole stays far above the loop
+xlb otab otab VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 $ matches xla
+xoa VBN otaa VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 $ twice xla
+xob otan otab VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 $ equal to xlb
+xnd otan otan VSS VSS sg13_lv_nmos w=8u l=2u ng=2 $ long for output resistance, wide for headroom at fast_hot
+xno VBN otan VSS VSS sg13_lv_nmos w=16u l=2u ng=4 $ twice xnd
+xvoff VBN enb VSS VSS sg13_lv_nmos w=2u l=0.13u $ empties 26 pF in about 20 ns
+
+* Keep about 8 pF on VBN inside the block, because the loop is compensated by the
+* line itself and would ring with only a few tails attached.
+xhold VBN VSS cap_cmim w=72u l=72u $ 7.8 pF, 44 degrees of margin at fast with no load
+
+* start-up boost
+* The follower charges VBN until the replica reaches three quarters of its
+* current. The amplifier finishes the last quarter, so a late cut-off cannot
+* overshoot far.
+xbt boosttail vcas VSS VSS sg13_lv_nmos w=4.5u l=0.5u $ 45 uA, turns the follower off in 1 to 4 ns
+xb1 vddon rep boosttail VSS sg13_lv_nmos w=4u l=0.5u $ sharp threshold at small current
+xb2 boost copytop boosttail VSS sg13_lv_nmos w=4u l=0.5u $ matches xb1
+xbl boost blgate VDD VDD sg13_lv_pmos w=2u l=1u $ 15 uA pull-up, a third of the tail
+xbld blgate blgate VDD VDD sg13_lv_pmos w=2u l=1u $ matches xbl
+xblb blgate vcas VSS VSS sg13_lv_nmos w=1.5u l=0.5u $ a sixth of xot
+xboff boost enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum switch
+xbf VDD boost VBN VSS sg13_lv_nmos w=12u l=0.25u ng=2 $ 2.5 mA or more, so 27 pF charges in about 10 ns
+
+.ends bias

@@ -1,0 +1,263 @@
+"""The lane bench: benches/lane.sp at one corner, with its stimulus, bit compare, eye and energy.
+
+Under signoff (SIGNOFF_DIR set) it works in that folder on $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+Run by hand, `python -m lane.run --corner typ` takes the corner from the locked limits and the cells
+from cells/; `--standin a,b` swaps those blocks for their behavioural stand-ins in standin/.
+"""
+import argparse
+import itertools
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lane import energy, eye, prbs, waves
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+UI = 400e-12
+WORD = 8 * UI
+PERIOD = prbs.prbs7(127)
+
+# The run starts from zero (uic) and ramps the supplies in 1 ns, because the operating point of the whole
+# lane does not converge. The bias settles within about 22 ns at every corner, and RST holds both
+# dividers until 24.7 ns, which is in a low phase of I at the dividers. CK625 then first rises after the
+# I edge at 24.85 ns, near 25.15 ns + 1.6 k ns. RESET_B of the word flip-flops is released midway
+# between two rising CK625 edges, and the near word clock then rises about 0.3 ns after the CK625 edge
+# at 28.35 ns.
+T_RESET = 24.7e-9
+T_RELEASE = 27.55e-9
+T_FIRST_WORD_EDGE = 28.65e-9
+T_MAX_STEP = 20e-12
+T_COMPARE = 40e-9
+WORDS_COMPARED = 33
+T_STOP = T_COMPARE + (WORDS_COMPARED + 1) * WORD
+WORDS_SENT = int(T_STOP / WORD) + 4
+
+
+def tx_word_bits(count):
+    """Word n carries serial bits 8n to 8n+7 of the PRBS7 stream, bit D_k at serial place 8n+k."""
+    stream = prbs.prbs7(8 * count)
+    return stream.reshape(count, 8)
+
+
+def aggressor_pwl(bits, phase, vdd, swing=0.3, edge=40e-12):
+    """Leg voltages of a CML-like source with 50 ohm legs: the high leg at VDD, the low one swing under."""
+    points_p, points_n = [], []
+    level = lambda bit: (vdd, vdd - swing) if bit else (vdd - swing, vdd)
+    p, n = level(bits[0])
+    points_p.append((0.0, p))
+    points_n.append((0.0, n))
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            at = phase + k * UI
+            new_p, new_n = level(bits[k])
+            points_p += [(at - edge / 2, p), (at + edge / 2, new_p)]
+            points_n += [(at - edge / 2, n), (at + edge / 2, new_n)]
+            p, n = new_p, new_n
+    text = lambda points: " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
+    return text(points_p), text(points_n)
+
+
+def stimulus(folder, vdd, deskew_code, offset_code=0):
+    """Word bits, neighbour lanes and codes as sources; the words change midway between word clock edges."""
+    words = tx_word_bits(WORDS_SENT)
+    lines = [
+        f".param t_reset={T_RESET:.4e} t_release={T_RELEASE:.4e} vcm_ck=0.6 vsw_ck=0.2 t_edge_ck=50p",
+        f".tran 2p {T_STOP:.4e} 0 {T_MAX_STEP:.4e} uic",
+    ]
+    for k in range(8):
+        points = [(0.0, words[0][k])]
+        for n in range(1, len(words)):
+            if words[n][k] != words[n - 1][k]:
+                at = T_FIRST_WORD_EDGE + (n - 0.5) * WORD
+                points += [(at - 25e-12, words[n - 1][k]), (at + 25e-12, words[n][k])]
+        text = " ".join(f"{at:.5e} {vdd * bit:.3f}" for at, bit in points)
+        lines += [f"vword{k} wd{k} 0 pwl({text})", f"rword{k} wd{k} w{k} 200"]
+
+    bits = int(T_STOP / UI) + 2
+    aggressor_1 = prbs.prbs15(bits + 1000)[1000:]
+    aggressor_2 = prbs.prbs15(bits + 9000)[9000:]
+    for name, bits_of in (("agg1", aggressor_1), ("agg2", aggressor_2)):
+        leg_p, leg_n = aggressor_pwl(bits_of, 150e-12, vdd)
+        lines += [f"v{name}p {name}_p_src 0 pwl({leg_p})", f"v{name}n {name}_n_src 0 pwl({leg_n})"]
+    lines += [f"vds{k} ds{k} 0 {vdd if deskew_code >> k & 1 else 0}" for k in range(4)]
+    sign, magnitude = int(offset_code < 0), abs(offset_code)
+    lines += [f"vos{k} os{k} 0 {vdd if magnitude >> k & 1 else 0}" for k in range(5)]
+    lines.append(f"vos5 os5 0 {vdd if sign else 0}")
+    (folder / "stimulus.spice").write_text("\n".join(lines) + "\n")
+
+
+def check_word_clock(time, clock, vdd):
+    """The near word clock must rise within 0.8 ns of where the word sources expect it."""
+    rising = time[np.flatnonzero((clock[:-1] < vdd / 2) & (clock[1:] >= vdd / 2))]
+    rising = rising[rising > T_RELEASE]
+    if rising.size < 4:
+        raise ValueError("the near word clock does not run")
+    late = (rising - T_FIRST_WORD_EDGE + WORD / 2) % WORD - WORD / 2
+    if np.abs(late).max() > 0.8e-9:
+        raise ValueError(f"the near word clock is {late[np.argmax(np.abs(late))] * 1e9:.2f} ns off the word sources' timing")
+
+
+def rx_orders():
+    """The bit orders the far die can come up in: each of its three 1:2 stages may start on either phase.
+
+    Serial place p of a word goes to register Q[index]; the first stage splits even and odd places,
+    the second stage splits those again, and des4to8 takes the first and second half of the word.
+    """
+    orders = []
+    for first, second, halves in itertools.product((0, 1), repeat=3):
+        order = []
+        for place in range(8):
+            half = (place // 4) ^ halves
+            quarter = place % 4
+            even_odd = (quarter % 2) ^ first
+            early_late = (quarter // 2) ^ second
+            order.append(4 * half + 2 * even_odd + early_late)
+        orders.append(order)
+    return orders
+
+
+def received_words(time, columns, vdd, start):
+    """Word registers sampled 100 ps before each rising edge of the far word clock after start."""
+    clock = columns["v(fck312)"]
+    rising = np.flatnonzero((clock[:-1] < vdd / 2) & (clock[1:] >= vdd / 2))
+    edges = time[rising][time[rising] > start]
+    if edges.size < WORDS_COMPARED:
+        raise ValueError(f"the far word clock gave {edges.size} edges after {start * 1e9:.1f} ns, {WORDS_COMPARED} needed")
+    edges = edges[:WORDS_COMPARED]
+    samples = np.array([np.interp(edges - 100e-12, time, columns[f"v(q{k})"]) for k in range(8)]).T
+    undecided = int(np.count_nonzero((samples > 0.3 * vdd) & (samples < 0.7 * vdd)))
+    return (samples > vdd / 2).astype(np.int8), undecided
+
+
+def compare_words(words, undecided):
+    streams = [words[:, order].reshape(-1) for order in rx_orders()]
+    index, errors, bits, _ = prbs.best(streams, PERIOD)
+    return errors + undecided, bits, index
+
+
+def tx_pad_errors(time, tx, start, stop):
+    """Bits at the TX pad, sampled at the eye centre, against PRBS7: a check of the launch order."""
+    centre = eye.align(time, tx, PERIOD, UI, start, stop)
+    first = int(np.ceil((start - centre) / UI)) + 1
+    count = int((stop - centre) / UI) - first - 1
+    samples = np.interp(centre + (first + np.arange(count)) * UI, time, tx)
+    return prbs.compare((samples > 0).astype(np.int8), PERIOD)[0]
+
+
+def clock_offset_ps(time, tx, txck, start, stop):
+    """Forwarded clock's crossings against the data eye centre at the TX pad, in ps, within +-200."""
+    centre = eye.align(time, tx, PERIOD, UI, start, stop)
+    edges = eye.crossings(time, txck, start, stop)
+    if edges.size < 8:
+        raise ValueError("the forwarded clock does not toggle at the TX pad")
+    angle = np.angle(np.exp(2j * np.pi * (edges - centre) / UI).mean())
+    return angle / (2 * np.pi) * UI * 1e12
+
+
+def measure(folder, vdd):
+    figures = {}
+    time, analog = waves.read(folder / "lane_analog.txt", ["tx", "rx", "txck", "itx", "itxc", "irx", "irxc"])
+    word_time, word_columns = waves.read(folder / "lane_words.txt", ["v(fck312)", "v(ck312)", *(f"v(q{k})" for k in range(8))])
+    check_word_clock(word_time, word_columns["v(ck312)"], vdd)
+    words, undecided = received_words(word_time, word_columns, vdd, T_COMPARE)
+    errors, bits, order = compare_words(words, undecided)
+    figures["prbs7_errors"] = errors
+    figures["prbs7_bits"] = bits
+    figures["rx_bit_order"] = order
+    stop = time[-1] - UI
+    height, width = eye.measure(time, analog["rx"], PERIOD, UI, T_COMPARE, stop)
+    figures["eye_height_mv"] = height * 1e3
+    figures["eye_width_ui"] = width
+    supplies = {name: (vdd, analog[name]) for name in ("itx", "itxc", "irx", "irxc")}
+    figures["energy_pj_per_bit"] = energy.per_bit(time, supplies, T_COMPARE, stop, 1 / UI) * 1e12
+    for name in supplies:
+        figures[f"power_{name[1:]}_mw"] = energy.per_bit(time, {name: supplies[name]}, T_COMPARE, stop, 1.0) * 1e3
+    figures["tx_pad_errors"] = tx_pad_errors(time, analog["tx"], T_COMPARE, stop)
+    figures["clock_offset_ps"] = clock_offset_ps(time, analog["tx"], analog["txck"], T_COMPARE, stop)
+    return figures
+
+
+def netlist_text(standins):
+    """Every block of cells/, with the named ones (or "all") taken from standin/ instead."""
+    blocks = {path.stem for path in (ROOT / "cells").glob("*.spice")}
+    if "all" in standins:
+        standins = [path.stem for path in (ROOT / "standin").glob("*.spice") if path.stem != "primitives"]
+    blocks |= set(standins)
+    parts = [(ROOT / "standin/primitives.spice").read_text()] if standins else []
+    for name in sorted(blocks):
+        parts.append((ROOT / ("standin" if name in standins else "cells") / f"{name}.spice").read_text())
+    return "\n".join(parts)
+
+
+def prepare(folder, header, netlist, vdd, deskew_code):
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, source in (("header.spice", header), ("cells.spice", netlist)):
+        target = folder / name
+        if target.resolve() != Path(source).resolve():
+            target.unlink(missing_ok=True)
+            target.symlink_to(Path(source).resolve())
+    (folder / "stdcells.spice").write_text(f".include {STDCELLS}\n")
+    (folder / "lane.sp").write_text((ROOT / "benches/lane.sp").read_text().replace("$ROOT", str(ROOT)))
+    stimulus(folder, vdd, deskew_code)
+
+
+def simulate(folder, environment):
+    done = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "lane.log").write_text(log)
+    trouble = re.findall(r"(?m)^.*(?:\bError\b|\berror:|Timestep too small|simulation\(s\) aborted|Unable to open).*$", log)
+    if done.returncode != 0 or trouble:
+        raise RuntimeError(f"ngspice failed in {folder}: {(trouble or [f'exit {done.returncode}'])[0].strip()[:200]}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="typ")
+    parser.add_argument("--dir")
+    parser.add_argument("--standin", default="", help="blocks to replace by behavioural stand-ins, comma-separated")
+    parser.add_argument("--deskew", type=int, default=8)
+    args = parser.parse_args()
+    standins = [name for name in args.standin.split(",") if name]
+
+    if "SIGNOFF_DIR" in os.environ:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        environment = dict(os.environ)
+    else:
+        sys.path.insert(0, str(ROOT / "tools"))
+        import ngrun
+
+        corner = ngrun.corners()[args.corner]
+        folder = Path(args.dir or ROOT / "build/run" / f"lane-{args.corner}").resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "header.spice.in").write_text(ngrun.header(args.corner))
+        (folder / "cells.spice.in").write_text(netlist_text(standins))
+        header, netlist = folder / "header.spice.in", folder / "cells.spice.in"
+        vdd = corner["vdd"]
+        ngrun.spiceinit(folder)
+        environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2"}
+
+    prepare(folder, header, netlist, vdd, args.deskew)
+    try:
+        simulate(folder, environment)
+        figures = measure(folder, vdd)
+    except (RuntimeError, ValueError, FileNotFoundError) as error:
+        sys.stderr.write(f"lane: {error}\n")
+        return 1
+    figures["deskew_code"] = args.deskew
+    figures["offset_code"] = 0
+    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

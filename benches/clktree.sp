@@ -22,11 +22,15 @@ vhalf HALF 0 {half}
 vrst RST 0 pwl(0 {vdd} 0.7n {vdd} 0.75n 0)
 vrstb RSTB 0 pwl(0 0 0.7n 0 0.75n {vdd})
 
-* bias
+* one bias block a die
 iref IREF 0 {50u*iref_scale}
 rref IREF 0 1meg
 xbias IREF EN VBN IB VDD 0 bias
 rib VDD IB 10k
+ireff IREFF 0 {50u*iref_scale}
+rreff IREFF 0 1meg
+xbiasf IREFF EN VBNF IBF VDD 0 bias
+ribf VDD IBF 10k
 
 * I and Q clocks, 600 mVppd from 50 ohm legs, 50 ps edges, Q 200 ps behind I
 vip ip 0 pulse(0.45 0.75 0 50p 50p 350p 800p)
@@ -38,7 +42,7 @@ rin in CKI_N 50
 rqp qp CKQ_P 50
 rqn qn CKQ_N 50
 xcki CKI_P CKI_N ci_p ci_n EN VBN VDD 0 clk_rx_in
-xckr CKI_P CKI_N cr_p cr_n EN VBN VDD 0 clk_rx_in
+xckr CKI_P CKI_N cr_p cr_n EN VBNF VDD 0 clk_rx_in
 xckq CKQ_P CKQ_N cq_p cq_n EN VBN VDD 0 clk_rx_in
 
 * near die I tree, lane 0 a real rank-2 cell, the divider on its own leaf
@@ -84,44 +88,44 @@ xword312 ck312 ck312b kw_n ck312b RSTB VDDL 0 sg13g2_dfrbp_1
 
 * far die CK1250r tree, fed here from a clock input cell in place of the deskew, lane 0 a real demux12
 xrtree cr_p cr_n e0_p e0_n e1_p e1_n e2_p e2_n e3_p e3_n e4_p e4_n e5_p e5_n e6_p e6_n e7_p e7_n
-+ rdiv_p rdiv_n EN HALF VBN VDD 0 rx_ck1250tree
-xdemux1 VDD 0 e0_p e0_n qe_p qe_n qo_p qo_n EN HALF VBN VDDL 0 demux12
-xle1 e1_p e1_n le1_p le1_n EN HALF VBN VDDL 0 mcml_ckbuf
-xle2 e2_p e2_n le2_p le2_n EN HALF VBN VDDL 0 mcml_ckbuf
-xle3 e3_p e3_n le3_p le3_n EN HALF VBN VDDL 0 mcml_ckbuf
-xle4 e4_p e4_n le4_p le4_n EN HALF VBN VDDL 0 mcml_ckbuf
-xle5 e5_p e5_n le5_p le5_n EN HALF VBN VDDL 0 mcml_ckbuf
-xle6 e6_p e6_n le6_p le6_n EN HALF VBN VDDL 0 mcml_ckbuf
-xle7 e7_p e7_n le7_p le7_n EN HALF VBN VDDL 0 mcml_ckbuf
-xdivf rdiv_p rdiv_n fqa_p fqa_n fqb_p fqb_n RST EN HALF VBN VDD 0 mcml_div2
++ rdiv_p rdiv_n EN HALF VBNF VDD 0 rx_ck1250tree
+xdemux1 VDD 0 e0_p e0_n qe_p qe_n qo_p qo_n EN HALF VBNF VDDL 0 demux12
+xle1 e1_p e1_n le1_p le1_n EN HALF VBNF VDDL 0 mcml_ckbuf
+xle2 e2_p e2_n le2_p le2_n EN HALF VBNF VDDL 0 mcml_ckbuf
+xle3 e3_p e3_n le3_p le3_n EN HALF VBNF VDDL 0 mcml_ckbuf
+xle4 e4_p e4_n le4_p le4_n EN HALF VBNF VDDL 0 mcml_ckbuf
+xle5 e5_p e5_n le5_p le5_n EN HALF VBNF VDDL 0 mcml_ckbuf
+xle6 e6_p e6_n le6_p le6_n EN HALF VBNF VDDL 0 mcml_ckbuf
+xle7 e7_p e7_n le7_p le7_n EN HALF VBNF VDDL 0 mcml_ckbuf
+xdivf rdiv_p rdiv_n fqa_p fqa_n fqb_p fqb_n RST EN HALF VBNF VDD 0 mcml_div2
 
 * far die CK625r_a and CK625r_b trees, lane 0 two real second-stage cells
 xr625 fqa_p fqa_n fqb_p fqb_n
 + a0_p a0_n a1_p a1_n a2_p a2_n a3_p a3_n a4_p a4_n a5_p a5_n a6_p a6_n a7_p a7_n
 + b0_p b0_n b1_p b1_n b2_p b2_n b3_p b3_n b4_p b4_n b5_p b5_n b6_p b6_n b7_p b7_n
 + fw_p fw_n EN VDD 0 rx_ck625tree
-xdemuxe VDD 0 a0_p a0_n qee_p qee_n qeo_p qeo_n EN HALF VBN VDDL 0 demux12
-xdemuxo VDD 0 b0_p b0_n qoe_p qoe_n qoo_p qoo_n EN HALF VBN VDDL 0 demux12
-xla1 a1_p a1_n la1_p la1_n EN HALF VBN VDDL 0 mcml_ckbuf
-xla2 a2_p a2_n la2_p la2_n EN HALF VBN VDDL 0 mcml_ckbuf
-xla3 a3_p a3_n la3_p la3_n EN HALF VBN VDDL 0 mcml_ckbuf
-xla4 a4_p a4_n la4_p la4_n EN HALF VBN VDDL 0 mcml_ckbuf
-xla5 a5_p a5_n la5_p la5_n EN HALF VBN VDDL 0 mcml_ckbuf
-xla6 a6_p a6_n la6_p la6_n EN HALF VBN VDDL 0 mcml_ckbuf
-xla7 a7_p a7_n la7_p la7_n EN HALF VBN VDDL 0 mcml_ckbuf
-xlb1 b1_p b1_n lb1_p lb1_n EN HALF VBN VDDL 0 mcml_ckbuf
-xlb2 b2_p b2_n lb2_p lb2_n EN HALF VBN VDDL 0 mcml_ckbuf
-xlb3 b3_p b3_n lb3_p lb3_n EN HALF VBN VDDL 0 mcml_ckbuf
-xlb4 b4_p b4_n lb4_p lb4_n EN HALF VBN VDDL 0 mcml_ckbuf
-xlb5 b5_p b5_n lb5_p lb5_n EN HALF VBN VDDL 0 mcml_ckbuf
-xlb6 b6_p b6_n lb6_p lb6_n EN HALF VBN VDDL 0 mcml_ckbuf
-xlb7 b7_p b7_n lb7_p lb7_n EN HALF VBN VDDL 0 mcml_ckbuf
+xdemuxe VDD 0 a0_p a0_n qee_p qee_n qeo_p qeo_n EN HALF VBNF VDDL 0 demux12
+xdemuxo VDD 0 b0_p b0_n qoe_p qoe_n qoo_p qoo_n EN HALF VBNF VDDL 0 demux12
+xla1 a1_p a1_n la1_p la1_n EN HALF VBNF VDDL 0 mcml_ckbuf
+xla2 a2_p a2_n la2_p la2_n EN HALF VBNF VDDL 0 mcml_ckbuf
+xla3 a3_p a3_n la3_p la3_n EN HALF VBNF VDDL 0 mcml_ckbuf
+xla4 a4_p a4_n la4_p la4_n EN HALF VBNF VDDL 0 mcml_ckbuf
+xla5 a5_p a5_n la5_p la5_n EN HALF VBNF VDDL 0 mcml_ckbuf
+xla6 a6_p a6_n la6_p la6_n EN HALF VBNF VDDL 0 mcml_ckbuf
+xla7 a7_p a7_n la7_p la7_n EN HALF VBNF VDDL 0 mcml_ckbuf
+xlb1 b1_p b1_n lb1_p lb1_n EN HALF VBNF VDDL 0 mcml_ckbuf
+xlb2 b2_p b2_n lb2_p lb2_n EN HALF VBNF VDDL 0 mcml_ckbuf
+xlb3 b3_p b3_n lb3_p lb3_n EN HALF VBNF VDDL 0 mcml_ckbuf
+xlb4 b4_p b4_n lb4_p lb4_n EN HALF VBNF VDDL 0 mcml_ckbuf
+xlb5 b5_p b5_n lb5_p lb5_n EN HALF VBNF VDDL 0 mcml_ckbuf
+xlb6 b6_p b6_n lb6_p lb6_n EN HALF VBNF VDDL 0 mcml_ckbuf
+xlb7 b7_p b7_n lb7_p lb7_n EN HALF VBNF VDDL 0 mcml_ckbuf
 xfword312 fck312 fck312b fw_n fck312b RSTB VDDL 0 sg13g2_dfrbp_1
 
 .control
 tran 10p 4.6n
 
-* edge times of every leaf: the first rising crossing after the reference leaf's, minus 200 ps
+* leaf edges, each the first rising crossing from 200 ps before lane 0's
 let ileaves = vector(8)
 let eleaves = vector(8)
 let kleaves = vector(16)
@@ -134,7 +138,15 @@ meas tran kref0 when v(k0a_p)=v(k0a_n) rise=1 from=2.2n
 meas tran aref0 when v(a0_p)=v(a0_n) rise=1 from=2.2n
 meas tran bref0 when v(b0_p)=v(b0_n) rise=1 from=2.2n
 
+* A failed meas keeps the value of the lane before, so each is set to -1 s first, and a
+* tree with a lane that never switches prints a skew of 1e12 ps or more.
 foreach lane 0 1 2 3 4 5 6 7
+  let ti = -1
+  let te = -1
+  let ta = -1
+  let tb = -1
+  let tka = -1
+  let tkb = -1
   meas tran ti when v(i{$lane}_p)=v(i{$lane}_n) rise=1 from=iref0-200p
   let ileaves[$lane] = ti
   meas tran te when v(e{$lane}_p)=v(e{$lane}_n) rise=1 from=eref0-200p
@@ -149,11 +161,11 @@ foreach lane 0 1 2 3 4 5 6 7
   let kleaves[2*$lane+1] = tkb
 end
 
-let itree_skew_ps = (vecmax(ileaves)-vecmin(ileaves))*1e12
-let rx1250_skew_ps = (vecmax(eleaves)-vecmin(eleaves))*1e12
-let ck625_skew_ps = (vecmax(kleaves)-vecmin(kleaves))*1e12
-let rx625a_skew_ps = (vecmax(aleaves)-vecmin(aleaves))*1e12
-let rx625b_skew_ps = (vecmax(bleaves)-vecmin(bleaves))*1e12
+let itree_skew_ps = (vecmax(ileaves)-vecmin(ileaves))*1e12 + 1e12*(vecmin(ileaves) lt 0)
+let rx1250_skew_ps = (vecmax(eleaves)-vecmin(eleaves))*1e12 + 1e12*(vecmin(eleaves) lt 0)
+let ck625_skew_ps = (vecmax(kleaves)-vecmin(kleaves))*1e12 + 1e12*(vecmin(kleaves) lt 0)
+let rx625a_skew_ps = (vecmax(aleaves)-vecmin(aleaves))*1e12 + 1e12*(vecmin(aleaves) lt 0)
+let rx625b_skew_ps = (vecmax(bleaves)-vecmin(bleaves))*1e12 + 1e12*(vecmin(bleaves) lt 0)
 
 * slew, 20 to 80 % of the differential swing at lane 7
 let vi7 = v(i7_p)-v(i7_n)

@@ -186,7 +186,9 @@ let itx = -i(vtx)
 let itxc = -i(vtxc)
 let irx = -i(vrx)
 let irxc = -i(vrxc)
-wrdata lane_analog.txt tx rx txck itx itxc irx irxc
+let ra = v(ra_p) - v(ra_n)
+let rck = v(xdemux1.ckp) - v(xdemux1.ckn)
+wrdata lane_analog.txt tx rx txck itx itxc irx irxc ra rck
 wrdata lane_words.txt v(fck312) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(ck312) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 .endc
 .end

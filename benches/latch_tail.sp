@@ -78,6 +78,10 @@ while k <= 13
   end
   let k = k + 1
 end
+let ck_cm = (ck_high + ck_low) / 2
+let ck_amp = (ck_high - ck_low) / 2
+echo "clock_cm_v = $&ck_cm"
+echo "clock_amplitude_v = $&ck_amp"
 echo "tail_share = $&worst"
 echo "tail_top_v = $&lowest"
 echo "tail_top_data_v = $&lowest_data"

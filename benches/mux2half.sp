@@ -124,6 +124,8 @@ echo "bit0_ps = 1200"
 echo "ui_ps = 800"
 echo "output_swing_vppd = $&swing_diff_pp"
 echo "sel_tail_top_v = $&lowest"
+set wr_singlescale
+set wr_vecnames
 wrdata mux2half_out.txt ydiff
 wrdata mux2half_nodes.txt v(xdut.ckp) v(xdut.ckn) v(xdut.q1_p) v(xdut.q1_n) v(xdut.q2_p) v(xdut.q2_n) v(xdut.st) v(CK_P) v(CK_N)
 .endc

@@ -11,23 +11,22 @@ xmpn vnb IB VDD VDD sg13_lv_pmos w=1u l=0.25u  $ 20 uA into the nmos reference
 xmnd vnb vnb VSS VSS sg13_lv_nmos w=0.5u l=0.25u  $ nmos reference diode
 xmne vnb enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ parks the nmos bias in idle
 
-* input level, the trip point of a starved inverter
-xmvp vmp IB VDD VDD sg13_lv_pmos w=2u l=0.5u  $ one finger of the reference, 20 uA
-xmvip vm vm vmp VDD sg13_lv_pmos w=3.6u l=0.13u  $ same as the first stage
-xmvin vm vm vmn VSS sg13_lv_nmos w=1.8u l=0.13u  $ same as the first stage
-xmvn vmn vnb VSS VSS sg13_lv_nmos w=1u l=0.5u  $ one finger of the reference, 20 uA
-
-* ac-coupled input
-xccp A_P gp cap_cmim w=7u l=7u  $ 25 fF, ten times the stage gate
-xccn A_N gn cap_cmim w=7u l=7u  $ 25 fF, ten times the stage gate
-xmrp gp VDD vm VSS sg13_lv_nmos w=0.15u l=2u  $ bias resistor, corner near 30 MHz
-xmrn gn VDD vm VSS sg13_lv_nmos w=0.15u l=2u  $ bias resistor, corner near 30 MHz
+* cml to cmos, both senses, starved by the tail
+xot1 tail1 vnb VSS VSS sg13_lv_nmos w=8u l=0.25u ng=16  $ 16 fingers of the reference, 320 uA
+xoi1p d1p A_P tail1 VSS sg13_lv_nmos w=8u l=0.13u ng=4  $ switches fully on a partly switched input
+xoi1n d1n A_N tail1 VSS sg13_lv_nmos w=8u l=0.13u ng=4  $ switches fully on a partly switched input
+xod1p d1p d1p VDD VDD sg13_lv_pmos w=12u l=0.13u  $ mirror input
+xod1n d1n d1n VDD VDD sg13_lv_pmos w=12u l=0.13u  $ mirror input
+xou1p ap d1n VDD VDD sg13_lv_pmos w=12u l=0.13u  $ 1:1 pull-up
+xou1n an d1p VDD VDD sg13_lv_pmos w=12u l=0.13u  $ 1:1 pull-up
+xoc1p m1p d1p VDD VDD sg13_lv_pmos w=12u l=0.13u  $ 1:1 into the nmos mirror
+xoc1n m1n d1n VDD VDD sg13_lv_pmos w=12u l=0.13u  $ 1:1 into the nmos mirror
+xom1p m1p m1p VSS VSS sg13_lv_nmos w=4u l=0.13u  $ mirror input
+xom1n m1n m1n VSS VSS sg13_lv_nmos w=4u l=0.13u  $ mirror input
+xoo1p ap m1p VSS VSS sg13_lv_nmos w=4u l=0.13u  $ 1:1 pull-down
+xoo1n an m1n VSS VSS sg13_lv_nmos w=4u l=0.13u  $ 1:1 pull-down
 
 * P chain
-xsapp vpap IB VDD VDD sg13_lv_pmos w=12u l=0.25u ng=12  $ 12 fingers of the reference, 240 uA
-xiapp ap gp vpap VDD sg13_lv_pmos w=3.6u l=0.13u  $ passes the starve current with little drain load
-xiapn ap gp vnap VSS sg13_lv_nmos w=1.8u l=0.13u  $ passes the starve current with little drain load
-xsapn vnap vnb VSS VSS sg13_lv_nmos w=6u l=0.25u ng=12  $ 12 fingers of the reference, 240 uA
 xmrpp rp ap VDD VDD sg13_lv_pmos w=1.2u l=0.13u  $ small gate on the slow node
 xmrpn rp ap VSS VSS sg13_lv_nmos w=0.6u l=0.13u  $ small gate on the slow node
 xsbpp vpbp IB VDD VDD sg13_lv_pmos w=12u l=0.25u ng=12  $ 12 fingers of the reference, 240 uA
@@ -38,10 +37,6 @@ xmopp op bp VDD VDD sg13_lv_pmos w=2u l=0.13u  $ small gate on the slow node
 xmopn op bp VSS VSS sg13_lv_nmos w=1u l=0.13u  $ small gate on the slow node
 
 * N chain
-xsanp vpan IB VDD VDD sg13_lv_pmos w=12u l=0.25u ng=12  $ 12 fingers of the reference, 240 uA
-xianp an gn vpan VDD sg13_lv_pmos w=3.6u l=0.13u  $ passes the starve current with little drain load
-xiann an gn vnan VSS sg13_lv_nmos w=1.8u l=0.13u  $ passes the starve current with little drain load
-xsann vnan vnb VSS VSS sg13_lv_nmos w=6u l=0.25u ng=12  $ 12 fingers of the reference, 240 uA
 xmrnp rn an VDD VDD sg13_lv_pmos w=1.2u l=0.13u  $ small gate on the slow node
 xmrnn rn an VSS VSS sg13_lv_nmos w=0.6u l=0.13u  $ small gate on the slow node
 xsbnp vpbn IB VDD VDD sg13_lv_pmos w=12u l=0.25u ng=12  $ 12 fingers of the reference, 240 uA
@@ -50,6 +45,12 @@ xibnn bn rn vnbn VSS sg13_lv_nmos w=1.8u l=0.13u  $ passes the starve current wi
 xsbnn vnbn vnb VSS VSS sg13_lv_nmos w=6u l=0.25u ng=12  $ 12 fingers of the reference, 240 uA
 xmonp on bn VDD VDD sg13_lv_pmos w=2u l=0.13u  $ small gate on the slow node
 xmonn on bn VSS VSS sg13_lv_nmos w=1u l=0.13u  $ small gate on the slow node
+
+* cross coupling
+xmxcp on op VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ weak, only aligns the two chains
+xmxcn on op VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ weak, only aligns the two chains
+xmxdp op on VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ weak, only aligns the two chains
+xmxdn op on VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ weak, only aligns the two chains
 
 * output drivers
 xmdnp Y_N op VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2  $ drives the tree input and wire
@@ -152,36 +153,66 @@ xmt15c t15 h3b VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ minimum logic
 xmt15d t15 l3b VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ minimum logic
 
 * switched units, one switch each so that every unit loads its node alike
-xcu1 ap u1 cap_cmim w=1.6u l=1.6u  $ one step
-xsu1 u1 t1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu2 an u2 cap_cmim w=1.6u l=1.6u  $ one step
-xsu2 u2 t2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu3 bp u3 cap_cmim w=1.6u l=1.6u  $ one step
-xsu3 u3 t3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu4 bn u4 cap_cmim w=1.6u l=1.6u  $ one step
-xsu4 u4 h1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu5 ap u5 cap_cmim w=1.6u l=1.6u  $ one step
-xsu5 u5 t5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu6 an u6 cap_cmim w=1.6u l=1.6u  $ one step
-xsu6 u6 t6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu7 bp u7 cap_cmim w=1.6u l=1.6u  $ one step
-xsu7 u7 t7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu8 bn u8 cap_cmim w=1.6u l=1.6u  $ one step
-xsu8 u8 DS3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu9 ap u9 cap_cmim w=1.6u l=1.6u  $ one step
-xsu9 u9 t9 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu10 an u10 cap_cmim w=1.6u l=1.6u  $ one step
-xsu10 u10 t10 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu11 bp u11 cap_cmim w=1.6u l=1.6u  $ one step
-xsu11 u11 t11 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu12 bn u12 cap_cmim w=1.6u l=1.6u  $ one step
-xsu12 u12 h3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu13 ap u13 cap_cmim w=1.6u l=1.6u  $ one step
-xsu13 u13 t13 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu14 an u14 cap_cmim w=1.6u l=1.6u  $ one step
-xsu14 u14 t14 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu15 bp u15 cap_cmim w=1.6u l=1.6u  $ one step
-xsu15 u15 t15 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
+xcu1p ap u1p cap_cmim w=1.45u l=1.45u  $ half a step on each chain
+xsu1p u1p t1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
+xcu1n an u1n cap_cmim w=1.45u l=1.45u  $ half a step on each chain
+xsu1n u1n t1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
+xcu2p bp u2p cap_cmim w=1.40u l=1.40u  $ half a step on each chain
+xsu2p u2p t2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
+xcu2n bn u2n cap_cmim w=1.40u l=1.40u  $ half a step on each chain
+xsu2n u2n t2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
+xcu3p ap u3p cap_cmim w=1.45u l=1.45u  $ half a step on each chain
+xsu3p u3p t3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
+xcu3n an u3n cap_cmim w=1.45u l=1.45u  $ half a step on each chain
+xsu3n u3n t3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
+xcu4p bp u4p cap_cmim w=1.40u l=1.40u  $ half a step on each chain
+xsu4p u4p h1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
+xcu4n bn u4n cap_cmim w=1.40u l=1.40u  $ half a step on each chain
+xsu4n u4n h1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
+xcu5p ap u5p cap_cmim w=1.45u l=1.45u  $ half a step on each chain
+xsu5p u5p t5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
+xcu5n an u5n cap_cmim w=1.45u l=1.45u  $ half a step on each chain
+xsu5n u5n t5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
+xcu6p bp u6p cap_cmim w=1.40u l=1.40u  $ half a step on each chain
+xsu6p u6p t6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
+xcu6n bn u6n cap_cmim w=1.40u l=1.40u  $ half a step on each chain
+xsu6n u6n t6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
+xcu7p ap u7p cap_cmim w=1.45u l=1.45u  $ half a step on each chain
+xsu7p u7p t7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
+xcu7n an u7n cap_cmim w=1.45u l=1.45u  $ half a step on each chain
+xsu7n u7n t7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
+xcu8p bp u8p cap_cmim w=1.40u l=1.40u  $ half a step on each chain
+xsu8p u8p DS3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
+xcu8n bn u8n cap_cmim w=1.40u l=1.40u  $ half a step on each chain
+xsu8n u8n DS3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
+xcu9p ap u9p cap_cmim w=1.45u l=1.45u  $ half a step on each chain
+xsu9p u9p t9 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
+xcu9n an u9n cap_cmim w=1.45u l=1.45u  $ half a step on each chain
+xsu9n u9n t9 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
+xcu10p bp u10p cap_cmim w=1.40u l=1.40u  $ half a step on each chain
+xsu10p u10p t10 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
+xcu10n bn u10n cap_cmim w=1.40u l=1.40u  $ half a step on each chain
+xsu10n u10n t10 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
+xcu11p ap u11p cap_cmim w=1.45u l=1.45u  $ half a step on each chain
+xsu11p u11p t11 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
+xcu11n an u11n cap_cmim w=1.45u l=1.45u  $ half a step on each chain
+xsu11n u11n t11 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
+xcu12p bp u12p cap_cmim w=1.40u l=1.40u  $ half a step on each chain
+xsu12p u12p h3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
+xcu12n bn u12n cap_cmim w=1.40u l=1.40u  $ half a step on each chain
+xsu12n u12n h3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
+xcu13p ap u13p cap_cmim w=1.45u l=1.45u  $ half a step on each chain
+xsu13p u13p t13 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
+xcu13n an u13n cap_cmim w=1.45u l=1.45u  $ half a step on each chain
+xsu13n u13n t13 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
+xcu14p bp u14p cap_cmim w=1.40u l=1.40u  $ half a step on each chain
+xsu14p u14p t14 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
+xcu14n bn u14n cap_cmim w=1.40u l=1.40u  $ half a step on each chain
+xsu14n u14n t14 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
+xcu15p ap u15p cap_cmim w=1.45u l=1.45u  $ half a step on each chain
+xsu15p u15p t15 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
+xcu15n an u15n cap_cmim w=1.45u l=1.45u  $ half a step on each chain
+xsu15n u15n t15 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
 
 * output wire to the tree
 cwp Y_P VSS 10f  $ wire estimate

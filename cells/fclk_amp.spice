@@ -18,11 +18,11 @@ xmg2n VBN full gate2 VSS sg13_lv_nmos w=1u l=0.13u  $ static gate line, any size
 xmg2p VBN fullb gate2 VDD sg13_lv_pmos w=1u l=0.13u  $ static gate line, any size passes
 xmg2d gate2 fullb VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ holds the second halves off
 
-* stage 1, 24 units
+* gain stage, 24 units
 xmt1a tail1 gate1 VSS VSS sg13_lv_nmos w=4u l=0.5u m=12  $ unit devices, always on
 xmt1b tail1 gate2 VSS VSS sg13_lv_nmos w=4u l=0.5u m=12  $ unit devices, off at half rate
-xmi1p Y_N IN_P tail1 VSS sg13_lv_nmos w=48u l=0.13u ng=12  $ pair
-xmi1n Y_P IN_N tail1 VSS sg13_lv_nmos w=48u l=0.13u ng=12  $ pair
+xmi1p Y_N IN_P tail1 VSS sg13_lv_nmos w=48u l=0.13u ng=12  $ wide for gain on a 300 mVppd input
+xmi1n Y_P IN_N tail1 VSS sg13_lv_nmos w=48u l=0.13u ng=12  $ wide for gain on a 300 mVppd input
 xrs1p VDD m1p VSS rsil w=1u l=65.5u  $ 458 ohm, in the load at half rate only
 xrs1n VDD m1n VSS rsil w=1u l=65.5u  $ 458 ohm, in the load at half rate only
 xmb1p m1p HALF VDD VDD sg13_lv_pmos w=48u l=0.13u ng=6  $ bypass, a few percent of the load

@@ -29,7 +29,7 @@ xap Y_N q1_p sa VSS sg13_lv_nmos w=16u l=0.13u ng=4 $ inputs settle before their
 xan Y_P q1_n sa VSS sg13_lv_nmos w=16u l=0.13u ng=4 $ same as xap
 xbp Y_N q2_p sb VSS sg13_lv_nmos w=16u l=0.13u ng=4 $ same as xap
 xbn Y_P q2_n sb VSS sg13_lv_nmos w=16u l=0.13u ng=4 $ same as xap
-xca sa ckp st VSS sg13_lv_nmos w=40u l=0.13u ng=10 $ 10 uA/um at the clock crossing, as in the latch
+xca sa ckp st VSS sg13_lv_nmos w=40u l=0.13u ng=10 $ about 11 uA/um at the clock crossing at slow_cold
 xcb sb ckn st VSS sg13_lv_nmos w=40u l=0.13u ng=10 $ same as xca
 
 * selector tail, 16 units

@@ -64,3 +64,18 @@ def measure(time, volts, bits, ui, start, stop):
         samples = np.interp(centre + (index + phase) * ui, time, volts)
         openings[n] = samples[ones].min() - samples[~ones].max()
     return float(openings.max()), float(np.count_nonzero(openings > 0) / PHASES)
+
+
+def phase_offset(time, data, clock, ui, start, stop):
+    """Clock crossings against the centre of the data eye, in seconds within (-ui/2, ui/2].
+
+    The data eye centre lies half a UI from the circular mean of the data crossings; positive means
+    the clock crosses after the centre. Both edges of the clock count, so its period must be 2 ui.
+    """
+    data_edges, clock_edges = crossings(time, data, start, stop), crossings(time, clock, start, stop)
+    if data_edges.size < 8 or clock_edges.size < 8:
+        raise ValueError("the data or the clock has too few crossings")
+    data_phase = np.angle(np.exp(2j * np.pi * data_edges / ui).mean())
+    clock_phase = np.angle(np.exp(2j * np.pi * clock_edges / ui).mean())
+    offset = (clock_phase - data_phase) / (2 * np.pi) * ui - ui / 2
+    return float(ui / 2 - (ui / 2 - offset) % ui)

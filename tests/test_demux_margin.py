@@ -15,8 +15,8 @@ def control_block():
     return text[start:end]
 
 
-def pwl(times, first=-1):
-    level = first
+def pwl(times):
+    level = -1
     points = [f"0 {level}"]
     for t in times:
         points.append(f"{t - 5e-12:.4e} {level}")

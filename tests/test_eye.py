@@ -76,3 +76,23 @@ def test_garbled_input_fails(case):
         stop = time[-1] + 1e-9
     with pytest.raises(ValueError):
         eye.measure(time, volts, pattern, UI, start, stop)
+
+
+def square(time, period, delay):
+    return np.where(((time - delay) % period) < period / 2, 1.0, -1.0)
+
+
+@pytest.mark.parametrize("late", [0.0, 60e-12, -90e-12])
+def test_phase_offset_sign_and_size(late):
+    pattern = prbs.prbs7(127)
+    time, data = nrz(np.resize(pattern, 140), 0.2, 20e-12)
+    # data edges sit at 1 ns + k UI, so the eye centre is half a UI after them
+    clock = square(time, 2 * UI, 1e-9 + UI / 2 + late)
+    assert eye.phase_offset(time, data, clock, UI, 2e-9, 50e-9) == pytest.approx(late, abs=3e-12)
+
+
+def test_phase_offset_needs_a_clock():
+    pattern = prbs.prbs7(127)
+    time, data = nrz(np.resize(pattern, 140), 0.2, 20e-12)
+    with pytest.raises(ValueError):
+        eye.phase_offset(time, data, np.ones(time.size), UI, 2e-9, 50e-9)

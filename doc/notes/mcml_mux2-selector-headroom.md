@@ -6,5 +6,5 @@ every clock crossing, the output dipped by 0.15 V there and the differential eye
 (benches/mux2.sp, slow_cold, schematic). The clock devices were widened to 40 um, so they run at
 the latch's current density at the crossing, and the clock buffer was raised to 1.2 mA with its
 loads scaled down to keep its levels. With the latch fixes and a quiet VBN the tail top at the
-crossing is 0.14 V and the eye is 1.04 V at slow_cold. The selector holds no state, so the
+crossing is 0.14 V and the eye is 1.05 V at slow_cold. The selector holds no state, so the
 remaining dip only shapes the bit edges.

@@ -1,0 +1,90 @@
+# Spalatch datasheet
+
+Spalatch moves eight 2.5 Gb/s lanes and one forwarded 1.25 GHz clock between two dies on a silicon
+interposer. Each die runs from 1.2 V (within 5 %) in IHP SG13G2 CMOS and takes a reference current of
+50 uA from the host. The near die serialises a word per lane into a 2.5 Gb/s CML line through a 4:1
+tree of reduced-latch MCML 2:1 multiplexers. The far die samples the line on the forwarded clock, after
+a 4-bit deskew, and deserialises it back to words on its own divided clock.
+
+Every figure on this page comes from a schematic simulation with estimated wire loads, named by its
+bench and corner. No block is drawn yet, so no figure comes from an extracted layout, and no figure
+comes from the model, which is not built yet.
+
+## Operation
+
+The bench supplies 1.25 GHz I and Q clocks (Q 200 ps after I), each through 50 ohm a leg with 50 ps
+edges, and IREF = 50 uA from a source with 1 Mohm and 1 pF in parallel. Every current-mode tail is a
+multiple of one unit device (sg13_lv_nmos, w = 4 um, l = 0.5 um) biased from VBN. The bias block sets
+VBN so that a unit carries 0.55 V over 11 kohm of rsil, so every CML swing I R stays near 0.55 V as
+rsil moves from 0.68 to 1.48 times its typical value. EN = 0 gates every tail of a block, and HALF = 1
+halves the tails and doubles the loads.
+
+Rank 1 samples the ser8to4 outputs on CK625 (from the divider latch that toggles on rank 2's capturing
+edge of I), rank 2 samples on I, and the replica 2:1 cell on Q sends the forwarded clock with its edges
+in the middle of the data eye. On the far die, the first demux12 samples on both edges of the deskewed
+clock, its QE output is retimed on CK625r_a and its QO output on CK625r_b, a quarter of a 625 MHz period
+later.
+
+Until the training logic and the model exist, the lane runs with offset code 0, and its deskew code is
+chosen at each corner (see Lane bench).
+
+## Blocks
+
+| block | function | tail current, typ | bench |
+|---|---|---|---|
+| mcml_latch | clock-under-data latch, 0.55 V swing | 0.4 mA | benches/latch_tail.sp |
+| mcml_ckbuf | local clock buffer, clock CM 0.74 V at 1.14 V | 1.2 mA | benches/latch_tail.sp |
+| mcml_mux2 | reduced-latch 2:1: master latch on D1, master-slave on D2, selector, own mcml_ckbuf | 3.3 mA | benches/mux2.sp, benches/mux2half.sp |
+| mcml_div2 | latch pair in negative feedback, QA and QB a quarter period apart, RST | | benches/div2.sp |
+| ser8to4 | static CMOS 2:1 with retiming latches, rail-to-rail pairs out | 0.15 mA | benches/ser8to4.sp |
+| cml_predrv | predriver, BAL shorts its outputs | 2.05 mA | benches/driver.sp |
+| cml_driver | 6 mA, 50 ohm rsil a leg | 6.3 mA | benches/driver.sp |
+| pad_esd | kit ESD diodes and the microbump, 120 fF | | benches/pad.sp |
+| rx_amp | unterminated CML gain stage with offset_dac | 1.04 mA | benches/rxamp.sp |
+| offset_dac | sign and 5 bits, LSB 2.5 mV input-referred | | benches/rxamp.sp |
+| demux12 | two master-slave latches on CK and CKB, own mcml_ckbuf | 2.8 mA | benches/demux.sp |
+| cml2cmos | MCML to rail-to-rail, self-biased | 0.26 mA | benches/cml2cmos.sp |
+| des4to8 | static CMOS 1:2 with retiming onto one edge | 0.13 mA | benches/des4to8.sp |
+| clk_rx_in | AC-coupled clock input buffer | 1.1 mA | benches/clktree.sp |
+| fclk_amp | forwarded-clock receiver | | benches/deskew.sp |
+| deskew | 15 equal switched cap_cmim units on IB-starved stages | | benches/deskew.sp |
+| bias | VBN from IREF and an rsil replica, IB for the deskew | 0.44 mA | benches/bias.sp |
+| tx_itree, rx_ck1250tree | CML clock trees to eight lanes and the divider | 3.6 mA, 3.0 mA | benches/clktree.sp |
+| tx_qbranch | copy of one I-tree leaf path for the replica cell | | benches/clktree.sp |
+| tx_ck625tree, rx_ck625tree | CMOS clock trees from the dividers to sixteen cells | | benches/clktree.sp |
+
+Tail currents are the blocks' own supply currents at typ from the named bench.
+
+## Ports
+
+Differential nets are NAME_P and NAME_N. EN, HALF, BAL, RST and the codes are CMOS levels. Every
+current-mode block takes VBN from the bias block of its die, just before VDD.
+
+| block | ports |
+|---|---|
+| mcml_latch | D_P D_N CK_P CK_N Q_P Q_N EN HALF VBN VDD VSS |
+| mcml_ckbuf | A_P A_N Y_P Y_N EN HALF VBN VDD VSS |
+| mcml_mux2 | D1_P D1_N D2_P D2_N CK_P CK_N Y_P Y_N EN HALF VBN VDD VSS |
+| mcml_div2 | CK_P CK_N QA_P QA_N QB_P QB_N RST EN HALF VBN VDD VSS |
+| ser8to4 | D0 ... D7 CK CKB O0_P O0_N ... O3_P O3_N VDD VSS |
+| cml_predrv | A_P A_N Y_P Y_N EN HALF BAL VBN VDD VSS |
+| cml_driver | A_P A_N PAD_P PAD_N EN HALF VBN VDD VSS |
+| pad_esd | PAD VDD VSS |
+| rx_amp | IN_P IN_N OS0 ... OS5 Y_P Y_N EN HALF VBN VDD VSS |
+| offset_dac | OS0 ... OS5 I_P I_N VBN VDD VSS |
+| demux12 | D_P D_N CK_P CK_N QE_P QE_N QO_P QO_N EN HALF VBN VDD VSS |
+| cml2cmos | A_P A_N Y YB VDD VSS |
+| des4to8 | A0 ... A3 CK CKB Q0 ... Q7 VDD VSS |
+| clk_rx_in | IN_P IN_N Y_P Y_N EN VBN VDD VSS |
+| fclk_amp | IN_P IN_N Y_P Y_N EN HALF VBN VDD VSS |
+| deskew | A_P A_N DS0 ... DS3 IB Y_P Y_N EN VDD VSS |
+| bias | IREF EN VBN IB VDD VSS |
+| tx_itree, rx_ck1250tree | CK_P CK_N L0_P L0_N ... L7_P L7_N DIV_P DIV_N EN HALF VBN VDD VSS |
+| tx_qbranch | CK_P CK_N REP_P REP_N EN HALF VBN VDD VSS |
+| tx_ck625tree | QA_P QA_N L0A_P L0A_N L0B_P L0B_N ... L7B_P L7B_N DIV_P DIV_N EN VDD VSS |
+| rx_ck625tree | QA_P QA_N QB_P QB_N LA0_P LA0_N ... LA7_N LB0_P ... LB7_N DIV_P DIV_N EN VDD VSS |
+
+The architecture lists HALF on the bias block as well. In this design every block halves its own tail
+and doubles its own load, so the bias block takes no HALF.
+
+LANE_SECTION

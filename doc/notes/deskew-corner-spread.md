@@ -1,0 +1,12 @@
+# deskew: step spread over corners
+
+An early version gave a range of 109 ps at fast and steps up to 18.5 ps at slow_cold, a spread of
+2.0 between the two where cmim, IB and supply alone give about 1.35. Two faults were found. The
+converter had 4 um PMOS diodes at 240 uA, whose drains fell to 0.3 V at slow_cold, so the input pair
+left saturation and the first starved node never finished its swing at high codes. And a unit on one
+chain skewed the two outputs, so the first unit of each pair weighed up to 20 % more than the
+second. The converter diodes are now 12 um with 16 tail fingers (320 uA), the reference and every
+tail or starve finger are 0.25 um long, each unit is split into two half units, one on each chain,
+and weak cross-coupled inverters tie the chains. The spread is now 1.73 (slow_cold to fast_hot). The
+rest of it is not explained yet, and the margins are thin (range 121.2 ps at fast_hot, largest step
+15.7 ps at slow_cold).

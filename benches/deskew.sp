@@ -69,7 +69,7 @@ while code < 16
   alter vds1 = supply*(floor(code/2) - 2*floor(code/4))
   alter vds2 = supply*(floor(code/4) - 2*floor(code/8))
   alter vds3 = supply*floor(code/8)
-  tran 5p 3.3n
+  tran 4p 2.8n
   let vin = v(inp) - v(inn)
   let vout = v(yp) - v(yn)
 

@@ -11,7 +11,7 @@ xmpn vnb IB VDD VDD sg13_lv_pmos w=1u l=0.25u  $ 20 uA into the nmos reference
 xmnd vnb vnb VSS VSS sg13_lv_nmos w=0.5u l=0.25u  $ nmos reference diode
 xmne vnb enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ parks the nmos bias in idle
 
-* cml to cmos, both senses, starved by the tail
+* cml to cmos, both senses, starved by its tail
 xot1 tail1 vnb VSS VSS sg13_lv_nmos w=8u l=0.25u ng=16  $ 16 fingers of the reference, 320 uA
 xoi1p d1p A_P tail1 VSS sg13_lv_nmos w=8u l=0.13u ng=4  $ switches fully on a partly switched input
 xoi1n d1n A_N tail1 VSS sg13_lv_nmos w=8u l=0.13u ng=4  $ switches fully on a partly switched input
@@ -47,6 +47,10 @@ xmonp on bn VDD VDD sg13_lv_pmos w=2u l=0.13u  $ small gate on the slow node
 xmonn on bn VSS VSS sg13_lv_nmos w=1u l=0.13u  $ small gate on the slow node
 
 * cross coupling
+xmxap rn rp VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ weak, only aligns the two chains
+xmxan rn rp VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ weak, only aligns the two chains
+xmxbp rp rn VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ weak, only aligns the two chains
+xmxbn rp rn VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ weak, only aligns the two chains
 xmxcp on op VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ weak, only aligns the two chains
 xmxcn on op VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ weak, only aligns the two chains
 xmxdp op on VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ weak, only aligns the two chains
@@ -60,9 +64,9 @@ xmdpn Y_P on VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ drives the tree input and
 
 * idle levels
 xparkap ap enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ keeps the fast inverters out of crowbar
-xparkan an enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ keeps the fast inverters out of crowbar
+xparkan an EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ the N chain idles high so the cross-coupled pairs agree
 xparkbp bp enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ keeps the fast inverters out of crowbar
-xparkbn bn enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ keeps the fast inverters out of crowbar
+xparkbn bn EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ the N chain idles high so the cross-coupled pairs agree
 
 * code decode
 xmh1a h1bx DS2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u  $ minimum logic
@@ -90,7 +94,8 @@ xmd1n d1b DS1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ minimum logic
 xmd3p d3b DS3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u  $ minimum logic
 xmd3n d3b DS3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ minimum logic
 
-* thermometer, unit k = 4a + b is on for code >= k, that is h(a+1) or (h(a) and l(b))
+* thermometer
+* Unit k = 4a + b is on for code >= k, which is h(a+1) or (h(a) and l(b)).
 xmt1a t1 h1b VDD VDD sg13_lv_pmos w=0.5u l=0.13u  $ minimum logic
 xmt1b t1 l1b VDD VDD sg13_lv_pmos w=0.5u l=0.13u  $ minimum logic
 xmt1c t1 h1b t1x VSS sg13_lv_nmos w=0.3u l=0.13u  $ minimum logic
@@ -152,7 +157,7 @@ xmt15b t15 l3b t15x VDD sg13_lv_pmos w=0.5u l=0.13u  $ minimum logic
 xmt15c t15 h3b VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ minimum logic
 xmt15d t15 l3b VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ minimum logic
 
-* switched units, one switch each so that every unit loads its node alike
+* switched units, a half step on each chain so that the chains stay aligned
 xcu1p ap u1p cap_cmim w=1.45u l=1.45u  $ half a step on each chain
 xsu1p u1p t1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
 xcu1n an u1n cap_cmim w=1.45u l=1.45u  $ half a step on each chain

@@ -1,6 +1,8 @@
 """Deskew code choice from the deskew block's delay table and the measured sampling phase."""
 import numpy as np
 
+from lane import eye
+
 
 def choose_deskew(residue, delays, current, ui):
     """The code that brings the clock closest to the eye centre.
@@ -29,3 +31,23 @@ def read_table(path):
     if sorted(table) != list(range(16)):
         raise ValueError(f"{path}: the table must give codes 0 to 15 once each")
     return np.array([table[code] for code in range(16)])
+
+
+def sweep_residues(time, data, clock, ui, data_window, segments):
+    """Clock offset from the data eye centre in each time segment of a code sweep.
+
+    The data path does not depend on the code, so its crossings are taken over data_window; the
+    clock's crossings are taken in each (start, stop) segment.
+    """
+    data_edges = eye.crossings(time, data, *data_window)
+    if data_edges.size < 8:
+        raise ValueError("the data has too few crossings")
+    centre = np.angle(np.exp(2j * np.pi * data_edges / ui).mean()) / (2 * np.pi) * ui + ui / 2
+    residues = []
+    for start, stop in segments:
+        edges = eye.crossings(time, clock, start, stop)
+        if edges.size < 4:
+            raise ValueError(f"the clock has too few crossings between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+        phase = np.angle(np.exp(2j * np.pi * edges / ui).mean()) / (2 * np.pi) * ui
+        residues.append(float(ui / 2 - (ui / 2 - (phase - centre)) % ui))
+    return np.array(residues)

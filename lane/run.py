@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lane import energy, eye, prbs, waves
+from lane import codes, energy, eye, prbs, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -34,6 +34,10 @@ T_RELEASE = 27.55e-9
 T_FIRST_WORD_EDGE = 28.65e-9
 T_MAX_STEP = 20e-12
 T_COMPARE = 40e-9
+
+# deskew sweep: one code every 3.2 ns from 24 ns, after the far bias has settled
+T_SWEEP = 24e-9
+T_SEGMENT = 3.2e-9
 WORDS_COMPARED = 33
 T_STOP = T_COMPARE + (WORDS_COMPARED + 1) * WORD
 WORDS_SENT = int(T_STOP / WORD) + 4
@@ -103,6 +107,38 @@ def check_word_clock(time, clock, vdd):
         raise ValueError(f"the near word clock is {late[np.argmax(np.abs(late))] * 1e9:.2f} ns off the word sources' timing")
 
 
+def timing_stimulus(folder, vdd):
+    """Sources of the deskew sweep: PRBS7 on the data line, the clock in its eye centre, codes 0 to 15."""
+    stop = T_SWEEP + 16 * T_SEGMENT
+    data = prbs.prbs7(int(stop / UI) + 2)
+    leg_p, leg_n = aggressor_pwl(data, 150e-12, vdd)
+    clock = np.resize([1, 0], data.size)
+    clock_p, clock_n = aggressor_pwl(clock, 150e-12 + UI / 2, vdd)
+    lines = [f".tran 2p {stop:.4e} 0 {T_MAX_STEP:.4e} uic", f"vdata_p data_p_src 0 pwl({leg_p})", f"vdata_n data_n_src 0 pwl({leg_n})",
+             f"vclock_p clock_p_src 0 pwl({clock_p})", f"vclock_n clock_n_src 0 pwl({clock_n})"]
+    for bit in range(4):
+        points = ["0 0"]
+        for code in range(1, 16):
+            at = T_SWEEP + code * T_SEGMENT
+            before, after = vdd * ((code - 1) >> bit & 1), vdd * (code >> bit & 1)
+            points.append(f"{at - 20e-12:.5e} {before} {at + 20e-12:.5e} {after}")
+        lines.append(f"vds{bit} ds{bit} 0 pwl({' '.join(points)})")
+    (folder / "timing_stimulus.spice").write_text("\n".join(lines) + "\n")
+
+
+def sweep_deskew(folder, header, netlist, vdd, environment):
+    """Run benches/rxtiming.sp and return the code nearest the eye centre, its offset, and every offset."""
+    link(folder, header, netlist)
+    (folder / "rxtiming.sp").write_text((ROOT / "benches/rxtiming.sp").read_text().replace("$ROOT", str(ROOT)))
+    timing_stimulus(folder, vdd)
+    simulate(folder, "rxtiming.sp", environment)
+    time, columns = waves.read(folder / "rxtiming.txt", ["ra", "rck"])
+    segments = [(T_SWEEP + (code + 0.25) * T_SEGMENT, T_SWEEP + (code + 1) * T_SEGMENT - 50e-12) for code in range(16)]
+    residues = codes.sweep_residues(time, columns["ra"], columns["rck"], UI, (T_SWEEP, time[-1]), segments)
+    best = int(np.argmin(np.abs(residues)))
+    return best, residues[best], residues
+
+
 def rx_orders():
     """The bit orders the far die can come up in: each of its three 1:2 stages may start on either phase.
 
@@ -162,7 +198,7 @@ def clock_offset_ps(time, tx, txck, start, stop):
 
 def measure(folder, vdd):
     figures = {}
-    time, analog = waves.read(folder / "lane_analog.txt", ["tx", "rx", "txck", "itx", "itxc", "irx", "irxc"])
+    time, analog = waves.read(folder / "lane_analog.txt", ["tx", "rx", "txck", "itx", "itxc", "irx", "irxc", "ra", "rck"])
     word_time, word_columns = waves.read(folder / "lane_words.txt", ["v(fck312)", "v(ck312)", *(f"v(q{k})" for k in range(8))])
     check_word_clock(word_time, word_columns["v(ck312)"], vdd)
     words, undecided = received_words(word_time, word_columns, vdd, T_COMPARE)
@@ -180,6 +216,7 @@ def measure(folder, vdd):
         figures[f"power_{name[1:]}_mw"] = energy.per_bit(time, {name: supplies[name]}, T_COMPARE, stop, 1.0) * 1e3
     figures["tx_pad_errors"] = tx_pad_errors(time, analog["tx"], T_COMPARE, stop)
     figures["clock_offset_ps"] = clock_offset_ps(time, analog["tx"], analog["txck"], T_COMPARE, stop)
+    figures["sampling_offset_ps"] = eye.phase_offset(time, analog["ra"], analog["rck"], UI, T_COMPARE, stop) * 1e12
     return figures
 
 
@@ -195,25 +232,29 @@ def netlist_text(standins):
     return "\n".join(parts)
 
 
-def prepare(folder, header, netlist, vdd, deskew_code):
+def link(folder, header, netlist):
     folder.mkdir(parents=True, exist_ok=True)
     for name, source in (("header.spice", header), ("cells.spice", netlist)):
         target = folder / name
         if target.resolve() != Path(source).resolve():
             target.unlink(missing_ok=True)
             target.symlink_to(Path(source).resolve())
+
+
+def prepare(folder, header, netlist, vdd, deskew_code):
+    link(folder, header, netlist)
     (folder / "stdcells.spice").write_text(f".include {STDCELLS}\n")
     (folder / "lane.sp").write_text((ROOT / "benches/lane.sp").read_text().replace("$ROOT", str(ROOT)))
     stimulus(folder, vdd, deskew_code)
 
 
-def simulate(folder, environment):
-    done = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+def simulate(folder, deck, environment):
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True)
     log = done.stdout + done.stderr
-    (folder / "lane.log").write_text(log)
+    (folder / f"{Path(deck).stem}.log").write_text(log)
     trouble = re.findall(r"(?m)^.*(?:\bError\b|\berror:|Timestep too small|simulation\(s\) aborted|Unable to open).*$", log)
     if done.returncode != 0 or trouble:
-        raise RuntimeError(f"ngspice failed in {folder}: {(trouble or [f'exit {done.returncode}'])[0].strip()[:200]}")
+        raise RuntimeError(f"ngspice failed in {folder}/{deck}: {(trouble or [f'exit {done.returncode}'])[0].strip()[:200]}")
 
 
 def main():
@@ -221,7 +262,7 @@ def main():
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--dir")
     parser.add_argument("--standin", default="", help="blocks to replace by behavioural stand-ins, comma-separated")
-    parser.add_argument("--deskew", type=int, default=8)
+    parser.add_argument("--deskew", type=int, help="deskew code; by default it is chosen by a sweep at the corner")
     args = parser.parse_args()
     standins = [name for name in args.standin.split(",") if name]
 
@@ -244,14 +285,20 @@ def main():
         ngrun.spiceinit(folder)
         environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2"}
 
-    prepare(folder, header, netlist, vdd, args.deskew)
     try:
-        simulate(folder, environment)
-        figures = measure(folder, vdd)
+        figures = {}
+        code = args.deskew
+        if code is None:
+            code, residue, residues = sweep_deskew(folder / "sweep", header, netlist, vdd, environment)
+            figures["sweep_offset_ps"] = residue * 1e12
+            (folder / "sweep" / "offsets.txt").write_text("".join(f"{n} {value * 1e12:.2f}\n" for n, value in enumerate(residues)))
+        prepare(folder, header, netlist, vdd, code)
+        simulate(folder, "lane.sp", environment)
+        figures |= measure(folder, vdd)
     except (RuntimeError, ValueError, FileNotFoundError) as error:
         sys.stderr.write(f"lane: {error}\n")
         return 1
-    figures["deskew_code"] = args.deskew
+    figures["deskew_code"] = code
     figures["offset_code"] = 0
     figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     for name, value in figures.items():

@@ -1,0 +1,106 @@
+import numpy as np
+import pytest
+
+from lane import prbs, run
+
+VDD = 1.2
+
+
+def words_in_order(order, count=40, offset=17):
+    """Words as the far die's registers would hold them when the serial stream comes up in this order."""
+    stream = np.resize(np.roll(run.PERIOD, -offset), 8 * count)
+    words = np.zeros((count, 8), dtype=np.int8)
+    for place, register in enumerate(order):
+        words[:, register] = stream[place::8]
+    return words
+
+
+@pytest.mark.parametrize("index", range(8))
+def test_every_bit_order_is_found(index):
+    order = run.rx_orders()[index]
+    errors, bits, found = run.compare_words(words_in_order(order), 0)
+    assert (errors, bits, found) == (0, 320, index)
+
+
+def test_orders_are_distinct_permutations():
+    orders = run.rx_orders()
+    assert len({tuple(order) for order in orders}) == 8
+    assert all(sorted(order) == list(range(8)) for order in orders)
+
+
+def test_flipped_and_undecided_bits_count():
+    words = words_in_order(run.rx_orders()[3])
+    words[5, 2] ^= 1
+    words[20, 7] ^= 1
+    assert run.compare_words(words, 1)[0] == 3
+
+
+def clock_and_registers(words, period=3.2e-9, first=10e-9, step=10e-12):
+    time = np.arange(0, first + (len(words) + 1) * period, step)
+    clock = np.where(((time - first) % period) < period / 2, VDD, 0.0)
+    clock[time < first] = 0.0
+    columns = {"v(fck312)": clock}
+    index = np.clip(((time - first - 0.3e-9) // period).astype(int), -1, len(words) - 1)
+    for register in range(8):
+        value = np.where(index >= 0, words[np.maximum(index, 0), register], 0)
+        columns[f"v(q{register})"] = VDD * value.astype(float)
+    return time, columns
+
+
+def test_registers_are_read_before_each_edge():
+    words = words_in_order(run.rx_orders()[0], count=run.WORDS_COMPARED + 4)
+    time, columns = clock_and_registers(words)
+    read, undecided = run.received_words(time, columns, VDD, 11e-9)
+    assert undecided == 0
+    assert np.array_equal(read, words[:run.WORDS_COMPARED])
+
+
+def test_mid_level_register_is_undecided():
+    words = words_in_order(run.rx_orders()[0], count=run.WORDS_COMPARED + 4)
+    time, columns = clock_and_registers(words)
+    columns["v(q4)"] = np.full(time.size, VDD / 2)
+    assert run.received_words(time, columns, VDD, 11e-9)[1] == run.WORDS_COMPARED
+
+
+def test_too_few_word_clock_edges_fail():
+    words = words_in_order(run.rx_orders()[0], count=10)
+    time, columns = clock_and_registers(words)
+    with pytest.raises(ValueError):
+        run.received_words(time, columns, VDD, 11e-9)
+
+
+@pytest.mark.parametrize("late, fails", [(0.0, False), (0.5e-9, False), (-0.5e-9, False), (1.0e-9, True), (-1.2e-9, True)])
+def test_word_clock_must_match_the_sources(late, fails):
+    time = np.arange(0, 80e-9, 10e-12)
+    first = run.T_FIRST_WORD_EDGE + late
+    clock = np.where((time >= first) & (((time - first) % run.WORD) < run.WORD / 2), VDD, 0.0)
+    clock[time < run.T_RELEASE] = 0.0
+    if fails:
+        with pytest.raises(ValueError):
+            run.check_word_clock(time, clock, VDD)
+    else:
+        run.check_word_clock(time, clock, VDD)
+
+
+def line(late_clock, flip=()):
+    ui, step = run.UI, 2e-12
+    bits = np.resize(run.PERIOD, 300).copy()
+    bits[list(flip)] ^= 1
+    time = np.arange(0, 1e-9 + 300 * ui, step)
+    index = np.clip(((time - 1e-9) // ui).astype(int), 0, 299)
+    data = np.where(bits[index] == 1, 0.3, -0.3)
+    clock = np.where(((time - 1e-9 - ui / 2 - late_clock) % (2 * ui)) < ui, 0.3, -0.3)
+    return time, data, clock
+
+
+@pytest.mark.parametrize("late", [25e-12, -70e-12])
+def test_clock_offset_at_the_tx_pad(late):
+    time, data, clock = line(late)
+    assert run.clock_offset_ps(time, data, clock, 5e-9, 110e-9) == pytest.approx(late * 1e12, abs=3)
+
+
+def test_tx_pad_errors_counts_wrong_bits():
+    time, data, _ = line(0.0)
+    assert run.tx_pad_errors(time, data, 5e-9, 110e-9) == 0
+    time, data, _ = line(0.0, flip=(60, 61, 200))
+    assert run.tx_pad_errors(time, data, 5e-9, 110e-9) == 3

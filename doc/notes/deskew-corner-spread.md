@@ -7,6 +7,6 @@ left saturation and the first starved node never finished its swing at high code
 chain skewed the two outputs, so the first unit of each pair weighed up to 20 % more than the
 second. The converter diodes are now 12 um with 16 tail fingers (320 uA), the reference and every
 tail or starve finger are 0.25 um long, each unit is split into two half units, one on each chain,
-and weak cross-coupled inverters tie the chains. The spread is now 1.73 (slow_cold to fast_hot). The
-rest of it is not explained yet, and the margins are thin (range 121.2 ps at fast_hot, largest step
-15.7 ps at slow_cold).
+and weak cross-coupled inverters tie the chains. The spread is now 1.75 (slow_cold to fast_hot). The
+rest of it is not explained yet, and the margins are thin (range 121.3 ps at fast_hot, largest step
+15.94 ps at slow_cold).

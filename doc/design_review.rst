@@ -100,3 +100,47 @@ part is not built yet says so, and its row stays in ``signoff/pending`` until th
      - minor
      - Table corrected.
      - The lane prints its own ``cpu_s``; the README records it with the CI time.
+
+Second review
+-------------
+
+A second reading of the plan found four more cases. They are kept here with what covers them. None of
+them was simulated in that reading; the runs named below are this project's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 25 35
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - C1
+     - The far die's lane logic runs on the forwarded clock, so it never sees EN fall before its clock
+       stops. After wake its dividers may restart in another phase while the logic still believes it
+       is aligned, and words stay rotated.
+     - A realign flag in the far die's logic, set asynchronously by EN low and cleared only when the
+       preamble is found; the model draws new divider phases at every wake.
+     - Not built yet: comes with the logic and the model (``review_far_realign`` in
+       ``signoff/pending``).
+   * - C2
+     - With the forwarded clock held off, the clock pad shows about zero differential, and a latch-pair
+       divider with a balanced clock free-runs, so the far die can start its schedule early.
+     - Park the forwarded clock at a full static differential level, hold the far divider in RST from
+       the host bus until bias and that level are present, then start the clock.
+     - ``benches/div2.sp`` shows the divider free-running at 1.7 to 3.1 GHz on a balanced clock with
+       RST low and standing still with RST high (``selfosc_mhz``). The lane holds both dividers in
+       RST until its clocks run. The host sequence comes with the logic (``review_clock_hold_off``).
+   * - C3
+     - At half speed the UI is 800 ps but the far clock delay stays near its full-speed value, so the
+       latches sample near the data transitions, and halving IB makes the steps too coarse.
+     - Halve the bias of the fixed delay stages only, and give the model delays measured at HALF = 1.
+     - A run of ``benches/deskew.sp`` at typ with IB halved gave 186 ps of range and steps of 6.7 to
+       16.8 ps with 55 ps between rising and falling delays, so halving IB is confirmed unusable. The
+       fix is not built (``review_half_speed_delay``).
+   * - C4
+     - The offset DAC reaches only about 60 mV of a 175 mV eye, so the deskew search at its thresholds
+       sees windows wider than the deskew range and ends off centre.
+     - A coarse DAC range used only by the search, with the threshold stepped outwards until a few
+       codes pass.
+     - Not built yet: comes with the logic and the model (``review_deskew_search_range``).

@@ -18,16 +18,16 @@ XMg2p VBN FULLB TAIL2 VDD sg13_lv_pmos w=8u l=0.13u $ as the first group
 XMg2off TAIL2 FULLB VSS VSS sg13_lv_nmos w=1u l=0.13u $ only holds the gate low
 
 * source termination, 50 ohm a leg in both modes
-XRp VDD PAD_P VSS rsil w=10u l=70u $ 50 ohm, 0.6 mA/um at 6 mA
-XRn VDD PAD_N VSS rsil w=10u l=70u $ 50 ohm, 0.6 mA/um at 6 mA
+XRp VDD PAD_P VSS rsil w=10u l=70u $ 50 ohm, 0.54 mA/um at 5.4 mA
+XRn VDD PAD_N VSS rsil w=10u l=70u $ 50 ohm, 0.54 mA/um at 5.4 mA
 
 * input pair
 XMinp PAD_N A_P COM VSS sg13_lv_nmos w=96u l=0.13u ng=16 $ keeps the tail above 0.25 V at 6 mA, slow_cold
 XMinn PAD_P A_N COM VSS sg13_lv_nmos w=96u l=0.13u ng=16 $ keeps the tail above 0.25 V at 6 mA, slow_cold
 
 * tail, half of it off in half-speed mode
-XMt1 COM TAIL1 VSS VSS sg13_lv_nmos w=4u l=0.5u m=60 $ 60 units, 3 mA
-XMt2 COM TAIL2 VSS VSS sg13_lv_nmos w=4u l=0.5u m=60 $ 60 units, 3 mA
+XMt1 COM TAIL1 VSS VSS sg13_lv_nmos w=4u l=0.5u m=54 $ 54 units, 2.7 mA
+XMt2 COM TAIL2 VSS VSS sg13_lv_nmos w=4u l=0.5u m=54 $ 54 units, 2.7 mA
 
 * Decouple the tail gates locally. Without these caps the predriver and driver close a common-mode
 * loop through VBN that oscillated near 260 MHz at slow_cold.

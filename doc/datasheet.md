@@ -87,4 +87,26 @@ current-mode block takes VBN from the bias block of its die, just before VDD.
 The architecture lists HALF on the bias block as well. In this design every block halves its own tail
 and doubles its own load, so the bias block takes no HALF.
 
-LANE_SECTION
+## Lane bench
+
+`benches/lane.sp` holds one data lane and both dies' clock paths on transistors: both bias blocks,
+the clock inputs, the I, Q-branch, CK625, CK1250r and CK625r trees loaded by the clock inputs of seven
+more lanes (their input devices and estimated wire), the replica clock lane, the channel with both
+aggressor pairs switching PRBS15 from CML-like sources (50 ohm legs, 40 ps edges), the far die's full
+data lane and clock path, and no behavioural stand-in. Eight kit flip-flops (sg13g2_dfrbp_1) launch
+the words on the near die's own 312.5 MHz clock, and kit inverters load des4to8's outputs.
+
+`lane/run.py` runs it at the corner of the sign-off run. The deck starts from zero with the supplies
+ramped in 1 ns, because the operating point of the whole lane does not converge. RST holds both
+dividers until 24.7 ns, and 33 words (264 bits) are compared from 40 ns, searching the PRBS7 alignment
+and the eight bit orders that the far die's three 1:2 stages can start in. The eye is measured at the
+RX pad against the sent bits, and the energy counts the four supplies of the data lane and the clock
+path (bias blocks included) over the compared window.
+
+Before the lane, `benches/rxtiming.sp` sweeps the deskew code at the same corner: the far die's clock
+and data paths with the channel, fed by driver-like bench sources with the clock in the data eye
+centre, step through codes 0 to 15, and the code whose clock edge at the first demux12 lies nearest
+the eye centre of its input is used in the lane. The offset code is 0. Both are stand-ins for the
+codes that the training logic will find on the model, which is not built yet.
+
+LANE_TABLE

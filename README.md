@@ -23,7 +23,35 @@ far die
 
 ## Results
 
-RESULTS_TABLE
+All figures come from schematic simulation with estimated wire loads, in the sign-off run of
+`signoff/spalatch.toml` on this revision (no block is drawn yet, and the model is not built). The
+lane bench prints its figures at each corner; "met" means the locked limit holds.
+
+| row | limit | typ | slow | slow_cold | fast | fast_hot | status |
+|---|---|---|---|---|---|---|---|
+| PRBS7 errors, lane, both aggressors switching | 0 | 0 of 264 | 0 of 264 | no value | 0 of 264 | 0 of 264 | met at typ; open at slow_cold |
+| eye height at the RX pad | >= 250 mV at slow | 556 | 476 | | 556 | 568 | met on the schematic |
+| eye width at the RX pad | >= 0.6 UI at slow | 0.98 | 0.92 | | 0.99 | 0.98 | met on the schematic |
+| energy, one data lane and the whole clock path | <= 30 pJ/bit at typ | 29.8 | 19.4 | | 43.9 | 29.5 | met |
+| driver swing at the driver pad (`driver`) | >= 500 mVppd at slow | | 611 | | | | met |
+| 2:1 cell at half tail, 1.25 Gb/s (`mux2half`) | 0 errors, >= 127 bits | 0 of 155 | 0 of 156 | 0 of 155 | 0 of 155 | 0 of 156 | met |
+| deskew range, code 0 to 15 (`deskew`) | >= 120 ps | 161 | 192 | 212 | 130 | 121 | met |
+| largest deskew step | <= 16 ps | 12.4 | 15.0 | 15.9 | 9.5 | 8.8 | met |
+| smallest deskew step | >= 1 ps | 8.7 | 9.8 | 11.7 | 7.4 | 7.0 | met |
+| forwarded clock against the data eye centre, TX pad | | -2.8 ps | -2.5 ps | | -2.5 ps | -1.6 ps | |
+| clock against the eye centre at the first demux12 | | -82 ps | -7 ps | | +33 ps | +93 ps | |
+| deskew code chosen by the sweep | | 15 | 5 | 8 | 0 | 0 | |
+
+At slow_cold the near bias settles from the cold start of the run only after about 55 ns, so the
+near word clock starts 27 ns later than the word sources expect, and the lane bench stops on its own
+word clock check rather than compare misaligned words. Offset trim, idle power, wake, the model's
+agreement, the logic and its flow are not built yet. Every open row, with its reason, is in
+`signoff/pending`.
+
+The lane bench costs about 44 CPU minutes at typ (2,640 s in the sign-off run, 25,000 time points,
+about 2,600 PSP devices), far over the 10 minutes planned; the deskew sweep before it adds about
+5 minutes. A whole sign-off run takes about 50 minutes on 8 cores, because the five corners of the
+lane run side by side.
 
 The lane bench runs one data lane and both dies' clock paths on transistors, with both aggressor
 pairs switching. Until the training logic and the model exist, the offset code is 0 and the deskew

@@ -38,7 +38,7 @@ chosen at each corner (see Lane bench).
 | mcml_div2 | latch pair in negative feedback, QA and QB a quarter period apart, RST | | benches/div2.sp |
 | ser8to4 | static CMOS 2:1 with retiming latches, rail-to-rail pairs out | 0.15 mA | benches/ser8to4.sp |
 | cml_predrv | predriver, BAL shorts its outputs | 2.05 mA | benches/driver.sp |
-| cml_driver | 6 mA, 50 ohm rsil a leg | 6.3 mA | benches/driver.sp |
+| cml_driver | 108 tail units, 50 ohm rsil a leg | 108 units | benches/driver.sp |
 | pad_esd | kit ESD diodes and the microbump, 120 fF | | benches/pad.sp |
 | rx_amp | unterminated CML gain stage with offset_dac | 1.04 mA | benches/rxamp.sp |
 | offset_dac | sign and 5 bits, LSB 2.5 mV input-referred | | benches/rxamp.sp |
@@ -53,7 +53,7 @@ chosen at each corner (see Lane bench).
 | tx_qbranch | copy of one I-tree leaf path for the replica cell | | benches/clktree.sp |
 | tx_ck625tree, rx_ck625tree | CMOS clock trees from the dividers to sixteen cells | | benches/clktree.sp |
 
-Tail currents are the blocks' own supply currents at typ from the named bench.
+Tail currents are the blocks' own supply currents at typ from the named bench (the driver's as a unit count, since it was trimmed after its bench run).
 
 ## Ports
 
@@ -109,4 +109,31 @@ centre, step through codes 0 to 15, and the code whose clock edge at the first d
 the eye centre of its input is used in the lane. The offset code is 0. Both are stand-ins for the
 codes that the training logic will find on the model, which is not built yet.
 
-LANE_TABLE
+| figure (lane bench, schematic, sign-off run) | typ | slow | fast | fast_hot |
+|---|---|---|---|---|
+| PRBS7 errors (bits compared) | 0 (264) | 0 (264) | 0 (264) | 0 (264) |
+| eye height at the RX pad, mV | 556 | 476 | 556 | 568 |
+| eye width at the RX pad, UI | 0.98 | 0.92 | 0.99 | 0.98 |
+| TX data lane power, mW | 20.9 | 13.2 | 31.4 | 20.2 |
+| TX clock path power, mW | 28.2 | 18.2 | 41.7 | 27.6 |
+| RX data lane power, mW | 12.8 | 8.2 | 19.3 | 12.7 |
+| RX clock path power, mW | 12.6 | 8.8 | 17.4 | 13.1 |
+| energy, pJ/bit | 29.8 | 19.4 | 43.9 | 29.5 |
+| forwarded clock against the data eye centre at the TX pad, ps | -2.8 | -2.5 | -2.5 | -1.6 |
+| deskew code from the sweep | 15 | 5 | 0 | 0 |
+| clock against the eye centre at the first demux12, ps | -82 | -7 | +33 | +93 |
+
+At slow_cold the run stops on its word clock check: the near bias settles from the cold start only
+after about 55 ns, and the word clock starts 27 ns late. Note that the far clock path is longer than
+the plan's one UI (doc/notes/deskew-fixed-delay.md), so the best code at typ is the last one and the
+clock still sits 82 ps before the eye centre. The eye figures are on the schematic 2:1 cell; the
+specification binds them with the extracted cell, which is not drawn yet.
+
+![RX pad eye at slow](plots/rx_eye_slow.png)
+
+## Channel
+
+The interposer channel (doc/channel.md) loses 2.5 dB at 1.25 GHz with 100 ohm references and 120 fF
+at each pad, and each neighbour pair couples at -26 dB far end (benches/channel.sp, typ).
+
+![channel loss and coupling](plots/channel_loss.png)

@@ -48,14 +48,15 @@ word clock check rather than compare misaligned words. Offset trim, idle power, 
 agreement, the logic and its flow are not built yet. Every open row, with its reason, is in
 `signoff/pending`.
 
-The lane bench costs about 44 CPU minutes at typ (2,640 s in the sign-off run, 25,000 time points,
-about 2,600 PSP devices), far over the 10 minutes planned; the deskew sweep before it adds about
-5 minutes. A whole sign-off run takes about 50 minutes on 8 cores, because the five corners of the
+The lane bench costs about 45 CPU minutes at typ (2,680 s in the sign-off run; about 2,600 PSP
+devices and 25,000 time points in a run of `make lane`), far over the 10 minutes planned, and the
+deskew sweep before it adds about 5 minutes. A whole sign-off run takes about 50 minutes on 8 cores, because the five corners of the
 lane run side by side.
 
 The lane bench runs one data lane and both dies' clock paths on transistors, with both aggressor
 pairs switching. Until the training logic and the model exist, the offset code is 0 and the deskew
-code is chosen at the corner from a sweep of the deskew block (see the datasheet). A transient run
+code is chosen at the corner by a sweep of the code on the far die (benches/rxtiming.sp, see the
+datasheet). A transient run
 proves no low error rate: ngspice's devices are silent in transient, and the count of bits compared
 is given with every error figure.
 
@@ -71,7 +72,7 @@ make test            # the project's tests
 
 `make lane CORNER=slow` runs another corner, `make bench NGSPICE_DECK=benches/deskew.sp CORNER=fast`
 runs one block bench, and `make lane-standin` runs the same lane deck on behavioural stand-ins of every
-block (standin/), a quick check of the bench that is never signed off.
+block (standin/), a check of the bench itself that is never signed off.
 
 ## Sign-off
 

@@ -8,3 +8,10 @@ two starved nodes, the fast inverters between them and the output drivers each c
 this process. Clock minus data is then about 510 ps at code 0 and 670 ps at code 15, so no code
 centres the clock at typ. Versions with fewer or lighter stages took 260 to 310 ps at typ, and
 the one of them run at every corner missed both corner limits. This is not fixed.
+
+In the lane's own deskew sweep (benches/rxtiming.sp, typ, schematic) the best code is the last one,
+15, with the clock 77 ps before the eye centre at the first demux12, and the lane run at that code
+measured 82 ps. Fixed cap_cmim of about 17 steps on the two starved nodes of each chain moved the best
+code to 5, but the sweep's range from code 0 to 15 fell from 157 to 112 ps, below the 120 ps limit;
+with about 8 steps the deskew bench gave 136 ps of range at typ and the best code was again 15. The
+fixed caps were therefore left out, and the typ sampling offset stays open.

@@ -20,7 +20,8 @@ part is not built yet says so, and its row stays in ``signoff/pending`` until th
      - serious
      - dV = 0.55 V, clock CM 0.70 to 0.75 V from the common-mode rsil of ``mcml_ckbuf``.
      - ``benches/latch_tail.sp`` prints ``tail_share`` (tail current at the crossing over its settled
-       value), run at slow_cold and typ (datasheet, latch table); the lane's PRBS rows.
+       value), run at slow_cold (0.913) and typ (0.947), in the datasheet's block bench table; the lane's
+       PRBS rows.
    * - R2
      - The far die's EN, RST and HALF could only come from logic on the forwarded clock, which stops
        in idle, so the far die never wakes.

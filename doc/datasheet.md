@@ -131,6 +131,20 @@ specification binds them with the extracted cell, which is not drawn yet.
 
 ![RX pad eye at slow](plots/rx_eye_slow.png)
 
+## Block bench figures
+
+| figure | bench | typ | slow | slow_cold | fast |
+|---|---|---|---|---|---|
+| latch tail current at the clock crossing, share of settled | benches/latch_tail.sp | 0.947 | | 0.913 | |
+| latch tail top at the clock crossing, V | benches/latch_tail.sp | 0.282 | | 0.154 | |
+| rank 1 to rank 2 setup / hold at rank 2's clock pins, ps | benches/muxtree.sp | 155 / 641 | 711 / 85 | | 331 / 466 |
+| second-stage demux12 setup / hold, worst cell, ps | benches/demux.sp | 450 / 323 | 624 / 128 | | 327 / 458 |
+| clock tree skew, worst tree, ps | benches/clktree.sp | 1.4 | 2.0 | | 1.0 |
+| clock tree 20-80 % slew at the farthest load, worst tree, ps | benches/clktree.sp | 128 | 169 | | 95 |
+
+All are schematic runs of the named bench. At slow the rank-2 hold measured at its clock pins leaves
+only about 25 ps at its latches, which is open (signoff/pending, rank_timing_slow).
+
 ## Channel
 
 The interposer channel (doc/channel.md) loses 2.5 dB at 1.25 GHz with 100 ohm references and 120 fF

@@ -25,11 +25,11 @@ vrstb RSTB 0 pwl(0 0 0.7n 0 0.75n {vdd})
 * one bias block a die
 iref IREF 0 {50u*iref_scale}
 rref IREF 0 1meg
-xbias IREF EN VBN IB VDD 0 bias
+xbias IREF EN HALF VBN IB VDD 0 bias
 rib VDD IB 10k
 ireff IREFF 0 {50u*iref_scale}
 rreff IREFF 0 1meg
-xbiasf IREFF EN VBNF IBF VDD 0 bias
+xbiasf IREFF EN HALF VBNF IBF VDD 0 bias
 ribf VDD IBF 10k
 
 * I and Q clocks, 600 mVppd from 50 ohm legs, 50 ps edges, Q 200 ps behind I
@@ -41,85 +41,85 @@ rip ip CKI_P 50
 rin in CKI_N 50
 rqp qp CKQ_P 50
 rqn qn CKQ_N 50
-xcki CKI_P CKI_N ci_p ci_n EN VBN VDD 0 clk_rx_in
-xckr CKI_P CKI_N cr_p cr_n EN VBNF VDD 0 clk_rx_in
-xckq CKQ_P CKQ_N cq_p cq_n EN VBN VDD 0 clk_rx_in
+xcki CKI_P CKI_N ci_p ci_n VBN VDD 0 clk_rx_in
+xckr CKI_P CKI_N cr_p cr_n VBNF VDD 0 clk_rx_in
+xckq CKQ_P CKQ_N cq_p cq_n VBN VDD 0 clk_rx_in
 
 * near die I tree, lane 0 a real rank-2 cell, the divider on its own leaf
 xitree ci_p ci_n i0_p i0_n i1_p i1_n i2_p i2_n i3_p i3_n i4_p i4_n i5_p i5_n i6_p i6_n i7_p i7_n
-+ idiv_p idiv_n EN HALF VBN VDD 0 tx_itree
-xrank2 VDD 0 0 VDD i0_p i0_n r2_p r2_n EN HALF VBN VDDL 0 mcml_mux2
-xli1 i1_p i1_n li1_p li1_n EN HALF VBN VDDL 0 mcml_ckbuf
-xli2 i2_p i2_n li2_p li2_n EN HALF VBN VDDL 0 mcml_ckbuf
-xli3 i3_p i3_n li3_p li3_n EN HALF VBN VDDL 0 mcml_ckbuf
-xli4 i4_p i4_n li4_p li4_n EN HALF VBN VDDL 0 mcml_ckbuf
-xli5 i5_p i5_n li5_p li5_n EN HALF VBN VDDL 0 mcml_ckbuf
-xli6 i6_p i6_n li6_p li6_n EN HALF VBN VDDL 0 mcml_ckbuf
-xli7 i7_p i7_n li7_p li7_n EN HALF VBN VDDL 0 mcml_ckbuf
-xdivn idiv_p idiv_n c625_p c625_n c625q_p c625q_n RST EN HALF VBN VDD 0 mcml_div2
-xc625qload c625q_p c625q_n nqa nqb VDDL 0 cml2cmos
++ idiv_p idiv_n HALF VBN VDD 0 tx_itree
+xrank2 VDD 0 0 VDD i0_p i0_n r2_p r2_n HALF VBN VDDL 0 mcml_mux2
+xli1 i1_p i1_n li1_p li1_n HALF VBN VDDL 0 mcml_ckbuf
+xli2 i2_p i2_n li2_p li2_n HALF VBN VDDL 0 mcml_ckbuf
+xli3 i3_p i3_n li3_p li3_n HALF VBN VDDL 0 mcml_ckbuf
+xli4 i4_p i4_n li4_p li4_n HALF VBN VDDL 0 mcml_ckbuf
+xli5 i5_p i5_n li5_p li5_n HALF VBN VDDL 0 mcml_ckbuf
+xli6 i6_p i6_n li6_p li6_n HALF VBN VDDL 0 mcml_ckbuf
+xli7 i7_p i7_n li7_p li7_n HALF VBN VDDL 0 mcml_ckbuf
+xdivn idiv_p idiv_n c625_p c625_n c625q_p c625q_n RST HALF VBN VDD 0 mcml_div2
+xc625qload c625q_p c625q_n nqa nqb EN VDDL 0 cml2cmos
 
 * Q branch and the replica cell
-xqbranch cq_p cq_n q_p q_n EN HALF VBN VDD 0 tx_qbranch
-xreplica VDD 0 0 VDD q_p q_n rp_p rp_n EN HALF VBN VDDL 0 mcml_mux2
+xqbranch cq_p cq_n q_p q_n HALF VBN VDD 0 tx_qbranch
+xreplica VDD 0 0 VDD q_p q_n rp_p rp_n HALF VBN VDDL 0 mcml_mux2
 
 * CK625 tree, lane 0 two real rank-1 cells
 xk625 c625_p c625_n
 + k0a_p k0a_n k0b_p k0b_n k1a_p k1a_n k1b_p k1b_n k2a_p k2a_n k2b_p k2b_n k3a_p k3a_n k3b_p k3b_n
 + k4a_p k4a_n k4b_p k4b_n k5a_p k5a_n k5b_p k5b_n k6a_p k6a_n k6b_p k6b_n k7a_p k7a_n k7b_p k7b_n
 + kw_p kw_n EN VDD 0 tx_ck625tree
-xrank1a VDD 0 0 VDD k0a_p k0a_n r1a_p r1a_n EN HALF VBN VDDL 0 mcml_mux2
-xrank1b VDD 0 0 VDD k0b_p k0b_n r1b_p r1b_n EN HALF VBN VDDL 0 mcml_mux2
-xlk1a k1a_p k1a_n lk1a_p lk1a_n EN HALF VBN VDDL 0 mcml_ckbuf
-xlk1b k1b_p k1b_n lk1b_p lk1b_n EN HALF VBN VDDL 0 mcml_ckbuf
-xlk2a k2a_p k2a_n lk2a_p lk2a_n EN HALF VBN VDDL 0 mcml_ckbuf
-xlk2b k2b_p k2b_n lk2b_p lk2b_n EN HALF VBN VDDL 0 mcml_ckbuf
-xlk3a k3a_p k3a_n lk3a_p lk3a_n EN HALF VBN VDDL 0 mcml_ckbuf
-xlk3b k3b_p k3b_n lk3b_p lk3b_n EN HALF VBN VDDL 0 mcml_ckbuf
-xlk4a k4a_p k4a_n lk4a_p lk4a_n EN HALF VBN VDDL 0 mcml_ckbuf
-xlk4b k4b_p k4b_n lk4b_p lk4b_n EN HALF VBN VDDL 0 mcml_ckbuf
-xlk5a k5a_p k5a_n lk5a_p lk5a_n EN HALF VBN VDDL 0 mcml_ckbuf
-xlk5b k5b_p k5b_n lk5b_p lk5b_n EN HALF VBN VDDL 0 mcml_ckbuf
-xlk6a k6a_p k6a_n lk6a_p lk6a_n EN HALF VBN VDDL 0 mcml_ckbuf
-xlk6b k6b_p k6b_n lk6b_p lk6b_n EN HALF VBN VDDL 0 mcml_ckbuf
-xlk7a k7a_p k7a_n lk7a_p lk7a_n EN HALF VBN VDDL 0 mcml_ckbuf
-xlk7b k7b_p k7b_n lk7b_p lk7b_n EN HALF VBN VDDL 0 mcml_ckbuf
+xrank1a VDD 0 0 VDD k0a_p k0a_n r1a_p r1a_n HALF VBN VDDL 0 mcml_mux2
+xrank1b VDD 0 0 VDD k0b_p k0b_n r1b_p r1b_n HALF VBN VDDL 0 mcml_mux2
+xlk1a k1a_p k1a_n lk1a_p lk1a_n HALF VBN VDDL 0 mcml_ckbuf
+xlk1b k1b_p k1b_n lk1b_p lk1b_n HALF VBN VDDL 0 mcml_ckbuf
+xlk2a k2a_p k2a_n lk2a_p lk2a_n HALF VBN VDDL 0 mcml_ckbuf
+xlk2b k2b_p k2b_n lk2b_p lk2b_n HALF VBN VDDL 0 mcml_ckbuf
+xlk3a k3a_p k3a_n lk3a_p lk3a_n HALF VBN VDDL 0 mcml_ckbuf
+xlk3b k3b_p k3b_n lk3b_p lk3b_n HALF VBN VDDL 0 mcml_ckbuf
+xlk4a k4a_p k4a_n lk4a_p lk4a_n HALF VBN VDDL 0 mcml_ckbuf
+xlk4b k4b_p k4b_n lk4b_p lk4b_n HALF VBN VDDL 0 mcml_ckbuf
+xlk5a k5a_p k5a_n lk5a_p lk5a_n HALF VBN VDDL 0 mcml_ckbuf
+xlk5b k5b_p k5b_n lk5b_p lk5b_n HALF VBN VDDL 0 mcml_ckbuf
+xlk6a k6a_p k6a_n lk6a_p lk6a_n HALF VBN VDDL 0 mcml_ckbuf
+xlk6b k6b_p k6b_n lk6b_p lk6b_n HALF VBN VDDL 0 mcml_ckbuf
+xlk7a k7a_p k7a_n lk7a_p lk7a_n HALF VBN VDDL 0 mcml_ckbuf
+xlk7b k7b_p k7b_n lk7b_p lk7b_n HALF VBN VDDL 0 mcml_ckbuf
 xword312 ck312 ck312b kw_n ck312b RSTB VDDL 0 sg13g2_dfrbp_1
 
 * far die CK1250r tree, fed here from a clock input cell in place of the deskew, lane 0 a real demux12
 xrtree cr_p cr_n e0_p e0_n e1_p e1_n e2_p e2_n e3_p e3_n e4_p e4_n e5_p e5_n e6_p e6_n e7_p e7_n
 + rdiv_p rdiv_n EN HALF VBNF VDD 0 rx_ck1250tree
-xdemux1 VDD 0 e0_p e0_n qe_p qe_n qo_p qo_n EN HALF VBNF VDDL 0 demux12
-xle1 e1_p e1_n le1_p le1_n EN HALF VBNF VDDL 0 mcml_ckbuf
-xle2 e2_p e2_n le2_p le2_n EN HALF VBNF VDDL 0 mcml_ckbuf
-xle3 e3_p e3_n le3_p le3_n EN HALF VBNF VDDL 0 mcml_ckbuf
-xle4 e4_p e4_n le4_p le4_n EN HALF VBNF VDDL 0 mcml_ckbuf
-xle5 e5_p e5_n le5_p le5_n EN HALF VBNF VDDL 0 mcml_ckbuf
-xle6 e6_p e6_n le6_p le6_n EN HALF VBNF VDDL 0 mcml_ckbuf
-xle7 e7_p e7_n le7_p le7_n EN HALF VBNF VDDL 0 mcml_ckbuf
-xdivf rdiv_p rdiv_n fqa_p fqa_n fqb_p fqb_n RST EN HALF VBNF VDD 0 mcml_div2
+xdemux1 VDD 0 e0_p e0_n qe_p qe_n qo_p qo_n HALF VBNF VDDL 0 demux12
+xle1 e1_p e1_n le1_p le1_n HALF VBNF VDDL 0 mcml_ckbuf
+xle2 e2_p e2_n le2_p le2_n HALF VBNF VDDL 0 mcml_ckbuf
+xle3 e3_p e3_n le3_p le3_n HALF VBNF VDDL 0 mcml_ckbuf
+xle4 e4_p e4_n le4_p le4_n HALF VBNF VDDL 0 mcml_ckbuf
+xle5 e5_p e5_n le5_p le5_n HALF VBNF VDDL 0 mcml_ckbuf
+xle6 e6_p e6_n le6_p le6_n HALF VBNF VDDL 0 mcml_ckbuf
+xle7 e7_p e7_n le7_p le7_n HALF VBNF VDDL 0 mcml_ckbuf
+xdivf rdiv_p rdiv_n fqa_p fqa_n fqb_p fqb_n RST HALF VBNF VDD 0 mcml_div2
 
 * far die CK625r_a and CK625r_b trees, lane 0 two real second-stage cells
 xr625 fqa_p fqa_n fqb_p fqb_n
 + a0_p a0_n a1_p a1_n a2_p a2_n a3_p a3_n a4_p a4_n a5_p a5_n a6_p a6_n a7_p a7_n
 + b0_p b0_n b1_p b1_n b2_p b2_n b3_p b3_n b4_p b4_n b5_p b5_n b6_p b6_n b7_p b7_n
 + fw_p fw_n EN VDD 0 rx_ck625tree
-xdemuxe VDD 0 a0_p a0_n qee_p qee_n qeo_p qeo_n EN HALF VBNF VDDL 0 demux12
-xdemuxo VDD 0 b0_p b0_n qoe_p qoe_n qoo_p qoo_n EN HALF VBNF VDDL 0 demux12
-xla1 a1_p a1_n la1_p la1_n EN HALF VBNF VDDL 0 mcml_ckbuf
-xla2 a2_p a2_n la2_p la2_n EN HALF VBNF VDDL 0 mcml_ckbuf
-xla3 a3_p a3_n la3_p la3_n EN HALF VBNF VDDL 0 mcml_ckbuf
-xla4 a4_p a4_n la4_p la4_n EN HALF VBNF VDDL 0 mcml_ckbuf
-xla5 a5_p a5_n la5_p la5_n EN HALF VBNF VDDL 0 mcml_ckbuf
-xla6 a6_p a6_n la6_p la6_n EN HALF VBNF VDDL 0 mcml_ckbuf
-xla7 a7_p a7_n la7_p la7_n EN HALF VBNF VDDL 0 mcml_ckbuf
-xlb1 b1_p b1_n lb1_p lb1_n EN HALF VBNF VDDL 0 mcml_ckbuf
-xlb2 b2_p b2_n lb2_p lb2_n EN HALF VBNF VDDL 0 mcml_ckbuf
-xlb3 b3_p b3_n lb3_p lb3_n EN HALF VBNF VDDL 0 mcml_ckbuf
-xlb4 b4_p b4_n lb4_p lb4_n EN HALF VBNF VDDL 0 mcml_ckbuf
-xlb5 b5_p b5_n lb5_p lb5_n EN HALF VBNF VDDL 0 mcml_ckbuf
-xlb6 b6_p b6_n lb6_p lb6_n EN HALF VBNF VDDL 0 mcml_ckbuf
-xlb7 b7_p b7_n lb7_p lb7_n EN HALF VBNF VDDL 0 mcml_ckbuf
+xdemuxe VDD 0 a0_p a0_n qee_p qee_n qeo_p qeo_n HALF VBNF VDDL 0 demux12
+xdemuxo VDD 0 b0_p b0_n qoe_p qoe_n qoo_p qoo_n HALF VBNF VDDL 0 demux12
+xla1 a1_p a1_n la1_p la1_n HALF VBNF VDDL 0 mcml_ckbuf
+xla2 a2_p a2_n la2_p la2_n HALF VBNF VDDL 0 mcml_ckbuf
+xla3 a3_p a3_n la3_p la3_n HALF VBNF VDDL 0 mcml_ckbuf
+xla4 a4_p a4_n la4_p la4_n HALF VBNF VDDL 0 mcml_ckbuf
+xla5 a5_p a5_n la5_p la5_n HALF VBNF VDDL 0 mcml_ckbuf
+xla6 a6_p a6_n la6_p la6_n HALF VBNF VDDL 0 mcml_ckbuf
+xla7 a7_p a7_n la7_p la7_n HALF VBNF VDDL 0 mcml_ckbuf
+xlb1 b1_p b1_n lb1_p lb1_n HALF VBNF VDDL 0 mcml_ckbuf
+xlb2 b2_p b2_n lb2_p lb2_n HALF VBNF VDDL 0 mcml_ckbuf
+xlb3 b3_p b3_n lb3_p lb3_n HALF VBNF VDDL 0 mcml_ckbuf
+xlb4 b4_p b4_n lb4_p lb4_n HALF VBNF VDDL 0 mcml_ckbuf
+xlb5 b5_p b5_n lb5_p lb5_n HALF VBNF VDDL 0 mcml_ckbuf
+xlb6 b6_p b6_n lb6_p lb6_n HALF VBNF VDDL 0 mcml_ckbuf
+xlb7 b7_p b7_n lb7_p lb7_n HALF VBNF VDDL 0 mcml_ckbuf
 xfword312 fck312 fck312b fw_n fck312b RSTB VDDL 0 sg13g2_dfrbp_1
 
 .control

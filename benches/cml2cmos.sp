@@ -6,6 +6,8 @@ vsup VDD 0 {vdd}
 vsup_data VDD_DATA 0 {vdd}
 vload VDD_LOAD 0 {vdd}
 vstimulus supply 0 {vdd}
+ven EN 0 {vdd}
+vsup_idle VDD_IDLE 0 {vdd}
 
 * clock from a cml stage, 1.25 GHz
 vclock_p clock_src_p supply pulse(-0.55 0 0.2n 60p 60p 340p 800p)
@@ -15,7 +17,7 @@ rclock_n clock_src_n CK_N 1.1k
 cclock_p CK_P 0 5f $ wire estimate
 cclock_n CK_N 0 5f $ wire estimate
 
-xclock CK_P CK_N CK CKB VDD 0 cml2cmos
+xclock CK_P CK_N CK CKB EN VDD 0 cml2cmos
 
 * cmos clock tree input
 xload_ck CK_LOAD CK VDD_LOAD 0 sg13g2_inv_4
@@ -58,7 +60,12 @@ rdata_n data_src_n D_N 1.1k
 cdata_p D_P 0 5f $ wire estimate
 cdata_n D_N 0 5f $ wire estimate
 
-xdata D_P D_N DOUT DOUTB VDD_DATA 0 cml2cmos
+xdata D_P D_N DOUT DOUTB EN VDD_DATA 0 cml2cmos
+
+* a third converter held idle on the same clock
+xidle CK_P CK_N IDLE IDLEB 0 VDD_IDLE 0 cml2cmos
+cidle IDLE 0 20f $ wire estimate
+cidleb IDLEB 0 20f $ wire estimate
 
 * next-stage input and wire
 xload_d DOUT_LOAD DOUT VDD_LOAD 0 sg13g2_inv_1
@@ -91,7 +98,9 @@ meas tran ck_current avg i(vsup) from=10n to=90n
 let clock_current_ua = -ck_current * 1e6
 meas tran dc_current avg i(vsup_data) from=41.2n to=42.2n
 let static_current_ua = -dc_current * 1e6
-print delay_rise_ps delay_fall_ps duty_pct duty_b_pct skew_rise_ps skew_fall_ps clock_current_ua static_current_ua
+meas tran idle_current avg i(vsup_idle) from=10n to=90n
+let idle_current_ua = -idle_current * 1e6
+print delay_rise_ps delay_fall_ps duty_pct duty_b_pct skew_rise_ps skew_fall_ps clock_current_ua static_current_ua idle_current_ua
 
 * data check, sampled at three quarters of each bit
 compose pattern values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1

@@ -24,7 +24,7 @@ vcode LO 0 0
 * bias from the reference current
 iref IREF 0 {50u*iref_scale}
 rref IREF 0 1meg
-Xbias IREF EN VBN IB VDD 0 bias
+Xbias IREF EN HALF VBN IB VDD 0 bias
 rib VDD IB 10k
 
 * PRBS7 (x^7 + x^6 + 1, seed 1111111), bit n from n*400 ps, 80 ps edges

@@ -15,7 +15,7 @@ vhalf HALF 0 0
 * bias
 iref IREF 0 {50u*iref_scale}
 rref IREF 0 100k
-xbias IREF EN VBN IBDUMMY VDD VSS bias
+xbias IREF EN HALF VBN IBDUMMY VDD VSS bias
 xibload IBDUMMY IBDUMMY VDD VDD sg13_lv_pmos w=2u l=0.5u
 
 * 1.25 GHz clock, 300 mVppd, 50 ps edges, 50 ohm legs as from the driver

@@ -13,7 +13,7 @@ vhalf HALF 0 0
 iref IREF 0 {50u*iref_scale}
 rref IREF 0 1meg
 vsupb VDDB 0 {vdd}
-xbias IREF EN VBN IB VDDB 0 bias
+xbias IREF EN HALF VBN IB VDDB 0 bias
 rib VDDB IB 10k
 
 * CML clock from a 24-unit tree stage (458 ohm legs, 40 ps edges), held balanced from 10 ns on
@@ -29,12 +29,12 @@ cckn CK_N 0 20f
 * RST released at 2.2 ns (CK low), asserted again at 22 ns while the clock is held
 vrst RST 0 pwl(0 {vdd} 2.2n {vdd} 2.25n 0 22n 0 22.05n {vdd})
 
-xdut CK_P CK_N QA_P QA_N QB_P QB_N RST EN HALF VBN VDD 0 mcml_div2
+xdut CK_P CK_N QA_P QA_N QB_P QB_N RST HALF VBN VDD 0 mcml_div2
 
 * next stages: the CK625 converters
 vsupl VDDL 0 {vdd}
-xloada QA_P QA_N ya yba VDDL 0 cml2cmos
-xloadb QB_P QB_N yb ybb VDDL 0 cml2cmos
+xloada QA_P QA_N ya yba EN VDDL 0 cml2cmos
+xloadb QB_P QB_N yb ybb EN VDDL 0 cml2cmos
 cwqa QA_P 0 10f
 cwqa2 QA_N 0 10f
 cwqb QB_P 0 10f

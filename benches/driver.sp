@@ -13,13 +13,14 @@ vdrv VDD VDD_DRV 0
 * reference current and bias
 iref IREF 0 {50u*iref_scale}
 rref IREF 0 1meg
-Xbias IREF EN VBN IB VDD 0 bias
+Xbias IREF EN HALF VBN IB VDD 0 bias
 rib VDD IB 10k
 
 * controls
 ven EN 0 {vdd}
 vhalf HALF 0 0
-vbal BAL 0 0
+* balanced from 56.5 ns to 62 ns, after the swing window
+vbal BAL 0 pwl(0 0 56.5n 0 56.6n {vdd} 62n {vdd} 62.1n 0)
 
 * mcml_mux2-like source, PRBS7 (x^7 + x^6 + 1) from 0.2 ns, 0.55 V below vdd, 50 ohm legs, 40 ps edges
 vbit BIT 0 pwl(
@@ -43,8 +44,8 @@ rsp SRC_P A_P 50
 rsn SRC_N A_N 50
 
 * driver chain
-Xpre A_P A_N Y_P Y_N EN HALF BAL VBN VDD_PRE 0 cml_predrv
-Xdrv Y_P Y_N PAD_P PAD_N EN HALF VBN VDD_DRV 0 cml_driver
+Xpre A_P A_N Y_P Y_N HALF BAL VBN VDD_PRE 0 cml_predrv
+Xdrv Y_P Y_N PAD_P PAD_N HALF VBN VDD_DRV 0 cml_driver
 Xpadp PAD_P VDD 0 pad_esd
 Xpadn PAD_N VDD 0 pad_esd
 
@@ -77,7 +78,7 @@ Xfarckp FCK_P VDD 0 pad_esd
 Xfarckn FCK_N VDD 0 pad_esd
 
 .control
-tran 5p 56.4n
+tran 5p 72n
 let pad = v(pad_p) - v(pad_n)
 let far = v(far_p) - v(far_n)
 
@@ -94,12 +95,19 @@ meas tran i_drv avg i(vdrv) from=4.4n to=55.2n
 meas tran high avg pad from=53.3n to=53.7n
 meas tran low avg pad from=55.7n to=56.1n
 
+* VBN before BAL and its lowest point after the release
+meas tran vbn_before avg v(vbn) from=50n to=56n
+meas tran vbn_low min v(vbn) from=62n to=72n
+meas tran bal_pad avg pad from=60n to=62n
+
 let swing_mvppd = 1000*(pad_max - pad_min)
 let settled_mvppd = 1000*(high - low)
 let far_mvppd = 1000*(far_max - far_min)
 let supply_ma = -1000*i_all
 let predrv_ma = 1000*i_pre
 let driver_ma = 1000*i_drv
-print swing_mvppd settled_mvppd far_mvppd supply_ma predrv_ma driver_ma
+let vbn_dip_mv = 1000*(vbn_before - vbn_low)
+let bal_mv = 1000*bal_pad
+print swing_mvppd settled_mvppd far_mvppd supply_ma predrv_ma driver_ma vbn_dip_mv bal_mv
 .endc
 .end

@@ -13,7 +13,7 @@ vdrv VDD VDD_DRV 0
 * reference current and bias
 iref IREF 0 {50u*iref_scale}
 rref IREF 0 1meg
-Xbias IREF EN VBN IB VDD 0 bias
+Xbias IREF EN HALF VBN IB VDD 0 bias
 rib VDD IB 10k
 
 * Half speed to 32 ns, then balanced. Idle from 38 ns, with the switch to full speed at 40 ns.
@@ -36,8 +36,8 @@ rsp SRC_P A_P 50
 rsn SRC_N A_N 50
 
 * driver chain
-Xpre A_P A_N Y_P Y_N EN HALF BAL VBN VDD_PRE 0 cml_predrv
-Xdrv Y_P Y_N PAD_P PAD_N EN HALF VBN VDD_DRV 0 cml_driver
+Xpre A_P A_N Y_P Y_N HALF BAL VBN VDD_PRE 0 cml_predrv
+Xdrv Y_P Y_N PAD_P PAD_N HALF VBN VDD_DRV 0 cml_driver
 Xpadp PAD_P VDD 0 pad_esd
 Xpadn PAD_N VDD 0 pad_esd
 

@@ -10,7 +10,7 @@ vhalf HALF 0 0
 * bias
 iref IREF 0 {50u*iref_scale}
 rref IREF 0 100k
-xbias IREF EN VBN IB VDD 0 bias
+xbias IREF EN HALF VBN IB VDD 0 bias
 
 * rest of the die's tails on VBN, without them the bias loop rings
 vdie die_tails 0 0.3
@@ -28,10 +28,10 @@ vdn dn_src 0 pulse({vdd} {vdd-0.55} 580p 40p 40p 760p 1600p)
 rdp dp_src D_P 50
 rdn dn_src D_N 50
 
-xbuf A_P A_N CK_P CK_N EN HALF VBN VDD 0 mcml_ckbuf
-xlat D_P D_N CK_P CK_N Q_P Q_N EN HALF VBN VDD 0 mcml_latch
-xload Q_P Q_N CK_N CK_P S_P S_N EN HALF VBN VDD 0 mcml_latch
-xload2 S_P S_N CK_P CK_N T_P T_N EN HALF VBN VDD 0 mcml_latch
+xbuf A_P A_N CK_P CK_N HALF VBN VDD 0 mcml_ckbuf
+xlat D_P D_N CK_P CK_N Q_P Q_N HALF VBN VDD 0 mcml_latch
+xload Q_P Q_N CK_N CK_P S_P S_N HALF VBN VDD 0 mcml_latch
+xload2 S_P S_N CK_P CK_N T_P T_N HALF VBN VDD 0 mcml_latch
 cwp Q_P 0 5f $ wire estimate
 cwn Q_N 0 5f $ wire estimate
 
@@ -41,9 +41,9 @@ cselp CK_P 0 45f $ selector clock gate and wire, estimate
 cseln CK_N 0 45f $ selector clock gate and wire, estimate
 
 .control
-save v(CK_P) v(CK_N) v(Q_P) v(Q_N) v(D_P) v(D_N) v(xlat.tt) v(S_P) v(S_N) @n.xlat.xta.nsg13_lv_nmos[ids] @n.xlat.xtb.nsg13_lv_nmos[ids]
+save v(CK_P) v(CK_N) v(Q_P) v(Q_N) v(D_P) v(D_N) v(xlat.tt) v(S_P) v(S_N) @n.xlat.xt.nsg13_lv_nmos[ids]
 tran 1p 12n
-let itail = @n.xlat.xta.nsg13_lv_nmos[ids] + @n.xlat.xtb.nsg13_lv_nmos[ids]
+let itail = @n.xlat.xt.nsg13_lv_nmos[ids]
 let ck = v(CK_P) - v(CK_N)
 let worst = 10
 let lowest = 10

@@ -13,7 +13,7 @@ vbal BAL 0 0
 * bias
 iref IREF 0 {50u*iref_scale}
 rref IREF 0 100k
-xbias IREF EN VBN IB VDD 0 bias
+xbias IREF EN HALF VBN IB VDD 0 bias
 
 * rest of the die's tails on VBN, without them the bias loop rings
 vdie die_tails 0 0.3
@@ -91,12 +91,12 @@ rd1n d1n_src D1_N 50
 rd2p d2p_src D2_P 50
 rd2n d2n_src D2_N 50
 
-xdut D1_P D1_N D2_P D2_N CK_P CK_N Y_P Y_N EN HALF VBN VDD 0 mcml_mux2
+xdut D1_P D1_N D2_P D2_N CK_P CK_N Y_P Y_N HALF VBN VDD 0 mcml_mux2
 
 * predriver load
 cwyp Y_P 0 10f $ wire estimate
 cwyn Y_N 0 10f $ wire estimate
-xpre Y_P Y_N P_P P_N EN HALF BAL VBN VDD 0 cml_predrv
+xpre Y_P Y_N P_P P_N HALF BAL VBN VDD 0 cml_predrv
 cdrvp P_P 0 40f $ driver input pair, estimate
 cdrvn P_N 0 40f $ driver input pair, estimate
 

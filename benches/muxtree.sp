@@ -19,7 +19,7 @@ vbal BAL 0 0
 * bias
 iref IREF 0 {50u*iref_scale}
 rref IREF 0 100k
-xbias IREF EN VBN IB VDD 0 bias
+xbias IREF EN HALF VBN IB VDD 0 bias
 rib VDD IB 10k
 
 * rest of the die's tails on VBN, without them the bias loop rings

@@ -37,7 +37,7 @@ xpad_f2p f2_p vdd_nb 0 pad_esd
 xpad_f2n f2_n vdd_nb 0 pad_esd
 
 * far die
-xbias_f iref_far en vbn_f ib_f vdd_rxc 0 bias
+xbias_f iref_far en half vbn_f ib_f vdd_rxc 0 bias
 xpad_rcp rxck_p vdd_rxc 0 pad_esd
 xpad_rcn rxck_n vdd_rxc 0 pad_esd
 xfclk rxck_p rxck_n fa_p fa_n en half vbn_f vdd_rxc 0 fclk_amp

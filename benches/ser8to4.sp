@@ -14,7 +14,7 @@ vhalf HALF 0 0
 * bias for the loads
 iref IREF 0 {50u*iref_scale}
 rref IREF 0 1meg
-xbias IREF EN VBN IB VDD_AUX 0 bias
+xbias IREF EN HALF VBN IB VDD_AUX 0 bias
 rib VDD_AUX IB 10k
 
 * CK625 from the CMOS tree, 625 MHz rail pair

@@ -1,4 +1,4 @@
-.subckt bias IREF EN VBN IB VDD VSS
+.subckt bias IREF EN HALF VBN IB VDD VSS
 
 * enable
 xenp enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u $ drives switch gates only
@@ -29,10 +29,16 @@ xnoff nref enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum switch
 xdeskew IB nref VSS VSS sg13_lv_nmos w=8u l=4u ng=2 $ equal to xndiode for 20 uA
 
 * replica of one tail unit
-xs1 VDD rep25 VSS rsil w=0.5u l=202.9u $ 2.75 kohm, narrow to keep its own capacitance small
-xs2 rep25 rep50 VSS rsil w=0.5u l=202.9u $ 2.75 kohm
+* HALF = 1 opens both bypasses and doubles the load above and below the amplifier's tap, so the
+* tap stays at three quarters of the load and the unit runs at half current.
+xsx VDD reptop VSS rsil w=0.5u l=611.6u $ 8.25 kohm, in the load only at HALF = 1
+xbx VDD HALF reptop VDD sg13_lv_pmos w=32u l=0.13u ng=8 $ about 60 ohm, taken off xs1
+xs1 reptop rep25 VSS rsil w=0.5u l=198.4u $ 2.69 kohm, with the bypass 2.75 kohm
+xs2 rep25 rep50 VSS rsil w=0.5u l=202.9u $ 2.75 kohm, narrow to keep its own capacitance small
 xs3 rep50 rep75 VSS rsil w=0.5u l=202.9u $ 2.75 kohm
-xs4 rep75 rep VSS rsil w=0.5u l=202.9u $ 2.75 kohm
+xsy rep75 repbot VSS rsil w=0.5u l=202.9u $ 2.75 kohm, in the load only at HALF = 1
+xby rep75 HALF repbot VDD sg13_lv_pmos w=8u l=0.13u ng=2 $ below the tap, so its resistance does not set the current
+xs4 repbot rep VSS rsil w=0.5u l=202.9u $ 2.75 kohm
 xrs rep copy2 tailtop VSS sg13_lv_nmos w=2u l=0.5u $ narrow so the unit below sits near 0.3 V like a latch tail
 xrt tailtop VBN VSS VSS sg13_lv_nmos w=4u l=0.5u $ one tail unit
 

@@ -1,12 +1,8 @@
-.subckt clk_rx_in IN_P IN_N Y_P Y_N EN VBN VDD VSS
+.subckt clk_rx_in IN_P IN_N Y_P Y_N VBN VDD VSS
 
-* tail enable
-xeninvn enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ logic only
-xeninvp enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u $ logic only
-xgaten vbt EN VBN VSS sg13_lv_nmos w=1u l=0.13u $ static gate line, any size passes
-xgatep vbt enb VBN VDD sg13_lv_pmos w=1u l=0.13u $ static gate line, any size passes
-xoff vbt enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ pulls a static line
-xdecap vbt VSS cap_cmim w=8u l=8u $ 100 fF keeps tail drain kicks off the gate line
+* tail gate filter
+xrg VBN vbt VSS rsil w=0.5u l=73u $ 1 kohm
+xdecap vbt VSS cap_cmim w=14u l=14u $ 0.3 pF keeps tail drain kicks off the gate line
 
 * ac coupling and input bias
 xcinp IN_P gp cap_cmim w=18u l=18u $ 0.5 pF, 80 MHz corner with the 4 kohm bias

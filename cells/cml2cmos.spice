@@ -1,7 +1,17 @@
-.subckt cml2cmos A_P A_N Y YB VDD VSS
+.subckt cml2cmos A_P A_N Y YB EN VDD VSS
+
+* enable
+XMenp ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u $ logic only
+XMenn ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ logic only
+XMbias_off bias ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ holds the tail off in idle
+
+* The folded nodes are parked in opposite states in idle (Y low, YB high), which the weak
+* cross-coupled pair also holds, so no stage fights another.
+XMpark_p stage_p ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum, static
+XMpark_n stage_n EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ minimum, static
 
 * local bias
-XMref bias VSS VDD VDD sg13_lv_pmos w=0.5u l=0.8u $ gate at VSS, acts as the reference resistor
+XMref bias ENB VDD VDD sg13_lv_pmos w=0.5u l=0.8u $ on while EN = 1, acts as the reference resistor
 XMdiode bias bias VSS VSS sg13_lv_nmos w=1u l=0.5u $ 1:6 to the tail keeps the reference branch small
 XMtail tail bias VSS VSS sg13_lv_nmos w=6u l=0.5u $ about 120 uA at typ
 

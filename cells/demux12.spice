@@ -1,15 +1,15 @@
-.subckt demux12 D_P D_N CK_P CK_N QE_P QE_N QO_P QO_N EN HALF VBN VDD VSS
+.subckt demux12 D_P D_N CK_P CK_N QE_P QE_N QO_P QO_N HALF VBN VDD VSS
 
 * clock level shift
-Xckbuf CK_P CK_N ckp ckn EN HALF VBN VDD VSS mcml_ckbuf
+Xckbuf CK_P CK_N ckp ckn HALF VBN VDD VSS mcml_ckbuf
 
 * even bit, captured at CK rising
-Xmaster_e D_P D_N ckn ckp me_p me_n EN HALF VBN VDD VSS mcml_latch
-Xslave_e me_p me_n ckp ckn QE_P QE_N EN HALF VBN VDD VSS mcml_latch
+Xmaster_e D_P D_N ckn ckp me_p me_n HALF VBN VDD VSS mcml_latch
+Xslave_e me_p me_n ckp ckn QE_P QE_N HALF VBN VDD VSS mcml_latch
 
 * odd bit, captured at CK falling
-Xmaster_o D_P D_N ckp ckn mo_p mo_n EN HALF VBN VDD VSS mcml_latch
-Xslave_o mo_p mo_n ckn ckp QO_P QO_N EN HALF VBN VDD VSS mcml_latch
+Xmaster_o D_P D_N ckp ckn mo_p mo_n HALF VBN VDD VSS mcml_latch
+Xslave_o mo_p mo_n ckn ckp QO_P QO_N HALF VBN VDD VSS mcml_latch
 
 Cckp ckp VSS 15f $ wire estimate, clock to four latches
 Cckn ckn VSS 15f $ wire estimate, clock to four latches

@@ -1,4 +1,4 @@
-.subckt mcml_ckbuf A_P A_N Y_P Y_N EN HALF VBN VDD VSS
+.subckt mcml_ckbuf A_P A_N Y_P Y_N HALF VBN VDD VSS
 
 * common-mode resistor
 xrcs VDD cmid VSS rsil w=0.5u l=16.6u $ 233 ohm, bypassed unless HALF = 1
@@ -18,20 +18,9 @@ xinp Y_N A_P st VSS sg13_lv_nmos w=12u l=0.13u ng=3 $ switches fully on a 0.55 V
 xinn Y_P A_N st VSS sg13_lv_nmos w=12u l=0.13u ng=3 $ same as xinp
 
 * tail, 24 units
-xta st gfull VSS VSS sg13_lv_nmos w=4u l=0.5u m=12 $ 1.2 mA gives about 85 ps edges (20-80 %) into four clock pairs
-xtb st ghalf VSS VSS sg13_lv_nmos w=4u l=0.5u m=12 $ unit device, off at HALF = 1
-xdecf gfull VSS cap_cmim w=10u l=10u $ 150 fF, holds the tail gate against kickback
-xdech ghalf VSS cap_cmim w=10u l=10u $ same as xdecf
+xt st gt VSS VSS sg13_lv_nmos w=4u l=0.5u m=24 $ 1.2 mA gives about 85 ps edges (20-80 %) into four clock pairs
 
-* enable and half gating
-xenp enb EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ minimum, static
-xenn enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum, static
-xhfp halfb HALF VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ minimum, static
-xhfn halfb HALF VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum, static
-xgen VBN EN gfull VSS sg13_lv_nmos w=1u l=0.13u $ small, with the tail gate it filters kickback
-xgep VBN enb gfull VDD sg13_lv_pmos w=1u l=0.13u $ small, passes VBN where the NMOS is weak
-xgoff gfull enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum, pulls the tail gate to VSS
-xghn gfull halfb ghalf VSS sg13_lv_nmos w=1u l=0.13u $ same as xgen
-xghp gfull HALF ghalf VDD sg13_lv_pmos w=1u l=0.13u $ same as xgep
-xghoff ghalf HALF VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum, pulls the tail gate to VSS
+* local gate filter
+xrg VBN gt VSS rsil w=0.5u l=73u $ 1 kohm
+xcg gt VSS cap_cmim w=14u l=14u $ 0.3 pF, holds the tail gate against kickback
 .ends mcml_ckbuf

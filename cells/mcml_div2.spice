@@ -1,18 +1,15 @@
-.subckt mcml_div2 CK_P CK_N QA_P QA_N QB_P QB_N RST EN HALF VBN VDD VSS
+.subckt mcml_div2 CK_P CK_N QA_P QA_N QB_P QB_N RST HALF VBN VDD VSS
 
 * clock level shift
-xckbuf CK_P CK_N ckp ckn EN HALF VBN VDD VSS mcml_ckbuf
+xckbuf CK_P CK_N ckp ckn HALF VBN VDD VSS mcml_ckbuf
 
 * latch pair, one inversion in the loop
-xla QB_N QB_P ckp ckn QA_P QA_N EN HALF VBN VDD VSS mcml_latch
-xlb QA_P QA_N ckn ckp QB_P QB_N EN HALF VBN VDD VSS mcml_latch
+xla QB_N QB_P ckp ckn QA_P QA_N HALF VBN VDD VSS mcml_latch
+xlb QA_P QA_N ckn ckp QB_P QB_N HALF VBN VDD VSS mcml_latch
 
-* reset current enable
-xenp enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u $ static logic
-xenn enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ static logic
-xgn grst EN VBN VSS sg13_lv_nmos w=1u l=0.13u $ passes a static gate line
-xgp grst enb VBN VDD sg13_lv_pmos w=1u l=0.13u $ passes a static gate line
-xgoff grst enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ pulls a static gate line
+* reset tail gate filter
+xrg VBN grst VSS rsil w=0.5u l=73u $ 1 kohm
+xcg grst VSS cap_cmim w=14u l=14u $ 0.3 pF, holds the gate when RST switches
 
 * RST sinks extra current from QA_P and QB_P. It is 1.5 times the latch tail, so it wins
 * over a latch that holds a one and leaves no metastable balance point.

@@ -1,4 +1,4 @@
-.subckt mcml_latch D_P D_N CK_P CK_N Q_P Q_N EN HALF VBN VDD VSS
+.subckt mcml_latch D_P D_N CK_P CK_N Q_P Q_N HALF VBN VDD VSS
 
 * loads
 xrsp VDD midp VSS rsil w=0.5u l=108.4u $ 1493 ohm, bypassed unless HALF = 1, then the load is 2750 ohm
@@ -19,23 +19,10 @@ xcp sd CK_P tt VSS sg13_lv_nmos w=28u l=0.13u ng=7 $ about 8 uA/um at the clock 
 xcn sh CK_N tt VSS sg13_lv_nmos w=28u l=0.13u ng=7 $ same as xcp
 
 * tail, 8 units
-xta tt gfull VSS VSS sg13_lv_nmos w=4u l=0.5u m=4 $ unit device, stays on at HALF = 1
-xtb tt ghalf VSS VSS sg13_lv_nmos w=4u l=0.5u m=4 $ unit device, off at HALF = 1
+xt tt gt VSS VSS sg13_lv_nmos w=4u l=0.5u m=8 $ unit device, half current at HALF = 1 from the bias block
 
-* The tail top drops 80 mV at each clock crossing and its gate-drain capacitance pulled the
-* tail gate down with it, costing a further 8 % of tail current. These caps hold the gates.
-xdecf gfull VSS cap_cmim w=10u l=10u $ 150 fF, about half the tail gate
-xdech ghalf VSS cap_cmim w=10u l=10u $ same as xdecf
-
-* enable and half gating
-xenp enb EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ minimum, static
-xenn enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum, static
-xhfp halfb HALF VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ minimum, static
-xhfn halfb HALF VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum, static
-xgen VBN EN gfull VSS sg13_lv_nmos w=1u l=0.13u $ small, with the tail gate it filters clock kickback
-xgep VBN enb gfull VDD sg13_lv_pmos w=1u l=0.13u $ small, passes VBN where the NMOS is weak
-xgoff gfull enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum, pulls the tail gate to VSS
-xghn gfull halfb ghalf VSS sg13_lv_nmos w=1u l=0.13u $ same as xgen
-xghp gfull HALF ghalf VDD sg13_lv_pmos w=1u l=0.13u $ same as xgep
-xghoff ghalf HALF VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum, pulls the tail gate to VSS
+* The tail top drops 80 mV at each clock crossing, and the gate-drain capacitance pulls the
+* tail gate with it. The local cap holds the gate, and the resistor keeps the kick off VBN.
+xrg VBN gt VSS rsil w=0.5u l=73u $ 1 kohm, 0.6 ns with the cap and the tail gate
+xcg gt VSS cap_cmim w=17u l=17u $ 0.43 pF, three times the tail gate, keeps 92 % of the tail at the clock crossing at slow_cold
 .ends mcml_latch

@@ -1,14 +1,14 @@
-.subckt mcml_mux2 D1_P D1_N D2_P D2_N CK_P CK_N Y_P Y_N EN HALF VBN VDD VSS
+.subckt mcml_mux2 D1_P D1_N D2_P D2_N CK_P CK_N Y_P Y_N HALF VBN VDD VSS
 
 * local clock
-xckbuf CK_P CK_N ckp ckn EN HALF VBN VDD VSS mcml_ckbuf
+xckbuf CK_P CK_N ckp ckn HALF VBN VDD VSS mcml_ckbuf
 cwckp ckp VSS 8f $ wire estimate, clock spine over four stacks
 cwckn ckn VSS 8f $ wire estimate, clock spine over four stacks
 
 * D1 master, D2 master and slave
-xl1 D1_P D1_N ckn ckp q1_p q1_n EN HALF VBN VDD VSS mcml_latch
-xl2m D2_P D2_N ckn ckp m2_p m2_n EN HALF VBN VDD VSS mcml_latch
-xl2s m2_p m2_n ckp ckn q2_p q2_n EN HALF VBN VDD VSS mcml_latch
+xl1 D1_P D1_N ckn ckp q1_p q1_n HALF VBN VDD VSS mcml_latch
+xl2m D2_P D2_N ckn ckp m2_p m2_n HALF VBN VDD VSS mcml_latch
+xl2s m2_p m2_n ckp ckn q2_p q2_n HALF VBN VDD VSS mcml_latch
 cwq1p q1_p VSS 3f $ wire estimate
 cwq1n q1_n VSS 3f $ wire estimate
 cwm2p m2_p VSS 3f $ wire estimate
@@ -33,20 +33,9 @@ xca sa ckp st VSS sg13_lv_nmos w=40u l=0.13u ng=10 $ about 11 uA/um at the clock
 xcb sb ckn st VSS sg13_lv_nmos w=40u l=0.13u ng=10 $ same as xca
 
 * selector tail, 16 units
-xta st gfull VSS VSS sg13_lv_nmos w=4u l=0.5u m=8 $ unit device, stays on at HALF = 1
-xtb st ghalf VSS VSS sg13_lv_nmos w=4u l=0.5u m=8 $ unit device, off at HALF = 1
-xdecf gfull VSS cap_cmim w=10u l=10u $ 150 fF, holds the tail gate against kickback
-xdech ghalf VSS cap_cmim w=10u l=10u $ same as xdecf
+xt st gt VSS VSS sg13_lv_nmos w=4u l=0.5u m=16 $ unit device
 
-* enable and half gating
-xenp enb EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ minimum, static
-xenn enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum, static
-xhfp halfb HALF VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ minimum, static
-xhfn halfb HALF VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum, static
-xgen VBN EN gfull VSS sg13_lv_nmos w=1u l=0.13u $ small, with the tail gate it filters kickback
-xgep VBN enb gfull VDD sg13_lv_pmos w=1u l=0.13u $ small, passes VBN where the NMOS is weak
-xgoff gfull enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum, pulls the tail gate to VSS
-xghn gfull halfb ghalf VSS sg13_lv_nmos w=1u l=0.13u $ same as xgen
-xghp gfull HALF ghalf VDD sg13_lv_pmos w=1u l=0.13u $ same as xgep
-xghoff ghalf HALF VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum, pulls the tail gate to VSS
+* local gate filter
+xrg VBN gt VSS rsil w=0.5u l=73u $ 1 kohm
+xcg gt VSS cap_cmim w=14u l=14u $ 0.3 pF, holds the tail gate against kickback
 .ends mcml_mux2

@@ -1,6 +1,6 @@
-.subckt tx_qbranch CK_P CK_N REP_P REP_N EN HALF VBN VDD VSS
+.subckt tx_qbranch CK_P CK_N REP_P REP_N HALF VBN VDD VSS
 
-.subckt stage A_P A_N Y_P Y_N GFULL GHALF HALF VDD VSS params: units=24
+.subckt stage A_P A_N Y_P Y_N G HALF VDD VSS params: units=24
 xsegp VDD midp VSS rsil w=0.5u l={(12400/units-18)/13.46*1e-6} $ opened by HALF = 1 to double the load
 xsegn VDD midn VSS rsil w=0.5u l={(12400/units-18)/13.46*1e-6} $ same as xsegp
 xbyp VDD HALF midp VDD sg13_lv_pmos w={1.5e-6*units} l=0.13u ng={units/4} $ on-resistance about 1400/units ohm, taken off xloadp
@@ -9,31 +9,16 @@ xloadp midp Y_N VSS rsil w=0.5u l={(9600/units-18)/13.46*1e-6} $ with the bypass
 xloadn midn Y_P VSS rsil w=0.5u l={(9600/units-18)/13.46*1e-6} $ same as xloadp
 xinp Y_N A_P tail VSS sg13_lv_nmos w={1e-6*units} l=0.13u ng={units/4} $ 1 um per unit switches on 0.4 V
 xinn Y_P A_N tail VSS sg13_lv_nmos w={1e-6*units} l=0.13u ng={units/4} $ same as xinp
-xtailf tail GFULL VSS VSS sg13_lv_nmos w=4u l=0.5u m={units/2} $ unit devices, on while EN = 1
-xtailh tail GHALF VSS VSS sg13_lv_nmos w=4u l=0.5u m={units/2} $ unit devices, off at HALF = 1
+xtail tail G VSS VSS sg13_lv_nmos w=4u l=0.5u m={units} $ unit devices
 .ends stage
 
-* tail gating
-xenp enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u $ static logic
-xenn enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ static logic
-xnorp1 nor1 enb VDD VDD sg13_lv_pmos w=2u l=0.13u $ static logic, series pair
-xnorp2 fullon HALF nor1 VDD sg13_lv_pmos w=2u l=0.13u $ static logic, series pair
-xnorn1 fullon enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ static logic
-xnorn2 fullon HALF VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ static logic
-xfbp fullb fullon VDD VDD sg13_lv_pmos w=1u l=0.13u $ static logic
-xfbn fullb fullon VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ static logic
-xgfn gfull EN VBN VSS sg13_lv_nmos w=1u l=0.13u $ passes a static gate line
-xgfp gfull enb VBN VDD sg13_lv_pmos w=1u l=0.13u $ passes a static gate line
-xgfoff gfull enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ pulls a static gate line
-xghn ghalf fullon VBN VSS sg13_lv_nmos w=1u l=0.13u $ passes a static gate line
-xghp ghalf fullb VBN VDD sg13_lv_pmos w=1u l=0.13u $ passes a static gate line
-xghoff ghalf fullb VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ pulls a static gate line
-xdecf gfull VSS cap_cmim w=12u l=12u $ 0.2 pF holds the line against kicks from every tail in the tree
-xdech ghalf VSS cap_cmim w=12u l=12u $ same as xdecf
+* tail gate filter, shared by the stages
+xrg VBN gtail VSS rsil w=0.5u l=73u $ 1 kohm
+xcg gtail VSS cap_cmim w=16u l=16u $ 0.4 pF holds the line against kicks from every tail in the tree
 
 * root and branch, as on the I tree
-xroot CK_P CK_N root_p root_n gfull ghalf HALF VDD VSS stage units=24
-xbranch bin_p bin_n branch_p branch_n gfull ghalf HALF VDD VSS stage units=24
+xroot CK_P CK_N root_p root_n gtail HALF VDD VSS stage units=24
+xbranch bin_p bin_n branch_p branch_n gtail HALF VDD VSS stage units=24
 
 * The loads that the I tree has and this branch lacks (its second branch, the divider and three
 * lanes) are NMOS gate capacitors of the same input capacitance. Gate oxide tracks the real

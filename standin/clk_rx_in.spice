@@ -1,4 +1,4 @@
-.subckt clk_rx_in IN_P IN_N Y_P Y_N EN VBN VDD VSS
+.subckt clk_rx_in IN_P IN_N Y_P Y_N VBN VDD VSS
 bx x VSS v = tanh(10*(v(IN_P)-v(IN_N)))
 xout x Y_P Y_N VDD VSS sb_cml
 .ends clk_rx_in

@@ -1,0 +1,17 @@
+# lane_gate: switch sized for the slow_cold dead zone
+
+At slow_cold (1.14 V, -40 C) a unit needs a VBN of about 0.6 V, where both devices of a CMOS pass
+gate are weak: the NMOS has little overdrive above its raised threshold and the PMOS, with its gate
+at VSS, sees only VBN as its gate-source voltage. A review sweep gave 30 to 70 kohm times um for the
+pass gate between 0.5 and 0.65 V. A lane's branch carries about 11 pF (340 units and the local
+filters of three mux2 cells, the predriver and the driver), so a small gate would need tens of ns to
+follow VBN. Each switch device is 64 um wide, and the branch then settles with the die's VBN
+(benches/bias.sp, settle_lane_ns).
+
+The cell has no VDD, so its inverter runs from VBNI. With EN low its output sits at VBNI, which is
+enough to turn the pull-down on and keep the PMOS switch off.
+
+A lane switch that closes while the other lanes run shares the branch's charge with the die's VBN
+(about a ninth of the line), and every running tail sags until the bias amplifier recovers. A lane's
+EN must therefore change only while the die's EN is low, as HALF does. Opening a lane switch while
+the others run is safe, because no current flows in the bias line.

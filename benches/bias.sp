@@ -49,12 +49,16 @@ xprobe DPROBE VBN 0 0 sg13_lv_nmos w=4u l=0.5u
 * deskew input
 xdeskew IB IB VDDL VDDL sg13_lv_pmos w=2u l=0.5u
 
-* second bias with no tails on its line, the least damped case
+* second bias with the lightest line a die can have, the least damped case: every lane switch
+* open and only the far die's clock path on VBN (200 units, 2 pF of local filters)
 iref2 IREF2 0 pwl(0 0 0.5n 0 0.6n {50u*iref_scale} 60n {50u*iref_scale} 61n {52u*iref_scale} 90n {52u*iref_scale} 91n {50u*iref_scale})
 rref2 IREF2 0 1meg
 vsup2 VDD2 0 pwl(0 0 1n {vdd})
 x2 IREF2 EN HALF VBN2 IB2 VDD2 0 bias
 cwire2 VBN2 0 0.2p $ wire estimate of a short bias line
+xrclock2 VBN2 gclock2 0 rsil w=2u l=43u $ about 150 ohm
+xcclock2 gclock2 0 cap_cmim w=36.5u l=36.5u $ 2 pF
+xtclock2 DLOAD gclock2 0 0 sg13_lv_nmos w=4u l=0.5u m=200 $ receiver, CK1250r tree, divider
 xdeskew2 IB2 IB2 VDD2 VDD2 sg13_lv_pmos w=2u l=0.5u
 
 .control

@@ -29,46 +29,52 @@ xnoff nref enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum switch
 xdeskew IB nref VSS VSS sg13_lv_nmos w=8u l=4u ng=2 $ equal to xndiode for 20 uA
 
 * replica of one tail unit
-* HALF = 1 opens both bypasses and doubles the load above and below the amplifier's tap, so the
-* tap stays at three quarters of the load and the unit runs at half current.
+* HALF = 1 opens the bypasses and doubles the load above and below each tap, so the amplifier's
+* tap stays at three quarters of the load, the boost tap at seven eighths, and the unit runs at
+* half current.
 xsx VDD reptop VSS rsil w=0.5u l=611.6u $ 8.25 kohm, in the load only at HALF = 1
 xbx VDD HALF reptop VDD sg13_lv_pmos w=32u l=0.13u ng=8 $ about 60 ohm, taken off xs1
 xs1 reptop rep25 VSS rsil w=0.5u l=198.4u $ 2.69 kohm, with the bypass 2.75 kohm
 xs2 rep25 rep50 VSS rsil w=0.5u l=202.9u $ 2.75 kohm, narrow to keep its own capacitance small
 xs3 rep50 rep75 VSS rsil w=0.5u l=202.9u $ 2.75 kohm
-xsy rep75 repbot VSS rsil w=0.5u l=202.9u $ 2.75 kohm, in the load only at HALF = 1
-xby rep75 HALF repbot VDD sg13_lv_pmos w=8u l=0.13u ng=2 $ below the tap, so its resistance does not set the current
-xs4 repbot rep VSS rsil w=0.5u l=202.9u $ 2.75 kohm
+xs4a rep75 repa VSS rsil w=0.5u l=100.8u $ 1.375 kohm
+xsya repa repboost VSS rsil w=0.5u l=100.8u $ 1.375 kohm, in the load only at HALF = 1
+xbya repa HALF repboost VDD sg13_lv_pmos w=8u l=0.13u ng=2 $ below the amplifier's tap, so its resistance does not set the current
+xs4b repboost repb VSS rsil w=0.5u l=100.8u $ 1.375 kohm
+xsyb repb rep VSS rsil w=0.5u l=100.8u $ 1.375 kohm, in the load only at HALF = 1
+xbyb repb HALF rep VDD sg13_lv_pmos w=8u l=0.13u ng=2 $ same as xbya
 xrs rep copy2 tailtop VSS sg13_lv_nmos w=2u l=0.5u $ narrow so the unit below sits near 0.3 V like a latch tail
 xrt tailtop VBN VSS VSS sg13_lv_nmos w=4u l=0.5u $ one tail unit
 
 * error amplifier
-xot otatail vcas VSS VSS sg13_lv_nmos w=9u l=0.5u ng=2 $ 90 uA tail
-xia otaa rep75 otatail VSS sg13_lv_nmos w=16u l=0.5u ng=2 $ near weak inversion for gm
-xib otab ref75 otatail VSS sg13_lv_nmos w=16u l=0.5u ng=2 $ matches xia
+xot otatail vcas VSS VSS sg13_lv_nmos w=12u l=0.5u ng=2 $ 120 uA tail
+xia otaa rep75 otatail VSS sg13_lv_nmos w=8u l=0.5u ng=2 $ small gate, so the tap's pole stays above the loop
+xib otab ref75 otatail VSS sg13_lv_nmos w=8u l=0.5u ng=2 $ matches xia
 xla otaa otaa VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 $ short so the mirror pole stays far above the loop
 xlb otab otab VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 $ matches xla
-xoa VBN otaa VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 $ twice xla
+xoa VBN otaa VDD VDD sg13_lv_pmos w=48u l=0.5u ng=12 $ six times xla, slews the loaded line at about 0.7 mA
 xob otan otab VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 $ equal to xlb
-xnd otan otan VSS VSS sg13_lv_nmos w=8u l=2u ng=2 $ long for output resistance, wide for headroom at fast_hot
-xno VBN otan VSS VSS sg13_lv_nmos w=16u l=2u ng=4 $ twice xnd
-xvoff VBN enb VSS VSS sg13_lv_nmos w=2u l=0.13u $ empties 26 pF in about 20 ns
+xnd otan otan VSS VSS sg13_lv_nmos w=4u l=0.5u $ short, so the mirror pole stays far above the loop
+xno VBN otan VSS VSS sg13_lv_nmos w=24u l=0.5u ng=6 $ six times xnd
+xvoff VBN enb VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ empties the lane's 55 pF in about 10 ns
 
-* Keep about 8 pF on VBN inside the block, because the loop is compensated by the
-* line itself and would ring with only a few tails attached.
-xhold VBN VSS cap_cmim w=72u l=72u $ 7.8 pF, 44 degrees of margin at fast with no load
+* Keep about 8 pF on VBN inside the block, because the loop is compensated by the line
+* itself and would ring with only the clock path attached. The series resistor adds a zero
+* that holds the light line's step overshoot near 20 % at fast.
+xrz VBN holdz VSS rsil w=4u l=171u $ 300 ohm
+xhold holdz VSS cap_cmim w=72u l=72u $ 7.8 pF
 
 * start-up boost
-* The follower charges VBN until the replica reaches three quarters of its
-* current. The amplifier finishes the last quarter, so a late cut-off cannot
-* overshoot far.
+* The follower charges VBN until the replica reaches 86 % of its current. The
+* amplifier finishes the rest, and a late cut-off overshoots by at most about 5 %
+* at fast.
 xbt boosttail vcas VSS VSS sg13_lv_nmos w=4.5u l=0.5u $ 45 uA, turns the follower off in 1 to 4 ns
-xb1 vddon rep boosttail VSS sg13_lv_nmos w=4u l=0.5u $ sharp threshold at small current
+xb1 vddon repboost boosttail VSS sg13_lv_nmos w=4u l=0.5u $ sharp threshold at small current
 xb2 boost copytop boosttail VSS sg13_lv_nmos w=4u l=0.5u $ matches xb1
 xbl boost blgate VDD VDD sg13_lv_pmos w=2u l=1u $ 15 uA pull-up, a third of the tail
 xbld blgate blgate VDD VDD sg13_lv_pmos w=2u l=1u $ matches xbl
-xblb blgate vcas VSS VSS sg13_lv_nmos w=1.5u l=0.5u $ a sixth of xot
+xblb blgate vcas VSS VSS sg13_lv_nmos w=1.5u l=0.5u $ 15 uA
 xboff boost enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum switch
-xbf VDD boost VBN VSS sg13_lv_nmos w=12u l=0.25u ng=2 $ 2.5 mA or more, so 27 pF charges in about 10 ns
+xbf VDD boost VBN VSS sg13_lv_nmos w=24u l=0.25u ng=4 $ wide, since at slow_cold it runs near its threshold with VBN at 0.5 V
 
 .ends bias

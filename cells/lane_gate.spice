@@ -8,8 +8,8 @@ XMinvn ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ logic only
 * switch
 * Near 0.6 V at slow_cold both devices are weak, so each is wide enough to charge the lane's
 * branch (about 11 pF with its local caps) with a time constant under 7 ns.
-XMpn VBNI EN VBN VSS sg13_lv_nmos w=64u l=0.13u ng=16 $ passes the branch at the low end of VBN
-XMpp VBN ENB VBNI VBNI sg13_lv_pmos w=64u l=0.13u ng=16 $ passes the branch at the high end of VBN
+XMpn VBNI EN VBN VSS sg13_lv_nmos w=128u l=0.13u ng=32 $ passes the branch at the low end of VBN
+XMpp VBN ENB VBNI VBNI sg13_lv_pmos w=128u l=0.13u ng=32 $ passes the branch at the high end of VBN
 
 * pull-down
 XMoff VBN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u $ empties the branch in tens of ns

@@ -1,0 +1,172 @@
+rx_amp offset trim: offset_cal's search on the balanced line, residual and trim range
+.include $ROOT/cells/rx_amp.spice
+.include $ROOT/cells/offset_dac.spice
+.include $ROOT/cells/pad_esd.spice
+.include $ROOT/cells/bias.spice
+
+vsup VDD 0 {vdd}
+vlo LO 0 0
+
+* bias from the reference current
+iref IREF 0 {50u*iref_scale}
+rref IREF 0 1meg
+Xbias IREF VDD VBN IB VDD 0 bias
+rib VDD IB 10k
+
+* balanced line at the pad: both driver legs carry equal current, 0.15 V under VDD
+bsched sched 0 v = v(step) < 63.5 ? 0 : (v(step) < 88.5 ? 0.004*(v(step) - 76) : (v(step) < 113.5 ? 0.004*(v(step) - 79) : -0.004*(v(step) - 104)))
+vid drive sched dc 0
+ecm_p line_p 0 VDD 0 1
+ecm_n line_n 0 VDD 0 1
+eline_p src_p line_p drive 0 0.5
+eline_n src_n line_n drive 0 -0.5
+vcm_p src_p cm_p 0.15
+vcm_n src_n cm_n 0.15
+rleg_p cm_p PAD_P 50
+rleg_n cm_n PAD_N 50
+Xpad_p PAD_P VDD 0 pad_esd
+Xpad_n PAD_N VDD 0 pad_esd
+
+* Offset code register, stepped by one schedule. Steps 0 to 63 run through every code in
+* Gray order at zero input, because a DC step that flips one bit converges in about a fifth
+* of the iterations of a binary count. Steps 64 to 138 sweep the input at codes 0, -31 and +31.
+vstep step 0 dc 0
+bos0 OS0 0 v = v(VDD)*(v(step) < 63.5 ? abs((floor(v(step)/1 + 0.01) - 2*floor(v(step)/2 + 0.005)) - (floor(v(step)/2 + 0.01) - 2*floor(v(step)/4 + 0.005))) : (v(step) < 88.5 ? 0 : 1))
+bos1 OS1 0 v = v(VDD)*(v(step) < 63.5 ? abs((floor(v(step)/2 + 0.01) - 2*floor(v(step)/4 + 0.005)) - (floor(v(step)/4 + 0.01) - 2*floor(v(step)/8 + 0.005))) : (v(step) < 88.5 ? 0 : 1))
+bos2 OS2 0 v = v(VDD)*(v(step) < 63.5 ? abs((floor(v(step)/4 + 0.01) - 2*floor(v(step)/8 + 0.005)) - (floor(v(step)/8 + 0.01) - 2*floor(v(step)/16 + 0.005))) : (v(step) < 88.5 ? 0 : 1))
+bos3 OS3 0 v = v(VDD)*(v(step) < 63.5 ? abs((floor(v(step)/8 + 0.01) - 2*floor(v(step)/16 + 0.005)) - (floor(v(step)/16 + 0.01) - 2*floor(v(step)/32 + 0.005))) : (v(step) < 88.5 ? 0 : 1))
+bos4 OS4 0 v = v(VDD)*(v(step) < 63.5 ? abs((floor(v(step)/16 + 0.01) - 2*floor(v(step)/32 + 0.005)) - (floor(v(step)/32 + 0.01) - 2*floor(v(step)/64 + 0.005))) : (v(step) < 88.5 ? 0 : 1))
+bos5 OS5 0 v = v(VDD)*(v(step) < 63.5 ? abs((floor(v(step)/32 + 0.01) - 2*floor(v(step)/64 + 0.005)) - (floor(v(step)/64 + 0.01) - 2*floor(v(step)/128 + 0.005))) : (v(step) > 88.5 && v(step) < 113.5 ? 1 : 0))
+
+* The demux12 load takes no current at DC, so the rxamp bench carries it instead.
+Xamp PAD_P PAD_N OS0 OS1 OS2 OS3 OS4 OS5 Y_P Y_N LO VBN VDD 0 rx_amp
+
+* a failed direct Newton start costs about a hundred iterations at every cold start
+.options noopiter
+
+.control
+dc vstep 0 138 1
+let out = v(Y_P) - v(Y_N)
+
+* decisions by signed code, index = code + 31; bit 5 set means a negative code
+let decision = vector(63)*0
+let s = 0
+while s < 64
+  let g = 0
+  let k = 0
+  while k < 6
+    let g = g + 2^k*abs(floor(s/2^k) - 2*floor(s/2^(k + 1)) - floor(s/2^(k + 1)) + 2*floor(s/2^(k + 2)))
+    let k = k + 1
+  end
+  let magnitude = g - 32*floor(g/32)
+  let code = magnitude*(1 - 2*floor(g/32))
+  if s < 63
+    let index = code + 31
+    let decision[index] = out[s]
+  end
+  let s = s + 1
+end
+
+let first = decision[31]
+if first = 0
+  echo "Error: offset search: no decision at code 0"
+  quit 1
+end
+
+* sign, then binary search on the magnitude
+let side = 1
+if first > 0
+  let side = -1
+end
+let magnitude = 0
+let trial_step = 16
+while trial_step >= 1
+  let trial = magnitude + trial_step
+  let index = 31 + side*trial
+  if decision[index]*first > 0
+    let magnitude = trial
+  end
+  let trial_step = trial_step/2
+end
+
+* +-1 check: the output must change sign between this magnitude and the next
+if magnitude >= 31
+  echo "Error: offset search: the offset lies beyond the trim range"
+  quit 1
+end
+let index = 31 + side*(magnitude + 1)
+if decision[index]*first > 0
+  echo "Error: offset search: no sign change above the chosen code"
+  quit 1
+end
+if magnitude > 0
+  let index = 31 + side*(magnitude - 1)
+  if decision[index]*first <= 0
+    echo "Error: offset search: a sign change below the chosen code"
+    quit 1
+  end
+end
+let chosen = side*magnitude
+if magnitude = 0
+  let chosen = 0
+end
+
+* input nulls at code 0 and at both ends of the range
+let null_zero = 1
+let null_low = 1
+let null_high = 1
+meas dc null_zero find v(drive) when out=0 from=64 to=88
+meas dc null_low find v(drive) when out=0 from=89 to=113
+meas dc null_high find v(drive) when out=0 from=114 to=138
+if null_zero = 1 | null_low = 1 | null_high = 1
+  echo "Error: offset search: an input null lies outside its window"
+  quit 1
+end
+let raw_mv = 1000*abs(null_zero)
+let trim_pos_mv = 1000*(null_low - null_zero)
+let trim_neg_mv = 1000*(null_zero - null_high)
+let trim_range_mv = trim_pos_mv
+if trim_neg_mv < trim_range_mv
+  let trim_range_mv = trim_neg_mv
+end
+set chosen = "$&chosen"
+set raw_mv = "$&raw_mv"
+set trim_pos_mv = "$&trim_pos_mv"
+set trim_neg_mv = "$&trim_neg_mv"
+set trim_range_mv = "$&trim_range_mv"
+
+* input null at the chosen code
+let s = 0
+let found = -1
+while s < 63
+  let g = 0
+  let k = 0
+  while k < 6
+    let g = g + 2^k*abs(floor(s/2^k) - 2*floor(s/2^(k + 1)) - floor(s/2^(k + 1)) + 2*floor(s/2^(k + 2)))
+    let k = k + 1
+  end
+  let code = (g - 32*floor(g/32))*(1 - 2*floor(g/32))
+  if code = chosen & found < 0
+    let found = s
+  end
+  let s = s + 1
+end
+alter vstep dc = $&found
+dc vid -20m 20m 2m
+let out = v(Y_P) - v(Y_N)
+let null_chosen = 1
+meas dc null_chosen when out=0
+if null_chosen = 1
+  echo "Error: offset search: the residual lies outside its window"
+  quit 1
+end
+let residual_mv = 1000*abs(null_chosen)
+
+echo "code = $chosen"
+echo "residual_mv = $&residual_mv"
+echo "raw_mv = $raw_mv"
+echo "trim_pos_mv = $trim_pos_mv"
+echo "trim_neg_mv = $trim_neg_mv"
+echo "trim_range_mv = $trim_range_mv"
+.endc
+.end

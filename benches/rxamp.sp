@@ -18,7 +18,7 @@ Xbias IREF VDD LO VBN IB VDD 0 bias
 rib VDD IB 10k
 irefh IREFH 0 {50u*iref_scale}
 rrefh IREFH 0 1meg
-Xbiash IREFH VDD VBNH IBH VDD 0 bias
+Xbiash IREFH VDD VDD VBNH IBH VDD 0 bias
 ribh VDD IBH 10k
 
 * line at the pad, 50 ohm legs from the driver
@@ -49,14 +49,14 @@ vck_p CKL_P 0 {vdd}
 vck_n CKL_N 0 {vdd-0.55}
 rck_p CKL_P CK_P 458
 rck_n CKL_N CK_N 458
-Xload0 Y0_P Y0_N CK_P CK_N QE0_P QE0_N QO0_P QO0_N VDD LO VBN VDD 0 demux12
-Xload1 Y1_P Y1_N CK_P CK_N QE1_P QE1_N QO1_P QO1_N VDD LO VBN VDD 0 demux12
-Xload2 Y2_P Y2_N CK_P CK_N QE2_P QE2_N QO2_P QO2_N VDD LO VBN VDD 0 demux12
-Xload3 Y3_P Y3_N CK_P CK_N QE3_P QE3_N QO3_P QO3_N VDD LO VBN VDD 0 demux12
-Xload4 Y4_P Y4_N CK_P CK_N QE4_P QE4_N QO4_P QO4_N VDD LO VBN VDD 0 demux12
-Xload5 Y5_P Y5_N CK_P CK_N QE5_P QE5_N QO5_P QO5_N VDD VDD VBNH VDD 0 demux12
-Xload6 Y6_P Y6_N CK_P CK_N QE6_P QE6_N QO6_P QO6_N VDD VDD VBNH VDD 0 demux12
-Xload7 Y7_P Y7_N CK_P CK_N QE7_P QE7_N QO7_P QO7_N VDD VDD VBNH VDD 0 demux12
+Xload0 Y0_P Y0_N CK_P CK_N QE0_P QE0_N QO0_P QO0_N LO VBN VDD 0 demux12
+Xload1 Y1_P Y1_N CK_P CK_N QE1_P QE1_N QO1_P QO1_N LO VBN VDD 0 demux12
+Xload2 Y2_P Y2_N CK_P CK_N QE2_P QE2_N QO2_P QO2_N LO VBN VDD 0 demux12
+Xload3 Y3_P Y3_N CK_P CK_N QE3_P QE3_N QO3_P QO3_N LO VBN VDD 0 demux12
+Xload4 Y4_P Y4_N CK_P CK_N QE4_P QE4_N QO4_P QO4_N LO VBN VDD 0 demux12
+Xload5 Y5_P Y5_N CK_P CK_N QE5_P QE5_N QO5_P QO5_N VDD VBNH VDD 0 demux12
+Xload6 Y6_P Y6_N CK_P CK_N QE6_P QE6_N QO6_P QO6_N VDD VBNH VDD 0 demux12
+Xload7 Y7_P Y7_N CK_P CK_N QE7_P QE7_N QO7_P QO7_N VDD VBNH VDD 0 demux12
 
 .control
 op

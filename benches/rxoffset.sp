@@ -10,7 +10,7 @@ vlo LO 0 0
 * bias from the reference current
 iref IREF 0 {50u*iref_scale}
 rref IREF 0 1meg
-Xbias IREF VDD VBN IB VDD 0 bias
+Xbias IREF VDD LO VBN IB VDD 0 bias
 rib VDD IB 10k
 
 * balanced line at the pad: both driver legs carry equal current, 0.15 V under VDD

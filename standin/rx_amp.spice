@@ -1,4 +1,4 @@
-.subckt rx_amp IN_P IN_N OS0 OS1 OS2 OS3 OS4 OS5 Y_P Y_N EN HALF VBN VDD VSS
+.subckt rx_amp IN_P IN_N OS0 OS1 OS2 OS3 OS4 OS5 Y_P Y_N HALF VBN VDD VSS
 bx x VSS v = tanh(10*(v(IN_P)-v(IN_N)))
 xout x Y_P Y_N VDD VSS sb_cml
 .ends rx_amp

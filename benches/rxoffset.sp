@@ -48,23 +48,24 @@ Xamp PAD_P PAD_N OS0 OS1 OS2 OS3 OS4 OS5 Y_P Y_N LO VBN VDD 0 rx_amp
 dc vstep 0 138 1
 let out = v(Y_P) - v(Y_N)
 
-* decisions by signed code, index = code + 31; bit 5 set means a negative code
-let decision = vector(63)*0
-let s = 0
-while s < 64
-  let g = 0
-  let k = 0
-  while k < 6
-    let g = g + 2^k*abs(floor(s/2^k) - 2*floor(s/2^(k + 1)) - floor(s/2^(k + 1)) + 2*floor(s/2^(k + 2)))
-    let k = k + 1
-  end
-  let magnitude = g - 32*floor(g/32)
-  let code = magnitude*(1 - 2*floor(g/32))
-  if s < 63
-    let index = code + 31
-    let decision[index] = out[s]
-  end
-  let s = s + 1
+* Decisions by signed code, index = code + 31. The register pattern (bit 5 set for a negative
+* code) is the Gray value of its step, so the step is found by undoing the Gray code.
+let code = vector(63) - 31
+let pattern = 32*floor((abs(code) - code)/(2*abs(code) + 1) + 0.5) + abs(code)
+let binary = 0*code
+let position = 0*code
+let k = 5
+while k >= 0
+  let binary = abs(binary - floor(pattern/2^k) + 2*floor(pattern/2^(k + 1)))
+  let position = position + 2^k*binary
+  let k = k - 1
+end
+let decision = 0*code
+let index = 0
+while index < 63
+  let step = position[index]
+  let decision[index] = out[step]
+  let index = index + 1
 end
 
 let first = decision[31]
@@ -136,21 +137,7 @@ set trim_neg_mv = "$&trim_neg_mv"
 set trim_range_mv = "$&trim_range_mv"
 
 * input null at the chosen code
-let s = 0
-let found = -1
-while s < 63
-  let g = 0
-  let k = 0
-  while k < 6
-    let g = g + 2^k*abs(floor(s/2^k) - 2*floor(s/2^(k + 1)) - floor(s/2^(k + 1)) + 2*floor(s/2^(k + 2)))
-    let k = k + 1
-  end
-  let code = (g - 32*floor(g/32))*(1 - 2*floor(g/32))
-  if code = chosen & found < 0
-    let found = s
-  end
-  let s = s + 1
-end
+let found = position[chosen + 31]
 alter vstep dc = $&found
 dc vid -20m 20m 2m
 let out = v(Y_P) - v(Y_N)

@@ -13,7 +13,13 @@ rref IREF 0 1meg
 Xbias IREF VDD LO VBN IB VDD 0 bias
 rib VDD IB 10k
 
-* balanced line at the pad: both driver legs carry equal current, 0.15 V under VDD
+* Schedule of one DC sweep. Steps 0 to 63 take every code in Gray order at zero input, because
+* a step that flips one bit converges in about a fifth of the iterations of a binary count.
+* Steps 64 to 138 sweep the input from -48 to 48 mV at code 0, from 40 to 136 mV at code -31
+* and from -40 to -136 mV at code +31.
+vstep step 0 dc 0
+
+* line at the pad, balanced: 50 ohm legs 0.15 V under VDD, plus the scheduled input
 bsched sched 0 v = v(step) < 63.5 ? 0 : (v(step) < 88.5 ? 0.004*(v(step) - 76) : (v(step) < 113.5 ? 0.004*(v(step) - 79) : -0.004*(v(step) - 104)))
 vid drive sched dc 0
 ecm_p line_p 0 VDD 0 1
@@ -27,10 +33,7 @@ rleg_n cm_n PAD_N 50
 Xpad_p PAD_P VDD 0 pad_esd
 Xpad_n PAD_N VDD 0 pad_esd
 
-* Offset code register, stepped by one schedule. Steps 0 to 63 run through every code in
-* Gray order at zero input, because a DC step that flips one bit converges in about a fifth
-* of the iterations of a binary count. Steps 64 to 138 sweep the input at codes 0, -31 and +31.
-vstep step 0 dc 0
+* offset code register, bit 5 set for a negative code
 bos0 OS0 0 v = v(VDD)*(v(step) < 63.5 ? abs((floor(v(step)/1 + 0.01) - 2*floor(v(step)/2 + 0.005)) - (floor(v(step)/2 + 0.01) - 2*floor(v(step)/4 + 0.005))) : (v(step) < 88.5 ? 0 : 1))
 bos1 OS1 0 v = v(VDD)*(v(step) < 63.5 ? abs((floor(v(step)/2 + 0.01) - 2*floor(v(step)/4 + 0.005)) - (floor(v(step)/4 + 0.01) - 2*floor(v(step)/8 + 0.005))) : (v(step) < 88.5 ? 0 : 1))
 bos2 OS2 0 v = v(VDD)*(v(step) < 63.5 ? abs((floor(v(step)/4 + 0.01) - 2*floor(v(step)/8 + 0.005)) - (floor(v(step)/8 + 0.01) - 2*floor(v(step)/16 + 0.005))) : (v(step) < 88.5 ? 0 : 1))
@@ -38,18 +41,20 @@ bos3 OS3 0 v = v(VDD)*(v(step) < 63.5 ? abs((floor(v(step)/8 + 0.01) - 2*floor(v
 bos4 OS4 0 v = v(VDD)*(v(step) < 63.5 ? abs((floor(v(step)/16 + 0.01) - 2*floor(v(step)/32 + 0.005)) - (floor(v(step)/32 + 0.01) - 2*floor(v(step)/64 + 0.005))) : (v(step) < 88.5 ? 0 : 1))
 bos5 OS5 0 v = v(VDD)*(v(step) < 63.5 ? abs((floor(v(step)/32 + 0.01) - 2*floor(v(step)/64 + 0.005)) - (floor(v(step)/64 + 0.01) - 2*floor(v(step)/128 + 0.005))) : (v(step) > 88.5 && v(step) < 113.5 ? 1 : 0))
 
-* The demux12 load takes no current at DC, so the rxamp bench carries it instead.
+* The demux12 load takes no current at DC, so it is left to benches/rxamp.sp.
 Xamp PAD_P PAD_N OS0 OS1 OS2 OS3 OS4 OS5 Y_P Y_N LO VBN VDD 0 rx_amp
 
-* a failed direct Newton start costs about a hundred iterations at every cold start
+* The direct Newton start fails at every cold operating point here and costs about a hundred
+* iterations, so gmin stepping starts at once.
 .options noopiter
 
 .control
 dc vstep 0 138 1
 let out = v(Y_P) - v(Y_N)
 
-* Decisions by signed code, index = code + 31. The register pattern (bit 5 set for a negative
-* code) is the Gray value of its step, so the step is found by undoing the Gray code.
+* decisions by signed code, index code + 31
+* The register pattern of a code is the Gray value of its step, so the step is the pattern
+* with the Gray code undone.
 let code = vector(63) - 31
 let pattern = 32*floor((abs(code) - code)/(2*abs(code) + 1) + 0.5) + abs(code)
 let binary = 0*code
@@ -90,7 +95,7 @@ while trial_step >= 1
   let trial_step = trial_step/2
 end
 
-* +-1 check: the output must change sign between this magnitude and the next
+* +-1 check
 if magnitude >= 31
   echo "Error: offset search: the offset lies beyond the trim range"
   quit 1
@@ -112,7 +117,7 @@ if magnitude = 0
   let chosen = 0
 end
 
-* input nulls at code 0 and at both ends of the range
+* input nulls at code 0 and both ends
 let null_zero = 1
 let null_low = 1
 let null_high = 1

@@ -4,12 +4,13 @@
 XMsgnp OS5B OS5 VDD VDD sg13_lv_pmos w=1u l=0.13u $ logic only
 XMsgnn OS5B OS5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ logic only
 
-* Each LSB source is a stack of four unit tail devices. The stack holds 0.23 of a unit within 2 %
-* over the corners, where a single narrow or long device drifts by 10 to 25 %.
-XMb0a b0 VBN b0x VSS sg13_lv_nmos w=3.2u l=0.5u m=1 $ unit device, top of stack
-XMb0b b0x VBN b0y VSS sg13_lv_nmos w=3.2u l=0.5u m=1 $ unit device
-XMb0c b0y VBN b0z VSS sg13_lv_nmos w=3.2u l=0.5u m=1 $ unit device
-XMb0d b0z VBN VSS VSS sg13_lv_nmos w=3.2u l=0.5u m=1 $ unit device
+* Each LSB source is a stack of four tail-length devices, which tracks a tail unit over the corners
+* where a single narrow or long device drifts by 10 to 25 %. At 3.2 um the stack carries 0.18 of a
+* unit, 9.4 uA at typ.
+XMb0a b0 VBN b0x VSS sg13_lv_nmos w=3.2u l=0.5u m=1 $ top of stack
+XMb0b b0x VBN b0y VSS sg13_lv_nmos w=3.2u l=0.5u m=1 $ stack device
+XMb0c b0y VBN b0z VSS sg13_lv_nmos w=3.2u l=0.5u m=1 $ stack device
+XMb0d b0z VBN VSS VSS sg13_lv_nmos w=3.2u l=0.5u m=1 $ stack device
 
 XMb1a b1 VBN b1x VSS sg13_lv_nmos w=3.2u l=0.5u m=2 $ two stacks
 XMb1b b1x VBN b1y VSS sg13_lv_nmos w=3.2u l=0.5u m=2 $ two stacks
@@ -40,6 +41,6 @@ XMs4 sum OS4 b4 VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ scaled with the bit
 
 * OS5 = 1 sinks the current from I_P, which raises the input threshold of rx_amp. The steering
 * pair also cascodes the sources against the output swing.
-XMsp I_P OS5 sum VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ small drain on the load node, 0.4 mA at full scale
+XMsp I_P OS5 sum VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ small drain on the load node, 0.29 mA at full scale
 XMsn I_N OS5B sum VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ matches XMsp
 .ends offset_dac

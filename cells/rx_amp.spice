@@ -1,7 +1,7 @@
 .subckt rx_amp IN_P IN_N OS0 OS1 OS2 OS3 OS4 OS5 Y_P Y_N HALF VBN VDD VSS
 
 * tail bias
-XRvb VBN vb VSS rsil w=0.5u l=71u $ 1 kohm, with the 3 pF of DAC and tail gates about 3 ns
+XRvb VBN vb VSS rsil w=0.5u l=71u $ 1 kohm, about 3 ns with the DAC and tail gates
 XCvb vb VSS cap_cmim w=10u l=10u $ 150 fF against kickback from the pair
 
 * loads, the upper segment bypassed at full speed
@@ -13,8 +13,8 @@ XMbyp mid_p HALF VDD VDD sg13_lv_pmos w=80u l=0.13u ng=16 $ about 25 ohm on, cou
 XMbyn mid_n HALF VDD VDD sg13_lv_pmos w=80u l=0.13u ng=16 $ about 25 ohm on, counted in the 550 ohm
 
 * input pair
-XMinp Y_N IN_P com VSS sg13_lv_nmos w=20u l=0.13u ng=4 $ sets the DAC step to 2.5 mV at the input
-XMinn Y_P IN_N com VSS sg13_lv_nmos w=20u l=0.13u ng=4 $ sets the DAC step to 2.5 mV at the input
+XMinp Y_N IN_P com VSS sg13_lv_nmos w=20u l=0.13u ng=4 $ with the DAC's stack width sets the step, 2.0 mV near code 0
+XMinn Y_P IN_N com VSS sg13_lv_nmos w=20u l=0.13u ng=4 $ with the DAC's stack width sets the step, 2.0 mV near code 0
 
 * fixed tail
 XMt com vb VSS VSS sg13_lv_nmos w=4u l=0.5u m=14 $ 14 units, with the DAC the loads carry about 20

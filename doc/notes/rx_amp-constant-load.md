@@ -9,12 +9,16 @@ code. The complement sources are single scaled unit devices rather than the DAC'
 because their only job is the load current and the stacks would have doubled the DAC's gate load on
 VBN. The fixed tail was cut from 20 to 14 units, so the loads still carry about 20 units.
 
-| figure (benches/rxamp.sp, schematic) | typ | slow_cold |
+The old cells were run in the same deck at slow_cold for the first column.
+
+| figure (benches/rxamp.sp, slow_cold, schematic) | old cell | new cell |
 |---|---|---|
-| output common mode shift at code +31 or -31, full speed, mV | -2.3 | -6.8 |
-| the same in half-speed mode, mV | +2.5 | -2.2 |
-| latch tail top at the data crossing, code 0 / full code, V | 0.300 / 0.299 | 0.173 / 0.169 |
-| the same in half-speed mode, V | 0.353 / 0.354 | 0.228 / 0.227 |
+| output common mode shift at code +31 or -31, full speed, mV | -105.6 | -6.8 |
+| the same in half-speed mode, mV | -207.2 | -2.2 |
+| demux12 latch tail top at the data crossing, code 0 / full code, V | 0.170 / 0.112 | 0.173 / 0.169 |
+| the same in half-speed mode, V | 0.215 / 0.087 | 0.228 / 0.227 |
+
+At typ the new cell moves its common mode by -2.3 mV (+2.5 mV in half-speed mode) at full code.
 
 Because the tail now carries the cleared bits' current, the input pair runs at 14 units at full code
 and at about 20 units at code 0. With the DAC's original stacks of 4 um units and a 13-unit tail the

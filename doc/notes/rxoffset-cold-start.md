@@ -2,8 +2,8 @@
 
 The first offset bench ran offset_cal's search as one operating point a decision. Every op, dc or
 tran command in ngspice starts from a cold operating point, and with the bias block and the demux12
-load each one took 400 to 500 iterations (about 0.7 s, and source stepping under mismatch), so a
-sample cost 12 s. A DC sweep over the codes costs less per point, but a code step that collapses or
+load each one took 400 to 500 iterations (about 0.7 s, and source stepping under mismatch). A first
+deck with a binary-count code sweep and four input sweeps cost 12 s a sample. A DC sweep over the codes costs less per point, but a code step that collapses or
 restores a DAC stack, and flips the held demux12 latches, still took 50 to 90 iterations, and about
 20 without the load.
 

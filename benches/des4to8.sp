@@ -1,247 +1,293 @@
-des4to8 with cml2cmos drivers and kit word flip-flops, 64 PRBS7 bits and a sampling sweep
-.include $ROOT/cells/des4to8.spice
+far-die retiming and des4to8 behind the second-stage demux12 cells, setup and hold at every flip-flop
+.include $ROOT/cells/demux12.spice
+.include $ROOT/cells/mcml_latch.spice
+.include $ROOT/cells/mcml_ckbuf.spice
+.include $ROOT/cells/mcml_div2.spice
+.include $ROOT/cells/bias.spice
 .include $ROOT/cells/cml2cmos.spice
+.include $ROOT/cells/rx_ck625tree.spice
+.include $ROOT/cells/rx_retime.spice
+.include $ROOT/cells/des4to8.spice
+.include $ROOT/benches/lane_loads.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* CK1250r phase that centres the first-stage sampling at typ
+.param t_ck=0.17n
+
 vsup VDD 0 {vdd}
+vdes VDDS 0 {vdd}
 vaux VDD_AUX 0 {vdd}
-vstimulus supply 0 {vdd}
+ven EN 0 {vdd}
+vhalf HALF 0 0
 
-* CK625r from the CMOS tree, 625 MHz rail pair
-vck625_p ck625_src_p 0 pulse(0 {vdd} 0.4n 40p 40p 760p 1.6n)
-vck625_n ck625_src_n 0 pulse({vdd} 0 0.4n 40p 40p 760p 1.6n)
-rck625_p ck625_src_p CK625_P 150
-rck625_n ck625_src_n CK625_N 150
-cck625_p CK625_P 0 15f $ wire estimate
-cck625_n CK625_N 0 15f $ wire estimate
+* bias from the reference current
+iref IREF 0 {50u*iref_scale}
+rref IREF 0 1meg
+Xbias IREF EN VBN IB VDD 0 bias
+rib VDD IB 10k
 
-* word clock, CK625r divided by a kit flip-flop on the falling edge of CK625r
-vrst rst_src 0 pwl(0 0 2n 0 2.05n {vdd})
-rrst rst_src RSTB 1k
-xword CK CKB CK625_N CKB RSTB VDD_AUX 0 sg13g2_dfrbp_1
-cck CK 0 10f $ wire estimate
-cckb CKB 0 5f $ wire estimate
+* PRBS7 (x^7 + x^6 + 1, seed 1111111), bit n from n*400 ps, 80 ps edges
+vbits bits 0 pwl(
++ 0.000n -1 2.360n -1 2.440n 1 2.760n 1 2.840n -1 4.760n -1 4.840n 1 5.560n 1
++ 5.640n -1 7.160n -1 7.240n 1 7.560n 1 7.640n -1 7.960n -1 8.040n 1 8.360n 1
++ 8.440n -1 9.560n -1 9.640n 1 11.160n 1 11.240n -1 11.960n -1 12.040n 1 12.360n 1
++ 12.440n -1 13.560n -1 13.640n 1 13.960n 1 14.040n -1 14.360n -1 14.440n 1 15.160n 1
++ 15.240n -1 15.960n -1 16.040n 1 17.160n 1 17.240n -1 17.560n -1 17.640n 1 17.960n 1
++ 18.040n -1 18.360n -1 18.440n 1 18.760n 1 18.840n -1 19.560n -1 19.640n 1 21.560n 1
++ 21.640n -1 21.960n -1 22.040n 1 22.360n 1 22.440n -1 23.960n -1 24.040n 1 25.160n 1
++ 25.240n -1 26.360n -1 26.440n 1 26.760n 1 26.840n -1 27.560n -1 27.640n 1 27.960n 1
++ 28.040n -1 28.760n -1 28.840n 1 29.560n 1 29.640n -1 29.960n -1 30.040n 1 30.760n 1
++ 30.840n -1 31.160n -1 31.240n 1 31.560n 1 31.640n -1 31.960n -1 32.040n 1 32.760n 1
++ 32.840n -1 33.160n -1 33.240n 1 34.760n 1 34.840n -1 35.160n -1 35.240n 1 35.960n 1
++ 36.040n -1 37.160n -1 37.240n 1 37.960n 1 38.040n -1 38.360n -1 38.440n 1 38.760n 1
++ 38.840n -1 39.560n -1 39.640n 1 39.960n 1 40.040n -1 40.360n -1 40.440n 1 41.560n 1
++ 41.640n -1 41.960n -1 42.040n 1 43.160n 1 43.240n -1 43.960n -1 44.040n 1 44.760n 1
++ 44.840n -1 45.560n -1 45.640n 1 45.960n 1 46.040n -1 46.360n -1 46.440n 1 46.760n 1
++ 46.840n -1 47.160n -1 47.240n 1 47.560n 1 47.640n -1 47.960n -1 48.040n 1 50.760n 1
++ 50.840n -1 53.160n -1 53.240n 1 53.560n 1 53.640n -1 55.560n -1 55.640n 1 56.360n 1
++ 56.440n -1 57.960n -1 58.040n 1 58.360n 1 58.440n -1 58.760n -1 58.840n 1 59.160n 1
++ 59.240n -1 60.360n -1 60.440n 1 61.960n 1 62.040n -1 62.760n -1 62.840n 1 63.160n 1
++ 63.240n -1 64.360n -1 64.440n 1 64.760n 1 64.840n -1 65.160n -1 65.240n 1 65.960n 1
++ 66.040n -1 66.760n -1 66.840n 1 67.960n 1 68.040n -1 68.360n -1 68.440n 1 68.760n 1
++ 68.840n -1 69.160n -1 69.240n 1 69.560n 1 69.640n -1 70.360n -1 70.440n 1)
 
-* four CML streams at 625 Mb/s into cml2cmos, slot m is sampled at the CK edge that follows the CK625r fall at 2.8 + 1.6 m ns
-* slots 0 to 15 carry 64 PRBS7 bits (x^7 + x^6 + 1, seed 1111111) and change 0.75 ns before their CK625r fall
-* A(j) carries bit 8p + j in slot 2p (CK rise p) and bit 8p + j + 4 in slot 2p + 1 (the following CK fall)
-* slots 16 to 25 toggle, and each change comes 14 ps later than the last, from 70 ps before the CK625r fall, in the order A0 to A3
-vstream0_p stream0_p supply pwl(
-+ 0 0 5.250n 0 5.300n -0.55 10.050n -0.55 10.100n 0 11.650n 0
-+ 11.700n -0.55 14.850n -0.55 14.900n 0 16.450n 0 16.500n -0.55 19.650n -0.55
-+ 19.700n 0 22.850n 0 22.900n -0.55 24.450n -0.55 24.500n 0 28.330n 0
-+ 28.380n -0.55 29.930n -0.55 29.980n 0 31.586n 0 31.636n -0.55 33.186n -0.55
-+ 33.236n 0 34.842n 0 34.892n -0.55 36.442n -0.55 36.492n 0 38.098n 0
-+ 38.148n -0.55 39.698n -0.55 39.748n 0 41.354n 0 41.404n -0.55 42.954n -0.55
-+ 43.004n 0)
-vstream0_n stream0_n supply pwl(
-+ 0 -0.55 5.250n -0.55 5.300n 0 10.050n 0 10.100n -0.55 11.650n -0.55
-+ 11.700n 0 14.850n 0 14.900n -0.55 16.450n -0.55 16.500n 0 19.650n 0
-+ 19.700n -0.55 22.850n -0.55 22.900n 0 24.450n 0 24.500n -0.55 28.330n -0.55
-+ 28.380n 0 29.930n 0 29.980n -0.55 31.586n -0.55 31.636n 0 33.186n 0
-+ 33.236n -0.55 34.842n -0.55 34.892n 0 36.442n 0 36.492n -0.55 38.098n -0.55
-+ 38.148n 0 39.698n 0 39.748n -0.55 41.354n -0.55 41.404n 0 42.954n 0
-+ 43.004n -0.55)
-vstream1_p stream1_p supply pwl(
-+ 0 0 5.250n 0 5.300n -0.55 6.850n -0.55 6.900n 0 8.450n 0
-+ 8.500n -0.55 11.650n -0.55 11.700n 0 13.250n 0 13.300n -0.55 14.850n -0.55
-+ 14.900n 0 19.650n 0 19.700n -0.55 21.250n -0.55 21.300n 0 26.050n 0
-+ 26.100n -0.55 28.344n -0.55 28.394n 0 29.944n 0 29.994n -0.55 31.600n -0.55
-+ 31.650n 0 33.200n 0 33.250n -0.55 34.856n -0.55 34.906n 0 36.456n 0
-+ 36.506n -0.55 38.112n -0.55 38.162n 0 39.712n 0 39.762n -0.55 41.368n -0.55
-+ 41.418n 0 42.968n 0 43.018n -0.55)
-vstream1_n stream1_n supply pwl(
-+ 0 -0.55 5.250n -0.55 5.300n 0 6.850n 0 6.900n -0.55 8.450n -0.55
-+ 8.500n 0 11.650n 0 11.700n -0.55 13.250n -0.55 13.300n 0 14.850n 0
-+ 14.900n -0.55 19.650n -0.55 19.700n 0 21.250n 0 21.300n -0.55 26.050n -0.55
-+ 26.100n 0 28.344n 0 28.394n -0.55 29.944n -0.55 29.994n 0 31.600n 0
-+ 31.650n -0.55 33.200n -0.55 33.250n 0 34.856n 0 34.906n -0.55 36.456n -0.55
-+ 36.506n 0 38.112n 0 38.162n -0.55 39.712n -0.55 39.762n 0 41.368n 0
-+ 41.418n -0.55 42.968n -0.55 43.018n 0)
-vstream2_p stream2_p supply pwl(
-+ 0 0 5.250n 0 5.300n -0.55 14.850n -0.55 14.900n 0 16.450n 0
-+ 16.500n -0.55 24.450n -0.55 24.500n 0 28.358n 0 28.408n -0.55 29.958n -0.55
-+ 30.008n 0 31.614n 0 31.664n -0.55 33.214n -0.55 33.264n 0 34.870n 0
-+ 34.920n -0.55 36.470n -0.55 36.520n 0 38.126n 0 38.176n -0.55 39.726n -0.55
-+ 39.776n 0 41.382n 0 41.432n -0.55 42.982n -0.55 43.032n 0)
-vstream2_n stream2_n supply pwl(
-+ 0 -0.55 5.250n -0.55 5.300n 0 14.850n 0 14.900n -0.55 16.450n -0.55
-+ 16.500n 0 24.450n 0 24.500n -0.55 28.358n -0.55 28.408n 0 29.958n 0
-+ 30.008n -0.55 31.614n -0.55 31.664n 0 33.214n 0 33.264n -0.55 34.870n -0.55
-+ 34.920n 0 36.470n 0 36.520n -0.55 38.126n -0.55 38.176n 0 39.726n 0
-+ 39.776n -0.55 41.382n -0.55 41.432n 0 42.982n 0 43.032n -0.55)
-vstream3_p stream3_p supply pwl(
-+ 0 0 3.650n 0 3.700n -0.55 8.450n -0.55 8.500n 0 10.050n 0
-+ 10.100n -0.55 11.650n -0.55 11.700n 0 14.850n 0 14.900n -0.55 18.050n -0.55
-+ 18.100n 0 22.850n 0 22.900n -0.55 24.450n -0.55 24.500n 0 26.050n 0
-+ 26.100n -0.55 28.372n -0.55 28.422n 0 29.972n 0 30.022n -0.55 31.628n -0.55
-+ 31.678n 0 33.228n 0 33.278n -0.55 34.884n -0.55 34.934n 0 36.484n 0
-+ 36.534n -0.55 38.140n -0.55 38.190n 0 39.740n 0 39.790n -0.55 41.396n -0.55
-+ 41.446n 0 42.996n 0 43.046n -0.55)
-vstream3_n stream3_n supply pwl(
-+ 0 -0.55 3.650n -0.55 3.700n 0 8.450n 0 8.500n -0.55 10.050n -0.55
-+ 10.100n 0 11.650n 0 11.700n -0.55 14.850n -0.55 14.900n 0 18.050n 0
-+ 18.100n -0.55 22.850n -0.55 22.900n 0 24.450n 0 24.500n -0.55 26.050n -0.55
-+ 26.100n 0 28.372n 0 28.422n -0.55 29.972n -0.55 30.022n 0 31.628n 0
-+ 31.678n -0.55 33.228n -0.55 33.278n 0 34.884n 0 34.934n -0.55 36.484n -0.55
-+ 36.534n 0 38.140n 0 38.190n -0.55 39.740n -0.55 39.790n 0 41.396n 0
-+ 41.446n -0.55 42.996n -0.55 43.046n 0)
-rstream0_p stream0_p S0_P 1.1k
-rstream0_n stream0_n S0_N 1.1k
-rstream1_p stream1_p S1_P 1.1k
-rstream1_n stream1_n S1_N 1.1k
-rstream2_p stream2_p S2_P 1.1k
-rstream2_n stream2_n S2_N 1.1k
-rstream3_p stream3_p S3_P 1.1k
-rstream3_n stream3_n S3_N 1.1k
-xconv0 S0_P S0_N A0 A0B VDD_AUX 0 cml2cmos
-xconv1 S1_P S1_N A1 A1B VDD_AUX 0 cml2cmos
-xconv2 S2_P S2_N A2 A2B VDD_AUX 0 cml2cmos
-xconv3 S3_P S3_N A3 A3B VDD_AUX 0 cml2cmos
-cwire_a0 A0 0 6f $ wire estimate, 30 um
-cwire_a1 A1 0 6f $ wire estimate, 30 um
-cwire_a2 A2 0 6f $ wire estimate, 30 um
-cwire_a3 A3 0 6f $ wire estimate, 30 um
+* rx_amp output, 0.55 V differential from 458 ohm legs
+bline_p src_p 0 v={vdd}-0.275+0.275*v(bits)
+bline_n src_n 0 v={vdd}-0.275-0.275*v(bits)
+rleg_p src_p RA_P 458
+rleg_n src_n RA_N 458
+cra_p RA_P 0 20f $ rx_amp output and wire, estimate
+cra_n RA_N 0 20f $ rx_amp output and wire, estimate
 
-xdes A0 A1 A2 A3 CK CKB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD 0 des4to8
+* CK1250r from two tree leaves (458 ohm legs, 40 ps edges)
+vphase phase 0 pulse(-1 1 {t_ck} 40p 40p 360p 800p)
+bck_p ck_src_p 0 v={vdd}-0.275+0.275*v(phase)
+bck_n ck_src_n 0 v={vdd}-0.275-0.275*v(phase)
+rck_p ck_src_p CK_P 458
+rck_n ck_src_n CK_N 458
+rdiv_p ck_src_p DIV_P 458
+rdiv_n ck_src_n DIV_N 458
 
-* word flip-flops as in the lane
-xcapture0 C0 C0B CK Q0 RSTB VDD_AUX 0 sg13g2_dfrbp_1
-xcapture1 C1 C1B CK Q1 RSTB VDD_AUX 0 sg13g2_dfrbp_1
-xcapture2 C2 C2B CK Q2 RSTB VDD_AUX 0 sg13g2_dfrbp_1
-xcapture3 C3 C3B CK Q3 RSTB VDD_AUX 0 sg13g2_dfrbp_1
-xcapture4 C4 C4B CK Q4 RSTB VDD_AUX 0 sg13g2_dfrbp_1
-xcapture5 C5 C5B CK Q5 RSTB VDD_AUX 0 sg13g2_dfrbp_1
-xcapture6 C6 C6B CK Q6 RSTB VDD_AUX 0 sg13g2_dfrbp_1
-xcapture7 C7 C7B CK Q7 RSTB VDD_AUX 0 sg13g2_dfrbp_1
-cwire_q0 Q0 0 6f $ wire estimate, 30 um
-cwire_q1 Q1 0 6f $ wire estimate, 30 um
-cwire_q2 Q2 0 6f $ wire estimate, 30 um
-cwire_q3 Q3 0 6f $ wire estimate, 30 um
-cwire_q4 Q4 0 6f $ wire estimate, 30 um
-cwire_q5 Q5 0 6f $ wire estimate, 30 um
-cwire_q6 Q6 0 6f $ wire estimate, 30 um
-cwire_q7 Q7 0 6f $ wire estimate, 30 um
+* divider, reset released at 3.05 ns while CK is low
+vrst RST 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)
+Xdiv DIV_P DIV_N CKA_P CKA_N CKB_P CKB_N RST EN HALF VBN VDD 0 mcml_div2
 
-.tran 20p 45.2n
+* CMOS trees, leaf 0 of each to this lane, the other seven lanes as clock-input loads
+Xtree CKA_P CKA_N CKB_P CKB_N
++ LA0_P LA0_N LA1_P LA1_N LA2_P LA2_N LA3_P LA3_N LA4_P LA4_N LA5_P LA5_N LA6_P LA6_N LA7_P LA7_N
++ LB0_P LB0_N LB1_P LB1_N LB2_P LB2_N LB3_P LB3_N LB4_P LB4_N LB5_P LB5_N LB6_P LB6_N LB7_P LB7_N
++ WD_P WD_N EN VDD 0 rx_ck625tree
+Xleaf1 LA1_P LA1_N LB1_P LB1_N VBN VDD 0 ckload2
+Xleaf2 LA2_P LA2_N LB2_P LB2_N VBN VDD 0 ckload2
+Xleaf3 LA3_P LA3_N LB3_P LB3_N VBN VDD 0 ckload2
+Xleaf4 LA4_P LA4_N LB4_P LB4_N VBN VDD 0 ckload2
+Xleaf5 LA5_P LA5_N LB5_P LB5_N VBN VDD 0 ckload2
+Xleaf6 LA6_P LA6_N LB6_P LB6_N VBN VDD 0 ckload2
+Xleaf7 LA7_P LA7_N LB7_P LB7_N VBN VDD 0 ckload2
+
+* word clock, tree b divided by a kit flip-flop, as in the lane
+vrstb rstb_src 0 pwl(0 0 8n 0 8.1n {vdd})
+rrstb rstb_src RSTB 1k
+Xword FCK FCKB WD_N FCKB RSTB VDD 0 sg13g2_dfrbp_1
+cfck FCK 0 10f $ wire estimate
+cfckb FCKB 0 5f $ wire estimate
+
+* demux12 first and second stage
+Xfirst RA_P RA_N CK_P CK_N QE_P QE_N QO_P QO_N EN HALF VBN VDD 0 demux12
+Xsecond_e QE_P QE_N LA0_P LA0_N QEE_P QEE_N QEO_P QEO_N EN HALF VBN VDD 0 demux12
+Xsecond_o QO_P QO_N LB0_P LB0_N QOE_P QOE_N QOO_P QOO_N EN HALF VBN VDD 0 demux12
+
+* converters
+Xconv0 QEE_P QEE_N S0 S0B VDD 0 cml2cmos
+Xconv1 QEO_P QEO_N S1 S1B VDD 0 cml2cmos
+Xconv2 QOE_P QOE_N S2 S2B VDD 0 cml2cmos
+Xconv3 QOO_P QOO_N S3 S3B VDD 0 cml2cmos
+
+* QO cell's outputs onto CK625r_a, then des4to8 on the word clock from tree b
+Xretime S2B S3B LA0_P LA0_N R2 R3 VDDS 0 rx_retime
+Xdes R3 R2 S0 S1 FCK FCKB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDDS 0 des4to8
+cwire_s0 S0 0 6f $ wire estimate, 30 um
+cwire_s1 S1 0 6f $ wire estimate, 30 um
+cwire_s2 S2B 0 3f $ wire estimate, 15 um
+cwire_s3 S3B 0 3f $ wire estimate, 15 um
+cwire_r2 R2 0 3f $ wire estimate, 15 um
+cwire_r3 R3 0 3f $ wire estimate, 15 um
+
+* far word register inputs, as in the lane
+xload0 C0 Q0 VDD_AUX 0 sg13g2_inv_1
+xload1 C1 Q1 VDD_AUX 0 sg13g2_inv_1
+xload2 C2 Q2 VDD_AUX 0 sg13g2_inv_1
+xload3 C3 Q3 VDD_AUX 0 sg13g2_inv_1
+xload4 C4 Q4 VDD_AUX 0 sg13g2_inv_1
+xload5 C5 Q5 VDD_AUX 0 sg13g2_inv_1
+xload6 C6 Q6 VDD_AUX 0 sg13g2_inv_1
+xload7 C7 Q7 VDD_AUX 0 sg13g2_inv_1
+
+.tran 20p 64n
 
 .control
+save v(VDD) v(LA0_P) v(LA0_N) v(FCK) v(xdes.phase_high) v(S0) v(S1) v(S2B) v(S3B) v(R2) v(R3)
+save v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) i(vdes)
 run
-let half = vdd / 2
-let periods = 8
-let sweep_periods = 5
-let step = 14p
-compose pattern values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0
-compose sweep values 0 1 0 1 1 0 1 0 0 1 0 1 1 0 1 0 0 1 0 1 1 0 1 0 0 1 0 1 1 0 1 0 0 1 0 1 1 0 1 0
 
-meas tran des_current avg i(vsup) from=4n to=28n
-let des_current_ua = -des_current * 1e6
+let half = v(VDD)[0] / 2
+let t_first = 16n
+let t_last = 40n
+let clock_a = v(LA0_P)
+let sample = v(xdes.phase_high)
+let word_clock = v(FCK)
+foreach tag low high des word
+  let setup_$tag = 1
+  let hold_$tag = 1
+  let changes_$tag = 0
+end
 
-* words, read at the CK rise that captures them
-let errors = 0
-let bits = 0
-let clk_to_q = 0
-let q_setup = 1
-let q_hold = 1
-let p = 0
-while p < periods
-  meas tran fall_edge when v(CK)=half fall=$&p+1
-  meas tran rise_before when v(CK)=half rise=$&p+1
-  meas tran rise_after when v(CK)=half rise=$&p+2
-  let k = 0
-  while k < 8
-    set name = "Q{$&k}"
-    let expected = pattern[8 * p + k]
-    meas tran level find v($name) at=$&rise_after
-    let bit = 0
-    if level > half
-      let bit = 1
+* Each data change from t_first to t_last is placed between the closing edges around it, at the latch pins:
+* the QO cell's converter outputs against the CK625r_a edges that close their retiming latches, the
+* four des4to8 inputs against both edges of its sampling phase, and Q0 to Q7 against the word clock's rise.
+foreach signal S2B
+  let data = v($signal)
+  let k = 1
+  while k < 100
+    meas tran tc when data=half cross=$&k from=t_first
+    if tc > t_last
+      break
     end
-    if bit <> expected
-      let errors = errors + 1
-    end
-    let bits = bits + 1
-    if p > 0
-      if pattern[8 * (p - 1) + k] <> expected
-        meas tran tq when v($name)=half cross=1 from=$&fall_edge to=$&rise_after
-        let clk_to_q = max(clk_to_q, tq - fall_edge)
-        let q_setup = min(q_setup, rise_after - tq)
-        let q_hold = min(q_hold, tq - rise_before)
-      end
-    end
+    let changes_low = changes_low + 1
+    meas tran before when clock_a=half rise=LAST to=$&tc
+    meas tran after when clock_a=half rise=1 from=$&tc
+    let setup_low = min(setup_low, after - tc)
+    let hold_low = min(hold_low, tc - before)
     let k = k + 1
   end
-  let p = p + 1
+end
+foreach signal S3B
+  let data = v($signal)
+  let k = 1
+  while k < 100
+    meas tran tc when data=half cross=$&k from=t_first
+    if tc > t_last
+      break
+    end
+    let changes_high = changes_high + 1
+    meas tran before when clock_a=half fall=LAST to=$&tc
+    meas tran after when clock_a=half fall=1 from=$&tc
+    let setup_high = min(setup_high, after - tc)
+    let hold_high = min(hold_high, tc - before)
+    let k = k + 1
+  end
+end
+foreach signal R3 R2 S0 S1
+  let data = v($signal)
+  let k = 1
+  while k < 100
+    meas tran tc when data=half cross=$&k from=t_first
+    if tc > t_last
+      break
+    end
+    let changes_des = changes_des + 1
+    meas tran before when sample=half cross=LAST to=$&tc
+    meas tran after when sample=half cross=1 from=$&tc
+    let setup_des = min(setup_des, after - tc)
+    let hold_des = min(hold_des, tc - before)
+    let k = k + 1
+  end
+end
+foreach signal Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7
+  let data = v($signal)
+  let k = 1
+  while k < 100
+    meas tran tc when data=half cross=$&k from=t_first
+    if tc > t_last
+      break
+    end
+    let changes_word = changes_word + 1
+    meas tran before when word_clock=half rise=LAST to=$&tc
+    meas tran after when word_clock=half rise=1 from=$&tc
+    let setup_word = min(setup_word, after - tc)
+    let hold_word = min(hold_word, tc - before)
+    let k = k + 1
+  end
 end
 
-* sweep, offset is the lead of the A change over the CK edge at the pins
-* A must be stable from setup_ps before to hold_ps after each CK edge, where setup_ps is the largest lead of a missed
-* change and hold_ps the largest lag of a change that was still caught, both to within one sweep step
-let new_rise = 1
-let old_rise = -1
-let new_fall = 1
-let old_fall = -1
-let q = 0
-while q < 2 * sweep_periods
-  let p = periods + floor(q / 2)
-  if q - 2 * floor(q / 2) = 0
-    meas tran ck_edge when v(CK)=half rise=$&p+1
-  else
-    meas tran ck_edge when v(CK)=half fall=$&p+1
+* Words are read 100 ps before each word clock rise. Serial place p of a word sits in register
+* 4 half + 2 even_odd + early_late, with each of the three 1:2 stages free to start on either phase,
+* as in the lane. Every order is checked against the PRBS7 recurrence b(n) = b(n-6) xor b(n-7), and
+* the best one counts.
+meas tran first_word when word_clock=half rise=1 from=20n
+let words = 0
+let bits = 0 * vector(8 * 13)
+while words < 13
+  let w = words + 1
+  meas tran edge when word_clock=half rise=$&w from=first_word-10p
+  let read_time = edge - 100p
+  foreach q 0 1 2 3 4 5 6 7
+    meas tran level find v(Q$q) at=$&read_time
+    let bits[8 * words + $q] = level gt half
   end
-  meas tran read_time when v(CK)=half rise=$&p+2
-  let window_start = ck_edge - 0.8n
-  let window_end = ck_edge + 0.8n
-  let j = 0
-  while j < 4
-    set input = "A{$&j}"
-    meas tran ta when v($input)=half cross=1 from=$&window_start to=$&window_end
-    let offset = ck_edge - ta
-    if q - 2 * floor(q / 2) = 0
-      set name = "Q{$&j}"
-    else
-      let output = j + 4
-      set name = "Q{$&output}"
-    end
-    meas tran level find v($name) at=$&read_time
-    let bit = 0
-    if level > half
-      let bit = 1
-    end
-    let captured_new = 0
-    if bit = sweep[4 * q + j]
-      let captured_new = 1
-    end
-    if q - 2 * floor(q / 2) = 0
-      if captured_new = 1
-        let new_rise = min(new_rise, offset)
-      else
-        let old_rise = max(old_rise, offset)
-      end
-    else
-      if captured_new = 1
-        let new_fall = min(new_fall, offset)
-      else
-        let old_fall = max(old_fall, offset)
-      end
-    end
-    let j = j + 1
-  end
-  let q = q + 1
+  let words = words + 1
 end
+let order_errors = 1e3
+let order_index = -1
+let o = 0
+while o < 8
+  let first = floor(o / 4)
+  let second = floor(o / 2) - 2 * floor(o / 4)
+  let halves = o - 2 * floor(o / 2)
+  let stream = 0 * vector(8 * words)
+  let n = 0
+  while n < words
+    let place = 0
+    while place < 8
+      let quarter = place - 4 * floor(place / 4)
+      let upper = abs(floor(place / 4) - halves)
+      let even_odd = abs(quarter - 2 * floor(quarter / 2) - first)
+      let early_late = abs(floor(quarter / 2) - second)
+      let stream[8 * n + place] = bits[8 * n + 4 * upper + 2 * even_odd + early_late]
+      let place = place + 1
+    end
+    let n = n + 1
+  end
+  let wrong = 0
+  let i = 7
+  while i < 8 * words
+    if stream[i] <> abs(stream[i - 6] - stream[i - 7])
+      let wrong = wrong + 1
+    end
+    let i = i + 1
+  end
+  if wrong < order_errors
+    let order_errors = wrong
+    let order_index = o
+  end
+  let o = o + 1
+end
+let checked_bits = 8 * words - 7
 
-if (new_rise < 1) & (new_fall < 1) & (old_rise > -1) & (old_fall > -1)
-  let setup_ps = max(old_rise, old_fall) * 1e12
-  let hold_ps = -min(new_rise, new_fall) * 1e12
-  let step_ps = step * 1e12
-  print setup_ps hold_ps step_ps
-else
-  echo "error: the sweep did not bracket both sampling edges"
-end
-let clk_to_q_ps = clk_to_q * 1e12
-let q_setup_ps = q_setup * 1e12
-let q_hold_ps = q_hold * 1e12
-print clk_to_q_ps q_setup_ps q_hold_ps des_current_ua
-print errors bits
+meas tran des_current avg i(vdes) from=t_first to=t_last
+let retime_des_ua = -des_current * 1e6
+let setup_retime_ps = min(setup_low, setup_high) * 1e12
+let hold_retime_ps = min(hold_low, hold_high) * 1e12
+let setup_des_ps = setup_des * 1e12
+let hold_des_ps = hold_des * 1e12
+let setup_word_ps = setup_word * 1e12
+let hold_word_ps = hold_word * 1e12
+let setup_ps = min(min(setup_retime_ps, setup_des_ps), setup_word_ps)
+let hold_ps = min(min(hold_retime_ps, hold_des_ps), hold_word_ps)
+let changes = changes_low + changes_high + changes_des + changes_word
+echo "changes_checked = $&changes"
+echo "setup_retime_ps = $&setup_retime_ps"
+echo "hold_retime_ps = $&hold_retime_ps"
+echo "setup_des_ps = $&setup_des_ps"
+echo "hold_des_ps = $&hold_des_ps"
+echo "setup_word_ps = $&setup_word_ps"
+echo "hold_word_ps = $&hold_word_ps"
+echo "setup_ps = $&setup_ps"
+echo "hold_ps = $&hold_ps"
+echo "order_errors = $&order_errors"
+echo "order_index = $&order_index"
+echo "checked_bits = $&checked_bits"
+echo "retime_des_ua = $&retime_des_ua"
+wrdata des4to8_nodes.txt v(LA0_P) v(FCK) v(xdes.phase_high) v(S0) v(S1) v(S2B) v(S3B) v(R2) v(R3)
 .endc
 .end

@@ -1,4 +1,4 @@
-near-die 4:1 mux tree, rank-1 to rank-2 setup and hold
+near-die 4:1 mux tree, rank-1 to rank-2 setup and hold at rank 2's latches
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/clk_rx_in.spice
 .include $ROOT/cells/tx_itree.spice
@@ -32,24 +32,29 @@ vin in_src 0 pulse({vdd-0.15} {vdd-0.45} 0 50p 50p 350p 800p)
 rip ip_src I_P 50
 rin in_src I_N 50
 
-* RST falls at 2.35 ns, while the divider's clock is low, so CK625 rises after the I edge at 2.4 ns
+* RST falls at 2.35 ns, while the divider's clock is low
 vrst rst_src 0 pwl(0 {vdd} 2.35n {vdd} 2.4n 0)
 rrst rst_src RST 1k
 
 * clock path
+* CK625 comes from the divider latch that toggles on rank 2's capture edge. The CML path from there to
+* the rank-1 outputs takes about 400 ps at typ, so rank 1 changes near the middle of the I period.
 xckin I_P I_N ick_p ick_n EN VBN VDD 0 clk_rx_in
 xitree ick_p ick_n
 + il0_p il0_n il1_p il1_n il2_p il2_n il3_p il3_n il4_p il4_n il5_p il5_n il6_p il6_n il7_p il7_n
 + idiv_p idiv_n EN HALF VBN VDD 0 tx_itree
-xdiv idiv_p idiv_n c625_p c625_n c625q_p c625q_n RST EN HALF VBN VDD 0 mcml_div2
-cwqb c625q_p 0 10f $ wire estimate, unused divider output
-cwqbn c625q_n 0 10f $ wire estimate, unused divider output
+xdiv idiv_p idiv_n c625_p c625_n c625b_p c625b_n RST EN HALF VBN VDD 0 mcml_div2
+cwqb c625b_p 0 10f $ wire estimate, unused divider output
+cwqbn c625b_n 0 10f $ wire estimate, unused divider output
 xc625 c625_p c625_n
 + k0a_p k0a_n k0b_p k0b_n k1a_p k1a_n k1b_p k1b_n k2a_p k2a_n k2b_p k2b_n k3a_p k3a_n k3b_p k3b_n
 + k4a_p k4a_n k4b_p k4b_n k5a_p k5a_n k5b_p k5b_n k6a_p k6a_n k6b_p k6b_n k7a_p k7a_n k7b_p k7b_n
-+ kw_p kw_n EN VDD 0 tx_ck625tree
-cword kw_p 0 5f $ word-clock flip-flop clock pin, estimate
-cwordn kw_n 0 5f $ word-clock flip-flop clock pin, estimate
++ kw_p kw_n HALF VBN VDDT 0 tx_ck625tree
+vtree VDDT 0 {vdd}
+
+* word-clock converter as the tree's tap load
+xconv kw_p kw_n ck625c ck625cb VDD 0 cml2cmos
+cword ck625c 0 5f $ word-clock flip-flop clock pin, estimate
 
 * seven other lanes on both trees
 xli1 il1_p il1_n VBN VDD 0 ckload
@@ -139,17 +144,22 @@ cdrvp p_p 0 40f $ driver input pair, estimate
 cdrvn p_n 0 40f $ driver input pair, estimate
 
 .control
-save v(il0_p) v(il0_n) v(r1a_p) v(r1a_n) v(r1b_p) v(r1b_n) v(r2_p) v(r2_n) v(k0a_p) v(k0a_n) v(c625_p) v(c625_n) v(xrank2.ckp) v(xrank2.ckn)
+save v(il0_p) v(il0_n) v(r1a_p) v(r1a_n) v(r1b_p) v(r1b_n) v(r2_p) v(r2_n) v(k0a_p) v(k0a_n) v(c625_p) v(c625_n) v(xrank2.ckp) v(xrank2.ckn) i(vtree)
 tran 10p 36n
-let ck = v(il0_p) - v(il0_n)
+let ckpin = v(il0_p) - v(il0_n)
 let ckint = v(xrank2.ckp) - v(xrank2.ckn)
 let da = v(r1a_p) - v(r1a_n)
 let db = v(r1b_p) - v(r1b_n)
 let setup_worst = 1
 let hold_worst = 1
+let setup_pin_worst = 1
+let hold_pin_worst = 1
+let delay_min = 1
+let delay_max = 0
 let crossings = 0
 
-* Each rank-1 output crossing after 8 ns is placed between the rank-2 clock edges around it.
+* Each rank-1 output crossing after 8 ns is placed between the rank-2 clock edges around it, at the
+* clock pins (ckpin) and at the latches behind rank 2's own clock buffer (ckint), where the masters close.
 * The loops stop at 29 ns, so a PRBS7 run of seven bits still leaves a crossing to find.
 let n = 1
 while n <= 2
@@ -168,27 +178,40 @@ while n <= 2
       let crossings = crossings + 1
       let tstart = td - 800p
       let tstop = td + 800p
-      meas tran tbefore when ck=0 rise=last from=$&tstart to=$&td
-      meas tran tafter when ck=0 rise=1 from=$&td to=$&tstop
-      if td - tbefore < hold_worst
-        let hold_worst = td - tbefore
-      end
-      if tafter - td < setup_worst
-        let setup_worst = tafter - td
-      end
+      meas tran tbefore when ckpin=0 rise=last from=$&tstart to=$&td
+      meas tran tafter when ckpin=0 rise=1 from=$&td to=$&tstop
+      meas tran tbefore_int when ckint=0 rise=last from=$&tstart to=$&td
+      meas tran tafter_int when ckint=0 rise=1 from=$&td to=$&tstop
+      let hold_pin_worst = min(hold_pin_worst, td - tbefore)
+      let setup_pin_worst = min(setup_pin_worst, tafter - td)
+      let hold_worst = min(hold_worst, td - tbefore_int)
+      let setup_worst = min(setup_worst, tafter_int - td)
+      let delay_min = min(delay_min, td - tbefore)
+      let delay_max = max(delay_max, td - tbefore)
     end
     let k = k + 1
   end
   let n = n + 1
 end
-meas tran ckbuf_delay trig ck val=0 rise=20 targ ckint val=0 rise=20
+meas tran ckbuf_delay trig ckpin val=0 rise=1 from=20n targ ckint val=0 rise=1 from=20n
+meas tran tree_current avg i(vtree) from=8n to=29n
 let setup_ps = setup_worst * 1e12
 let hold_ps = hold_worst * 1e12
+let setup_pin_ps = setup_pin_worst * 1e12
+let hold_pin_ps = hold_pin_worst * 1e12
+let rank1_delay_min_ps = delay_min * 1e12
+let rank1_delay_max_ps = delay_max * 1e12
 let ckbuf_delay_ps = ckbuf_delay * 1e12
+let tree_ma = -tree_current * 1e3
 echo "crossings_checked = $&crossings"
 echo "setup_ps = $&setup_ps"
 echo "hold_ps = $&hold_ps"
+echo "setup_pin_ps = $&setup_pin_ps"
+echo "hold_pin_ps = $&hold_pin_ps"
+echo "rank1_delay_min_ps = $&rank1_delay_min_ps"
+echo "rank1_delay_max_ps = $&rank1_delay_max_ps"
 echo "rank2_ckbuf_delay_ps = $&ckbuf_delay_ps"
-wrdata muxtree_nodes.txt ck da db v(r2_p)-v(r2_n) v(k0a_p)-v(k0a_n) v(c625_p)-v(c625_n) ckint
+echo "ck625tree_ma = $&tree_ma"
+wrdata muxtree_nodes.txt ckpin da db v(r2_p)-v(r2_n) v(k0a_p)-v(k0a_n) v(c625_p)-v(c625_n) ckint
 .endc
 .end

@@ -40,10 +40,6 @@ xleaf6atn LA6_P li6at VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives one clock input
 xleaf6atp LA6_P li6at VDD VDD sg13_lv_pmos w=2u l=0.13u $ twice the NMOS for equal edges
 xleaf7atn LA7_P li7at VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives one clock input and its stub
 xleaf7atp LA7_P li7at VDD VDD sg13_lv_pmos w=2u l=0.13u $ twice the NMOS for equal edges
-xdiv1atn dmat diat VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ stands in for a branch stage in delay
-xdiv1atp dmat diat VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 $ twice the NMOS for equal edges
-xdiv2atn DIV_P dmat VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives the flip-flop clock pin
-xdiv2atp DIV_P dmat VDD VDD sg13_lv_pmos w=2u l=0.13u $ twice the NMOS for equal edges
 
 * CK625r_a, complement
 xrootacn rac ya VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ drives two 120 um trunks and the branch inputs
@@ -68,10 +64,6 @@ xleaf6acn LA6_N li6ac VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives one clock input
 xleaf6acp LA6_N li6ac VDD VDD sg13_lv_pmos w=2u l=0.13u $ twice the NMOS for equal edges
 xleaf7acn LA7_N li7ac VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives one clock input and its stub
 xleaf7acp LA7_N li7ac VDD VDD sg13_lv_pmos w=2u l=0.13u $ twice the NMOS for equal edges
-xdiv1acn dmac diac VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ stands in for a branch stage in delay
-xdiv1acp dmac diac VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 $ twice the NMOS for equal edges
-xdiv2acn DIV_N dmac VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives the flip-flop clock pin
-xdiv2acp DIV_N dmac VDD VDD sg13_lv_pmos w=2u l=0.13u $ twice the NMOS for equal edges
 
 * CK625r_b, true sense
 xrootbtn rbt ybb VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ drives two 120 um trunks and the branch inputs
@@ -96,6 +88,10 @@ xleaf6btn LB6_P li6bt VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives one clock input
 xleaf6btp LB6_P li6bt VDD VDD sg13_lv_pmos w=2u l=0.13u $ twice the NMOS for equal edges
 xleaf7btn LB7_P li7bt VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives one clock input and its stub
 xleaf7btp LB7_P li7bt VDD VDD sg13_lv_pmos w=2u l=0.13u $ twice the NMOS for equal edges
+xdiv1btn dmbt dibt VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ stands in for a branch stage in delay
+xdiv1btp dmbt dibt VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 $ twice the NMOS for equal edges
+xdiv2btn DIV_P dmbt VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives the flip-flop clock pin
+xdiv2btp DIV_P dmbt VDD VDD sg13_lv_pmos w=2u l=0.13u $ twice the NMOS for equal edges
 
 * CK625r_b, complement
 xrootbcn rbc yb VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ drives two 120 um trunks and the branch inputs
@@ -120,6 +116,10 @@ xleaf6bcn LB6_N li6bc VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives one clock input
 xleaf6bcp LB6_N li6bc VDD VDD sg13_lv_pmos w=2u l=0.13u $ twice the NMOS for equal edges
 xleaf7bcn LB7_N li7bc VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives one clock input and its stub
 xleaf7bcp LB7_N li7bc VDD VDD sg13_lv_pmos w=2u l=0.13u $ twice the NMOS for equal edges
+xdiv1bcn dmbc dibc VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ stands in for a branch stage in delay
+xdiv1bcp dmbc dibc VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 $ twice the NMOS for equal edges
+xdiv2bcn DIV_N dmbc VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives the flip-flop clock pin
+xdiv2bcp DIV_N dmbc VDD VDD sg13_lv_pmos w=2u l=0.13u $ twice the NMOS for equal edges
 
 * wire
 rw0 rat blat 12 $ wire estimate, 120 um
@@ -136,7 +136,7 @@ rw10 tr0at li5at 3 $ wire estimate, 30 um
 rw11 orat tr1at 6 $ wire estimate, 60 um
 rw12 tr1at li6at 3 $ wire estimate, 30 um
 rw13 tr1at li7at 3 $ wire estimate, 30 um
-rw14 rat diat 2 $ wire estimate, 20 um
+rw14 rbt dibt 2 $ wire estimate, 20 um
 rw15 rac blac 12 $ wire estimate, 120 um
 rw16 rac brac 12 $ wire estimate, 120 um
 rw17 olac tl0ac 6 $ wire estimate, 60 um
@@ -151,7 +151,7 @@ rw25 tr0ac li5ac 3 $ wire estimate, 30 um
 rw26 orac tr1ac 6 $ wire estimate, 60 um
 rw27 tr1ac li6ac 3 $ wire estimate, 30 um
 rw28 tr1ac li7ac 3 $ wire estimate, 30 um
-rw29 rac diac 2 $ wire estimate, 20 um
+rw29 rbc dibc 2 $ wire estimate, 20 um
 rw30 rbt blbt 12 $ wire estimate, 120 um
 rw31 rbt brbt 12 $ wire estimate, 120 um
 rw32 olbt tl0bt 6 $ wire estimate, 60 um
@@ -181,7 +181,7 @@ rw55 orbc tr1bc 6 $ wire estimate, 60 um
 rw56 tr1bc li6bc 3 $ wire estimate, 30 um
 rw57 tr1bc li7bc 3 $ wire estimate, 30 um
 cw_yba yba VSS 10f $ wire estimate
-cw_rat rat VSS 26f $ wire estimate
+cw_rat rat VSS 24f $ wire estimate
 cw_blat blat VSS 13f $ wire estimate
 cw_brat brat VSS 13f $ wire estimate
 cw_olat olat VSS 12f $ wire estimate
@@ -206,11 +206,11 @@ cw_li6at li6at VSS 4f $ wire estimate
 cw_la6_p LA6_P VSS 4f $ wire estimate
 cw_li7at li7at VSS 4f $ wire estimate
 cw_la7_p LA7_P VSS 4f $ wire estimate
-cw_diat diat VSS 3f $ wire estimate
-cw_dmat dmat VSS 2f $ wire estimate
+cw_dibt dibt VSS 3f $ wire estimate
+cw_dmbt dmbt VSS 2f $ wire estimate
 cw_div_p DIV_P VSS 10f $ wire estimate
 cw_ya ya VSS 10f $ wire estimate
-cw_rac rac VSS 26f $ wire estimate
+cw_rac rac VSS 24f $ wire estimate
 cw_blac blac VSS 13f $ wire estimate
 cw_brac brac VSS 13f $ wire estimate
 cw_olac olac VSS 12f $ wire estimate
@@ -235,11 +235,11 @@ cw_li6ac li6ac VSS 4f $ wire estimate
 cw_la6_n LA6_N VSS 4f $ wire estimate
 cw_li7ac li7ac VSS 4f $ wire estimate
 cw_la7_n LA7_N VSS 4f $ wire estimate
-cw_diac diac VSS 3f $ wire estimate
-cw_dmac dmac VSS 2f $ wire estimate
+cw_dibc dibc VSS 3f $ wire estimate
+cw_dmbc dmbc VSS 2f $ wire estimate
 cw_div_n DIV_N VSS 10f $ wire estimate
 cw_ybb ybb VSS 10f $ wire estimate
-cw_rbt rbt VSS 24f $ wire estimate
+cw_rbt rbt VSS 26f $ wire estimate
 cw_blbt blbt VSS 13f $ wire estimate
 cw_brbt brbt VSS 13f $ wire estimate
 cw_olbt olbt VSS 12f $ wire estimate
@@ -265,7 +265,7 @@ cw_lb6_p LB6_P VSS 4f $ wire estimate
 cw_li7bt li7bt VSS 4f $ wire estimate
 cw_lb7_p LB7_P VSS 4f $ wire estimate
 cw_yb yb VSS 10f $ wire estimate
-cw_rbc rbc VSS 24f $ wire estimate
+cw_rbc rbc VSS 26f $ wire estimate
 cw_blbc blbc VSS 13f $ wire estimate
 cw_brbc brbc VSS 13f $ wire estimate
 cw_olbc olbc VSS 12f $ wire estimate

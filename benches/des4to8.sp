@@ -23,7 +23,7 @@ vhalf HALF 0 0
 * bias from the reference current
 iref IREF 0 {50u*iref_scale}
 rref IREF 0 1meg
-Xbias IREF EN VBN IB VDD 0 bias
+Xbias IREF EN HALF VBN IB VDD 0 bias
 rib VDD IB 10k
 
 * PRBS7 (x^7 + x^6 + 1, seed 1111111), bit n from n*400 ps, 80 ps edges
@@ -70,7 +70,7 @@ rdiv_n ck_src_n DIV_N 458
 
 * divider, reset released at 3.05 ns while CK is low
 vrst RST 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)
-Xdiv DIV_P DIV_N CKA_P CKA_N CKB_P CKB_N RST EN HALF VBN VDD 0 mcml_div2
+Xdiv DIV_P DIV_N CKA_P CKA_N CKB_P CKB_N RST HALF VBN VDD 0 mcml_div2
 
 * CMOS trees, leaf 0 of each to this lane, the other seven lanes as clock-input loads
 Xtree CKA_P CKA_N CKB_P CKB_N
@@ -93,15 +93,15 @@ cfck FCK 0 10f $ wire estimate
 cfckb FCKB 0 5f $ wire estimate
 
 * demux12 first and second stage
-Xfirst RA_P RA_N CK_P CK_N QE_P QE_N QO_P QO_N EN HALF VBN VDD 0 demux12
-Xsecond_e QE_P QE_N LA0_P LA0_N QEE_P QEE_N QEO_P QEO_N EN HALF VBN VDD 0 demux12
-Xsecond_o QO_P QO_N LB0_P LB0_N QOE_P QOE_N QOO_P QOO_N EN HALF VBN VDD 0 demux12
+Xfirst RA_P RA_N CK_P CK_N QE_P QE_N QO_P QO_N HALF VBN VDD 0 demux12
+Xsecond_e QE_P QE_N LA0_P LA0_N QEE_P QEE_N QEO_P QEO_N HALF VBN VDD 0 demux12
+Xsecond_o QO_P QO_N LB0_P LB0_N QOE_P QOE_N QOO_P QOO_N HALF VBN VDD 0 demux12
 
 * converters
-Xconv0 QEE_P QEE_N S0 S0B VDD 0 cml2cmos
-Xconv1 QEO_P QEO_N S1 S1B VDD 0 cml2cmos
-Xconv2 QOE_P QOE_N S2 S2B VDD 0 cml2cmos
-Xconv3 QOO_P QOO_N S3 S3B VDD 0 cml2cmos
+Xconv0 QEE_P QEE_N S0 S0B EN VDD 0 cml2cmos
+Xconv1 QEO_P QEO_N S1 S1B EN VDD 0 cml2cmos
+Xconv2 QOE_P QOE_N S2 S2B EN VDD 0 cml2cmos
+Xconv3 QOO_P QOO_N S3 S3B EN VDD 0 cml2cmos
 
 * QO cell's outputs onto CK625r_a, then des4to8 on the word clock from tree b
 Xretime S2B S3B LA0_P LA0_N R2 R3 VDDS 0 rx_retime

@@ -39,11 +39,11 @@ rrst rst_src RST 1k
 * clock path
 * CK625 comes from the divider latch that toggles on rank 2's capture edge. The CML path from there to
 * the rank-1 outputs takes about 400 ps at typ, so rank 1 changes near the middle of the I period.
-xckin I_P I_N ick_p ick_n EN VBN VDD 0 clk_rx_in
+xckin I_P I_N ick_p ick_n VBN VDD 0 clk_rx_in
 xitree ick_p ick_n
 + il0_p il0_n il1_p il1_n il2_p il2_n il3_p il3_n il4_p il4_n il5_p il5_n il6_p il6_n il7_p il7_n
-+ idiv_p idiv_n EN HALF VBN VDD 0 tx_itree
-xdiv idiv_p idiv_n c625_p c625_n c625b_p c625b_n RST EN HALF VBN VDD 0 mcml_div2
++ idiv_p idiv_n HALF VBN VDD 0 tx_itree
+xdiv idiv_p idiv_n c625_p c625_n c625b_p c625b_n RST HALF VBN VDD 0 mcml_div2
 cwqb c625b_p 0 10f $ wire estimate, unused divider output
 cwqbn c625b_n 0 10f $ wire estimate, unused divider output
 xc625 c625_p c625_n
@@ -53,7 +53,7 @@ xc625 c625_p c625_n
 vtree VDDT 0 {vdd}
 
 * word-clock converter as the tree's tap load
-xconv kw_p kw_n ck625c ck625cb VDD 0 cml2cmos
+xconv kw_p kw_n ck625c ck625cb EN VDD 0 cml2cmos
 cword ck625c 0 5f $ word-clock flip-flop clock pin, estimate
 
 * seven other lanes on both trees
@@ -130,16 +130,16 @@ ro3p o3p_src o3_p 500
 ro3n o3n_src o3_n 500
 
 * the tree
-xrank1a o0_p o0_n o2_p o2_n k0a_p k0a_n r1a_p r1a_n EN HALF VBN VDD 0 mcml_mux2
-xrank1b o1_p o1_n o3_p o3_n k0b_p k0b_n r1b_p r1b_n EN HALF VBN VDD 0 mcml_mux2
+xrank1a o0_p o0_n o2_p o2_n k0a_p k0a_n r1a_p r1a_n HALF VBN VDD 0 mcml_mux2
+xrank1b o1_p o1_n o3_p o3_n k0b_p k0b_n r1b_p r1b_n HALF VBN VDD 0 mcml_mux2
 cwr1ap r1a_p 0 10f $ wire estimate, rank 1 to rank 2
 cwr1an r1a_n 0 10f $ wire estimate, rank 1 to rank 2
 cwr1bp r1b_p 0 10f $ wire estimate, rank 1 to rank 2
 cwr1bn r1b_n 0 10f $ wire estimate, rank 1 to rank 2
-xrank2 r1a_p r1a_n r1b_p r1b_n il0_p il0_n r2_p r2_n EN HALF VBN VDD 0 mcml_mux2
+xrank2 r1a_p r1a_n r1b_p r1b_n il0_p il0_n r2_p r2_n HALF VBN VDD 0 mcml_mux2
 cwr2p r2_p 0 10f $ wire estimate
 cwr2n r2_n 0 10f $ wire estimate
-xpre r2_p r2_n p_p p_n EN HALF BAL VBN VDD 0 cml_predrv
+xpre r2_p r2_n p_p p_n HALF BAL VBN VDD 0 cml_predrv
 cdrvp p_p 0 40f $ driver input pair, estimate
 cdrvn p_n 0 40f $ driver input pair, estimate
 

@@ -82,8 +82,8 @@ xlaunch7 D7 D7B CK W7 RSTB VDD_AUX 0 sg13g2_dfrbp_1
 xser D0 D1 D2 D3 D4 D5 D6 D7 CK CKB O0_P O0_N O1_P O1_N O2_P O2_N O3_P O3_N VDD 0 ser8to4
 
 * rank-1 multiplexers as in the lane
-xrank1a O0_P O0_N O2_P O2_N CK625_P CK625_N R1A_P R1A_N EN HALF VBN VDD_AUX 0 mcml_mux2
-xrank1b O1_P O1_N O3_P O3_N CK625_P CK625_N R1B_P R1B_N EN HALF VBN VDD_AUX 0 mcml_mux2
+xrank1a O0_P O0_N O2_P O2_N CK625_P CK625_N R1A_P R1A_N HALF VBN VDD_AUX 0 mcml_mux2
+xrank1b O1_P O1_N O3_P O3_N CK625_P CK625_N R1B_P R1B_N HALF VBN VDD_AUX 0 mcml_mux2
 cwire0_p O0_P 0 4f $ wire estimate, 20 um
 cwire0_n O0_N 0 4f $ wire estimate, 20 um
 cwire1_p O1_P 0 4f $ wire estimate, 20 um

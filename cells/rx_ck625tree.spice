@@ -1,21 +1,8 @@
 .subckt rx_ck625tree QA_P QA_N QB_P QB_N LA0_P LA0_N LA1_P LA1_N LA2_P LA2_N LA3_P LA3_N LA4_P LA4_N LA5_P LA5_N LA6_P LA6_N LA7_P LA7_N LB0_P LB0_N LB1_P LB1_N LB2_P LB2_N LB3_P LB3_N LB4_P LB4_N LB5_P LB5_N LB6_P LB6_N LB7_P LB7_N DIV_P DIV_N EN VDD VSS
 
-* The converters have no enable and draw up to 0.85 mA each, so their supplies are switched
-* off with EN = 0 to meet the idle budget, and their outputs are clamped low.
-xenp enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u $ static logic
-xenn enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ static logic
-xheada vconva enb VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8 $ about 50 ohm, 40 mV at the converter's 0.85 mA
-xdecapa vconva VSS cap_cmim w=18u l=18u $ 0.5 pF carries the converter's switching current
-xheadb vconvb enb VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8 $ same as xheada
-xdecapb vconvb VSS cap_cmim w=18u l=18u $ same as xdecapa
-xclampat ya enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ holds the unpowered output low
-xclampac yba enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ same as xclampat
-xclampbt yb enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ holds the unpowered output low
-xclampbc ybb enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ same as xclampbt
-
 * converters
-xconva QA_P QA_N ya yba vconva VSS cml2cmos
-xconvb QB_P QB_N yb ybb vconvb VSS cml2cmos
+xconva QA_P QA_N ya yba EN VDD VSS cml2cmos
+xconvb QB_P QB_N yb ybb EN VDD VSS cml2cmos
 
 * CK625r_a, true sense
 xrootatn rat yba VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ drives two 120 um trunks and the branch inputs

@@ -10,3 +10,7 @@ latches. The bits were still taken correctly at all three corners in that bench.
 QB instead gives 293 and 494 ps at slow (run as a variant of the same bench), but by the same
 arithmetic about 70 ps of hold at fast. The spread of 420 ps over corners is centred in the I period
 only if the CK625 path loses about 280 ps, or if QB is used with about 120 ps more delay.
+
+The CK625 tree is now CML and still fed from QA, which removes the converter and the CMOS stages from
+the path. Rank 1 changes 269 to 483 ps after the I edge over the five corners, with at least 233 ps
+of setup and hold at rank 2's latches (doc/notes/tx_ck625tree-divider-phase.md).

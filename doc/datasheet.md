@@ -28,6 +28,67 @@ later.
 Until the training logic and the model exist, the lane runs with offset code 0, and its deskew code is
 chosen at each corner (see Lane bench).
 
+## Clocking
+
+### Near die
+
+The divider (mcml_div2) halves I into two 625 MHz latch outputs a quarter of their period apart. QA,
+the latch that toggles on the rising edge of I at which rank 2 captures, drives tx_ck625tree, a CML
+tree of three stages (a root of 16 tail units and two branch stages of 20) to the sixteen rank-1 clock
+inputs of the eight lanes. QB is not used. The path from the I edge through the divider latch, the
+tree and rank 1's clock buffer and selector takes about 400 ps at typ, so rank 1 changes near the
+middle of the 800 ps I period, and rank 2 samples it with margin on both sides. A cml2cmos on the
+tree's word-clock tap gives CMOS CK625, and a kit flip-flop on its rising edge divides it to the
+312.5 MHz near word clock, which launches the words into ser8to4.
+
+| corner | I edge to rank-1 outputs, ps | setup at rank 2's latches, ps | hold at rank 2's latches, ps |
+|---|---|---|---|
+| typ | 356 to 362 | 483 | 310 |
+| slow | 471 to 483 | 376 | 411 |
+| slow_cold | 342 to 351 | 494 | 296 |
+| fast | 269 to 271 | 564 | 233 |
+| fast_hot | 375 to 384 | 463 | 326 |
+
+The figures come from benches/muxtree.sp on the schematic, with the I edge taken at rank 2's clock
+pins and the margins behind rank 2's own clock buffer. Setup and hold at rank 1's latches from
+ser8to4 are at least 371 ps at every corner (benches/ser8to4.sp, schematic).
+
+The plan took CK625 from QB, 400 ps after rank 2's capture edge, on the reckoning that the CML path
+after the divider adds about 55 ps. It adds about 400 ps at typ (68 ps in the divider's clock buffer
+and latch, 215 ps in the two tree stages, 115 ps in rank 1's clock buffer and selector), so QB moved
+rank 1's change onto the next capture edge and left 44 ps of setup at typ. QA is used instead. The
+path delay spreads with the corner (270 ps at fast, 480 ps at slow), where a clock phase would not,
+but the margins stay above 230 ps.
+
+### Far die
+
+The first demux12 samples the data on both edges of CK1250r, so QE and QO change 400 ps apart. The
+QE cell is clocked from tree a (CK625r_a) and the QO cell from tree b (CK625r_b). Four cml2cmos
+convert their outputs. The QO cell's two bits then pass through rx_retime, two CMOS latches on
+CK625r_a: the QOE bit passes while CK625r_a is low and the QOO bit while it is high, so each latch
+opens on the edge after its input changes and closes 800 ps later. des4to8 therefore sees two groups
+of changes 800 ps apart, with its inputs wired A0 = retimed QOO, A1 = retimed QOE, A2 = QEE,
+A3 = QEO. The far word clock is taken from tree b's word tap and divided by a kit flip-flop on its
+falling edge, so its edges fall between the two groups.
+
+| corner | retiming latch setup / hold, ps | des4to8 input setup / hold, ps | word register setup / hold, ps | word order errors (97 bits) |
+|---|---|---|---|---|
+| typ | 834 / 748 | 300 / 217 | 1374 / 1798 | 0 |
+| slow | 679 / 896 | 260 / 221 | 1278 / 1884 | 0 |
+| slow_cold | 784 / 784 | 346 / 145 | 1295 / 1865 | 0 |
+| fast | 932 / 655 | 327 / 271 | 1431 / 1749 | 0 |
+| fast_hot | 856 / 727 | 273 / 266 | 1413 / 1768 | 0 |
+
+The figures come from benches/des4to8.sp on the schematic. The second-stage demux12 cells keep at
+least 139 ps of setup and hold at every corner (benches/demux.sp, schematic).
+
+The plan retimed the QO cell's outputs with flip-flops on the two edges of CK625r_a. A flip-flop on
+the next edge after each change keeps the word's bit order, but the demux12 clock buffer, its slave
+latch and cml2cmos take about 360 ps of the 400 ps between the two cells' changes, so it had about
+40 ps of setup at typ. A flip-flop on the edge after that has 840 ps of setup, but it holds those two
+bits a whole 1.6 ns period longer than the QE bits, so each word mixes bits of two words. The latches
+keep the order and open late enough.
+
 ## Blocks
 
 | block | function | tail current, typ | bench |

@@ -55,7 +55,7 @@ ser8to4 are at least 371 ps at every corner (benches/ser8to4.sp, schematic).
 
 The plan took CK625 from QB, 400 ps after rank 2's capture edge, on the reckoning that the CML path
 after the divider adds about 55 ps. It adds about 400 ps at typ (68 ps in the divider's clock buffer
-and latch, 215 ps in the two tree stages, 115 ps in rank 1's clock buffer and selector), so QB moved
+and latch, 215 ps from the tree's root to its leaves, 115 ps in rank 1's clock buffer and selector), so QB moved
 rank 1's change onto the next capture edge and left 44 ps of setup at typ. QA is used instead. The
 path delay spreads with the corner (270 ps at fast, 480 ps at slow), where a clock phase would not,
 but the margins stay above 230 ps.

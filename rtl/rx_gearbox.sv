@@ -1,0 +1,71 @@
+`timescale 1ns/1ps
+
+module rx_gearbox
+  import spalatch_pkg::*;
+(
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        en,
+  input  logic        word_en,
+  input  logic [7:0]  rx_byte,
+  input  logic        search,
+  input  logic        force_realign,
+  output logic [15:0] word,
+  output logic        aligned,
+  output logic [3:0]  slip
+);
+
+  // the oldest bit sits at bit 0 of the window
+  logic [31:0] window;
+  logic [15:0] match;
+  logic [3:0]  match_slip, candidate;
+  logic        match_found, candidate_valid, realign;
+  logic        realign_set_n;
+
+  always_comb begin
+    match_slip = '0;
+    match_found = 1'b0;
+    for (int s = 0; s < 16; s++) begin
+      match[s] = window[s +: 16] == PREAMBLE;
+      if (match[s]) begin
+        match_slip = 4'(s);
+        match_found = 1'b1;
+      end
+    end
+  end
+
+  assign aligned = !realign;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) window <= '0;
+    else window <= {rx_byte, window[31:8]};
+
+  // EN low sets realign without a clock, because the far clock stops with it. EN rises with the
+  // clock still stopped, so the release meets no edge.
+  assign realign_set_n = en && rst_n;
+
+  always_ff @(posedge clk or negedge realign_set_n)
+    if (!realign_set_n) begin
+      realign <= 1'b1;
+      candidate_valid <= 1'b0;
+      candidate <= '0;
+    end else if (force_realign) begin
+      realign <= 1'b1;
+      candidate_valid <= 1'b0;
+    end else if (word_en && realign && search) begin
+      candidate_valid <= match_found;
+      candidate <= match_slip;
+      // two matches at one slip in a row
+      if (match_found && candidate_valid && candidate == match_slip) realign <= 1'b0;
+    end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) slip <= '0;
+    else if (word_en && realign && search && match_found && candidate_valid && candidate == match_slip)
+      slip <= match_slip;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) word <= '0;
+    else if (word_en) word <= window[{1'b0, slip} +: 16];
+
+endmodule

@@ -37,9 +37,11 @@ module deskew_search
   // coarse code a lane: the threshold, below or above, plus its own trim in coarse steps
   always_comb
     for (int lane = 0; lane < LANES; lane++) begin
-      logic signed [6:0] fine, level;
+      logic signed [6:0] fine, level, bias;
       fine = trim[lane][5] ? -7'(trim[lane][4:0]) : 7'(trim[lane][4:0]);
-      level = (side ? -7'(threshold) : 7'(threshold)) + ((fine + 7'sd2) >>> 2);
+      bias = side ? -7'(threshold) : 7'(threshold);
+      fine = (fine + 7'sd2) >>> 2;
+      level = bias + fine;
       if (level > 7'sd31) level = 7'sd31;
       if (level < -7'sd31) level = -7'sd31;
       lane_code[lane] = level < 0 ? {1'b1, 5'(-level)} : {1'b0, 5'(level)};

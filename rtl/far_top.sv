@@ -92,6 +92,12 @@ module far_top
   assign in_preamble = training && phase == PHASE_PREAMBLE;
   assign to_data = in_preamble && word_en && count == 12'(PREAMBLE_WORDS - 1);
 
+  // Icarus drops enum compares written into port connections, so these are named
+  logic search_enable, realign_now;
+
+  assign search_enable = phase == PHASE_DATA || (in_preamble && sampling);
+  assign realign_now = in_preamble && word_en && count == '0;
+
   // lanes
   logic [15:0]      word [LANES];
   logic [LANES-1:0] aligned, bad7, bad15, cal_failed;
@@ -112,8 +118,7 @@ module far_top
 
     rx_gearbox gearbox (
       .clk(clk), .rst_n(rst_n), .en(far_en), .word_en(word_en), .rx_byte(rx_word[lane]),
-      .search(phase == PHASE_DATA || (in_preamble && sampling)),
-      .force_realign(in_preamble && word_en && count == '0),
+      .search(search_enable), .force_realign(realign_now),
       .word(word[lane]), .aligned(aligned[lane]), .slip(slip[lane])
     );
 
@@ -222,13 +227,10 @@ module far_top
     for (int lane = 0; lane < LANES; lane++) offset_code[lane] = offset_set[far_half][lane];
     if (live && search_busy) begin
       deskew_code = search_code;
-      offset_code = search_lane_code;
-    end else if (live && phase != PHASE_DESKEW) begin
-      deskew_code = phase == PHASE_PREAMBLE ? search_code : 4'd8;
-      offset_code = cal_code;
+      for (int lane = 0; lane < LANES; lane++) offset_code[lane] = search_lane_code[lane];
     end else if (live) begin
-      deskew_code = search_code;
-      offset_code = cal_code;
+      deskew_code = phase == PHASE_DESKEW || phase == PHASE_PREAMBLE ? search_code : 4'd8;
+      for (int lane = 0; lane < LANES; lane++) offset_code[lane] = cal_code[lane];
     end
   end
 
@@ -277,7 +279,8 @@ module far_top
     end else begin
       slip_sync[0][0] <= {slip[3], slip[2], slip[1], slip[0]};
       slip_sync[0][1] <= {slip[7], slip[6], slip[5], slip[4]};
-      slip_sync[1] <= slip_sync[0];
+      slip_sync[1][0] <= slip_sync[0][0];
+      slip_sync[1][1] <= slip_sync[0][1];
       trained_sync[0] <= trained;
       fail_sync[0][0] <= fail_set[0];
       fail_sync[0][1] <= fail_set[1];
@@ -291,13 +294,17 @@ module far_top
         error_sync[0][lane] <= error_gray[lane];
       end
       trained_sync[1] <= trained_sync[0];
-      fail_sync[1] <= fail_sync[0];
+      fail_sync[1][0] <= fail_sync[0][0];
+      fail_sync[1][1] <= fail_sync[0][1];
       aligned_sync[1] <= aligned_sync[0];
       deskew_sync[1] <= deskew_sync[0];
       trainings_sync[1] <= trainings_sync[0];
-      reason_sync[1] <= reason_sync[0];
-      offset_sync[1] <= offset_sync[0];
-      error_sync[1] <= error_sync[0];
+      reason_sync[1][0] <= reason_sync[0][0];
+      reason_sync[1][1] <= reason_sync[0][1];
+      for (int lane = 0; lane < LANES; lane++) begin
+        offset_sync[1][lane] <= offset_sync[0][lane];
+        error_sync[1][lane] <= error_sync[0][lane];
+      end
       clock_sync <= {clock_sync[0], fclk_running};
     end
 
@@ -320,7 +327,7 @@ module far_top
     .write(bus_write), .address(bus_address), .write_data(bus_write_data), .read_data(bus_read_data),
     .mode(mode), .lane_enable(lane_enable), .check(check), .busy(busy), .status(status),
     .fail_full(fail_sync[1][0]), .fail_half(fail_sync[1][1]), .aligned(aligned_sync[1]),
-    .deskew(deskew_sync[1]), .trainings(trainings_count), .slips(slip_sync[1]),
+    .deskew(deskew_sync[1]), .trainings(trainings_count), .slip_low(slip_sync[1][0]), .slip_high(slip_sync[1][1]),
     .reason_full(reason_sync[1][0]), .reason_half(reason_sync[1][1]),
     .offset(offset_word), .errors(error_word)
   );

@@ -86,9 +86,14 @@ module near_top
   logic [15:0] prbs15_word [LANES];
   logic [15:0] host_word [LANES];
 
+  // Icarus drops enum compares written into port connections, so this is named
+  logic prbs7_enable;
+
+  assign prbs7_enable = word_en && phase == PHASE_DESKEW;
+
   for (genvar lane = 0; lane < LANES; lane++) begin : lanes
     prbs_gen #(.SEED(15'h7FFF ^ 15'(lane * 1237))) prbs7 (
-      .clk(host_clk), .rst_n(host_rst_n), .enable(word_en && phase == PHASE_DESKEW),
+      .clk(host_clk), .rst_n(host_rst_n), .enable(prbs7_enable),
       .select15(1'b0), .word(prbs7_word[lane])
     );
 
@@ -112,9 +117,14 @@ module near_top
 
   assign tx_ready = word_en && phase == PHASE_DATA && write_ready;
 
+  logic write_en;
+
+  // named for Icarus, as above
+  assign write_en = word_en && phase != PHASE_IDLE;
+
   tx_gearbox gearbox (
     .host_clk(host_clk), .rst_n(host_rst_n), .clear(near_div_rst),
-    .write_en(word_en && phase != PHASE_IDLE), .host_word(host_word), .write_ready(write_ready),
+    .write_en(write_en), .host_word(host_word), .write_ready(write_ready),
     .ck312(ck312), .tx_word(tx_word), .underflow(underflow)
   );
 
@@ -137,7 +147,7 @@ module near_top
     .clk(host_clk), .rst_n(host_rst_n),
     .write(bus_write), .address(bus_address), .write_data(bus_write_data), .read_data(bus_read_data),
     .mode(mode), .lane_enable(lane_enable), .check(prbs_data), .busy(busy), .status(status),
-    .fail_full('0), .fail_half('0), .aligned('0), .deskew('0), .trainings({8'b0, trainings}), .slips(no_words[0:1]),
+    .fail_full('0), .fail_half('0), .aligned('0), .deskew('0), .trainings({8'b0, trainings}), .slip_low('0), .slip_high('0),
     .reason_full('0), .reason_half('0), .offset(no_words), .errors(no_words)
   );
 

@@ -19,7 +19,8 @@ module regs
   input  logic [LANES-1:0] aligned,
   input  logic [7:0]       deskew,
   input  logic [15:0]      trainings,
-  input  logic [15:0]      slips [2],
+  input  logic [15:0]      slip_low,
+  input  logic [15:0]      slip_high,
   input  logic [15:0]      reason_full,
   input  logic [15:0]      reason_half,
   input  logic [15:0]      offset [LANES],
@@ -67,8 +68,8 @@ module regs
       REG_ALIGNED: read_data[LANES-1:0] = aligned;
       REG_DESKEW: read_data[7:0] = deskew;
       REG_TRAININGS: read_data = trainings;
-      REG_SLIP_LOW: read_data = slips[0];
-      REG_SLIP_HIGH: read_data = slips[1];
+      REG_SLIP_LOW: read_data = slip_low;
+      REG_SLIP_HIGH: read_data = slip_high;
       REG_REASON_FULL: read_data = reason_full;
       REG_REASON_HALF: read_data = reason_half;
       default:

@@ -1,0 +1,592 @@
+`timescale 1ps/1fs
+
+module logic_tb;
+  import spalatch_pkg::*;
+
+  localparam realtime HOST_PERIOD = 6400.0;
+  localparam realtime FAR_BUS_PERIOD = 6200.0;
+  localparam int WAKE_LIMIT = 32;
+
+  // clocks and resets
+  logic host_clk = 1'b0;
+  logic far_bus_clk = 1'b0;
+  logic rst_n = 1'b1;
+
+  always #(HOST_PERIOD / 2) host_clk = !host_clk;
+  always #(FAR_BUS_PERIOD / 2) far_bus_clk = !far_bus_clk;
+
+  // buses
+  logic        near_write = 1'b0, far_write = 1'b0;
+  logic [5:0]  near_address = '0, far_address = '0;
+  logic [15:0] near_write_data = '0, far_write_data = '0;
+  logic [15:0] near_read_data, far_read_data;
+
+  // near die and analog
+  logic [15:0] tx_data [LANES];
+  logic        tx_ready;
+  logic        near_en, near_half, near_div_rst;
+  logic [7:0]  near_lane_en, bal;
+  logic [7:0]  tx_word [LANES];
+  logic        ck312;
+  logic        far_en, far_half, far_div_rst, dac_coarse, fck312, fclk_running;
+  logic [7:0]  far_lane_en;
+  logic [5:0]  offset_code [LANES];
+  logic [3:0]  deskew_code;
+  logic [7:0]  rx_word [LANES];
+  logic [15:0] rx_data [LANES];
+  logic [7:0]  rx_valid;
+
+  near_top near (
+    .host_clk(host_clk), .host_rst_n(rst_n),
+    .bus_write(near_write), .bus_address(near_address), .bus_write_data(near_write_data),
+    .bus_read_data(near_read_data),
+    .tx_data(tx_data), .tx_ready(tx_ready),
+    .near_en(near_en), .near_half(near_half), .near_lane_en(near_lane_en), .bal(bal),
+    .near_div_rst(near_div_rst), .tx_word(tx_word), .ck312(ck312)
+  );
+
+  far_top far (
+    .bus_clk(far_bus_clk), .bus_rst_n(rst_n),
+    .bus_write(far_write), .bus_address(far_address), .bus_write_data(far_write_data),
+    .bus_read_data(far_read_data),
+    .rx_data(rx_data), .rx_valid(rx_valid),
+    .far_en(far_en), .far_half(far_half), .far_lane_en(far_lane_en), .far_div_rst(far_div_rst),
+    .offset_code(offset_code), .deskew_code(deskew_code), .dac_coarse(dac_coarse),
+    .fck312(fck312), .rx_word(rx_word), .fclk_running(fclk_running)
+  );
+
+  slice_analog analog (
+    .near_en(near_en), .near_half(near_half), .near_lane_en(near_lane_en), .bal(bal),
+    .near_div_rst(near_div_rst), .tx_word(tx_word), .ck312(ck312),
+    .far_en(far_en), .far_half(far_half), .far_lane_en(far_lane_en), .far_div_rst(far_div_rst),
+    .offset_code(offset_code), .deskew_code(deskew_code), .dac_coarse(dac_coarse),
+    .fck312(fck312), .rx_word(rx_word), .fclk_running(fclk_running)
+  );
+
+  // results
+  integer misses = 0;
+  integer cases = 0;
+
+  task automatic report(input string name, input string reason);
+    cases++;
+    if (reason == "") $display("CASE %s PASS", name);
+    else begin
+      misses++;
+      $display("CASE %s MISS %s", name, reason);
+    end
+  endtask
+
+  // host bus cycles
+  task automatic near_bus(input logic [5:0] address, input logic [15:0] data, input logic write);
+    @(negedge host_clk);
+    near_address = address;
+    near_write_data = data;
+    near_write = write;
+    @(negedge host_clk);
+    near_write = 1'b0;
+  endtask
+
+  task automatic far_bus(input logic [5:0] address, input logic [15:0] data, input logic write);
+    @(negedge far_bus_clk);
+    far_address = address;
+    far_write_data = data;
+    far_write = write;
+    @(negedge far_bus_clk);
+    far_write = 1'b0;
+  endtask
+
+  task automatic near_read(input logic [5:0] address, output logic [15:0] data);
+    @(negedge host_clk);
+    near_address = address;
+    #1;
+    data = near_read_data;
+  endtask
+
+  task automatic far_read(input logic [5:0] address, output logic [15:0] data);
+    @(negedge far_bus_clk);
+    far_address = address;
+    #1;
+    data = far_read_data;
+  endtask
+
+  // host words: a counter in the low byte, its scrambled copy and the lane in the high byte
+  logic [7:0] sequence_number [LANES];
+
+  function automatic logic [15:0] data_word(input int lane, input logic [7:0] number);
+    logic [7:0] scrambled;
+    scrambled = 8'(number * 8'd167 + 8'd90) ^ 8'(lane << 5);
+    return {scrambled, number};
+  endfunction
+
+  always_comb
+    for (int lane = 0; lane < LANES; lane++) tx_data[lane] = data_word(lane, sequence_number[lane]);
+
+  always @(posedge host_clk)
+    if (tx_ready)
+      for (int lane = 0; lane < LANES; lane++) sequence_number[lane] <= sequence_number[lane] + 8'd1;
+
+  // word checker on the far word clock
+  logic [7:0] checking = '0;
+  logic [7:0] synced = '0;
+  logic [7:0] last_number [LANES];
+  integer     errors [LANES];
+  integer     good_words [LANES];
+  realtime    first_good [LANES];
+
+  always @(posedge fck312)
+    for (int lane = 0; lane < LANES; lane++)
+      if (rx_valid[lane] && checking[lane]) begin
+        logic [15:0] word;
+        word = rx_data[lane];
+        if (word == PREAMBLE) begin
+          if (synced[lane]) errors[lane]++;
+        end else if (word != data_word(lane, word[7:0])) begin
+          errors[lane]++;
+          synced[lane] = 1'b0;
+        end else begin
+          if (synced[lane] && word[7:0] != last_number[lane] + 8'd1) errors[lane]++;
+          if (!synced[lane] && first_good[lane] == 0) first_good[lane] = $realtime;
+          synced[lane] = 1'b1;
+          last_number[lane] = word[7:0];
+          good_words[lane]++;
+        end
+      end
+
+  task automatic check_start(input logic [7:0] lanes);
+    for (int lane = 0; lane < LANES; lane++) begin
+      errors[lane] = 0;
+      good_words[lane] = 0;
+      first_good[lane] = 0;
+    end
+    synced = '0;
+    checking = lanes;
+  endtask
+
+  // errors and words of the checked lanes since check_start
+  function automatic string check_result(input int least_words);
+    string text;
+    text = "";
+    for (int lane = 0; lane < LANES; lane++)
+      if (checking[lane]) begin
+        if (errors[lane] != 0) text = {text, $sformatf("lane %0d has %0d errors; ", lane, errors[lane])};
+        else if (good_words[lane] < least_words)
+          text = {text, $sformatf("lane %0d carried %0d of %0d words; ", lane, good_words[lane], least_words)};
+      end
+    return text;
+  endfunction
+
+  task automatic words(input int count);
+    repeat (count) @(posedge host_clk);
+    if (near_half) repeat (count) @(posedge host_clk);
+  endtask
+
+  // mode switches, both dies at once
+  logic [15:0] value;
+
+  task automatic set_mode(input mode_t mode);
+    fork
+      near_bus(REG_MODE, 16'(mode), 1'b1);
+      far_bus(REG_MODE, 16'(mode), 1'b1);
+    join
+  endtask
+
+  task automatic wait_ready(input int limit_words, output logic ok);
+    logic [15:0] near_status, far_status;
+    ok = 1'b0;
+    for (int poll = 0; poll < limit_words / 16; poll++) begin
+      repeat (16) @(posedge host_clk);
+      near_read(REG_STATUS, near_status);
+      far_read(REG_STATUS, far_status);
+      if (!near_status[0] && !far_status[0] && near_status[7] && far_status[7]) begin
+        ok = 1'b1;
+        break;
+      end
+    end
+  endtask
+
+  // codes of both sets as the far registers hold them, at start-up and now
+  logic [15:0] codes_stored [9];
+  logic [15:0] codes_now [9];
+
+  task automatic read_codes(input logic stored);
+    logic [15:0] data;
+    for (int i = 0; i < 9; i++) begin
+      far_read(i < 8 ? REG_OFFSET + 6'(i) : REG_DESKEW, data);
+      if (stored) codes_stored[i] = data;
+      else codes_now[i] = data;
+    end
+  endtask
+
+  function automatic string codes_changed();
+    for (int i = 0; i < 9; i++)
+      if (codes_stored[i] !== codes_now[i])
+        return $sformatf("code word %0d changed from %h to %h; ", i, codes_stored[i], codes_now[i]);
+    return "";
+  endfunction
+
+  // the codes at the analog must be the stored set of the present mode
+  function automatic string codes_loaded();
+    int set;
+    set = far_half ? 8 : 0;
+    for (int lane = 0; lane < LANES; lane++)
+      if (far_lane_en[lane] && offset_code[lane] !== codes_stored[lane][set +: 6])
+        return $sformatf("lane %0d offset code %h, stored %h; ", lane, offset_code[lane], codes_stored[lane][set +: 6]);
+    if (deskew_code !== codes_stored[8][(far_half ? 4 : 0) +: 4])
+      return $sformatf("deskew code %0d, stored %0d; ", deskew_code, codes_stored[8][(far_half ? 4 : 0) +: 4]);
+    return "";
+  endfunction
+
+  task automatic trainings(output integer near_count, output integer far_count);
+    logic [15:0] data;
+    near_read(REG_TRAININGS, data);
+    near_count = data;
+    far_read(REG_TRAININGS, data);
+    far_count = data;
+  endtask
+
+  // failed lanes of the set in use are gated on the near die too
+  logic [7:0] failed_lanes;
+
+  task automatic gate_failed_lanes(input logic half);
+    logic [15:0] data;
+    far_read(half ? REG_FAIL_HALF : REG_FAIL_FULL, data);
+    failed_lanes = data[7:0];
+    near_bus(REG_LANE_ENABLE, {8'b0, ~failed_lanes}, 1'b1);
+  endtask
+
+  // wake into a mode and count word clocks from the mode write to error-free words on every lane
+  integer wake_words;
+
+  task automatic wake(input mode_t mode, input logic [7:0] lanes, output string reason);
+    realtime start;
+    logic ok;
+    reason = "";
+    check_start(lanes);
+    start = $realtime;
+    set_mode(mode);
+    wait_ready(4096, ok);
+    if (!ok) reason = "mode switch never settled; ";
+    words(96);
+    wake_words = 0;
+    for (int lane = 0; lane < LANES; lane++)
+      if (lanes[lane]) begin
+        if (first_good[lane] == 0) reason = {reason, $sformatf("lane %0d never carried a word; ", lane)};
+        else if (int'((first_good[lane] - start) / HOST_PERIOD) + 1 > wake_words)
+          wake_words = int'((first_good[lane] - start) / HOST_PERIOD) + 1;
+      end
+    reason = {reason, check_result(64)};
+  endtask
+
+  task automatic leave(output string reason);
+    logic ok;
+    reason = "";
+    set_mode(MODE_IDLE);
+    wait_ready(256, ok);
+    if (!ok) reason = "idle never reached; ";
+    checking = '0;
+  endtask
+
+  // start-up: full, idle, half, back to full
+  task automatic start_up(input logic both, output string reason);
+    logic ok;
+    string text;
+    reason = "";
+    set_mode(MODE_FULL);
+    wait_ready(60000, ok);
+    if (!ok) begin
+      reason = "full-rate training never finished; ";
+      return;
+    end
+    gate_failed_lanes(1'b0);
+    if (!both) return;
+    leave(text);
+    reason = {reason, text};
+    set_mode(MODE_HALF);
+    wait_ready(60000, ok);
+    if (!ok) begin
+      reason = {reason, "half-rate training never finished; "};
+      return;
+    end
+    leave(text);
+    reason = {reason, text};
+    set_mode(MODE_FULL);
+    wait_ready(4096, ok);
+    if (!ok) reason = {reason, "return to full rate never settled; "};
+  endtask
+
+  // far divider output while the data lanes are balanced
+  realtime last_edge = 0;
+  realtime worst_period = 0;
+  realtime best_period = 0;
+  logic    watch_clock = 1'b0;
+
+  always @(posedge fck312) begin
+    if (watch_clock && last_edge != 0 && (far.phase == PHASE_OFFSET_EVEN || far.phase == PHASE_OFFSET_ODD)) begin
+      if ($realtime - last_edge > worst_period) worst_period = $realtime - last_edge;
+      if (best_period == 0 || $realtime - last_edge < best_period) best_period = $realtime - last_edge;
+    end
+    last_edge = $realtime;
+  end
+
+  // rx_gearbox alone, fed the preamble and data at every slip
+  logic        unit_clk = 1'b0, unit_rst_n = 1'b0, unit_en = 1'b0, unit_word_en = 1'b0;
+  logic [7:0]  unit_byte = '0;
+  logic [15:0] unit_word;
+  logic        unit_aligned;
+  logic [3:0]  unit_slip;
+
+  rx_gearbox unit (
+    .clk(unit_clk), .rst_n(unit_rst_n), .en(unit_en), .word_en(unit_word_en), .rx_byte(unit_byte),
+    .search(1'b1), .force_realign(1'b0), .word(unit_word), .aligned(unit_aligned), .slip(unit_slip)
+  );
+
+  task automatic every_slip(output string reason);
+    logic [15:0] stream_words [64];
+    logic [1023:0] bits;
+    int found, expected_index;
+    reason = "";
+    for (int w = 0; w < 64; w++) stream_words[w] = w < 2 ? 16'h5555 : w < 10 ? PREAMBLE : data_word(1, 8'(w));
+    for (int shift = 0; shift < 16; shift++) begin
+      bits = '0;
+      for (int w = 0; w < 64; w++) bits[16*w +: 16] = stream_words[w];
+      bits = bits >> shift;
+      unit_rst_n = 1'b0;
+      unit_en = 1'b0;
+      unit_word_en = 1'b0;
+      #100 unit_rst_n = 1'b1;
+      unit_en = 1'b1;
+      found = 0;
+      expected_index = -1;
+      for (int b = 0; b < 120; b++) begin
+        unit_byte = bits[8*b +: 8];
+        #100 unit_clk = 1'b1;
+        #100 unit_clk = 1'b0;
+        unit_word_en = !unit_word_en;
+        if (unit_aligned && unit_word_en && unit_word != PREAMBLE && unit_word != 16'h0000) begin
+          if (expected_index < 0) begin
+            for (int w = 10; w < 64; w++) if (stream_words[w] == unit_word) expected_index = w;
+            if (expected_index < 0) begin
+              reason = {reason, $sformatf("slip %0d: word %h is no data word; ", shift, unit_word)};
+              break;
+            end
+          end else if (expected_index < 64 && unit_word != stream_words[expected_index]) begin
+            reason = {reason, $sformatf("slip %0d: word %h where %h was due; ", shift, unit_word, stream_words[expected_index])};
+            break;
+          end
+          expected_index++;
+          found++;
+        end
+      end
+      if (found < 20 && reason == "") reason = $sformatf("slip %0d: only %0d data words; ", shift, found);
+    end
+  endtask
+
+  // scenarios
+  string scenario;
+  integer random_seed = 7;
+  integer expect_code = 8;
+
+  initial begin
+    string reason, text;
+    logic ok;
+    logic [15:0] data;
+    integer near_before, far_before, near_after, far_after;
+
+    for (int lane = 0; lane < LANES; lane++) sequence_number[lane] = 8'(lane * 31);
+    if (!$value$plusargs("scenario=%s", scenario)) scenario = "main";
+    void'($value$plusargs("expect_code=%d", expect_code));
+    #1000 rst_n = 1'b0;
+    repeat (4) @(posedge host_clk);
+    rst_n = 1'b1;
+    repeat (4) @(posedge host_clk);
+
+    if (scenario == "main") begin
+        // cold training of both sets with the neighbours switching
+        watch_clock = 1'b1;
+        start_up(1'b1, reason);
+        watch_clock = 1'b0;
+        far_read(REG_FAIL_FULL, data);
+        if (data != 0) reason = {reason, $sformatf("lanes %b failed at full rate; ", data[7:0])};
+        far_read(REG_FAIL_HALF, data);
+        if (data != 0) reason = {reason, $sformatf("lanes %b failed at half rate; ", data[7:0])};
+        check_start(8'hFF);
+        words(256);
+        reason = {reason, check_result(200)};
+        report("cold_training", reason);
+
+        // the forwarded clock stays unbalanced through calibration
+        if (best_period < 8 * 400.0 - 1 || worst_period > 8 * 800.0 + 1)
+          report("calibration_clock", $sformatf("far word clock period from %0.0f to %0.0f ps while balanced", best_period, worst_period));
+        else report("calibration_clock", "");
+
+        // reserved values and writes during training are refused
+        reason = "";
+        near_bus(REG_MODE, 16'd3, 1'b1);
+        near_read(REG_STATUS, data);
+        if (!data[3]) reason = "reserved mode not flagged; ";
+        near_read(REG_MODE, data);
+        if (data != MODE_FULL) reason = {reason, "reserved mode applied; "};
+        near_bus(REG_CLEAR, 16'd1, 1'b1);
+        far_bus(REG_LANE_ENABLE, 16'h1FF, 1'b1);
+        far_read(REG_STATUS, data);
+        if (!data[3]) reason = {reason, "reserved lane enable not flagged; "};
+        far_read(REG_LANE_ENABLE, data);
+        if (data != 16'hFF) reason = {reason, "reserved lane enable applied; "};
+        far_bus(REG_CLEAR, 16'd1, 1'b1);
+        far_read(REG_STATUS, data);
+        if (data[3]) reason = {reason, "flag not cleared; "};
+        report("register_refusal", reason);
+
+        // idle and wake: codes kept, no training, no error
+        read_codes(1'b1);
+        trainings(near_before, far_before);
+        reason = "";
+        for (int n = 0; n < 3; n++) begin
+          leave(text);
+          reason = {reason, text};
+          repeat (200) @(posedge host_clk);
+          wake(MODE_FULL, 8'hFF, text);
+          reason = {reason, text};
+          $display("wake %0d: %0d word clocks from EN to error-free words", n, wake_words);
+          if (wake_words > WAKE_LIMIT) reason = {reason, $sformatf("wake took %0d word clocks; ", wake_words)};
+        end
+        read_codes(1'b0);
+        trainings(near_after, far_after);
+        reason = {reason, codes_changed(), codes_loaded()};
+        if (near_after != near_before || far_after != far_before) reason = {reason, "trained again; "};
+        $display("wake_word_clocks = %0d", wake_words);
+        report("idle_wake", reason);
+
+        // half speed and back with the sets from start-up
+        reason = "";
+        leave(text);
+        reason = {reason, text};
+        wake(MODE_HALF, 8'hFF, text);
+        reason = {reason, text, codes_loaded()};
+        leave(text);
+        reason = {reason, text};
+        wake(MODE_FULL, 8'hFF, text);
+        reason = {reason, text, codes_loaded()};
+        trainings(near_after, far_after);
+        if (near_after != near_before || far_after != far_before) reason = {reason, "trained again; "};
+        report("half_speed", reason);
+
+        // neighbours of lanes 3 and 5 stop and start during data
+        reason = "";
+        check_start(8'b1110_1011);
+        words(32);
+        for (int n = 0; n < 6; n++) begin
+          near_bus(REG_LANE_ENABLE, n % 2 ? 16'hFF : 16'hEB, 1'b1);
+          words(48);
+        end
+        reason = {reason, check_result(250)};
+        report("neighbours_stop_start", reason);
+
+        // twenty random switches from a fixed seed
+        reason = "";
+        begin
+          mode_t present, next;
+          present = MODE_FULL;
+          for (int n = 0; n < 20; n++) begin
+            do next = mode_t'($unsigned($random(random_seed)) % 3); while (next == present);
+            if (next == MODE_IDLE) leave(text);
+            else begin
+              if (present != MODE_IDLE) leave(text);
+              wake(next, 8'hFF, text);
+              text = {text, codes_loaded()};
+            end
+            if (text != "") reason = {reason, $sformatf("switch %0d to mode %0d: %s", n, next, text)};
+            present = next;
+          end
+          if (present == MODE_IDLE) begin
+            wake(MODE_FULL, 8'hFF, text);
+            reason = {reason, text};
+          end
+        end
+        trainings(near_after, far_after);
+        if (near_after != near_before || far_after != far_before) reason = {reason, "trained again; "};
+        report("random_mode_switches", reason);
+
+        // wakes with the far divider at random phases: word order and realignment each time
+        reason = "";
+        begin
+          logic [15:0] slips;
+          logic [15:0] seen;
+          seen = '0;
+          for (int n = 0; n < 8; n++) begin
+            leave(text);
+            wake(mode_t'(n % 3 == 2 ? MODE_HALF : MODE_FULL), 8'hFF, text);
+            if (text != "") reason = {reason, $sformatf("wake %0d: %s", n, text)};
+            far_read(REG_SLIP_LOW, slips);
+            seen[slips[3:0]] = 1'b1;
+          end
+          $display("far slips seen on lane 0: %b", seen);
+          if ($countones(seen) < 2) reason = {reason, "the far divider phase never moved; "};
+          leave(text);
+          wake(MODE_FULL, 8'hFF, text);
+          reason = {reason, text};
+        end
+        report("realign_random_phase", reason);
+
+        every_slip(reason);
+        report("word_order_every_slip", reason);
+    end else if (scenario == "failed_lane" || scenario == "offset_unreachable") begin
+        int lane;
+        fail_t expected;
+        lane = scenario == "failed_lane" ? 3 : 5;
+        expected = scenario == "failed_lane" ? FAIL_DESKEW : FAIL_OFFSET;
+        void'($value$plusargs("failed=%d", lane));
+        start_up(1'b0, reason);
+        far_read(REG_FAIL_FULL, data);
+        if (data[7:0] != 8'(1 << lane)) reason = {reason, $sformatf("failed lanes %b; ", data[7:0])};
+        far_read(REG_REASON_FULL, data);
+        if (fail_t'(data[2*lane +: 2]) != expected)
+          reason = {reason, $sformatf("lane %0d reason %0d, not %0d; ", lane, data[2*lane +: 2], expected)};
+        if (far_lane_en[lane] || near_lane_en[lane]) reason = {reason, "failed lane not gated; "};
+        check_start(8'hFF & ~8'(1 << lane));
+        words(256);
+        reason = {reason, check_result(200)};
+        report(scenario, reason);
+    end else if (scenario == "clock_held_off") begin
+        // the far die is ready long before the near die sends a clock
+        far_bus(REG_MODE, 16'(MODE_FULL), 1'b1);
+        repeat (800) @(posedge host_clk);
+        far_read(REG_STATUS, data);
+        reason = "";
+        if (!data[0] || data[1] || data[4]) reason = $sformatf("far status %h while the clock is off; ", data);
+        near_bus(REG_MODE, 16'(MODE_FULL), 1'b1);
+        wait_ready(60000, ok);
+        if (!ok) reason = {reason, "training never finished; "};
+        far_read(REG_FAIL_FULL, data);
+        if (data != 0) reason = {reason, $sformatf("lanes %b failed; ", data[7:0])};
+        check_start(8'hFF);
+        words(256);
+        reason = {reason, check_result(200)};
+        report(scenario, reason);
+    end else if (scenario == "eye_shift" || scenario == "far_delay") begin
+        start_up(1'b0, reason);
+        far_read(REG_FAIL_FULL, data);
+        if (data != 0) reason = {reason, $sformatf("lanes %b failed; ", data[7:0])};
+        far_read(REG_DESKEW, data);
+        $display("deskew code %0d, eye centre at code %0d", data[3:0], expect_code);
+        if (scenario == "eye_shift" && (int'(data[3:0]) > expect_code + 1 || int'(data[3:0]) < expect_code - 1))
+          reason = {reason, $sformatf("deskew code %0d, centre at %0d; ", data[3:0], expect_code)};
+        check_start(8'hFF);
+        words(256);
+        reason = {reason, check_result(200)};
+        report(scenario, reason);
+    end else $display("no scenario %s", scenario);
+
+    $display("misses = %0d", misses);
+    $display("cases run = %0d", cases);
+    $finish;
+  end
+
+  // offsets and codes found, for the log
+  final begin
+    for (int lane = 0; lane < LANES; lane++)
+      $display("lane %0d: offset code full %h half %h", lane, far.offset_set[0][lane], far.offset_set[1][lane]);
+    $display("deskew code full %0d half %0d", far.deskew_set[0], far.deskew_set[1]);
+  end
+
+endmodule

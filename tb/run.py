@@ -1,0 +1,204 @@
+"""The logic bench: near_top and far_top around the slice model in Icarus, and the reset test.
+
+Under signoff it runs in $SIGNOFF_DIR and checks that $SIGNOFF_NETLIST exists. By hand,
+`python -m tb.run` works in build/run/logic; `--standin` swaps the model for the testbench's own
+stand-in (tb/slice_standin.sv), which is never signed off.
+"""
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = [ROOT / "rtl" / line.split("/", 1)[1] for line in (ROOT / "rtl/files.f").read_text().split()]
+STANDIN = ROOT / "tb/slice_standin.sv"
+STANDIN_PARAMS = ROOT / "tb/standin.params"
+MODEL = ROOT / "model/slice_analog.sv"
+MODEL_PARAMS = [ROOT / "model/params/typ.params", ROOT / "model/typ.params"]
+CASE_LINE = re.compile(r"^CASE (\S+) (PASS|MISS)(?: (.*))?$")
+RESET_LINE = re.compile(r"^reset_unknown_outputs = (\d+)$")
+
+# runs of the bench: name, scenario, plusargs, change to the parameter file, cases it must report
+RUNS = [
+    ("main", "main", [], {}, [
+        "cold_training", "calibration_clock", "register_refusal", "idle_wake", "half_speed",
+        "neighbours_stop_start", "random_mode_switches", "realign_random_phase", "word_order_every_slip"]),
+    ("failed_lane", "failed_lane", ["+close_eye=3", "+failed=3"], {}, ["failed_lane"]),
+    ("offset_unreachable", "offset_unreachable", ["+offset_lane=5", "+offset_mv=400", "+failed=5"], {},
+     ["offset_unreachable"]),
+    ("clock_held_off", "clock_held_off", [], {}, ["clock_held_off"]),
+    ("eye_shift_plus60", "eye_shift", [], {"tx_clock_offset_ps": 60.0}, ["eye_shift"]),
+    ("eye_shift_minus60", "eye_shift", [], {"tx_clock_offset_ps": -60.0}, ["eye_shift"]),
+    ("far_delay_20ns", "far_delay", ["+far_delay_ns=20"], {}, ["far_delay"]),
+    ("far_delay_45ns", "far_delay", ["+far_delay_ns=45"], {}, ["far_delay"]),
+    ("far_delay_70ns", "far_delay", ["+far_delay_ns=70"], {}, ["far_delay"]),
+]
+
+
+class BenchError(Exception):
+    pass
+
+
+def read_params(text):
+    """Keys of a model parameter file, each with its list of values."""
+    params = {}
+    for line in text.splitlines():
+        line = line.split("#", 1)[0].split()
+        if not line:
+            continue
+        values = []
+        for token in line[1:]:
+            try:
+                values.append(float(token))
+            except ValueError:
+                values.append(token)
+        params[line[0]] = values
+    return params
+
+
+def shifted_params(text, changes):
+    """The file with each changed key's single value moved by the given amount."""
+    lines, seen = [], set()
+    for line in text.splitlines():
+        words = line.split("#", 1)[0].split()
+        if words and words[0] in changes:
+            if len(words) != 2:
+                raise BenchError(f"{words[0]} holds {len(words) - 1} values, not one")
+            line = f"{words[0]} {float(words[1]) + changes[words[0]]:g}"
+            seen.add(words[0])
+        lines.append(line)
+    missing = set(changes) - seen
+    if missing:
+        raise BenchError(f"parameter file has no {', '.join(sorted(missing))}")
+    return "\n".join(lines) + "\n"
+
+
+def eye_centre_code(params):
+    """Deskew code whose sampling phase sits nearest the eye centre, from the model's delays."""
+    try:
+        ui = params["ui_ps"][0]
+        table = params["deskew_ps"]
+        offset = params["far_clock_ps"][0] - params["far_data_ps"][0] + params["tx_clock_offset_ps"][0]
+    except (KeyError, IndexError) as missing:
+        raise BenchError(f"parameter file lacks {missing}")
+    if len(table) != 16:
+        raise BenchError(f"deskew_ps holds {len(table)} values, not 16")
+
+    def error(code):
+        phase = (offset + table[code] - table[8]) % ui
+        return min(phase, ui - phase)
+
+    return min(range(16), key=error)
+
+
+def parse_cases(output, expected):
+    """Results of one run as (name, passed, reason), in the order expected; BenchError if any is missing."""
+    found = {}
+    for line in output.splitlines():
+        match = CASE_LINE.match(line.strip())
+        if match:
+            found[match.group(1)] = (match.group(2) == "PASS", match.group(3) or "")
+    missing = [name for name in expected if name not in found]
+    if missing:
+        raise BenchError(f"no result for {', '.join(missing)}")
+    return [(name, *found[name]) for name in expected]
+
+
+def parse_reset(output):
+    values = [int(match.group(1)) for match in map(RESET_LINE.match, output.splitlines()) if match]
+    if len(values) != 1:
+        raise BenchError(f"reset test printed {len(values)} counts")
+    return values[0]
+
+
+def run(command, folder, log):
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / log).write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{' '.join(map(str, command[:2]))} exited with {result.returncode}, see {folder / log}")
+    return result.stdout
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--standin", action="store_true", help="the testbench's stand-in for the model")
+    parser.add_argument("--params", type=Path, help="model parameter file")
+    parser.add_argument("--dir", type=Path, help="run folder")
+    parser.add_argument("--only", help="comma-separated run names")
+    args = parser.parse_args(argv)
+
+    if "SIGNOFF_DIR" in os.environ:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        netlist = os.environ.get("SIGNOFF_NETLIST", "")
+        if not netlist or not Path(netlist).is_file():
+            print(f"SIGNOFF_NETLIST {netlist!r} is no file", file=sys.stderr)
+            return 1
+    else:
+        folder = args.dir or ROOT / "build/run/logic"
+    folder.mkdir(parents=True, exist_ok=True)
+
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            print(f"{tool} is missing", file=sys.stderr)
+            return 1
+
+    model = STANDIN if args.standin else MODEL
+    if args.params:
+        params_file = args.params
+    elif args.standin:
+        params_file = STANDIN_PARAMS
+    else:
+        params_file = next((path for path in MODEL_PARAMS if path.is_file()), None)
+    if not model.is_file() or params_file is None or not params_file.is_file():
+        print(f"no model ({model}) or parameter file ({params_file})", file=sys.stderr)
+        return 1
+    params_text = params_file.read_text()
+    model_files = [model] if args.standin else sorted(model.parent.glob("*.sv"))
+
+    runs = RUNS
+    if args.only:
+        names = args.only.split(",")
+        runs = [entry for entry in RUNS if entry[0] in names]
+
+    results, broken = [], []
+    try:
+        sources = [str(path) for path in RTL + model_files] + [str(ROOT / "tb/logic_tb.sv")]
+        run(["iverilog", "-g2012", "-o", "logic_tb.vvp", "-s", "logic_tb", *sources], folder, "build.log")
+        run(["iverilog", "-g2012", "-o", "reset_tb.vvp", "-s", "reset_tb",
+             *[str(path) for path in RTL], str(ROOT / "tb/reset_tb.sv")], folder, "build_reset.log")
+        reset_unknown = parse_reset(run(["vvp", "-n", "reset_tb.vvp"], folder, "reset.log"))
+    except BenchError as error:
+        print(error, file=sys.stderr)
+        return 1
+
+    for name, scenario, plusargs, changes, expected in runs:
+        try:
+            path = folder / f"{name}.params"
+            path.write_text(shifted_params(params_text, changes) if changes else params_text)
+            extra = []
+            if scenario == "eye_shift":
+                extra.append(f"+expect_code={eye_centre_code(read_params(path.read_text()))}")
+            output = run(["vvp", "-n", "logic_tb.vvp", f"+scenario={scenario}", f"+params={path}", "+seed=1",
+                          *plusargs, *extra], folder, f"{name}.log")
+            for case, passed, reason in parse_cases(output, expected):
+                label = name if len(expected) == 1 else case
+                results.append((label, passed, reason))
+                print(f"case {label}: {'PASS' if passed else 'MISS ' + reason}")
+            for line in output.splitlines():
+                if line.startswith("wake "):
+                    print(line)
+        except BenchError as error:
+            broken.append(f"{name}: {error}")
+            print(f"run {name} broken: {error}", file=sys.stderr)
+
+    print(f"failures = {sum(1 for _, passed, _ in results if not passed)}")
+    print(f"cases = {len(results)}")
+    print(f"reset_unknown_outputs = {reset_unknown}")
+    return 1 if broken else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

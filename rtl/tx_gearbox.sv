@@ -18,16 +18,16 @@ module tx_gearbox
 
   logic [15:0] memory [DEPTH][LANES];
   logic        alive;
-  logic [2:0]  read_gray;
+
+  // The two clocks come from one reference, so the read pointer trails the write pointer by a fixed
+  // distance once started. A full or empty test through two-flop synchronisers in both directions
+  // would not fit in four entries, so the writer never waits and the reader only flags an underflow.
 
   // write side, host word clock
   logic [2:0] write_pointer, write_gray;
-  logic [2:0] read_gray_sync1, read_gray_sync2;
   logic [1:0] alive_sync;
-  logic       full;
 
   assign write_ready = alive_sync[1] && !clear;
-  assign full = write_gray == {~read_gray_sync2[2:1], read_gray_sync2[0]};
 
   always_ff @(posedge host_clk or negedge rst_n)
     if (!rst_n) begin
@@ -36,7 +36,7 @@ module tx_gearbox
     end else if (clear) begin
       write_pointer <= '0;
       write_gray <= '0;
-    end else if (write_en && write_ready && !full) begin
+    end else if (write_en && write_ready) begin
       write_pointer <= write_pointer + 3'd1;
       write_gray <= (write_pointer + 3'd1) ^ ((write_pointer + 3'd1) >> 1);
     end
@@ -45,20 +45,13 @@ module tx_gearbox
     if (!rst_n) begin
       for (int entry = 0; entry < DEPTH; entry++)
         for (int lane = 0; lane < LANES; lane++) memory[entry][lane] <= '0;
-    end else if (write_en && write_ready && !full) begin
+    end else if (write_en && write_ready) begin
       for (int lane = 0; lane < LANES; lane++) memory[write_pointer[1:0]][lane] <= host_word[lane];
     end
 
   always_ff @(posedge host_clk or negedge rst_n)
-    if (!rst_n) begin
-      read_gray_sync1 <= '0;
-      read_gray_sync2 <= '0;
-      alive_sync <= '0;
-    end else begin
-      read_gray_sync1 <= read_gray;
-      read_gray_sync2 <= read_gray_sync1;
-      alive_sync <= {alive_sync[0], alive};
-    end
+    if (!rst_n) alive_sync <= '0;
+    else alive_sync <= {alive_sync[0], alive};
 
   // read side, word clock of the serialiser. clear resets it while the divider is held, so the
   // release is never near a ck312 edge.
@@ -94,25 +87,19 @@ module tx_gearbox
       started <= 1'b0;
       high_byte <= 1'b0;
       read_pointer <= '0;
-      read_gray <= '0;
       underflow <= 1'b0;
       for (int lane = 0; lane < LANES; lane++) tx_word[lane] <= '0;
     end else if (!started) begin
-      // two words ahead before the first read, so the pointers never meet
-      started <= write_count >= 3'd2;
+      // one word seen, so about two written: the reader then trails by about two entries
+      started <= write_count != 3'd0;
       for (int lane = 0; lane < LANES; lane++) tx_word[lane] <= '0;
     end else if (!high_byte) begin
-      if (write_count == 3'd0) begin
-        underflow <= 1'b1;
-        for (int lane = 0; lane < LANES; lane++) tx_word[lane] <= '0;
-      end else begin
-        high_byte <= 1'b1;
-        for (int lane = 0; lane < LANES; lane++) tx_word[lane] <= memory[read_pointer[1:0]][lane][7:0];
-      end
+      if (write_count == 3'd0) underflow <= 1'b1;
+      high_byte <= 1'b1;
+      for (int lane = 0; lane < LANES; lane++) tx_word[lane] <= memory[read_pointer[1:0]][lane][7:0];
     end else begin
       high_byte <= 1'b0;
       read_pointer <= read_pointer + 3'd1;
-      read_gray <= (read_pointer + 3'd1) ^ ((read_pointer + 3'd1) >> 1);
       for (int lane = 0; lane < LANES; lane++) tx_word[lane] <= memory[read_pointer[1:0]][lane][15:8];
     end
 

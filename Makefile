@@ -44,3 +44,24 @@ signoff: venv
 
 clean:
 	rm -rf build
+
+.PHONY: logic logic-standin logic-lint logic-synth
+
+# the logic bench around the model, and the reset test
+logic: venv
+	$(PYTHON) -m tb.run
+
+# the same on the testbench's stand-in for the model, never signed off
+logic-standin: venv
+	$(PYTHON) -m tb.run --standin --dir build/run/logic-standin
+
+logic-lint:
+	verilator --lint-only -Wall -f rtl/files.f --top-module near_top
+	verilator --lint-only -Wall -f rtl/files.f --top-module far_top
+
+# generic synthesis of both tops: no latch, and the cell counts
+logic-synth:
+	mkdir -p build/run/synth
+	for top in near_top far_top; do \
+	  yosys -q -l build/run/synth/$$top.log -p "read_slang $$(tr '\n' ' ' < rtl/files.f) --top $$top; synth -top $$top; check -assert; select -assert-none t:\$$_DLATCH*; stat" || exit 1; \
+	done

@@ -150,13 +150,13 @@ module far_top
       end
 
     always_ff @(posedge clk or negedge rst_n)
-      if (!rst_n) begin
-        rx_data[lane] <= '0;
-        rx_valid[lane] <= 1'b0;
-      end else begin
-        rx_data[lane] <= word[lane];
-        rx_valid[lane] <= word_en && aligned[lane] && phase == PHASE_DATA;
-      end
+      if (!rst_n) rx_data[lane] <= '0;
+      else rx_data[lane] <= word[lane];
+
+    // EN low clears valid, so the last word before a stop is not taken again at the first edge after it
+    always_ff @(posedge clk or negedge run_count_n)
+      if (!run_count_n) rx_valid[lane] <= 1'b0;
+      else rx_valid[lane] <= word_en && aligned[lane] && phase == PHASE_DATA;
   end
 
   assign offset_failed = cal_failed;

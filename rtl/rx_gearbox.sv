@@ -21,6 +21,8 @@ module rx_gearbox
   logic [3:0]  match_slip, candidate;
   logic        match_found, candidate_valid, realign;
   logic        realign_set_n;
+  logic        confirmed;
+  logic [3:0]  next_slip;
 
   always_comb begin
     match_slip = '0;
@@ -56,16 +58,19 @@ module rx_gearbox
       candidate_valid <= match_found;
       candidate <= match_slip;
       // two matches at one slip in a row
-      if (match_found && candidate_valid && candidate == match_slip) realign <= 1'b0;
+      if (confirmed) realign <= 1'b0;
     end
+
+  // the word of the confirming match already comes from its own slip
+  assign confirmed = word_en && realign && search && match_found && candidate_valid && candidate == match_slip;
+  assign next_slip = confirmed ? match_slip : slip;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) slip <= '0;
-    else if (word_en && realign && search && match_found && candidate_valid && candidate == match_slip)
-      slip <= match_slip;
+    else slip <= next_slip;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) word <= '0;
-    else if (word_en) word <= window[{1'b0, slip} +: 16];
+    else if (word_en) word <= window[{1'b0, next_slip} +: 16];
 
 endmodule

@@ -133,18 +133,26 @@ module logic_tb;
   integer     good_words [LANES];
   realtime    first_good [LANES];
 
+  integer logged = 0;
+
+  task automatic error(input int lane, input logic [15:0] word, input string what);
+    errors[lane]++;
+    if (logged < 40) $display("%0t ps: lane %0d word %h, %s (last %h)", $realtime, lane, word, what, last_number[lane]);
+    logged++;
+  endtask
+
   always @(posedge fck312)
     for (int lane = 0; lane < LANES; lane++)
       if (rx_valid[lane] && checking[lane]) begin
         logic [15:0] word;
         word = rx_data[lane];
         if (word == PREAMBLE) begin
-          if (synced[lane]) errors[lane]++;
+          if (synced[lane]) error(lane, word, "preamble in data");
         end else if (word != data_word(lane, word[7:0])) begin
-          errors[lane]++;
+          error(lane, word, "no data word");
           synced[lane] = 1'b0;
         end else begin
-          if (synced[lane] && word[7:0] != last_number[lane] + 8'd1) errors[lane]++;
+          if (synced[lane] && word[7:0] != last_number[lane] + 8'd1) error(lane, word, "out of order");
           if (!synced[lane] && first_good[lane] == 0) first_good[lane] = $realtime;
           synced[lane] = 1'b1;
           last_number[lane] = word[7:0];
@@ -329,7 +337,7 @@ module logic_tb;
   end
 
   // rx_gearbox alone, fed the preamble and data at every slip
-  logic        unit_clk = 1'b0, unit_rst_n = 1'b0, unit_en = 1'b0, unit_word_en = 1'b0;
+  logic        unit_clk = 1'b0, unit_rst_n = 1'b1, unit_en = 1'b1, unit_word_en = 1'b0;
   logic [7:0]  unit_byte = '0;
   logic [15:0] unit_word;
   logic        unit_aligned;
@@ -350,7 +358,10 @@ module logic_tb;
       bits = '0;
       for (int w = 0; w < 64; w++) bits[16*w +: 16] = stream_words[w];
       bits = bits >> shift;
-      unit_rst_n = 1'b0;
+      // EN falls at every start, as it does before every wake
+      unit_rst_n = 1'b1;
+      unit_en = 1'b1;
+      #100 unit_rst_n = 1'b0;
       unit_en = 1'b0;
       unit_word_en = 1'b0;
       #100 unit_rst_n = 1'b1;

@@ -44,3 +44,14 @@ signoff: venv
 
 clean:
 	rm -rf build
+
+# the real-number model: its self-test on a known pulse, the model bench at one corner, the budget
+.PHONY: model-selftest model budget
+model-selftest: venv
+	$(PYTHON) -m pytest -q tests/test_model.py
+
+model: venv
+	$(PYTHON) -m model.run --corner $(CORNER)
+
+budget: venv
+	$(PYTHON) -m model.budget tests/cases/params_typ.txt

@@ -29,6 +29,7 @@ module slice_analog (
 
   // options
   string       parameter_file;
+  int unsigned seed;
   int unsigned random_state;
   int          closed_lane;
   real         far_delay_ns;
@@ -300,7 +301,11 @@ module slice_analog (
     foreach (symbol[lane, n]) symbol[lane][n] = 0;
 
     if (!$value$plusargs("params=%s", parameter_file)) $fatal(1, "slice_analog needs +params=FILE");
-    if (!$value$plusargs("seed=%d", random_state) || random_state == 0) random_state = 1;
+    if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    // small seeds would start xorshift on a run of tiny numbers, so they are spread first
+    random_state = seed * 32'd2654435761 ^ 32'h9e3779b9;
+    if (random_state == 0) random_state = 1;
+    repeat (16) void'(uniform());
     if (!$value$plusargs("close_eye=%d", closed_lane)) closed_lane = -1;
     if (!$value$plusargs("far_delay_ns=%f", far_delay_ns)) far_delay_ns = 0.0;
     if (!$value$plusargs("pad_lane=%d", dump_lane)) dump_lane = 3;

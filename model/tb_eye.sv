@@ -1,0 +1,62 @@
+`timescale 1ps/1fs
+
+// The lane bench's pattern on lane 3 (PRBS7 from all ones, bit 0 first) with PRBS15 on both
+// neighbours, as the transistor lane sends it, while the model writes lane 3's pad waveform.
+module tb_eye;
+  logic       near_en = 0, near_half = 0, near_div_rst = 1;
+  logic [7:0] near_lane_en = 8'b0001_1100, bal = 0;
+  logic [7:0] tx_word [8];
+  logic       ck312;
+  logic       far_en = 0, far_half = 0, far_div_rst = 1;
+  logic [7:0] far_lane_en = 8'b0001_1100;
+  logic [5:0] offset_code [8];
+  logic [3:0] deskew_code = 8;
+  logic       dac_coarse = 0;
+  logic       fck312;
+  logic [7:0] rx_word [8];
+  logic       fclk_running;
+
+  slice_analog analog (.*);
+
+  int words = 400;
+  logic [6:0]  victim = 7'h7f;
+  logic [14:0] aggressor1 = 15'h7fff, aggressor2 = 15'h7fff;
+
+  function automatic logic [14:0] prbs15_step(logic [14:0] state);
+    return {state[13:0], state[14] ^ state[13]};
+  endfunction
+
+  initial begin
+    foreach (tx_word[lane]) tx_word[lane] = 0;
+    foreach (offset_code[lane]) offset_code[lane] = 0;
+    repeat (1000) aggressor1 = prbs15_step(aggressor1);
+    repeat (9000) aggressor2 = prbs15_step(aggressor2);
+  end
+
+  always @(posedge ck312) begin
+    logic [7:0] word3, word2, word4;
+    for (int k = 0; k < 8; k++) begin
+      victim = {victim[5:0], victim[6] ^ victim[5]};
+      aggressor1 = prbs15_step(aggressor1);
+      aggressor2 = prbs15_step(aggressor2);
+      word3[k] = victim[0];
+      word2[k] = aggressor1[0];
+      word4[k] = aggressor2[0];
+    end
+    tx_word[3] <= word3;
+    tx_word[2] <= word2;
+    tx_word[4] <= word4;
+  end
+
+  initial begin
+    void'($value$plusargs("words=%d", words));
+    #1ns;
+    near_en = 1;
+    far_en = 1;
+    #40ns;
+    near_div_rst = 0;
+    far_div_rst = 0;
+    repeat (words) @(posedge ck312);
+    $finish;
+  end
+endmodule

@@ -1,0 +1,250 @@
+`timescale 1ps/1fs
+
+// Cold training of both code sets, a wake at full rate and a switch to half rate, on the model with
+// the logic of both dies. Prints the wake time in host word clocks and the codes found.
+module tb_train;
+  import spalatch_pkg::*;
+
+  localparam realtime HOST_PERIOD = 6400.0;
+  localparam realtime FAR_BUS_PERIOD = 6200.0;
+
+  logic host_clk = 0, far_bus_clk = 0, rst_n = 0;
+  always #(HOST_PERIOD / 2) host_clk = !host_clk;
+  always #(FAR_BUS_PERIOD / 2) far_bus_clk = !far_bus_clk;
+
+  logic        near_write = 0, far_write = 0;
+  logic [5:0]  near_address = 0, far_address = 0;
+  logic [15:0] near_write_data = 0, far_write_data = 0;
+  logic [15:0] near_read_data, far_read_data;
+
+  logic [15:0] tx_data [LANES];
+  logic        tx_ready;
+  logic        near_en, near_half, near_div_rst;
+  logic [7:0]  near_lane_en, bal;
+  logic [7:0]  tx_word [LANES];
+  logic        ck312;
+  logic        far_en, far_half, far_div_rst, dac_coarse, fck312, fclk_running;
+  logic [7:0]  far_lane_en;
+  logic [5:0]  offset_code [LANES];
+  logic [3:0]  deskew_code;
+  logic [7:0]  rx_word [LANES];
+  logic [15:0] rx_data [LANES];
+  logic [7:0]  rx_valid;
+
+  near_top near (
+    .host_clk(host_clk), .host_rst_n(rst_n),
+    .bus_write(near_write), .bus_address(near_address), .bus_write_data(near_write_data),
+    .bus_read_data(near_read_data), .tx_data(tx_data), .tx_ready(tx_ready),
+    .near_en(near_en), .near_half(near_half), .near_lane_en(near_lane_en), .bal(bal),
+    .near_div_rst(near_div_rst), .tx_word(tx_word), .ck312(ck312)
+  );
+
+  far_top far (
+    .bus_clk(far_bus_clk), .bus_rst_n(rst_n),
+    .bus_write(far_write), .bus_address(far_address), .bus_write_data(far_write_data),
+    .bus_read_data(far_read_data), .rx_data(rx_data), .rx_valid(rx_valid),
+    .far_en(far_en), .far_half(far_half), .far_lane_en(far_lane_en), .far_div_rst(far_div_rst),
+    .offset_code(offset_code), .deskew_code(deskew_code), .dac_coarse(dac_coarse),
+    .fck312(fck312), .rx_word(rx_word), .fclk_running(fclk_running)
+  );
+
+  slice_analog analog (.*);
+
+  // host buses
+  task automatic near_bus(logic [5:0] address, logic [15:0] data);
+    @(negedge host_clk);
+    near_address = address;
+    near_write_data = data;
+    near_write = 1;
+    @(negedge host_clk);
+    near_write = 0;
+  endtask
+
+  task automatic far_bus(logic [5:0] address, logic [15:0] data);
+    @(negedge far_bus_clk);
+    far_address = address;
+    far_write_data = data;
+    far_write = 1;
+    @(negedge far_bus_clk);
+    far_write = 0;
+  endtask
+
+  task automatic near_read(logic [5:0] address, output logic [15:0] data);
+    @(negedge host_clk);
+    near_address = address;
+    #1;
+    data = near_read_data;
+  endtask
+
+  task automatic far_read(logic [5:0] address, output logic [15:0] data);
+    @(negedge far_bus_clk);
+    far_address = address;
+    #1;
+    data = far_read_data;
+  endtask
+
+  // host words: a count in the low byte, a scrambled copy with the lane in the high byte
+  logic [7:0] count [LANES];
+
+  function automatic logic [15:0] data_word(int lane, logic [7:0] number);
+    return {8'(number * 8'd167 + 8'd90) ^ 8'(lane << 5), number};
+  endfunction
+
+  always_comb for (int lane = 0; lane < LANES; lane++) tx_data[lane] = data_word(lane, count[lane]);
+
+  always @(posedge host_clk)
+    if (tx_ready) for (int lane = 0; lane < LANES; lane++) count[lane] <= count[lane] + 8'd1;
+
+  // Received words. A lane is synced from its first good word after the last error; the wake ends
+  // there, and an error after it fails the lane.
+  logic [7:0] checking = 0, synced = 0;
+  logic [7:0] last [LANES];
+  int         errors [LANES], good [LANES];
+  realtime    first_good [LANES];
+
+  always @(posedge fck312)
+    for (int lane = 0; lane < LANES; lane++)
+      if (rx_valid[lane] && checking[lane]) begin
+        if (rx_data[lane] == PREAMBLE && !synced[lane]) continue;
+        if (rx_data[lane] != data_word(lane, rx_data[lane][7:0])
+            || synced[lane] && rx_data[lane][7:0] != last[lane] + 8'd1) begin
+          errors[lane]++;
+          synced[lane] = 0;
+        end else begin
+          if (!synced[lane]) begin
+            first_good[lane] = $realtime;
+            errors[lane] = 0;
+            good[lane] = 0;
+          end
+          synced[lane] = 1;
+          last[lane] = rx_data[lane][7:0];
+          good[lane]++;
+        end
+      end
+
+  task automatic check_start(logic [7:0] lanes);
+    foreach (errors[lane]) begin
+      errors[lane] = 0;
+      good[lane] = 0;
+      first_good[lane] = 0;
+    end
+    synced = 0;
+    checking = lanes;
+  endtask
+
+  // sequences
+  int failures = 0;
+  logic [7:0] failed = 0;
+
+  task automatic fail(string reason);
+    failures++;
+    $display("# %s", reason);
+  endtask
+
+  task automatic set_mode(mode_t mode);
+    fork
+      near_bus(REG_MODE, 16'(mode));
+      far_bus(REG_MODE, 16'(mode));
+    join
+  endtask
+
+  task automatic wait_ready(int words, output bit ready);
+    logic [15:0] near_status, far_status;
+    ready = 0;
+    repeat (words / 16) begin
+      repeat (16) @(posedge host_clk);
+      near_read(REG_STATUS, near_status);
+      far_read(REG_STATUS, far_status);
+      if (!near_status[0] && !far_status[0] && near_status[7] && far_status[7]) begin
+        ready = 1;
+        return;
+      end
+    end
+  endtask
+
+  task automatic enter(mode_t mode, int words, string name);
+    bit ready;
+    set_mode(mode);
+    wait_ready(words, ready);
+    if (!ready) fail($sformatf("%s never settled", name));
+  endtask
+
+  // host word clocks from the mode write to error-free words on every lane that trained
+  task automatic wake(mode_t mode, string name, output int words);
+    realtime start;
+    int least;
+    enter(MODE_IDLE, 512, {name, ": idle"});
+    repeat (64) @(posedge host_clk);
+    check_start(~failed);
+    start = $realtime;
+    enter(mode, 4096, name);
+    repeat (mode == MODE_HALF ? 256 : 128) @(posedge host_clk);
+    words = 0;
+    least = 1 << 30;
+    for (int lane = 0; lane < LANES; lane++)
+      if (!failed[lane]) begin
+        if (errors[lane] != 0) fail($sformatf("%s: lane %0d has %0d errors", name, lane, errors[lane]));
+        if (good[lane] < least) least = good[lane];
+        if (first_good[lane] == 0) fail($sformatf("%s: lane %0d carried no word", name, lane));
+        else if (int'((first_good[lane] - start) / HOST_PERIOD) + 1 > words)
+          words = int'((first_good[lane] - start) / HOST_PERIOD) + 1;
+      end
+    if (least < 64) fail($sformatf("%s: only %0d words on a lane", name, least));
+  endtask
+
+  function automatic int signed_code(logic [5:0] code);
+    return code[5] ? -int'(code[4:0]) : int'(code[4:0]);
+  endfunction
+
+  realtime trained_at;
+  int      wake_full, wake_half, wake_back;
+  logic [15:0] data;
+
+  initial begin
+    for (int lane = 0; lane < LANES; lane++) count[lane] = 8'(lane * 31);
+    repeat (4) @(posedge host_clk);
+    rst_n = 1;
+    repeat (4) @(posedge host_clk);
+
+    // cold start: full rate, then half rate, both trained
+    enter(MODE_FULL, 60000, "full-rate training");
+    trained_at = $realtime;
+    far_read(REG_FAIL_FULL, data);
+    failed = data[7:0];
+    near_bus(REG_LANE_ENABLE, {8'b0, ~failed});
+    check_start(~failed);
+    repeat (256) @(posedge host_clk);
+    foreach (errors[lane])
+      if (!failed[lane] && (errors[lane] != 0 || good[lane] < 200))
+        fail($sformatf("after full-rate training lane %0d has %0d errors in %0d words", lane, errors[lane], good[lane]));
+    enter(MODE_IDLE, 512, "idle after training");
+    enter(MODE_HALF, 60000, "half-rate training");
+    far_read(REG_FAIL_HALF, data);
+    if (data[7:0] != failed) fail($sformatf("lanes %b failed at half rate, %b at full rate", data[7:0], failed));
+    $display("training_us = %.2f", $realtime * 1e-6);
+
+    // wake at full rate, then a switch to half rate and back, with the stored codes
+    wake(MODE_FULL, "wake at full rate", wake_full);
+    wake(MODE_HALF, "switch to half rate", wake_half);
+    wake(MODE_FULL, "switch back to full rate", wake_back);
+
+    $display("wake_full_word_clocks = %0d", wake_full);
+    $display("wake_half_word_clocks = %0d", wake_half);
+    $display("wake_back_word_clocks = %0d", wake_back);
+    $display("wake_word_clocks = %0d", wake_full > wake_half ? (wake_full > wake_back ? wake_full : wake_back)
+                                                             : (wake_half > wake_back ? wake_half : wake_back));
+    far_read(REG_DESKEW, data);
+    $display("deskew_code = %0d", data[3:0]);
+    $display("deskew_code_half = %0d", data[7:4]);
+    for (int lane = 0; lane < LANES; lane++) begin
+      far_read(REG_OFFSET + 6'(lane), data);
+      $display("offset_code_%0d = %0d", lane, signed_code(data[5:0]));
+      $display("offset_code_half_%0d = %0d", lane, signed_code(data[13:8]));
+      $display("offset_before_trim_mv_%0d = %.2f", lane, analog.offset_mv[lane]);
+    end
+    $display("failed_lanes = %0d", $countones(failed));
+    $display("# failed lanes %b", failed);
+    $display("train_failures = %0d", failures);
+    $finish;
+  end
+endmodule

@@ -46,7 +46,7 @@ clean:
 	rm -rf build
 
 # the real-number model: its self-test on a known pulse, the model bench at one corner, the budget
-.PHONY: model-selftest model budget
+.PHONY: model-selftest model budget model-plots
 model-selftest: venv
 	$(PYTHON) -m pytest -q tests/test_model.py
 
@@ -55,3 +55,6 @@ model: venv
 
 budget: venv
 	$(PYTHON) -m model.budget tests/cases/params_typ.txt
+
+model-plots: venv
+	$(PYTHON) -m model.plots build/run/model-$(CORNER)

@@ -91,7 +91,9 @@ def train(parameter_path, folder):
     sources = [ROOT / line.strip() for line in (ROOT / "rtl/files.f").read_text().splitlines()
                if line.strip() and not line.startswith("#")]
     runner = simulate.build([*simulate.MODEL, *sources, ROOT / "model/tb_train.sv"], "tb_train", folder)
-    text = simulate.run(runner, folder, [f"+params={parameter_path}", "+seed=1"], "train.log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    text = simulate.run(runner, folder, [f"+params={parameter_path}", "+seed=1", "+trace=trace.txt"], "train.log")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     figures = {}
     for line in text.splitlines():
         name, equals, value = line.partition(" = ")
@@ -99,6 +101,7 @@ def train(parameter_path, folder):
             figures[name.strip()] = float(value)
     if "wake_word_clocks" not in figures or figures.get("train_failures", 1) != 0:
         raise BenchError(f"training on the model failed, see {folder / 'train.log'}")
+    figures["train_cpu_s"] = cpu
     return figures
 
 
@@ -128,7 +131,9 @@ def main():
             raise BenchError(f"{path} was made at {values['corner']}, not at {args.corner}")
 
         time, volts = model_eye(path.resolve(), folder / "eye")
-        found, _ = eye_figures(values, time, volts)
+        found, (phases, rates) = eye_figures(values, time, volts)
+        np.savetxt(folder / "eye" / "bathtub.txt", np.column_stack([phases, rates]), fmt="%.6e",
+                   header="phase_ui error_rate")
         figures |= found
         figures |= train(path.resolve(), folder / "train")
     except (BenchError, simulate.SimulationError, params.ParameterError, ValueError, OSError) as error:

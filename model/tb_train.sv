@@ -196,11 +196,28 @@ module tb_train;
     return code[5] ? -int'(code[4:0]) : int'(code[4:0]);
   endfunction
 
+  // codes at the analog over time, one line at each change, for the training plot
+  int trace = 0;
+  string trace_line, last_line = "";
+
+  always @(posedge host_clk)
+    if (trace != 0) begin
+      trace_line = $sformatf("%0d %0d %0d %0d", far_half, far_en, deskew_code, dac_coarse);
+      foreach (offset_code[lane]) trace_line = {trace_line, $sformatf(" %0d", signed_code(offset_code[lane]))};
+      if (trace_line != last_line) $fdisplay(trace, "%.1f %s", $realtime * 1e-3, trace_line);
+      last_line = trace_line;
+    end
+
   realtime trained_at;
   int      wake_full, wake_half, wake_back;
   logic [15:0] data;
 
   initial begin
+    string trace_file;
+    if ($value$plusargs("trace=%s", trace_file)) begin
+      trace = $fopen(trace_file, "w");
+      $fdisplay(trace, "# time_ns far_half far_en deskew_code dac_coarse offset_code_0 ... offset_code_7");
+    end
     for (int lane = 0; lane < LANES; lane++) count[lane] = 8'(lane * 31);
     repeat (4) @(posedge host_clk);
     rst_n = 1;
@@ -245,6 +262,7 @@ module tb_train;
     $display("failed_lanes = %0d", $countones(failed));
     $display("# failed lanes %b", failed);
     $display("train_failures = %0d", failures);
+    if (trace != 0) $fclose(trace);
     $finish;
   end
 endmodule

@@ -11,7 +11,6 @@ import re
 import resource
 import subprocess
 import sys
-import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -459,6 +458,185 @@ def far_path(folder, environment, vdd, half):
     return far_delays(time, columns, half)
 
 
+# near die clock
+
+TXCLOCK_FROM = 3.2e-9
+
+
+def circular_phase(times, period):
+    """Mean phase of events within a period, in s from 0, taken on the circle."""
+    if len(times) < 4:
+        raise ExtractionError("too few edges to take a phase from")
+    vector = np.exp(2j * np.pi * np.asarray(times) / period).mean()
+    if abs(vector) < 0.9:
+        raise ExtractionError("the edges are spread over the period and have no common phase")
+    return float(np.angle(vector) / (2 * np.pi) * period)
+
+
+def clock_offset(time, data, clock, start=TXCLOCK_FROM, ui=UI):
+    """Forwarded clock edges against the data eye centre (half a UI after its edges), within +-ui/2."""
+    inside = time >= start
+    data_phase = circular_phase(crossings(time[inside], data[inside]), ui)
+    clock_phase = circular_phase(crossings(time[inside], clock[inside]), ui)
+    offset = clock_phase - data_phase - ui / 2
+    return float(offset - ui * np.round(offset / ui))
+
+
+def tx_clock(folder, environment):
+    simulate(folder, "txclock.sp", environment)
+    time, columns = table(folder / "txclock.txt", ["tx", "txck"])
+    return clock_offset(time, columns["tx"], columns["txck"])
+
+
+# bias settling
+
+NEAR_LANE = {"mcml_mux2": 3, "cml_predrv": 1, "cml_driver": 1}
+NEAR_CLOCK = {"clk_rx_in": 2, "tx_itree": 1, "mcml_div2": 1, "tx_qbranch": 1, "mcml_mux2": 1, "cml_predrv": 1, "cml_driver": 1}
+FAR_LANE = {"rx_amp": 1, "demux12": 3, "cml2cmos": 4}
+FAR_CLOCK = {"fclk_amp": 1, "rx_ck1250tree": 1, "mcml_div2": 1}
+LANES = 8
+UNIT = ("sg13_lv_nmos", 4e-6, 0.5e-6)
+CAP_PER_UM2 = 1.5e-15
+EN_AT = 5e-9
+BIAS_STOP = 200e-9
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt]?)", text.strip().lower())
+    if not match:
+        raise ValueError(text)
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+    return float(match.group(1)) * scale[match.group(2)]
+
+
+def evaluate(text, parameters):
+    """A device value: a number or a {} expression of the subcircuit's parameters."""
+    text = text.strip()
+    if text.startswith("{") and text.endswith("}"):
+        expression = text[1:-1]
+        for name, value in sorted(parameters.items(), key=lambda item: -len(item[0])):
+            expression = re.sub(rf"\b{name}\b", repr(value), expression)
+        if not re.fullmatch(r"[-+*/().\deE\s]+", expression):
+            raise ValueError(text)
+        return float(eval(expression))
+    return spice_number(text)
+
+
+def subcircuits(text):
+    """Every top-level .subckt of a netlist: name to (ports, parameters, cards, local subcircuits)."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    found, stack = {}, []
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            body = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
+            defaults = dict(word.split("=", 1) for word in words[2:] if "=" in word)
+            stack.append((words[1].lower(), body, {k.lower(): spice_number(v) for k, v in defaults.items()}, [], {}))
+        elif words[0].lower() == ".ends":
+            if not stack:
+                raise ExtractionError(f"netlist: .ends without .subckt ({line[:40]})")
+            name, *entry = stack.pop()
+            (stack[-1][4] if stack else found)[name] = tuple(entry)
+        elif stack:
+            stack[-1][3].append(line)
+    if stack:
+        raise ExtractionError(f"netlist: subcircuit {stack[-1][0]} has no .ends")
+    return found
+
+
+def tail_load(library, name, parameters=None, depth=0):
+    """(tail units, cap_cmim on their gate nets in F) of one block, through its hierarchy."""
+    if name not in library:
+        raise ExtractionError(f"block {name} is not in the netlist")
+    if depth > 8:
+        raise ExtractionError(f"block {name} nests too deep")
+    ports, defaults, cards, local = library[name]
+    scope = library | local
+    values = defaults | (parameters or {})
+    units, gates, caps = 0.0, set(), []
+    for card in cards:
+        words = card.split()
+        settings = {k.lower(): v for k, v in (word.split("=", 1) for word in words if "=" in word)}
+        nodes = [word for word in words[1:] if "=" not in word]
+        model = nodes[-1].lower() if nodes else ""
+        try:
+            if model == UNIT[0] and len(nodes) == 5:
+                width, length = evaluate(settings["w"], values), evaluate(settings["l"], values)
+                if abs(width - UNIT[1]) < 1e-9 and abs(length - UNIT[2]) < 1e-9:
+                    units += evaluate(settings.get("m", "1"), values)
+                    gates.add(nodes[1].lower())
+            elif model == "cap_cmim" and len(nodes) == 3:
+                area = evaluate(settings["w"], values) * evaluate(settings["l"], values) * 1e12
+                caps.append(({nodes[0].lower(), nodes[1].lower()}, area * CAP_PER_UM2 * evaluate(settings.get("m", "1"), values)))
+            elif model in scope:
+                inner = {k: evaluate(v, values) for k, v in settings.items()}
+                inner_units, inner_caps = tail_load(scope, model, inner, depth + 1)
+                units += inner_units
+                caps.append((set(), inner_caps))
+        except (KeyError, ValueError, SyntaxError) as error:
+            raise ExtractionError(f"{name}: cannot size {card[:60]!r} ({error})") from None
+    return units, sum(value for nets, value in caps if not nets or nets & gates)
+
+
+def die_load(library, blocks):
+    units, capacitance = 0.0, 0.0
+    for block, count in blocks.items():
+        block_units, block_caps = tail_load(library, block)
+        units += count * block_units
+        capacitance += count * block_caps
+    return int(round(units)), capacitance
+
+
+def bias_loads(netlist_text):
+    """Load cards for both dies: clock-path units on the die's VBN, every lane behind its lane_gate."""
+    library = subcircuits(netlist_text)
+    cards = []
+    for die, lane, clock_path in (("n", NEAR_LANE, NEAR_CLOCK), ("f", FAR_LANE, FAR_CLOCK)):
+        lane_units, lane_caps = die_load(library, lane)
+        clock_units, clock_caps = die_load(library, clock_path)
+        if lane_units < 1 or clock_units < 1:
+            raise ExtractionError(f"no tail units found on the {'near' if die == 'n' else 'far'} die")
+        cards += [f"xclock_{die} dload vbn_{die} 0 0 sg13_lv_nmos w=4u l=0.5u m={clock_units}",
+                  f"cclock_{die} vbn_{die} 0 {clock_caps:.4e}"]
+        for k in range(LANES):
+            branch = "lane_" + die if k == 0 else f"lane{k}_{die}"
+            if "lane_gate" in library:
+                cards.append(f"xgate{k}_{die} vbn_{die} en {branch} 0 lane_gate")
+            else:
+                cards.append(f"rgate{k}_{die} vbn_{die} {branch} 1")
+            cards += [f"xunits{k}_{die} dload {branch} 0 0 sg13_lv_nmos w=4u l=0.5u m={lane_units}",
+                      f"cunits{k}_{die} {branch} 0 {lane_caps:.4e}"]
+    return "\n".join(cards) + "\n"
+
+
+def settle_time(time, volts, start, band=0.01):
+    """Time from start until volts stays within band of its final value; the run must end settled."""
+    final = volts[-1]
+    tail = time >= time[-1] - 10e-9
+    if final <= 0 or np.ptp(volts[tail]) > 0.2 * band * final:
+        raise ExtractionError(f"bias line still moving at the end of the run ({np.ptp(volts[tail]) * 1e3:.2f} mV in 10 ns)")
+    outside = np.flatnonzero(np.abs(volts - final) > band * final)
+    if outside.size == 0 or time[outside[-1]] < start:
+        raise ExtractionError("the bias line does not move after EN")
+    return float(time[min(outside[-1] + 1, time.size - 1)] - start)
+
+
+def bias_settling(folder, environment, netlist):
+    (folder / "bias_loads.spice").write_text(bias_loads(Path(netlist).read_text()))
+    simulate(folder, "bias.sp", environment, {"EN_AT": f"{EN_AT:.4e}", "EN_END": f"{EN_AT + 200e-12:.4e}", "STOP": f"{BIAS_STOP:.4e}"})
+    time, columns = table(folder / "bias.txt", ["v(vbn_n)", "v(vbn_f)", "v(lane_n)", "v(lane_f)"])
+    start = EN_AT + 100e-12
+    near = max(settle_time(time, columns["v(vbn_n)"], start), settle_time(time, columns["v(lane_n)"], start))
+    far = max(settle_time(time, columns["v(vbn_f)"], start), settle_time(time, columns["v(lane_f)"], start))
+    return near, far
+
+
 # corner and cells
 
 def setup(args):
@@ -486,26 +664,121 @@ def setup(args):
     return folder, folder / "header.spice.in", folder / "cells.spice.in", ngrun.corners()[args.corner]["vdd"], args.corner, environment
 
 
+def commit():
+    done = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=12"], cwd=ROOT, capture_output=True, text=True)
+    return done.stdout.strip() if done.returncode == 0 and done.stdout.strip() else "no git checkout"
+
+
+JITTER_RMS_PS = 3.0
+JITTER_NOTE = ("jitter_rms_ps is stated, not simulated: ngspice's devices are silent in transient, and 3 ps rms "
+               "is taken for the forwarded clock against its data")
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def parameter_text(corner, values, cpu_seconds):
+    """The parameter file: one key a line, values separated by spaces."""
+    lines = [f"# model/extract.py at corner {corner} from commit {commit()}, {cpu_seconds:.0f} CPU s of ngspice",
+             "# pulses: V at the RX pad for a +1 symbol (half the change from the low level), sample spu is the",
+             "# centre of the data bit at the pad; pulse_clock is in the same frame, its bit starting at that centre",
+             "# dac_mv, offset_sigma_mv and noise_rms_mv are referred to the pad, latch_sens_mv to the sampler input",
+             f"# {JITTER_NOTE}",
+             f"corner {corner}", f"ui_ps {UI * 1e12:g}", f"spu {SPU}"]
+    for name in ("pulse_victim", "pulse_agg1", "pulse_agg2", "pulse_clock", "pulse_victim_half", "pulse_agg1_half", "pulse_agg2_half"):
+        samples = values[name]
+        lines.append(f"{name} {len(samples)} " + " ".join(f"{v:.6f}" for v in samples))
+    lines.append("rx_gain " + number(values["rx_gain"]))
+    lines.append("dac_mv " + " ".join(f"{v:.3f}" for v in values["dac_mv"]))
+    for name in ("offset_sigma_mv", "latch_sens_mv"):
+        lines.append(f"{name} {number(values[name])}")
+    for name in ("deskew_ps", "deskew_ps_half"):
+        lines.append(f"{name} " + " ".join(f"{v:.2f}" for v in values[name]))
+    for name in ("far_clock_ps", "far_data_ps", "far_clock_ps_half", "far_data_ps_half", "tx_clock_offset_ps",
+                 "bias_settle_ns_near", "bias_settle_ns_far", "div_start_ns", "jitter_rms_ps", "noise_rms_mv"):
+        lines.append(f"{name} {number(values[name])}")
+    return "\n".join(lines) + "\n"
+
+
+KEYS = ["pulse_victim", "pulse_agg1", "pulse_agg2", "pulse_clock", "pulse_victim_half", "pulse_agg1_half", "pulse_agg2_half",
+        "rx_gain", "dac_mv", "offset_sigma_mv", "latch_sens_mv", "deskew_ps", "deskew_ps_half", "far_clock_ps",
+        "far_data_ps", "far_clock_ps_half", "far_data_ps_half", "tx_clock_offset_ps", "bias_settle_ns_near",
+        "bias_settle_ns_far", "div_start_ns", "jitter_rms_ps", "noise_rms_mv"]
+
+
+def check(values):
+    """Every key present, every value a finite number, the tables of the right length."""
+    missing = [key for key in KEYS if key not in values]
+    if missing:
+        raise ExtractionError(f"no value for {', '.join(missing)}")
+    lengths = {"dac_mv": 32, "deskew_ps": 16, "deskew_ps_half": 16}
+    for key in KEYS:
+        value = np.atleast_1d(np.asarray(values[key], float))
+        if not np.isfinite(value).all():
+            raise ExtractionError(f"{key} is not finite")
+        if key in lengths and value.size != lengths[key]:
+            raise ExtractionError(f"{key} has {value.size} values, {lengths[key]} needed")
+
+
+def extract(folder, header, netlist, vdd, environment, steps):
+    values = {}
+    if "pulse" in steps:
+        for half in (False, True):
+            values |= pulses(folder, environment, vdd, half)[0]
+    if "amplifier" in steps:
+        values |= amplifier(folder, environment)
+    if "mismatch" in steps:
+        values["offset_sigma_mv"] = offset_sigma(folder, environment, header)
+    if "sampler" in steps:
+        sensitivity, start = sampler(folder, environment, vdd)
+        values["latch_sens_mv"] = sensitivity
+        values["div_start_ns"] = start * 1e9
+    if "far" in steps:
+        for half, suffix in ((False, ""), (True, "_half")):
+            found = far_path(folder, environment, vdd, half)
+            values[f"deskew_ps{suffix}"] = found["deskew"] * 1e12
+            values[f"far_clock_ps{suffix}"] = found["clock"] * 1e12
+            values[f"far_data_ps{suffix}"] = found["data"] * 1e12
+    if "txclock" in steps:
+        values["tx_clock_offset_ps"] = tx_clock(folder, environment) * 1e12
+    if "bias" in steps:
+        near, far = bias_settling(folder, environment, netlist)
+        values["bias_settle_ns_near"], values["bias_settle_ns_far"] = near * 1e9, far * 1e9
+    values["jitter_rms_ps"] = JITTER_RMS_PS
+    return values
+
+
+STEPS = ("pulse", "amplifier", "mismatch", "sampler", "far", "txclock", "bias")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--out", required=True)
     parser.add_argument("--dir", help="run folder (default build/run/extract-CORNER)")
-    parser.add_argument("--only", default="", help="comma-separated steps, for design work; the file is then not written")
+    parser.add_argument("--only", help="comma-separated steps for design work; the values are printed, no file is written")
     args = parser.parse_args()
+    steps = STEPS if not args.only else tuple(args.only.split(","))
+    unknown = [step for step in steps if step not in STEPS]
+    if unknown:
+        sys.stderr.write(f"extract: no step {', '.join(unknown)}; steps are {', '.join(STEPS)}\n")
+        return 2
     try:
         folder, header, netlist, vdd, corner, environment = setup(args)
         link(folder, header, netlist)
-        values = {}
-        for half in (False, True):
-            result, delay = pulses(folder, environment, vdd, half)
-            values |= result
-        for name, value in values.items():
-            print(name, np.round(value, 4).tolist())
+        values = extract(folder, header, netlist, vdd, environment, steps)
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        if args.only:
+            for name, value in values.items():
+                print(name, np.round(np.atleast_1d(value), 5).tolist())
+        else:
+            check(values)
+            Path(args.out).write_text(parameter_text(corner, values, cpu))
     except ExtractionError as error:
         sys.stderr.write(f"extract: {error}\n")
         return 1
-    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    print(f"extract_cpu_s = {cpu:.1f}")
     return 0
 
 

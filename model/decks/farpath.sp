@@ -12,7 +12,7 @@ ven en 0 {vdd}
 * bias, IB to the deskew
 iref iref 0 {50u*iref_scale}
 rref iref 0 1meg
-xbias iref en vbn ib vdd 0 bias
+xbias iref en half vbn ib vdd 0 bias
 
 * near die's data and clock lines as driver-like sources with 50 ohm legs, neighbours quiet
 rvp s_d_p vn_p 50
@@ -57,7 +57,7 @@ xldiv rdiv_p rdiv_n vbn vdd_nb 0 ckload
 xpad_rp rx_p vdd 0 pad_esd
 xpad_rn rx_n vdd 0 pad_esd
 xrxamp rx_p rx_n 0 0 0 0 0 0 ra_p ra_n en half vbn vdd 0 rx_amp
-xdemux ra_p ra_n rl0_p rl0_n qe_p qe_n qo_p qo_n en half vbn vdd 0 demux12
+xdemux ra_p ra_n rl0_p rl0_n qe_p qe_n qo_p qo_n half vbn vdd 0 demux12
 cqe_p qe_p 0 25f $ second-stage demux12 data pair and wire, estimate
 cqe_n qe_n 0 25f $ second-stage demux12 data pair and wire, estimate
 cqo_p qo_p 0 25f $ second-stage demux12 data pair and wire, estimate

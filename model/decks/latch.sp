@@ -10,7 +10,7 @@ vhalf half 0 0
 * bias
 iref iref 0 {50u*iref_scale}
 rref iref 0 1meg
-xbias iref en vbn ib vdd 0 bias
+xbias iref en half vbn ib vdd 0 bias
 rib vdd ib 10k
 
 * clock from a tree leaf, data from rx_amp, each through its stage's load resistance
@@ -18,14 +18,14 @@ rckp s_ck_p ck_p 458
 rckn s_ck_n ck_n 458
 rdp s_d_p d_p 550
 rdn s_d_n d_n 550
-xdemux d_p d_n ck_p ck_n qe_p qe_n qo_p qo_n en half vbn vdd 0 demux12
+xdemux d_p d_n ck_p ck_n qe_p qe_n qo_p qo_n half vbn vdd 0 demux12
 cqe_p qe_p 0 25f $ second-stage demux12 data pair and wire, estimate
 cqe_n qe_n 0 25f $ second-stage demux12 data pair and wire, estimate
 cqo_p qo_p 0 25f $ second-stage demux12 data pair and wire, estimate
 cqo_n qo_n 0 25f $ second-stage demux12 data pair and wire, estimate
 
 * divider on the same clock, its reset released from the bench
-xdiv ck_p ck_n qa_p qa_n qb_p qb_n rst en half vbn vdd 0 mcml_div2
+xdiv ck_p ck_n qa_p qa_n qb_p qb_n rst half vbn vdd 0 mcml_div2
 cqa_p qa_p 0 20f $ CK625r tree input and wire, estimate
 cqa_n qa_n 0 20f $ CK625r tree input and wire, estimate
 cqb_p qb_p 0 20f $ CK625r tree input and wire, estimate

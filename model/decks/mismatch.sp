@@ -9,7 +9,7 @@ vhalf half 0 0
 * bias
 iref iref 0 {50u*iref_scale}
 rref iref 0 1meg
-xbias iref en vbn ib vdd 0 bias
+xbias iref en half vbn ib vdd 0 bias
 rib vdd ib 10k
 
 * input pair at the line's common mode

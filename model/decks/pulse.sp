@@ -11,23 +11,23 @@ vbal bal 0 0
 * bias
 iref iref 0 {50u*iref_scale}
 rref iref 0 1meg
-xbias iref en vbn ib vdd 0 bias
+xbias iref en half vbn ib vdd 0 bias
 rib vdd ib 10k
 
 * driver chain of one line, from a mux2-like source with 50 ohm legs
-.subckt chain S_P S_N PAD_P PAD_N EN HALF BAL VBN VDD VSS
+.subckt chain S_P S_N PAD_P PAD_N HALF BAL VBN VDD VSS
 rsp S_P a_p 50
 rsn S_N a_n 50
-xpre a_p a_n y_p y_n EN HALF BAL VBN VDD VSS cml_predrv
-xdrv y_p y_n PAD_P PAD_N EN HALF VBN VDD VSS cml_driver
+xpre a_p a_n y_p y_n HALF BAL VBN VDD VSS cml_predrv
+xdrv y_p y_n PAD_P PAD_N HALF VBN VDD VSS cml_driver
 xpadp PAD_P VDD VSS pad_esd
 xpadn PAD_N VDD VSS pad_esd
 .ends chain
 
-xa1 s_a1_p s_a1_n a1_p a1_n en half bal vbn vdd 0 chain
-xv s_v_p s_v_n tx_p tx_n en half bal vbn vdd 0 chain
-xa2 s_a2_p s_a2_n a2_p a2_n en half bal vbn vdd 0 chain
-xck s_ck_p s_ck_n ck_p ck_n en half bal vbn vdd 0 chain
+xa1 s_a1_p s_a1_n a1_p a1_n half bal vbn vdd 0 chain
+xv s_v_p s_v_n tx_p tx_n half bal vbn vdd 0 chain
+xa2 s_a2_p s_a2_n a2_p a2_n half bal vbn vdd 0 chain
+xck s_ck_p s_ck_n ck_p ck_n half bal vbn vdd 0 chain
 
 xchannel a1_p a1_n tx_p tx_n a2_p a2_n ck_p ck_n
 + f1_p f1_n rx_p rx_n f2_p f2_n rxck_p rxck_n 0 channel
@@ -46,7 +46,7 @@ vckh ckh 0 {vdd}
 vckl ckl 0 {vdd-0.55}
 rckp ckh dck_p 458
 rckn ckl dck_n 458
-xdemux ra_p ra_n dck_p dck_n qe_p qe_n qo_p qo_n en half vbn vdd 0 demux12
+xdemux ra_p ra_n dck_p dck_n qe_p qe_n qo_p qo_n half vbn vdd 0 demux12
 
 .control
 set wr_singlescale

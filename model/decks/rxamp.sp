@@ -9,7 +9,7 @@ vhalf half 0 0
 * bias
 iref iref 0 {50u*iref_scale}
 rref iref 0 1meg
-xbias iref en vbn ib vdd 0 bias
+xbias iref en half vbn ib vdd 0 bias
 rib vdd ib 10k
 
 * line at the pad, 50 ohm legs from the driver, at the line's common mode
@@ -40,7 +40,7 @@ vckh ckh 0 {vdd}
 vckl ckl 0 {vdd-0.55}
 rckp ckh ck_p 458
 rckn ckl ck_n 458
-xload y_p y_n ck_p ck_n qe_p qe_n qo_p qo_n en half vbn vdd 0 demux12
+xload y_p y_n ck_p ck_n qe_p qe_n qo_p qo_n half vbn vdd 0 demux12
 
 .control
 set wr_singlescale

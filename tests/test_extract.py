@@ -1,0 +1,286 @@
+import numpy as np
+import pytest
+
+from model import extract
+from model.extract import ExtractionError
+
+UI = extract.UI
+
+
+def square(time, period, delay, level=0.3, edge=40e-12):
+    """Square wave starting low, first rising edge at delay, linear edges."""
+    phase = np.mod(time - delay + edge / 2, period)
+    rising = np.clip(phase / edge, 0, 1)
+    falling = np.clip((phase - period / 2) / edge, 0, 1)
+    wave = level * (2 * (rising - falling) - 1)
+    return np.where(time < delay - edge / 2, -level, wave)
+
+
+# crossings and pulses
+
+def test_crossings_of_a_sine():
+    time = np.linspace(0, 2e-9, 4001)
+    found = extract.crossings(time, np.sin(2 * np.pi * time / 1e-9), 0.0, +1)
+    assert found == pytest.approx([1e-9], abs=1e-13)
+    assert extract.crossings(time, np.sin(2 * np.pi * time / 1e-9), 0.0, -1) == pytest.approx([0.5e-9, 1.5e-9], abs=1e-13)
+
+
+def test_pulse_is_half_the_change_from_the_low_level():
+    time = np.arange(0, 6e-9, 5e-12)
+    launch, height = 2e-9, 0.3
+    rx = square(time, 2 * UI, launch + 50e-12, height) * (time < launch + 50e-12 + UI + 20e-12) - height * (time >= launch + 50e-12 + UI + 20e-12)
+    tx = square(time, 2 * UI, launch, height) * (time < launch + UI + 20e-12) - height * (time >= launch + UI + 20e-12)
+    centre, delay = extract.pulse_window(time, tx, rx, launch, UI)
+    assert delay == pytest.approx(50e-12, abs=1e-13)
+    assert centre == pytest.approx(launch + 50e-12 + UI / 2, abs=1e-13)
+    samples = extract.sample_pulse(time, rx, launch, centre - launch, UI)
+    assert samples[extract.SPU] == pytest.approx(height, rel=1e-3)
+    assert samples[0] == pytest.approx(0, abs=1e-6)
+    assert samples.size == extract.SPU * extract.PULSE_UIS
+
+
+def test_pulse_window_rejects_a_line_that_never_crosses():
+    time = np.arange(0, 6e-9, 5e-12)
+    flat = -0.3 * np.ones_like(time)
+    with pytest.raises(ExtractionError, match="does not cross zero"):
+        extract.pulse_window(time, flat, flat, 2e-9, UI)
+
+
+# amplifier tables
+
+def dac_file(path, offsets, gain=2.3, rows=None):
+    vid = np.arange(-0.16, 0.1601, 0.01)
+    lines = ["v-sweep out v(code)"]
+    for code, offset in enumerate(offsets):
+        out = 0.3 * np.tanh(gain * (vid + offset) / 0.3)
+        lines += [f"{v:.6e} {o:.6e} {code:.1f}" for v, o in zip(vid, out)]
+    path.write_text("\n".join(lines[: rows] if rows else lines) + "\n")
+
+
+def test_dac_table_known_steps(tmp_path):
+    offsets = 0.0025 * np.arange(32) + 0.004
+    dac_file(tmp_path / "dc.txt", offsets)
+    table = extract.dac_table(tmp_path / "dc.txt")
+    assert table[0] == 0
+    assert table[1] == pytest.approx(2.5, abs=0.05)
+    assert table[31] == pytest.approx(77.5, abs=0.5)
+
+
+def test_dac_table_keeps_the_sign_of_a_reversed_trim(tmp_path):
+    dac_file(tmp_path / "dc.txt", -0.0025 * np.arange(32))
+    assert extract.dac_table(tmp_path / "dc.txt")[31] == pytest.approx(-77.5, abs=0.5)
+
+
+def test_dac_table_rejects_a_short_file(tmp_path):
+    dac_file(tmp_path / "dc.txt", 0.0025 * np.arange(32), rows=500)
+    with pytest.raises(ExtractionError, match="do not split"):
+        extract.dac_table(tmp_path / "dc.txt")
+
+
+def test_null_must_be_crossed_once():
+    vid = np.linspace(-0.1, 0.1, 21)
+    with pytest.raises(ExtractionError, match="crosses zero 0 times"):
+        extract.sweep_nulls(vid, [vid + 0.5])
+
+
+def test_table_rejects_garbled_values(tmp_path):
+    (tmp_path / "bad.txt").write_text("time a\n0 1\n1 x\n2 3\n")
+    with pytest.raises(ExtractionError, match="could not convert"):
+        extract.table(tmp_path / "bad.txt", ["a"])
+    with pytest.raises(ExtractionError, match="no column b"):
+        extract.table(tmp_path / "bad.txt", ["b"])
+    with pytest.raises(ExtractionError, match="no table"):
+        extract.table(tmp_path / "missing.txt", ["a"])
+
+
+def test_figures_must_all_be_numbers():
+    assert extract.figures("rx_gain = 2.5\nnoise = 1e-4\n", ["rx_gain", "noise"]) == {"rx_gain": 2.5, "noise": 1e-4}
+    with pytest.raises(ExtractionError, match="missing"):
+        extract.figures("rx_gain = 2.5\n", ["rx_gain", "noise"])
+    with pytest.raises(ExtractionError, match="not a number"):
+        extract.figures("rx_gain = 2.5.1\n", ["rx_gain"])
+
+
+def test_mismatch_header():
+    header = ".lib /m/cornerMOSlv.lib mos_tt\n.lib /m/cornerRES.lib res_typ\n.lib /m/cornerDIO.lib dio_tt\n.temp 27\n"
+    changed = extract.mismatch_header(header)
+    assert "cornerMOSlv.lib mos_tt_mismatch\n" in changed
+    assert "cornerRES.lib res_typ_mismatch\n" in changed
+    assert "cornerDIO.lib dio_tt\n" in changed
+    with pytest.raises(ExtractionError, match="cornerMOSlv"):
+        extract.mismatch_header(".temp 27\n")
+
+
+# sampler
+
+def latch_waves(threshold_mv, full=0.55):
+    """Clock and latch output of the latch run, deciding +a correctly always and -a only beyond threshold."""
+    time = np.arange(0, extract.LATCH_START + (4 * len(extract.LATCH_MV) + 2) * UI, 5e-12)
+    clock = square(time, 2 * UI, extract.LATCH_START, 0.3)
+    output = np.zeros_like(time)
+    rises = extract.LATCH_START + 2 * UI * np.arange(2 * len(extract.LATCH_MV) + 2)
+    for m, amplitude in enumerate(extract.LATCH_MV):
+        for k, sign in enumerate((1, -1)):
+            at = rises[2 * m + k]
+            decided = full * np.tanh(amplitude / threshold_mv * 2) if sign < 0 and amplitude < 2 * threshold_mv else full
+            value = sign * decided if sign > 0 or amplitude >= threshold_mv else full
+            output[(time > at + 60e-12) & (time <= at + 2 * UI + 60e-12)] = value
+    return time, clock, output
+
+
+def test_latch_sensitivity_known_threshold():
+    time, clock, output = latch_waves(10.0)
+    found = extract.latch_sensitivity(time, clock, output)
+    assert 8.0 <= found <= 12.0
+
+
+def test_latch_sensitivity_a_worse_latch_reads_higher():
+    lower = extract.latch_sensitivity(*latch_waves(5.0))
+    higher = extract.latch_sensitivity(*latch_waves(20.0))
+    assert higher > 2 * lower
+
+
+def test_latch_that_never_decides_fails():
+    time, clock, output = latch_waves(10.0)
+    with pytest.raises(ExtractionError):
+        extract.latch_sensitivity(time, clock, np.abs(output))
+
+
+def test_divider_start():
+    time = np.arange(0, 10e-9, 5e-12)
+    output = np.where(time < extract.DIVIDER_RELEASE + 120e-12, -0.3, 0.3)
+    assert extract.divider_start(time, output) == pytest.approx(120e-12, abs=6e-12)
+    with pytest.raises(ExtractionError, match="does not start"):
+        extract.divider_start(time, -0.3 * np.ones_like(time))
+
+
+# far die timing
+
+def test_edge_delays_known_delay():
+    time = np.arange(0, 12e-9, 2e-12)
+    source = square(time, 2 * UI, 1e-9)
+    sink = square(time, 2 * UI, 1e-9 + 650e-12)
+    at, delay = extract.edge_delays(time, source, sink, 0.5e-9)
+    assert delay == pytest.approx(650e-12, abs=1e-13)
+
+
+def test_edge_delays_rejects_a_dropped_edge():
+    time = np.arange(0, 12e-9, 2e-12)
+    source = square(time, 2 * UI, 1e-9)
+    sink = square(time, 2 * UI, 1e-9 + 100e-12)
+    sink[(time > 5.05e-9) & (time < 5.5e-9)] = sink[np.searchsorted(time, 5.0e-9)]
+    with pytest.raises(ExtractionError):
+        extract.edge_delays(time, source, sink, 0.5e-9)
+
+
+def test_far_delays_table():
+    half = False
+    period, codes, segment, stop = extract.far_timing(half)
+    time = np.arange(0, stop, 2e-12)
+    source = square(time, period, extract.FAR_START)
+    step = 11e-12
+    delay = 600e-12 + step * np.clip(np.floor((time - codes) / segment), 0, 15)
+    # the sink follows the source delayed by the code held when the edge left the pad
+    edges = extract.crossings(time, source)
+    sink_times = edges + np.interp(edges, time, delay)
+    sink = -0.3 * np.ones_like(time)
+    for k, at in enumerate(sink_times):
+        sink[time >= at] = 0.3 if k % 2 == 0 else -0.3
+    columns = {"pad_ck": source, "pin_ck": sink, "pad_d": source, "pin_d": np.roll(source, 15)}
+    found = extract.far_delays(time, columns, half)
+    assert found["deskew"][15] == pytest.approx(15 * step, abs=1e-12)
+    assert found["clock"] == pytest.approx(600e-12 + 8 * step, abs=1e-12)
+    assert found["data"] == pytest.approx(30e-12, abs=1e-12)
+
+
+@pytest.mark.parametrize("shift", [30e-12, -30e-12])
+def test_clock_offset_sign(shift):
+    time = np.arange(0, 8e-9, 2e-12)
+    data = square(time, 2 * UI, 0.2e-9)
+    clock = square(time, 2 * UI, 0.2e-9 + UI / 2 + shift)
+    assert extract.clock_offset(time, data, clock, start=1e-9) == pytest.approx(shift, abs=1e-12)
+
+
+def test_circular_phase_across_the_wrap():
+    assert extract.circular_phase([1e-9 - 5e-12, 2e-9 + 5e-12, 3e-9 - 5e-12, 4e-9 + 5e-12], 1e-9) == pytest.approx(0, abs=1e-13)
+    with pytest.raises(ExtractionError):
+        extract.circular_phase([0, 0.25e-9, 0.5e-9, 0.75e-9], 1e-9)
+
+
+# bias
+
+def test_settle_time_of_an_exponential():
+    time = np.arange(0, 200e-9, 0.1e-9)
+    tau = 10e-9
+    volts = np.where(time < 5e-9, 0.0, 0.6 * (1 - np.exp(-(time - 5e-9) / tau)))
+    assert extract.settle_time(time, volts, 5e-9) == pytest.approx(tau * np.log(100), rel=0.01)
+    with pytest.raises(ExtractionError, match="still moving"):
+        extract.settle_time(time, np.where(time < 5e-9, 0.0, 0.6 * (1 - np.exp(-(time - 5e-9) / 100e-9))), 5e-9)
+
+
+NETLIST = """
+.subckt leaf A VBN VSS params: units=8
+xt A g VSS VSS sg13_lv_nmos w=4u l=0.5u m={units/2}
+xr VBN g VSS rsil w=1u l=10u
+xc g VSS cap_cmim w=10u l=10u
+xo A A VSS VSS sg13_lv_nmos w=4u l=0.13u
+.ends leaf
+.subckt top A VBN VSS
+.subckt stage A VBN VSS
+xs A VBN VSS VSS sg13_lv_nmos w=4u
++ l=0.5u m=3
+.ends stage
+x1 A VBN VSS leaf units=24
+x2 A VBN VSS stage
+xcap A VSS cap_cmim w=10u l=10u
+.ends top
+"""
+
+
+def test_tail_load_counts_units_and_gate_caps():
+    library = extract.subcircuits(NETLIST)
+    assert extract.tail_load(library, "leaf") == (4, pytest.approx(150e-15))
+    units, caps = extract.tail_load(library, "top")
+    assert units == 15
+    assert caps == pytest.approx(150e-15)
+    with pytest.raises(ExtractionError, match="not in the netlist"):
+        extract.tail_load(library, "stage")
+
+
+def test_subcircuit_without_end_fails():
+    with pytest.raises(ExtractionError, match="no .ends"):
+        extract.subcircuits(".subckt a X\nr1 X 0 1\n")
+
+
+# the file
+
+def test_parameter_file_round_trip():
+    values = {key: 1.0 for key in extract.KEYS}
+    for key in ("pulse_victim", "pulse_agg1", "pulse_agg2", "pulse_clock", "pulse_victim_half", "pulse_agg1_half", "pulse_agg2_half"):
+        values[key] = np.linspace(0, 0.3, 128)
+    values["dac_mv"] = np.arange(32) * 2.5
+    values["deskew_ps"] = values["deskew_ps_half"] = np.arange(16) * 10.0
+    extract.check(values)
+    text = extract.parameter_text("typ", values, 100)
+    rows = {line.split()[0]: line.split()[1:] for line in text.splitlines() if line and not line.startswith("#")}
+    assert rows["corner"] == ["typ"]
+    assert rows["pulse_victim"][0] == "128" and len(rows["pulse_victim"]) == 129
+    assert float(rows["dac_mv"][31]) == 77.5
+    assert set(rows) == set(extract.KEYS) | {"corner", "ui_ps", "spu"}
+
+
+def test_check_rejects_missing_and_short_values():
+    values = {key: 1.0 for key in extract.KEYS}
+    values["dac_mv"] = np.zeros(32)
+    values["deskew_ps"] = values["deskew_ps_half"] = np.zeros(16)
+    del values["noise_rms_mv"]
+    with pytest.raises(ExtractionError, match="noise_rms_mv"):
+        extract.check(values)
+    values["noise_rms_mv"] = 1.0
+    values["deskew_ps"] = np.zeros(15)
+    with pytest.raises(ExtractionError, match="16 needed"):
+        extract.check(values)
+    values["deskew_ps"] = np.zeros(16)
+    values["rx_gain"] = float("nan")
+    with pytest.raises(ExtractionError, match="not finite"):
+        extract.check(values)

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Block runs at one corner that measure the model's parameters, written as the model's parameter file.
 
-Under signoff (SIGNOFF_DIR set) the runs work in that folder on $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
-Run by hand, `python model/extract.py --corner typ --out FILE` takes the corner from the locked limits
-and the cells from cells/.
+Under signoff (SIGNOFF_DIR set) the runs work in $SIGNOFF_DIR/extract on $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST at $SIGNOFF_CORNER. Run by hand, `python model/extract.py --corner typ --out FILE` takes
+the corner from the locked limits and the cells from cells/. A bench calls make() instead.
 """
 import argparse
 import os
@@ -639,29 +639,31 @@ def bias_settling(folder, environment, netlist):
 
 # corner and cells
 
-def setup(args):
-    """(folder, header, netlist, vdd, environment) under signoff or by hand."""
-    if "SIGNOFF_DIR" in os.environ:
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
-            if not os.environ.get(name):
-                raise ExtractionError(f"{name} is not set")
-        folder = Path(os.environ["SIGNOFF_DIR"]) / "extract"
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        return folder, header, netlist, float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"], dict(os.environ)
-
+def corner_inputs(corner, folder, header=None, netlist=None):
+    """(header, netlist, vdd, environment) for the runs: signoff's, or built from the locked corners and cells/."""
     sys.path.insert(0, str(ROOT / "tools"))
     import ngrun
 
-    if args.corner not in ngrun.corners():
-        raise ExtractionError(f"no corner {args.corner}; corners are {', '.join(ngrun.corners())}")
-    folder = Path(args.dir or ROOT / "build/run" / f"extract-{args.corner}").resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice.in").write_text(ngrun.header(args.corner))
-    cells = sorted((ROOT / "cells").glob("*.spice"))
-    (folder / "cells.spice.in").write_text("\n".join(path.read_text() for path in cells))
-    ngrun.spiceinit(folder)
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
-    return folder, folder / "header.spice.in", folder / "cells.spice.in", ngrun.corners()[args.corner]["vdd"], args.corner, environment
+    environment = dict(os.environ)
+    if header is None or netlist is None:
+        if corner not in ngrun.corners():
+            raise ExtractionError(f"no corner {corner}; corners are {', '.join(ngrun.corners())}")
+        header, netlist = folder / "header.spice.in", folder / "cells.spice.in"
+        header.write_text(ngrun.header(corner))
+        netlist.write_text("\n".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.spice"))))
+    if "SPICE_USERINIT_DIR" not in environment:
+        ngrun.spiceinit(folder)
+        environment |= {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    if os.environ.get("SIGNOFF_VDD"):
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    elif corner in ngrun.corners():
+        vdd = float(ngrun.corners()[corner]["vdd"])
+    else:
+        raise ExtractionError(f"no supply for corner {corner}: SIGNOFF_VDD is not set and the corner is not in the locked limits")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise ExtractionError(f"no file {path}")
+    return Path(header), Path(netlist), vdd, environment
 
 
 def commit():
@@ -752,11 +754,29 @@ def extract(folder, header, netlist, vdd, environment, steps):
 STEPS = ("pulse", "amplifier", "mismatch", "sampler", "far", "txclock", "bias")
 
 
+def make(corner, folder, header=None, netlist=None):
+    """Run every block run at the corner in folder and write folder/params.txt; return its path.
+
+    header and netlist are signoff's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, or None to build both
+    from the locked corners and cells/.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist, vdd, environment = corner_inputs(corner, folder, header, netlist)
+    link(folder, header, netlist)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    values = extract(folder, header, netlist, vdd, environment, STEPS)
+    check(values)
+    path = folder / "params.txt"
+    path.write_text(parameter_text(corner, values, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before))
+    return path
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="typ")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
     parser.add_argument("--out", required=True)
-    parser.add_argument("--dir", help="run folder (default build/run/extract-CORNER)")
+    parser.add_argument("--dir", help="run folder (default build/run/extract-CORNER, or $SIGNOFF_DIR/extract)")
     parser.add_argument("--only", help="comma-separated steps for design work; the values are printed, no file is written")
     args = parser.parse_args()
     steps = STEPS if not args.only else tuple(args.only.split(","))
@@ -764,21 +784,26 @@ def main():
     if unknown:
         sys.stderr.write(f"extract: no step {', '.join(unknown)}; steps are {', '.join(STEPS)}\n")
         return 2
+    signoff = "SIGNOFF_DIR" in os.environ
+    folder = Path(args.dir or (Path(os.environ["SIGNOFF_DIR"]) / "extract" if signoff else ROOT / "build/run" / f"extract-{args.corner}"))
     try:
-        folder, header, netlist, vdd, corner, environment = setup(args)
-        link(folder, header, netlist)
-        values = extract(folder, header, netlist, vdd, environment, steps)
-        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        if signoff and not (os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_NETLIST")):
+            raise ExtractionError("SIGNOFF_DIR is set but SIGNOFF_HEADER or SIGNOFF_NETLIST is not")
+        header = os.environ["SIGNOFF_HEADER"] if signoff else None
+        netlist = os.environ["SIGNOFF_NETLIST"] if signoff else None
         if args.only:
-            for name, value in values.items():
+            folder = folder.resolve()
+            folder.mkdir(parents=True, exist_ok=True)
+            header, netlist, vdd, environment = corner_inputs(args.corner, folder, header, netlist)
+            link(folder, header, netlist)
+            for name, value in extract(folder, header, netlist, vdd, environment, steps).items():
                 print(name, np.round(np.atleast_1d(value), 5).tolist())
         else:
-            check(values)
-            Path(args.out).write_text(parameter_text(corner, values, cpu))
+            Path(args.out).write_text(make(args.corner, folder, header, netlist).read_text())
     except ExtractionError as error:
         sys.stderr.write(f"extract: {error}\n")
         return 1
-    print(f"extract_cpu_s = {cpu:.1f}")
+    print(f"extract_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     return 0
 
 

@@ -30,8 +30,9 @@ at the data bits' centres, so pulse_clock is given in the data lanes' frame: its
 sample 16 and ends at sample 32.
 
 The trim table is the input null of rx_amp at codes 0 to 31 with the sign bit low, referred to the
-pad, less the null at code 0. A positive entry raises the decision level of the input, which is the
-sense the logic calls positive. rx_gain is the small-signal gain at the code-0 null, and noise_rms_mv
+pad, taken as the null at code 0 less the null at the code. A positive entry lowers the input's
+decision level, which is the same as adding the entry to the input, so a higher code with the sign
+bit low gives more ones. rx_gain is the small-signal gain at the code-0 null, and noise_rms_mv
 is the output noise of rx_amp into its demux12 load up to 20 GHz, divided by that gain. The sampler's
 own noise is not included.
 

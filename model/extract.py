@@ -1,0 +1,811 @@
+#!/usr/bin/env python3
+"""Block runs at one corner that measure the model's parameters, written as the model's parameter file.
+
+Under signoff (SIGNOFF_DIR set) the runs work in $SIGNOFF_DIR/extract on $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST at $SIGNOFF_CORNER. Run by hand, `python model/extract.py --corner typ --out FILE` takes
+the corner from the locked limits and the cells from cells/. A bench calls make() instead.
+"""
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "model" / "decks"
+UI = 400e-12
+SPU = 16
+PULSE_UIS = 8
+EDGE = 40e-12
+SWING = 0.55
+
+# pulse launches, one line at a time so that each response has settled before the next
+PULSE_SLOT = {False: 4e-9, True: 7e-9}
+PULSE_FIRST = 1e-9
+
+
+class ExtractionError(Exception):
+    pass
+
+
+# ngspice
+
+def link(folder, header, netlist):
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, source in (("header.spice", header), ("cells.spice", netlist)):
+        target = folder / name
+        if target.is_symlink() or target.exists():
+            target.unlink()
+        target.symlink_to(Path(source).resolve())
+
+
+def simulate(folder, deck, environment, fill=None):
+    """Run one deck of model/decks in folder, with $NAME fields filled in; return its log."""
+    text = (DECKS / deck).read_text().replace("$ROOT", str(ROOT))
+    for name, value in (fill or {}).items():
+        text = text.replace(f"${name}", value)
+    if re.search(r"\$[A-Z]{2,}", text):
+        raise ExtractionError(f"{deck}: a field is left unfilled")
+    (folder / deck).write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{Path(deck).stem}.log").write_text(log)
+    trouble = re.findall(r"(?m)^.*(?:\bError\b|\berror:|Timestep too small|simulation\(s\) aborted|Unable to open|failed).*$", log)
+    if done.returncode != 0 or trouble:
+        raise ExtractionError(f"ngspice failed in {folder / deck}: {(trouble or [f'exit {done.returncode}'])[0].strip()[:200]}")
+    return log
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def figures(log, names):
+    """Figures printed as `name = number`; every name must be there, once, and be a finite number."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise ExtractionError(f"figure {match.group(1)} printed twice")
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise ExtractionError(f"figure {match.group(1)} is not a number: {match.group(2)!r}") from None
+            if not np.isfinite(value):
+                raise ExtractionError(f"figure {match.group(1)} is not finite")
+            found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ExtractionError(f"figures missing from the run: {', '.join(missing)}")
+    return found
+
+
+def table(path, names):
+    """Scale and named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractionError(f"no table {path}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise ExtractionError(f"{path}: fewer than two rows")
+    header = [name.lower() for name in lines[0]]
+    missing = [name for name in names if name.lower() not in header]
+    if missing:
+        raise ExtractionError(f"{path}: no column {', '.join(missing)}")
+    if any(len(row) != len(header) for row in lines[1:]):
+        raise ExtractionError(f"{path}: rows are ragged")
+    try:
+        rows = np.array(lines[1:], dtype=float)
+    except ValueError as error:
+        raise ExtractionError(f"{path}: {error}") from None
+    if not np.isfinite(rows).all():
+        raise ExtractionError(f"{path}: a value is not a finite number")
+    return rows[:, 0], {name: rows[:, header.index(name.lower())] for name in names}
+
+
+# waveform arithmetic
+
+def crossings(time, volts, level=0.0, direction=0):
+    """Times where volts crosses level, by linear interpolation; direction +1 rising, -1 falling, 0 both."""
+    v = np.asarray(volts, float) - level
+    t = np.asarray(time, float)
+    below = v < 0
+    change = np.flatnonzero(below[:-1] != below[1:])
+    if direction > 0:
+        change = change[below[change]]
+    elif direction < 0:
+        change = change[~below[change]]
+    return t[change] - v[change] * (t[change + 1] - t[change]) / (v[change + 1] - v[change])
+
+
+def pwl_bits(bits, start, ui, high, low, edge=EDGE):
+    """PWL points of one leg that is high for bit 1: the bits begin at start and last ui each."""
+    level = lambda bit: high if bit else low
+    points = [(0.0, level(bits[0]))]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            at = start + k * ui
+            points += [(at - edge / 2, level(bits[k - 1])), (at + edge / 2, level(bits[k]))]
+    return " ".join(f"{t:.5e} {v:.4f}" for t, v in points)
+
+
+def differential_source(name, bits, start, ui, vdd, swing=SWING, edge=EDGE):
+    """Two PWL sources of a CML-like pair: the high leg at vdd, the low one swing under it."""
+    return [f"vs_{name}_p s_{name}_p 0 pwl({pwl_bits(bits, start, ui, vdd, vdd - swing, edge)})",
+            f"vs_{name}_n s_{name}_n 0 pwl({pwl_bits([1 - b for b in bits], start, ui, vdd, vdd - swing, edge)})"]
+
+
+# pulse responses
+
+def pulse_lines(half):
+    return ("v", "a1", "a2") if half else ("v", "a1", "a2", "ck")
+
+
+def pulse_launch(index, half):
+    """Start of the one-UI pulse on line index; the clock's pulse starts half a UI after a data bit."""
+    ui = 2 * UI if half else UI
+    start = PULSE_FIRST + index * PULSE_SLOT[half]
+    return start + (ui / 2 if pulse_lines(half)[index] == "ck" else 0.0)
+
+
+def pulse_stimulus(folder, vdd, half):
+    ui = 2 * UI if half else UI
+    lines = pulse_lines(half)
+    stop = PULSE_FIRST + len(lines) * PULSE_SLOT[half]
+    text = [f"vhalf half 0 {vdd if half else 0}", f".tran 5p {stop:.4e} 0 {ui / 16:.4e}"]
+    for index, name in enumerate(lines):
+        start = pulse_launch(index, half)
+        text += differential_source(name, [0, 1, 0], start - ui, ui, vdd)
+    (folder / "pulse_stimulus.spice").write_text("\n".join(text) + "\n")
+    return stop
+
+
+def pulse_window(time, tx, rx, launch, ui):
+    """Centre of the victim's pulse at the far pad and the channel's delay from the near pad.
+
+    The centre is midway between the pulse's two zero crossings at the far pad, because the low
+    level before it is the negative of the high level.
+    """
+    def pair(volts, where):
+        inside = (time > launch - ui / 2) & (time < launch + 4 * ui)
+        up = crossings(time[inside], volts[inside], 0.0, +1)
+        down = crossings(time[inside], volts[inside], 0.0, -1)
+        if up.size != 1 or down.size != 1 or down[0] <= up[0]:
+            raise ExtractionError(f"the victim's pulse at the {where} pad does not cross zero once each way "
+                                  f"({up.size} rising, {down.size} falling)")
+        return up[0], down[0]
+
+    near = pair(tx, "near")
+    far = pair(rx, "far")
+    centre = 0.5 * (far[0] + far[1])
+    return centre, centre - 0.5 * (near[0] + near[1])
+
+
+def sample_pulse(time, volts, launch, offset, ui, spu=SPU, count=PULSE_UIS):
+    """Half the change from the level just before launch, sampled from one UI before the centre.
+
+    A one-UI pulse swings from -1 to +1 and back, so the response to a +1 symbol is half the change.
+    """
+    before = (time > launch - 0.6 * ui) & (time < launch - 0.1 * ui)
+    if np.count_nonzero(before) < 2:
+        raise ExtractionError("no samples before a pulse to take its base level from")
+    base = volts[before].mean()
+    at = launch + offset - ui + np.arange(spu * count) * ui / spu
+    if at[-1] > time[-1]:
+        raise ExtractionError("the run ends inside a pulse window")
+    return 0.5 * (np.interp(at, time, volts) - base)
+
+
+def pulses(folder, environment, vdd, half):
+    ui = 2 * UI if half else UI
+    pulse_stimulus(folder, vdd, half)
+    simulate(folder, "pulse.sp", environment)
+    (folder / f"pulse_{'half' if half else 'full'}.txt").write_bytes((folder / "pulse.txt").read_bytes())
+    time, columns = table(folder / "pulse.txt", ["tx", "rx", "rx2", "txck"])
+    victim = pulse_launch(0, half)
+    centre, delay = pulse_window(time, columns["tx"], columns["rx"], victim, ui)
+    offset = centre - victim
+    suffix = "_half" if half else ""
+    result = {f"pulse_victim{suffix}": sample_pulse(time, columns["rx"], victim, offset, ui)}
+    result[f"pulse_agg1{suffix}"] = sample_pulse(time, columns["rx"], pulse_launch(1, half), offset, ui)
+    result[f"pulse_agg2{suffix}"] = sample_pulse(time, columns["rx"], pulse_launch(2, half), offset, ui)
+    if not half:
+        # the clock bit starts at a data bit's centre, so its window keeps the data lanes' frame
+        result["pulse_clock"] = sample_pulse(time, columns["rx2"], pulse_launch(3, half) - ui / 2, offset, ui)
+    for name, samples in result.items():
+        tail = np.abs(samples[-SPU:]).max()
+        if tail > 0.02 * np.abs(result[f"pulse_victim{suffix}"]).max():
+            raise ExtractionError(f"{name} has not settled within {PULSE_UIS} UI ({tail * 1e3:.1f} mV in its last UI)")
+    return result, delay
+
+
+# input amplifier
+
+def sweep_nulls(vid, outputs):
+    """Input at which each output crosses zero, from a swept input; each must cross exactly once."""
+    vid = np.asarray(vid, float)
+    nulls = []
+    for index, out in enumerate(outputs):
+        found = crossings(vid, out)
+        if found.size != 1:
+            raise ExtractionError(f"output {index} crosses zero {found.size} times over the input sweep")
+        nulls.append(found[0])
+    return np.array(nulls)
+
+
+def dac_table(path, codes=32):
+    """Offset trim in mV for codes 0 to 31, from a sweep of the input nested in a sweep of the code."""
+    vid, columns = table(path, ["out", "v(code)"])
+    count = vid.size // codes
+    if count < 3 or vid.size != count * codes:
+        raise ExtractionError(f"{path}: {vid.size} rows do not split into {codes} sweeps")
+    code = columns["v(code)"].reshape(codes, count)
+    if not np.allclose(code, np.arange(codes)[:, None], atol=1e-6):
+        raise ExtractionError(f"{path}: the sweeps are not codes 0 to {codes - 1} in order")
+    nulls = sweep_nulls(vid[:count], columns["out"].reshape(codes, count))
+    return 1e3 * (nulls[0] - nulls)
+
+
+def amplifier(folder, environment):
+    log = simulate(folder, "rxamp.sp", environment)
+    found = figures(log, ["rx_gain", "onoise_total_v", "rest_v"])
+    if abs(found["rest_v"]) > 1e-3:
+        raise ExtractionError(f"rx_amp output is {found['rest_v'] * 1e3:.2f} mV off balance at the code-0 null")
+    if found["rx_gain"] <= 0:
+        raise ExtractionError("rx_amp gain is not positive")
+    return {"rx_gain": found["rx_gain"], "dac_mv": dac_table(folder / "rxamp_dc.txt"),
+            "noise_rms_mv": 1e3 * found["onoise_total_v"] / found["rx_gain"]}
+
+
+MISMATCH_SAMPLES = 32
+MISMATCH_LIBRARY = re.compile(r"(?m)^(\.lib\s+\S*corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+[a-z]+_[a-z]+?)(?:_mismatch)?\s*$")
+
+
+def mismatch_header(text):
+    """The corner's header with the kit's mismatch sections of the same corner."""
+    changed, count = MISMATCH_LIBRARY.subn(r"\1_mismatch", text)
+    if not re.search(r"(?m)^\.lib\s+\S*cornerMOSlv\.lib\s+mos_\w+_mismatch\s*$", changed):
+        raise ExtractionError("the corner's header has no cornerMOSlv.lib section to draw mismatch from")
+    return changed
+
+
+def offset_sigma(folder, environment, header):
+    (folder / "mismatch_header.spice").write_text(mismatch_header(Path(header).read_text()))
+    amplifiers = [f"xamp{k} in_p in_n 0 0 0 0 0 0 y{k}_p y{k}_n en half vbn vdd 0 rx_amp" for k in range(MISMATCH_SAMPLES)]
+    outputs = [f"v(y{k}_p)-v(y{k}_n)" for k in range(MISMATCH_SAMPLES)]
+    simulate(folder, "mismatch.sp", environment, {"AMPLIFIERS": "\n".join(amplifiers), "OUTPUTS": " ".join(outputs)})
+    vid, columns = table(folder / "mismatch.txt", outputs)
+    nulls = sweep_nulls(vid, [columns[name] for name in outputs])
+    return 1e3 * float(np.std(nulls, ddof=1))
+
+
+# sampler
+
+LATCH_MV = (0.25, 0.5, 1, 1.5, 2, 3, 4, 6, 8, 12, 16, 24, 32, 64, 128)
+LATCH_START = 2e-9
+DIVIDER_RELEASE = LATCH_START + 2.25 * 2 * UI
+
+
+def latch_stimulus(folder, vdd):
+    """Clock at 1.25 GHz, first rise at LATCH_START; data bits centred on both clock edges.
+
+    Each amplitude takes four bits (+a, +a, -a, -a), so every decision of a latch opposes its last.
+    """
+    levels = [0.0] * 4
+    for amplitude in LATCH_MV:
+        levels += [amplitude, amplitude, -amplitude, -amplitude]
+    stop = LATCH_START + (len(levels) - 4) * UI + UI
+    common = vdd - 0.275
+    points_p, points_n = [(0.0, common)], [(0.0, common)]
+    for k in range(1, len(levels)):
+        at = LATCH_START - 4 * UI + k * UI - UI / 2
+        for points, sign in ((points_p, 1), (points_n, -1)):
+            points += [(at - EDGE / 2, common + sign * 5e-4 * levels[k - 1]), (at + EDGE / 2, common + sign * 5e-4 * levels[k])]
+    text = lambda points: " ".join(f"{t:.5e} {v:.6f}" for t, v in points)
+    period = 2 * UI
+    lines = [f".tran 20p {stop:.4e}",
+             f"vrst rst 0 pwl(0 {vdd} {DIVIDER_RELEASE - 50e-12:.5e} {vdd} {DIVIDER_RELEASE + 50e-12:.5e} 0)",
+             f"vs_d_p s_d_p 0 pwl({text(points_p)})", f"vs_d_n s_d_n 0 pwl({text(points_n)})",
+             f"vs_ck_p s_ck_p 0 pulse({vdd - SWING} {vdd} {LATCH_START - 30e-12:.4e} 60p 60p {UI - 60e-12:.4e} {period:.4e})",
+             f"vs_ck_n s_ck_n 0 pulse({vdd} {vdd - SWING} {LATCH_START - 30e-12:.4e} 60p 60p {UI - 60e-12:.4e} {period:.4e})"]
+    (folder / "latch_stimulus.spice").write_text("\n".join(lines) + "\n")
+
+
+def latch_sensitivity(time, clock_volts, output, amplitudes=LATCH_MV, start=LATCH_START, share=0.5):
+    """Input in mV at which a decision first reaches share of the full output, by log interpolation.
+
+    The decision on the bit at a rising clock is read from the latch output just before the next
+    rising clock. Every amplitude above the sensitivity must decide correctly.
+    """
+    rises = crossings(time, clock_volts, 0.0, +1)
+    rises = rises[rises > start - UI]
+    needed = 4 * len(amplitudes) // 2 + 1
+    if rises.size < needed:
+        raise ExtractionError(f"the latch clock rose {rises.size} times, {needed} needed")
+    decisions = np.interp(rises[1:needed] - 20e-12, time, output)
+    # rising edges sample bits 4 + 2m: +a then -a of each amplitude
+    signed = decisions.reshape(len(amplitudes), 2) * np.array([1.0, -1.0])
+    worst = signed.min(axis=1)
+    full = worst[-1]
+    if full <= 0:
+        raise ExtractionError("the latch does not decide the largest input correctly")
+    ratio = worst / full
+    passing = ratio >= share
+    if not passing[-1] or not passing[np.argmax(passing):].all():
+        raise ExtractionError("the latch decisions are not monotonic in the input amplitude")
+    first = int(np.argmax(passing))
+    if first == 0:
+        return float(amplitudes[0])
+    below, above = amplitudes[first - 1], amplitudes[first]
+    fraction = (share - ratio[first - 1]) / (ratio[first] - ratio[first - 1])
+    return float(np.exp(np.log(below) + fraction * (np.log(above) - np.log(below))))
+
+
+def divider_start(time, output, release=DIVIDER_RELEASE):
+    """Time from the reset's release to the divider's first output edge."""
+    after = time > release
+    started = crossings(time[after], output[after])
+    if started.size == 0:
+        raise ExtractionError("the divider does not start after its reset is released")
+    return float(started[0] - release)
+
+
+def sampler(folder, environment, vdd):
+    """Sampler sensitivity in mV at its own input, and the divider's start in s."""
+    latch_stimulus(folder, vdd)
+    simulate(folder, "latch.sp", environment)
+    time, columns = table(folder / "latch.txt", ["ck", "qe", "div"])
+    return latch_sensitivity(time, columns["ck"], columns["qe"]), divider_start(time, columns["div"])
+
+
+# far die delays and deskew
+
+FAR_START = 1e-9
+
+
+def far_timing(half):
+    """(period, first code change, segment, stop) of the far-path run.
+
+    Each code holds for a segment and is measured on the two clock edges of its first period.
+    The code changes 200 ps before a source edge, so that an edge never crosses the deskew while its
+    code changes: the second measured edge has 600 ps (full rate) or 800 ps (half rate) to pass
+    before the next change.
+    """
+    period = 4 * UI if half else 2 * UI
+    codes = FAR_START + 3 * period - 200e-12
+    segment = period if half else 1.5 * period
+    return period, codes, segment, codes + 16 * segment + period
+
+
+def farpath_stimulus(folder, vdd, half):
+    period, codes, segment, stop = far_timing(half)
+    ui = period / 2
+    swing = 0.15 if half else 0.3
+    count = int((stop - FAR_START) / ui) + 2
+    toggling = [0] + [k % 2 for k in range(1, count)]
+    lines = [f"vhalf half 0 {vdd if half else 0}", f".tran {ui / 40:.4e} {stop:.4e} 0 {ui / 8:.4e}",
+             ]
+    lines += differential_source("ck", toggling, FAR_START - ui, ui, vdd, swing)
+    lines += differential_source("d", toggling, FAR_START - ui, ui, vdd, swing)
+    for bit in range(4):
+        points = ["0 0"]
+        for code in range(1, 16):
+            at = codes + code * segment
+            before, after = vdd * ((code - 1) >> bit & 1), vdd * (code >> bit & 1)
+            points.append(f"{at - 20e-12:.5e} {before} {at + 20e-12:.5e} {after}")
+        lines.append(f"vds{bit} ds{bit} 0 pwl({' '.join(points)})")
+    (folder / "farpath_stimulus.spice").write_text("\n".join(lines) + "\n")
+
+
+def edge_delays(time, source, sink, start):
+    """Times of the source's edges after start and the delay of each to the matching sink edge.
+
+    Edges are matched by count from a quiet start, so the path must neither drop nor add an edge:
+    the two edge trains must agree in direction, and only the last few source edges may still be
+    on their way at the end of the run.
+    """
+    def edges(volts):
+        inside = time >= start
+        up = crossings(time[inside], volts[inside], 0.0, +1)
+        down = crossings(time[inside], volts[inside], 0.0, -1)
+        both = np.concatenate([up, down])
+        order = np.argsort(both)
+        return both[order], np.concatenate([np.ones(up.size), -np.ones(down.size)])[order]
+
+    source_at, source_sense = edges(source)
+    sink_at, sink_sense = edges(sink)
+    if source_at.size < 4:
+        raise ExtractionError("the source has too few edges")
+    count = min(source_at.size, sink_at.size)
+    if source_at.size - count > 6 or sink_at.size > source_at.size:
+        raise ExtractionError(f"{source_at.size} source edges against {sink_at.size} at the far end of the path")
+    agree = source_sense[:count] * sink_sense[:count]
+    if not (np.all(agree == agree[0])):
+        raise ExtractionError("the path drops or adds an edge")
+    delay = sink_at[:count] - source_at[:count]
+    if np.any(delay <= 0):
+        raise ExtractionError("an edge leaves the path before it enters")
+    return source_at[:count], delay
+
+
+def window_mean(at, delay, start, stop, least=2):
+    inside = (at >= start) & (at < stop)
+    if np.count_nonzero(inside) < least:
+        raise ExtractionError(f"fewer than {least} edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return float(delay[inside].mean())
+
+
+def far_delays(time, columns, half):
+    """Deskew table (relative to code 0), clock delay at code 8 and data delay, all in s."""
+    period, codes, segment, stop = far_timing(half)
+    at, delay = edge_delays(time, columns["pad_ck"], columns["pin_ck"], FAR_START - period / 4)
+    per_code = np.array([window_mean(at, delay, codes + c * segment, codes + c * segment + period) for c in range(16)])
+    data_at, data_delay = edge_delays(time, columns["pad_d"], columns["pin_d"], FAR_START - period / 4)
+    data = window_mean(data_at, data_delay, codes, stop - period)
+    return {"deskew": per_code - per_code[0], "clock": per_code[8], "data": data}
+
+
+def far_path(folder, environment, vdd, half):
+    farpath_stimulus(folder, vdd, half)
+    simulate(folder, "farpath.sp", environment)
+    mode = "half" if half else "full"
+    (folder / f"farpath_{mode}.txt").write_bytes((folder / "farpath.txt").read_bytes())
+    time, columns = table(folder / "farpath.txt", ["pad_ck", "pin_ck", "pad_d", "pin_d"])
+    return far_delays(time, columns, half)
+
+
+# near die clock
+
+TXCLOCK_FROM = 3.2e-9
+
+
+def circular_phase(times, period):
+    """Mean phase of events within a period, in s from 0, taken on the circle."""
+    if len(times) < 4:
+        raise ExtractionError("too few edges to take a phase from")
+    vector = np.exp(2j * np.pi * np.asarray(times) / period).mean()
+    if abs(vector) < 0.9:
+        raise ExtractionError("the edges are spread over the period and have no common phase")
+    return float(np.angle(vector) / (2 * np.pi) * period)
+
+
+def clock_offset(time, data, clock, start=TXCLOCK_FROM, ui=UI):
+    """Forwarded clock edges against the data eye centre (half a UI after its edges), within +-ui/2."""
+    inside = time >= start
+    data_phase = circular_phase(crossings(time[inside], data[inside]), ui)
+    clock_phase = circular_phase(crossings(time[inside], clock[inside]), ui)
+    offset = clock_phase - data_phase - ui / 2
+    return float(offset - ui * np.round(offset / ui))
+
+
+def tx_clock(folder, environment):
+    simulate(folder, "txclock.sp", environment)
+    time, columns = table(folder / "txclock.txt", ["tx", "txck"])
+    return clock_offset(time, columns["tx"], columns["txck"])
+
+
+# bias settling
+
+NEAR_LANE = {"mcml_mux2": 3, "cml_predrv": 1, "cml_driver": 1}
+NEAR_CLOCK = {"clk_rx_in": 2, "tx_itree": 1, "mcml_div2": 1, "tx_qbranch": 1, "mcml_mux2": 1, "cml_predrv": 1, "cml_driver": 1}
+FAR_LANE = {"rx_amp": 1, "demux12": 3, "cml2cmos": 4}
+FAR_CLOCK = {"fclk_amp": 1, "rx_ck1250tree": 1, "mcml_div2": 1}
+LANES = 8
+UNIT = ("sg13_lv_nmos", 4e-6, 0.5e-6)
+CAP_PER_UM2 = 1.5e-15
+EN_AT = 5e-9
+BIAS_STOP = 200e-9
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt]?)", text.strip().lower())
+    if not match:
+        raise ValueError(text)
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+    return float(match.group(1)) * scale[match.group(2)]
+
+
+def evaluate(text, parameters):
+    """A device value: a number or a {} expression of the subcircuit's parameters."""
+    text = text.strip()
+    if text.startswith("{") and text.endswith("}"):
+        expression = text[1:-1]
+        for name, value in sorted(parameters.items(), key=lambda item: -len(item[0])):
+            expression = re.sub(rf"\b{name}\b", repr(value), expression)
+        if not re.fullmatch(r"[-+*/().\deE\s]+", expression):
+            raise ValueError(text)
+        return float(eval(expression))
+    return spice_number(text)
+
+
+def subcircuits(text):
+    """Every top-level .subckt of a netlist: name to (ports, parameters, cards, local subcircuits)."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    found, stack = {}, []
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            body = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
+            defaults = dict(word.split("=", 1) for word in words[2:] if "=" in word)
+            stack.append((words[1].lower(), body, {k.lower(): spice_number(v) for k, v in defaults.items()}, [], {}))
+        elif words[0].lower() == ".ends":
+            if not stack:
+                raise ExtractionError(f"netlist: .ends without .subckt ({line[:40]})")
+            name, *entry = stack.pop()
+            (stack[-1][4] if stack else found)[name] = tuple(entry)
+        elif stack:
+            stack[-1][3].append(line)
+    if stack:
+        raise ExtractionError(f"netlist: subcircuit {stack[-1][0]} has no .ends")
+    return found
+
+
+def tail_load(library, name, parameters=None, depth=0):
+    """(tail units, cap_cmim on their gate nets in F) of one block, through its hierarchy."""
+    if name not in library:
+        raise ExtractionError(f"block {name} is not in the netlist")
+    if depth > 8:
+        raise ExtractionError(f"block {name} nests too deep")
+    ports, defaults, cards, local = library[name]
+    scope = library | local
+    values = defaults | (parameters or {})
+    units, gates, caps = 0.0, set(), []
+    for card in cards:
+        words = card.split()
+        settings = {k.lower(): v for k, v in (word.split("=", 1) for word in words if "=" in word)}
+        nodes = [word for word in words[1:] if "=" not in word]
+        model = nodes[-1].lower() if nodes else ""
+        try:
+            if model == UNIT[0] and len(nodes) == 5:
+                width, length = evaluate(settings["w"], values), evaluate(settings["l"], values)
+                if abs(width - UNIT[1]) < 1e-9 and abs(length - UNIT[2]) < 1e-9:
+                    units += evaluate(settings.get("m", "1"), values)
+                    gates.add(nodes[1].lower())
+            elif model == "cap_cmim" and len(nodes) == 3:
+                area = evaluate(settings["w"], values) * evaluate(settings["l"], values) * 1e12
+                caps.append(({nodes[0].lower(), nodes[1].lower()}, area * CAP_PER_UM2 * evaluate(settings.get("m", "1"), values)))
+            elif model in scope:
+                inner = {k: evaluate(v, values) for k, v in settings.items()}
+                inner_units, inner_caps = tail_load(scope, model, inner, depth + 1)
+                units += inner_units
+                caps.append((set(), inner_caps))
+        except (KeyError, ValueError, SyntaxError) as error:
+            raise ExtractionError(f"{name}: cannot size {card[:60]!r} ({error})") from None
+    return units, sum(value for nets, value in caps if not nets or nets & gates)
+
+
+def die_load(library, blocks):
+    units, capacitance = 0.0, 0.0
+    for block, count in blocks.items():
+        block_units, block_caps = tail_load(library, block)
+        units += count * block_units
+        capacitance += count * block_caps
+    return int(round(units)), capacitance
+
+
+def bias_loads(netlist_text):
+    """Load cards for both dies: clock-path units on the die's VBN, every lane behind its lane_gate."""
+    library = subcircuits(netlist_text)
+    cards = []
+    for die, lane, clock_path in (("n", NEAR_LANE, NEAR_CLOCK), ("f", FAR_LANE, FAR_CLOCK)):
+        lane_units, lane_caps = die_load(library, lane)
+        clock_units, clock_caps = die_load(library, clock_path)
+        if lane_units < 1 or clock_units < 1:
+            raise ExtractionError(f"no tail units found on the {'near' if die == 'n' else 'far'} die")
+        cards += [f"xclock_{die} dload vbn_{die} 0 0 sg13_lv_nmos w=4u l=0.5u m={clock_units}",
+                  f"cclock_{die} vbn_{die} 0 {clock_caps:.4e}"]
+        for k in range(LANES):
+            branch = "lane_" + die if k == 0 else f"lane{k}_{die}"
+            if "lane_gate" in library:
+                cards.append(f"xgate{k}_{die} vbn_{die} en {branch} 0 lane_gate")
+            else:
+                cards.append(f"rgate{k}_{die} vbn_{die} {branch} 1")
+            cards += [f"xunits{k}_{die} dload {branch} 0 0 sg13_lv_nmos w=4u l=0.5u m={lane_units}",
+                      f"cunits{k}_{die} {branch} 0 {lane_caps:.4e}"]
+    return "\n".join(cards) + "\n"
+
+
+def settle_time(time, volts, start, band=0.01):
+    """Time from start until volts stays within band of its final value; the run must end settled."""
+    final = volts[-1]
+    tail = time >= time[-1] - 10e-9
+    if final <= 0 or np.ptp(volts[tail]) > 0.2 * band * final:
+        raise ExtractionError(f"bias line still moving at the end of the run ({np.ptp(volts[tail]) * 1e3:.2f} mV in 10 ns)")
+    outside = np.flatnonzero(np.abs(volts - final) > band * final)
+    if outside.size == 0 or time[outside[-1]] < start:
+        raise ExtractionError("the bias line does not move after EN")
+    return float(time[min(outside[-1] + 1, time.size - 1)] - start)
+
+
+def bias_settling(folder, environment, netlist):
+    (folder / "bias_loads.spice").write_text(bias_loads(Path(netlist).read_text()))
+    simulate(folder, "bias.sp", environment, {"EN_AT": f"{EN_AT:.4e}", "EN_END": f"{EN_AT + 200e-12:.4e}", "STOP": f"{BIAS_STOP:.4e}"})
+    time, columns = table(folder / "bias.txt", ["v(vbn_n)", "v(vbn_f)", "v(lane_n)", "v(lane_f)"])
+    start = EN_AT + 100e-12
+    near = max(settle_time(time, columns["v(vbn_n)"], start), settle_time(time, columns["v(lane_n)"], start))
+    far = max(settle_time(time, columns["v(vbn_f)"], start), settle_time(time, columns["v(lane_f)"], start))
+    return near, far
+
+
+# corner and cells
+
+def corner_inputs(corner, folder, header=None, netlist=None):
+    """(header, netlist, vdd, environment) for the runs: signoff's, or built from the locked corners and cells/."""
+    sys.path.insert(0, str(ROOT / "tools"))
+    import ngrun
+
+    environment = dict(os.environ)
+    if header is None or netlist is None:
+        if corner not in ngrun.corners():
+            raise ExtractionError(f"no corner {corner}; corners are {', '.join(ngrun.corners())}")
+        header, netlist = folder / "header.spice.in", folder / "cells.spice.in"
+        header.write_text(ngrun.header(corner))
+        netlist.write_text("\n".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.spice"))))
+    if "SPICE_USERINIT_DIR" not in environment:
+        ngrun.spiceinit(folder)
+        environment |= {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    if os.environ.get("SIGNOFF_VDD"):
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    elif corner in ngrun.corners():
+        vdd = float(ngrun.corners()[corner]["vdd"])
+    else:
+        raise ExtractionError(f"no supply for corner {corner}: SIGNOFF_VDD is not set and the corner is not in the locked limits")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise ExtractionError(f"no file {path}")
+    return Path(header), Path(netlist), vdd, environment
+
+
+def commit():
+    done = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=12"], cwd=ROOT, capture_output=True, text=True)
+    return done.stdout.strip() if done.returncode == 0 and done.stdout.strip() else "no git checkout"
+
+
+JITTER_RMS_PS = 3.0
+JITTER_NOTE = ("jitter_rms_ps is stated, not simulated: ngspice's devices are silent in transient, and 3 ps rms "
+               "is taken for the forwarded clock against its data")
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def parameter_text(corner, values, cpu_seconds):
+    """The parameter file: one key a line, values separated by spaces."""
+    lines = [f"# model/extract.py at corner {corner} from commit {commit()}, {cpu_seconds:.0f} CPU s of ngspice",
+             "# pulses: V at the RX pad for a +1 symbol (half the change from the low level), sample spu is the",
+             "# centre of the data bit at the pad; pulse_clock is in the same frame, its bit starting at that centre",
+             "# dac_mv, offset_sigma_mv and noise_rms_mv are referred to the pad, latch_sens_mv to the sampler input",
+             f"# {JITTER_NOTE}",
+             f"corner {corner}", f"ui_ps {UI * 1e12:g}", f"spu {SPU}"]
+    for name in ("pulse_victim", "pulse_agg1", "pulse_agg2", "pulse_clock", "pulse_victim_half", "pulse_agg1_half", "pulse_agg2_half"):
+        samples = values[name]
+        lines.append(f"{name} {len(samples)} " + " ".join(f"{v:.6f}" for v in samples))
+    lines.append("rx_gain " + number(values["rx_gain"]))
+    lines.append("dac_mv " + " ".join(f"{v:.3f}" for v in values["dac_mv"]))
+    for name in ("offset_sigma_mv", "latch_sens_mv"):
+        lines.append(f"{name} {number(values[name])}")
+    for name in ("deskew_ps", "deskew_ps_half"):
+        lines.append(f"{name} " + " ".join(f"{v:.2f}" for v in values[name]))
+    for name in ("far_clock_ps", "far_data_ps", "far_clock_ps_half", "far_data_ps_half", "tx_clock_offset_ps",
+                 "bias_settle_ns_near", "bias_settle_ns_far", "div_start_ns", "jitter_rms_ps", "noise_rms_mv"):
+        lines.append(f"{name} {number(values[name])}")
+    return "\n".join(lines) + "\n"
+
+
+KEYS = ["pulse_victim", "pulse_agg1", "pulse_agg2", "pulse_clock", "pulse_victim_half", "pulse_agg1_half", "pulse_agg2_half",
+        "rx_gain", "dac_mv", "offset_sigma_mv", "latch_sens_mv", "deskew_ps", "deskew_ps_half", "far_clock_ps",
+        "far_data_ps", "far_clock_ps_half", "far_data_ps_half", "tx_clock_offset_ps", "bias_settle_ns_near",
+        "bias_settle_ns_far", "div_start_ns", "jitter_rms_ps", "noise_rms_mv"]
+
+
+def check(values):
+    """Every key present, every value a finite number, the tables of the right length."""
+    missing = [key for key in KEYS if key not in values]
+    if missing:
+        raise ExtractionError(f"no value for {', '.join(missing)}")
+    lengths = {"dac_mv": 32, "deskew_ps": 16, "deskew_ps_half": 16}
+    for key in KEYS:
+        value = np.atleast_1d(np.asarray(values[key], float))
+        if not np.isfinite(value).all():
+            raise ExtractionError(f"{key} is not finite")
+        if key in lengths and value.size != lengths[key]:
+            raise ExtractionError(f"{key} has {value.size} values, {lengths[key]} needed")
+
+
+def extract(folder, header, netlist, vdd, environment, steps):
+    values = {}
+    if "pulse" in steps:
+        for half in (False, True):
+            values |= pulses(folder, environment, vdd, half)[0]
+    if "amplifier" in steps:
+        values |= amplifier(folder, environment)
+    if "mismatch" in steps:
+        values["offset_sigma_mv"] = offset_sigma(folder, environment, header)
+    if "sampler" in steps:
+        sensitivity, start = sampler(folder, environment, vdd)
+        values["latch_sens_mv"] = sensitivity
+        values["div_start_ns"] = start * 1e9
+    if "far" in steps:
+        for half, suffix in ((False, ""), (True, "_half")):
+            found = far_path(folder, environment, vdd, half)
+            values[f"deskew_ps{suffix}"] = found["deskew"] * 1e12
+            values[f"far_clock_ps{suffix}"] = found["clock"] * 1e12
+            values[f"far_data_ps{suffix}"] = found["data"] * 1e12
+    if "txclock" in steps:
+        values["tx_clock_offset_ps"] = tx_clock(folder, environment) * 1e12
+    if "bias" in steps:
+        near, far = bias_settling(folder, environment, netlist)
+        values["bias_settle_ns_near"], values["bias_settle_ns_far"] = near * 1e9, far * 1e9
+    values["jitter_rms_ps"] = JITTER_RMS_PS
+    return values
+
+
+STEPS = ("pulse", "amplifier", "mismatch", "sampler", "far", "txclock", "bias")
+
+
+def make(corner, folder, header=None, netlist=None):
+    """Run every block run at the corner in folder and write folder/params.txt; return its path.
+
+    header and netlist are signoff's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, or None to build both
+    from the locked corners and cells/.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist, vdd, environment = corner_inputs(corner, folder, header, netlist)
+    link(folder, header, netlist)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    values = extract(folder, header, netlist, vdd, environment, STEPS)
+    check(values)
+    path = folder / "params.txt"
+    path.write_text(parameter_text(corner, values, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before))
+    return path
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--dir", help="run folder (default build/run/extract-CORNER, or $SIGNOFF_DIR/extract)")
+    parser.add_argument("--only", help="comma-separated steps for design work; the values are printed, no file is written")
+    args = parser.parse_args()
+    steps = STEPS if not args.only else tuple(args.only.split(","))
+    unknown = [step for step in steps if step not in STEPS]
+    if unknown:
+        sys.stderr.write(f"extract: no step {', '.join(unknown)}; steps are {', '.join(STEPS)}\n")
+        return 2
+    signoff = "SIGNOFF_DIR" in os.environ
+    folder = Path(args.dir or (Path(os.environ["SIGNOFF_DIR"]) / "extract" if signoff else ROOT / "build/run" / f"extract-{args.corner}"))
+    try:
+        if signoff and not (os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_NETLIST")):
+            raise ExtractionError("SIGNOFF_DIR is set but SIGNOFF_HEADER or SIGNOFF_NETLIST is not")
+        header = os.environ["SIGNOFF_HEADER"] if signoff else None
+        netlist = os.environ["SIGNOFF_NETLIST"] if signoff else None
+        if args.only:
+            folder = folder.resolve()
+            folder.mkdir(parents=True, exist_ok=True)
+            header, netlist, vdd, environment = corner_inputs(args.corner, folder, header, netlist)
+            link(folder, header, netlist)
+            for name, value in extract(folder, header, netlist, vdd, environment, steps).items():
+                print(name, np.round(np.atleast_1d(value), 5).tolist())
+        else:
+            Path(args.out).write_text(make(args.corner, folder, header, netlist).read_text())
+    except ExtractionError as error:
+        sys.stderr.write(f"extract: {error}\n")
+        return 1
+    print(f"extract_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

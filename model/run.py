@@ -1,8 +1,8 @@
 """The model bench: the real-number model of the slice with the logic, at one corner.
 
 Under signoff (SIGNOFF_DIR set) it works in that folder and reads $SIGNOFF_NETLIST. Run by hand,
-`python -m model.run --corner typ` works in build/run/model-typ. `--params FILE` takes a given
-parameter file in place of the one made for the corner.
+`python -m model.run --corner typ` works in build/run/model-typ. The parameter file comes from the
+block runs at the corner, or from `--params FILE`.
 """
 import argparse
 import os
@@ -16,7 +16,6 @@ from lane import eye, prbs
 from model import bathtub, params, simulate
 
 ROOT = simulate.ROOT
-HAND_WRITTEN = {"typ": ROOT / "tests/cases/params_typ.txt"}
 LOGIC = [ROOT / "rtl" / name for name in ("near_top.sv", "far_top.sv")]
 PER_UI = 32
 EYE_LANE = 3
@@ -30,20 +29,13 @@ class BenchError(RuntimeError):
 
 
 def parameter_file(corner, folder, header, netlist):
-    """The parameter file for the corner: from the block runs where they exist, else the hand-written one.
+    """The parameter file for the corner, from the block runs at that corner (model/extract.py)."""
+    from model import extract
 
-    The hand-written file holds typical figures, so it serves the typical corner only.
-    """
     try:
-        from extract import parameters
-    except ImportError:
-        parameters = None
-    if parameters is not None:
-        return Path(parameters.make(corner, folder / "extract", header, netlist))
-    if corner not in HAND_WRITTEN:
-        raise BenchError(f"no parameter file for corner {corner}: the block runs that make it are not built, "
-                         "and the hand-written file holds typical figures only")
-    return HAND_WRITTEN[corner]
+        return Path(extract.make(corner, folder / "extract", header, netlist))
+    except extract.ExtractionError as error:
+        raise BenchError(f"extraction at {corner} failed: {error}") from None
 
 
 def model_eye(parameter_path, folder):
@@ -109,7 +101,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
     parser.add_argument("--dir")
-    parser.add_argument("--params", help="parameter file to use instead of the corner's")
+    parser.add_argument("--params", help="parameter file to use instead of extracting one at the corner")
     args = parser.parse_args()
 
     if "SIGNOFF_DIR" in os.environ:

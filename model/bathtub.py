@@ -78,3 +78,16 @@ def opening(phases, rates, target=1e-12):
         right += 1
     step = phases[1] - phases[0]
     return float(min(1.0, (right - left + 1) * step))
+
+
+def distances(phases, rates, at, target=1e-12):
+    """How far (UI) the sampling instant at can move to each side before the error rate exceeds target."""
+    phases, rates = np.asarray(phases), np.asarray(rates)
+    rate = np.interp(at, phases, rates)
+    if rate > target:
+        return 0.0, 0.0
+    worse = phases[rates > target]
+    left = worse[worse < at]
+    right = worse[worse > at]
+    return (float(at - left.max()) if left.size else float(at - phases[0]),
+            float(right.min() - at) if right.size else float(phases[-1] - at))

@@ -128,6 +128,11 @@ def main():
                    header="phase_ui error_rate")
         figures |= found
         figures |= train(path.resolve(), folder / "train")
+
+        # where the trained clock samples, against the bathtub's walls
+        at = params.sampling_offset_ps(values, int(figures["deskew_code"])) / values["ui_ps"]
+        figures["sampling_phase_ui"] = at
+        figures["sampler_early_margin_ui"], figures["sampler_late_margin_ui"] = bathtub.distances(phases, rates, at)
     except (BenchError, simulate.SimulationError, params.ParameterError, ValueError, OSError) as error:
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")

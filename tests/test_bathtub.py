@@ -52,3 +52,11 @@ def test_inverted_or_garbled_eye_fails():
         bathtub.curve(np.array([0.1, np.nan] * 400), PER_UI, PATTERN, 0.01, 0.001)
     with pytest.raises(ValueError):
         bathtub.curve(square_eye(), PER_UI, PATTERN, -0.01, 0.001)
+
+
+def test_distances_from_the_sampling_instant():
+    phases = np.linspace(-0.5, 0.5, 11)
+    rates = np.array([1, 1e-3, 1e-13, 1e-14, 1e-14, 1e-15, 1e-14, 1e-13, 1e-5, 1e-3, 1])
+    assert bathtub.distances(phases, rates, 0.1) == pytest.approx((0.5, 0.2))
+    assert bathtub.distances(phases, rates, -0.2) == pytest.approx((0.2, 0.5))
+    assert bathtub.distances(phases, rates, 0.35) == (0.0, 0.0)

@@ -226,7 +226,11 @@ module slice_analog (
       near_count = 0;
     end else begin
       if (near_count % 8 == 0) begin
-        foreach (tx_shift[lane]) tx_shift[lane] = tx_word[lane];
+        foreach (tx_shift[lane]) begin
+          assert (!near_lane_en[lane] || bal[lane] || !$isunknown(tx_word[lane]))
+            else $error("tx_word of lane %0d is unknown", lane);
+          tx_shift[lane] = tx_word[lane];
+        end
         ck312 = 1;
       end
       if (near_count % 8 == 4) ck312 = 0;
@@ -267,6 +271,9 @@ module slice_analog (
       return;
     end
 
+    assert (!$isunknown(deskew_code) && !$isunknown(dac_coarse)) else $error("deskew_code or dac_coarse is unknown");
+    foreach (offset_code[lane])
+      assert (!far_lane_en[lane] || !$isunknown(offset_code[lane])) else $error("offset_code of lane %0d is unknown", lane);
     if (cursors_stale) take_cursors(line_mode(), sampling_offset_ps());
 
     for (int lane = 0; lane < LANES; lane++) begin

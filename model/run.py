@@ -68,7 +68,7 @@ def eye_figures(values, time, volts):
     return {
         "model_eye_height_mv": height * 1e3,
         "model_eye_width_ui": width,
-        "margin_ui": bathtub.opening(phases, rates),
+        "bathtub_opening_ui": bathtub.opening(phases, rates),
         "jitter_rms_ps": values["jitter_rms_ps"],
         "noise_rms_mv": values["noise_rms_mv"],
         "margin_loss_mv": loss * 1e3,
@@ -129,10 +129,12 @@ def main():
         figures |= found
         figures |= train(path.resolve(), folder / "train")
 
-        # where the trained clock samples, against the bathtub's walls
+        # The margin is taken at the trained clock: twice its distance to the nearer wall of the bathtub,
+        # so a code that samples off centre gets less than the whole opening.
         at = params.sampling_offset_ps(values, int(figures["deskew_code"])) / values["ui_ps"]
-        figures["sampling_phase_ui"] = at
-        figures["sampler_early_margin_ui"], figures["sampler_late_margin_ui"] = bathtub.distances(phases, rates, at)
+        early, late = bathtub.distances(phases, rates, at)
+        figures |= {"sampling_phase_ui": at, "early_margin_ui": early, "late_margin_ui": late,
+                    "margin_ui": 2 * min(early, late)}
     except (BenchError, simulate.SimulationError, params.ParameterError, ValueError, OSError) as error:
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")

@@ -245,11 +245,13 @@ module tb_train;
     wake(MODE_HALF, "switch to half rate", wake_half);
     wake(MODE_FULL, "switch back to full rate", wake_back);
 
+    // a half-rate word clock is two host word clocks
+    wake_half = (wake_half + 1) / 2;
     $display("wake_full_word_clocks = %0d", wake_full);
     $display("wake_half_word_clocks = %0d", wake_half);
     $display("wake_back_word_clocks = %0d", wake_back);
-    $display("wake_word_clocks = %0d", wake_full > wake_half ? (wake_full > wake_back ? wake_full : wake_back)
-                                                             : (wake_half > wake_back ? wake_half : wake_back));
+    if (wake_back > wake_full) wake_full = wake_back;
+    $display("wake_word_clocks = %0d", wake_full > wake_half ? wake_full : wake_half);
     far_read(REG_DESKEW, data);
     $display("deskew_code = %0d", data[3:0]);
     $display("deskew_code_half = %0d", data[7:4]);

@@ -53,3 +53,33 @@ at the sampler gives a random bit. The lane's offset is drawn once from offset_s
 A training run of eight lanes (cold training of both code sets, a wake and two mode switches, about
 90 us simulated) takes about 0.5 CPU s in Verilator after a build of about 35 CPU s. Icarus runs the
 same model at about 0.5 ms a UI, so the same run would take about two CPU minutes there.
+
+## Model bench
+
+model/run.py is the `model` command bench. At its corner it runs the block runs of model/extract.py
+on $SIGNOFF_HEADER and $SIGNOFF_NETLIST, which write the parameter file, and then two testbenches in
+Verilator. model/tb_eye.sv sends the lane bench's pattern (PRBS7 on lane 3, PRBS15 on lanes 2 and 4)
+and writes lane 3's pad waveform to eye/model_eye.txt, 32 samples a UI over three PRBS7 periods, for
+the lane bench's comparison (model.run.model_eye returns the same waveform). model/tb_train.sv trains
+both code sets from cold with the logic of both dies, wakes at full rate, switches to half rate and
+back, and checks every word after each wake. A missing or garbled parameter file, a failed build, a
+failed run or any miss in training stops the bench with a non-zero exit.
+
+| figure | meaning |
+|---|---|
+| model_eye_height_mv, model_eye_width_ui | lane 3's pad eye, measured as the lane bench measures the transistor eye |
+| bathtub_opening_ui | width of the bathtub at 1e-12 |
+| jitter_rms_ps, noise_rms_mv, margin_loss_mv | the stated jitter and noise of the bathtub, and the residual offset (half the largest DAC step) plus the latch sensitivity referred to the pad, taken off every sample |
+| sampling_phase_ui | the trained clock against the pad eye centre |
+| early_margin_ui, late_margin_ui | how far the trained clock can move each way before 1e-12 |
+| margin_ui | twice the smaller of the two |
+| wake_full_word_clocks, wake_back_word_clocks | host word clocks (6.4 ns) from the mode write to the first word of an error-free run on every trained lane, at full rate |
+| wake_half_word_clocks | the same at half rate, in half-rate word clocks (12.8 ns) |
+| wake_word_clocks | the worst of the three |
+| deskew_code, deskew_code_half, offset_code_N, offset_code_half_N | the codes found, signed |
+| offset_before_trim_mv_N | the model's drawn input offset of lane N |
+| train_cpu_s | CPU time of the training run, without its build |
+
+The bathtub takes every bit of lane 3's pad waveform at each phase, shifted by Gaussian jitter, and
+adds the Q function of its margin over the noise, averaged over the bits. It is an estimate: it
+holds only the stated jitter and noise and one PRBS7 pattern.

@@ -45,6 +45,20 @@ signoff: venv
 clean:
 	rm -rf build
 
+# the real-number model: its self-test on a known pulse, the model bench at one corner, the budget
+.PHONY: model-selftest model budget model-plots
+model-selftest: venv
+	$(PYTHON) -m pytest -q tests/test_model.py
+
+model: venv
+	$(PYTHON) -m model.run --corner $(CORNER)
+
+budget: venv
+	$(PYTHON) -m model.budget tests/cases/params_typ.txt
+
+model-plots: venv
+	$(PYTHON) -m model.plots build/run/model-$(CORNER)
+
 .PHONY: logic logic-standin logic-lint logic-synth
 
 # the logic bench around the model, and the reset test

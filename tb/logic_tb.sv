@@ -541,20 +541,48 @@ module logic_tb;
 
         every_slip(reason);
         report("word_order_every_slip", reason);
-    end else if (scenario == "failed_lane" || scenario == "offset_unreachable") begin
+    end else if (scenario == "failed_lane") begin
+        // the model closes one lane's eye: calibration passes on BAL, the deskew finds no window
         int lane;
-        fail_t expected;
-        lane = scenario == "failed_lane" ? 3 : 5;
-        expected = scenario == "failed_lane" ? FAIL_DESKEW : FAIL_OFFSET;
+        lane = 3;
         void'($value$plusargs("failed=%d", lane));
         start_up(1'b0, reason);
         far_read(REG_FAIL_FULL, data);
         if (data[7:0] != 8'(1 << lane)) reason = {reason, $sformatf("failed lanes %b; ", data[7:0])};
         far_read(REG_REASON_FULL, data);
-        if (fail_t'(data[2*lane +: 2]) != expected)
-          reason = {reason, $sformatf("lane %0d reason %0d, not %0d; ", lane, data[2*lane +: 2], expected)};
+        if (fail_t'(data[2*lane +: 2]) != FAIL_DESKEW)
+          reason = {reason, $sformatf("lane %0d reason %0d, not %0d; ", lane, data[2*lane +: 2], FAIL_DESKEW)};
         if (far_lane_en[lane] || near_lane_en[lane]) reason = {reason, "failed lane not gated; "};
         check_start(8'hFF & ~8'(1 << lane));
+        words(256);
+        reason = {reason, check_result(200)};
+        report(scenario, reason);
+    end else if (scenario == "offset_unreachable") begin
+        // Lanes whose drawn offset lies well beyond the DAC's reach must fail calibration, those well
+        // inside it must train. The model's own draw decides which lanes these are.
+        real reach, drawn;
+        logic [7:0] beyond, near_zero;
+        reach = 77.5;
+        void'($value$plusargs("reach_mv=%f", reach));
+        beyond = '0;
+        near_zero = '0;
+        for (int lane = 0; lane < LANES; lane++) begin
+          drawn = analog.offset_mv[lane];
+          $display("lane %0d offset %0.1f mV, reach %0.1f mV", lane, drawn, reach);
+          if (drawn > 1.15 * reach || drawn < -1.15 * reach) beyond[lane] = 1'b1;
+          if (drawn < 0.85 * reach && drawn > -0.85 * reach) near_zero[lane] = 1'b1;
+        end
+        start_up(1'b0, reason);
+        if (beyond == 0) reason = {reason, "no lane's offset lies beyond reach; "};
+        far_read(REG_FAIL_FULL, data);
+        if ((data[7:0] & beyond) != beyond || (data[7:0] & near_zero) != 0)
+          reason = {reason, $sformatf("failed lanes %b, beyond reach %b, near_zero %b; ", data[7:0], beyond, near_zero)};
+        failed_lanes = data[7:0];
+        far_read(REG_REASON_FULL, data);
+        for (int lane = 0; lane < LANES; lane++)
+          if (beyond[lane] && fail_t'(data[2*lane +: 2]) != FAIL_OFFSET)
+            reason = {reason, $sformatf("lane %0d reason %0d, not %0d; ", lane, data[2*lane +: 2], FAIL_OFFSET)};
+        check_start(8'hFF & ~failed_lanes);
         words(256);
         reason = {reason, check_result(200)};
         report(scenario, reason);

@@ -16,25 +16,27 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = [ROOT / "rtl" / line.split("/", 1)[1] for line in (ROOT / "rtl/files.f").read_text().split()]
 STANDIN = ROOT / "tb/slice_standin.sv"
 STANDIN_PARAMS = ROOT / "tb/standin.params"
-MODEL = ROOT / "model/slice_analog.sv"
-MODEL_PARAMS = [ROOT / "model/params/typ.params", ROOT / "model/typ.params"]
+MODEL = [ROOT / "model/slice_params.sv", ROOT / "model/slice_analog.sv"]
+MODEL_PARAMS = ROOT / "model/params/typ.txt"
 CASE_LINE = re.compile(r"^CASE (\S+) (PASS|MISS)(?: (.*))?$")
 RESET_LINE = re.compile(r"^reset_unknown_outputs = (\d+)$")
 
-# runs of the bench: name, scenario, plusargs, change to the parameter file, cases it must report
+# runs of the bench: name, scenario, plusargs, changes to the parameter file, cases it must report
 RUNS = [
-    ("main", "main", [], {}, [
+    ("main", "main", [], None, [
         "cold_training", "calibration_clock", "register_refusal", "idle_wake", "half_speed",
         "neighbours_stop_start", "random_mode_switches", "realign_random_phase", "word_order_every_slip"]),
-    ("failed_lane", "failed_lane", ["+close_eye=3", "+failed=3"], {}, ["failed_lane"]),
-    ("offset_unreachable", "offset_unreachable", ["+offset_lane=5", "+offset_mv=400", "+failed=5"], {},
-     ["offset_unreachable"]),
-    ("clock_held_off", "clock_held_off", [], {}, ["clock_held_off"]),
-    ("eye_shift_plus60", "eye_shift", [], {"tx_clock_offset_ps": 60.0}, ["eye_shift"]),
-    ("eye_shift_minus60", "eye_shift", [], {"tx_clock_offset_ps": -60.0}, ["eye_shift"]),
-    ("far_delay_20ns", "far_delay", ["+far_delay_ns=20"], {}, ["far_delay"]),
-    ("far_delay_45ns", "far_delay", ["+far_delay_ns=45"], {}, ["far_delay"]),
-    ("far_delay_70ns", "far_delay", ["+far_delay_ns=70"], {}, ["far_delay"]),
+    ("failed_lane", "failed_lane", ["+close_eye=3", "+failed=3"], None, ["failed_lane"]),
+    ("offset_unreachable", "offset_unreachable", [], lambda params: {
+        "offset_sigma_mv": 60.0 - params["offset_sigma_mv"][0]}, ["offset_unreachable"]),
+    ("clock_held_off", "clock_held_off", [], None, ["clock_held_off"]),
+    ("eye_shift_plus60", "eye_shift", [], lambda params: {
+        "tx_clock_offset_ps": 60.0 - clock_error(params, 8)}, ["eye_shift"]),
+    ("eye_shift_minus60", "eye_shift", [], lambda params: {
+        "tx_clock_offset_ps": -60.0 - clock_error(params, 8)}, ["eye_shift"]),
+    ("far_delay_20ns", "far_delay", ["+far_delay_ns=20"], None, ["far_delay"]),
+    ("far_delay_45ns", "far_delay", ["+far_delay_ns=45"], None, ["far_delay"]),
+    ("far_delay_70ns", "far_delay", ["+far_delay_ns=70"], None, ["far_delay"]),
 ]
 
 
@@ -76,8 +78,8 @@ def shifted_params(text, changes):
     return "\n".join(lines) + "\n"
 
 
-def eye_centre_code(params):
-    """Deskew code whose sampling phase sits nearest the eye centre, from the model's delays."""
+def clock_error(params, code):
+    """Far sampling instant against the eye centre at a deskew code, ps, wrapped into one UI."""
     try:
         ui = params["ui_ps"][0]
         table = params["deskew_ps"]
@@ -86,12 +88,23 @@ def eye_centre_code(params):
         raise BenchError(f"parameter file lacks {missing}")
     if len(table) != 16:
         raise BenchError(f"deskew_ps holds {len(table)} values, not 16")
+    phase = (offset + table[code] - table[8]) % ui
+    return phase - ui if phase > ui / 2 else phase
 
-    def error(code):
-        phase = (offset + table[code] - table[8]) % ui
-        return min(phase, ui - phase)
 
-    return min(range(16), key=error)
+def eye_centre_code(params):
+    """Deskew code whose sampling instant sits nearest the eye centre."""
+    return min(range(16), key=lambda code: abs(clock_error(params, code)))
+
+
+def dac_reach_mv(params):
+    """Largest trim of the offset DAC, mV at the input; the stand-in's 2.5 mV steps without a table."""
+    table = params.get("dac_mv")
+    if table is None:
+        return 77.5
+    if len(table) != 32:
+        raise BenchError(f"dac_mv holds {len(table)} values, not 32")
+    return table[31]
 
 
 def parse_cases(output, expected):
@@ -145,18 +158,13 @@ def main(argv=None):
             print(f"{tool} is missing", file=sys.stderr)
             return 1
 
-    model = STANDIN if args.standin else MODEL
-    if args.params:
-        params_file = args.params
-    elif args.standin:
-        params_file = STANDIN_PARAMS
-    else:
-        params_file = next((path for path in MODEL_PARAMS if path.is_file()), None)
-    if not model.is_file() or params_file is None or not params_file.is_file():
-        print(f"no model ({model}) or parameter file ({params_file})", file=sys.stderr)
+    model_files = [STANDIN] if args.standin else MODEL
+    params_file = args.params or (STANDIN_PARAMS if args.standin else MODEL_PARAMS)
+    missing = [str(path) for path in [*model_files, params_file] if not path.is_file()]
+    if missing:
+        print(f"missing: {', '.join(missing)}", file=sys.stderr)
         return 1
     params_text = params_file.read_text()
-    model_files = [model] if args.standin else sorted(model.parent.glob("*.sv"))
 
     runs = RUNS
     if args.only:
@@ -177,10 +185,12 @@ def main(argv=None):
     for name, scenario, plusargs, changes, expected in runs:
         try:
             path = folder / f"{name}.params"
-            path.write_text(shifted_params(params_text, changes) if changes else params_text)
-            extra = []
+            text = shifted_params(params_text, changes(read_params(params_text))) if changes else params_text
+            path.write_text(text)
+            params = read_params(text)
+            extra = [f"+reach_mv={dac_reach_mv(params):.3f}"]
             if scenario == "eye_shift":
-                extra.append(f"+expect_code={eye_centre_code(read_params(path.read_text()))}")
+                extra.append(f"+expect_code={eye_centre_code(params)}")
             output = run(["vvp", "-n", "logic_tb.vvp", f"+scenario={scenario}", f"+params={path}", "+seed=1",
                           *plusargs, *extra], folder, f"{name}.log")
             for case, passed, reason in parse_cases(output, expected):

@@ -103,3 +103,19 @@ def test_reset_test_sees_a_missing_reset(tmp_path):
     run.run(["iverilog", "-g2012", "-o", "reset_tb.vvp", "-s", "reset_tb", *sources], tmp_path, "build.log")
     assert run.parse_reset(run.run(["vvp", "-n", "reset_tb.vvp", "+no_reset"], tmp_path, "reset.log")) > 0
     assert run.parse_reset(run.run(["vvp", "-n", "reset_tb.vvp"], tmp_path, "reset.log")) == 0
+
+
+def test_clock_error_signs_and_wrap():
+    params = run.read_params(run.shifted_params(PARAMS, {"tx_clock_offset_ps": 60}))
+    assert run.clock_error(params, 8) == pytest.approx(60)
+    assert run.clock_error(params, 4) == pytest.approx(-4)
+    late = run.read_params(run.shifted_params(PARAMS, {"far_clock_ps": 250}))
+    assert run.clock_error(late, 8) == pytest.approx(-150)
+
+
+def test_dac_reach():
+    table = " ".join(f"{2.55 * code:.2f}" for code in range(32))
+    assert run.dac_reach_mv(run.read_params(PARAMS + f"dac_mv {table}\n")) == pytest.approx(79.05)
+    assert run.dac_reach_mv(run.read_params(PARAMS)) == 77.5
+    with pytest.raises(run.BenchError):
+        run.dac_reach_mv(run.read_params(PARAMS + "dac_mv 1 2 3\n"))

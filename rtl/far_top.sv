@@ -325,7 +325,7 @@ module far_top
   regs registers (
     .clk(bus_clk), .rst_n(bus_rst_n),
     .write(bus_write), .address(bus_address), .write_data(bus_write_data), .read_data(bus_read_data),
-    .mode(mode), .lane_enable(lane_enable), .check(check), .busy(busy), .status(status),
+    .mode(mode), .lane_enable(lane_enable), .check(check), .busy(busy), .running(far_en), .status(status),
     .fail_full(fail_sync[1][0]), .fail_half(fail_sync[1][1]), .aligned(aligned_sync[1]),
     .deskew(deskew_sync[1]), .trainings(trainings_count), .slip_low(slip_sync[1][0]), .slip_high(slip_sync[1][1]),
     .reason_full(reason_sync[1][0]), .reason_half(reason_sync[1][1]),

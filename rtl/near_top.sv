@@ -146,7 +146,7 @@ module near_top
   regs registers (
     .clk(host_clk), .rst_n(host_rst_n),
     .write(bus_write), .address(bus_address), .write_data(bus_write_data), .read_data(bus_read_data),
-    .mode(mode), .lane_enable(lane_enable), .check(prbs_data), .busy(busy), .status(status),
+    .mode(mode), .lane_enable(lane_enable), .check(prbs_data), .busy(busy), .running(near_en), .status(status),
     .fail_full('0), .fail_half('0), .aligned('0), .deskew('0), .trainings({8'b0, trainings}), .slip_low('0), .slip_high('0),
     .reason_full('0), .reason_half('0), .offset(no_words), .errors(no_words)
   );

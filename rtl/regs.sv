@@ -13,6 +13,7 @@ module regs
   output logic [LANES-1:0] lane_enable,
   output logic             check,
   input  logic             busy,
+  input  logic             running,
   input  logic [15:0]      status,
   input  logic [LANES-1:0] fail_full,
   input  logic [LANES-1:0] fail_half,
@@ -34,7 +35,8 @@ module regs
   always_comb
     case (address)
       REG_MODE: accepted = !busy && write_data[15:2] == '0 && write_data[1:0] != 2'd3;
-      REG_LANE_ENABLE: accepted = !busy && write_data[15:LANES] == '0;
+      // a lane switch closing on a running bias would dip it for every other lane
+      REG_LANE_ENABLE: accepted = !busy && write_data[15:LANES] == '0 && !(running && |(write_data[LANES-1:0] & ~lane_enable));
       REG_CONFIG: accepted = !busy && write_data[15:1] == '0;
       REG_CLEAR: accepted = 1'b1;
       default: accepted = 1'b0;

@@ -30,11 +30,12 @@ module far_top
 );
 
   mode_t            mode;
+  logic [5:0]       settle_cycles;
   logic [LANES-1:0] lane_enable;
   logic             check, steady, busy;
 
-  mode_ctrl #(.SETTLE_CYCLES(5)) control (
-    .clk(bus_clk), .rst_n(bus_rst_n), .mode(mode),
+  mode_ctrl control (
+    .clk(bus_clk), .rst_n(bus_rst_n), .mode(mode), .settle_cycles(settle_cycles),
     .en(far_en), .half(far_half), .div_rst(far_div_rst), .steady(steady)
   );
 
@@ -322,10 +323,10 @@ module far_top
   assign busy = !steady || (mode != MODE_IDLE && !trained_sync[1][mode == MODE_HALF]);
   assign status = {8'b0, steady, mode, clock_sync[1], 1'b0, trained_sync[1], busy};
 
-  regs registers (
+  regs #(.SETTLE_DEFAULT(6'd5)) registers (
     .clk(bus_clk), .rst_n(bus_rst_n),
     .write(bus_write), .address(bus_address), .write_data(bus_write_data), .read_data(bus_read_data),
-    .mode(mode), .lane_enable(lane_enable), .check(check), .busy(busy), .running(far_en), .status(status),
+    .mode(mode), .lane_enable(lane_enable), .check(check), .settle_cycles(settle_cycles), .busy(busy), .running(far_en), .status(status),
     .fail_full(fail_sync[1][0]), .fail_half(fail_sync[1][1]), .aligned(aligned_sync[1]),
     .deskew(deskew_sync[1]), .trainings(trainings_count), .slip_low(slip_sync[1][0]), .slip_high(slip_sync[1][1]),
     .reason_full(reason_sync[1][0]), .reason_half(reason_sync[1][1]),

@@ -3,16 +3,16 @@
 module mode_ctrl
   import spalatch_pkg::*;
 #(
-  parameter int SETTLE_CYCLES = 6,
   parameter int QUIET_CYCLES = 4
 ) (
-  input  logic  clk,
-  input  logic  rst_n,
-  input  mode_t mode,
-  output logic  en,
-  output logic  half,
-  output logic  div_rst,
-  output logic  steady
+  input  logic       clk,
+  input  logic       rst_n,
+  input  mode_t      mode,
+  input  logic [5:0] settle_cycles,
+  output logic       en,
+  output logic       half,
+  output logic       div_rst,
+  output logic       steady
 );
 
   typedef enum logic [1:0] {CTRL_OFF, CTRL_QUIET, CTRL_SETTLE, CTRL_RUN} state_t;
@@ -47,7 +47,7 @@ module mode_ctrl
           state <= CTRL_QUIET;
           count <= '0;
           en <= 1'b0;
-        end else if (count == 6'(SETTLE_CYCLES - 1)) begin
+        end else if (count >= settle_cycles - 6'd1) begin
           state <= CTRL_RUN;
           div_rst <= 1'b0;
         end else count <= count + 6'd1;

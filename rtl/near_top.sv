@@ -27,13 +27,14 @@ module near_top
 );
 
   mode_t            mode;
+  logic [5:0]       settle_cycles;
   logic [LANES-1:0] lane_enable;
   logic             prbs_data, steady, busy;
   logic [15:0]      status;
 
   // control
-  mode_ctrl #(.SETTLE_CYCLES(6)) control (
-    .clk(host_clk), .rst_n(host_rst_n), .mode(mode),
+  mode_ctrl control (
+    .clk(host_clk), .rst_n(host_rst_n), .mode(mode), .settle_cycles(settle_cycles),
     .en(near_en), .half(near_half), .div_rst(near_div_rst), .steady(steady)
   );
 
@@ -143,10 +144,10 @@ module near_top
     assign no_words[lane] = '0;
   end
 
-  regs registers (
+  regs #(.SETTLE_DEFAULT(6'd6)) registers (
     .clk(host_clk), .rst_n(host_rst_n),
     .write(bus_write), .address(bus_address), .write_data(bus_write_data), .read_data(bus_read_data),
-    .mode(mode), .lane_enable(lane_enable), .check(prbs_data), .busy(busy), .running(near_en), .status(status),
+    .mode(mode), .lane_enable(lane_enable), .check(prbs_data), .settle_cycles(settle_cycles), .busy(busy), .running(near_en), .status(status),
     .fail_full('0), .fail_half('0), .aligned('0), .deskew('0), .trainings({8'b0, trainings}), .slip_low('0), .slip_high('0),
     .reason_full('0), .reason_half('0), .offset(no_words), .errors(no_words)
   );

@@ -2,7 +2,9 @@
 
 module regs
   import spalatch_pkg::*;
-(
+#(
+  parameter logic [5:0] SETTLE_DEFAULT = 6'd6
+) (
   input  logic             clk,
   input  logic             rst_n,
   input  logic             write,
@@ -12,6 +14,7 @@ module regs
   output mode_t            mode,
   output logic [LANES-1:0] lane_enable,
   output logic             check,
+  output logic [5:0]       settle_cycles,
   input  logic             busy,
   input  logic             running,
   input  logic [15:0]      status,
@@ -38,6 +41,7 @@ module regs
       // a lane switch closing on a running bias would dip it for every other lane
       REG_LANE_ENABLE: accepted = !busy && write_data[15:LANES] == '0 && !(running && |(write_data[LANES-1:0] & ~lane_enable));
       REG_CONFIG: accepted = !busy && write_data[15:1] == '0;
+      REG_SETTLE: accepted = !busy && write_data[15:6] == '0 && write_data[5:0] != '0;
       REG_CLEAR: accepted = 1'b1;
       default: accepted = 1'b0;
     endcase
@@ -47,6 +51,7 @@ module regs
       mode <= MODE_IDLE;
       lane_enable <= '1;
       check <= 1'b0;
+      settle_cycles <= SETTLE_DEFAULT;
       refused <= 1'b0;
     end else if (write) begin
       if (!accepted) refused <= 1'b1;
@@ -54,6 +59,7 @@ module regs
         REG_MODE: mode <= mode_t'(write_data[1:0]);
         REG_LANE_ENABLE: lane_enable <= write_data[LANES-1:0];
         REG_CONFIG: check <= write_data[0];
+        REG_SETTLE: settle_cycles <= write_data[5:0];
         default: if (write_data[0]) refused <= 1'b0;
       endcase
     end
@@ -64,6 +70,7 @@ module regs
       REG_MODE: read_data[1:0] = mode;
       REG_LANE_ENABLE: read_data[LANES-1:0] = lane_enable;
       REG_CONFIG: read_data[0] = check;
+      REG_SETTLE: read_data[5:0] = settle_cycles;
       REG_STATUS: read_data = status | {12'b0, refused, 3'b0};
       REG_FAIL_FULL: read_data[LANES-1:0] = fail_full;
       REG_FAIL_HALF: read_data[LANES-1:0] = fail_half;

@@ -65,6 +65,7 @@ package spalatch_pkg;
   localparam logic [5:0] REG_TRAININGS = 6'h09;
   localparam logic [5:0] REG_REASON_FULL = 6'h0A;
   localparam logic [5:0] REG_REASON_HALF = 6'h0B;
+  localparam logic [5:0] REG_SETTLE = 6'h0E;
   localparam logic [5:0] REG_SLIP_LOW = 6'h0C;
   localparam logic [5:0] REG_SLIP_HIGH = 6'h0D;
   localparam logic [5:0] REG_OFFSET = 6'h10;

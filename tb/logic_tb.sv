@@ -432,6 +432,13 @@ module logic_tb;
     rst_n = 1'b1;
     repeat (4) @(posedge host_clk);
 
+    // divider resets held past the model's own bias settling
+    begin
+      integer cycles;
+      if ($value$plusargs("settle_near=%d", cycles)) near_bus(REG_SETTLE, 16'(cycles), 1'b1);
+      if ($value$plusargs("settle_far=%d", cycles)) far_bus(REG_SETTLE, 16'(cycles), 1'b1);
+    end
+
     if (scenario == "main") begin
         // cold training of both sets with the neighbours switching
         watch_clock = 1'b1;

@@ -5,6 +5,7 @@ Under signoff it runs in $SIGNOFF_DIR and checks that $SIGNOFF_NETLIST exists. B
 stand-in (tb/slice_standin.sv), which is never signed off.
 """
 import argparse
+import math
 import os
 import re
 import shutil
@@ -107,6 +108,20 @@ def dac_reach_mv(params):
     return table[31]
 
 
+def settle_cycles(params, host_ps=6400.0, far_bus_ps=6200.0):
+    """Bus cycles that each die holds its divider reset after EN: past its own bias settling, and the
+    near die a cycle past the far die, so the far divider is free before the clock starts."""
+    try:
+        near_ns, far_ns = params["bias_settle_ns_near"][0], params["bias_settle_ns_far"][0]
+    except (KeyError, IndexError) as missing:
+        raise BenchError(f"parameter file lacks {missing}")
+    far = math.ceil(far_ns * 1e3 / far_bus_ps) + 1
+    near = max(math.ceil(near_ns * 1e3 / host_ps), math.ceil(far * far_bus_ps / host_ps)) + 1
+    if max(near, far) > 63:
+        raise BenchError(f"bias settling of {near_ns} and {far_ns} ns is past the 63-cycle register")
+    return near, far
+
+
 def parse_cases(output, expected):
     """Results of one run as (name, passed, reason), in the order expected; BenchError if any is missing."""
     found = {}
@@ -184,11 +199,12 @@ def main(argv=None):
 
     for name, scenario, plusargs, changes, expected in runs:
         try:
-            path = folder / f"{name}.params"
+            path = (folder / f"{name}.params").resolve()
             text = shifted_params(params_text, changes(read_params(params_text))) if changes else params_text
             path.write_text(text)
             params = read_params(text)
-            extra = [f"+reach_mv={dac_reach_mv(params):.3f}"]
+            near, far = settle_cycles(params)
+            extra = [f"+reach_mv={dac_reach_mv(params):.3f}", f"+settle_near={near}", f"+settle_far={far}"]
             if scenario == "eye_shift":
                 extra.append(f"+expect_code={eye_centre_code(params)}")
             output = run(["vvp", "-n", "logic_tb.vvp", f"+scenario={scenario}", f"+params={path}", "+seed=1",

@@ -119,3 +119,16 @@ def test_dac_reach():
     assert run.dac_reach_mv(run.read_params(PARAMS)) == 77.5
     with pytest.raises(run.BenchError):
         run.dac_reach_mv(run.read_params(PARAMS + "dac_mv 1 2 3\n"))
+
+
+def test_settle_cycles():
+    params = run.read_params("bias_settle_ns_near 107.5\nbias_settle_ns_far 82.1\n")
+    assert run.settle_cycles(params) == (18, 15)
+    # the near die never starts its clock before the far divider is free
+    params = run.read_params("bias_settle_ns_near 10\nbias_settle_ns_far 80\n")
+    near, far = run.settle_cycles(params)
+    assert near * 6400 > far * 6200
+    with pytest.raises(run.BenchError):
+        run.settle_cycles(run.read_params("bias_settle_ns_near 500\nbias_settle_ns_far 80\n"))
+    with pytest.raises(run.BenchError):
+        run.settle_cycles(run.read_params("bias_settle_ns_far 80\n"))

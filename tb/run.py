@@ -156,6 +156,8 @@ def main(argv=None):
     parser.add_argument("--params", type=Path, help="model parameter file")
     parser.add_argument("--dir", type=Path, help="run folder")
     parser.add_argument("--only", help="comma-separated run names")
+    parser.add_argument("--simulator", choices=("icarus", "verilator"), default="icarus",
+                        help="simulator of the logic bench; the reset test always runs in Icarus")
     args = parser.parse_args(argv)
 
     if "SIGNOFF_DIR" in os.environ:
@@ -168,7 +170,7 @@ def main(argv=None):
         folder = args.dir or ROOT / "build/run/logic"
     folder.mkdir(parents=True, exist_ok=True)
 
-    for tool in ("iverilog", "vvp"):
+    for tool in ("iverilog", "vvp") + (("verilator",) if args.simulator == "verilator" else ()):
         if shutil.which(tool) is None:
             print(f"{tool} is missing", file=sys.stderr)
             return 1
@@ -189,7 +191,13 @@ def main(argv=None):
     results, broken = [], []
     try:
         sources = [str(path) for path in RTL + model_files] + [str(ROOT / "tb/logic_tb.sv")]
-        run(["iverilog", "-g2012", "-o", "logic_tb.vvp", "-s", "logic_tb", *sources], folder, "build.log")
+        if args.simulator == "icarus":
+            run(["iverilog", "-g2012", "-o", "logic_tb.vvp", "-s", "logic_tb", *sources], folder, "build.log")
+            simulate = ["vvp", "-n", "logic_tb.vvp"]
+        else:
+            run(["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                 "--top-module", "logic_tb", "-Mdir", "verilator", *sources], folder, "build.log")
+            simulate = [str(folder.resolve() / "verilator/Vlogic_tb")]
         run(["iverilog", "-g2012", "-o", "reset_tb.vvp", "-s", "reset_tb",
              *[str(path) for path in RTL], str(ROOT / "tb/reset_tb.sv")], folder, "build_reset.log")
         reset_unknown = parse_reset(run(["vvp", "-n", "reset_tb.vvp"], folder, "reset.log"))
@@ -207,8 +215,8 @@ def main(argv=None):
             extra = [f"+reach_mv={dac_reach_mv(params):.3f}", f"+settle_near={near}", f"+settle_far={far}"]
             if scenario == "eye_shift":
                 extra.append(f"+expect_code={eye_centre_code(params)}")
-            output = run(["vvp", "-n", "logic_tb.vvp", f"+scenario={scenario}", f"+params={path}", "+seed=1",
-                          *plusargs, *extra], folder, f"{name}.log")
+            output = run([*simulate, f"+scenario={scenario}", f"+params={path}", "+seed=1", *plusargs, *extra],
+                         folder, f"{name}.log")
             for case, passed, reason in parse_cases(output, expected):
                 label = name if len(expected) == 1 else case
                 results.append((label, passed, reason))

@@ -27,7 +27,9 @@ module deskew_search
   logic [LANES-1:0] pass;
   logic [15:0]      pass_map [2][LANES];
   logic [15:0]      best [2];
-  logic             best_valid;
+  logic             best_valid, refining;
+  logic [4:0]       best_threshold;
+  logic [5:0]       ceiling;
   logic [3:0]       result;
 
   assign busy = state != SEARCH_IDLE;
@@ -108,6 +110,9 @@ module deskew_search
       count <= '0;
       pass <= '0;
       best_valid <= 1'b0;
+      refining <= 1'b0;
+      best_threshold <= '0;
+      ceiling <= '0;
       result <= 4'd8;
       failed <= '0;
       for (int s = 0; s < 2; s++) begin
@@ -123,6 +128,8 @@ module deskew_search
         point <= '0;
         count <= '0;
         best_valid <= 1'b0;
+        refining <= 1'b0;
+        ceiling <= 6'd32;
         failed <= '0;
       end else if (stop && busy) begin
         // time-out: the last shared windows stand, or no lane passes
@@ -153,23 +160,39 @@ module deskew_search
             end
           end
 
+        // Thresholds step outwards by DESKEW_THRESHOLD_STEP, and by one code from the last threshold
+        // with shared windows once a step overshoots the eye or the DAC's range.
         SEARCH_JUDGE: begin
           first <= 1'b0;
+          state <= SEARCH_SETTLE;
           if (first) failed <= failed | (no_window & lane_ok) | disjoint;
           if (common[0] == '0 || common[1] == '0) begin
-            state <= SEARCH_IDLE;
-            if (best_valid) result <= 4'(centre_sum >> 2);
-            else failed <= lane_ok;
-          end else if ((common_count[0] <= 5'(DESKEW_FEW_CODES) && common_count[1] <= 5'(DESKEW_FEW_CODES))
-                       || threshold > 5'(31 - DESKEW_THRESHOLD_STEP)) begin
+            ceiling <= 6'(threshold);
+            if (best_valid && 6'(best_threshold) + 6'd1 < 6'(threshold)) begin
+              threshold <= best_threshold + 5'd1;
+              refining <= 1'b1;
+            end else begin
+              state <= SEARCH_IDLE;
+              if (best_valid) result <= 4'(centre_sum >> 2);
+              else failed <= lane_ok;
+            end
+          end else if (common_count[0] <= 5'(DESKEW_FEW_CODES) && common_count[1] <= 5'(DESKEW_FEW_CODES)) begin
             state <= SEARCH_IDLE;
             result <= 4'((7'(span(common[0])) + 7'(span(common[1])) + 7'd2) >> 2);
           end else begin
             best[0] <= common[0];
             best[1] <= common[1];
             best_valid <= 1'b1;
-            threshold <= threshold + 5'(DESKEW_THRESHOLD_STEP);
-            state <= SEARCH_SETTLE;
+            best_threshold <= threshold;
+            if (!refining && 6'(threshold) + 6'(DESKEW_THRESHOLD_STEP) < ceiling)
+              threshold <= threshold + 5'(DESKEW_THRESHOLD_STEP);
+            else if (6'(threshold) + 6'd1 < ceiling) begin
+              threshold <= threshold + 5'd1;
+              refining <= 1'b1;
+            end else begin
+              state <= SEARCH_IDLE;
+              result <= 4'((7'(span(common[0])) + 7'(span(common[1])) + 7'd2) >> 2);
+            end
           end
         end
 

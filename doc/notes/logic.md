@@ -11,8 +11,9 @@ fck312 is stopped, and its asynchronous reset is released at power-up before tha
 
 The host writes MODE on both dies at once. mode_ctrl on each die takes every change through idle:
 EN low for four bus cycles, HALF changed a cycle ahead of EN, EN high, and the divider reset held for
-a settling count (5 far bus cycles, 6 near cycles, so the far divider is free before the forwarded
-clock starts). A set that has not been trained is trained as soon as the clock runs. A trained set is
+the count in SETTLE (5 far bus cycles and 6 near cycles after reset, the 30 ns that the bias may take).
+The host sets SETTLE past the dies' real bias settling, the near die's a cycle past the far die's, so
+the far divider is free before the forwarded clock starts. A set that has not been trained is trained as soon as the clock runs. A trained set is
 loaded from the far die's registers and the near die sends only the wake preamble. The host starts
 with full, idle, half, idle and full, which trains both sets, and reads the far die's failed lanes to
 clear those lanes in the near die's LANE_ENABLE.
@@ -42,7 +43,8 @@ own trim and records for every lane which of the 16 codes pass 8 PRBS7 words wit
 with no passing code, or whose window misses the codes that most lanes pass, fails at the first
 threshold. The threshold then moves outwards in steps of 3 coarse codes until the windows shared by
 the remaining lanes hold at most 5 codes, or one becomes empty, and the code is the mean of the
-centres of the last two shared windows.
+centres of the last two shared windows. When a step leaves no shared window, or would pass the DAC's
+range, the threshold goes back and moves by single codes.
 
 rx_gearbox compares all 16 offsets of a 32-bit window with the preamble at every word and takes a
 slip after two matches at one offset in a row. Its realign flag is set by EN low, without a clock,
@@ -51,8 +53,9 @@ and only a found preamble clears it.
 ## Registers
 
 Both dies have the same map. A write with a reserved value, to a read-only address, or to MODE,
-LANE_ENABLE or CONFIG while a change of mode or a training is under way is refused and sets the
-refused flag.
+LANE_ENABLE, CONFIG or SETTLE while a change of mode or a training is under way is refused and sets
+the refused flag. So is a LANE_ENABLE write that turns a lane on while the die's EN is high, because
+its lane switch would close on the running bias.
 
 | address | name | contents |
 |---|---|---|
@@ -67,11 +70,13 @@ refused flag.
 | 0x09 | TRAININGS | trainings run since reset |
 | 0x0A, 0x0B | REASON_FULL, REASON_HALF | two bits a lane: 1 offset, 2 deskew, 3 alignment |
 | 0x0C, 0x0D | SLIP_LOW, SLIP_HIGH | word slip of lanes 0 to 3 and 4 to 7, four bits each |
+| 0x0E | SETTLE | bus cycles that the divider reset is held after EN rises (1 to 63) |
 | 0x10 to 0x17 | OFFSET | bits 5:0 full-rate code, 13:8 half-rate code (sign bit 5) |
 | 0x18 to 0x1F | ERRORS | words with a PRBS15 error in data |
 
 ## Checks
 
-`make logic` runs the logic bench (tb/run.py) on the model and its typical parameter file, and the
-reset test. `make logic-lint` runs Verilator's lint (-Wall) on both tops, and `make logic-synth`
+`make logic` runs the logic bench (tb/run.py) in Icarus on the model and its typical parameter file,
+and the reset test. `--simulator verilator` builds the same bench in Verilator, and `--standin` swaps
+the model for the testbench's stand-in (Icarus only). `make logic-lint` runs Verilator's lint (-Wall) on both tops, and `make logic-synth`
 synthesises both with Yosys (read_slang) and fails on any latch.

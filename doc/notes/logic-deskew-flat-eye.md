@@ -1,7 +1,9 @@
 # Logic: the deskew search on the model's flat-topped eye
 
-The two eye-shift cases of the logic bench miss on the model at typ (deskew code 8 with the eye
-centre at code 3, code 6 with it at code 14). The search itself runs as designed: every code passes
+The eye-shift cases of the logic bench are decided by noise on the model at typ. With the eye centre
+moved to code 3 the search ends at code 8 in both Icarus and Verilator. With it at code 14 it ends at
+code 13 in Icarus and at code 6 in Verilator, whose random draws differ. The search itself runs as
+designed: every code passes
 at every threshold up to 26 coarse codes (265 mV at the pad), and one step higher the pass maps are
 set by noise and the latch's sensitivity rather than by the sampling instant.
 

@@ -220,8 +220,23 @@ module far_top
   logic             live;
   logic [LANES-1:0] live_failed;
 
+  // A failure counts only once this training has reached it, since the calibration and the search
+  // still hold the last training's results at the start. A lane once gated then stays gated until
+  // EN falls, so no lane switch closes on the running bias.
+  logic [LANES-1:0] offset_done;
+  logic             past_deskew;
+
+  assign past_deskew = phase == PHASE_PREAMBLE || phase == PHASE_DATA;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) offset_done <= '0;
+    else if (start_train) offset_done <= '0;
+    else if (in_offset && body_end)
+      for (int lane = 0; lane < LANES; lane++)
+        if ((phase == PHASE_OFFSET_EVEN) == (lane % 2 == 0)) offset_done[lane] <= 1'b1;
+
   assign live = training && phase != PHASE_DATA;
-  assign live_failed = offset_failed | (phase == PHASE_DESKEW ? '0 : deskew_failed) | align_failed;
+  assign live_failed = (offset_failed & offset_done) | (past_deskew ? deskew_failed : '0) | align_failed;
 
   always_comb begin
     deskew_code = deskew_set[far_half];

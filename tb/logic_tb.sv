@@ -357,6 +357,24 @@ module logic_tb;
     last_edge = $realtime;
   end
 
+  // a lane switch must never close while its die's EN is high
+  integer     gate_rises = 0;
+  logic [7:0] near_gate_last = '0, far_gate_last = '0;
+
+  always @(near_lane_en) begin
+    if (near_en === 1'b1 && (near_lane_en & ~near_gate_last) != 0) gate_rises++;
+    near_gate_last = near_lane_en;
+  end
+
+  always @(far_lane_en) begin
+    if (far_en === 1'b1 && (far_lane_en & ~far_gate_last) != 0) gate_rises++;
+    far_gate_last = far_lane_en;
+  end
+
+  function automatic string gate_result();
+    return gate_rises == 0 ? "" : $sformatf("%0d lane switches closed with EN high; ", gate_rises);
+  endfunction
+
   // rx_gearbox alone, fed the preamble and data at every slip
   logic        unit_clk = 1'b0, unit_rst_n = 1'b1, unit_en = 1'b1, unit_word_en = 1'b0;
   logic [7:0]  unit_byte = '0;
@@ -583,6 +601,8 @@ module logic_tb;
 
         every_slip(reason);
         report("word_order_every_slip", reason);
+
+        report("lane_switch_interlock", gate_result());
     end else if (scenario == "failed_lane") begin
         // the model closes one lane's eye: calibration passes on BAL, the deskew finds no window
         int lane;
@@ -597,7 +617,7 @@ module logic_tb;
         if (far_lane_en[lane] || near_lane_en[lane]) reason = {reason, "failed lane not gated; "};
         check_start(8'hFF & ~8'(1 << lane));
         words(256);
-        reason = {reason, check_result(200)};
+        reason = {reason, check_result(200), gate_result()};
         report(scenario, reason);
     end else if (scenario == "offset_unreachable") begin
         // Lanes whose drawn offset lies well beyond the DAC's reach must fail calibration, those well
@@ -626,7 +646,7 @@ module logic_tb;
             reason = {reason, $sformatf("lane %0d reason %0d, not %0d; ", lane, data[2*lane +: 2], FAIL_OFFSET)};
         check_start(8'hFF & ~failed_lanes);
         words(256);
-        reason = {reason, check_result(200)};
+        reason = {reason, check_result(200), gate_result()};
         report(scenario, reason);
     end else if (scenario == "clock_held_off") begin
         // the far die is ready long before the near die sends a clock
@@ -642,7 +662,7 @@ module logic_tb;
         if (data != 0) reason = {reason, $sformatf("lanes %b failed; ", data[7:0])};
         check_start(8'hFF);
         words(256);
-        reason = {reason, check_result(200)};
+        reason = {reason, check_result(200), gate_result()};
         report(scenario, reason);
     end else if (scenario == "eye_shift" || scenario == "far_delay") begin
         start_up(1'b0, reason);
@@ -654,7 +674,7 @@ module logic_tb;
           reason = {reason, $sformatf("deskew code %0d, centre at %0d; ", data[3:0], expect_code)};
         check_start(8'hFF);
         words(256);
-        reason = {reason, check_result(200)};
+        reason = {reason, check_result(200), gate_result()};
         report(scenario, reason);
     end else $display("no scenario %s", scenario);
 

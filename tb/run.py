@@ -26,7 +26,8 @@ RESET_LINE = re.compile(r"^reset_unknown_outputs = (\d+)$")
 RUNS = [
     ("main", "main", [], None, [
         "cold_training", "calibration_clock", "register_refusal", "idle_wake", "half_speed",
-        "neighbours_stop_start", "random_mode_switches", "realign_random_phase", "word_order_every_slip"]),
+        "neighbours_stop_start", "random_mode_switches", "realign_random_phase", "word_order_every_slip",
+        "lane_switch_interlock"]),
     ("failed_lane", "failed_lane", ["+close_eye=3", "+failed=3"], None, ["failed_lane"]),
     ("offset_unreachable", "offset_unreachable", [], lambda params: {
         "offset_sigma_mv": 60.0 - params["offset_sigma_mv"][0]}, ["offset_unreachable"]),

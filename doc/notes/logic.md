@@ -18,6 +18,10 @@ loaded from the far die's registers and the near die sends only the wake preambl
 with full, idle, half, idle and full, which trains both sets, and reads the far die's failed lanes to
 clear those lanes in the near die's LANE_ENABLE.
 
+A lane switch only opens while its die runs. The far die gates a lane as soon as it fails in a
+training and keeps it gated until EN falls, and every lane of a set comes up with EN. A lane switch
+that closed on the running bias would dip it for every other lane.
+
 ## Training schedule
 
 Both dies run the same schedule from the start of their own word clock. Each phase opens and closes

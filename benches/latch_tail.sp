@@ -4,6 +4,8 @@ latch tail current at the clock crossing
 .include $ROOT/cells/mcml_ckbuf.spice
 
 vsup VDD 0 {vdd}
+vbufs VDD VDD_BUF 0
+vlats VDD VDD_LAT 0
 ven EN 0 {vdd}
 vhalf HALF 0 0
 
@@ -28,8 +30,8 @@ vdn dn_src 0 pulse({vdd} {vdd-0.55} 580p 40p 40p 760p 1600p)
 rdp dp_src D_P 50
 rdn dn_src D_N 50
 
-xbuf A_P A_N CK_P CK_N HALF VBN VDD 0 mcml_ckbuf
-xlat D_P D_N CK_P CK_N Q_P Q_N HALF VBN VDD 0 mcml_latch
+xbuf A_P A_N CK_P CK_N HALF VBN VDD_BUF 0 mcml_ckbuf
+xlat D_P D_N CK_P CK_N Q_P Q_N HALF VBN VDD_LAT 0 mcml_latch
 xload Q_P Q_N CK_N CK_P S_P S_N HALF VBN VDD 0 mcml_latch
 xload2 S_P S_N CK_P CK_N T_P T_N HALF VBN VDD 0 mcml_latch
 cwp Q_P 0 5f $ wire estimate
@@ -41,7 +43,7 @@ cselp CK_P 0 45f $ selector clock gate and wire, estimate
 cseln CK_N 0 45f $ selector clock gate and wire, estimate
 
 .control
-save v(CK_P) v(CK_N) v(Q_P) v(Q_N) v(D_P) v(D_N) v(xlat.tt) v(S_P) v(S_N) @n.xlat.xt.nsg13_lv_nmos[ids]
+save i(vbufs) i(vlats) v(CK_P) v(CK_N) v(Q_P) v(Q_N) v(D_P) v(D_N) v(xlat.tt) v(S_P) v(S_N) @n.xlat.xt.nsg13_lv_nmos[ids]
 tran 1p 12n
 let itail = @n.xlat.xt.nsg13_lv_nmos[ids]
 let ck = v(CK_P) - v(CK_N)
@@ -67,6 +69,10 @@ meas tran ck_high max v(CK_P) from=8n to=12n
 meas tran ck_low min v(CK_P) from=8n to=12n
 meas tran q_swing pp v(Q_P) from=8n to=12n
 meas tran itail_avg avg itail from=8n to=12n
+meas tran ibuf avg i(vbufs) from=8n to=12n
+meas tran ilat avg i(vlats) from=8n to=12n
+let ckbuf_ma = 1000*ibuf
+let latch_ma = 1000*ilat
 let ddata = v(D_P) - v(D_N)
 let lowest_data = 10
 let k = 10
@@ -85,6 +91,8 @@ echo "clock_amplitude_v = $&ck_amp"
 echo "tail_share = $&worst"
 echo "tail_top_v = $&lowest"
 echo "tail_top_data_v = $&lowest_data"
+echo "ckbuf_ma = $&ckbuf_ma"
+echo "latch_ma = $&latch_ma"
 wrdata latch_tail.txt v(CK_P) v(CK_N) v(Q_P) v(Q_N) v(xlat.tt) itail v(S_P) v(S_N)
 .endc
 .end

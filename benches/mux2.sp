@@ -6,6 +6,7 @@ rank-2 mcml_mux2 at 2.5 Gb/s
 .include $ROOT/cells/cml_predrv.spice
 
 vsup VDD 0 {vdd}
+vdut VDD VDD_DUT 0
 ven EN 0 {vdd}
 vhalf HALF 0 0
 vbal BAL 0 0
@@ -91,7 +92,7 @@ rd1n d1n_src D1_N 50
 rd2p d2p_src D2_P 50
 rd2n d2n_src D2_N 50
 
-xdut D1_P D1_N D2_P D2_N CK_P CK_N Y_P Y_N HALF VBN VDD 0 mcml_mux2
+xdut D1_P D1_N D2_P D2_N CK_P CK_N Y_P Y_N HALF VBN VDD_DUT 0 mcml_mux2
 
 * predriver load
 cwyp Y_P 0 10f $ wire estimate
@@ -101,13 +102,15 @@ cdrvp P_P 0 40f $ driver input pair, estimate
 cdrvn P_N 0 40f $ driver input pair, estimate
 
 .control
-save v(Y_P) v(Y_N) v(CK_P) v(CK_N) v(D1_P) v(D1_N) v(D2_P) v(D2_N) v(VBN) v(xdut.ckp) v(xdut.ckn) v(xdut.q1_p) v(xdut.q1_n) v(xdut.q2_p) v(xdut.q2_n) v(xdut.st)
+save i(vdut) v(Y_P) v(Y_N) v(CK_P) v(CK_N) v(D1_P) v(D1_N) v(D2_P) v(D2_N) v(VBN) v(xdut.ckp) v(xdut.ckn) v(xdut.q1_p) v(xdut.q1_n) v(xdut.q2_p) v(xdut.q2_n) v(xdut.st)
 tran 10p 65n
 let ydiff = v(Y_P) - v(Y_N)
 meas tran y_high max v(Y_P) from=5n to=65n
 meas tran y_low min v(Y_P) from=5n to=65n
 meas tran swing_diff_pp pp ydiff from=5n to=65n
 meas tran vbn_v avg v(VBN) from=5n to=65n
+meas tran idut avg i(vdut) from=5n to=65n
+let mux2_ma = 1000*idut
 let ckin = v(xdut.ckp) - v(xdut.ckn)
 let lowest = 10
 let k = 40
@@ -124,6 +127,7 @@ echo "bit0_ps = 600"
 echo "ui_ps = 400"
 echo "output_swing_vppd = $&swing_diff_pp"
 echo "sel_tail_top_v = $&lowest"
+echo "mux2_ma = $&mux2_ma"
 set wr_singlescale
 set wr_vecnames
 wrdata mux2_out.txt ydiff

@@ -1,7 +1,7 @@
-.subckt demux12 D_P D_N CK_P CK_N QE_P QE_N QO_P QO_N HALF VBN VDD VSS
+.subckt demux12 D_P D_N CK_P CK_N QE_P QE_N QO_P QO_N HALF VBN VDD VSS params: ckunits=16
 
 * clock level shift
-Xckbuf CK_P CK_N ckp ckn HALF VBN VDD VSS mcml_ckbuf
+Xckbuf CK_P CK_N ckp ckn HALF VBN VDD VSS mcml_ckbuf units={ckunits}
 
 * even bit, captured at CK rising
 Xmaster_e D_P D_N ckn ckp me_p me_n HALF VBN VDD VSS mcml_latch

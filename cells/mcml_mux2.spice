@@ -1,7 +1,7 @@
-.subckt mcml_mux2 D1_P D1_N D2_P D2_N CK_P CK_N Y_P Y_N HALF VBN VDD VSS
+.subckt mcml_mux2 D1_P D1_N D2_P D2_N CK_P CK_N Y_P Y_N HALF VBN VDD VSS params: ckunits=16
 
 * local clock
-xckbuf CK_P CK_N ckp ckn HALF VBN VDD VSS mcml_ckbuf
+xckbuf CK_P CK_N ckp ckn HALF VBN VDD VSS mcml_ckbuf units={ckunits}
 cwckp ckp VSS 8f $ wire estimate, clock spine over four stacks
 cwckn ckn VSS 8f $ wire estimate, clock spine over four stacks
 
@@ -17,12 +17,12 @@ cwq2p q2_p VSS 3f $ wire estimate
 cwq2n q2_n VSS 3f $ wire estimate
 
 * selector loads
-xrsp VDD midp VSS rsil w=0.5u l=54.5u $ 753 ohm, bypassed unless HALF = 1, then the load is 1376 ohm
-xrsn VDD midn VSS rsil w=0.5u l=54.5u $ same as xrsp
-xrmp midp Y_P VSS rsil w=0.5u l=45u $ 623 ohm, with the bypass about 688 ohm = 11k/16
-xrmn midn Y_N VSS rsil w=0.5u l=45u $ same as xrmp
-xbyp VDD HALF midp VDD sg13_lv_pmos w=32u l=0.13u ng=8 $ about 65 ohm, a tenth of the load
-xbyn VDD HALF midn VDD sg13_lv_pmos w=32u l=0.13u ng=8 $ same as xbyp
+xrsp VDD midp VSS rsil w=0.5u l=73.2u $ 1003 ohm, bypassed unless HALF = 1, then the load is 1833 ohm
+xrsn VDD midn VSS rsil w=0.5u l=73.2u $ same as xrsp
+xrmp midp Y_P VSS rsil w=0.5u l=60.3u $ 830 ohm, with the bypass about 917 ohm = 11k/12
+xrmn midn Y_N VSS rsil w=0.5u l=60.3u $ same as xrmp
+xbyp VDD HALF midp VDD sg13_lv_pmos w=24u l=0.13u ng=6 $ about 87 ohm, a tenth of the load
+xbyn VDD HALF midn VDD sg13_lv_pmos w=24u l=0.13u ng=6 $ same as xbyp
 
 * selector, D1 in the high half
 xap Y_N q1_p sa VSS sg13_lv_nmos w=16u l=0.13u ng=4 $ inputs settle before their clock, so no headroom case at the data crossing
@@ -32,8 +32,8 @@ xbn Y_P q2_n sb VSS sg13_lv_nmos w=16u l=0.13u ng=4 $ same as xap
 xca sa ckp st VSS sg13_lv_nmos w=40u l=0.13u ng=10 $ about 11 uA/um at the clock crossing at slow_cold
 xcb sb ckn st VSS sg13_lv_nmos w=40u l=0.13u ng=10 $ same as xca
 
-* selector tail, 16 units
-xt st gt VSS VSS sg13_lv_nmos w=4u l=0.5u m=16 $ unit device
+* selector tail, 12 units
+xt st gt VSS VSS sg13_lv_nmos w=4u l=0.5u m=12 $ 0.6 mA, the output still settles within a third of a UI into the predriver
 
 * local gate filter
 xrg VBN gt VSS rsil w=0.5u l=73u $ 1 kohm

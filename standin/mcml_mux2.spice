@@ -1,4 +1,4 @@
-.subckt mcml_mux2 D1_P D1_N D2_P D2_N CK_P CK_N Y_P Y_N HALF VBN VDD VSS
+.subckt mcml_mux2 D1_P D1_N D2_P D2_N CK_P CK_N Y_P Y_N HALF VBN VDD VSS params: ckunits=16
 xmaster1 D1_P D1_N CK_N CK_P m1_p m1_n VDD VSS sb_latch
 xmaster2 D2_P D2_N CK_N CK_P m2_p m2_n VDD VSS sb_latch
 xslave2 m2_p m2_n CK_P CK_N s2_p s2_n VDD VSS sb_latch

@@ -5,7 +5,8 @@ gate are weak: the NMOS has little overdrive above its raised threshold and the 
 at VSS, sees only VBN as its gate-source voltage. A review sweep gave 30 to 70 kohm times um for the
 pass gate between 0.5 and 0.65 V. A lane's branch carries about 11 pF (340 units and the local
 filters of three mux2 cells, the predriver and the driver), so a small gate would need tens of ns to
-follow VBN. Each switch device is 64 um wide, and the branch then settles with the die's VBN
+follow VBN. With 64 um devices the branch settled 8 ns after the die's VBN at slow_cold, so each
+switch device is now 128 um wide, and the branch settles within 3.6 ns of the die's VBN
 (benches/bias.sp, settle_lane_ns).
 
 The cell has no VDD, so its inverter runs from VBNI. With EN low its output sits at VBNI, which is

@@ -16,6 +16,9 @@ clock trees with their leaf loads: skew, slew and the Q branch against the I tre
 
 vsup VDD 0 {vdd}
 vload VDDL 0 {vdd}
+vscki VDD VDD_CKI 0
+vsitree VDD VDD_ITREE 0
+vsqbr VDD VDD_QBR 0
 ven EN 0 {vdd}
 vhalf HALF 0 {half}
 .param half=0
@@ -41,13 +44,13 @@ rip ip CKI_P 50
 rin in CKI_N 50
 rqp qp CKQ_P 50
 rqn qn CKQ_N 50
-xcki CKI_P CKI_N ci_p ci_n VBN VDD 0 clk_rx_in
+xcki CKI_P CKI_N ci_p ci_n VBN VDD_CKI 0 clk_rx_in
 xckr CKI_P CKI_N cr_p cr_n VBNF VDD 0 clk_rx_in
 xckq CKQ_P CKQ_N cq_p cq_n VBN VDD 0 clk_rx_in
 
 * near die I tree, lane 0 a real rank-2 cell, the divider on its own leaf
 xitree ci_p ci_n i0_p i0_n i1_p i1_n i2_p i2_n i3_p i3_n i4_p i4_n i5_p i5_n i6_p i6_n i7_p i7_n
-+ idiv_p idiv_n HALF VBN VDD 0 tx_itree
++ idiv_p idiv_n HALF VBN VDD_ITREE 0 tx_itree
 xrank2 VDD 0 0 VDD i0_p i0_n r2_p r2_n HALF VBN VDDL 0 mcml_mux2
 xli1 i1_p i1_n li1_p li1_n HALF VBN VDDL 0 mcml_ckbuf
 xli2 i2_p i2_n li2_p li2_n HALF VBN VDDL 0 mcml_ckbuf
@@ -60,14 +63,14 @@ xdivn idiv_p idiv_n c625_p c625_n c625q_p c625q_n RST HALF VBN VDD 0 mcml_div2
 xc625qload c625q_p c625q_n nqa nqb EN VDDL 0 cml2cmos
 
 * Q branch and the replica cell
-xqbranch cq_p cq_n q_p q_n HALF VBN VDD 0 tx_qbranch
+xqbranch cq_p cq_n q_p q_n HALF VBN VDD_QBR 0 tx_qbranch
 xreplica VDD 0 0 VDD q_p q_n rp_p rp_n HALF VBN VDDL 0 mcml_mux2
 
-* CK625 tree, lane 0 two real rank-1 cells
+* CK625 tree in CML, lane 0 two real rank-1 cells
 xk625 c625_p c625_n
 + k0a_p k0a_n k0b_p k0b_n k1a_p k1a_n k1b_p k1b_n k2a_p k2a_n k2b_p k2b_n k3a_p k3a_n k3b_p k3b_n
 + k4a_p k4a_n k4b_p k4b_n k5a_p k5a_n k5b_p k5b_n k6a_p k6a_n k6b_p k6b_n k7a_p k7a_n k7b_p k7b_n
-+ kw_p kw_n EN VDD 0 tx_ck625tree
++ kw_p kw_n HALF VBN VDD 0 tx_ck625tree
 xrank1a VDD 0 0 VDD k0a_p k0a_n r1a_p r1a_n HALF VBN VDDL 0 mcml_mux2
 xrank1b VDD 0 0 VDD k0b_p k0b_n r1b_p r1b_n HALF VBN VDDL 0 mcml_mux2
 xlk1a k1a_p k1a_n lk1a_p lk1a_n HALF VBN VDDL 0 mcml_ckbuf
@@ -84,7 +87,8 @@ xlk6a k6a_p k6a_n lk6a_p lk6a_n HALF VBN VDDL 0 mcml_ckbuf
 xlk6b k6b_p k6b_n lk6b_p lk6b_n HALF VBN VDDL 0 mcml_ckbuf
 xlk7a k7a_p k7a_n lk7a_p lk7a_n HALF VBN VDDL 0 mcml_ckbuf
 xlk7b k7b_p k7b_n lk7b_p lk7b_n HALF VBN VDDL 0 mcml_ckbuf
-xword312 ck312 ck312b kw_n ck312b RSTB VDDL 0 sg13g2_dfrbp_1
+xconvw kw_p kw_n ck625w ck625wb EN VDDL 0 cml2cmos
+xword312 ck312 ck312b ck625w ck312b RSTB VDDL 0 sg13g2_dfrbp_1
 
 * far die CK1250r tree, fed here from a clock input cell in place of the deskew, lane 0 a real demux12
 xrtree cr_p cr_n e0_p e0_n e1_p e1_n e2_p e2_n e3_p e3_n e4_p e4_n e5_p e5_n e6_p e6_n e7_p e7_n
@@ -179,8 +183,10 @@ meas tran e7hi max ve7 from=2.4n to=4.6n
 meas tran e7a when ve7=-0.6*e7hi rise=1 from=2.4n
 meas tran e7b when ve7=0.6*e7hi rise=1 from=e7a
 let rx1250_slew_ps = (e7b-e7a)*1e12
-meas tran k7a when v(k7b_p)=0.2*vdd rise=1 from=2.2n
-meas tran k7b when v(k7b_p)=0.8*vdd rise=1 from=k7a
+let vk7 = v(k7b_p)-v(k7b_n)
+meas tran k7hi max vk7 from=2.2n to=4.6n
+meas tran k7a when vk7=-0.6*k7hi rise=1 from=2.2n
+meas tran k7b when vk7=0.6*k7hi rise=1 from=k7a
 let ck625_slew_ps = (k7b-k7a)*1e12
 meas tran a7a when v(a7_p)=0.2*vdd rise=1 from=2.2n
 meas tran a7b when v(a7_p)=0.8*vdd rise=1 from=a7a
@@ -199,6 +205,12 @@ let slew_ps = max(max(itree_slew_ps, rx1250_slew_ps), max(ck625_slew_ps, rx625_s
 
 meas tran isup avg i(vsup) from=2.4n to=4.6n
 let idd_ma = -isup*1e3
+meas tran icki avg i(vscki) from=2.4n to=4.6n
+meas tran iitree avg i(vsitree) from=2.4n to=4.6n
+meas tran iqbr avg i(vsqbr) from=2.4n to=4.6n
+let clk_rx_in_ma = icki*1e3
+let itree_ma = iitree*1e3
+let qbranch_ma = iqbr*1e3
 
 echo "itree_skew_ps = $&itree_skew_ps"
 echo "itree_slew_ps = $&itree_slew_ps"
@@ -214,5 +226,8 @@ echo "rx625_slew_ps = $&rx625_slew_ps"
 echo "skew_ps = $&skew_ps"
 echo "slew_ps = $&slew_ps"
 echo "idd_ma = $&idd_ma"
+echo "clk_rx_in_ma = $&clk_rx_in_ma"
+echo "itree_ma = $&itree_ma"
+echo "qbranch_ma = $&qbranch_ma"
 .endc
 .end

@@ -23,10 +23,10 @@ xin1n a_p gn s1 VSS sg13_lv_nmos w=16u l=0.13u ng=4 $ wide for gain on a 400 mVp
 xtail1 s1 vbt VSS VSS sg13_lv_nmos w=4u l=0.5u m=8 $ eight tail units
 
 * output stage
-xload2p VDD Y_N VSS rsil w=0.5u l=67.2u $ 917 ohm, 0.55 V at twelve units
-xload2n VDD Y_P VSS rsil w=0.5u l=67.2u $ 917 ohm, 0.55 V at twelve units
+xload2p VDD Y_N VSS rsil w=0.5u l=100.8u $ 1375 ohm, 0.55 V at eight units
+xload2n VDD Y_P VSS rsil w=0.5u l=100.8u $ 1375 ohm, 0.55 V at eight units
 xin2p Y_N a_p s2 VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ switches fully on 0.55 V
 xin2n Y_P a_n s2 VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ switches fully on 0.55 V
-xtail2 s2 vbt VSS VSS sg13_lv_nmos w=4u l=0.5u m=12 $ twelve tail units drive the tree root
+xtail2 s2 vbt VSS VSS sg13_lv_nmos w=4u l=0.5u m=8 $ eight tail units drive the 16-unit tree root
 
 .ends clk_rx_in

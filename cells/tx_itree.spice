@@ -17,11 +17,11 @@ xrg VBN gtail VSS rsil w=0.5u l=73u $ 1 kohm
 xcg gtail VSS cap_cmim w=16u l=16u $ 0.4 pF holds the line against kicks from every tail in the tree
 
 * root at the middle of the slice
-xroot CK_P CK_N root_p root_n gtail HALF VDD VSS stage units=24
+xroot CK_P CK_N root_p root_n gtail HALF VDD VSS stage units=16
 
 * branches
-xleft lin_p lin_n left_p left_n gtail HALF VDD VSS stage units=24
-xright rin_p rin_n right_p right_n gtail HALF VDD VSS stage units=24
+xleft lin_p lin_n left_p left_n gtail HALF VDD VSS stage units=16
+xright rin_p rin_n right_p right_n gtail HALF VDD VSS stage units=16
 
 * wire
 rw0 root_p lin_p 12 $ wire estimate, 120 um

@@ -17,18 +17,18 @@ xrg VBN gtail VSS rsil w=0.5u l=73u $ 1 kohm
 xcg gtail VSS cap_cmim w=16u l=16u $ 0.4 pF holds the line against kicks from every tail in the tree
 
 * root and branch, as on the I tree
-xroot CK_P CK_N root_p root_n gtail HALF VDD VSS stage units=24
-xbranch bin_p bin_n branch_p branch_n gtail HALF VDD VSS stage units=24
+xroot CK_P CK_N root_p root_n gtail HALF VDD VSS stage units=16
+xbranch bin_p bin_n branch_p branch_n gtail HALF VDD VSS stage units=16
 
 * The loads that the I tree has and this branch lacks (its second branch, the divider and three
 * lanes) are NMOS gate capacitors of the same input capacitance. Gate oxide tracks the real
 * inputs over corners, where cmim dummies left the branch 8 ps late at slow.
-xdbranchp VSS dbranch_p VSS VSS sg13_lv_nmos w=26u l=0.13u ng=6 $ as the input of a 24-unit stage
+xdbranchp VSS dbranch_p VSS VSS sg13_lv_nmos w=17.5u l=0.13u ng=4 $ as the input of a 16-unit stage
 xddivp VSS ddiv_p VSS VSS sg13_lv_nmos w=11.5u l=0.13u ng=3 $ as the input of mcml_ckbuf
 xdlane1p VSS dlane1_p VSS VSS sg13_lv_nmos w=11.5u l=0.13u ng=3 $ same as xddivp
 xdlane2p VSS dlane2_p VSS VSS sg13_lv_nmos w=11.5u l=0.13u ng=3 $ same as xddivp
 xdlane3p VSS dlane3_p VSS VSS sg13_lv_nmos w=11.5u l=0.13u ng=3 $ same as xddivp
-xdbranchn VSS dbranch_n VSS VSS sg13_lv_nmos w=26u l=0.13u ng=6 $ same as xdbranchp
+xdbranchn VSS dbranch_n VSS VSS sg13_lv_nmos w=17.5u l=0.13u ng=4 $ same as xdbranchp
 xddivn VSS ddiv_n VSS VSS sg13_lv_nmos w=11.5u l=0.13u ng=3 $ same as xddivp
 xdlane1n VSS dlane1_n VSS VSS sg13_lv_nmos w=11.5u l=0.13u ng=3 $ same as xddivp
 xdlane2n VSS dlane2_n VSS VSS sg13_lv_nmos w=11.5u l=0.13u ng=3 $ same as xddivp

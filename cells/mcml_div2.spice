@@ -1,7 +1,7 @@
 .subckt mcml_div2 CK_P CK_N QA_P QA_N QB_P QB_N RST HALF VBN VDD VSS
 
-* clock level shift, half the size of a 2:1 cell's for half its load
-xckbuf CK_P CK_N ckp ckn HALF VBN VDD VSS mcml_ckbuf units=8
+* clock level shift, smaller than a 2:1 cell's for half its load; 8 units failed to divide at fast_hot
+xckbuf CK_P CK_N ckp ckn HALF VBN VDD VSS mcml_ckbuf units=12
 
 * latch pair, one inversion in the loop
 xla QB_N QB_P ckp ckn QA_P QA_N HALF VBN VDD VSS mcml_latch

@@ -7,7 +7,7 @@ loads as follows, each with the bench that checks it at every corner.
 | change | saved at typ, mA | check |
 |---|---|---|
 | mcml_ckbuf 24 to 16 units, clock common mode raised (mcml_ckbuf-sizing.md) | 0.39 a cell, seven cells | benches/latch_tail.sp, benches/mux2.sp, benches/mux2half.sp |
-| mcml_div2's clock buffer at 8 units, two dividers | 0.78 a divider | benches/div2.sp |
+| mcml_div2's clock buffer at 12 units, two dividers (8 units failed to divide at fast_hot) | 0.57 a divider | benches/div2.sp |
 | mcml_mux2 selector 16 to 12 units | 0.17 a cell, four cells | benches/mux2.sp, benches/mux2half.sp |
 | tx_itree and tx_qbranch stages 24 to 16 units | 2.15 | benches/clktree.sp |
 | clk_rx_in output stage 12 to 8 units, two inputs | 0.20 an input | benches/clktree.sp |

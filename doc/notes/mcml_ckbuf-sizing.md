@@ -12,6 +12,7 @@ the tail top at the data crossing rises as well (0.216 V against 0.198 V). This 
 common mode above the 0.70 to 0.75 V planned. 8 units at 625 MHz gave 85.0 %, so every 2:1 and
 demux12 cell keeps 16 units whatever its rate.
 
-mcml_div2 drives two latches, half the load of a 2:1 cell, so its buffer has 8 units. The selector of
+mcml_div2 drives two latches, half the load of a 2:1 cell, so its buffer has 12 units (with 8 the
+divider stopped dividing at fast_hot in benches/div2.sp). The selector of
 mcml_mux2 went from 16 to 12 units (917 ohm loads), and its eye at 2.5 Gb/s into the predriver stayed
 between 0.97 and 1.10 V over the five corners (benches/mux2.sp).

@@ -5,24 +5,24 @@
 * charge from the bias line.
 XMbap BALB BAL VDD VDD sg13_lv_pmos w=2u l=0.13u $ drives the switch gate in about 50 ps
 XMban BALB BAL VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives the switch gate in about 50 ps
-XMsw COM BALB TOP VSS sg13_lv_nmos w=64u l=0.13u ng=16 $ about 10 ohm, 16 mV at 1.6 mA
+XMsw COM BALB TOP VSS sg13_lv_nmos w=64u l=0.13u ng=16 $ about 10 ohm, 12 mV at 1.2 mA
 
 * loads
-* The bypassed segment is lengthened and the other shortened by the bypass resistance, to keep 344 ohm
-* with the bypass on and 688 ohm with it open.
-XRtp VDD MIDP VSS rsil w=2u l=116u $ 406 ohm, 0.8 mA/um at 1.6 mA
-XRtn VDD MIDN VSS rsil w=2u l=116u $ 406 ohm, 0.8 mA/um at 1.6 mA
-XRbp MIDP Y_P VSS rsil w=2u l=80.6u $ 282 ohm
-XRbn MIDN Y_N VSS rsil w=2u l=80.6u $ 282 ohm
-XMbyp MIDP HALF VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8 $ about 62 ohm on
-XMbyn MIDN HALF VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8 $ about 62 ohm on
+* The bypassed segment is lengthened and the other shortened by the bypass resistance, to keep 458 ohm
+* with the bypass on and 917 ohm with it open.
+XRtp VDD MIDP VSS rsil w=2u l=155u $ 542 ohm, 0.6 mA/um at 1.2 mA
+XRtn VDD MIDN VSS rsil w=2u l=155u $ 542 ohm, 0.6 mA/um at 1.2 mA
+XRbp MIDP Y_P VSS rsil w=2u l=107u $ 375 ohm
+XRbn MIDN Y_N VSS rsil w=2u l=107u $ 375 ohm
+XMbyp MIDP HALF VDD VDD sg13_lv_pmos w=24u l=0.13u ng=6 $ about 83 ohm on
+XMbyn MIDN HALF VDD VDD sg13_lv_pmos w=24u l=0.13u ng=6 $ about 83 ohm on
 
 * input pair
 XMinp Y_N A_P COM VSS sg13_lv_nmos w=24u l=0.13u ng=6 $ 2 mA with the tail above 0.25 V, slow_cold
 XMinn Y_P A_N COM VSS sg13_lv_nmos w=24u l=0.13u ng=6 $ 2 mA with the tail above 0.25 V, slow_cold
 
-* tail, 32 units
-XMt TOP TAIL VSS VSS sg13_lv_nmos w=4u l=0.5u m=32 $ 1.6 mA, 0.8 mA at HALF = 1
+* tail, 24 units
+XMt TOP TAIL VSS VSS sg13_lv_nmos w=4u l=0.5u m=24 $ 1.2 mA, 0.6 mA at HALF = 1
 
 * Filter the tail gate locally. Without it the predriver and driver close a common-mode loop
 * through VBN that oscillated near 260 MHz at slow_cold.

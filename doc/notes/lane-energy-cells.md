@@ -11,10 +11,11 @@ loads as follows, each with the bench that checks it at every corner.
 | mcml_mux2 selector 16 to 12 units | 0.17 a cell, four cells | benches/mux2.sp, benches/mux2half.sp |
 | tx_itree and tx_qbranch stages 24 to 16 units | 2.15 | benches/clktree.sp |
 | clk_rx_in output stage 12 to 8 units, two inputs | 0.20 an input | benches/clktree.sp |
-| cml_predrv 40 to 32 units, two predrivers | 0.38 a predriver | benches/driver.sp |
+| cml_predrv 40 to 24 units, two predrivers | 0.77 a predriver | benches/driver.sp |
 | cml_driver 108 to 100 units, two drivers | 0.41 a driver | benches/driver.sp |
 
 The bias block went the other way, from 0.44 to 0.77 mA a die, for its settling (bias-wake.md).
 The tree stages' 20-80 % slew at the farthest leaf rose from 111 to 148 ps at typ and from 151 to
-192 ps at slow, and the Q branch still follows the I tree within 3.2 ps. The driver's swing at slow
-fell from 611 to 577 mVppd.
+192 ps at slow, and the Q branch still follows the I tree within 3.4 ps. The driver's swing at slow
+fell from 611 to 580 mVppd, and the predriver's cut alone cost nothing there (577 mVppd with 32
+units, 580 with 24).

@@ -57,10 +57,19 @@ xmxdp op on VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ weak, only aligns the two cha
 xmxdn op on VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ weak, only aligns the two chains
 
 * output drivers
-xmdnp Y_N op VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2  $ drives the tree input and wire
-xmdnn Y_N op VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ drives the tree input and wire
-xmdpp Y_P on VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2  $ drives the tree input and wire
-xmdpn Y_P on VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ drives the tree input and wire
+xmdnp dn op VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2  $ drives the level shifter and wire
+xmdnn dn op VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ drives the level shifter and wire
+xmdpp dp on VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2  $ drives the level shifter and wire
+xmdpn dp on VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ drives the level shifter and wire
+
+* cml output level
+* A rail-to-rail input would starve the tree root's tail through the middle of each edge, so each
+* output is a divider from VDD that maps the rails to the cml levels (VDD and VDD - 0.55 V).
+xrsp dp Y_P VSS rppd w=0.5u l=4.2u  $ series leg, the divider ratio sets the swing
+xrsn dn Y_N VSS rppd w=0.5u l=4.2u  $ same as xrsp
+xrpp top Y_P VSS rppd w=0.5u l=3.2u  $ top leg
+xrpn top Y_N VSS rppd w=0.5u l=3.2u  $ same as xrpp
+xtop top enb VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2  $ cuts the divider current in idle, a 20 mV drop in use
 
 * idle levels
 xparkap ap enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ keeps the fast inverters out of crowbar

@@ -1,6 +1,6 @@
-.subckt rx_ck1250tree CK_P CK_N L0_P L0_N L1_P L1_N L2_P L2_N L3_P L3_N L4_P L4_N L5_P L5_N L6_P L6_N L7_P L7_N DIV_P DIV_N EN HALF VBN VDD VSS
+.subckt rx_ck1250tree CK_P CK_N L0_P L0_N L1_P L1_N L2_P L2_N L3_P L3_N L4_P L4_N L5_P L5_N L6_P L6_N L7_P L7_N DIV_P DIV_N HALF VBN VDD VSS
 
-.subckt stage A_P A_N Y_P Y_N GFULL GHALF HALF VDD VSS params: units=24
+.subckt stage A_P A_N Y_P Y_N GATE HALF VDD VSS params: units=24
 xsegp VDD midp VSS rsil w=0.5u l={(12400/units-18)/13.46*1e-6} $ opened by HALF = 1 to double the load
 xsegn VDD midn VSS rsil w=0.5u l={(12400/units-18)/13.46*1e-6} $ same as xsegp
 xbyp VDD HALF midp VDD sg13_lv_pmos w={1.5e-6*units} l=0.13u ng={units/4} $ on-resistance about 1400/units ohm, taken off xloadp
@@ -9,34 +9,19 @@ xloadp midp Y_N VSS rsil w=0.5u l={(9600/units-18)/13.46*1e-6} $ with the bypass
 xloadn midn Y_P VSS rsil w=0.5u l={(9600/units-18)/13.46*1e-6} $ same as xloadp
 xinp Y_N A_P tail VSS sg13_lv_nmos w={1e-6*units} l=0.13u ng={units/4} $ 1 um per unit switches on 0.4 V
 xinn Y_P A_N tail VSS sg13_lv_nmos w={1e-6*units} l=0.13u ng={units/4} $ same as xinp
-xtailf tail GFULL VSS VSS sg13_lv_nmos w=4u l=0.5u m={units/2} $ unit devices, on while EN = 1
-xtailh tail GHALF VSS VSS sg13_lv_nmos w=4u l=0.5u m={units/2} $ unit devices, off at HALF = 1
+xtail tail GATE VSS VSS sg13_lv_nmos w=4u l=0.5u m={units} $ unit devices
 .ends stage
 
-* tail gating
-xenp enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u $ static logic
-xenn enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ static logic
-xnorp1 nor1 enb VDD VDD sg13_lv_pmos w=2u l=0.13u $ static logic, series pair
-xnorp2 fullon HALF nor1 VDD sg13_lv_pmos w=2u l=0.13u $ static logic, series pair
-xnorn1 fullon enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ static logic
-xnorn2 fullon HALF VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ static logic
-xfbp fullb fullon VDD VDD sg13_lv_pmos w=1u l=0.13u $ static logic
-xfbn fullb fullon VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ static logic
-xgfn gfull EN VBN VSS sg13_lv_nmos w=1u l=0.13u $ passes a static gate line
-xgfp gfull enb VBN VDD sg13_lv_pmos w=1u l=0.13u $ passes a static gate line
-xgfoff gfull enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ pulls a static gate line
-xghn ghalf fullon VBN VSS sg13_lv_nmos w=1u l=0.13u $ passes a static gate line
-xghp ghalf fullb VBN VDD sg13_lv_pmos w=1u l=0.13u $ passes a static gate line
-xghoff ghalf fullb VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ pulls a static gate line
-xdecf gfull VSS cap_cmim w=12u l=12u $ 0.2 pF holds the line against kicks from every tail in the tree
-xdech ghalf VSS cap_cmim w=12u l=12u $ same as xdecf
+* tail bias
+xrg VBN gate VSS rsil w=0.5u l=72u $ 1 kohm, with xdec filters kicks from every tail in the tree
+xdec gate VSS cap_cmim w=12u l=12u $ 0.2 pF
 
 * root at the middle of the slice
-xroot CK_P CK_N root_p root_n gfull ghalf HALF VDD VSS stage units=20
+xroot CK_P CK_N root_p root_n gate HALF VDD VSS stage units=20
 
 * branches
-xleft lin_p lin_n left_p left_n gfull ghalf HALF VDD VSS stage units=20
-xright rin_p rin_n right_p right_n gfull ghalf HALF VDD VSS stage units=20
+xleft lin_p lin_n left_p left_n gate HALF VDD VSS stage units=20
+xright rin_p rin_n right_p right_n gate HALF VDD VSS stage units=20
 
 * wire
 rw0 root_p lin_p 12 $ wire estimate, 120 um

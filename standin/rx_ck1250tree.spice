@@ -1,4 +1,4 @@
-.subckt rx_ck1250tree A_P A_N L0_P L0_N L1_P L1_N L2_P L2_N L3_P L3_N L4_P L4_N L5_P L5_N L6_P L6_N L7_P L7_N DIV_P DIV_N EN HALF VBN VDD VSS
+.subckt rx_ck1250tree A_P A_N L0_P L0_N L1_P L1_N L2_P L2_N L3_P L3_N L4_P L4_N L5_P L5_N L6_P L6_N L7_P L7_N DIV_P DIV_N HALF VBN VDD VSS
 bx x VSS v = tanh(10*(v(A_P)-v(A_N)))
 xl0 x L0_P L0_N VDD VSS sb_cml
 xl1 x L1_P L1_N VDD VSS sb_cml

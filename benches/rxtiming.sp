@@ -40,11 +40,11 @@ xpad_f2n f2_n vdd_nb 0 pad_esd
 xbias_f iref_far en vbn_f ib_f vdd_rxc 0 bias
 xpad_rcp rxck_p vdd_rxc 0 pad_esd
 xpad_rcn rxck_n vdd_rxc 0 pad_esd
-xfclk rxck_p rxck_n fa_p fa_n en half vbn_f vdd_rxc 0 fclk_amp
+xfclk rxck_p rxck_n fa_p fa_n half vbn_f vdd_rxc 0 fclk_amp
 xdeskew fa_p fa_n ds0 ds1 ds2 ds3 ib_f dk_p dk_n en vdd_rxc 0 deskew
 xrtree dk_p dk_n
 + rl0_p rl0_n rl1_p rl1_n rl2_p rl2_n rl3_p rl3_n rl4_p rl4_n rl5_p rl5_n rl6_p rl6_n rl7_p rl7_n
-+ rdiv_p rdiv_n en half vbn_f vdd_rxc 0 rx_ck1250tree
++ rdiv_p rdiv_n half vbn_f vdd_rxc 0 rx_ck1250tree
 xlr1 rl1_p rl1_n vbn_f vdd_nb 0 ckload
 xlr2 rl2_p rl2_n vbn_f vdd_nb 0 ckload
 xlr3 rl3_p rl3_n vbn_f vdd_nb 0 ckload
@@ -57,7 +57,8 @@ xldiv rdiv_p rdiv_n vbn_f vdd_nb 0 ckload
 xpad_rp rx_p vdd_rx 0 pad_esd
 xpad_rn rx_n vdd_rx 0 pad_esd
 xrxamp rx_p rx_n 0 0 0 0 0 0 ra_p ra_n en half vbn_f vdd_rx 0 rx_amp
-xdemux1 ra_p ra_n rl0_p rl0_n qe_p qe_n qo_p qo_n en half vbn_f vdd_rx 0 demux12
+xreplica ra_p ra_n ib_f rd_p rd_n en half vbn_f vdd_rx 0 rx_replica
+xdemux1 rd_p rd_n rl0_p rl0_n qe_p qe_n qo_p qo_n en half vbn_f vdd_rx 0 demux12
 cqe_p qe_p 0 25f $ second-stage demux12 data pair and wire, estimate
 cqe_n qe_n 0 25f $ second-stage demux12 data pair and wire, estimate
 cqo_p qo_p 0 25f $ second-stage demux12 data pair and wire, estimate
@@ -68,7 +69,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
-let ra = v(ra_p) - v(ra_n)
+let ra = v(rd_p) - v(rd_n)
 let rck = v(xdemux1.ckp) - v(xdemux1.ckn)
 wrdata rxtiming.txt ra rck
 .endc

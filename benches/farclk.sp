@@ -13,6 +13,9 @@ far clock centring: deskew code search against the replica data path, full and h
 .include $ROOT/benches/lane_loads.spice
 .include $ROOT/channel/channel.spice
 
+* 1 Gohm from every node to ground, so that the operating point converges with the new bias
+.option rshunt=1e9
+
 .param ui=400p half=0
 .param sw={0.3/(1+half)} seg={4*ui+800p} t0=2n
 
@@ -132,7 +135,7 @@ vds3 ds3 0 pwl(
 + 0 0 {t0+8*seg-2e-11} 0 {t0+8*seg+2e-11} {vdd})
 
 * far die clock path
-xbias iref en vbn ib vdd_rx 0 bias
+xbias iref en half vbn ib vdd_rx 0 bias
 xpad_rcp rxck_p vdd_rx 0 pad_esd
 xpad_rcn rxck_n vdd_rx 0 pad_esd
 xfclk rxck_p rxck_n fa_p fa_n half vbn vdd_rx 0 fclk_amp
@@ -154,7 +157,7 @@ xpad_rp rx_p vdd_rx 0 pad_esd
 xpad_rn rx_n vdd_rx 0 pad_esd
 xrxamp rx_p rx_n 0 0 0 0 0 0 ra_p ra_n en half vbn vdd_rx 0 rx_amp
 xreplica ra_p ra_n ib rd_p rd_n en half vbn vdd_rep 0 rx_replica
-xdemux1 rd_p rd_n l0_p l0_n qe_p qe_n qo_p qo_n en half vbn vdd_rx 0 demux12
+xdemux1 rd_p rd_n l0_p l0_n qe_p qe_n qo_p qo_n half vbn vdd_rx 0 demux12
 cqe_p qe_p 0 25f $ second-stage demux12 data pair and wire, estimate
 cqe_n qe_n 0 25f $ second-stage demux12 data pair and wire, estimate
 cqo_p qo_p 0 25f $ second-stage demux12 data pair and wire, estimate

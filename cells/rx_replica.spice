@@ -23,7 +23,7 @@ xmnd vnb vnb VSS VSS sg13_lv_nmos w=0.5u l=0.25u  $ nmos reference diode
 xmne vnb enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ parks the nmos bias in idle
 
 * cml to cmos
-xot1 tail1 vnb VSS VSS sg13_lv_nmos w=2.4u l=0.25u ng=4  $ 96 uA, a fifth over a quarter for the copy's larger share of parasitics
+xot1 tail1 vnb VSS VSS sg13_lv_nmos w=2.35u l=0.25u ng=4  $ 94 uA, over a quarter for the copy's larger share of parasitics
 xoi1p d1p A_P tail1 VSS sg13_lv_nmos w=2u l=0.13u  $ a quarter of the deskew's
 xoi1n d1n A_N tail1 VSS sg13_lv_nmos w=2u l=0.13u  $ a quarter of the deskew's
 xod1p d1p d1p VDD VDD sg13_lv_pmos w=3u l=0.13u  $ mirror input
@@ -40,20 +40,20 @@ xoo1n an m1n VSS VSS sg13_lv_nmos w=1u l=0.13u  $ 1:1 pull-down
 * P chain
 xmrpp rp ap VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ a quarter of the deskew's
 xmrpn rp ap VSS VSS sg13_lv_nmos w=0.15u l=0.13u  $ a quarter of the deskew's
-xsbpp vpbp IB VDD VDD sg13_lv_pmos w=3.6u l=0.25u ng=3  $ 72 uA, as xot1
+xsbpp vpbp IB VDD VDD sg13_lv_pmos w=3.5u l=0.25u ng=3  $ 70 uA, as xot1
 xibpp bp rp vpbp VDD sg13_lv_pmos w=0.9u l=0.13u  $ a quarter of the deskew's
 xibpn bp rp vnbp VSS sg13_lv_nmos w=0.45u l=0.13u  $ a quarter of the deskew's
-xsbpn vnbp vnb VSS VSS sg13_lv_nmos w=1.8u l=0.25u ng=3  $ 72 uA, as xot1
+xsbpn vnbp vnb VSS VSS sg13_lv_nmos w=1.75u l=0.25u ng=3  $ 70 uA, as xot1
 xmopp op bp VDD VDD sg13_lv_pmos w=0.5u l=0.13u  $ a quarter of the deskew's
 xmopn op bp VSS VSS sg13_lv_nmos w=0.25u l=0.13u  $ a quarter of the deskew's
 
 * N chain
 xmrnp rn an VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ a quarter of the deskew's
 xmrnn rn an VSS VSS sg13_lv_nmos w=0.15u l=0.13u  $ a quarter of the deskew's
-xsbnp vpbn IB VDD VDD sg13_lv_pmos w=3.6u l=0.25u ng=3  $ 72 uA, as xot1
+xsbnp vpbn IB VDD VDD sg13_lv_pmos w=3.5u l=0.25u ng=3  $ 70 uA, as xot1
 xibnp bn rn vpbn VDD sg13_lv_pmos w=0.9u l=0.13u  $ a quarter of the deskew's
 xibnn bn rn vnbn VSS sg13_lv_nmos w=0.45u l=0.13u  $ a quarter of the deskew's
-xsbnn vnbn vnb VSS VSS sg13_lv_nmos w=1.8u l=0.25u ng=3  $ 72 uA, as xot1
+xsbnn vnbn vnb VSS VSS sg13_lv_nmos w=1.75u l=0.25u ng=3  $ 70 uA, as xot1
 xmonp on bn VDD VDD sg13_lv_pmos w=0.5u l=0.13u  $ a quarter of the deskew's
 xmonn on bn VSS VSS sg13_lv_nmos w=0.25u l=0.13u  $ a quarter of the deskew's
 
@@ -111,13 +111,11 @@ xcg gate VSS cap_cmim w=8u l=8u  $ 100 fF
 * tree root and branch copies, a fifth of the tree's 20 units
 xroot sp sn rp_p rp_n gate HALF VDD VSS rep_stage units=4 lseg=229u lload=177u wby=6u
 xbranch rp_p rp_n bp_p bp_n gate HALF VDD VSS rep_stage units=4 lseg=229u lload=177u wby=6u
-crp_p rp_p VSS 6f  $ wire and the rest of the root's load, scaled
-crp_n rp_n VSS 6f  $ same as crp_p
-cbp_p bp_p VSS 6f  $ wire and the rest of the branch's load, scaled
-cbp_n bp_n VSS 6f  $ same as cbp_p
 
-* clock buffer copy, a third of mcml_ckbuf's units at the data swing
-xbuf bp_p bp_n Y_P Y_N gate HALF VDD VSS rep_stage units=8 lseg=85u lload=66u wby=12u
+* clock buffer copy, a quarter of mcml_ckbuf's units
+* Its load is sized for the clock buffer's R C, so the swing is 0.33 V, which still steers the
+* latches' data pairs fully.
+xbuf bp_p bp_n Y_P Y_N gate HALF VDD VSS rep_stage units=6 lseg=85u lload=66u wby=12u
 cwp Y_P VSS 10f  $ wire estimate to demux12
 cwn Y_N VSS 10f  $ wire estimate to demux12
 

@@ -67,9 +67,10 @@ xmdpn dp on VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  $ drives the level shifter a
 * output is a divider from VDD that maps the rails to the cml levels (VDD and VDD - 0.55 V).
 xrsp dp Y_P VSS rppd w=0.5u l=4.2u  $ series leg, the divider ratio sets the swing
 xrsn dn Y_N VSS rppd w=0.5u l=4.2u  $ same as xrsp
-xrpp top Y_P VSS rppd w=0.5u l=3.2u  $ top leg
-xrpn top Y_N VSS rppd w=0.5u l=3.2u  $ same as xrpp
-xtop top enb VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2  $ cuts the divider current in idle, a 20 mV drop in use
+xrpp topp Y_P VSS rppd w=0.5u l=3.2u  $ top leg
+xrpn topn Y_N VSS rppd w=0.5u l=3.2u  $ same as xrpp
+xtopp topp enb VDD VDD sg13_lv_pmos w=4u l=0.13u  $ cuts the divider current in idle, one a leg so the legs do not meet
+xtopn topn enb VDD VDD sg13_lv_pmos w=4u l=0.13u  $ same as xtopp
 
 * idle levels
 xparkap ap enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ keeps the fast inverters out of crowbar

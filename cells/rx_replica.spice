@@ -98,9 +98,10 @@ xmdpp dp on VDD VDD sg13_lv_pmos w=1.5u l=0.13u  $ a quarter of the deskew's
 xmdpn dp on VSS VSS sg13_lv_nmos w=0.75u l=0.13u  $ a quarter of the deskew's
 xrsp dp sp VSS rppd w=0.5u l=17.6u  $ four times the deskew's, contacts counted
 xrsn dn sn VSS rppd w=0.5u l=17.6u  $ same as xrsp
-xrpp top sp VSS rppd w=0.5u l=13.6u  $ four times the deskew's, contacts counted
-xrpn top sn VSS rppd w=0.5u l=13.6u  $ same as xrpp
-xtop top enb VDD VDD sg13_lv_pmos w=2u l=0.13u  $ a quarter of the deskew's
+xrpp topp sp VSS rppd w=0.5u l=13.6u  $ four times the deskew's, contacts counted
+xrpn topn sn VSS rppd w=0.5u l=13.6u  $ same as xrpp
+xtopp topp enb VDD VDD sg13_lv_pmos w=1u l=0.13u  $ a quarter of the deskew's
+xtopn topn enb VDD VDD sg13_lv_pmos w=1u l=0.13u  $ same as xtopp
 csp sp VSS 2.5f  $ wire estimate, a quarter of the deskew's
 csn sn VSS 2.5f  $ wire estimate, a quarter of the deskew's
 

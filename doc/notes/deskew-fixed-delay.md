@@ -15,3 +15,8 @@ measured 82 ps. Fixed cap_cmim of about 17 steps on the two starved nodes of eac
 code to 5, but the sweep's range from code 0 to 15 fell from 157 to 112 ps, below the 120 ps limit;
 with about 8 steps the deskew bench gave 136 ps of range at typ and the best code was again 15. The
 fixed caps were therefore left out, and the typ sampling offset stays open.
+
+Each data lane now carries a replica of the far clock path (rx_replica), with a deskew copy held at
+code 8, so the fixed delay is matched instead of trimmed. The centring bench (benches/farclk.sp,
+schematic) chooses codes 4 to 7 at full speed and 6 to 10 at half speed over the five corners, with
+the clock within 8 ps of the eye centre.

@@ -175,17 +175,17 @@ while mode < 2
   let ui = 400e-12*(1 + mode)
   let seg = 4*ui + 800e-12
   let t0 = 2e-9
-  let tstop = t0 + 16*seg
+  let tstop = t0 + 16*seg + ui
   save rd_p rd_n xdemux1.ckp xdemux1.ckn i(vrep)
   tran 2p $&tstop 0 20p
   let vd = v(rd_p) - v(rd_n)
   let vc = v(xdemux1.ckp) - v(xdemux1.ckn)
 
-  * data eye centre: circular mean of 40 data crossings, unwrapped against the first
+  * data eye centre: circular mean of 32 data crossings, unwrapped against the first
   let tfrom = t0 + ui
   let sum = 0
   let k = 1
-  while k <= 40
+  while k <= 32
     meas tran tx when vd=0 cross=$&k from=$&tfrom
     if k = 1
       let tfirst = tx
@@ -194,7 +194,7 @@ while mode < 2
     let sum = sum + dt - ui*floor(dt/ui + 0.5)
     let k = k + 1
   end
-  let centre = tfirst + sum/40 + ui/2
+  let centre = tfirst + sum/32 + ui/2
 
   * clock against the eye centre, four crossings a code
   let residue = vector(16)

@@ -10,3 +10,7 @@ tail or starve finger are 0.25 um long, each unit is split into two half units, 
 and weak cross-coupled inverters tie the chains. The spread is now 1.75 (slow_cold to fast_hot). The
 rest of it is not explained yet, and the margins are thin (range 121.3 ps at fast_hot, largest step
 15.94 ps at slow_cold).
+
+With the cml output level (doc/notes/deskew-cml-output.md) the deskew bench gives a range of
+120.7 ps at fast_hot and a largest step of 15.76 ps at slow_cold, so both limits still hold by
+less than 0.3 ps.

@@ -168,65 +168,66 @@ xmt15c t15 h3b VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ minimum logic
 xmt15d t15 l3b VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ minimum logic
 
 * switched units, a half step on each chain so that the chains stay aligned
-xcu1p ap u1p cap_cmim w=1.45u l=1.45u  $ half a step on each chain
+* Each added unit moves the edge a little less than the one before, so the units grow with the code.
+xcu1p ap u1p cap_cmim w=1.395u l=1.395u  $ graded so that the later, lighter steps match the first
 xsu1p u1p t1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu1n an u1n cap_cmim w=1.45u l=1.45u  $ half a step on each chain
+xcu1n an u1n cap_cmim w=1.395u l=1.395u  $ graded so that the later, lighter steps match the first
 xsu1n u1n t1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu2p bp u2p cap_cmim w=1.40u l=1.40u  $ half a step on each chain
+xcu2p bp u2p cap_cmim w=1.385u l=1.385u  $ graded so that the later, lighter steps match the first
 xsu2p u2p t2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu2n bn u2n cap_cmim w=1.40u l=1.40u  $ half a step on each chain
+xcu2n bn u2n cap_cmim w=1.385u l=1.385u  $ graded so that the later, lighter steps match the first
 xsu2n u2n t2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu3p ap u3p cap_cmim w=1.45u l=1.45u  $ half a step on each chain
+xcu3p ap u3p cap_cmim w=1.420u l=1.420u  $ graded so that the later, lighter steps match the first
 xsu3p u3p t3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu3n an u3n cap_cmim w=1.45u l=1.45u  $ half a step on each chain
+xcu3n an u3n cap_cmim w=1.420u l=1.420u  $ graded so that the later, lighter steps match the first
 xsu3n u3n t3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu4p bp u4p cap_cmim w=1.40u l=1.40u  $ half a step on each chain
+xcu4p bp u4p cap_cmim w=1.405u l=1.405u  $ graded so that the later, lighter steps match the first
 xsu4p u4p h1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu4n bn u4n cap_cmim w=1.40u l=1.40u  $ half a step on each chain
+xcu4n bn u4n cap_cmim w=1.405u l=1.405u  $ graded so that the later, lighter steps match the first
 xsu4n u4n h1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu5p ap u5p cap_cmim w=1.45u l=1.45u  $ half a step on each chain
+xcu5p ap u5p cap_cmim w=1.445u l=1.445u  $ graded so that the later, lighter steps match the first
 xsu5p u5p t5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu5n an u5n cap_cmim w=1.45u l=1.45u  $ half a step on each chain
+xcu5n an u5n cap_cmim w=1.445u l=1.445u  $ graded so that the later, lighter steps match the first
 xsu5n u5n t5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu6p bp u6p cap_cmim w=1.40u l=1.40u  $ half a step on each chain
+xcu6p bp u6p cap_cmim w=1.420u l=1.420u  $ graded so that the later, lighter steps match the first
 xsu6p u6p t6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu6n bn u6n cap_cmim w=1.40u l=1.40u  $ half a step on each chain
+xcu6n bn u6n cap_cmim w=1.420u l=1.420u  $ graded so that the later, lighter steps match the first
 xsu6n u6n t6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu7p ap u7p cap_cmim w=1.45u l=1.45u  $ half a step on each chain
+xcu7p ap u7p cap_cmim w=1.475u l=1.475u  $ graded so that the later, lighter steps match the first
 xsu7p u7p t7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu7n an u7n cap_cmim w=1.45u l=1.45u  $ half a step on each chain
+xcu7n an u7n cap_cmim w=1.475u l=1.475u  $ graded so that the later, lighter steps match the first
 xsu7n u7n t7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu8p bp u8p cap_cmim w=1.40u l=1.40u  $ half a step on each chain
+xcu8p bp u8p cap_cmim w=1.440u l=1.440u  $ graded so that the later, lighter steps match the first
 xsu8p u8p DS3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu8n bn u8n cap_cmim w=1.40u l=1.40u  $ half a step on each chain
+xcu8n bn u8n cap_cmim w=1.440u l=1.440u  $ graded so that the later, lighter steps match the first
 xsu8n u8n DS3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu9p ap u9p cap_cmim w=1.45u l=1.45u  $ half a step on each chain
+xcu9p ap u9p cap_cmim w=1.510u l=1.510u  $ graded so that the later, lighter steps match the first
 xsu9p u9p t9 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu9n an u9n cap_cmim w=1.45u l=1.45u  $ half a step on each chain
+xcu9n an u9n cap_cmim w=1.510u l=1.510u  $ graded so that the later, lighter steps match the first
 xsu9n u9n t9 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu10p bp u10p cap_cmim w=1.40u l=1.40u  $ half a step on each chain
+xcu10p bp u10p cap_cmim w=1.460u l=1.460u  $ graded so that the later, lighter steps match the first
 xsu10p u10p t10 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu10n bn u10n cap_cmim w=1.40u l=1.40u  $ half a step on each chain
+xcu10n bn u10n cap_cmim w=1.460u l=1.460u  $ graded so that the later, lighter steps match the first
 xsu10n u10n t10 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu11p ap u11p cap_cmim w=1.45u l=1.45u  $ half a step on each chain
+xcu11p ap u11p cap_cmim w=1.545u l=1.545u  $ graded so that the later, lighter steps match the first
 xsu11p u11p t11 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu11n an u11n cap_cmim w=1.45u l=1.45u  $ half a step on each chain
+xcu11n an u11n cap_cmim w=1.545u l=1.545u  $ graded so that the later, lighter steps match the first
 xsu11n u11n t11 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu12p bp u12p cap_cmim w=1.40u l=1.40u  $ half a step on each chain
+xcu12p bp u12p cap_cmim w=1.485u l=1.485u  $ graded so that the later, lighter steps match the first
 xsu12p u12p h3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu12n bn u12n cap_cmim w=1.40u l=1.40u  $ half a step on each chain
+xcu12n bn u12n cap_cmim w=1.485u l=1.485u  $ graded so that the later, lighter steps match the first
 xsu12n u12n h3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu13p ap u13p cap_cmim w=1.45u l=1.45u  $ half a step on each chain
+xcu13p ap u13p cap_cmim w=1.580u l=1.580u  $ graded so that the later, lighter steps match the first
 xsu13p u13p t13 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu13n an u13n cap_cmim w=1.45u l=1.45u  $ half a step on each chain
+xcu13n an u13n cap_cmim w=1.580u l=1.580u  $ graded so that the later, lighter steps match the first
 xsu13n u13n t13 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu14p bp u14p cap_cmim w=1.40u l=1.40u  $ half a step on each chain
+xcu14p bp u14p cap_cmim w=1.505u l=1.505u  $ graded so that the later, lighter steps match the first
 xsu14p u14p t14 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu14n bn u14n cap_cmim w=1.40u l=1.40u  $ half a step on each chain
+xcu14n bn u14n cap_cmim w=1.505u l=1.505u  $ graded so that the later, lighter steps match the first
 xsu14n u14n t14 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu15p ap u15p cap_cmim w=1.45u l=1.45u  $ half a step on each chain
+xcu15p ap u15p cap_cmim w=1.620u l=1.620u  $ graded so that the later, lighter steps match the first
 xsu15p u15p t15 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu15n an u15n cap_cmim w=1.45u l=1.45u  $ half a step on each chain
+xcu15n an u15n cap_cmim w=1.620u l=1.620u  $ graded so that the later, lighter steps match the first
 xsu15n u15n t15 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
 
 * output wire to the tree

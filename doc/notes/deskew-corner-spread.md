@@ -11,6 +11,17 @@ and weak cross-coupled inverters tie the chains. The spread is now 1.75 (slow_co
 rest of it is not explained yet, and the margins are thin (range 121.3 ps at fast_hot, largest step
 15.94 ps at slow_cold).
 
-With the cml output level (doc/notes/deskew-cml-output.md) the deskew bench gives a range of
-120.7 ps at fast_hot and a largest step of 15.76 ps at slow_cold, so both limits still hold by
-less than 0.3 ps.
+With the cml output level (doc/notes/deskew-cml-output.md) the deskew bench gave a range of
+120.7 ps at fast_hot and a largest step of 15.76 ps at slow_cold, both within 0.8 ps of their
+limits. The steps fell steadily with the code (15.8 ps at the first step and 11.7 ps at the last
+at slow_cold), because each added unit moves the edge a little less than the one before. The units
+now grow with the code, by about 2 % of their area a code on the first chain node and 1.4 % on
+the second, and are 6 % larger overall. The bench (schematic) then gives the figures below.
+
+| corner | range, ps | largest step, ps | smallest step, ps |
+|---|---|---|---|
+| typ | 168.4 | 13.79 | 8.80 |
+| slow | 200.4 | 14.48 | 11.81 |
+| slow_cold | 221.6 | 15.28 | 14.17 |
+| fast | 137.2 | 9.79 | 8.23 |
+| fast_hot | 128.1 | 9.06 | 7.79 |

@@ -19,4 +19,4 @@ fixed caps were therefore left out, and the typ sampling offset stays open.
 Each data lane now carries a replica of the far clock path (rx_replica), with a deskew copy held at
 code 8, so the fixed delay is matched instead of trimmed. The centring bench (benches/farclk.sp,
 schematic) chooses codes 4 to 7 at full speed and 6 to 10 at half speed over the five corners, with
-the clock within 8 ps of the eye centre.
+the clock within 7 ps of the eye centre.

@@ -498,7 +498,7 @@ LANES = 8
 UNIT = ("sg13_lv_nmos", 4e-6, 0.5e-6)
 CAP_PER_UM2 = 1.5e-15
 EN_AT = 5e-9
-BIAS_STOP = 200e-9
+BIAS_STOP = 400e-9
 
 
 def spice_number(text):

@@ -54,7 +54,9 @@ def simulate(folder, deck, environment, fill=None):
     done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{Path(deck).stem}.log").write_text(log)
-    trouble = re.findall(r"(?m)^.*(?:\bError\b|\berror:|Timestep too small|simulation\(s\) aborted|Unable to open|failed).*$", log)
+    # a failed gmin stepping is only a note when source stepping then finds the operating point
+    trouble = re.findall(r"(?m)^.*(?:\bError\b|\berror:|Timestep too small|simulation\(s\) aborted|Unable to open"
+                         r"|[Ss]ource stepping failed|no such vector|not found).*$", log)
     if done.returncode != 0 or trouble:
         raise ExtractionError(f"ngspice failed in {folder / deck}: {(trouble or [f'exit {done.returncode}'])[0].strip()[:200]}")
     return log
@@ -287,18 +289,20 @@ def offset_sigma(folder, environment, header):
 
 LATCH_MV = (0.25, 0.5, 1, 1.5, 2, 3, 4, 6, 8, 12, 16, 24, 32, 64, 128)
 LATCH_START = 2e-9
-DIVIDER_RELEASE = LATCH_START + 2.25 * 2 * UI
+DIVIDER_RELEASE = 2.25 * 2 * UI
 
 
-def latch_stimulus(folder, vdd):
-    """Clock at 1.25 GHz, first rise at LATCH_START; data bits centred on both clock edges.
+def latch_stimulus(folder, vdd, delay=0.0):
+    """Clock at 1.25 GHz, first rise delay after LATCH_START; data bits centred on both clock edges.
 
-    Each amplitude takes four bits (+a, +a, -a, -a), so every decision of a latch opposes its last.
+    delay is the data path's own delay from its input to the demux12, so the bits reach the latch
+    centred on the clock. Each amplitude takes four bits (+a, +a, -a, -a), so every decision of a
+    latch opposes its last.
     """
     levels = [0.0] * 4
     for amplitude in LATCH_MV:
         levels += [amplitude, amplitude, -amplitude, -amplitude]
-    stop = LATCH_START + (len(levels) - 4) * UI + UI
+    stop = LATCH_START + delay + (len(levels) - 4) * UI + UI
     common = vdd - 0.275
     points_p, points_n = [(0.0, common)], [(0.0, common)]
     for k in range(1, len(levels)):
@@ -307,11 +311,12 @@ def latch_stimulus(folder, vdd):
             points += [(at - EDGE / 2, common + sign * 5e-4 * levels[k - 1]), (at + EDGE / 2, common + sign * 5e-4 * levels[k])]
     text = lambda points: " ".join(f"{t:.5e} {v:.6f}" for t, v in points)
     period = 2 * UI
+    release = LATCH_START + delay + DIVIDER_RELEASE
     lines = [f".tran 20p {stop:.4e}",
-             f"vrst rst 0 pwl(0 {vdd} {DIVIDER_RELEASE - 50e-12:.5e} {vdd} {DIVIDER_RELEASE + 50e-12:.5e} 0)",
+             f"vrst rst 0 pwl(0 {vdd} {release - 50e-12:.5e} {vdd} {release + 50e-12:.5e} 0)",
              f"vs_d_p s_d_p 0 pwl({text(points_p)})", f"vs_d_n s_d_n 0 pwl({text(points_n)})",
-             f"vs_ck_p s_ck_p 0 pulse({vdd - SWING} {vdd} {LATCH_START - 30e-12:.4e} 60p 60p {UI - 60e-12:.4e} {period:.4e})",
-             f"vs_ck_n s_ck_n 0 pulse({vdd} {vdd - SWING} {LATCH_START - 30e-12:.4e} 60p 60p {UI - 60e-12:.4e} {period:.4e})"]
+             f"vs_ck_p s_ck_p 0 pulse({vdd - SWING} {vdd} {LATCH_START + delay - 30e-12:.4e} 60p 60p {UI - 60e-12:.4e} {period:.4e})",
+             f"vs_ck_n s_ck_n 0 pulse({vdd} {vdd - SWING} {LATCH_START + delay - 30e-12:.4e} 60p 60p {UI - 60e-12:.4e} {period:.4e})"]
     (folder / "latch_stimulus.spice").write_text("\n".join(lines) + "\n")
 
 
@@ -345,7 +350,7 @@ def latch_sensitivity(time, clock_volts, output, amplitudes=LATCH_MV, start=LATC
     return float(np.exp(np.log(below) + fraction * (np.log(above) - np.log(below))))
 
 
-def divider_start(time, output, release=DIVIDER_RELEASE):
+def divider_start(time, output, release):
     """Time from the reset's release to the divider's first output edge."""
     after = time > release
     started = crossings(time[after], output[after])
@@ -354,12 +359,14 @@ def divider_start(time, output, release=DIVIDER_RELEASE):
     return float(started[0] - release)
 
 
-def sampler(folder, environment, vdd):
+def sampler(folder, environment, vdd, delay):
     """Sampler sensitivity in mV at its own input, and the divider's start in s."""
-    latch_stimulus(folder, vdd)
+    latch_stimulus(folder, vdd, delay)
     simulate(folder, "latch.sp", environment)
     time, columns = table(folder / "latch.txt", ["ck", "qe", "div"])
-    return latch_sensitivity(time, columns["ck"], columns["qe"]), divider_start(time, columns["div"])
+    start = LATCH_START + delay
+    return (latch_sensitivity(time, columns["ck"], columns["qe"], start=start),
+            divider_start(time, columns["div"], start + DIVIDER_RELEASE))
 
 
 # far die delays and deskew
@@ -440,13 +447,15 @@ def window_mean(at, delay, start, stop, least=2):
 
 
 def far_delays(time, columns, half):
-    """Deskew table (relative to code 0), clock delay at code 8 and data delay, all in s."""
+    """Deskew table (relative to code 0), clock delay at code 8, data delay and its part after rx_amp, in s."""
     period, codes, segment, stop = far_timing(half)
     at, delay = edge_delays(time, columns["pad_ck"], columns["pin_ck"], FAR_START - period / 4)
     per_code = np.array([window_mean(at, delay, codes + c * segment, codes + c * segment + period) for c in range(16)])
     data_at, data_delay = edge_delays(time, columns["pad_d"], columns["pin_d"], FAR_START - period / 4)
     data = window_mean(data_at, data_delay, codes, stop - period)
-    return {"deskew": per_code - per_code[0], "clock": per_code[8], "data": data}
+    amp_at, amp_delay = edge_delays(time, columns["pad_d"], columns["amp_d"], FAR_START - period / 4)
+    amplifier_delay = window_mean(amp_at, amp_delay, codes, stop - period)
+    return {"deskew": per_code - per_code[0], "clock": per_code[8], "data": data, "after_amplifier": data - amplifier_delay}
 
 
 def far_path(folder, environment, vdd, half):
@@ -454,7 +463,7 @@ def far_path(folder, environment, vdd, half):
     simulate(folder, "farpath.sp", environment)
     mode = "half" if half else "full"
     (folder / f"farpath_{mode}.txt").write_bytes((folder / "farpath.txt").read_bytes())
-    time, columns = table(folder / "farpath.txt", ["pad_ck", "pin_ck", "pad_d", "pin_d"])
+    time, columns = table(folder / "farpath.txt", ["pad_ck", "pin_ck", "pad_d", "pin_d", "amp_d"])
     return far_delays(time, columns, half)
 
 
@@ -732,16 +741,21 @@ def extract(folder, header, netlist, vdd, environment, steps):
         values |= amplifier(folder, environment)
     if "mismatch" in steps:
         values["offset_sigma_mv"] = offset_sigma(folder, environment, header)
-    if "sampler" in steps:
-        sensitivity, start = sampler(folder, environment, vdd)
-        values["latch_sens_mv"] = sensitivity
-        values["div_start_ns"] = start * 1e9
+    path_delay = None
     if "far" in steps:
         for half, suffix in ((False, ""), (True, "_half")):
             found = far_path(folder, environment, vdd, half)
             values[f"deskew_ps{suffix}"] = found["deskew"] * 1e12
             values[f"far_clock_ps{suffix}"] = found["clock"] * 1e12
             values[f"far_data_ps{suffix}"] = found["data"] * 1e12
+            if not half:
+                path_delay = found["after_amplifier"]
+    if "sampler" in steps:
+        if path_delay is None:
+            raise ExtractionError("the sampler run needs the far-path run before it for the data path's delay")
+        sensitivity, start = sampler(folder, environment, vdd, path_delay)
+        values["latch_sens_mv"] = sensitivity
+        values["div_start_ns"] = start * 1e9
     if "txclock" in steps:
         values["tx_clock_offset_ps"] = tx_clock(folder, environment) * 1e12
     if "bias" in steps:

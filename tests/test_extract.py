@@ -148,10 +148,10 @@ def test_latch_that_never_decides_fails():
 
 def test_divider_start():
     time = np.arange(0, 10e-9, 5e-12)
-    output = np.where(time < extract.DIVIDER_RELEASE + 120e-12, -0.3, 0.3)
-    assert extract.divider_start(time, output) == pytest.approx(120e-12, abs=6e-12)
+    output = np.where(time < 4e-9 + 120e-12, -0.3, 0.3)
+    assert extract.divider_start(time, output, 4e-9) == pytest.approx(120e-12, abs=6e-12)
     with pytest.raises(ExtractionError, match="does not start"):
-        extract.divider_start(time, -0.3 * np.ones_like(time))
+        extract.divider_start(time, -0.3 * np.ones_like(time), 4e-9)
 
 
 # far die timing
@@ -186,8 +186,9 @@ def test_far_delays_table():
     sink = -0.3 * np.ones_like(time)
     for k, at in enumerate(sink_times):
         sink[time >= at] = 0.3 if k % 2 == 0 else -0.3
-    columns = {"pad_ck": source, "pin_ck": sink, "pad_d": source, "pin_d": np.roll(source, 15)}
+    columns = {"pad_ck": source, "pin_ck": sink, "pad_d": source, "pin_d": np.roll(source, 15), "amp_d": np.roll(source, 5)}
     found = extract.far_delays(time, columns, half)
+    assert found["after_amplifier"] == pytest.approx(20e-12, abs=1e-12)
     assert found["deskew"][15] == pytest.approx(15 * step, abs=1e-12)
     assert found["clock"] == pytest.approx(600e-12 + 8 * step, abs=1e-12)
     assert found["data"] == pytest.approx(30e-12, abs=1e-12)

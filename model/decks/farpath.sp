@@ -72,7 +72,8 @@ let pad_ck = v(rxck_p) - v(rxck_n)
 let pin_ck = v(xdemux.ckp) - v(xdemux.ckn)
 let pad_d = v(rx_p) - v(rx_n)
 let pin_d = v(ra_p) - v(ra_n)
-wrdata farpath.txt pad_ck pin_ck pad_d pin_d
+let amp_d = v(ra_p) - v(ra_n)
+wrdata farpath.txt pad_ck pin_ck pad_d pin_d amp_d
 rusage totcputime
 .endc
 .end

@@ -113,8 +113,8 @@ def test_mismatch_header():
 
 # sampler
 
-def latch_waves(threshold_mv, full=0.55):
-    """Clock and latch output of the latch run, deciding +a correctly always and -a only beyond threshold."""
+def latch_waves(threshold_mv, full=0.55, weak=-1):
+    """Clock and latch output of the latch run; decisions of sign weak are right only beyond threshold."""
     time = np.arange(0, extract.LATCH_START + (4 * len(extract.LATCH_MV) + 2) * UI, 5e-12)
     clock = square(time, 2 * UI, extract.LATCH_START, 0.3)
     output = np.zeros_like(time)
@@ -122,14 +122,14 @@ def latch_waves(threshold_mv, full=0.55):
     for m, amplitude in enumerate(extract.LATCH_MV):
         for k, sign in enumerate((1, -1)):
             at = rises[2 * m + k]
-            decided = full * np.tanh(amplitude / threshold_mv * 2) if sign < 0 and amplitude < 2 * threshold_mv else full
-            value = sign * decided if sign > 0 or amplitude >= threshold_mv else full
+            value = sign * full if sign != weak or amplitude >= threshold_mv else -sign * full
             output[(time > at + 60e-12) & (time <= at + 2 * UI + 60e-12)] = value
     return time, clock, output
 
 
-def test_latch_sensitivity_known_threshold():
-    time, clock, output = latch_waves(10.0)
+@pytest.mark.parametrize("weak", [1, -1])
+def test_latch_sensitivity_known_threshold(weak):
+    time, clock, output = latch_waves(10.0, weak=weak)
     found = extract.latch_sensitivity(time, clock, output)
     assert 8.0 <= found <= 12.0
 
@@ -209,6 +209,22 @@ def test_circular_phase_across_the_wrap():
 
 
 # bias
+
+def test_bias_settling_takes_the_later_line(tmp_path, monkeypatch):
+    time = np.arange(0, extract.BIAS_STOP, 0.1e-9)
+    fast = np.where(time < extract.EN_AT, 0.0, 0.5 * (1 - np.exp(-(time - extract.EN_AT) / 5e-9)))
+    slow = np.where(time < extract.EN_AT, 0.0, 0.5 * (1 - np.exp(-(time - extract.EN_AT) / 20e-9)))
+    for near, lane in ((fast, slow), (slow, fast)):
+        rows = ["time v(vbn_n) v(vbn_f) v(lane_n) v(lane_f)"]
+        rows += [f"{t:.6e} {a:.6e} {a:.6e} {b:.6e} {b:.6e}" for t, a, b in zip(time, near, lane)]
+        (tmp_path / "bias.txt").write_text("\n".join(rows) + "\n")
+        monkeypatch.setattr(extract, "simulate", lambda *args, **kwargs: "")
+        monkeypatch.setattr(extract, "bias_loads", lambda text: "")
+        (tmp_path / "cells.spice").write_text("")
+        settled = extract.bias_settling(tmp_path, {}, tmp_path / "cells.spice")
+        assert settled[0] == pytest.approx(20e-9 * np.log(100), rel=0.02)
+        assert settled[1] == settled[0]
+
 
 def test_settle_time_of_an_exponential():
     time = np.arange(0, 200e-9, 0.1e-9)

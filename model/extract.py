@@ -500,9 +500,10 @@ def tx_clock(folder, environment):
 # bias settling
 
 NEAR_LANE = {"mcml_mux2": 3, "cml_predrv": 1, "cml_driver": 1}
-NEAR_CLOCK = {"clk_rx_in": 2, "tx_itree": 1, "mcml_div2": 1, "tx_qbranch": 1, "mcml_mux2": 1, "cml_predrv": 1, "cml_driver": 1}
+NEAR_CLOCK = {"clk_rx_in": 2, "tx_itree": 1, "mcml_div2": 1, "tx_ck625tree": 1, "tx_qbranch": 1, "mcml_mux2": 1,
+              "cml_predrv": 1, "cml_driver": 1}
 FAR_LANE = {"rx_amp": 1, "demux12": 3, "cml2cmos": 4}
-FAR_CLOCK = {"fclk_amp": 1, "rx_ck1250tree": 1, "mcml_div2": 1}
+FAR_CLOCK = {"fclk_amp": 1, "rx_ck1250tree": 1, "mcml_div2": 1, "rx_ck625tree": 1}
 LANES = 8
 UNIT = ("sg13_lv_nmos", 4e-6, 0.5e-6)
 CAP_PER_UM2 = 1.5e-15

@@ -43,12 +43,57 @@ def link(folder, header, netlist):
         target.symlink_to(Path(source).resolve())
 
 
+def instance(library, name, block, connections):
+    """An instance line in the block's own port order from PORT=net pairs; PORT?=net is left out
+    when the block has no such port, so that a deck holds across a port change such as a dropped EN."""
+    if block not in library:
+        raise ExtractionError(f"block {block} is not in the netlist")
+    given, optional = {}, set()
+    for pair in connections:
+        port, _, net = pair.partition("=")
+        if not net:
+            raise ExtractionError(f"{name}: {pair!r} is not PORT=net")
+        if port.endswith("?"):
+            port = port[:-1]
+            optional.add(port.upper())
+        given[port.upper()] = net
+    ports = [port.upper() for port in library[block][0]]
+    missing = [port for port in ports if port not in given]
+    extra = [port for port in given if port not in ports and port not in optional]
+    if missing or extra:
+        raise ExtractionError(f"{name}: {block} has ports {' '.join(ports)}; "
+                              f"{'missing ' + ' '.join(missing) if missing else 'no port ' + ' '.join(extra)}")
+    return " ".join([name, *(given[port] for port in ports), block])
+
+
+def expand(text, library):
+    """Deck lines: $WITH BLOCK and $WITHOUT BLOCK keep a line only with or without that block in the
+    netlist, and $INSTANCE NAME BLOCK PORT=net ... becomes an instance line in the block's port order."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] in ("$WITH", "$WITHOUT"):
+            if len(words) < 3:
+                raise ExtractionError(f"deck line {line!r} names no block or no card")
+            if (words[1].lower() in library) != (words[0] == "$WITH"):
+                continue
+            line = line.split(None, 2)[2]
+            words = line.split()
+        if words and words[0] == "$INSTANCE":
+            if len(words) < 4:
+                raise ExtractionError(f"deck line {line!r} is too short")
+            line = instance(library, words[1], words[2].lower(), words[3:])
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def simulate(folder, deck, environment, fill=None):
     """Run one deck of model/decks in folder, with $NAME fields filled in; return its log."""
     text = (DECKS / deck).read_text().replace("$ROOT", str(ROOT))
     for name, value in (fill or {}).items():
         text = text.replace(f"${name}", value)
-    if re.search(r"\$[A-Z]{2,}", text):
+    text = expand(text, subcircuits((folder / "cells.spice").read_text()))
+    if re.search(r"\$[A-Z]{2,}", text.replace("$ROOT", "")):
         raise ExtractionError(f"{deck}: a field is left unfilled")
     (folder / deck).write_text(text)
     done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True)
@@ -277,7 +322,9 @@ def mismatch_header(text):
 
 def offset_sigma(folder, environment, header):
     (folder / "mismatch_header.spice").write_text(mismatch_header(Path(header).read_text()))
-    amplifiers = [f"xamp{k} in_p in_n 0 0 0 0 0 0 y{k}_p y{k}_n en half vbn vdd 0 rx_amp" for k in range(MISMATCH_SAMPLES)]
+    codes = " ".join(f"OS{bit}=0" for bit in range(6))
+    amplifiers = [f"$INSTANCE xamp{k} rx_amp IN_P=in_p IN_N=in_n {codes} Y_P=y{k}_p Y_N=y{k}_n EN?=en HALF=half VBN=vbn VDD=vdd VSS=0"
+                  for k in range(MISMATCH_SAMPLES)]
     outputs = [f"v(y{k}_p)-v(y{k}_n)" for k in range(MISMATCH_SAMPLES)]
     simulate(folder, "mismatch.sp", environment, {"AMPLIFIERS": "\n".join(amplifiers), "OUTPUTS": " ".join(outputs)})
     vid, columns = table(folder / "mismatch.txt", outputs)
@@ -502,7 +549,8 @@ def tx_clock(folder, environment):
 NEAR_LANE = {"mcml_mux2": 3, "cml_predrv": 1, "cml_driver": 1}
 NEAR_CLOCK = {"clk_rx_in": 2, "tx_itree": 1, "mcml_div2": 1, "tx_ck625tree": 1, "tx_qbranch": 1, "mcml_mux2": 1,
               "cml_predrv": 1, "cml_driver": 1}
-FAR_LANE = {"rx_amp": 1, "demux12": 3, "cml2cmos": 4}
+FAR_LANE = {"rx_amp": 1, "rx_replica": 1, "demux12": 3, "cml2cmos": 4}
+OPTIONAL = {"rx_replica"}
 FAR_CLOCK = {"fclk_amp": 1, "rx_ck1250tree": 1, "mcml_div2": 1, "rx_ck625tree": 1}
 LANES = 8
 UNIT = ("sg13_lv_nmos", 4e-6, 0.5e-6)
@@ -597,6 +645,8 @@ def tail_load(library, name, parameters=None, depth=0):
 def die_load(library, blocks):
     units, capacitance = 0.0, 0.0
     for block, count in blocks.items():
+        if block in OPTIONAL and block not in library:
+            continue
         block_units, block_caps = tail_load(library, block)
         units += count * block_units
         capacitance += count * block_caps

@@ -301,3 +301,30 @@ def test_check_rejects_missing_and_short_values():
     values["rx_gain"] = float("nan")
     with pytest.raises(ExtractionError, match="not finite"):
         extract.check(values)
+
+
+# deck lines
+
+LIBRARY = extract.subcircuits(""".subckt amp IN OUT EN VDD VSS
+r1 IN OUT 1k
+.ends amp
+.subckt amp2 IN OUT VDD VSS
+r1 IN OUT 1k
+.ends amp2
+""")
+
+
+def test_instance_in_port_order_and_optional_port():
+    assert extract.instance(LIBRARY, "x1", "amp", ["VSS=0", "OUT=b", "IN=a", "EN?=en", "VDD=vdd"]) == "x1 a b en vdd 0 amp"
+    assert extract.instance(LIBRARY, "x1", "amp2", ["VSS=0", "OUT=b", "IN=a", "EN?=en", "VDD=vdd"]) == "x1 a b vdd 0 amp2"
+    with pytest.raises(ExtractionError, match="missing EN"):
+        extract.instance(LIBRARY, "x1", "amp", ["VSS=0", "OUT=b", "IN=a", "VDD=vdd"])
+    with pytest.raises(ExtractionError, match="no port EN"):
+        extract.instance(LIBRARY, "x1", "amp2", ["VSS=0", "OUT=b", "IN=a", "EN=en", "VDD=vdd"])
+
+
+def test_expand_keeps_lines_by_block():
+    text = "$WITH amp r1 a 0 1\n$WITHOUT amp r2 a 0 1\n$WITH other $INSTANCE x9 other A=a\nr3 a 0 1\n"
+    assert extract.expand(text, LIBRARY).split("\n")[:2] == ["r1 a 0 1", "r3 a 0 1"]
+    with pytest.raises(ExtractionError, match="not in the netlist"):
+        extract.expand("$INSTANCE x1 nothing A=a\n", LIBRARY)

@@ -1,4 +1,4 @@
-* far die: forwarded clock from its pad to the first demux12, data from its pad to rx_amp's output
+* far die: forwarded clock from its pad to the first demux12, data from its pad to the demux12's input
 .include header.spice
 .include cells.spice
 .include $ROOT/benches/lane_loads.spice
@@ -39,11 +39,9 @@ xpad_f2n f2_n vdd_nb 0 pad_esd
 * clock path
 xpad_rcp rxck_p vdd 0 pad_esd
 xpad_rcn rxck_n vdd 0 pad_esd
-xfclk rxck_p rxck_n fa_p fa_n en half vbn vdd 0 fclk_amp
-xdeskew fa_p fa_n ds0 ds1 ds2 ds3 ib dk_p dk_n en vdd 0 deskew
-xrtree dk_p dk_n
-+ rl0_p rl0_n rl1_p rl1_n rl2_p rl2_n rl3_p rl3_n rl4_p rl4_n rl5_p rl5_n rl6_p rl6_n rl7_p rl7_n
-+ rdiv_p rdiv_n en half vbn vdd 0 rx_ck1250tree
+$INSTANCE xfclk fclk_amp IN_P=rxck_p IN_N=rxck_n Y_P=fa_p Y_N=fa_n EN?=en HALF=half VBN=vbn VDD=vdd VSS=0
+$INSTANCE xdeskew deskew A_P=fa_p A_N=fa_n DS0=ds0 DS1=ds1 DS2=ds2 DS3=ds3 IB=ib Y_P=dk_p Y_N=dk_n EN?=en VDD=vdd VSS=0
+$INSTANCE xrtree rx_ck1250tree CK_P=dk_p CK_N=dk_n L0_P=rl0_p L0_N=rl0_n L1_P=rl1_p L1_N=rl1_n L2_P=rl2_p L2_N=rl2_n L3_P=rl3_p L3_N=rl3_n L4_P=rl4_p L4_N=rl4_n L5_P=rl5_p L5_N=rl5_n L6_P=rl6_p L6_N=rl6_n L7_P=rl7_p L7_N=rl7_n DIV_P=rdiv_p DIV_N=rdiv_n EN?=en HALF=half VBN=vbn VDD=vdd VSS=0
 xlr1 rl1_p rl1_n vbn vdd_nb 0 ckload
 xlr2 rl2_p rl2_n vbn vdd_nb 0 ckload
 xlr3 rl3_p rl3_n vbn vdd_nb 0 ckload
@@ -56,8 +54,10 @@ xldiv rdiv_p rdiv_n vbn vdd_nb 0 ckload
 * data path
 xpad_rp rx_p vdd 0 pad_esd
 xpad_rn rx_n vdd 0 pad_esd
-xrxamp rx_p rx_n 0 0 0 0 0 0 ra_p ra_n en half vbn vdd 0 rx_amp
-xdemux ra_p ra_n rl0_p rl0_n qe_p qe_n qo_p qo_n half vbn vdd 0 demux12
+$INSTANCE xrxamp rx_amp IN_P=rx_p IN_N=rx_n OS0=0 OS1=0 OS2=0 OS3=0 OS4=0 OS5=0 Y_P=ra_p Y_N=ra_n EN?=en HALF=half VBN=vbn VDD=vdd VSS=0
+$WITH rx_replica $INSTANCE xreplica rx_replica A_P=ra_p A_N=ra_n IB=ib Y_P=rd_p Y_N=rd_n EN?=en HALF=half VBN=vbn VDD=vdd VSS=0
+$WITH rx_replica xdemux rd_p rd_n rl0_p rl0_n qe_p qe_n qo_p qo_n half vbn vdd 0 demux12
+$WITHOUT rx_replica xdemux ra_p ra_n rl0_p rl0_n qe_p qe_n qo_p qo_n half vbn vdd 0 demux12
 cqe_p qe_p 0 25f $ second-stage demux12 data pair and wire, estimate
 cqe_n qe_n 0 25f $ second-stage demux12 data pair and wire, estimate
 cqo_p qo_p 0 25f $ second-stage demux12 data pair and wire, estimate
@@ -71,7 +71,8 @@ run
 let pad_ck = v(rxck_p) - v(rxck_n)
 let pin_ck = v(xdemux.ckp) - v(xdemux.ckn)
 let pad_d = v(rx_p) - v(rx_n)
-let pin_d = v(ra_p) - v(ra_n)
+$WITH rx_replica let pin_d = v(rd_p) - v(rd_n)
+$WITHOUT rx_replica let pin_d = v(ra_p) - v(ra_n)
 let amp_d = v(ra_p) - v(ra_n)
 wrdata farpath.txt pad_ck pin_ck pad_d pin_d amp_d
 rusage totcputime

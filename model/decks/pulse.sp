@@ -41,7 +41,7 @@ xpf2p f2_p vdd 0 pad_esd
 xpf2n f2_n vdd 0 pad_esd
 xpfcp rxck_p vdd 0 pad_esd
 xpfcn rxck_n vdd 0 pad_esd
-xrxamp rx_p rx_n 0 0 0 0 0 0 ra_p ra_n en half vbn vdd 0 rx_amp
+$INSTANCE xrxamp rx_amp IN_P=rx_p IN_N=rx_n OS0=0 OS1=0 OS2=0 OS3=0 OS4=0 OS5=0 Y_P=ra_p Y_N=ra_n EN?=en HALF=half VBN=vbn VDD=vdd VSS=0
 vckh ckh 0 {vdd}
 vckl ckl 0 {vdd-0.55}
 rckp ckh dck_p 458

@@ -1,4 +1,4 @@
-* rx_amp offset trim table, gain and noise at the sampler input
+* rx_amp offset trim table, gain and noise into its next stage
 .include header.spice
 .include cells.spice
 
@@ -10,7 +10,6 @@ vhalf half 0 0
 iref iref 0 {50u*iref_scale}
 rref iref 0 1meg
 xbias iref en half vbn ib vdd 0 bias
-rib vdd ib 10k
 
 * line at the pad, 50 ohm legs from the driver, at the line's common mode
 vid drive 0 dc 0 ac 1
@@ -33,14 +32,18 @@ bos2 os2 0 v={vdd}*(floor((v(code)+0.25)/4) - 2*floor((v(code)+0.25)/8))
 bos3 os3 0 v={vdd}*(floor((v(code)+0.25)/8) - 2*floor((v(code)+0.25)/16))
 bos4 os4 0 v={vdd}*floor((v(code)+0.25)/16)
 vos5 os5 0 0
-xamp pad_p pad_n os0 os1 os2 os3 os4 os5 y_p y_n en half vbn vdd 0 rx_amp
+$INSTANCE xamp rx_amp IN_P=pad_p IN_N=pad_n OS0=os0 OS1=os1 OS2=os2 OS3=os3 OS4=os4 OS5=os5 Y_P=y_p Y_N=y_n EN?=en HALF=half VBN=vbn VDD=vdd VSS=0
 
-* first-stage demux12 as the load, its clock held with CK_P high
-vckh ckh 0 {vdd}
-vckl ckl 0 {vdd-0.55}
-rckp ckh ck_p 458
-rckn ckl ck_n 458
-xload y_p y_n ck_p ck_n qe_p qe_n qo_p qo_n half vbn vdd 0 demux12
+* the next stage as the load: the data path's replica on the deskew's reference diode, or a demux12
+* with its clock held
+$WITH rx_replica $INSTANCE xload rx_replica A_P=y_p A_N=y_n IB=ib Y_P=rd_p Y_N=rd_n EN?=en HALF=half VBN=vbn VDD=vdd VSS=0
+$WITH rx_replica xibdiode ib ib vdd vdd sg13_lv_pmos w=1u l=0.25u
+$WITHOUT rx_replica rib vdd ib 10k
+$WITHOUT rx_replica vckh ckh 0 {vdd}
+$WITHOUT rx_replica vckl ckl 0 {vdd-0.55}
+$WITHOUT rx_replica rckp ckh ck_p 458
+$WITHOUT rx_replica rckn ckl ck_n 458
+$WITHOUT rx_replica xload y_p y_n ck_p ck_n qe_p qe_n qo_p qo_n half vbn vdd 0 demux12
 
 .control
 set wr_singlescale

@@ -608,8 +608,14 @@ def subcircuits(text):
     return found
 
 
-def tail_load(library, name, parameters=None, depth=0):
-    """(tail units, cap_cmim on their gate nets in F) of one block, through its hierarchy."""
+def tail_load(library, name, parameters=None, bias_ports=("VBN",), depth=0):
+    """(tail units, cap_cmim on bias nets in F) that one block hangs on its bias ports.
+
+    A net is on the bias line when it is a bias port, is joined to one through an rsil (a local gate
+    filter) or a switch's channel (a gated tail), or is the gate of a unit device. Every sg13_lv_nmos with its gate on the
+    bias line counts as units by its gate area against the unit's, and the search goes down into
+    every subcircuit through the ports that meet the bias line.
+    """
     if name not in library:
         raise ExtractionError(f"block {name} is not in the netlist")
     if depth > 8:
@@ -617,29 +623,58 @@ def tail_load(library, name, parameters=None, depth=0):
     ports, defaults, cards, local = library[name]
     scope = library | local
     values = defaults | (parameters or {})
-    units, gates, caps = 0.0, set(), []
+    parsed = []
     for card in cards:
         words = card.split()
         settings = {k.lower(): v for k, v in (word.split("=", 1) for word in words if "=" in word)}
-        nodes = [word for word in words[1:] if "=" not in word]
-        model = nodes[-1].lower() if nodes else ""
+        nodes = [word.lower() for word in words[1:] if "=" not in word]
+        parsed.append((card, settings, nodes, nodes[-1] if nodes else ""))
+
+    def size(card, settings, key, default=None):
         try:
-            if model == UNIT[0] and len(nodes) == 5:
-                width, length = evaluate(settings["w"], values), evaluate(settings["l"], values)
-                if abs(width - UNIT[1]) < 1e-9 and abs(length - UNIT[2]) < 1e-9:
-                    units += evaluate(settings.get("m", "1"), values)
-                    gates.add(nodes[1].lower())
-            elif model == "cap_cmim" and len(nodes) == 3:
-                area = evaluate(settings["w"], values) * evaluate(settings["l"], values) * 1e12
-                caps.append(({nodes[0].lower(), nodes[1].lower()}, area * CAP_PER_UM2 * evaluate(settings.get("m", "1"), values)))
-            elif model in scope:
-                inner = {k: evaluate(v, values) for k, v in settings.items()}
-                inner_units, inner_caps = tail_load(scope, model, inner, depth + 1)
-                units += inner_units
-                caps.append((set(), inner_caps))
+            return evaluate(settings[key] if key in settings or default is None else default, values)
         except (KeyError, ValueError, SyntaxError) as error:
             raise ExtractionError(f"{name}: cannot size {card[:60]!r} ({error})") from None
-    return units, sum(value for nets, value in caps if not nets or nets & gates)
+
+    wanted = {port.upper() for port in bias_ports}
+    bias = {port.lower() for port in ports if port.upper() in wanted}
+    for card, settings, nodes, model in parsed:
+        if model == UNIT[0] and len(nodes) == 5:
+            if abs(size(card, settings, "w") - UNIT[1]) < 1e-9 and abs(size(card, settings, "l") - UNIT[2]) < 1e-9:
+                bias.add(nodes[1])
+    supplies = {"vdd", "vss", "0"}
+    grown = True
+    while grown:
+        grown = False
+        for card, settings, nodes, model in parsed:
+            if model == "rsil" and len(nodes) == 4:
+                joined = {nodes[0], nodes[1]}
+            elif model in ("sg13_lv_nmos", "sg13_lv_pmos") and len(nodes) == 5:
+                joined = {nodes[0], nodes[2]}
+            else:
+                continue
+            if joined & bias and not joined <= bias and not joined & supplies:
+                bias |= joined
+                grown = True
+
+    units, capacitance = 0.0, 0.0
+    for card, settings, nodes, model in parsed:
+        if model == UNIT[0] and len(nodes) == 5 and nodes[1] in bias:
+            area = size(card, settings, "w") * size(card, settings, "l") * size(card, settings, "m", "1")
+            units += area / (UNIT[1] * UNIT[2])
+        elif model == "cap_cmim" and len(nodes) == 3 and {nodes[0], nodes[1]} & bias:
+            capacitance += size(card, settings, "w") * size(card, settings, "l") * 1e12 * CAP_PER_UM2 * size(card, settings, "m", "1")
+        elif model in scope:
+            child_ports = scope[model][0]
+            reached = [port for port, node in zip(child_ports, nodes) if node in bias]
+            if reached and len(nodes) - 1 != len(child_ports):
+                raise ExtractionError(f"{name}: {card[:60]!r} does not match the ports of {model}")
+            if reached:
+                inner = {k: size(card, settings, k) for k in settings}
+                inner_units, inner_caps = tail_load(scope, model, inner, reached, depth + 1)
+                units += inner_units
+                capacitance += inner_caps
+    return units, capacitance
 
 
 def die_load(library, blocks):

@@ -264,6 +264,40 @@ def test_tail_load_counts_units_and_gate_caps():
         extract.tail_load(library, "stage")
 
 
+def test_tail_load_follows_the_bias_line_into_children():
+    netlist = """
+.subckt dac I VB VSS
+xs I VB VSS VSS sg13_lv_nmos w=2u l=0.5u m=4
+.ends dac
+.subckt amp A VBN VSS
+xr VBN vb VSS rsil w=0.5u l=71u
+xt A vb VSS VSS sg13_lv_nmos w=4u l=0.5u m=14
+xd A vb VSS dac
+xq A A VSS dac
+xc vb VSS cap_cmim w=10u l=10u
+.ends amp
+"""
+    units, caps = extract.tail_load(extract.subcircuits(netlist), "amp")
+    assert units == pytest.approx(14 + 2)
+    assert caps == pytest.approx(150e-15)
+
+
+def test_tail_load_through_a_gate_switch_but_not_through_a_pull_down():
+    netlist = """
+.subckt stage A G VSS
+xt A G VSS VSS sg13_lv_nmos w=4u l=0.5u m=6
+.ends stage
+.subckt tree A EN ENB VBN VDD VSS
+xg VBN EN g VSS sg13_lv_nmos w=1u l=0.13u
+xoff g ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xs A g VSS stage
+xother A VDD VSS stage
+xc A VSS cap_cmim w=10u l=10u
+.ends tree
+"""
+    assert extract.tail_load(extract.subcircuits(netlist), "tree") == (6, 0.0)
+
+
 def test_subcircuit_without_end_fails():
     with pytest.raises(ExtractionError, match="no .ends"):
         extract.subcircuits(".subckt a X\nr1 X 0 1\n")

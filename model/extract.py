@@ -334,7 +334,7 @@ def offset_sigma(folder, environment, header):
 
 # sampler
 
-LATCH_MV = (0.25, 0.5, 1, 1.5, 2, 3, 4, 6, 8, 12, 16, 24, 32, 64, 128)
+LATCH_MV = (0.5, 1, 2, 3, 4, 5, 6, 7, 8, 9.5, 11, 13, 16, 19, 22, 27, 32, 38, 45, 54, 64, 90, 128)
 LATCH_START = 2e-9
 DIVIDER_RELEASE = 2.25 * 2 * UI
 
@@ -368,10 +368,10 @@ def latch_stimulus(folder, vdd, delay=0.0):
 
 
 def latch_sensitivity(time, clock_volts, output, amplitudes=LATCH_MV, start=LATCH_START, share=0.5):
-    """Input in mV at which a decision first reaches share of the full output, by log interpolation.
+    """Input in mV above which every decision reaches share of the full output, by log interpolation.
 
     The decision on the bit at a rising clock is read from the latch output just before the next
-    rising clock. Every amplitude above the sensitivity must decide correctly.
+    rising clock.
     """
     rises = crossings(time, clock_volts, 0.0, +1)
     rises = rises[rises > start - UI]
@@ -387,11 +387,12 @@ def latch_sensitivity(time, clock_volts, output, amplitudes=LATCH_MV, start=LATC
         raise ExtractionError("the latch does not decide the largest input correctly")
     ratio = worst / full
     passing = ratio >= share
-    if not passing[-1] or not passing[np.argmax(passing):].all():
-        raise ExtractionError("the latch decisions are not monotonic in the input amplitude")
-    first = int(np.argmax(passing))
-    if first == 0:
+    if passing.all():
         return float(amplitudes[0])
+    # near its threshold a latch with memory decides either way, so the band ends at the last failure
+    first = int(np.flatnonzero(~passing)[-1]) + 1
+    if first == len(amplitudes) - 1:
+        raise ExtractionError("the latch decides right only at the largest input")
     below, above = amplitudes[first - 1], amplitudes[first]
     fraction = (share - ratio[first - 1]) / (ratio[first] - ratio[first - 1])
     return float(np.exp(np.log(below) + fraction * (np.log(above) - np.log(below))))

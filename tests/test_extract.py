@@ -140,6 +140,15 @@ def test_latch_sensitivity_a_worse_latch_reads_higher():
     assert higher > 2 * lower
 
 
+def test_latch_band_ends_at_its_last_wrong_decision():
+    time, clock, output = latch_waves(10.0)
+    rises = extract.LATCH_START + 2 * UI * np.arange(2 * len(extract.LATCH_MV) + 2)
+    index = extract.LATCH_MV.index(19)
+    at = rises[2 * index + 1]
+    output[(time > at + 60e-12) & (time <= at + 2 * UI + 60e-12)] = 0.55
+    assert 19 < extract.latch_sensitivity(time, clock, output) < 22
+
+
 def test_latch_that_never_decides_fails():
     time, clock, output = latch_waves(10.0)
     with pytest.raises(ExtractionError):

@@ -12,10 +12,10 @@ with a message and a non-zero exit, and no value is ever filled in.
 | deck | what it holds | parameters |
 |---|---|---|
 | pulse.sp | four lines, each a mux2-like source, cml_predrv and cml_driver with their pads, the channel, far pads, rx_amp and a demux12 on the victim | pulse_victim, pulse_agg1, pulse_agg2, pulse_clock, and the three half-rate pulses |
-| rxamp.sp | bias, rx_amp with offset_dac behind the pads, a demux12 as load | dac_mv, rx_gain, noise_rms_mv |
+| rxamp.sp | bias, rx_amp with offset_dac behind the pads, its next stage as load | dac_mv, rx_gain, noise_rms_mv |
 | mismatch.sp | 32 rx_amp instances on the kit's mismatch models of the corner | offset_sigma_mv |
-| latch.sp | first-stage demux12 on a tree-like clock, an mcml_div2 on the same clock | latch_sens_mv, div_start_ns |
-| farpath.sp | channel, fclk_amp, deskew, rx_ck1250tree with its other loads, rx_amp into the first demux12 | deskew_ps, far_clock_ps, far_data_ps, and the half-rate values |
+| latch.sp | the data path after rx_amp (rx_replica where the netlist has one, then the first demux12) on a tree-like clock, an mcml_div2 on the same clock | latch_sens_mv, div_start_ns |
+| farpath.sp | channel, fclk_amp, deskew, rx_ck1250tree with its other loads, rx_amp (and rx_replica) into the first demux12 | deskew_ps, far_clock_ps, far_data_ps, and the half-rate values |
 | txclock.sp | clock inputs, tx_itree, tx_qbranch, the rank-2 and replica mux2 cells, both drivers, channel | tx_clock_offset_ps |
 | bias.sp | both dies' bias blocks, each loaded by its die's tail units (counted from the netlist) | bias_settle_ns_near, bias_settle_ns_far |
 
@@ -39,9 +39,14 @@ own noise is not included.
 offset_sigma_mv is the standard deviation of the code-0 null over the 32 instances of one mismatch
 draw (the header's seed). It covers rx_amp and offset_dac only, not the demux12 latch behind them.
 
-The sampler sensitivity is read at the demux12 input. Every decision is taken against an opposite
-previous decision, the amplitude steps from 0.25 mV to 128 mV, and the sensitivity is the amplitude at
-which the latched output reaches half its full value, interpolated on a log scale.
+The sampler sensitivity is read at rx_amp's output, the input of whatever decides after it (the first
+demux12 latch, or rx_replica's limiting front end where the netlist has one). Every decision is taken
+against an opposite previous decision, the amplitude steps from 0.5 mV to 128 mV, and the sensitivity
+is the amplitude above which every latched output reaches half its full value, interpolated on a log
+scale between the last wrong decision and the next amplitude, so that a latch with memory, which
+decides either way near its threshold, is given its whole band.
+The clock is delayed by the data path's own delay after rx_amp, taken from the far-path run, so that
+the bits reach the latch centred on its clock.
 
 The far-die delays run from the crossing at the far pad to the crossing at the first demux12's
 internal clock (after its local clock buffer) and at rx_amp's output. Edges are matched by count from
@@ -50,9 +55,20 @@ periods (one period at half rate), 200 ps before a source edge, and each code is
 rising and falling edge of its first period.
 
 The bias settling time is the time from EN until VBN and the first lane's branch (behind its
-lane_gate) stay within 1 % of their final value. The load of each die is counted from the netlist:
-every sg13_lv_nmos of w = 4 um and l = 0.5 um in the die's blocks (eight lanes and the clock path), and
-every cap_cmim on the gate net of such a device, lumped per lane branch and on the die's line.
+lane_gate) stay within 1 % of their final value. The load of each die is counted from the netlist of
+the die's blocks (eight lanes and the clock path). The bias line runs from each block's VBN port
+through rsil gate filters, gate switches and subcircuit ports, and also takes in the gate of every
+unit device (sg13_lv_nmos, w = 4 um, l = 0.5 um). Every sg13_lv_nmos with its gate on the line counts
+as units by its gate area, and every cap_cmim on the line counts in full. Both are lumped per lane
+branch and on the die's line.
+
+## Deck lines
+
+The decks name blocks whose ports are still changing with a line of the form `$INSTANCE NAME BLOCK
+PORT=net ...`, which extract.py writes out in the block's own port order from the netlist. `PORT?=net`
+is left out when the block has no such port, so a deck holds across a dropped EN. A line that starts
+with `$WITH BLOCK` or `$WITHOUT BLOCK` is kept only when the netlist has, or has not, that block; the
+data path's rx_replica is placed that way.
 
 jitter_rms_ps is stated (3 ps), not simulated, because ngspice's devices are silent in transient.
 
@@ -60,8 +76,9 @@ jitter_rms_ps is stated (3 ps), not simulated, because ngspice's devices are sil
 
 | corner | CPU s |
 |---|---|
-| typ | 117 |
-| slow_cold | 146 |
+| typ | 98 to 117 |
+| slow_cold | 136 to 146 |
 
 The far-path runs take about half of it, because the deskew chains and the tree need about 3,000
-time points for the 16 codes.
+time points for the 16 codes. The same runs on the farclk branch's cells (with rx_replica) took 128 CPU
+s at typ. CPU time moves by up to 20 % with the load of the machine.

@@ -1,15 +1,16 @@
 # rx_replica: dead band on small inputs
 
-The extraction was tried on the farclk branch's cells, where rx_replica (a copy of the far clock path
-at mid code) sits between rx_amp and the first demux12. In the sampler run (model/decks/latch.sp, typ,
-schematic) the replica's output does not move at all for an alternating input below about 32 mV at
-its input, and decisions against an opposite previous decision are right only from 64 to 128 mV. The
-extracted latch_sens_mv rises from 15 mV (demux12 alone) to 107 mV, which is about 46 mV at the pad
-with rx_amp's gain of 2.3.
+rx_replica (a copy of the far clock path at mid code) sits between rx_amp and the first demux12. In
+the extraction's sampler run (model/decks/latch.sp, typ, schematic, with the farclk cells merged) the
+replica's output does not move at all for an alternating input below about 32 mV at its input. From
+32 to 64 mV every decision comes out one bit late, because the replica's delay grows by about a UI
+near its threshold, and only from 90 mV on are the decisions right at the clock phase that suits a
+full swing. latch_sens_mv rises from 15 mV (demux12 alone) to 82 mV, about 35 mV at the pad with
+rx_amp's gain of 2.3.
 
 Cause: the replica's front end is the deskew's CML-to-CMOS converter with its starved inverter
 chains, which is built for a full CML swing. rx_amp saturates on a full eye, so in normal operation
-the replica only sees small inputs near a crossing, where this band turns into data-dependent delay.
+the replica only sees small inputs near a crossing, where the band turns into data-dependent delay.
 
 Fix (for the replica's owner): give the replica's input stage enough gain, or take the data delay from
 a linear copy, if the model's margin needs the smaller band. The extraction reports the band as it is.

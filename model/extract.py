@@ -211,25 +211,37 @@ def pulse_stimulus(folder, vdd, half):
     return stop
 
 
+def pulse_edges(time, volts, launch, ui, where, late=0.0):
+    """The rising and falling zero crossings of one pulse launched at launch, at most late behind it."""
+    inside = (time > launch - ui / 2) & (time < launch + 1.5 * ui + late)
+    up = crossings(time[inside], volts[inside], 0.0, +1)
+    down = crossings(time[inside], volts[inside], 0.0, -1)
+    if up.size != 1 or down.size != 1 or down[0] <= up[0]:
+        raise ExtractionError(f"the victim's pulse at {where} does not cross zero once each way "
+                              f"({up.size} rising, {down.size} falling)")
+    return up[0], down[0]
+
+
 def pulse_window(time, tx, rx, launch, ui):
     """Centre of the victim's pulse at the far pad and the channel's delay from the near pad.
 
     The centre is midway between the pulse's two zero crossings at the far pad, because the low
     level before it is the negative of the high level.
     """
-    def pair(volts, where):
-        inside = (time > launch - ui / 2) & (time < launch + 4 * ui)
-        up = crossings(time[inside], volts[inside], 0.0, +1)
-        down = crossings(time[inside], volts[inside], 0.0, -1)
-        if up.size != 1 or down.size != 1 or down[0] <= up[0]:
-            raise ExtractionError(f"the victim's pulse at the {where} pad does not cross zero once each way "
-                                  f"({up.size} rising, {down.size} falling)")
-        return up[0], down[0]
-
-    near = pair(tx, "near")
-    far = pair(rx, "far")
+    near = pulse_edges(time, tx, launch, ui, "the near pad")
+    far = pulse_edges(time, rx, launch, ui, "the far pad")
     centre = 0.5 * (far[0] + far[1])
     return centre, centre - 0.5 * (near[0] + near[1])
+
+
+def path_delay(time, pad, out, launch, ui, where):
+    """Mean delay of the pulse's two edges from the far pad to a point of the data path."""
+    start = pulse_edges(time, pad, launch, ui, "the far pad")
+    end = pulse_edges(time, out, launch, ui, where, late=1.5e-9)
+    delay = 0.5 * ((end[0] - start[0]) + (end[1] - start[1]))
+    if min(end[0] - start[0], end[1] - start[1]) <= 0:
+        raise ExtractionError(f"the pulse reaches {where} before the pad")
+    return delay
 
 
 def sample_pulse(time, volts, launch, offset, ui, spu=SPU, count=PULSE_UIS):
@@ -252,9 +264,11 @@ def pulses(folder, environment, vdd, half):
     pulse_stimulus(folder, vdd, half)
     simulate(folder, "pulse.sp", environment)
     (folder / f"pulse_{'half' if half else 'full'}.txt").write_bytes((folder / "pulse.txt").read_bytes())
-    time, columns = table(folder / "pulse.txt", ["tx", "rx", "rx2", "txck"])
+    time, columns = table(folder / "pulse.txt", ["tx", "rx", "rx2", "txck", "ra", "rd"])
     victim = pulse_launch(0, half)
     centre, delay = pulse_window(time, columns["tx"], columns["rx"], victim, ui)
+    data = path_delay(time, columns["rx"], columns["rd"], victim, ui, "the demux12 input")
+    amplifier = path_delay(time, columns["rx"], columns["ra"], victim, ui, "rx_amp's output")
     offset = centre - victim
     suffix = "_half" if half else ""
     result = {f"pulse_victim{suffix}": sample_pulse(time, columns["rx"], victim, offset, ui)}
@@ -267,7 +281,7 @@ def pulses(folder, environment, vdd, half):
         tail = np.abs(samples[-SPU:]).max()
         if tail > 0.02 * np.abs(result[f"pulse_victim{suffix}"]).max():
             raise ExtractionError(f"{name} has not settled within {PULSE_UIS} UI ({tail * 1e3:.1f} mV in its last UI)")
-    return result, delay
+    return result, {"data": data, "after_amplifier": data - amplifier}
 
 
 # input amplifier
@@ -445,7 +459,6 @@ def farpath_stimulus(folder, vdd, half):
     lines = [f"vhalf half 0 {vdd if half else 0}", f".tran {ui / 40:.4e} {stop:.4e} 0 {ui / 8:.4e}",
              ]
     lines += differential_source("ck", toggling, FAR_START - ui, ui, vdd, swing)
-    lines += differential_source("d", toggling, FAR_START - ui, ui, vdd, swing)
     for bit in range(4):
         points = ["0 0"]
         for code in range(1, 16):
@@ -495,15 +508,11 @@ def window_mean(at, delay, start, stop, least=2):
 
 
 def far_delays(time, columns, half):
-    """Deskew table (relative to code 0), clock delay at code 8, data delay and its part after rx_amp, in s."""
+    """Deskew table (relative to code 0) and the clock's delay at code 8, in s."""
     period, codes, segment, stop = far_timing(half)
     at, delay = edge_delays(time, columns["pad_ck"], columns["pin_ck"], FAR_START - period / 4)
     per_code = np.array([window_mean(at, delay, codes + c * segment, codes + c * segment + period) for c in range(16)])
-    data_at, data_delay = edge_delays(time, columns["pad_d"], columns["pin_d"], FAR_START - period / 4)
-    data = window_mean(data_at, data_delay, codes, stop - period)
-    amp_at, amp_delay = edge_delays(time, columns["pad_d"], columns["amp_d"], FAR_START - period / 4)
-    amplifier_delay = window_mean(amp_at, amp_delay, codes, stop - period)
-    return {"deskew": per_code - per_code[0], "clock": per_code[8], "data": data, "after_amplifier": data - amplifier_delay}
+    return {"deskew": per_code - per_code[0], "clock": per_code[8]}
 
 
 def far_path(folder, environment, vdd, half):
@@ -511,7 +520,7 @@ def far_path(folder, environment, vdd, half):
     simulate(folder, "farpath.sp", environment)
     mode = "half" if half else "full"
     (folder / f"farpath_{mode}.txt").write_bytes((folder / "farpath.txt").read_bytes())
-    time, columns = table(folder / "farpath.txt", ["pad_ck", "pin_ck", "pad_d", "pin_d", "amp_d"])
+    time, columns = table(folder / "farpath.txt", ["pad_ck", "pin_ck"])
     return far_delays(time, columns, half)
 
 
@@ -821,26 +830,27 @@ def check(values):
 
 def extract(folder, header, netlist, vdd, environment, steps):
     values = {}
+    path = None
     if "pulse" in steps:
-        for half in (False, True):
-            values |= pulses(folder, environment, vdd, half)[0]
+        for half, suffix in ((False, ""), (True, "_half")):
+            found, delays = pulses(folder, environment, vdd, half)
+            values |= found
+            values[f"far_data_ps{suffix}"] = delays["data"] * 1e12
+            if not half:
+                path = delays["after_amplifier"]
     if "amplifier" in steps:
         values |= amplifier(folder, environment)
     if "mismatch" in steps:
         values["offset_sigma_mv"] = offset_sigma(folder, environment, header)
-    path_delay = None
     if "far" in steps:
         for half, suffix in ((False, ""), (True, "_half")):
             found = far_path(folder, environment, vdd, half)
             values[f"deskew_ps{suffix}"] = found["deskew"] * 1e12
             values[f"far_clock_ps{suffix}"] = found["clock"] * 1e12
-            values[f"far_data_ps{suffix}"] = found["data"] * 1e12
-            if not half:
-                path_delay = found["after_amplifier"]
     if "sampler" in steps:
-        if path_delay is None:
-            raise ExtractionError("the sampler run needs the far-path run before it for the data path's delay")
-        sensitivity, start = sampler(folder, environment, vdd, path_delay)
+        if path is None:
+            raise ExtractionError("the sampler run needs the pulse run before it for the data path's delay")
+        sensitivity, start = sampler(folder, environment, vdd, path)
         values["latch_sens_mv"] = sensitivity
         values["div_start_ns"] = start * 1e9
     if "txclock" in steps:

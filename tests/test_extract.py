@@ -195,12 +195,21 @@ def test_far_delays_table():
     sink = -0.3 * np.ones_like(time)
     for k, at in enumerate(sink_times):
         sink[time >= at] = 0.3 if k % 2 == 0 else -0.3
-    columns = {"pad_ck": source, "pin_ck": sink, "pad_d": source, "pin_d": np.roll(source, 15), "amp_d": np.roll(source, 5)}
+    columns = {"pad_ck": source, "pin_ck": sink}
     found = extract.far_delays(time, columns, half)
-    assert found["after_amplifier"] == pytest.approx(20e-12, abs=1e-12)
     assert found["deskew"][15] == pytest.approx(15 * step, abs=1e-12)
     assert found["clock"] == pytest.approx(600e-12 + 8 * step, abs=1e-12)
-    assert found["data"] == pytest.approx(30e-12, abs=1e-12)
+
+
+def test_path_delay_of_a_pulse():
+    time = np.arange(0, 8e-9, 2e-12)
+    launch = 2e-9
+    def pulse(delay):
+        wave = square(time, 2 * UI, launch + delay)
+        return np.where(time < launch + delay + UI + 20e-12, wave, -0.3)
+    assert extract.path_delay(time, pulse(40e-12), pulse(700e-12), launch, UI, "x") == pytest.approx(660e-12, abs=1e-12)
+    with pytest.raises(ExtractionError, match="before the pad"):
+        extract.path_delay(time, pulse(100e-12), pulse(50e-12), launch, UI, "x")
 
 
 @pytest.mark.parametrize("shift", [30e-12, -30e-12])

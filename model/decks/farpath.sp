@@ -1,4 +1,4 @@
-* far die: forwarded clock from its pad to the first demux12, data from its pad to the demux12's input
+* far die: forwarded clock from its pad to the first demux12's clock
 .include header.spice
 .include cells.spice
 .include $ROOT/benches/lane_loads.spice
@@ -14,9 +14,7 @@ iref iref 0 {50u*iref_scale}
 rref iref 0 1meg
 xbias iref en half vbn ib vdd 0 bias
 
-* near die's data and clock lines as driver-like sources with 50 ohm legs, neighbours quiet
-rvp s_d_p vn_p 50
-rvn s_d_n vn_n 50
+* near die's clock line as a driver-like source with 50 ohm legs, the other lines quiet
 rcp s_ck_p ck_p 50
 rcn s_ck_n ck_n 50
 vqp quiet_p 0 {vdd}
@@ -25,6 +23,8 @@ ra1p quiet_p a1_p 50
 ra1n quiet_n a1_n 50
 ra2p quiet_p a2_p 50
 ra2n quiet_n a2_n 50
+rvp quiet_p vn_p 50
+rvn quiet_n vn_n 50
 xpad_vp vn_p vdd_nb 0 pad_esd
 xpad_vn vn_n vdd_nb 0 pad_esd
 xpad_cp ck_p vdd_nb 0 pad_esd
@@ -51,13 +51,14 @@ xlr6 rl6_p rl6_n vbn vdd_nb 0 ckload
 xlr7 rl7_p rl7_n vbn vdd_nb 0 ckload
 xldiv rdiv_p rdiv_n vbn vdd_nb 0 ckload
 
-* data path
+* first demux12 with its data input held
 xpad_rp rx_p vdd 0 pad_esd
 xpad_rn rx_n vdd 0 pad_esd
-$INSTANCE xrxamp rx_amp IN_P=rx_p IN_N=rx_n OS0=0 OS1=0 OS2=0 OS3=0 OS4=0 OS5=0 Y_P=ra_p Y_N=ra_n EN?=en HALF=half VBN=vbn VDD=vdd VSS=0
-$WITH rx_replica $INSTANCE xreplica rx_replica A_P=ra_p A_N=ra_n IB=ib Y_P=rd_p Y_N=rd_n EN?=en HALF=half VBN=vbn VDD=vdd VSS=0
-$WITH rx_replica xdemux rd_p rd_n rl0_p rl0_n qe_p qe_n qo_p qo_n half vbn vdd 0 demux12
-$WITHOUT rx_replica xdemux ra_p ra_n rl0_p rl0_n qe_p qe_n qo_p qo_n half vbn vdd 0 demux12
+vdh dh 0 {vdd}
+vdl dl 0 {vdd-0.55}
+rdp dh dd_p 550
+rdn dl dd_n 550
+xdemux dd_p dd_n rl0_p rl0_n qe_p qe_n qo_p qo_n half vbn vdd 0 demux12
 cqe_p qe_p 0 25f $ second-stage demux12 data pair and wire, estimate
 cqe_n qe_n 0 25f $ second-stage demux12 data pair and wire, estimate
 cqo_p qo_p 0 25f $ second-stage demux12 data pair and wire, estimate
@@ -70,11 +71,7 @@ option numdgt=7
 run
 let pad_ck = v(rxck_p) - v(rxck_n)
 let pin_ck = v(xdemux.ckp) - v(xdemux.ckn)
-let pad_d = v(rx_p) - v(rx_n)
-$WITH rx_replica let pin_d = v(rd_p) - v(rd_n)
-$WITHOUT rx_replica let pin_d = v(ra_p) - v(ra_n)
-let amp_d = v(ra_p) - v(ra_n)
-wrdata farpath.txt pad_ck pin_ck pad_d pin_d amp_d
+wrdata farpath.txt pad_ck pin_ck
 rusage totcputime
 .endc
 .end

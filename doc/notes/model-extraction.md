@@ -11,11 +11,11 @@ with a message and a non-zero exit, and no value is ever filled in.
 
 | deck | what it holds | parameters |
 |---|---|---|
-| pulse.sp | four lines, each a mux2-like source, cml_predrv and cml_driver with their pads, the channel, far pads, rx_amp and a demux12 on the victim | pulse_victim, pulse_agg1, pulse_agg2, pulse_clock, and the three half-rate pulses |
+| pulse.sp | four lines, each a mux2-like source, cml_predrv and cml_driver with their pads, the channel, far pads, the victim's data path (rx_amp, rx_replica where the netlist has one, a demux12) | pulse_victim, pulse_agg1, pulse_agg2, pulse_clock, the three half-rate pulses, far_data_ps and far_data_ps_half |
 | rxamp.sp | bias, rx_amp with offset_dac behind the pads, its next stage as load | dac_mv, rx_gain, noise_rms_mv |
 | mismatch.sp | 32 rx_amp instances on the kit's mismatch models of the corner | offset_sigma_mv |
 | latch.sp | the data path after rx_amp (rx_replica where the netlist has one, then the first demux12) on a tree-like clock, an mcml_div2 on the same clock | latch_sens_mv, div_start_ns |
-| farpath.sp | channel, fclk_amp, deskew, rx_ck1250tree with its other loads, rx_amp (and rx_replica) into the first demux12 | deskew_ps, far_clock_ps, far_data_ps, and the half-rate values |
+| farpath.sp | channel, fclk_amp, deskew, rx_ck1250tree with its other loads and the first demux12 | deskew_ps, far_clock_ps, and the half-rate values |
 | txclock.sp | clock inputs, tx_itree, tx_qbranch, the rank-2 and replica mux2 cells, both drivers, channel | tx_clock_offset_ps |
 | bias.sp | both dies' bias blocks, each loaded by its die's tail units (counted from the netlist) | bias_settle_ns_near, bias_settle_ns_far |
 
@@ -45,12 +45,14 @@ against an opposite previous decision, the amplitude steps from 0.5 mV to 128 mV
 is the amplitude above which every latched output reaches half its full value, interpolated on a log
 scale between the last wrong decision and the next amplitude, so that a latch with memory, which
 decides either way near its threshold, is given its whole band.
-The clock is delayed by the data path's own delay after rx_amp, taken from the far-path run, so that
-the bits reach the latch centred on its clock.
+The clock is delayed by the data path's own delay after rx_amp, taken from the pulse run, so that the
+bits reach the latch centred on its clock.
 
-The far-die delays run from the crossing at the far pad to the crossing at the first demux12's
-internal clock (after its local clock buffer) and at rx_amp's output. Edges are matched by count from
-a quiet start, and a dropped or added edge stops the run. The deskew code changes every 1.5 clock
+The far clock delay runs from the crossing at the far pad to the crossing at the first demux12's
+internal clock (after its local clock buffer), on a toggling clock. Edges are matched by count from a
+quiet start, and a dropped or added edge stops the run. The far data delay is the mean delay of the
+victim pulse's two edges from the far pad to the demux12 input, so it is that of an isolated bit
+(at typ about 17 ps longer than on a 1010 pattern through rx_replica). The deskew code changes every 1.5 clock
 periods (one period at half rate), 200 ps before a source edge, and each code is the mean of the
 rising and falling edge of its first period.
 
@@ -80,5 +82,4 @@ jitter_rms_ps is stated (3 ps), not simulated, because ngspice's devices are sil
 | slow_cold | 136 to 146 |
 
 The far-path runs take about half of it, because the deskew chains and the tree need about 3,000
-time points for the 16 codes. The same runs on the farclk branch's cells (with rx_replica) took 128 CPU
-s at typ. CPU time moves by up to 20 % with the load of the machine.
+time points for the 16 codes. CPU time moves by up to 20 % with the load of the machine.

@@ -99,9 +99,15 @@ def simulate(folder, deck, environment, fill=None):
     done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{Path(deck).stem}.log").write_text(log)
-    # a failed gmin stepping is only a note when source stepping then finds the operating point
+    # A failed gmin or source stepping is only a note when a later step (source stepping, or the
+    # transient op) then finds the operating point.
+    checked = log
+    if re.search(r"source stepping failed", log, re.I):
+        rest = log[re.search(r"source stepping failed", log, re.I).end():]
+        if "Transient op finished successfully" in rest:
+            checked = log.replace("source stepping failed", "source stepping gave way to the transient op")
     trouble = re.findall(r"(?m)^.*(?:\bError\b|\berror:|Timestep too small|simulation\(s\) aborted|Unable to open"
-                         r"|[Ss]ource stepping failed|no such vector|not found).*$", log)
+                         r"|[Ss]ource stepping failed|no such vector|not found).*$", checked)
     if done.returncode != 0 or trouble:
         raise ExtractionError(f"ngspice failed in {folder / deck}: {(trouble or [f'exit {done.returncode}'])[0].strip()[:200]}")
     return log

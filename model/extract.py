@@ -354,7 +354,7 @@ def offset_sigma(folder, environment, header):
 
 # sampler
 
-LATCH_MV = (0.5, 1, 2, 3, 4, 5, 6, 7, 8, 9.5, 11, 13, 16, 19, 22, 27, 32, 38, 45, 54, 64, 90, 128)
+LATCH_MV = (0.5, 1, 2, 3, 4, 5, 6, 7, 8, 9.5, 11, 13, 16, 19, 22, 27, 32, 38, 45, 54, 64, 76, 90, 107, 128, 180, 256)
 LATCH_START = 2e-9
 DIVIDER_RELEASE = 2.25 * 2 * UI
 

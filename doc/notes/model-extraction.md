@@ -41,7 +41,7 @@ draw (the header's seed). It covers rx_amp and offset_dac only, not the demux12 
 
 The sampler sensitivity is read at rx_amp's output, the input of whatever decides after it (the first
 demux12 latch, or rx_replica's limiting front end where the netlist has one). Every decision is taken
-against an opposite previous decision, the amplitude steps from 0.5 mV to 128 mV, and the sensitivity
+against an opposite previous decision, the amplitude steps from 0.5 mV to 256 mV, and the sensitivity
 is the amplitude above which every latched output reaches half its full value, interpolated on a log
 scale between the last wrong decision and the next amplitude, so that a latch with memory, which
 decides either way near its threshold, is given its whole band.

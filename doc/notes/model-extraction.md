@@ -78,8 +78,8 @@ jitter_rms_ps is stated (3 ps), not simulated, because ngspice's devices are sil
 
 | corner | CPU s |
 |---|---|
-| typ | 98 to 117 |
-| slow_cold | 136 to 146 |
+| typ | 114 to 130 |
+| slow_cold | 154 |
 
 The far-path runs take about half of it, because the deskew chains and the tree need about 3,000
 time points for the 16 codes. CPU time moves by up to 20 % with the load of the machine.

@@ -4,9 +4,9 @@ rx_replica (a copy of the far clock path at mid code) sits between rx_amp and th
 the extraction's sampler run (model/decks/latch.sp, typ, schematic, with the farclk cells merged) the
 replica's output does not move at all for an alternating input below about 32 mV at its input. From
 32 to 64 mV every decision comes out one bit late, because the replica's delay grows by about a UI
-near its threshold, and only from 90 mV on are the decisions right at the clock phase that suits a
-full swing. latch_sens_mv rises from 15 mV (demux12 alone) to 82 mV, about 35 mV at the pad with
-rx_amp's gain of 2.3.
+near its threshold, and only from about 70 mV on are the decisions right at the clock phase that
+suits a full swing. latch_sens_mv rises from 15 mV (demux12 alone) to 72 mV at typ and 102 mV at
+slow_cold, about 31 mV and 41 mV at the pad with rx_amp's gain of 2.3 and 2.5.
 
 Cause: the replica's front end is the deskew's CML-to-CMOS converter with its starved inverter
 chains, which is built for a full CML swing. rx_amp saturates on a full eye, so in normal operation

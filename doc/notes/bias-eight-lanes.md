@@ -3,8 +3,8 @@
 The extraction's bias run (model/decks/bias.sp) loads each die's bias block with the tail units of
 the whole slice, counted from the netlist: 3,160 units and about 70 pF of local filter caps on the
 near die, spread over eight lane branches behind their lane_gate cells, and the same arrangement on the
-far die (2,644 units). With that load VBN reaches 90 % of its final value in about 25 ns but then creeps, and it
-stays within 1 % only 110 ns (near) and 82 ns (far) after EN at typ, 138 ns and 108 ns at slow_cold
+far die (2,756 units). With that load VBN reaches 90 % of its final value in about 25 ns but then creeps, and it
+stays within 1 % only 110 ns (near) and 85 ns (far) after EN at typ, 139 ns and 111 ns at slow_cold
 (schematic). The wake budget allows 30 ns.
 
 Cause: the start-up follower charges the line until the replica reaches three quarters of its current,

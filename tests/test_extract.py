@@ -113,8 +113,8 @@ def test_mismatch_header():
 
 # sampler
 
-def latch_waves(threshold_mv, full=0.55):
-    """Clock and latch output of the latch run, deciding +a correctly always and -a only beyond threshold."""
+def latch_waves(threshold_mv, full=0.55, weak=-1):
+    """Clock and latch output of the latch run; decisions of sign weak are right only beyond threshold."""
     time = np.arange(0, extract.LATCH_START + (4 * len(extract.LATCH_MV) + 2) * UI, 5e-12)
     clock = square(time, 2 * UI, extract.LATCH_START, 0.3)
     output = np.zeros_like(time)
@@ -122,14 +122,14 @@ def latch_waves(threshold_mv, full=0.55):
     for m, amplitude in enumerate(extract.LATCH_MV):
         for k, sign in enumerate((1, -1)):
             at = rises[2 * m + k]
-            decided = full * np.tanh(amplitude / threshold_mv * 2) if sign < 0 and amplitude < 2 * threshold_mv else full
-            value = sign * decided if sign > 0 or amplitude >= threshold_mv else full
+            value = sign * full if sign != weak or amplitude >= threshold_mv else -sign * full
             output[(time > at + 60e-12) & (time <= at + 2 * UI + 60e-12)] = value
     return time, clock, output
 
 
-def test_latch_sensitivity_known_threshold():
-    time, clock, output = latch_waves(10.0)
+@pytest.mark.parametrize("weak", [1, -1])
+def test_latch_sensitivity_known_threshold(weak):
+    time, clock, output = latch_waves(10.0, weak=weak)
     found = extract.latch_sensitivity(time, clock, output)
     assert 8.0 <= found <= 12.0
 
@@ -140,6 +140,15 @@ def test_latch_sensitivity_a_worse_latch_reads_higher():
     assert higher > 2 * lower
 
 
+def test_latch_band_ends_at_its_last_wrong_decision():
+    time, clock, output = latch_waves(10.0)
+    rises = extract.LATCH_START + 2 * UI * np.arange(2 * len(extract.LATCH_MV) + 2)
+    index = extract.LATCH_MV.index(19)
+    at = rises[2 * index + 1]
+    output[(time > at + 60e-12) & (time <= at + 2 * UI + 60e-12)] = 0.55
+    assert 19 < extract.latch_sensitivity(time, clock, output) < 22
+
+
 def test_latch_that_never_decides_fails():
     time, clock, output = latch_waves(10.0)
     with pytest.raises(ExtractionError):
@@ -148,10 +157,10 @@ def test_latch_that_never_decides_fails():
 
 def test_divider_start():
     time = np.arange(0, 10e-9, 5e-12)
-    output = np.where(time < extract.DIVIDER_RELEASE + 120e-12, -0.3, 0.3)
-    assert extract.divider_start(time, output) == pytest.approx(120e-12, abs=6e-12)
+    output = np.where(time < 4e-9 + 120e-12, -0.3, 0.3)
+    assert extract.divider_start(time, output, 4e-9) == pytest.approx(120e-12, abs=6e-12)
     with pytest.raises(ExtractionError, match="does not start"):
-        extract.divider_start(time, -0.3 * np.ones_like(time))
+        extract.divider_start(time, -0.3 * np.ones_like(time), 4e-9)
 
 
 # far die timing
@@ -186,11 +195,21 @@ def test_far_delays_table():
     sink = -0.3 * np.ones_like(time)
     for k, at in enumerate(sink_times):
         sink[time >= at] = 0.3 if k % 2 == 0 else -0.3
-    columns = {"pad_ck": source, "pin_ck": sink, "pad_d": source, "pin_d": np.roll(source, 15)}
+    columns = {"pad_ck": source, "pin_ck": sink}
     found = extract.far_delays(time, columns, half)
     assert found["deskew"][15] == pytest.approx(15 * step, abs=1e-12)
     assert found["clock"] == pytest.approx(600e-12 + 8 * step, abs=1e-12)
-    assert found["data"] == pytest.approx(30e-12, abs=1e-12)
+
+
+def test_path_delay_of_a_pulse():
+    time = np.arange(0, 8e-9, 2e-12)
+    launch = 2e-9
+    def pulse(delay):
+        wave = square(time, 2 * UI, launch + delay)
+        return np.where(time < launch + delay + UI + 20e-12, wave, -0.3)
+    assert extract.path_delay(time, pulse(40e-12), pulse(700e-12), launch, UI, "x") == pytest.approx(660e-12, abs=1e-12)
+    with pytest.raises(ExtractionError, match="before the pad"):
+        extract.path_delay(time, pulse(100e-12), pulse(50e-12), launch, UI, "x")
 
 
 @pytest.mark.parametrize("shift", [30e-12, -30e-12])
@@ -208,6 +227,22 @@ def test_circular_phase_across_the_wrap():
 
 
 # bias
+
+def test_bias_settling_takes_the_later_line(tmp_path, monkeypatch):
+    time = np.arange(0, extract.BIAS_STOP, 0.1e-9)
+    fast = np.where(time < extract.EN_AT, 0.0, 0.5 * (1 - np.exp(-(time - extract.EN_AT) / 5e-9)))
+    slow = np.where(time < extract.EN_AT, 0.0, 0.5 * (1 - np.exp(-(time - extract.EN_AT) / 20e-9)))
+    for near, lane in ((fast, slow), (slow, fast)):
+        rows = ["time v(vbn_n) v(vbn_f) v(lane_n) v(lane_f)"]
+        rows += [f"{t:.6e} {a:.6e} {a:.6e} {b:.6e} {b:.6e}" for t, a, b in zip(time, near, lane)]
+        (tmp_path / "bias.txt").write_text("\n".join(rows) + "\n")
+        monkeypatch.setattr(extract, "simulate", lambda *args, **kwargs: "")
+        monkeypatch.setattr(extract, "bias_loads", lambda text: "")
+        (tmp_path / "cells.spice").write_text("")
+        settled = extract.bias_settling(tmp_path, {}, tmp_path / "cells.spice")
+        assert settled[0] == pytest.approx(20e-9 * np.log(100), rel=0.02)
+        assert settled[1] == settled[0]
+
 
 def test_settle_time_of_an_exponential():
     time = np.arange(0, 200e-9, 0.1e-9)
@@ -247,6 +282,40 @@ def test_tail_load_counts_units_and_gate_caps():
         extract.tail_load(library, "stage")
 
 
+def test_tail_load_follows_the_bias_line_into_children():
+    netlist = """
+.subckt dac I VB VSS
+xs I VB VSS VSS sg13_lv_nmos w=2u l=0.5u m=4
+.ends dac
+.subckt amp A VBN VSS
+xr VBN vb VSS rsil w=0.5u l=71u
+xt A vb VSS VSS sg13_lv_nmos w=4u l=0.5u m=14
+xd A vb VSS dac
+xq A A VSS dac
+xc vb VSS cap_cmim w=10u l=10u
+.ends amp
+"""
+    units, caps = extract.tail_load(extract.subcircuits(netlist), "amp")
+    assert units == pytest.approx(14 + 2)
+    assert caps == pytest.approx(150e-15)
+
+
+def test_tail_load_through_a_gate_switch_but_not_through_a_pull_down():
+    netlist = """
+.subckt stage A G VSS
+xt A G VSS VSS sg13_lv_nmos w=4u l=0.5u m=6
+.ends stage
+.subckt tree A EN ENB VBN VDD VSS
+xg VBN EN g VSS sg13_lv_nmos w=1u l=0.13u
+xoff g ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xs A g VSS stage
+xother A VDD VSS stage
+xc A VSS cap_cmim w=10u l=10u
+.ends tree
+"""
+    assert extract.tail_load(extract.subcircuits(netlist), "tree") == (6, 0.0)
+
+
 def test_subcircuit_without_end_fails():
     with pytest.raises(ExtractionError, match="no .ends"):
         extract.subcircuits(".subckt a X\nr1 X 0 1\n")
@@ -284,3 +353,30 @@ def test_check_rejects_missing_and_short_values():
     values["rx_gain"] = float("nan")
     with pytest.raises(ExtractionError, match="not finite"):
         extract.check(values)
+
+
+# deck lines
+
+LIBRARY = extract.subcircuits(""".subckt amp IN OUT EN VDD VSS
+r1 IN OUT 1k
+.ends amp
+.subckt amp2 IN OUT VDD VSS
+r1 IN OUT 1k
+.ends amp2
+""")
+
+
+def test_instance_in_port_order_and_optional_port():
+    assert extract.instance(LIBRARY, "x1", "amp", ["VSS=0", "OUT=b", "IN=a", "EN?=en", "VDD=vdd"]) == "x1 a b en vdd 0 amp"
+    assert extract.instance(LIBRARY, "x1", "amp2", ["VSS=0", "OUT=b", "IN=a", "EN?=en", "VDD=vdd"]) == "x1 a b vdd 0 amp2"
+    with pytest.raises(ExtractionError, match="missing EN"):
+        extract.instance(LIBRARY, "x1", "amp", ["VSS=0", "OUT=b", "IN=a", "VDD=vdd"])
+    with pytest.raises(ExtractionError, match="no port EN"):
+        extract.instance(LIBRARY, "x1", "amp2", ["VSS=0", "OUT=b", "IN=a", "EN=en", "VDD=vdd"])
+
+
+def test_expand_keeps_lines_by_block():
+    text = "$WITH amp r1 a 0 1\n$WITHOUT amp r2 a 0 1\n$WITH other $INSTANCE x9 other A=a\nr3 a 0 1\n"
+    assert extract.expand(text, LIBRARY).split("\n")[:2] == ["r1 a 0 1", "r3 a 0 1"]
+    with pytest.raises(ExtractionError, match="not in the netlist"):
+        extract.expand("$INSTANCE x1 nothing A=a\n", LIBRARY)

@@ -1,4 +1,4 @@
-* far die: forwarded clock from its pad to the first demux12, data from its pad to rx_amp's output
+* far die: forwarded clock from its pad to the first demux12's clock
 .include header.spice
 .include cells.spice
 .include $ROOT/benches/lane_loads.spice
@@ -14,9 +14,7 @@ iref iref 0 {50u*iref_scale}
 rref iref 0 1meg
 xbias iref en half vbn ib vdd 0 bias
 
-* near die's data and clock lines as driver-like sources with 50 ohm legs, neighbours quiet
-rvp s_d_p vn_p 50
-rvn s_d_n vn_n 50
+* near die's clock line as a driver-like source with 50 ohm legs, the other lines quiet
 rcp s_ck_p ck_p 50
 rcn s_ck_n ck_n 50
 vqp quiet_p 0 {vdd}
@@ -25,6 +23,8 @@ ra1p quiet_p a1_p 50
 ra1n quiet_n a1_n 50
 ra2p quiet_p a2_p 50
 ra2n quiet_n a2_n 50
+rvp quiet_p vn_p 50
+rvn quiet_n vn_n 50
 xpad_vp vn_p vdd_nb 0 pad_esd
 xpad_vn vn_n vdd_nb 0 pad_esd
 xpad_cp ck_p vdd_nb 0 pad_esd
@@ -39,11 +39,9 @@ xpad_f2n f2_n vdd_nb 0 pad_esd
 * clock path
 xpad_rcp rxck_p vdd 0 pad_esd
 xpad_rcn rxck_n vdd 0 pad_esd
-xfclk rxck_p rxck_n fa_p fa_n en half vbn vdd 0 fclk_amp
-xdeskew fa_p fa_n ds0 ds1 ds2 ds3 ib dk_p dk_n en vdd 0 deskew
-xrtree dk_p dk_n
-+ rl0_p rl0_n rl1_p rl1_n rl2_p rl2_n rl3_p rl3_n rl4_p rl4_n rl5_p rl5_n rl6_p rl6_n rl7_p rl7_n
-+ rdiv_p rdiv_n en half vbn vdd 0 rx_ck1250tree
+$INSTANCE xfclk fclk_amp IN_P=rxck_p IN_N=rxck_n Y_P=fa_p Y_N=fa_n EN?=en HALF=half VBN=vbn VDD=vdd VSS=0
+$INSTANCE xdeskew deskew A_P=fa_p A_N=fa_n DS0=ds0 DS1=ds1 DS2=ds2 DS3=ds3 IB=ib Y_P=dk_p Y_N=dk_n EN?=en VDD=vdd VSS=0
+$INSTANCE xrtree rx_ck1250tree CK_P=dk_p CK_N=dk_n L0_P=rl0_p L0_N=rl0_n L1_P=rl1_p L1_N=rl1_n L2_P=rl2_p L2_N=rl2_n L3_P=rl3_p L3_N=rl3_n L4_P=rl4_p L4_N=rl4_n L5_P=rl5_p L5_N=rl5_n L6_P=rl6_p L6_N=rl6_n L7_P=rl7_p L7_N=rl7_n DIV_P=rdiv_p DIV_N=rdiv_n EN?=en HALF=half VBN=vbn VDD=vdd VSS=0
 xlr1 rl1_p rl1_n vbn vdd_nb 0 ckload
 xlr2 rl2_p rl2_n vbn vdd_nb 0 ckload
 xlr3 rl3_p rl3_n vbn vdd_nb 0 ckload
@@ -53,11 +51,14 @@ xlr6 rl6_p rl6_n vbn vdd_nb 0 ckload
 xlr7 rl7_p rl7_n vbn vdd_nb 0 ckload
 xldiv rdiv_p rdiv_n vbn vdd_nb 0 ckload
 
-* data path
+* first demux12 with its data input held
 xpad_rp rx_p vdd 0 pad_esd
 xpad_rn rx_n vdd 0 pad_esd
-xrxamp rx_p rx_n 0 0 0 0 0 0 ra_p ra_n en half vbn vdd 0 rx_amp
-xdemux ra_p ra_n rl0_p rl0_n qe_p qe_n qo_p qo_n half vbn vdd 0 demux12
+vdh dh 0 {vdd}
+vdl dl 0 {vdd-0.55}
+rdp dh dd_p 550
+rdn dl dd_n 550
+xdemux dd_p dd_n rl0_p rl0_n qe_p qe_n qo_p qo_n half vbn vdd 0 demux12
 cqe_p qe_p 0 25f $ second-stage demux12 data pair and wire, estimate
 cqe_n qe_n 0 25f $ second-stage demux12 data pair and wire, estimate
 cqo_p qo_p 0 25f $ second-stage demux12 data pair and wire, estimate
@@ -70,9 +71,7 @@ option numdgt=7
 run
 let pad_ck = v(rxck_p) - v(rxck_n)
 let pin_ck = v(xdemux.ckp) - v(xdemux.ckn)
-let pad_d = v(rx_p) - v(rx_n)
-let pin_d = v(ra_p) - v(ra_n)
-wrdata farpath.txt pad_ck pin_ck pad_d pin_d
+wrdata farpath.txt pad_ck pin_ck
 rusage totcputime
 .endc
 .end

@@ -122,8 +122,9 @@ them was simulated in that reading; the runs named below are this project's.
        is aligned, and words stay rotated.
      - A realign flag in the far die's logic, set asynchronously by EN low and cleared only when the
        preamble is found; the model draws new divider phases at every wake.
-     - Not built yet: comes with the logic and the model (``review_far_realign`` in
-       ``signoff/pending``).
+     - The logic bench's ``realign_random_phase`` case (eight wakes with a new far divider phase
+       drawn by the model at each start) and ``word_order_every_slip`` (all 16 slips through
+       ``rx_gearbox``), both passing in Icarus; the fault ``tests/faults/realign_not_set_by_en.patch``.
    * - C2
      - With the forwarded clock held off, the clock pad shows about zero differential, and a latch-pair
        divider with a balanced clock free-runs, so the far die can start its schedule early.
@@ -131,17 +132,206 @@ them was simulated in that reading; the runs named below are this project's.
        the host bus until bias and that level are present, then start the clock.
      - ``benches/div2.sp`` shows the divider free-running at 1.7 to 3.1 GHz on a balanced clock with
        RST low and standing still with RST high (``selfosc_mhz``). The lane holds both dividers in
-       RST until its clocks run. The host sequence comes with the logic (``review_clock_hold_off``).
+       RST until its clocks run. The host holds each divider in reset for the SETTLE register's
+       count after EN, and the logic bench's ``clock_held_off`` case passes in Icarus.
    * - C3
      - At half speed the UI is 800 ps but the far clock delay stays near its full-speed value, so the
        latches sample near the data transitions, and halving IB makes the steps too coarse.
      - Halve the bias of the fixed delay stages only, and give the model delays measured at HALF = 1.
      - A run of ``benches/deskew.sp`` at typ with IB halved gave 186 ps of range and steps of 6.7 to
-       16.8 ps with 55 ps between rising and falling delays, so halving IB is confirmed unusable. The
-       fix is not built (``review_half_speed_delay``).
+       16.8 ps with 55 ps between rising and falling delays, so halving IB is confirmed unusable.
+       IB now stays fixed, and each lane's data path carries a replica of the far clock path
+       (``rx_replica``) that halves with it. ``benches/farclk.sp`` centres the clock within 7.1 ps
+       at half speed at every corner (rows ``centring_code_half`` and ``centring_offset_half``).
    * - C4
      - The offset DAC reaches only about 60 mV of a 175 mV eye, so the deskew search at its thresholds
        sees windows wider than the deskew range and ends off centre.
      - A coarse DAC range used only by the search, with the threshold stepped outwards until a few
        codes pass.
-     - Not built yet: comes with the logic and the model (``review_deskew_search_range``).
+     - ``rtl/deskew_search`` uses the coarse range (``dac_coarse``) and steps the threshold
+       outwards. The logic bench's ``eye_shift_minus60`` case passes, and ``eye_shift_plus60``
+       misses on the model's flat-topped eye at typ, a listed miss (``review_deskew_search_range``
+       and ``spalatch:spec:logic_bench`` in ``signoff/pending``).
+
+Third review: the first lane
+----------------------------
+
+The first transistor lane was read as a design review (netlists, the deskew sweep at each corner,
+the block benches' margins, the supply currents, the CPU of the sign-off run), and the changed plan
+was read once more by a reviewer who had no part in the change. The findings and what covers each
+are below. Figures are schematic runs of the named bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R16
+     - Far clock minus data at the first demux12 moved by 287 ps over the corners at deskew code 0,
+       more than the deskew's range, so the best codes sat at the ends and 77 to 96 ps off centre.
+     - serious
+     - ``rx_replica`` in each lane's data path (R21).
+     - ``benches/farclk.sp``, rows ``centring_code`` and ``centring_offset`` at every corner: codes
+       4 to 7, within 5.9 ps of the eye centre.
+   * - R17
+     - I edge to rank-1 outputs through the CMOS CK625 tree: 466 to 885 ps, about 25 ps of hold at
+       rank 2's latches at slow.
+     - serious
+     - CK625 in CML (``tx_ck625tree``), from the divider latch QA (see K2 and the datasheet's
+       clocking section).
+     - ``benches/muxtree.sp``, rows ``rank2_setup`` and ``rank2_hold``: at least 233 ps at every
+       corner.
+   * - R18
+     - The lane deck cost 45 CPU minutes at typ and CI used 225 CPU minutes.
+     - serious
+     - Settled start from an operating point, KLU, bench sources with raised-cosine edges, and
+       change G (about 540 MOS devices fewer).
+     - The lane prints ``cpu_s`` at every corner; CI prints the sign-off run's CPU minutes.
+   * - R19
+     - The near bias took 55 ns from power-up at slow_cold, so the lane had no figure there.
+     - serious
+     - A stronger follower and amplifier in ``bias``, and a lane deck that starts from its
+       operating point.
+     - ``benches/bias.sp`` prints the settling time, and the lane runs at slow_cold. A whole die of
+       eight lanes is listed in ``signoff/pending`` while it is over 30 ns.
+   * - R20
+     - 29.8 pJ/bit at typ, 0.7 % under the limit, and ``cml2cmos`` drew 0.5 to 0.85 mA in idle.
+     - minor
+     - Clock buffers of 16 units, a smaller divider buffer, selector, predriver and driver;
+       ``cml2cmos`` with EN.
+     - The ``energy`` row of the lane at typ; the ``idle_power`` row at fast_hot.
+   * - R21
+     - A copy of the fixed stages alone leaves the deskew's own delay unmatched, so no fixed delay
+       works at both fast_hot and slow_cold, nor in half speed.
+     - serious
+     - The replica holds a copy of the deskew at code 8 on the same IB, one stage of each tree
+       level and a clock buffer.
+     - ``benches/farclk.sp`` in both modes at every corner (``centring_code_half``,
+       ``centring_offset_half``), and the replica's data eye (458 to 609 mV).
+   * - R22
+     - A CML CK625 from the latch that toggles on the capture edge was expected to leave about 9 ps
+       of hold at fast.
+     - serious
+     - Measured, the CML path after the divider is about 400 ps, not 55 ps, so that latch (QA) is
+       the right one and the other (QB) left 44 ps of setup (see K2).
+     - ``benches/muxtree.sp`` rows at every corner.
+   * - R23
+     - The change added about 8.8 mW against 0.5 mW of headroom.
+     - serious
+     - Replica at a fraction of the current (1.05 mA at typ, against 0.8 mA planned), buffers sized
+       to their load.
+     - The ``energy`` row at typ.
+   * - R24
+     - At 7.3 CPU s a bit the lane alone exceeds the CPU budget.
+     - serious
+     - As R18; 2.7 CPU s a simulated bit at typ.
+     - ``cpu_s`` at every corner.
+   * - R25
+     - des4to8's one sampling phase sat at most 200 ps from a transition.
+     - serious
+     - ``rx_retime``: two latches on CK625r_a retime the QO cell's bits, so des4to8 sees two groups
+       800 ps apart (see K1 and the datasheet's clocking section).
+     - ``benches/des4to8.sp``, rows ``des4to8_setup``, ``des4to8_hold`` and ``des4to8_order``: at
+       least 145 ps at every corner.
+   * - R26
+     - ``offset_dac`` steered its whole current into one output, so the output common mode fell
+       0.10 V at full code (0.20 V in half speed) and starved the demux12 tails at slow_cold.
+     - serious
+     - Cleared DAC bits switch their current into the amplifier's tail, so the load current holds
+       at every code.
+     - ``benches/rxamp.sp`` at slow_cold: common-mode shift at full code 6.8 mV (2.2 mV in half
+       speed), demux12 tail top 0.169 V; the ``rxoffset`` rows.
+   * - R27
+     - The deskew's CMOS outputs drove the CML tree root rail to rail, collapsing its tail through
+       each edge.
+     - serious
+     - An rppd divider to VDD on each deskew output gives the root CML levels.
+     - ``benches/deskew.sp`` at slow_cold: root tail dip 11.2 % against 36 % before.
+   * - R28
+     - The forwarded clock's predriver shared BAL with the data lane, and each BAL release dipped VBN
+       by about 50 mV.
+     - serious
+     - BAL per data lane, never on the clock lane; BAL opens a switch between the predriver's tail
+       and its input pair, so the tail gate stays on VBN.
+     - ``benches/driver.sp`` prints ``vbn_dip_mv`` (0.35 to 0.63 mV); the logic bench's
+       ``calibration_clock`` case.
+   * - R29
+     - The seven lanes' clock-buffer stand-ins put ungated tails straight on VBN.
+     - minor
+     - The stand-in copies the buffer's input pair, its 16 tail units and their local filter.
+     - ``benches/lane_loads.spice`` in the lane deck.
+   * - R30
+     - The far word register was missing from the lane.
+     - minor
+     - The clock-pin load of eight kit flip-flops on the far word clock.
+     - The lane deck.
+   * - R31
+     - The near word flip-flop used different CK625 edges in the lane and the block benches.
+     - minor
+     - The rising edge, from a ``cml2cmos`` on the CK625 tree's word tap, in every bench.
+     - ``benches/ser8to4.sp`` rows ``rank1_setup`` and ``rank1_hold``; the lane deck.
+   * - R32
+     - Each die has its own supply, and the RX input common mode follows the near die's.
+     - minor
+     - None for ``rx_amp``; the split stays a crossed case.
+     - The crossed-corner runs (``doc/crossed_corners.md``) with the dies' supplies at opposite
+       ends for the deskew, offset and demux benches.
+
+Reviews of the changes
+----------------------
+
+Two changes were each read once by a reviewer who had no part in them, given only the requirements
+and the change.
+
+Change G moved every current-mode cell's EN and HALF gating into the bias block of each die and one
+switch a lane (``lane_gate``); ``cml2cmos`` gained EN. Change K is the clocking section of the
+datasheet, which takes the near CK625 from QA and retimes the far QO bits with latches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - Closing a lane's switch while the other lanes run shares the empty branch's charge with the
+       die's VBN, about 67 mV, and every running lane loses 30 to 45 % of its tail current for tens
+       of bits.
+     - serious
+     - A lane switch changes only while its die's EN is low: the register block refuses a lane
+       enable that would close a switch with EN high.
+     - The logic bench's ``lane_switch_interlock`` and ``neighbours_stop_start`` cases.
+   * - G2
+     - A small CMOS switch sits in its dead zone near VBN = 0.6 V at ss, -40 C and 1.14 V, so the
+       lane branch would lag the die's VBN by about 70 ns.
+     - serious
+     - Both switch devices are 128 um wide.
+     - ``benches/bias.sp`` prints ``settle_lane_ns``: the branch settles 3.6 ns after the die's VBN
+       at slow_cold.
+   * - G3
+     - A replica tail drain at VDD - 0.55 V would set more current than the cells' tails carry at
+       0.2 to 0.3 V.
+     - serious, if so
+     - None needed: the replica's cascode holds its tail drain at 0.21 to 0.40 V (0.28 to 0.49 V at
+       half current).
+     - ``benches/bias.sp``; ``benches/latch_tail.sp`` prints the tail share at the clock crossing.
+   * - K1
+     - Idle gates the dividers, so each comes back in either state, and the far word boundary moves
+       by two bits half the time after a wake.
+     - serious
+     - Already in the plan: ``rx_gearbox`` aligns on the preamble after every wake, and the far
+       die's realign flag is set by EN low.
+     - The logic bench's ``realign_random_phase`` and ``idle_wake`` cases; the model draws new
+       divider phases at every start.
+   * - K2
+     - The section's delay figures did not say which stages the tree's 215 ps covers.
+     - minor
+     - The datasheet says root to leaves.
+     - The datasheet's clocking section.

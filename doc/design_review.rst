@@ -141,7 +141,7 @@ them was simulated in that reading; the runs named below are this project's.
      - A run of ``benches/deskew.sp`` at typ with IB halved gave 186 ps of range and steps of 6.7 to
        16.8 ps with 55 ps between rising and falling delays, so halving IB is confirmed unusable.
        IB now stays fixed, and each lane's data path carries a replica of the far clock path
-       (``rx_replica``) that halves with it. ``benches/farclk.sp`` centres the clock within 7.1 ps
+       (``rx_replica``) that halves with it. ``benches/farclk.sp`` centres the clock within 7.0 ps
        at half speed at every corner (rows ``centring_code_half`` and ``centring_offset_half``).
    * - C4
      - The offset DAC reaches only about 60 mV of a 175 mV eye, so the deskew search at its thresholds

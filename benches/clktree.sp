@@ -87,12 +87,12 @@ xlk6a k6a_p k6a_n lk6a_p lk6a_n HALF VBN VDDL 0 mcml_ckbuf
 xlk6b k6b_p k6b_n lk6b_p lk6b_n HALF VBN VDDL 0 mcml_ckbuf
 xlk7a k7a_p k7a_n lk7a_p lk7a_n HALF VBN VDDL 0 mcml_ckbuf
 xlk7b k7b_p k7b_n lk7b_p lk7b_n HALF VBN VDDL 0 mcml_ckbuf
-xconvw kw_p kw_n ck625w ck625wb EN VDDL 0 cml2cmos
-xword312 ck312 ck312b ck625w ck312b RSTB VDDL 0 sg13g2_dfrbp_1
+xkconv kw_p kw_n kwc kwcb EN VDDL 0 cml2cmos
+xword312 ck312 ck312b kwc ck312b RSTB VDDL 0 sg13g2_dfrbp_1
 
 * far die CK1250r tree, fed here from a clock input cell in place of the deskew, lane 0 a real demux12
 xrtree cr_p cr_n e0_p e0_n e1_p e1_n e2_p e2_n e3_p e3_n e4_p e4_n e5_p e5_n e6_p e6_n e7_p e7_n
-+ rdiv_p rdiv_n EN HALF VBNF VDD 0 rx_ck1250tree
++ rdiv_p rdiv_n HALF VBNF VDD 0 rx_ck1250tree
 xdemux1 VDD 0 e0_p e0_n qe_p qe_n qo_p qo_n HALF VBNF VDDL 0 demux12
 xle1 e1_p e1_n le1_p le1_n HALF VBNF VDDL 0 mcml_ckbuf
 xle2 e2_p e2_n le2_p le2_n HALF VBNF VDDL 0 mcml_ckbuf

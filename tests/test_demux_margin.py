@@ -29,15 +29,15 @@ def edges(first, step, count=90):
     return [first + k * step for k in range(count)]
 
 
-def deck(first_offset, even_offset, odd_offset, even_data=True, odd_clock=True):
+def deck(first_offset, even_offset, odd_offset, even_data=True, odd_clock=True, late=150e-12):
     # Clock edges come every 400 ps in the first stage and every 800 ps in the second. Each data
-    # crossing leads its clock edge by the offset, and one even crossing comes 150 ps late.
+    # crossing leads its clock edge by the offset, and one even crossing comes late.
     clock_first = edges(10.0e-9, 400e-12, 150)
     clock_even = edges(10.4e-9, 800e-12)
     clock_odd = edges(10.8e-9, 800e-12)
     data_first = [t - first_offset for t in clock_first]
     data_even = [t - even_offset for t in clock_even]
-    data_even[40] += 150e-12
+    data_even[40] += late
     data_odd = [t - odd_offset for t in clock_odd]
     lines = [
         "margin measurement on known edges",
@@ -51,14 +51,16 @@ def deck(first_offset, even_offset, odd_offset, even_data=True, odd_clock=True):
         "xsecond_e cke stub",
         f"vco cko 0 {pwl(clock_odd) if odd_clock else '-1'}",
         "xsecond_o cko stub",
-        f"vra RA_P 0 {pwl(data_first)}",
-        "vran RA_N 0 0",
+        f"vrd RD_P 0 {pwl(data_first)}",
+        "vrdn RD_N 0 0",
         f"vqe QE_P 0 {pwl(data_even) if even_data else '1'}",
         "vqen QE_N 0 0",
         f"vqo QO_P 0 {pwl(data_odd)}",
         "vqon QO_N 0 0",
         "vamp VDDA 0 1.2",
         "ramp VDDA 0 1k",
+        "vrep VDDR 0 1.2",
+        "rrep VDDR 0 1k",
         "vdmx VDDD 0 1.2",
         "rdmx VDDD 0 1k",
     ]
@@ -97,11 +99,33 @@ def test_known_margins_in_both_orders(tmp_path, even_offset, odd_offset):
     assert figures["hold_ps"] == pytest.approx(min(holds), abs=3)
 
 
+def test_crossing_just_after_the_window_start(tmp_path):
+    # an odd crossing 19 ps after 12 ns, where a window that starts there loses it
+    failed, figures = run(tmp_path, deck(150e-12, 250e-12, 381e-12))
+    assert not failed
+    assert figures["setup_o_ps"] == pytest.approx(381, abs=3)
+    assert figures["hold_o_ps"] == pytest.approx(419, abs=3)
+    assert figures["setup_ps"] == pytest.approx(100, abs=3)
+    assert figures["hold_ps"] == pytest.approx(419, abs=3)
+
+
+def test_crossing_just_after_an_edge_shows_as_a_violation(tmp_path):
+    # the late even crossing lands 20 ps after its clock edge
+    failed, figures = run(tmp_path, deck(150e-12, 250e-12, 600e-12, late=270e-12))
+    assert not failed
+    assert figures["setup_e_ps"] == pytest.approx(-20, abs=3)
+    assert figures["hold_e_ps"] == pytest.approx(20, abs=3)
+    assert figures["setup_ps"] == pytest.approx(-20, abs=3)
+    assert figures["hold_ps"] == pytest.approx(20, abs=3)
+
+
 def test_data_that_never_moves_fails(tmp_path):
-    failed, _ = run(tmp_path, deck(150e-12, 250e-12, 600e-12, even_data=False))
+    failed, figures = run(tmp_path, deck(150e-12, 250e-12, 600e-12, even_data=False))
     assert failed
+    assert "setup_ps" not in figures
 
 
 def test_missing_clock_fails(tmp_path):
-    failed, _ = run(tmp_path, deck(150e-12, 250e-12, 600e-12, odd_clock=False))
+    failed, figures = run(tmp_path, deck(150e-12, 250e-12, 600e-12, odd_clock=False))
     assert failed
+    assert "setup_ps" not in figures

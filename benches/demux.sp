@@ -12,8 +12,11 @@ demux12 first and second stage on 2.5 Gb/s PRBS7 through rx_amp and rx_replica, 
 .include $ROOT/cells/rx_ck625tree.spice
 .include $ROOT/benches/lane_loads.spice
 
-* CK1250r phase that centres the first-stage sampling at typ
-.param t_ck=0.17n
+* 1 Gohm from every node to ground, so that the operating point converges with the bias block
+.option rshunt=1e9
+
+* CK1250r phase that centres the first-stage sampling at typ, behind the replica
+.param t_ck=0.40n
 
 vsup VDD 0 {vdd}
 vamp VDDA 0 {vdd}

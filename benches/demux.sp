@@ -15,7 +15,7 @@ demux12 first and second stage on 2.5 Gb/s PRBS7 through rx_amp and rx_replica, 
 * 1 Gohm from every node to ground, so that the operating point converges with the bias block
 .option rshunt=1e9
 
-* CK1250r phase that centres the first-stage sampling at typ, behind the replica
+* CK1250r phase to start from, near the centre at typ behind the replica; the control block recentres it
 .param t_ck=0.40n
 
 vsup VDD 0 {vdd}
@@ -78,8 +78,8 @@ rck_n ck_src_n CK_N 458
 rdiv_p ck_src_p DIV_P 458
 rdiv_n ck_src_n DIV_N 458
 
-* divider, reset released at 3.05 ns while CK is low
-vrst RST 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)
+* divider, reset released while CK is low, so it keeps its phase when the clock moves
+vrst RST 0 pwl(0 {vdd} {t_ck+2.95n} {vdd} {t_ck+3n} 0)
 Xdiv DIV_P DIV_N CKA_P CKA_N CKB_P CKB_N RST HALF VBN VDD 0 mcml_div2
 
 * CMOS trees, leaf 0 of each to this lane, the other seven lanes as clock-input loads
@@ -114,10 +114,53 @@ cs2 S2 0 5f $ des4to8 input
 cs3 S3 0 5f $ des4to8 input
 
 .control
-save v(RA_P) v(RA_N) v(RD_P) v(RD_N) v(QE_P) v(QE_N) v(QO_P) v(QO_N)
+save v(RA_P) v(RA_N) v(RD_P) v(RD_N) v(QE_P) v(QE_N) v(QO_P) v(QO_N) v(phase)
 save v(xfirst.ckp) v(xfirst.ckn) v(xsecond_e.ckp) v(xsecond_e.ckn) v(xsecond_o.ckp) v(xsecond_o.ckn)
 save v(QEE_P) v(QEE_N) v(QEO_P) v(QEO_N) v(QOE_P) v(QOE_N) v(QOO_P) v(QOO_N)
 save i(vamp) i(vrep) i(vdmx)
+
+* first pass: put the first stage's clock edges midway between its data crossings, as the deskew
+* search does in the lane, because the data path's delay moves from corner to corner
+tran 20p 30n
+let ui = 400p
+let d_first = v(RD_P) - v(RD_N)
+let ck_first = v(xfirst.ckp) - v(xfirst.ckn)
+let tphase = -1
+let tref = -1
+meas tran tphase when v(phase)=0 rise=1
+meas tran tref when ck_first=0 cross=1 from=12n
+if tphase < 0 or tref < 0
+  echo "Error: no first-stage clock edge in the centring run"
+  quit 1
+end
+let count = 12
+let spread = 0
+let k = 1
+while k <= count
+  let td = -1
+  meas tran td when d_first=0 cross=$&k from=12n
+  if td < 0
+    echo "Error: fewer than $&count data crossings in the centring run"
+    quit 1
+  end
+  let offset = td - tref
+  let offset = offset - ui*floor(offset/ui)
+  if k = 1
+    let phase0 = offset
+  end
+  let offset = offset - phase0
+  let spread = spread + offset - ui*floor(offset/ui + 0.5)
+  let k = k + 1
+end
+let shift = phase0 + spread/count + ui/2
+let shift = shift - ui*floor(shift/ui + 0.5)
+let t_centre = tphase - 20p + shift
+let ck_phase_ps = t_centre*1e12
+echo "ck_phase_ps = $&ck_phase_ps"
+alterparam t_ck = $&t_centre
+reset
+
+* second pass, measured
 tran 20p 66n
 
 let d_first = v(RD_P) - v(RD_N)

@@ -29,7 +29,7 @@ def edges(first, step, count=90):
     return [first + k * step for k in range(count)]
 
 
-def deck(first_offset, even_offset, odd_offset, even_data=True, odd_clock=True, late=150e-12):
+def deck(first_offset, even_offset, odd_offset, even_data=True, odd_clock=True, late=150e-12, phase=0.3e-9):
     # Clock edges come every 400 ps in the first stage and every 800 ps in the second. Each data
     # crossing leads its clock edge by the offset, and one even crossing comes late.
     clock_first = edges(10.0e-9, 400e-12, 150)
@@ -41,6 +41,8 @@ def deck(first_offset, even_offset, odd_offset, even_data=True, odd_clock=True, 
     data_odd = [t - odd_offset for t in clock_odd]
     lines = [
         "margin measurement on known edges",
+        f".param t_ck={phase}",
+        "vphase phase 0 pulse(-1 1 {t_ck} 40p 40p 360p 800p)",
         ".subckt stub CK",
         "rckp CK ckp 1",
         "rckn ckn 0 1",
@@ -97,6 +99,14 @@ def test_known_margins_in_both_orders(tmp_path, even_offset, odd_offset):
     holds = [800 - even_offset * 1e12, 800 - odd_offset * 1e12]
     assert figures["setup_ps"] == pytest.approx(min(setups), abs=3)
     assert figures["hold_ps"] == pytest.approx(min(holds), abs=3)
+
+
+@pytest.mark.parametrize("first_offset, phase", [(150e-12, 350), (300e-12, 200)])
+def test_first_stage_centring(tmp_path, first_offset, phase):
+    # crossings 150 ps before the edges want the clock 50 ps later, 300 ps before it 100 ps earlier
+    failed, figures = run(tmp_path, deck(first_offset, 250e-12, 600e-12))
+    assert not failed
+    assert figures["ck_phase_ps"] == pytest.approx(phase, abs=3)
 
 
 def test_crossing_just_after_the_window_start(tmp_path):

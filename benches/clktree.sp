@@ -194,6 +194,15 @@ meas tran b7a when v(b7_p)=0.2*vdd rise=1 from=2.2n
 meas tran b7b when v(b7_p)=0.8*vdd rise=1 from=b7a
 let rx625_slew_ps = (max(a7b-a7a, b7b-b7a))*1e12
 
+* A divider that stops dividing leaves wiggles of a few mV on its tree, whose crossings would still
+* give a skew and a slew, so each CML swing must reach 0.2 V or the run stops without figures.
+let vfqa = v(fqa_p)-v(fqa_n)
+meas tran fqahi max vfqa from=2.2n to=4.6n
+if i7hi < 0.2 or e7hi < 0.2 or k7hi < 0.2 or fqahi < 0.2
+  echo "Error: a tree or divider stopped switching, peaks i7 $&i7hi e7 $&e7hi k7b $&k7hi far QA $&fqahi V"
+  quit 1
+end
+
 * Q branch against the I tree, net of the 200 ps quadrature
 meas tran tq when v(q_p)=v(q_n) rise=1 from=iref0
 let qbranch_iq_ps = (tq-iref0-200p)*1e12

@@ -16,6 +16,14 @@ margin under 50 ps or as a negative one, below the 100 ps bar either way. Edges 
 cost nothing, because 52 ns covers the whole PRBS7 period of 50.8 ns. Every meas starts from -1, and a
 miss stops the run with an error line and no figures.
 
+The replica delays the data at the first demux12, so a fixed CK1250r phase left the first stage's
+edges on its data crossings at slow (-28 and -18 ps). A first, 30 ns run now takes the phase of twelve
+data crossings against the first stage's clock and moves the clock to the middle between them, as the
+deskew search does in the lane. The second run measures. The divider's reset is released at a fixed
+time after the clock phase, in the clock's low half, so the divider keeps its phase when the clock
+moves.
+
 The bench also failed its operating point once the replica and the bias block with HALF were in
 (gmin and source stepping both failed, first at a pad diode). It sets rshunt to 1 Gohm, as the far
-clock bench does.
+clock bench does. At slow_cold the transient's operating point still failed (the plain op converged
+through source stepping), so the deskew's reference line IB gets a nodeset of 0.6 V.

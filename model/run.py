@@ -5,6 +5,7 @@ Under signoff (SIGNOFF_DIR set) it works in that folder and reads $SIGNOFF_NETLI
 block runs at the corner, or from `--params FILE`.
 """
 import argparse
+import math
 import os
 import resource
 import sys
@@ -75,7 +76,18 @@ def eye_figures(values, time, volts):
     }, (phases, rates)
 
 
-def train(parameter_path, folder):
+def settle_cycles(values, host_ps=6400.0, far_bus_ps=6200.0):
+    """Bus cycles each die holds its divider reset after EN: past its own bias settling, and the near
+    die a cycle past the far die, so that the far divider is free before the clock starts."""
+    far = math.ceil(values["bias_settle_ns_far"] * 1e3 / far_bus_ps) + 1
+    near = max(math.ceil(values["bias_settle_ns_near"] * 1e3 / host_ps), math.ceil(far * far_bus_ps / host_ps)) + 1
+    if max(near, far) > 63:
+        raise BenchError(f"bias settling of {values['bias_settle_ns_near']:g} and {values['bias_settle_ns_far']:g} ns "
+                         "is past the 63-cycle settle register")
+    return near, far
+
+
+def train(parameter_path, folder, values):
     """Cold training, a wake and a mode switch on the model with the logic; the figures it prints."""
     missing = [str(path.relative_to(ROOT)) for path in LOGIC if not path.exists()]
     if missing:
@@ -84,7 +96,9 @@ def train(parameter_path, folder):
                if line.strip() and not line.startswith("#")]
     runner = simulate.build([*simulate.MODEL, *sources, ROOT / "model/tb_train.sv"], "tb_train", folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    text = simulate.run(runner, folder, [f"+params={parameter_path}", "+seed=1", "+trace=trace.txt"], "train.log")
+    near, far = settle_cycles(values)
+    text = simulate.run(runner, folder, [f"+params={parameter_path}", "+seed=1", "+trace=trace.txt",
+                                         f"+settle_near={near}", f"+settle_far={far}"], "train.log")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     figures = {}
     for line in text.splitlines():
@@ -127,7 +141,7 @@ def main():
         np.savetxt(folder / "eye" / "bathtub.txt", np.column_stack([phases, rates]), fmt="%.6e",
                    header="phase_ui error_rate")
         figures |= found
-        figures |= train(path.resolve(), folder / "train")
+        figures |= train(path.resolve(), folder / "train", values)
 
         # The margin is taken at the trained clock: twice its distance to the nearer wall of the bathtub,
         # so a code that samples off centre gets less than the whole opening.

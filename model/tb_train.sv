@@ -209,6 +209,7 @@ module tb_train;
     end
 
   realtime trained_at;
+  int      settle;
   int      wake_full, wake_half, wake_back;
   logic [15:0] data;
 
@@ -222,6 +223,10 @@ module tb_train;
     repeat (4) @(posedge host_clk);
     rst_n = 1;
     repeat (4) @(posedge host_clk);
+
+    // divider resets held past each die's bias settling, in bus cycles
+    if ($value$plusargs("settle_near=%d", settle)) near_bus(REG_SETTLE, 16'(settle));
+    if ($value$plusargs("settle_far=%d", settle)) far_bus(REG_SETTLE, 16'(settle));
 
     // cold start: full rate, then half rate, both trained
     enter(MODE_FULL, 60000, "full-rate training");

@@ -19,7 +19,7 @@ def bathtub(folder, output):
     axes.set_xlabel("sampling phase from the eye centre (UI)")
     axes.set_ylabel("error rate")
     axes.set_ylim(1e-30, 1)
-    axes.set_title(f"model bathtub, lane 3, {folder.name}", fontsize=10)
+    axes.set_title(f"bathtub of lane 3 on the model, {folder.name.removeprefix('model-')}", fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
 
@@ -38,7 +38,7 @@ def training(folder, output):
     deskew.set_ylabel("code")
     deskew.set_xlabel("time (us)")
     deskew.legend(fontsize=7, loc="upper right")
-    offsets.set_title(f"training on the model, {folder.name}", fontsize=10)
+    offsets.set_title(f"codes during training on the model, {folder.name.removeprefix('model-')}", fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
 

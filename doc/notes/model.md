@@ -83,3 +83,10 @@ failed run or any miss in training stops the bench with a non-zero exit.
 The bathtub takes every bit of lane 3's pad waveform at each phase, shifted by Gaussian jitter, and
 adds the Q function of its margin over the noise, averaged over the bits. It is an estimate: it
 holds only the stated jitter and noise and one PRBS7 pattern.
+
+## Plots
+
+doc/plots/model_bathtub.png and doc/plots/model_training.png come from `make model CORNER=typ` then
+`make model-plots`: block runs at typ and the model with the logic. The training plot shows the
+offset codes (the coarse thresholds of the deskew search among them) and the deskew code while both
+code sets are trained, then the wake and the mode switches.

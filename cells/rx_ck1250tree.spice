@@ -1,6 +1,6 @@
 .subckt rx_ck1250tree CK_P CK_N L0_P L0_N L1_P L1_N L2_P L2_N L3_P L3_N L4_P L4_N L5_P L5_N L6_P L6_N L7_P L7_N DIV_P DIV_N HALF VBN VDD VSS
 
-.subckt stage A_P A_N Y_P Y_N GATE HALF VDD VSS params: units=24
+.subckt rtree_stage A_P A_N Y_P Y_N GATE HALF VDD VSS params: units=24
 xsegp VDD midp VSS rsil w=0.5u l={(12400/units-18)/13.46*1e-6} $ opened by HALF = 1 to double the load
 xsegn VDD midn VSS rsil w=0.5u l={(12400/units-18)/13.46*1e-6} $ same as xsegp
 xbyp VDD HALF midp VDD sg13_lv_pmos w={1.5e-6*units} l=0.13u ng={units/4} $ on-resistance about 1400/units ohm, taken off xloadp
@@ -10,18 +10,18 @@ xloadn midn Y_P VSS rsil w=0.5u l={(9600/units-18)/13.46*1e-6} $ same as xloadp
 xinp Y_N A_P tail VSS sg13_lv_nmos w={1e-6*units} l=0.13u ng={units/4} $ 1 um per unit switches on 0.4 V
 xinn Y_P A_N tail VSS sg13_lv_nmos w={1e-6*units} l=0.13u ng={units/4} $ same as xinp
 xtail tail GATE VSS VSS sg13_lv_nmos w=4u l=0.5u m={units} $ unit devices
-.ends stage
+.ends rtree_stage
 
 * tail bias
 xrg VBN gate VSS rsil w=0.5u l=72u $ 1 kohm, with xdec filters kicks from every tail in the tree
 xdec gate VSS cap_cmim w=12u l=12u $ 0.2 pF
 
 * root at the middle of the slice
-xroot CK_P CK_N root_p root_n gate HALF VDD VSS stage units=20
+xroot CK_P CK_N root_p root_n gate HALF VDD VSS rtree_stage units=20
 
 * branches
-xleft lin_p lin_n left_p left_n gate HALF VDD VSS stage units=20
-xright rin_p rin_n right_p right_n gate HALF VDD VSS stage units=20
+xleft lin_p lin_n left_p left_n gate HALF VDD VSS rtree_stage units=20
+xright rin_p rin_n right_p right_n gate HALF VDD VSS rtree_stage units=20
 
 * wire
 rw0 root_p lin_p 12 $ wire estimate, 120 um

@@ -1,6 +1,6 @@
 .subckt tx_ck625tree CK_P CK_N L0A_P L0A_N L0B_P L0B_N L1A_P L1A_N L1B_P L1B_N L2A_P L2A_N L2B_P L2B_N L3A_P L3A_N L3B_P L3B_N L4A_P L4A_N L4B_P L4B_N L5A_P L5A_N L5B_P L5B_N L6A_P L6A_N L6B_P L6B_N L7A_P L7A_N L7B_P L7B_N DIV_P DIV_N HALF VBN VDD VSS
 
-.subckt stage A_P A_N Y_P Y_N G HALF VDD VSS params: units=16
+.subckt ck625_stage A_P A_N Y_P Y_N G HALF VDD VSS params: units=16
 xsegp VDD midp VSS rsil w=0.5u l={(12400/units-18)/13.46*1e-6} $ opened by HALF = 1 to double the load
 xsegn VDD midn VSS rsil w=0.5u l={(12400/units-18)/13.46*1e-6} $ same as xsegp
 xbyp VDD HALF midp VDD sg13_lv_pmos w={1.5e-6*units} l=0.13u ng={units/4} $ on-resistance about 1400/units ohm, taken off xloadp
@@ -10,18 +10,18 @@ xloadn midn Y_P VSS rsil w=0.5u l={(9600/units-18)/13.46*1e-6} $ same as xloadp
 xinp Y_N A_P tail VSS sg13_lv_nmos w={1e-6*units} l=0.13u ng={units/4} $ 1 um per unit switches on 0.4 V
 xinn Y_P A_N tail VSS sg13_lv_nmos w={1e-6*units} l=0.13u ng={units/4} $ same as xinp
 xtail tail G VSS VSS sg13_lv_nmos w=4u l=0.5u m={units} $ unit devices
-.ends stage
+.ends ck625_stage
 
 * tail gate filter, shared by the stages
 xrg VBN gtail VSS rsil w=0.5u l=73u $ 1 kohm
 xcg gtail VSS cap_cmim w=16u l=16u $ 0.4 pF holds the line against kicks from every tail in the tree
 
 * root at the divider, word-clock tap beside it
-xroot CK_P CK_N root_p root_n gtail HALF VDD VSS stage units=16
+xroot CK_P CK_N root_p root_n gtail HALF VDD VSS ck625_stage units=16
 
 * branches, four lanes each
-xleft lin_p lin_n left_p left_n gtail HALF VDD VSS stage units=20
-xright rin_p rin_n right_p right_n gtail HALF VDD VSS stage units=20
+xleft lin_p lin_n left_p left_n gtail HALF VDD VSS ck625_stage units=20
+xright rin_p rin_n right_p right_n gtail HALF VDD VSS ck625_stage units=20
 
 * wire
 rw0 root_p lin_p 12 $ wire estimate, 120 um

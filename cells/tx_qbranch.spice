@@ -1,6 +1,6 @@
 .subckt tx_qbranch CK_P CK_N REP_P REP_N HALF VBN VDD VSS
 
-.subckt stage A_P A_N Y_P Y_N G HALF VDD VSS params: units=24
+.subckt qbranch_stage A_P A_N Y_P Y_N G HALF VDD VSS params: units=24
 xsegp VDD midp VSS rsil w=0.5u l={(12400/units-18)/13.46*1e-6} $ opened by HALF = 1 to double the load
 xsegn VDD midn VSS rsil w=0.5u l={(12400/units-18)/13.46*1e-6} $ same as xsegp
 xbyp VDD HALF midp VDD sg13_lv_pmos w={1.5e-6*units} l=0.13u ng={units/4} $ on-resistance about 1400/units ohm, taken off xloadp
@@ -10,15 +10,15 @@ xloadn midn Y_P VSS rsil w=0.5u l={(9600/units-18)/13.46*1e-6} $ same as xloadp
 xinp Y_N A_P tail VSS sg13_lv_nmos w={1e-6*units} l=0.13u ng={units/4} $ 1 um per unit switches on 0.4 V
 xinn Y_P A_N tail VSS sg13_lv_nmos w={1e-6*units} l=0.13u ng={units/4} $ same as xinp
 xtail tail G VSS VSS sg13_lv_nmos w=4u l=0.5u m={units} $ unit devices
-.ends stage
+.ends qbranch_stage
 
 * tail gate filter, shared by the stages
 xrg VBN gtail VSS rsil w=0.5u l=73u $ 1 kohm
 xcg gtail VSS cap_cmim w=16u l=16u $ 0.4 pF holds the line against kicks from every tail in the tree
 
 * root and branch, as on the I tree
-xroot CK_P CK_N root_p root_n gtail HALF VDD VSS stage units=16
-xbranch bin_p bin_n branch_p branch_n gtail HALF VDD VSS stage units=16
+xroot CK_P CK_N root_p root_n gtail HALF VDD VSS qbranch_stage units=16
+xbranch bin_p bin_n branch_p branch_n gtail HALF VDD VSS qbranch_stage units=16
 
 * The loads that the I tree has and this branch lacks (its second branch, the divider and three
 * lanes) are NMOS gate capacitors of the same input capacitance. Gate oxide tracks the real

@@ -6,36 +6,40 @@
 .include $ROOT/channel/channel.spice
 .include stimulus.spice
 
-* supplies, one per counted domain, ramped from zero
-vtx vdd_tx 0 pwl(0 0 1n {vdd})
-vtxc vdd_txc 0 pwl(0 0 1n {vdd})
-vrx vdd_rx 0 pwl(0 0 1n {vdd})
-vrxc vdd_rxc 0 pwl(0 0 1n {vdd})
-vnb vdd_nb 0 pwl(0 0 1n {vdd})
+* supplies, one per counted domain
+vtx vdd_tx 0 {vdd}
+vtxc vdd_txc 0 {vdd}
+vrx vdd_rx 0 {vdd}
+vrxc vdd_rxc 0 {vdd}
+vnb vdd_nb 0 {vdd}
 
 * host controls through their drivers' resistance
-ven en_src 0 pwl(0 0 1n {vdd})
+* The run starts from the operating point with both dividers and the word flip-flops held in reset
+* and the clocks parked, so the bias has settled before the first edge.
+ven en_src 0 {enable*vdd}
 ren en_src en 1k
 vhalf half 0 0
 vbal bal 0 0
-vrst rst_src 0 pwl(0 0 1n {vdd} {t_reset} {vdd} {t_reset+100p} 0)
+vrst rst_src 0 pwl(0 {vdd} {t_reset} {vdd} {t_reset+100p} 0)
 rrst rst_src rst 1k
 vrstb rstb_src 0 pwl(0 0 {t_release} 0 {t_release+100p} {vdd})
 rrstb rstb_src rstb 1k
 
 * reference currents, one a die
-iref_n iref_near 0 pwl(0 0 0.5n 0 0.6n {50u*iref_scale})
+iref_n iref_near 0 {50u*iref_scale}
 rref_n iref_near 0 1meg
 cref_n iref_near 0 1p
-iref_f iref_far 0 pwl(0 0 0.5n 0 0.6n {50u*iref_scale})
+iref_f iref_far 0 {50u*iref_scale}
 rref_f iref_far 0 1meg
 cref_f iref_far 0 1p
 
 * I and Q at 1.25 GHz, Q 200 ps late, 50 ohm a leg
-vip ip_src 0 pulse({vcm_ck-vsw_ck} {vcm_ck+vsw_ck} 0 {t_edge_ck} {t_edge_ck} {400p-t_edge_ck} 800p)
-vin in_src 0 pulse({vcm_ck+vsw_ck} {vcm_ck-vsw_ck} 0 {t_edge_ck} {t_edge_ck} {400p-t_edge_ck} 800p)
-vqp qp_src 0 pulse({vcm_ck-vsw_ck} {vcm_ck+vsw_ck} 200p {t_edge_ck} {t_edge_ck} {400p-t_edge_ck} 800p)
-vqn qn_src 0 pulse({vcm_ck+vsw_ck} {vcm_ck-vsw_ck} 200p {t_edge_ck} {t_edge_ck} {400p-t_edge_ck} 800p)
+* Both legs are parked at the common mode until the first edge, so clk_rx_in's input coupling starts
+* from its settled level.
+vip ip_src 0 pwl(0 {vcm_ck} {t_edge_ck/2} {vcm_ck} {t_edge_ck} {vcm_ck+vsw_ck} 400p {vcm_ck+vsw_ck} {400p+t_edge_ck} {vcm_ck-vsw_ck} 800p {vcm_ck-vsw_ck} {800p+t_edge_ck} {vcm_ck+vsw_ck}) r={t_edge_ck}
+vin in_src 0 pwl(0 {vcm_ck} {t_edge_ck/2} {vcm_ck} {t_edge_ck} {vcm_ck-vsw_ck} 400p {vcm_ck-vsw_ck} {400p+t_edge_ck} {vcm_ck+vsw_ck} 800p {vcm_ck+vsw_ck} {800p+t_edge_ck} {vcm_ck-vsw_ck}) r={t_edge_ck}
+vqp qp_src 0 pwl(0 {vcm_ck} {t_edge_ck/2} {vcm_ck} {t_edge_ck} {vcm_ck+vsw_ck} 400p {vcm_ck+vsw_ck} {400p+t_edge_ck} {vcm_ck-vsw_ck} 800p {vcm_ck-vsw_ck} {800p+t_edge_ck} {vcm_ck+vsw_ck}) r={t_edge_ck} td=200p
+vqn qn_src 0 pwl(0 {vcm_ck} {t_edge_ck/2} {vcm_ck} {t_edge_ck} {vcm_ck-vsw_ck} 400p {vcm_ck-vsw_ck} {400p+t_edge_ck} {vcm_ck+vsw_ck} 800p {vcm_ck+vsw_ck} {800p+t_edge_ck} {vcm_ck-vsw_ck}) r={t_edge_ck} td=200p
 rip ip_src ck_i_p 50
 rin in_src ck_i_n 50
 rqp qp_src ck_q_p 50
@@ -55,7 +59,8 @@ xc625 c625_p c625_n
 + k0a_p k0a_n k0b_p k0b_n k1a_p k1a_n k1b_p k1b_n k2a_p k2a_n k2b_p k2b_n k3a_p k3a_n k3b_p k3b_n
 + k4a_p k4a_n k4b_p k4b_n k5a_p k5a_n k5b_p k5b_n k6a_p k6a_n k6b_p k6b_n k7a_p k7a_n k7b_p k7b_n
 + kw_p kw_n en vdd_txc 0 tx_ck625tree
-xword_n ck312 ck312b kw_p ck312b rstb vdd_txc 0 sg13g2_dfrbp_1
+* the word clock toggles on the falling CK625 edge, as in the ser8to4 and clock tree benches
+xword_n ck312 ck312b kw_n ck312b rstb vdd_txc 0 sg13g2_dfrbp_1
 
 * seven other lanes on the near trees
 xli1 il1_p il1_n vbn_n vdd_nb 0 ckload
@@ -97,7 +102,8 @@ xpad_tn tx_n vdd_tx 0 pad_esd
 xckin_q ck_q_p ck_q_n qck_p qck_n en vbn_n vdd_txc 0 clk_rx_in
 xqbranch qck_p qck_n qb_p qb_n en half vbn_n vdd_txc 0 tx_qbranch
 xreplica vdd_txc 0 0 vdd_txc qb_p qb_n rp_p rp_n en half vbn_n vdd_txc 0 mcml_mux2
-xpredrv_c rp_p rp_n pc_p pc_n en half bal vbn_n vdd_txc 0 cml_predrv
+* the clock lane is never balanced
+xpredrv_c rp_p rp_n pc_p pc_n en half 0 vbn_n vdd_txc 0 cml_predrv
 xdriver_c pc_p pc_n txck_p txck_n en half vbn_n vdd_txc 0 cml_driver
 xpad_cp txck_p vdd_txc 0 pad_esd
 xpad_cn txck_n vdd_txc 0 pad_esd
@@ -163,7 +169,17 @@ xconv2 qoe_p qoe_n s2 s2b vdd_rx 0 cml2cmos
 xconv3 qoo_p qoo_n s3 s3b vdd_rx 0 cml2cmos
 xdes s0 s1 s2 s3 fck312 fck312b q0 q1 q2 q3 q4 q5 q6 q7 vdd_rx 0 des4to8
 
-* far die word register inputs as the des4to8 load
+* far word register: eight flip-flop clock pins on fck312, a kit inverter each
+xfck0 fw0 fck312 vdd_nb 0 sg13g2_inv_1
+xfck1 fw1 fck312 vdd_nb 0 sg13g2_inv_1
+xfck2 fw2 fck312 vdd_nb 0 sg13g2_inv_1
+xfck3 fw3 fck312 vdd_nb 0 sg13g2_inv_1
+xfck4 fw4 fck312 vdd_nb 0 sg13g2_inv_1
+xfck5 fw5 fck312 vdd_nb 0 sg13g2_inv_1
+xfck6 fw6 fck312 vdd_nb 0 sg13g2_inv_1
+xfck7 fw7 fck312 vdd_nb 0 sg13g2_inv_1
+
+* far word register data pins as the des4to8 load
 xload0 c0 q0 vdd_nb 0 sg13g2_inv_1
 xload1 c1 q1 vdd_nb 0 sg13g2_inv_1
 xload2 c2 q2 vdd_nb 0 sg13g2_inv_1
@@ -173,10 +189,16 @@ xload5 c5 q5 vdd_nb 0 sg13g2_inv_1
 xload6 c6 q6 vdd_nb 0 sg13g2_inv_1
 xload7 c7 q7 vdd_nb 0 sg13g2_inv_1
 
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+* The operating point comes from a transient of its own with the sources ramped up over 1 us, because
+* Newton, gmin and source stepping all fail on this deck. ngspice's ramp is a raised cosine that keeps
+* cycling past the ramp time, so the ramp must last exactly as long as the run.
+optran 1 0 0 2e-9 1e-6 1e-6
 run
 rusage all
 let tx = v(tx_p) - v(tx_n)

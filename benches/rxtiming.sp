@@ -5,14 +5,14 @@
 .include $ROOT/channel/channel.spice
 .include timing_stimulus.spice
 
-* supplies ramped from zero, as in the lane
-vrx vdd_rx 0 pwl(0 0 1n {vdd})
-vrxc vdd_rxc 0 pwl(0 0 1n {vdd})
-vnb vdd_nb 0 pwl(0 0 1n {vdd})
-ven en_src 0 pwl(0 0 1n {vdd})
+* supplies and controls static; the run starts from the settled operating point, as the lane does
+vrx vdd_rx 0 {vdd}
+vrxc vdd_rxc 0 {vdd}
+vnb vdd_nb 0 {vdd}
+ven en_src 0 {vdd}
 ren en_src en 1k
 vhalf half 0 0
-iref_f iref_far 0 pwl(0 0 0.5n 0 0.6n {50u*iref_scale})
+iref_f iref_far 0 {50u*iref_scale}
 rref_f iref_far 0 1meg
 cref_f iref_far 0 1p
 
@@ -22,8 +22,8 @@ rvp data_p_src vn_p 50
 rvn data_n_src vn_n 50
 rcp clock_p_src ck_p 50
 rcn clock_n_src ck_n 50
-va1 quiet_p 0 pwl(0 0 1n {vdd})
-va2 quiet_n 0 pwl(0 0 1n {vdd-0.3})
+va1 quiet_p 0 {vdd}
+va2 quiet_n 0 {vdd-0.3}
 ra1p quiet_p a1_p 50
 ra1n quiet_n a1_n 50
 ra2p quiet_p a2_p 50
@@ -63,11 +63,16 @@ cqe_n qe_n 0 25f $ second-stage demux12 data pair and wire, estimate
 cqo_p qo_p 0 25f $ second-stage demux12 data pair and wire, estimate
 cqo_n qo_n 0 25f $ second-stage demux12 data pair and wire, estimate
 
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+* operating point by a 1 us ramp of every source, as in the lane deck
+optran 1 0 0 2e-9 1e-6 1e-6
 run
+rusage all
 let ra = v(ra_p) - v(ra_n)
 let rck = v(xdemux1.ckp) - v(xdemux1.ckn)
 wrdata rxtiming.txt ra rck

@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path[:0] = [str(ROOT / "tools"), str(ROOT / "channel")]
+sys.path[:0] = [str(ROOT), str(ROOT / "tools"), str(ROOT / "channel")]
 
 import ngrun  # noqa: E402
 import response  # noqa: E402

@@ -1,39 +1,19 @@
 """Reading ngspice output of the channel decks and turning a transfer function into a pulse response."""
 import re
-from pathlib import Path
 
 import numpy as np
+
+from lane import waves
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
 def read_table(path, names):
-    """Named columns of a wrdata file written with wr_vecnames and wr_singlescale.
+    """Named columns of a wrdata file written with wr_vecnames and wr_singlescale, the scale first.
 
     A complex vector takes two columns under the same name and comes back complex.
     """
-    lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise ValueError(f"{path}: fewer than two rows of data")
-    header = lines[0].split()
-    try:
-        rows = np.array([[float(field) for field in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise ValueError(f"{path}: {error}") from None
-    if rows.ndim != 2 or rows.shape[1] != len(header):
-        raise ValueError(f"{path}: rows do not match the header {header}")
-    if not np.all(np.isfinite(rows)):
-        raise ValueError(f"{path}: data is not finite")
-
-    columns = {}
-    for name in names:
-        where = [i for i, field in enumerate(header) if field == name]
-        if len(where) == 1:
-            columns[name] = rows[:, where[0]]
-        elif len(where) == 2:
-            columns[name] = rows[:, where[0]] + 1j * rows[:, where[1]]
-        else:
-            raise ValueError(f"{path}: no column {name}")
+    _, columns = waves.read(path, names, scale=names[0])
     return columns
 
 

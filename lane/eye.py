@@ -12,6 +12,12 @@ def crossings(time, volts, start, stop):
     return t[change] - v[change] * (t[change + 1] - t[change]) / (v[change + 1] - v[change])
 
 
+def mean_phase(edges, ui, shift=0.0):
+    """Circular mean of the edges modulo ui, plus shift, wrapped into (-ui/2, ui/2]."""
+    angle = np.angle(np.exp(2j * np.pi * np.asarray(edges, float) / ui).mean())
+    return float(ui / 2 - (ui / 2 - angle / (2 * np.pi) * ui - shift) % ui)
+
+
 def align(time, volts, bits, ui, start, stop):
     """Time of the centre of bit 0 of the periodic pattern.
 
@@ -24,8 +30,7 @@ def align(time, volts, bits, ui, start, stop):
     edges = crossings(time, volts, start, stop)
     if edges.size < 8:
         raise ValueError("the waveform has too few crossings to find the bit phase")
-    angle = np.angle(np.exp(2j * np.pi * (edges - start) / ui).mean())
-    phase = (angle / (2 * np.pi) * ui + ui / 2) % ui
+    phase = mean_phase(edges - start, ui, ui / 2) % ui
     count = int((stop - start - phase) / ui)
     if count < period:
         raise ValueError("the window holds less than one period of the pattern")
@@ -75,7 +80,4 @@ def phase_offset(time, data, clock, ui, start, stop):
     data_edges, clock_edges = crossings(time, data, start, stop), crossings(time, clock, start, stop)
     if data_edges.size < 8 or clock_edges.size < 8:
         raise ValueError("the data or the clock has too few crossings")
-    data_phase = np.angle(np.exp(2j * np.pi * data_edges / ui).mean())
-    clock_phase = np.angle(np.exp(2j * np.pi * clock_edges / ui).mean())
-    offset = (clock_phase - data_phase) / (2 * np.pi) * ui - ui / 2
-    return float(ui / 2 - (ui / 2 - offset) % ui)
+    return mean_phase(clock_edges, ui, -mean_phase(data_edges, ui) - ui / 2)

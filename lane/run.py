@@ -23,24 +23,26 @@ UI = 400e-12
 WORD = 8 * UI
 PERIOD = prbs.prbs7(127)
 
-# The run starts from zero (uic) and ramps the supplies in 1 ns, because the operating point of the whole
-# lane does not converge. The bias settles within about 22 ns at every corner, and RST holds both
-# dividers until 24.7 ns, which is in a low phase of I at the dividers. CK625 then first rises after the
-# I edge at 24.85 ns, near 25.15 ns + 1.6 k ns. RESET_B of the word flip-flops is released midway
-# between two rising CK625 edges, and the near word clock then rises about 0.3 ns after the CK625 edge
-# at 28.35 ns.
-T_RESET = 24.7e-9
-T_RELEASE = 27.55e-9
-T_FIRST_WORD_EDGE = 28.65e-9
+# The run starts from the operating point with the clocks parked and RST held. RST releases both
+# dividers at 3.1 ns, in a low phase of I at the dividers, and CK625 then starts. RESET_B of the word
+# flip-flops is released midway between two falling CK625 edges, and the near word clock first rises
+# at 8.11 ns.
+T_RESET = 3.1e-9
+T_RELEASE = 7.25e-9
+T_FIRST_WORD_EDGE = 8.11e-9
 T_MAX_STEP = 20e-12
-T_COMPARE = 40e-9
+T_COMPARE = 19.5e-9
 
-# deskew sweep: one code every 3.2 ns from 24 ns, after the far bias has settled
-T_SWEEP = 24e-9
+# deskew sweep: one code every 3.2 ns, after one segment for the far clock path to start
+T_SWEEP = 3.2e-9
 T_SEGMENT = 3.2e-9
-WORDS_COMPARED = 33
+WORDS_COMPARED = 32
 T_STOP = T_COMPARE + (WORDS_COMPARED + 1) * WORD
 WORDS_SENT = int(T_STOP / WORD) + 4
+
+# idle: EN low on both dies, the input clocks running for four periods after the first
+IDLE_STOP = 4e-9
+SUPPLIES = ("itx", "itxc", "irx", "irxc")
 
 
 def tx_word_bits(count):
@@ -67,12 +69,12 @@ def aggressor_pwl(bits, phase, vdd, swing=0.3, edge=40e-12):
     return text(points_p), text(points_n)
 
 
-def stimulus(folder, vdd, deskew_code, offset_code=0):
+def stimulus(folder, vdd, deskew_code, offset_code=0, enable=True, stop=T_STOP):
     """Word bits, neighbour lanes and codes as sources; the words change midway between word clock edges."""
     words = tx_word_bits(WORDS_SENT)
     lines = [
-        f".param t_reset={T_RESET:.4e} t_release={T_RELEASE:.4e} vcm_ck=0.6 vsw_ck=0.2 t_edge_ck=50p",
-        f".tran 2p {T_STOP:.4e} 0 {T_MAX_STEP:.4e} uic",
+        f".param t_reset={T_RESET:.4e} t_release={T_RELEASE:.4e} vcm_ck=0.6 vsw_ck=0.2 t_edge_ck=50p enable={int(enable)}",
+        f".tran 2p {stop:.4e} 0 {T_MAX_STEP:.4e}",
     ]
     for k in range(8):
         points = [(0.0, words[0][k])]
@@ -114,7 +116,7 @@ def timing_stimulus(folder, vdd):
     leg_p, leg_n = aggressor_pwl(data, 150e-12, vdd)
     clock = np.resize([1, 0], data.size)
     clock_p, clock_n = aggressor_pwl(clock, 150e-12 + UI / 2, vdd)
-    lines = [f".tran 2p {stop:.4e} 0 {T_MAX_STEP:.4e} uic", f"vdata_p data_p_src 0 pwl({leg_p})", f"vdata_n data_n_src 0 pwl({leg_n})",
+    lines = [f".tran 2p {stop:.4e} 0 {T_MAX_STEP:.4e}", f"vdata_p data_p_src 0 pwl({leg_p})", f"vdata_n data_n_src 0 pwl({leg_n})",
              f"vclock_p clock_p_src 0 pwl({clock_p})", f"vclock_n clock_n_src 0 pwl({clock_n})"]
     for bit in range(4):
         points = ["0 0"]
@@ -188,12 +190,7 @@ def tx_pad_errors(time, tx, start, stop):
 
 def clock_offset_ps(time, tx, txck, start, stop):
     """Forwarded clock's crossings against the data eye centre at the TX pad, in ps, within +-200."""
-    centre = eye.align(time, tx, PERIOD, UI, start, stop)
-    edges = eye.crossings(time, txck, start, stop)
-    if edges.size < 8:
-        raise ValueError("the forwarded clock does not toggle at the TX pad")
-    angle = np.angle(np.exp(2j * np.pi * (edges - centre) / UI).mean())
-    return angle / (2 * np.pi) * UI * 1e12
+    return eye.phase_offset(time, tx, txck, UI, start, stop) * 1e12
 
 
 def measure(folder, vdd):
@@ -210,7 +207,7 @@ def measure(folder, vdd):
     height, width = eye.measure(time, analog["rx"], PERIOD, UI, T_COMPARE, stop)
     figures["eye_height_mv"] = height * 1e3
     figures["eye_width_ui"] = width
-    supplies = {name: (vdd, analog[name]) for name in ("itx", "itxc", "irx", "irxc")}
+    supplies = {name: (vdd, analog[name]) for name in SUPPLIES}
     figures["energy_pj_per_bit"] = energy.per_bit(time, supplies, T_COMPARE, stop, 1 / UI) * 1e12
     for name in supplies:
         figures[f"power_{name[1:]}_mw"] = energy.per_bit(time, {name: supplies[name]}, T_COMPARE, stop, 1.0) * 1e3
@@ -241,11 +238,20 @@ def link(folder, header, netlist):
             target.symlink_to(Path(source).resolve())
 
 
-def prepare(folder, header, netlist, vdd, deskew_code):
+def prepare(folder, header, netlist, vdd, deskew_code, **options):
     link(folder, header, netlist)
     (folder / "stdcells.spice").write_text(f".include {STDCELLS}\n")
     (folder / "lane.sp").write_text((ROOT / "benches/lane.sp").read_text().replace("$ROOT", str(ROOT)))
-    stimulus(folder, vdd, deskew_code)
+    stimulus(folder, vdd, deskew_code, **options)
+
+
+def idle_power(folder, vdd):
+    """Mean power of the four counted supplies over whole periods of the input clocks, in mW."""
+    time, analog = waves.read(folder / "lane_analog.txt", SUPPLIES)
+    start, stop = IDLE_STOP - 4 * 2 * UI, IDLE_STOP
+    figures = {f"power_{name[1:]}_mw": energy.per_bit(time, {name: (vdd, analog[name])}, start, stop, 1.0) * 1e3 for name in SUPPLIES}
+    figures["power_mw"] = sum(figures.values())
+    return figures
 
 
 def simulate(folder, deck, environment):
@@ -263,6 +269,7 @@ def main():
     parser.add_argument("--dir")
     parser.add_argument("--standin", default="", help="blocks to replace by behavioural stand-ins, comma-separated")
     parser.add_argument("--deskew", type=int, help="deskew code; by default it is chosen by a sweep at the corner")
+    parser.add_argument("--idle", action="store_true", help="a short run with EN low on both dies, for the idle power")
     args = parser.parse_args()
     standins = [name for name in args.standin.split(",") if name]
 
@@ -276,7 +283,7 @@ def main():
         import ngrun
 
         corner = ngrun.corners()[args.corner]
-        folder = Path(args.dir or ROOT / "build/run" / f"lane-{args.corner}").resolve()
+        folder = Path(args.dir or ROOT / "build/run" / f"{'idle' if args.idle else 'lane'}-{args.corner}").resolve()
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "header.spice.in").write_text(ngrun.header(args.corner))
         (folder / "cells.spice.in").write_text(netlist_text(standins))
@@ -286,20 +293,25 @@ def main():
         environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2"}
 
     try:
-        figures = {}
-        code = args.deskew
-        if code is None:
-            code, residue, residues = sweep_deskew(folder / "sweep", header, netlist, vdd, environment)
-            figures["sweep_offset_ps"] = residue * 1e12
-            (folder / "sweep" / "offsets.txt").write_text("".join(f"{n} {value * 1e12:.2f}\n" for n, value in enumerate(residues)))
-        prepare(folder, header, netlist, vdd, code)
-        simulate(folder, "lane.sp", environment)
-        figures |= measure(folder, vdd)
+        if args.idle:
+            prepare(folder, header, netlist, vdd, 0, enable=False, stop=IDLE_STOP)
+            simulate(folder, "lane.sp", environment)
+            figures = idle_power(folder, vdd)
+        else:
+            figures = {}
+            code = args.deskew
+            if code is None:
+                code, residue, residues = sweep_deskew(folder / "sweep", header, netlist, vdd, environment)
+                figures["sweep_offset_ps"] = residue * 1e12
+                (folder / "sweep" / "offsets.txt").write_text("".join(f"{n} {value * 1e12:.2f}\n" for n, value in enumerate(residues)))
+            prepare(folder, header, netlist, vdd, code)
+            simulate(folder, "lane.sp", environment)
+            figures |= measure(folder, vdd)
+            figures["deskew_code"] = code
+            figures["offset_code"] = 0
     except (RuntimeError, ValueError, FileNotFoundError) as error:
         sys.stderr.write(f"lane: {error}\n")
         return 1
-    figures["deskew_code"] = code
-    figures["offset_code"] = 0
     figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -96,3 +96,10 @@ def test_phase_offset_needs_a_clock():
     time, data = nrz(np.resize(pattern, 140), 0.2, 20e-12)
     with pytest.raises(ValueError):
         eye.phase_offset(time, data, np.ones(time.size), UI, 2e-9, 50e-9)
+
+
+@pytest.mark.parametrize("phase, shift, expected", [(30e-12, 0.0, 30e-12), (30e-12, UI / 2, -170e-12),
+                                                    (-150e-12, -100e-12, 150e-12), (0.0, UI / 2, UI / 2)])
+def test_mean_phase_wraps_into_half_a_ui(phase, shift, expected):
+    edges = phase + UI * np.arange(-20, 20) + np.resize([-5e-12, 5e-12], 40)
+    assert eye.mean_phase(edges, UI, shift) == pytest.approx(expected, abs=1e-13)

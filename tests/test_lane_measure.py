@@ -104,3 +104,28 @@ def test_tx_pad_errors_counts_wrong_bits():
     assert run.tx_pad_errors(time, data, 5e-9, 110e-9) == 0
     time, data, _ = line(0.0, flip=(60, 61, 200))
     assert run.tx_pad_errors(time, data, 5e-9, 110e-9) == 3
+
+
+def write_supplies(folder, currents):
+    time = np.linspace(0, run.IDLE_STOP, 801)
+    ripple = np.sin(2 * np.pi * time / (2 * run.UI))
+    lines = ["time " + " ".join(run.SUPPLIES)]
+    for n, at in enumerate(time):
+        lines.append(f"{at:.6e} " + " ".join(f"{amperes + 1e-4 * ripple[n]:.6e}" for amperes in currents))
+    (folder / "lane_analog.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_idle_power_adds_the_four_supplies(tmp_path):
+    write_supplies(tmp_path, [100e-6, 200e-6, 300e-6, 50e-6])
+    figures = run.idle_power(tmp_path, 1.26)
+    assert figures["power_mw"] == pytest.approx(1.26 * 0.65, rel=1e-3)
+    assert figures["power_txc_mw"] == pytest.approx(1.26 * 0.2, rel=1e-3)
+    assert figures["power_rxc_mw"] < figures["power_rx_mw"]
+
+
+def test_idle_power_needs_every_supply(tmp_path):
+    write_supplies(tmp_path, [100e-6, 200e-6, 300e-6, 50e-6])
+    text = (tmp_path / "lane_analog.txt").read_text().replace("irxc", "iother")
+    (tmp_path / "lane_analog.txt").write_text(text)
+    with pytest.raises(ValueError):
+        run.idle_power(tmp_path, 1.26)

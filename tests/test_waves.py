@@ -22,3 +22,12 @@ def test_garbled_tables_fail(tmp_path, text):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         waves.read(tmp_path / "none.txt", ["v(a)"])
+
+
+def test_complex_vector_and_frequency_scale(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(" frequency frequency v(a) v(a)\n 0 0 1 0\n 1e9 0 0.5 -0.25\n")
+    frequency, columns = waves.read(path, ["v(a)"], scale="frequency")
+    assert frequency.tolist() == [0, 1e9] and columns["v(a)"].tolist() == [1, 0.5 - 0.25j]
+    with pytest.raises(ValueError):
+        waves.read(path, ["v(a)"])

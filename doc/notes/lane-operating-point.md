@@ -1,11 +1,23 @@
-# Lane deck: no operating point
+# Lane deck: operating point
 
-The operating point of the whole lane deck did not converge at typ: gmin stepping, source stepping
-and ngspice's transient operating point all failed (with SPARSE and with KLU), with singular-matrix
-warnings on tail-gate nodes of the demux latches. Each block's own bench converges, so the cause is
-the size of the deck and its many bistable latches, not one cell.
+The operating point of the whole lane deck does not converge by Newton, gmin stepping or source
+stepping, with SPARSE or KLU. The first lane therefore started from zero (`uic`) with the supplies
+ramped in 1 ns, and spent about 25 ns of transient (55 ns at slow_cold) on the bias settling, at the
+full cost of a running lane because the clocks ran from the start.
 
-The lane now starts from zero (`uic`) with the supplies, EN and IREF ramped in the first nanosecond,
-as a power-up. The bias blocks settle within about 22 ns, RST holds both dividers until 24.7 ns, and
-the bit compare starts at 40 ns. This costs about 25 ns of transient that an operating point would
-have saved.
+The deck now finds its operating point with ngspice's transient operating point (`optran`), with the
+clocks parked at their common mode, RST holding both dividers and RESET_B holding the word
+flip-flops, so that nothing toggles. Two traps were met on the way:
+
+- `optran` in ngspice 45 reads its times with `strtod`, so `100p` is read as 100. Plain exponents
+  (`2e-9`) must be used.
+- Its supply ramp is `0.5 (1 - cos(pi t / ramp))` with no stop at the ramp time, so the sources keep
+  cycling. With a 1 ns ramp and a 60 ns run the sources ended the run at zero and jumped to their
+  values at the first time point, which left VBN at 0.39 V against 0.475 V at typ. The ramp must last
+  exactly as long as the run. Over 100 ns the bias still lagged (VBN 0.452 V and 14.2 mA in the TX
+  lane against 17.6 mA), because the bias loop slews slowly into the lane's tail-gate capacitance.
+
+With a 1 us ramp and a 2 ns largest step the operating point is within 0.2 mV of the bias block's own
+operating point at typ and slow_cold, the supply currents are flat from the first nanosecond, and the
+operating point costs about 2,300 iterations (about 40 CPU s at typ). RST is released at 3.1 ns and
+the near word clock first rises at 8.1 ns.

@@ -33,13 +33,14 @@ iref_f iref_far 0 {50u*iref_scale}
 rref_f iref_far 0 1meg
 cref_f iref_far 0 1p
 
-* I and Q at 1.25 GHz, Q 200 ps late, 50 ohm a leg
-* Both legs are parked at the common mode until the first edge, so clk_rx_in's input coupling starts
-* from its settled level.
-vip ip_src 0 pwl(0 {vcm_ck} {t_edge_ck/2} {vcm_ck} {t_edge_ck} {vcm_ck+vsw_ck} 400p {vcm_ck+vsw_ck} {400p+t_edge_ck} {vcm_ck-vsw_ck} 800p {vcm_ck-vsw_ck} {800p+t_edge_ck} {vcm_ck+vsw_ck}) r={t_edge_ck}
-vin in_src 0 pwl(0 {vcm_ck} {t_edge_ck/2} {vcm_ck} {t_edge_ck} {vcm_ck-vsw_ck} 400p {vcm_ck-vsw_ck} {400p+t_edge_ck} {vcm_ck+vsw_ck} 800p {vcm_ck+vsw_ck} {800p+t_edge_ck} {vcm_ck-vsw_ck}) r={t_edge_ck}
-vqp qp_src 0 pwl(0 {vcm_ck} {t_edge_ck/2} {vcm_ck} {t_edge_ck} {vcm_ck+vsw_ck} 400p {vcm_ck+vsw_ck} {400p+t_edge_ck} {vcm_ck-vsw_ck} 800p {vcm_ck-vsw_ck} {800p+t_edge_ck} {vcm_ck+vsw_ck}) r={t_edge_ck} td=200p
-vqn qn_src 0 pwl(0 {vcm_ck} {t_edge_ck/2} {vcm_ck} {t_edge_ck} {vcm_ck-vsw_ck} 400p {vcm_ck-vsw_ck} {400p+t_edge_ck} {vcm_ck+vsw_ck} 800p {vcm_ck+vsw_ck} {800p+t_edge_ck} {vcm_ck-vsw_ck}) r={t_edge_ck} td=200p
+* I and Q at 1.25 GHz, Q 200 ps late, 50 ohm a leg, 40 ps edges (10 to 90 %)
+* Each leg starts at the common mode, so clk_rx_in's input coupling needs no settling. The edges are
+* smooth functions of time rather than pulses, because every corner of a pulse or PWL source is a
+* breakpoint that restarts the solver's step control.
+bip ip_src 0 v = {vcm_ck} + {vsw_ck}*(time > {t_ck} ? 1 : 0)*tanh({k_ck}*sin({w_ck}*(time - {t_ck})))/tanh({k_ck})
+bin in_src 0 v = {vcm_ck} - {vsw_ck}*(time > {t_ck} ? 1 : 0)*tanh({k_ck}*sin({w_ck}*(time - {t_ck})))/tanh({k_ck})
+bqp qp_src 0 v = {vcm_ck} + {vsw_ck}*(time > {t_ck+200p} ? 1 : 0)*tanh({k_ck}*sin({w_ck}*(time - {t_ck+200p})))/tanh({k_ck})
+bqn qn_src 0 v = {vcm_ck} - {vsw_ck}*(time > {t_ck+200p} ? 1 : 0)*tanh({k_ck}*sin({w_ck}*(time - {t_ck+200p})))/tanh({k_ck})
 rip ip_src ck_i_p 50
 rin in_src ck_i_n 50
 rqp qp_src ck_q_p 50

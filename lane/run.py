@@ -52,7 +52,10 @@ def tx_word_bits(count):
 
 
 def aggressor_pwl(bits, phase, vdd, swing=0.3, edge=40e-12):
-    """Leg voltages of a CML-like source with 50 ohm legs: the high leg at VDD, the low one swing under."""
+    """Leg voltages of a CML-like source with 50 ohm legs: the high leg at VDD, the low one swing under.
+
+    Each leg is a pwl() of time for a behavioural source, which sets no breakpoints.
+    """
     points_p, points_n = [], []
     level = lambda bit: (vdd, vdd - swing) if bit else (vdd - swing, vdd)
     p, n = level(bits[0])
@@ -65,7 +68,7 @@ def aggressor_pwl(bits, phase, vdd, swing=0.3, edge=40e-12):
             points_p += [(at - edge / 2, p), (at + edge / 2, new_p)]
             points_n += [(at - edge / 2, n), (at + edge / 2, new_n)]
             p, n = new_p, new_n
-    text = lambda points: " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
+    text = lambda points: ", ".join(f"{t:.4e}, {v:.4f}" for t, v in points)
     return text(points_p), text(points_n)
 
 
@@ -73,7 +76,8 @@ def stimulus(folder, vdd, deskew_code, offset_code=0, enable=True, stop=T_STOP):
     """Word bits, neighbour lanes and codes as sources; the words change midway between word clock edges."""
     words = tx_word_bits(WORDS_SENT)
     lines = [
-        f".param t_reset={T_RESET:.4e} t_release={T_RELEASE:.4e} vcm_ck=0.6 vsw_ck=0.2 t_edge_ck=50p enable={int(enable)}",
+        f".param t_reset={T_RESET:.4e} t_release={T_RELEASE:.4e} enable={int(enable)}",
+        f".param vcm_ck=0.6 vsw_ck=0.2 t_ck=25p w_ck={2 * np.pi / (2 * UI):.6e} k_ck=7",
         f".tran 2p {stop:.4e} 0 {T_MAX_STEP:.4e}",
     ]
     for k in range(8):
@@ -90,7 +94,7 @@ def stimulus(folder, vdd, deskew_code, offset_code=0, enable=True, stop=T_STOP):
     aggressor_2 = prbs.prbs15(bits + 9000)[9000:]
     for name, bits_of in (("agg1", aggressor_1), ("agg2", aggressor_2)):
         leg_p, leg_n = aggressor_pwl(bits_of, 150e-12, vdd)
-        lines += [f"v{name}p {name}_p_src 0 pwl({leg_p})", f"v{name}n {name}_n_src 0 pwl({leg_n})"]
+        lines += [f"b{name}p {name}_p_src 0 v = pwl(time, {leg_p})", f"b{name}n {name}_n_src 0 v = pwl(time, {leg_n})"]
     lines += [f"vds{k} ds{k} 0 {vdd if deskew_code >> k & 1 else 0}" for k in range(4)]
     sign, magnitude = int(offset_code < 0), abs(offset_code)
     lines += [f"vos{k} os{k} 0 {vdd if magnitude >> k & 1 else 0}" for k in range(5)]
@@ -116,8 +120,8 @@ def timing_stimulus(folder, vdd):
     leg_p, leg_n = aggressor_pwl(data, 150e-12, vdd)
     clock = np.resize([1, 0], data.size)
     clock_p, clock_n = aggressor_pwl(clock, 150e-12 + UI / 2, vdd)
-    lines = [f".tran 2p {stop:.4e} 0 {T_MAX_STEP:.4e}", f"vdata_p data_p_src 0 pwl({leg_p})", f"vdata_n data_n_src 0 pwl({leg_n})",
-             f"vclock_p clock_p_src 0 pwl({clock_p})", f"vclock_n clock_n_src 0 pwl({clock_n})"]
+    lines = [f".tran 2p {stop:.4e} 0 {T_MAX_STEP:.4e}", f"bdata_p data_p_src 0 v = pwl(time, {leg_p})", f"bdata_n data_n_src 0 v = pwl(time, {leg_n})",
+             f"bclock_p clock_p_src 0 v = pwl(time, {clock_p})", f"bclock_n clock_n_src 0 v = pwl(time, {clock_n})"]
     for bit in range(4):
         points = ["0 0"]
         for code in range(1, 16):

@@ -47,15 +47,15 @@ rqp qp_src ck_q_p 50
 rqn qn_src ck_q_n 50
 
 * near die bias
-xbias_n iref_near en vbn_n ib_n vdd_txc 0 bias
+xbias_n iref_near en half vbn_n ib_n vdd_txc 0 bias
 rib_n vdd_txc ib_n 10k
 
 * near die I path
-xckin_i ck_i_p ck_i_n ick_p ick_n en vbn_n vdd_txc 0 clk_rx_in
+xckin_i ck_i_p ck_i_n ick_p ick_n vbn_n vdd_txc 0 clk_rx_in
 xitree ick_p ick_n
 + il0_p il0_n il1_p il1_n il2_p il2_n il3_p il3_n il4_p il4_n il5_p il5_n il6_p il6_n il7_p il7_n
-+ idiv_p idiv_n en half vbn_n vdd_txc 0 tx_itree
-xdiv_n idiv_p idiv_n c625_p c625_n c625q_p c625q_n rst en half vbn_n vdd_txc 0 mcml_div2
++ idiv_p idiv_n half vbn_n vdd_txc 0 tx_itree
+xdiv_n idiv_p idiv_n c625_p c625_n c625q_p c625q_n rst half vbn_n vdd_txc 0 mcml_div2
 xc625 c625_p c625_n
 + k0a_p k0a_n k0b_p k0b_n k1a_p k1a_n k1b_p k1b_n k2a_p k2a_n k2b_p k2b_n k3a_p k3a_n k3b_p k3b_n
 + k4a_p k4a_n k4b_p k4b_n k5a_p k5a_n k5b_p k5b_n k6a_p k6a_n k6b_p k6b_n k7a_p k7a_n k7b_p k7b_n
@@ -89,23 +89,24 @@ xlaunch5 d5 d5b ck312 w5 rstb vdd_nb 0 sg13g2_dfrbp_1
 xlaunch6 d6 d6b ck312 w6 rstb vdd_nb 0 sg13g2_dfrbp_1
 xlaunch7 d7 d7b ck312 w7 rstb vdd_nb 0 sg13g2_dfrbp_1
 
-* near die data lane
+* near die data lane, its tails on the lane's own VBN branch
+xgate_n vbn_n en vbn_ln 0 lane_gate
 xser d0 d1 d2 d3 d4 d5 d6 d7 ck312 ck312b o0_p o0_n o1_p o1_n o2_p o2_n o3_p o3_n vdd_tx 0 ser8to4
-xrank1a o0_p o0_n o2_p o2_n k0a_p k0a_n r1a_p r1a_n en half vbn_n vdd_tx 0 mcml_mux2
-xrank1b o1_p o1_n o3_p o3_n k0b_p k0b_n r1b_p r1b_n en half vbn_n vdd_tx 0 mcml_mux2
-xrank2 r1a_p r1a_n r1b_p r1b_n il0_p il0_n r2_p r2_n en half vbn_n vdd_tx 0 mcml_mux2
-xpredrv r2_p r2_n pd_p pd_n en half bal vbn_n vdd_tx 0 cml_predrv
-xdriver pd_p pd_n tx_p tx_n en half vbn_n vdd_tx 0 cml_driver
+xrank1a o0_p o0_n o2_p o2_n k0a_p k0a_n r1a_p r1a_n half vbn_ln vdd_tx 0 mcml_mux2
+xrank1b o1_p o1_n o3_p o3_n k0b_p k0b_n r1b_p r1b_n half vbn_ln vdd_tx 0 mcml_mux2
+xrank2 r1a_p r1a_n r1b_p r1b_n il0_p il0_n r2_p r2_n half vbn_ln vdd_tx 0 mcml_mux2
+xpredrv r2_p r2_n pd_p pd_n half bal vbn_ln vdd_tx 0 cml_predrv
+xdriver pd_p pd_n tx_p tx_n half vbn_ln vdd_tx 0 cml_driver
 xpad_tp tx_p vdd_tx 0 pad_esd
 xpad_tn tx_n vdd_tx 0 pad_esd
 
 * forwarded clock: Q branch and replica cell
-xckin_q ck_q_p ck_q_n qck_p qck_n en vbn_n vdd_txc 0 clk_rx_in
-xqbranch qck_p qck_n qb_p qb_n en half vbn_n vdd_txc 0 tx_qbranch
-xreplica vdd_txc 0 0 vdd_txc qb_p qb_n rp_p rp_n en half vbn_n vdd_txc 0 mcml_mux2
+xckin_q ck_q_p ck_q_n qck_p qck_n vbn_n vdd_txc 0 clk_rx_in
+xqbranch qck_p qck_n qb_p qb_n half vbn_n vdd_txc 0 tx_qbranch
+xreplica vdd_txc 0 0 vdd_txc qb_p qb_n rp_p rp_n half vbn_n vdd_txc 0 mcml_mux2
 * the clock lane is never balanced
-xpredrv_c rp_p rp_n pc_p pc_n en half 0 vbn_n vdd_txc 0 cml_predrv
-xdriver_c pc_p pc_n txck_p txck_n en half vbn_n vdd_txc 0 cml_driver
+xpredrv_c rp_p rp_n pc_p pc_n half 0 vbn_n vdd_txc 0 cml_predrv
+xdriver_c pc_p pc_n txck_p txck_n half vbn_n vdd_txc 0 cml_driver
 xpad_cp txck_p vdd_txc 0 pad_esd
 xpad_cn txck_n vdd_txc 0 pad_esd
 
@@ -124,7 +125,7 @@ xpad_f2p f2_p vdd_nb 0 pad_esd
 xpad_f2n f2_n vdd_nb 0 pad_esd
 
 * far die bias
-xbias_f iref_far en vbn_f ib_f vdd_rxc 0 bias
+xbias_f iref_far en half vbn_f ib_f vdd_rxc 0 bias
 
 * far die clock path
 xpad_rcp rxck_p vdd_rxc 0 pad_esd
@@ -134,7 +135,7 @@ xdeskew fa_p fa_n ds0 ds1 ds2 ds3 ib_f dk_p dk_n en vdd_rxc 0 deskew
 xrtree dk_p dk_n
 + rl0_p rl0_n rl1_p rl1_n rl2_p rl2_n rl3_p rl3_n rl4_p rl4_n rl5_p rl5_n rl6_p rl6_n rl7_p rl7_n
 + rdiv_p rdiv_n en half vbn_f vdd_rxc 0 rx_ck1250tree
-xdiv_f rdiv_p rdiv_n fqa_p fqa_n fqb_p fqb_n rst en half vbn_f vdd_rxc 0 mcml_div2
+xdiv_f rdiv_p rdiv_n fqa_p fqa_n fqb_p fqb_n rst half vbn_f vdd_rxc 0 mcml_div2
 xr625 fqa_p fqa_n fqb_p fqb_n
 + ea0_p ea0_n ea1_p ea1_n ea2_p ea2_n ea3_p ea3_n ea4_p ea4_n ea5_p ea5_n ea6_p ea6_n ea7_p ea7_n
 + eb0_p eb0_n eb1_p eb1_n eb2_p eb2_n eb3_p eb3_n eb4_p eb4_n eb5_p eb5_n eb6_p eb6_n eb7_p eb7_n
@@ -157,17 +158,18 @@ xle5 ea5_p ea5_n eb5_p eb5_n vbn_f vdd_nb 0 ckload2
 xle6 ea6_p ea6_n eb6_p eb6_n vbn_f vdd_nb 0 ckload2
 xle7 ea7_p ea7_n eb7_p eb7_n vbn_f vdd_nb 0 ckload2
 
-* far die data lane
+* far die data lane, its tails on the lane's own VBN branch
+xgate_f vbn_f en vbn_lf 0 lane_gate
 xpad_rp rx_p vdd_rx 0 pad_esd
 xpad_rn rx_n vdd_rx 0 pad_esd
-xrxamp rx_p rx_n os0 os1 os2 os3 os4 os5 ra_p ra_n en half vbn_f vdd_rx 0 rx_amp
-xdemux1 ra_p ra_n rl0_p rl0_n qe_p qe_n qo_p qo_n en half vbn_f vdd_rx 0 demux12
-xdemux2a qe_p qe_n ea0_p ea0_n qee_p qee_n qeo_p qeo_n en half vbn_f vdd_rx 0 demux12
-xdemux2b qo_p qo_n eb0_p eb0_n qoe_p qoe_n qoo_p qoo_n en half vbn_f vdd_rx 0 demux12
-xconv0 qee_p qee_n s0 s0b vdd_rx 0 cml2cmos
-xconv1 qeo_p qeo_n s1 s1b vdd_rx 0 cml2cmos
-xconv2 qoe_p qoe_n s2 s2b vdd_rx 0 cml2cmos
-xconv3 qoo_p qoo_n s3 s3b vdd_rx 0 cml2cmos
+xrxamp rx_p rx_n os0 os1 os2 os3 os4 os5 ra_p ra_n en half vbn_lf vdd_rx 0 rx_amp
+xdemux1 ra_p ra_n rl0_p rl0_n qe_p qe_n qo_p qo_n half vbn_lf vdd_rx 0 demux12
+xdemux2a qe_p qe_n ea0_p ea0_n qee_p qee_n qeo_p qeo_n half vbn_lf vdd_rx 0 demux12
+xdemux2b qo_p qo_n eb0_p eb0_n qoe_p qoe_n qoo_p qoo_n half vbn_lf vdd_rx 0 demux12
+xconv0 qee_p qee_n s0 s0b en vdd_rx 0 cml2cmos
+xconv1 qeo_p qeo_n s1 s1b en vdd_rx 0 cml2cmos
+xconv2 qoe_p qoe_n s2 s2b en vdd_rx 0 cml2cmos
+xconv3 qoo_p qoo_n s3 s3b en vdd_rx 0 cml2cmos
 xdes s0 s1 s2 s3 fck312 fck312b q0 q1 q2 q3 q4 q5 q6 q7 vdd_rx 0 des4to8
 
 * far word register: eight flip-flop clock pins on fck312, a kit inverter each

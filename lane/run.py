@@ -3,6 +3,7 @@
 Under signoff (SIGNOFF_DIR set) it works in that folder on $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
 Run by hand, `python -m lane.run --corner typ` takes the corner from the locked limits and the cells
 from cells/; `--standin a,b` swaps those blocks for their behavioural stand-ins in standin/.
+`--idle` runs the same deck for a few ns with EN low on both dies and prints the idle power instead.
 """
 import argparse
 import itertools

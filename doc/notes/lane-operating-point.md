@@ -19,5 +19,5 @@ flip-flops, so that nothing toggles. Two traps were met on the way:
 
 With a 1 us ramp and a 2 ns largest step the operating point is within 0.2 mV of the bias block's own
 operating point at typ and slow_cold, the supply currents are flat from the first nanosecond, and the
-operating point costs about 2,300 iterations (about 40 CPU s at typ). RST is released at 3.1 ns and
+operating point costs about 1,600 iterations (about 25 CPU s at typ after change C1). RST is released at 3.1 ns and
 the near word clock first rises at 8.1 ns.

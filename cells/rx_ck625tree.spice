@@ -1,21 +1,8 @@
 .subckt rx_ck625tree QA_P QA_N QB_P QB_N LA0_P LA0_N LA1_P LA1_N LA2_P LA2_N LA3_P LA3_N LA4_P LA4_N LA5_P LA5_N LA6_P LA6_N LA7_P LA7_N LB0_P LB0_N LB1_P LB1_N LB2_P LB2_N LB3_P LB3_N LB4_P LB4_N LB5_P LB5_N LB6_P LB6_N LB7_P LB7_N DIV_P DIV_N EN VDD VSS
 
-* The converters have no enable and draw up to 0.85 mA each, so their supplies are switched
-* off with EN = 0 to meet the idle budget, and their outputs are clamped low.
-xenp enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u $ static logic
-xenn enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ static logic
-xheada vconva enb VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8 $ about 50 ohm, 40 mV at the converter's 0.85 mA
-xdecapa vconva VSS cap_cmim w=18u l=18u $ 0.5 pF carries the converter's switching current
-xheadb vconvb enb VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8 $ same as xheada
-xdecapb vconvb VSS cap_cmim w=18u l=18u $ same as xdecapa
-xclampat ya enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ holds the unpowered output low
-xclampac yba enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ same as xclampat
-xclampbt yb enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ holds the unpowered output low
-xclampbc ybb enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ same as xclampbt
-
 * converters
-xconva QA_P QA_N ya yba vconva VSS cml2cmos
-xconvb QB_P QB_N yb ybb vconvb VSS cml2cmos
+xconva QA_P QA_N ya yba EN VDD VSS cml2cmos
+xconvb QB_P QB_N yb ybb EN VDD VSS cml2cmos
 
 * CK625r_a, true sense
 xrootatn rat yba VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ drives two 120 um trunks and the branch inputs
@@ -40,10 +27,6 @@ xleaf6atn LA6_P li6at VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives one clock input
 xleaf6atp LA6_P li6at VDD VDD sg13_lv_pmos w=2u l=0.13u $ twice the NMOS for equal edges
 xleaf7atn LA7_P li7at VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives one clock input and its stub
 xleaf7atp LA7_P li7at VDD VDD sg13_lv_pmos w=2u l=0.13u $ twice the NMOS for equal edges
-xdiv1atn dmat diat VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ stands in for a branch stage in delay
-xdiv1atp dmat diat VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 $ twice the NMOS for equal edges
-xdiv2atn DIV_P dmat VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives the flip-flop clock pin
-xdiv2atp DIV_P dmat VDD VDD sg13_lv_pmos w=2u l=0.13u $ twice the NMOS for equal edges
 
 * CK625r_a, complement
 xrootacn rac ya VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ drives two 120 um trunks and the branch inputs
@@ -68,10 +51,6 @@ xleaf6acn LA6_N li6ac VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives one clock input
 xleaf6acp LA6_N li6ac VDD VDD sg13_lv_pmos w=2u l=0.13u $ twice the NMOS for equal edges
 xleaf7acn LA7_N li7ac VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives one clock input and its stub
 xleaf7acp LA7_N li7ac VDD VDD sg13_lv_pmos w=2u l=0.13u $ twice the NMOS for equal edges
-xdiv1acn dmac diac VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ stands in for a branch stage in delay
-xdiv1acp dmac diac VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 $ twice the NMOS for equal edges
-xdiv2acn DIV_N dmac VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives the flip-flop clock pin
-xdiv2acp DIV_N dmac VDD VDD sg13_lv_pmos w=2u l=0.13u $ twice the NMOS for equal edges
 
 * CK625r_b, true sense
 xrootbtn rbt ybb VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ drives two 120 um trunks and the branch inputs
@@ -96,6 +75,10 @@ xleaf6btn LB6_P li6bt VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives one clock input
 xleaf6btp LB6_P li6bt VDD VDD sg13_lv_pmos w=2u l=0.13u $ twice the NMOS for equal edges
 xleaf7btn LB7_P li7bt VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives one clock input and its stub
 xleaf7btp LB7_P li7bt VDD VDD sg13_lv_pmos w=2u l=0.13u $ twice the NMOS for equal edges
+xdiv1btn dmbt dibt VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ stands in for a branch stage in delay
+xdiv1btp dmbt dibt VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 $ twice the NMOS for equal edges
+xdiv2btn DIV_P dmbt VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives the flip-flop clock pin
+xdiv2btp DIV_P dmbt VDD VDD sg13_lv_pmos w=2u l=0.13u $ twice the NMOS for equal edges
 
 * CK625r_b, complement
 xrootbcn rbc yb VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ drives two 120 um trunks and the branch inputs
@@ -120,6 +103,10 @@ xleaf6bcn LB6_N li6bc VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives one clock input
 xleaf6bcp LB6_N li6bc VDD VDD sg13_lv_pmos w=2u l=0.13u $ twice the NMOS for equal edges
 xleaf7bcn LB7_N li7bc VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives one clock input and its stub
 xleaf7bcp LB7_N li7bc VDD VDD sg13_lv_pmos w=2u l=0.13u $ twice the NMOS for equal edges
+xdiv1bcn dmbc dibc VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ stands in for a branch stage in delay
+xdiv1bcp dmbc dibc VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 $ twice the NMOS for equal edges
+xdiv2bcn DIV_N dmbc VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives the flip-flop clock pin
+xdiv2bcp DIV_N dmbc VDD VDD sg13_lv_pmos w=2u l=0.13u $ twice the NMOS for equal edges
 
 * wire
 rw0 rat blat 12 $ wire estimate, 120 um
@@ -136,7 +123,7 @@ rw10 tr0at li5at 3 $ wire estimate, 30 um
 rw11 orat tr1at 6 $ wire estimate, 60 um
 rw12 tr1at li6at 3 $ wire estimate, 30 um
 rw13 tr1at li7at 3 $ wire estimate, 30 um
-rw14 rat diat 2 $ wire estimate, 20 um
+rw14 rbt dibt 2 $ wire estimate, 20 um
 rw15 rac blac 12 $ wire estimate, 120 um
 rw16 rac brac 12 $ wire estimate, 120 um
 rw17 olac tl0ac 6 $ wire estimate, 60 um
@@ -151,7 +138,7 @@ rw25 tr0ac li5ac 3 $ wire estimate, 30 um
 rw26 orac tr1ac 6 $ wire estimate, 60 um
 rw27 tr1ac li6ac 3 $ wire estimate, 30 um
 rw28 tr1ac li7ac 3 $ wire estimate, 30 um
-rw29 rac diac 2 $ wire estimate, 20 um
+rw29 rbc dibc 2 $ wire estimate, 20 um
 rw30 rbt blbt 12 $ wire estimate, 120 um
 rw31 rbt brbt 12 $ wire estimate, 120 um
 rw32 olbt tl0bt 6 $ wire estimate, 60 um
@@ -181,7 +168,7 @@ rw55 orbc tr1bc 6 $ wire estimate, 60 um
 rw56 tr1bc li6bc 3 $ wire estimate, 30 um
 rw57 tr1bc li7bc 3 $ wire estimate, 30 um
 cw_yba yba VSS 10f $ wire estimate
-cw_rat rat VSS 26f $ wire estimate
+cw_rat rat VSS 24f $ wire estimate
 cw_blat blat VSS 13f $ wire estimate
 cw_brat brat VSS 13f $ wire estimate
 cw_olat olat VSS 12f $ wire estimate
@@ -206,11 +193,11 @@ cw_li6at li6at VSS 4f $ wire estimate
 cw_la6_p LA6_P VSS 4f $ wire estimate
 cw_li7at li7at VSS 4f $ wire estimate
 cw_la7_p LA7_P VSS 4f $ wire estimate
-cw_diat diat VSS 3f $ wire estimate
-cw_dmat dmat VSS 2f $ wire estimate
+cw_dibt dibt VSS 3f $ wire estimate
+cw_dmbt dmbt VSS 2f $ wire estimate
 cw_div_p DIV_P VSS 10f $ wire estimate
 cw_ya ya VSS 10f $ wire estimate
-cw_rac rac VSS 26f $ wire estimate
+cw_rac rac VSS 24f $ wire estimate
 cw_blac blac VSS 13f $ wire estimate
 cw_brac brac VSS 13f $ wire estimate
 cw_olac olac VSS 12f $ wire estimate
@@ -235,11 +222,11 @@ cw_li6ac li6ac VSS 4f $ wire estimate
 cw_la6_n LA6_N VSS 4f $ wire estimate
 cw_li7ac li7ac VSS 4f $ wire estimate
 cw_la7_n LA7_N VSS 4f $ wire estimate
-cw_diac diac VSS 3f $ wire estimate
-cw_dmac dmac VSS 2f $ wire estimate
+cw_dibc dibc VSS 3f $ wire estimate
+cw_dmbc dmbc VSS 2f $ wire estimate
 cw_div_n DIV_N VSS 10f $ wire estimate
 cw_ybb ybb VSS 10f $ wire estimate
-cw_rbt rbt VSS 24f $ wire estimate
+cw_rbt rbt VSS 26f $ wire estimate
 cw_blbt blbt VSS 13f $ wire estimate
 cw_brbt brbt VSS 13f $ wire estimate
 cw_olbt olbt VSS 12f $ wire estimate
@@ -265,7 +252,7 @@ cw_lb6_p LB6_P VSS 4f $ wire estimate
 cw_li7bt li7bt VSS 4f $ wire estimate
 cw_lb7_p LB7_P VSS 4f $ wire estimate
 cw_yb yb VSS 10f $ wire estimate
-cw_rbc rbc VSS 24f $ wire estimate
+cw_rbc rbc VSS 26f $ wire estimate
 cw_blbc blbc VSS 13f $ wire estimate
 cw_brbc brbc VSS 13f $ wire estimate
 cw_olbc olbc VSS 12f $ wire estimate

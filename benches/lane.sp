@@ -59,9 +59,11 @@ xdiv_n idiv_p idiv_n c625_p c625_n c625q_p c625q_n rst half vbn_n vdd_txc 0 mcml
 xc625 c625_p c625_n
 + k0a_p k0a_n k0b_p k0b_n k1a_p k1a_n k1b_p k1b_n k2a_p k2a_n k2b_p k2b_n k3a_p k3a_n k3b_p k3b_n
 + k4a_p k4a_n k4b_p k4b_n k5a_p k5a_n k5b_p k5b_n k6a_p k6a_n k6b_p k6b_n k7a_p k7a_n k7b_p k7b_n
-+ kw_p kw_n en vdd_txc 0 tx_ck625tree
-* the word clock toggles on the falling CK625 edge, as in the ser8to4 and clock tree benches
-xword_n ck312 ck312b kw_n ck312b rstb vdd_txc 0 sg13g2_dfrbp_1
++ kw_p kw_n half vbn_n vdd_txc 0 tx_ck625tree
+
+* the word clock toggles on the rising CK625 edge, as in the ser8to4 bench
+xconvw kw_p kw_n ck625w ck625wb en vdd_txc 0 cml2cmos
+xword_n ck312 ck312b ck625w ck312b rstb vdd_txc 0 sg13g2_dfrbp_1
 
 * seven other lanes on the near trees
 xli1 il1_p il1_n vbn_n vdd_nb 0 ckload
@@ -170,7 +172,8 @@ xconv0 qee_p qee_n s0 s0b en vdd_rx 0 cml2cmos
 xconv1 qeo_p qeo_n s1 s1b en vdd_rx 0 cml2cmos
 xconv2 qoe_p qoe_n s2 s2b en vdd_rx 0 cml2cmos
 xconv3 qoo_p qoo_n s3 s3b en vdd_rx 0 cml2cmos
-xdes s0 s1 s2 s3 fck312 fck312b q0 q1 q2 q3 q4 q5 q6 q7 vdd_rx 0 des4to8
+xretime s2b s3b ea0_p ea0_n r2 r3 vdd_rx 0 rx_retime
+xdes r3 r2 s0 s1 fck312 fck312b q0 q1 q2 q3 q4 q5 q6 q7 vdd_rx 0 des4to8
 
 * far word register: eight flip-flop clock pins on fck312, a kit inverter each
 xfck0 fw0 fck312 vdd_nb 0 sg13g2_inv_1

@@ -204,7 +204,7 @@ option numdgt=7
 * The operating point comes from a transient of its own with the sources ramped up over 1 us, because
 * Newton, gmin and source stepping all fail on this deck. ngspice's ramp is a raised cosine that keeps
 * cycling past the ramp time, so the ramp must last exactly as long as the run.
-optran 1 0 0 1e-8 1e-6 1e-6
+optran 1 0 0 2e-9 1e-6 1e-6
 run
 rusage all
 let tx = v(tx_p) - v(tx_n)

@@ -71,7 +71,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 * operating point by a 1 us ramp of every source, as in the lane deck
-optran 1 0 0 1e-8 1e-6 1e-6
+optran 1 0 0 2e-9 1e-6 1e-6
 run
 rusage all
 let ra = v(ra_p) - v(ra_n)

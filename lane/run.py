@@ -26,13 +26,13 @@ PERIOD = prbs.prbs7(127)
 
 # The run starts from the operating point with the clocks parked and RST held. RST releases both
 # dividers at 3.1 ns, in a low phase of I at the dividers, and CK625 then starts. RESET_B of the word
-# flip-flops is released midway between two falling CK625 edges, and the near word clock first rises
-# at 8.11 ns.
+# flip-flops is released midway between two rising CK625 edges at the word flip-flop, and the near
+# word clock first rises at 8.8 ns.
 T_RESET = 3.1e-9
-T_RELEASE = 7.25e-9
-T_FIRST_WORD_EDGE = 8.11e-9
+T_RELEASE = 7.95e-9
+T_FIRST_WORD_EDGE = 8.8e-9
 T_MAX_STEP = 20e-12
-T_COMPARE = 19.5e-9
+T_COMPARE = 20.2e-9
 
 # deskew sweep: one code every 3.2 ns, after one segment for the far clock path to start
 T_SWEEP = 3.2e-9

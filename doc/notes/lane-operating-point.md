@@ -17,7 +17,10 @@ flip-flops, so that nothing toggles. Two traps were met on the way:
   exactly as long as the run. Over 100 ns the bias still lagged (VBN 0.452 V and 14.2 mA in the TX
   lane against 17.6 mA), because the bias loop slews slowly into the lane's tail-gate capacitance.
 
-With a 1 us ramp in steps of at most 10 ns, VBN at the operating point is within 0.2 mV of the bias
+With a 1 us ramp in steps of at most 2 ns, VBN at the operating point is within 0.2 mV of the bias
 block's own operating point at typ and slow_cold, the supply currents are flat from the first
-nanosecond, and the operating point costs about 1,600 iterations (about 25 CPU s at typ after change
-C1). RST is released at 3.1 ns and the near word clock first rises at 8.1 ns.
+nanosecond, and the operating point costs about 2,300 iterations (about 40 CPU s at typ). Steps of
+10 ns saved a third of that on the first C1 netlist but failed at the first time point once the CML
+CK625 tree came in, at its first step of 100 ps.
+
+RST is released at 3.1 ns and the near word clock first rises at 8.8 ns.

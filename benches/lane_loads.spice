@@ -3,7 +3,7 @@
 .subckt ckload A_P A_N VBN VDD VSS
 xinp VDD A_P st VSS sg13_lv_nmos w=12u l=0.13u ng=3
 xinn VDD A_N st VSS sg13_lv_nmos w=12u l=0.13u ng=3
-xt st gt VSS VSS sg13_lv_nmos w=4u l=0.5u m=24
+xt st gt VSS VSS sg13_lv_nmos w=4u l=0.5u m=16
 xrg VBN gt VSS rsil w=0.5u l=73u
 xcg gt VSS cap_cmim w=14u l=14u
 cwire_p A_P VSS 10f $ wire estimate, leaf stub

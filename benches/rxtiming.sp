@@ -57,7 +57,7 @@ xldiv rdiv_p rdiv_n vbn_f vdd_nb 0 ckload
 xpad_rp rx_p vdd_rx 0 pad_esd
 xpad_rn rx_n vdd_rx 0 pad_esd
 xgate_f vbn_f en vbn_lf 0 lane_gate
-xrxamp rx_p rx_n 0 0 0 0 0 0 ra_p ra_n en half vbn_lf vdd_rx 0 rx_amp
+xrxamp rx_p rx_n 0 0 0 0 0 0 ra_p ra_n half vbn_lf vdd_rx 0 rx_amp
 xdemux1 ra_p ra_n rl0_p rl0_n qe_p qe_n qo_p qo_n half vbn_lf vdd_rx 0 demux12
 cqe_p qe_p 0 25f $ second-stage demux12 data pair and wire, estimate
 cqe_n qe_n 0 25f $ second-stage demux12 data pair and wire, estimate

@@ -52,25 +52,28 @@ def tx_word_bits(count):
     return stream.reshape(count, 8)
 
 
-def aggressor_pwl(bits, phase, vdd, swing=0.3, edge=40e-12):
-    """Leg voltages of a CML-like source with 50 ohm legs: the high leg at VDD, the low one swing under.
+EDGE_SHAPE = 0.5 - 0.5 * np.cos(np.pi * np.arange(9) / 8)
 
-    Each leg is a pwl() of time for a behavioural source, which sets no breakpoints.
-    """
-    points_p, points_n = [], []
-    level = lambda bit: (vdd, vdd - swing) if bit else (vdd - swing, vdd)
-    p, n = level(bits[0])
-    points_p.append((0.0, p))
-    points_n.append((0.0, n))
-    for k in range(1, len(bits)):
-        if bits[k] != bits[k - 1]:
-            at = phase + k * UI
-            new_p, new_n = level(bits[k])
-            points_p += [(at - edge / 2, p), (at + edge / 2, new_p)]
-            points_n += [(at - edge / 2, n), (at + edge / 2, new_n)]
-            p, n = new_p, new_n
-    text = lambda points: ", ".join(f"{t:.4e}, {v:.4f}" for t, v in points)
-    return text(points_p), text(points_n)
+
+def smooth_pwl(levels, times, span):
+    """pwl() arguments of a behavioural source that steps through levels at times, each edge a raised
+    cosine in eight segments, span wide. A behavioural source sets no breakpoints."""
+    points = [(0.0, levels[0])]
+    for at, before, after in zip(times, levels[:-1], levels[1:]):
+        if after != before:
+            points += zip(at + span * (np.arange(9) / 8 - 0.5), before + (after - before) * EDGE_SHAPE)
+    return ", ".join(f"{t:.5e}, {v:.4f}" for t, v in points)
+
+
+def aggressor_pwl(bits, phase, vdd, swing=0.3, edge=40e-12):
+    """Leg voltages of a CML-like source with 50 ohm legs, edge from 10 to 90 %: the high leg at VDD,
+    the low one swing under."""
+    bits = np.asarray(bits)
+    times = phase + UI * np.arange(1, bits.size)
+    high, low = vdd, vdd - swing
+    leg_p = smooth_pwl(np.where(bits == 1, high, low), times, edge / 0.59)
+    leg_n = smooth_pwl(np.where(bits == 1, low, high), times, edge / 0.59)
+    return leg_p, leg_n
 
 
 def stimulus(folder, vdd, deskew_code, offset_code=0, enable=True, stop=T_STOP):
@@ -81,14 +84,9 @@ def stimulus(folder, vdd, deskew_code, offset_code=0, enable=True, stop=T_STOP):
         f".param vcm_ck=0.6 vsw_ck=0.2 t_ck=25p w_ck={2 * np.pi / (2 * UI):.6e} k_ck=7",
         f".tran 2p {stop:.4e} 0 {T_MAX_STEP:.4e}",
     ]
+    changes = T_FIRST_WORD_EDGE + (np.arange(1, len(words)) - 0.5) * WORD
     for k in range(8):
-        points = [(0.0, words[0][k])]
-        for n in range(1, len(words)):
-            if words[n][k] != words[n - 1][k]:
-                at = T_FIRST_WORD_EDGE + (n - 0.5) * WORD
-                points += [(at - 25e-12, words[n - 1][k]), (at + 25e-12, words[n][k])]
-        text = " ".join(f"{at:.5e} {vdd * bit:.3f}" for at, bit in points)
-        lines += [f"vword{k} wd{k} 0 pwl({text})", f"rword{k} wd{k} w{k} 200"]
+        lines += [f"bword{k} wd{k} 0 v = pwl(time, {smooth_pwl(vdd * words[:, k], changes, 50e-12)})", f"rword{k} wd{k} w{k} 200"]
 
     bits = int(T_STOP / UI) + 2
     aggressor_1 = prbs.prbs15(bits + 1000)[1000:]

@@ -132,11 +132,11 @@ xbias_f iref_far en half vbn_f ib_f vdd_rxc 0 bias
 * far die clock path
 xpad_rcp rxck_p vdd_rxc 0 pad_esd
 xpad_rcn rxck_n vdd_rxc 0 pad_esd
-xfclk rxck_p rxck_n fa_p fa_n en half vbn_f vdd_rxc 0 fclk_amp
+xfclk rxck_p rxck_n fa_p fa_n half vbn_f vdd_rxc 0 fclk_amp
 xdeskew fa_p fa_n ds0 ds1 ds2 ds3 ib_f dk_p dk_n en vdd_rxc 0 deskew
 xrtree dk_p dk_n
 + rl0_p rl0_n rl1_p rl1_n rl2_p rl2_n rl3_p rl3_n rl4_p rl4_n rl5_p rl5_n rl6_p rl6_n rl7_p rl7_n
-+ rdiv_p rdiv_n en half vbn_f vdd_rxc 0 rx_ck1250tree
++ rdiv_p rdiv_n half vbn_f vdd_rxc 0 rx_ck1250tree
 xdiv_f rdiv_p rdiv_n fqa_p fqa_n fqb_p fqb_n rst half vbn_f vdd_rxc 0 mcml_div2
 xr625 fqa_p fqa_n fqb_p fqb_n
 + ea0_p ea0_n ea1_p ea1_n ea2_p ea2_n ea3_p ea3_n ea4_p ea4_n ea5_p ea5_n ea6_p ea6_n ea7_p ea7_n
@@ -165,7 +165,8 @@ xgate_f vbn_f en vbn_lf 0 lane_gate
 xpad_rp rx_p vdd_rx 0 pad_esd
 xpad_rn rx_n vdd_rx 0 pad_esd
 xrxamp rx_p rx_n os0 os1 os2 os3 os4 os5 ra_p ra_n half vbn_lf vdd_rx 0 rx_amp
-xdemux1 ra_p ra_n rl0_p rl0_n qe_p qe_n qo_p qo_n half vbn_lf vdd_rx 0 demux12
+xreplica ra_p ra_n ib_f rd_p rd_n en half vbn_lf vdd_rx 0 rx_replica
+xdemux1 rd_p rd_n rl0_p rl0_n qe_p qe_n qo_p qo_n half vbn_lf vdd_rx 0 demux12
 xdemux2a qe_p qe_n ea0_p ea0_n qee_p qee_n qeo_p qeo_n half vbn_lf vdd_rx 0 demux12
 xdemux2b qo_p qo_n eb0_p eb0_n qoe_p qoe_n qoo_p qoo_n half vbn_lf vdd_rx 0 demux12
 xconv0 qee_p qee_n s0 s0b en vdd_rx 0 cml2cmos
@@ -214,7 +215,7 @@ let itx = -i(vtx)
 let itxc = -i(vtxc)
 let irx = -i(vrx)
 let irxc = -i(vrxc)
-let ra = v(ra_p) - v(ra_n)
+let ra = v(rd_p) - v(rd_n)
 let rck = v(xdemux1.ckp) - v(xdemux1.ckn)
 wrdata lane_analog.txt tx rx txck itx itxc irx irxc ra rck
 wrdata lane_words.txt v(fck312) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(ck312) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)

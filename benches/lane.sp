@@ -165,7 +165,7 @@ xgate_f vbn_f en vbn_lf 0 lane_gate
 xpad_rp rx_p vdd_rx 0 pad_esd
 xpad_rn rx_n vdd_rx 0 pad_esd
 xrxamp rx_p rx_n os0 os1 os2 os3 os4 os5 ra_p ra_n half vbn_lf vdd_rx 0 rx_amp
-xreplica ra_p ra_n ib_f rd_p rd_n en half vbn_lf vdd_rx 0 rx_replica
+xfarrep ra_p ra_n ib_f rd_p rd_n en half vbn_lf vdd_rx 0 rx_replica
 xdemux1 rd_p rd_n rl0_p rl0_n qe_p qe_n qo_p qo_n half vbn_lf vdd_rx 0 demux12
 xdemux2a qe_p qe_n ea0_p ea0_n qee_p qee_n qeo_p qeo_n half vbn_lf vdd_rx 0 demux12
 xdemux2b qo_p qo_n eb0_p eb0_n qoe_p qoe_n qoo_p qoo_n half vbn_lf vdd_rx 0 demux12

@@ -25,6 +25,10 @@ rrst rst_src rst 1k
 vrstb rstb_src 0 pwl(0 0 {t_release} 0 {t_release+100p} {vdd})
 rrstb rstb_src rstb 1k
 
+* The operating-point ramp scales independent sources only, so every behavioural source is
+* multiplied by this one. Otherwise they drive the pads' diodes while the supplies are still low.
+vramp ramp 0 1
+
 * reference currents, one a die
 iref_n iref_near 0 {50u*iref_scale}
 rref_n iref_near 0 1meg
@@ -37,10 +41,10 @@ cref_f iref_far 0 1p
 * Each leg starts at the common mode, so clk_rx_in's input coupling needs no settling. The edges are
 * smooth functions of time rather than pulses, because every corner of a pulse or PWL source is a
 * breakpoint that restarts the solver's step control.
-bip ip_src 0 v = {vcm_ck} + {vsw_ck}*(time > {t_ck} ? 1 : 0)*tanh({k_ck}*sin({w_ck}*(time - {t_ck})))/tanh({k_ck})
-bin in_src 0 v = {vcm_ck} - {vsw_ck}*(time > {t_ck} ? 1 : 0)*tanh({k_ck}*sin({w_ck}*(time - {t_ck})))/tanh({k_ck})
-bqp qp_src 0 v = {vcm_ck} + {vsw_ck}*(time > {t_ck+200p} ? 1 : 0)*tanh({k_ck}*sin({w_ck}*(time - {t_ck+200p})))/tanh({k_ck})
-bqn qn_src 0 v = {vcm_ck} - {vsw_ck}*(time > {t_ck+200p} ? 1 : 0)*tanh({k_ck}*sin({w_ck}*(time - {t_ck+200p})))/tanh({k_ck})
+bip ip_src 0 v = v(ramp)*({vcm_ck} + {vsw_ck}*(time > {t_ck} ? 1 : 0)*tanh({k_ck}*sin({w_ck}*(time - {t_ck})))/tanh({k_ck}))
+bin in_src 0 v = v(ramp)*({vcm_ck} - {vsw_ck}*(time > {t_ck} ? 1 : 0)*tanh({k_ck}*sin({w_ck}*(time - {t_ck})))/tanh({k_ck}))
+bqp qp_src 0 v = v(ramp)*({vcm_ck} + {vsw_ck}*(time > {t_ck+200p} ? 1 : 0)*tanh({k_ck}*sin({w_ck}*(time - {t_ck+200p})))/tanh({k_ck}))
+bqn qn_src 0 v = v(ramp)*({vcm_ck} - {vsw_ck}*(time > {t_ck+200p} ? 1 : 0)*tanh({k_ck}*sin({w_ck}*(time - {t_ck+200p})))/tanh({k_ck}))
 rip ip_src ck_i_p 50
 rin in_src ck_i_n 50
 rqp qp_src ck_q_p 50
@@ -205,7 +209,7 @@ option numdgt=7
 * The operating point comes from a transient of its own with the sources ramped up over 1 us, because
 * Newton, gmin and source stepping all fail on this deck. ngspice's ramp is a raised cosine that keeps
 * cycling past the ramp time, so the ramp must last exactly as long as the run.
-optran 1 0 0 2e-9 1e-6 1e-6
+optran 1 0 0 5e-10 1e-6 1e-6
 run
 rusage all
 let tx = v(tx_p) - v(tx_n)

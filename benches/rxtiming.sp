@@ -13,6 +13,7 @@ ven en_src 0 {vdd}
 ren en_src en 1k
 vhalf half 0 0
 iref_f iref_far 0 {50u*iref_scale}
+vramp ramp 0 1 $ scales the behavioural sources during the operating-point ramp, as in the lane deck
 rref_f iref_far 0 1meg
 cref_f iref_far 0 1p
 
@@ -72,7 +73,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 * operating point by a 1 us ramp of every source, as in the lane deck
-optran 1 0 0 2e-9 1e-6 1e-6
+optran 1 0 0 5e-10 1e-6 1e-6
 run
 rusage all
 let ra = v(rd_p) - v(rd_n)

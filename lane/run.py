@@ -86,14 +86,14 @@ def stimulus(folder, vdd, deskew_code, offset_code=0, enable=True, stop=T_STOP):
     ]
     changes = T_FIRST_WORD_EDGE + (np.arange(1, len(words)) - 0.5) * WORD
     for k in range(8):
-        lines += [f"bword{k} wd{k} 0 v = pwl(time, {smooth_pwl(vdd * words[:, k], changes, 50e-12)})", f"rword{k} wd{k} w{k} 200"]
+        lines += [f"bword{k} wd{k} 0 v = v(ramp)*pwl(time, {smooth_pwl(vdd * words[:, k], changes, 50e-12)})", f"rword{k} wd{k} w{k} 200"]
 
     bits = int(T_STOP / UI) + 2
     aggressor_1 = prbs.prbs15(bits + 1000)[1000:]
     aggressor_2 = prbs.prbs15(bits + 9000)[9000:]
     for name, bits_of in (("agg1", aggressor_1), ("agg2", aggressor_2)):
         leg_p, leg_n = aggressor_pwl(bits_of, 150e-12, vdd)
-        lines += [f"b{name}p {name}_p_src 0 v = pwl(time, {leg_p})", f"b{name}n {name}_n_src 0 v = pwl(time, {leg_n})"]
+        lines += [f"b{name}p {name}_p_src 0 v = v(ramp)*pwl(time, {leg_p})", f"b{name}n {name}_n_src 0 v = v(ramp)*pwl(time, {leg_n})"]
     lines += [f"vds{k} ds{k} 0 {vdd if deskew_code >> k & 1 else 0}" for k in range(4)]
     sign, magnitude = int(offset_code < 0), abs(offset_code)
     lines += [f"vos{k} os{k} 0 {vdd if magnitude >> k & 1 else 0}" for k in range(5)]
@@ -119,8 +119,8 @@ def timing_stimulus(folder, vdd):
     leg_p, leg_n = aggressor_pwl(data, 150e-12, vdd)
     clock = np.resize([1, 0], data.size)
     clock_p, clock_n = aggressor_pwl(clock, 150e-12 + UI / 2, vdd)
-    lines = [f".tran 2p {stop:.4e} 0 {T_MAX_STEP:.4e}", f"bdata_p data_p_src 0 v = pwl(time, {leg_p})", f"bdata_n data_n_src 0 v = pwl(time, {leg_n})",
-             f"bclock_p clock_p_src 0 v = pwl(time, {clock_p})", f"bclock_n clock_n_src 0 v = pwl(time, {clock_n})"]
+    lines = [f".tran 2p {stop:.4e} 0 {T_MAX_STEP:.4e}", f"bdata_p data_p_src 0 v = v(ramp)*pwl(time, {leg_p})", f"bdata_n data_n_src 0 v = v(ramp)*pwl(time, {leg_n})",
+             f"bclock_p clock_p_src 0 v = v(ramp)*pwl(time, {clock_p})", f"bclock_n clock_n_src 0 v = v(ramp)*pwl(time, {clock_n})"]
     for bit in range(4):
         points = ["0 0"]
         for code in range(1, 16):

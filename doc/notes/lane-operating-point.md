@@ -17,10 +17,16 @@ flip-flops, so that nothing toggles. Two traps were met on the way:
   exactly as long as the run. Over 100 ns the bias still lagged (VBN 0.452 V and 14.2 mA in the TX
   lane against 17.6 mA), because the bias loop slews slowly into the lane's tail-gate capacitance.
 
-With a 1 us ramp in steps of at most 2 ns, VBN at the operating point is within 0.2 mV of the bias
-block's own operating point at typ and slow_cold, the supply currents are flat from the first
-nanosecond, and the operating point costs about 2,300 iterations (about 40 CPU s at typ). Steps of
-10 ns saved a third of that on the first C1 netlist but failed at the first time point once the CML
-CK625 tree came in, at its first step of 100 ps.
+With a 1 us ramp, VBN at the operating point is within 0.2 mV of the bias block's own operating
+point at typ and slow_cold, and the supply currents are flat from the first nanosecond. Two more
+traps followed:
+
+- The ramp scales independent sources only. The behavioural clock, aggressor and word sources stood
+  at full level while the supplies were still near zero and drove the pads' diodes. Each of them is
+  now multiplied by a 1 V source (ramp) that the ramp scales with the supplies.
+- Steps of at most 2 ns converged at typ, slow and slow_cold, but the ramp failed at fast with a
+  time step too small at the TX pad's diode, also with 1 ns steps. Steps of at most 0.5 ns converge
+  at fast. The operating point then costs about 7,000 iterations (about 135 CPU s at fast), against
+  about 2,300 (40 CPU s) with 2 ns steps.
 
 RST is released at 3.1 ns and the near word clock first rises at 8.8 ns.

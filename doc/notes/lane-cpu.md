@@ -14,8 +14,9 @@ ngspice's tolerances at their defaults.
 | all blocks merged, raised-cosine aggressor and word edges, whole run | 0 to 126 ns | 2.73 | 29.4 | 149 |
 
 The first 30 ns of the first deck are its cheapest part, because the dividers start only at 24.7 ns.
-The settled start removes the 25 ns of power-up (55 ns at slow_cold) and costs about 2,300 iterations
-of operating point. The CPU time of one iteration depends on the load of the machine (13.0 ms in the
+The settled start removes the 25 ns of power-up (55 ns at slow_cold). Its operating point costs
+about 7,000 iterations (about 2 CPU minutes) with the 0.5 ns ramp steps that fast needs, and the
+deskew sweep before the lane about 1.5 CPU minutes. The CPU time of one iteration depends on the load of the machine (13.0 ms in the
 C1 trial, 16.5 ms in the last run with a second lane beside it), so the iteration count is the steadier
 figure. The devices that remain are mostly CMOS: ten kit flip-flops (340), des4to8 (184), the deskew
 (168), ser8to4 (152) and the CK625r tree.

@@ -6,56 +6,68 @@
 .include $ROOT/channel/channel.spice
 .include stimulus.spice
 
-* supplies, one per counted domain, ramped from zero
-vtx vdd_tx 0 pwl(0 0 1n {vdd})
-vtxc vdd_txc 0 pwl(0 0 1n {vdd})
-vrx vdd_rx 0 pwl(0 0 1n {vdd})
-vrxc vdd_rxc 0 pwl(0 0 1n {vdd})
-vnb vdd_nb 0 pwl(0 0 1n {vdd})
+* supplies, one per counted domain
+vtx vdd_tx 0 {vdd}
+vtxc vdd_txc 0 {vdd}
+vrx vdd_rx 0 {vdd}
+vrxc vdd_rxc 0 {vdd}
+vnb vdd_nb 0 {vdd}
 
 * host controls through their drivers' resistance
-ven en_src 0 pwl(0 0 1n {vdd})
+* The run starts from the operating point with both dividers and the word flip-flops held in reset
+* and the clocks parked, so the bias has settled before the first edge.
+ven en_src 0 {enable*vdd}
 ren en_src en 1k
 vhalf half 0 0
 vbal bal 0 0
-vrst rst_src 0 pwl(0 0 1n {vdd} {t_reset} {vdd} {t_reset+100p} 0)
+vrst rst_src 0 pwl(0 {vdd} {t_reset} {vdd} {t_reset+100p} 0)
 rrst rst_src rst 1k
 vrstb rstb_src 0 pwl(0 0 {t_release} 0 {t_release+100p} {vdd})
 rrstb rstb_src rstb 1k
 
+* The operating-point ramp scales independent sources only, so every behavioural source is
+* multiplied by this one. Otherwise they drive the pads' diodes while the supplies are still low.
+vramp ramp 0 1
+
 * reference currents, one a die
-iref_n iref_near 0 pwl(0 0 0.5n 0 0.6n {50u*iref_scale})
+iref_n iref_near 0 {50u*iref_scale}
 rref_n iref_near 0 1meg
 cref_n iref_near 0 1p
-iref_f iref_far 0 pwl(0 0 0.5n 0 0.6n {50u*iref_scale})
+iref_f iref_far 0 {50u*iref_scale}
 rref_f iref_far 0 1meg
 cref_f iref_far 0 1p
 
-* I and Q at 1.25 GHz, Q 200 ps late, 50 ohm a leg
-vip ip_src 0 pulse({vcm_ck-vsw_ck} {vcm_ck+vsw_ck} 0 {t_edge_ck} {t_edge_ck} {400p-t_edge_ck} 800p)
-vin in_src 0 pulse({vcm_ck+vsw_ck} {vcm_ck-vsw_ck} 0 {t_edge_ck} {t_edge_ck} {400p-t_edge_ck} 800p)
-vqp qp_src 0 pulse({vcm_ck-vsw_ck} {vcm_ck+vsw_ck} 200p {t_edge_ck} {t_edge_ck} {400p-t_edge_ck} 800p)
-vqn qn_src 0 pulse({vcm_ck+vsw_ck} {vcm_ck-vsw_ck} 200p {t_edge_ck} {t_edge_ck} {400p-t_edge_ck} 800p)
+* I and Q at 1.25 GHz, Q 200 ps late, 50 ohm a leg, 40 ps edges (10 to 90 %)
+* Each leg starts at the common mode, so clk_rx_in's input coupling needs no settling. The edges are
+* smooth functions of time rather than pulses, because every corner of a pulse or PWL source is a
+* breakpoint that restarts the solver's step control.
+bip ip_src 0 v = v(ramp)*({vcm_ck} + {vsw_ck}*(time > {t_ck} ? 1 : 0)*tanh({k_ck}*sin({w_ck}*(time - {t_ck})))/tanh({k_ck}))
+bin in_src 0 v = v(ramp)*({vcm_ck} - {vsw_ck}*(time > {t_ck} ? 1 : 0)*tanh({k_ck}*sin({w_ck}*(time - {t_ck})))/tanh({k_ck}))
+bqp qp_src 0 v = v(ramp)*({vcm_ck} + {vsw_ck}*(time > {t_ck+200p} ? 1 : 0)*tanh({k_ck}*sin({w_ck}*(time - {t_ck+200p})))/tanh({k_ck}))
+bqn qn_src 0 v = v(ramp)*({vcm_ck} - {vsw_ck}*(time > {t_ck+200p} ? 1 : 0)*tanh({k_ck}*sin({w_ck}*(time - {t_ck+200p})))/tanh({k_ck}))
 rip ip_src ck_i_p 50
 rin in_src ck_i_n 50
 rqp qp_src ck_q_p 50
 rqn qn_src ck_q_n 50
 
 * near die bias
-xbias_n iref_near en vbn_n ib_n vdd_txc 0 bias
+xbias_n iref_near en half vbn_n ib_n vdd_txc 0 bias
 rib_n vdd_txc ib_n 10k
 
 * near die I path
-xckin_i ck_i_p ck_i_n ick_p ick_n en vbn_n vdd_txc 0 clk_rx_in
+xckin_i ck_i_p ck_i_n ick_p ick_n vbn_n vdd_txc 0 clk_rx_in
 xitree ick_p ick_n
 + il0_p il0_n il1_p il1_n il2_p il2_n il3_p il3_n il4_p il4_n il5_p il5_n il6_p il6_n il7_p il7_n
-+ idiv_p idiv_n en half vbn_n vdd_txc 0 tx_itree
-xdiv_n idiv_p idiv_n c625_p c625_n c625q_p c625q_n rst en half vbn_n vdd_txc 0 mcml_div2
++ idiv_p idiv_n half vbn_n vdd_txc 0 tx_itree
+xdiv_n idiv_p idiv_n c625_p c625_n c625q_p c625q_n rst half vbn_n vdd_txc 0 mcml_div2
 xc625 c625_p c625_n
 + k0a_p k0a_n k0b_p k0b_n k1a_p k1a_n k1b_p k1b_n k2a_p k2a_n k2b_p k2b_n k3a_p k3a_n k3b_p k3b_n
 + k4a_p k4a_n k4b_p k4b_n k5a_p k5a_n k5b_p k5b_n k6a_p k6a_n k6b_p k6b_n k7a_p k7a_n k7b_p k7b_n
-+ kw_p kw_n en vdd_txc 0 tx_ck625tree
-xword_n ck312 ck312b kw_p ck312b rstb vdd_txc 0 sg13g2_dfrbp_1
++ kw_p kw_n half vbn_n vdd_txc 0 tx_ck625tree
+
+* the word clock toggles on the rising CK625 edge, as in the ser8to4 bench
+xconvw kw_p kw_n ck625w ck625wb en vdd_txc 0 cml2cmos
+xword_n ck312 ck312b ck625w ck312b rstb vdd_txc 0 sg13g2_dfrbp_1
 
 * seven other lanes on the near trees
 xli1 il1_p il1_n vbn_n vdd_nb 0 ckload
@@ -83,22 +95,24 @@ xlaunch5 d5 d5b ck312 w5 rstb vdd_nb 0 sg13g2_dfrbp_1
 xlaunch6 d6 d6b ck312 w6 rstb vdd_nb 0 sg13g2_dfrbp_1
 xlaunch7 d7 d7b ck312 w7 rstb vdd_nb 0 sg13g2_dfrbp_1
 
-* near die data lane
+* near die data lane, its tails on the lane's own VBN branch
+xgate_n vbn_n en vbn_ln 0 lane_gate
 xser d0 d1 d2 d3 d4 d5 d6 d7 ck312 ck312b o0_p o0_n o1_p o1_n o2_p o2_n o3_p o3_n vdd_tx 0 ser8to4
-xrank1a o0_p o0_n o2_p o2_n k0a_p k0a_n r1a_p r1a_n en half vbn_n vdd_tx 0 mcml_mux2
-xrank1b o1_p o1_n o3_p o3_n k0b_p k0b_n r1b_p r1b_n en half vbn_n vdd_tx 0 mcml_mux2
-xrank2 r1a_p r1a_n r1b_p r1b_n il0_p il0_n r2_p r2_n en half vbn_n vdd_tx 0 mcml_mux2
-xpredrv r2_p r2_n pd_p pd_n en half bal vbn_n vdd_tx 0 cml_predrv
-xdriver pd_p pd_n tx_p tx_n en half vbn_n vdd_tx 0 cml_driver
+xrank1a o0_p o0_n o2_p o2_n k0a_p k0a_n r1a_p r1a_n half vbn_ln vdd_tx 0 mcml_mux2
+xrank1b o1_p o1_n o3_p o3_n k0b_p k0b_n r1b_p r1b_n half vbn_ln vdd_tx 0 mcml_mux2
+xrank2 r1a_p r1a_n r1b_p r1b_n il0_p il0_n r2_p r2_n half vbn_ln vdd_tx 0 mcml_mux2
+xpredrv r2_p r2_n pd_p pd_n half bal vbn_ln vdd_tx 0 cml_predrv
+xdriver pd_p pd_n tx_p tx_n half vbn_ln vdd_tx 0 cml_driver
 xpad_tp tx_p vdd_tx 0 pad_esd
 xpad_tn tx_n vdd_tx 0 pad_esd
 
 * forwarded clock: Q branch and replica cell
-xckin_q ck_q_p ck_q_n qck_p qck_n en vbn_n vdd_txc 0 clk_rx_in
-xqbranch qck_p qck_n qb_p qb_n en half vbn_n vdd_txc 0 tx_qbranch
-xreplica vdd_txc 0 0 vdd_txc qb_p qb_n rp_p rp_n en half vbn_n vdd_txc 0 mcml_mux2
-xpredrv_c rp_p rp_n pc_p pc_n en half bal vbn_n vdd_txc 0 cml_predrv
-xdriver_c pc_p pc_n txck_p txck_n en half vbn_n vdd_txc 0 cml_driver
+xckin_q ck_q_p ck_q_n qck_p qck_n vbn_n vdd_txc 0 clk_rx_in
+xqbranch qck_p qck_n qb_p qb_n half vbn_n vdd_txc 0 tx_qbranch
+xreplica vdd_txc 0 0 vdd_txc qb_p qb_n rp_p rp_n half vbn_n vdd_txc 0 mcml_mux2
+* the clock lane is never balanced
+xpredrv_c rp_p rp_n pc_p pc_n half 0 vbn_n vdd_txc 0 cml_predrv
+xdriver_c pc_p pc_n txck_p txck_n half vbn_n vdd_txc 0 cml_driver
 xpad_cp txck_p vdd_txc 0 pad_esd
 xpad_cn txck_n vdd_txc 0 pad_esd
 
@@ -117,17 +131,17 @@ xpad_f2p f2_p vdd_nb 0 pad_esd
 xpad_f2n f2_n vdd_nb 0 pad_esd
 
 * far die bias
-xbias_f iref_far en vbn_f ib_f vdd_rxc 0 bias
+xbias_f iref_far en half vbn_f ib_f vdd_rxc 0 bias
 
 * far die clock path
 xpad_rcp rxck_p vdd_rxc 0 pad_esd
 xpad_rcn rxck_n vdd_rxc 0 pad_esd
-xfclk rxck_p rxck_n fa_p fa_n en half vbn_f vdd_rxc 0 fclk_amp
+xfclk rxck_p rxck_n fa_p fa_n half vbn_f vdd_rxc 0 fclk_amp
 xdeskew fa_p fa_n ds0 ds1 ds2 ds3 ib_f dk_p dk_n en vdd_rxc 0 deskew
 xrtree dk_p dk_n
 + rl0_p rl0_n rl1_p rl1_n rl2_p rl2_n rl3_p rl3_n rl4_p rl4_n rl5_p rl5_n rl6_p rl6_n rl7_p rl7_n
-+ rdiv_p rdiv_n en half vbn_f vdd_rxc 0 rx_ck1250tree
-xdiv_f rdiv_p rdiv_n fqa_p fqa_n fqb_p fqb_n rst en half vbn_f vdd_rxc 0 mcml_div2
++ rdiv_p rdiv_n half vbn_f vdd_rxc 0 rx_ck1250tree
+xdiv_f rdiv_p rdiv_n fqa_p fqa_n fqb_p fqb_n rst half vbn_f vdd_rxc 0 mcml_div2
 xr625 fqa_p fqa_n fqb_p fqb_n
 + ea0_p ea0_n ea1_p ea1_n ea2_p ea2_n ea3_p ea3_n ea4_p ea4_n ea5_p ea5_n ea6_p ea6_n ea7_p ea7_n
 + eb0_p eb0_n eb1_p eb1_n eb2_p eb2_n eb3_p eb3_n eb4_p eb4_n eb5_p eb5_n eb6_p eb6_n eb7_p eb7_n
@@ -150,20 +164,33 @@ xle5 ea5_p ea5_n eb5_p eb5_n vbn_f vdd_nb 0 ckload2
 xle6 ea6_p ea6_n eb6_p eb6_n vbn_f vdd_nb 0 ckload2
 xle7 ea7_p ea7_n eb7_p eb7_n vbn_f vdd_nb 0 ckload2
 
-* far die data lane
+* far die data lane, its tails on the lane's own VBN branch
+xgate_f vbn_f en vbn_lf 0 lane_gate
 xpad_rp rx_p vdd_rx 0 pad_esd
 xpad_rn rx_n vdd_rx 0 pad_esd
-xrxamp rx_p rx_n os0 os1 os2 os3 os4 os5 ra_p ra_n en half vbn_f vdd_rx 0 rx_amp
-xdemux1 ra_p ra_n rl0_p rl0_n qe_p qe_n qo_p qo_n en half vbn_f vdd_rx 0 demux12
-xdemux2a qe_p qe_n ea0_p ea0_n qee_p qee_n qeo_p qeo_n en half vbn_f vdd_rx 0 demux12
-xdemux2b qo_p qo_n eb0_p eb0_n qoe_p qoe_n qoo_p qoo_n en half vbn_f vdd_rx 0 demux12
-xconv0 qee_p qee_n s0 s0b vdd_rx 0 cml2cmos
-xconv1 qeo_p qeo_n s1 s1b vdd_rx 0 cml2cmos
-xconv2 qoe_p qoe_n s2 s2b vdd_rx 0 cml2cmos
-xconv3 qoo_p qoo_n s3 s3b vdd_rx 0 cml2cmos
-xdes s0 s1 s2 s3 fck312 fck312b q0 q1 q2 q3 q4 q5 q6 q7 vdd_rx 0 des4to8
+xrxamp rx_p rx_n os0 os1 os2 os3 os4 os5 ra_p ra_n half vbn_lf vdd_rx 0 rx_amp
+xfarrep ra_p ra_n ib_f rd_p rd_n en half vbn_lf vdd_rx 0 rx_replica
+xdemux1 rd_p rd_n rl0_p rl0_n qe_p qe_n qo_p qo_n half vbn_lf vdd_rx 0 demux12
+xdemux2a qe_p qe_n ea0_p ea0_n qee_p qee_n qeo_p qeo_n half vbn_lf vdd_rx 0 demux12
+xdemux2b qo_p qo_n eb0_p eb0_n qoe_p qoe_n qoo_p qoo_n half vbn_lf vdd_rx 0 demux12
+xconv0 qee_p qee_n s0 s0b en vdd_rx 0 cml2cmos
+xconv1 qeo_p qeo_n s1 s1b en vdd_rx 0 cml2cmos
+xconv2 qoe_p qoe_n s2 s2b en vdd_rx 0 cml2cmos
+xconv3 qoo_p qoo_n s3 s3b en vdd_rx 0 cml2cmos
+xretime s2b s3b ea0_p ea0_n r2 r3 vdd_rx 0 rx_retime
+xdes r3 r2 s0 s1 fck312 fck312b q0 q1 q2 q3 q4 q5 q6 q7 vdd_rx 0 des4to8
 
-* far die word register inputs as the des4to8 load
+* far word register: eight flip-flop clock pins on fck312, a kit inverter each
+xfck0 fw0 fck312 vdd_nb 0 sg13g2_inv_1
+xfck1 fw1 fck312 vdd_nb 0 sg13g2_inv_1
+xfck2 fw2 fck312 vdd_nb 0 sg13g2_inv_1
+xfck3 fw3 fck312 vdd_nb 0 sg13g2_inv_1
+xfck4 fw4 fck312 vdd_nb 0 sg13g2_inv_1
+xfck5 fw5 fck312 vdd_nb 0 sg13g2_inv_1
+xfck6 fw6 fck312 vdd_nb 0 sg13g2_inv_1
+xfck7 fw7 fck312 vdd_nb 0 sg13g2_inv_1
+
+* far word register data pins as the des4to8 load
 xload0 c0 q0 vdd_nb 0 sg13g2_inv_1
 xload1 c1 q1 vdd_nb 0 sg13g2_inv_1
 xload2 c2 q2 vdd_nb 0 sg13g2_inv_1
@@ -173,10 +200,16 @@ xload5 c5 q5 vdd_nb 0 sg13g2_inv_1
 xload6 c6 q6 vdd_nb 0 sg13g2_inv_1
 xload7 c7 q7 vdd_nb 0 sg13g2_inv_1
 
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+* The operating point comes from a transient of its own with the sources ramped up over 1 us, because
+* Newton, gmin and source stepping all fail on this deck. ngspice's ramp is a raised cosine that keeps
+* cycling past the ramp time, so the ramp must last exactly as long as the run.
+optran 1 0 0 5e-10 1e-6 1e-6
 run
 rusage all
 let tx = v(tx_p) - v(tx_n)
@@ -186,7 +219,7 @@ let itx = -i(vtx)
 let itxc = -i(vtxc)
 let irx = -i(vrx)
 let irxc = -i(vrxc)
-let ra = v(ra_p) - v(ra_n)
+let ra = v(rd_p) - v(rd_n)
 let rck = v(xdemux1.ckp) - v(xdemux1.ckn)
 wrdata lane_analog.txt tx rx txck itx itxc irx irxc ra rck
 wrdata lane_words.txt v(fck312) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(ck312) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)

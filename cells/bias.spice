@@ -22,16 +22,16 @@ xpoff pgate EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ minimum switch
 * deskew current, iref / 2.5
 xrc1 VDD copy1 VSS rppd w=1u l=26.49u $ 6.875 kohm, 2.5 times xr1
 xrc2 copy1 copy2 VSS rppd w=1u l=26.49u $ 6.875 kohm
-xrc3 copy2 copytop VSS rppd w=1u l=26.49u $ 6.875 kohm
+xrc3a copy2 copy97 VSS rppd w=1u l=24.11u $ 6.25 kohm, puts the boost threshold at 97 % of the string
+xrc3b copy97 copytop VSS rppd w=1u l=2.38u $ 0.62 kohm, the rest of 6.875 kohm
 xpcopy nref pgate copytop VDD sg13_lv_pmos w=10u l=0.25u ng=2 $ two fifths of xpdiode at the same density
 xndiode nref nref VSS VSS sg13_lv_nmos w=8u l=4u ng=2 $ long, so the copy holds while the deskew pin moves
 xnoff nref enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum switch
 xdeskew IB nref VSS VSS sg13_lv_nmos w=8u l=4u ng=2 $ equal to xndiode for 20 uA
 
 * replica of one tail unit
-* HALF = 1 opens the bypasses and doubles the load above and below each tap, so the amplifier's
-* tap stays at three quarters of the load, the boost tap at seven eighths, and the unit runs at
-* half current.
+* HALF = 1 opens the bypasses and doubles the load above and below the amplifier's tap, so the
+* tap stays at three quarters of the load and the unit runs at half current.
 xsx VDD reptop VSS rsil w=0.5u l=611.6u $ 8.25 kohm, in the load only at HALF = 1
 xbx VDD HALF reptop VDD sg13_lv_pmos w=32u l=0.13u ng=8 $ about 60 ohm, taken off xs1
 xs1 reptop rep25 VSS rsil w=0.5u l=198.4u $ 2.69 kohm, with the bypass 2.75 kohm
@@ -48,8 +48,8 @@ xrt tailtop VBN VSS VSS sg13_lv_nmos w=4u l=0.5u $ one tail unit
 
 * error amplifier
 xot otatail vcas VSS VSS sg13_lv_nmos w=12u l=0.5u ng=2 $ 120 uA tail
-xia otaa rep75 otatail VSS sg13_lv_nmos w=8u l=0.5u ng=2 $ small gate, so the tap's pole stays above the loop
-xib otab ref75 otatail VSS sg13_lv_nmos w=8u l=0.5u ng=2 $ matches xia
+xia otaa rep75 otatail VSS sg13_lv_nmos w=32u l=0.25u ng=8 $ near weak inversion for gm, the tap's pole still above the loop
+xib otab ref75 otatail VSS sg13_lv_nmos w=32u l=0.25u ng=8 $ matches xia
 xla otaa otaa VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 $ short so the mirror pole stays far above the loop
 xlb otab otab VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 $ matches xla
 xoa VBN otaa VDD VDD sg13_lv_pmos w=48u l=0.5u ng=12 $ six times xla, slews the loaded line at about 0.7 mA
@@ -58,23 +58,24 @@ xnd otan otan VSS VSS sg13_lv_nmos w=4u l=0.5u $ short, so the mirror pole stays
 xno VBN otan VSS VSS sg13_lv_nmos w=24u l=0.5u ng=6 $ six times xnd
 xvoff VBN enb VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ empties the lane's 55 pF in about 10 ns
 
-* Keep about 8 pF on VBN inside the block, because the loop is compensated by the line
-* itself and would ring with only the clock path attached. The series resistor adds a zero
-* that holds the light line's step overshoot near 20 % at fast.
-xrz VBN holdz VSS rsil w=4u l=171u $ 300 ohm
-xhold holdz VSS cap_cmim w=72u l=72u $ 7.8 pF
+* Keep about 20 pF on VBN inside the block, because the loop is compensated by the line
+* itself and would ring with only the far clock path attached. The series resistor adds a
+* zero below the light line's crossover.
+xrz VBN holdz VSS rsil w=8u l=171u $ 150 ohm
+xhold holdz VSS cap_cmim w=115u l=115u $ 20 pF
 
 * start-up boost
-* The follower charges VBN until the replica reaches 86 % of its current. The
-* amplifier finishes the rest, and a late cut-off overshoots by at most about 5 %
-* at fast.
+* The follower charges VBN until the replica reaches about 97 % of its current, which
+* leaves VBN within 1 %. The amplifier then only trims the line, which it does slowly on
+* a whole die's load. The pull-up is half the tail, so the comparator trips at its
+* threshold without a built-in offset.
 xbt boosttail vcas VSS VSS sg13_lv_nmos w=4.5u l=0.5u $ 45 uA, turns the follower off in 1 to 4 ns
-xb1 vddon repboost boosttail VSS sg13_lv_nmos w=4u l=0.5u $ sharp threshold at small current
-xb2 boost copytop boosttail VSS sg13_lv_nmos w=4u l=0.5u $ matches xb1
-xbl boost blgate VDD VDD sg13_lv_pmos w=2u l=1u $ 15 uA pull-up, a third of the tail
-xbld blgate blgate VDD VDD sg13_lv_pmos w=2u l=1u $ matches xbl
-xblb blgate vcas VSS VSS sg13_lv_nmos w=1.5u l=0.5u $ 15 uA
+xb1 vddon rep75 boosttail VSS sg13_lv_nmos w=16u l=0.25u ng=4 $ wide and short for a sharp threshold
+xb2 boost copy97 boosttail VSS sg13_lv_nmos w=16u l=0.25u ng=4 $ matches xb1
+xbl boost blgate VDD VDD sg13_lv_pmos w=4u l=1u $ 22.5 uA pull-up, half the tail
+xbld blgate blgate VDD VDD sg13_lv_pmos w=4u l=1u $ matches xbl
+xblb blgate vcas VSS VSS sg13_lv_nmos w=2.25u l=0.5u $ 22.5 uA
 xboff boost enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum switch
-xbf VDD boost VBN VSS sg13_lv_nmos w=24u l=0.25u ng=4 $ wide, since at slow_cold it runs near its threshold with VBN at 0.5 V
+xbf VDD boost VBN VSS sg13_lv_nmos w=48u l=0.13u ng=8 $ wide and short, since at slow_cold it runs near its threshold with VBN at 0.5 V
 
 .ends bias

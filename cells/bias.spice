@@ -86,7 +86,7 @@ xbf VDD boost VBN VSS sg13_lv_nmos w=48u l=0.13u ng=8 $ wide and short, since at
 * settled.
 xct trimtail vcas VSS VSS sg13_lv_nmos w=4.5u l=0.5u $ 45 uA
 xc1 pb rep75 trimtail VSS sg13_lv_nmos w=8u l=0.25u ng=2 $ small gate on the amplifier's tap
-xc2 vddon copy995 trimtail VSS sg13_lv_nmos w=8u l=0.25u ng=2 $ matches xc1
+xc2 VDD copy995 trimtail VSS sg13_lv_nmos w=8u l=0.25u ng=2 $ matches xc1, drains to VDD so that no path through the disabled comparators reaches pb
 xbpu pb blgate VDD VDD sg13_lv_pmos w=3.6u l=1u $ 27 uA, three fifths of the tail, holds xbp off near balance
 xbpd pb pb VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ mirror input
 xbpoff pb EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ minimum switch, holds xbp off while disabled

@@ -32,4 +32,5 @@ start of a 1 ns supply ramp with EN and IREF rising with it.
 
 A whole near die with eight data lanes carries about 3,160 units and 75 pF of local caps. On that
 load the same block takes 71 ns at slow and 55 ns at slow_cold (a variant of benches/bias.sp with
-the lane groups scaled by eight), so the wake budget holds only for the lane bench's load.
+the lane groups scaled by eight), so the wake budget holds only for the lane bench's load. The block was
+reworked for a whole die's load afterwards (see the note on settling with a whole die's load).

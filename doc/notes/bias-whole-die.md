@@ -41,8 +41,10 @@ speed). Three things held it back.
 - The hold cap is 20 pF behind 150 ohm, so the lightest line (the far clock path alone) stays damped
   with the faster loop.
 
-A first version of the trim boost had no switch on its mirror node. With EN low the PMOS stayed on,
-held VBN at 0.52 V and drew 2.4 mA (slow_cold). xbpoff now pulls that node to VDD while disabled.
+In a first version the trim comparator drained into vddon. With EN low, its pair and the follower's
+comparator formed a path from the PMOS's mirror node to VSS through xboff, so the PMOS stayed on,
+held VBN at 0.45 to 0.52 V and drew 2.4 mA (slow_cold). xc2 now drains to VDD, and xbpoff holds the
+mirror node at VDD while disabled.
 
 ## Distribution
 

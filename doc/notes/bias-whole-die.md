@@ -46,6 +46,25 @@ comparator formed a path from the PMOS's mirror node to VSS through xboff, so th
 held VBN at 0.45 to 0.52 V and drew 2.4 mA (slow_cold). xc2 now drains to VDD, and xbpoff holds the
 mirror node at VDD while disabled.
 
+## Results
+
+Settling to 1 % in ns after EN (power-up: from the start of the supply ramp), benches/bias.sp on the
+schematic. Near and far are each die's line at the block, and lane is a lane branch behind its
+switch. The 4 % IREF step overshoots by at most 2.5 % on the near line and 0.1 % on the lightest.
+
+| corner | near full | near half | near lane full, half | near power-up | far full | far half | far lane full, half | far power-up | supply, uA |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 14.0 | 17.5 | 14.3, 17.8 | 12.8 | 13.9 | 15.6 | 14.2, 15.8 | 12.4 | 879 |
+| slow | 17.1 | 26.4 | 16.9, 26.8 | 12.9 | 17.8 | 23.5 | 18.1, 23.8 | 16.0 | 692 |
+| slow_cold | 14.8 | 14.9 | 21.0, 14.8 | 13.2 | 13.5 | 13.6 | 17.6, 14.0 | 13.0 | 699 |
+| fast | 12.5 | 13.7 | 12.7, 13.8 | 11.6 | 11.3 | 12.4 | 11.5, 12.6 | 10.3 | 1131 |
+| fast_hot | 28.1 | 26.9 | 28.3, 27.1 | 23.0 | 26.6 | 23.4 | 26.7, 23.5 | 22.5 | 1112 |
+
+The block draws 879 uA at typ against 768 uA before, for the second replica unit and the trim
+comparator. fast_hot has the least margin. There the reference itself needs about 10 ns after EN
+(ref75 starts 0.17 V low, so the loop first aims about 40 % high), the follower overshoots VBN by
+about 13 %, and the amplifier pulls the line back with only about 0.2 mA net.
+
 ## Distribution
 
 Each cell's gate filter has a time constant of its own, R times its cap_cmim and its gates.

@@ -61,7 +61,7 @@ switch. The 4 % IREF step overshoots by at most 2.5 % on the near line and 0.1 %
 | fast_hot | 28.1 | 26.9 | 28.3, 27.1 | 23.0 | 26.6 | 23.4 | 26.7, 23.5 | 22.5 | 1112 |
 
 The block draws 879 uA at typ against 768 uA before, for the second replica unit and the trim
-comparator. fast_hot has the least margin. There the reference itself needs about 10 ns after EN
+comparator. fast_hot has the least margin. In a power-up run there the reference itself needs about 10 ns
 (ref75 starts 0.17 V low, so the loop first aims about 40 % high), the follower overshoots VBN by
 about 13 %, and the amplifier pulls the line back with only about 0.2 mA net.
 

@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CORNER ?= typ
 NGSPICE_DECK ?= benches/channel.sp
 
-.PHONY: all venv test lane lane-standin bench channel channel-check plots signoff clean
+.PHONY: all venv test lane lane-standin bench channel channel-check plots signoff clean crossed
 
 all: venv channel-check test
 
@@ -44,3 +44,7 @@ signoff: venv
 
 clean:
 	rm -rf build
+
+# every block bench once at the crossed corners, outside CI: make crossed CROSSED_ARGS="--bench deskew"
+crossed: venv
+	$(PYTHON) tools/crossed.py $(CROSSED_ARGS)

@@ -1,0 +1,110 @@
+forwarded-clock receiver and deskew, code sweep, near and far supplies split
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/pad_esd.spice
+.include $ROOT/cells/fclk_amp.spice
+.include $ROOT/cells/deskew.spice
+.include $ROOT/cells/rx_ck1250tree.spice
+
+* copy of benches/deskew.sp with the line's common mode taken from the near die's supply (vdd_near)
+* and every block on the far die's (vdd), for the split-supply crossed corners of tools/crossed.py
+.param vcm={vdd_near-0.15} va=0.075
+
+vsup VDD 0 {vdd}
+vss VSS 0 0
+ven EN 0 {vdd}
+vhalf HALF 0 0
+
+* bias
+iref IREF 0 {50u*iref_scale}
+rref IREF 0 100k
+xbias IREF EN HALF VBN IBDUMMY VDD VSS bias
+xibload IBDUMMY IBDUMMY VDD VDD sg13_lv_pmos w=2u l=0.5u
+
+* 1.25 GHz clock, 300 mVppd, 50 ps edges, 50 ohm legs as from the driver
+vckp sp 0 PWL(0 {vcm} 25p {vcm+va} 375p {vcm+va} 425p {vcm-va} 775p {vcm-va} 825p {vcm+va} r=25p)
+vckn sn 0 PWL(0 {vcm} 25p {vcm-va} 375p {vcm-va} 425p {vcm+va} 775p {vcm+va} 825p {vcm-va} r=25p)
+rckp sp INP 50
+rckn sn INN 50
+xpadp INP VDD VSS pad_esd
+xpadn INN VDD VSS pad_esd
+
+* deskew current from the bias block, here a bench source
+ib IB VSS {20u*iref_scale}
+rib IB VSS 1meg
+
+vds0 DS0 0 0
+vds1 DS1 0 0
+vds2 DS2 0 0
+vds3 DS3 0 0
+
+xamp INP INN AP AN EN HALF VBN VDD VSS fclk_amp
+xdsk AP AN DS0 DS1 DS2 DS3 IB YP YN EN VDD VSS deskew
+
+* CK1250r tree, its leaves loaded with the demux and divider clock inputs
+xtree YP YN L0P L0N L1P L1N L2P L2N L3P L3N L4P L4N L5P L5N L6P L6N L7P L7N DVP DVN EN HALF VBN VDD VSS rx_ck1250tree
+cl0p L0P VSS 12f $ clock input and wire estimate
+cl0n L0N VSS 12f $ clock input and wire estimate
+cl1p L1P VSS 12f $ clock input and wire estimate
+cl1n L1N VSS 12f $ clock input and wire estimate
+cl2p L2P VSS 12f $ clock input and wire estimate
+cl2n L2N VSS 12f $ clock input and wire estimate
+cl3p L3P VSS 12f $ clock input and wire estimate
+cl3n L3N VSS 12f $ clock input and wire estimate
+cl4p L4P VSS 12f $ clock input and wire estimate
+cl4n L4N VSS 12f $ clock input and wire estimate
+cl5p L5P VSS 12f $ clock input and wire estimate
+cl5n L5N VSS 12f $ clock input and wire estimate
+cl6p L6P VSS 12f $ clock input and wire estimate
+cl6n L6N VSS 12f $ clock input and wire estimate
+cl7p L7P VSS 12f $ clock input and wire estimate
+cl7n L7N VSS 12f $ clock input and wire estimate
+cdvp DVP VSS 12f $ clock input and wire estimate
+cdvn DVN VSS 12f $ clock input and wire estimate
+
+.control
+let supply = @vsup[dc]
+let rise = vector(16)
+let fall = vector(16)
+let code = 0
+while code < 16
+  alter vds0 = supply*(code - 2*floor(code/2))
+  alter vds1 = supply*(floor(code/2) - 2*floor(code/4))
+  alter vds2 = supply*(floor(code/4) - 2*floor(code/8))
+  alter vds3 = supply*floor(code/8)
+  tran 4p 2.8n
+  let vin = v(inp) - v(inn)
+  let vout = v(yp) - v(yn)
+
+  * one rising and one falling edge after 1.6 ns of settling
+  meas tran tinr when vin=0 rise=1 td=1.6n
+  meas tran tinf when vin=0 fall=1 td=1.6n
+  meas tran toutr when vout=0 rise=1 td=$&tinr
+  meas tran toutf when vout=0 fall=1 td=$&tinf
+  let rise[code] = toutr - tinr
+  let fall[code] = toutf - tinf
+  destroy all
+  let code = code + 1
+end
+
+let delay = 0.5e12*(rise + fall)
+let step = delay[1,15] - delay[0,14]
+let range_ps = delay[15] - delay[0]
+let max_step_ps = vecmax(step)
+let min_step_ps = vecmin(step)
+let delay_code0_ps = delay[0]
+let dcd_max_ps = 1e12*vecmax(abs(rise - fall))
+echo "range_ps = $&range_ps"
+echo "max_step_ps = $&max_step_ps"
+echo "min_step_ps = $&min_step_ps"
+echo "delay_code0_ps = $&delay_code0_ps"
+echo "dcd_max_ps = $&dcd_max_ps"
+
+setplot new
+let code = vector(16)
+let delay_ps = delay
+setscale code
+set wr_vecnames
+set wr_singlescale
+wrdata deskew_table.txt delay_ps
+.endc
+.end

@@ -1,0 +1,229 @@
+#!/usr/bin/env python3
+"""Run the block benches once at corners that cross the locked ones, outside CI.
+
+Each run goes into build/run/crossed/BENCH-CORNER, and every result is kept in
+build/crossed/results.json and tabled in build/crossed/results.md.
+"""
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ngrun  # noqa: E402
+
+ROOT = ngrun.ROOT
+RESULTS = ROOT / "build/crossed"
+RUNS = ROOT / "build/run/crossed"
+PYTHON = sys.executable
+LOCKED = ngrun.corners
+
+# the far die's supply is vdd, the near die's (the line's source) vdd_near
+CORNERS = [
+    {"name": "ff_low_hot", "process": "ff", "vdd": 1.14, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs",
+     "params": {"iref_scale": 1.1}, "about": "fast transistors and passives at the low supply, hot"},
+    {"name": "ss_bcs", "process": "ss", "vdd": 1.14, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs",
+     "params": {"iref_scale": 1.1}, "about": "slow transistors with fast passives, the slow corner's supply and temperature"},
+    {"name": "ff_wcs", "process": "ff", "vdd": 1.26, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs",
+     "params": {"iref_scale": 0.9}, "about": "fast transistors with slow passives, the fast corner's supply and temperature"},
+    {"name": "sf", "process": "sf", "vdd": 1.14, "temp": 125, "res": "typ", "cap": "typ", "hbt": "typ",
+     "params": {"iref_scale": 1.0}, "about": "slow NMOS, fast PMOS, low supply, hot"},
+    {"name": "fs", "process": "fs", "vdd": 1.14, "temp": 125, "res": "typ", "cap": "typ", "hbt": "typ",
+     "params": {"iref_scale": 1.0}, "about": "fast NMOS, slow PMOS, low supply, hot"},
+    {"name": "split_hl_slow_cold", "process": "ss", "vdd": 1.14, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs",
+     "params": {"iref_scale": 0.9, "vdd_near": 1.26}, "about": "slow_cold, near die 1.26 V, far die 1.14 V"},
+    {"name": "split_lh_slow_cold", "process": "ss", "vdd": 1.26, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs",
+     "params": {"iref_scale": 0.9, "vdd_near": 1.14}, "about": "slow_cold, near die 1.14 V, far die 1.26 V"},
+    {"name": "split_hl_fast_hot", "process": "ff", "vdd": 1.14, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs",
+     "params": {"iref_scale": 1.1, "vdd_near": 1.26}, "about": "fast_hot, near die 1.26 V, far die 1.14 V"},
+    {"name": "split_lh_fast_hot", "process": "ff", "vdd": 1.26, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs",
+     "params": {"iref_scale": 1.1, "vdd_near": 1.14}, "about": "fast_hot, near die 1.14 V, far die 1.26 V"},
+]
+SINGLE = [corner["name"] for corner in CORNERS if "vdd_near" not in corner["params"]]
+SPLIT = [corner["name"] for corner in CORNERS if "vdd_near" in corner["params"]]
+
+
+def table():
+    """The locked corners and the crossed ones, every crossed corner with its vdd_near."""
+    merged = LOCKED()
+    for corner in CORNERS:
+        if corner["name"] in merged:
+            raise ValueError(f"crossed corner {corner['name']} shadows a locked one")
+        entry = {key: value for key, value in corner.items() if key != "about"}
+        entry["params"] = {"vdd_near": corner["vdd"]} | corner["params"]
+        merged[corner["name"]] = entry
+    return merged
+
+
+# checks: (figure, operator, limit, basis); "row" is a locked spec row, "bench" the bench's own sense
+BENCHES = {
+    "bias": {"deck": "benches/bias.sp", "checks": [
+        ("settle_powerup_ns", "<=", 30, "bench"), ("settle_ns", "<=", 30, "bench"),
+        ("settle_half_ns", "<=", 30, "bench"), ("settle_lane_ns", "<=", 30, "bench")]},
+    "latch_tail": {"deck": "benches/latch_tail.sp", "post": "latch", "checks": [
+        ("q_swing_vppd", ">=", 0.5, "bench")]},
+    "mux2": {"deck": "benches/mux2.sp", "post": ("mux2_out.txt", 400e-12), "checks": [
+        ("errors", "<=", 0, "bench"), ("bits", ">=", 127, "bench")]},
+    "mux2half": {"deck": "benches/mux2half.sp", "post": ("mux2half_out.txt", 800e-12), "checks": [
+        ("errors", "<=", 0, "row mux2_half"), ("bits", ">=", 127, "row mux2_half_bits")]},
+    "div2": {"deck": "benches/div2.sp", "checks": [
+        ("fout_mhz", ">=", 618.75, "bench"), ("fout_mhz", "<=", 631.25, "bench"),
+        ("selfosc_rst_mhz", "<=", 0, "bench")]},
+    "driver": {"deck": "benches/driver.sp", "checks": [("swing_mvppd", ">=", 500, "row driver_swing")]},
+    "driver_modes": {"deck": "benches/driver_modes.sp", "checks": [("half_swing_mvppd", ">", 0, "bench")]},
+    "pad": {"deck": "benches/pad.sp", "checks": [("pad_ff", ">", 0, "bench")]},
+    "clktree": {"deck": "benches/clktree.sp", "checks": [("skew_ps", "<", 1e12, "bench")]},
+    "cml2cmos": {"deck": "benches/cml2cmos.sp", "checks": [
+        ("errors", "<=", 0, "bench"), ("bits", ">=", 80, "bench"),
+        ("duty_pct", ">=", 40, "bench"), ("duty_pct", "<=", 60, "bench")]},
+    "rxamp": {"deck": "benches/rxamp.sp", "checks": [("gain_db", ">", 0, "bench"), ("trim_range_mv", ">=", 40, "bench")]},
+    "rxoffset": {"deck": "benches/rxoffset.sp", "seed": 1, "checks": [
+        ("residual_mv", "<=", 10, "row offset_residual"), ("trim_range_mv", ">=", 40, "row offset_trim_range")]},
+    "deskew": {"deck": "benches/deskew.sp", "checks": [
+        ("range_ps", ">=", 120, "row deskew_range"), ("max_step_ps", "<=", 16, "row deskew_step"),
+        ("min_step_ps", ">=", 1, "row deskew_monotonic")]},
+    "deskew_split": {"deck": "tests/cases/deskew_split.sp", "corners": SPLIT, "checks": [
+        ("range_ps", ">=", 120, "row deskew_range"), ("max_step_ps", "<=", 16, "row deskew_step"),
+        ("min_step_ps", ">=", 1, "row deskew_monotonic")]},
+    "demux": {"deck": "benches/demux.sp", "checks": [("setup_ps", ">", 0, "bench"), ("hold_ps", ">", 0, "bench")]},
+    "muxtree": {"deck": "benches/muxtree.sp", "checks": [
+        ("crossings_checked", ">", 0, "bench"), ("setup_ps", ">", 0, "bench"), ("hold_ps", ">", 0, "bench")]},
+    "des4to8": {"deck": "benches/des4to8.sp", "checks": [
+        ("errors", "<=", 0, "bench"), ("bits", ">", 0, "bench"), ("setup_ps", ">", 0, "bench"), ("hold_ps", ">", 0, "bench")]},
+    "ser8to4": {"deck": "benches/ser8to4.sp", "checks": [
+        ("errors", "<=", 0, "bench"), ("rank1_errors", "<=", 0, "bench"), ("bits", ">", 0, "bench"),
+        ("setup_ps", ">", 0, "bench"), ("hold_ps", ">", 0, "bench")]},
+    "farclk": {"deck": "benches/farclk.sp", "checks": []},
+}
+
+FIGURE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf)\s*$")
+RUN_ERROR = re.compile(r"(?mi)^\s*error\b.*$|timestep too small.*$|simulation\(s\) aborted.*$")
+OPERATORS = {"<": float.__lt__, "<=": float.__le__, ">": float.__gt__, ">=": float.__ge__}
+
+
+def figures(text):
+    """Every "name = number" line; a name printed twice keeps its last value."""
+    found = {}
+    for name, value in FIGURE.findall(text):
+        found[name] = float(value)
+    return found
+
+
+def judge(found, checks):
+    """Failed checks as short phrases; a missing or non-finite figure fails."""
+    failures = []
+    for name, operator, limit, basis in checks:
+        value = found.get(name)
+        if value is None:
+            failures.append(f"no {name}")
+        elif not math.isfinite(value):
+            failures.append(f"{name} = {value}")
+        elif not OPERATORS[operator](float(value), float(limit)):
+            failures.append(f"{name} = {value:.4g} against {operator} {limit:g} ({basis})")
+    return failures
+
+
+def applies(bench, corner):
+    return corner in BENCHES[bench].get("corners", SINGLE)
+
+
+def latch_swing(path):
+    """Differential Q swing of the latch over the last 4 ns of latch_tail.txt (pairs of time and value)."""
+    rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    values = [[float(cell) for cell in row] for row in rows if len(row) == 16]
+    if len(values) < 2:
+        raise ValueError(f"{path}: no rows of 16 columns")
+    end = values[-1][0]
+    tail = [row[5] - row[7] for row in values if row[0] >= end - 4e-9]
+    return max(tail) - min(tail)
+
+
+def post(bench, folder):
+    """Figures that a bench leaves in its tables, or an error message."""
+    kind = BENCHES[bench].get("post")
+    if kind is None:
+        return {}, ""
+    if kind == "latch":
+        try:
+            return {"q_swing_vppd": latch_swing(folder / "latch_tail.txt")}, ""
+        except (OSError, ValueError) as error:
+            return {}, str(error)
+    table_name, ui = kind
+    done = subprocess.run([PYTHON, "-m", "lane.bitcheck", table_name, "--ui", repr(ui)], cwd=ROOT,
+                          env=os.environ | {"SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
+    return figures(done.stdout), done.stderr.strip()
+
+
+def run_one(bench, corner):
+    entry = BENCHES[bench]
+    deck = ROOT / entry["deck"]
+    result = {"bench": bench, "corner": corner, "deck": entry["deck"], "figures": {}, "state": "", "how": ""}
+    if not deck.is_file():
+        result.update(state="not run", how=f"no deck {entry['deck']}")
+        return result
+    folder = RUNS / f"{bench}-{corner}"
+    done = ngrun.run(deck, corner, folder, entry.get("seed"), timeout=None)
+    text = done.stdout + done.stderr
+    found = figures(done.stdout)
+    extra, trouble = post(bench, folder)
+    found.update(extra)
+    result["figures"] = found
+    errors = RUN_ERROR.findall(text)
+    failures = judge(found, entry["checks"])
+    if done.returncode != 0 and not found:
+        result.update(state="not run", how=f"ngspice exit {done.returncode}: {'; '.join(errors[:2]) or 'see run.log'}")
+    elif failures or errors or trouble:
+        result.update(state="fails", how="; ".join(failures + errors[:3] + ([trouble] if trouble else [])))
+    else:
+        result.update(state="works")
+    return result
+
+
+def load():
+    path = RESULTS / "results.json"
+    return json.loads(path.read_text()) if path.is_file() else []
+
+
+def save(results):
+    RESULTS.mkdir(parents=True, exist_ok=True)
+    (RESULTS / "results.json").write_text(json.dumps(results, indent=1) + "\n")
+    lines = ["| bench | corner | state | figures | how |", "|---|---|---|---|---|"]
+    for result in results:
+        shown = ", ".join(f"{name} {value:.4g}" for name, value in result["figures"].items())
+        lines.append(f"| {result['bench']} | {result['corner']} | {result['state']} | {shown} | {result['how']} |")
+    (RESULTS / "results.md").write_text("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bench", action="append", choices=sorted(BENCHES), help="default: every bench")
+    parser.add_argument("--corner", action="append", choices=[corner["name"] for corner in CORNERS], help="default: every crossed corner")
+    parser.add_argument("--list", action="store_true", help="print the runs and stop")
+    args = parser.parse_args()
+
+    # ngrun looks its corners up through this name, so the crossed ones join the locked table here
+    ngrun.corners = table
+    runs = [(bench, corner) for bench in args.bench or BENCHES for corner in args.corner or [c["name"] for c in CORNERS]
+            if applies(bench, corner)]
+    if args.list:
+        print("\n".join(f"{bench} {corner}" for bench, corner in runs))
+        return 0
+
+    results = load()
+    failed = 0
+    for bench, corner in runs:
+        result = run_one(bench, corner)
+        results = [old for old in results if (old["bench"], old["corner"]) != (bench, corner)] + [result]
+        save(results)
+        shown = " ".join(f"{name}={value:.4g}" for name, value in result["figures"].items())
+        print(f"{bench} {corner}: {result['state']} {result['how']}\n  {shown}", flush=True)
+        failed += result["state"] != "works"
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -122,3 +122,9 @@ def test_a_missing_deck_is_reported_not_run(monkeypatch):
     monkeypatch.setitem(crossed.BENCHES, "ghost", {"deck": "benches/no_such_bench.sp", "checks": []})
     result = crossed.run_one("ghost", "sf")
     assert result["state"] == "not run" and "no deck" in result["how"]
+
+
+def test_the_twin_corner_runs_only_the_deskew_bench():
+    assert crossed.applies("deskew", "ss_high_cold")
+    assert not crossed.applies("mux2", "ss_high_cold")
+    assert not crossed.applies("deskew", "slow_cold")

@@ -42,8 +42,10 @@ CORNERS = [
      "params": {"iref_scale": 1.1, "vdd_near": 1.26}, "about": "fast_hot, near die 1.26 V, far die 1.14 V"},
     {"name": "split_lh_fast_hot", "process": "ff", "vdd": 1.26, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs",
      "params": {"iref_scale": 1.1, "vdd_near": 1.14}, "about": "fast_hot, near die 1.14 V, far die 1.26 V"},
+    {"name": "ss_high_cold", "process": "ss", "vdd": 1.26, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs",
+     "params": {"iref_scale": 0.9}, "only": ["deskew"], "about": "split_lh_slow_cold with both dies at 1.26 V"},
 ]
-SINGLE = [corner["name"] for corner in CORNERS if "vdd_near" not in corner["params"]]
+SINGLE = [corner["name"] for corner in CORNERS if "vdd_near" not in corner["params"] and "only" not in corner]
 SPLIT = [corner["name"] for corner in CORNERS if "vdd_near" in corner["params"]]
 
 
@@ -53,7 +55,7 @@ def table():
     for corner in CORNERS:
         if corner["name"] in merged:
             raise ValueError(f"crossed corner {corner['name']} shadows a locked one")
-        entry = {key: value for key, value in corner.items() if key != "about"}
+        entry = {key: value for key, value in corner.items() if key not in ("about", "only")}
         entry["params"] = {"vdd_near": corner["vdd"]} | corner["params"]
         merged[corner["name"]] = entry
     return merged
@@ -83,6 +85,8 @@ BENCHES = {
     "rxamp": {"deck": "benches/rxamp.sp", "checks": [("gain_db", ">", 0, "bench"), ("trim_range_mv", ">=", 40, "bench")]},
     "rxoffset": {"deck": "benches/rxoffset.sp", "seed": 1, "checks": [
         ("residual_mv", "<=", 10, "row offset_residual"), ("trim_range_mv", ">=", 40, "row offset_trim_range")]},
+    "rxoffset_split": {"deck": "tests/cases/rxoffset_split.sp", "seed": 1, "corners": SPLIT, "checks": [
+        ("residual_mv", "<=", 10, "row offset_residual"), ("trim_range_mv", ">=", 40, "row offset_trim_range")]},
     "deskew": {"deck": "benches/deskew.sp", "checks": [
         ("range_ps", ">=", 120, "row deskew_range"), ("max_step_ps", "<=", 16, "row deskew_step"),
         ("min_step_ps", ">=", 1, "row deskew_monotonic")]},
@@ -90,6 +94,8 @@ BENCHES = {
         ("range_ps", ">=", 120, "row deskew_range"), ("max_step_ps", "<=", 16, "row deskew_step"),
         ("min_step_ps", ">=", 1, "row deskew_monotonic")]},
     "demux": {"deck": "benches/demux.sp", "checks": [("setup_ps", ">", 0, "bench"), ("hold_ps", ">", 0, "bench")]},
+    "demux_split": {"deck": "tests/cases/demux_split.sp", "corners": SPLIT, "checks": [
+        ("setup_ps", ">", 0, "bench"), ("hold_ps", ">", 0, "bench")]},
     "muxtree": {"deck": "benches/muxtree.sp", "checks": [
         ("crossings_checked", ">", 0, "bench"), ("setup_ps", ">", 0, "bench"), ("hold_ps", ">", 0, "bench")]},
     "des4to8": {"deck": "benches/des4to8.sp", "checks": [
@@ -128,7 +134,9 @@ def judge(found, checks):
 
 
 def applies(bench, corner):
-    return corner in BENCHES[bench].get("corners", SINGLE)
+    """Whether a bench runs at a corner by default; a locked corner runs only when asked for."""
+    only = {c["name"]: c["only"] for c in CORNERS if "only" in c}
+    return corner in BENCHES[bench].get("corners", SINGLE) or bench in only.get(corner, [])
 
 
 def latch_swing(path):
@@ -201,14 +209,16 @@ def save(results):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bench", action="append", choices=sorted(BENCHES), help="default: every bench")
-    parser.add_argument("--corner", action="append", choices=[corner["name"] for corner in CORNERS], help="default: every crossed corner")
+    parser.add_argument("--corner", action="append", choices=list(table()), help="default: every crossed corner")
     parser.add_argument("--list", action="store_true", help="print the runs and stop")
     args = parser.parse_args()
 
     # ngrun looks its corners up through this name, so the crossed ones join the locked table here
     ngrun.corners = table
+    # a locked corner named on the command line gives a reference run of a bench
+    locked = set(LOCKED())
     runs = [(bench, corner) for bench in args.bench or BENCHES for corner in args.corner or [c["name"] for c in CORNERS]
-            if applies(bench, corner)]
+            if applies(bench, corner) or (corner in locked and "corners" not in BENCHES[bench])]
     if args.list:
         print("\n".join(f"{bench} {corner}" for bench, corner in runs))
         return 0

@@ -1,0 +1,185 @@
+demux12 first and second stage on 2.5 Gb/s PRBS7 through rx_amp, setup and hold, near and far supplies split
+.include $ROOT/cells/demux12.spice
+.include $ROOT/cells/mcml_latch.spice
+.include $ROOT/cells/mcml_ckbuf.spice
+.include $ROOT/cells/mcml_div2.spice
+.include $ROOT/cells/rx_amp.spice
+.include $ROOT/cells/offset_dac.spice
+.include $ROOT/cells/pad_esd.spice
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/cml2cmos.spice
+.include $ROOT/cells/rx_ck625tree.spice
+.include $ROOT/benches/lane_loads.spice
+
+* CK1250r phase that centres the first-stage sampling at typ
+.param t_ck=0.17n
+
+vsup VDD 0 {vdd}
+vamp VDDA 0 {vdd}
+vdmx VDDD 0 {vdd}
+ven EN 0 {vdd}
+vhalf HALF 0 0
+vcode LO 0 0
+
+* bias from the reference current
+iref IREF 0 {50u*iref_scale}
+rref IREF 0 1meg
+Xbias IREF EN HALF VBN IB VDD 0 bias
+rib VDD IB 10k
+
+* PRBS7 (x^7 + x^6 + 1, seed 1111111), bit n from n*400 ps, 80 ps edges
+vbits bits 0 pwl(
++ 0.000n -1 2.360n -1 2.440n 1 2.760n 1 2.840n -1 4.760n -1 4.840n 1 5.560n 1
++ 5.640n -1 7.160n -1 7.240n 1 7.560n 1 7.640n -1 7.960n -1 8.040n 1 8.360n 1
++ 8.440n -1 9.560n -1 9.640n 1 11.160n 1 11.240n -1 11.960n -1 12.040n 1 12.360n 1
++ 12.440n -1 13.560n -1 13.640n 1 13.960n 1 14.040n -1 14.360n -1 14.440n 1 15.160n 1
++ 15.240n -1 15.960n -1 16.040n 1 17.160n 1 17.240n -1 17.560n -1 17.640n 1 17.960n 1
++ 18.040n -1 18.360n -1 18.440n 1 18.760n 1 18.840n -1 19.560n -1 19.640n 1 21.560n 1
++ 21.640n -1 21.960n -1 22.040n 1 22.360n 1 22.440n -1 23.960n -1 24.040n 1 25.160n 1
++ 25.240n -1 26.360n -1 26.440n 1 26.760n 1 26.840n -1 27.560n -1 27.640n 1 27.960n 1
++ 28.040n -1 28.760n -1 28.840n 1 29.560n 1 29.640n -1 29.960n -1 30.040n 1 30.760n 1
++ 30.840n -1 31.160n -1 31.240n 1 31.560n 1 31.640n -1 31.960n -1 32.040n 1 32.760n 1
++ 32.840n -1 33.160n -1 33.240n 1 34.760n 1 34.840n -1 35.160n -1 35.240n 1 35.960n 1
++ 36.040n -1 37.160n -1 37.240n 1 37.960n 1 38.040n -1 38.360n -1 38.440n 1 38.760n 1
++ 38.840n -1 39.560n -1 39.640n 1 39.960n 1 40.040n -1 40.360n -1 40.440n 1 41.560n 1
++ 41.640n -1 41.960n -1 42.040n 1 43.160n 1 43.240n -1 43.960n -1 44.040n 1 44.760n 1
++ 44.840n -1 45.560n -1 45.640n 1 45.960n 1 46.040n -1 46.360n -1 46.440n 1 46.760n 1
++ 46.840n -1 47.160n -1 47.240n 1 47.560n 1 47.640n -1 47.960n -1 48.040n 1 50.760n 1
++ 50.840n -1 53.160n -1 53.240n 1 53.560n 1 53.640n -1 55.560n -1 55.640n 1 56.360n 1
++ 56.440n -1 57.960n -1 58.040n 1 58.360n 1 58.440n -1 58.760n -1 58.840n 1 59.160n 1
++ 59.240n -1 60.360n -1 60.440n 1 61.960n 1 62.040n -1 62.760n -1 62.840n 1 63.160n 1
++ 63.240n -1 64.360n -1 64.440n 1 64.760n 1 64.840n -1 65.160n -1 65.240n 1 65.960n 1
++ 66.040n -1 66.760n -1 66.840n 1 67.960n 1 68.040n -1 68.360n -1 68.440n 1 68.760n 1
++ 68.840n -1 69.160n -1 69.240n 1 69.560n 1 69.640n -1 70.360n -1 70.440n 1)
+
+* line at the pad, 300 mVppd differential from 50 ohm legs
+* copy of benches/demux.sp with the line's common mode taken from the near die's supply (vdd_near)
+* and every block on the far die's (vdd), for the split-supply crossed corners of tools/crossed.py
+bline_p src_p 0 v={vdd_near}-0.15+0.075*v(bits)
+bline_n src_n 0 v={vdd_near}-0.15-0.075*v(bits)
+rleg_p src_p PAD_P 50
+rleg_n src_n PAD_N 50
+Xpad_p PAD_P VDD 0 pad_esd
+Xpad_n PAD_N VDD 0 pad_esd
+
+Xamp PAD_P PAD_N LO LO LO LO LO LO RA_P RA_N EN HALF VBN VDDA 0 rx_amp
+
+* CK1250r from two tree leaves (458 ohm legs, 40 ps edges)
+vphase phase 0 pulse(-1 1 {t_ck} 40p 40p 360p 800p)
+bck_p ck_src_p 0 v={vdd}-0.275+0.275*v(phase)
+bck_n ck_src_n 0 v={vdd}-0.275-0.275*v(phase)
+rck_p ck_src_p CK_P 458
+rck_n ck_src_n CK_N 458
+rdiv_p ck_src_p DIV_P 458
+rdiv_n ck_src_n DIV_N 458
+
+* divider, reset released at 3.05 ns while CK is low
+vrst RST 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)
+Xdiv DIV_P DIV_N CKA_P CKA_N CKB_P CKB_N RST EN HALF VBN VDD 0 mcml_div2
+
+* CMOS trees, leaf 0 of each to this lane, the other seven lanes as clock-input loads
+Xtree CKA_P CKA_N CKB_P CKB_N
++ LA0_P LA0_N LA1_P LA1_N LA2_P LA2_N LA3_P LA3_N LA4_P LA4_N LA5_P LA5_N LA6_P LA6_N LA7_P LA7_N
++ LB0_P LB0_N LB1_P LB1_N LB2_P LB2_N LB3_P LB3_N LB4_P LB4_N LB5_P LB5_N LB6_P LB6_N LB7_P LB7_N
++ WD_P WD_N EN VDD 0 rx_ck625tree
+Xleaf1 LA1_P LA1_N LB1_P LB1_N VBN VDD 0 ckload2
+Xleaf2 LA2_P LA2_N LB2_P LB2_N VBN VDD 0 ckload2
+Xleaf3 LA3_P LA3_N LB3_P LB3_N VBN VDD 0 ckload2
+Xleaf4 LA4_P LA4_N LB4_P LB4_N VBN VDD 0 ckload2
+Xleaf5 LA5_P LA5_N LB5_P LB5_N VBN VDD 0 ckload2
+Xleaf6 LA6_P LA6_N LB6_P LB6_N VBN VDD 0 ckload2
+Xleaf7 LA7_P LA7_N LB7_P LB7_N VBN VDD 0 ckload2
+cwd_p WD_P 0 5f $ word clock flip-flop input
+cwd_n WD_N 0 5f $ word clock flip-flop input
+
+* Through the converters and the CMOS tree, the edges of tree a (from QA) reach the QE cell
+* about 470 ps after QE changes at typ, so QE takes tree a. On tree b its setup falls to 50 ps.
+Xfirst RA_P RA_N CK_P CK_N QE_P QE_N QO_P QO_N EN HALF VBN VDDD 0 demux12
+Xsecond_e QE_P QE_N LA0_P LA0_N QEE_P QEE_N QEO_P QEO_N EN HALF VBN VDDD 0 demux12
+Xsecond_o QO_P QO_N LB0_P LB0_N QOE_P QOE_N QOO_P QOO_N EN HALF VBN VDDD 0 demux12
+
+* converters as the second-stage load
+Xconv0 QEE_P QEE_N S0 S0B VDD 0 cml2cmos
+Xconv1 QEO_P QEO_N S1 S1B VDD 0 cml2cmos
+Xconv2 QOE_P QOE_N S2 S2B VDD 0 cml2cmos
+Xconv3 QOO_P QOO_N S3 S3B VDD 0 cml2cmos
+cs0 S0 0 5f $ des4to8 input
+cs1 S1 0 5f $ des4to8 input
+cs2 S2 0 5f $ des4to8 input
+cs3 S3 0 5f $ des4to8 input
+
+.control
+save v(RA_P) v(RA_N) v(QE_P) v(QE_N) v(QO_P) v(QO_N)
+save v(xfirst.ckp) v(xfirst.ckn) v(xsecond_e.ckp) v(xsecond_e.ckn) v(xsecond_o.ckp) v(xsecond_o.ckn)
+save v(QEE_P) v(QEE_N) v(QEO_P) v(QEO_N) v(QOE_P) v(QOE_N) v(QOO_P) v(QOO_N)
+save i(vamp) i(vdmx)
+tran 20p 66n
+
+let d_first = v(RA_P) - v(RA_N)
+let d_second_e = v(QE_P) - v(QE_N)
+let d_second_o = v(QO_P) - v(QO_N)
+let ck_first = v(xfirst.ckp) - v(xfirst.ckn)
+let ck_second_e = v(xsecond_e.ckp) - v(xsecond_e.ckn)
+let ck_second_o = v(xsecond_o.ckp) - v(xsecond_o.ckn)
+
+* Margins are taken at the clock inside each cell, after its own ckbuf, where the masters close.
+* Every clock edge between the first and the last data crossing after 12 ns counts.
+foreach cell first second_e second_o
+  let data = d_$cell
+  let clock = ck_$cell
+  meas tran dfirst when data=0 cross=1 from=12n
+  meas tran dlast when data=0 cross=LAST to=64n
+  let setup = 1
+  let hold = 1
+  let k = 1
+  meas tran tc when clock=0 cross=1 from=dfirst
+  while tc < dlast
+    meas tran tb when data=0 cross=LAST from=12n to=tc
+    meas tran ta when data=0 cross=1 from=tc
+    if tc - tb < setup
+      let setup = tc - tb
+    end
+    if ta - tc < hold
+      let hold = ta - tc
+    end
+    let k = k + 1
+    meas tran tc when clock=0 cross=$&k from=dfirst
+  end
+  let setup_$cell = setup*1e12
+  let hold_$cell = hold*1e12
+end
+
+let setup_ps = setup_second_e
+if setup_second_o < setup_ps
+  let setup_ps = setup_second_o
+end
+let hold_ps = hold_second_e
+if hold_second_o < hold_ps
+  let hold_ps = hold_second_o
+end
+echo "first_setup_ps = $&setup_first"
+echo "first_hold_ps = $&hold_first"
+echo "setup_e_ps = $&setup_second_e"
+echo "hold_e_ps = $&hold_second_e"
+echo "setup_o_ps = $&setup_second_o"
+echo "hold_o_ps = $&hold_second_o"
+echo "setup_ps = $&setup_ps"
+echo "hold_ps = $&hold_ps"
+
+meas tran amp_avg avg i(vamp) from=12n to=64n
+meas tran dmx_avg avg i(vdmx) from=12n to=64n
+let rx_amp_ma = -1000*amp_avg
+let demux12_ma = -1000*dmx_avg/3
+echo "rx_amp_ma = $&rx_amp_ma"
+echo "demux12_ma = $&demux12_ma"
+
+* the four 625 Mb/s outputs, differential, for the bit comparison
+let qee = v(QEE_P) - v(QEE_N)
+let qeo = v(QEO_P) - v(QEO_N)
+let qoe = v(QOE_P) - v(QOE_N)
+let qoo = v(QOO_P) - v(QOO_N)
+let cke = ck_second_e
+let cko = ck_second_o
+wrdata demux_out.txt qee qeo qoe qoo cke cko
+.endc
+.end

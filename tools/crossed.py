@@ -106,6 +106,27 @@ BENCHES = {
     "farclk": {"deck": "benches/farclk.sp", "checks": []},
 }
 
+KEY = {
+    "bias": ["settle_powerup_ns", "settle_ns", "settle_half_ns", "settle_lane_ns", "vbn_v"],
+    "latch_tail": ["q_swing_vppd", "tail_share", "tail_top_v"],
+    "mux2": ["errors", "bits", "output_swing_vppd", "sel_tail_top_v"],
+    "mux2half": ["errors", "bits", "output_swing_vppd", "sel_tail_top_v"],
+    "div2": ["fout_mhz", "qa_swing", "selfosc_mhz", "selfosc_rst_mhz"],
+    "driver": ["swing_mvppd", "far_mvppd", "supply_ma"],
+    "driver_modes": ["half_swing_mvppd", "bal_mv", "idle_supply_ua", "wake_ns"],
+    "pad": ["pad_ff"],
+    "clktree": ["skew_ps", "slew_ps", "qbranch_iq_ps"],
+    "cml2cmos": ["errors", "bits", "duty_pct", "delay_rise_ps"],
+    "rxamp": ["gain_db", "bw_ghz", "swing_mvppd", "trim_range_mv"],
+    "rxoffset": ["code", "residual_mv", "raw_mv", "trim_range_mv"],
+    "deskew": ["range_ps", "max_step_ps", "min_step_ps", "delay_code0_ps"],
+    "demux": ["setup_ps", "hold_ps", "first_setup_ps", "first_hold_ps"],
+    "muxtree": ["crossings_checked", "setup_ps", "hold_ps"],
+    "des4to8": ["errors", "bits", "setup_ps", "hold_ps"],
+    "ser8to4": ["errors", "rank1_errors", "bits", "setup_ps", "hold_ps"],
+}
+KEY |= {"deskew_split": KEY["deskew"], "rxoffset_split": KEY["rxoffset"], "demux_split": KEY["demux"]}
+
 FIGURE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf)\s*$")
 RUN_ERROR = re.compile(r"(?mi)^\s*error\b.*$|timestep too small.*$|simulation\(s\) aborted.*$")
 OPERATORS = {"<": float.__lt__, "<=": float.__le__, ">": float.__gt__, ">=": float.__ge__}
@@ -201,7 +222,8 @@ def save(results):
     (RESULTS / "results.json").write_text(json.dumps(results, indent=1) + "\n")
     lines = ["| bench | corner | state | figures | how |", "|---|---|---|---|---|"]
     for result in results:
-        shown = ", ".join(f"{name} {value:.4g}" for name, value in result["figures"].items())
+        names = KEY.get(result["bench"]) or list(result["figures"])
+        shown = ", ".join(f"{name} {result['figures'][name]:.4g}" for name in names if name in result["figures"])
         lines.append(f"| {result['bench']} | {result['corner']} | {result['state']} | {shown} | {result['how']} |")
     (RESULTS / "results.md").write_text("\n".join(lines) + "\n")
 
@@ -211,6 +233,7 @@ def main():
     parser.add_argument("--bench", action="append", choices=sorted(BENCHES), help="default: every bench")
     parser.add_argument("--corner", action="append", choices=list(table()), help="default: every crossed corner")
     parser.add_argument("--list", action="store_true", help="print the runs and stop")
+    parser.add_argument("--table", action="store_true", help="rewrite results.md from results.json and stop")
     args = parser.parse_args()
 
     # ngrun looks its corners up through this name, so the crossed ones join the locked table here
@@ -219,6 +242,9 @@ def main():
     locked = set(LOCKED())
     runs = [(bench, corner) for bench in args.bench or BENCHES for corner in args.corner or [c["name"] for c in CORNERS]
             if applies(bench, corner) or (corner in locked and "corners" not in BENCHES[bench])]
+    if args.table:
+        save(load())
+        return 0
     if args.list:
         print("\n".join(f"{bench} {corner}" for bench, corner in runs))
         return 0

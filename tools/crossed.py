@@ -93,16 +93,18 @@ BENCHES = {
     "deskew_split": {"deck": "tests/cases/deskew_split.sp", "corners": SPLIT, "checks": [
         ("range_ps", ">=", 120, "row deskew_range"), ("max_step_ps", "<=", 16, "row deskew_step"),
         ("min_step_ps", ">=", 1, "row deskew_monotonic")]},
-    "demux": {"deck": "benches/demux.sp", "checks": [("setup_ps", ">", 0, "bench"), ("hold_ps", ">", 0, "bench")]},
+    "demux": {"deck": "benches/demux.sp", "checks": [
+        ("setup_ps", ">=", 100, "row demux2_setup"), ("hold_ps", ">=", 100, "row demux2_hold")]},
     "demux_split": {"deck": "tests/cases/demux_split.sp", "corners": SPLIT, "checks": [
-        ("setup_ps", ">", 0, "bench"), ("hold_ps", ">", 0, "bench")]},
+        ("setup_ps", ">=", 100, "row demux2_setup"), ("hold_ps", ">=", 100, "row demux2_hold")]},
     "muxtree": {"deck": "benches/muxtree.sp", "checks": [
-        ("crossings_checked", ">", 0, "bench"), ("setup_ps", ">", 0, "bench"), ("hold_ps", ">", 0, "bench")]},
+        ("crossings_checked", ">", 0, "bench"), ("setup_ps", ">=", 100, "row rank2_setup"), ("hold_ps", ">=", 100, "row rank2_hold")]},
     "des4to8": {"deck": "benches/des4to8.sp", "checks": [
-        ("errors", "<=", 0, "bench"), ("bits", ">", 0, "bench"), ("setup_ps", ">", 0, "bench"), ("hold_ps", ">", 0, "bench")]},
+        ("order_errors", "<=", 0, "row des4to8_order"), ("checked_bits", ">", 0, "bench"),
+        ("setup_ps", ">=", 100, "row des4to8_setup"), ("hold_ps", ">=", 100, "row des4to8_hold")]},
     "ser8to4": {"deck": "benches/ser8to4.sp", "checks": [
         ("errors", "<=", 0, "bench"), ("rank1_errors", "<=", 0, "bench"), ("bits", ">", 0, "bench"),
-        ("setup_ps", ">", 0, "bench"), ("hold_ps", ">", 0, "bench")]},
+        ("setup_ps", ">=", 100, "row rank1_setup"), ("hold_ps", ">=", 100, "row rank1_hold")]},
     "farclk": {"deck": "benches/farclk.sp", "checks": []},
 }
 
@@ -121,8 +123,8 @@ KEY = {
     "rxoffset": ["code", "residual_mv", "raw_mv", "trim_range_mv"],
     "deskew": ["range_ps", "max_step_ps", "min_step_ps", "delay_code0_ps"],
     "demux": ["setup_ps", "hold_ps", "first_setup_ps", "first_hold_ps"],
-    "muxtree": ["crossings_checked", "setup_ps", "hold_ps"],
-    "des4to8": ["errors", "bits", "setup_ps", "hold_ps"],
+    "muxtree": ["crossings_checked", "setup_ps", "hold_ps", "setup_pin_ps", "hold_pin_ps"],
+    "des4to8": ["order_errors", "checked_bits", "setup_ps", "hold_ps"],
     "ser8to4": ["errors", "rank1_errors", "bits", "setup_ps", "hold_ps"],
 }
 KEY |= {"deskew_split": KEY["deskew"], "rxoffset_split": KEY["rxoffset"], "demux_split": KEY["demux"]}
@@ -187,29 +189,38 @@ def post(bench, folder):
     return figures(done.stdout), done.stderr.strip()
 
 
-def run_one(bench, corner):
+def evaluate(bench, corner):
+    """Figures and verdict of the run in its folder, judged by the checks as they stand now."""
     entry = BENCHES[bench]
-    deck = ROOT / entry["deck"]
-    result = {"bench": bench, "corner": corner, "deck": entry["deck"], "figures": {}, "state": "", "how": ""}
-    if not deck.is_file():
-        result.update(state="not run", how=f"no deck {entry['deck']}")
-        return result
     folder = RUNS / f"{bench}-{corner}"
-    done = ngrun.run(deck, corner, folder, entry.get("seed"), timeout=None)
-    text = done.stdout + done.stderr
-    found = figures(done.stdout)
+    result = {"bench": bench, "corner": corner, "deck": entry["deck"], "figures": {}, "state": "", "how": ""}
+    log = folder / "run.log"
+    if not log.is_file():
+        result.update(state="not run", how="no run.log")
+        return result
+    text = log.read_text()
+    found = figures(text)
     extra, trouble = post(bench, folder)
     found.update(extra)
     result["figures"] = found
     errors = RUN_ERROR.findall(text)
     failures = judge(found, entry["checks"])
-    if done.returncode != 0 and not found:
-        result.update(state="not run", how=f"ngspice exit {done.returncode}: {'; '.join(errors[:2]) or 'see run.log'}")
+    if not found:
+        result.update(state="not run", how="; ".join(errors[:2]) or "no figures, see run.log")
     elif failures or errors or trouble:
         result.update(state="fails", how="; ".join(failures + errors[:3] + ([trouble] if trouble else [])))
     else:
         result.update(state="works")
     return result
+
+
+def run_one(bench, corner):
+    entry = BENCHES[bench]
+    if not (ROOT / entry["deck"]).is_file():
+        return {"bench": bench, "corner": corner, "deck": entry["deck"], "figures": {}, "state": "not run",
+                "how": f"no deck {entry['deck']}"}
+    ngrun.run(ROOT / entry["deck"], corner, RUNS / f"{bench}-{corner}", entry.get("seed"), timeout=None)
+    return evaluate(bench, corner)
 
 
 def load():
@@ -233,7 +244,7 @@ def main():
     parser.add_argument("--bench", action="append", choices=sorted(BENCHES), help="default: every bench")
     parser.add_argument("--corner", action="append", choices=list(table()), help="default: every crossed corner")
     parser.add_argument("--list", action="store_true", help="print the runs and stop")
-    parser.add_argument("--table", action="store_true", help="rewrite results.md from results.json and stop")
+    parser.add_argument("--table", action="store_true", help="judge the recorded runs again, rewrite the tables and stop")
     args = parser.parse_args()
 
     # ngrun looks its corners up through this name, so the crossed ones join the locked table here
@@ -243,7 +254,7 @@ def main():
     runs = [(bench, corner) for bench in args.bench or BENCHES for corner in args.corner or [c["name"] for c in CORNERS]
             if applies(bench, corner) or (corner in locked and "corners" not in BENCHES[bench])]
     if args.table:
-        save(load())
+        save([evaluate(old["bench"], old["corner"]) if old["bench"] in BENCHES else old for old in load()])
         return 0
     if args.list:
         print("\n".join(f"{bench} {corner}" for bench, corner in runs))

@@ -75,7 +75,7 @@ rdiv_n ck_src_n DIV_N 458
 
 * divider, reset released at 3.05 ns while CK is low
 vrst RST 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)
-Xdiv DIV_P DIV_N CKA_P CKA_N CKB_P CKB_N RST EN HALF VBN VDD 0 mcml_div2
+Xdiv DIV_P DIV_N CKA_P CKA_N CKB_P CKB_N RST HALF VBN VDD 0 mcml_div2
 
 * CMOS trees, leaf 0 of each to this lane, the other seven lanes as clock-input loads
 Xtree CKA_P CKA_N CKB_P CKB_N
@@ -94,15 +94,15 @@ cwd_n WD_N 0 5f $ word clock flip-flop input
 
 * Through the converters and the CMOS tree, the edges of tree a (from QA) reach the QE cell
 * about 470 ps after QE changes at typ, so QE takes tree a. On tree b its setup falls to 50 ps.
-Xfirst RA_P RA_N CK_P CK_N QE_P QE_N QO_P QO_N EN HALF VBN VDDD 0 demux12
-Xsecond_e QE_P QE_N LA0_P LA0_N QEE_P QEE_N QEO_P QEO_N EN HALF VBN VDDD 0 demux12
-Xsecond_o QO_P QO_N LB0_P LB0_N QOE_P QOE_N QOO_P QOO_N EN HALF VBN VDDD 0 demux12
+Xfirst RA_P RA_N CK_P CK_N QE_P QE_N QO_P QO_N HALF VBN VDDD 0 demux12
+Xsecond_e QE_P QE_N LA0_P LA0_N QEE_P QEE_N QEO_P QEO_N HALF VBN VDDD 0 demux12
+Xsecond_o QO_P QO_N LB0_P LB0_N QOE_P QOE_N QOO_P QOO_N HALF VBN VDDD 0 demux12
 
 * converters as the second-stage load
-Xconv0 QEE_P QEE_N S0 S0B VDD 0 cml2cmos
-Xconv1 QEO_P QEO_N S1 S1B VDD 0 cml2cmos
-Xconv2 QOE_P QOE_N S2 S2B VDD 0 cml2cmos
-Xconv3 QOO_P QOO_N S3 S3B VDD 0 cml2cmos
+Xconv0 QEE_P QEE_N S0 S0B EN VDD 0 cml2cmos
+Xconv1 QEO_P QEO_N S1 S1B EN VDD 0 cml2cmos
+Xconv2 QOE_P QOE_N S2 S2B EN VDD 0 cml2cmos
+Xconv3 QOO_P QOO_N S3 S3B EN VDD 0 cml2cmos
 cs0 S0 0 5f $ des4to8 input
 cs1 S1 0 5f $ des4to8 input
 cs2 S2 0 5f $ des4to8 input

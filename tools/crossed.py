@@ -95,7 +95,7 @@ BENCHES = {
         ("min_step_ps", ">=", 1, "row deskew_monotonic")]},
     "demux": {"deck": "benches/demux.sp", "checks": [
         ("setup_ps", ">=", 100, "row demux2_setup"), ("hold_ps", ">=", 100, "row demux2_hold")]},
-    "demux_split": {"deck": "tests/cases/demux_split.sp", "corners": SPLIT, "checks": [
+    "demux_split": {"deck": "tests/cases/demux_split.sp", "corners": SINGLE + SPLIT, "checks": [
         ("setup_ps", ">=", 100, "row demux2_setup"), ("hold_ps", ">=", 100, "row demux2_hold")]},
     "muxtree": {"deck": "benches/muxtree.sp", "checks": [
         ("crossings_checked", ">", 0, "bench"), ("setup_ps", ">=", 100, "row rank2_setup"), ("hold_ps", ">=", 100, "row rank2_hold")]},

@@ -54,7 +54,7 @@ vbits bits 0 pwl(
 
 * line at the pad, 300 mVppd differential from 50 ohm legs
 * copy of benches/demux.sp with the line's common mode taken from the near die's supply (vdd_near)
-* and every block on the far die's (vdd), for the split-supply crossed corners of tools/crossed.py
+* and every block on the far die's (vdd), for the crossed corners of tools/crossed.py
 bline_p src_p 0 v={vdd_near}-0.15+0.075*v(bits)
 bline_n src_n 0 v={vdd_near}-0.15-0.075*v(bits)
 rleg_p src_p PAD_P 50
@@ -62,7 +62,8 @@ rleg_n src_n PAD_N 50
 Xpad_p PAD_P VDD 0 pad_esd
 Xpad_n PAD_N VDD 0 pad_esd
 
-Xamp PAD_P PAD_N LO LO LO LO LO LO RA_P RA_N EN HALF VBN VDDA 0 rx_amp
+* rx_amp has no EN since its tail gating moved to the bias block; benches/demux.sp still passes one
+Xamp PAD_P PAD_N LO LO LO LO LO LO RA_P RA_N HALF VBN VDDA 0 rx_amp
 
 * CK1250r from two tree leaves (458 ohm legs, 40 ps edges)
 vphase phase 0 pulse(-1 1 {t_ck} 40p 40p 360p 800p)

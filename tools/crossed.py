@@ -220,7 +220,8 @@ def run_one(bench, corner):
         return {"bench": bench, "corner": corner, "deck": entry["deck"], "figures": {}, "state": "not run",
                 "how": f"no deck {entry['deck']}"}
     ngrun.run(ROOT / entry["deck"], corner, RUNS / f"{bench}-{corner}", entry.get("seed"), timeout=None)
-    return evaluate(bench, corner)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    return evaluate(bench, corner) | {"commit": commit}
 
 
 def load():
@@ -254,7 +255,8 @@ def main():
     runs = [(bench, corner) for bench in args.bench or BENCHES for corner in args.corner or [c["name"] for c in CORNERS]
             if applies(bench, corner) or (corner in locked and "corners" not in BENCHES[bench])]
     if args.table:
-        save([evaluate(old["bench"], old["corner"]) if old["bench"] in BENCHES else old for old in load()])
+        save([evaluate(old["bench"], old["corner"]) | {"commit": old.get("commit", "")} if old["bench"] in BENCHES else old
+              for old in load()])
         return 0
     if args.list:
         print("\n".join(f"{bench} {corner}" for bench, corner in runs))

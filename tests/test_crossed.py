@@ -128,3 +128,9 @@ def test_the_twin_corner_runs_only_the_deskew_bench():
     assert crossed.applies("deskew", "ss_high_cold")
     assert not crossed.applies("mux2", "ss_high_cold")
     assert not crossed.applies("deskew", "slow_cold")
+
+
+def test_a_run_error_is_read_on_its_own_line():
+    log = 'Too many parameters for subcircuit type "rx_amp" (instance: xxamp)\n\nError: incomplete or empty netlist\n'
+    found = crossed.RUN_ERROR.findall(log)
+    assert found[0].startswith("Too many parameters") and found[1] == "Error: incomplete or empty netlist"

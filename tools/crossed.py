@@ -130,7 +130,7 @@ KEY = {
 KEY |= {"deskew_split": KEY["deskew"], "rxoffset_split": KEY["rxoffset"], "demux_split": KEY["demux"]}
 
 FIGURE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf)\s*$")
-RUN_ERROR = re.compile(r"(?mi)^\s*error\b.*$|timestep too small.*$|simulation\(s\) aborted.*$")
+RUN_ERROR = re.compile(r"(?mi)^[ \t]*error\b.*$|timestep too small.*$|simulation\(s\) aborted.*$|^too (?:many|few) parameters.*$")
 OPERATORS = {"<": float.__lt__, "<=": float.__le__, ">": float.__gt__, ">=": float.__ge__}
 
 

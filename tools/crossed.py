@@ -255,8 +255,10 @@ def main():
     runs = [(bench, corner) for bench in args.bench or BENCHES for corner in args.corner or [c["name"] for c in CORNERS]
             if applies(bench, corner) or (corner in locked and "corners" not in BENCHES[bench])]
     if args.table:
-        save([evaluate(old["bench"], old["corner"]) | {"commit": old.get("commit", "")} if old["bench"] in BENCHES else old
-              for old in load()])
+        commits = {(old["bench"], old["corner"]): old.get("commit", "") for old in load()}
+        folders = sorted(folder.name.split("-", 1) for folder in RUNS.glob("*-*") if (folder / "run.log").is_file())
+        save([evaluate(bench, corner) | {"commit": commits.get((bench, corner), "")} for bench, corner in folders
+              if bench in BENCHES])
         return 0
     if args.list:
         print("\n".join(f"{bench} {corner}" for bench, corner in runs))

@@ -43,18 +43,71 @@ def link(folder, header, netlist):
         target.symlink_to(Path(source).resolve())
 
 
+def instance(library, name, block, connections):
+    """An instance line in the block's own port order from PORT=net pairs; PORT?=net is left out
+    when the block has no such port, so that a deck holds across a port change such as a dropped EN."""
+    if block not in library:
+        raise ExtractionError(f"block {block} is not in the netlist")
+    given, optional = {}, set()
+    for pair in connections:
+        port, _, net = pair.partition("=")
+        if not net:
+            raise ExtractionError(f"{name}: {pair!r} is not PORT=net")
+        if port.endswith("?"):
+            port = port[:-1]
+            optional.add(port.upper())
+        given[port.upper()] = net
+    ports = [port.upper() for port in library[block][0]]
+    missing = [port for port in ports if port not in given]
+    extra = [port for port in given if port not in ports and port not in optional]
+    if missing or extra:
+        raise ExtractionError(f"{name}: {block} has ports {' '.join(ports)}; "
+                              f"{'missing ' + ' '.join(missing) if missing else 'no port ' + ' '.join(extra)}")
+    return " ".join([name, *(given[port] for port in ports), block])
+
+
+def expand(text, library):
+    """Deck lines: $WITH BLOCK and $WITHOUT BLOCK keep a line only with or without that block in the
+    netlist, and $INSTANCE NAME BLOCK PORT=net ... becomes an instance line in the block's port order."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] in ("$WITH", "$WITHOUT"):
+            if len(words) < 3:
+                raise ExtractionError(f"deck line {line!r} names no block or no card")
+            if (words[1].lower() in library) != (words[0] == "$WITH"):
+                continue
+            line = line.split(None, 2)[2]
+            words = line.split()
+        if words and words[0] == "$INSTANCE":
+            if len(words) < 4:
+                raise ExtractionError(f"deck line {line!r} is too short")
+            line = instance(library, words[1], words[2].lower(), words[3:])
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def simulate(folder, deck, environment, fill=None):
     """Run one deck of model/decks in folder, with $NAME fields filled in; return its log."""
     text = (DECKS / deck).read_text().replace("$ROOT", str(ROOT))
     for name, value in (fill or {}).items():
         text = text.replace(f"${name}", value)
-    if re.search(r"\$[A-Z]{2,}", text):
+    text = expand(text, subcircuits((folder / "cells.spice").read_text()))
+    if re.search(r"\$[A-Z]{2,}", text.replace("$ROOT", "")):
         raise ExtractionError(f"{deck}: a field is left unfilled")
     (folder / deck).write_text(text)
     done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{Path(deck).stem}.log").write_text(log)
-    trouble = re.findall(r"(?m)^.*(?:\bError\b|\berror:|Timestep too small|simulation\(s\) aborted|Unable to open|failed).*$", log)
+    # A failed gmin or source stepping is only a note when a later step (source stepping, or the
+    # transient op) then finds the operating point.
+    checked = log
+    if re.search(r"source stepping failed", log, re.I):
+        rest = log[re.search(r"source stepping failed", log, re.I).end():]
+        if "Transient op finished successfully" in rest:
+            checked = log.replace("source stepping failed", "source stepping gave way to the transient op")
+    trouble = re.findall(r"(?m)^.*(?:\bError\b|\berror:|Timestep too small|simulation\(s\) aborted|Unable to open"
+                         r"|[Ss]ource stepping failed|no such vector|not found).*$", checked)
     if done.returncode != 0 or trouble:
         raise ExtractionError(f"ngspice failed in {folder / deck}: {(trouble or [f'exit {done.returncode}'])[0].strip()[:200]}")
     return log
@@ -164,25 +217,37 @@ def pulse_stimulus(folder, vdd, half):
     return stop
 
 
+def pulse_edges(time, volts, launch, ui, where, late=0.0):
+    """The rising and falling zero crossings of one pulse launched at launch, at most late behind it."""
+    inside = (time > launch - ui / 2) & (time < launch + 1.5 * ui + late)
+    up = crossings(time[inside], volts[inside], 0.0, +1)
+    down = crossings(time[inside], volts[inside], 0.0, -1)
+    if up.size != 1 or down.size != 1 or down[0] <= up[0]:
+        raise ExtractionError(f"the victim's pulse at {where} does not cross zero once each way "
+                              f"({up.size} rising, {down.size} falling)")
+    return up[0], down[0]
+
+
 def pulse_window(time, tx, rx, launch, ui):
     """Centre of the victim's pulse at the far pad and the channel's delay from the near pad.
 
     The centre is midway between the pulse's two zero crossings at the far pad, because the low
     level before it is the negative of the high level.
     """
-    def pair(volts, where):
-        inside = (time > launch - ui / 2) & (time < launch + 4 * ui)
-        up = crossings(time[inside], volts[inside], 0.0, +1)
-        down = crossings(time[inside], volts[inside], 0.0, -1)
-        if up.size != 1 or down.size != 1 or down[0] <= up[0]:
-            raise ExtractionError(f"the victim's pulse at the {where} pad does not cross zero once each way "
-                                  f"({up.size} rising, {down.size} falling)")
-        return up[0], down[0]
-
-    near = pair(tx, "near")
-    far = pair(rx, "far")
+    near = pulse_edges(time, tx, launch, ui, "the near pad")
+    far = pulse_edges(time, rx, launch, ui, "the far pad")
     centre = 0.5 * (far[0] + far[1])
     return centre, centre - 0.5 * (near[0] + near[1])
+
+
+def path_delay(time, pad, out, launch, ui, where):
+    """Mean delay of the pulse's two edges from the far pad to a point of the data path."""
+    start = pulse_edges(time, pad, launch, ui, "the far pad")
+    end = pulse_edges(time, out, launch, ui, where, late=1.5e-9)
+    delay = 0.5 * ((end[0] - start[0]) + (end[1] - start[1]))
+    if min(end[0] - start[0], end[1] - start[1]) <= 0:
+        raise ExtractionError(f"the pulse reaches {where} before the pad")
+    return delay
 
 
 def sample_pulse(time, volts, launch, offset, ui, spu=SPU, count=PULSE_UIS):
@@ -205,9 +270,11 @@ def pulses(folder, environment, vdd, half):
     pulse_stimulus(folder, vdd, half)
     simulate(folder, "pulse.sp", environment)
     (folder / f"pulse_{'half' if half else 'full'}.txt").write_bytes((folder / "pulse.txt").read_bytes())
-    time, columns = table(folder / "pulse.txt", ["tx", "rx", "rx2", "txck"])
+    time, columns = table(folder / "pulse.txt", ["tx", "rx", "rx2", "txck", "ra", "rd"])
     victim = pulse_launch(0, half)
     centre, delay = pulse_window(time, columns["tx"], columns["rx"], victim, ui)
+    data = path_delay(time, columns["rx"], columns["rd"], victim, ui, "the demux12 input")
+    amplifier = path_delay(time, columns["rx"], columns["ra"], victim, ui, "rx_amp's output")
     offset = centre - victim
     suffix = "_half" if half else ""
     result = {f"pulse_victim{suffix}": sample_pulse(time, columns["rx"], victim, offset, ui)}
@@ -220,7 +287,7 @@ def pulses(folder, environment, vdd, half):
         tail = np.abs(samples[-SPU:]).max()
         if tail > 0.02 * np.abs(result[f"pulse_victim{suffix}"]).max():
             raise ExtractionError(f"{name} has not settled within {PULSE_UIS} UI ({tail * 1e3:.1f} mV in its last UI)")
-    return result, delay
+    return result, {"data": data, "after_amplifier": data - amplifier}
 
 
 # input amplifier
@@ -275,7 +342,9 @@ def mismatch_header(text):
 
 def offset_sigma(folder, environment, header):
     (folder / "mismatch_header.spice").write_text(mismatch_header(Path(header).read_text()))
-    amplifiers = [f"xamp{k} in_p in_n 0 0 0 0 0 0 y{k}_p y{k}_n en half vbn vdd 0 rx_amp" for k in range(MISMATCH_SAMPLES)]
+    codes = " ".join(f"OS{bit}=0" for bit in range(6))
+    amplifiers = [f"$INSTANCE xamp{k} rx_amp IN_P=in_p IN_N=in_n {codes} Y_P=y{k}_p Y_N=y{k}_n EN?=en HALF=half VBN=vbn VDD=vdd VSS=0"
+                  for k in range(MISMATCH_SAMPLES)]
     outputs = [f"v(y{k}_p)-v(y{k}_n)" for k in range(MISMATCH_SAMPLES)]
     simulate(folder, "mismatch.sp", environment, {"AMPLIFIERS": "\n".join(amplifiers), "OUTPUTS": " ".join(outputs)})
     vid, columns = table(folder / "mismatch.txt", outputs)
@@ -285,20 +354,22 @@ def offset_sigma(folder, environment, header):
 
 # sampler
 
-LATCH_MV = (0.25, 0.5, 1, 1.5, 2, 3, 4, 6, 8, 12, 16, 24, 32, 64, 128)
+LATCH_MV = (0.5, 1, 2, 3, 4, 5, 6, 7, 8, 9.5, 11, 13, 16, 19, 22, 27, 32, 38, 45, 54, 64, 76, 90, 107, 128, 180, 256)
 LATCH_START = 2e-9
-DIVIDER_RELEASE = LATCH_START + 2.25 * 2 * UI
+DIVIDER_RELEASE = 2.25 * 2 * UI
 
 
-def latch_stimulus(folder, vdd):
-    """Clock at 1.25 GHz, first rise at LATCH_START; data bits centred on both clock edges.
+def latch_stimulus(folder, vdd, delay=0.0):
+    """Clock at 1.25 GHz, first rise delay after LATCH_START; data bits centred on both clock edges.
 
-    Each amplitude takes four bits (+a, +a, -a, -a), so every decision of a latch opposes its last.
+    delay is the data path's own delay from its input to the demux12, so the bits reach the latch
+    centred on the clock. Each amplitude takes four bits (+a, +a, -a, -a), so every decision of a
+    latch opposes its last.
     """
     levels = [0.0] * 4
     for amplitude in LATCH_MV:
         levels += [amplitude, amplitude, -amplitude, -amplitude]
-    stop = LATCH_START + (len(levels) - 4) * UI + UI
+    stop = LATCH_START + delay + (len(levels) - 4) * UI + UI
     common = vdd - 0.275
     points_p, points_n = [(0.0, common)], [(0.0, common)]
     for k in range(1, len(levels)):
@@ -307,19 +378,20 @@ def latch_stimulus(folder, vdd):
             points += [(at - EDGE / 2, common + sign * 5e-4 * levels[k - 1]), (at + EDGE / 2, common + sign * 5e-4 * levels[k])]
     text = lambda points: " ".join(f"{t:.5e} {v:.6f}" for t, v in points)
     period = 2 * UI
+    release = LATCH_START + delay + DIVIDER_RELEASE
     lines = [f".tran 20p {stop:.4e}",
-             f"vrst rst 0 pwl(0 {vdd} {DIVIDER_RELEASE - 50e-12:.5e} {vdd} {DIVIDER_RELEASE + 50e-12:.5e} 0)",
+             f"vrst rst 0 pwl(0 {vdd} {release - 50e-12:.5e} {vdd} {release + 50e-12:.5e} 0)",
              f"vs_d_p s_d_p 0 pwl({text(points_p)})", f"vs_d_n s_d_n 0 pwl({text(points_n)})",
-             f"vs_ck_p s_ck_p 0 pulse({vdd - SWING} {vdd} {LATCH_START - 30e-12:.4e} 60p 60p {UI - 60e-12:.4e} {period:.4e})",
-             f"vs_ck_n s_ck_n 0 pulse({vdd} {vdd - SWING} {LATCH_START - 30e-12:.4e} 60p 60p {UI - 60e-12:.4e} {period:.4e})"]
+             f"vs_ck_p s_ck_p 0 pulse({vdd - SWING} {vdd} {LATCH_START + delay - 30e-12:.4e} 60p 60p {UI - 60e-12:.4e} {period:.4e})",
+             f"vs_ck_n s_ck_n 0 pulse({vdd} {vdd - SWING} {LATCH_START + delay - 30e-12:.4e} 60p 60p {UI - 60e-12:.4e} {period:.4e})"]
     (folder / "latch_stimulus.spice").write_text("\n".join(lines) + "\n")
 
 
 def latch_sensitivity(time, clock_volts, output, amplitudes=LATCH_MV, start=LATCH_START, share=0.5):
-    """Input in mV at which a decision first reaches share of the full output, by log interpolation.
+    """Input in mV above which every decision reaches share of the full output, by log interpolation.
 
     The decision on the bit at a rising clock is read from the latch output just before the next
-    rising clock. Every amplitude above the sensitivity must decide correctly.
+    rising clock.
     """
     rises = crossings(time, clock_volts, 0.0, +1)
     rises = rises[rises > start - UI]
@@ -335,17 +407,18 @@ def latch_sensitivity(time, clock_volts, output, amplitudes=LATCH_MV, start=LATC
         raise ExtractionError("the latch does not decide the largest input correctly")
     ratio = worst / full
     passing = ratio >= share
-    if not passing[-1] or not passing[np.argmax(passing):].all():
-        raise ExtractionError("the latch decisions are not monotonic in the input amplitude")
-    first = int(np.argmax(passing))
-    if first == 0:
+    if passing.all():
         return float(amplitudes[0])
+    # near its threshold a latch with memory decides either way, so the band ends at the last failure
+    first = int(np.flatnonzero(~passing)[-1]) + 1
+    if first == len(amplitudes) - 1:
+        raise ExtractionError("the latch decides right only at the largest input")
     below, above = amplitudes[first - 1], amplitudes[first]
     fraction = (share - ratio[first - 1]) / (ratio[first] - ratio[first - 1])
     return float(np.exp(np.log(below) + fraction * (np.log(above) - np.log(below))))
 
 
-def divider_start(time, output, release=DIVIDER_RELEASE):
+def divider_start(time, output, release):
     """Time from the reset's release to the divider's first output edge."""
     after = time > release
     started = crossings(time[after], output[after])
@@ -354,12 +427,14 @@ def divider_start(time, output, release=DIVIDER_RELEASE):
     return float(started[0] - release)
 
 
-def sampler(folder, environment, vdd):
+def sampler(folder, environment, vdd, delay):
     """Sampler sensitivity in mV at its own input, and the divider's start in s."""
-    latch_stimulus(folder, vdd)
+    latch_stimulus(folder, vdd, delay)
     simulate(folder, "latch.sp", environment)
     time, columns = table(folder / "latch.txt", ["ck", "qe", "div"])
-    return latch_sensitivity(time, columns["ck"], columns["qe"]), divider_start(time, columns["div"])
+    start = LATCH_START + delay
+    return (latch_sensitivity(time, columns["ck"], columns["qe"], start=start),
+            divider_start(time, columns["div"], start + DIVIDER_RELEASE))
 
 
 # far die delays and deskew
@@ -390,7 +465,6 @@ def farpath_stimulus(folder, vdd, half):
     lines = [f"vhalf half 0 {vdd if half else 0}", f".tran {ui / 40:.4e} {stop:.4e} 0 {ui / 8:.4e}",
              ]
     lines += differential_source("ck", toggling, FAR_START - ui, ui, vdd, swing)
-    lines += differential_source("d", toggling, FAR_START - ui, ui, vdd, swing)
     for bit in range(4):
         points = ["0 0"]
         for code in range(1, 16):
@@ -440,13 +514,11 @@ def window_mean(at, delay, start, stop, least=2):
 
 
 def far_delays(time, columns, half):
-    """Deskew table (relative to code 0), clock delay at code 8 and data delay, all in s."""
+    """Deskew table (relative to code 0) and the clock's delay at code 8, in s."""
     period, codes, segment, stop = far_timing(half)
     at, delay = edge_delays(time, columns["pad_ck"], columns["pin_ck"], FAR_START - period / 4)
     per_code = np.array([window_mean(at, delay, codes + c * segment, codes + c * segment + period) for c in range(16)])
-    data_at, data_delay = edge_delays(time, columns["pad_d"], columns["pin_d"], FAR_START - period / 4)
-    data = window_mean(data_at, data_delay, codes, stop - period)
-    return {"deskew": per_code - per_code[0], "clock": per_code[8], "data": data}
+    return {"deskew": per_code - per_code[0], "clock": per_code[8]}
 
 
 def far_path(folder, environment, vdd, half):
@@ -454,7 +526,7 @@ def far_path(folder, environment, vdd, half):
     simulate(folder, "farpath.sp", environment)
     mode = "half" if half else "full"
     (folder / f"farpath_{mode}.txt").write_bytes((folder / "farpath.txt").read_bytes())
-    time, columns = table(folder / "farpath.txt", ["pad_ck", "pin_ck", "pad_d", "pin_d"])
+    time, columns = table(folder / "farpath.txt", ["pad_ck", "pin_ck"])
     return far_delays(time, columns, half)
 
 
@@ -491,14 +563,16 @@ def tx_clock(folder, environment):
 # bias settling
 
 NEAR_LANE = {"mcml_mux2": 3, "cml_predrv": 1, "cml_driver": 1}
-NEAR_CLOCK = {"clk_rx_in": 2, "tx_itree": 1, "mcml_div2": 1, "tx_qbranch": 1, "mcml_mux2": 1, "cml_predrv": 1, "cml_driver": 1}
-FAR_LANE = {"rx_amp": 1, "demux12": 3, "cml2cmos": 4}
-FAR_CLOCK = {"fclk_amp": 1, "rx_ck1250tree": 1, "mcml_div2": 1}
+NEAR_CLOCK = {"clk_rx_in": 2, "tx_itree": 1, "mcml_div2": 1, "tx_ck625tree": 1, "tx_qbranch": 1, "mcml_mux2": 1,
+              "cml_predrv": 1, "cml_driver": 1}
+FAR_LANE = {"rx_amp": 1, "rx_replica": 1, "demux12": 3, "cml2cmos": 4}
+OPTIONAL = {"rx_replica"}
+FAR_CLOCK = {"fclk_amp": 1, "rx_ck1250tree": 1, "mcml_div2": 1, "rx_ck625tree": 1}
 LANES = 8
 UNIT = ("sg13_lv_nmos", 4e-6, 0.5e-6)
 CAP_PER_UM2 = 1.5e-15
 EN_AT = 5e-9
-BIAS_STOP = 200e-9
+BIAS_STOP = 400e-9
 
 
 def spice_number(text):
@@ -550,8 +624,14 @@ def subcircuits(text):
     return found
 
 
-def tail_load(library, name, parameters=None, depth=0):
-    """(tail units, cap_cmim on their gate nets in F) of one block, through its hierarchy."""
+def tail_load(library, name, parameters=None, bias_ports=("VBN",), depth=0):
+    """(tail units, cap_cmim on bias nets in F) that one block hangs on its bias ports.
+
+    A net is on the bias line when it is a bias port, is joined to one through an rsil (a local gate
+    filter) or a switch's channel (a gated tail), or is the gate of a unit device. Every sg13_lv_nmos with its gate on the
+    bias line counts as units by its gate area against the unit's, and the search goes down into
+    every subcircuit through the ports that meet the bias line.
+    """
     if name not in library:
         raise ExtractionError(f"block {name} is not in the netlist")
     if depth > 8:
@@ -559,34 +639,65 @@ def tail_load(library, name, parameters=None, depth=0):
     ports, defaults, cards, local = library[name]
     scope = library | local
     values = defaults | (parameters or {})
-    units, gates, caps = 0.0, set(), []
+    parsed = []
     for card in cards:
         words = card.split()
         settings = {k.lower(): v for k, v in (word.split("=", 1) for word in words if "=" in word)}
-        nodes = [word for word in words[1:] if "=" not in word]
-        model = nodes[-1].lower() if nodes else ""
+        nodes = [word.lower() for word in words[1:] if "=" not in word]
+        parsed.append((card, settings, nodes, nodes[-1] if nodes else ""))
+
+    def size(card, settings, key, default=None):
         try:
-            if model == UNIT[0] and len(nodes) == 5:
-                width, length = evaluate(settings["w"], values), evaluate(settings["l"], values)
-                if abs(width - UNIT[1]) < 1e-9 and abs(length - UNIT[2]) < 1e-9:
-                    units += evaluate(settings.get("m", "1"), values)
-                    gates.add(nodes[1].lower())
-            elif model == "cap_cmim" and len(nodes) == 3:
-                area = evaluate(settings["w"], values) * evaluate(settings["l"], values) * 1e12
-                caps.append(({nodes[0].lower(), nodes[1].lower()}, area * CAP_PER_UM2 * evaluate(settings.get("m", "1"), values)))
-            elif model in scope:
-                inner = {k: evaluate(v, values) for k, v in settings.items()}
-                inner_units, inner_caps = tail_load(scope, model, inner, depth + 1)
-                units += inner_units
-                caps.append((set(), inner_caps))
+            return evaluate(settings[key] if key in settings or default is None else default, values)
         except (KeyError, ValueError, SyntaxError) as error:
             raise ExtractionError(f"{name}: cannot size {card[:60]!r} ({error})") from None
-    return units, sum(value for nets, value in caps if not nets or nets & gates)
+
+    wanted = {port.upper() for port in bias_ports}
+    bias = {port.lower() for port in ports if port.upper() in wanted}
+    for card, settings, nodes, model in parsed:
+        if model == UNIT[0] and len(nodes) == 5:
+            if abs(size(card, settings, "w") - UNIT[1]) < 1e-9 and abs(size(card, settings, "l") - UNIT[2]) < 1e-9:
+                bias.add(nodes[1])
+    supplies = {"vdd", "vss", "0"}
+    grown = True
+    while grown:
+        grown = False
+        for card, settings, nodes, model in parsed:
+            if model == "rsil" and len(nodes) == 4:
+                joined = {nodes[0], nodes[1]}
+            elif model in ("sg13_lv_nmos", "sg13_lv_pmos") and len(nodes) == 5:
+                joined = {nodes[0], nodes[2]}
+            else:
+                continue
+            if joined & bias and not joined <= bias and not joined & supplies:
+                bias |= joined
+                grown = True
+
+    units, capacitance = 0.0, 0.0
+    for card, settings, nodes, model in parsed:
+        if model == UNIT[0] and len(nodes) == 5 and nodes[1] in bias:
+            area = size(card, settings, "w") * size(card, settings, "l") * size(card, settings, "m", "1")
+            units += area / (UNIT[1] * UNIT[2])
+        elif model == "cap_cmim" and len(nodes) == 3 and {nodes[0], nodes[1]} & bias:
+            capacitance += size(card, settings, "w") * size(card, settings, "l") * 1e12 * CAP_PER_UM2 * size(card, settings, "m", "1")
+        elif model in scope:
+            child_ports = scope[model][0]
+            reached = [port for port, node in zip(child_ports, nodes) if node in bias]
+            if reached and len(nodes) - 1 != len(child_ports):
+                raise ExtractionError(f"{name}: {card[:60]!r} does not match the ports of {model}")
+            if reached:
+                inner = {k: size(card, settings, k) for k in settings}
+                inner_units, inner_caps = tail_load(scope, model, inner, reached, depth + 1)
+                units += inner_units
+                capacitance += inner_caps
+    return units, capacitance
 
 
 def die_load(library, blocks):
     units, capacitance = 0.0, 0.0
     for block, count in blocks.items():
+        if block in OPTIONAL and block not in library:
+            continue
         block_units, block_caps = tail_load(library, block)
         units += count * block_units
         capacitance += count * block_caps
@@ -725,23 +836,29 @@ def check(values):
 
 def extract(folder, header, netlist, vdd, environment, steps):
     values = {}
+    path = None
     if "pulse" in steps:
-        for half in (False, True):
-            values |= pulses(folder, environment, vdd, half)[0]
+        for half, suffix in ((False, ""), (True, "_half")):
+            found, delays = pulses(folder, environment, vdd, half)
+            values |= found
+            values[f"far_data_ps{suffix}"] = delays["data"] * 1e12
+            if not half:
+                path = delays["after_amplifier"]
     if "amplifier" in steps:
         values |= amplifier(folder, environment)
     if "mismatch" in steps:
         values["offset_sigma_mv"] = offset_sigma(folder, environment, header)
-    if "sampler" in steps:
-        sensitivity, start = sampler(folder, environment, vdd)
-        values["latch_sens_mv"] = sensitivity
-        values["div_start_ns"] = start * 1e9
     if "far" in steps:
         for half, suffix in ((False, ""), (True, "_half")):
             found = far_path(folder, environment, vdd, half)
             values[f"deskew_ps{suffix}"] = found["deskew"] * 1e12
             values[f"far_clock_ps{suffix}"] = found["clock"] * 1e12
-            values[f"far_data_ps{suffix}"] = found["data"] * 1e12
+    if "sampler" in steps:
+        if path is None:
+            raise ExtractionError("the sampler run needs the pulse run before it for the data path's delay")
+        sensitivity, start = sampler(folder, environment, vdd, path)
+        values["latch_sens_mv"] = sensitivity
+        values["div_start_ns"] = start * 1e9
     if "txclock" in steps:
         values["tx_clock_offset_ps"] = tx_clock(folder, environment) * 1e12
     if "bias" in steps:

@@ -37,11 +37,11 @@ vds1 DS1 0 0
 vds2 DS2 0 0
 vds3 DS3 0 0
 
-xamp INP INN AP AN EN HALF VBN VDD VSS fclk_amp
+xamp INP INN AP AN HALF VBN VDD VSS fclk_amp
 xdsk AP AN DS0 DS1 DS2 DS3 IB YP YN EN VDD VSS deskew
 
 * CK1250r tree, its leaves loaded with the demux and divider clock inputs
-xtree YP YN L0P L0N L1P L1N L2P L2N L3P L3N L4P L4N L5P L5N L6P L6N L7P L7N DVP DVN EN HALF VBN VDD VSS rx_ck1250tree
+xtree YP YN L0P L0N L1P L1N L2P L2N L3P L3N L4P L4N L5P L5N L6P L6N L7P L7N DVP DVN HALF VBN VDD VSS rx_ck1250tree
 cl0p L0P VSS 12f $ clock input and wire estimate
 cl0n L0N VSS 12f $ clock input and wire estimate
 cl1p L1P VSS 12f $ clock input and wire estimate
@@ -65,6 +65,7 @@ cdvn DVN VSS 12f $ clock input and wire estimate
 let supply = @vsup[dc]
 let rise = vector(16)
 let fall = vector(16)
+let root = vector(3)
 let code = 0
 while code < 16
   alter vds0 = supply*(code - 2*floor(code/2))
@@ -86,6 +87,30 @@ while code < 16
   let code = code + 1
 end
 
+* tree root at mid code: its tail current through the edges and the delay to a leaf
+alter vds0 = 0
+alter vds1 = 0
+alter vds2 = 0
+alter vds3 = supply
+save inp inn yp yn l0p l0n @n.xtree.xroot.xtail.nsg13_lv_nmos[ids]
+tran 4p 2.8n
+let itail = @n.xtree.xroot.xtail.nsg13_lv_nmos[ids]
+meas tran tail_avg avg itail from=1.6n to=2.4n
+meas tran tail_min min itail from=1.6n to=2.4n
+* the deskew takes more than 200 ps and the tree less than 400 ps at every corner
+meas tran tir when v(inp)=v(inn) rise=1 td=1.2n
+meas tran tif when v(inp)=v(inn) fall=1 td=1.2n
+let tdrise = tir + 200p
+let tdfall = tif + 200p
+meas tran tdr when v(yp)=v(yn) rise=1 td=$&tdrise
+meas tran tdf when v(yp)=v(yn) fall=1 td=$&tdfall
+meas tran tlr when v(l0p)=v(l0n) rise=1 td=$&tdr
+meas tran tlf when v(l0p)=v(l0n) fall=1 td=$&tdf
+let root[0] = 100*(1 - tail_min/tail_avg)
+let root[1] = 0.5e12*(tlr - tdr + tlf - tdf)
+let root[2] = 0.5e12*(tlr - tir + tlf - tif)
+destroy all
+
 let delay = 0.5e12*(rise + fall)
 let step = delay[1,15] - delay[0,14]
 let range_ps = delay[15] - delay[0]
@@ -93,11 +118,17 @@ let max_step_ps = vecmax(step)
 let min_step_ps = vecmin(step)
 let delay_code0_ps = delay[0]
 let dcd_max_ps = 1e12*vecmax(abs(rise - fall))
+let root_tail_dip_pct = root[0]
+let tree_delay_ps = root[1]
+let clock_delay_ps = root[2]
 echo "range_ps = $&range_ps"
 echo "max_step_ps = $&max_step_ps"
 echo "min_step_ps = $&min_step_ps"
 echo "delay_code0_ps = $&delay_code0_ps"
 echo "dcd_max_ps = $&dcd_max_ps"
+echo "root_tail_dip_pct = $&root_tail_dip_pct"
+echo "tree_delay_ps = $&tree_delay_ps"
+echo "clock_delay_ps = $&clock_delay_ps"
 
 setplot new
 let code = vector(16)

@@ -42,9 +42,10 @@ tests/cases/ with the line's common mode taken from vdd_near and every block lef
 | tests/cases/rxoffset_split.sp | benches/rxoffset.sp | balanced line from a VDD_NEAR source |
 | tests/cases/demux_split.sp | benches/demux.sp | data line from vdd_near, and rx_amp without EN (see below) |
 
-benches/demux.sp still passes EN to rx_amp, which lost that port when its tail gating moved to the
-bias block, so ngspice refuses the deck ("Too many parameters for subcircuit type rx_amp"). The copy
-drops that one node, and it runs at the single-supply crossed corners too, where vdd_near equals vdd.
+When these runs were made, benches/demux.sp passed EN to rx_amp, which lost that port when its tail
+gating moved to the bias block, so ngspice refused the deck. The copy drops that one node, and it
+runs at the single-supply crossed corners too, where vdd_near equals vdd. main's demux bench has
+since been reworked, so the copy must be made again from it before the next run.
 benches/rxamp.sp, benches/driver.sp and benches/driver_modes.sp also hold parts of both dies on one
 {vdd} (the line's common mode, and the far pads' ESD diodes) and were not split here.
 
@@ -79,9 +80,12 @@ run.
 ## Results
 
 Every run below is a schematic run of the named deck at the named corner, one run each, made outside
-CI. The cells are main's after its merge of the resized clock buffers, predriver and trees. The
-deskew, rxoffset, cml2cmos and pad runs and both split copies of deskew and rxoffset were made just
-before that merge, which left their cells and decks unchanged. Figure names are the benches' own.
+CI. Figure names are the benches' own. Most runs are on main's cells after its merge of the resized
+clock buffers, predriver and trees (rxoffset, cml2cmos and pad just before it, on cells that it left
+unchanged). main then merged the far clock path, graded deskew units and fixes of the demux, clock
+and deskew benches. After that merge only the four deskew_split runs and the deskew runs at fast_hot
+and ss_high_cold were made again, so the other deskew rows (ff_low_hot, ss_bcs, ff_wcs, sf, fs and
+slow_cold) are on the earlier equal units, and every other row is on the earlier cells.
 
 | bench | corner | key figures | result |
 |---|---|---|---|
@@ -154,13 +158,13 @@ before that merge, which left their cells and decks unchanged. Figure names are 
 | deskew | ff_wcs | range_ps 170, max_step_ps 13.6, min_step_ps 8.57, delay_code0_ps 372 | works |
 | deskew | sf | range_ps 158, max_step_ps 13.2, min_step_ps 8.67, delay_code0_ps 462 | works |
 | deskew | fs | range_ps 157, max_step_ps 12.2, min_step_ps 8.67, delay_code0_ps 460 | works |
-| deskew | ss_high_cold | range_ps 194, max_step_ps 15.2, min_step_ps 10.1, delay_code0_ps 466 | works |
+| deskew | ss_high_cold | range_ps 204, max_step_ps 15.1, min_step_ps 11.5, delay_code0_ps 476 | works |
 | deskew | slow_cold | range_ps 209, max_step_ps 15.7, min_step_ps 11.4, delay_code0_ps 533 | works |
-| deskew | fast_hot | range_ps 121, max_step_ps 10.6, min_step_ps 5.07, delay_code0_ps 360 | works |
-| deskew_split | split_hl_slow_cold | range_ps 210, max_step_ps 15.8, min_step_ps 11.3, delay_code0_ps 533 | works |
-| deskew_split | split_lh_slow_cold | range_ps 193, max_step_ps 16.2, min_step_ps 9.14, delay_code0_ps 465 | fails: max_step_ps = 16.25 against <= 16 (row deskew_step) |
-| deskew_split | split_hl_fast_hot | range_ps 128, max_step_ps 9.18, min_step_ps 7.58, delay_code0_ps 393 | works |
-| deskew_split | split_lh_fast_hot | range_ps 119, max_step_ps 8.81, min_step_ps 5.72, delay_code0_ps 360 | fails: range_ps = 119.5 against >= 120 (row deskew_range) |
+| deskew | fast_hot | range_ps 128, max_step_ps 9.06, min_step_ps 7.79, delay_code0_ps 372 | works |
+| deskew_split | split_hl_slow_cold | range_ps 221, max_step_ps 15.2, min_step_ps 14.0, delay_code0_ps 539 | works |
+| deskew_split | split_lh_slow_cold | range_ps 203, max_step_ps 14.7, min_step_ps 11.5, delay_code0_ps 477 | works |
+| deskew_split | split_hl_fast_hot | range_ps 134, max_step_ps 9.33, min_step_ps 8.47, delay_code0_ps 402 | works |
+| deskew_split | split_lh_fast_hot | range_ps 128, max_step_ps 10.5, min_step_ps 6.72, delay_code0_ps 372 | works |
 | demux | ff_low_hot |  | not run (see below) |
 | demux | ss_bcs |  | not run (see below) |
 | demux | ff_wcs |  | not run (see below) |
@@ -193,27 +197,27 @@ before that merge, which left their cells and decks unchanged. Figure names are 
 
 Every other run works. The smallest margins against a row are demux_split's second-stage hold of
 126 ps at ss_bcs (row 100 ps), the driver's swing of 545 mVppd at ff_wcs (row 500 mVppd, bound at
-slow only) and the deskew's 121.2 ps range at the locked fast_hot corner.
+slow only) and the deskew's largest step of 15.2 ps at split_hl_slow_cold (row 16 ps).
 
 ## Failing cases
 
 | bench, corner | figure | twin or nearest locked run | what fails |
 |---|---|---|---|
-| deskew_split, split_lh_slow_cold | max_step_ps 16.25 | deskew at ss_high_cold: 15.19 | deskew_step (<= 16 ps) |
-| deskew_split, split_lh_fast_hot | range_ps 119.5 | deskew at fast_hot: 121.2 | deskew_range (>= 120 ps) |
 | bias, ss_bcs | settle_powerup_ns 33.9, settle_lane_ns 30.3 | locked slow: 30.3 ns from power-up (doc/notes/bias-wake.md) | 30 ns settling |
 
-Both deskew failures need the near die 0.12 V under the far die. The near die above the far die
-costs nothing, and the twins already sit within 1.2 ps of the rows, so these are the deskew's own
-corner spread (doc/notes/deskew-split-supply.md). The bias case is in
-doc/notes/bias-settling-crossed-passives.md. No cell was changed for any of them.
+The bias case is in doc/notes/bias-settling-crossed-passives.md, on the cells before main's last
+merge, and no cell was changed for it. On the earlier equal deskew units two split runs failed:
+split_lh_slow_cold with a largest step of 16.25 ps (row 16 ps, twin 15.19 ps) and split_lh_fast_hot
+with a range of 119.5 ps (row 120 ps, twin 121.2 ps). Both need the near die 0.12 V under the far
+die, and main's graded units cure both (doc/notes/deskew-split-supply.md).
 
 ## Runs that did not run
 
 | bench | corners | reason |
 |---|---|---|
-| benches/demux.sp | the five single-supply corners | the deck passes EN to rx_amp, which has no EN port now, and ngspice stops with "Too many parameters for subcircuit type rx_amp"; tests/cases/demux_split.sp stands in for it |
-| benches/farclk.sp | every corner | no such deck on main; the far clock bench is on an unmerged branch |
+| benches/demux.sp | the five single-supply corners | on the cells of these runs the deck passed EN to rx_amp, which has no EN port now, and ngspice stopped with "Too many parameters for subcircuit type rx_amp"; tests/cases/demux_split.sp stood in for it. main's deck now passes HALF and was not run again |
+| benches/farclk.sp | every corner | the deck came with main's last merge and was not run |
 
 benches/clktree.sp first failed on a tx_ck625tree port count at every corner, and ran at every
-corner once main's updated deck was merged. Those are the runs in the table.
+corner once main's updated deck was merged. Those are the runs in the table. main has since changed
+the clock bench again, and it was not run again.

@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CORNER ?= typ
 NGSPICE_DECK ?= benches/channel.sp
 
-.PHONY: all venv test lane lane-standin bench channel channel-check plots signoff clean
+.PHONY: all venv test lane lane-standin bench channel channel-check plots signoff clean crossed
 
 all: venv channel-check test
 
@@ -79,3 +79,7 @@ logic-synth:
 	for top in near_top far_top; do \
 	  yosys -q -l build/run/synth/$$top.log -p "read_slang $$(tr '\n' ' ' < rtl/files.f) --top $$top; synth -top $$top; check -assert; select -assert-none t:\$$_DLATCH*; stat" || exit 1; \
 	done
+
+# every block bench once at the crossed corners, outside CI: make crossed CROSSED_ARGS="--bench deskew"
+crossed: venv
+	$(PYTHON) tools/crossed.py $(CROSSED_ARGS)

@@ -2,31 +2,41 @@
 
 Spalatch moves eight 2.5 Gb/s lanes and one forwarded 1.25 GHz clock between two dies on a silicon
 interposer. Each die runs from 1.2 V (within 5 %) in IHP SG13G2 CMOS and takes a reference current of
-50 uA from the host. The near die serialises a word per lane into a 2.5 Gb/s CML line through a 4:1
-tree of reduced-latch MCML 2:1 multiplexers. The far die samples the line on the forwarded clock, after
-a 4-bit deskew, and deserialises it back to words on its own divided clock.
+50 uA from the host. The near die serialises a 16-bit host word per lane into a 2.5 Gb/s CML line
+through a 4:1 tree of reduced-latch MCML 2:1 multiplexers. The far die samples the line on the
+forwarded clock, after a 4-bit deskew, and deserialises it back to words on its own divided clock.
+Logic on each die trains the slice: it trims every receiver's offset, centres the forwarded clock in
+the eye, aligns the words, and keeps one set of codes for each of the two line rates.
 
-Every figure on this page comes from a schematic simulation with estimated wire loads, named by its
-bench and corner. No block is drawn yet, so no figure comes from an extracted layout, and no figure
-comes from the model, which is not built yet.
+Every circuit figure on this page comes from a schematic simulation with estimated wire loads, named
+by its bench and corner. No block is drawn yet, so no figure comes from an extracted layout. Figures
+marked model come from the real-number model (model/) with parameters from block runs at the named
+corner.
 
 ## Operation
 
 The bench supplies 1.25 GHz I and Q clocks (Q 200 ps after I), each through 50 ohm a leg with 50 ps
 edges, and IREF = 50 uA from a source with 1 Mohm and 1 pF in parallel. Every current-mode tail is a
-multiple of one unit device (sg13_lv_nmos, w = 4 um, l = 0.5 um) biased from VBN. The bias block sets
-VBN so that a unit carries 0.55 V over 11 kohm of rsil, so every CML swing I R stays near 0.55 V as
-rsil moves from 0.68 to 1.48 times its typical value. EN = 0 gates every tail of a block, and HALF = 1
-halves the tails and doubles the loads.
+multiple of one unit device (sg13_lv_nmos, w = 4 um, l = 0.5 um) whose gate sits on its die's VBN
+through a local rsil and cap_cmim filter. The bias block sets VBN so that a unit carries 0.55 V over
+11 kohm of rsil, so every CML swing I R stays near 0.55 V as rsil moves from 0.68 to 1.48 times its
+typical value. EN low on a die's bias block pulls VBN and IB to VSS and turns every tail of that die
+off. HALF = 1 doubles the bias block's replica load, so every unit carries half its current, and each
+cell doubles its own loads, so the swings hold in half-speed mode. Each data lane's cells hang on
+their own branch of VBN behind a lane_gate switch, which the logic opens to gate a failed lane. A
+lane switch is closed only while its die's EN is low, because closing it on a running bias line would
+dip VBN for every other lane.
 
-Rank 1 samples the ser8to4 outputs on CK625 (from the divider latch that toggles on rank 2's capturing
-edge of I), rank 2 samples on I, and the replica 2:1 cell on Q sends the forwarded clock with its edges
-in the middle of the data eye. On the far die, the first demux12 samples on both edges of the deskewed
-clock, its QE output is retimed on CK625r_a and its QO output on CK625r_b, a quarter of a 625 MHz period
-later.
+BAL opens a switch between a predriver's tail and its input pair, so the driver's legs carry equal
+current and the line shows zero differential while the tail gate stays on VBN. BAL comes per data
+lane from the logic, and the forwarded clock's predriver is never balanced.
 
-Until the training logic and the model exist, the lane runs with offset code 0, and its deskew code is
-chosen at each corner (see Lane bench).
+At start-up the host writes MODE on both dies. Each die's mode controller raises EN, holds its divider
+in reset for the count in the SETTLE register while the bias settles, and then lets the clocks run.
+The two dies run the same training schedule from the start of their own word clocks: offset
+calibration of even and then odd lanes, the deskew search on PRBS7, and word alignment on a preamble.
+Both code sets (full and half rate) are trained at start-up. Later mode changes pass through idle and
+load the stored codes, and the far die realigns its words on the preamble after every wake.
 
 ## Clocking
 
@@ -89,122 +99,395 @@ latch and cml2cmos take about 360 ps of the 400 ps between the two cells' change
 bits a whole 1.6 ns period longer than the QE bits, so each word mixes bits of two words. The latches
 keep the order and open late enough.
 
+### Far clock and data paths
+
+The forwarded clock passes fclk_amp, the deskew and two stages of rx_ck1250tree before it clocks the
+first demux12, about 700 ps at typ. Each lane's data path therefore carries rx_replica between rx_amp
+and the first demux12: a copy of the deskew held at code 8 on the same IB line, one stage of each
+tree level and a clock-buffer copy, each at a fraction of the current and a multiple of the load
+resistance. At code 8 the two paths are equal at every corner and in both modes, and the deskew trims
+only their mismatch. The deskew's CMOS outputs reach the tree root through an rppd divider to VDD, so
+the root sees CML levels.
+
+| corner | code, full rate | clock against eye centre, ps | code, half rate | clock against eye centre, ps | replica eye at the demux12 input, mV (full / half) |
+|---|---|---|---|---|---|
+| typ | 5 | -3.6 | 8 | +5.1 | 534 / 564 |
+| slow | 7 | +4.4 | 10 | +7.0 | 458 / 484 |
+| slow_cold | 7 | +5.9 | 7 | -1.2 | 519 / 539 |
+| fast | 4 | -2.4 | 6 | -3.6 | 578 / 609 |
+| fast_hot | 4 | +1.2 | 10 | +3.5 | 544 / 567 |
+
+The figures come from benches/farclk.sp (schematic), which steps the code through 0 to 15 against the
+replica path and takes the code nearest the eye centre. The deskew spans 168 ps at typ and 128 to
+222 ps over the corners, with steps of 7.8 to 15.3 ps (benches/deskew.sp, schematic).
+
 ## Blocks
 
-| block | function | tail current, typ | bench |
+| block | function | current at typ, mA | bench |
 |---|---|---|---|
-| mcml_latch | clock-under-data latch, 0.55 V swing | 0.4 mA | benches/latch_tail.sp |
-| mcml_ckbuf | local clock buffer, clock CM 0.74 V at 1.14 V | 1.2 mA | benches/latch_tail.sp |
-| mcml_mux2 | reduced-latch 2:1: master latch on D1, master-slave on D2, selector, own mcml_ckbuf | 3.3 mA | benches/mux2.sp, benches/mux2half.sp |
-| mcml_div2 | latch pair in negative feedback, QA and QB a quarter period apart, RST | | benches/div2.sp |
-| ser8to4 | static CMOS 2:1 with retiming latches, rail-to-rail pairs out | 0.15 mA | benches/ser8to4.sp |
-| cml_predrv | predriver, BAL shorts its outputs | 2.05 mA | benches/driver.sp |
-| cml_driver | 108 tail units, 50 ohm rsil a leg | 108 units | benches/driver.sp |
+| bias | VBN from IREF and an rsil replica with a cascode, IB for the deskew, EN and HALF | 0.88 | benches/bias.sp |
+| lane_gate | a lane's switch on VBN and its pull-down | | benches/bias.sp |
+| mcml_latch | clock-under-data latch, 0.55 V swing | 0.42 | benches/latch_tail.sp |
+| mcml_ckbuf | local clock buffer, 16 units, clock CM 0.79 V at slow_cold | 0.85 | benches/latch_tail.sp |
+| mcml_mux2 | reduced-latch 2:1: master latch on D1, master-slave on D2, selector, own mcml_ckbuf | 2.71 | benches/mux2.sp |
+| mcml_div2 | latch pair in negative feedback, QA and QB a quarter period apart, RST | 1.45 | benches/div2.sp |
+| ser8to4 | static CMOS 2:1 with retiming latches, rail-to-rail pairs out | 0.15 | benches/ser8to4.sp |
+| cml_predrv | predriver, BAL opens its tail switch | 1.25 | benches/driver.sp |
+| cml_driver | 50 ohm rsil a leg, 100 tail units | 5.31 | benches/driver.sp |
 | pad_esd | kit ESD diodes and the microbump, 120 fF | | benches/pad.sp |
-| rx_amp | unterminated CML gain stage with offset_dac | 1.04 mA | benches/rxamp.sp |
-| offset_dac | sign and 5 bits, LSB 2.5 mV input-referred | | benches/rxamp.sp |
-| demux12 | two master-slave latches on CK and CKB, own mcml_ckbuf | 2.8 mA | benches/demux.sp |
-| cml2cmos | MCML to rail-to-rail, self-biased | 0.26 mA | benches/cml2cmos.sp |
-| des4to8 | static CMOS 1:2 with retiming onto one edge | 0.13 mA | benches/des4to8.sp |
-| clk_rx_in | AC-coupled clock input buffer | 1.1 mA | benches/clktree.sp |
+| rx_amp | unterminated CML gain stage with offset_dac, constant load current at every code | 1.03 | benches/rxamp.sp |
+| offset_dac | sign and 5 bits, 2.5 mV LSB input-referred | | benches/rxamp.sp |
+| rx_replica | copy of the far clock path in the data path | 1.05 | benches/farclk.sp |
+| demux12 | two master-slave latches on CK and CKB, own mcml_ckbuf | 2.47 | benches/demux.sp |
+| cml2cmos | MCML to rail-to-rail, self-biased, EN | 0.26 static, 0.49 on a 1.25 GHz clock | benches/cml2cmos.sp |
+| rx_retime | two CMOS latches on CK625r_a for the QO cell's bits | 0.11 with des4to8 | benches/des4to8.sp |
+| des4to8 | static CMOS 1:2 with retiming onto one edge | | benches/des4to8.sp |
+| clk_rx_in | AC-coupled clock input buffer | 0.95 | benches/clktree.sp |
 | fclk_amp | forwarded-clock receiver | | benches/deskew.sp |
-| deskew | 15 equal switched cap_cmim units on IB-starved stages | | benches/deskew.sp |
-| bias | VBN from IREF and an rsil replica, IB for the deskew | 0.44 mA | benches/bias.sp |
-| tx_itree, rx_ck1250tree | CML clock trees to eight lanes and the divider | 3.6 mA, 3.0 mA | benches/clktree.sp |
-| tx_qbranch | copy of one I-tree leaf path for the replica cell | | benches/clktree.sp |
-| tx_ck625tree, rx_ck625tree | CMOS clock trees from the dividers to sixteen cells | | benches/clktree.sp |
+| deskew | 15 graded switched cap_cmim units on IB-starved stages, CML output level | | benches/deskew.sp |
+| tx_itree | CML I tree to eight lanes and the divider, 16-unit stages | 2.51 | benches/clktree.sp |
+| tx_qbranch | copy of one I-tree leaf path for the replica cell | 1.68 | benches/clktree.sp |
+| tx_ck625tree | CML CK625 tree from QA to sixteen rank-1 cells, word tap | 2.96 | benches/muxtree.sp |
+| rx_ck1250tree | CML CK1250r tree to eight lanes and the divider | | benches/clktree.sp |
+| rx_ck625tree | CMOS CK625r trees from the far divider to sixteen cells, word tap on tree b | | benches/clktree.sp |
 
-Tail currents are the blocks' own supply currents at typ from the named bench (the driver's as a unit count, since it was trimmed after its bench run).
+Currents are each block's own supply current at typ in the named bench (schematic). A sum of these
+figures gave an estimate of 55.6 mA (26.7 pJ/bit) for one data lane and the whole clock path before
+the replica and the final bias. The lane bench measures the whole (see Lane bench).
 
 ## Ports
 
 Differential nets are NAME_P and NAME_N. EN, HALF, BAL, RST and the codes are CMOS levels. Every
-current-mode block takes VBN from the bias block of its die, just before VDD.
+current-mode block takes VBN from its die's bias block, or from its lane's lane_gate, just before VDD.
 
 | block | ports |
 |---|---|
-| mcml_latch | D_P D_N CK_P CK_N Q_P Q_N EN HALF VBN VDD VSS |
-| mcml_ckbuf | A_P A_N Y_P Y_N EN HALF VBN VDD VSS |
-| mcml_mux2 | D1_P D1_N D2_P D2_N CK_P CK_N Y_P Y_N EN HALF VBN VDD VSS |
-| mcml_div2 | CK_P CK_N QA_P QA_N QB_P QB_N RST EN HALF VBN VDD VSS |
+| bias | IREF EN HALF VBN IB VDD VSS |
+| lane_gate | VBNI EN VBN VSS |
+| mcml_latch | D_P D_N CK_P CK_N Q_P Q_N HALF VBN VDD VSS |
+| mcml_ckbuf | A_P A_N Y_P Y_N HALF VBN VDD VSS |
+| mcml_mux2 | D1_P D1_N D2_P D2_N CK_P CK_N Y_P Y_N HALF VBN VDD VSS |
+| mcml_div2 | CK_P CK_N QA_P QA_N QB_P QB_N RST HALF VBN VDD VSS |
 | ser8to4 | D0 ... D7 CK CKB O0_P O0_N ... O3_P O3_N VDD VSS |
-| cml_predrv | A_P A_N Y_P Y_N EN HALF BAL VBN VDD VSS |
-| cml_driver | A_P A_N PAD_P PAD_N EN HALF VBN VDD VSS |
+| cml_predrv | A_P A_N Y_P Y_N HALF BAL VBN VDD VSS |
+| cml_driver | A_P A_N PAD_P PAD_N HALF VBN VDD VSS |
 | pad_esd | PAD VDD VSS |
-| rx_amp | IN_P IN_N OS0 ... OS5 Y_P Y_N EN HALF VBN VDD VSS |
+| rx_amp | IN_P IN_N OS0 ... OS5 Y_P Y_N HALF VBN VDD VSS |
 | offset_dac | OS0 ... OS5 I_P I_N VBN VDD VSS |
-| demux12 | D_P D_N CK_P CK_N QE_P QE_N QO_P QO_N EN HALF VBN VDD VSS |
-| cml2cmos | A_P A_N Y YB VDD VSS |
+| rx_replica | A_P A_N IB Y_P Y_N EN HALF VBN VDD VSS |
+| demux12 | D_P D_N CK_P CK_N QE_P QE_N QO_P QO_N HALF VBN VDD VSS |
+| cml2cmos | A_P A_N Y YB EN VDD VSS |
+| rx_retime | D2B D3B CK CKB Q2 Q3 VDD VSS |
 | des4to8 | A0 ... A3 CK CKB Q0 ... Q7 VDD VSS |
-| clk_rx_in | IN_P IN_N Y_P Y_N EN VBN VDD VSS |
-| fclk_amp | IN_P IN_N Y_P Y_N EN HALF VBN VDD VSS |
+| clk_rx_in | IN_P IN_N Y_P Y_N VBN VDD VSS |
+| fclk_amp | IN_P IN_N Y_P Y_N HALF VBN VDD VSS |
 | deskew | A_P A_N DS0 ... DS3 IB Y_P Y_N EN VDD VSS |
-| bias | IREF EN VBN IB VDD VSS |
-| tx_itree, rx_ck1250tree | CK_P CK_N L0_P L0_N ... L7_P L7_N DIV_P DIV_N EN HALF VBN VDD VSS |
-| tx_qbranch | CK_P CK_N REP_P REP_N EN HALF VBN VDD VSS |
-| tx_ck625tree | QA_P QA_N L0A_P L0A_N L0B_P L0B_N ... L7B_P L7B_N DIV_P DIV_N EN VDD VSS |
+| tx_itree, rx_ck1250tree | CK_P CK_N L0_P L0_N ... L7_P L7_N DIV_P DIV_N HALF VBN VDD VSS |
+| tx_qbranch | CK_P CK_N REP_P REP_N HALF VBN VDD VSS |
+| tx_ck625tree | CK_P CK_N L0A_P L0A_N L0B_P L0B_N ... L7B_P L7B_N DIV_P DIV_N HALF VBN VDD VSS |
 | rx_ck625tree | QA_P QA_N QB_P QB_N LA0_P LA0_N ... LA7_N LB0_P ... LB7_N DIV_P DIV_N EN VDD VSS |
 
-The architecture lists HALF on the bias block as well. In this design every block halves its own tail
-and doubles its own load, so the bias block takes no HALF.
+The plan gave every current-mode cell its own EN and HALF tail gating (about ten devices a cell).
+Here the bias block gates and halves every tail of its die, and one switch a lane gates a lane, which
+took about 540 MOS devices out of the lane bench.
+
+## Logic
+
+rtl/ holds the synthesisable SystemVerilog of the slice's two dies, near_top and far_top, with the
+analog ports of slice_analog. Every lane's words are 16 bits, bit 0 sent first. The near die runs on
+the host word clock (156.25 MHz), which is also its host bus clock, and crosses into ck312 in the
+serialiser FIFO. The far die's registers and mode control run on its own host bus clock, and its lane
+logic runs on fck312 with a word enable every other cycle. The far lane logic keeps its state while
+fck312 is stopped, and its asynchronous reset is released at power-up before that clock first runs.
+
+| port | near_top | far_top |
+|---|---|---|
+| clock and reset | host_clk (156.25 MHz host word clock, also its bus clock), host_rst_n | bus_clk (far host bus clock), bus_rst_n |
+| host bus | bus_write, bus_address[5:0], bus_write_data[15:0], bus_read_data[15:0] | the same |
+| words | tx_data[8][16] in, tx_ready out | rx_data[8][16] out, rx_valid[7:0] out |
+| analog, controls | near_en, near_half, near_lane_en[7:0], bal[7:0], near_div_rst | far_en, far_half, far_lane_en[7:0], far_div_rst, offset_code[8][6], deskew_code[3:0], dac_coarse |
+| analog, clocks and data | tx_word[8][8] out, ck312 in | fck312 in, rx_word[8][8] in, fclk_running in |
+
+### Modes
+
+The host writes MODE on both dies at once. mode_ctrl on each die takes every change through idle:
+EN low for four bus cycles, HALF changed a cycle ahead of EN, EN high, and the divider reset held for
+the count in SETTLE (5 far bus cycles and 6 near cycles after reset, the 30 ns that the bias may take).
+The host sets SETTLE past the dies' real bias settling, the near die's a cycle past the far die's, so
+the far divider is free before the forwarded clock starts. A set that has not been trained is trained as soon as the clock runs. A trained set is
+loaded from the far die's registers and the near die sends only the wake preamble. The host starts
+with full, idle, half, idle and full, which trains both sets, and reads the far die's failed lanes to
+clear those lanes in the near die's LANE_ENABLE.
+
+A lane switch only opens while its die runs. The far die gates a lane as soon as it fails in a
+training and keeps it gated until EN falls, and every lane of a set comes up with EN. A lane switch
+that closed on the running bias would dip it for every other lane.
+
+### Training schedule
+
+Both dies run the same schedule from the start of their own word clock. Each phase opens and closes
+with a 16-word guard in which the far die takes no samples, so the far die may lag by up to 16 words.
+
+| phase | words | near die sends | far die does |
+|---|---|---|---|
+| offset, even lanes | 436 | BAL on even lanes, PRBS15 on odd lanes | offset_cal on even lanes |
+| offset, odd lanes | 436 | BAL on odd lanes, PRBS15 on even lanes | offset_cal on odd lanes |
+| deskew | 3240 | PRBS7 on every lane | deskew_search over the lanes that calibrated |
+| preamble | 48 | the preamble word 0x06B7 | word alignment, lanes not aligned at the end fail |
+| data | | host words (or PRBS15, CONFIG bit 0) | words out with rx_valid |
+
+A wake skips to an 8-word preamble. The forwarded clock has no BAL, so the far divider keeps running
+through calibration.
+
+offset_cal votes over 512 bits a step. It measures both ends of the range first, which gives the
+direction of the trim and fails the lane if the votes do not cross half, then bisects in six steps
+and checks the crossing code and its two neighbours, keeping the vote nearest half.
+
+deskew_search sets the coarse DAC range to a threshold of 2 coarse codes above and below the lane's
+own trim and records for every lane which of the 16 codes pass 8 PRBS7 words without error. A lane
+with no passing code, or whose window misses the codes that most lanes pass, fails at the first
+threshold. The threshold then moves outwards in steps of 3 coarse codes until the windows shared by
+the remaining lanes hold at most 5 codes, or one becomes empty, and the code is the mean of the
+centres of the last two shared windows. When a step leaves no shared window, or would pass the DAC's
+range, the threshold goes back and moves by single codes.
+
+rx_gearbox compares all 16 offsets of a 32-bit window with the preamble at every word and takes a
+slip after two matches at one offset in a row. Its realign flag is set by EN low, without a clock,
+and only a found preamble clears it.
+
+### Registers
+
+Both dies have the same map. A write with a reserved value, to a read-only address, or to MODE,
+LANE_ENABLE, CONFIG or SETTLE while a change of mode or a training is under way is refused and sets
+the refused flag. So is a LANE_ENABLE write that turns a lane on while the die's EN is high, because
+its lane switch would close on the running bias.
+
+| address | name | contents |
+|---|---|---|
+| 0x00 | MODE | 0 idle, 1 full rate, 2 half rate (3 reserved) |
+| 0x01 | LANE_ENABLE | lane tails on, one bit a lane |
+| 0x02 | CONFIG | bit 0: PRBS15 as data (near), PRBS15 error count (far) |
+| 0x03 | STATUS | bit 0 busy, 1 and 2 full and half set trained, 3 refused, 4 clock (ck312 near, forwarded clock far), 6:5 mode, 7 steady, 8 FIFO underflow (near) |
+| 0x04 | CLEAR | bit 0 clears the refused flag |
+| 0x05, 0x06 | FAIL_FULL, FAIL_HALF | failed lanes of each set |
+| 0x07 | ALIGNED | lanes aligned now |
+| 0x08 | DESKEW | bits 3:0 full-rate code, 7:4 half-rate code |
+| 0x09 | TRAININGS | trainings run since reset |
+| 0x0A, 0x0B | REASON_FULL, REASON_HALF | two bits a lane: 1 offset, 2 deskew, 3 alignment |
+| 0x0C, 0x0D | SLIP_LOW, SLIP_HIGH | word slip of lanes 0 to 3 and 4 to 7, four bits each |
+| 0x0E | SETTLE | bus cycles that the divider reset is held after EN rises (1 to 63) |
+| 0x10 to 0x17 | OFFSET | bits 5:0 full-rate code, 13:8 half-rate code (sign bit 5) |
+| 0x18 to 0x1F | ERRORS | words with a PRBS15 error in data |
+
+### Logic bench
+
+`make logic` runs the logic bench (tb/run.py) in Icarus on the model and its typical parameter file,
+and the reset test. `--simulator verilator` builds the same bench in Verilator, and `--standin` swaps
+the model for the testbench's stand-in (Icarus only). `make logic-lint` runs Verilator's lint (-Wall) on both tops, and `make logic-synth`
+synthesises both with Yosys (read_slang) and fails on any latch.
+
+The bench's cases each print PASS or MISS, and a miss stays in the list. The run named below is
+`python -m tb.run` in Icarus on the model with model/params/typ.txt.
+
+| case | what it checks | result |
+|---|---|---|
+| cold_training | both code sets of all eight lanes with both neighbours switching | PASS |
+| calibration_clock | the far word clock keeps running while the data lanes are balanced | PASS |
+| register_refusal | reserved values and writes during training are refused and flagged | PASS |
+| idle_wake | three wakes with codes kept, no retraining and no word error | PASS |
+| half_speed | half-speed entry and exit with both code sets from start-up | PASS |
+| neighbours_stop_start | neighbours stop and start their data, then are gated, with no error | PASS |
+| random_mode_switches | twenty mode switches from a fixed seed | PASS |
+| realign_random_phase | eight wakes with a new far divider phase each | PASS |
+| word_order_every_slip | word order from each of the 16 initial slips | PASS |
+| lane_switch_interlock | no lane switch closes while EN is high | PASS |
+| failed_lane | a lane whose eye the model closes fails and is gated, the other seven carry data | PASS |
+| offset_unreachable | a lane beyond the DAC's reach fails calibration, the others train | MISS |
+| clock_held_off | the clock held off at start-up | PASS |
+| eye_shift_plus60, eye_shift_minus60 | the eye centre displaced by 60 ps each way ends within one step of it | MISS, PASS |
+| far_delay_20ns, 45ns, 70ns | far-die start delays | PASS |
+
+In this run (commit 0826f08, with the committed parameter file) the case
+offset_unreachable failed lanes 0, 2 and 6 where only lane 0 is beyond the DAC's reach, and
+eye_shift_plus60 ended at code 9 with the centre at code 3. On the model's flat-topped pad eye the
+windows of the two-threshold search stay wider than the deskew range. The reset test counts zero
+unknown outputs after reset. Both misses are listed in signoff/pending.
+
+## Model
+
+The model runs one tick a UI (400 ps, or 800 ps while near_half is 1). At each tick the near die
+puts one symbol a lane on the line: +1 or -1 for the bit of the word captured at the last rising
+ck312 (bit 0 first), 0 while the lane is balanced, gated or its die's bias has not settled. A stopped
+divider leaves the last bit on the line, and the forwarded clock is parked at +1.
+
+The far die decides each lane's bit two ticks later. The pad voltage of bit n is
+
+v = sum over k of (h_k + dt h'_k) b(n+1-k) + (a_k + dt a'_k) l(n+1-k) + (c_k + dt c'_k) r(n+1-k)
+
+where h, a and c are the victim's and the two neighbours' pulse responses sampled at the sampling
+instant (cursor k = 0 is the precursor), h' and so on their slopes, dt a Gaussian jitter draw, and
+l and r the symbols of lanes i-1 and i+1 (the clock pair for lanes 0 and 7, with pulse_clock). The
+sampling instant against the eye centre at the pad is
+
+far_clock_ps + deskew_ps[code] - deskew_ps[8] - far_data_ps + tx_clock_offset_ps, wrapped into one UI.
+
+The sampler decides on rx_gain (v + offset + trim + noise), and a value within latch_sens_mv of zero
+at the sampler gives a random bit. The lane's offset is drawn once from offset_sigma_mv at start.
+
+| item | convention |
+|---|---|
+| pulse files | sample spu is the main cursor's centre, sample 0 one UI before it; one symbol is the driver's full differential level (half its peak-to-peak swing) |
+| trim | added to the input: +dac_mv[code] for sign bit 0, -dac_mv[code] for sign bit 1, so a higher signed code gives more ones; dac_coarse multiplies it by 4 |
+| half rate | the _half pulses and far tables; the clock pair's half-rate pulse is made from pulse_clock as two 400 ps pulses at half swing |
+| ck312 | rises when the word is captured; tx_word set by the logic after that edge goes out in the next word |
+| rx_word | updated at the rising fck312 itself, before the edge, so a flip-flop on that edge takes the new word |
+| far divider | starts div_start_ns (plus +far_delay_ns) after its bias has settled, the forwarded clock runs and far_div_rst is low, at a random word phase (0 to 7 UI) drawn at every start |
+| bias | settles bias_settle_ns after EN rises and drops with EN |
+| close_eye | +close_eye=LANE scales that lane's own pulse by 0.01 |
+
+The model's plusargs:
+
+| plusarg | meaning |
+|---|---|
+| +params=FILE | parameter file, required |
+| +seed=N | seed of offsets, jitter, noise, divider phases and undecided bits (default 1) |
+| +close_eye=LANE | closes one lane's eye |
+| +far_delay_ns=X | extra far divider start delay |
+| +pad_dump=FILE, +pad_lane=N | writes lane N's pad waveform, 32 samples a UI, as "time_s volts" lines |
+
+### Model bench
+
+model/run.py is the `model` command bench. At its corner it runs the block runs of model/extract.py
+on $SIGNOFF_HEADER and $SIGNOFF_NETLIST, which write the parameter file, and then two testbenches in
+Verilator. model/tb_eye.sv sends the lane bench's pattern (PRBS7 on lane 3, PRBS15 on lanes 2 and 4)
+and writes lane 3's pad waveform to eye/model_eye.txt, 32 samples a UI over three PRBS7 periods, for
+the lane bench's comparison (model.run.model_eye returns the same waveform). model/tb_train.sv trains
+both code sets from cold with the logic of both dies, wakes at full rate, switches to half rate and
+back, and checks every word after each wake. A missing or garbled parameter file, a failed build, a
+failed run or any miss in training stops the bench with a non-zero exit.
+
+| figure | meaning |
+|---|---|
+| model_eye_height_mv, model_eye_width_ui | lane 3's pad eye, measured as the lane bench measures the transistor eye |
+| bathtub_opening_ui | width of the bathtub at 1e-12 |
+| jitter_rms_ps, noise_rms_mv, margin_loss_mv | the stated jitter and noise of the bathtub, and the residual offset (half the largest DAC step) plus the latch sensitivity referred to the pad, taken off every sample |
+| sampling_phase_ui | the trained clock against the pad eye centre |
+| early_margin_ui, late_margin_ui | how far the trained clock can move each way before 1e-12 |
+| margin_ui | twice the smaller of the two |
+| wake_full_word_clocks, wake_back_word_clocks | host word clocks (6.4 ns) from the mode write to the first word of an error-free run on every trained lane, at full rate |
+| wake_half_word_clocks | the same at half rate, in half-rate word clocks (12.8 ns) |
+| wake_word_clocks | the worst of the three |
+| deskew_code, deskew_code_half, offset_code_N, offset_code_half_N | the codes found, signed |
+| offset_before_trim_mv_N | the model's drawn input offset of lane N |
+| train_cpu_s | CPU time of the training run, without its build |
+
+The bathtub takes every bit of lane 3's pad waveform at each phase, shifted by Gaussian jitter, and
+adds the Q function of its margin over the noise, averaged over the bits. It is an estimate: it
+holds only the stated jitter and noise and one PRBS7 pattern.
+
+At typ under `signoff sim signoff/spalatch.toml model --corner typ` (schematic block runs, model) the
+bench gave a pad eye of 526 mV and 0.95 UI, a bathtub opening of 0.83 UI at 1e-12 with 3 ps rms
+jitter (stated, not simulated) and 0.33 mV rms noise (from .noise), a margin of 0.73 UI at the
+trained code, and a wake of 28 word clocks.
+
+![bathtub at typ](plots/model_bathtub.png)
+
+![training at typ](plots/model_training.png)
+
+### Budget
+
+model/budget.py sums the same parameters as worst-case terms at 1e-12. At typ, on
+model/params/typ.txt:
+
+| term | full rate | half rate |
+|---|---|---|
+| main cursor at the pad, mV | 288.5 | 146.8 |
+| ISI, mV | 4.9 | 3.2 |
+| crosstalk, both neighbours, mV | 7.1 | 1.1 |
+| residual offset after trim, mV | 1.3 | 1.3 |
+| sampler sensitivity referred to the pad, mV | 31.2 | 31.2 |
+| noise at 1e-12, mV | 2.3 | 2.3 |
+| jitter at 1e-12, UI | 0.053 | 0.026 |
+| eye height left, mV | 483 | 216 |
+| eye width left, UI | 0.83 | 0.89 |
+
+The sampler sensitivity is taken at the replica's output, where its CMOS deskew copy needs about
+72 mV to switch at typ (31 mV referred to the pad).
 
 ## Lane bench
 
-`benches/lane.sp` holds one data lane and both dies' clock paths on transistors: both bias blocks,
-the clock inputs, the I, Q-branch, CK625, CK1250r and CK625r trees loaded by the clock inputs of seven
-more lanes (their input devices and estimated wire), the replica clock lane, the channel with both
-aggressor pairs switching PRBS15 from CML-like sources (50 ohm legs, 40 ps edges), the far die's full
-data lane and clock path, and no behavioural stand-in. Eight kit flip-flops (sg13g2_dfrbp_1) launch
-the words on the near die's own 312.5 MHz clock, and kit inverters load des4to8's outputs.
+benches/lane.sp holds one data lane and both dies' clock paths on transistors: both bias blocks, the
+data lane's lane_gate on each die, the clock inputs, the I, Q-branch, CK625, CK1250r and CK625r trees
+loaded by the clock inputs of seven more lanes (their input pair, tail units and gate filter), the
+replica clock lane, the channel with both aggressor pairs switching PRBS15 from CML-like sources
+(50 ohm legs, raised-cosine edges), the far die's full data lane with its rx_replica and rx_retime,
+and no behavioural stand-in. Eight kit flip-flops (sg13g2_dfrbp_1) launch the words on the near die's
+312.5 MHz word clock, and kit inverters load des4to8's outputs and the far word clock with the pins of
+the eight word-register flip-flops.
 
-`lane/run.py` runs it at the corner of the sign-off run. The deck starts from zero with the supplies
-ramped in 1 ns, because the operating point of the whole lane does not converge. RST holds both
-dividers until 24.7 ns, and 33 words (264 bits) are compared from 40 ns, searching the PRBS7 alignment
-and the eight bit orders that the far die's three 1:2 stages can start in. The eye is measured at the
-RX pad against the sent bits, and the energy counts the four supplies of the data lane and the clock
-path (bias blocks included) over the compared window.
+lane/run.py runs it at the corner of the sign-off run. The deck starts from its operating point,
+found by ngspice's transient operating point with the clocks parked at their common mode and both
+dividers held in reset, so the bias blocks are settled at t = 0. RST is released at 3.1 ns, the word
+clock first rises at 8.8 ns, and 32 words (256 bits) are compared from the first full word, searching
+the PRBS7 alignment and the eight bit orders that the far die's three 1:2 stages can start in. The
+eye is measured at the RX pad against the sent bits, and the energy counts the four supplies of the
+data lane and the clock path (bias blocks included) over the compared window. The deck runs with
+ngspice's default tolerances and KLU.
 
-Before the lane, `benches/rxtiming.sp` sweeps the deskew code at the same corner: the far die's clock
-and data paths with the channel, fed by driver-like bench sources with the clock in the data eye
-centre, step through codes 0 to 15, and the code whose clock edge at the first demux12 lies nearest
-the eye centre of its input is used in the lane. The offset code is 0. Both are stand-ins for the
-codes that the training logic will find on the model, which is not built yet.
+| figure (`make lane`, schematic) | typ | slow | slow_cold | fast | fast_hot |
+|---|---|---|---|---|---|
+| PRBS7 errors (bits compared) | 0 (256) | 0 (256) | 0 (256) | 0 (256) | 34 (256) |
+| eye height at the RX pad, mV | 538 | 545 | 525 | 519 | |
+| eye width at the RX pad, UI | 0.97 | 0.885 | 0.975 | 0.975 | |
+| energy, pJ/bit | 27.7 | 18.5 | 27.4 | 40.8 | 27.8 |
+| deskew code | 4 | 5 | 5 | 3 | 2 |
+| clock against the eye centre at the first demux12, ps | -0.6 | -7.8 | -15.4 | 0.0 | |
+| forwarded clock against the data eye centre at the TX pad, ps | +1.2 | +0.2 | -2.1 | +0.2 | +1.6 |
+| CPU s a simulated bit | 2.73 | 2.69 | 2.72 | 3.05 | 2.80 |
 
-| figure (lane bench, schematic, sign-off run) | typ | slow | fast | fast_hot |
-|---|---|---|---|---|
-| PRBS7 errors (bits compared) | 0 (264) | 0 (264) | 0 (264) | 0 (264) |
-| eye height at the RX pad, mV | 556 | 476 | 556 | 568 |
-| eye width at the RX pad, UI | 0.98 | 0.92 | 0.99 | 0.98 |
-| TX data lane power, mW | 20.9 | 13.2 | 31.4 | 20.2 |
-| TX clock path power, mW | 28.2 | 18.2 | 41.7 | 27.6 |
-| RX data lane power, mW | 12.8 | 8.2 | 19.3 | 12.7 |
-| RX clock path power, mW | 12.6 | 8.8 | 17.4 | 13.1 |
-| energy, pJ/bit | 29.8 | 19.4 | 43.9 | 29.5 |
-| forwarded clock against the data eye centre at the TX pad, ps | -2.8 | -2.5 | -2.5 | -1.6 |
-| deskew code from the sweep | 15 | 5 | 0 | 0 |
-| clock against the eye centre at the first demux12, ps | -82 | -7 | +33 | +93 |
-
-At slow_cold the run stops on its word clock check: the near bias settles from the cold start only
-after about 55 ns, and the word clock starts 27 ns late. Note that the far clock path is longer than
-the plan's one UI (doc/notes/deskew-fixed-delay.md), so the best code at typ is the last one and the
-clock still sits 82 ps before the eye centre. The eye figures are on the schematic 2:1 cell; the
-specification binds them with the extracted cell, which is not drawn yet.
+These runs were made on the lane's branch before the last bias and divider changes, with the deskew
+code from the sweep deck benches/rxtiming.sp and offset code 0. At fast_hot the near divider's first
+cycles after reset gave CK625 edges 1.10, 1.56, 1.58 and 1.60 ns apart, the word clock started 0.57 ns
+early, and 64 bits at the TX pad came out of order (doc/notes/lane-fast_hot-word-clock.md). The eye
+figures are on the schematic 2:1 cell; the specification binds them with the extracted cell, which is
+not drawn yet.
 
 ![RX pad eye at slow](plots/rx_eye_slow.png)
 
+## Idle
+
+`python -m lane.run --idle` runs the lane deck for 4 ns with EN low on both dies and the input clocks
+running. At fast_hot it drew 0.343 mW in all (schematic): 0.109 mW near data lane, 0.117 mW near
+clock path, 0.062 mW far data lane and 0.054 mW far clock path.
+
 ## Block bench figures
 
-| figure | bench | typ | slow | slow_cold | fast |
-|---|---|---|---|---|---|
-| latch tail current at the clock crossing, share of settled | benches/latch_tail.sp | 0.947 | | 0.913 | |
-| latch tail top at the clock crossing, V | benches/latch_tail.sp | 0.282 | | 0.154 | |
-| rank 1 to rank 2 setup / hold at rank 2's clock pins, ps | benches/muxtree.sp | 155 / 641 | 711 / 85 | | 331 / 466 |
-| second-stage demux12 setup / hold, worst cell, ps | benches/demux.sp | 450 / 323 | 624 / 128 | | 327 / 458 |
-| clock tree skew, worst tree, ps | benches/clktree.sp | 1.4 | 2.0 | | 1.0 |
-| clock tree 20-80 % slew at the farthest load, worst tree, ps | benches/clktree.sp | 128 | 169 | | 95 |
+| figure | bench | typ | slow | slow_cold | fast | fast_hot |
+|---|---|---|---|---|---|---|
+| bias settling after EN, near die full / half, ns | benches/bias.sp | 14.0 / 17.5 | 17.1 / 26.4 | 14.8 / 14.9 | 12.5 / 13.7 | 28.1 / 26.9 |
+| bias settling after EN, far die full / half, ns | benches/bias.sp | 13.9 / 15.6 | 17.8 / 23.5 | 13.5 / 13.6 | 11.3 / 12.4 | 26.6 / 23.4 |
+| rank 1 to rank 2 setup / hold at rank 2's latches, ps | benches/muxtree.sp | 483 / 310 | 376 / 411 | 494 / 296 | 564 / 233 | 463 / 326 |
+| ser8to4 to rank 1 setup / hold, ps | benches/ser8to4.sp | 1077 / 506 | 858 / 716 | 871 / 699 | 1221 / 371 | 1204 / 387 |
+| second-stage demux12 setup / hold, worst cell, ps | benches/demux.sp | 448 / 322 | 617 / 126 | 568 / 194 | 329 / 457 | 374 / 393 |
+| des4to8 setup / hold, worst flip-flop, ps | benches/des4to8.sp | 300 / 217 | 260 / 221 | 346 / 145 | 327 / 271 | 273 / 266 |
+| driver swing at the pad, mVppd | benches/driver.sp | | 580 | | | |
+| VBN dip at BAL release, mV | benches/driver.sp | 0.35 to 0.63 over the corners | | | | |
+| offset trim range each way, mV | benches/rxoffset.sp | 77.4 | 77.5 | 74.8 | 81.4 | 84.3 |
+| latch tail current at the clock crossing, share of settled | benches/latch_tail.sp | 0.945 | 0.955 | 0.915 | 0.943 | 0.960 |
+| clock tree skew / slew, worst tree, ps | benches/clktree.sp | 1.4 / 198 | 2.0 / 271 | 1.7 / 189 | 1.0 / 148 | |
 
-All are schematic runs of the named bench. At slow the rank-2 hold measured at its clock pins leaves
-only about 25 ps at its latches, which is open (signoff/pending, rank_timing_slow).
+All are schematic runs of the named bench. The offset bench's 30 fixed-seed mismatch samples at typ
+left at most 1.98 mV after trim, from at most 6.2 mV before. At fast_hot the clock tree bench stops:
+both dividers stop dividing when clocked from the trees' taps (doc/notes/clktree-divider-fast-hot.md).
+
+## Corners
+
+The five corners of the sign-off run are locked (signoff/spalatch.limits.toml): typ (tt, 1.20 V,
+27 C), slow (ss, 1.14 V, 125 C, wcs passives), slow_cold (ss, 1.14 V, -40 C, wcs), fast (ff, 1.26 V,
+-40 C, bcs) and fast_hot (ff, 1.26 V, 125 C, bcs), with the reference current at 0.9, 1.0 and 1.1
+times 50 uA as the passives go. doc/crossed_corners.md records each block bench run once at corners
+that the specification's ranges allow but the locked set leaves out (ff at 1.14 V and 125 C, passives
+crossed against the transistors, sf, fs, and the two dies' supplies at opposite ends), outside CI.
 
 ## Channel
 

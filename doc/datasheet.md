@@ -394,6 +394,11 @@ trained code, and a wake of 28 word clocks.
 
 ![training at typ](plots/model_training.png)
 
+Both plots come from `make model CORNER=typ` and `make model-plots` (block runs at typ and the model
+with the logic, commit a62c181 of the model's branch). The training plot shows the offset codes (the
+coarse thresholds of the deskew search among them) and the deskew code while both code sets are
+trained, then the wake and the mode switches.
+
 ### Budget
 
 model/budget.py sums the same parameters as worst-case terms at 1e-12. At typ, on

@@ -2,68 +2,84 @@
 
 Spalatch is a die-to-die data slice for chiplets on a silicon interposer. A slice carries eight data
 lanes at 2.5 Gb/s and one forwarded 1.25 GHz half-rate clock over 4 mm of redistribution-layer wiring,
-in IHP SG13G2 1.2 V CMOS (sg13_lv MOS, rsil loads, cap_cmim). The transmitter is built around the
-reduced-latch MCML 2:1 multiplexer, in which one input is retimed by a single master latch and the
-other by a master-slave pair, so that the 4:1 tree fits its clock-under-data stacks into 1.2 V.
+in IHP SG13G2 1.2 V CMOS (sg13_lv MOS, rsil loads, cap_cmim), with a 1.25 Gb/s half-speed mode and an
+idle state. The transmitter is built around the reduced-latch MCML 2:1 multiplexer, in which one input
+is retimed by a single master latch and the other by a master-slave pair, so that the 4:1 tree fits
+its clock-under-data stacks into 1.2 V. Logic on each die (SystemVerilog) trains the slice on a
+real-number model of its analog parts, and the transistor lane runs on what it found.
 
 ```
 near die
-  word 8b @312.5M (kit flip-flops) -> ser8to4 (CMOS) -4 x 625M-> mux2 x2 (rank 1, CK625)
-      -2 x 1.25G-> mux2 (rank 2, I) -2.5G-> cml_predrv -> cml_driver -> pad_esd -> channel
-  I 1.25G -> clk_rx_in -> tx_itree (CML, 8 lanes) ; I -> mcml_div2 -> tx_ck625tree (CMOS) -> /2 -> 312.5M
+  host word 16b @156.25M -> tx_gearbox (RTL) -8b @312.5M-> ser8to4 (CMOS) -4 x 625M-> mux2 x2 (rank 1, CK625)
+      -2 x 1.25G-> mux2 (rank 2, I) -2.5G-> cml_predrv (BAL) -> cml_driver -> pad_esd -> channel
+  I 1.25G -> clk_rx_in -> tx_itree (CML, 8 lanes) ; I -> mcml_div2 QA -> tx_ck625tree (CML, 16 cells)
+      -> cml2cmos -> /2 -> 312.5M word clock
   Q 1.25G -> clk_rx_in -> tx_qbranch -> mux2 replica (D1=1, D2=0) -> cml_predrv -> cml_driver -> pad_esd
 interposer (channel/channel.spice)
   victim, aggressor pair on each side, clock pair between VSS shields, 4 mm
 far die
-  pad_esd -> rx_amp (offset_dac) -> demux12 (CK1250r) -> QE, QO
-  QE -> demux12 (CK625r_a) ; QO -> demux12 (CK625r_b) -> cml2cmos x4 -> des4to8 -> word 8b @312.5M
-  pad_esd -> fclk_amp -> deskew (4b) -> rx_ck1250tree (CML, 8 lanes) -> mcml_div2 -> rx_ck625tree (CMOS)
-  bias on each die: IREF -> VBN (every tail), IB (deskew)
+  pad_esd -> rx_amp (offset_dac) -> rx_replica (copy of the far clock path) -> demux12 (CK1250r) -> QE, QO
+  QE -> demux12 (CK625r_a) ; QO -> demux12 (CK625r_b) -> cml2cmos x4 -> rx_retime (QO bits onto CK625r_a)
+      -> des4to8 -> rx_gearbox (RTL) -> word 16b
+  pad_esd -> fclk_amp -> deskew (4b, CML out) -> rx_ck1250tree (CML, 8 lanes) -> mcml_div2 -> rx_ck625tree (CMOS)
+  bias on each die: IREF -> VBN (every tail, EN and HALF) and IB (deskew, replicas); lane_gate a data lane
 ```
 
 ## Results
 
-All figures come from schematic simulation with estimated wire loads, in the sign-off run of
-`signoff/spalatch.toml` on this revision (no block is drawn yet, and the model is not built). The
-lane bench prints its figures at each corner; "met" means the locked limit holds.
+Figures are schematic simulations with estimated wire loads, or model runs with parameters from block
+runs at the same corner; no block is drawn yet, so none comes from an extracted layout. Each names the
+run that made it. The sign-off run of `signoff/spalatch.toml` in CI holds every row at every corner;
+what it does not meet is listed in `signoff/pending`.
 
-| row | limit | typ | slow | slow_cold | fast | fast_hot | status |
+| row | limit | typ | slow | slow_cold | fast | fast_hot | source and run |
 |---|---|---|---|---|---|---|---|
-| PRBS7 errors, lane, both aggressors switching | 0 | 0 of 264 | 0 of 264 | no value | 0 of 264 | 0 of 264 | met at typ; open at slow_cold |
-| eye height at the RX pad | >= 250 mV at slow | 556 | 476 | | 556 | 568 | met on the schematic |
-| eye width at the RX pad | >= 0.6 UI at slow | 0.98 | 0.92 | | 0.99 | 0.98 | met on the schematic |
-| energy, one data lane and the whole clock path | <= 30 pJ/bit at typ | 29.8 | 19.4 | | 43.9 | 29.5 | met |
-| driver swing at the driver pad (`driver`) | >= 500 mVppd at slow | | 611 | | | | met |
-| 2:1 cell at half tail, 1.25 Gb/s (`mux2half`) | 0 errors, >= 127 bits | 0 of 155 | 0 of 156 | 0 of 155 | 0 of 155 | 0 of 156 | met |
-| deskew range, code 0 to 15 (`deskew`) | >= 120 ps | 161 | 192 | 212 | 130 | 121 | met |
-| largest deskew step | <= 16 ps | 12.4 | 15.0 | 15.9 | 9.5 | 8.8 | met |
-| smallest deskew step | >= 1 ps | 8.7 | 9.8 | 11.7 | 7.4 | 7.0 | met |
-| forwarded clock against the data eye centre, TX pad | | -2.8 ps | -2.5 ps | | -2.5 ps | -1.6 ps | |
-| clock against the eye centre at the first demux12 | | -82 ps | -7 ps | | +33 ps | +93 ps | |
-| deskew code chosen by the sweep | | 15 | 5 | 8 | 0 | 0 | |
+| PRBS7 errors through the channel, both aggressors switching (bits compared) | 0 | 0 (256) | 0 (256) | 0 (256) | 0 (256) | 34 (256) | schematic, `make lane CORNER=...` on the lane branch (commit 525eae6) |
+| eye height at the RX pad, mV | >= 250 at slow | 538 | 545 | 525 | 519 | | the same runs |
+| eye width at the RX pad, UI | >= 0.6 at slow | 0.97 | 0.885 | 0.975 | 0.975 | | the same runs |
+| energy, one data lane and the whole clock path, pJ/bit | <= 30 at typ | 27.7 | 18.5 | 27.4 | 40.8 | 27.8 | the same runs |
+| model against transistors, eye height and width | within 20 % | | | | | | not compared yet |
+| driver swing at the driver pad, mVppd | >= 500 at slow | | 580 | | | | schematic, benches/driver.sp |
+| offset after trim, 30 mismatch samples, mV | <= 10 | 1.98 | | | | | schematic, `signoff sim ... rxoffset --samples 30` |
+| offset before trim, 30 samples, mV (stretch) | <= 40 | 6.2 | | | | | the same run |
+| offset trim range each way, mV | >= 40 | 77.4 | 77.5 | 74.8 | 81.4 | 84.3 | schematic, benches/rxoffset.sp |
+| deskew range, ps | >= 120 | 168.4 | 200.4 | 221.6 | 137.2 | 128.1 | schematic, benches/deskew.sp |
+| largest / smallest deskew step, ps | <= 16 / >= 1 | 13.8 / 8.8 | 14.5 / 11.8 | 15.3 / 14.2 | 9.8 / 8.2 | 9.1 / 7.8 | the same runs |
+| idle power, EN low, clocks running, mW | <= 1.5 at fast_hot | | | | | 0.343 | schematic, `python -m lane.run --idle` |
+| 2:1 cell at half tail, 1.25 Gb/s, errors (bits) | 0 | 0 (156) | 0 (156) | 0 (156) | 0 (155) | 0 (156) | schematic, benches/mux2half.sp |
+| wake from idle to error-free words, word clocks | <= 32 | 28 | | | | | model, `signoff sim ... model --corner typ` on commit 0826f08 |
+| timing margin at 1e-12, UI (stretch) | >= 0.3 | 0.73 | | | | | the same run; 3 ps rms jitter stated, 0.33 mV noise |
+| logic bench failures (cases) | 0 (>= 7) | 2 (18) | | | | | model, `python -m tb.run` in Icarus on commit 0826f08 |
+| outputs unknown after reset | 0 | 0 | | | | | the same run, Icarus reset test |
+| routed logic: violations, setup and hold slack | | | | | | | the flow is not built yet |
 
-At slow_cold the near bias settles from the cold start of the run only after about 55 ns, so the
-near word clock starts 27 ns later than the word sources expect, and the lane bench stops on its own
-word clock check rather than compare misaligned words. Offset trim, idle power, wake, the model's
-agreement, the logic and its flow are not built yet. Every open row, with its reason, is in
-`signoff/pending`.
+The project's own rows, held at every corner in the same sign-off run:
 
-The lane bench costs about 45 CPU minutes at typ (2,680 s in the sign-off run; about 2,600 PSP
-devices and 25,000 time points in a run of `make lane`), far over the 10 minutes planned, and the
-deskew sweep before it adds about 5 minutes. A whole sign-off run takes about 50 minutes on 8 cores, because the five corners of the
-lane run side by side.
+| row | limit | typ | slow | slow_cold | fast | fast_hot | run |
+|---|---|---|---|---|---|---|---|
+| setup / hold at rank 2's latches, ps | >= 100 | 483 / 310 | 376 / 411 | 494 / 296 | 564 / 233 | 463 / 326 | schematic, benches/muxtree.sp |
+| setup / hold at rank 1's latches, ps | >= 100 | 1077 / 506 | 858 / 716 | 871 / 699 | 1221 / 371 | 1204 / 387 | schematic, benches/ser8to4.sp |
+| setup / hold at the second-stage demux12, ps | >= 100 | 448 / 322 | 617 / 126 | 568 / 194 | 329 / 457 | 374 / 393 | schematic, benches/demux.sp |
+| setup / hold at des4to8 and its retiming, ps | >= 100 | 300 / 217 | 260 / 221 | 346 / 145 | 327 / 271 | 273 / 266 | schematic, benches/des4to8.sp |
+| deskew code chosen, full / half rate | 2 to 13 | 5 / 8 | 7 / 10 | 7 / 7 | 4 / 6 | 4 / 10 | schematic, benches/farclk.sp |
+| far clock against the eye centre, full / half rate, ps | within 20 | -3.6 / +5.1 | +4.4 / +7.0 | +5.9 / -1.2 | -2.4 / -3.6 | +1.2 / +3.5 | the same runs |
+| bias settling after EN, worst of both dies and modes, ns | <= 30 | 17.5 | 26.4 | 21.0 | 13.7 | 28.3 | schematic, benches/bias.sp |
 
-The lane bench runs one data lane and both dies' clock paths on transistors, with both aggressor
-pairs switching. Until the training logic and the model exist, the offset code is 0 and the deskew
-code is chosen at the corner by a sweep of the code on the far die (benches/rxtiming.sp, see the
-datasheet). A transient run
-proves no low error rate: ngspice's devices are silent in transient, and the count of bits compared
-is given with every error figure.
+The lane runs above used the deskew code of the sweep deck benches/rxtiming.sp and offset code 0, on
+cells before the last bias and divider changes. At fast_hot the near word clock started 0.57 ns early
+after the divider's first uneven cycles, and the lane missed 34 bits. A transient run proves no low
+error rate: ngspice's devices are silent in transient, and the count of bits compared is given with
+every error figure.
+
+The lane deck starts from its operating point and costs 2.7 to 3.05 CPU s a simulated bit (15 to 20
+CPU minutes a corner, about 2,170 MOS devices and 29 time points a bit at typ), against 7.3 s a bit and
+45 CPU minutes in the first lane. CI prints the sign-off run's CPU minutes.
 
 ## Running it
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), Python 3.11 with
-`venv`, GNU make, and `signoff`, the project's sign-off command. On a fresh machine:
+`venv`, GNU make, Icarus Verilog 13, Verilator 5, Yosys with read_slang, and `signoff`, the project's
+sign-off command. On a fresh machine:
 
 ```
 make lane            # Python environment, then the transistor lane at the typical corner
@@ -71,7 +87,9 @@ make test            # the project's tests
 ```
 
 `make lane CORNER=slow` runs another corner, `make bench NGSPICE_DECK=benches/deskew.sp CORNER=fast`
-runs one block bench, and `make lane-standin` runs the same lane deck on behavioural stand-ins of every
+runs one block bench, `make logic` runs the logic bench around the model, `make model CORNER=typ` the
+block runs and the model, and `make crossed` the block benches at the crossed corners
+(doc/crossed_corners.md). `make lane-standin` runs the lane deck on behavioural stand-ins of every
 block (standin/), a check of the bench itself that is never signed off.
 
 ## Sign-off
@@ -80,7 +98,7 @@ block (standin/), a check of the bench itself that is never signed off.
 locked limits and holds each figure to the specification. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending` with its reason. CI (`.ci/run`) builds everything from source, runs the tests and the
-sign-off, and prints `signoff/pending`.
+sign-off, prints the sign-off run's CPU minutes, and prints `signoff/pending`.
 
 ## Layout of the repository
 
@@ -90,8 +108,11 @@ sign-off, and prints `signoff/pending`.
 | channel/ | channel generator, the generated ladder, its pulse-response code |
 | benches/ | plain ngspice decks: the lane and the block benches |
 | lane/ | the lane bench's stimulus, bit compare, eye and energy measurements |
+| rtl/ | the logic of both dies, synthesisable SystemVerilog |
+| tb/ | the logic bench around the model, and the reset test |
+| model/ | the real-number model, its parameter extraction, budget and bench |
 | standin/ | behavioural stand-ins of the blocks, for `make lane-standin` only |
 | signoff/ | sign-off configuration, locked limits, open items |
-| tests/ | tests of the measurement code and the channel; tests/cases holds their decks |
-| tools/ | ngspice runner for one deck at one corner |
-| doc/ | datasheet, design review, channel, design notes, plots |
+| tests/ | tests of the measurement code, the channel and the runners; tests/cases holds their inputs, tests/faults the deliberate test bugs |
+| tools/ | ngspice runner for one deck at one corner, and the crossed-corner runner |
+| doc/ | datasheet, design review, channel, crossed corners, design notes, plots |

@@ -68,7 +68,7 @@ meas tran qa3 when vqa=0 rise=4 from=t4
 let fout_mhz = 2/(qa3-qa1)/1e6
 meas tran qb1 when vqb=0 rise=1 from=qa1
 let qa_qb_ps = (qb1-qa1)*1e12
-meas tran ckr when vck=0 rise=1 from=qa1-300p
+meas tran ckr when vck=0 rise=1 from=qa1-300p*stretch
 let qa_delay_ps = (qa1-ckr)*1e12
 meas tran qa_hi max vqa from=t6 to=t10
 meas tran qa_lo min vqa from=t6 to=t10

@@ -14,6 +14,10 @@ that comes out near balance, as on the tree taps, settles there. A sign of the s
 free run on a held clock, which at fast_hot had only 0.10 V of swing against 0.41 V or more elsewhere.
 
 The divider now has its own copy of the latch with a hold pair twice as wide (16 um, 4 fingers). Its
-tail current and loads are unchanged, so the divider's current stays the same (1.46 mA at typ in
-benches/div2.sp, schematic). A 12 um hold pair also divided on the tree at fast_hot, but QA took
-about 1 ns longer to reach full swing, so 16 um was kept for margin.
+tail current and loads are unchanged, so the divider draws 1.46 mA at typ as before (1.45 mA,
+benches/div2.sp, schematic). The wider pair loads the outputs more, and the clock-to-QA delay at typ
+went from 131 to 149 ps. A 12 um hold pair also divided on the tree at fast_hot, but QA took about
+1 ns longer to reach full swing, so 16 um was kept for margin. In benches/clktree.sp the far
+divider's QA now peaks at 0.51 V or more at every corner, and the near divider's CK625 leaf at 0.58 V
+or more. With half=1 and a 625 MHz clock, both dividers run at 312.5 MHz with 0.50 V or more of QA
+peak at every corner.

@@ -11,7 +11,9 @@ amplify the wiggle, so their skew and slew looked normal.
 
 The divider's clock buffer went from 8 to 12 units after it stopped dividing at fast_hot in
 benches/div2.sp, where the clock comes from an ideal source through 458 ohm. Driven from the tree taps,
-12 units are still not enough at fast_hot. This is open for the owner of mcml_div2.
+12 units are still not enough at fast_hot. The buffer was not the cause: the divider's latches had
+too little loop gain there, and doubling their hold pair mended it (doc/notes/mcml_div2-fast-hot.md).
+Both dividers now divide in this bench at all five corners.
 
 The bench now checks the differential peak of the I, CK1250r and CK625 leaves and of the far
 divider's QA between 2.2 and 4.6 ns. If any stays under 0.2 V, the run stops with an error line and

@@ -130,7 +130,7 @@ replica path and takes the code nearest the eye centre. The deskew spans 168 ps 
 | mcml_latch | clock-under-data latch, 0.55 V swing | 0.42 | benches/latch_tail.sp |
 | mcml_ckbuf | local clock buffer, 16 units, clock CM 0.79 V at slow_cold | 0.85 | benches/latch_tail.sp |
 | mcml_mux2 | reduced-latch 2:1: master latch on D1, master-slave on D2, selector, own mcml_ckbuf | 2.71 | benches/mux2.sp |
-| mcml_div2 | latch pair in negative feedback, QA and QB a quarter period apart, RST | 1.45 | benches/div2.sp |
+| mcml_div2 | latch pair in negative feedback with its own latches, QA and QB a quarter period apart, RST | 1.46 | benches/div2.sp |
 | ser8to4 | static CMOS 2:1 with retiming latches, rail-to-rail pairs out | 0.15 | benches/ser8to4.sp |
 | cml_predrv | predriver, BAL opens its tail switch | 1.25 | benches/driver.sp |
 | cml_driver | 50 ohm rsil a leg, 100 tail units | 5.31 | benches/driver.sp |
@@ -479,11 +479,12 @@ clock path, 0.062 mW far data lane and 0.054 mW far clock path.
 | VBN dip at BAL release, mV | benches/driver.sp | 0.35 to 0.63 over the corners | | | | |
 | offset trim range each way, mV | benches/rxoffset.sp | 77.4 | 77.5 | 74.8 | 81.4 | 84.3 |
 | latch tail current at the clock crossing, share of settled | benches/latch_tail.sp | 0.945 | 0.955 | 0.915 | 0.943 | 0.960 |
-| clock tree skew / slew, worst tree, ps | benches/clktree.sp | 1.4 / 198 | 2.0 / 271 | 1.7 / 189 | 1.0 / 148 | |
+| clock tree skew / slew, worst tree, ps | benches/clktree.sp | 1.4 / 201 | 2.0 / 274 | 1.7 / 191 | 1.0 / 150 | 1.4 / 219 |
 
 All are schematic runs of the named bench. The offset bench's 30 fixed-seed mismatch samples at typ
-left at most 1.98 mV after trim, from at most 6.2 mV before. At fast_hot the clock tree bench stops:
-both dividers stop dividing when clocked from the trees' taps (doc/notes/clktree-divider-fast-hot.md).
+left at most 1.98 mV after trim, from at most 6.2 mV before. The dividers once stopped dividing at
+fast_hot when clocked from the trees' taps. Their latches now have twice the hold pair, and they
+divide at every corner at both rates (doc/notes/mcml_div2-fast-hot.md).
 
 ## Corners
 

@@ -200,7 +200,9 @@ xload5 c5 q5 vdd_nb 0 sg13g2_inv_1
 xload6 c6 q6 vdd_nb 0 sg13g2_inv_1
 xload7 c7 q7 vdd_nb 0 sg13g2_inv_1
 
-.options klu
+* The transient operating point stalled at fast_hot with the last bias and divider cells (timestep too
+* small at the pads' ESD diodes). A gigaohm from every node to ground lets it through.
+.options klu rshunt=1e9
 
 .control
 set wr_singlescale

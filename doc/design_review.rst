@@ -194,10 +194,11 @@ are below. Figures are schematic runs of the named bench.
    * - R19
      - The near bias took 55 ns from power-up at slow_cold, so the lane had no figure there.
      - serious
-     - A stronger follower and amplifier in ``bias``, and a lane deck that starts from its
-       operating point.
-     - ``benches/bias.sp`` prints the settling time, and the lane runs at slow_cold. A whole die of
-       eight lanes is listed in ``signoff/pending`` while it is over 30 ns.
+     - A stronger follower and amplifier in ``bias``, a trim boost that finishes the charge, and a
+       lane deck that starts from its operating point.
+     - ``benches/bias.sp`` with each die's whole load, rows ``bias_settle`` to
+       ``bias_settle_far_lane_half`` (at most 30 ns) and ``bias_light_load`` at every corner: 28.3 ns
+       at worst (fast_hot). The lane runs at slow_cold.
    * - R20
      - 29.8 pJ/bit at typ, 0.7 % under the limit, and ``cml2cmos`` drew 0.5 to 0.85 mA in idle.
      - minor

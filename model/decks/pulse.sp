@@ -56,6 +56,9 @@ xdemux rd_p rd_n dck_p dck_n qe_p qe_n qo_p qo_n half vbn vdd 0 demux12
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+* At slow the stepped operating point runs into NaN, so it is found by the transient op from the
+* start, as in the lane deck. The ramp lasts exactly as long as the op run.
+optran 1 0 0 5e-10 1e-6 1e-6
 run
 let tx = v(tx_p) - v(tx_n)
 let rx = v(rx_p) - v(rx_n)

@@ -72,6 +72,9 @@ is left out when the block has no such port, so a deck holds across a dropped EN
 with `$WITH BLOCK` or `$WITHOUT BLOCK` is kept only when the netlist has, or has not, that block; the
 data path's rx_replica is placed that way.
 
+The pulse run finds its operating point by the transient op alone (model-pulse-operating-point.md),
+because the stepped solves go to NaN at slow.
+
 jitter_rms_ps is stated (3 ps), not simulated, because ngspice's devices are silent in transient.
 
 ## Cost

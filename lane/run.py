@@ -1,5 +1,9 @@
 """The lane bench: benches/lane.sp at one corner, with its stimulus, bit compare, eye and energy.
 
+The deck runs on the codes that the logic trains on the real-number model at the same corner: the
+full-rate deskew code and lane 3's offset code. The model's pad eye of lane 3 under the same PRBS7 is
+measured as the transistor eye is, and both eye figures are compared.
+
 Under signoff (SIGNOFF_DIR set) it works in that folder on $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
 Run by hand, `python -m lane.run --corner typ` takes the corner from the locked limits and the cells
 from cells/; `--standin a,b` swaps those blocks for their behavioural stand-ins in standin/.
@@ -16,7 +20,10 @@ from pathlib import Path
 
 import numpy as np
 
-from lane import codes, energy, eye, prbs, waves
+from lane import energy, eye, prbs, waves
+from model import params as model_params
+from model import run as model_run
+from model import simulate as model_simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -34,9 +41,6 @@ T_FIRST_WORD_EDGE = 8.8e-9
 T_MAX_STEP = 20e-12
 T_COMPARE = 20.2e-9
 
-# deskew sweep: one code every 3.2 ns, after one segment for the far clock path to start
-T_SWEEP = 3.2e-9
-T_SEGMENT = 3.2e-9
 WORDS_COMPARED = 32
 T_STOP = T_COMPARE + (WORDS_COMPARED + 1) * WORD
 WORDS_SENT = int(T_STOP / WORD) + 4
@@ -110,38 +114,6 @@ def check_word_clock(time, clock, vdd):
     late = (rising - T_FIRST_WORD_EDGE + WORD / 2) % WORD - WORD / 2
     if np.abs(late).max() > 0.8e-9:
         raise ValueError(f"the near word clock is {late[np.argmax(np.abs(late))] * 1e9:.2f} ns off the word sources' timing")
-
-
-def timing_stimulus(folder, vdd):
-    """Sources of the deskew sweep: PRBS7 on the data line, the clock in its eye centre, codes 0 to 15."""
-    stop = T_SWEEP + 16 * T_SEGMENT
-    data = prbs.prbs7(int(stop / UI) + 2)
-    leg_p, leg_n = aggressor_pwl(data, 150e-12, vdd)
-    clock = np.resize([1, 0], data.size)
-    clock_p, clock_n = aggressor_pwl(clock, 150e-12 + UI / 2, vdd)
-    lines = [f".tran 2p {stop:.4e} 0 {T_MAX_STEP:.4e}", f"bdata_p data_p_src 0 v = v(ramp)*pwl(time, {leg_p})", f"bdata_n data_n_src 0 v = v(ramp)*pwl(time, {leg_n})",
-             f"bclock_p clock_p_src 0 v = v(ramp)*pwl(time, {clock_p})", f"bclock_n clock_n_src 0 v = v(ramp)*pwl(time, {clock_n})"]
-    for bit in range(4):
-        points = ["0 0"]
-        for code in range(1, 16):
-            at = T_SWEEP + code * T_SEGMENT
-            before, after = vdd * ((code - 1) >> bit & 1), vdd * (code >> bit & 1)
-            points.append(f"{at - 20e-12:.5e} {before} {at + 20e-12:.5e} {after}")
-        lines.append(f"vds{bit} ds{bit} 0 pwl({' '.join(points)})")
-    (folder / "timing_stimulus.spice").write_text("\n".join(lines) + "\n")
-
-
-def sweep_deskew(folder, header, netlist, vdd, environment):
-    """Run benches/rxtiming.sp and return the code nearest the eye centre, its offset, and every offset."""
-    link(folder, header, netlist)
-    (folder / "rxtiming.sp").write_text((ROOT / "benches/rxtiming.sp").read_text().replace("$ROOT", str(ROOT)))
-    timing_stimulus(folder, vdd)
-    simulate(folder, "rxtiming.sp", environment)
-    time, columns = waves.read(folder / "rxtiming.txt", ["ra", "rck"])
-    segments = [(T_SWEEP + (code + 0.25) * T_SEGMENT, T_SWEEP + (code + 1) * T_SEGMENT - 50e-12) for code in range(16)]
-    residues = codes.sweep_residues(time, columns["ra"], columns["rck"], UI, (T_SWEEP, time[-1]), segments)
-    best = int(np.argmin(np.abs(residues)))
-    return best, residues[best], residues
 
 
 def rx_orders():
@@ -220,6 +192,56 @@ def measure(folder, vdd):
     return figures
 
 
+def logic_codes(found, lane=model_run.EYE_LANE):
+    """(deskew code, the lane's offset code) of the full-rate code set that training on the model found."""
+    names = ("deskew_code", f"offset_code_{lane}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"training on the model gave no {', '.join(missing)}")
+    deskew, offset = (found[name] for name in names)
+    if deskew != int(deskew) or not 0 <= deskew <= 15:
+        raise ValueError(f"deskew code {deskew:g} is not one of 0 to 15")
+    if offset != int(offset) or not -31 <= offset <= 31:
+        raise ValueError(f"offset code {offset:g} is not one of -31 to 31")
+    return int(deskew), int(offset)
+
+
+def error_pct(model, transistor):
+    """100 |model - transistor| / transistor, for an eye figure that is open on transistors."""
+    if not (np.isfinite(model) and np.isfinite(transistor)):
+        raise ValueError("an eye figure is not a number")
+    if transistor <= 0:
+        raise ValueError(f"the transistor eye figure is {transistor:g}, so the model has nothing to agree with")
+    return 100 * abs(model - transistor) / transistor
+
+
+def run_model(folder, corner, header, netlist):
+    """Block runs at the corner, the model's pad eye of lane 3 and training with the logic, in folder.
+
+    Returns the training figures and the pad waveform (time, volts).
+    """
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    path = model_run.parameter_file(corner, folder, header, netlist).resolve()
+    values = model_params.read(path)
+    if values["corner"] != corner:
+        raise ValueError(f"{path} was made at {values['corner']}, not at {corner}")
+    time, volts = model_run.model_eye(path, folder / "eye")
+    found = model_run.train(path, folder / "train", values)
+    found["model_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    return found, time, volts
+
+
+def compare_model(figures, time, volts):
+    """The model's pad eye, measured exactly as the transistor eye, and its distance from it."""
+    height, width = eye.measure(time, volts, PERIOD, UI, time[0], time[-1])
+    return {
+        "model_eye_height_mv": height * 1e3,
+        "model_eye_width_ui": width,
+        "model_height_err_pct": error_pct(height * 1e3, figures["eye_height_mv"]),
+        "model_width_err_pct": error_pct(width, figures["eye_width_ui"]),
+    }
+
+
 def netlist_text(standins):
     """Every block of cells/, with the named ones (or "all") taken from standin/ instead."""
     blocks = {path.stem for path in (ROOT / "cells").glob("*.spice")}
@@ -268,10 +290,9 @@ def simulate(folder, deck, environment):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="typ")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
     parser.add_argument("--dir")
     parser.add_argument("--standin", default="", help="blocks to replace by behavioural stand-ins, comma-separated")
-    parser.add_argument("--deskew", type=int, help="deskew code; by default it is chosen by a sweep at the corner")
     parser.add_argument("--idle", action="store_true", help="a short run with EN low on both dies, for the idle power")
     args = parser.parse_args()
     standins = [name for name in args.standin.split(",") if name]
@@ -295,24 +316,25 @@ def main():
         ngrun.spiceinit(folder)
         environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2"}
 
+    figures = {}
     try:
         if args.idle:
             prepare(folder, header, netlist, vdd, 0, enable=False, stop=IDLE_STOP)
             simulate(folder, "lane.sp", environment)
             figures = idle_power(folder, vdd)
         else:
-            figures = {}
-            code = args.deskew
-            if code is None:
-                code, residue, residues = sweep_deskew(folder / "sweep", header, netlist, vdd, environment)
-                figures["sweep_offset_ps"] = residue * 1e12
-                (folder / "sweep" / "offsets.txt").write_text("".join(f"{n} {value * 1e12:.2f}\n" for n, value in enumerate(residues)))
-            prepare(folder, header, netlist, vdd, code)
+            # Stand-ins have no model, so the codes then come from the block runs of cells/.
+            model_inputs = (None, None) if standins else (header, netlist)
+            found, model_time, model_volts = run_model(folder / "model", args.corner, *model_inputs)
+            deskew, offset = logic_codes(found)
+            figures |= {"deskew_code": deskew, "offset_code": offset, "model_cpu_s": found["model_cpu_s"]}
+            prepare(folder, header, netlist, vdd, deskew, offset_code=offset)
             simulate(folder, "lane.sp", environment)
             figures |= measure(folder, vdd)
-            figures["deskew_code"] = code
-            figures["offset_code"] = 0
-    except (RuntimeError, ValueError, FileNotFoundError) as error:
+            figures |= compare_model(figures, model_time, model_volts)
+    except (RuntimeError, ValueError, OSError, model_params.ParameterError, model_simulate.SimulationError) as error:
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
         sys.stderr.write(f"lane: {error}\n")
         return 1
     figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime

@@ -129,3 +129,61 @@ def test_idle_power_needs_every_supply(tmp_path):
     (tmp_path / "lane_analog.txt").write_text(text)
     with pytest.raises(ValueError):
         run.idle_power(tmp_path, 1.26)
+
+
+def test_logic_codes_of_lane_3():
+    found = {"deskew_code": 11.0, "offset_code_3": -7.0, "offset_code_2": 4.0}
+    assert run.logic_codes(found) == (11, -7)
+    assert run.logic_codes(found, lane=2) == (11, 4)
+
+
+@pytest.mark.parametrize("found", [{"deskew_code": 3.0}, {"offset_code_3": 1.0}, {}])
+def test_missing_logic_code_fails(found):
+    with pytest.raises(ValueError):
+        run.logic_codes(found)
+
+
+@pytest.mark.parametrize("found", [{"deskew_code": 16.0, "offset_code_3": 0.0},
+                                   {"deskew_code": 2.5, "offset_code_3": 0.0},
+                                   {"deskew_code": 2.0, "offset_code_3": -32.0}])
+def test_logic_code_out_of_range_fails(found):
+    with pytest.raises(ValueError):
+        run.logic_codes(found)
+
+
+def test_error_pct_known_answers():
+    assert run.error_pct(330.0, 300.0) == pytest.approx(10.0)
+    assert run.error_pct(270.0, 300.0) == pytest.approx(10.0)
+    assert run.error_pct(0.3, 0.6) == pytest.approx(50.0)
+    assert run.error_pct(1.2, 0.6) == pytest.approx(100.0)
+
+
+def test_error_pct_is_taken_against_the_transistors():
+    assert run.error_pct(200.0, 100.0) == pytest.approx(100.0)
+    assert run.error_pct(100.0, 200.0) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("model, transistor", [(300.0, 0.0), (300.0, -20.0), (float("nan"), 300.0), (300.0, float("nan"))])
+def test_error_pct_without_an_open_transistor_eye_fails(model, transistor):
+    with pytest.raises(ValueError):
+        run.error_pct(model, transistor)
+
+
+def test_model_eye_measured_as_the_transistor_eye():
+    per_ui = 32
+    bits = np.resize(run.PERIOD, 3 * run.PERIOD.size)
+    volts = np.repeat(0.2 * (2.0 * bits - 1.0), per_ui)
+    time = (np.arange(volts.size) + 0.5) * run.UI / per_ui
+    figures = run.compare_model({"eye_height_mv": 200.0, "eye_width_ui": 1.0}, time, volts)
+    assert figures["model_eye_height_mv"] == pytest.approx(400.0, rel=1e-6)
+    assert figures["model_height_err_pct"] == pytest.approx(100.0, rel=1e-6)
+    assert figures["model_width_err_pct"] < 1.0
+
+
+def test_model_eye_of_another_pattern_fails():
+    per_ui = 32
+    bits = np.resize([1, 1, 1, 1], 3 * run.PERIOD.size)
+    volts = np.repeat(0.2 * (2.0 * bits - 1.0), per_ui)
+    time = (np.arange(volts.size) + 0.5) * run.UI / per_ui
+    with pytest.raises(ValueError):
+        run.compare_model({"eye_height_mv": 200.0, "eye_width_ui": 1.0}, time, volts)

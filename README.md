@@ -34,11 +34,11 @@ what it does not meet is listed in `signoff/pending`.
 
 | row | limit | typ | slow | slow_cold | fast | fast_hot | source and run |
 |---|---|---|---|---|---|---|---|
-| PRBS7 errors through the channel, both aggressors switching (bits compared) | 0 | 0 (256) | 0 (256) | 0 (256) | 0 (256) | 34 (256) | schematic, `make lane CORNER=...` on the lane branch (commit 525eae6) |
-| eye height at the RX pad, mV | >= 250 at slow | 538 | 545 | 525 | 519 | | the same runs |
-| eye width at the RX pad, UI | >= 0.6 at slow | 0.97 | 0.885 | 0.975 | 0.975 | | the same runs |
-| energy, one data lane and the whole clock path, pJ/bit | <= 30 at typ | 27.7 | 18.5 | 27.4 | 40.8 | 27.8 | the same runs |
-| model against transistors, eye height and width | within 20 % | | | | | | not compared yet |
+| PRBS7 errors through the channel, both aggressors switching (bits compared) | 0 | 0 (256) | 0 (256) | 0 (256) | 0 (256) | 0 (256) | schematic, `make lane` (see below) |
+| eye height at the RX pad, mV | >= 250 at slow | 539 | 546 | 525 | 519 | 570 | the same runs |
+| eye width at the RX pad, UI | >= 0.6 at slow | 0.968 | 0.873 | 0.975 | 0.975 | 0.945 | the same runs |
+| energy, one data lane and the whole clock path, pJ/bit | <= 30 at typ | 27.15 | 18.17 | 27.4 | 40.8 | 27.96 | the same runs |
+| model against transistors, eye height / width error, % | <= 20 | 2.5 / 1.6 | 1.5 / 7.4 | | | | model and schematic, the same runs |
 | driver swing at the driver pad, mVppd | >= 500 at slow | | 580 | | | | schematic, benches/driver.sp |
 | offset after trim, 30 mismatch samples, mV | <= 10 | 1.98 | | | | | schematic, `signoff sim ... rxoffset --samples 30` |
 | offset before trim, 30 samples, mV (stretch) | <= 40 | 6.2 | | | | | the same run |
@@ -47,8 +47,8 @@ what it does not meet is listed in `signoff/pending`.
 | largest / smallest deskew step, ps | <= 16 / >= 1 | 13.8 / 8.8 | 14.5 / 11.8 | 15.3 / 14.2 | 9.8 / 8.2 | 9.1 / 7.8 | the same runs |
 | idle power, EN low, clocks running, mW | <= 1.5 at fast_hot | | | | | 0.343 | schematic, `python -m lane.run --idle` |
 | 2:1 cell at half tail, 1.25 Gb/s, errors (bits) | 0 | 0 (156) | 0 (156) | 0 (156) | 0 (155) | 0 (156) | schematic, benches/mux2half.sp |
-| wake from idle to error-free words, word clocks | <= 32 | 28 | | | | | model, `signoff sim ... model --corner typ` on commit 0826f08 |
-| timing margin at 1e-12, UI (stretch) | >= 0.3 | 0.73 | | | | | the same run; 3 ps rms jitter stated, 0.33 mV noise |
+| wake from idle to error-free words, word clocks | <= 32 | 28 | 31 | 29 | 27 | 31 | model, `signoff sim ... model` on the lane-codes branch merged with main at cabeea0 (fast on its base, 22a6e56) |
+| timing margin at 1e-12, UI (stretch) | >= 0.3 | 0.70 | 0.70 | 0.75 | 0.69 | 0.72 | the same runs; 3 ps rms jitter stated, 0.2 to 0.3 mV noise from .noise |
 | logic bench failures (cases) | 0 (>= 7) | 2 (18) | | | | | model, `python -m tb.run` in Icarus on commit 0826f08 |
 | outputs unknown after reset | 0 | 0 | | | | | the same run, Icarus reset test |
 | routed logic: violations, setup and hold slack | | | | | | | the flow is not built yet |
@@ -65,15 +65,19 @@ The project's own rows, held at every corner in the same sign-off run:
 | far clock against the eye centre, full / half rate, ps | within 20 | -3.6 / +5.1 | +4.4 / +7.0 | +5.9 / -1.2 | -2.4 / -3.6 | +1.2 / +3.5 | the same runs |
 | bias settling after EN, worst of both dies and modes, ns | <= 30 | 17.5 | 26.4 | 21.0 | 13.7 | 28.3 | schematic, benches/bias.sp |
 
-The lane runs above used the deskew code of the sweep deck benches/rxtiming.sp and offset code 0, on
-cells before the last bias and divider changes. At fast_hot the near word clock started 0.57 ns early
-after the divider's first uneven cycles, and the lane missed 34 bits. A transient run proves no low
-error rate: ngspice's devices are silent in transient, and the count of bits compared is given with
-every error figure.
+The lane bench runs the same block runs and model as the model bench at its corner, trains the slice
+with the logic on the model, and runs the transistor deck on the deskew code and lane 3's offset code
+that the logic found. The typ and slow columns come from that bench on the lane-codes branch (commit
+32a2053, on the cells before the last bias and divider changes): codes 8 and -1 at typ, 7 and -4 at
+slow. slow_cold and fast come from the lane's branch (commit 525eae6) and fast_hot from main at commit
+95dbaa3 with the divider mended, both with the deskew code of the sweep deck that the logic's codes
+replaced and offset code 0. A transient run proves no low error rate: ngspice's devices are silent in
+transient, and the count of bits compared is given with every error figure.
 
-The lane deck starts from its operating point and costs 2.7 to 3.05 CPU s a simulated bit (15 to 20
-CPU minutes a corner, about 2,170 MOS devices and 29 time points a bit at typ), against 7.3 s a bit and
-45 CPU minutes in the first lane. CI prints the sign-off run's CPU minutes.
+The lane deck starts from its operating point and costs 2.7 to 3.05 CPU s a simulated bit (about 2,170
+MOS devices and 29 time points a bit at typ), against 7.3 s a bit in the first lane. With its block
+runs and the model, the lane bench takes about 20 CPU minutes a corner. CI prints the sign-off run's
+CPU minutes.
 
 ## Running it
 

@@ -430,7 +430,11 @@ and no behavioural stand-in. Eight kit flip-flops (sg13g2_dfrbp_1) launch the wo
 312.5 MHz word clock, and kit inverters load des4to8's outputs and the far word clock with the pins of
 the eight word-register flip-flops.
 
-lane/run.py runs it at the corner of the sign-off run. The deck starts from its operating point,
+lane/run.py runs it at the corner of the sign-off run. It first makes the block runs of
+model/extract.py, runs the model with the logic of both dies, and takes the trained deskew code and
+lane 3's offset code (the model's lane 3 has both neighbours sending, as the deck's lane has). After
+the transistor run it measures the model's pad eye for the same PRBS7 exactly as the transistor eye
+and prints their differences. The deck starts from its operating point,
 found by ngspice's transient operating point with the clocks parked at their common mode and both
 dividers held in reset, so the bias blocks are settled at t = 0. RST is released at 3.1 ns, the word
 clock first rises at 8.8 ns, and 32 words (256 bits) are compared from the first full word, searching
@@ -441,21 +445,25 @@ ngspice's default tolerances and KLU.
 
 | figure (`make lane`, schematic) | typ | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|
-| PRBS7 errors (bits compared) | 0 (256) | 0 (256) | 0 (256) | 0 (256) | 34 (256) |
-| eye height at the RX pad, mV | 538 | 545 | 525 | 519 | |
-| eye width at the RX pad, UI | 0.97 | 0.885 | 0.975 | 0.975 | |
-| energy, pJ/bit | 27.7 | 18.5 | 27.4 | 40.8 | 27.8 |
-| deskew code | 4 | 5 | 5 | 3 | 2 |
-| clock against the eye centre at the first demux12, ps | -0.6 | -7.8 | -15.4 | 0.0 | |
-| forwarded clock against the data eye centre at the TX pad, ps | +1.2 | +0.2 | -2.1 | +0.2 | +1.6 |
-| CPU s a simulated bit | 2.73 | 2.69 | 2.72 | 3.05 | 2.80 |
+| PRBS7 errors (bits compared) | 0 (256) | 0 (256) | 0 (256) | 0 (256) | 0 (256) |
+| eye height at the RX pad, mV | 539.3 | 546.0 | 525 | 519 | 570 |
+| eye width at the RX pad, UI | 0.968 | 0.873 | 0.975 | 0.975 | 0.945 |
+| model eye height / width at the RX pad, mV / UI | 525.9 / 0.953 | 537.6 / 0.938 | | | |
+| model against transistors, height / width, % | 2.5 / 1.6 | 1.5 / 7.4 | | | |
+| energy, pJ/bit | 27.15 | 18.17 | 27.4 | 40.8 | 27.96 |
+| deskew code, offset code | 8, -1 | 7, -4 | 5, 0 | 3, 0 | 2, 0 |
+| clock against the eye centre at the first demux12, ps | 45.4 | 18.6 | -15.4 | 0.0 | 1.4 |
+| CPU s a simulated bit | | | 2.72 | 3.05 | |
 
-These runs were made on the lane's branch before the last bias and divider changes, with the deskew
-code from the sweep deck benches/rxtiming.sp and offset code 0. At fast_hot the near divider's first
-cycles after reset gave CK625 edges 1.10, 1.56, 1.58 and 1.60 ns apart, the word clock started 0.57 ns
-early, and 64 bits at the TX pad came out of order (doc/notes/lane-fast_hot-word-clock.md). The eye
-figures are on the schematic 2:1 cell; the specification binds them with the extracted cell, which is
-not drawn yet.
+The typ and slow columns come from the lane bench on the codes that the logic trained on the model
+(commit 32a2053, on the cells before the last bias and divider changes). The slow_cold and fast
+columns come from commit 525eae6 and the fast_hot column from commit 95dbaa3, with the mended
+divider; those three ran on the deskew code of a sweep deck that chose the code nearest the eye
+centre, which the logic's codes have since replaced, and offset code 0. At typ the trained code 8
+puts the clock 45 ps from the eye centre at the first demux12, with no error. Before the divider was
+mended, fast_hot missed 34 bits: the divider's first cycles after reset were uneven and the word clock
+started 0.57 ns early (doc/notes/lane-fast_hot-word-clock.md). The eye figures are on the schematic
+2:1 cell; the specification binds them with the extracted cell, which is not drawn yet.
 
 ![RX pad eye at slow](plots/rx_eye_slow.png)
 

@@ -47,9 +47,9 @@ what it does not meet is listed in `signoff/pending`.
 | largest / smallest deskew step, ps | <= 16 / >= 1 | 13.8 / 8.8 | 14.5 / 11.8 | 15.3 / 14.2 | 9.8 / 8.2 | 9.1 / 7.8 | the same runs |
 | idle power, EN low, clocks running, mW | <= 1.5 at fast_hot | | | | | 0.343 | schematic, `python -m lane.run --idle` |
 | 2:1 cell at half tail, 1.25 Gb/s, errors (bits) | 0 | 0 (156) | 0 (156) | 0 (156) | 0 (155) | 0 (156) | schematic, benches/mux2half.sp |
-| wake from idle to error-free words, word clocks | <= 32 | 28 | 31 | 29 | 27 | 31 | model, `signoff sim ... model` on the lane-codes branch merged with main at cabeea0 (fast on its base, 22a6e56) |
+| wake from idle to error-free words, word clocks | <= 32 | 28 | 31 | 29 | 27 | 31 | model, `signoff sim ... model`: slow, slow_cold, fast_hot on cabeea0 with the lane-codes branch merged, typ and fast on that branch's base (22a6e56) |
 | timing margin at 1e-12, UI (stretch) | >= 0.3 | 0.70 | 0.70 | 0.75 | 0.69 | 0.72 | the same runs; 3 ps rms jitter stated, 0.2 to 0.3 mV noise from .noise |
-| logic bench failures (cases) | 0 (>= 7) | 2 (18) | | | | | model, `python -m tb.run` in Icarus on commit 0826f08 |
+| logic bench failures (cases) | 0 (>= 7) | 2 (18) | | | | | model, `python -m tb.run` in Icarus on commit d49d43b |
 | outputs unknown after reset | 0 | 0 | | | | | the same run, Icarus reset test |
 | routed logic: violations, setup and hold slack | | | | | | | the flow is not built yet |
 
@@ -103,6 +103,14 @@ locked limits and holds each figure to the specification. Its last line is the v
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending` with its reason. CI (`.ci/run`) builds everything from source, runs the tests and the
 sign-off, prints the sign-off run's CPU minutes, and prints `signoff/pending`.
+
+The configuration plants five deliberate test bugs (tests/faults/), each a patch applied to a copy of
+the project: MODE left out of the register reset (the reset test must count unknown outputs), the far
+realign flag no longer set by EN low (the logic bench), and three slips in the bias block and its lane
+switch aimed at the model's wake row. On patched copies, the reset test counted 16 unknown outputs
+with MODE out of the reset, and the model bench at typ extracted 118 ns of bias settling (26 ns clean)
+with the hold capacitor drawn ten times too large. The realign slip, the narrow lane switch and the
+narrow start-up follower are not caught now, and each is listed with its reason in `signoff/pending`.
 
 ## Layout of the repository
 

@@ -307,11 +307,12 @@ The bench's cases each print PASS or MISS, and a miss stays in the list. The run
 | eye_shift_plus60, eye_shift_minus60 | the eye centre displaced by 60 ps each way ends within one step of it | MISS, PASS |
 | far_delay_20ns, 45ns, 70ns | far-die start delays | PASS |
 
-In this run (commit 0826f08, with the committed parameter file) the case
+In this run (commit d49d43b, with the parameter file regenerated on the final cells) the case
 offset_unreachable failed lanes 0, 2 and 6 where only lane 0 is beyond the DAC's reach, and
-eye_shift_plus60 ended at code 9 with the centre at code 3. On the model's flat-topped pad eye the
-windows of the two-threshold search stay wider than the deskew range. The reset test counts zero
-unknown outputs after reset. Both misses are listed in signoff/pending.
+eye_shift_plus60 ended at code 8 with the centre at code 3. On the model's flat-topped pad eye the
+windows of the two-threshold search stay wider than the deskew range. The idle_wake case counted 28
+word clocks from EN to error-free words, 19 of them from the first word clock edge. The reset test
+counts zero unknown outputs after reset. Both misses are listed in signoff/pending.
 
 ## Model
 
@@ -385,10 +386,13 @@ The bathtub takes every bit of lane 3's pad waveform at each phase, shifted by G
 adds the Q function of its margin over the noise, averaged over the bits. It is an estimate: it
 holds only the stated jitter and noise and one PRBS7 pattern.
 
-At typ under `signoff sim signoff/spalatch.toml model --corner typ` (schematic block runs, model) the
-bench gave a pad eye of 526 mV and 0.95 UI, a bathtub opening of 0.83 UI at 1e-12 with 3 ps rms
+At typ under `signoff sim signoff/spalatch.toml model --corner typ` on commit 0826f08 (schematic block
+runs, model) the bench gave a pad eye of 526 mV and 0.95 UI, a bathtub opening of 0.83 UI at 1e-12 with 3 ps rms
 jitter (stated, not simulated) and 0.33 mV rms noise (from .noise), a margin of 0.73 UI at the
-trained code, and a wake of 28 word clocks.
+trained code, and a wake of 28 word clocks. With the far replica path merged, the same bench gave
+wakes of 28, 31, 29, 27 and 31 word clocks and margins of 0.70, 0.70, 0.75, 0.69 and 0.72 UI at typ,
+slow, slow_cold, fast and fast_hot (slow, slow_cold and fast_hot on commit cabeea0 with the
+lane-codes branch merged, typ and fast on that branch's base).
 
 ![bathtub at typ](plots/model_bathtub.png)
 

@@ -155,7 +155,7 @@ xldiv div_p div_n vbn vdd_rx 0 ckload
 * far die data path
 xpad_rp rx_p vdd_rx 0 pad_esd
 xpad_rn rx_n vdd_rx 0 pad_esd
-xrxamp rx_p rx_n 0 0 0 0 0 0 ra_p ra_n en half vbn vdd_rx 0 rx_amp
+xrxamp rx_p rx_n 0 0 0 0 0 0 ra_p ra_n half vbn vdd_rx 0 rx_amp
 xreplica ra_p ra_n ib rd_p rd_n en half vbn vdd_rep 0 rx_replica
 xdemux1 rd_p rd_n l0_p l0_n qe_p qe_n qo_p qo_n half vbn vdd_rx 0 demux12
 cqe_p qe_p 0 25f $ second-stage demux12 data pair and wire, estimate

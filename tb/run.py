@@ -1,8 +1,9 @@
 """The logic bench: near_top and far_top around the slice model in Icarus, and the reset test.
 
-Under signoff it runs in $SIGNOFF_DIR and checks that $SIGNOFF_NETLIST exists. By hand,
-`python -m tb.run` works in build/run/logic; `--standin` swaps the model for the testbench's own
-stand-in (tb/slice_standin.sv), which is never signed off.
+Under signoff it runs in $SIGNOFF_DIR, and the model's parameters come from the block runs of
+model/extract.py at the run's corner on $SIGNOFF_HEADER and $SIGNOFF_NETLIST. By hand,
+`python -m tb.run` works in build/run/logic on model/params/typ.txt; `--standin` swaps the model for
+the testbench's own stand-in (tb/slice_standin.sv), which is never signed off.
 """
 import argparse
 import math
@@ -178,6 +179,15 @@ def main(argv=None):
 
     model_files = [STANDIN] if args.standin else MODEL
     params_file = args.params or (STANDIN_PARAMS if args.standin else MODEL_PARAMS)
+    if "SIGNOFF_DIR" in os.environ and not (args.params or args.standin):
+        from model import run as model_run
+
+        try:
+            params_file = model_run.parameter_file(os.environ.get("SIGNOFF_CORNER", "typ"), folder,
+                                                   os.environ["SIGNOFF_HEADER"], netlist).resolve()
+        except (model_run.BenchError, KeyError) as error:
+            print(f"no model parameters: {error}", file=sys.stderr)
+            return 1
     missing = [str(path) for path in [*model_files, params_file] if not path.is_file()]
     if missing:
         print(f"missing: {', '.join(missing)}", file=sys.stderr)

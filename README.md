@@ -28,56 +28,58 @@ far die
 ## Results
 
 Figures are schematic simulations with estimated wire loads, or model runs with parameters from block
-runs at the same corner; no block is drawn yet, so none comes from an extracted layout. Each names the
-run that made it. The sign-off run of `signoff/spalatch.toml` in CI holds every row at every corner;
-what it does not meet is listed in `signoff/pending`.
+runs at the same corner; no block is drawn yet, so none comes from an extracted layout. Unless a row
+names another run, every figure comes from the sign-off run of `signoff/spalatch.toml` made by
+`.ci/run` in a fresh clone of commit 7dedb57 (the last full run). What it did not meet is listed in
+`signoff/pending`.
 
-| row | limit | typ | slow | slow_cold | fast | fast_hot | source and run |
+| row | limit | typ | slow | slow_cold | fast | fast_hot | source |
 |---|---|---|---|---|---|---|---|
-| PRBS7 errors through the channel, both aggressors switching (bits compared) | 0 | 0 (256) | 0 (256) | 0 (256) | 0 (256) | 0 (256) | schematic, `make lane` (see below) |
-| eye height at the RX pad, mV | >= 250 at slow | 539 | 546 | 525 | 519 | 570 | the same runs |
-| eye width at the RX pad, UI | >= 0.6 at slow | 0.968 | 0.873 | 0.975 | 0.975 | 0.945 | the same runs |
-| energy, one data lane and the whole clock path, pJ/bit | <= 30 at typ | 27.15 | 18.17 | 27.4 | 40.8 | 27.96 | the same runs |
-| model against transistors, eye height / width error, % | <= 20 | 2.5 / 1.6 | 1.5 / 7.4 | | | | model and schematic, the same runs |
-| driver swing at the driver pad, mVppd | >= 500 at slow | | 580 | | | | schematic, benches/driver.sp |
-| offset after trim, 30 mismatch samples, mV | <= 10 | 1.98 | | | | | schematic, `signoff sim ... rxoffset --samples 30` |
-| offset before trim, 30 samples, mV (stretch) | <= 40 | 6.2 | | | | | the same run |
-| offset trim range each way, mV | >= 40 | 77.4 | 77.5 | 74.8 | 81.4 | 84.3 | schematic, benches/rxoffset.sp |
-| deskew range, ps | >= 120 | 168.4 | 200.4 | 221.6 | 137.2 | 128.1 | schematic, benches/deskew.sp |
-| largest / smallest deskew step, ps | <= 16 / >= 1 | 13.8 / 8.8 | 14.5 / 11.8 | 15.3 / 14.2 | 9.8 / 8.2 | 9.1 / 7.8 | the same runs |
-| idle power, EN low, clocks running, mW | <= 1.5 at fast_hot | | | | | 0.343 | schematic, `python -m lane.run --idle` |
-| 2:1 cell at half tail, 1.25 Gb/s, errors (bits) | 0 | 0 (156) | 0 (156) | 0 (156) | 0 (155) | 0 (156) | schematic, benches/mux2half.sp |
-| wake from idle to error-free words, word clocks | <= 32 | 28 | 31 | 29 | 27 | 31 | model, `signoff sim ... model`: slow, slow_cold, fast_hot on cabeea0 with the lane-codes branch merged, typ and fast on that branch's base (22a6e56) |
-| timing margin at 1e-12, UI (stretch) | >= 0.3 | 0.70 | 0.70 | 0.75 | 0.69 | 0.72 | the same runs; 3 ps rms jitter stated, 0.2 to 0.3 mV noise from .noise |
-| logic bench failures (cases) | 0 (>= 7) | 2 (18) | | | | | model, `python -m tb.run` in Icarus on commit d49d43b |
+| PRBS7 errors through the channel, both aggressors switching (bits compared) | 0 | 0 (256) | 0 (256) | 0 (256) | 0 (256) | 0 (256) | schematic |
+| eye height at the RX pad, mV | >= 250 at slow | 536 | 542 | 523 | 516 | 570 | schematic |
+| eye width at the RX pad, UI | >= 0.6 at slow | 0.970 | 0.875 | 0.975 | 0.973 | 0.945 | schematic |
+| energy, one data lane and the whole clock path, pJ/bit | <= 30 at typ | 27.13 | 18.16 | 26.83 | 39.94 | 27.98 | schematic |
+| model against transistors, eye height / width error, % | <= 20 | 2.4 / 1.8 | 1.5 / 7.1 | 2.8 / 2.1 | 1.6 / 1.3 | 1.9 / 0.3 | model and schematic |
+| driver swing at the driver pad, mVppd | >= 500 at slow | | 577 | | | | schematic |
+| offset after trim, 30 mismatch samples, mV | <= 10 | 1.93 | | | | | schematic |
+| offset before trim, 30 samples, mV (stretch) | <= 40 | 6.79 | | | | | schematic |
+| offset trim range each way, mV | >= 40 | 77.4 | 77.5 | 74.7 | 81.3 | 85.7 | schematic |
+| deskew range, ps | >= 120 | 168.3 | 200.9 | 224.1 | 138.4 | 128.0 | schematic |
+| largest / smallest deskew step, ps | <= 16 / >= 1 | 12.0 / 10.6 | 14.5 / 12.0 | 15.6 / 14.2 | 10.0 / 8.3 | 9.1 / 7.8 | schematic |
+| idle power, EN low, clocks running, mW | <= 1.5 at fast_hot | | | | | 0.344 | schematic |
+| 2:1 cell at half tail, 1.25 Gb/s, errors (bits) | 0 (>= 127) | 0 | 0 | 0 | 0 (155) | 0 | schematic |
+| wake from idle to error-free words, word clocks | <= 32 | 29 | 31 | 29 | 28 | 31 | model |
+| timing margin at 1e-12, UI (stretch) | >= 0.3 | 0.70 | 0.70 | 0.75 | 0.69 | 0.72 | model, 3 ps rms jitter stated, 0.3 to 0.4 mV noise from .noise |
+| logic bench failures (cases) | 0 (>= 7) | 2 (18) | | | | | model, `python -m tb.run` in Icarus on commit d49d43b; no value in the sign-off run (see below) |
 | outputs unknown after reset | 0 | 0 | | | | | the same run, Icarus reset test |
 | routed logic: violations, setup and hold slack | | | | | | | the flow is not built yet |
 
-The project's own rows, held at every corner in the same sign-off run:
+The project's own rows, held at every corner:
 
-| row | limit | typ | slow | slow_cold | fast | fast_hot | run |
+| row | limit | typ | slow | slow_cold | fast | fast_hot | source |
 |---|---|---|---|---|---|---|---|
-| setup / hold at rank 2's latches, ps | >= 100 | 483 / 310 | 376 / 411 | 494 / 296 | 564 / 233 | 463 / 326 | schematic, benches/muxtree.sp |
-| setup / hold at rank 1's latches, ps | >= 100 | 1077 / 506 | 858 / 716 | 871 / 699 | 1221 / 371 | 1204 / 387 | schematic, benches/ser8to4.sp |
-| setup / hold at the second-stage demux12, ps | >= 100 | 448 / 322 | 617 / 126 | 568 / 194 | 329 / 457 | 374 / 393 | schematic, benches/demux.sp |
-| setup / hold at des4to8 and its retiming, ps | >= 100 | 300 / 217 | 260 / 221 | 346 / 145 | 327 / 271 | 273 / 266 | schematic, benches/des4to8.sp |
-| deskew code chosen, full / half rate | 2 to 13 | 5 / 8 | 7 / 10 | 7 / 7 | 4 / 6 | 4 / 10 | schematic, benches/farclk.sp |
-| far clock against the eye centre, full / half rate, ps | within 20 | -3.6 / +5.1 | +4.4 / +7.0 | +5.9 / -1.2 | -2.4 / -3.6 | +1.2 / +3.5 | the same runs |
-| bias settling after EN, worst of both dies and modes, ns | <= 30 | 17.5 | 26.4 | 21.0 | 13.7 | 28.3 | schematic, benches/bias.sp |
+| setup / hold at rank 2's latches, ps | >= 100 | 460 / 330 | 334 / 451 | 480 / 315 | 544 / 250 | 432 / 347 | schematic |
+| setup / hold at rank 1's latches, ps | >= 100 | 1091 / 491 | 877 / 697 | 884 / 686 | 1233 / 359 | 1219 / 372 | schematic |
+| setup / hold at the second-stage demux12, ps | >= 100 | 469 / 301 | 649 / 98 | 585 / 177 | 345 / 440 | 405 / 363 | schematic; fast from `make bench` on commit 57ef005 |
+| setup / hold at des4to8 and its retiming, ps | >= 100 | 292 / 217 | 247 / 232 | 339 / 144 | 321 / 273 | 265 / 260 | schematic |
+| deskew code chosen, full / half rate | 2 to 13 | 4 / 4 | | | | | schematic, `signoff sim ... farclk` on commit 39319f0 |
+| far clock against the eye centre, full / half rate, ps | within 20 | -1.7 / +1.6 | | | | | the same run |
+| bias settling after EN, worst of both dies, modes and lane branches, ns | <= 30 | 17.8 | 26.8 | 21.0 | 13.8 | 28.3 | schematic |
 
-The lane bench runs the same block runs and model as the model bench at its corner, trains the slice
-with the logic on the model, and runs the transistor deck on the deskew code and lane 3's offset code
-that the logic found. The typ and slow columns come from that bench on the lane-codes branch (commit
-32a2053, on the cells before the last bias and divider changes): codes 8 and -1 at typ, 7 and -4 at
-slow. slow_cold and fast come from the lane's branch (commit 525eae6) and fast_hot from main at commit
-95dbaa3 with the divider mended, both with the deskew code of the sweep deck that the logic's codes
-replaced and offset code 0. A transient run proves no low error rate: ngspice's devices are silent in
-transient, and the count of bits compared is given with every error figure.
+The lane bench makes the same block runs and model run as the model bench at its corner, trains the
+slice with the logic on the model, and runs the transistor deck on the deskew code and lane 3's
+offset code that the logic found (deskew codes 8, 6, 8, 8 and 7 and offset codes +11, +3, -2, +3 and
+-2 at typ, slow, slow_cold, fast and fast_hot). A transient run proves no low error rate: ngspice's
+devices are silent in transient, and the count of bits compared is given with every error figure.
 
-The lane deck starts from its operating point and costs 2.7 to 3.05 CPU s a simulated bit (about 2,170
-MOS devices and 29 time points a bit at typ), against 7.3 s a bit in the first lane. With its block
-runs and the model, the lane bench takes about 20 CPU minutes a corner. CI prints the sign-off run's
-CPU minutes.
+In that run three benches gave no value, and they are mended in the commits after it: the centring
+bench still passed EN to rx_amp, the logic bench did not read the sign-off netlist (it now takes the
+model's parameters from block runs on it), and the demux bench's operating point failed at fast. The
+second-stage demux12 hold at slow (98 ps) misses its row and is listed in `signoff/pending`.
+
+The lane deck starts from its operating point and costs about 3 CPU s a simulated bit (about 2,170 MOS
+devices), against 7.3 s a bit in the first lane. With its block runs and the model, the lane bench
+took 22 to 25 CPU minutes a corner in that run. CI prints the sign-off run's CPU minutes.
 
 ## Running it
 

@@ -50,7 +50,7 @@ names another run, every figure comes from the sign-off run of `signoff/spalatch
 | 2:1 cell at half tail, 1.25 Gb/s, errors (bits) | 0 (>= 127) | 0 | 0 | 0 | 0 (155) | 0 | schematic |
 | wake from idle to error-free words, word clocks | <= 32 | 29 | 31 | 29 | 28 | 31 | model |
 | timing margin at 1e-12, UI (stretch) | >= 0.3 | 0.70 | 0.70 | 0.75 | 0.69 | 0.72 | model, 3 ps rms jitter stated, 0.3 to 0.4 mV noise from .noise |
-| logic bench failures (cases) | 0 (>= 7) | 2 (18) | | | | | model, `python -m tb.run` in Icarus on commit d49d43b; no value in the sign-off run (see below) |
+| logic bench failures (cases) | 0 (>= 7) | 2 (18) | | | | | model, `signoff sim ... logic` in Icarus on commit 39319f0; no value in the full run (see below) |
 | outputs unknown after reset | 0 | 0 | | | | | the same run, Icarus reset test |
 | routed logic: violations, setup and hold slack | | | | | | | the flow is not built yet |
 

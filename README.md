@@ -109,10 +109,13 @@ sign-off, prints the sign-off run's CPU minutes, and prints `signoff/pending`.
 The configuration plants five deliberate test bugs (tests/faults/), each a patch applied to a copy of
 the project: MODE left out of the register reset (the reset test must count unknown outputs), the far
 realign flag no longer set by EN low (the logic bench), and three slips in the bias block and its lane
-switch aimed at the model's wake row. On patched copies, the reset test counted 16 unknown outputs
-with MODE out of the reset, and the model bench at typ extracted 118 ns of bias settling (26 ns clean)
-with the hold capacitor drawn ten times too large. The realign slip, the narrow lane switch and the
-narrow start-up follower are not caught now, and each is listed with its reason in `signoff/pending`.
+switch aimed at the model's wake row. In the full run of commit 7dedb57 the lane switch drawn at a
+tenth of its width and the hold capacitor drawn ten times too large were caught (on a patched copy
+the model bench at typ extracted 118 ns of bias settling against 26 ns clean). The start-up follower
+drawn at a tenth of its width was not caught, and the realign slip cannot be caught while the logic
+bench has its listed misses; both are listed in `signoff/pending`. MODE out of the reset gave 16
+unknown outputs on a patched copy; in that run the logic bench gave no value, so it was first judged
+in the commits after it.
 
 ## Layout of the repository
 

@@ -62,8 +62,8 @@ The project's own rows, held at every corner:
 | setup / hold at rank 1's latches, ps | >= 100 | 1091 / 491 | 877 / 697 | 884 / 686 | 1233 / 359 | 1219 / 372 | schematic |
 | setup / hold at the second-stage demux12, ps | >= 100 | 469 / 301 | 649 / 98 | 585 / 177 | 345 / 440 | 405 / 363 | schematic; fast from `make bench` on commit 57ef005 |
 | setup / hold at des4to8 and its retiming, ps | >= 100 | 292 / 217 | 247 / 232 | 339 / 144 | 321 / 273 | 265 / 260 | schematic |
-| deskew code chosen, full / half rate | 2 to 13 | 4 / 4 | | | | | schematic, `signoff sim ... farclk` on commit 39319f0 |
-| far clock against the eye centre, full / half rate, ps | within 20 | -1.7 / +1.6 | | | | | the same run |
+| deskew code chosen, full / half rate | 2 to 13 | 4 / 4 | 6 / 6 | 6 / 5 | 3 / 3 | 2 / 3 | schematic, `signoff sim ... farclk` on commits 39319f0 (typ) and 2ef8c32 |
+| far clock against the eye centre, full / half rate, ps | within 20 | -1.7 / +1.6 | +6.7 / +3.8 | +1.7 / -9.8 | -0.7 / +1.9 | -3.1 / -4.2 | the same runs |
 | bias settling after EN, worst of both dies, modes and lane branches, ns | <= 30 | 17.8 | 26.8 | 21.0 | 13.8 | 28.3 | schematic |
 
 The lane bench makes the same block runs and model run as the model bench at its corner, trains the

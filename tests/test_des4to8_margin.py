@@ -1,10 +1,9 @@
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from lane import prbs
+import ngspice_run
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches/des4to8.sp"
@@ -85,15 +84,7 @@ def deck(low_setup, high_setup, des_setup, word_setup, order=NATURAL, clock=True
 
 
 def run(tmp_path, text):
-    path = tmp_path / "des4to8_margin.sp"
-    path.write_text(text)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True,
-                          env={"SPICE_USERINIT_DIR": str(tmp_path), "PATH": "/usr/local/bin:/usr/bin:/bin"}, timeout=300)
-    output = done.stdout + done.stderr
-    failed = done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b", output)
-    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", output)}
-    return failed, figures
+    return ngspice_run.run(tmp_path, text, "des4to8_margin.sp")
 
 
 @pytest.mark.parametrize("low_setup, high_setup", [(300e-12, 700e-12), (700e-12, 300e-12)])

@@ -1,8 +1,8 @@
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import ngspice_run
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches/muxtree.sp"
@@ -60,15 +60,7 @@ def toggle(times, swing=0.3, edge=20e-12):
 
 
 def run(tmp_path, text):
-    path = tmp_path / "muxtree_margin.sp"
-    path.write_text(text)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True,
-                          env={"SPICE_USERINIT_DIR": str(tmp_path), "PATH": "/usr/local/bin:/usr/bin:/bin"}, timeout=300)
-    output = done.stdout + done.stderr
-    failed = done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b", output)
-    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", output)}
-    return failed, figures
+    return ngspice_run.run(tmp_path, text, "muxtree_margin.sp")
 
 
 @pytest.mark.parametrize("offset_a, offset_b", [(300e-12, 500e-12), (500e-12, 300e-12)])

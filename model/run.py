@@ -45,7 +45,8 @@ def model_eye(parameter_path, folder):
     The waveform starts EYE_START_UI after the first bit and holds EYE_PERIODS periods of PRBS7.
     """
     folder = Path(folder)
-    runner = simulate.build([*simulate.MODEL, ROOT / "model/tb_eye.sv"], "tb_eye", folder)
+    # the eye testbench holds no logic, so Icarus runs it in less time than Verilator builds it
+    runner = simulate.build([*simulate.MODEL, ROOT / "model/tb_eye.sv"], "tb_eye", folder, "icarus")
     words = (EYE_START_UI + EYE_PERIODS * 127) // 8 + 4
     simulate.run(runner, folder, [f"+params={parameter_path}", "+pad_dump=pad.txt", f"+pad_lane={EYE_LANE}",
                                   f"+words={words}"], "eye.log")

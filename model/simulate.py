@@ -10,7 +10,7 @@ class SimulationError(RuntimeError):
     pass
 
 
-def build(sources, top, folder, simulator="verilator"):
+def build(sources, top, folder, simulator="verilator", cxx_opt="-O0"):
     """Compile the sources with top as the root; returns the command that runs the result."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -20,9 +20,11 @@ def build(sources, top, folder, simulator="verilator"):
         command = ["iverilog", "-g2012", "-s", top, "-o", str(image), *sources]
         runner = ["vvp", "-n", str(image)]
     elif simulator == "verilator":
-        # one job: the machine is shared, and -O2 without -march keeps the build portable
+        # one job, since the machine is shared; the C++ is built at -O0 because the build takes far
+        # longer than any of the model's runs
         command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-j", "1",
-                   "--top-module", top, "-O2", "--Mdir", str(folder / "obj_dir"), "-o", top, *sources]
+                   "--top-module", top, "-O2", "-MAKEFLAGS", f"OPT_FAST={cxx_opt} OPT_SLOW={cxx_opt} OPT_GLOBAL={cxx_opt}",
+                   "--Mdir", str(folder / "obj_dir"), "-o", top, *sources]
         runner = [str(folder / "obj_dir" / top)]
     else:
         raise ValueError(f"unknown simulator {simulator}")

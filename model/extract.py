@@ -357,6 +357,15 @@ def offset_sigma(folder, environment, header):
 LATCH_MV = (0.5, 1, 2, 3, 4, 5, 6, 7, 8, 9.5, 11, 13, 16, 19, 22, 27, 32, 38, 45, 54, 64, 76, 90, 107, 128, 180, 256)
 LATCH_START = 2e-9
 DIVIDER_RELEASE = 2.25 * 2 * UI
+RAMP_MV = 64.0
+RAMP_LEG = 48e-9
+
+
+def latch_ramp(delay=0.0):
+    """Breakpoints (s, mV) of the slow triangle that follows the amplitude steps: from -RAMP_MV up to
+    +RAMP_MV and back, each leg RAMP_LEG long, as it reaches the latch."""
+    start = LATCH_START + delay + 4 * len(LATCH_MV) * UI + 2 * UI
+    return [(start, -RAMP_MV), (start + RAMP_LEG, RAMP_MV), (start + 2 * RAMP_LEG, -RAMP_MV)]
 
 
 def latch_stimulus(folder, vdd, delay=0.0):
@@ -364,18 +373,21 @@ def latch_stimulus(folder, vdd, delay=0.0):
 
     delay is the data path's own delay from its input to the demux12, so the bits reach the latch
     centred on the clock. Each amplitude takes four bits (+a, +a, -a, -a), so every decision of a
-    latch opposes its last.
+    latch opposes its last. The slow triangle of latch_ramp follows for the static trip points.
     """
     levels = [0.0] * 4
     for amplitude in LATCH_MV:
         levels += [amplitude, amplitude, -amplitude, -amplitude]
-    stop = LATCH_START + delay + (len(levels) - 4) * UI + UI
     common = vdd - 0.275
     points_p, points_n = [(0.0, common)], [(0.0, common)]
     for k in range(1, len(levels)):
         at = LATCH_START - 4 * UI + k * UI - UI / 2
         for points, sign in ((points_p, 1), (points_n, -1)):
             points += [(at - EDGE / 2, common + sign * 5e-4 * levels[k - 1]), (at + EDGE / 2, common + sign * 5e-4 * levels[k])]
+    ramp = [(at - delay, mv) for at, mv in latch_ramp(delay)]
+    for points, sign in ((points_p, 1), (points_n, -1)):
+        points += [(at, common + sign * 5e-4 * mv) for at, mv in ramp]
+    stop = ramp[-1][0] + delay + 2 * UI
     text = lambda points: " ".join(f"{t:.5e} {v:.6f}" for t, v in points)
     period = 2 * UI
     release = LATCH_START + delay + DIVIDER_RELEASE
@@ -385,6 +397,16 @@ def latch_stimulus(folder, vdd, delay=0.0):
              f"vs_ck_p s_ck_p 0 pulse({vdd - SWING} {vdd} {LATCH_START + delay - 30e-12:.4e} 60p 60p {UI - 60e-12:.4e} {period:.4e})",
              f"vs_ck_n s_ck_n 0 pulse({vdd} {vdd - SWING} {LATCH_START + delay - 30e-12:.4e} 60p 60p {UI - 60e-12:.4e} {period:.4e})"]
     (folder / "latch_stimulus.spice").write_text("\n".join(lines) + "\n")
+
+
+def latch_decisions(time, clock_volts, output, begin, end):
+    """(rise, decision) of every rising clock in [begin, end); each decision is read from the output
+    just before the next rise."""
+    rises = crossings(time, clock_volts, 0.0, +1)
+    inside = np.flatnonzero((rises >= begin) & (rises < end))
+    if inside.size < 2 or inside[-1] + 1 >= rises.size:
+        raise ExtractionError(f"the latch clock rose {inside.size} times from {begin * 1e9:.2f} to {end * 1e9:.2f} ns")
+    return rises[inside], np.interp(rises[inside + 1] - 20e-12, time, output)
 
 
 def latch_sensitivity(time, clock_volts, output, amplitudes=LATCH_MV, start=LATCH_START, share=0.5):
@@ -418,6 +440,38 @@ def latch_sensitivity(time, clock_volts, output, amplitudes=LATCH_MV, start=LATC
     return float(np.exp(np.log(below) + fraction * (np.log(above) - np.log(below))))
 
 
+def trip_point(inputs, decisions, rising):
+    """Input in mV where the decisions of one leg of the ramp change sign, halfway between the last
+    decision of the old sign and the first of the new; the leg must start on the old sign and change once."""
+    ones = np.asarray(decisions) > 0
+    if not np.isfinite(decisions).all():
+        raise ExtractionError("a latch decision on the ramp is not a number")
+    changes = np.flatnonzero(ones[1:] != ones[:-1])
+    leg = "rising" if rising else "falling"
+    if ones[0] == rising or changes.size != 1:
+        raise ExtractionError(f"the latch output changes {changes.size} times on the {leg} ramp from {'zero' if rising else 'one'}, once needed")
+    k = changes[0]
+    return 0.5 * (inputs[k] + inputs[k + 1])
+
+
+def latch_hysteresis(time, clock_volts, output, ramp):
+    """Half the distance in mV between the trip points of the slow ramp's rising and falling legs.
+
+    The path holds its last decision until its input passes the hysteresis either way, so this is
+    the static band of the decision; an output that trips early on either leg reads negative and fails.
+    """
+    times = [at for at, _ in ramp]
+    values = [mv for _, mv in ramp]
+    trips = []
+    for leg, rising in ((0, True), (1, False)):
+        rises, decisions = latch_decisions(time, clock_volts, output, times[leg], times[leg + 1])
+        trips.append(trip_point(np.interp(rises, times, values), decisions, rising))
+    band = 0.5 * (trips[0] - trips[1])
+    if band < 0:
+        raise ExtractionError(f"the latch trips at {trips[0]:.2f} mV rising and {trips[1]:.2f} mV falling")
+    return float(band)
+
+
 def divider_start(time, output, release):
     """Time from the reset's release to the divider's first output edge."""
     after = time > release
@@ -428,12 +482,13 @@ def divider_start(time, output, release):
 
 
 def sampler(folder, environment, vdd, delay):
-    """Sampler sensitivity in mV at its own input, and the divider's start in s."""
+    """Sampler sensitivity and hysteresis in mV at its own input, and the divider's start in s."""
     latch_stimulus(folder, vdd, delay)
     simulate(folder, "latch.sp", environment)
     time, columns = table(folder / "latch.txt", ["ck", "qe", "div"])
     start = LATCH_START + delay
     return (latch_sensitivity(time, columns["ck"], columns["qe"], start=start),
+            latch_hysteresis(time, columns["ck"], columns["qe"], latch_ramp(delay)),
             divider_start(time, columns["div"], start + DIVIDER_RELEASE))
 
 
@@ -796,7 +851,7 @@ def parameter_text(corner, values, cpu_seconds):
     lines = [f"# model/extract.py at corner {corner} from commit {commit()}, {cpu_seconds:.0f} CPU s of ngspice",
              "# pulses: V at the RX pad for a +1 symbol (half the change from the low level), sample spu is the",
              "# centre of the data bit at the pad; pulse_clock is in the same frame, its bit starting at that centre",
-             "# dac_mv, offset_sigma_mv and noise_rms_mv are referred to the pad, latch_sens_mv to the sampler input",
+             "# dac_mv, offset_sigma_mv and noise_rms_mv are referred to the pad, latch_sens_mv and latch_hyst_mv to the sampler input",
              f"# {JITTER_NOTE}",
              f"corner {corner}", f"ui_ps {UI * 1e12:g}", f"spu {SPU}"]
     for name in ("pulse_victim", "pulse_agg1", "pulse_agg2", "pulse_clock", "pulse_victim_half", "pulse_agg1_half", "pulse_agg2_half"):
@@ -804,7 +859,7 @@ def parameter_text(corner, values, cpu_seconds):
         lines.append(f"{name} {len(samples)} " + " ".join(f"{v:.6f}" for v in samples))
     lines.append("rx_gain " + number(values["rx_gain"]))
     lines.append("dac_mv " + " ".join(f"{v:.3f}" for v in values["dac_mv"]))
-    for name in ("offset_sigma_mv", "latch_sens_mv"):
+    for name in ("offset_sigma_mv", "latch_sens_mv", "latch_hyst_mv"):
         lines.append(f"{name} {number(values[name])}")
     for name in ("deskew_ps", "deskew_ps_half"):
         lines.append(f"{name} " + " ".join(f"{v:.2f}" for v in values[name]))
@@ -815,7 +870,7 @@ def parameter_text(corner, values, cpu_seconds):
 
 
 KEYS = ["pulse_victim", "pulse_agg1", "pulse_agg2", "pulse_clock", "pulse_victim_half", "pulse_agg1_half", "pulse_agg2_half",
-        "rx_gain", "dac_mv", "offset_sigma_mv", "latch_sens_mv", "deskew_ps", "deskew_ps_half", "far_clock_ps",
+        "rx_gain", "dac_mv", "offset_sigma_mv", "latch_sens_mv", "latch_hyst_mv", "deskew_ps", "deskew_ps_half", "far_clock_ps",
         "far_data_ps", "far_clock_ps_half", "far_data_ps_half", "tx_clock_offset_ps", "bias_settle_ns_near",
         "bias_settle_ns_far", "div_start_ns", "jitter_rms_ps", "noise_rms_mv"]
 
@@ -856,8 +911,9 @@ def extract(folder, header, netlist, vdd, environment, steps):
     if "sampler" in steps:
         if path is None:
             raise ExtractionError("the sampler run needs the pulse run before it for the data path's delay")
-        sensitivity, start = sampler(folder, environment, vdd, path)
+        sensitivity, hysteresis, start = sampler(folder, environment, vdd, path)
         values["latch_sens_mv"] = sensitivity
+        values["latch_hyst_mv"] = hysteresis
         values["div_start_ns"] = start * 1e9
     if "txclock" in steps:
         values["tx_clock_offset_ps"] = tx_clock(folder, environment) * 1e12

@@ -5,7 +5,7 @@ package slice_params;
   localparam int MAX_SAMPLES = 1024;
   localparam int FULL = 0, HALF = 1;
   localparam int VICTIM = 0, AGGRESSOR1 = 1, AGGRESSOR2 = 2, CLOCK = 3;
-  localparam int KEYS = 26;
+  localparam int KEYS = 27;
 
   string corner;
   real   ui_ps;
@@ -16,6 +16,7 @@ package slice_params;
   real   dac_mv [32];
   real   offset_sigma_mv;
   real   latch_sens_mv;
+  real   latch_hyst_mv;
   real   deskew_ps [2][16];
   real   far_clock_ps [2];
   real   far_data_ps [2];
@@ -30,7 +31,7 @@ package slice_params;
     "corner", "ui_ps", "spu",
     "pulse_victim", "pulse_agg1", "pulse_agg2", "pulse_clock",
     "pulse_victim_half", "pulse_agg1_half", "pulse_agg2_half",
-    "rx_gain", "dac_mv", "offset_sigma_mv", "latch_sens_mv", "deskew_ps", "deskew_ps_half",
+    "rx_gain", "dac_mv", "offset_sigma_mv", "latch_sens_mv", "latch_hyst_mv", "deskew_ps", "deskew_ps_half",
     "far_clock_ps", "far_data_ps", "far_clock_ps_half", "far_data_ps_half", "tx_clock_offset_ps",
     "bias_settle_ns_near", "bias_settle_ns_far", "div_start_ns", "jitter_rms_ps", "noise_rms_mv"};
 
@@ -131,6 +132,7 @@ package slice_params;
       else if (key == "dac_mv") for (int n = 0; n < 32; n++) dac_mv[n] = next_value(key);
       else if (key == "offset_sigma_mv") offset_sigma_mv = next_value(key);
       else if (key == "latch_sens_mv") latch_sens_mv = next_value(key);
+      else if (key == "latch_hyst_mv") latch_hyst_mv = next_value(key);
       else if (key == "deskew_ps") for (int n = 0; n < 16; n++) deskew_ps[FULL][n] = next_value(key);
       else if (key == "deskew_ps_half") for (int n = 0; n < 16; n++) deskew_ps[HALF][n] = next_value(key);
       else if (key == "far_clock_ps") far_clock_ps[FULL] = next_value(key);
@@ -162,7 +164,7 @@ package slice_params;
     for (int mode = 0; mode < 2; mode++)
       for (int n = 1; n < 16; n++)
         assert (deskew_ps[mode][n] >= deskew_ps[mode][n - 1]) else $fatal(1, "%s: deskew table falls at code %0d", path, n);
-    assert (offset_sigma_mv >= 0.0 && latch_sens_mv >= 0.0 && jitter_rms_ps >= 0.0 && noise_rms_mv >= 0.0)
+    assert (offset_sigma_mv >= 0.0 && latch_sens_mv >= 0.0 && latch_hyst_mv >= 0.0 && jitter_rms_ps >= 0.0 && noise_rms_mv >= 0.0)
       else $fatal(1, "%s: a sigma or sensitivity is negative", path);
     assert (bias_settle_ns_near >= 0.0 && bias_settle_ns_far >= 0.0 && div_start_ns >= 0.0)
       else $fatal(1, "%s: a settling time is negative", path);

@@ -155,6 +155,76 @@ def test_latch_that_never_decides_fails():
         extract.latch_sensitivity(time, clock, np.abs(output))
 
 
+def ramp_waves(hysteresis_mv, offset_mv=0.0, full=0.55, delay=0.0):
+    """Clock and output of the ramp after the amplitude steps, from a comparator that holds its last
+    decision until its input passes offset_mv by hysteresis_mv either way."""
+    ramp = extract.latch_ramp(delay)
+    time = np.arange(ramp[0][0] - 4 * UI, ramp[-1][0] + 4 * UI, 5e-12)
+    clock = square(time, 2 * UI, ramp[0][0] - 2 * UI, 0.3)
+    rises = ramp[0][0] - 2 * UI + 2 * UI * np.arange(int((ramp[-1][0] - ramp[0][0]) / (2 * UI)) + 4)
+    inputs = np.interp(rises, [at for at, _ in ramp], [mv for _, mv in ramp])
+    output = np.full_like(time, -full)
+    state = -full
+    for at, level in zip(rises, inputs):
+        if level - offset_mv >= hysteresis_mv:
+            state = full
+        elif level - offset_mv <= -hysteresis_mv:
+            state = -full
+        output[time > at + 60e-12] = state
+    return time, clock, output, ramp
+
+
+@pytest.mark.parametrize("hysteresis", [4.0, 12.0, 25.0])
+def test_latch_hysteresis_known_band(hysteresis):
+    time, clock, output, ramp = ramp_waves(hysteresis)
+    assert extract.latch_hysteresis(time, clock, output, ramp) == pytest.approx(hysteresis, abs=1.2)
+
+
+def test_latch_hysteresis_is_apart_from_the_offset():
+    time, clock, output, ramp = ramp_waves(10.0, offset_mv=7.0)
+    assert extract.latch_hysteresis(time, clock, output, ramp) == pytest.approx(10.0, abs=1.2)
+
+
+def test_latch_hysteresis_of_an_inverted_output_fails():
+    time, clock, output, ramp = ramp_waves(10.0)
+    with pytest.raises(ExtractionError, match="rising ramp"):
+        extract.latch_hysteresis(time, clock, -output, ramp)
+
+
+def test_latch_hysteresis_beyond_the_ramp_fails():
+    time, clock, output, ramp = ramp_waves(1.5 * extract.RAMP_MV)
+    with pytest.raises(ExtractionError, match="changes 0 times"):
+        extract.latch_hysteresis(time, clock, output, ramp)
+
+
+def test_latch_hysteresis_rejects_a_chattering_or_broken_output():
+    time, clock, output, ramp = ramp_waves(10.0)
+    middle = 0.5 * (ramp[0][0] + ramp[1][0])
+    chatter = output.copy()
+    chatter[(time > middle - 4 * UI) & (time < middle - 2 * UI)] = 0.55
+    with pytest.raises(ExtractionError, match="changes 3 times"):
+        extract.latch_hysteresis(time, clock, chatter, ramp)
+    broken = output.copy()
+    broken[(time > middle) & (time < middle + 4 * UI)] = np.nan
+    with pytest.raises(ExtractionError, match="not a number"):
+        extract.latch_hysteresis(time, clock, broken, ramp)
+
+
+def test_latch_stimulus_ramp_is_differential_and_early_by_the_path(tmp_path):
+    delay = 150e-12
+    extract.latch_stimulus(tmp_path, 1.2, delay)
+    sources = {}
+    for line in (tmp_path / "latch_stimulus.spice").read_text().splitlines():
+        if line.startswith(("vs_d_p", "vs_d_n")):
+            values = np.array(line.split("pwl(")[1].rstrip(")").split(), float)
+            sources[line.split()[0]] = values[0::2], values[1::2]
+    ramp = extract.latch_ramp(delay)
+    for (at, mv), source_at in zip(ramp, (ramp[0][0] - delay, ramp[1][0] - delay, ramp[2][0] - delay)):
+        plus = np.interp(source_at, *sources["vs_d_p"])
+        minus = np.interp(source_at, *sources["vs_d_n"])
+        assert (plus - minus) * 1e3 == pytest.approx(mv, abs=1e-3)
+
+
 def test_divider_start():
     time = np.arange(0, 10e-9, 5e-12)
     output = np.where(time < 4e-9 + 120e-12, -0.3, 0.3)

@@ -4,6 +4,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = [ROOT / "model/slice_params.sv", ROOT / "model/slice_analog.sv"]
+INCLUDE = [ROOT / "model", ROOT / "tb"]
 
 
 class SimulationError(RuntimeError):
@@ -15,14 +16,15 @@ def build(sources, top, folder, simulator="verilator"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     sources = [str(Path(source).resolve()) for source in sources]
+    include = [f"-I{path}" for path in INCLUDE]
     if simulator == "icarus":
         image = folder / f"{top}.vvp"
-        command = ["iverilog", "-g2012", "-s", top, "-o", str(image), *sources]
+        command = ["iverilog", "-g2012", *include, "-s", top, "-o", str(image), *sources]
         runner = ["vvp", "-n", str(image)]
     elif simulator == "verilator":
         # one job: the machine is shared, and -O2 without -march keeps the build portable
         command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-j", "1",
-                   "--top-module", top, "-O2", "--Mdir", str(folder / "obj_dir"), "-o", top, *sources]
+                   "--top-module", top, "-O2", "--Mdir", str(folder / "obj_dir"), "-o", top, *include, *sources]
         runner = [str(folder / "obj_dir" / top)]
     else:
         raise ValueError(f"unknown simulator {simulator}")

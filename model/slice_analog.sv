@@ -1,23 +1,7 @@
 `timescale 1ps/1fs
 
 module slice_analog (
-  input  logic       near_en,
-  input  logic       near_half,
-  input  logic [7:0] near_lane_en,
-  input  logic [7:0] bal,
-  input  logic       near_div_rst,
-  input  logic [7:0] tx_word [8],
-  output logic       ck312,
-  input  logic       far_en,
-  input  logic       far_half,
-  input  logic [7:0] far_lane_en,
-  input  logic       far_div_rst,
-  input  logic [5:0] offset_code [8],
-  input  logic [3:0] deskew_code,
-  input  logic       dac_coarse,
-  output logic       fck312,
-  output logic [7:0] rx_word [8],
-  output logic       fclk_running
+`include "slice_analog_ports.svh"
 );
   import slice_params::*;
 
@@ -43,6 +27,8 @@ module slice_analog (
   logic [7:0] rx_shift [LANES];
   real        offset_mv [LANES];
   real        victim_scale [LANES];
+  real        last_input [LANES];
+  bit         last_decision [LANES];
 
   // time base
   int      tick_count = 0;
@@ -160,11 +146,13 @@ module slice_analog (
     cursors_stale = 0;
   endtask
 
-  // One decision on bit n: jitter moves the instant, offset, trim and noise add at the input, and
-  // the latch needs latch_sens_mv at its own input. Cursor k weighs bit n + 1 - k.
+  // One decision on bit n: jitter moves the instant, offset, trim and noise add at the input.
+  // The path after rx_amp keeps its last decision until its input passes latch_hyst_mv, or
+  // latch_sens_mv on a bit whose input changed sign, where it is slow to turn.
+  // Cursor k weighs bit n + 1 - k.
   function automatic bit decide(int lane, int n);
     int  left, right, left_pulse, right_pulse, slot;
-    real jitter_ps, volts, input_volts, sampler_volts;
+    real jitter_ps, volts, input_volts, sampler_volts, band;
     left = left_of(lane);
     right = right_of(lane);
     left_pulse = left_kind(lane);
@@ -182,8 +170,11 @@ module slice_analog (
 
     input_volts = volts + 1e-3 * (offset_mv[lane] + trim_mv(lane) + noise_rms_mv * gaussian());
     sampler_volts = rx_gain * input_volts;
-    if (sampler_volts < 1e-3 * latch_sens_mv && sampler_volts > -1e-3 * latch_sens_mv) return uniform() < 0.5;
-    return sampler_volts > 0.0;
+    band = 1e-3 * ((sampler_volts > 0.0) != (last_input[lane] > 0.0) ? latch_sens_mv : latch_hyst_mv);
+    last_input[lane] = sampler_volts;
+    if (sampler_volts > band) last_decision[lane] = 1;
+    else if (sampler_volts < -band) last_decision[lane] = 0;
+    return last_decision[lane];
   endfunction
 
   // differential voltage at a lane's RX pad, t UI from the centre of bit n
@@ -306,6 +297,8 @@ module slice_analog (
     foreach (tx_shift[lane]) tx_shift[lane] = 0;
     foreach (rx_shift[lane]) rx_shift[lane] = 0;
     foreach (symbol[lane, n]) symbol[lane][n] = 0;
+    foreach (last_input[lane]) last_input[lane] = 0.0;
+    foreach (last_decision[lane]) last_decision[lane] = 0;
 
     if (!$value$plusargs("params=%s", parameter_file)) $fatal(1, "slice_analog needs +params=FILE");
     if (!$value$plusargs("seed=%d", seed)) seed = 1;

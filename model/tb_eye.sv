@@ -3,20 +3,7 @@
 // The lane bench's pattern on lane 3 (PRBS7 from all ones, bit 0 first) with PRBS15 on both
 // neighbours, as the transistor lane sends it, while the model writes lane 3's pad waveform.
 module tb_eye;
-  logic       near_en = 0, near_half = 0, near_div_rst = 1;
-  logic [7:0] near_lane_en = 8'b0001_1100, bal = 0;
-  logic [7:0] tx_word [8];
-  logic       ck312;
-  logic       far_en = 0, far_half = 0, far_div_rst = 1;
-  logic [7:0] far_lane_en = 8'b0001_1100;
-  logic [5:0] offset_code [8];
-  logic [3:0] deskew_code = 8;
-  logic       dac_coarse = 0;
-  logic       fck312;
-  logic [7:0] rx_word [8];
-  logic       fclk_running;
-
-  slice_analog analog (.*);
+`include "slice_idle.svh"
 
   int words = 400;
   logic [6:0]  victim = 7'h7f;
@@ -26,9 +13,10 @@ module tb_eye;
     return {state[13:0], state[14] ^ state[13]};
   endfunction
 
+  // lane 3 and its neighbours only
   initial begin
-    foreach (tx_word[lane]) tx_word[lane] = 0;
-    foreach (offset_code[lane]) offset_code[lane] = 0;
+    near_lane_en = 8'b0001_1100;
+    far_lane_en = 8'b0001_1100;
     repeat (1000) aggressor1 = prbs15_step(aggressor1);
     repeat (9000) aggressor2 = prbs15_step(aggressor2);
   end

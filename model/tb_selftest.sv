@@ -3,20 +3,7 @@
 // Known pulse, known eye: every lane sends PRBS7 and must come back error-free in both modes, and a
 // balanced lane must follow the sign of its trim.
 module tb_selftest;
-  logic       near_en = 0, near_half = 0, near_div_rst = 1;
-  logic [7:0] near_lane_en = 8'hff, bal = 0;
-  logic [7:0] tx_word [8];
-  logic       ck312;
-  logic       far_en = 0, far_half = 0, far_div_rst = 1;
-  logic [7:0] far_lane_en = 8'hff;
-  logic [5:0] offset_code [8];
-  logic [3:0] deskew_code = 8;
-  logic       dac_coarse = 0;
-  logic       fck312;
-  logic [7:0] rx_word [8];
-  logic       fclk_running;
-
-  slice_analog analog (.*);
+`include "slice_idle.svh"
 
   // PRBS7 sources, x^7 + x^6 + 1, one phase a lane
   logic [6:0] state [8];
@@ -24,8 +11,6 @@ module tb_selftest;
     state[lane] = 7'h7f;
     for (int n = 0; n < 16 * lane; n++) state[lane] = {state[lane][5:0], state[lane][6] ^ state[lane][5]};
   end
-  initial foreach (tx_word[lane]) tx_word[lane] = 0;
-  initial foreach (offset_code[lane]) offset_code[lane] = 0;
 
   always @(posedge ck312)
     foreach (tx_word[lane]) begin

@@ -5,90 +5,12 @@
 module tb_train;
   import spalatch_pkg::*;
 
-  localparam realtime HOST_PERIOD = 6400.0;
-  localparam realtime FAR_BUS_PERIOD = 6200.0;
+  logic rst_n = 0;
 
-  logic host_clk = 0, far_bus_clk = 0, rst_n = 0;
-  always #(HOST_PERIOD / 2) host_clk = !host_clk;
-  always #(FAR_BUS_PERIOD / 2) far_bus_clk = !far_bus_clk;
+`include "slice_bench.svh"
 
-  logic        near_write = 0, far_write = 0;
-  logic [5:0]  near_address = 0, far_address = 0;
-  logic [15:0] near_write_data = 0, far_write_data = 0;
-  logic [15:0] near_read_data, far_read_data;
-
-  logic [15:0] tx_data [LANES];
-  logic        tx_ready;
-  logic        near_en, near_half, near_div_rst;
-  logic [7:0]  near_lane_en, bal;
-  logic [7:0]  tx_word [LANES];
-  logic        ck312;
-  logic        far_en, far_half, far_div_rst, dac_coarse, fck312, fclk_running;
-  logic [7:0]  far_lane_en;
-  logic [5:0]  offset_code [LANES];
-  logic [3:0]  deskew_code;
-  logic [7:0]  rx_word [LANES];
-  logic [15:0] rx_data [LANES];
-  logic [7:0]  rx_valid;
-
-  near_top near (
-    .host_clk(host_clk), .host_rst_n(rst_n),
-    .bus_write(near_write), .bus_address(near_address), .bus_write_data(near_write_data),
-    .bus_read_data(near_read_data), .tx_data(tx_data), .tx_ready(tx_ready),
-    .near_en(near_en), .near_half(near_half), .near_lane_en(near_lane_en), .bal(bal),
-    .near_div_rst(near_div_rst), .tx_word(tx_word), .ck312(ck312)
-  );
-
-  far_top far (
-    .bus_clk(far_bus_clk), .bus_rst_n(rst_n),
-    .bus_write(far_write), .bus_address(far_address), .bus_write_data(far_write_data),
-    .bus_read_data(far_read_data), .rx_data(rx_data), .rx_valid(rx_valid),
-    .far_en(far_en), .far_half(far_half), .far_lane_en(far_lane_en), .far_div_rst(far_div_rst),
-    .offset_code(offset_code), .deskew_code(deskew_code), .dac_coarse(dac_coarse),
-    .fck312(fck312), .rx_word(rx_word), .fclk_running(fclk_running)
-  );
-
-  slice_analog analog (.*);
-
-  // host buses
-  task automatic near_bus(logic [5:0] address, logic [15:0] data);
-    @(negedge host_clk);
-    near_address = address;
-    near_write_data = data;
-    near_write = 1;
-    @(negedge host_clk);
-    near_write = 0;
-  endtask
-
-  task automatic far_bus(logic [5:0] address, logic [15:0] data);
-    @(negedge far_bus_clk);
-    far_address = address;
-    far_write_data = data;
-    far_write = 1;
-    @(negedge far_bus_clk);
-    far_write = 0;
-  endtask
-
-  task automatic near_read(logic [5:0] address, output logic [15:0] data);
-    @(negedge host_clk);
-    near_address = address;
-    #1;
-    data = near_read_data;
-  endtask
-
-  task automatic far_read(logic [5:0] address, output logic [15:0] data);
-    @(negedge far_bus_clk);
-    far_address = address;
-    #1;
-    data = far_read_data;
-  endtask
-
-  // host words: a count in the low byte, a scrambled copy with the lane in the high byte
+  // host words
   logic [7:0] count [LANES];
-
-  function automatic logic [15:0] data_word(int lane, logic [7:0] number);
-    return {8'(number * 8'd167 + 8'd90) ^ 8'(lane << 5), number};
-  endfunction
 
   always_comb for (int lane = 0; lane < LANES; lane++) tx_data[lane] = data_word(lane, count[lane]);
 
@@ -141,29 +63,8 @@ module tb_train;
     $display("# %s", reason);
   endtask
 
-  task automatic set_mode(mode_t mode);
-    fork
-      near_bus(REG_MODE, 16'(mode));
-      far_bus(REG_MODE, 16'(mode));
-    join
-  endtask
-
-  task automatic wait_ready(int words, output bit ready);
-    logic [15:0] near_status, far_status;
-    ready = 0;
-    repeat (words / 16) begin
-      repeat (16) @(posedge host_clk);
-      near_read(REG_STATUS, near_status);
-      far_read(REG_STATUS, far_status);
-      if (!near_status[0] && !far_status[0] && near_status[7] && far_status[7]) begin
-        ready = 1;
-        return;
-      end
-    end
-  endtask
-
   task automatic enter(mode_t mode, int words, string name);
-    bit ready;
+    logic ready;
     set_mode(mode);
     wait_ready(words, ready);
     if (!ready) fail($sformatf("%s never settled", name));

@@ -13,18 +13,23 @@ module offset_cal
   output logic        failed
 );
 
-  typedef enum logic [1:0] {CAL_IDLE, CAL_SETTLE, CAL_VOTE} state_t;
+  typedef enum logic [1:0] {CAL_IDLE, CAL_PRESET, CAL_SETTLE, CAL_VOTE} state_t;
 
   localparam logic [9:0] HALF_VOTE = 10'd256;
+  localparam logic [3:0] LAST_STEP = 4'd13;
 
+  // The path after rx_amp has hysteresis, so every vote starts from a known side: the code is
+  // first held at the far end of the range below or above, and the vote at the test code then
+  // finds the trip point of that side. The trim is the middle of the two trip points.
   state_t            state;
   logic [3:0]        step;
   logic [5:0]        count;
-  logic [9:0]        ones, total, ones_top, best_distance, distance;
-  logic signed [6:0] value, low, high, middle, best_value, centre;
-  logic              falling, positive;
+  logic [9:0]        ones, total, ones_low;
+  logic signed [6:0] value, low, high, middle, rising_trip;
+  logic              falling, above, from_above;
   logic [4:0]        word_ones;
-  logic              busy;
+  logic signed [6:0] applied, falling_trip;
+  logic signed [7:0] trip_sum;
 
   always_comb begin
     word_ones = '0;
@@ -32,16 +37,20 @@ module offset_cal
   end
 
   assign total = ones + 10'(word_ones);
-  assign distance = total > HALF_VOTE ? total - HALF_VOTE : HALF_VOTE - total;
-  assign positive = (total > HALF_VOTE) ^ falling;
-  assign busy = state != CAL_IDLE;
-  assign code = value < 0 ? {1'b1, 5'(-value)} : {1'b0, 5'(value)};
+  assign above = (total > HALF_VOTE) ^ falling;
 
-  // next bisection point from the vote at the present one
+  // steps 0 and 8 to 13 come from above, the others from below
+  assign from_above = step == 4'd0 || step >= 4'd8;
+  assign applied = state == CAL_PRESET ? (from_above ? 7'sd31 : -7'sd31) : value;
+  assign code = applied < 0 ? {1'b1, 5'(-applied)} : {1'b0, 5'(applied)};
+
+  // next bisection point, and the last code below the trip from above
   always_comb begin
     logic signed [7:0] sum;
-    sum = positive ? 8'(low) + 8'(value) : 8'(value) + 8'(high);
-    middle = sum < -8'sd62 ? -7'sd31 : 7'(sum >>> 1);
+    sum = above ? 8'(low) + 8'(value) : 8'(value) + 8'(high);
+    middle = 7'(sum >>> 1);
+    falling_trip = above ? low : value;
+    trip_sum = 8'(rising_trip) + 8'(falling_trip);
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -50,29 +59,29 @@ module offset_cal
       step <= '0;
       count <= '0;
       ones <= '0;
-      ones_top <= '0;
-      best_distance <= '0;
+      ones_low <= '0;
       value <= '0;
       low <= '0;
       high <= '0;
-      centre <= '0;
-      best_value <= '0;
+      rising_trip <= '0;
       falling <= 1'b0;
       failed <= 1'b0;
     end else if (word_en) begin
       if (start) begin
-        state <= CAL_SETTLE;
+        state <= CAL_PRESET;
         step <= '0;
         count <= '0;
-        value <= 7'sd31;
+        value <= -7'sd31;
+        falling <= 1'b0;
         failed <= 1'b0;
-      end else if (stop && busy) begin
+      end else if (stop && state != CAL_IDLE) begin
         state <= CAL_IDLE;
         failed <= 1'b1;
       end else case (state)
-        CAL_SETTLE:
+        CAL_PRESET, CAL_SETTLE:
           if (count == 6'(OFFSET_SETTLE_WORDS - 1)) begin
-            state <= CAL_VOTE;
+            if (state == CAL_PRESET) state <= CAL_SETTLE;
+            else state <= CAL_VOTE;
             count <= '0;
             ones <= '0;
           end else count <= count + 6'd1;
@@ -82,49 +91,41 @@ module offset_cal
             count <= count + 6'd1;
             ones <= total;
           end else begin
-            state <= CAL_SETTLE;
+            state <= CAL_PRESET;
             count <= '0;
             step <= step + 4'd1;
             case (step)
-              // both ends of the range first, for the direction and the reach
+              // each end of the range from the other end: the direction, and the reach past the hysteresis
               4'd0: begin
-                ones_top <= total;
-                value <= -7'sd31;
+                ones_low <= total;
+                value <= 7'sd31;
               end
               4'd1: begin
-                if ((ones_top > total ? ones_top - total : total - ones_top) < HALF_VOTE) begin
+                if ((ones_low > total ? ones_low - total : total - ones_low) < HALF_VOTE) begin
                   state <= CAL_IDLE;
                   failed <= 1'b1;
                 end
-                falling <= total > ones_top;
-                low <= -7'sd32;
+                falling <= ones_low > total;
+                low <= -7'sd31;
                 high <= 7'sd31;
-                value <= -7'sd1;
+                value <= '0;
               end
 
-              // bisection down to two neighbouring codes
-              4'd2, 4'd3, 4'd4, 4'd5, 4'd6: begin
-                if (positive) high <= value;
+              // bisection from below, then from above, each down to two neighbouring codes
+              default: begin
+                if (above) high <= value;
                 else low <= value;
                 value <= middle;
-              end
-              4'd7: begin
-                centre <= positive ? value : high;
-                value <= positive ? value : high;
-                best_distance <= 10'h3FF;
-              end
-
-              // +-1 check around the crossing, the nearest vote to half wins
-              default: begin
-                if (distance < best_distance) begin
-                  best_distance <= distance;
-                  best_value <= value;
+                if (step == 4'd7) begin
+                  rising_trip <= above ? value : high;
+                  low <= -7'sd31;
+                  high <= 7'sd31;
+                  value <= '0;
                 end
-                if (step == 4'd8) value <= centre == -7'sd31 ? centre : centre - 7'sd1;
-                else if (step == 4'd9) value <= centre == 7'sd31 ? centre : centre + 7'sd1;
-                else begin
+                // the middle of the two trip points, a half rounded to even, stays on the DAC
+                if (step == LAST_STEP) begin
                   state <= CAL_IDLE;
-                  value <= distance < best_distance ? value : best_value;
+                  value <= 7'((trip_sum + 8'(trip_sum[1] & trip_sum[0])) >>> 1);
                 end
               end
             endcase

@@ -3,67 +3,13 @@
 module logic_tb;
   import spalatch_pkg::*;
 
-  localparam realtime HOST_PERIOD = 6400.0;
-  localparam realtime FAR_BUS_PERIOD = 6200.0;
   // the wake limit less the 30 ns that the bias may take to settle is the logic's own share
   localparam int WAKE_LIMIT = 32;
   localparam int BIAS_WORDS = 5;
 
-  // clocks and resets
-  logic host_clk = 1'b0;
-  logic far_bus_clk = 1'b0;
   logic rst_n = 1'b1;
 
-  always #(HOST_PERIOD / 2) host_clk = !host_clk;
-  always #(FAR_BUS_PERIOD / 2) far_bus_clk = !far_bus_clk;
-
-  // buses
-  logic        near_write = 1'b0, far_write = 1'b0;
-  logic [5:0]  near_address = '0, far_address = '0;
-  logic [15:0] near_write_data = '0, far_write_data = '0;
-  logic [15:0] near_read_data, far_read_data;
-
-  // near die and analog
-  logic [15:0] tx_data [LANES];
-  logic        tx_ready;
-  logic        near_en, near_half, near_div_rst;
-  logic [7:0]  near_lane_en, bal;
-  logic [7:0]  tx_word [LANES];
-  logic        ck312;
-  logic        far_en, far_half, far_div_rst, dac_coarse, fck312, fclk_running;
-  logic [7:0]  far_lane_en;
-  logic [5:0]  offset_code [LANES];
-  logic [3:0]  deskew_code;
-  logic [7:0]  rx_word [LANES];
-  logic [15:0] rx_data [LANES];
-  logic [7:0]  rx_valid;
-
-  near_top near (
-    .host_clk(host_clk), .host_rst_n(rst_n),
-    .bus_write(near_write), .bus_address(near_address), .bus_write_data(near_write_data),
-    .bus_read_data(near_read_data),
-    .tx_data(tx_data), .tx_ready(tx_ready),
-    .near_en(near_en), .near_half(near_half), .near_lane_en(near_lane_en), .bal(bal),
-    .near_div_rst(near_div_rst), .tx_word(tx_word), .ck312(ck312)
-  );
-
-  far_top far (
-    .bus_clk(far_bus_clk), .bus_rst_n(rst_n),
-    .bus_write(far_write), .bus_address(far_address), .bus_write_data(far_write_data),
-    .bus_read_data(far_read_data),
-    .rx_data(rx_data), .rx_valid(rx_valid),
-    .far_en(far_en), .far_half(far_half), .far_lane_en(far_lane_en), .far_div_rst(far_div_rst),
-    .offset_code(offset_code), .deskew_code(deskew_code), .dac_coarse(dac_coarse),
-    .fck312(fck312), .rx_word(rx_word), .fclk_running(fclk_running)
-  );
-
-  slice_analog analog (
-    .near_en(near_en), .near_half(near_half), .near_lane_en(near_lane_en), .bal(bal),
-    .near_div_rst(near_div_rst), .tx_word(tx_word), .ck312(ck312),
-    .far_en(far_en), .far_half(far_half), .far_lane_en(far_lane_en), .far_div_rst(far_div_rst),
-    .offset_code(offset_code), .deskew_code(deskew_code), .dac_coarse(dac_coarse),
-    .fck312(fck312), .rx_word(rx_word), .fclk_running(fclk_running)
-  );
+`include "slice_bench.svh"
 
   // results
   integer misses = 0;
@@ -78,47 +24,8 @@ module logic_tb;
     end
   endtask
 
-  // host bus cycles
-  task automatic near_bus(input logic [5:0] address, input logic [15:0] data, input logic write);
-    @(negedge host_clk);
-    near_address = address;
-    near_write_data = data;
-    near_write = write;
-    @(negedge host_clk);
-    near_write = 1'b0;
-  endtask
-
-  task automatic far_bus(input logic [5:0] address, input logic [15:0] data, input logic write);
-    @(negedge far_bus_clk);
-    far_address = address;
-    far_write_data = data;
-    far_write = write;
-    @(negedge far_bus_clk);
-    far_write = 1'b0;
-  endtask
-
-  task automatic near_read(input logic [5:0] address, output logic [15:0] data);
-    @(negedge host_clk);
-    near_address = address;
-    #1;
-    data = near_read_data;
-  endtask
-
-  task automatic far_read(input logic [5:0] address, output logic [15:0] data);
-    @(negedge far_bus_clk);
-    far_address = address;
-    #1;
-    data = far_read_data;
-  endtask
-
-  // host words: a counter in the low byte, its scrambled copy and the lane in the high byte
+  // host words
   logic [7:0] sequence_number [LANES];
-
-  function automatic logic [15:0] data_word(input int lane, input logic [7:0] number);
-    logic [7:0] scrambled;
-    scrambled = 8'(number * 8'd167 + 8'd90) ^ 8'(lane << 5);
-    return {scrambled, number};
-  endfunction
 
   // a frozen lane sends a static level
   logic [7:0] frozen = '0;
@@ -194,30 +101,6 @@ module logic_tb;
     if (near_half) repeat (count) @(posedge host_clk);
   endtask
 
-  // mode switches, both dies at once
-  logic [15:0] value;
-
-  task automatic set_mode(input mode_t mode);
-    fork
-      near_bus(REG_MODE, 16'(mode), 1'b1);
-      far_bus(REG_MODE, 16'(mode), 1'b1);
-    join
-  endtask
-
-  task automatic wait_ready(input int limit_words, output logic ok);
-    logic [15:0] near_status, far_status;
-    ok = 1'b0;
-    for (int poll = 0; poll < limit_words / 16; poll++) begin
-      repeat (16) @(posedge host_clk);
-      near_read(REG_STATUS, near_status);
-      far_read(REG_STATUS, far_status);
-      if (!near_status[0] && !far_status[0] && near_status[7] && far_status[7]) begin
-        ok = 1'b1;
-        break;
-      end
-    end
-  endtask
-
   // codes of both sets as the far registers hold them, at start-up and now
   logic [15:0] codes_stored [9];
   logic [15:0] codes_now [9];
@@ -265,7 +148,7 @@ module logic_tb;
     logic [15:0] data;
     far_read(half ? REG_FAIL_HALF : REG_FAIL_FULL, data);
     failed_lanes = data[7:0];
-    near_bus(REG_LANE_ENABLE, {8'b0, ~failed_lanes}, 1'b1);
+    near_bus(REG_LANE_ENABLE, {8'b0, ~failed_lanes});
   endtask
 
   // Wake into a mode. Word clocks are counted from the mode write to error-free words on every
@@ -453,8 +336,8 @@ module logic_tb;
     // divider resets held past the model's own bias settling
     begin
       integer cycles;
-      if ($value$plusargs("settle_near=%d", cycles)) near_bus(REG_SETTLE, 16'(cycles), 1'b1);
-      if ($value$plusargs("settle_far=%d", cycles)) far_bus(REG_SETTLE, 16'(cycles), 1'b1);
+      if ($value$plusargs("settle_near=%d", cycles)) near_bus(REG_SETTLE, 16'(cycles));
+      if ($value$plusargs("settle_far=%d", cycles)) far_bus(REG_SETTLE, 16'(cycles));
     end
 
     if (scenario == "main") begin
@@ -478,18 +361,18 @@ module logic_tb;
 
         // reserved values and writes during training are refused
         reason = "";
-        near_bus(REG_MODE, 16'd3, 1'b1);
+        near_bus(REG_MODE, 16'd3);
         near_read(REG_STATUS, data);
         if (!data[3]) reason = "reserved mode not flagged; ";
         near_read(REG_MODE, data);
         if (data != MODE_FULL) reason = {reason, "reserved mode applied; "};
-        near_bus(REG_CLEAR, 16'd1, 1'b1);
-        far_bus(REG_LANE_ENABLE, 16'h1FF, 1'b1);
+        near_bus(REG_CLEAR, 16'd1);
+        far_bus(REG_LANE_ENABLE, 16'h1FF);
         far_read(REG_STATUS, data);
         if (!data[3]) reason = {reason, "reserved lane enable not flagged; "};
         far_read(REG_LANE_ENABLE, data);
         if (data != 16'hFF) reason = {reason, "reserved lane enable applied; "};
-        far_bus(REG_CLEAR, 16'd1, 1'b1);
+        far_bus(REG_CLEAR, 16'd1);
         far_read(REG_STATUS, data);
         if (data[3]) reason = {reason, "flag not cleared; "};
         report("register_refusal", reason);
@@ -539,16 +422,16 @@ module logic_tb;
           frozen = n % 2 ? 8'h00 : 8'b0001_0100;
           words(48);
         end
-        near_bus(REG_LANE_ENABLE, 16'hEB, 1'b1);
+        near_bus(REG_LANE_ENABLE, 16'hEB);
         words(64);
-        near_bus(REG_LANE_ENABLE, 16'hFF, 1'b1);
+        near_bus(REG_LANE_ENABLE, 16'hFF);
         near_read(REG_STATUS, data);
         if (!data[3]) reason = {reason, "lane turned on while running; "};
-        near_bus(REG_CLEAR, 16'd1, 1'b1);
+        near_bus(REG_CLEAR, 16'd1);
         words(64);
         reason = {reason, check_result(400)};
         leave(text);
-        near_bus(REG_LANE_ENABLE, 16'hFF, 1'b1);
+        near_bus(REG_LANE_ENABLE, 16'hFF);
         wake(MODE_FULL, 8'hFF, text);
         reason = {reason, text};
         report("neighbours_stop_start", reason);
@@ -650,12 +533,12 @@ module logic_tb;
         report(scenario, reason);
     end else if (scenario == "clock_held_off") begin
         // the far die is ready long before the near die sends a clock
-        far_bus(REG_MODE, 16'(MODE_FULL), 1'b1);
+        far_bus(REG_MODE, 16'(MODE_FULL));
         repeat (800) @(posedge host_clk);
         far_read(REG_STATUS, data);
         reason = "";
         if (!data[0] || data[1] || data[4]) reason = $sformatf("far status %h while the clock is off; ", data);
-        near_bus(REG_MODE, 16'(MODE_FULL), 1'b1);
+        near_bus(REG_MODE, 16'(MODE_FULL));
         wait_ready(60000, ok);
         if (!ok) reason = {reason, "training never finished; "};
         far_read(REG_FAIL_FULL, data);

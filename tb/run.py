@@ -14,11 +14,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+from model import simulate as model_simulate
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = [ROOT / "rtl" / line.split("/", 1)[1] for line in (ROOT / "rtl/files.f").read_text().split()]
 STANDIN = ROOT / "tb/slice_standin.sv"
 STANDIN_PARAMS = ROOT / "tb/standin.params"
-MODEL = [ROOT / "model/slice_params.sv", ROOT / "model/slice_analog.sv"]
 MODEL_PARAMS = ROOT / "model/params/typ.txt"
 CASE_LINE = re.compile(r"^CASE (\S+) (PASS|MISS)(?: (.*))?$")
 RESET_LINE = re.compile(r"^reset_unknown_outputs = (\d+)$")
@@ -177,7 +178,7 @@ def main(argv=None):
             print(f"{tool} is missing", file=sys.stderr)
             return 1
 
-    model_files = [STANDIN] if args.standin else MODEL
+    model_files = [STANDIN] if args.standin else model_simulate.MODEL
     params_file = args.params or (STANDIN_PARAMS if args.standin else MODEL_PARAMS)
     if "SIGNOFF_DIR" in os.environ and not (args.params or args.standin):
         from model import run as model_run
@@ -202,12 +203,13 @@ def main(argv=None):
     results, broken = [], []
     try:
         sources = [str(path) for path in RTL + model_files] + [str(ROOT / "tb/logic_tb.sv")]
+        include = [f"-I{path}" for path in model_simulate.INCLUDE]
         if args.simulator == "icarus":
-            run(["iverilog", "-g2012", "-o", "logic_tb.vvp", "-s", "logic_tb", *sources], folder, "build.log")
+            run(["iverilog", "-g2012", *include, "-o", "logic_tb.vvp", "-s", "logic_tb", *sources], folder, "build.log")
             simulate = ["vvp", "-n", "logic_tb.vvp"]
         else:
             run(["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-                 "--top-module", "logic_tb", "-Mdir", "verilator", *sources], folder, "build.log")
+                 "--top-module", "logic_tb", "-Mdir", "verilator", *include, *sources], folder, "build.log")
             simulate = [str(folder.resolve() / "verilator/Vlogic_tb")]
         run(["iverilog", "-g2012", "-o", "reset_tb.vvp", "-s", "reset_tb",
              *[str(path) for path in RTL], str(ROOT / "tb/reset_tb.sv")], folder, "build_reset.log")

@@ -4,23 +4,7 @@
 // tx_word to rx_word with a raised-cosine pulse, two neighbours and the clock as aggressors, a
 // per-lane offset, the offset DAC, the deskew table and a random far divider phase at every start.
 module slice_analog (
-  input  logic       near_en,
-  input  logic       near_half,
-  input  logic [7:0] near_lane_en,
-  input  logic [7:0] bal,
-  input  logic       near_div_rst,
-  input  logic [7:0] tx_word [8],
-  output logic       ck312,
-  input  logic       far_en,
-  input  logic       far_half,
-  input  logic [7:0] far_lane_en,
-  input  logic       far_div_rst,
-  input  logic [5:0] offset_code [8],
-  input  logic [3:0] deskew_code,
-  input  logic       dac_coarse,
-  output logic       fck312,
-  output logic [7:0] rx_word [8],
-  output logic       fclk_running
+`include "slice_analog_ports.svh"
 );
 
   localparam int DEPTH = 1024;

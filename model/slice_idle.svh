@@ -18,3 +18,21 @@
     foreach (tx_word[lane]) tx_word[lane] = 0;
     foreach (offset_code[lane]) offset_code[lane] = 0;
   end
+
+  // both dies off, the mode set, both on, the dividers released
+  task automatic wake(bit half);
+    near_en = 0;
+    far_en = 0;
+    near_div_rst = 1;
+    far_div_rst = 1;
+    #20ns;
+    near_half = half;
+    far_half = half;
+    #5ns;
+    near_en = 1;
+    far_en = 1;
+    #40ns;
+    near_div_rst = 0;
+    far_div_rst = 0;
+    #100ns;
+  endtask

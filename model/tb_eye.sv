@@ -38,12 +38,7 @@ module tb_eye;
 
   initial begin
     void'($value$plusargs("words=%d", words));
-    #1ns;
-    near_en = 1;
-    far_en = 1;
-    #40ns;
-    near_div_rst = 0;
-    far_div_rst = 0;
+    wake(0);
     repeat (words) @(posedge ck312);
     $finish;
   end

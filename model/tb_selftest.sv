@@ -46,23 +46,6 @@ module tb_selftest;
     end
   endtask
 
-  task automatic wake(bit half);
-    near_en = 0;
-    far_en = 0;
-    near_div_rst = 1;
-    far_div_rst = 1;
-    #20ns;
-    near_half = half;
-    far_half = half;
-    #5ns;
-    near_en = 1;
-    far_en = 1;
-    #40ns;
-    near_div_rst = 0;
-    far_div_rst = 0;
-    #100ns;
-  endtask
-
   int failures = 0;
 
   task automatic expect_clean(string name);

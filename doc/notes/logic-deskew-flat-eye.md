@@ -1,23 +1,36 @@
 # Logic: the deskew search on the model's flat-topped eye
 
-The eye-shift cases of the logic bench are decided by noise on the model at typ. With the eye centre
-moved to code 3 the search ends at code 8 in both Icarus and Verilator. With it at code 14 it ends at
-code 13 in Icarus and at code 6 in Verilator, whose random draws differ. The search itself runs as
-designed: every code passes
-at every threshold up to 26 coarse codes (265 mV at the pad), and one step higher the pass maps are
-set by noise and the latch's sensitivity rather than by the sampling instant.
+The search steps a coarse offset-DAC threshold outwards and centres the clock on the window of codes
+that pass at the highest threshold where every lane still has one. It finds the vertical peak of the
+eye. On the model's eye at typ that peak is not at the eye's centre, and the centre's neighbourhood is
+out of the deskew's reach when the eye is displaced by 60 ps, so both eye-shift cases of the logic
+bench miss (R8, second review case 4).
 
-The cause is the shape of the eye in the typical parameter file. The worst-case opening at the pad
-(model/budget.py) stays between 255 and 273 mV from -100 to +150 ps around the eye centre, peaks
-near +120 ps, and falls only beyond -160 and +160 ps. The deskew covers 164 ps, so it reaches
-neither edge, and near the top the opening varies by less than two coarse DAC steps over the whole
-range, with its maximum far from the centre. A threshold near the top therefore does not give a
-window centred on the eye, which the two-threshold search assumes. On the testbench's stand-in,
-whose raised-cosine eye peaks at its centre, both cases pass.
+The worst-case opening at the pad (main cursor less ISI and crosstalk, model/params/typ.txt) is:
 
-The first pass stepped the threshold by 3 coarse codes, so the search went from all codes passing
-straight to none. It now steps back and refines by single codes below the threshold that overshot,
-which did not change the outcome on this eye. A search that must centre the clock on this eye
-needs the eye's edges within reach: a wider deskew range, or a third measurement of the edges at a
-low threshold with the fine DAC. Any code in the range samples where the opening is at least about
-190 mV at typ, and data passes without error at every code that training chose.
+| phase from the eye centre, ps | -160 | -120 | -80 | -40 | 0 | +40 | +80 | +120 | +140 | +160 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| opening, mV | 127 | 218 | 241 | 250 | 254 | 256 | 256 | 257 | 247 | 186 |
+
+Between -40 and +120 ps it varies by 7 mV, less than one coarse DAC step (about 8 mV at the pad), and
+it peaks after the centre. At half its height the eye is about 330 ps wide, about twice the deskew's 172 ps.
+
+| case | codes reach, ps from the centre | centre code | search ends at |
+|---|---|---|---|
+| nominal (logic bench main run) | -62 to +110 | 5 | 10 |
+| eye_shift_plus60 | -32 to +141 | 3 | 8 |
+| eye_shift_minus60 | -152 to +21 | 13 | 15 |
+
+With the eye 60 ps early, the peak (+20 to +120 ps) lies past the last code, and the search ends on
+code 15. With it 60 ps late, every code up to +141 ps passes up to the top, and the windows at the top
+are set by a few mV of ripple. Below the top, the edges of the window lie beyond the reach on one side
+at least, so no threshold gives a window that is narrower than the range and centred on the eye, which
+the two-threshold search assumes. A search that finds the eye's centre needs one of its edges within
+reach: the data transitions lie half a UI (200 ps) from the centre, so the deskew must reach 200 ps
+beyond wherever the centre may sit, or the eye must narrow about its centre as the threshold rises.
+The codes that training chose sample where the worst-case opening is at least 246 mV, and data
+passes without error on every lane after them (logic bench, model/params/typ.txt).
+
+Before the model's sampler band was made hysteresis (model-sampler-hysteresis.md), eye_shift_minus60
+passed. Its windows at the top were then set by coin flips within 31 mV of the threshold, not by the
+eye, so that pass said nothing about the search.

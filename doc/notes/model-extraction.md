@@ -14,7 +14,7 @@ with a message and a non-zero exit, and no value is ever filled in.
 | pulse.sp | four lines, each a mux2-like source, cml_predrv and cml_driver with their pads, the channel, far pads, the victim's data path (rx_amp, rx_replica where the netlist has one, a demux12) | pulse_victim, pulse_agg1, pulse_agg2, pulse_clock, the three half-rate pulses, far_data_ps and far_data_ps_half |
 | rxamp.sp | bias, rx_amp with offset_dac behind the pads, its next stage as load | dac_mv, rx_gain, noise_rms_mv |
 | mismatch.sp | 32 rx_amp instances on the kit's mismatch models of the corner | offset_sigma_mv |
-| latch.sp | the data path after rx_amp (rx_replica where the netlist has one, then the first demux12) on a tree-like clock, an mcml_div2 on the same clock | latch_sens_mv, div_start_ns |
+| latch.sp | the data path after rx_amp (rx_replica where the netlist has one, then the first demux12) on a tree-like clock, an mcml_div2 on the same clock | latch_sens_mv, latch_hyst_mv, div_start_ns |
 | farpath.sp | channel, fclk_amp, deskew, rx_ck1250tree with its other loads and the first demux12 | deskew_ps, far_clock_ps, and the half-rate values |
 | txclock.sp | clock inputs, tx_itree, tx_qbranch, the rank-2 and replica mux2 cells, both drivers, channel | tx_clock_offset_ps |
 | bias.sp | both dies' bias blocks, each loaded by its die's tail units (counted from the netlist) | bias_settle_ns_near, bias_settle_ns_far |
@@ -47,6 +47,13 @@ scale between the last wrong decision and the next amplitude, so that a latch wi
 decides either way near its threshold, is given its whole band.
 The clock is delayed by the data path's own delay after rx_amp, taken from the pulse run, so that the
 bits reach the latch centred on its clock.
+
+The same run then drives a slow triangle at rx_amp's output, from -64 mV to +64 mV and back, each leg
+48 ns long (about 2 mV between decisions). The trip point of each leg lies halfway between the last
+decision of the old sign and the first of the new, and latch_hyst_mv is half the distance between the
+two trip points, so an offset of the path drops out. Each leg must start on the old sign and change
+exactly once. latch_sens_mv is a dynamic figure (a bit against an opposite one at data rate), and
+latch_hyst_mv the static band that a held input must pass (rx_replica's cross-coupled inverters).
 
 The far clock delay runs from the crossing at the far pad to the crossing at the first demux12's
 internal clock (after its local clock buffer), on a toggling clock. Edges are matched by count from a
@@ -81,8 +88,10 @@ jitter_rms_ps is stated (3 ps), not simulated, because ngspice's devices are sil
 
 | corner | CPU s |
 |---|---|
-| typ | 114 to 130 |
+| typ | 114 to 130, 217 with the ramp |
 | slow_cold | 154 |
+
+The ramp adds about 60 CPU s at typ. The slow_cold figure predates it.
 
 The far-path runs take about half of it, because the deskew chains and the tree need about 3,000
 time points for the 16 codes. CPU time moves by up to 20 % with the load of the machine.

@@ -14,3 +14,11 @@ the replica only sees small inputs near a crossing, where the band turns into da
 
 Fix (for the replica's owner): give the replica's input stage enough gain, or take the data delay from
 a linear copy, if the model's margin needs the smaller band. The extraction reports the band as it is.
+
+A slow ramp through the same deck (typ, schematic, 2 mV/ns at rx_amp's output) shows that part of the
+band is static. The path switches to ones at +24.7 mV on the way up and back to zeros at -24.7 mV on
+the way down, so it holds its last decision through a hysteresis of 24.7 mV (10.8 mV at the pad), which
+comes from the replica's cross-coupled inverter pairs. A held input beyond it is decided correctly at
+any level, so the 72 mV figure applies to a bit that follows an opposite one, not to a static input.
+The extraction reports both (latch_sens_mv and latch_hyst_mv), and the model uses both
+(model-sampler-hysteresis.md).

@@ -88,10 +88,8 @@ jitter_rms_ps is stated (3 ps), not simulated, because ngspice's devices are sil
 
 | corner | CPU s |
 |---|---|
-| typ | 114 to 130, 217 with the ramp |
-| slow_cold | 154 |
-
-The ramp adds about 60 CPU s at typ. The slow_cold figure predates it.
+| typ | 114 to 130 before the sampler's ramp, 197 and 217 with it |
+| slow_cold | 154, before the ramp |
 
 The far-path runs take about half of it, because the deskew chains and the tree need about 3,000
 time points for the 16 codes. CPU time moves by up to 20 % with the load of the machine.

@@ -22,7 +22,8 @@ either DAC polarity and 0.3 mV of noise, with 2.5 mV steps. Every reachable case
 of the null and the three unreachable ones fail. The old offset_cal missed 12 of the 51 cases, with
 residuals up to 10.1 mV.
 
-In the logic bench on model/params/typ.txt the offset_unreachable case trains lanes 1, 2, 3 and 5 to 7
-within 0.6 to 2.2 mV of their drawn offsets (the transistor bench benches/rxoffset.sp gives 1.93 mV for
-rx_amp alone), and lane 4 at 72.2 mV fails with lane 0, since its offset lies beyond 77.4 mV less the
-10.8 mV band.
+In the logic bench on model/params/typ.txt (Icarus) every lane of the main run trains to within
+1.8 mV of its drawn offset at full rate (lane 0, drawn at -9.9 mV, to code +4). The offset_unreachable
+case trains lanes 1, 2, 3 and 5 to 7 to within 0.4 to 1.1 mV, and lane 4 at 72.2 mV fails with lane 0,
+since its offset lies beyond 77.4 mV less the 10.8 mV band. The transistor bench benches/rxoffset.sp,
+which runs the same search on rx_amp alone, leaves 1.93 mV.

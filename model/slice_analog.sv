@@ -46,11 +46,13 @@ module slice_analog (
   int      far_count = 0;
 
   // Cursors of every pulse at the sampling instant, and their slopes in V/ps, so that a decision
-  // needs no interpolation. They are taken again whenever the mode or the deskew code moves the instant.
+  // needs no interpolation. They are taken again at the first decision after the mode or the deskew
+  // code has moved the instant. An event control on those ports missed changes in Verilator, which
+  // then sampled at a stale instant, so the far die compares them at every tick instead.
   real cursor [4][HISTORY];
   real slope [4][HISTORY];
   int  cursors = 0;
-  bit  cursors_stale = 1;
+  int  cursor_key = -1;
 
   // seeded random numbers, the same in every simulator
   function automatic real uniform();
@@ -101,6 +103,11 @@ module slice_analog (
     return offset - mode_ui(mode) * $floor(offset / mode_ui(mode) + 0.5);
   endfunction
 
+  // everything that sets the sampling instant
+  function automatic int instant_key();
+    return int'({near_half, far_half, deskew_code});
+  endfunction
+
   function automatic real trim_mv(int lane);
     real step;
     step = dac_mv[offset_code[lane][4:0]] * (dac_coarse ? 4.0 : 1.0);
@@ -143,7 +150,7 @@ module slice_analog (
         slope[kind][k] = (pulse_at(kind, mode, t + k - 1 + step) - pulse_at(kind, mode, t + k - 1 - step))
                        / (2.0 * step * mode_ui(mode));
       end
-    cursors_stale = 0;
+    cursor_key = instant_key();
   endtask
 
   // One decision on bit n: jitter moves the instant, offset, trim and noise add at the input.
@@ -265,7 +272,7 @@ module slice_analog (
     assert (!$isunknown(deskew_code) && !$isunknown(dac_coarse)) else $error("deskew_code or dac_coarse is unknown");
     foreach (offset_code[lane])
       assert (!far_lane_en[lane] || !$isunknown(offset_code[lane])) else $error("offset_code of lane %0d is unknown", lane);
-    if (cursors_stale) take_cursors(line_mode(), sampling_offset_ps());
+    if (cursor_key != instant_key()) take_cursors(line_mode(), sampling_offset_ps());
 
     for (int lane = 0; lane < LANES; lane++) begin
       decided = far_lane_en[lane] ? decide(lane, tick_count - LATENCY) : 1'b0;
@@ -283,8 +290,6 @@ module slice_analog (
   // misuse
   always @(near_half) assert (!near_en) else $error("near_half changed while near_en is high");
   always @(far_half) assert (!far_en) else $error("far_half changed while far_en is high");
-
-  always @(deskew_code, near_half, far_half) cursors_stale = 1;
 
   always @(posedge near_en) near_en_rise = $realtime;
   always @(posedge far_en) far_en_rise = $realtime;

@@ -84,6 +84,15 @@ module tb_selftest;
     bal[2] = 0;
     offset_code[2] = 0;
 
+    // the sampling instant follows the deskew code
+    deskew_code = 0;
+    #10ns;
+    $display("victim_cursor_code0_mv = %.4f", 1e3 * analog.cursor[0][1]);
+    deskew_code = 15;
+    #10ns;
+    $display("victim_cursor_code15_mv = %.4f", 1e3 * analog.cursor[0][1]);
+    deskew_code = 8;
+
     wake(1);
     clear();
     counting = 1;

@@ -2,9 +2,10 @@
 
 The model takes the cursors of every pulse at the sampling instant once, and takes them again when
 the mode or the deskew code moves the instant. A process `always @(deskew_code, near_half, far_half)`
-marked them stale. In Verilator 5.046 (--timing) that process never ran after time zero, so every
-decision was taken at the instant of the first cursor set, the one computed before the logic drove
-deskew_code (code 0), whatever code the logic set. Icarus ran it as written.
+marked them stale. In Verilator 5.046 (--timing) the cursors were never taken again after time zero,
+so every decision was taken at the instant of the set made then (deskew code 0 in the logic bench,
+where deskew_code is still unknown at time zero), whatever code the logic set. Icarus ran the process
+as written.
 
 It showed in the logic bench in Verilator as pass maps of the deskew search with scattered failures
 on codes where the eye was open, and as deskew results that differed from Icarus's. At typ on

@@ -23,3 +23,8 @@ eye is, and each figure is compared as 100 |model - transistor| / transistor.
 
 The model's block runs and training add about 3.5 CPU minutes to the lane. The sweep deck
 (benches/rxtiming.sp) and its phase measurement have gone with the sweep.
+
+The codes in this table were trained in Verilator before the model's stale sampling instant was
+fixed (model-verilator-stale-instant.md), so the deskew search behind them ran on a fixed instant.
+On model/params/typ.txt the fixed model trains deskew code 10 at full rate where it trained 8. The
+lane bench has not been rerun on the fixed model.

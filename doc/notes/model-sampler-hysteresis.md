@@ -5,9 +5,11 @@ figure is 72 mV at rx_amp's output at typ (31 mV at the pad), and it comes from 
 each bit follows an opposite one at data rate and rx_replica turns late or not at all on a small input
 (rx_replica-small-input.md). Used as a static band of coin flips, it made the balanced line of offset
 calibration read 50 % ones at every code within 31 mV of the null, so the bisection ended anywhere in
-that band. The trained codes did not follow the drawn offsets (lane 0 at typ, -8.6 mV, trained to code
-+7), and in the offset_unreachable case lanes 2 and 6 (62.6 and 51.5 mV) failed the reach check
-because the far end of the DAC left them inside the band.
+that band. The trained codes did not follow the drawn offsets: in the logic bench's eye_shift_plus60
+run on the earlier model and logic (Icarus, model/params/typ.txt), lane 4, drawn at +5.7 mV, trained
+to code -22 and lane 7, drawn at -0.6 mV, to code +14, which leaves 45 and 30 mV. In the
+offset_unreachable case lanes 2 and 6 (62.6 and 51.5 mV) failed the reach check because the far end
+of the DAC left them inside the band.
 
 On transistors the path is not random. A slow ramp (model-extraction.md) shows a hysteresis of
 24.7 mV at rx_amp's output at typ, and a held input beyond it is decided correctly at any level.

@@ -88,7 +88,7 @@ jitter_rms_ps is stated (3 ps), not simulated, because ngspice's devices are sil
 
 | corner | CPU s |
 |---|---|
-| typ | 114 to 130 before the sampler's ramp, 197 and 217 with it |
+| typ | 114 to 130 before the sampler's ramp, 171 to 222 with it |
 | slow_cold | 154, before the ramp |
 
 The far-path runs take about half of it, because the deskew chains and the tree need about 3,000

@@ -65,9 +65,10 @@ model-plots: venv
 logic: venv
 	$(PYTHON) -m tb.run
 
-# the same on the testbench's stand-in for the model, never signed off
+# the same on the testbench's stand-in for the model, never signed off; the stand-in runs in Icarus
+# only, because in Verilator its lanes carry no words (15 of 18 cases miss)
 logic-standin: venv
-	$(PYTHON) -m tb.run --standin --dir build/run/logic-standin
+	$(PYTHON) -m tb.run --standin --simulator icarus --dir build/run/logic-standin
 
 logic-lint:
 	verilator --lint-only -Wall -f rtl/files.f --top-module near_top

@@ -1,4 +1,4 @@
-"""The logic bench: near_top and far_top around the slice model in Icarus, and the reset test.
+"""The logic bench: near_top and far_top around the slice model in Verilator, and the Icarus reset test.
 
 Under signoff it runs in $SIGNOFF_DIR, and the model's parameters come from the block runs of
 model/extract.py at the run's corner on $SIGNOFF_HEADER and $SIGNOFF_NETLIST. By hand,
@@ -159,7 +159,9 @@ def main(argv=None):
     parser.add_argument("--params", type=Path, help="model parameter file")
     parser.add_argument("--dir", type=Path, help="run folder")
     parser.add_argument("--only", help="comma-separated run names")
-    parser.add_argument("--simulator", choices=("icarus", "verilator"), default="icarus",
+    # Verilator builds and runs the eighteen cases in about a tenth of Icarus's CPU time; the model's
+    # self-test compares the two simulators
+    parser.add_argument("--simulator", choices=("icarus", "verilator"), default="verilator",
                         help="simulator of the logic bench; the reset test always runs in Icarus")
     args = parser.parse_args(argv)
 

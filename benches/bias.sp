@@ -115,7 +115,7 @@ xclock2 VBN2 gclock2 DLOAD 0 filters n=5 r=1k c=0.321p units=76 $ fclk_amp and m
 xdeskew2 IB2 IB2 VDD2 VDD2 sg13_lv_pmos w=2u l=0.5u
 
 .control
-tran 20p 630n
+tran 20p 630n 0 200p
 
 * settled levels in each mode
 meas tran vbn_full avg v(vbn) from=130n to=150n

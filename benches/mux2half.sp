@@ -102,7 +102,7 @@ cdrvn P_N 0 40f $ driver input pair, estimate
 
 .control
 save v(Y_P) v(Y_N) v(CK_P) v(CK_N) v(D1_P) v(D1_N) v(D2_P) v(D2_N) v(VBN) v(xdut.ckp) v(xdut.ckn) v(xdut.q1_p) v(xdut.q1_n) v(xdut.q2_p) v(xdut.q2_n) v(xdut.st)
-tran 10p 130n
+tran 10p 130n 0 25p
 let ydiff = v(Y_P) - v(Y_N)
 meas tran y_high max v(Y_P) from=5n to=130n
 meas tran y_low min v(Y_P) from=5n to=130n

@@ -78,7 +78,7 @@ Xfarckp FCK_P VDD 0 pad_esd
 Xfarckn FCK_N VDD 0 pad_esd
 
 .control
-tran 5p 72n
+tran 5p 72n 0 20p
 let pad = v(pad_p) - v(pad_n)
 let far = v(far_p) - v(far_n)
 

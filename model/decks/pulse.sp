@@ -3,6 +3,7 @@
 .include cells.spice
 .include $ROOT/channel/channel.spice
 .include pulse_stimulus.spice
+.option klu
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}

@@ -92,13 +92,14 @@ alter vds1 = 0
 alter vds2 = 0
 alter vds3 = supply
 save inp inn yp yn l0p l0n @n.xtree.xroot.xtail.nsg13_lv_nmos[ids]
-tran 4p 2.8n 0 10p
+* this run keeps 4 ps steps, because the tail's dip is a minimum and reads smaller on coarser steps
+tran 4p 2.8n
 let itail = @n.xtree.xroot.xtail.nsg13_lv_nmos[ids]
 meas tran tail_avg avg itail from=1.6n to=2.4n
 meas tran tail_min min itail from=1.6n to=2.4n
 * the deskew takes more than 200 ps and the tree less than 400 ps at every corner
-meas tran tir when v(inp)=v(inn) rise=1 td=1.1n
-meas tran tif when v(inp)=v(inn) fall=1 td=1.1n
+meas tran tir when v(inp)=v(inn) rise=1 td=1.2n
+meas tran tif when v(inp)=v(inn) fall=1 td=1.2n
 let tdrise = tir + 200p
 let tdfall = tif + 200p
 meas tran tdr when v(yp)=v(yn) rise=1 td=$&tdrise

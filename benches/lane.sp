@@ -225,5 +225,27 @@ let ra = v(rd_p) - v(rd_n)
 let rck = v(xdemux1.ckp) - v(xdemux1.ckn)
 wrdata lane_analog.txt tx rx txck itx itxc irx irxc ra rck
 wrdata lane_words.txt v(fck312) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(ck312) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
+
+* retiming boundaries at the same nodes as the block benches, measured in lane/margins.py
+let r1a = v(r1a_p) - v(r1a_n)
+let r1b = v(r1b_p) - v(r1b_n)
+let ck_rank2 = v(xrank2.ckp) - v(xrank2.ckn)
+let o0 = v(o0_p) - v(o0_n)
+let o1 = v(o1_p) - v(o1_n)
+let o2 = v(o2_p) - v(o2_n)
+let o3 = v(o3_p) - v(o3_n)
+let ck_rank1 = v(xrank1a.ckp) - v(xrank1a.ckn)
+let ck_near = v(ck312)
+let qe = v(qe_p) - v(qe_n)
+let qo = v(qo_p) - v(qo_n)
+let ck_demux2a = v(xdemux2a.ckp) - v(xdemux2a.ckn)
+let ck_demux2b = v(xdemux2b.ckp) - v(xdemux2b.ckn)
+let ck_retime = v(ea0_p)
+let ck_des = v(xdes.phase_high)
+let ck_far = v(fck312)
+foreach pin s2b s3b r3 r2 s0 s1 q0 q1 q2 q3 q4 q5 q6 q7
+  let pin_$pin = v($pin)
+end
+wrdata lane_margins.txt r1a r1b ck_rank2 o0 o1 o2 o3 ck_rank1 ck_near qe qo ck_demux2a ck_demux2b ck_retime ck_des ck_far pin_s2b pin_s3b pin_r3 pin_r2 pin_s0 pin_s1 pin_q0 pin_q1 pin_q2 pin_q3 pin_q4 pin_q5 pin_q6 pin_q7
 .endc
 .end

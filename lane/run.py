@@ -1,4 +1,4 @@
-"""The lane bench: benches/lane.sp at one corner, with its stimulus, bit compare, eye and energy.
+"""The lane bench: benches/lane.sp at one corner, with its stimulus, bit compare, eye, energy and retiming margins.
 
 The deck runs on the codes that the logic trains on the real-number model at the same corner: the
 full-rate deskew code and lane 3's offset code. The model's pad eye of lane 3 under the same PRBS7 is
@@ -20,7 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lane import energy, eye, prbs, waves
+from lane import energy, eye, margins, prbs, waves
 from model import params as model_params
 from model import run as model_run
 from model import simulate as model_simulate
@@ -192,6 +192,12 @@ def measure(folder, vdd):
     return figures
 
 
+def retiming_margins(folder, vdd):
+    """Setup and hold at the four retiming boundaries and the far word order, as the block benches define them."""
+    return margins.measure(folder / "lane_margins.txt", vdd, tx_word_bits(WORDS_SENT), rx_orders(),
+                           T_FIRST_WORD_EDGE, WORD, T_COMPARE, WORDS_COMPARED)
+
+
 def logic_codes(found, lane=model_run.EYE_LANE):
     """(deskew code, the lane's offset code) of the full-rate code set that training on the model found."""
     names = ("deskew_code", f"offset_code_{lane}")
@@ -332,6 +338,7 @@ def main():
             simulate(folder, "lane.sp", environment)
             figures |= measure(folder, vdd)
             figures |= compare_model(figures, model_time, model_volts)
+            figures |= retiming_margins(folder, vdd)
     except (RuntimeError, ValueError, OSError, model_params.ParameterError, model_simulate.SimulationError) as error:
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")

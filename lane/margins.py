@@ -1,0 +1,255 @@
+"""Setup and hold at the lane's retiming boundaries, as the block benches measure them.
+
+Each boundary keeps the nodes, edges and guards of its block bench (benches/muxtree.sp, ser8to4.sp,
+demux.sp and des4to8.sp), applied to the lane's own waveforms over the lane's compare window. Every
+edge that a bench would look up must be found here, or the measurement raises MarginError.
+"""
+import numpy as np
+
+from lane import waves
+
+# the vectors that benches/lane.sp writes to lane_margins.txt
+RANK2 = ("r1a", "r1b", "ck_rank2")
+RANK1 = ("o0", "o1", "o2", "o3", "ck_rank1", "ck_near")
+DEMUX2 = ("qe", "qo", "ck_demux2a", "ck_demux2b")
+DES4TO8 = ("ck_retime", "ck_des", "ck_far", *(f"pin_{name}" for name in ("s2b", "s3b", "r3", "r2", "s0", "s1")),
+           *(f"pin_q{k}" for k in range(8)))
+COLUMNS = RANK2 + RANK1 + DEMUX2 + DES4TO8
+
+RANK2_SPAN = 800e-12
+DEMUX_GUARD = 50e-12
+DEMUX_LEAST_EDGES = 10
+DEMUX_MOST_EDGES = 400
+WORD_READ_LEAD = 100e-12
+
+
+class MarginError(ValueError):
+    pass
+
+
+def crossings(time, values, level=0.0, edge="cross"):
+    """Times where values pass level, linearly interpolated between time points as ngspice's meas does."""
+    time = np.asarray(time, float)
+    values = np.asarray(values, float)
+    if time.shape != values.shape or time.ndim != 1 or time.size < 2:
+        raise MarginError("a waveform and its time scale differ in length or hold fewer than two points")
+    if not (np.isfinite(time).all() and np.isfinite(values).all()):
+        raise MarginError("a waveform holds a value that is not a finite number")
+    above = values >= level
+    change = np.flatnonzero(above[:-1] != above[1:])
+    if edge == "rise":
+        change = change[above[change + 1]]
+    elif edge == "fall":
+        change = change[~above[change + 1]]
+    elif edge != "cross":
+        raise ValueError(f"edge must be rise, fall or cross, not {edge!r}")
+    t0, t1, v0, v1 = time[change], time[change + 1], values[change], values[change + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def last_before(edges, at, earliest=-np.inf, what="edge"):
+    found = edges[(edges >= earliest) & (edges <= at)]
+    if found.size == 0:
+        raise MarginError(f"no {what} before {at * 1e9:.3f} ns")
+    return found[-1]
+
+
+def first_after(edges, at, latest=np.inf, what="edge"):
+    found = edges[(edges >= at) & (edges <= latest)]
+    if found.size == 0:
+        raise MarginError(f"no {what} after {at * 1e9:.3f} ns")
+    return found[0]
+
+
+def window(edges, start, stop):
+    return edges[(edges >= start) & (edges <= stop)]
+
+
+def rank2(time, data, clock, start, stop):
+    """Rank-1 output crossings against the rising edges of rank 2's internal clock, within 800 ps each side.
+
+    data holds the differential rank-1 outputs (r1a and r1b), clock is rank 2's clock behind its ckbuf.
+    """
+    rises = crossings(time, clock, 0.0, "rise")
+    setup = hold = np.inf
+    for name, values in data.items():
+        changes = window(crossings(time, values, 0.0), start, stop)
+        changes = changes[changes > start]
+        if changes.size == 0:
+            raise MarginError(f"{name} does not change in the compare window")
+        for at in changes:
+            before = last_before(rises, at, at - RANK2_SPAN, f"rank-2 clock rise within 800 ps of the {name} change at")
+            after = first_after(rises, at, at + RANK2_SPAN, f"rank-2 clock rise within 800 ps of the {name} change at")
+            hold = min(hold, at - before)
+            setup = min(setup, after - at)
+    return setup, hold
+
+
+def rank1(time, outputs, word_clock, clock, half, words, first_edge, word, start, stop):
+    """ser8to4 output changes against the rise of rank 1's internal clock that samples them.
+
+    After every word-clock edge the outputs show a new half word: after a fall, D0 to D3 of the word
+    launched at the rise before it, after the next rise, D4 to D7 of the same word. Word n is launched
+    at the word-clock rise nearest first_edge + n word. Where a bit differs from the one shown before,
+    its output must cross between the word-clock edge and the next rank-1 clock rise.
+    """
+    rises = crossings(time, word_clock, half, "rise")
+    falls = crossings(time, word_clock, half, "fall")
+    samples = crossings(time, clock, 0.0, "rise")
+    words = np.asarray(words)
+
+    def launched(at):
+        index = (at - first_edge) / word
+        nearest = int(np.rint(index))
+        if abs(index - nearest) > 0.25:
+            raise MarginError(f"word-clock rise at {at * 1e9:.3f} ns is off the launch timing")
+        if not 1 <= nearest < len(words):
+            raise MarginError(f"word-clock rise at {at * 1e9:.3f} ns launches no word that was sent")
+        return nearest
+
+    shown = []
+    for at in window(falls, start, stop):
+        n = launched(last_before(rises, at, what="word-clock rise"))
+        shown.append((at, words[n, :4], words[n - 1, 4:]))
+    for at in window(rises, start, stop):
+        n = launched(at) - 1
+        shown.append((at, words[n, 4:], words[n, :4]))
+    if not shown:
+        raise MarginError("no word-clock edge in the compare window")
+
+    setup = hold = np.inf
+    checked = 0
+    for at, expected, previous in sorted(shown, key=lambda item: item[0]):
+        sample = first_after(samples, at, what="rank-1 clock rise")
+        for k in np.flatnonzero(expected != previous):
+            change = window(crossings(time, outputs[k], 0.0), at, sample)
+            if change.size == 0:
+                raise MarginError(f"O{k} does not change between the word-clock edge at {at * 1e9:.3f} ns and its sample")
+            change = change[0]
+            before = last_before(samples, change, what="rank-1 clock rise")
+            setup = min(setup, sample - change)
+            hold = min(hold, change - before)
+            checked += 1
+    if checked == 0:
+        raise MarginError("no ser8to4 output changes in the compare window")
+    return setup, hold
+
+
+def demux_cell(time, data, clock, start, stop, name="demux12"):
+    """Data crossings against every crossing of the cell's internal clock, with the demux bench's guard.
+
+    Clock edges from 50 ps after the first data crossing in the window to 50 ps before the last count.
+    Each search reaches 50 ps past its clock edge, so a crossing just after an edge shows as a negative
+    setup rather than being missed.
+    """
+    guard = DEMUX_GUARD
+    changes = crossings(time, data, 0.0)
+    inside = window(changes, start, stop)
+    if inside.size == 0 or inside[-1] < inside[0] + 4 * guard:
+        raise MarginError(f"{name} data has no crossings in the compare window")
+    first, last = inside[0], inside[-1]
+    edges = crossings(time, clock, 0.0)
+    edges = edges[edges >= first + guard]
+    setup = hold = np.inf
+    count = 0
+    for at in edges:
+        if at >= last - guard:
+            break
+        if count >= DEMUX_MOST_EDGES:
+            raise MarginError(f"{name} has more than {DEMUX_MOST_EDGES} clock edges in the window")
+        before = last_before(changes, at + guard, first - guard, f"{name} data crossing")
+        after = first_after(changes, at - guard, last + guard, f"{name} data crossing")
+        setup = min(setup, at - before)
+        hold = min(hold, after - at)
+        count += 1
+    else:
+        raise MarginError(f"{name} clock stops before its last data crossing")
+    if count < DEMUX_LEAST_EDGES:
+        raise MarginError(f"{name} has only {count} clock edges between its data crossings")
+    return setup, hold
+
+
+def latch_pins(time, signals, clock, edge, half, start, stop):
+    """Every change of the signals in the window against the closing edges of clock around it."""
+    closing = crossings(time, clock, half, edge)
+    setup = hold = np.inf
+    for name, values in signals.items():
+        changes = window(crossings(time, values, half), start, stop)
+        if changes.size == 0:
+            raise MarginError(f"{name} does not change in the compare window")
+        for at in changes:
+            hold = min(hold, at - last_before(closing, at, what=f"closing edge for {name} at"))
+            setup = min(setup, first_after(closing, at, what=f"closing edge for {name} at") - at)
+    return setup, hold
+
+
+def order_errors(words, orders):
+    """Fewest PRBS7 recurrence errors, b(n) = b(n-6) xor b(n-7), over the bit orders the far die can take."""
+    words = np.asarray(words)
+    if words.ndim != 2 or words.shape[1] != 8 or words.shape[0] < 2:
+        raise MarginError("the received words are not a table of at least two eight-bit words")
+    best = None
+    for index, order in enumerate(orders):
+        stream = words[:, order].reshape(-1).astype(np.int8)
+        wrong = int(np.count_nonzero(stream[7:] != stream[1:-6] ^ stream[:-7]))
+        if best is None or wrong < best[0]:
+            best = (wrong, index)
+    if best is None:
+        raise MarginError("no bit orders to check")
+    return best[0], best[1], words.size - 7
+
+
+def read_words(time, clock, registers, half, start, count):
+    """Registers sampled 100 ps before each of the first count rises of the word clock after start."""
+    edges = crossings(time, clock, half, "rise")
+    edges = edges[edges > start]
+    if edges.size < count:
+        raise MarginError(f"the far word clock gave {edges.size} rises after {start * 1e9:.1f} ns, {count} needed")
+    at = edges[:count] - WORD_READ_LEAD
+    return np.array([np.interp(at, time, values) > half for values in registers]).T.astype(np.int8)
+
+
+def measure(path, vdd, words, orders, first_edge, word, start, words_compared):
+    """The lane's margin figures from lane_margins.txt, in ps, and the word order errors."""
+    time, columns = waves.read(path, COLUMNS)
+    stop = time[-1] - word
+    if stop <= start:
+        raise MarginError(f"{path} ends before the compare window")
+    half = vdd / 2
+    figures = {}
+
+    setup, hold = rank2(time, {"r1a": columns["r1a"], "r1b": columns["r1b"]}, columns["ck_rank2"], start, stop)
+    figures |= {"rank2_setup_ps": setup * 1e12, "rank2_hold_ps": hold * 1e12}
+
+    outputs = [columns[f"o{k}"] for k in range(4)]
+    setup, hold = rank1(time, outputs, columns["ck_near"], columns["ck_rank1"], half, words, first_edge, word, start, stop)
+    figures |= {"rank1_setup_ps": setup * 1e12, "rank1_hold_ps": hold * 1e12}
+
+    for cell, data, clock in (("e", "qe", "ck_demux2a"), ("o", "qo", "ck_demux2b")):
+        setup, hold = demux_cell(time, columns[data], columns[clock], start, stop, f"demux2{cell}")
+        figures |= {f"demux2_setup_{cell}_ps": setup * 1e12, f"demux2_hold_{cell}_ps": hold * 1e12}
+    figures["demux2_setup_ps"] = min(figures["demux2_setup_e_ps"], figures["demux2_setup_o_ps"])
+    figures["demux2_hold_ps"] = min(figures["demux2_hold_e_ps"], figures["demux2_hold_o_ps"])
+
+    clock_a = columns["ck_retime"]
+    word_clock = columns["ck_far"]
+    registers = {f"q{k}": columns[f"pin_q{k}"] for k in range(8)}
+    parts = {
+        "retime_low": latch_pins(time, {"s2b": columns["pin_s2b"]}, clock_a, "rise", half, start, stop),
+        "retime_high": latch_pins(time, {"s3b": columns["pin_s3b"]}, clock_a, "fall", half, start, stop),
+        "des": latch_pins(time, {name: columns[f"pin_{name}"] for name in ("r3", "r2", "s0", "s1")},
+                          columns["ck_des"], "cross", half, start, stop),
+        "word": latch_pins(time, registers, word_clock, "rise", half, start, stop),
+    }
+    figures["des4to8_setup_retime_ps"] = min(parts["retime_low"][0], parts["retime_high"][0]) * 1e12
+    figures["des4to8_hold_retime_ps"] = min(parts["retime_low"][1], parts["retime_high"][1]) * 1e12
+    for part in ("des", "word"):
+        figures[f"des4to8_setup_{part}_ps"] = parts[part][0] * 1e12
+        figures[f"des4to8_hold_{part}_ps"] = parts[part][1] * 1e12
+    figures["des4to8_setup_ps"] = min(setup for setup, _ in parts.values()) * 1e12
+    figures["des4to8_hold_ps"] = min(hold for _, hold in parts.values()) * 1e12
+
+    read = read_words(time, word_clock, registers.values(), half, start, words_compared)
+    errors, index, checked = order_errors(read, orders)
+    figures |= {"des4to8_order_errors": errors, "des4to8_order_index": index, "des4to8_checked_bits": checked}
+    return figures

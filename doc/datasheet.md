@@ -230,8 +230,8 @@ with a 16-word guard in which the far die takes no samples, so the far die may l
 
 | phase | words | near die sends | far die does |
 |---|---|---|---|
-| offset, even lanes | 436 | BAL on even lanes, PRBS15 on odd lanes | offset_cal on even lanes |
-| offset, odd lanes | 436 | BAL on odd lanes, PRBS15 on even lanes | offset_cal on odd lanes |
+| offset, even lanes | 600 | BAL on even lanes, PRBS15 on odd lanes | offset_cal on even lanes |
+| offset, odd lanes | 600 | BAL on odd lanes, PRBS15 on even lanes | offset_cal on odd lanes |
 | deskew | 3240 | PRBS7 on every lane | deskew_search over the lanes that calibrated |
 | preamble | 48 | the preamble word 0x06B7 | word alignment, lanes not aligned at the end fail |
 | data | | host words (or PRBS15, CONFIG bit 0) | words out with rx_valid |
@@ -239,9 +239,12 @@ with a 16-word guard in which the far die takes no samples, so the far die may l
 A wake skips to an 8-word preamble. The forwarded clock has no BAL, so the far divider keeps running
 through calibration.
 
-offset_cal votes over 512 bits a step. It measures both ends of the range first, which gives the
-direction of the trim and fails the lane if the votes do not cross half, then bisects in six steps
-and checks the crossing code and its two neighbours, keeping the vote nearest half.
+offset_cal votes over 512 bits a step. Before every vote it holds the code at -31 or +31 for 4 words
+and then at the code under test for 4 words, because the path after rx_amp keeps its last decision
+within its hysteresis. It first tests each end of the range from the other end, which gives the
+direction of the trim and fails the lane if the votes do not cross half. A six-step bisection from
+below finds the lowest code that turns the lane to ones, one from above the highest code that turns
+it to zeros, and the trim is the middle of the two, a half rounded to even.
 
 deskew_search sets the coarse DAC range to a threshold of 2 coarse codes above and below the lane's
 own trim and records for every lane which of the 16 codes pass 8 PRBS7 words without error. A lane
@@ -302,17 +305,20 @@ The bench's cases each print PASS or MISS, and a miss stays in the list. The run
 | word_order_every_slip | word order from each of the 16 initial slips | PASS |
 | lane_switch_interlock | no lane switch closes while EN is high | PASS |
 | failed_lane | a lane whose eye the model closes fails and is gated, the other seven carry data | PASS |
-| offset_unreachable | a lane beyond the DAC's reach fails calibration, the others train | MISS |
+| offset_unreachable | a lane beyond the DAC's reach fails calibration, the others train | PASS |
 | clock_held_off | the clock held off at start-up | PASS |
-| eye_shift_plus60, eye_shift_minus60 | the eye centre displaced by 60 ps each way ends within one step of it | MISS, PASS |
+| eye_shift_plus60, eye_shift_minus60 | the eye centre displaced by 60 ps each way ends within one step of it | MISS, MISS |
 | far_delay_20ns, 45ns, 70ns | far-die start delays | PASS |
 
-In this run (commit d49d43b, with the parameter file regenerated on the final cells) the case
-offset_unreachable failed lanes 0, 2 and 6 where only lane 0 is beyond the DAC's reach, and
-eye_shift_plus60 ended at code 8 with the centre at code 3. On the model's flat-topped pad eye the
-windows of the two-threshold search stay wider than the deskew range. The idle_wake case counted 28
-word clocks from EN to error-free words, 19 of them from the first word clock edge. The reset test
-counts zero unknown outputs after reset. Both misses are listed in signoff/pending.
+In this run (commit 4f1e03e, Icarus, on the sign-off netlist at typ) eye_shift_plus60 ended at
+deskew code 8 with the centre at code 3, and eye_shift_minus60 at 15 with the centre at 13. The search
+finds the vertical peak of the model's pad eye, whose top is flat within 7 mV from 40 ps before to
+120 ps after the centre, and the eye's edges lie beyond the deskew's reach. offset_unreachable failed
+lanes 0 and 4 (-124.9 and 72.2 mV, beyond 77.4 mV less the path's 10.8 mV hysteresis) and trained the
+others to within 1.1 mV. idle_wake counted 28 word clocks from EN to error-free words, 19 of them from
+the first word clock edge. The reset test counts zero unknown outputs after reset. The sign-off run
+builds the logic bench in Verilator, which gave the same two misses on the same parameter file. Both
+misses are listed in signoff/pending.
 
 ## Model
 
@@ -332,8 +338,9 @@ sampling instant against the eye centre at the pad is
 
 far_clock_ps + deskew_ps[code] - deskew_ps[8] - far_data_ps + tx_clock_offset_ps, wrapped into one UI.
 
-The sampler decides on rx_gain (v + offset + trim + noise), and a value within latch_sens_mv of zero
-at the sampler gives a random bit. The lane's offset is drawn once from offset_sigma_mv at start.
+The sampler decides on rx_gain (v + offset + trim + noise). Each lane keeps its last decision until
+that value passes latch_hyst_mv, or latch_sens_mv on a bit whose value has the opposite sign to the
+bit before. The lane's offset is drawn once from offset_sigma_mv at start.
 
 | item | convention |
 |---|---|
@@ -351,7 +358,7 @@ The model's plusargs:
 | plusarg | meaning |
 |---|---|
 | +params=FILE | parameter file, required |
-| +seed=N | seed of offsets, jitter, noise, divider phases and undecided bits (default 1) |
+| +seed=N | seed of offsets, jitter, noise and divider phases (default 1) |
 | +close_eye=LANE | closes one lane's eye |
 | +far_delay_ns=X | extra far divider start delay |
 | +pad_dump=FILE, +pad_lane=N | writes lane N's pad waveform, 32 samples a UI, as "time_s volts" lines |

@@ -134,3 +134,35 @@ def test_a_run_error_is_read_on_its_own_line():
     log = 'Too many parameters for subcircuit type "rx_amp" (instance: xxamp)\n\nError: incomplete or empty netlist\n'
     found = crossed.RUN_ERROR.findall(log)
     assert found[0].startswith("Too many parameters") and found[1] == "Error: incomplete or empty netlist"
+
+
+# split copies against their benches
+def unsplit(text):
+    """A split copy with its one change taken back out."""
+    lines = [line for line in text.splitlines()[1:]
+             if not line.startswith(("* copy of benches/", "* and every block on the far die's", "vnear VDD_NEAR "))]
+    return "\n".join(lines).replace("{vdd_near", "{vdd").replace(" VDD_NEAR 0 1", " VDD 0 1")
+
+
+@pytest.mark.parametrize("name", ["demux", "deskew", "rxoffset"])
+def test_each_split_copy_is_its_present_bench_with_one_change(name):
+    bench = (ROOT / f"benches/{name}.sp").read_text()
+    copy = (ROOT / f"tests/cases/{name}_split.sp").read_text()
+    assert copy.splitlines()[0] == bench.splitlines()[0] + ", near and far supplies split"
+    assert "vdd_near" in copy.lower()
+    assert unsplit(copy) == "\n".join(bench.splitlines()[1:])
+
+
+def test_demux_runs_at_single_corners_and_its_copy_at_split_ones():
+    assert crossed.applies("demux", "ss_bcs") and not crossed.applies("demux", "split_hl_fast_hot")
+    assert crossed.applies("demux_split", "split_hl_fast_hot") and not crossed.applies("demux_split", "ss_bcs")
+
+
+def test_farclk_is_judged_on_the_centring_rows():
+    checks = crossed.BENCHES["farclk"]["checks"]
+    good = {"code": 7, "offset_ps": -3.5, "code_half": 2, "offset_half_ps": 19.9}
+    assert crossed.judge(good, checks) == []
+    assert len(crossed.judge(good | {"code": 14}, checks)) == 1
+    assert len(crossed.judge(good | {"code_half": 1}, checks)) == 1
+    assert len(crossed.judge(good | {"offset_ps": 20.5, "offset_half_ps": -21}, checks)) == 2
+    assert crossed.judge({key: value for key, value in good.items() if key != "offset_half_ps"}, checks) == ["no offset_half_ps"] * 2

@@ -5,6 +5,7 @@ Each run goes into build/run/crossed/BENCH-CORNER, and every result is kept in
 build/crossed/results.json and tabled in build/crossed/results.md.
 """
 import argparse
+import concurrent.futures
 import json
 import math
 import os
@@ -95,7 +96,7 @@ BENCHES = {
         ("min_step_ps", ">=", 1, "row deskew_monotonic")]},
     "demux": {"deck": "benches/demux.sp", "checks": [
         ("setup_ps", ">=", 100, "row demux2_setup"), ("hold_ps", ">=", 100, "row demux2_hold")]},
-    "demux_split": {"deck": "tests/cases/demux_split.sp", "corners": SINGLE + SPLIT, "checks": [
+    "demux_split": {"deck": "tests/cases/demux_split.sp", "corners": SPLIT, "checks": [
         ("setup_ps", ">=", 100, "row demux2_setup"), ("hold_ps", ">=", 100, "row demux2_hold")]},
     "muxtree": {"deck": "benches/muxtree.sp", "checks": [
         ("crossings_checked", ">", 0, "bench"), ("setup_ps", ">=", 100, "row rank2_setup"), ("hold_ps", ">=", 100, "row rank2_hold")]},
@@ -105,7 +106,11 @@ BENCHES = {
     "ser8to4": {"deck": "benches/ser8to4.sp", "checks": [
         ("errors", "<=", 0, "bench"), ("rank1_errors", "<=", 0, "bench"), ("bits", ">", 0, "bench"),
         ("setup_ps", ">=", 100, "row rank1_setup"), ("hold_ps", ">=", 100, "row rank1_hold")]},
-    "farclk": {"deck": "benches/farclk.sp", "checks": []},
+    "farclk": {"deck": "benches/farclk.sp", "checks": [
+        ("code", ">=", 2, "row centring_code"), ("code", "<=", 13, "row centring_code"),
+        ("offset_ps", ">=", -20, "row centring_offset"), ("offset_ps", "<=", 20, "row centring_offset"),
+        ("code_half", ">=", 2, "row centring_code_half"), ("code_half", "<=", 13, "row centring_code_half"),
+        ("offset_half_ps", ">=", -20, "row centring_offset_half"), ("offset_half_ps", "<=", 20, "row centring_offset_half")]},
 }
 
 KEY = {
@@ -126,6 +131,7 @@ KEY = {
     "muxtree": ["crossings_checked", "setup_ps", "hold_ps", "setup_pin_ps", "hold_pin_ps"],
     "des4to8": ["order_errors", "checked_bits", "setup_ps", "hold_ps"],
     "ser8to4": ["errors", "rank1_errors", "bits", "setup_ps", "hold_ps"],
+    "farclk": ["code", "offset_ps", "code_half", "offset_half_ps", "replica_eye_mv", "replica_eye_half_mv"],
 }
 KEY |= {"deskew_split": KEY["deskew"], "rxoffset_split": KEY["rxoffset"], "demux_split": KEY["demux"]}
 
@@ -230,6 +236,10 @@ def load():
 
 
 def save(results):
+    order = list(BENCHES)
+    places = list(table())
+    results = sorted(results, key=lambda result: (order.index(result["bench"]) if result["bench"] in order else len(order),
+                                                  places.index(result["corner"]) if result["corner"] in places else len(places)))
     RESULTS.mkdir(parents=True, exist_ok=True)
     (RESULTS / "results.json").write_text(json.dumps(results, indent=1) + "\n")
     lines = ["| bench | corner | state | figures | how |", "|---|---|---|---|---|"]
@@ -246,6 +256,7 @@ def main():
     parser.add_argument("--corner", action="append", choices=list(table()), help="default: every crossed corner")
     parser.add_argument("--list", action="store_true", help="print the runs and stop")
     parser.add_argument("--table", action="store_true", help="judge the recorded runs again, rewrite the tables and stop")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, one thread each (default 1)")
     args = parser.parse_args()
 
     # ngrun looks its corners up through this name, so the crossed ones join the locked table here
@@ -264,15 +275,21 @@ def main():
         print("\n".join(f"{bench} {corner}" for bench, corner in runs))
         return 0
 
-    results = load()
+    # runs finish out of order with --jobs; each result joins the table as it comes in
     failed = 0
-    for bench, corner in runs:
-        result = run_one(bench, corner)
-        results = [old for old in results if (old["bench"], old["corner"]) != (bench, corner)] + [result]
-        save(results)
-        shown = " ".join(f"{name}={value:.4g}" for name, value in result["figures"].items())
-        print(f"{bench} {corner}: {result['state']} {result['how']}\n  {shown}", flush=True)
-        failed += result["state"] != "works"
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        pending = {pool.submit(run_one, bench, corner): (bench, corner) for bench, corner in runs}
+        for done in concurrent.futures.as_completed(pending):
+            key = pending[done]
+            try:
+                result = done.result()
+            except (OSError, ValueError, subprocess.SubprocessError) as error:
+                result = {"bench": key[0], "corner": key[1], "deck": BENCHES[key[0]]["deck"], "figures": {},
+                          "state": "not run", "how": f"{type(error).__name__}: {error}"}
+            save([old for old in load() if (old["bench"], old["corner"]) != key] + [result])
+            shown = " ".join(f"{name}={value:.4g}" for name, value in result["figures"].items())
+            print(f"{key[0]} {key[1]}: {result['state']} {result['how']}\n  {shown}", flush=True)
+            failed += result["state"] != "works"
     return 1 if failed else 0
 
 

@@ -62,6 +62,13 @@ def table():
     return merged
 
 
+# the farclk rows, shared by its split copy
+CENTRING = [
+    ("code", ">=", 2, "row centring_code"), ("code", "<=", 13, "row centring_code"),
+    ("offset_ps", ">=", -20, "row centring_offset"), ("offset_ps", "<=", 20, "row centring_offset"),
+    ("code_half", ">=", 2, "row centring_code_half"), ("code_half", "<=", 13, "row centring_code_half"),
+    ("offset_half_ps", ">=", -20, "row centring_offset_half"), ("offset_half_ps", "<=", 20, "row centring_offset_half")]
+
 # checks: (figure, operator, limit, basis); "row" is a locked spec row, "bench" the bench's own sense
 BENCHES = {
     "bias": {"deck": "benches/bias.sp", "checks": [
@@ -106,11 +113,8 @@ BENCHES = {
     "ser8to4": {"deck": "benches/ser8to4.sp", "checks": [
         ("errors", "<=", 0, "bench"), ("rank1_errors", "<=", 0, "bench"), ("bits", ">", 0, "bench"),
         ("setup_ps", ">=", 100, "row rank1_setup"), ("hold_ps", ">=", 100, "row rank1_hold")]},
-    "farclk": {"deck": "benches/farclk.sp", "checks": [
-        ("code", ">=", 2, "row centring_code"), ("code", "<=", 13, "row centring_code"),
-        ("offset_ps", ">=", -20, "row centring_offset"), ("offset_ps", "<=", 20, "row centring_offset"),
-        ("code_half", ">=", 2, "row centring_code_half"), ("code_half", "<=", 13, "row centring_code_half"),
-        ("offset_half_ps", ">=", -20, "row centring_offset_half"), ("offset_half_ps", "<=", 20, "row centring_offset_half")]},
+    "farclk": {"deck": "benches/farclk.sp", "checks": CENTRING},
+    "farclk_split": {"deck": "tests/cases/farclk_split.sp", "corners": SPLIT, "checks": CENTRING},
 }
 
 KEY = {
@@ -133,7 +137,8 @@ KEY = {
     "ser8to4": ["errors", "rank1_errors", "bits", "setup_ps", "hold_ps"],
     "farclk": ["code", "offset_ps", "code_half", "offset_half_ps", "replica_eye_mv", "replica_eye_half_mv"],
 }
-KEY |= {"deskew_split": KEY["deskew"], "rxoffset_split": KEY["rxoffset"], "demux_split": KEY["demux"]}
+KEY |= {"deskew_split": KEY["deskew"], "rxoffset_split": KEY["rxoffset"], "demux_split": KEY["demux"],
+        "farclk_split": KEY["farclk"]}
 
 FIGURE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf)\s*$")
 RUN_ERROR = re.compile(r"(?mi)^[ \t]*error\b.*$|timestep too small.*$|simulation\(s\) aborted.*$|^too (?:many|few) parameters.*$")

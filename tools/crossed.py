@@ -72,8 +72,10 @@ CENTRING = [
 # checks: (figure, operator, limit, basis); "row" is a locked spec row, "bench" the bench's own sense
 BENCHES = {
     "bias": {"deck": "benches/bias.sp", "checks": [
-        ("settle_powerup_ns", "<=", 30, "bench"), ("settle_ns", "<=", 30, "bench"),
-        ("settle_half_ns", "<=", 30, "bench"), ("settle_lane_ns", "<=", 30, "bench")]},
+        ("settle_powerup_ns", "<=", 30, "bench"), ("settle_far_powerup_ns", "<=", 30, "bench")]
+        + [(f"settle{die}{branch}{mode}_ns", "<=", 30, f"row bias_settle{die}{branch}{mode}")
+           for die in ("", "_far") for branch in ("", "_lane") for mode in ("", "_half")]
+        + [("overshoot_noload_pct", "<=", 10, "row bias_light_load")]},
     "latch_tail": {"deck": "benches/latch_tail.sp", "post": "latch", "checks": [
         ("q_swing_vppd", ">=", 0.5, "bench")]},
     "mux2": {"deck": "benches/mux2.sp", "post": ("mux2_out.txt", 400e-12), "checks": [
@@ -92,9 +94,11 @@ BENCHES = {
         ("duty_pct", ">=", 40, "bench"), ("duty_pct", "<=", 60, "bench")]},
     "rxamp": {"deck": "benches/rxamp.sp", "checks": [("gain_db", ">", 0, "bench"), ("trim_range_mv", ">=", 40, "bench")]},
     "rxoffset": {"deck": "benches/rxoffset.sp", "seed": 1, "checks": [
-        ("residual_mv", "<=", 10, "row offset_residual"), ("trim_range_mv", ">=", 40, "row offset_trim_range")]},
+        ("residual_mv", "<=", 10, "row offset_residual"), ("trim_range_mv", ">=", 40, "row offset_trim_range"),
+        ("raw_mv", "<=", 40, "row offset_before_trim")]},
     "rxoffset_split": {"deck": "tests/cases/rxoffset_split.sp", "seed": 1, "corners": SPLIT, "checks": [
-        ("residual_mv", "<=", 10, "row offset_residual"), ("trim_range_mv", ">=", 40, "row offset_trim_range")]},
+        ("residual_mv", "<=", 10, "row offset_residual"), ("trim_range_mv", ">=", 40, "row offset_trim_range"),
+        ("raw_mv", "<=", 40, "row offset_before_trim")]},
     "deskew": {"deck": "benches/deskew.sp", "checks": [
         ("range_ps", ">=", 120, "row deskew_range"), ("max_step_ps", "<=", 16, "row deskew_step"),
         ("min_step_ps", ">=", 1, "row deskew_monotonic")]},
@@ -118,7 +122,8 @@ BENCHES = {
 }
 
 KEY = {
-    "bias": ["settle_powerup_ns", "settle_ns", "settle_half_ns", "settle_lane_ns", "vbn_v"],
+    "bias": ["settle_powerup_ns", "settle_ns", "settle_half_ns", "settle_lane_ns", "settle_lane_half_ns",
+             "settle_far_ns", "settle_far_half_ns", "settle_far_lane_ns", "settle_far_lane_half_ns", "vbn_v"],
     "latch_tail": ["q_swing_vppd", "tail_share", "tail_top_v"],
     "mux2": ["errors", "bits", "output_swing_vppd", "sel_tail_top_v"],
     "mux2half": ["errors", "bits", "output_swing_vppd", "sel_tail_top_v"],

@@ -63,11 +63,8 @@ vbits bits 0 pwl(
 + 68.840n -1 69.160n -1 69.240n 1 69.560n 1 69.640n -1 70.360n -1 70.440n 1)
 
 * line at the pad, 300 mVppd differential from 50 ohm legs
-* The line and clock sources follow the VDD node, not the parameter, so they ramp with the supply
-* when the transient's operating point falls back to a supply ramp; with fixed levels that ramp
-* fails at ff_wcs on the pad diodes.
-bline_p src_p 0 v=v(VDD)-0.15+0.075*v(bits)
-bline_n src_n 0 v=v(VDD)-0.15-0.075*v(bits)
+bline_p src_p 0 v={vdd}-0.15+0.075*v(bits)
+bline_n src_n 0 v={vdd}-0.15-0.075*v(bits)
 rleg_p src_p PAD_P 50
 rleg_n src_n PAD_N 50
 Xpad_p PAD_P VDD 0 pad_esd
@@ -78,8 +75,8 @@ Xreplica RA_P RA_N IB RD_P RD_N EN HALF VBN VDDR 0 rx_replica
 
 * CK1250r from two tree leaves (458 ohm legs, 40 ps edges)
 vphase phase 0 pulse(-1 1 {t_ck} 40p 40p 360p 800p)
-bck_p ck_src_p 0 v=v(VDD)-0.275+0.275*v(phase)
-bck_n ck_src_n 0 v=v(VDD)-0.275-0.275*v(phase)
+bck_p ck_src_p 0 v={vdd}-0.275+0.275*v(phase)
+bck_n ck_src_n 0 v={vdd}-0.275-0.275*v(phase)
 rck_p ck_src_p CK_P 458
 rck_n ck_src_n CK_N 458
 rdiv_p ck_src_p DIV_P 458

@@ -141,7 +141,7 @@ def unsplit(text):
     """A split copy with its one change taken back out, blank lines dropped."""
     lines = [line for line in text.splitlines()[1:] if line.strip()
              and not line.startswith(("* copy of benches/", "* and every block on the far die's", "vnear "))]
-    text = "\n".join(lines).replace("{vdd_near", "{vdd").replace(" VDD_NEAR 0 1", " VDD 0 1").replace("v(VDD_NEAR)", "v(VDD)")
+    text = "\n".join(lines).replace("{vdd_near", "{vdd").replace(" VDD_NEAR 0 1", " VDD 0 1")
     return text.replace(" vdd_tx ", " vdd_rx ")
 
 

@@ -3,9 +3,10 @@
 The locked corners move process, passives and reference current together: slow transistors with
 wcs resistors and capacitors at 1.14 V, fast ones with bcs passives at 1.26 V. The runs on this page
 take each block's bench once to corners that the specification's ranges allow but the locked set
-leaves out. Each is a schematic run with estimated wire loads, made outside CI by `make crossed`
-(tools/crossed.py), which writes build/crossed/results.md. No locked corner or limit is changed, and
-no row is judged here for sign-off.
+leaves out, and to the two dies' supplies at opposite ends of their range. Each is a schematic run
+with estimated wire loads, made outside CI by `make crossed` (tools/crossed.py), which writes
+build/crossed/results.md. No locked corner or limit is changed, and no row is judged here for
+sign-off.
 
 ## Corners
 
@@ -28,44 +29,45 @@ line's common mode at vdd_near - 0.15 V.
 
 sf and fs are run at the low supply and the hot end, where the CML headroom and the CMOS converters
 have least to spare. ss_high_cold is the equal-supply twin of split_lh_slow_cold and runs the deskew
-bench only. The deskew bench was also run at the locked slow_cold and fast_hot corners as twins of
+bench only. The deskew bench is also run at the locked slow_cold and fast_hot corners as twins of
 the other split corners.
 
 ## Split-supply decks
 
-Every block bench takes one {vdd}. Three benches whose line comes from the near die were copied into
-tests/cases/ with the line's common mode taken from vdd_near and every block left on vdd.
+Every block bench takes one {vdd}. Four benches whose line comes from the near die have a copy in
+tests/cases/ that differs from the bench in one change, and only the copy runs at the split corners.
 
 | deck | copied from | change |
 |---|---|---|
 | tests/cases/deskew_split.sp | benches/deskew.sp | clock line common mode from vdd_near |
 | tests/cases/rxoffset_split.sp | benches/rxoffset.sp | balanced line from a VDD_NEAR source |
-| tests/cases/demux_split.sp | benches/demux.sp | data line from vdd_near, and rx_amp without EN (see below) |
+| tests/cases/demux_split.sp | benches/demux.sp | data line from a VDD_NEAR source |
+| tests/cases/farclk_split.sp | benches/farclk.sp | the near die's data, clock and idle lane sources on a vdd_near supply |
 
-When these runs were made, benches/demux.sp passed EN to rx_amp, which lost that port when its tail
-gating moved to the bias block, so ngspice refused the deck. The copy drops that one node, and it
-runs at the single-supply crossed corners too, where vdd_near equals vdd. main's demux bench has
-since been reworked, so the copy must be made again from it before the next run.
-benches/rxamp.sp, benches/driver.sp and benches/driver_modes.sp also hold parts of both dies on one
-{vdd} (the line's common mode, and the far pads' ESD diodes) and were not split here.
+tests/test_crossed.py takes the change back out of each copy and compares the rest with its bench,
+so a copy that falls behind its bench fails the tests. benches/rxamp.sp, benches/driver.sp and
+benches/driver_modes.sp also hold parts of both dies on one {vdd} (the line's common mode, and the
+far pads' ESD diodes) and are not split.
 
 ## Judging
 
 A run works when every figure named below is present, finite and within its limit. The limits are
-the locked rows where a row's figure is printed by the bench, the project's own margin rows, and the
-bench's own sense elsewhere.
+the locked rows and the project's own rows of signoff/spalatch.toml where the bench prints the row's
+figure, and the bench's own sense elsewhere.
 
 | bench | figures and limits | from |
 |---|---|---|
 | driver | swing_mvppd >= 500 | driver_swing (bound at slow) |
 | mux2half | errors = 0, bits >= 127 | mux2_half, mux2_half_bits |
 | deskew, deskew_split | range_ps >= 120, max_step_ps <= 16, min_step_ps >= 1 | deskew_range, deskew_step, deskew_monotonic |
-| rxoffset, rxoffset_split | residual_mv <= 10, trim_range_mv >= 40 (one mismatch sample, seed 1) | offset_residual, offset_trim_range |
+| rxoffset, rxoffset_split | residual_mv <= 10, trim_range_mv >= 40, raw_mv <= 40 (one mismatch sample, seed 1) | offset_residual, offset_trim_range, offset_before_trim |
+| farclk, farclk_split | code and code_half 2 to 13, offset_ps and offset_half_ps within 20 | centring_code, centring_code_half, centring_offset, centring_offset_half |
+| demux, demux_split | setup_ps and hold_ps >= 100 | demux2_setup, demux2_hold |
 | muxtree | setup_ps and hold_ps >= 100 | rank2_setup, rank2_hold |
 | ser8to4 | setup_ps and hold_ps >= 100, errors and rank1_errors = 0 | rank1_setup, rank1_hold, bench |
-| demux_split | setup_ps and hold_ps >= 100 | demux2_setup, demux2_hold |
 | des4to8 | setup_ps and hold_ps >= 100, order_errors = 0 | des4to8_setup, des4to8_hold, des4to8_order |
-| bias | every settling time <= 30 ns | the 30 ns settling of the design review |
+| bias | the eight settling times (near and far die, full and half rate, bias line and lane branch) <= 30 ns, overshoot_noload_pct <= 10 | bias_settle and its seven siblings, bias_light_load |
+| bias | settle_powerup_ns and settle_far_powerup_ns <= 30 | bench |
 | latch_tail | differential Q swing over the last 4 ns >= 0.5 V | bench |
 | mux2 | errors = 0 through lane.bitcheck, bits >= 127 | bench |
 | div2 | fout_mhz within 1 % of 625, no free run with RST high | bench |
@@ -79,145 +81,169 @@ run.
 
 ## Results
 
-Every run below is a schematic run of the named deck at the named corner, one run each, made outside
-CI. Figure names are the benches' own. Most runs are on main's cells after its merge of the resized
-clock buffers, predriver and trees (rxoffset, cml2cmos and pad just before it, on cells that it left
-unchanged). main then merged the far clock path, graded deskew units and fixes of the demux, clock
-and deskew benches. After that merge only the four deskew_split runs and the deskew runs at fast_hot
-and ss_high_cold were made again, so the other deskew rows (ff_low_hot, ss_bcs, ff_wcs, sf, fs and
-slow_cold) are on the earlier equal units, and every other row is on the earlier cells.
+Every run below is a schematic run with estimated wire loads, one run of the named deck at the named
+corner, made outside CI with ngspice 45 on one thread. The cells and benches are those of main at
+ec8ed68. The runs were made from the branch's commits 677acbd and 7b01c78 (the demux run at ff_wcs
+from bcfdc63), which change only tools/crossed.py, tests/ and the split copies. Figure names are the
+benches' own.
 
 | bench | corner | key figures | result |
 |---|---|---|---|
-| bias | ff_low_hot | settle_powerup_ns 12.3, settle_ns 22.3, settle_half_ns 18.5, settle_lane_ns 22.6, vbn_v 0.394 | works |
-| bias | ss_bcs | settle_powerup_ns 33.8, settle_ns 29.7, settle_half_ns 23.1, settle_lane_ns 30.3, vbn_v 0.506 | fails: settle_powerup_ns = 33.85 against <= 30 (bench); settle_lane_ns = 30.31 against <= 30 (bench) |
-| bias | ff_wcs | settle_powerup_ns 8.72, settle_ns 8.65, settle_half_ns 15.6, settle_lane_ns 8.82, vbn_v 0.443 | works |
-| bias | sf | settle_powerup_ns 24.3, settle_ns 13.6, settle_half_ns 20.1, settle_lane_ns 14.6, vbn_v 0.455 | works |
-| bias | fs | settle_powerup_ns 15.6, settle_ns 18.6, settle_half_ns 21.6, settle_lane_ns 18.6, vbn_v 0.401 | works |
-| latch_tail | ff_low_hot | q_swing_vppd 1.25, tail_share 0.953, tail_top_v 0.344 | works |
-| latch_tail | ss_bcs | q_swing_vppd 1.28, tail_share 0.923, tail_top_v 0.221 | works |
-| latch_tail | ff_wcs | q_swing_vppd 1.17, tail_share 0.949, tail_top_v 0.404 | works |
-| latch_tail | sf | q_swing_vppd 1.25, tail_share 0.955, tail_top_v 0.289 | works |
-| latch_tail | fs | q_swing_vppd 1.25, tail_share 0.951, tail_top_v 0.322 | works |
-| mux2 | ff_low_hot | errors 0, bits 149, output_swing_vppd 1.18, sel_tail_top_v 0.337 | works |
-| mux2 | ss_bcs | errors 0, bits 149, output_swing_vppd 1.24, sel_tail_top_v 0.218 | works |
-| mux2 | ff_wcs | errors 0, bits 149, output_swing_vppd 1.12, sel_tail_top_v 0.399 | works |
-| mux2 | sf | errors 0, bits 149, output_swing_vppd 1.19, sel_tail_top_v 0.283 | works |
-| mux2 | fs | errors 0, bits 149, output_swing_vppd 1.2, sel_tail_top_v 0.316 | works |
-| mux2half | ff_low_hot | errors 0, bits 156, output_swing_vppd 1.2, sel_tail_top_v 0.334 | works |
-| mux2half | ss_bcs | errors 0, bits 156, output_swing_vppd 1.19, sel_tail_top_v 0.251 | works |
-| mux2half | ff_wcs | errors 0, bits 156, output_swing_vppd 1.14, sel_tail_top_v 0.382 | works |
-| mux2half | sf | errors 0, bits 156, output_swing_vppd 1.2, sel_tail_top_v 0.279 | works |
-| mux2half | fs | errors 0, bits 156, output_swing_vppd 1.2, sel_tail_top_v 0.322 | works |
-| div2 | ff_low_hot | fout_mhz 625, qa_swing 1.02, selfosc_mhz 2603, selfosc_rst_mhz 0 | works |
-| div2 | ss_bcs | fout_mhz 625, qa_swing 1.1, selfosc_mhz 2203, selfosc_rst_mhz 0 | works |
-| div2 | ff_wcs | fout_mhz 625, qa_swing 1.05, selfosc_mhz 2573, selfosc_rst_mhz 0 | works |
-| div2 | sf | fout_mhz 625, qa_swing 1.01, selfosc_mhz 2158, selfosc_rst_mhz 0 | works |
-| div2 | fs | fout_mhz 625, qa_swing 1, selfosc_mhz 2098, selfosc_rst_mhz 0 | works |
-| driver | ff_low_hot | swing_mvppd 579, far_mvppd 574, supply_ma 6.89 | works |
-| driver | ss_bcs | swing_mvppd 598, far_mvppd 592, supply_ma 6.9 | works |
-| driver | ff_wcs | swing_mvppd 545, far_mvppd 539, supply_ma 7.89 | works |
-| driver | sf | swing_mvppd 586, far_mvppd 583, supply_ma 5.95 | works |
-| driver | fs | swing_mvppd 586, far_mvppd 582, supply_ma 5.99 | works |
-| driver_modes | ff_low_hot | half_swing_mvppd 303, bal_mv -0.352, idle_supply_ua 57.2, wake_ns 8.69 | works |
-| driver_modes | ss_bcs | half_swing_mvppd 301, bal_mv -0.217, idle_supply_ua 25.7, wake_ns 11.8 | works |
-| driver_modes | ff_wcs | half_swing_mvppd 286, bal_mv -0.119, idle_supply_ua 13.6, wake_ns 7.66 | works |
-| driver_modes | sf | half_swing_mvppd 305, bal_mv -0.257, idle_supply_ua 31.8, wake_ns 11.0 | works |
-| driver_modes | fs | half_swing_mvppd 307, bal_mv -0.337, idle_supply_ua 46.1, wake_ns 11.8 | works |
-| pad | ff_low_hot | pad_ff 124 | works |
-| pad | ss_bcs | pad_ff 124 | works |
-| pad | ff_wcs | pad_ff 117 | works |
-| pad | sf | pad_ff 124 | works |
-| pad | fs | pad_ff 124 | works |
-| clktree | ff_low_hot | skew_ps 1.56, slew_ps 221, qbranch_iq_ps 1.7 | works |
-| clktree | ss_bcs | skew_ps 2.27, slew_ps 219, qbranch_iq_ps 0.466 | works |
-| clktree | ff_wcs | skew_ps 1.18, slew_ps 182, qbranch_iq_ps 1.67 | works |
-| clktree | sf | skew_ps 1.88, slew_ps 243, qbranch_iq_ps 1.99 | works |
-| clktree | fs | skew_ps 1.83, slew_ps 249, qbranch_iq_ps 2.18 | works |
-| cml2cmos | ff_low_hot | errors 0, bits 80, duty_pct 50.1, delay_rise_ps 248 | works |
-| cml2cmos | ss_bcs | errors 0, bits 80, duty_pct 51.2, delay_rise_ps 336 | works |
-| cml2cmos | ff_wcs | errors 0, bits 80, duty_pct 50.5, delay_rise_ps 175 | works |
-| cml2cmos | sf | errors 0, bits 80, duty_pct 50.9, delay_rise_ps 277 | works |
-| cml2cmos | fs | errors 0, bits 80, duty_pct 50.2, delay_rise_ps 300 | works |
-| rxamp | ff_low_hot | gain_db 6.31, bw_ghz 2.55, swing_mvppd 855, trim_range_mv 86.3 | works |
-| rxamp | ss_bcs | gain_db 6.82, bw_ghz 2.6, swing_mvppd 934, trim_range_mv 87.6 | works |
-| rxamp | ff_wcs | gain_db 7.35, bw_ghz 2.57, swing_mvppd 936, trim_range_mv 72.2 | works |
-| rxamp | sf | gain_db 6.81, bw_ghz 2.36, swing_mvppd 921, trim_range_mv 82.6 | works |
-| rxamp | fs | gain_db 6.69, bw_ghz 2.36, swing_mvppd 893, trim_range_mv 82.2 | works |
-| rxoffset | ff_low_hot | code -1, residual_mv 0.121, raw_mv 2.33, trim_range_mv 85.1 | works |
-| rxoffset | ss_bcs | code -1, residual_mv 0.0935, raw_mv 2.33, trim_range_mv 86.2 | works |
-| rxoffset | ff_wcs | code -1, residual_mv 1.26, raw_mv 3.07, trim_range_mv 71.3 | works |
-| rxoffset | sf | code -1, residual_mv 0.529, raw_mv 2.61, trim_range_mv 81.2 | works |
-| rxoffset | fs | code -1, residual_mv 0.473, raw_mv 2.55, trim_range_mv 81.0 | works |
-| rxoffset_split | split_hl_slow_cold | code -1, residual_mv 0.683, raw_mv 2.54, trim_range_mv 71.5 | works |
-| rxoffset_split | split_lh_slow_cold | code -1, residual_mv 0.872, raw_mv 2.77, trim_range_mv 74.1 | works |
-| rxoffset_split | split_hl_fast_hot | code 0, residual_mv 2.08, raw_mv 2.08, trim_range_mv 83.4 | works |
-| rxoffset_split | split_lh_fast_hot | code -1, residual_mv 0.047, raw_mv 2.26, trim_range_mv 86.0 | works |
-| deskew | ff_low_hot | range_ps 126, max_step_ps 9.24, min_step_ps 7.29, delay_code0_ps 391 | works |
-| deskew | ss_bcs | range_ps 156, max_step_ps 12.0, min_step_ps 8.89, delay_code0_ps 520 | works |
-| deskew | ff_wcs | range_ps 170, max_step_ps 13.6, min_step_ps 8.57, delay_code0_ps 372 | works |
-| deskew | sf | range_ps 158, max_step_ps 13.2, min_step_ps 8.67, delay_code0_ps 462 | works |
-| deskew | fs | range_ps 157, max_step_ps 12.2, min_step_ps 8.67, delay_code0_ps 460 | works |
-| deskew | ss_high_cold | range_ps 204, max_step_ps 15.1, min_step_ps 11.5, delay_code0_ps 476 | works |
-| deskew | slow_cold | range_ps 209, max_step_ps 15.7, min_step_ps 11.4, delay_code0_ps 533 | works |
-| deskew | fast_hot | range_ps 128, max_step_ps 9.06, min_step_ps 7.79, delay_code0_ps 372 | works |
-| deskew_split | split_hl_slow_cold | range_ps 221, max_step_ps 15.2, min_step_ps 14.0, delay_code0_ps 539 | works |
-| deskew_split | split_lh_slow_cold | range_ps 203, max_step_ps 14.7, min_step_ps 11.5, delay_code0_ps 477 | works |
-| deskew_split | split_hl_fast_hot | range_ps 134, max_step_ps 9.33, min_step_ps 8.47, delay_code0_ps 402 | works |
-| deskew_split | split_lh_fast_hot | range_ps 128, max_step_ps 10.5, min_step_ps 6.72, delay_code0_ps 372 | works |
-| demux | ff_low_hot |  | not run (see below) |
-| demux | ss_bcs |  | not run (see below) |
-| demux | ff_wcs |  | not run (see below) |
-| demux | sf |  | not run (see below) |
-| demux | fs |  | not run (see below) |
-| demux_split | ff_low_hot | setup_ps 437, hold_ps 330, first_setup_ps 203, first_hold_ps 192 | works |
-| demux_split | ss_bcs | setup_ps 634, hold_ps 126, first_setup_ps 206, first_hold_ps 191 | works |
-| demux_split | ff_wcs | setup_ps 328, hold_ps 453, first_setup_ps 200, first_hold_ps 198 | works |
-| demux_split | sf | setup_ps 507, hold_ps 250, first_setup_ps 204, first_hold_ps 192 | works |
-| demux_split | fs | setup_ps 537, hold_ps 219, first_setup_ps 206, first_hold_ps 188 | works |
-| demux_split | split_hl_slow_cold | setup_ps 569, hold_ps 194, first_setup_ps 201, first_hold_ps 196 | works |
-| demux_split | split_lh_slow_cold | setup_ps 446, hold_ps 326, first_setup_ps 199, first_hold_ps 199 | works |
-| demux_split | split_hl_fast_hot | setup_ps 437, hold_ps 331, first_setup_ps 205, first_hold_ps 190 | works |
-| demux_split | split_lh_fast_hot | setup_ps 375, hold_ps 394, first_setup_ps 202, first_hold_ps 194 | works |
-| muxtree | ff_low_hot | crossings_checked 26, setup_ps 456, hold_ps 323, setup_pin_ps 388, hold_pin_ps 393 | works |
-| muxtree | ss_bcs | crossings_checked 26, setup_ps 444, hold_ps 341, setup_pin_ps 372, hold_pin_ps 414 | works |
-| muxtree | ff_wcs | crossings_checked 26, setup_ps 504, hold_ps 289, setup_pin_ps 445, hold_pin_ps 350 | works |
-| muxtree | sf | crossings_checked 26, setup_ps 417, hold_ps 366, setup_pin_ps 342, hold_pin_ps 440 | works |
-| muxtree | fs | crossings_checked 26, setup_ps 404, hold_ps 376, setup_pin_ps 328, hold_pin_ps 454 | works |
-| des4to8 | ff_low_hot | order_errors 0, checked_bits 97, setup_ps 260, hold_ps 245 | works |
-| des4to8 | ss_bcs | order_errors 0, checked_bits 97, setup_ps 275, hold_ps 202 | works |
-| des4to8 | ff_wcs | order_errors 0, checked_bits 97, setup_ps 297, hold_ps 272 | works |
-| des4to8 | sf | order_errors 0, checked_bits 97, setup_ps 246, hold_ps 228 | works |
-| des4to8 | fs | order_errors 0, checked_bits 97, setup_ps 244, hold_ps 216 | works |
-| ser8to4 | ff_low_hot | errors 0, rank1_errors 0, bits 72, setup_ps 1133, hold_ps 457 | works |
-| ser8to4 | ss_bcs | errors 0, rank1_errors 0, bits 72, setup_ps 841, hold_ps 732 | works |
-| ser8to4 | ff_wcs | errors 0, rank1_errors 0, bits 72, setup_ps 1260, hold_ps 331 | works |
-| ser8to4 | sf | errors 0, rank1_errors 0, bits 72, setup_ps 1034, hold_ps 551 | works |
-| ser8to4 | fs | errors 0, rank1_errors 0, bits 72, setup_ps 1005, hold_ps 576 | works |
+| bias | ff_low_hot | settle_powerup_ns 26.62, settle_ns 33.09, settle_half_ns 28.7, settle_lane_ns 33.28, settle_lane_half_ns 28.86, settle_far_ns 32.33, settle_far_half_ns 25.4, settle_far_lane_ns 32.5, settle_far_lane_half_ns 25.54, vbn_v 0.3983 | fails |
+| bias | ss_bcs | settle_powerup_ns 13.22, settle_ns 23.25, settle_half_ns 30.01, settle_lane_ns 23.71, settle_lane_half_ns 30.33, settle_far_ns 29.41, settle_far_half_ns 27.06, settle_far_lane_ns 29.85, settle_far_lane_half_ns 27.34, vbn_v 0.505 | fails |
+| bias | ff_wcs | settle_powerup_ns 9.918, settle_ns 9.686, settle_half_ns 12.08, settle_lane_ns 9.829, settle_lane_half_ns 12.26, settle_far_ns 9.664, settle_far_half_ns 11.58, settle_far_lane_ns 9.817, settle_far_lane_half_ns 11.71, vbn_v 0.4428 | works |
+| bias | sf | settle_powerup_ns 15.9, settle_ns 21.51, settle_half_ns 25.66, settle_lane_ns 21.86, settle_lane_half_ns 25.92, settle_far_ns 23.54, settle_far_half_ns 22.92, settle_far_lane_ns 23.83, settle_far_lane_half_ns 23.16, vbn_v 0.4557 | works |
+| bias | fs | settle_powerup_ns 16.37, settle_ns 31.99, settle_half_ns 35.43, settle_lane_ns 32.22, settle_lane_half_ns 35.61, settle_far_ns 33.05, settle_far_half_ns 31.29, settle_far_lane_ns 33.24, settle_far_lane_half_ns 31.45, vbn_v 0.401 | fails |
+| latch_tail | ff_low_hot | q_swing_vppd 1.272, tail_share 0.9504, tail_top_v 0.3336 | works |
+| latch_tail | ss_bcs | q_swing_vppd 1.267, tail_share 0.9272, tail_top_v 0.2256 | works |
+| latch_tail | ff_wcs | q_swing_vppd 1.17, tail_share 0.9496, tail_top_v 0.4058 | works |
+| latch_tail | sf | q_swing_vppd 1.253, tail_share 0.9536, tail_top_v 0.2867 | works |
+| latch_tail | fs | q_swing_vppd 1.249, tail_share 0.9512, tail_top_v 0.3214 | works |
+| mux2 | ff_low_hot | errors 0, bits 149, output_swing_vppd 1.211, sel_tail_top_v 0.3274 | works |
+| mux2 | ss_bcs | errors 0, bits 149, output_swing_vppd 1.232, sel_tail_top_v 0.2223 | works |
+| mux2 | ff_wcs | errors 0, bits 149, output_swing_vppd 1.113, sel_tail_top_v 0.4 | works |
+| mux2 | sf | errors 0, bits 149, output_swing_vppd 1.201, sel_tail_top_v 0.281 | works |
+| mux2 | fs | errors 0, bits 149, output_swing_vppd 1.2, sel_tail_top_v 0.3151 | works |
+| mux2half | ff_low_hot | errors 0, bits 156, output_swing_vppd 1.218, sel_tail_top_v 0.3271 | works |
+| mux2half | ss_bcs | errors 0, bits 156, output_swing_vppd 1.181, sel_tail_top_v 0.2551 | works |
+| mux2half | ff_wcs | errors 0, bits 156, output_swing_vppd 1.13, sel_tail_top_v 0.385 | works |
+| mux2half | sf | errors 0, bits 156, output_swing_vppd 1.203, sel_tail_top_v 0.2782 | works |
+| mux2half | fs | errors 0, bits 156, output_swing_vppd 1.198, sel_tail_top_v 0.3233 | works |
+| div2 | ff_low_hot | fout_mhz 625, qa_swing 1.054, selfosc_mhz 1415, selfosc_rst_mhz 0 | works |
+| div2 | ss_bcs | fout_mhz 625, qa_swing 1.114, selfosc_mhz 1388, selfosc_rst_mhz 0 | works |
+| div2 | ff_wcs | fout_mhz 625, qa_swing 1.017, selfosc_mhz 1612, selfosc_rst_mhz 0 | works |
+| div2 | sf | fout_mhz 625, qa_swing 1.062, selfosc_mhz 1254, selfosc_rst_mhz 0 | works |
+| div2 | fs | fout_mhz 625, qa_swing 1.051, selfosc_mhz 1226, selfosc_rst_mhz 0 | works |
+| driver | ff_low_hot | swing_mvppd 595.2, far_mvppd 590.3, supply_ma 7.207 | works |
+| driver | ss_bcs | swing_mvppd 591.3, far_mvppd 585.7, supply_ma 6.941 | works |
+| driver | ff_wcs | swing_mvppd 542.2, far_mvppd 536.1, supply_ma 7.975 | works |
+| driver | sf | swing_mvppd 591.3, far_mvppd 587.6, supply_ma 6.108 | works |
+| driver | fs | swing_mvppd 587.5, far_mvppd 583.9, supply_ma 6.114 | works |
+| driver_modes | ff_low_hot | half_swing_mvppd 309.1, bal_mv -0.3585, idle_supply_ua 87.83, wake_ns 4.549 | works |
+| driver_modes | ss_bcs | half_swing_mvppd 298.3, bal_mv -0.2152, idle_supply_ua 36.57, wake_ns 6.203 | works |
+| driver_modes | ff_wcs | half_swing_mvppd 284.4, bal_mv -0.1185, idle_supply_ua 15.6, wake_ns 7.276 | works |
+| driver_modes | sf | half_swing_mvppd 306.3, bal_mv -0.2586, idle_supply_ua 45.08, wake_ns 6.048 | works |
+| driver_modes | fs | half_swing_mvppd 306.3, bal_mv -0.3373, idle_supply_ua 69.8, wake_ns 9.508 | works |
+| pad | ff_low_hot | pad_ff 123.8 | works |
+| pad | ss_bcs | pad_ff 123.8 | works |
+| pad | ff_wcs | pad_ff 117.3 | works |
+| pad | sf | pad_ff 123.8 | works |
+| pad | fs | pad_ff 123.8 | works |
+| clktree | ff_low_hot | skew_ps 1.631, slew_ps 223.1, qbranch_iq_ps 1.462 | works |
+| clktree | ss_bcs | skew_ps 2.242, slew_ps 223.6, qbranch_iq_ps 0.469 | works |
+| clktree | ff_wcs | skew_ps 1.171, slew_ps 185.3, qbranch_iq_ps 1.63 | works |
+| clktree | sf | skew_ps 1.899, slew_ps 247.1, qbranch_iq_ps 1.877 | works |
+| clktree | fs | skew_ps 1.814, slew_ps 252.6, qbranch_iq_ps 2.084 | works |
+| cml2cmos | ff_low_hot | errors 0, bits 80, duty_pct 50.1, delay_rise_ps 248.3 | works |
+| cml2cmos | ss_bcs | errors 0, bits 80, duty_pct 51.23, delay_rise_ps 335.7 | works |
+| cml2cmos | ff_wcs | errors 0, bits 80, duty_pct 50.51, delay_rise_ps 174.7 | works |
+| cml2cmos | sf | errors 0, bits 80, duty_pct 50.89, delay_rise_ps 277.5 | works |
+| cml2cmos | fs | errors 0, bits 80, duty_pct 50.2, delay_rise_ps 300.2 | works |
+| rxamp | ff_low_hot | gain_db 6.423, bw_ghz 2.549, swing_mvppd 863, trim_range_mv 87.21 | works |
+| rxamp | ss_bcs | gain_db 6.759, bw_ghz 2.6, swing_mvppd 927.7, trim_range_mv 87.25 | works |
+| rxamp | ff_wcs | gain_db 7.328, bw_ghz 2.571, swing_mvppd 932.6, trim_range_mv 72.06 | works |
+| rxamp | sf | gain_db 6.844, bw_ghz 2.371, swing_mvppd 924.3, trim_range_mv 82.81 | works |
+| rxamp | fs | gain_db 6.705, bw_ghz 2.362, swing_mvppd 893.8, trim_range_mv 82.25 | works |
+| rxoffset | ff_low_hot | code 1, residual_mv 1.532, raw_mv 3.838, trim_range_mv 88.33 | works |
+| rxoffset | ss_bcs | code 1, residual_mv 1.445, raw_mv 3.8, trim_range_mv 88.28 | works |
+| rxoffset | ff_wcs | code 1, residual_mv 1.444, raw_mv 3.377, trim_range_mv 73.41 | works |
+| rxoffset | sf | code 1, residual_mv 1.477, raw_mv 3.678, trim_range_mv 83.92 | works |
+| rxoffset | fs | code 1, residual_mv 1.503, raw_mv 3.673, trim_range_mv 83.3 | works |
+| rxoffset_split | split_hl_slow_cold | code 1, residual_mv 1.569, raw_mv 3.56, trim_range_mv 73.72 | works |
+| rxoffset_split | split_lh_slow_cold | code 1, residual_mv 1.413, raw_mv 3.438, trim_range_mv 76.42 | works |
+| rxoffset_split | split_hl_fast_hot | code 1, residual_mv 1.681, raw_mv 3.969, trim_range_mv 87.01 | works |
+| rxoffset_split | split_lh_fast_hot | code 1, residual_mv 1.55, raw_mv 3.859, trim_range_mv 89.35 | works |
+| deskew | slow_cold | range_ps 224.1, max_step_ps 15.56, min_step_ps 14.22, delay_code0_ps 538.3 | works |
+| deskew | fast_hot | range_ps 128, max_step_ps 9.062, min_step_ps 7.787, delay_code0_ps 371.8 | works |
+| deskew | ff_low_hot | range_ps 131.4, max_step_ps 9.116, min_step_ps 8.089, delay_code0_ps 399.4 | works |
+| deskew | ss_bcs | range_ps 163.5, max_step_ps 11.48, min_step_ps 10.19, delay_code0_ps 519 | works |
+| deskew | ff_wcs | range_ps 180.5, max_step_ps 15.79, min_step_ps 8.621, delay_code0_ps 389 | works |
+| deskew | sf | range_ps 166.1, max_step_ps 13.53, min_step_ps 8.29, delay_code0_ps 467.6 | works |
+| deskew | fs | range_ps 166.2, max_step_ps 13.05, min_step_ps 8.009, delay_code0_ps 469.8 | works |
+| deskew | ss_high_cold | range_ps 206.8, max_step_ps 17.04, min_step_ps 10.4, delay_code0_ps 475.7 | fails |
+| deskew_split | split_hl_slow_cold | range_ps 221.1, max_step_ps 15.21, min_step_ps 14.05, delay_code0_ps 539.3 | works |
+| deskew_split | split_lh_slow_cold | range_ps 204.1, max_step_ps 14.81, min_step_ps 11.71, delay_code0_ps 475.5 | works |
+| deskew_split | split_hl_fast_hot | range_ps 137.2, max_step_ps 11.74, min_step_ps 6.657, delay_code0_ps 402.5 | works |
+| deskew_split | split_lh_fast_hot | range_ps 127.4, max_step_ps 9.074, min_step_ps 7.695, delay_code0_ps 371.7 | works |
+| demux | ff_low_hot | setup_ps 466, hold_ps 299.2, first_setup_ps 187.3, first_hold_ps 191.8 | works |
+| demux | ss_bcs | setup_ps 655.2, hold_ps 104.2, first_setup_ps 186.6, first_hold_ps 181.6 | works |
+| demux | ff_wcs |  | not run: the transient's operating point fails (see below) |
+| demux | sf | setup_ps 535, hold_ps 218.8, first_setup_ps 183.6, first_hold_ps 182.8 | works |
+| demux | fs | setup_ps 565.7, hold_ps 187.7, first_setup_ps 184.1, first_hold_ps 183.5 | works |
+| demux_split | split_hl_slow_cold | setup_ps 584.5, hold_ps 177.2, first_setup_ps 182.1, first_hold_ps 170.1 | works |
+| demux_split | split_lh_slow_cold | setup_ps 463.5, hold_ps 306.4, first_setup_ps 186.8, first_hold_ps 182.1 | works |
+| demux_split | split_hl_fast_hot | setup_ps 466, hold_ps 299.3, first_setup_ps 187.3, first_hold_ps 192.4 | works |
+| demux_split | split_lh_fast_hot | setup_ps 404.8, hold_ps 362.7, first_setup_ps 187.5, first_hold_ps 194.5 | works |
+| muxtree | ff_low_hot | crossings_checked 26, setup_ps 427.4, hold_ps 351, setup_pin_ps 359.7, hold_pin_ps 420.5 | works |
+| muxtree | ss_bcs | crossings_checked 26, setup_ps 420.3, hold_ps 365, setup_pin_ps 349.1, hold_pin_ps 437.5 | works |
+| muxtree | ff_wcs | crossings_checked 26, setup_ps 485.2, hold_ps 308.8, setup_pin_ps 425.5, hold_pin_ps 369.9 | works |
+| muxtree | sf | crossings_checked 26, setup_ps 387.2, hold_ps 395.9, setup_pin_ps 312.9, hold_pin_ps 470.4 | works |
+| muxtree | fs | crossings_checked 26, setup_ps 374.5, hold_ps 407.7, setup_pin_ps 297.7, hold_pin_ps 485.1 | works |
+| des4to8 | ff_low_hot | order_errors 0, checked_bits 97, setup_ps 259.4, hold_ps 245.6 | works |
+| des4to8 | ss_bcs | order_errors 0, checked_bits 97, setup_ps 275.3, hold_ps 200.8 | works |
+| des4to8 | ff_wcs | order_errors 0, checked_bits 97, setup_ps 297.1, hold_ps 270.3 | works |
+| des4to8 | sf | order_errors 0, checked_bits 97, setup_ps 246.2, hold_ps 228.3 | works |
+| des4to8 | fs | order_errors 0, checked_bits 97, setup_ps 243.1, hold_ps 216.2 | works |
+| ser8to4 | ff_low_hot | errors 0, rank1_errors 0, bits 72, setup_ps 1131, hold_ps 459.3 | works |
+| ser8to4 | ss_bcs | errors 0, rank1_errors 0, bits 72, setup_ps 840.4, hold_ps 733.3 | works |
+| ser8to4 | ff_wcs | errors 0, rank1_errors 0, bits 72, setup_ps 1259, hold_ps 332.5 | works |
+| ser8to4 | sf | errors 0, rank1_errors 0, bits 72, setup_ps 1032, hold_ps 552.4 | works |
+| ser8to4 | fs | errors 0, rank1_errors 0, bits 72, setup_ps 1004, hold_ps 577.7 | works |
+| farclk | ff_low_hot | code 3, offset_ps 2.259, code_half 4, offset_half_ps 3.144, replica_eye_mv 575.7, replica_eye_half_mv 607 | works |
+| farclk | ss_bcs | code 5, offset_ps -0.7207, code_half 6, offset_half_ps 5.813, replica_eye_mv 571, replica_eye_half_mv 581 | works |
+| farclk | ff_wcs | code 4, offset_ps 1.684, code_half 3, offset_half_ps -6.132, replica_eye_mv 526.6, replica_eye_half_mv 586.4 | works |
+| farclk | sf | code 5, offset_ps 4.216, code_half 5, offset_half_ps -2.526, replica_eye_mv 524.6, replica_eye_half_mv 562.1 | works |
+| farclk | fs | code 4, offset_ps 2.797, code_half 5, offset_half_ps 3.313, replica_eye_mv 534.3, replica_eye_half_mv 558.2 | works |
+| farclk_split | split_hl_slow_cold | code 6, offset_ps 1.137, code_half 5, offset_half_ps -10.48, replica_eye_mv 521.3, replica_eye_half_mv 560.4 | works |
+| farclk_split | split_lh_slow_cold | code 5, offset_ps -2.542, code_half 5, offset_half_ps 3.173, replica_eye_mv 527.5, replica_eye_half_mv 576.9 | works |
+| farclk_split | split_hl_fast_hot | code 3, offset_ps 2.033, code_half 4, offset_half_ps 1.593, replica_eye_mv 578.1, replica_eye_half_mv 605.9 | works |
+| farclk_split | split_lh_fast_hot | code 2, offset_ps -2.401, code_half 3, offset_half_ps -1.595, replica_eye_mv 573.6, replica_eye_half_mv 614.4 | works |
 
-Every other run works. The smallest margins against a row are demux_split's second-stage hold of
-126 ps at ss_bcs (row 100 ps), the driver's swing of 545 mVppd at ff_wcs (row 500 mVppd, bound at
-slow only) and the deskew's largest step of 15.2 ps at split_hl_slow_cold (row 16 ps).
+Every other run works. The smallest margins against a row are the second-stage demux12 hold of
+104 ps at ss_bcs (row 100 ps, 97.6 ps at the locked slow corner, listed), the driver's swing of
+542 mVppd at ff_wcs (row 500 mVppd, bound at slow only), the deskew's largest step of 15.8 ps at ff_wcs and
+15.2 ps at split_hl_slow_cold (row 16 ps), and the far clock's half-rate offset of -10.5 ps at
+split_hl_slow_cold (row 20 ps). The centring code at full rate is 2 at split_lh_fast_hot, the
+lowest that its row allows, as at the locked fast_hot corner.
 
 ## Failing cases
 
-| bench, corner | figure | twin or nearest locked run | what fails |
-|---|---|---|---|
-| bias, ss_bcs | settle_powerup_ns 33.9, settle_lane_ns 30.3 | locked slow: 30.3 ns from power-up (doc/notes/bias-wake.md) | 30 ns settling |
+| bench, corner | figure | limit | twin or nearest locked run | cause |
+|---|---|---|---|---|
+| bias, fs | all eight settling times, 31.3 to 35.6 ns | 30 ns (bias_settle and siblings) | fast_hot 28.3 ns worst | start-up overshoot of VBN, not traced at this corner |
+| bias, ff_low_hot | settle_ns 33.1, settle_lane_ns 33.3, settle_far_ns 32.3, settle_far_lane_ns 32.5 | 30 ns | fast_hot 28.3 ns worst | VBN overshoots by 10 % (far die 14 %) after EN and only the amplifier pulls it back |
+| bias, ss_bcs | settle_half_ns 30.01, settle_lane_half_ns 30.33 | 30 ns | slow 26.8 ns worst | not traced |
+| deskew, ss_high_cold | max_step_ps 17.04 | 16 ps (deskew_step) | split_lh_slow_cold 14.81 ps, slow_cold 15.56 ps | three codes (8, 11 and 12) off the even staircase, not traced |
 
-The bias case is in doc/notes/bias-settling-crossed-passives.md, on the cells before main's last
-merge, and no cell was changed for it. On the earlier equal deskew units two split runs failed:
-split_lh_slow_cold with a largest step of 16.25 ps (row 16 ps, twin 15.19 ps) and split_lh_fast_hot
-with a range of 119.5 ps (row 120 ps, twin 121.2 ps). Both need the near die 0.12 V under the far
-die, and main's graded units cure both (doc/notes/deskew-split-supply.md).
+The bias cases are in doc/notes/bias-settling-crossed-corners.md. At ff_low_hot the overshoot
+follows the reference string, whose current runs about a third high for the first few
+nanoseconds after EN. The trim boost's threshold follows the same string, so both boosts drive the
+line past its final level. No cell was changed, because the cure lies in the reference branch and
+would need the lane, idle and bias benches again at every locked corner.
+
+The bias case of the earlier crossed run, 33.9 ns from power-up at ss_bcs, is gone on the present
+block, which settles there in 13.2 ns from power-up and misses only the two half-rate rows of the near die, by 0.01 and 0.33 ns.
+
+At ss_high_cold the deskew's steps match those of its split twin (the same far die with the line's
+common mode at 0.99 V instead of 1.11 V) to 0.1 ps except at codes 8, 11 and 12, where they are
+16.2, 10.4 and 17.0 ps against 14.3, 12.6 and 14.6 ps. A run of codes 6 to 13 with a 1 ps time step
+gave the same delays within 0.1 ps, so the time step is not the cause. At codes 7, 8, 10, 11 and 12
+the operating point leaves every switched-off unit's lower plate within 2 nV of 0 V at both
+corners, so the difference does not come from the start either. The cell was not changed. The
+earlier run on the cells before main's last bias change gave 15.05 ps here.
 
 ## Runs that did not run
 
-| bench | corners | reason |
+| bench | corner | reason |
 |---|---|---|
-| benches/demux.sp | the five single-supply corners | on the cells of these runs the deck passed EN to rx_amp, which has no EN port now, and ngspice stopped with "Too many parameters for subcircuit type rx_amp"; tests/cases/demux_split.sp stood in for it. main's deck now passes HALF and was not run again |
-| benches/farclk.sp | every corner | the deck came with main's last merge and was not run |
+| benches/demux.sp | ff_wcs | the transient's operating point fails (gmin and source stepping and the supply ramp, last on the pad diode of PAD_P) |
 
-benches/clktree.sp first failed on a tx_ck625tree port count at every corner, and ran at every
-corner once main's updated deck was merged. Those are the runs in the table. main has since changed
-the clock bench again, and it was not run again.
+A plain operating point of the same deck converges at ff_wcs (source stepping, IB 0.591 V, VBN
+0.443 V), so the start of the bench, not the circuit, fails. A nodeset of IB at 0.45, 0.55 or 0.6 V,
+no nodeset, rshunt at 1e8, KLU, noopiter, more iterations, more stepping or a larger gmin did not
+help. With the line and clock sources taken from the VDD node instead of the vdd parameter the
+bench ran at ff_wcs (setup_ps 350, hold_ps 429.5, first_setup_ps 191.8, first_hold_ps 194.2, commit
+54be380). At typ, slow and fast_hot it gave the setup and hold of the README's table to within
+1 ps, but its operating point then failed at slow_cold and fast. That change was taken back (bcfdc63), so the ff_wcs figures come
+from a variant of the bench and are not a result of benches/demux.sp. tests/cases/demux_split.sp
+started at every split corner.

@@ -24,3 +24,8 @@ These are schematic runs on the graded units. The near die above the far die doe
 near die below it now costs 0.5 ps of range at fast_hot and leaves the slow_cold step at 14.7 ps.
 The split stays a crossed case because the largest step at slow_cold (15.2 ps) sits 0.8 ps from the
 16 ps row.
+
+On the cells of main at ec8ed68, with the bias block's later changes, the split runs give the same
+figures within 1 ps, but the equal-supply twin ss_high_cold gives a largest step of 17.04 ps, over
+the row. Its steps match the split_lh_slow_cold run to 0.1 ps except at codes 8, 11 and 12. That case
+is listed in doc/crossed_corners.md.

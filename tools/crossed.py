@@ -69,7 +69,7 @@ CENTRING = [
     ("code_half", ">=", 2, "row centring_code_half"), ("code_half", "<=", 13, "row centring_code_half"),
     ("offset_half_ps", ">=", -20, "row centring_offset_half"), ("offset_half_ps", "<=", 20, "row centring_offset_half")]
 
-# checks: (figure, operator, limit, basis); "row" is a locked spec row, "bench" the bench's own sense
+# checks: (figure, operator, limit, basis); "row" is a spec row of the sign-off configuration, "bench" the bench's own sense
 BENCHES = {
     "bias": {"deck": "benches/bias.sp", "checks": [
         ("settle_powerup_ns", "<=", 30, "bench"), ("settle_far_powerup_ns", "<=", 30, "bench")]

@@ -5,8 +5,8 @@ wcs resistors and capacitors at 1.14 V, fast ones with bcs passives at 1.26 V. T
 take each block's bench once to corners that the specification's ranges allow but the locked set
 leaves out, and to the two dies' supplies at opposite ends of their range. Each is a schematic run
 with estimated wire loads, made outside CI by `make crossed` (tools/crossed.py), which writes
-build/crossed/results.md. No locked corner or limit is changed, and no row is judged here for
-sign-off.
+build/crossed/results.md. `make crossed CROSSED_ARGS="--jobs 2"` runs two decks at once, each on
+one thread. No locked corner or limit is changed, and no row is judged here for sign-off.
 
 ## Corners
 

@@ -210,13 +210,13 @@ lowest that its row allows, as at the locked fast_hot corner.
 
 | bench, corner | figure | limit | twin or nearest locked run | cause |
 |---|---|---|---|---|
-| bias, fs | all eight settling times, 31.3 to 35.6 ns | 30 ns (bias_settle and siblings) | fast_hot 28.3 ns worst | start-up overshoot of VBN, not traced at this corner |
+| bias, fs | all eight settling times, 31.3 to 35.6 ns | 30 ns (bias_settle and siblings) | fast_hot 28.3 ns worst | VBN overshoots by 5 to 25 % after EN and decays with about 18 ns |
 | bias, ff_low_hot | settle_ns 33.1, settle_lane_ns 33.3, settle_far_ns 32.3, settle_far_lane_ns 32.5 | 30 ns | fast_hot 28.3 ns worst | VBN overshoots by 10 % (far die 14 %) after EN and only the amplifier pulls it back |
 | bias, ss_bcs | settle_half_ns 30.01, settle_lane_half_ns 30.33 | 30 ns | slow 26.8 ns worst | not traced |
 | deskew, ss_high_cold | max_step_ps 17.04 | 16 ps (deskew_step) | split_lh_slow_cold 14.81 ps, slow_cold 15.56 ps | three codes (8, 11 and 12) off the even staircase, not traced |
 
-The bias cases are in doc/notes/bias-settling-crossed-corners.md. At ff_low_hot the overshoot
-follows the reference string, whose current runs about a third high for the first few
+The bias cases are in doc/notes/bias-settling-crossed-corners.md. At ff_low_hot and fs (runs of a
+copy of the bench that writes the waveforms) the overshoot follows the reference string, whose current runs about a third high for the first few
 nanoseconds after EN. The trim boost's threshold follows the same string, so both boosts drive the
 line past its final level. No cell was changed, because the cure lies in the reference branch and
 would need the lane, idle and bias benches again at every locked corner.

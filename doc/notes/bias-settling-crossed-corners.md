@@ -32,7 +32,15 @@ at the slow rate that the whole die's load gives it.
 
 Likely the pgate node, held at VDD by xpoff while the block is disabled, is pulled below its
 operating point when EN rises, and the string's current overshoots until it recovers. This was not
-traced further, and fs and ss_bcs were not run with waveforms.
+traced further.
+
+## fs
+
+The same copy of the bench at fs shows the same pattern. ref75 is 103 mV low 2.7 ns after EN and
+within 8 mV after 20 ns. At full rate VBN peaks 4.6 % high on the near die and 8.2 % on the far die,
+at half rate 20.5 % and 24.8 %. The excess then decays more slowly than at ff_low_hot, from 1.9 %
+20 ns after EN to 1.1 % at 30 ns (a time constant of about 18 ns), which fits the slow PMOS of the
+amplifier's output mirrors. ss_bcs was not run with waveforms.
 
 ## Remedy
 

@@ -1,4 +1,4 @@
-"""The logic bench: near_top and far_top around the slice model in Icarus, and the reset test.
+"""The logic bench: near_top and far_top around the slice model in Verilator, and the Icarus reset test.
 
 Under signoff it runs in $SIGNOFF_DIR, and the model's parameters come from the block runs of
 model/extract.py at the run's corner on $SIGNOFF_HEADER and $SIGNOFF_NETLIST. By hand,
@@ -14,11 +14,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+from model import simulate as model_simulate
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = [ROOT / "rtl" / line.split("/", 1)[1] for line in (ROOT / "rtl/files.f").read_text().split()]
 STANDIN = ROOT / "tb/slice_standin.sv"
 STANDIN_PARAMS = ROOT / "tb/standin.params"
-MODEL = [ROOT / "model/slice_params.sv", ROOT / "model/slice_analog.sv"]
 MODEL_PARAMS = ROOT / "model/params/typ.txt"
 CASE_LINE = re.compile(r"^CASE (\S+) (PASS|MISS)(?: (.*))?$")
 RESET_LINE = re.compile(r"^reset_unknown_outputs = (\d+)$")
@@ -158,7 +159,9 @@ def main(argv=None):
     parser.add_argument("--params", type=Path, help="model parameter file")
     parser.add_argument("--dir", type=Path, help="run folder")
     parser.add_argument("--only", help="comma-separated run names")
-    parser.add_argument("--simulator", choices=("icarus", "verilator"), default="icarus",
+    # Verilator builds and runs the eighteen cases in about a tenth of Icarus's CPU time; the model's
+    # self-test compares the two simulators
+    parser.add_argument("--simulator", choices=("icarus", "verilator"), default="verilator",
                         help="simulator of the logic bench; the reset test always runs in Icarus")
     args = parser.parse_args(argv)
 
@@ -177,7 +180,7 @@ def main(argv=None):
             print(f"{tool} is missing", file=sys.stderr)
             return 1
 
-    model_files = [STANDIN] if args.standin else MODEL
+    model_files = [STANDIN] if args.standin else model_simulate.MODEL
     params_file = args.params or (STANDIN_PARAMS if args.standin else MODEL_PARAMS)
     if "SIGNOFF_DIR" in os.environ and not (args.params or args.standin):
         from model import run as model_run
@@ -202,12 +205,13 @@ def main(argv=None):
     results, broken = [], []
     try:
         sources = [str(path) for path in RTL + model_files] + [str(ROOT / "tb/logic_tb.sv")]
+        include = [f"-I{path}" for path in model_simulate.INCLUDE]
         if args.simulator == "icarus":
-            run(["iverilog", "-g2012", "-o", "logic_tb.vvp", "-s", "logic_tb", *sources], folder, "build.log")
+            run(["iverilog", "-g2012", *include, "-o", "logic_tb.vvp", "-s", "logic_tb", *sources], folder, "build.log")
             simulate = ["vvp", "-n", "logic_tb.vvp"]
         else:
             run(["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-                 "--top-module", "logic_tb", "-Mdir", "verilator", *sources], folder, "build.log")
+                 "--top-module", "logic_tb", "-Mdir", "verilator", *include, *sources], folder, "build.log")
             simulate = [str(folder.resolve() / "verilator/Vlogic_tb")]
         run(["iverilog", "-g2012", "-o", "reset_tb.vvp", "-s", "reset_tb",
              *[str(path) for path in RTL], str(ROOT / "tb/reset_tb.sv")], folder, "build_reset.log")

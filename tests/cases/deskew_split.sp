@@ -72,13 +72,14 @@ while code < 16
   alter vds1 = supply*(floor(code/2) - 2*floor(code/4))
   alter vds2 = supply*(floor(code/4) - 2*floor(code/8))
   alter vds3 = supply*floor(code/8)
-  tran 4p 2.8n
+  tran 4p 2.8n 0 10p
   let vin = v(inp) - v(inn)
   let vout = v(yp) - v(yn)
 
-  * one rising and one falling edge after 1.6 ns of settling
-  meas tran tinr when vin=0 rise=1 td=1.6n
-  meas tran tinf when vin=0 fall=1 td=1.6n
+  * the input's rising edge at 1.6 ns and falling edge at 2.0 ns, after two periods of settling
+  * td is 100 ps ahead of the rising edge, so that a time point cannot step over it
+  meas tran tinr when vin=0 rise=1 td=1.5n
+  meas tran tinf when vin=0 fall=1 td=1.5n
   meas tran toutr when vout=0 rise=1 td=$&tinr
   meas tran toutf when vout=0 fall=1 td=$&tinf
   let rise[code] = toutr - tinr
@@ -93,6 +94,7 @@ alter vds1 = 0
 alter vds2 = 0
 alter vds3 = supply
 save inp inn yp yn l0p l0n @n.xtree.xroot.xtail.nsg13_lv_nmos[ids]
+* this run keeps 4 ps steps, because the tail's dip is a minimum and reads smaller on coarser steps
 tran 4p 2.8n
 let itail = @n.xtree.xroot.xtail.nsg13_lv_nmos[ids]
 meas tran tail_avg avg itail from=1.6n to=2.4n

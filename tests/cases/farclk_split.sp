@@ -15,6 +15,7 @@ far clock centring: deskew code search against the replica data path, full and h
 
 * 1 Gohm from every node to ground, so that the operating point converges with the new bias
 .option rshunt=1e9
+.option klu
 
 .param ui=400p half=0
 .param sw={0.3/(1+half)} seg={4*ui+800p} t0=2n

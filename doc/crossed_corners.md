@@ -82,18 +82,22 @@ run.
 ## Results
 
 Every run below is a schematic run with estimated wire loads, one run of the named deck at the named
-corner, made outside CI with ngspice 45 on one thread. The cells and benches are those of main at
-ec8ed68. The runs were made from the branch's commits 677acbd and 7b01c78 (the demux run at ff_wcs
-from bcfdc63), which change only tools/crossed.py, tests/ and the split copies. Figure names are the
-benches' own.
+corner, made outside CI with ngspice 45 on one thread. Every run is on the cells of main at ec8ed68,
+which main's later commits up to 1af0c97 leave unchanged. The bias, deskew, deskew_split, driver and
+mux2half runs are on the benches of 1af0c97 (longer time steps, commit 2333418 of this branch), and
+every other run is on the benches of ec8ed68 (commits 677acbd and 7b01c78, the demux run at ff_wcs
+from bcfdc63). The farclk and farclk_split runs therefore used SPARSE, which main's centring bench
+has since replaced with KLU, and were not made again. On the earlier benches the bias, deskew and
+driver figures differed from those below by under 0.2 ns, 0.4 ps and 1 mV, and the same runs
+failed. Figure names are the benches' own.
 
 | bench | corner | key figures | result |
 |---|---|---|---|
-| bias | ff_low_hot | settle_powerup_ns 26.62, settle_ns 33.09, settle_half_ns 28.7, settle_lane_ns 33.28, settle_lane_half_ns 28.86, settle_far_ns 32.33, settle_far_half_ns 25.4, settle_far_lane_ns 32.5, settle_far_lane_half_ns 25.54, vbn_v 0.3983 | fails |
-| bias | ss_bcs | settle_powerup_ns 13.22, settle_ns 23.25, settle_half_ns 30.01, settle_lane_ns 23.71, settle_lane_half_ns 30.33, settle_far_ns 29.41, settle_far_half_ns 27.06, settle_far_lane_ns 29.85, settle_far_lane_half_ns 27.34, vbn_v 0.505 | fails |
-| bias | ff_wcs | settle_powerup_ns 9.918, settle_ns 9.686, settle_half_ns 12.08, settle_lane_ns 9.829, settle_lane_half_ns 12.26, settle_far_ns 9.664, settle_far_half_ns 11.58, settle_far_lane_ns 9.817, settle_far_lane_half_ns 11.71, vbn_v 0.4428 | works |
-| bias | sf | settle_powerup_ns 15.9, settle_ns 21.51, settle_half_ns 25.66, settle_lane_ns 21.86, settle_lane_half_ns 25.92, settle_far_ns 23.54, settle_far_half_ns 22.92, settle_far_lane_ns 23.83, settle_far_lane_half_ns 23.16, vbn_v 0.4557 | works |
-| bias | fs | settle_powerup_ns 16.37, settle_ns 31.99, settle_half_ns 35.43, settle_lane_ns 32.22, settle_lane_half_ns 35.61, settle_far_ns 33.05, settle_far_half_ns 31.29, settle_far_lane_ns 33.24, settle_far_lane_half_ns 31.45, vbn_v 0.401 | fails |
+| bias | ff_low_hot | settle_powerup_ns 26.64, settle_ns 33.22, settle_half_ns 28.74, settle_lane_ns 33.41, settle_lane_half_ns 28.89, settle_far_ns 32.43, settle_far_half_ns 25.42, settle_far_lane_ns 32.6, settle_far_lane_half_ns 25.56, vbn_v 0.3983 | fails |
+| bias | ss_bcs | settle_powerup_ns 13.23, settle_ns 23.51, settle_half_ns 30.04, settle_lane_ns 23.97, settle_lane_half_ns 30.36, settle_far_ns 29.54, settle_far_half_ns 27.08, settle_far_lane_ns 29.98, settle_far_lane_half_ns 27.36, vbn_v 0.505 | fails |
+| bias | ff_wcs | settle_powerup_ns 9.931, settle_ns 9.718, settle_half_ns 12.15, settle_lane_ns 9.864, settle_lane_half_ns 12.33, settle_far_ns 9.715, settle_far_half_ns 11.63, settle_far_lane_ns 9.868, settle_far_lane_half_ns 11.77, vbn_v 0.4428 | works |
+| bias | sf | settle_powerup_ns 15.9, settle_ns 21.6, settle_half_ns 25.69, settle_lane_ns 21.95, settle_lane_half_ns 25.95, settle_far_ns 23.6, settle_far_half_ns 22.94, settle_far_lane_ns 23.9, settle_far_lane_half_ns 23.18, vbn_v 0.4557 | works |
+| bias | fs | settle_powerup_ns 16.4, settle_ns 32.17, settle_half_ns 35.46, settle_lane_ns 32.39, settle_lane_half_ns 35.64, settle_far_ns 33.18, settle_far_half_ns 31.32, settle_far_lane_ns 33.38, settle_far_lane_half_ns 31.48, vbn_v 0.401 | fails |
 | latch_tail | ff_low_hot | q_swing_vppd 1.272, tail_share 0.9504, tail_top_v 0.3336 | works |
 | latch_tail | ss_bcs | q_swing_vppd 1.267, tail_share 0.9272, tail_top_v 0.2256 | works |
 | latch_tail | ff_wcs | q_swing_vppd 1.17, tail_share 0.9496, tail_top_v 0.4058 | works |
@@ -104,21 +108,21 @@ benches' own.
 | mux2 | ff_wcs | errors 0, bits 149, output_swing_vppd 1.113, sel_tail_top_v 0.4 | works |
 | mux2 | sf | errors 0, bits 149, output_swing_vppd 1.201, sel_tail_top_v 0.281 | works |
 | mux2 | fs | errors 0, bits 149, output_swing_vppd 1.2, sel_tail_top_v 0.3151 | works |
-| mux2half | ff_low_hot | errors 0, bits 156, output_swing_vppd 1.218, sel_tail_top_v 0.3271 | works |
-| mux2half | ss_bcs | errors 0, bits 156, output_swing_vppd 1.181, sel_tail_top_v 0.2551 | works |
-| mux2half | ff_wcs | errors 0, bits 156, output_swing_vppd 1.13, sel_tail_top_v 0.385 | works |
-| mux2half | sf | errors 0, bits 156, output_swing_vppd 1.203, sel_tail_top_v 0.2782 | works |
-| mux2half | fs | errors 0, bits 156, output_swing_vppd 1.198, sel_tail_top_v 0.3233 | works |
+| mux2half | ff_low_hot | errors 0, bits 156, output_swing_vppd 1.217, sel_tail_top_v 0.3279 | works |
+| mux2half | ss_bcs | errors 0, bits 156, output_swing_vppd 1.181, sel_tail_top_v 0.2555 | works |
+| mux2half | ff_wcs | errors 0, bits 156, output_swing_vppd 1.13, sel_tail_top_v 0.3855 | works |
+| mux2half | sf | errors 0, bits 156, output_swing_vppd 1.203, sel_tail_top_v 0.2786 | works |
+| mux2half | fs | errors 0, bits 156, output_swing_vppd 1.198, sel_tail_top_v 0.3235 | works |
 | div2 | ff_low_hot | fout_mhz 625, qa_swing 1.054, selfosc_mhz 1415, selfosc_rst_mhz 0 | works |
 | div2 | ss_bcs | fout_mhz 625, qa_swing 1.114, selfosc_mhz 1388, selfosc_rst_mhz 0 | works |
 | div2 | ff_wcs | fout_mhz 625, qa_swing 1.017, selfosc_mhz 1612, selfosc_rst_mhz 0 | works |
 | div2 | sf | fout_mhz 625, qa_swing 1.062, selfosc_mhz 1254, selfosc_rst_mhz 0 | works |
 | div2 | fs | fout_mhz 625, qa_swing 1.051, selfosc_mhz 1226, selfosc_rst_mhz 0 | works |
-| driver | ff_low_hot | swing_mvppd 595.2, far_mvppd 590.3, supply_ma 7.207 | works |
-| driver | ss_bcs | swing_mvppd 591.3, far_mvppd 585.7, supply_ma 6.941 | works |
-| driver | ff_wcs | swing_mvppd 542.2, far_mvppd 536.1, supply_ma 7.975 | works |
-| driver | sf | swing_mvppd 591.3, far_mvppd 587.6, supply_ma 6.108 | works |
-| driver | fs | swing_mvppd 587.5, far_mvppd 583.9, supply_ma 6.114 | works |
+| driver | ff_low_hot | swing_mvppd 594.4, far_mvppd 589.2, supply_ma 7.208 | works |
+| driver | ss_bcs | swing_mvppd 590.4, far_mvppd 584.9, supply_ma 6.942 | works |
+| driver | ff_wcs | swing_mvppd 541.6, far_mvppd 536.1, supply_ma 7.975 | works |
+| driver | sf | swing_mvppd 590.8, far_mvppd 586.8, supply_ma 6.108 | works |
+| driver | fs | swing_mvppd 587, far_mvppd 583.3, supply_ma 6.114 | works |
 | driver_modes | ff_low_hot | half_swing_mvppd 309.1, bal_mv -0.3585, idle_supply_ua 87.83, wake_ns 4.549 | works |
 | driver_modes | ss_bcs | half_swing_mvppd 298.3, bal_mv -0.2152, idle_supply_ua 36.57, wake_ns 6.203 | works |
 | driver_modes | ff_wcs | half_swing_mvppd 284.4, bal_mv -0.1185, idle_supply_ua 15.6, wake_ns 7.276 | works |
@@ -153,18 +157,18 @@ benches' own.
 | rxoffset_split | split_lh_slow_cold | code 1, residual_mv 1.413, raw_mv 3.438, trim_range_mv 76.42 | works |
 | rxoffset_split | split_hl_fast_hot | code 1, residual_mv 1.681, raw_mv 3.969, trim_range_mv 87.01 | works |
 | rxoffset_split | split_lh_fast_hot | code 1, residual_mv 1.55, raw_mv 3.859, trim_range_mv 89.35 | works |
-| deskew | slow_cold | range_ps 224.1, max_step_ps 15.56, min_step_ps 14.22, delay_code0_ps 538.3 | works |
-| deskew | fast_hot | range_ps 128, max_step_ps 9.062, min_step_ps 7.787, delay_code0_ps 371.8 | works |
-| deskew | ff_low_hot | range_ps 131.4, max_step_ps 9.116, min_step_ps 8.089, delay_code0_ps 399.4 | works |
-| deskew | ss_bcs | range_ps 163.5, max_step_ps 11.48, min_step_ps 10.19, delay_code0_ps 519 | works |
-| deskew | ff_wcs | range_ps 180.5, max_step_ps 15.79, min_step_ps 8.621, delay_code0_ps 389 | works |
-| deskew | sf | range_ps 166.1, max_step_ps 13.53, min_step_ps 8.29, delay_code0_ps 467.6 | works |
-| deskew | fs | range_ps 166.2, max_step_ps 13.05, min_step_ps 8.009, delay_code0_ps 469.8 | works |
-| deskew | ss_high_cold | range_ps 206.8, max_step_ps 17.04, min_step_ps 10.4, delay_code0_ps 475.7 | fails |
-| deskew_split | split_hl_slow_cold | range_ps 221.1, max_step_ps 15.21, min_step_ps 14.05, delay_code0_ps 539.3 | works |
-| deskew_split | split_lh_slow_cold | range_ps 204.1, max_step_ps 14.81, min_step_ps 11.71, delay_code0_ps 475.5 | works |
-| deskew_split | split_hl_fast_hot | range_ps 137.2, max_step_ps 11.74, min_step_ps 6.657, delay_code0_ps 402.5 | works |
-| deskew_split | split_lh_fast_hot | range_ps 127.4, max_step_ps 9.074, min_step_ps 7.695, delay_code0_ps 371.7 | works |
+| deskew | slow_cold | range_ps 224, max_step_ps 15.5, min_step_ps 14.34, delay_code0_ps 538.8 | works |
+| deskew | fast_hot | range_ps 127.8, max_step_ps 9.123, min_step_ps 7.744, delay_code0_ps 372.5 | works |
+| deskew | ff_low_hot | range_ps 131.5, max_step_ps 9.18, min_step_ps 8.088, delay_code0_ps 399.8 | works |
+| deskew | ss_bcs | range_ps 163.4, max_step_ps 11.51, min_step_ps 10.2, delay_code0_ps 519.5 | works |
+| deskew | ff_wcs | range_ps 180.4, max_step_ps 15.47, min_step_ps 8.409, delay_code0_ps 389.5 | works |
+| deskew | sf | range_ps 166, max_step_ps 13.66, min_step_ps 8.241, delay_code0_ps 468.1 | works |
+| deskew | fs | range_ps 166.2, max_step_ps 13.01, min_step_ps 7.952, delay_code0_ps 470.2 | works |
+| deskew | ss_high_cold | range_ps 206.5, max_step_ps 17.08, min_step_ps 10.44, delay_code0_ps 476.4 | fails |
+| deskew_split | split_hl_slow_cold | range_ps 221, max_step_ps 15.17, min_step_ps 14.03, delay_code0_ps 539.7 | works |
+| deskew_split | split_lh_slow_cold | range_ps 203.9, max_step_ps 14.94, min_step_ps 11.69, delay_code0_ps 476.2 | works |
+| deskew_split | split_hl_fast_hot | range_ps 137, max_step_ps 11.82, min_step_ps 6.494, delay_code0_ps 403 | works |
+| deskew_split | split_lh_fast_hot | range_ps 127.2, max_step_ps 9.116, min_step_ps 7.676, delay_code0_ps 372.3 | works |
 | demux | ff_low_hot | setup_ps 466, hold_ps 299.2, first_setup_ps 187.3, first_hold_ps 191.8 | works |
 | demux | ss_bcs | setup_ps 655.2, hold_ps 104.2, first_setup_ps 186.6, first_hold_ps 181.6 | works |
 | demux | ff_wcs |  | not run: the transient's operating point fails (see below) |
@@ -201,8 +205,8 @@ benches' own.
 
 Every other run works. The smallest margins against a row are the second-stage demux12 hold of
 104 ps at ss_bcs (row 100 ps, 97.6 ps at the locked slow corner, listed), the driver's swing of
-542 mVppd at ff_wcs (row 500 mVppd, bound at slow only), the deskew's largest step of 15.8 ps at ff_wcs and
-15.2 ps at split_hl_slow_cold (row 16 ps), and the far clock's half-rate offset of -10.5 ps at
+541.6 mVppd at ff_wcs (row 500 mVppd, bound at slow only), the deskew's largest step of 15.5 ps at ff_wcs and at
+slow_cold and 15.2 ps at split_hl_slow_cold (row 16 ps), and the far clock's half-rate offset of -10.5 ps at
 split_hl_slow_cold (row 20 ps). The centring code at full rate is 2 at split_lh_fast_hot, the
 lowest that its row allows, as at the locked fast_hot corner.
 
@@ -211,9 +215,9 @@ lowest that its row allows, as at the locked fast_hot corner.
 | bench, corner | figure | limit | twin or nearest locked run | cause |
 |---|---|---|---|---|
 | bias, fs | all eight settling times, 31.3 to 35.6 ns | 30 ns (bias_settle and siblings) | fast_hot 28.3 ns worst | VBN overshoots by 5 to 25 % after EN and decays with about 18 ns |
-| bias, ff_low_hot | settle_ns 33.1, settle_lane_ns 33.3, settle_far_ns 32.3, settle_far_lane_ns 32.5 | 30 ns | fast_hot 28.3 ns worst | VBN overshoots by 10 % (far die 14 %) after EN and only the amplifier pulls it back |
-| bias, ss_bcs | settle_half_ns 30.01, settle_lane_half_ns 30.33 | 30 ns | slow 26.8 ns worst | not traced |
-| deskew, ss_high_cold | max_step_ps 17.04 | 16 ps (deskew_step) | split_lh_slow_cold 14.81 ps, slow_cold 15.56 ps | three codes (8, 11 and 12) off the even staircase, not traced |
+| bias, ff_low_hot | settle_ns 33.2, settle_lane_ns 33.4, settle_far_ns 32.4, settle_far_lane_ns 32.6 | 30 ns | fast_hot 28.3 ns worst | VBN overshoots by 10 % (far die 14 %) after EN and only the amplifier pulls it back |
+| bias, ss_bcs | settle_half_ns 30.04, settle_lane_half_ns 30.36 | 30 ns | slow 26.8 ns worst | not traced |
+| deskew, ss_high_cold | max_step_ps 17.08 | 16 ps (deskew_step) | split_lh_slow_cold 14.94 ps, slow_cold 15.50 ps | three codes (8, 11 and 12) off the even staircase, not traced |
 
 The bias cases are in doc/notes/bias-settling-crossed-corners.md. At ff_low_hot and fs (runs of a
 copy of the bench that writes the waveforms) the overshoot follows the reference string, whose current runs about a third high for the first few
@@ -222,12 +226,13 @@ line past its final level. No cell was changed, because the cure lies in the ref
 would need the lane, idle and bias benches again at every locked corner.
 
 The bias case of the earlier crossed run, 33.9 ns from power-up at ss_bcs, is gone on the present
-block, which settles there in 13.2 ns from power-up and misses only the two half-rate rows of the near die, by 0.01 and 0.33 ns.
+block, which settles there in 13.2 ns from power-up and misses only the two half-rate rows of the near die, by 0.04 and 0.36 ns.
 
 At ss_high_cold the deskew's steps match those of its split twin (the same far die with the line's
-common mode at 0.99 V instead of 1.11 V) to 0.1 ps except at codes 8, 11 and 12, where they are
-16.2, 10.4 and 17.0 ps against 14.3, 12.6 and 14.6 ps. A run of codes 6 to 13 with a 1 ps time step
-gave the same delays within 0.1 ps, so the time step is not the cause. At codes 7, 8, 10, 11 and 12
+common mode at 0.99 V instead of 1.11 V) to 0.2 ps except at codes 8, 11 and 12, where they are
+16.0, 10.4 and 17.1 ps against 14.3, 12.6 and 14.6 ps. On the bench of ec8ed68 (4 ps steps), a run
+of codes 6 to 13 with a 1 ps time step gave the same delays within 0.1 ps, so the time step is not
+the cause. At codes 7, 8, 10, 11 and 12
 the operating point leaves every switched-off unit's lower plate within 2 nV of 0 V at both
 corners, so the difference does not come from the start either. The cell was not changed. The
 earlier run on the cells before main's last bias change gave 15.05 ps here.

@@ -2,7 +2,8 @@
 
 On the present bias block, benches/bias.sp misses its settling rows (30 ns to 1 % after EN) at three
 crossed corners. These are schematic runs made by tools/crossed.py on the cells of main at ec8ed68.
-The block is unchanged here.
+The block is unchanged here. On main's bench at 1af0c97, with its longer time step, every figure
+below moved by less than 0.2 ns and the same rows failed.
 
 | corner | vbn_v | settle_ns | settle_half_ns | settle_lane_ns | settle_lane_half_ns | settle_far_ns | settle_far_half_ns | settle_far_lane_ns | settle_far_lane_half_ns |
 |---|---|---|---|---|---|---|---|---|---|

@@ -26,6 +26,6 @@ The split stays a crossed case because the largest step at slow_cold (15.2 ps) s
 16 ps row.
 
 On the cells of main at ec8ed68, with the bias block's later changes, the split runs give the same
-figures within 1 ps, but the equal-supply twin ss_high_cold gives a largest step of 17.04 ps, over
-the row. Its steps match the split_lh_slow_cold run to 0.1 ps except at codes 8, 11 and 12. That case
+figures within 1 ps, but the equal-supply twin ss_high_cold gives a largest step of 17.04 ps (17.08 ps on the
+bench of main at 1af0c97), over the row. Its steps match the split_lh_slow_cold run to 0.1 ps except at codes 8, 11 and 12. That case
 is listed in doc/crossed_corners.md.

@@ -83,13 +83,12 @@ run.
 
 Every run below is a schematic run with estimated wire loads, one run of the named deck at the named
 corner, made outside CI with ngspice 45 on one thread. Every run is on the cells of main at ec8ed68,
-which main's later commits up to 1af0c97 leave unchanged. The bias, deskew, deskew_split, driver and
-mux2half runs are on the benches of 1af0c97 (longer time steps, commit 2333418 of this branch), and
-every other run is on the benches of ec8ed68 (commits 677acbd and 7b01c78, the demux run at ff_wcs
-from bcfdc63). The farclk and farclk_split runs therefore used SPARSE, which main's centring bench
-has since replaced with KLU, and were not made again. On the earlier benches the bias, deskew and
-driver figures differed from those below by under 0.2 ns, 0.4 ps and 1 mV, and the same runs
-failed. Figure names are the benches' own.
+which main's later commits up to 1af0c97 leave unchanged. The bias, deskew, deskew_split, driver,
+mux2half, farclk and farclk_split runs are on the benches of 1af0c97 (longer time steps, and KLU in
+the centring bench), made from commits 2333418 and 9a54e3c of this branch. Every other run is on
+the benches of ec8ed68 (commits 677acbd and 7b01c78, the demux run at ff_wcs from bcfdc63). On the
+earlier benches the bias, deskew, driver and centring figures differed from those below by under
+0.2 ns, 0.4 ps, 1 mV and 0.05 ps, and the same runs failed. Figure names are the benches' own.
 
 | bench | corner | key figures | result |
 |---|---|---|---|
@@ -193,15 +192,15 @@ failed. Figure names are the benches' own.
 | ser8to4 | ff_wcs | errors 0, rank1_errors 0, bits 72, setup_ps 1259, hold_ps 332.5 | works |
 | ser8to4 | sf | errors 0, rank1_errors 0, bits 72, setup_ps 1032, hold_ps 552.4 | works |
 | ser8to4 | fs | errors 0, rank1_errors 0, bits 72, setup_ps 1004, hold_ps 577.7 | works |
-| farclk | ff_low_hot | code 3, offset_ps 2.259, code_half 4, offset_half_ps 3.144, replica_eye_mv 575.7, replica_eye_half_mv 607 | works |
-| farclk | ss_bcs | code 5, offset_ps -0.7207, code_half 6, offset_half_ps 5.813, replica_eye_mv 571, replica_eye_half_mv 581 | works |
-| farclk | ff_wcs | code 4, offset_ps 1.684, code_half 3, offset_half_ps -6.132, replica_eye_mv 526.6, replica_eye_half_mv 586.4 | works |
-| farclk | sf | code 5, offset_ps 4.216, code_half 5, offset_half_ps -2.526, replica_eye_mv 524.6, replica_eye_half_mv 562.1 | works |
-| farclk | fs | code 4, offset_ps 2.797, code_half 5, offset_half_ps 3.313, replica_eye_mv 534.3, replica_eye_half_mv 558.2 | works |
-| farclk_split | split_hl_slow_cold | code 6, offset_ps 1.137, code_half 5, offset_half_ps -10.48, replica_eye_mv 521.3, replica_eye_half_mv 560.4 | works |
-| farclk_split | split_lh_slow_cold | code 5, offset_ps -2.542, code_half 5, offset_half_ps 3.173, replica_eye_mv 527.5, replica_eye_half_mv 576.9 | works |
-| farclk_split | split_hl_fast_hot | code 3, offset_ps 2.033, code_half 4, offset_half_ps 1.593, replica_eye_mv 578.1, replica_eye_half_mv 605.9 | works |
-| farclk_split | split_lh_fast_hot | code 2, offset_ps -2.401, code_half 3, offset_half_ps -1.595, replica_eye_mv 573.6, replica_eye_half_mv 614.4 | works |
+| farclk | ff_low_hot | code 3, offset_ps 2.253, code_half 4, offset_half_ps 3.108, replica_eye_mv 575.7, replica_eye_half_mv 607 | works |
+| farclk | ss_bcs | code 5, offset_ps -0.7207, code_half 6, offset_half_ps 5.811, replica_eye_mv 571, replica_eye_half_mv 581.1 | works |
+| farclk | ff_wcs | code 4, offset_ps 1.703, code_half 3, offset_half_ps -6.153, replica_eye_mv 526.9, replica_eye_half_mv 586.4 | works |
+| farclk | sf | code 5, offset_ps 4.214, code_half 5, offset_half_ps -2.509, replica_eye_mv 524.6, replica_eye_half_mv 562.1 | works |
+| farclk | fs | code 4, offset_ps 2.785, code_half 5, offset_half_ps 3.316, replica_eye_mv 534.5, replica_eye_half_mv 558.2 | works |
+| farclk_split | split_hl_slow_cold | code 6, offset_ps 1.15, code_half 5, offset_half_ps -10.51, replica_eye_mv 521.3, replica_eye_half_mv 560.4 | works |
+| farclk_split | split_lh_slow_cold | code 5, offset_ps -2.533, code_half 5, offset_half_ps 3.133, replica_eye_mv 527.6, replica_eye_half_mv 576.9 | works |
+| farclk_split | split_hl_fast_hot | code 3, offset_ps 2.033, code_half 4, offset_half_ps 1.588, replica_eye_mv 578.1, replica_eye_half_mv 605.9 | works |
+| farclk_split | split_lh_fast_hot | code 2, offset_ps -2.398, code_half 3, offset_half_ps -1.625, replica_eye_mv 573.6, replica_eye_half_mv 614.4 | works |
 
 Every other run works. The smallest margins against a row are the second-stage demux12 hold of
 104 ps at ss_bcs (row 100 ps, 97.6 ps at the locked slow corner, listed), the driver's swing of

@@ -5,6 +5,7 @@ Each run goes into build/run/crossed/BENCH-CORNER, and every result is kept in
 build/crossed/results.json and tabled in build/crossed/results.md.
 """
 import argparse
+import concurrent.futures
 import json
 import math
 import os
@@ -61,11 +62,20 @@ def table():
     return merged
 
 
-# checks: (figure, operator, limit, basis); "row" is a locked spec row, "bench" the bench's own sense
+# the farclk rows, shared by its split copy
+CENTRING = [
+    ("code", ">=", 2, "row centring_code"), ("code", "<=", 13, "row centring_code"),
+    ("offset_ps", ">=", -20, "row centring_offset"), ("offset_ps", "<=", 20, "row centring_offset"),
+    ("code_half", ">=", 2, "row centring_code_half"), ("code_half", "<=", 13, "row centring_code_half"),
+    ("offset_half_ps", ">=", -20, "row centring_offset_half"), ("offset_half_ps", "<=", 20, "row centring_offset_half")]
+
+# checks: (figure, operator, limit, basis); "row" is a spec row of the sign-off configuration, "bench" the bench's own sense
 BENCHES = {
     "bias": {"deck": "benches/bias.sp", "checks": [
-        ("settle_powerup_ns", "<=", 30, "bench"), ("settle_ns", "<=", 30, "bench"),
-        ("settle_half_ns", "<=", 30, "bench"), ("settle_lane_ns", "<=", 30, "bench")]},
+        ("settle_powerup_ns", "<=", 30, "bench"), ("settle_far_powerup_ns", "<=", 30, "bench")]
+        + [(f"settle{die}{branch}{mode}_ns", "<=", 30, f"row bias_settle{die}{branch}{mode}")
+           for die in ("", "_far") for branch in ("", "_lane") for mode in ("", "_half")]
+        + [("overshoot_noload_pct", "<=", 10, "row bias_light_load")]},
     "latch_tail": {"deck": "benches/latch_tail.sp", "post": "latch", "checks": [
         ("q_swing_vppd", ">=", 0.5, "bench")]},
     "mux2": {"deck": "benches/mux2.sp", "post": ("mux2_out.txt", 400e-12), "checks": [
@@ -84,9 +94,11 @@ BENCHES = {
         ("duty_pct", ">=", 40, "bench"), ("duty_pct", "<=", 60, "bench")]},
     "rxamp": {"deck": "benches/rxamp.sp", "checks": [("gain_db", ">", 0, "bench"), ("trim_range_mv", ">=", 40, "bench")]},
     "rxoffset": {"deck": "benches/rxoffset.sp", "seed": 1, "checks": [
-        ("residual_mv", "<=", 10, "row offset_residual"), ("trim_range_mv", ">=", 40, "row offset_trim_range")]},
+        ("residual_mv", "<=", 10, "row offset_residual"), ("trim_range_mv", ">=", 40, "row offset_trim_range"),
+        ("raw_mv", "<=", 40, "row offset_before_trim")]},
     "rxoffset_split": {"deck": "tests/cases/rxoffset_split.sp", "seed": 1, "corners": SPLIT, "checks": [
-        ("residual_mv", "<=", 10, "row offset_residual"), ("trim_range_mv", ">=", 40, "row offset_trim_range")]},
+        ("residual_mv", "<=", 10, "row offset_residual"), ("trim_range_mv", ">=", 40, "row offset_trim_range"),
+        ("raw_mv", "<=", 40, "row offset_before_trim")]},
     "deskew": {"deck": "benches/deskew.sp", "checks": [
         ("range_ps", ">=", 120, "row deskew_range"), ("max_step_ps", "<=", 16, "row deskew_step"),
         ("min_step_ps", ">=", 1, "row deskew_monotonic")]},
@@ -95,7 +107,7 @@ BENCHES = {
         ("min_step_ps", ">=", 1, "row deskew_monotonic")]},
     "demux": {"deck": "benches/demux.sp", "checks": [
         ("setup_ps", ">=", 100, "row demux2_setup"), ("hold_ps", ">=", 100, "row demux2_hold")]},
-    "demux_split": {"deck": "tests/cases/demux_split.sp", "corners": SINGLE + SPLIT, "checks": [
+    "demux_split": {"deck": "tests/cases/demux_split.sp", "corners": SPLIT, "checks": [
         ("setup_ps", ">=", 100, "row demux2_setup"), ("hold_ps", ">=", 100, "row demux2_hold")]},
     "muxtree": {"deck": "benches/muxtree.sp", "checks": [
         ("crossings_checked", ">", 0, "bench"), ("setup_ps", ">=", 100, "row rank2_setup"), ("hold_ps", ">=", 100, "row rank2_hold")]},
@@ -105,11 +117,13 @@ BENCHES = {
     "ser8to4": {"deck": "benches/ser8to4.sp", "checks": [
         ("errors", "<=", 0, "bench"), ("rank1_errors", "<=", 0, "bench"), ("bits", ">", 0, "bench"),
         ("setup_ps", ">=", 100, "row rank1_setup"), ("hold_ps", ">=", 100, "row rank1_hold")]},
-    "farclk": {"deck": "benches/farclk.sp", "checks": []},
+    "farclk": {"deck": "benches/farclk.sp", "checks": CENTRING},
+    "farclk_split": {"deck": "tests/cases/farclk_split.sp", "corners": SPLIT, "checks": CENTRING},
 }
 
 KEY = {
-    "bias": ["settle_powerup_ns", "settle_ns", "settle_half_ns", "settle_lane_ns", "vbn_v"],
+    "bias": ["settle_powerup_ns", "settle_ns", "settle_half_ns", "settle_lane_ns", "settle_lane_half_ns",
+             "settle_far_ns", "settle_far_half_ns", "settle_far_lane_ns", "settle_far_lane_half_ns", "vbn_v"],
     "latch_tail": ["q_swing_vppd", "tail_share", "tail_top_v"],
     "mux2": ["errors", "bits", "output_swing_vppd", "sel_tail_top_v"],
     "mux2half": ["errors", "bits", "output_swing_vppd", "sel_tail_top_v"],
@@ -126,8 +140,10 @@ KEY = {
     "muxtree": ["crossings_checked", "setup_ps", "hold_ps", "setup_pin_ps", "hold_pin_ps"],
     "des4to8": ["order_errors", "checked_bits", "setup_ps", "hold_ps"],
     "ser8to4": ["errors", "rank1_errors", "bits", "setup_ps", "hold_ps"],
+    "farclk": ["code", "offset_ps", "code_half", "offset_half_ps", "replica_eye_mv", "replica_eye_half_mv"],
 }
-KEY |= {"deskew_split": KEY["deskew"], "rxoffset_split": KEY["rxoffset"], "demux_split": KEY["demux"]}
+KEY |= {"deskew_split": KEY["deskew"], "rxoffset_split": KEY["rxoffset"], "demux_split": KEY["demux"],
+        "farclk_split": KEY["farclk"]}
 
 FIGURE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf)\s*$")
 RUN_ERROR = re.compile(r"(?mi)^[ \t]*error\b.*$|timestep too small.*$|simulation\(s\) aborted.*$|^too (?:many|few) parameters.*$")
@@ -230,6 +246,10 @@ def load():
 
 
 def save(results):
+    order = list(BENCHES)
+    places = list(table())
+    results = sorted(results, key=lambda result: (order.index(result["bench"]) if result["bench"] in order else len(order),
+                                                  places.index(result["corner"]) if result["corner"] in places else len(places)))
     RESULTS.mkdir(parents=True, exist_ok=True)
     (RESULTS / "results.json").write_text(json.dumps(results, indent=1) + "\n")
     lines = ["| bench | corner | state | figures | how |", "|---|---|---|---|---|"]
@@ -246,6 +266,7 @@ def main():
     parser.add_argument("--corner", action="append", choices=list(table()), help="default: every crossed corner")
     parser.add_argument("--list", action="store_true", help="print the runs and stop")
     parser.add_argument("--table", action="store_true", help="judge the recorded runs again, rewrite the tables and stop")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, one thread each (default 1)")
     args = parser.parse_args()
 
     # ngrun looks its corners up through this name, so the crossed ones join the locked table here
@@ -264,15 +285,21 @@ def main():
         print("\n".join(f"{bench} {corner}" for bench, corner in runs))
         return 0
 
-    results = load()
+    # runs finish out of order with --jobs; each result joins the table as it comes in
     failed = 0
-    for bench, corner in runs:
-        result = run_one(bench, corner)
-        results = [old for old in results if (old["bench"], old["corner"]) != (bench, corner)] + [result]
-        save(results)
-        shown = " ".join(f"{name}={value:.4g}" for name, value in result["figures"].items())
-        print(f"{bench} {corner}: {result['state']} {result['how']}\n  {shown}", flush=True)
-        failed += result["state"] != "works"
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        pending = {pool.submit(run_one, bench, corner): (bench, corner) for bench, corner in runs}
+        for done in concurrent.futures.as_completed(pending):
+            key = pending[done]
+            try:
+                result = done.result()
+            except (OSError, ValueError, subprocess.SubprocessError) as error:
+                result = {"bench": key[0], "corner": key[1], "deck": BENCHES[key[0]]["deck"], "figures": {},
+                          "state": "not run", "how": f"{type(error).__name__}: {error}"}
+            save([old for old in load() if (old["bench"], old["corner"]) != key] + [result])
+            shown = " ".join(f"{name}={value:.4g}" for name, value in result["figures"].items())
+            print(f"{key[0]} {key[1]}: {result['state']} {result['how']}\n  {shown}", flush=True)
+            failed += result["state"] != "works"
     return 1 if failed else 0
 
 

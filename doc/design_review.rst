@@ -274,13 +274,14 @@ are below. Figures are schematic runs of the named bench.
      - The near word flip-flop used different CK625 edges in the lane and the block benches.
      - minor
      - The rising edge, from a ``cml2cmos`` on the CK625 tree's word tap, in every bench.
-     - ``benches/ser8to4.sp`` rows ``rank1_setup`` and ``rank1_hold``; the lane deck.
+     - Rows ``rank1_setup`` and ``rank1_hold``, measured on the lane deck's own waveforms
+       (``lane/margins.py``); ``benches/ser8to4.sp`` for design work.
    * - R32
      - Each die has its own supply, and the RX input common mode follows the near die's.
      - minor
      - None for ``rx_amp``; the split stays a crossed case.
      - The crossed-corner runs (``doc/crossed_corners.md``) with the dies' supplies at opposite
-       ends for the deskew, offset and demux benches.
+       ends for the deskew, offset, demux and far clock centring benches.
 
 Reviews of the changes
 ----------------------

@@ -22,8 +22,9 @@ xdriver BRANCH gdriver DLOAD VSS filters n=1 r=500 c=1.176p units=100
 .ends nearlane
 
 * far data lane behind its lane switch: rx_amp (14 units, its offset DAC's 31 stacks of four and
-* the complement sources on the same filter), rx_replica (14 units) and three demux12 (twelve
-* latch and three clock buffer filters, 144 units)
+* the complement sources on the same filter), rx_replica (14 units), the first demux12 (four latch
+* and one clock buffer filter, 48 units) and the two second-stage cells at half size (eight latch
+* and two clock buffer filters, 48 units)
 .subckt farlane VBN LANEEN BRANCH DLOAD VSS
 xgate VBN LANEEN BRANCH VSS lane_gate
 cwire BRANCH VSS 0.5p $ wire estimate of the lane branch
@@ -34,7 +35,8 @@ xdacb daca gamp dacb VSS sg13_lv_nmos w=3.2u l=0.5u m=31
 xdacc dacb gamp dacc VSS sg13_lv_nmos w=3.2u l=0.5u m=31
 xdacd dacc gamp VSS VSS sg13_lv_nmos w=3.2u l=0.5u m=31
 xreplica BRANCH greplica DLOAD VSS filters n=1 r=1k c=0.096p units=14
-xdemux BRANCH gdemux DLOAD VSS filters n=15 r=1k c=0.4056p units=144
+xdemux BRANCH gdemux DLOAD VSS filters n=5 r=1k c=0.4056p units=48
+xsecond BRANCH gsecond DLOAD VSS filters n=10 r=1k c=0.2322p units=48
 .ends farlane
 
 * supplies ramped from zero as at power-up

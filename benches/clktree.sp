@@ -108,22 +108,22 @@ xr625 fqa_p fqa_n fqb_p fqb_n
 + a0_p a0_n a1_p a1_n a2_p a2_n a3_p a3_n a4_p a4_n a5_p a5_n a6_p a6_n a7_p a7_n
 + b0_p b0_n b1_p b1_n b2_p b2_n b3_p b3_n b4_p b4_n b5_p b5_n b6_p b6_n b7_p b7_n
 + fw_p fw_n EN VDD 0 rx_ck625tree
-xdemuxe VDD 0 a0_p a0_n qee_p qee_n qeo_p qeo_n HALF VBNF VDDL 0 demux12
-xdemuxo VDD 0 b0_p b0_n qoe_p qoe_n qoo_p qoo_n HALF VBNF VDDL 0 demux12
-xla1 a1_p a1_n la1_p la1_n HALF VBNF VDDL 0 mcml_ckbuf
-xla2 a2_p a2_n la2_p la2_n HALF VBNF VDDL 0 mcml_ckbuf
-xla3 a3_p a3_n la3_p la3_n HALF VBNF VDDL 0 mcml_ckbuf
-xla4 a4_p a4_n la4_p la4_n HALF VBNF VDDL 0 mcml_ckbuf
-xla5 a5_p a5_n la5_p la5_n HALF VBNF VDDL 0 mcml_ckbuf
-xla6 a6_p a6_n la6_p la6_n HALF VBNF VDDL 0 mcml_ckbuf
-xla7 a7_p a7_n la7_p la7_n HALF VBNF VDDL 0 mcml_ckbuf
-xlb1 b1_p b1_n lb1_p lb1_n HALF VBNF VDDL 0 mcml_ckbuf
-xlb2 b2_p b2_n lb2_p lb2_n HALF VBNF VDDL 0 mcml_ckbuf
-xlb3 b3_p b3_n lb3_p lb3_n HALF VBNF VDDL 0 mcml_ckbuf
-xlb4 b4_p b4_n lb4_p lb4_n HALF VBNF VDDL 0 mcml_ckbuf
-xlb5 b5_p b5_n lb5_p lb5_n HALF VBNF VDDL 0 mcml_ckbuf
-xlb6 b6_p b6_n lb6_p lb6_n HALF VBNF VDDL 0 mcml_ckbuf
-xlb7 b7_p b7_n lb7_p lb7_n HALF VBNF VDDL 0 mcml_ckbuf
+xdemuxe VDD 0 a0_p a0_n qee_p qee_n qeo_p qeo_n HALF VBNF VDDL 0 demux12 units=4 ckunits=8 qdelay=0
+xdemuxo VDD 0 b0_p b0_n qoe_p qoe_n qoo_p qoo_n HALF VBNF VDDL 0 demux12 units=4 ckunits=8 qdelay=0
+xla1 a1_p a1_n la1_p la1_n HALF VBNF VDDL 0 mcml_ckbuf units=8
+xla2 a2_p a2_n la2_p la2_n HALF VBNF VDDL 0 mcml_ckbuf units=8
+xla3 a3_p a3_n la3_p la3_n HALF VBNF VDDL 0 mcml_ckbuf units=8
+xla4 a4_p a4_n la4_p la4_n HALF VBNF VDDL 0 mcml_ckbuf units=8
+xla5 a5_p a5_n la5_p la5_n HALF VBNF VDDL 0 mcml_ckbuf units=8
+xla6 a6_p a6_n la6_p la6_n HALF VBNF VDDL 0 mcml_ckbuf units=8
+xla7 a7_p a7_n la7_p la7_n HALF VBNF VDDL 0 mcml_ckbuf units=8
+xlb1 b1_p b1_n lb1_p lb1_n HALF VBNF VDDL 0 mcml_ckbuf units=8
+xlb2 b2_p b2_n lb2_p lb2_n HALF VBNF VDDL 0 mcml_ckbuf units=8
+xlb3 b3_p b3_n lb3_p lb3_n HALF VBNF VDDL 0 mcml_ckbuf units=8
+xlb4 b4_p b4_n lb4_p lb4_n HALF VBNF VDDL 0 mcml_ckbuf units=8
+xlb5 b5_p b5_n lb5_p lb5_n HALF VBNF VDDL 0 mcml_ckbuf units=8
+xlb6 b6_p b6_n lb6_p lb6_n HALF VBNF VDDL 0 mcml_ckbuf units=8
+xlb7 b7_p b7_n lb7_p lb7_n HALF VBNF VDDL 0 mcml_ckbuf units=8
 xfword312 fck312 fck312b fw_n fck312b RSTB VDDL 0 sg13g2_dfrbp_1
 
 .control

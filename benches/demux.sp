@@ -17,7 +17,7 @@ demux12 first and second stage on 2.5 Gb/s PRBS7 through rx_amp and rx_replica, 
 
 * a start for the deskew's reference line; the transient's operating point fails at slow_cold without
 * it, and at fast with the low supply's value
-.nodeset v(IB)={vdd > 1.23 ? 0.5 : 0.6}
+.nodeset v(IB)={vdd > 1.23 ? 0.55 : 0.6}
 
 * CK1250r phase to start from, near the centre at typ behind the replica; the control block recentres it
 .param t_ck=0.40n
@@ -91,21 +91,21 @@ Xtree CKA_P CKA_N CKB_P CKB_N
 + LA0_P LA0_N LA1_P LA1_N LA2_P LA2_N LA3_P LA3_N LA4_P LA4_N LA5_P LA5_N LA6_P LA6_N LA7_P LA7_N
 + LB0_P LB0_N LB1_P LB1_N LB2_P LB2_N LB3_P LB3_N LB4_P LB4_N LB5_P LB5_N LB6_P LB6_N LB7_P LB7_N
 + WD_P WD_N EN VDD 0 rx_ck625tree
-Xleaf1 LA1_P LA1_N LB1_P LB1_N VBN VDD 0 ckload2
-Xleaf2 LA2_P LA2_N LB2_P LB2_N VBN VDD 0 ckload2
-Xleaf3 LA3_P LA3_N LB3_P LB3_N VBN VDD 0 ckload2
-Xleaf4 LA4_P LA4_N LB4_P LB4_N VBN VDD 0 ckload2
-Xleaf5 LA5_P LA5_N LB5_P LB5_N VBN VDD 0 ckload2
-Xleaf6 LA6_P LA6_N LB6_P LB6_N VBN VDD 0 ckload2
-Xleaf7 LA7_P LA7_N LB7_P LB7_N VBN VDD 0 ckload2
+Xleaf1 LA1_P LA1_N LB1_P LB1_N VBN VDD 0 ckload2 units=8
+Xleaf2 LA2_P LA2_N LB2_P LB2_N VBN VDD 0 ckload2 units=8
+Xleaf3 LA3_P LA3_N LB3_P LB3_N VBN VDD 0 ckload2 units=8
+Xleaf4 LA4_P LA4_N LB4_P LB4_N VBN VDD 0 ckload2 units=8
+Xleaf5 LA5_P LA5_N LB5_P LB5_N VBN VDD 0 ckload2 units=8
+Xleaf6 LA6_P LA6_N LB6_P LB6_N VBN VDD 0 ckload2 units=8
+Xleaf7 LA7_P LA7_N LB7_P LB7_N VBN VDD 0 ckload2 units=8
 cwd_p WD_P 0 5f $ word clock flip-flop input
 cwd_n WD_N 0 5f $ word clock flip-flop input
 
 * Through the converters and the CMOS tree, the edges of tree a (from QA) reach the QE cell
 * about 470 ps after QE changes at typ, so QE takes tree a. On tree b its setup falls to 50 ps.
 Xfirst RD_P RD_N CK_P CK_N QE_P QE_N QO_P QO_N HALF VBN VDDD 0 demux12
-Xsecond_e QE_P QE_N LA0_P LA0_N QEE_P QEE_N QEO_P QEO_N HALF VBN VDDD 0 demux12
-Xsecond_o QO_P QO_N LB0_P LB0_N QOE_P QOE_N QOO_P QOO_N HALF VBN VDDD 0 demux12
+Xsecond_e QE_P QE_N LA0_P LA0_N QEE_P QEE_N QEO_P QEO_N HALF VBN VDDD 0 demux12 units=4 ckunits=8 qdelay=0
+Xsecond_o QO_P QO_N LB0_P LB0_N QOE_P QOE_N QOO_P QOO_N HALF VBN VDDD 0 demux12 units=4 ckunits=8 qdelay=0
 
 * converters as the second-stage load
 Xconv0 QEE_P QEE_N S0 S0B EN VDD 0 cml2cmos

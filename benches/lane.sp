@@ -156,13 +156,13 @@ xlr4 rl4_p rl4_n vbn_f vdd_nb 0 ckload
 xlr5 rl5_p rl5_n vbn_f vdd_nb 0 ckload
 xlr6 rl6_p rl6_n vbn_f vdd_nb 0 ckload
 xlr7 rl7_p rl7_n vbn_f vdd_nb 0 ckload
-xle1 ea1_p ea1_n eb1_p eb1_n vbn_f vdd_nb 0 ckload2
-xle2 ea2_p ea2_n eb2_p eb2_n vbn_f vdd_nb 0 ckload2
-xle3 ea3_p ea3_n eb3_p eb3_n vbn_f vdd_nb 0 ckload2
-xle4 ea4_p ea4_n eb4_p eb4_n vbn_f vdd_nb 0 ckload2
-xle5 ea5_p ea5_n eb5_p eb5_n vbn_f vdd_nb 0 ckload2
-xle6 ea6_p ea6_n eb6_p eb6_n vbn_f vdd_nb 0 ckload2
-xle7 ea7_p ea7_n eb7_p eb7_n vbn_f vdd_nb 0 ckload2
+xle1 ea1_p ea1_n eb1_p eb1_n vbn_f vdd_nb 0 ckload2 units=8
+xle2 ea2_p ea2_n eb2_p eb2_n vbn_f vdd_nb 0 ckload2 units=8
+xle3 ea3_p ea3_n eb3_p eb3_n vbn_f vdd_nb 0 ckload2 units=8
+xle4 ea4_p ea4_n eb4_p eb4_n vbn_f vdd_nb 0 ckload2 units=8
+xle5 ea5_p ea5_n eb5_p eb5_n vbn_f vdd_nb 0 ckload2 units=8
+xle6 ea6_p ea6_n eb6_p eb6_n vbn_f vdd_nb 0 ckload2 units=8
+xle7 ea7_p ea7_n eb7_p eb7_n vbn_f vdd_nb 0 ckload2 units=8
 
 * far die data lane, its tails on the lane's own VBN branch
 xgate_f vbn_f en vbn_lf 0 lane_gate
@@ -171,8 +171,9 @@ xpad_rn rx_n vdd_rx 0 pad_esd
 xrxamp rx_p rx_n os0 os1 os2 os3 os4 os5 ra_p ra_n half vbn_lf vdd_rx 0 rx_amp
 xfarrep ra_p ra_n ib_f rd_p rd_n en half vbn_lf vdd_rx 0 rx_replica
 xdemux1 rd_p rd_n rl0_p rl0_n qe_p qe_n qo_p qo_n half vbn_lf vdd_rx 0 demux12
-xdemux2a qe_p qe_n ea0_p ea0_n qee_p qee_n qeo_p qeo_n half vbn_lf vdd_rx 0 demux12
-xdemux2b qo_p qo_n eb0_p eb0_n qoe_p qoe_n qoo_p qoo_n half vbn_lf vdd_rx 0 demux12
+* The second-stage cells take 1.25 Gb/s on a 625 MHz clock, so they run at half size.
+xdemux2a qe_p qe_n ea0_p ea0_n qee_p qee_n qeo_p qeo_n half vbn_lf vdd_rx 0 demux12 units=4 ckunits=8 qdelay=0
+xdemux2b qo_p qo_n eb0_p eb0_n qoe_p qoe_n qoo_p qoo_n half vbn_lf vdd_rx 0 demux12 units=4 ckunits=8 qdelay=0
 xconv0 qee_p qee_n s0 s0b en vdd_rx 0 cml2cmos
 xconv1 qeo_p qeo_n s1 s1b en vdd_rx 0 cml2cmos
 xconv2 qoe_p qoe_n s2 s2b en vdd_rx 0 cml2cmos

@@ -620,7 +620,7 @@ def tx_clock(folder, environment):
 NEAR_LANE = {"mcml_mux2": 3, "cml_predrv": 1, "cml_driver": 1}
 NEAR_CLOCK = {"clk_rx_in": 2, "tx_itree": 1, "mcml_div2": 1, "tx_ck625tree": 1, "tx_qbranch": 1, "mcml_mux2": 1,
               "cml_predrv": 1, "cml_driver": 1}
-FAR_LANE = {"rx_amp": 1, "rx_replica": 1, "demux12": 3, "cml2cmos": 4}
+FAR_LANE = {"rx_amp": 1, "rx_replica": 1, "demux12": 1, "demux12 units=4 ckunits=8 qdelay=0": 2, "cml2cmos": 4}
 OPTIONAL = {"rx_replica"}
 FAR_CLOCK = {"fclk_amp": 1, "rx_ck1250tree": 1, "mcml_div2": 1, "rx_ck625tree": 1}
 LANES = 8
@@ -749,11 +749,18 @@ def tail_load(library, name, parameters=None, bias_ports=("VBN",), depth=0):
 
 
 def die_load(library, blocks):
+    """Tail units and bias-line caps of blocks, each keyed as its instance card ends: a name and
+    any parameters (demux12 units=4)."""
     units, capacitance = 0.0, 0.0
-    for block, count in blocks.items():
+    for key, count in blocks.items():
+        block, *settings = key.split()
         if block in OPTIONAL and block not in library:
             continue
-        block_units, block_caps = tail_load(library, block)
+        try:
+            parameters = {name.lower(): spice_number(value) for name, value in (word.split("=", 1) for word in settings)}
+        except ValueError:
+            raise ExtractionError(f"cannot read the parameters of {key!r}") from None
+        block_units, block_caps = tail_load(library, block, parameters)
         units += count * block_units
         capacitance += count * block_caps
     return int(round(units)), capacitance

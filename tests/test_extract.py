@@ -352,6 +352,14 @@ def test_tail_load_counts_units_and_gate_caps():
         extract.tail_load(library, "stage")
 
 
+def test_die_load_takes_instance_parameters():
+    library = extract.subcircuits(NETLIST)
+    assert extract.die_load(library, {"leaf": 2}) == (8, pytest.approx(300e-15))
+    assert extract.die_load(library, {"leaf units=24": 1, "leaf": 1}) == (16, pytest.approx(300e-15))
+    with pytest.raises(ExtractionError, match="parameters"):
+        extract.die_load(library, {"leaf units": 1})
+
+
 def test_tail_load_follows_the_bias_line_into_children():
     netlist = """
 .subckt dac I VB VSS

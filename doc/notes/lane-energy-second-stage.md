@@ -20,8 +20,16 @@ and the first demux12 are exactly as before.
 | far data lane supply, mean over 14.0 to 20.4 ns, mA | 10.61 | 8.17 | benches/lane.sp cut to 20.4 ns at typ with deskew code 8, schematic |
 | demux12 current, mean of the three cells, mA | 1.70 | 1.13 | benches/demux.sp, slow, schematic |
 
-The lane kept 0 errors in 256 PRBS7 bits at typ and slow, with an eye at the RX pad of 536 mV and
-0.970 UI at typ and 543 mV and 0.875 UI at slow.
+The lane bench (`make lane` on commit 203e687, schematic) kept 0 errors in 256 PRBS7 bits at all
+five corners.
+
+| corner | energy, pJ/bit | eye at the RX pad, mV / UI | model against transistors, height / width, % |
+|---|---|---|---|
+| typ | 25.95 | 536 / 0.970 | 2.5 / 1.8 |
+| slow | 17.39 | 543 / 0.875 | 1.5 / 7.1 |
+| slow_cold | 25.64 | 523 / 0.975 | 2.8 / 2.1 |
+| fast | 38.18 | 516 / 0.973 | 1.6 / 1.3 |
+| fast_hot | 26.81 | 570 / 0.948 | 1.9 / 0.0 |
 
 The smaller buffer also lets the latch tail sag further at the clock crossing. In a copy of
 benches/latch_tail.sp at 625 MHz with four 4-unit latches on an 8-unit buffer, the latch kept 87.9 %

@@ -17,7 +17,7 @@ demux12 first and second stage on 2.5 Gb/s PRBS7 through rx_amp and rx_replica, 
 
 * a start for the deskew's reference line; the transient's operating point fails at slow_cold without
 * it, and at fast with the low supply's value
-.nodeset v(IB)={vdd > 1.23 ? 0.5 : 0.6}
+.nodeset v(IB)={vdd > 1.23 ? 0.55 : 0.6}
 
 * CK1250r phase to start from, near the centre at typ behind the replica; the control block recentres it
 .param t_ck=0.40n

@@ -17,6 +17,10 @@ far clock centring: deskew code search against the replica data path, full and h
 .option rshunt=1e9
 .option klu
 
+* a start for the deskew's reference line: with the first demux12's output delay caps the
+* transient's operating point failed at typ without it, and 0.5 V failed as well
+.nodeset v(ib)=0.55
+
 .param ui=400p half=0
 .param sw={0.3/(1+half)} seg={4*ui+800p} t0=2n
 

@@ -49,6 +49,12 @@ WORDS_SENT = int(T_STOP / WORD) + 4
 IDLE_STOP = 4e-9
 SUPPLIES = ("itx", "itxc", "irx", "irxc")
 
+# Steps of the ramped operating point, tried in turn. Whether a step gets through depends on the
+# codes as well as the corner: 0.5 ns failed at typ with deskew code 10 and offset code +1, where
+# 0.25 ns converged.
+OP_STEPS = (5e-10, 2.5e-10, 1.25e-10)
+OP_LINE = "optran 1 0 0 5e-10 1e-6 1e-6"
+
 
 def tx_word_bits(count):
     """Word n carries serial bits 8n to 8n+7 of the PRBS7 stream, bit D_k at serial place 8n+k."""
@@ -269,11 +275,34 @@ def link(folder, header, netlist):
             target.symlink_to(Path(source).resolve())
 
 
-def prepare(folder, header, netlist, vdd, deskew_code, **options):
+def prepare(folder, header, netlist, vdd, deskew_code, op_step=OP_STEPS[0], **options):
     link(folder, header, netlist)
     (folder / "stdcells.spice").write_text(f".include {STDCELLS}\n")
-    (folder / "lane.sp").write_text((ROOT / "benches/lane.sp").read_text().replace("$ROOT", str(ROOT)))
+    deck = (ROOT / "benches/lane.sp").read_text().replace("$ROOT", str(ROOT))
+    if deck.count(OP_LINE) != 1:
+        raise ValueError(f"benches/lane.sp does not hold the line '{OP_LINE}' once")
+    (folder / "lane.sp").write_text(deck.replace(OP_LINE, f"optran 1 0 0 {op_step:.4g} 1e-6 1e-6"))
     stimulus(folder, vdd, deskew_code, **options)
+
+
+class OperatingPointError(RuntimeError):
+    pass
+
+
+def run_deck(folder, header, netlist, vdd, deskew_code, environment, **options):
+    """Prepare and run the lane deck, with a finer operating-point step each time the ramp fails.
+
+    Returns the step that got through, in s.
+    """
+    for step in OP_STEPS:
+        prepare(folder, header, netlist, vdd, deskew_code, op_step=step, **options)
+        try:
+            simulate(folder, "lane.sp", environment)
+            return step
+        except OperatingPointError as error:
+            failed = error
+            (folder / "lane.log").rename(folder / f"lane-op-{step * 1e12:.0f}ps.log")
+    raise failed
 
 
 def idle_power(folder, vdd):
@@ -289,6 +318,8 @@ def simulate(folder, deck, environment):
     done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{Path(deck).stem}.log").write_text(log)
+    if "Transient op failed" in log:
+        raise OperatingPointError(f"the operating point's ramp failed in {folder}/{deck}")
     trouble = re.findall(r"(?m)^.*(?:\bError\b|\berror:|Timestep too small|simulation\(s\) aborted|Unable to open).*$", log)
     if done.returncode != 0 or trouble:
         raise RuntimeError(f"ngspice failed in {folder}/{deck}: {(trouble or [f'exit {done.returncode}'])[0].strip()[:200]}")
@@ -325,17 +356,17 @@ def main():
     figures = {}
     try:
         if args.idle:
-            prepare(folder, header, netlist, vdd, 0, enable=False, stop=IDLE_STOP)
-            simulate(folder, "lane.sp", environment)
+            step = run_deck(folder, header, netlist, vdd, 0, environment, enable=False, stop=IDLE_STOP)
             figures = idle_power(folder, vdd)
+            figures["op_step_ps"] = step * 1e12
         else:
             # Stand-ins have no model, so the codes then come from the block runs of cells/.
             model_inputs = (None, None) if standins else (header, netlist)
             found, model_time, model_volts = run_model(folder / "model", args.corner, *model_inputs)
             deskew, offset = logic_codes(found)
             figures |= {"deskew_code": deskew, "offset_code": offset, "model_cpu_s": found["model_cpu_s"]}
-            prepare(folder, header, netlist, vdd, deskew, offset_code=offset)
-            simulate(folder, "lane.sp", environment)
+            step = run_deck(folder, header, netlist, vdd, deskew, environment, offset_code=offset)
+            figures["op_step_ps"] = step * 1e12
             figures |= measure(folder, vdd)
             figures |= compare_model(figures, model_time, model_volts)
             figures |= retiming_margins(folder, vdd)

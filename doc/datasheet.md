@@ -83,14 +83,19 @@ falling edge, so its edges fall between the two groups.
 
 | corner | retiming latch setup / hold, ps | des4to8 input setup / hold, ps | word register setup / hold, ps | word order errors (97 bits) |
 |---|---|---|---|---|
-| typ | 834 / 748 | 300 / 217 | 1374 / 1798 | 0 |
-| slow | 679 / 896 | 260 / 221 | 1278 / 1884 | 0 |
-| slow_cold | 784 / 784 | 346 / 145 | 1295 / 1865 | 0 |
-| fast | 932 / 655 | 327 / 271 | 1431 / 1749 | 0 |
-| fast_hot | 856 / 727 | 273 / 266 | 1413 / 1768 | 0 |
+| typ | 778 / 806 | 251 / 221 | 1373 / 1798 | 0 |
+| slow | 605 / 973 | 189 / 291 | 1278 / 1884 | 0 |
+| slow_cold | 734 / 833 | 305 / 162 | 1296 / 1866 | 0 |
+| fast | 893 / 696 | 289 / 272 | 1431 / 1749 | 0 |
+| fast_hot | 796 / 788 | 216 / 259 | 1412 / 1768 | 0 |
 
-The figures come from benches/des4to8.sp on the schematic. The second-stage demux12 cells keep at
-least 139 ps of setup and hold at every corner (benches/demux.sp, schematic).
+The figures come from benches/des4to8.sp on the schematic with the cells of commit 203e687 (the
+half-size second stage). The second-stage demux12 cells keep at least 128 ps of setup and hold at
+every corner in benches/demux.sp on the same cells. Both benches drive the divider and the first
+stage from ideal sources. In the lane the divider takes its clock from the DIV tap at the root of
+rx_ck1250tree, 68 to 91 ps ahead of leaf 0 (benches/ck1250tree_taps.sp), so the second stage's hold
+there is larger by about as much. The sign-off rows are therefore measured on the lane's own
+waveforms (lane/margins.py) with the block benches' definitions, and the README gives them.
 
 The plan retimed the QO cell's outputs with flip-flops on the two edges of CK625r_a. A flip-flop on
 the next edge after each change keeps the word's bit order, but the demux12 clock buffer, its slave
@@ -127,7 +132,7 @@ replica path and takes the code nearest the eye centre. The deskew spans 168 ps 
 |---|---|---|---|
 | bias | VBN from IREF and an rsil replica with a cascode, IB for the deskew, EN and HALF | 0.88 | benches/bias.sp |
 | lane_gate | a lane's switch on VBN and its pull-down | | benches/bias.sp |
-| mcml_latch | clock-under-data latch, 0.55 V swing | 0.42 | benches/latch_tail.sp |
+| mcml_latch | clock-under-data latch, 0.55 V swing, 8 units (4 in the second-stage demux12, widths and tail scaled, resistors by 8/units) | 0.42 | benches/latch_tail.sp |
 | mcml_ckbuf | local clock buffer, 16 units, clock CM 0.79 V at slow_cold | 0.85 | benches/latch_tail.sp |
 | mcml_mux2 | reduced-latch 2:1: master latch on D1, master-slave on D2, selector, own mcml_ckbuf | 2.71 | benches/mux2.sp |
 | mcml_div2 | latch pair in negative feedback with its own latches, QA and QB a quarter period apart, RST | 1.46 | benches/div2.sp |
@@ -138,7 +143,7 @@ replica path and takes the code nearest the eye centre. The deskew spans 168 ps 
 | rx_amp | unterminated CML gain stage with offset_dac, constant load current at every code | 1.03 | benches/rxamp.sp |
 | offset_dac | sign and 5 bits, 2.5 mV LSB input-referred | | benches/rxamp.sp |
 | rx_replica | copy of the far clock path in the data path | 1.05 | benches/farclk.sp |
-| demux12 | two master-slave latches on CK and CKB, own mcml_ckbuf | 2.47 | benches/demux.sp |
+| demux12 | two master-slave latches on CK and CKB, own mcml_ckbuf; the first stage holds QE and QO back with 50 fF cap_cmim, the second-stage cells run at half size (units=4, ckunits=8) | 2.47 first stage, 4.94 for all three cells | benches/demux.sp |
 | cml2cmos | MCML to rail-to-rail, self-biased, EN | 0.26 static, 0.49 on a 1.25 GHz clock | benches/cml2cmos.sp |
 | rx_retime | two CMOS latches on CK625r_a for the QO cell's bits | 0.11 with des4to8 | benches/des4to8.sp |
 | des4to8 | static CMOS 1:2 with retiming onto one edge | | benches/des4to8.sp |
@@ -489,18 +494,19 @@ clock path, 0.062 mW far data lane and 0.054 mW far clock path.
 | figure | bench | typ | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|---|
 | bias settling after EN, near die full / half, ns | benches/bias.sp | 14.0 / 17.5 | 17.1 / 26.4 | 14.8 / 14.9 | 12.5 / 13.7 | 28.1 / 26.9 |
-| bias settling after EN, far die full / half, ns | benches/bias.sp | 13.9 / 15.6 | 17.8 / 23.5 | 13.5 / 13.6 | 11.3 / 12.4 | 26.6 / 23.4 |
+| bias settling after EN, far die full / half, ns (commit 203e687) | benches/bias.sp | 13.2 / 13.9 | 17.1 / 19.5 | 12.6 / 12.9 | 10.5 / 11.4 | 24.9 / 20.2 |
 | rank 1 to rank 2 setup / hold at rank 2's latches, ps | benches/muxtree.sp | 483 / 310 | 376 / 411 | 494 / 296 | 564 / 233 | 463 / 326 |
 | ser8to4 to rank 1 setup / hold, ps | benches/ser8to4.sp | 1077 / 506 | 858 / 716 | 871 / 699 | 1221 / 371 | 1204 / 387 |
-| second-stage demux12 setup / hold, worst cell, ps | benches/demux.sp | 448 / 322 | 617 / 126 | 568 / 194 | 329 / 457 | 374 / 393 |
-| des4to8 setup / hold, worst flip-flop, ps | benches/des4to8.sp | 300 / 217 | 260 / 221 | 346 / 145 | 327 / 271 | 273 / 266 |
+| second-stage demux12 setup / hold, worst cell, ps (commit 203e687) | benches/demux.sp | 448 / 323 | 610 / 128 | 556 / 208 | 335 / 449 | 391 / 378 |
+| des4to8 setup / hold, worst flip-flop, ps (commit 203e687) | benches/des4to8.sp | 251 / 221 | 189 / 291 | 305 / 162 | 288 / 272 | 216 / 259 |
 | driver swing at the pad, mVppd | benches/driver.sp | | 580 | | | |
 | VBN dip at BAL release, mV | benches/driver.sp | 0.35 to 0.63 over the corners | | | | |
 | offset trim range each way, mV | benches/rxoffset.sp | 77.4 | 77.5 | 74.8 | 81.4 | 84.3 |
 | latch tail current at the clock crossing, share of settled | benches/latch_tail.sp | 0.945 | 0.955 | 0.915 | 0.943 | 0.960 |
 | clock tree skew / slew, worst tree, ps | benches/clktree.sp | 1.4 / 201 | 2.0 / 274 | 1.7 / 191 | 1.0 / 150 | 1.4 / 219 |
 
-All are schematic runs of the named bench. The offset bench's 30 fixed-seed mismatch samples at typ
+All are schematic runs of the named bench. The sign-off rows for the retiming boundaries are measured
+in the lane instead (README). The offset bench's 30 fixed-seed mismatch samples at typ
 left at most 1.98 mV after trim, from at most 6.2 mV before. The dividers once stopped dividing at
 fast_hot when clocked from the trees' taps. Their latches now have twice the hold pair, and they
 divide at every corner at both rates (doc/notes/mcml_div2-fast-hot.md).

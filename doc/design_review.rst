@@ -56,8 +56,8 @@ part is not built yet says so, and its row stays in ``signoff/pending`` until th
        transition.
      - serious
      - The QE cell is clocked from one ``mcml_div2`` latch, the QO cell from the other.
-     - ``benches/demux.sp`` prints ``setup_ps`` and ``hold_ps`` of each second-stage cell; the lane
-       deck clocks them from ``rx_ck625tree`` leaves a and b; the lane's PRBS rows.
+     - Rows ``demux2_setup`` and ``demux2_hold`` on the lane deck's own waveforms, whose cells are
+       clocked from ``rx_ck625tree`` leaves a and b; ``benches/demux.sp`` for design work.
    * - R8
      - The eye is wider than the deskew range, so every code passes.
      - serious
@@ -183,8 +183,8 @@ are below. Figures are schematic runs of the named bench.
      - serious
      - CK625 in CML (``tx_ck625tree``), from the divider latch QA (see K2 and the datasheet's
        clocking section).
-     - ``benches/muxtree.sp``, rows ``rank2_setup`` and ``rank2_hold``: at least 233 ps at every
-       corner.
+     - Rows ``rank2_setup`` and ``rank2_hold`` on the lane deck's own waveforms: at least 245 ps at
+       every corner in the sign-off run of commit 52a6f4d.
    * - R18
      - The lane deck cost 45 CPU minutes at typ and CI used 225 CPU minutes.
      - serious
@@ -219,7 +219,7 @@ are below. Figures are schematic runs of the named bench.
      - serious
      - Measured, the CML path after the divider is about 400 ps, not 55 ps, so that latch (QA) is
        the right one and the other (QB) left 44 ps of setup (see K2).
-     - ``benches/muxtree.sp`` rows at every corner.
+     - Rows ``rank2_setup`` and ``rank2_hold`` on the lane deck's own waveforms, at every corner.
    * - R23
      - The change added about 8.8 mW against 0.5 mW of headroom.
      - serious
@@ -236,8 +236,9 @@ are below. Figures are schematic runs of the named bench.
      - serious
      - ``rx_retime``: two latches on CK625r_a retime the QO cell's bits, so des4to8 sees two groups
        800 ps apart (see K1 and the datasheet's clocking section).
-     - ``benches/des4to8.sp``, rows ``des4to8_setup``, ``des4to8_hold`` and ``des4to8_order``: at
-       least 145 ps at every corner.
+     - Rows ``des4to8_setup``, ``des4to8_hold`` and ``des4to8_order`` on the lane deck's own
+       waveforms: at least 121 ps at four corners in the sign-off run of commit 52a6f4d, but 50 ps of
+       setup and 51 order errors at slow on the deskew code that the model now trains (listed).
    * - R26
      - ``offset_dac`` steered its whole current into one output, so the output common mode fell
        0.10 V at full code (0.20 V in half speed) and starved the demux12 tails at slow_cold.

@@ -30,56 +30,64 @@ far die
 Figures are schematic simulations with estimated wire loads, or model runs with parameters from block
 runs at the same corner; no block is drawn yet, so none comes from an extracted layout. Unless a row
 names another run, every figure comes from the sign-off run of `signoff/spalatch.toml` made by
-`.ci/run` in a fresh clone of commit 7dedb57 (the last full run). What it did not meet is listed in
-`signoff/pending`.
+`.ci/run` in a fresh clone of commit 52a6f4d, whose benches and cells are those of commit 35e6128
+(a run of that commit gave the same figures). What it did not meet is listed in `signoff/pending`.
 
 | row | limit | typ | slow | slow_cold | fast | fast_hot | source |
 |---|---|---|---|---|---|---|---|
-| PRBS7 errors through the channel, both aggressors switching (bits compared) | 0 | 0 (256) | 0 (256) | 0 (256) | 0 (256) | 0 (256) | schematic |
+| PRBS7 errors through the channel, both aggressors switching (bits compared) | 0 | 0 (256) | 17 (256) | 0 (256) | 0 (256) | 0 (256) | schematic |
 | eye height at the RX pad, mV | >= 250 at slow | 536 | 542 | 523 | 516 | 570 | schematic |
 | eye width at the RX pad, UI | >= 0.6 at slow | 0.970 | 0.875 | 0.975 | 0.973 | 0.945 | schematic |
-| energy, one data lane and the whole clock path, pJ/bit | <= 30 at typ | 27.13 | 18.16 | 26.83 | 39.94 | 27.98 | schematic |
-| model against transistors, eye height / width error, % | <= 20 | 2.4 / 1.8 | 1.5 / 7.1 | 2.8 / 2.1 | 1.6 / 1.3 | 1.9 / 0.3 | model and schematic |
+| energy, one data lane and the whole clock path, pJ/bit | <= 30 at typ | 25.96 | 17.41 | 25.64 | 38.20 | 26.83 | schematic |
+| model against transistors, eye height / width error, % | <= 20 | 2.5 / 1.8 | 1.5 / 7.1 | 2.8 / 2.1 | 1.6 / 1.3 | 1.9 / 0.3 | model and schematic |
 | driver swing at the driver pad, mVppd | >= 500 at slow | | 577 | | | | schematic |
 | offset after trim, 30 mismatch samples, mV | <= 10 | 1.93 | | | | | schematic |
 | offset before trim, 30 samples, mV (stretch) | <= 40 | 6.79 | | | | | schematic |
 | offset trim range each way, mV | >= 40 | 77.4 | 77.5 | 74.7 | 81.3 | 85.7 | schematic |
-| deskew range, ps | >= 120 | 168.3 | 200.9 | 224.1 | 138.4 | 128.0 | schematic |
-| largest / smallest deskew step, ps | <= 16 / >= 1 | 12.0 / 10.6 | 14.5 / 12.0 | 15.6 / 14.2 | 10.0 / 8.3 | 9.1 / 7.8 | schematic |
-| idle power, EN low, clocks running, mW | <= 1.5 at fast_hot | | | | | 0.344 | schematic |
-| 2:1 cell at half tail, 1.25 Gb/s, errors (bits) | 0 (>= 127) | 0 | 0 | 0 | 0 (155) | 0 | schematic |
-| wake from idle to error-free words, word clocks | <= 32 | 29 | 31 | 29 | 28 | 31 | model |
-| timing margin at 1e-12, UI (stretch) | >= 0.3 | 0.70 | 0.70 | 0.75 | 0.69 | 0.72 | model, 3 ps rms jitter stated, 0.3 to 0.4 mV noise from .noise |
-| logic bench failures (cases) | 0 (>= 7) | 2 (18) | | | | | model, `signoff sim ... logic` in Icarus on commit 39319f0; no value in the full run (see below) |
+| deskew range, ps | >= 120 | 168.1 | 200.9 | 224.0 | 138.2 | 127.8 | schematic |
+| largest / smallest deskew step, ps | <= 16 / >= 1 | 12.1 / 10.6 | 14.5 / 12.0 | 15.5 / 14.3 | 10.1 / 8.0 | 9.1 / 7.7 | schematic |
+| idle power, EN low, clocks running, mW | <= 1.5 at fast_hot | | | | | 0.331 | schematic |
+| 2:1 cell at half tail, 1.25 Gb/s, errors (bits) | 0 (>= 127) | 0 (156) | 0 (156) | 0 (156) | 0 (155) | 0 (156) | schematic |
+| wake from idle to error-free words, word clocks | <= 32 | 28 | 31 | 28 | 27 | 30 | model |
+| timing margin at 1e-12, UI (stretch) | >= 0.3 | 0.59 | 0.39 | 0.67 | 0.59 | 0.54 | model, 3 ps rms jitter stated, noise from .noise |
+| logic bench failures (cases) | 0 (>= 7) | 1 (18) | | | | | model, Verilator, parameters from block runs at typ |
 | outputs unknown after reset | 0 | 0 | | | | | the same run, Icarus reset test |
 | routed logic: violations, setup and hold slack | | | | | | | the flow is not built yet |
 
-The project's own rows, held at every corner:
+The project's own rows, held at every corner. The retiming margins are measured on the lane deck's
+own waveforms (lane/margins.py) with the definitions of the block benches, which stay for design work.
 
 | row | limit | typ | slow | slow_cold | fast | fast_hot | source |
 |---|---|---|---|---|---|---|---|
-| setup / hold at rank 2's latches, ps | >= 100 | 460 / 330 | 334 / 451 | 480 / 315 | 544 / 250 | 432 / 347 | schematic |
-| setup / hold at rank 1's latches, ps | >= 100 | 1091 / 491 | 877 / 697 | 884 / 686 | 1233 / 359 | 1219 / 372 | schematic |
-| setup / hold at the second-stage demux12, ps | >= 100 | 469 / 301 | 649 / 98 | 585 / 177 | 345 / 440 | 405 / 363 | schematic; fast from `make bench` on commit 57ef005 |
-| setup / hold at des4to8 and its retiming, ps | >= 100 | 292 / 217 | 247 / 232 | 339 / 144 | 321 / 273 | 265 / 260 | schematic |
-| deskew code chosen, full / half rate | 2 to 13 | 4 / 4 | 6 / 6 | 6 / 5 | 3 / 3 | 2 / 3 | schematic, `signoff sim ... farclk` on commits 39319f0 (typ) and 2ef8c32 |
-| far clock against the eye centre, full / half rate, ps | within 20 | -1.7 / +1.6 | +6.7 / +3.8 | +1.7 / -9.8 | -0.7 / +1.9 | -3.1 / -4.2 | the same runs |
-| bias settling after EN, worst of both dies, modes and lane branches, ns | <= 30 | 17.8 | 26.8 | 21.0 | 13.8 | 28.3 | schematic |
+| setup / hold at rank 2's latches, ps | >= 100 | 465 / 324 | 342 / 431 | 484 / 304 | 546 / 245 | 437 / 347 | schematic, lane |
+| setup / hold at rank 1's latches, ps | >= 100 | 1116 / 460 | 913 / 654 | 919 / 645 | 1251 / 336 | 1240 / 349 | schematic, lane |
+| setup / hold at the second-stage demux12, ps | >= 100 | 385 / 389 | 519 / 211 | 499 / 270 | 288 / 498 | 323 / 448 | schematic, lane |
+| setup / hold at des4to8 and its retiming, ps | >= 100 | 164 / 251 | 50 / 387 | 229 / 173 | 242 / 236 | 121 / 315 | schematic, lane |
+| far word order errors (bits checked) | 0 | 0 (249) | 51 (249) | 0 (249) | 0 (249) | 0 (249) | schematic, lane |
+| deskew code chosen, full / half rate | 2 to 13 | 4 / 4 | 6 / 6 | 6 / 5 | 3 / 3 | 2 / 3 | schematic, benches/farclk.sp |
+| far clock against the eye centre, full / half rate, ps | within 20 | -1.9 / +1.3 | +7.3 / +4.3 | +1.5 / -10.0 | -0.7 / +1.8 | -3.1 / -4.1 | the same bench |
+| bias settling after EN, worst of both dies, modes and lane branches, ns | <= 30 | 17.8 | 26.8 | 21.0 | 13.9 | 28.4 | schematic |
 
 The lane bench makes the same block runs and model run as the model bench at its corner, trains the
 slice with the logic on the model, and runs the transistor deck on the deskew code and lane 3's
-offset code that the logic found (deskew codes 8, 6, 8, 8 and 7 and offset codes +11, +3, -2, +3 and
--2 at typ, slow, slow_cold, fast and fast_hot). A transient run proves no low error rate: ngspice's
-devices are silent in transient, and the count of bits compared is given with every error figure.
+offset code that the logic found (deskew codes 10, 13, 9, 10 and 11 and offset codes +1, 0, +1, +1
+and +1 at typ, slow, slow_cold, fast and fast_hot). A transient run proves no low error rate:
+ngspice's devices are silent in transient, and the count of bits compared is given with every error
+figure.
 
-In that run three benches gave no value, and they are mended in the commits after it: the centring
-bench still passed EN to rx_amp, the logic bench did not read the sign-off netlist (it now takes the
-model's parameters from block runs on it), and the demux bench's operating point failed at fast. The
-second-stage demux12 hold at slow (98 ps) misses its row and is listed in `signoff/pending`.
+The lane at slow misses. Since the model's sampling instant follows the deskew code in Verilator
+(it did not before), the codes that training finds on the model put the clock 47 to 102 ps from the
+transistor eye centre at the first demux12 (68.6, 101.7, 46.6, 65.0 and 76.7 ps), where the
+centring bench's search of the transistor path finds codes 2 to 6 within 10 ps. The des4to8 setup
+falls as that offset grows, to 50 ps at slow, where 17 of 256 bits are wrong
+(doc/notes/lane-slow-des4to8.md). These rows are listed in `signoff/pending`.
 
-The lane deck starts from its operating point and costs about 3 CPU s a simulated bit (about 2,170 MOS
-devices), against 7.3 s a bit in the first lane. With its block runs and the model, the lane bench
-took 22 to 25 CPU minutes a corner in that run. CI prints the sign-off run's CPU minutes.
+The lane deck starts from a ramped operating point and costs about 3 CPU s a simulated bit (about
+2,170 MOS devices). Whether the ramp gets through depends on the corner and on the codes, so the
+lane bench tries steps of 0.5, 0.25 and 0.125 ns in turn; fast_hot needed 0.125 ns. With its block
+runs and the model, the lane bench took 20.6 to 28.1 CPU minutes a corner in the run of commit
+35e6128. CI prints the sign-off
+run's CPU minutes (doc/notes/signoff-cpu.md).
 
 ## Running it
 
@@ -96,7 +104,8 @@ make test            # the project's tests
 runs one block bench, `make logic` runs the logic bench around the model, `make model CORNER=typ` the
 block runs and the model, and `make crossed` the block benches at the crossed corners
 (doc/crossed_corners.md). `make lane-standin` runs the lane deck on behavioural stand-ins of every
-block (standin/), a check of the bench itself that is never signed off.
+block (standin/), a check of the bench itself that is never signed off; it stops at present at the
+lane's word clock check.
 
 ## Sign-off
 
@@ -108,14 +117,11 @@ sign-off, prints the sign-off run's CPU minutes, and prints `signoff/pending`.
 
 The configuration plants five deliberate test bugs (tests/faults/), each a patch applied to a copy of
 the project: MODE left out of the register reset (the reset test must count unknown outputs), the far
-realign flag no longer set by EN low (the logic bench), and three slips in the bias block and its lane
-switch aimed at the model's wake row. In the full run of commit 7dedb57 the lane switch drawn at a
-tenth of its width and the hold capacitor drawn ten times too large were caught (on a patched copy
-the model bench at typ extracted 118 ns of bias settling against 26 ns clean). The start-up follower
-drawn at a tenth of its width was not caught, and the realign slip cannot be caught while the logic
-bench has its listed misses; both are listed in `signoff/pending`. MODE out of the reset gave 16
-unknown outputs on a patched copy; in that run the logic bench gave no value, so it was first judged
-in the commits after it.
+realign flag no longer set by EN low (the logic bench), the bias block's hold capacitor drawn ten
+times too large and its start-up follower drawn at a tenth of its width (the model's wake row), and
+the lane switch drawn at a tenth of its width (the bias bench's lane settling row, 111 ns at
+slow_cold with the slip). The start-up follower is not caught, and the realign slip cannot be caught
+while the logic bench has its listed miss; both are listed in `signoff/pending`.
 
 ## Layout of the repository
 

@@ -87,7 +87,8 @@ The lane deck starts from a ramped operating point and costs about 3 CPU s a sim
 lane bench tries steps of 0.5, 0.25 and 0.125 ns in turn; fast_hot needed 0.125 ns. With its block
 runs and the model, the lane bench took 20.6 to 28.1 CPU minutes a corner in the run of commit
 35e6128. CI prints the sign-off
-run's CPU minutes (doc/notes/signoff-cpu.md).
+run's CPU minutes: 208.8 in the run of commit 52a6f4d, against the 150 aimed at
+(doc/notes/signoff-cpu.md).
 
 ## Running it
 

@@ -32,3 +32,11 @@ by up to about 20 %.
 One change went the other way. The sampler block run now measures the static hysteresis of the path
 after rx_amp on a slow ramp (model-sampler-hysteresis.md), which adds about 80 CPU s to every
 extraction, and the model, lane and logic benches and the faults make 23 of them a run.
+
+The sign-off run of commit 52a6f4d (`.ci/run` in a fresh clone, empty HOME, 8 cores) took 208.8 CPU
+minutes and 47 minutes, against 317 and 52 for commit 7dedb57. The lane bench took 20.6 to 28.1 CPU
+minutes a corner in the run of commit 35e6128; at fast_hot two operating-point ramps failed before
+the 0.125 ns step got through. The run is still over 150 CPU minutes, so the figure stays listed.
+What remains is mostly the five lane decks (about 17 CPU minutes each), the 23 extractions of the
+model, lane and logic benches and their faults (about 3.5 minutes each with the sampler's ramp), and
+the centring bench (about 3.5 minutes a corner).

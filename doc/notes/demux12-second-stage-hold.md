@@ -32,3 +32,10 @@ With the caps in place, the transient operating point of benches/farclk.sp faile
 benches/demux.sp at fast with the half-size cells. Both benches now start the deskew's reference line
 IB at 0.55 V (the demux bench at the high supply only). The farclk start converged in a 20 ps
 transient at all five corners, and the demux bench ran at all five.
+
+The lane bench measures the same boundaries on its own waveforms. At slow on commit 029039a
+(deskew code 13, offset code 0) it gave a second-stage setup and hold of 519.2 and 210.6 ps and a
+des4to8 setup and hold of 234.6 and 202.0 ps, with no word order error in 249 bits and no PRBS7
+error in 256 bits. At typ on the same commit (deskew code 10, offset code +1) the lane deck's
+transient operating point failed (time step too small), so the lane gave no figures there. On
+commit 203e687, with deskew code 8, it had run at typ.

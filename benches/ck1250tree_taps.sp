@@ -1,6 +1,7 @@
 rx_ck1250tree divider tap against leaf 0, with the lane's loads
 .include $ROOT/cells/rx_ck1250tree.spice
 .include $ROOT/cells/demux12.spice
+.include $ROOT/cells/demux12_hold.spice
 .include $ROOT/cells/mcml_latch.spice
 .include $ROOT/cells/mcml_ckbuf.spice
 .include $ROOT/cells/mcml_div2.spice
@@ -30,6 +31,7 @@ rck_n src_n CK_N 458
 xtree CK_P CK_N L0_P L0_N L1_P L1_N L2_P L2_N L3_P L3_N L4_P L4_N L5_P L5_N L6_P L6_N L7_P L7_N DIV_P DIV_N HALF VBN VDD 0 rx_ck1250tree
 vd D 0 {vdd-0.275}
 xfirst D D L0_P L0_N QE_P QE_N QO_P QO_N HALF VBN VDD 0 demux12
+xfirst_hold QE_P QE_N QO_P QO_N 0 demux12_hold
 vrst RST 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)
 xdiv DIV_P DIV_N A_P A_N B_P B_N RST HALF VBN VDD 0 mcml_div2
 xl1 L1_P L1_N VBN VDD 0 ckload

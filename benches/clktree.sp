@@ -11,6 +11,7 @@ clock trees with their leaf loads: skew, slew and the Q branch against the I tre
 .include $ROOT/cells/mcml_ckbuf.spice
 .include $ROOT/cells/mcml_mux2.spice
 .include $ROOT/cells/demux12.spice
+.include $ROOT/cells/demux12_hold.spice
 .include $ROOT/cells/cml2cmos.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -94,6 +95,7 @@ xword312 ck312 ck312b kwc ck312b RSTB VDDL 0 sg13g2_dfrbp_1
 xrtree cr_p cr_n e0_p e0_n e1_p e1_n e2_p e2_n e3_p e3_n e4_p e4_n e5_p e5_n e6_p e6_n e7_p e7_n
 + rdiv_p rdiv_n HALF VBNF VDD 0 rx_ck1250tree
 xdemux1 VDD 0 e0_p e0_n qe_p qe_n qo_p qo_n HALF VBNF VDDL 0 demux12
+xdemux1_hold qe_p qe_n qo_p qo_n 0 demux12_hold
 xle1 e1_p e1_n le1_p le1_n HALF VBNF VDDL 0 mcml_ckbuf
 xle2 e2_p e2_n le2_p le2_n HALF VBNF VDDL 0 mcml_ckbuf
 xle3 e3_p e3_n le3_p le3_n HALF VBNF VDDL 0 mcml_ckbuf
@@ -108,8 +110,8 @@ xr625 fqa_p fqa_n fqb_p fqb_n
 + a0_p a0_n a1_p a1_n a2_p a2_n a3_p a3_n a4_p a4_n a5_p a5_n a6_p a6_n a7_p a7_n
 + b0_p b0_n b1_p b1_n b2_p b2_n b3_p b3_n b4_p b4_n b5_p b5_n b6_p b6_n b7_p b7_n
 + fw_p fw_n EN VDD 0 rx_ck625tree
-xdemuxe VDD 0 a0_p a0_n qee_p qee_n qeo_p qeo_n HALF VBNF VDDL 0 demux12 units=4 ckunits=8 qdelay=0
-xdemuxo VDD 0 b0_p b0_n qoe_p qoe_n qoo_p qoo_n HALF VBNF VDDL 0 demux12 units=4 ckunits=8 qdelay=0
+xdemuxe VDD 0 a0_p a0_n qee_p qee_n qeo_p qeo_n HALF VBNF VDDL 0 demux12 units=4 ckunits=8
+xdemuxo VDD 0 b0_p b0_n qoe_p qoe_n qoo_p qoo_n HALF VBNF VDDL 0 demux12 units=4 ckunits=8
 xla1 a1_p a1_n la1_p la1_n HALF VBNF VDDL 0 mcml_ckbuf units=8
 xla2 a2_p a2_n la2_p la2_n HALF VBNF VDDL 0 mcml_ckbuf units=8
 xla3 a3_p a3_n la3_p la3_n HALF VBNF VDDL 0 mcml_ckbuf units=8

@@ -1,5 +1,6 @@
 demux12 first and second stage on 2.5 Gb/s PRBS7 through rx_amp and rx_replica, setup and hold
 .include $ROOT/cells/demux12.spice
+.include $ROOT/cells/demux12_hold.spice
 .include $ROOT/cells/mcml_latch.spice
 .include $ROOT/cells/mcml_ckbuf.spice
 .include $ROOT/cells/mcml_div2.spice
@@ -104,8 +105,9 @@ cwd_n WD_N 0 5f $ word clock flip-flop input
 * Through the converters and the CMOS tree, the edges of tree a (from QA) reach the QE cell
 * about 470 ps after QE changes at typ, so QE takes tree a. On tree b its setup falls to 50 ps.
 Xfirst RD_P RD_N CK_P CK_N QE_P QE_N QO_P QO_N HALF VBN VDDD 0 demux12
-Xsecond_e QE_P QE_N LA0_P LA0_N QEE_P QEE_N QEO_P QEO_N HALF VBN VDDD 0 demux12 units=4 ckunits=8 qdelay=0
-Xsecond_o QO_P QO_N LB0_P LB0_N QOE_P QOE_N QOO_P QOO_N HALF VBN VDDD 0 demux12 units=4 ckunits=8 qdelay=0
+Xfirst_hold QE_P QE_N QO_P QO_N 0 demux12_hold
+Xsecond_e QE_P QE_N LA0_P LA0_N QEE_P QEE_N QEO_P QEO_N HALF VBN VDDD 0 demux12 units=4 ckunits=8
+Xsecond_o QO_P QO_N LB0_P LB0_N QOE_P QOE_N QOO_P QOO_N HALF VBN VDDD 0 demux12 units=4 ckunits=8
 
 * converters as the second-stage load
 Xconv0 QEE_P QEE_N S0 S0B EN VDD 0 cml2cmos

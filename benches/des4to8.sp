@@ -1,5 +1,6 @@
 far-die retiming and des4to8 behind the second-stage demux12 cells, setup and hold at every flip-flop
 .include $ROOT/cells/demux12.spice
+.include $ROOT/cells/demux12_hold.spice
 .include $ROOT/cells/mcml_latch.spice
 .include $ROOT/cells/mcml_ckbuf.spice
 .include $ROOT/cells/mcml_div2.spice
@@ -94,8 +95,9 @@ cfckb FCKB 0 5f $ wire estimate
 
 * demux12 first and second stage
 Xfirst RA_P RA_N CK_P CK_N QE_P QE_N QO_P QO_N HALF VBN VDD 0 demux12
-Xsecond_e QE_P QE_N LA0_P LA0_N QEE_P QEE_N QEO_P QEO_N HALF VBN VDD 0 demux12 units=4 ckunits=8 qdelay=0
-Xsecond_o QO_P QO_N LB0_P LB0_N QOE_P QOE_N QOO_P QOO_N HALF VBN VDD 0 demux12 units=4 ckunits=8 qdelay=0
+Xfirst_hold QE_P QE_N QO_P QO_N 0 demux12_hold
+Xsecond_e QE_P QE_N LA0_P LA0_N QEE_P QEE_N QEO_P QEO_N HALF VBN VDD 0 demux12 units=4 ckunits=8
+Xsecond_o QO_P QO_N LB0_P LB0_N QOE_P QOE_N QOO_P QOO_N HALF VBN VDD 0 demux12 units=4 ckunits=8
 
 * converters
 Xconv0 QEE_P QEE_N S0 S0B EN VDD 0 cml2cmos

@@ -1,4 +1,4 @@
-.subckt demux12 D_P D_N CK_P CK_N QE_P QE_N QO_P QO_N HALF VBN VDD VSS params: ckunits=16 units=8 qdelay=1
+.subckt demux12 D_P D_N CK_P CK_N QE_P QE_N QO_P QO_N HALF VBN VDD VSS params: ckunits=16 units=8
 
 * clock level shift
 Xckbuf CK_P CK_N ckp ckn HALF VBN VDD VSS mcml_ckbuf units={ckunits}
@@ -11,15 +11,9 @@ Xslave_e me_p me_n ckp ckn QE_P QE_N HALF VBN VDD VSS mcml_latch units={units}
 Xmaster_o D_P D_N ckp ckn mo_p mo_n HALF VBN VDD VSS mcml_latch units={units}
 Xslave_o mo_p mo_n ckn ckp QO_P QO_N HALF VBN VDD VSS mcml_latch units={units}
 
-* output delay, first stage only
-* The second stage samples on the CK625r trees, whose edges reach its latches late in the bit at
-* slow. These caps hold QE and QO back by about 50 ps there, so its hold grows by as much.
-.if (qdelay == 1)
-xdqep QE_P VSS cap_cmim w=5.77u l=5.77u $ 50 fF
-xdqen QE_N VSS cap_cmim w=5.77u l=5.77u $ same as xdqep
-xdqop QO_P VSS cap_cmim w=5.77u l=5.77u $ same as xdqep
-xdqon QO_N VSS cap_cmim w=5.77u l=5.77u $ same as xdqep
-.endif
+* The first stage's outputs carry the hold caps of cells/demux12_hold.spice, placed beside it in
+* the lane. A conditional block here would not survive signoff's netlister, which moves the cards of
+* an .if out of it (doc/notes/demux12-netlister-if.md).
 
 Cckp ckp VSS 15f $ wire estimate, clock to four latches
 Cckn ckn VSS 15f $ wire estimate, clock to four latches

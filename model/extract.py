@@ -620,7 +620,7 @@ def tx_clock(folder, environment):
 NEAR_LANE = {"mcml_mux2": 3, "cml_predrv": 1, "cml_driver": 1}
 NEAR_CLOCK = {"clk_rx_in": 2, "tx_itree": 1, "mcml_div2": 1, "tx_ck625tree": 1, "tx_qbranch": 1, "mcml_mux2": 1,
               "cml_predrv": 1, "cml_driver": 1}
-FAR_LANE = {"rx_amp": 1, "rx_replica": 1, "demux12": 1, "demux12 units=4 ckunits=8 qdelay=0": 2, "cml2cmos": 4}
+FAR_LANE = {"rx_amp": 1, "rx_replica": 1, "demux12": 1, "demux12 units=4 ckunits=8": 2, "cml2cmos": 4}
 OPTIONAL = {"rx_replica"}
 FAR_CLOCK = {"fclk_amp": 1, "rx_ck1250tree": 1, "mcml_div2": 1, "rx_ck625tree": 1}
 LANES = 8

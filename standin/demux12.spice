@@ -1,4 +1,4 @@
-.subckt demux12 D_P D_N CK_P CK_N QE_P QE_N QO_P QO_N HALF VBN VDD VSS params: ckunits=16 units=8 qdelay=1
+.subckt demux12 D_P D_N CK_P CK_N QE_P QE_N QO_P QO_N HALF VBN VDD VSS params: ckunits=16 units=8
 xme D_P D_N CK_N CK_P me_p me_n VDD VSS sb_latch
 xse me_p me_n CK_P CK_N QE_P QE_N VDD VSS sb_latch
 xmo D_P D_N CK_P CK_N mo_p mo_n VDD VSS sb_latch

@@ -59,6 +59,7 @@ vdl dl 0 {vdd-0.55}
 rdp dh dd_p 550
 rdn dl dd_n 550
 xdemux dd_p dd_n rl0_p rl0_n qe_p qe_n qo_p qo_n half vbn vdd 0 demux12
+xdemux_hold qe_p qe_n qo_p qo_n 0 demux12_hold
 cqe_p qe_p 0 25f $ second-stage demux12 data pair and wire, estimate
 cqe_n qe_n 0 25f $ second-stage demux12 data pair and wire, estimate
 cqo_p qo_p 0 25f $ second-stage demux12 data pair and wire, estimate

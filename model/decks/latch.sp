@@ -25,6 +25,7 @@ $WITHOUT rx_replica rib vdd ib 10k
 $WITHOUT rx_replica vpath_p d_p rd_p 0
 $WITHOUT rx_replica vpath_n d_n rd_n 0
 xdemux rd_p rd_n ck_p ck_n qe_p qe_n qo_p qo_n half vbn vdd 0 demux12
+xdemux_hold qe_p qe_n qo_p qo_n 0 demux12_hold
 cqe_p qe_p 0 25f $ second-stage demux12 data pair and wire, estimate
 cqe_n qe_n 0 25f $ second-stage demux12 data pair and wire, estimate
 cqo_p qo_p 0 25f $ second-stage demux12 data pair and wire, estimate

@@ -52,6 +52,7 @@ vckl ckl 0 {vdd-0.55}
 rckp ckh dck_p 458
 rckn ckl dck_n 458
 xdemux rd_p rd_n dck_p dck_n qe_p qe_n qo_p qo_n half vbn vdd 0 demux12
+xdemux_hold qe_p qe_n qo_p qo_n 0 demux12_hold
 
 .control
 set wr_singlescale

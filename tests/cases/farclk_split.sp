@@ -8,6 +8,7 @@ far clock centring: deskew code search against the replica data path, full and h
 .include $ROOT/cells/offset_dac.spice
 .include $ROOT/cells/rx_replica.spice
 .include $ROOT/cells/demux12.spice
+.include $ROOT/cells/demux12_hold.spice
 .include $ROOT/cells/mcml_latch.spice
 .include $ROOT/cells/mcml_ckbuf.spice
 .include $ROOT/benches/lane_loads.spice
@@ -167,6 +168,7 @@ xpad_rn rx_n vdd_rx 0 pad_esd
 xrxamp rx_p rx_n 0 0 0 0 0 0 ra_p ra_n half vbn vdd_rx 0 rx_amp
 xreplica ra_p ra_n ib rd_p rd_n en half vbn vdd_rep 0 rx_replica
 xdemux1 rd_p rd_n l0_p l0_n qe_p qe_n qo_p qo_n half vbn vdd_rx 0 demux12
+xdemux1_hold qe_p qe_n qo_p qo_n 0 demux12_hold
 cqe_p qe_p 0 25f $ second-stage demux12 data pair and wire, estimate
 cqe_n qe_n 0 25f $ second-stage demux12 data pair and wire, estimate
 cqo_p qo_p 0 25f $ second-stage demux12 data pair and wire, estimate

@@ -13,8 +13,8 @@ buffer in the half-size cells gave back the 23 ps and no more, at 0.4 mA a cell.
 
 The first stage now holds its data back instead. Four cap_cmim of 50 fF on QE and QO delay them by
 about 54 ps at slow, so the second stage samples nearer the middle of the bit. The caps sit in
-demux12 under qdelay=1, the default, and the second-stage cells are placed with qdelay=0. On the
-second stage's outputs the same caps would delay the bits into des4to8: with them there, its setup
+demux12_hold beside the first stage (they sat in demux12 under a qdelay parameter
+until demux12-netlister-if.md). On the second stage's outputs the same caps would delay the bits into des4to8: with them there, its setup
 at slow fell to 96 ps and the word order broke (12 errors in benches/des4to8.sp).
 
 | corner | second-stage setup / hold, worst cell, ps | des4to8 setup / hold, worst flip-flop, ps | word order errors (97 bits) |

@@ -1,15 +1,15 @@
 """Eye height and width of a differential waveform against the bits that were sent."""
 import numpy as np
 
+from lane import margins
+
 PHASES = 400
 
 
 def crossings(time, volts, start, stop):
     """Times where the waveform crosses zero between start and stop, by linear interpolation."""
     inside = (time >= start) & (time <= stop)
-    t, v = time[inside], volts[inside]
-    change = np.flatnonzero(np.signbit(v[:-1]) != np.signbit(v[1:]))
-    return t[change] - v[change] * (t[change + 1] - t[change]) / (v[change + 1] - v[change])
+    return margins.crossings(time[inside], volts[inside])
 
 
 def mean_phase(edges, ui, shift=0.0):

@@ -199,14 +199,18 @@ def order_errors(words, orders):
     return best[0], best[1], words.size - 7
 
 
-def read_words(time, clock, registers, half, start, count):
-    """Registers sampled 100 ps before each of the first count rises of the word clock after start."""
+def word_samples(time, clock, registers, half, start, count):
+    """Register voltages 100 ps before each of the first count rises of the word clock after start."""
     edges = crossings(time, clock, half, "rise")
     edges = edges[edges > start]
     if edges.size < count:
         raise MarginError(f"the far word clock gave {edges.size} rises after {start * 1e9:.1f} ns, {count} needed")
     at = edges[:count] - WORD_READ_LEAD
-    return np.array([np.interp(at, time, values) > half for values in registers]).T.astype(np.int8)
+    return np.array([np.interp(at, time, values) for values in registers]).T
+
+
+def read_words(time, clock, registers, half, start, count):
+    return (word_samples(time, clock, registers, half, start, count) > half).astype(np.int8)
 
 
 def measure(path, vdd, words, orders, first_edge, word, start, words_compared):

@@ -142,14 +142,9 @@ def rx_orders():
 
 
 def received_words(time, columns, vdd, start):
-    """Word registers sampled 100 ps before each rising edge of the far word clock after start."""
-    clock = columns["v(fck312)"]
-    rising = np.flatnonzero((clock[:-1] < vdd / 2) & (clock[1:] >= vdd / 2))
-    edges = time[rising][time[rising] > start]
-    if edges.size < WORDS_COMPARED:
-        raise ValueError(f"the far word clock gave {edges.size} edges after {start * 1e9:.1f} ns, {WORDS_COMPARED} needed")
-    edges = edges[:WORDS_COMPARED]
-    samples = np.array([np.interp(edges - 100e-12, time, columns[f"v(q{k})"]) for k in range(8)]).T
+    """Word registers read as lane/margins.py reads them, with the count of mid-level samples."""
+    registers = [columns[f"v(q{k})"] for k in range(8)]
+    samples = margins.word_samples(time, columns["v(fck312)"], registers, vdd / 2, start, WORDS_COMPARED)
     undecided = int(np.count_nonzero((samples > 0.3 * vdd) & (samples < 0.7 * vdd)))
     return (samples > vdd / 2).astype(np.int8), undecided
 

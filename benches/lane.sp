@@ -210,10 +210,10 @@ xload7 c7 q7 vdd_nb 0 sg13g2_inv_1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-* The operating point comes from a transient of its own with the sources ramped up over 1 us, because
+* The operating point comes from a transient of its own with the sources ramped up over 200 ns, because
 * Newton, gmin and source stepping all fail on this deck. ngspice's ramp is a raised cosine that keeps
 * cycling past the ramp time, so the ramp must last exactly as long as the run.
-optran 1 0 0 5e-10 1e-6 1e-6
+optran 1 0 0 2.5e-10 2e-7 2e-7
 run
 rusage all
 let tx = v(tx_p) - v(tx_n)

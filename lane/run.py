@@ -49,11 +49,11 @@ WORDS_SENT = int(T_STOP / WORD) + 4
 IDLE_STOP = 4e-9
 SUPPLIES = ("itx", "itxc", "irx", "irxc")
 
-# Steps of the ramped operating point, tried in turn. Whether a step gets through depends on the
-# codes as well as the corner: 0.5 ns failed at typ with deskew code 10 and offset code +1, where
-# 0.25 ns converged.
-OP_STEPS = (5e-10, 2.5e-10, 1.25e-10)
-OP_LINE = "optran 1 0 0 5e-10 1e-6 1e-6"
+# Ramps of the operating point, (largest step, ramp time) tried in turn. Whether a step gets through
+# depends on the codes as well as the corner: 0.5 ns failed at typ with deskew code 10 and offset
+# code +1, where 0.25 ns converged. The last is the 1 us ramp that every corner has passed.
+OP_RAMPS = ((2.5e-10, 2e-7), (1.25e-10, 2e-7), (1.25e-10, 1e-6))
+OP_LINE = "optran 1 0 0 2.5e-10 2e-7 2e-7"
 
 
 def tx_word_bits(count):
@@ -270,13 +270,14 @@ def link(folder, header, netlist):
             target.symlink_to(Path(source).resolve())
 
 
-def prepare(folder, header, netlist, vdd, deskew_code, op_step=OP_STEPS[0], **options):
+def prepare(folder, header, netlist, vdd, deskew_code, op_ramp=OP_RAMPS[0], **options):
     link(folder, header, netlist)
     (folder / "stdcells.spice").write_text(f".include {STDCELLS}\n")
     deck = (ROOT / "benches/lane.sp").read_text().replace("$ROOT", str(ROOT))
     if deck.count(OP_LINE) != 1:
         raise ValueError(f"benches/lane.sp does not hold the line '{OP_LINE}' once")
-    (folder / "lane.sp").write_text(deck.replace(OP_LINE, f"optran 1 0 0 {op_step:.4g} 1e-6 1e-6"))
+    step, ramp = op_ramp
+    (folder / "lane.sp").write_text(deck.replace(OP_LINE, f"optran 1 0 0 {step:.4g} {ramp:.4g} {ramp:.4g}"))
     stimulus(folder, vdd, deskew_code, **options)
 
 
@@ -285,18 +286,18 @@ class OperatingPointError(RuntimeError):
 
 
 def run_deck(folder, header, netlist, vdd, deskew_code, environment, **options):
-    """Prepare and run the lane deck, with a finer operating-point step each time the ramp fails.
+    """Prepare and run the lane deck, with the next operating-point ramp each time one fails.
 
-    Returns the step that got through, in s.
+    Returns the (step, ramp time) that got through, in s.
     """
-    for step in OP_STEPS:
-        prepare(folder, header, netlist, vdd, deskew_code, op_step=step, **options)
+    for ramp in OP_RAMPS:
+        prepare(folder, header, netlist, vdd, deskew_code, op_ramp=ramp, **options)
         try:
             simulate(folder, "lane.sp", environment)
-            return step
+            return ramp
         except OperatingPointError as error:
             failed = error
-            (folder / "lane.log").rename(folder / f"lane-op-{step * 1e12:.0f}ps.log")
+            (folder / "lane.log").rename(folder / f"lane-op-{ramp[0] * 1e12:.0f}ps-{ramp[1] * 1e9:.0f}ns.log")
     raise failed
 
 
@@ -351,17 +352,17 @@ def main():
     figures = {}
     try:
         if args.idle:
-            step = run_deck(folder, header, netlist, vdd, 0, environment, enable=False, stop=IDLE_STOP)
+            step, ramp = run_deck(folder, header, netlist, vdd, 0, environment, enable=False, stop=IDLE_STOP)
             figures = idle_power(folder, vdd)
-            figures["op_step_ps"] = step * 1e12
+            figures |= {"op_step_ps": step * 1e12, "op_ramp_ns": ramp * 1e9}
         else:
             # Stand-ins have no model, so the codes then come from the block runs of cells/.
             model_inputs = (None, None) if standins else (header, netlist)
             found, model_time, model_volts = run_model(folder / "model", args.corner, *model_inputs)
             deskew, offset = logic_codes(found)
             figures |= {"deskew_code": deskew, "offset_code": offset, "model_cpu_s": found["model_cpu_s"]}
-            step = run_deck(folder, header, netlist, vdd, deskew, environment, offset_code=offset)
-            figures["op_step_ps"] = step * 1e12
+            step, ramp = run_deck(folder, header, netlist, vdd, deskew, environment, offset_code=offset)
+            figures |= {"op_step_ps": step * 1e12, "op_ramp_ns": ramp * 1e9}
             figures |= measure(folder, vdd)
             figures |= compare_model(figures, model_time, model_volts)
             figures |= retiming_margins(folder, vdd)

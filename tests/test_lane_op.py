@@ -20,18 +20,25 @@ def fake_ngspice(tmp_path, monkeypatch, fails):
 
 
 @pytest.mark.parametrize("fails", [0, 1, 2])
-def test_each_failed_ramp_takes_the_next_finer_step(tmp_path, monkeypatch, fails):
+def test_each_failed_ramp_takes_the_next_one(tmp_path, monkeypatch, fails):
     calls = fake_ngspice(tmp_path, monkeypatch, fails)
-    step = run.run_deck(tmp_path, "h", "n", 1.2, 8, {})
-    assert step == run.OP_STEPS[fails]
+    step, ramp = run.run_deck(tmp_path, "h", "n", 1.2, 8, {})
+    assert (step, ramp) == run.OP_RAMPS[fails]
     assert len(calls) == fails + 1
-    assert f"optran 1 0 0 {run.OP_STEPS[fails]:.4g} 1e-6 1e-6" in calls[-1]
+    assert f"optran 1 0 0 {step:.4g} {ramp:.4g} {ramp:.4g}" in calls[-1]
     assert run.OP_LINE not in calls[-1] or fails == 0
-    assert len(list(tmp_path.glob("lane-op-*ps.log"))) == fails
+    assert len(list(tmp_path.glob("lane-op-*ps-*ns.log"))) == fails
+
+
+def test_the_ramps_get_finer_or_longer_and_end_on_the_long_one():
+    steps = [step for step, _ in run.OP_RAMPS]
+    ramps = [ramp for _, ramp in run.OP_RAMPS]
+    assert steps == sorted(steps, reverse=True) and ramps == sorted(ramps)
+    assert run.OP_RAMPS[-1] == (1.25e-10, 1e-6)
 
 
 def test_a_ramp_that_never_gets_through_fails(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, len(run.OP_STEPS))
+    fake_ngspice(tmp_path, monkeypatch, len(run.OP_RAMPS))
     with pytest.raises(run.OperatingPointError):
         run.run_deck(tmp_path, "h", "n", 1.2, 8, {})
 

@@ -30,3 +30,21 @@ traps followed:
   about 2,300 (40 CPU s) with 2 ns steps.
 
 RST is released at 3.1 ns and the near word clock first rises at 8.8 ns.
+
+The bias blocks now settle within 30 ns at every corner, so the ramp no longer needs 1 us. Run by
+hand on the lane decks of the sign-off run of commit 52a6f4d, stopped just after the operating point
+(schematic, one thread each), a 200 ns ramp with 0.25 ns steps got through at every corner:
+
+| corner | ramp, step | CPU s | far VBN, V | far IB, V |
+|---|---|---|---|---|
+| slow | 1 us, 0.5 ns (the sign-off run) | | 0.4615 | 0.4005 |
+| slow | 200 ns, 0.25 ns | 78 | 0.4605 | 0.4019 |
+| slow | 100 ns, 0.25 ns | 52 | 0.4579 | 0.4058 |
+| fast_hot | 1 us, 0.125 ns (after two failed ramps) | more than 200 | 0.3927 | 0.5870 |
+| fast_hot | 200 ns, 0.25 ns | 73 | 0.3925 | 0.5879 |
+
+At typ, slow_cold and fast the 100 ns ramp also got through (45 to 52 CPU s) with VBN within 1.1 mV;
+at slow it left VBN 3.6 mV low. The lane bench now ramps over 200 ns in 0.25 ns steps, then in
+0.125 ns steps, and last over the old 1 us; it prints the step and the ramp it used (op_step_ps,
+op_ramp_ns). Flip-flop and latch states and floating keeper and deskew-unit nodes differ between the
+ramps, as the ramp leaves them; the clocks overwrite them before the compare window.

@@ -6,6 +6,7 @@ module deskew_search
   input  logic             clk,
   input  logic             rst_n,
   input  logic             word_en,
+  input  logic             half,
   input  logic             start,
   input  logic             stop,
   input  logic [LANES-1:0] lane_ok,
@@ -27,9 +28,10 @@ module deskew_search
   logic [LANES-1:0] pass;
   logic [15:0]      pass_map [2][LANES];
   logic [15:0]      best [2];
-  logic             best_valid, refining;
-  logic [4:0]       best_threshold;
-  logic [5:0]       ceiling;
+  logic [1:0]       best_valid;
+  logic [4:0]       best_threshold [2];
+  logic [5:0]       ceiling [2];
+  logic             refining;
   logic [3:0]       result;
 
   assign busy = state != SEARCH_IDLE;
@@ -87,18 +89,53 @@ module deskew_search
     end
   end
 
-  // the code is the mean of the two windows' centres, each centre the middle of its passing codes
-  function automatic logic [4:0] span(input logic [15:0] map);
+  // each side's highest window and lowest threshold without one, this threshold included
+  logic [1:0]  valid_next;
+  logic [15:0] best_next [2];
+  logic [4:0]  top_next [2];
+  logic [5:0]  ceiling_next [2];
+  logic        refine_found;
+  logic [4:0]  refine_threshold;
+
+  always_comb begin
+    refine_found = 1'b0;
+    refine_threshold = '1;
+    for (int s = 0; s < 2; s++) begin
+      valid_next[s] = best_valid[s] || common[s] != '0;
+      if (common[s] != '0 && (!best_valid[s] || threshold >= best_threshold[s])) begin
+        best_next[s] = common[s];
+        top_next[s] = threshold;
+      end else begin
+        best_next[s] = best[s];
+        top_next[s] = best_threshold[s];
+      end
+      ceiling_next[s] = common[s] == '0 && 6'(threshold) < ceiling[s] ? 6'(threshold) : ceiling[s];
+      if (valid_next[s] && 6'(top_next[s]) + 6'd1 < ceiling_next[s]
+          && (!refine_found || top_next[s] + 5'd1 < refine_threshold)) begin
+        refine_found = 1'b1;
+        refine_threshold = top_next[s] + 5'd1;
+      end
+    end
+  end
+
+  // At full rate the code is the mean of the early ends of the two sides' highest windows, rounded
+  // down. The eye that the search sees is flat from about its crossing centre to 120 ps after it, so
+  // the middle of a window near the top samples late. A window that reaches code 0 has no early end in
+  // reach and counts with its middle. At half rate the top is wider than the codes' reach and its
+  // window is set by ripple, so the mean of the two windows' middles is taken there.
+  function automatic logic [4:0] window_point(input logic [15:0] map, input logic early);
     logic [3:0] lowest, highest;
     lowest = '0;
     highest = '0;
     for (int k = 15; k >= 0; k--) if (map[k]) lowest = 4'(k);
     for (int k = 0; k < 16; k++) if (map[k]) highest = 4'(k);
-    return 5'(lowest) + 5'(highest);
+    return early && !map[0] ? {lowest, 1'b0} : 5'(lowest) + 5'(highest);
   endfunction
 
-  logic [6:0] centre_sum;
-  assign centre_sum = 7'(span(best[0])) + 7'(span(best[1])) + 7'd2;
+  logic [5:0] point_sum, point_sum_next;
+  assign point_sum = 6'(window_point(best[0], !half)) + 6'(window_point(best[1], !half)) + (half ? 6'd2 : 6'd0);
+  assign point_sum_next = 6'(window_point(best_next[0], !half)) + 6'(window_point(best_next[1], !half))
+                          + (half ? 6'd2 : 6'd0);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -109,14 +146,14 @@ module deskew_search
       point <= '0;
       count <= '0;
       pass <= '0;
-      best_valid <= 1'b0;
+      best_valid <= '0;
       refining <= 1'b0;
-      best_threshold <= '0;
-      ceiling <= '0;
       result <= 4'd8;
       failed <= '0;
       for (int s = 0; s < 2; s++) begin
         best[s] <= '0;
+        best_threshold[s] <= '0;
+        ceiling[s] <= '0;
         for (int lane = 0; lane < LANES; lane++) pass_map[s][lane] <= '0;
       end
     end else if (word_en) begin
@@ -127,14 +164,14 @@ module deskew_search
         first <= 1'b1;
         point <= '0;
         count <= '0;
-        best_valid <= 1'b0;
+        best_valid <= '0;
         refining <= 1'b0;
-        ceiling <= 6'd32;
+        for (int s = 0; s < 2; s++) ceiling[s] <= 6'd32;
         failed <= '0;
       end else if (stop && busy) begin
-        // time-out: the last shared windows stand, or no lane passes
+        // time-out: the last windows stand, or no lane passes
         state <= SEARCH_IDLE;
-        if (best_valid) result <= 4'(centre_sum >> 2);
+        if (&best_valid) result <= 4'(point_sum >> 2);
         else failed <= lane_ok;
       end else case (state)
         SEARCH_SETTLE:
@@ -160,39 +197,35 @@ module deskew_search
             end
           end
 
-        // Thresholds step outwards by DESKEW_THRESHOLD_STEP, and by one code from the last threshold
-        // with shared windows once a step overshoots the eye or the DAC's range.
+        // Thresholds step outwards by DESKEW_THRESHOLD_STEP while either side has a window, then each
+        // side is refined by one code above its highest window up to its lowest threshold without one.
         SEARCH_JUDGE: begin
           first <= 1'b0;
           state <= SEARCH_SETTLE;
+          best_valid <= valid_next;
+          for (int s = 0; s < 2; s++) begin
+            best[s] <= best_next[s];
+            best_threshold[s] <= top_next[s];
+            ceiling[s] <= ceiling_next[s];
+          end
           if (first) failed <= failed | (no_window & lane_ok) | disjoint;
-          if (common[0] == '0 || common[1] == '0) begin
-            ceiling <= 6'(threshold);
-            if (best_valid && 6'(best_threshold) + 6'd1 < 6'(threshold)) begin
-              threshold <= best_threshold + 5'd1;
-              refining <= 1'b1;
-            end else begin
-              state <= SEARCH_IDLE;
-              if (best_valid) result <= 4'(centre_sum >> 2);
-              else failed <= lane_ok;
-            end
-          end else if (common_count[0] <= 5'(DESKEW_FEW_CODES) && common_count[1] <= 5'(DESKEW_FEW_CODES)) begin
+          if (first && (common[0] == '0 || common[1] == '0)) begin
             state <= SEARCH_IDLE;
-            result <= 4'((7'(span(common[0])) + 7'(span(common[1])) + 7'd2) >> 2);
+            failed <= lane_ok;
+          end else if (common[0] != '0 && common[1] != '0
+                       && common_count[0] <= 5'(DESKEW_FEW_CODES) && common_count[1] <= 5'(DESKEW_FEW_CODES)) begin
+            state <= SEARCH_IDLE;
+            result <= 4'(point_sum_next >> 2);
+          end else if (!refining && (common[0] != '0 || common[1] != '0)
+                       && 6'(threshold) + 6'(DESKEW_THRESHOLD_STEP) < 6'd32)
+            threshold <= threshold + 5'(DESKEW_THRESHOLD_STEP);
+          else if (refine_found) begin
+            threshold <= refine_threshold;
+            refining <= 1'b1;
           end else begin
-            best[0] <= common[0];
-            best[1] <= common[1];
-            best_valid <= 1'b1;
-            best_threshold <= threshold;
-            if (!refining && 6'(threshold) + 6'(DESKEW_THRESHOLD_STEP) < ceiling)
-              threshold <= threshold + 5'(DESKEW_THRESHOLD_STEP);
-            else if (6'(threshold) + 6'd1 < ceiling) begin
-              threshold <= threshold + 5'd1;
-              refining <= 1'b1;
-            end else begin
-              state <= SEARCH_IDLE;
-              result <= 4'((7'(span(common[0])) + 7'(span(common[1])) + 7'd2) >> 2);
-            end
+            state <= SEARCH_IDLE;
+            if (&valid_next) result <= 4'(point_sum_next >> 2);
+            else failed <= lane_ok;
           end
         end
 

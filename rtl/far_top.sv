@@ -168,7 +168,7 @@ module far_top
   logic [5:0]       search_lane_code [LANES];
 
   deskew_search search (
-    .clk(clk), .rst_n(rst_n), .word_en(word_en),
+    .clk(clk), .rst_n(rst_n), .word_en(word_en), .half(half),
     .start(in_deskew && body_start), .stop(in_deskew && body_end),
     .lane_ok(lane_enable & ~offset_failed), .word_bad(bad7), .trim(cal_code),
     .deskew_code(search_code), .coarse(dac_coarse), .lane_code(search_lane_code),

@@ -62,8 +62,10 @@ part is not built yet says so, and its row stays in ``signoff/pending`` until th
      - The eye is wider than the deskew range, so every code passes.
      - serious
      - Search at two offset-DAC thresholds, model with measured path delays, IB-starved extra delay.
-     - Not built yet: the model case with a displaced eye centre (pending). ``benches/deskew.sp``
-       writes the delay table the model will take.
+     - The logic bench's ``eye_shift_plus60`` and ``eye_shift_minus60`` cases on the model, which
+       carries the delay table that ``benches/deskew.sp`` measures and the far path delays of its
+       block runs. Both pass since the search takes the early ends of its windows at full rate
+       (``doc/notes/logic-deskew-flat-eye.md``, attempt 3).
    * - R9
      - A DAC fed from the reference current gives only 35 to 38 mV at fast and slow_cold.
      - minor
@@ -149,9 +151,10 @@ them was simulated in that reading; the runs named below are this project's.
      - A coarse DAC range used only by the search, with the threshold stepped outwards until a few
        codes pass.
      - ``rtl/deskew_search`` uses the coarse range (``dac_coarse``) and steps the threshold
-       outwards. The logic bench's ``eye_shift_minus60`` case passes, and ``eye_shift_plus60``
-       misses on the model's flat-topped eye at typ, a listed miss (``review_deskew_search_range``
-       and ``spalatch:spec:logic_bench`` in ``signoff/pending``).
+       outwards. On the model's flat-topped eye the middle of the top window sampled late and both
+       eye-shift cases missed; the search now takes the early ends of the top windows at full rate,
+       and the logic bench's ``eye_shift_plus60`` and ``eye_shift_minus60`` cases pass (codes 2 for
+       3 and 14 for 13, Verilator, ``model/params/typ.txt``, commit 3c53739).
 
 Third review: the first lane
 ----------------------------

@@ -254,10 +254,20 @@ it to zeros, and the trim is the middle of the two, a half rounded to even.
 deskew_search sets the coarse DAC range to a threshold of 2 coarse codes above and below the lane's
 own trim and records for every lane which of the 16 codes pass 8 PRBS7 words without error. A lane
 with no passing code, or whose window misses the codes that most lanes pass, fails at the first
-threshold. The threshold then moves outwards in steps of 3 coarse codes until the windows shared by
-the remaining lanes hold at most 5 codes, or one becomes empty, and the code is the mean of the
-centres of the last two shared windows. When a step leaves no shared window, or would pass the DAC's
-range, the threshold goes back and moves by single codes.
+threshold. The threshold then moves outwards in steps of 3 coarse codes while either side (above or
+below) keeps a window shared by the remaining lanes, and each side is then refined one code at a time
+above its highest window, up to its lowest threshold without one. The search also ends when both
+shared windows hold at most 5 codes.
+
+At full rate the code is the mean of the early ends of the two sides' highest windows, rounded down.
+The model's pad eye is flat within a few mV from about its crossing centre to 120 ps after it, and
+the sampler needs the bit settled before it follows a threshold near the top, so the top window
+opens near the centre and runs past the last code. Its middle samples late (47 to 102 ps at the
+first demux12 in the sign-off run of commit 52a6f4d) and its early end near the centre. A window that
+reaches code 0 has no early end in reach and counts with its middle. On an eye whose top is centred
+the early end would sample early by half the top window's width. At half rate the UI is 800 ps, the
+top is wider than the codes' reach and its window is set by ripple, so the mean of the two windows'
+middles is taken there (doc/notes/logic-deskew-flat-eye.md).
 
 rx_gearbox compares all 16 offsets of a 32-bit window with the preamble at every word and takes a
 slip after two matches at one offset in a row. Its realign flag is set by EN low, without a clock,
@@ -289,13 +299,13 @@ its lane switch would close on the running bias.
 
 ### Logic bench
 
-`make logic` runs the logic bench (tb/run.py) in Icarus on the model and its typical parameter file,
-and the reset test. `--simulator verilator` builds the same bench in Verilator, and `--standin` swaps
+`make logic` runs the logic bench (tb/run.py) in Verilator on the model and its typical parameter file,
+and the reset test. `--simulator icarus` runs the same bench in Icarus, and `--standin` swaps
 the model for the testbench's stand-in (Icarus only). `make logic-lint` runs Verilator's lint (-Wall) on both tops, and `make logic-synth`
 synthesises both with Yosys (read_slang) and fails on any latch.
 
 The bench's cases each print PASS or MISS, and a miss stays in the list. The run named below is
-`python -m tb.run` in Icarus on the model with model/params/typ.txt.
+`python -m tb.run` in Verilator on the model with model/params/typ.txt.
 
 | case | what it checks | result |
 |---|---|---|
@@ -312,18 +322,17 @@ The bench's cases each print PASS or MISS, and a miss stays in the list. The run
 | failed_lane | a lane whose eye the model closes fails and is gated, the other seven carry data | PASS |
 | offset_unreachable | a lane beyond the DAC's reach fails calibration, the others train | PASS |
 | clock_held_off | the clock held off at start-up | PASS |
-| eye_shift_plus60, eye_shift_minus60 | the eye centre displaced by 60 ps each way ends within one step of it | MISS, MISS |
+| eye_shift_plus60, eye_shift_minus60 | the eye centre displaced by 60 ps each way ends within one step of it | PASS, PASS |
 | far_delay_20ns, 45ns, 70ns | far-die start delays | PASS |
 
-In this run (commit 4f1e03e, Icarus, on the sign-off netlist at typ) eye_shift_plus60 ended at
-deskew code 8 with the centre at code 3, and eye_shift_minus60 at 15 with the centre at 13. The search
-finds the vertical peak of the model's pad eye, whose top is flat within 7 mV from 40 ps before to
-120 ps after the centre, and the eye's edges lie beyond the deskew's reach. offset_unreachable failed
-lanes 0 and 4 (-124.9 and 72.2 mV, beyond 77.4 mV less the path's 10.8 mV hysteresis) and trained the
-others to within 1.1 mV. idle_wake counted 28 word clocks from EN to error-free words, 19 of them from
-the first word clock edge. The reset test counts zero unknown outputs after reset. The sign-off run
-builds the logic bench in Verilator, which gave the same two misses on the same parameter file. Both
-misses are listed in signoff/pending.
+In this run (commit 3c53739, Verilator, model/params/typ.txt) the main run trained full-rate deskew
+code 5 with the eye centre at code 5, eye_shift_plus60 ended at code 2 with the centre at 3, and
+eye_shift_minus60 at 14 with the centre at 13; the half-rate code was 8 in all three. idle_wake
+counted 28 word clocks from EN to error-free words, 18 or 19 of them from the first word clock edge.
+offset_unreachable failed lanes 0 and 4 (-124.9 and 72.2 mV, beyond 77.4 mV less the path's
+hysteresis) and trained the other six. The reset test counts zero unknown outputs after reset.
+Before the search took the early ends of its
+windows at full rate, both eye-shift cases missed (codes 8 for 3 and 15 for 13).
 
 ## Model
 

@@ -26,5 +26,8 @@ The model's block runs and training add about 3.5 CPU minutes to the lane. The s
 
 The codes in this table were trained in Verilator before the model's stale sampling instant was
 fixed (model-verilator-stale-instant.md), so the deskew search behind them ran on a fixed instant.
-On model/params/typ.txt the fixed model trains deskew code 10 at full rate where it trained 8. The
-lane bench has not been rerun on the fixed model.
+On model/params/typ.txt the fixed model trained deskew code 10 at full rate where it trained 8, and
+since the search takes the early ends of its windows (logic-deskew-flat-eye.md, attempt 3) it trains
+5. `make lane` on commit 3c53739 (schematic) ran on codes 5 and +1 at typ, 11 and 0 at slow and 7
+and +1 at fast_hot, with no error in 256 bits and the clock 9.2, 75.2 and 42.0 ps from the eye centre
+at the first demux12.

@@ -22,7 +22,10 @@ kept 235 ps of setup at des4to8 and no error. The two runs start from different 
 (the sign-off run takes signoff's netlist and header), and the start state that moves the far word
 clock against the two data groups has not been traced.
 
-Not mended. Two causes stand open: training on the model puts the clock late of the transistor eye
-centre (logic-deskew-flat-eye.md: the search finds the flat pad eye's vertical peak), and des4to8's
-sampling phase leaves little setup when the far clock path runs late. The rows prbs_corners,
-des4to8_setup and des4to8_order are listed in signoff/pending.
+The disagreement was the netlist, not the start. signoff's netlister had moved demux12's output hold
+caps out of their `.if`, so the sign-off run carried them on the second stage as well, which delays
+s0 to s3 into des4to8 by about 176 ps at slow (demux12-netlister-if.md). The deskew code does not
+move des4to8's setup, because the second stage, the retiming latches and des4to8 all run on CK625r.
+With the caps on the first stage only, `make lane CORNER=slow` on commit 3c53739 kept 235 ps of
+setup and 202 ps of hold at des4to8, no word order error and no error in 256 bits, on the code 11
+that the search now trains (logic-deskew-flat-eye.md, attempt 3), 75 ps from the eye centre.

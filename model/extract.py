@@ -318,13 +318,14 @@ def dac_table(path, codes=32):
 
 
 def amplifier(folder, environment):
+    simulate(folder, "rxdac.sp", environment)
     log = simulate(folder, "rxamp.sp", environment)
     found = figures(log, ["rx_gain", "onoise_total_v", "rest_v"])
     if abs(found["rest_v"]) > 1e-3:
         raise ExtractionError(f"rx_amp output is {found['rest_v'] * 1e3:.2f} mV off balance at the code-0 null")
     if found["rx_gain"] <= 0:
         raise ExtractionError("rx_amp gain is not positive")
-    return {"rx_gain": found["rx_gain"], "dac_mv": dac_table(folder / "rxamp_dc.txt"),
+    return {"rx_gain": found["rx_gain"], "dac_mv": dac_table(folder / "rxdac.txt"),
             "noise_rms_mv": 1e3 * found["onoise_total_v"] / found["rx_gain"]}
 
 

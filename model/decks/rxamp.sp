@@ -1,4 +1,4 @@
-* rx_amp offset trim table, gain and noise into its next stage
+* rx_amp gain and noise into its next stage, code 0
 .include header.spice
 .include cells.spice
 
@@ -24,7 +24,7 @@ rleg_n cm_n pad_n 50
 xpad_p pad_p vdd 0 pad_esd
 xpad_n pad_n vdd 0 pad_esd
 
-* trim code from one swept source, sign bit low
+* trim code 0
 vcode code 0 0
 bos0 os0 0 v={vdd}*(floor((v(code)+0.25)/1) - 2*floor((v(code)+0.25)/2))
 bos1 os1 0 v={vdd}*(floor((v(code)+0.25)/2) - 2*floor((v(code)+0.25)/4))
@@ -50,13 +50,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* every code in one sweep, so that the operating point is found once
-dc vid -0.16 0.16 10m vcode 0 31 1
-let out = v(y_p) - v(y_n)
-wrdata rxamp_dc.txt out v(code)
-
 * gain at balance from the small-signal slope, code 0
-alter vcode dc = 0
 op
 let rest = v(y_p) - v(y_n)
 echo "rest_v = $&rest"

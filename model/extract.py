@@ -360,13 +360,25 @@ LATCH_START = 2e-9
 DIVIDER_RELEASE = 2.25 * 2 * UI
 RAMP_MV = 64.0
 RAMP_LEG = 48e-9
+RAMP_LEAD = 4 * UI
 
 
-def latch_ramp(delay=0.0):
-    """Breakpoints (s, mV) of the slow triangle that follows the amplitude steps: from -RAMP_MV up to
-    +RAMP_MV and back, each leg RAMP_LEG long, as it reaches the latch."""
-    start = LATCH_START + delay + 4 * len(LATCH_MV) * UI + 2 * UI
+def latch_ramp(delay=0.0, start=None):
+    """Breakpoints (s, mV) of the slow triangle: from -RAMP_MV up to +RAMP_MV and back, each leg
+    RAMP_LEG long, as it reaches the latch. By default it starts where it follows the amplitude steps."""
+    if start is None:
+        start = LATCH_START + delay + 4 * len(LATCH_MV) * UI + 2 * UI
     return [(start, -RAMP_MV), (start + RAMP_LEG, RAMP_MV), (start + 2 * RAMP_LEG, -RAMP_MV)]
+
+
+def clock_sources(vdd, delay):
+    period = 2 * UI
+    return [f"vs_ck_p s_ck_p 0 pulse({vdd - SWING} {vdd} {LATCH_START + delay - 30e-12:.4e} 60p 60p {UI - 60e-12:.4e} {period:.4e})",
+            f"vs_ck_n s_ck_n 0 pulse({vdd} {vdd - SWING} {LATCH_START + delay - 30e-12:.4e} 60p 60p {UI - 60e-12:.4e} {period:.4e})"]
+
+
+def pwl_text(points):
+    return " ".join(f"{t:.5e} {v:.6f}" for t, v in points)
 
 
 def latch_stimulus(folder, vdd, delay=0.0):
@@ -374,7 +386,9 @@ def latch_stimulus(folder, vdd, delay=0.0):
 
     delay is the data path's own delay from its input to the demux12, so the bits reach the latch
     centred on the clock. Each amplitude takes four bits (+a, +a, -a, -a), so every decision of a
-    latch opposes its last. The slow triangle of latch_ramp follows for the static trip points.
+    latch opposes its last. The sources go on into the slow triangle of latch_ramp, as they did when
+    one run took both, but the run stops one clock period after the last decision that
+    latch_sensitivity reads.
     """
     levels = [0.0] * 4
     for amplitude in LATCH_MV:
@@ -388,16 +402,27 @@ def latch_stimulus(folder, vdd, delay=0.0):
     ramp = [(at - delay, mv) for at, mv in latch_ramp(delay)]
     for points, sign in ((points_p, 1), (points_n, -1)):
         points += [(at, common + sign * 5e-4 * mv) for at, mv in ramp]
-    stop = ramp[-1][0] + delay + 2 * UI
-    text = lambda points: " ".join(f"{t:.5e} {v:.6f}" for t, v in points)
-    period = 2 * UI
+    stop = LATCH_START + delay + (2 * len(LATCH_MV) + 3) * 2 * UI
     release = LATCH_START + delay + DIVIDER_RELEASE
     lines = [f".tran 20p {stop:.4e}",
              f"vrst rst 0 pwl(0 {vdd} {release - 50e-12:.5e} {vdd} {release + 50e-12:.5e} 0)",
-             f"vs_d_p s_d_p 0 pwl({text(points_p)})", f"vs_d_n s_d_n 0 pwl({text(points_n)})",
-             f"vs_ck_p s_ck_p 0 pulse({vdd - SWING} {vdd} {LATCH_START + delay - 30e-12:.4e} 60p 60p {UI - 60e-12:.4e} {period:.4e})",
-             f"vs_ck_n s_ck_n 0 pulse({vdd} {vdd - SWING} {LATCH_START + delay - 30e-12:.4e} 60p 60p {UI - 60e-12:.4e} {period:.4e})"]
+             f"vs_d_p s_d_p 0 pwl({pwl_text(points_p)})", f"vs_d_n s_d_n 0 pwl({pwl_text(points_n)})",
+             *clock_sources(vdd, delay)]
     (folder / "latch_stimulus.spice").write_text("\n".join(lines) + "\n")
+
+
+def ramp_stimulus(folder, vdd, delay=0.0):
+    """The same clock with the slow triangle alone, starting RAMP_LEAD after the first clock rise;
+    returns the triangle's breakpoints at the latch."""
+    ramp = latch_ramp(delay, LATCH_START + delay + RAMP_LEAD)
+    common = vdd - 0.275
+    sources = []
+    for name, sign in (("p", 1), ("n", -1)):
+        points = [(0.0, common + sign * 5e-4 * ramp[0][1])] + [(at - delay, common + sign * 5e-4 * mv) for at, mv in ramp]
+        sources.append(f"vs_d_{name} s_d_{name} 0 pwl({pwl_text(points)})")
+    lines = [f".tran 20p {ramp[-1][0] + 2 * UI:.4e} 0 100p", *sources, *clock_sources(vdd, delay)]
+    (folder / "ramp_stimulus.spice").write_text("\n".join(lines) + "\n")
+    return ramp
 
 
 def latch_decisions(time, clock_volts, output, begin, end):
@@ -488,9 +513,14 @@ def sampler(folder, environment, vdd, delay):
     simulate(folder, "latch.sp", environment)
     time, columns = table(folder / "latch.txt", ["ck", "qe", "div"])
     start = LATCH_START + delay
-    return (latch_sensitivity(time, columns["ck"], columns["qe"], start=start),
-            latch_hysteresis(time, columns["ck"], columns["qe"], latch_ramp(delay)),
-            divider_start(time, columns["div"], start + DIVIDER_RELEASE))
+    sensitivity = latch_sensitivity(time, columns["ck"], columns["qe"], start=start)
+    divider = divider_start(time, columns["div"], start + DIVIDER_RELEASE)
+
+    # static trip points
+    ramp = ramp_stimulus(folder, vdd, delay)
+    simulate(folder, "ramp.sp", environment)
+    time, columns = table(folder / "ramp.txt", ["ck", "qe"])
+    return sensitivity, latch_hysteresis(time, columns["ck"], columns["qe"], ramp), divider
 
 
 # far die delays and deskew

@@ -225,6 +225,21 @@ def test_latch_stimulus_ramp_is_differential_and_early_by_the_path(tmp_path):
         assert (plus - minus) * 1e3 == pytest.approx(mv, abs=1e-3)
 
 
+def test_ramp_stimulus_starts_low_and_is_early_by_the_path(tmp_path):
+    delay = 150e-12
+    ramp = extract.ramp_stimulus(tmp_path, 1.2, delay)
+    assert ramp[0][0] == pytest.approx(extract.LATCH_START + delay + extract.RAMP_LEAD)
+    sources = {}
+    for line in (tmp_path / "ramp_stimulus.spice").read_text().splitlines():
+        if line.startswith(("vs_d_p", "vs_d_n")):
+            values = np.array(line.split("pwl(")[1].rstrip(")").split(), float)
+            sources[line.split()[0]] = values[0::2], values[1::2]
+    for at, mv in [(0.0, -extract.RAMP_MV)] + [(at - delay, mv) for at, mv in ramp]:
+        plus = np.interp(at, *sources["vs_d_p"])
+        minus = np.interp(at, *sources["vs_d_n"])
+        assert (plus - minus) * 1e3 == pytest.approx(mv, abs=1e-3)
+
+
 def test_divider_start():
     time = np.arange(0, 10e-9, 5e-12)
     output = np.where(time < 4e-9 + 120e-12, -0.3, 0.3)

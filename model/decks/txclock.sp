@@ -78,6 +78,8 @@ xpad_fcn rxck_n vdd_nb 0 pad_esd
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+* op by source stepping alone, in a tenth of the iterations of gmin stepping here
+option klu noopiter gminsteps=0
 tran 5p 7.2n 0 25p
 let tx = v(tx_p) - v(tx_n)
 let txck = v(txck_p) - v(txck_n)

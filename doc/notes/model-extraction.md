@@ -1,6 +1,6 @@
 # Model parameter extraction
 
-model/extract.py measures the real-number model's parameters at one corner with seven short ngspice
+model/extract.py measures the real-number model's parameters at one corner with nine short ngspice
 runs (decks in model/decks/) and writes the parameter file that the model reads. Under signoff it takes
 the corner and the cells from $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in $SIGNOFF_DIR/extract.
 By hand, `build/venv/bin/python model/extract.py --corner typ --out FILE` builds the header from the
@@ -12,9 +12,11 @@ with a message and a non-zero exit, and no value is ever filled in.
 | deck | what it holds | parameters |
 |---|---|---|
 | pulse.sp | four lines, each a mux2-like source, cml_predrv and cml_driver with their pads, the channel, far pads, the victim's data path (rx_amp, rx_replica where the netlist has one, a demux12) | pulse_victim, pulse_agg1, pulse_agg2, pulse_clock, the three half-rate pulses, far_data_ps and far_data_ps_half |
-| rxamp.sp | bias, rx_amp with offset_dac behind the pads, its next stage as load | dac_mv, rx_gain, noise_rms_mv |
+| rxdac.sp | bias, rx_amp with offset_dac behind the pads, its outputs unloaded | dac_mv |
+| rxamp.sp | the same with its next stage as load, code 0 | rx_gain, noise_rms_mv |
 | mismatch.sp | 32 rx_amp instances on the kit's mismatch models of the corner | offset_sigma_mv |
-| latch.sp | the data path after rx_amp (rx_replica where the netlist has one, then the first demux12) on a tree-like clock, an mcml_div2 on the same clock | latch_sens_mv, latch_hyst_mv, div_start_ns |
+| latch.sp | the data path after rx_amp (rx_replica where the netlist has one, then the first demux12) on a tree-like clock, an mcml_div2 on the same clock | latch_sens_mv, div_start_ns |
+| ramp.sp | the same data path and clock without the divider | latch_hyst_mv |
 | farpath.sp | channel, fclk_amp, deskew, rx_ck1250tree with its other loads and the first demux12 | deskew_ps, far_clock_ps, and the half-rate values |
 | txclock.sp | clock inputs, tx_itree, tx_qbranch, the rank-2 and replica mux2 cells, both drivers, channel | tx_clock_offset_ps |
 | bias.sp | both dies' bias blocks, each loaded by its die's tail units (counted from the netlist) | bias_settle_ns_near, bias_settle_ns_far |
@@ -32,9 +34,11 @@ sample 16 and ends at sample 32.
 The trim table is the input null of rx_amp at codes 0 to 31 with the sign bit low, referred to the
 pad, taken as the null at code 0 less the null at the code. A positive entry lowers the input's
 decision level, which is the same as adding the entry to the input, so a higher code with the sign
-bit low gives more ones. rx_gain is the small-signal gain at the code-0 null, and noise_rms_mv
-is the output noise of rx_amp into its demux12 load up to 20 GHz, divided by that gain. The sampler's
-own noise is not included.
+bit low gives more ones. The table is swept with rx_amp's outputs unloaded, because rx_replica's
+trip made the sweep fall back to gmin stepping at about a third of the codes. The load moves the
+table by up to 0.12 mV (code 31). rx_gain is the small-signal gain at the code-0 null, and
+noise_rms_mv is the output noise of rx_amp into its demux12 load up to 20 GHz, divided by that
+gain. The sampler's own noise is not included.
 
 offset_sigma_mv is the standard deviation of the code-0 null over the 32 instances of one mismatch
 draw (the header's seed). It covers rx_amp and offset_dac only, not the demux12 latch behind them.
@@ -48,12 +52,19 @@ decides either way near its threshold, is given its whole band.
 The clock is delayed by the data path's own delay after rx_amp, taken from the pulse run, so that the
 bits reach the latch centred on its clock.
 
-The same run then drives a slow triangle at rx_amp's output, from -64 mV to +64 mV and back, each leg
-48 ns long (about 2 mV between decisions). The trip point of each leg lies halfway between the last
-decision of the old sign and the first of the new, and latch_hyst_mv is half the distance between the
-two trip points, so an offset of the path drops out. Each leg must start on the old sign and change
-exactly once. latch_sens_mv is a dynamic figure (a bit against an opposite one at data rate), and
-latch_hyst_mv the static band that a held input must pass (rx_replica's cross-coupled inverters).
+A second run (ramp.sp) drives a slow triangle at rx_amp's output, from -64 mV to +64 mV and back,
+each leg 48 ns long (about 2 mV between decisions), two clock periods after the clock starts. The trip
+point of each leg lies halfway between the last decision of the old sign and the first of the new,
+and latch_hyst_mv is half the distance between the two trip points, so an offset of the path drops
+out. Each leg must start on the old sign and change exactly once. latch_sens_mv is a dynamic figure
+(a bit against an opposite one at data rate), and latch_hyst_mv the static band that a held input
+must pass (rx_replica's cross-coupled inverters).
+
+The ramp run has no divider and takes steps of up to 100 ps, which moves latch_hyst_mv by about
+0.1 % against a triangle that follows the amplitude steps in one run. The sensitivity run stops one
+clock period after its last decision and is otherwise kept as it was, because latch_sens_mv jumps by
+a step of the amplitude table when one decision near the threshold flips (18 % at slow_cold without
+the divider, and at fast_hot with 100 ps steps).
 
 The far clock delay runs from the crossing at the far pad to the crossing at the first demux12's
 internal clock (after its local clock buffer), on a toggling clock. Edges are matched by count from a
@@ -88,8 +99,10 @@ jitter_rms_ps is stated (3 ps), not simulated, because ngspice's devices are sil
 
 | corner | CPU s |
 |---|---|
-| typ | 114 to 130 before the sampler's ramp, 171 to 222 with it |
+| typ | 114 to 130 before the sampler's ramp, 171 to 222 with it, 117 with the ramp in its own run |
 | slow_cold | 154, before the ramp |
+| slow | 126 with the ramp in its own run |
 
-The far-path runs take about half of it, because the deskew chains and the tree need about 3,000
-time points for the 16 codes. CPU time moves by up to 20 % with the load of the machine.
+The far-path runs take about a third of it, because the deskew chains and the tree need about 3,000
+time points for the 16 codes, and the pulse runs' transient operating point about a fifth. CPU time
+moves by up to 20 % with the load of the machine (signoff-cpu.md).

@@ -40,3 +40,55 @@ the 0.125 ns step got through. The run is still over 150 CPU minutes, so the fig
 What remains is mostly the five lane decks (about 17 CPU minutes each), the 23 extractions of the
 model, lane and logic benches and their faults (about 3.5 minutes each with the sampler's ramp), and
 the centring bench (about 3.5 minutes a corner).
+
+## Attempt 3: the model's block runs
+
+model/extract.py runs for the model, lane and logic benches and for the faults that rerun them, about
+20 times a sign-off run. Three changes cut its CPU time and leave its figures where they were.
+
+- The trim table (dac_mv) has a DC sweep of its own (model/decks/rxdac.sp) with rx_amp's outputs
+  unloaded. With rx_replica as the load, Newton failed at the replica's trip in about a third of the
+  codes, and each time gmin stepping took some 500 iterations. The load moves the table by 0.12 mV
+  at most.
+- The sampler run stops one clock period after the last decision that the sensitivity reads and is
+  otherwise unchanged, so latch_sens_mv and div_start_ns keep every digit. The slow triangle for
+  latch_hyst_mv runs on its own (model/decks/ramp.sp), without the divider and with steps of up to
+  100 ps, which moves latch_hyst_mv by 0.1 % at most.
+- The mismatch and txclock runs find their operating point by source stepping alone, and txclock
+  uses KLU.
+
+The parameter files before (commit b33b21d) and after were compared key by key at all five corners,
+and at slow_cold with each of the two bias faults applied. Delays agree within 1 ps, levels and
+pulse samples within 0.5 mV, and sigma, hysteresis and sensitivity within 2 %. The table gives CPU seconds of each block run, with the run before and the
+run after side by side on the shared machine (one thread each), and the Newton iterations, which do
+not depend on the load. The same deck moved by up to 17 % between the two columns.
+
+| block run | typ before | typ after | slow before | slow after | iterations at typ, before and after |
+|---|---|---|---|---|---|
+| pulse.sp, full and half rate | 29.6 | 29.2 | 28.2 | 29.8 | 16,905 and 16,905 |
+| rxamp.sp before, rxdac.sp and rxamp.sp after | 12.4 | 4.1 | 14.2 | 3.5 | 13,036 and 5,425 |
+| mismatch.sp | 10.4 | 8.2 | 9.8 | 9.3 | 601 and 315 |
+| farpath.sp, full and half rate (unchanged) | 37.4 | 40.9 | 42.8 | 42.9 | 20,643 and 20,643 |
+| latch.sp before, latch.sp and ramp.sp after | 33.9 | 26.9 | 42.1 | 30.7 | 33,636 and 26,948 |
+| txclock.sp | 5.2 | 3.9 | 4.8 | 3.8 | 3,768 and 2,792 |
+| bias.sp (unchanged) | 4.3 | 4.1 | 5.5 | 6.2 | 4,373 and 4,373 |
+| all | 133.1 | 117.2 | 147.2 | 126.1 | |
+
+An extraction now costs about 12 to 14 % less, well short of half. The rest is out of reach of
+changes that keep the figures.
+
+- The pulse runs spend about three quarters of their time in the transient operating point, a 1 us
+  supply ramp at 0.5 ns steps. A 100 ns ramp with 100 ns of hold left the full-rate drivers in
+  another state at typ and slow (0.11 V instead of 0.27 V at the far pad). With the 1 us ramp, 2 ns
+  steps left the half-rate replica unflipped at typ, and 1 ns steps made the half-rate transient op
+  fail at slow (time step too small). The lane deck's 200 ns ramp at 0.25 ns steps moved a pulse
+  sample by 1.5 mV at slow and far_data_ps_half by 1.3 ps at typ. The ramp and its step stay.
+- In the half-rate far-path run the next code is applied 550 ps after the second measured edge of
+  a code crosses the far pad, and at typ that edge reaches the deskew's output 554 to 675 ps after
+  the pad from code 6 up. The deskew is switched under the edge, and its table moves by up to 7 ps
+  (codes 9 and 13) when only the solver changes (KLU for SPARSE), so no change to that run can be
+  shown to keep it. KLU took 11 % more Newton iterations in the full-rate run, and source stepping
+  failed there at slow_cold, so that run is unchanged too.
+- latch_sens_mv jumps by a step of the amplitude table when one decision near the threshold flips.
+  It rose by 18 % without the divider on the clock at slow_cold (85.9 to 101.7 mV) and with 100 ps
+  steps at fast_hot (51.2 to 60.8 mV), so the sensitivity run keeps its deck and step.

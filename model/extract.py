@@ -533,12 +533,13 @@ def far_timing(half):
 
     Each code holds for a segment and is measured on the two clock edges of its first period.
     The code changes 200 ps before a source edge, so that an edge never crosses the deskew while its
-    code changes: the second measured edge has 600 ps (full rate) or 800 ps (half rate) to pass
-    before the next change.
+    code changes: the second measured edge has 600 ps (full rate) or 1400 ps (half rate) to pass
+    before the next change. At half rate the edge takes 554 to 675 ps from the pad to the deskew's
+    output at typ, so a segment of one period (600 ps left) switched the code under it.
     """
     period = 4 * UI if half else 2 * UI
     codes = FAR_START + 3 * period - 200e-12
-    segment = period if half else 1.5 * period
+    segment = 1.5 * period
     return period, codes, segment, codes + 16 * segment + period
 
 

@@ -23,7 +23,9 @@ far clock centring: deskew code search against the replica data path, full and h
 .nodeset v(ib)=0.55
 
 .param ui=400p half=0
-.param sw={0.3/(1+half)} seg={4*ui+800p} t0=2n
+* Crossings are read from lat after each code step, past the clock path's latency (up to 0.84 ns at
+* full rate and 1.35 ns at half rate at slow), so none of them left the deskew on the old code.
+.param sw={0.3/(1+half)} lat={1000p+500p*half} seg={4*ui+lat} t0=2n
 
 vsup vdd_rx 0 {vdd}
 vrep vdd_rep 0 {vdd}
@@ -184,7 +186,8 @@ while mode < 2
     reset
   end
   let ui = 400e-12*(1 + mode)
-  let seg = 4*ui + 800e-12
+  let lat = 1e-9 + 0.5e-9*mode
+  let seg = 4*ui + lat
   let t0 = 2e-9
   let tstop = t0 + 16*seg + ui
   save rd_p rd_n xdemux1.ckp xdemux1.ckn i(vrep)
@@ -211,7 +214,7 @@ while mode < 2
   let residue = vector(16)
   let code = 0
   while code < 16
-    let tfrom = t0 + code*seg + 800e-12
+    let tfrom = t0 + code*seg + lat
     let sum = 0
     let k = 1
     while k <= 4

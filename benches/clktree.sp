@@ -111,7 +111,9 @@ xr625 fqa_p fqa_n fqb_p fqb_n
 + b0_p b0_n b1_p b1_n b2_p b2_n b3_p b3_n b4_p b4_n b5_p b5_n b6_p b6_n b7_p b7_n
 + fw_p fw_n EN VDD 0 rx_ck625tree
 xdemuxe VDD 0 a0_p a0_n qee_p qee_n qeo_p qeo_n HALF VBNF VDDL 0 demux12 units=4 ckunits=8
+xdemuxe_hold qee_p qee_n qeo_p qeo_n 0 demux12_hold side=4.08u
 xdemuxo VDD 0 b0_p b0_n qoe_p qoe_n qoo_p qoo_n HALF VBNF VDDL 0 demux12 units=4 ckunits=8
+xdemuxo_hold qoe_p qoe_n qoo_p qoo_n 0 demux12_hold side=4.08u
 xla1 a1_p a1_n la1_p la1_n HALF VBNF VDDL 0 mcml_ckbuf units=8
 xla2 a2_p a2_n la2_p la2_n HALF VBNF VDDL 0 mcml_ckbuf units=8
 xla3 a3_p a3_n la3_p la3_n HALF VBNF VDDL 0 mcml_ckbuf units=8

@@ -97,7 +97,9 @@ cfckb FCKB 0 5f $ wire estimate
 Xfirst RA_P RA_N CK_P CK_N QE_P QE_N QO_P QO_N HALF VBN VDD 0 demux12
 Xfirst_hold QE_P QE_N QO_P QO_N 0 demux12_hold
 Xsecond_e QE_P QE_N LA0_P LA0_N QEE_P QEE_N QEO_P QEO_N HALF VBN VDD 0 demux12 units=4 ckunits=8
+Xsecond_e_hold QEE_P QEE_N QEO_P QEO_N 0 demux12_hold side=4.08u
 Xsecond_o QO_P QO_N LB0_P LB0_N QOE_P QOE_N QOO_P QOO_N HALF VBN VDD 0 demux12 units=4 ckunits=8
+Xsecond_o_hold QOE_P QOE_N QOO_P QOO_N 0 demux12_hold side=4.08u
 
 * converters
 Xconv0 QEE_P QEE_N S0 S0B EN VDD 0 cml2cmos

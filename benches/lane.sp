@@ -174,7 +174,9 @@ xdemux1 rd_p rd_n rl0_p rl0_n qe_p qe_n qo_p qo_n half vbn_lf vdd_rx 0 demux12
 xdemux1_hold qe_p qe_n qo_p qo_n 0 demux12_hold
 * The second-stage cells take 1.25 Gb/s on a 625 MHz clock, so they run at half size.
 xdemux2a qe_p qe_n ea0_p ea0_n qee_p qee_n qeo_p qeo_n half vbn_lf vdd_rx 0 demux12 units=4 ckunits=8
+xdemux2a_hold qee_p qee_n qeo_p qeo_n 0 demux12_hold side=4.08u
 xdemux2b qo_p qo_n eb0_p eb0_n qoe_p qoe_n qoo_p qoo_n half vbn_lf vdd_rx 0 demux12 units=4 ckunits=8
+xdemux2b_hold qoe_p qoe_n qoo_p qoo_n 0 demux12_hold side=4.08u
 xconv0 qee_p qee_n s0 s0b en vdd_rx 0 cml2cmos
 xconv1 qeo_p qeo_n s1 s1b en vdd_rx 0 cml2cmos
 xconv2 qoe_p qoe_n s2 s2b en vdd_rx 0 cml2cmos

@@ -23,3 +23,23 @@ stage wherever it drives the second stage (the lane, farclk, demux, des4to8, clk
 ck1250tree_taps and the model's farpath, latch and pulse decks). No cell in cells/ uses `.if` any
 more. signoff's netlister moving the cards of an `.if` out of it is a defect of the tool; the design
 no longer needs the construct, so no item stays open for it.
+
+## The second stage needed some of that delay
+
+Without any caps on the second stage, des4to8's hold at slow_cold fell to 84 ps in the sign-off run
+of commit 0802a28 (`.ci/run`, fresh clone), the bit of r3 changing 84 ps after the des4to8 clock.
+The retimed group (r2, r3) and the direct group (s0, s1) leave two windows of about 500 ps a word
+clock half period, and at slow_cold the word clock chain (the far word flip-flop and des4to8's phase
+inverters) lands 100 to 160 ps late in its window, where at slow, typ and fast_hot it lands within
+35 ps of the middle. The second stage now carries 25 fF on each output (demux12_hold with side
+4.08u), which delays the four bits into des4to8 by about 37 ps at slow_cold and 90 ps at slow.
+`make lane` runs on commit 0802a28 with the cells changed (schematic, the trained codes):
+
+| corner | des4to8 setup / hold, no caps, ps | with 25 fF, ps | errors, word order errors |
+|---|---|---|---|
+| slow_cold | 343 / 84 | 287 / 121 | 0, 0 |
+| slow | 235 / 202 | 145 / 303 | 0, 0 |
+| fast_hot | 234 / 234 | 178 / 264 | 0, 0 |
+
+The delay grows most at slow, where the least setup is left, so a larger cap buys little: about
+30 fF would balance slow_cold's hold against slow's setup at about 128 ps.

@@ -30,7 +30,7 @@ Without any caps on the second stage, des4to8's hold at slow_cold fell to 84 ps 
 of commit 0802a28 (`.ci/run`, fresh clone), the bit of r3 changing 84 ps after the des4to8 clock.
 The retimed group (r2, r3) and the direct group (s0, s1) leave two windows of about 500 ps a word
 clock half period, and at slow_cold the word clock chain (the far word flip-flop and des4to8's phase
-inverters) lands 100 to 160 ps late in its window, where at slow, typ and fast_hot it lands within
+inverters) lands 100 to 160 ps late in its window, where at slow and fast_hot it lands within
 35 ps of the middle. The second stage now carries 25 fF on each output (demux12_hold with side
 4.08u), which delays the four bits into des4to8 by about 37 ps at slow_cold and 90 ps at slow.
 `make lane` runs on commit 0802a28 with the cells changed (schematic, the trained codes):

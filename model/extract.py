@@ -6,6 +6,7 @@ $SIGNOFF_NETLIST at $SIGNOFF_CORNER. Run by hand, `python model/extract.py --cor
 the corner from the locked limits and the cells from cells/. A bench calls make() instead.
 """
 import argparse
+import hashlib
 import os
 import re
 import resource
@@ -871,6 +872,22 @@ def corner_inputs(corner, folder, header=None, netlist=None):
     return Path(header), Path(netlist), vdd, environment
 
 
+INPUTS = ("cells/*.spice", "model/decks/*", "model/extract.py", "channel/channel.spice", "benches/lane_loads.spice",
+          "tools/ngrun.py", "signoff/spalatch.limits.toml")
+
+
+def inputs_digest():
+    """SHA-256 over the files that the block runs read from this tree, in a fixed order."""
+    digest = hashlib.sha256()
+    for pattern in INPUTS:
+        paths = sorted(ROOT.glob(pattern))
+        if not paths:
+            raise ExtractionError(f"no input {pattern}")
+        for path in paths:
+            digest.update(str(path.relative_to(ROOT)).encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
 def commit():
     done = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=12"], cwd=ROOT, capture_output=True, text=True)
     return done.stdout.strip() if done.returncode == 0 and done.stdout.strip() else "no git checkout"
@@ -888,6 +905,7 @@ def number(value):
 def parameter_text(corner, values, cpu_seconds):
     """The parameter file: one key a line, values separated by spaces."""
     lines = [f"# model/extract.py at corner {corner} from commit {commit()}, {cpu_seconds:.0f} CPU s of ngspice",
+             f"# inputs {inputs_digest()}",
              "# pulses: V at the RX pad for a +1 symbol (half the change from the low level), sample spu is the",
              "# centre of the data bit at the pad; pulse_clock is in the same frame, its bit starting at that centre",
              "# dac_mv, offset_sigma_mv and noise_rms_mv are referred to the pad, latch_sens_mv and latch_hyst_mv to the sampler input",

@@ -1,9 +1,9 @@
 """The logic bench: near_top and far_top around the slice model in Verilator, and the Icarus reset test.
 
-Under signoff it runs in $SIGNOFF_DIR, and the model's parameters come from the block runs of
-model/extract.py at the run's corner on $SIGNOFF_HEADER and $SIGNOFF_NETLIST. By hand,
-`python -m tb.run` works in build/run/logic on model/params/typ.txt; `--standin` swaps the model for
-the testbench's own stand-in (tb/slice_standin.sv), which is never signed off.
+The model's parameters are model/params/typ.txt, which model/extract.py makes from the present cells
+at typ (a test holds it to them). Under signoff the bench runs in $SIGNOFF_DIR, by hand in
+build/run/logic; `--standin` swaps the model for the testbench's own stand-in (tb/slice_standin.sv),
+which is never signed off.
 """
 import argparse
 import math
@@ -167,10 +167,6 @@ def main(argv=None):
 
     if "SIGNOFF_DIR" in os.environ:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        netlist = os.environ.get("SIGNOFF_NETLIST", "")
-        if not netlist or not Path(netlist).is_file():
-            print(f"SIGNOFF_NETLIST {netlist!r} is no file", file=sys.stderr)
-            return 1
     else:
         folder = args.dir or ROOT / "build/run/logic"
     folder.mkdir(parents=True, exist_ok=True)
@@ -182,15 +178,6 @@ def main(argv=None):
 
     model_files = [STANDIN] if args.standin else model_simulate.MODEL
     params_file = args.params or (STANDIN_PARAMS if args.standin else MODEL_PARAMS)
-    if "SIGNOFF_DIR" in os.environ and not (args.params or args.standin):
-        from model import run as model_run
-
-        try:
-            params_file = model_run.parameter_file(os.environ.get("SIGNOFF_CORNER", "typ"), folder,
-                                                   os.environ["SIGNOFF_HEADER"], netlist).resolve()
-        except (model_run.BenchError, KeyError) as error:
-            print(f"no model parameters: {error}", file=sys.stderr)
-            return 1
     missing = [str(path) for path in [*model_files, params_file] if not path.is_file()]
     if missing:
         print(f"missing: {', '.join(missing)}", file=sys.stderr)
@@ -205,14 +192,10 @@ def main(argv=None):
     results, broken = [], []
     try:
         sources = [str(path) for path in RTL + model_files] + [str(ROOT / "tb/logic_tb.sv")]
-        include = [f"-I{path}" for path in model_simulate.INCLUDE]
-        if args.simulator == "icarus":
-            run(["iverilog", "-g2012", *include, "-o", "logic_tb.vvp", "-s", "logic_tb", *sources], folder, "build.log")
-            simulate = ["vvp", "-n", "logic_tb.vvp"]
-        else:
-            run(["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-                 "--top-module", "logic_tb", "-Mdir", "verilator", *include, *sources], folder, "build.log")
-            simulate = [str(folder.resolve() / "verilator/Vlogic_tb")]
+        try:
+            simulate = model_simulate.build(sources, "logic_tb", folder / args.simulator, args.simulator)
+        except model_simulate.SimulationError as error:
+            raise BenchError(str(error)) from error
         run(["iverilog", "-g2012", "-o", "reset_tb.vvp", "-s", "reset_tb",
              *[str(path) for path in RTL], str(ROOT / "tb/reset_tb.sv")], folder, "build_reset.log")
         reset_unknown = parse_reset(run(["vvp", "-n", "reset_tb.vvp"], folder, "reset.log"))

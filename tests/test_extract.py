@@ -473,3 +473,32 @@ def test_expand_keeps_lines_by_block():
     assert extract.expand(text, LIBRARY).split("\n")[:2] == ["r1 a 0 1", "r3 a 0 1"]
     with pytest.raises(ExtractionError, match="not in the netlist"):
         extract.expand("$INSTANCE x1 nothing A=a\n", LIBRARY)
+
+
+# the committed parameter file
+
+def test_committed_typical_parameters_come_from_the_present_inputs():
+    text = (extract.ROOT / "model/params/typ.txt").read_text()
+    stated = [line.split()[2] for line in text.splitlines() if line.startswith("# inputs ")]
+    assert stated, "model/params/typ.txt states no inputs digest: run python -m model.extract --corner typ --out model/params/typ.txt"
+    assert stated[0] == extract.inputs_digest(), (
+        "cells, model decks or extract.py changed since model/params/typ.txt was made: "
+        "run python -m model.extract --corner typ --out model/params/typ.txt")
+
+
+def test_inputs_digest_follows_a_changed_file(tmp_path, monkeypatch):
+    (tmp_path / "cells").mkdir()
+    for pattern in extract.INPUTS:
+        if "*" not in pattern:
+            (tmp_path / pattern).parent.mkdir(parents=True, exist_ok=True)
+            (tmp_path / pattern).write_text("x\n")
+    (tmp_path / "model/decks").mkdir(parents=True, exist_ok=True)
+    (tmp_path / "model/decks/a.sp").write_text("deck\n")
+    (tmp_path / "cells/a.spice").write_text(".subckt a\n.ends\n")
+    monkeypatch.setattr(extract, "ROOT", tmp_path)
+    before = extract.inputs_digest()
+    (tmp_path / "cells/a.spice").write_text(".subckt a\nr1 1 0 1\n.ends\n")
+    assert extract.inputs_digest() != before
+    (tmp_path / "cells/a.spice").unlink()
+    with pytest.raises(extract.ExtractionError):
+        extract.inputs_digest()

@@ -85,9 +85,9 @@ def test_reset_count_must_be_one_number(output):
         run.parse_reset(output)
 
 
-def test_signoff_run_without_netlist_fails(tmp_path, monkeypatch):
+def test_signoff_run_without_parameter_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
+    monkeypatch.setattr(run, "MODEL_PARAMS", tmp_path / "missing.txt")
     assert run.main([]) == 1
 
 

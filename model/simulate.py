@@ -13,7 +13,7 @@ class SimulationError(RuntimeError):
 
 def build(sources, top, folder, simulator="verilator", cxx_opt="-O0"):
     """Compile the sources with top as the root; returns the command that runs the result."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     sources = [str(Path(source).resolve()) for source in sources]
     include = [f"-I{path}" for path in INCLUDE]

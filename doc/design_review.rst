@@ -179,7 +179,8 @@ are below. Figures are schematic runs of the named bench.
      - serious
      - ``rx_replica`` in each lane's data path (R21).
      - ``benches/farclk.sp``, rows ``centring_code`` and ``centring_offset`` at every corner: codes
-       4 to 7, within 5.9 ps of the eye centre.
+       2 to 6, within 5.9 ps of the eye centre in the sign-off run of commit bade9a4. The lane runs
+       on the code that the logic trains on the model, 1.1 to 75 ps from the eye centre there.
    * - R17
      - I edge to rank-1 outputs through the CMOS CK625 tree: 466 to 885 ps, about 25 ps of hold at
        rank 2's latches at slow.
@@ -187,13 +188,14 @@ are below. Figures are schematic runs of the named bench.
      - CK625 in CML (``tx_ck625tree``), from the divider latch QA (see K2 and the datasheet's
        clocking section).
      - Rows ``rank2_setup`` and ``rank2_hold`` on the lane deck's own waveforms: at least 245 ps at
-       every corner in the sign-off run of commit 52a6f4d.
+       every corner in the sign-off run of commit bade9a4.
    * - R18
      - The lane deck cost 45 CPU minutes at typ and CI used 225 CPU minutes.
      - serious
      - Settled start from an operating point, KLU, bench sources with raised-cosine edges, and
        change G (about 540 MOS devices fewer).
-     - The lane prints ``cpu_s`` at every corner; CI prints the sign-off run's CPU minutes.
+     - The lane prints ``cpu_s`` at every corner; CI prints the sign-off run's CPU minutes: 145.0,
+       and 15.8 to 18.1 a lane corner, in the run of commit bade9a4 (``doc/notes/signoff-cpu.md``).
    * - R19
      - The near bias took 55 ns from power-up at slow_cold, so the lane had no figure there.
      - serious
@@ -240,8 +242,10 @@ are below. Figures are schematic runs of the named bench.
      - ``rx_retime``: two latches on CK625r_a retime the QO cell's bits, so des4to8 sees two groups
        800 ps apart (see K1 and the datasheet's clocking section).
      - Rows ``des4to8_setup``, ``des4to8_hold`` and ``des4to8_order`` on the lane deck's own
-       waveforms: at least 121 ps at four corners in the sign-off run of commit 52a6f4d, but 50 ps of
-       setup and 51 order errors at slow on the deskew code that the model now trains (listed).
+       waveforms: at least 121 ps (hold at slow_cold) and no order error at every corner in the
+       sign-off run of commit bade9a4. The 50 ps at slow of an earlier run came from demux12's
+       output caps, which signoff's netlister had put on the second stage as well
+       (``doc/notes/demux12-netlister-if.md``).
    * - R26
      - ``offset_dac`` steered its whole current into one output, so the output common mode fell
        0.10 V at full code (0.20 V in half speed) and starved the demux12 tails at slow_cold.

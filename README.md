@@ -30,15 +30,15 @@ far die
 Figures are schematic simulations with estimated wire loads, or model runs with parameters from block
 runs at the same corner; no block is drawn yet, so none comes from an extracted layout. Unless a row
 names another run, every figure comes from the sign-off run of `signoff/spalatch.toml` made by
-`.ci/run` in a fresh clone of commit 52a6f4d, whose benches and cells are those of commit 35e6128
-(a run of that commit gave the same figures). What it did not meet is listed in `signoff/pending`.
+`.ci/run` in a fresh clone of commit bade9a4 with an empty HOME, which ended in SIGNOFF OPEN with
+only the flow's rows failing. What it did not meet is listed in `signoff/pending`.
 
 | row | limit | typ | slow | slow_cold | fast | fast_hot | source |
 |---|---|---|---|---|---|---|---|
-| PRBS7 errors through the channel, both aggressors switching (bits compared) | 0 | 0 (256) | 17 (256) | 0 (256) | 0 (256) | 0 (256) | schematic |
-| eye height at the RX pad, mV | >= 250 at slow | 536 | 542 | 523 | 516 | 570 | schematic |
+| PRBS7 errors through the channel, both aggressors switching (bits compared) | 0 | 0 (256) | 0 (256) | 0 (256) | 0 (256) | 0 (256) | schematic |
+| eye height at the RX pad, mV | >= 250 at slow | 536 | 543 | 523 | 516 | 570 | schematic |
 | eye width at the RX pad, UI | >= 0.6 at slow | 0.970 | 0.875 | 0.975 | 0.973 | 0.945 | schematic |
-| energy, one data lane and the whole clock path, pJ/bit | <= 30 at typ | 25.96 | 17.41 | 25.64 | 38.20 | 26.83 | schematic |
+| energy, one data lane and the whole clock path, pJ/bit | <= 30 at typ | 25.94 | 17.40 | 25.63 | 38.17 | 26.80 | schematic |
 | model against transistors, eye height / width error, % | <= 20 | 2.5 / 1.8 | 1.5 / 7.1 | 2.8 / 2.1 | 1.6 / 1.3 | 1.9 / 0.3 | model and schematic |
 | driver swing at the driver pad, mVppd | >= 500 at slow | | 577 | | | | schematic |
 | offset after trim, 30 mismatch samples, mV | <= 10 | 1.93 | | | | | schematic |
@@ -46,11 +46,11 @@ names another run, every figure comes from the sign-off run of `signoff/spalatch
 | offset trim range each way, mV | >= 40 | 77.4 | 77.5 | 74.7 | 81.3 | 85.7 | schematic |
 | deskew range, ps | >= 120 | 168.1 | 200.9 | 224.0 | 138.2 | 127.8 | schematic |
 | largest / smallest deskew step, ps | <= 16 / >= 1 | 12.1 / 10.6 | 14.5 / 12.0 | 15.5 / 14.3 | 10.1 / 8.0 | 9.1 / 7.7 | schematic |
-| idle power, EN low, clocks running, mW | <= 1.5 at fast_hot | | | | | 0.331 | schematic |
+| idle power, EN low, clocks running, mW | <= 1.5 at fast_hot | | | | | 0.435 | schematic |
 | 2:1 cell at half tail, 1.25 Gb/s, errors (bits) | 0 (>= 127) | 0 (156) | 0 (156) | 0 (156) | 0 (155) | 0 (156) | schematic |
 | wake from idle to error-free words, word clocks | <= 32 | 28 | 31 | 28 | 27 | 30 | model |
-| timing margin at 1e-12, UI (stretch) | >= 0.3 | 0.59 | 0.39 | 0.67 | 0.59 | 0.54 | model, 3 ps rms jitter stated, noise from .noise |
-| logic bench failures (cases) | 0 (>= 7) | 1 (18) | | | | | model, Verilator, parameters from block runs at typ |
+| timing margin at 1e-12, UI (stretch) | >= 0.3 | 0.80 | 0.53 | 0.77 | 0.83 | 0.72 | model, 3 ps rms jitter stated, noise from .noise |
+| logic bench failures (cases) | 0 (>= 7) | 0 (18) | | | | | model, Verilator, model/params/typ.txt |
 | outputs unknown after reset | 0 | 0 | | | | | the same run, Icarus reset test |
 | routed logic: violations, setup and hold slack | | | | | | | the flow is not built yet |
 
@@ -59,36 +59,29 @@ own waveforms (lane/margins.py) with the definitions of the block benches, which
 
 | row | limit | typ | slow | slow_cold | fast | fast_hot | source |
 |---|---|---|---|---|---|---|---|
-| setup / hold at rank 2's latches, ps | >= 100 | 465 / 324 | 342 / 431 | 484 / 304 | 546 / 245 | 437 / 347 | schematic, lane |
-| setup / hold at rank 1's latches, ps | >= 100 | 1116 / 460 | 913 / 654 | 919 / 645 | 1251 / 336 | 1240 / 349 | schematic, lane |
-| setup / hold at the second-stage demux12, ps | >= 100 | 385 / 389 | 519 / 211 | 499 / 270 | 288 / 498 | 323 / 448 | schematic, lane |
-| setup / hold at des4to8 and its retiming, ps | >= 100 | 164 / 251 | 50 / 387 | 229 / 173 | 242 / 236 | 121 / 315 | schematic, lane |
-| far word order errors (bits checked) | 0 | 0 (249) | 51 (249) | 0 (249) | 0 (249) | 0 (249) | schematic, lane |
+| setup / hold at rank 2's latches, ps | >= 100 | 465 / 325 | 342 / 431 | 484 / 304 | 547 / 245 | 437 / 347 | schematic, lane |
+| setup / hold at rank 1's latches, ps | >= 100 | 1116 / 461 | 914 / 654 | 919 / 645 | 1251 / 336 | 1240 / 349 | schematic, lane |
+| setup / hold at the second-stage demux12, ps | >= 100 | 383 / 389 | 522 / 211 | 497 / 270 | 287 / 499 | 323 / 447 | schematic, lane |
+| setup / hold at des4to8 and its retiming, ps | >= 100 | 220 / 192 | 145 / 303 | 287 / 121 | 277 / 238 | 178 / 264 | schematic, lane |
+| far word order errors (bits checked) | 0 | 0 (249) | 0 (249) | 0 (249) | 0 (249) | 0 (249) | schematic, lane |
 | deskew code chosen, full / half rate | 2 to 13 | 4 / 4 | 6 / 6 | 6 / 5 | 3 / 3 | 2 / 3 | schematic, benches/farclk.sp |
-| far clock against the eye centre, full / half rate, ps | within 20 | -1.9 / +1.3 | +7.3 / +4.3 | +1.5 / -10.0 | -0.7 / +1.8 | -3.1 / -4.1 | the same bench |
+| far clock against the eye centre, full / half rate, ps | within 20 | -1.5 / -0.6 | +5.9 / +5.7 | +0.7 / -6.3 | -1.0 / +1.7 | -2.0 / -2.9 | the same bench |
 | bias settling after EN, worst of both dies, modes and lane branches, ns | <= 30 | 17.8 | 26.8 | 21.0 | 13.9 | 28.4 | schematic |
 
 The lane bench makes the same block runs and model run as the model bench at its corner, trains the
 slice with the logic on the model, and runs the transistor deck on the deskew code and lane 3's
-offset code that the logic found (deskew codes 10, 13, 9, 10 and 11 and offset codes +1, 0, +1, +1
-and +1 at typ, slow, slow_cold, fast and fast_hot). A transient run proves no low error rate:
-ngspice's devices are silent in transient, and the count of bits compared is given with every error
-figure.
+offset code that the logic found (deskew codes 5, 11, 6, 5 and 7 and offset codes +1, 0, +1, +1 and
++1 at typ, slow, slow_cold, fast and fast_hot). At those codes the far clock sits 9.2, 75.2, -1.1,
+16.9 and 42.0 ps from the transistor eye centre at the first demux12; the search takes the early end
+of the top window of the model's flat-topped pad eye (doc/notes/logic-deskew-flat-eye.md). A
+transient run proves no low error rate: ngspice's devices are silent in transient, and the count of
+bits compared is given with every error figure.
 
-The lane at slow misses. Since the model's sampling instant follows the deskew code in Verilator
-(it did not before), the codes that training finds on the model put the clock 47 to 102 ps from the
-transistor eye centre at the first demux12 (68.6, 101.7, 46.6, 65.0 and 76.7 ps), where the
-centring bench's search of the transistor path finds codes 2 to 6 within 10 ps. The des4to8 setup
-falls as that offset grows, to 50 ps at slow, where 17 of 256 bits are wrong
-(doc/notes/lane-slow-des4to8.md). These rows are listed in `signoff/pending`.
-
-The lane deck starts from a ramped operating point and costs about 3 CPU s a simulated bit (about
-2,170 MOS devices). Whether the ramp gets through depends on the corner and on the codes, so the
-lane bench tries steps of 0.5, 0.25 and 0.125 ns in turn; fast_hot needed 0.125 ns. With its block
-runs and the model, the lane bench took 20.6 to 28.1 CPU minutes a corner in the run of commit
-35e6128. CI prints the sign-off
-run's CPU minutes: 208.8 in the run of commit 52a6f4d, against the 150 aimed at
-(doc/notes/signoff-cpu.md).
+The lane deck starts from an operating point ramped over 200 ns and costs about 3 CPU s a simulated
+bit (about 2,170 MOS devices). With its block runs and the model, the lane bench took 15.8 to 18.1
+CPU minutes a corner. CI prints the sign-off run's CPU minutes: 145.0 (8610 s user, 92 s system,
+33 minutes on 8 cores) in the run of commit bade9a4 (doc/notes/signoff-cpu.md). The idle power rose
+from 0.331 mW, with the 1 us ramp, to 0.435 mW with the 200 ns ramp; the cause was not traced.
 
 ## Running it
 
@@ -119,10 +112,10 @@ sign-off, prints the sign-off run's CPU minutes, and prints `signoff/pending`.
 The configuration plants five deliberate test bugs (tests/faults/), each a patch applied to a copy of
 the project: MODE left out of the register reset (the reset test must count unknown outputs), the far
 realign flag no longer set by EN low (the logic bench), the bias block's hold capacitor drawn ten
-times too large and its start-up follower drawn at a tenth of its width (the model's wake row), and
-the lane switch drawn at a tenth of its width (the bias bench's lane settling row, 111 ns at
-slow_cold with the slip). The start-up follower is not caught, and the realign slip cannot be caught
-while the logic bench has its listed miss; both are listed in `signoff/pending`.
+times too large (the model's wake row), its start-up follower drawn at a tenth of its width and the
+lane switch drawn at a tenth of its width (the bias bench's lane settling row). The run caught four.
+The start-up follower is not caught, because the trim boost finishes the charge, and is listed in
+`signoff/pending`.
 
 ## Layout of the repository
 

@@ -90,7 +90,8 @@ falling edge, so its edges fall between the two groups.
 | fast_hot | 796 / 788 | 216 / 259 | 1412 / 1768 | 0 |
 
 The figures come from benches/des4to8.sp on the schematic with the cells of commit 203e687 (the
-half-size second stage). The second-stage demux12 cells keep at least 128 ps of setup and hold at
+half-size second stage), before the second stage took its 25 fF output caps (demux12_hold, commit
+4f9641f); the bench was not run again on them, and the lane's own figures are in the README. The second-stage demux12 cells keep at least 128 ps of setup and hold at
 every corner in benches/demux.sp on the same cells. Both benches drive the divider and the first
 stage from ideal sources. In the lane the divider takes its clock from the DIV tap at the root of
 rx_ck1250tree, 68 to 91 ps ahead of leaf 0 (benches/ck1250tree_taps.sp), so the second stage's hold
@@ -468,26 +469,21 @@ eye is measured at the RX pad against the sent bits, and the energy counts the f
 data lane and the clock path (bias blocks included) over the compared window. The deck runs with
 ngspice's default tolerances and KLU.
 
-| figure (`make lane`, schematic) | typ | slow | slow_cold | fast | fast_hot |
+| figure (lane bench, sign-off run of commit bade9a4, schematic) | typ | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|
 | PRBS7 errors (bits compared) | 0 (256) | 0 (256) | 0 (256) | 0 (256) | 0 (256) |
-| eye height at the RX pad, mV | 539.3 | 546.0 | 525 | 519 | 570 |
-| eye width at the RX pad, UI | 0.968 | 0.873 | 0.975 | 0.975 | 0.945 |
-| model eye height / width at the RX pad, mV / UI | 525.9 / 0.953 | 537.6 / 0.938 | | | |
-| model against transistors, height / width, % | 2.5 / 1.6 | 1.5 / 7.4 | | | |
-| energy, pJ/bit | 27.15 | 18.17 | 27.4 | 40.8 | 27.96 |
-| deskew code, offset code | 8, -1 | 7, -4 | 5, 0 | 3, 0 | 2, 0 |
-| clock against the eye centre at the first demux12, ps | 45.4 | 18.6 | -15.4 | 0.0 | 1.4 |
-| CPU s a simulated bit | | | 2.72 | 3.05 | |
+| eye height at the RX pad, mV | 536.0 | 542.6 | 523.2 | 516.2 | 570.1 |
+| eye width at the RX pad, UI | 0.970 | 0.875 | 0.975 | 0.973 | 0.945 |
+| model against transistors, height / width, % | 2.5 / 1.8 | 1.5 / 7.1 | 2.8 / 2.1 | 1.6 / 1.3 | 1.9 / 0.3 |
+| energy, pJ/bit | 25.94 | 17.40 | 25.63 | 38.17 | 26.80 |
+| deskew code, offset code | 5, +1 | 11, 0 | 6, +1 | 5, +1 | 7, +1 |
+| clock against the eye centre at the first demux12, ps | 9.2 | 75.2 | -1.1 | 16.9 | 42.0 |
+| lane bench CPU minutes (block runs, model and deck) | 17.2 | 15.8 | 17.2 | 18.1 | 17.0 |
 
-The typ and slow columns come from the lane bench on the codes that the logic trained on the model
-(commit 32a2053, on the cells before the last bias and divider changes). The slow_cold and fast
-columns come from commit 525eae6 and the fast_hot column from commit 95dbaa3, with the mended
-divider; those three ran on the deskew code of a sweep deck that chose the code nearest the eye
-centre, which the logic's codes have since replaced, and offset code 0. At typ the trained code 8
-puts the clock 45 ps from the eye centre at the first demux12, with no error. Before the divider was
-mended, fast_hot missed 34 bits: the divider's first cycles after reset were uneven and the word clock
-started 0.57 ns early (doc/notes/lane-fast_hot-word-clock.md). The eye figures are on the schematic
+Every column ran on the codes that the logic trained on the model at the same corner. The search
+takes the early end of the model eye's top window (doc/notes/logic-deskew-flat-eye.md), which lands
+within 17 ps of the transistor eye centre at typ, slow_cold and fast and 42 to 75 ps late at fast_hot
+and slow, where the eye is wide enough that no error follows. The eye figures are on the schematic
 2:1 cell; the specification binds them with the extracted cell, which is not drawn yet.
 
 ![RX pad eye at slow](plots/rx_eye_slow.png)
@@ -495,8 +491,10 @@ started 0.57 ns early (doc/notes/lane-fast_hot-word-clock.md). The eye figures a
 ## Idle
 
 `python -m lane.run --idle` runs the lane deck for 4 ns with EN low on both dies and the input clocks
-running. At fast_hot it drew 0.343 mW in all (schematic): 0.109 mW near data lane, 0.117 mW near
-clock path, 0.062 mW far data lane and 0.054 mW far clock path.
+running. At fast_hot it drew 0.435 mW in all in the sign-off run of commit bade9a4 (schematic):
+0.190 mW near data lane, 0.118 mW near clock path, 0.069 mW far data lane and 0.058 mW far clock
+path. With the operating point ramped over 1 us (sign-off run of commit 52a6f4d) it drew 0.330 mW,
+the near data lane 0.105 mW of it; the cause of the difference was not traced.
 
 ## Block bench figures
 

@@ -83,12 +83,37 @@ changes that keep the figures.
   steps left the half-rate replica unflipped at typ, and 1 ns steps made the half-rate transient op
   fail at slow (time step too small). The lane deck's 200 ns ramp at 0.25 ns steps moved a pulse
   sample by 1.5 mV at slow and far_data_ps_half by 1.3 ps at typ. The ramp and its step stay.
-- In the half-rate far-path run the next code is applied 550 ps after the second measured edge of
-  a code crosses the far pad, and at typ that edge reaches the deskew's output 554 to 675 ps after
-  the pad from code 6 up. The deskew is switched under the edge, and its table moves by up to 7 ps
-  (codes 9 and 13) when only the solver changes (KLU for SPARSE), so no change to that run can be
-  shown to keep it. KLU took 11 % more Newton iterations in the full-rate run, and source stepping
-  failed there at slow_cold, so that run is unchanged too.
+- In the half-rate far-path run the next code was applied 550 ps after the second measured edge of
+  a code crossed the far pad, and at typ that edge reaches the deskew's output 554 to 675 ps after
+  the pad from code 6 up, so the deskew was switched under the edge and its table moved by up to
+  7 ps (codes 9 and 13) when only the solver changed (KLU for SPARSE). That was a fault of the run,
+  not a lever: each half-rate code now holds for one and a half periods (farclk-settling-span.md),
+  which costs about 10 CPU s more. KLU took 11 % more Newton iterations in the full-rate run, and
+  source stepping failed there at slow_cold, so that run is unchanged.
 - latch_sens_mv jumps by a step of the amplitude table when one decision near the threshold flips.
   It rose by 18 % without the divider on the clock at slow_cold (85.9 to 101.7 mV) and with 100 ps
   steps at fast_hot (51.2 to 60.8 mV), so the sensitivity run keeps its deck and step.
+
+## Attempt 3: the lane deck, the faults and the logic bench
+
+- The lane deck ramps its operating point over 200 ns in 0.25 ns steps in place of 1 us in 0.5 ns
+  steps, with far VBN within 1.1 mV of the long ramp at the corners tried (lane-operating-point.md).
+  The operating point fell from about 117 CPU s at typ to about 75, and at fast_hot the ramp no
+  longer fails twice before it gets through. The idle bench takes the same ramp.
+- The fault bias_follower_narrow is aimed at the bias bench's lane settling row in place of the
+  model's wake row, so it reruns a 30 CPU s bench at five corners in place of the model bench
+  (about 3.5 CPU minutes a corner). It was not caught on either row.
+- The logic bench runs on model/params/typ.txt, which model/extract.py makes from the present cells
+  and which a test holds to them by a digest of its inputs, in place of making the block runs again
+  in each of its three runs a sign-off run (the clean copy and two faults). Its testbench is built by
+  model/simulate.build, with the C++ at -O0 (29 CPU s against 57). The bench took 44 CPU s by hand.
+- A cut of benches/farclk.sp was looked for and none kept: a largest step of 50 ps moved half-rate
+  residues by 6.7 ps, and stimuli without breakpoints (17 % fewer iterations) moved the full-rate
+  code at slow, where codes 5 and 6 stand 0.07 ps from a tie. Reading the bench's crossings past the
+  clock path's latency added about 13 % to it (farclk-settling-span.md).
+
+With these and the model's block runs, the sign-off run of commit bade9a4 (`.ci/run` in a fresh clone
+with an empty HOME, 8 cores) took 145.0 CPU minutes (8610 s user, 92 s system) and 33 minutes, and
+the lane bench 15.8 to 18.1 CPU minutes a corner. The figure is met and has left `signoff/pending`.
+On this machine the same deck's CPU time moved by up to 17 % with the load, so the margin of 5
+minutes is thin.

@@ -82,13 +82,15 @@ run.
 ## Results
 
 Every run below is a schematic run with estimated wire loads, one run of the named deck at the named
-corner, made outside CI with ngspice 45 on one thread. Every run is on the cells of main at ec8ed68,
-which main's later commits up to 1af0c97 leave unchanged. The bias, deskew, deskew_split, driver,
-mux2half, farclk and farclk_split runs are on the benches of 1af0c97 (longer time steps, and KLU in
-the centring bench), made from commits 2333418 and 9a54e3c of this branch. Every other run is on
-the benches of ec8ed68 (commits 677acbd and 7b01c78, the demux run at ff_wcs from bcfdc63). On the
-earlier benches the bias, deskew, driver and centring figures differed from those below by under
-0.2 ns, 0.4 ps, 1 mV and 0.05 ps, and the same runs failed. Figure names are the benches' own.
+corner, made outside CI with ngspice 45 on one thread. The clktree, demux, demux_split, des4to8,
+farclk and farclk_split runs are on the cells and benches of main at bade9a4 (demux12's output caps
+in demux12_hold, 25 fF on the second stage, and the centring bench reading its crossings past the
+clock path's latency). The other runs are on the cells of main at ec8ed68, which main's commits up
+to bade9a4 leave unchanged for those benches. The bias, deskew, deskew_split, driver and mux2half
+runs are on the benches of 1af0c97 (longer time steps), made from commits 2333418 and 9a54e3c of
+this branch. Every other run is on the benches of ec8ed68 (commits 677acbd and 7b01c78). On the
+earlier benches the bias, deskew and driver figures differed from those below by under 0.2 ns,
+0.4 ps and 1 mV, and the same runs failed. Figure names are the benches' own.
 
 | bench | corner | key figures | result |
 |---|---|---|---|
@@ -132,11 +134,11 @@ earlier benches the bias, deskew, driver and centring figures differed from thos
 | pad | ff_wcs | pad_ff 117.3 | works |
 | pad | sf | pad_ff 123.8 | works |
 | pad | fs | pad_ff 123.8 | works |
-| clktree | ff_low_hot | skew_ps 1.631, slew_ps 223.1, qbranch_iq_ps 1.462 | works |
-| clktree | ss_bcs | skew_ps 2.242, slew_ps 223.6, qbranch_iq_ps 0.469 | works |
+| clktree | ff_low_hot | skew_ps 1.501, slew_ps 223.1, qbranch_iq_ps 1.461 | works |
+| clktree | ss_bcs | skew_ps 1.878, slew_ps 223.6, qbranch_iq_ps 0.469 | works |
 | clktree | ff_wcs | skew_ps 1.171, slew_ps 185.3, qbranch_iq_ps 1.63 | works |
-| clktree | sf | skew_ps 1.899, slew_ps 247.1, qbranch_iq_ps 1.877 | works |
-| clktree | fs | skew_ps 1.814, slew_ps 252.6, qbranch_iq_ps 2.084 | works |
+| clktree | sf | skew_ps 1.607, slew_ps 247.1, qbranch_iq_ps 1.877 | works |
+| clktree | fs | skew_ps 1.816, slew_ps 252.5, qbranch_iq_ps 2.079 | works |
 | cml2cmos | ff_low_hot | errors 0, bits 80, duty_pct 50.1, delay_rise_ps 248.3 | works |
 | cml2cmos | ss_bcs | errors 0, bits 80, duty_pct 51.23, delay_rise_ps 335.7 | works |
 | cml2cmos | ff_wcs | errors 0, bits 80, duty_pct 50.51, delay_rise_ps 174.7 | works |
@@ -168,46 +170,46 @@ earlier benches the bias, deskew, driver and centring figures differed from thos
 | deskew_split | split_lh_slow_cold | range_ps 203.9, max_step_ps 14.94, min_step_ps 11.69, delay_code0_ps 476.2 | works |
 | deskew_split | split_hl_fast_hot | range_ps 137, max_step_ps 11.82, min_step_ps 6.494, delay_code0_ps 403 | works |
 | deskew_split | split_lh_fast_hot | range_ps 127.2, max_step_ps 9.116, min_step_ps 7.676, delay_code0_ps 372.3 | works |
-| demux | ff_low_hot | setup_ps 466, hold_ps 299.2, first_setup_ps 187.3, first_hold_ps 191.8 | works |
-| demux | ss_bcs | setup_ps 655.2, hold_ps 104.2, first_setup_ps 186.6, first_hold_ps 181.6 | works |
-| demux | ff_wcs |  | not run: the transient's operating point fails (see below) |
-| demux | sf | setup_ps 535, hold_ps 218.8, first_setup_ps 183.6, first_hold_ps 182.8 | works |
-| demux | fs | setup_ps 565.7, hold_ps 187.7, first_setup_ps 184.1, first_hold_ps 183.5 | works |
-| demux_split | split_hl_slow_cold | setup_ps 584.5, hold_ps 177.2, first_setup_ps 182.1, first_hold_ps 170.1 | works |
-| demux_split | split_lh_slow_cold | setup_ps 463.5, hold_ps 306.4, first_setup_ps 186.8, first_hold_ps 182.1 | works |
-| demux_split | split_hl_fast_hot | setup_ps 466, hold_ps 299.3, first_setup_ps 187.3, first_hold_ps 192.4 | works |
-| demux_split | split_lh_fast_hot | setup_ps 404.8, hold_ps 362.7, first_setup_ps 187.5, first_hold_ps 194.5 | works |
+| demux | ff_low_hot | setup_ps 449.5, hold_ps 317.7, first_setup_ps 186.8, first_hold_ps 192.3 | works |
+| demux | ss_bcs | setup_ps 632.6, hold_ps 128.3, first_setup_ps 186.7, first_hold_ps 181.4 | works |
+| demux | ff_wcs | setup_ps 329.5, hold_ps 446.5, first_setup_ps 191.3, first_hold_ps 194.4 | works |
+| demux | sf | setup_ps 507.9, hold_ps 246.4, first_setup_ps 183.7, first_hold_ps 182.5 | works |
+| demux | fs | setup_ps 539.1, hold_ps 215.7, first_setup_ps 184, first_hold_ps 183.1 | works |
+| demux_split | split_hl_slow_cold | setup_ps 555.5, hold_ps 207.8, first_setup_ps 182, first_hold_ps 170.2 | works |
+| demux_split | split_lh_slow_cold | setup_ps 438.5, hold_ps 330.8, first_setup_ps 186.7, first_hold_ps 182.1 | works |
+| demux_split | split_hl_fast_hot | setup_ps 449.6, hold_ps 317.8, first_setup_ps 187.3, first_hold_ps 192.2 | works |
+| demux_split | split_lh_fast_hot | setup_ps 390.6, hold_ps 377.8, first_setup_ps 187.4, first_hold_ps 194.9 | works |
 | muxtree | ff_low_hot | crossings_checked 26, setup_ps 427.4, hold_ps 351, setup_pin_ps 359.7, hold_pin_ps 420.5 | works |
 | muxtree | ss_bcs | crossings_checked 26, setup_ps 420.3, hold_ps 365, setup_pin_ps 349.1, hold_pin_ps 437.5 | works |
 | muxtree | ff_wcs | crossings_checked 26, setup_ps 485.2, hold_ps 308.8, setup_pin_ps 425.5, hold_pin_ps 369.9 | works |
 | muxtree | sf | crossings_checked 26, setup_ps 387.2, hold_ps 395.9, setup_pin_ps 312.9, hold_pin_ps 470.4 | works |
 | muxtree | fs | crossings_checked 26, setup_ps 374.5, hold_ps 407.7, setup_pin_ps 297.7, hold_pin_ps 485.1 | works |
-| des4to8 | ff_low_hot | order_errors 0, checked_bits 97, setup_ps 259.4, hold_ps 245.6 | works |
-| des4to8 | ss_bcs | order_errors 0, checked_bits 97, setup_ps 275.3, hold_ps 200.8 | works |
-| des4to8 | ff_wcs | order_errors 0, checked_bits 97, setup_ps 297.1, hold_ps 270.3 | works |
-| des4to8 | sf | order_errors 0, checked_bits 97, setup_ps 246.2, hold_ps 228.3 | works |
-| des4to8 | fs | order_errors 0, checked_bits 97, setup_ps 243.1, hold_ps 216.2 | works |
+| des4to8 | ff_low_hot | order_errors 0, checked_bits 97, setup_ps 160.8, hold_ps 309.5 | works |
+| des4to8 | ss_bcs | order_errors 0, checked_bits 97, setup_ps 177.6, hold_ps 300.8 | works |
+| des4to8 | ff_wcs | order_errors 0, checked_bits 97, setup_ps 198.2, hold_ps 271 | works |
+| des4to8 | sf | order_errors 0, checked_bits 97, setup_ps 127.7, hold_ps 344.2 | works |
+| des4to8 | fs | order_errors 0, checked_bits 97, setup_ps 117, hold_ps 337.1 | works |
 | ser8to4 | ff_low_hot | errors 0, rank1_errors 0, bits 72, setup_ps 1131, hold_ps 459.3 | works |
 | ser8to4 | ss_bcs | errors 0, rank1_errors 0, bits 72, setup_ps 840.4, hold_ps 733.3 | works |
 | ser8to4 | ff_wcs | errors 0, rank1_errors 0, bits 72, setup_ps 1259, hold_ps 332.5 | works |
 | ser8to4 | sf | errors 0, rank1_errors 0, bits 72, setup_ps 1032, hold_ps 552.4 | works |
 | ser8to4 | fs | errors 0, rank1_errors 0, bits 72, setup_ps 1004, hold_ps 577.7 | works |
-| farclk | ff_low_hot | code 3, offset_ps 2.253, code_half 4, offset_half_ps 3.108, replica_eye_mv 575.7, replica_eye_half_mv 607 | works |
-| farclk | ss_bcs | code 5, offset_ps -0.7207, code_half 6, offset_half_ps 5.811, replica_eye_mv 571, replica_eye_half_mv 581.1 | works |
-| farclk | ff_wcs | code 4, offset_ps 1.703, code_half 3, offset_half_ps -6.153, replica_eye_mv 526.9, replica_eye_half_mv 586.4 | works |
-| farclk | sf | code 5, offset_ps 4.214, code_half 5, offset_half_ps -2.509, replica_eye_mv 524.6, replica_eye_half_mv 562.1 | works |
-| farclk | fs | code 4, offset_ps 2.785, code_half 5, offset_half_ps 3.316, replica_eye_mv 534.5, replica_eye_half_mv 558.2 | works |
-| farclk_split | split_hl_slow_cold | code 6, offset_ps 1.15, code_half 5, offset_half_ps -10.51, replica_eye_mv 521.3, replica_eye_half_mv 560.4 | works |
-| farclk_split | split_lh_slow_cold | code 5, offset_ps -2.533, code_half 5, offset_half_ps 3.133, replica_eye_mv 527.6, replica_eye_half_mv 576.9 | works |
-| farclk_split | split_hl_fast_hot | code 3, offset_ps 2.033, code_half 4, offset_half_ps 1.588, replica_eye_mv 578.1, replica_eye_half_mv 605.9 | works |
-| farclk_split | split_lh_fast_hot | code 2, offset_ps -2.398, code_half 3, offset_half_ps -1.625, replica_eye_mv 573.6, replica_eye_half_mv 614.4 | works |
+| farclk | ff_low_hot | code 3, offset_ps 2.008, code_half 4, offset_half_ps 1.543, replica_eye_mv 574.1, replica_eye_half_mv 606.1 | works |
+| farclk | ss_bcs | code 5, offset_ps -0.4157, code_half 6, offset_half_ps 6.324, replica_eye_mv 568.8, replica_eye_half_mv 579.5 | works |
+| farclk | ff_wcs | code 4, offset_ps 2.335, code_half 3, offset_half_ps -4.772, replica_eye_mv 525.4, replica_eye_half_mv 584.8 | works |
+| farclk | sf | code 5, offset_ps 4.872, code_half 5, offset_half_ps -0.5135, replica_eye_mv 522.4, replica_eye_half_mv 560.8 | works |
+| farclk | fs | code 4, offset_ps 2.719, code_half 5, offset_half_ps 5.03, replica_eye_mv 532.1, replica_eye_half_mv 556.7 | works |
+| farclk_split | split_hl_slow_cold | code 6, offset_ps 0.09444, code_half 5, offset_half_ps -6.952, replica_eye_mv 519.2, replica_eye_half_mv 557 | works |
+| farclk_split | split_lh_slow_cold | code 5, offset_ps -1.947, code_half 5, offset_half_ps 4.496, replica_eye_mv 525.4, replica_eye_half_mv 572.4 | works |
+| farclk_split | split_hl_fast_hot | code 3, offset_ps 1.782, code_half 4, offset_half_ps -0.03056, replica_eye_mv 576.3, replica_eye_half_mv 604.9 | works |
+| farclk_split | split_lh_fast_hot | code 2, offset_ps -1.245, code_half 3, offset_half_ps -0.5205, replica_eye_mv 571.8, replica_eye_half_mv 613.3 | works |
 
-Every other run works. The smallest margins against a row are the second-stage demux12 hold of
-104 ps at ss_bcs (row 100 ps, 97.6 ps at the locked slow corner, listed), the driver's swing of
-541.6 mVppd at ff_wcs (row 500 mVppd, bound at slow only), the deskew's largest step of 15.5 ps at ff_wcs and at
-slow_cold and 15.2 ps at split_hl_slow_cold (row 16 ps), and the far clock's half-rate offset of -10.5 ps at
-split_hl_slow_cold (row 20 ps). The centring code at full rate is 2 at split_lh_fast_hot, the
-lowest that its row allows, as at the locked fast_hot corner.
+Every other run works. The smallest margins against a row are the driver's swing of 541.6 mVppd at
+ff_wcs (row 500 mVppd, bound at slow only), the deskew's largest step of 15.5 ps at ff_wcs and at
+slow_cold and 15.2 ps at split_hl_slow_cold (row 16 ps), des4to8's setup of 117 ps at fs in its
+block bench (ideal clocks; the lane measures 145 ps at the locked slow corner), and the second-stage
+demux12 hold of 128 ps at ss_bcs (row 100 ps). The centring code at full rate is 2 at
+split_lh_fast_hot, the lowest that its row allows, as at the locked fast_hot corner.
 
 ## Failing cases
 
@@ -238,16 +240,7 @@ earlier run on the cells before main's last bias change gave 15.05 ps here.
 
 ## Runs that did not run
 
-| bench | corner | reason |
-|---|---|---|
-| benches/demux.sp | ff_wcs | the transient's operating point fails (gmin and source stepping and the supply ramp, last on the pad diode of PAD_P) |
-
-A plain operating point of the same deck converges at ff_wcs (source stepping, IB 0.591 V, VBN
-0.443 V), so the start of the bench, not the circuit, fails. A nodeset of IB at 0.45, 0.55 or 0.6 V,
-no nodeset, rshunt at 1e8, KLU, noopiter, more iterations, more stepping or a larger gmin did not
-help. With the line and clock sources taken from the VDD node instead of the vdd parameter the
-bench ran at ff_wcs (setup_ps 350, hold_ps 429.5, first_setup_ps 191.8, first_hold_ps 194.2, commit
-54be380). At typ, slow and fast_hot it gave the setup and hold of the README's table to within
-1 ps, but its operating point then failed at slow_cold and fast. That change was taken back (bcfdc63), so the ff_wcs figures come
-from a variant of the bench and are not a result of benches/demux.sp. tests/cases/demux_split.sp
-started at every split corner.
+Every run started. benches/demux.sp's transient operating point failed at ff_wcs on the cells of
+ec8ed68 (gmin and source stepping and the supply ramp, last on the pad diode of PAD_P); on the cells
+of bade9a4, with the first stage's output caps in demux12_hold, it starts there and the bench works.
+The cause of the earlier failure was not traced further.

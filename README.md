@@ -31,7 +31,7 @@ Figures are schematic simulations with estimated wire loads, or model runs with 
 runs at the same corner; no block is drawn yet, so none comes from an extracted layout. Unless a row
 names another run, every figure comes from the sign-off run of `signoff/spalatch.toml` made by
 `.ci/run` in a fresh clone of commit bade9a4 with an empty HOME, which ended in SIGNOFF OPEN with
-only the flow's rows failing. What it did not meet is listed in `signoff/pending`.
+only the flow's rows and one fault open. What it did not meet is listed in `signoff/pending`.
 
 | row | limit | typ | slow | slow_cold | fast | fast_hot | source |
 |---|---|---|---|---|---|---|---|

@@ -117,15 +117,17 @@ the root sees CML levels.
 
 | corner | code, full rate | clock against eye centre, ps | code, half rate | clock against eye centre, ps | replica eye at the demux12 input, mV (full / half) |
 |---|---|---|---|---|---|
-| typ | 5 | -3.6 | 8 | +5.1 | 534 / 564 |
-| slow | 7 | +4.4 | 10 | +7.0 | 458 / 484 |
-| slow_cold | 7 | +5.9 | 7 | -1.2 | 519 / 539 |
-| fast | 4 | -2.4 | 6 | -3.6 | 578 / 609 |
-| fast_hot | 4 | +1.2 | 10 | +3.5 | 544 / 567 |
+| typ | 4 | -1.5 | 4 | -0.6 | 549 / 590 |
+| slow | 6 | +5.9 | 6 | +5.7 | 466 / 507 |
+| slow_cold | 6 | +0.7 | 5 | -6.3 | 520 / 558 |
+| fast | 3 | -1.0 | 3 | +1.7 | 595 / 627 |
+| fast_hot | 2 | -2.0 | 3 | -2.9 | 572 / 613 |
 
-The figures come from benches/farclk.sp (schematic), which steps the code through 0 to 15 against the
-replica path and takes the code nearest the eye centre. The deskew spans 168 ps at typ and 128 to
-222 ps over the corners, with steps of 7.8 to 15.3 ps (benches/deskew.sp, schematic).
+The figures come from benches/farclk.sp (schematic, sign-off run of commit bade9a4), which steps the
+code through 0 to 15 against the replica path, reads four clock crossings from 1.0 ns (1.5 ns at half
+rate) after each step, and takes the code nearest the eye centre. The deskew spans 168 ps at typ and
+128 to 224 ps over the corners, with steps of 7.7 to 15.5 ps (benches/deskew.sp, schematic, the same
+run). The logic's own search, on the model, chooses the codes that the lane runs on (README).
 
 ## Blocks
 
@@ -144,7 +146,8 @@ replica path and takes the code nearest the eye centre. The deskew spans 168 ps 
 | rx_amp | unterminated CML gain stage with offset_dac, constant load current at every code | 1.03 | benches/rxamp.sp |
 | offset_dac | sign and 5 bits, 2.5 mV LSB input-referred | | benches/rxamp.sp |
 | rx_replica | copy of the far clock path in the data path | 1.05 | benches/farclk.sp |
-| demux12 | two master-slave latches on CK and CKB, own mcml_ckbuf; the first stage holds QE and QO back with 50 fF cap_cmim, the second-stage cells run at half size (units=4, ckunits=8) | 2.47 first stage, 4.94 for all three cells | benches/demux.sp |
+| demux12 | two master-slave latches on CK and CKB, own mcml_ckbuf; the second-stage cells run at half size (units=4, ckunits=8) | 2.47 first stage, 4.94 for all three cells | benches/demux.sp |
+| demux12_hold | output delay caps of a demux12, cap_cmim squares: 50 fF on the first stage, 25 fF on the second | | the lane |
 | cml2cmos | MCML to rail-to-rail, self-biased, EN | 0.26 static, 0.49 on a 1.25 GHz clock | benches/cml2cmos.sp |
 | rx_retime | two CMOS latches on CK625r_a for the QO cell's bits | 0.11 with des4to8 | benches/des4to8.sp |
 | des4to8 | static CMOS 1:2 with retiming onto one edge | | benches/des4to8.sp |
@@ -182,6 +185,7 @@ current-mode block takes VBN from its die's bias block, or from its lane's lane_
 | offset_dac | OS0 ... OS5 I_P I_N VBN VDD VSS |
 | rx_replica | A_P A_N IB Y_P Y_N EN HALF VBN VDD VSS |
 | demux12 | D_P D_N CK_P CK_N QE_P QE_N QO_P QO_N HALF VBN VDD VSS |
+| demux12_hold | QE_P QE_N QO_P QO_N VSS (parameter side) |
 | cml2cmos | A_P A_N Y YB EN VDD VSS |
 | rx_retime | D2B D3B CK CKB Q2 Q3 VDD VSS |
 | des4to8 | A0 ... A3 CK CKB Q0 ... Q7 VDD VSS |

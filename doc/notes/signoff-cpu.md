@@ -114,6 +114,7 @@ changes that keep the figures.
 
 With these and the model's block runs, the sign-off run of commit bade9a4 (`.ci/run` in a fresh clone
 with an empty HOME, 8 cores) took 145.0 CPU minutes (8610 s user, 92 s system) and 33 minutes, and
-the lane bench 15.8 to 18.1 CPU minutes a corner. The figure is met and has left `signoff/pending`.
+the lane bench 15.8 to 18.1 CPU minutes a corner. The run of commit 4d80581 (documents changed
+only) took 146.2 CPU minutes and 34 minutes. The figure is met and has left `signoff/pending`.
 On this machine the same deck's CPU time moved by up to 17 % with the load, so the margin of 5
 minutes is thin.

@@ -132,10 +132,13 @@ module deskew_search
     return early && !map[0] ? {lowest, 1'b0} : 5'(lowest) + 5'(highest);
   endfunction
 
+  function automatic logic [5:0] windows_point(input logic [15:0] above, input logic [15:0] below, input logic half_rate);
+    return 6'(window_point(above, !half_rate)) + 6'(window_point(below, !half_rate)) + (half_rate ? 6'd2 : 6'd0);
+  endfunction
+
   logic [5:0] point_sum, point_sum_next;
-  assign point_sum = 6'(window_point(best[0], !half)) + 6'(window_point(best[1], !half)) + (half ? 6'd2 : 6'd0);
-  assign point_sum_next = 6'(window_point(best_next[0], !half)) + 6'(window_point(best_next[1], !half))
-                          + (half ? 6'd2 : 6'd0);
+  assign point_sum = windows_point(best[0], best[1], half);
+  assign point_sum_next = windows_point(best_next[0], best_next[1], half);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

@@ -102,6 +102,12 @@ xrank1a o0_p o0_n o2_p o2_n k0a_p k0a_n r1a_p r1a_n half vbn_ln vdd_tx 0 mcml_mu
 xrank1b o1_p o1_n o3_p o3_n k0b_p k0b_n r1b_p r1b_n half vbn_ln vdd_tx 0 mcml_mux2
 xrank2 r1a_p r1a_n r1b_p r1b_n il0_p il0_n r2_p r2_n half vbn_ln vdd_tx 0 mcml_mux2
 xpredrv r2_p r2_n pd_p pd_n half bal vbn_ln vdd_tx 0 cml_predrv
+cwr1ap r1a_p 0 10f $ wire estimate, rank 1 to rank 2
+cwr1an r1a_n 0 10f $ wire estimate, rank 1 to rank 2
+cwr1bp r1b_p 0 10f $ wire estimate, rank 1 to rank 2
+cwr1bn r1b_n 0 10f $ wire estimate, rank 1 to rank 2
+cwr2p r2_p 0 10f $ wire estimate, rank 2 to the predriver
+cwr2n r2_n 0 10f $ wire estimate, rank 2 to the predriver
 xdriver pd_p pd_n tx_p tx_n half vbn_ln vdd_tx 0 cml_driver
 xpad_tp tx_p vdd_tx 0 pad_esd
 xpad_tn tx_n vdd_tx 0 pad_esd
@@ -110,6 +116,8 @@ xpad_tn tx_n vdd_tx 0 pad_esd
 xckin_q ck_q_p ck_q_n qck_p qck_n vbn_n vdd_txc 0 clk_rx_in
 xqbranch qck_p qck_n qb_p qb_n half vbn_n vdd_txc 0 tx_qbranch
 xreplica vdd_txc 0 0 vdd_txc qb_p qb_n rp_p rp_n half vbn_n vdd_txc 0 mcml_mux2
+cwrpp rp_p 0 10f $ wire estimate, replica to the predriver
+cwrpn rp_n 0 10f $ wire estimate, replica to the predriver
 * the clock lane is never balanced
 xpredrv_c rp_p rp_n pc_p pc_n half 0 vbn_n vdd_txc 0 cml_predrv
 xdriver_c pc_p pc_n txck_p txck_n half vbn_n vdd_txc 0 cml_driver

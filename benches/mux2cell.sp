@@ -90,7 +90,8 @@ bckp ckp_src 0 v = {vdd} - 0.275 + 0.275*tanh(4*sin(7.853982e9*(time + 200p)))/t
 bckn ckn_src 0 v = {vdd} - 0.275 - 0.275*tanh(4*sin(7.853982e9*(time + 200p)))/tanh(4)
 xleaf ckp_src ckn_src CK_P CK_N HALF VBN VDD 0 itree_leaf
 
-* D1 and D2 from rank-1 output stages, the data at their pairs 0.55 V a leg with 50 ps edges
+* D1 and D2 from rank-1 output stages, the data at their pairs 0.55 V a leg with 50 ps edges.
+* d1_bit carries the even bits of PRBS7 and d2_bit the odd ones, each changing at 200 ps + k * 800 ps.
 bd1p d1p_src 0 v = {vdd} - 0.55 + 0.55*v(d1_bit)
 bd1n d1n_src 0 v = {vdd} - 0.55*v(d1_bit)
 bd2p d2p_src 0 v = {vdd} - 0.55 + 0.55*v(d2_bit)

@@ -91,23 +91,62 @@ meas tran i_all avg i(vsup) from=4.4n to=55.2n
 meas tran i_pre avg i(vpre) from=4.4n to=55.2n
 meas tran i_drv avg i(vdrv) from=4.4n to=55.2n
 
-* settled levels at the ends of the longest runs, seven ones and six zeros
-meas tran high avg pad from=53.3n to=53.7n
-meas tran low avg pad from=55.7n to=56.1n
-
 * VBN before BAL and its lowest point after the release
 meas tran vbn_before avg v(vbn) from=50n to=56n
 meas tran vbn_low min v(vbn) from=62n to=72n
 meas tran bal_pad avg pad from=60n to=62n
 
-let swing_mvppd = 1000*(pad_max - pad_min)
-let settled_mvppd = 1000*(high - low)
+let swing_pp_mvppd = 1000*(pad_max - pad_min)
 let far_mvppd = 1000*(far_max - far_min)
 let supply_ma = -1000*i_all
 let predrv_ma = 1000*i_pre
 let driver_ma = 1000*i_drv
 let vbn_dip_mv = 1000*(vbn_before - vbn_low)
 let bal_mv = 1000*bal_pad
-print swing_mvppd settled_mvppd far_mvppd supply_ma predrv_ma driver_ma vbn_dip_mv bal_mv
+print swing_pp_mvppd far_mvppd supply_ma predrv_ma driver_ma vbn_dip_mv bal_mv
+
+* settled levels over one pattern period
+* Every run of four or more equal bits gives one level, the mean of the middle half of its last
+* bit at the pad. The source's bits start at 0.2 ns, and the pad lags them by pad_delay. The
+* period is bits 13 to 139 (5.4 to 56.2 ns), which begins and ends on a change, so no run is cut.
+linearize pad bit
+meas tran pad_delay trig bit val=0.5 fall=2 targ pad val=0 fall=2
+let ui = 400p
+let time_step = time[1] - time[0]
+let first_bit = 13
+let last_bit = 139
+let high_sum = 0
+let high_runs = 0
+let low_sum = 0
+let low_runs = 0
+let run_length = 1
+let k = first_bit + 1
+while k <= last_bit + 1
+  let bit_before = bit[floor((0.2n + (k - 0.5)*ui)/time_step + 0.5)] > 0.5
+  let bit_now = bit[floor((0.2n + (k + 0.5)*ui)/time_step + 0.5)] > 0.5
+  if bit_now = bit_before
+    let run_length = run_length + 1
+  else
+    if run_length >= 4
+      let window_start = floor((0.2n + (k - 0.75)*ui + pad_delay)/time_step + 0.5)
+      let window_end = floor((0.2n + (k - 0.25)*ui + pad_delay)/time_step + 0.5)
+      let level = mean(pad[window_start,window_end])
+      if bit_before
+        let high_sum = high_sum + level
+        let high_runs = high_runs + 1
+      else
+        let low_sum = low_sum + level
+        let low_runs = low_runs + 1
+      end
+    end
+    let run_length = 1
+  end
+  let k = k + 1
+end
+let high_mv = 1000*high_sum/high_runs
+let low_mv = 1000*low_sum/low_runs
+let swing_mvppd = high_mv - low_mv
+let pad_delay_ps = 1e12*pad_delay
+print pad_delay_ps high_runs low_runs high_mv low_mv swing_mvppd
 .endc
 .end

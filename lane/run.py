@@ -7,7 +7,8 @@ measured as the transistor eye is, and both eye figures are compared.
 Under signoff (SIGNOFF_DIR set) it works in that folder on $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
 Run by hand, `python -m lane.run --corner typ` takes the corner from the locked limits and the cells
 from cells/; `--standin a,b` swaps those blocks for their behavioural stand-ins in standin/.
-`--idle` runs the same deck for a few ns with EN low on both dies and prints the idle power instead.
+`--idle` runs the same deck for a few ns with EN low on both dies and prints the idle power instead,
+once after each of two operating-point ramps.
 """
 import argparse
 import itertools
@@ -48,6 +49,10 @@ WORDS_SENT = int(T_STOP / WORD) + 4
 # idle: EN low on both dies, the input clocks running for four periods after the first
 IDLE_STOP = 4e-9
 SUPPLIES = ("itx", "itxc", "irx", "irxc")
+
+# Idle is read after two operating-point ramps, (largest step, ramp time), which must agree. A node
+# that floats in idle keeps whatever its ramp left it, so the two figures then differ.
+IDLE_RAMPS = {"a": (1.25e-10, 1e-6), "b": (2.5e-10, 2e-7)}
 
 # Ramps of the operating point, (largest step, ramp time) tried in turn. Whether a step gets through
 # depends on the codes as well as the corner: 0.5 ns failed at typ with deskew code 10 and offset
@@ -310,6 +315,35 @@ def idle_power(folder, vdd):
     return figures
 
 
+def run_idle(folder, header, netlist, vdd, environment):
+    """The idle deck once for each ramp of IDLE_RAMPS, each in its own folder; their figures combined."""
+    powers, cpu = {}, {}
+    for name, ramp in IDLE_RAMPS.items():
+        ramp_folder = folder / f"ramp_{name}"
+        prepare(ramp_folder, header, netlist, vdd, 0, op_ramp=ramp, enable=False, stop=IDLE_STOP)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        simulate(ramp_folder, "lane.sp", environment)
+        cpu[f"cpu_ramp_{name}_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        powers[name] = idle_power(ramp_folder, vdd)
+    return idle_figures(powers) | cpu
+
+
+def idle_figures(powers):
+    """The worst ramp's figures, each ramp's total and their spread in percent of the lower one."""
+    if set(powers) != set(IDLE_RAMPS):
+        raise ValueError(f"idle figures for ramps {sorted(powers)}, expected {sorted(IDLE_RAMPS)}")
+    totals = {name: found["power_mw"] for name, found in powers.items()}
+    if not all(np.isfinite(total) and total > 0 for total in totals.values()):
+        raise ValueError(f"idle power not positive after every ramp: {totals}")
+    worst = max(totals, key=totals.get)
+    figures = dict(powers[worst])
+    for name, (_, ramp) in IDLE_RAMPS.items():
+        figures[f"power_ramp_{name}_mw"] = totals[name]
+        figures[f"op_ramp_{name}_ns"] = ramp * 1e9
+    figures["power_spread_pct"] = 100 * (max(totals.values()) - min(totals.values())) / min(totals.values())
+    return figures
+
+
 def simulate(folder, deck, environment):
     done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True)
     log = done.stdout + done.stderr
@@ -352,9 +386,7 @@ def main():
     figures = {}
     try:
         if args.idle:
-            step, ramp = run_deck(folder, header, netlist, vdd, 0, environment, enable=False, stop=IDLE_STOP)
-            figures = idle_power(folder, vdd)
-            figures |= {"op_step_ps": step * 1e12, "op_ramp_ns": ramp * 1e9}
+            figures = run_idle(folder, header, netlist, vdd, environment)
         else:
             # Stand-ins have no model, so the codes then come from the block runs of cells/.
             model_inputs = (None, None) if standins else (header, netlist)

@@ -1,8 +1,9 @@
-.subckt lane_gate VBNI EN VBN VSS
+.subckt lane_gate VBNI EN VBN VDD VSS
 
-* The cell has no VDD, so its inverter runs from the die's VBN. ENB then swings from VSS to VBNI,
-* which is enough to turn the pull-down on and the PMOS switch off.
-XMinvp ENB EN VBNI VBNI sg13_lv_pmos w=1u l=0.13u $ logic only
+* enable
+* The inverter runs from VDD, not from VBNI, because the bias block empties VBNI in idle and the
+* pull-down must stay on while it is empty.
+XMinvp ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u $ logic only
 XMinvn ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ logic only
 
 * switch

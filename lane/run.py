@@ -52,7 +52,7 @@ SUPPLIES = ("itx", "itxc", "irx", "irxc")
 
 # Idle is read after two operating-point ramps, (largest step, ramp time), which must agree. A node
 # that floats in idle keeps whatever its ramp left it, so the two figures then differ.
-IDLE_RAMPS = {"a": (1.25e-10, 1e-6), "b": (2.5e-10, 2e-7)}
+IDLE_RAMPS = {"a": (2.5e-10, 2e-7), "b": (2.5e-10, 5e-8)}
 
 # Ramps of the operating point, (largest step, ramp time) tried in turn. Whether a step gets through
 # depends on the codes as well as the corner: 0.5 ns failed at typ with deskew code 10 and offset

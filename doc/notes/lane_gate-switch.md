@@ -9,8 +9,8 @@ follow VBN. With 64 um devices the branch settled 8 ns after the die's VBN at sl
 switch device is now 128 um wide, and the branch settles within 3.6 ns of the die's VBN
 (benches/bias.sp, settle_lane_ns).
 
-The cell has no VDD, so its inverter runs from VBNI. With EN low its output sits at VBNI, which is
-enough to turn the pull-down on and keep the PMOS switch off.
+The cell's inverter runs from VDD, so with EN low the pull-down is on and the PMOS switch is off
+whether or not the die's VBN is present (see the note on the idle drive).
 
 A lane switch that closes while the other lanes run shares the branch's charge with the die's VBN
 (about a ninth of the line), and every running tail sags until the bias amplifier recovers. A lane's

@@ -27,30 +27,39 @@ part is not built yet says so, and its row stays in ``signoff/pending`` until th
        in idle, so the far die never wakes.
      - serious
      - EN, HALF and mode reach the analog from each die's register block on its host bus clock.
-     - Not built yet: the logic bench's idle and wake case and the ``idle_power`` row (pending).
+     - The logic bench's ``idle_wake`` and ``clock_held_off`` cases (each die's EN from its own
+       register block) and the ``wake`` row on the model at every corner, all passing in the sign-off
+       run of commit bade9a4; the ``idle_power`` row at fast_hot (R38).
    * - R3
      - Wake counted one bias settling and a slow slip search, about 48 word clocks against 32.
      - serious
      - Both dies' EN at once, 12-word guard, 8-word preamble, 16 rotations compared at once.
-     - Not built yet: the ``wake`` row on the model (pending). ``benches/bias.sp`` prints the bias
-       settling time that the model will take.
+     - The ``wake`` row on the model at every corner (27 to 31 word clocks in the sign-off run of
+       commit bade9a4), whose bias settling comes from the block runs; rows ``bias_settle`` to
+       ``bias_settle_far_lane_half`` on ``benches/bias.sp``.
    * - R4
      - A lane whose eye is closed passes offset calibration, fails every deskew code, and empties
        the slice's common window.
      - serious
      - Pass map per lane, a failed lane is left out.
-     - Not built yet: the logic bench's failed-lane case (pending).
+     - The logic bench's ``failed_lane`` case (lane 3's eye closed by the model: it times out, is
+       gated, and the other seven carry data) and ``offset_unreachable`` case, both passing in the
+       sign-off run of commit bade9a4.
    * - R5
      - The two dies' schedules have no common start, so the far die's last offset check falls into
        the PRBS15 phase.
      - serious
      - Schedule starts with the forwarded clock, 16-word guard per phase.
-     - Not built yet: the logic bench with fixed-seed far-die start delays (pending).
+     - The logic bench's ``far_delay_20ns``, ``far_delay_45ns`` and ``far_delay_70ns`` cases (the far
+       die starting 20 to 70 ns after the near die), all passing in the sign-off run of commit
+       bade9a4.
    * - R6
      - Word alignment on PRBS7 ends on an arbitrary slip.
      - serious
      - Preamble word with 16 distinct rotations.
-     - Not built yet: the logic bench's word-order check after training and wake (pending).
+     - The logic bench's ``word_order_every_slip`` case (all 16 initial slips through
+       ``rx_gearbox``) and the word compare after training and after every wake in ``cold_training``
+       and ``idle_wake``, all passing in the sign-off run of commit bade9a4.
    * - R7
      - Both second-stage demux12 cells on one CK625r sample within tens of ps of their own input
        transition.
@@ -70,13 +79,15 @@ part is not built yet says so, and its row stays in ``signoff/pending`` until th
      - A DAC fed from the reference current gives only 35 to 38 mV at fast and slow_cold.
      - minor
      - DAC unit a fixed fraction of the rx_amp tail.
-     - ``benches/rxamp.sp`` prints ``trim_range_mv`` at every corner. The ``offset_trim_range`` row
-       needs the mismatch bench (pending).
+     - Row ``offset_trim_range`` on ``benches/rxoffset.sp`` at every corner (74.7 to 85.7 mV in the
+       sign-off run of commit bade9a4); rows ``offset_residual`` and ``offset_before_trim`` over 30
+       fixed-seed mismatch samples.
    * - R10
      - The first entry into half speed loads reset-value codes.
      - minor
      - Both code sets trained at start-up.
-     - Not built yet: the logic bench's half-speed case (pending).
+     - The logic bench's ``half_speed`` and ``random_mode_switches`` cases, both passing in the
+       sign-off run of commit bade9a4.
    * - R11
      - A divider latch cannot drive the 0.3 pF of sixteen cells at 625 MHz.
      - minor
@@ -345,3 +356,151 @@ datasheet, which takes the near CK625 from QA and retimes the far QO bits with l
      - minor
      - The datasheet says root to leaves.
      - The datasheet's clocking section.
+
+Fourth review: the trained lane
+-------------------------------
+
+The lane trained on the model (commit f7e0926) was read as a design review: a CI run in a fresh clone
+with an empty HOME, the lane's waveforms at the five corners with the first demux12's internal clock
+folded on the data at its latch input, the cells and the lane deck read as netlists before the 2:1
+cell is drawn, and a trial of the stock flow on the far die's logic. A reviewer who had no part in
+the change then read the changed plan with R33 to R40 and found R41 to R45. Figures are schematic
+runs unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R33
+     - The centring rows read ``benches/farclk.sp``, which tries all 16 codes and keeps the one
+       nearest the eye centre, so they fail only when the whole range misses the centre. The lane
+       runs on the codes that training chose (5, 11, 6, 5 and 7 at typ, slow, slow_cold, fast and
+       fast_hot), where its own sampling offset was 9.2, 75.2, -1.1, 16.9 and 42.0 ps.
+     - serious
+     - The centring rows read the trained code: the lane's sampling offset at full rate and the
+       far path's transistor run at the trained half-rate code. The code rows read the trained
+       codes, and ``benches/farclk.sp`` stays for design work.
+     - Not built yet: the centring rows on the lane at every corner, for each clock edge (R42),
+       within 20 ps at full and half rate, with the trained codes in 2 to 13.
+   * - R34
+     - The model decides on the pad eye. At the first demux12's latch input (``rx_replica``'s
+       output) the eye at slow spreads its crossings over 112 ps (35 ps at typ) and is 0.72 UI open
+       against 0.875 UI at the pad, and the trained clock sits 76 ps late of its centre, about 68 ps
+       from the late edge. With the model's 3 ps rms jitter (21 ps at 1e-12) that leaves about
+       0.24 UI of margin where the model reports 0.53 UI.
+     - serious
+     - The model's sampler sees the eye at the latch input, with the front end's data-dependent
+       delay measured at the corner, and training searches that eye.
+     - Not built yet: the margin-agreement rows (the lane's early and late margins at the trained
+       code against the model's, for each clock edge, R44), and the timing margin from that model.
+   * - R35
+     - The common-mode rsil of ``mcml_ckbuf`` is 0.5 um wide and carries the whole buffer tail,
+       0.80 mA at typ and about 1.12 mA at fast, where the kit's PCell is rated at 2 mA/um (1.0 mA).
+       The legs above it carry the same current for half of each period. Every 2:1 and first-stage
+       demux12 cell holds this buffer.
+     - serious
+     - Every rsil within 2 mA/um with its peak current at fast, at the same resistance, before the
+       cell is drawn.
+     - Not built yet: the rsil table in the datasheet (each rsil's peak current at fast against its
+       rating), from a fast-corner run.
+   * - R36
+     - ``mcml_mux2`` puts no load on Y, and the lane deck none on the rank-1 to rank-2 nets, rank
+       2's output or the replica's output. A cell with its resistors and filter caps is at least
+       40 um on a side, so those nets run 40 to 60 um (5 to 7 fF a leg), and extraction covers
+       only the cell's own wiring.
+     - minor
+     - About 10 fF a leg on those nets in the lane deck, as the 2:1 cell's bench loads Y.
+     - Not built yet: the wire loads in the lane deck, then the retiming rows ``rank1_setup`` to
+       ``rank2_hold`` on the lane, and on the extracted cell.
+   * - R37
+     - The long rsil resistors are written as single devices of 60 to 218 um, lengthened by
+       1.337 um for each contact head of a fold. The kit's rsil PCell has no bend parameter, so a
+       folded resistor is drawn as straight segments joined in metal, and the kit's LVS merges
+       series rsil by summing their lengths. A single lengthened device does not match the drawn
+       segments.
+     - minor
+     - Each folded resistor is written as series rsil instances of the drawn segment, at the same
+       total resistance.
+     - Not built yet: LVS of the drawn ``mcml_mux2`` and the lane on the extracted cell.
+   * - R38
+     - The idle figure is the mean over 0.8 to 4 ns after an operating point with EN low. It was
+       0.331 mW after a 1 us ramp and 0.435 mW after a 200 ns ramp. ``lane_gate`` ran its inverter
+       from VBNI, which the bias block empties while EN is low, so the pull-down got no gate drive
+       and each lane's VBN branch (about 11 pF) floated where the ramp left it.
+     - serious
+     - ``lane_gate``'s inverter runs from VDD, so the pull-down holds the branch at VSS in idle.
+       Idle is read after two different operating-point ramps, which must agree within 5 %.
+     - The idle bench at fast_hot prints the idle power after a 200 ns and a 50 ns ramp
+       (``power_ramp_a_mw``, ``power_ramp_b_mw``), the worst as ``power_mw`` for the ``idle_power``
+       row, and their spread as ``power_spread_pct``: 0.3198 and 0.3204 mW, 0.20 % apart, against
+       0.435 and 0.534 mW (22.7 %) with the old cell. A row holding the spread within 5 % is not
+       in the configuration yet.
+   * - R39
+     - This table still said "not built yet" for R2 to R6, whose runs now pass.
+     - minor
+     - Each row names the run that covers it now.
+     - This table.
+   * - R40
+     - The far die's word clock has a 3.2 ns period. The stock flow on ``far_top`` (19,966 cells
+       after synthesis, 2,719 flip-flops, 0.31 mm2) left -6.6 ns of setup slack after placement at
+       the slow corner, on ``deskew_search``'s result and the failed-lane registers. On two cores
+       timing repair took 6 minutes in the clock tree and 13 in global routing, and detailed
+       routing still had 8,095 violations after 50 minutes, when the trial was stopped. CI takes
+       74 minutes on two cores without the flow, so the flow as it stands does not fit a two-core
+       CI machine's 120 minutes.
+     - serious
+     - The search is sequential or pipelined, and each die's logic is counted before the flow.
+     - Not built yet: rows ``flow_setup``, ``flow_hold`` and ``flow_route`` (no negative slack at
+       slow and fast with a 5 % derate), and the flow's CPU minutes printed by CI.
+   * - R41
+     - At half rate every code passes (an 800 ps UI against a 168 ps range), so the search's
+       half-rate code stayed at 8 in the logic bench while the full-rate centre moved to codes 5, 3
+       and 13. The far path's runs put the half-rate centre at codes 4, 6, 5, 3 and 3 over the
+       corners, so code 8 sits 27 to 45 ps off, and a 20 ps row would fail with over 300 ps of
+       margin left.
+     - serious
+     - The half-rate code follows from the full-rate code (the replica matches both modes, and the
+       two modes' centres lie within one code at every corner), or a search reaches the half-rate
+       eye's edges. The row stays at 20 ps.
+     - Not built yet: the half-rate centring row on the trained half-rate code at every corner.
+   * - R42
+     - demux12's two master latches sample on opposite edges of its internal clock. One figure for
+       both hides duty-cycle error: a clock high for 370 ps and low for 430 ps whose mean crossing
+       sits on the centre reads 0 ps while each master samples 30 ps off its own bits.
+     - serious
+     - Each edge is measured against the eye of its own master's bits, each within 20 ps, in both
+       modes.
+     - Not built yet: the centring rows for the rising and the falling edge apart.
+   * - R43
+     - A small-signal response cannot stand for the front end. ``rx_replica`` limits and has
+       hysteresis from its cross-coupled inverters, which is why offset calibration presets the
+       code before each vote. At typ its eye is 549 mV at full rate and 590 mV at half rate while
+       the pad's main cursor halves (288.5 to 146.8 mV), where a linear response would give about
+       279 mV at half rate and keep no memory of the last decision.
+     - serious
+     - The model's front end is a comparator with the measured hysteresis on the pad signal plus
+       trim, followed by a delay that depends on the bits before it, both measured at the corner.
+     - Not built yet: the margin-agreement rows.
+   * - R44
+     - Holding each margin within 20 % of its own value is tighter than a deskew step where the
+       margin is small. At slow the late margin after jitter is about 47 ps, so 20 % is 9.4 ps,
+       less than one step (12.0 to 14.5 ps).
+     - minor
+     - Each margin's difference is held within 20 % of the transistor eye width at the latch
+       input, the specification's measure of eye width.
+     - Not built yet: the margin-agreement rows.
+   * - R45
+     - The CPU baseline moves with the machine's load. The same sign-off run took 145.0 and 146.2
+       CPU minutes in the project's runs and 135.3 in the review's, which leaves 5 to 15 of the 150
+       minutes for the flow, DRC, LVS, the extracted lane and the model's new front-end runs. CI
+       in a fresh clone pinned to two cores took 74 minutes (131.7 CPU minutes in sign-off).
+     - minor
+     - Each new item's CPU is measured before it is built, the far clock centring bench leaves the
+       run, and CI on two cores stays within 100 minutes.
+     - CI prints the CPU minutes of every configuration's sign-off run and their sum. The two-core
+       wall time is not recorded yet.

@@ -118,3 +118,17 @@ the lane bench 15.8 to 18.1 CPU minutes a corner. The run of commit 4d80581 (doc
 only) took 146.2 CPU minutes and 34 minutes. The figure is met and has left `signoff/pending`.
 On this machine the same deck's CPU time moved by up to 17 % with the load, so the margin of 5
 minutes is thin.
+
+## Later additions
+
+Each new run is measured before it joins the sign-off run.
+
+| change | before | after |
+|---|---|---|
+| idle bench: idle power after a 200 ns and a 50 ns ramp in place of one 200 ns ramp (fast_hot, its only corner) | 103 | 187 |
+| driver bench: swing read from settled levels (slow) | 17 | 18 |
+
+These are `signoff sim signoff/spalatch.toml BENCH --corner CORNER` under `/usr/bin/time`, user plus
+system CPU seconds on the shared machine. The idle bench's two ramps took 104 and 78 CPU s of
+ngspice. A 1 us ramp at 125 ps steps was tried in place of the 50 ns one and had not finished within
+the bench's 10 minutes.

@@ -121,13 +121,13 @@ let low_sum = 0
 let low_runs = 0
 let run_length = 1
 let k = first_bit + 1
-while k <= last_bit + 1
-  let bit_before = bit[floor((0.2n + (k - 0.5)*ui)/time_step + 0.5)] > 0.5
-  let bit_now = bit[floor((0.2n + (k + 0.5)*ui)/time_step + 0.5)] > 0.5
+while k le last_bit + 1
+  let bit_before = bit[floor((0.2n + (k - 0.5)*ui)/time_step + 0.5)] gt 0.5
+  let bit_now = bit[floor((0.2n + (k + 0.5)*ui)/time_step + 0.5)] gt 0.5
   if bit_now = bit_before
     let run_length = run_length + 1
   else
-    if run_length >= 4
+    if run_length ge 4
       let window_start = floor((0.2n + (k - 0.75)*ui + pad_delay)/time_step + 0.5)
       let window_end = floor((0.2n + (k - 0.25)*ui + pad_delay)/time_step + 0.5)
       let level = mean(pad[window_start,window_end])

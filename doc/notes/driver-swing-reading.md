@@ -18,6 +18,7 @@ the source bit to the pad (pad_delay_ps). The peak-to-peak stays beside it as sw
 | typ | 536.3 | 559.3 | 268.5 | -267.8 | 78.8 |
 
 These come from `signoff sim signoff/spalatch.toml driver --corner slow` and `--corner typ` on the
-schematic at commit a7e27bb. A run costs about 18 CPU s, against 17 before. A period with no run of four
-of either polarity leaves the division without a value, so ngspice reports an error and the row
-gets no figure.
+schematic at commit a7e27bb. A run costs about 18 CPU s, against 17 before. A period with no run of
+four of either polarity leaves the division without a value, so ngspice reports an error and the row
+gets no figure. Comparisons in the loop are written as gt, ge and le, because a `>` in a let line is
+taken as a redirect to a file.

@@ -364,8 +364,8 @@ The lane trained on the model (commit f7e0926) was read as a design review: a CI
 with an empty HOME, the lane's waveforms at the five corners with the first demux12's internal clock
 folded on the data at its latch input, the cells and the lane deck read as netlists before the 2:1
 cell is drawn, and a trial of the stock flow on the far die's logic. A reviewer who had no part in
-the change then read the changed plan with R33 to R40 and found R41 to R45. Figures are schematic
-runs unless a row says otherwise.
+the change then read the changed plan with R33 to R40 and found R41 to R45. Simulated figures are
+from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -438,8 +438,8 @@ runs unless a row says otherwise.
      - The idle bench at fast_hot prints the idle power after a 200 ns and a 50 ns ramp
        (``power_ramp_a_mw``, ``power_ramp_b_mw``), the worst as ``power_mw`` for the ``idle_power``
        row, and their spread as ``power_spread_pct``: 0.3198 and 0.3204 mW, 0.20 % apart, against
-       0.435 and 0.534 mW (22.7 %) with the old cell. A row holding the spread within 5 % is not
-       in the configuration yet.
+       0.435 and 0.534 mW (22.7 %) with the old cell (``signoff sim`` at fast_hot, see the note on
+       the idle drive). A row holding the spread within 5 % is not in the configuration yet.
    * - R39
      - This table still said "not built yet" for R2 to R6, whose runs now pass.
      - minor

@@ -13,8 +13,8 @@ xt DLOAD GATE VSS VSS sg13_lv_nmos w=4u l=0.5u m={units}
 
 * near data lane behind its lane switch: three mcml_mux2 (nine latch, three clock buffer and three
 * output filters, 156 units), cml_predrv (24 units) and cml_driver (100 units behind 500 ohm)
-.subckt nearlane VBN LANEEN BRANCH DLOAD VSS
-xgate VBN LANEEN BRANCH VSS lane_gate
+.subckt nearlane VBN LANEEN BRANCH DLOAD VDD VSS
+xgate VBN LANEEN BRANCH VDD VSS lane_gate
 cwire BRANCH VSS 0.5p $ wire estimate of the lane branch
 xmux BRANCH gmux DLOAD VSS filters n=15 r=1k c=0.3777p units=156
 xpredrv BRANCH gpredrv DLOAD VSS filters n=1 r=1k c=1.176p units=24
@@ -25,8 +25,8 @@ xdriver BRANCH gdriver DLOAD VSS filters n=1 r=500 c=1.176p units=100
 * the complement sources on the same filter), rx_replica (14 units), the first demux12 (four latch
 * and one clock buffer filter, 48 units) and the two second-stage cells at half size (eight latch
 * and two clock buffer filters, 48 units)
-.subckt farlane VBN LANEEN BRANCH DLOAD VSS
-xgate VBN LANEEN BRANCH VSS lane_gate
+.subckt farlane VBN LANEEN BRANCH DLOAD VDD VSS
+xgate VBN LANEEN BRANCH VDD VSS lane_gate
 cwire BRANCH VSS 0.5p $ wire estimate of the lane branch
 xamp BRANCH gamp DLOAD VSS filters n=1 r=1k c=0.15p units=14
 xcomp DLOAD gamp VSS VSS sg13_lv_nmos w=23.2u l=0.5u $ complement sources
@@ -76,14 +76,14 @@ xtrees VBN gtrees DLOAD 0 filters n=3 r=1k c=0.384p units=136 $ tx_itree, tx_ck6
 xdivrep VBN gdivrep DLOAD 0 filters n=9 r=1k c=0.3714p units=104 $ mcml_div2 and the replica mcml_mux2
 xpredrvc VBN gpredrvc DLOAD 0 filters n=1 r=1k c=1.176p units=24 $ clock cml_predrv
 xdriverc VBN gdriverc DLOAD 0 filters n=1 r=500 c=1.176p units=100 $ clock cml_driver
-xlane0 VBN LANEEN VBNL DLOAD 0 nearlane
-xlane1 VBN LANEEN VBNL1 DLOAD 0 nearlane
-xlane2 VBN LANEEN VBNL2 DLOAD 0 nearlane
-xlane3 VBN LANEEN VBNL3 DLOAD 0 nearlane
-xlane4 VBN LANEEN VBNL4 DLOAD 0 nearlane
-xlane5 VBN LANEEN VBNL5 DLOAD 0 nearlane
-xlane6 VBN LANEEN VBNL6 DLOAD 0 nearlane
-xlane7 VBN LANEEN VBNL7 DLOAD 0 nearlane
+xlane0 VBN LANEEN VBNL DLOAD VDD 0 nearlane
+xlane1 VBN LANEEN VBNL1 DLOAD VDD 0 nearlane
+xlane2 VBN LANEEN VBNL2 DLOAD VDD 0 nearlane
+xlane3 VBN LANEEN VBNL3 DLOAD VDD 0 nearlane
+xlane4 VBN LANEEN VBNL4 DLOAD VDD 0 nearlane
+xlane5 VBN LANEEN VBNL5 DLOAD VDD 0 nearlane
+xlane6 VBN LANEEN VBNL6 DLOAD VDD 0 nearlane
+xlane7 VBN LANEEN VBNL7 DLOAD VDD 0 nearlane
 
 * one unit straight on VBN as the current probe
 vprobe DPROBE 0 0.3
@@ -98,14 +98,14 @@ x3 IREFF EN HALF VBNF IBF VDDF 0 bias
 cwiref VBNF 0 1p $ wire estimate of the bias line
 xtreef VBNF gtreef DLOAD 0 filters n=1 r=1k c=0.216p units=60 $ rx_ck1250tree
 xclockf VBNF gclockf DLOAD 0 filters n=5 r=1k c=0.321p units=76 $ fclk_amp and mcml_div2
-xlanef0 VBNF LANEEN VBNFL DLOAD 0 farlane
-xlanef1 VBNF LANEEN VBNFL1 DLOAD 0 farlane
-xlanef2 VBNF LANEEN VBNFL2 DLOAD 0 farlane
-xlanef3 VBNF LANEEN VBNFL3 DLOAD 0 farlane
-xlanef4 VBNF LANEEN VBNFL4 DLOAD 0 farlane
-xlanef5 VBNF LANEEN VBNFL5 DLOAD 0 farlane
-xlanef6 VBNF LANEEN VBNFL6 DLOAD 0 farlane
-xlanef7 VBNF LANEEN VBNFL7 DLOAD 0 farlane
+xlanef0 VBNF LANEEN VBNFL DLOAD VDDF 0 farlane
+xlanef1 VBNF LANEEN VBNFL1 DLOAD VDDF 0 farlane
+xlanef2 VBNF LANEEN VBNFL2 DLOAD VDDF 0 farlane
+xlanef3 VBNF LANEEN VBNFL3 DLOAD VDDF 0 farlane
+xlanef4 VBNF LANEEN VBNFL4 DLOAD VDDF 0 farlane
+xlanef5 VBNF LANEEN VBNFL5 DLOAD VDDF 0 farlane
+xlanef6 VBNF LANEEN VBNFL6 DLOAD VDDF 0 farlane
+xlanef7 VBNF LANEEN VBNFL7 DLOAD VDDF 0 farlane
 xdeskewf IBF IBF VDDF VDDF sg13_lv_pmos w=2u l=0.5u
 
 * third bias with the lightest line a die can have, the least damped case: every lane switch

@@ -96,7 +96,7 @@ xlaunch6 d6 d6b ck312 w6 rstb vdd_nb 0 sg13g2_dfrbp_1
 xlaunch7 d7 d7b ck312 w7 rstb vdd_nb 0 sg13g2_dfrbp_1
 
 * near die data lane, its tails on the lane's own VBN branch
-xgate_n vbn_n en vbn_ln 0 lane_gate
+xgate_n vbn_n en vbn_ln vdd_tx 0 lane_gate
 xser d0 d1 d2 d3 d4 d5 d6 d7 ck312 ck312b o0_p o0_n o1_p o1_n o2_p o2_n o3_p o3_n vdd_tx 0 ser8to4
 xrank1a o0_p o0_n o2_p o2_n k0a_p k0a_n r1a_p r1a_n half vbn_ln vdd_tx 0 mcml_mux2
 xrank1b o1_p o1_n o3_p o3_n k0b_p k0b_n r1b_p r1b_n half vbn_ln vdd_tx 0 mcml_mux2
@@ -173,7 +173,7 @@ xle6 ea6_p ea6_n eb6_p eb6_n vbn_f vdd_nb 0 ckload2 units=8
 xle7 ea7_p ea7_n eb7_p eb7_n vbn_f vdd_nb 0 ckload2 units=8
 
 * far die data lane, its tails on the lane's own VBN branch
-xgate_f vbn_f en vbn_lf 0 lane_gate
+xgate_f vbn_f en vbn_lf vdd_rx 0 lane_gate
 xpad_rp rx_p vdd_rx 0 pad_esd
 xpad_rn rx_n vdd_rx 0 pad_esd
 xrxamp rx_p rx_n os0 os1 os2 os3 os4 os5 ra_p ra_n half vbn_lf vdd_rx 0 rx_amp

@@ -813,7 +813,7 @@ def bias_loads(netlist_text):
         for k in range(LANES):
             branch = "lane_" + die if k == 0 else f"lane{k}_{die}"
             if "lane_gate" in library:
-                cards.append(f"xgate{k}_{die} vbn_{die} en {branch} 0 lane_gate")
+                cards.append(f"xgate{k}_{die} vbn_{die} en {branch} vdd 0 lane_gate")
             else:
                 cards.append(f"rgate{k}_{die} vbn_{die} {branch} 1")
             cards += [f"xunits{k}_{die} dload {branch} 0 0 sg13_lv_nmos w=4u l=0.5u m={lane_units}",

@@ -172,7 +172,7 @@ current-mode block takes VBN from its die's bias block, or from its lane's lane_
 | block | ports |
 |---|---|
 | bias | IREF EN HALF VBN IB VDD VSS |
-| lane_gate | VBNI EN VBN VSS |
+| lane_gate | VBNI EN VBN VDD VSS |
 | mcml_latch | D_P D_N CK_P CK_N Q_P Q_N HALF VBN VDD VSS |
 | mcml_ckbuf | A_P A_N Y_P Y_N HALF VBN VDD VSS |
 | mcml_mux2 | D1_P D1_N D2_P D2_N CK_P CK_N Y_P Y_N HALF VBN VDD VSS |

@@ -28,6 +28,11 @@ lane-standin: venv
 bench: venv
 	$(PYTHON) tools/ngrun.py --corner $(CORNER) $(NGSPICE_DECK)
 
+# the far clock's own best deskew code at one corner, for design work; the sign-off rows read the trained codes
+.PHONY: farclk
+farclk: venv
+	$(PYTHON) tools/ngrun.py --corner $(CORNER) benches/farclk.sp
+
 channel: venv
 	$(PYTHON) channel/gen_channel.py
 

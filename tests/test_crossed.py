@@ -159,7 +159,7 @@ def test_demux_runs_at_single_corners_and_its_copy_at_split_ones():
     assert crossed.applies("demux_split", "split_hl_fast_hot") and not crossed.applies("demux_split", "ss_bcs")
 
 
-def test_farclk_is_judged_on_the_centring_rows():
+def test_farclk_is_judged_on_its_own_centring_checks():
     checks = crossed.BENCHES["farclk"]["checks"]
     good = {"code": 7, "offset_ps": -3.5, "code_half": 2, "offset_half_ps": 19.9}
     assert crossed.judge(good, checks) == []

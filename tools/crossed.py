@@ -62,12 +62,13 @@ def table():
     return merged
 
 
-# the farclk rows, shared by its split copy
+# farclk picks its own best code, so at the crossed corners it shows only that the range reaches the
+# centre; the sign-off rows read the codes that training chose
 CENTRING = [
-    ("code", ">=", 2, "row centring_code"), ("code", "<=", 13, "row centring_code"),
-    ("offset_ps", ">=", -20, "row centring_offset"), ("offset_ps", "<=", 20, "row centring_offset"),
-    ("code_half", ">=", 2, "row centring_code_half"), ("code_half", "<=", 13, "row centring_code_half"),
-    ("offset_half_ps", ">=", -20, "row centring_offset_half"), ("offset_half_ps", "<=", 20, "row centring_offset_half")]
+    ("code", ">=", 2, "bench"), ("code", "<=", 13, "bench"),
+    ("offset_ps", ">=", -20, "bench"), ("offset_ps", "<=", 20, "bench"),
+    ("code_half", ">=", 2, "bench"), ("code_half", "<=", 13, "bench"),
+    ("offset_half_ps", ">=", -20, "bench"), ("offset_half_ps", "<=", 20, "bench")]
 
 # checks: (figure, operator, limit, basis); "row" is a spec row of the sign-off configuration, "bench" the bench's own sense
 BENCHES = {

@@ -84,3 +84,9 @@ logic-synth:
 # every block bench once at the crossed corners, outside CI: make crossed CROSSED_ARGS="--bench deskew"
 crossed: venv
 	$(PYTHON) tools/crossed.py $(CROSSED_ARGS)
+
+.PHONY: layout
+
+# the drawn 2:1 cell, build/layout/mcml_mux2.gds; MUX2_PNG=doc/plots/mcml_mux2_layout.png also draws its picture
+layout:
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout MUX2_PNG=$(MUX2_PNG) klayout -zz -r layout/mux2.py

@@ -1,0 +1,455 @@
+import os
+import sys
+
+import pya
+
+GDS = os.environ.get("MUX2_GDS", "build/layout/mcml_mux2.gds")
+PNG = os.environ.get("MUX2_PNG", "")
+
+LAYER = {
+    "active": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "v1": (19, 0), "m2": (10, 0),
+    "v2": (29, 0), "m3": (30, 0), "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0),
+    "tv1": (125, 0), "tm1": (126, 0), "nwell": (31, 0), "psd": (14, 0), "extblock": (111, 0),
+}
+TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25)}
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("mcml_mux2")
+variants = {}
+
+
+def dbu(value):
+    return int(round(value * 1000))
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(layer, x1, y1, x2, y2):
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((y1, y2))
+    top.shapes(layout.layer(*LAYER[layer])).insert(pya.Box(dbu(x1), dbu(y1), dbu(x2), dbu(y2)))
+
+
+def hwire(layer, x1, x2, y, width):
+    box(layer, x1, y - width / 2, x2, y + width / 2)
+
+
+def vwire(layer, x, y1, y2, width):
+    box(layer, x - width / 2, y1, x + width / 2, y2)
+
+
+def label(layer, x, y, text):
+    top.shapes(layout.layer(*TEXT[layer])).insert(pya.Text(text, pya.Trans(pya.Point(dbu(x), dbu(y)))))
+
+
+def place(name, x, y, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in variants:
+        variants[key] = layout.create_cell(name, "SG13_dev", {k: v for k, v in params.items()})
+    top.insert(pya.CellInstArray(variants[key].cell_index(), pya.Trans(pya.Point(dbu(x), dbu(y)))))
+
+
+def via(level, x, y):
+    """One via between metal level and level + 1, with 0.05 um of each metal around it."""
+    lower, upper = METALS[level - 1], METALS[level]
+    box("v%d" % level, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(lower, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+    box(upper, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+
+def stack(x, y, low, high):
+    for level in range(low, high):
+        via(level, x, y)
+    for level in range(low + 1, high):
+        box(METALS[level - 1], x - 0.27, y - 0.145, x + 0.27, y + 0.145)
+
+
+# rows, in um from the cell's bottom edge
+VSS_STRAP = (0.0, 2.0)
+TAIL_Y, TAIL_W = 3.0, 4.0
+TAIL_TRACK = 6.2
+CLOCK_Y = 9.0
+CLOCK_TRACKS = [9.5, 10.3, 11.1, 11.9, 12.6]
+CLOCK_GATES = [14.2, 14.9]
+DATA_Y = 16.0
+DATA_TRACKS = [16.5, 17.3, 18.1, 18.9, 19.6]
+DATA_GATES = [21.0, 21.6, 22.2, 22.8]
+LOW_LANES = [25.7, 25.0, 24.3, 23.6]
+BAND_Y = 26.9
+HIGH_LANES = [47.0, 47.7, 48.4, 49.1]
+PMOS_Y = 50.0
+PMOS_TRACKS = [50.5, 51.3, 52.1, 52.9, 53.6, 54.4, 55.2]
+VDD_STRAP = (57.6, 59.6)
+CAP_Y = 28.1
+ISLAND_Y = 25.0
+
+# global Metal4 lines
+M4 = {"VBN": 4.4, "ckp": 10.2, "ckn": 11.0, "q1_p": 16.6, "q1_n": 17.4, "m2_p": 16.6, "m2_n": 17.4,
+      "q2_p": 18.2, "q2_n": 19.0, "D1_P": 19.8, "D1_N": 20.6, "D2_P": 19.8, "D2_N": 20.6,
+      "VSS": 36.0, "HALF": 56.8}
+
+UNIT_PITCH = 1.2
+TAIL_PITCH = 1.6
+
+
+def gate_head(poly, y_top, length):
+    half = max(0.15, length / 2)
+    box("poly", poly - length / 2, y_top, poly + length / 2, y_top + 0.5)
+    box("poly", poly - half, y_top + 0.2, poly + half, y_top + 0.5)
+    box("cont", poly - 0.08, y_top + 0.27, poly + 0.08, y_top + 0.43)
+    box("m1", poly - 0.13, y_top + 0.22, poly + 0.13, y_top + 0.48)
+
+
+class Block:
+    def __init__(self, name, x0):
+        self.name, self.x0 = name, x0
+        self.points = {}    # net -> [(y, x_lo, x_hi, layer)] to reach from its riser
+        self.riser = {}
+        self.right = x0
+
+    def reach(self, net, y, x_lo, x_hi, layer="m2"):
+        self.points.setdefault(net, []).append((y, x_lo, x_hi, layer))
+
+    def mos_row(self, units, y0, width, tracks, gates, pmos=False, length=0.13, gate_bar=False):
+        """One row of single-finger devices: units are (left net, gate net, right net)."""
+        model = "sg13_lv_pmos" if pmos else "sg13_lv_nmos"
+        strips = {}
+        pads = {}
+        for index, (left, gate, right) in enumerate(units):
+            x = self.x0 + index * UNIT_PITCH
+            place("pmos" if pmos else "nmos", x, y0, w="%gu" % width, l="%gu" % length, ng=1, model=model)
+            poly = x + 0.34 + length / 2
+            gate_head(poly, y0 + width, length)
+            for net, sx in ((left, x + 0.15), (right, x + length + 0.53)):
+                strips.setdefault(net, []).append(sx)
+            pads.setdefault(gate, []).append(poly)
+            self.right = max(self.right, x + length + 0.68)
+        for net, xs in strips.items():
+            for sx in xs:
+                via(1, sx, tracks[net])
+            self.reach(net, tracks[net], min(xs), max(xs))
+        for net, xs in pads.items():
+            if gate_bar:
+                y = y0 + width + 0.35
+                hwire("m1", min(xs) - 0.13, max(xs) + 0.13, y, 0.26)
+                self.reach(net, y, min(xs), max(xs), "m1")
+                continue
+            for px in xs:
+                vwire("m1", px, y0 + width + 0.22, gates[net] + 0.145, 0.26)
+                via(1, px, gates[net])
+            self.reach(net, gates[net], min(xs), max(xs))
+        if pmos:
+            x1, x2 = self.x0 - 0.31, self.x0 + len(units) * UNIT_PITCH - UNIT_PITCH + length + 0.68 + 0.31
+            box("psd", x1 + 0.13, y0 - 0.3, x2 - 0.13, y0 + width + 0.6)
+
+    def band(self, segments):
+        """Straight rsil segments side by side: (width, length, bottom net, top net)."""
+        x = self.x0
+        low, high = {}, {}
+        for width, length, bottom, top_net in segments:
+            place("rsil", x, BAND_Y, w="%gu" % width, l="%gu" % snap(length))
+            centre = x + width / 2
+            low.setdefault(bottom, []).append(centre)
+            high.setdefault(top_net, []).append((centre, BAND_Y + snap(length)))
+            self.right = max(self.right, x + width)
+            x += width + 0.3
+        box("extblock", self.x0 - 0.18, BAND_Y - 0.53, x - 0.3 + 0.18, BAND_Y + 20.0)
+        self.low_pins, self.high_pins = low, high
+
+    def band_lanes(self):
+        for pins, lanes, downward in ((self.low_pins, LOW_LANES, True), (self.high_pins, HIGH_LANES, False)):
+            taken = [[] for _ in lanes]
+            for net, items in sorted(pins.items(), key=lambda item: self.span(item[0], item[1])[0]):
+                lo, hi = self.span(net, items)
+                lane = next(i for i, used in enumerate(taken) if all(hi + 0.6 < a or lo - 0.6 > b for a, b in used))
+                taken[lane].append((lo, hi))
+                y = lanes[lane]
+                for item in items:
+                    if downward:
+                        vwire("m1", item, y - 0.145, BAND_Y - 0.07, 0.26)
+                        via(1, item, y)
+                    else:
+                        centre, head = item
+                        vwire("m1", centre, head + 0.07, y + 0.145, 0.26)
+                        via(1, centre, y)
+                xs = [item if downward else item[0] for item in items]
+                if len(xs) > 1 or net in self.riser:
+                    hwire("m2", lo, hi, y, 0.3)
+                if net in self.riser:
+                    self.reach(net, y, lo, hi)
+
+    def span(self, net, items):
+        xs = [item if isinstance(item, float) else item[0] for item in items]
+        if net in self.riser:
+            xs.append(self.riser[net])
+        return min(xs), max(xs)
+
+    def columns(self, nets, start):
+        for index, net in enumerate(nets):
+            self.riser[net] = snap(start + 0.7 * index)
+
+    def finish(self, extra):
+        """Risers on Metal3 from every point of a net to its Metal4 line or the cell's edges."""
+        for net, x in self.riser.items():
+            ys = []
+            for y, lo, hi, layer in self.points.get(net, []):
+                if layer == "m1":
+                    hwire("m1", min(lo, x), max(hi, x), y, 0.26)
+                    stack(x, y, 1, 3)
+                else:
+                    hwire("m2", min(lo, x), max(hi, x), y, 0.3)
+                    via(2, x, y)
+                ys.append(y)
+            for y, level in extra.get(net, []):
+                if level == 4 and y == ISLAND_Y:
+                    continue
+                if level == 4:
+                    via(3, x, y)
+                elif level == 2:
+                    via(2, x, y)
+                ys.append(y)
+            if len(ys) > 1:
+                vwire("m3", x, min(ys) - 0.145, max(ys) + 0.145, 0.3)
+
+    def cap(self, size, gate_net):
+        centre = (self.x0 + self.right) / 2
+        place("cmim", centre - size / 2, CAP_Y, w="%gu" % size, l="%gu" % size)
+        x = self.riser[gate_net]
+        assert abs(x - centre) < size / 2 - 1.0, (self.name, x, centre)
+        box("tm1", x - 0.82, ISLAND_Y - 0.7, x + 0.82, CAP_Y + 1.0)
+        box("tv1", x - 0.21, ISLAND_Y - 0.21, x + 0.21, ISLAND_Y + 0.21)
+        box("m5", x - 0.4, ISLAND_Y - 0.4, x + 0.4, ISLAND_Y + 0.4)
+        stack(x, ISLAND_Y, 3, 5)
+        for step in range(-2, 3):
+            via(4, snap(centre + step * size / 6), M4["VSS"])
+
+
+def tail_row(blocks, units, x_start, x_end):
+    """Every tail unit of the cell in one row, each block's under its own centre, dummies between."""
+    slots = int((x_end - x_start - 1.18) / TAIL_PITCH) + 1
+    owner = [None] * slots
+    for block, count in zip(blocks, units):
+        centre = (block.x0 + block.right) / 2
+        first = int(round((centre - x_start) / TAIL_PITCH - count / 2))
+        for slot in range(first, first + count):
+            owner[slot] = block
+    for slot, block in enumerate(owner):
+        x = x_start + slot * TAIL_PITCH
+        place("nmos", x, TAIL_Y, w="4u", l="0.5u", ng=1, model="sg13_lv_nmos")
+        poly = x + 0.59
+        gate_head(poly, TAIL_Y + TAIL_W, 0.5)
+        vwire("m1", x + 0.15, VSS_STRAP[1] - 0.1, TAIL_Y + 0.3, 0.16)
+        if block is None:
+            vwire("m1", x + 1.03, VSS_STRAP[1] - 0.1, TAIL_Y + 0.3, 0.16)
+            box("m1", x + 0.07, TAIL_Y + TAIL_W - 0.3, poly + 0.13, TAIL_Y + TAIL_W + 0.48)
+            continue
+        via(1, x + 1.03, TAIL_TRACK)
+        block.tail_slots.append(x)
+    for block in blocks:
+        xs = block.tail_slots
+        tail_net, gate_net = block.tail_nets
+        block.reach(tail_net, TAIL_TRACK, xs[0] + 1.03, xs[-1] + 1.03)
+        block.reach(gate_net, TAIL_Y + TAIL_W + 0.35, xs[0] + 0.59, xs[-1] + 0.59, "m1")
+    return x_start + slots * TAIL_PITCH
+
+
+def interleave(pattern, kinds):
+    return [kinds[letter] for letter in pattern]
+
+
+def chain(nodes, length, width, start_low):
+    """Series segments from nodes[0] to nodes[-1], turning at alternate ends."""
+    segments = []
+    low = start_low
+    for a, b in zip(nodes, nodes[1:]):
+        segments.append((width, length, a, b) if low else (width, length, b, a))
+        low = not low
+    return segments
+
+
+def single(start, end, count, length, width, tag, start_low):
+    nodes = [start] + ["%s%d" % (tag, i) for i in range(1, count)] + [end]
+    return chain(nodes, length, width, start_low)
+
+
+def matched(starts, ends, count, length, width, tag, start_low):
+    """Two matched series resistors, their segments interleaved p, n, p, n."""
+    sides = [single(start, end, count, length, width, tag + side, start_low)
+             for side, start, end in zip("pn", starts, ends)]
+    return [segment for pair in zip(*sides) for segment in pair]
+
+
+def local(name, *nets):
+    return [name + ":" + net for net in nets]
+
+
+def latch(name, x0, d, ck, q):
+    """mcml_latch at 8 units: d, ck and q are (p, n) net pairs of the cell."""
+    block = Block(name, x0)
+    tt, sd, sh, gt, midp, midn = local(name, "tt", "sd", "sh", "gt", "midp", "midn")
+    qp, qn = q
+    block.columns(["VSS", "VBN", tt, sd, d[0], ck[0], qp, gt, qn, ck[1], d[1], sh, "HALF", midp, midn, "VDD"], x0 + 1.0)
+    block.tail_nets, block.tail_slots = (tt, gt), []
+    block.mos_row(interleave("ABBAABBAABBAAB", {"A": (tt, ck[0], sd), "B": (tt, ck[1], sh)}),
+                  CLOCK_Y, 4.0, {tt: CLOCK_TRACKS[0], sd: CLOCK_TRACKS[1], sh: CLOCK_TRACKS[2]},
+                  {ck[0]: CLOCK_GATES[0], ck[1]: CLOCK_GATES[1]})
+    block.mos_row(interleave("CDABBAABBAABDC", {"A": (sd, d[0], qn), "B": (sd, d[1], qp), "C": (sh, qp, qn), "D": (sh, qn, qp)}),
+                  DATA_Y, 4.0, {sd: DATA_TRACKS[0], sh: DATA_TRACKS[1], qn: DATA_TRACKS[2], qp: DATA_TRACKS[3]},
+                  {d[0]: DATA_GATES[0], d[1]: DATA_GATES[1], qp: DATA_GATES[2], qn: DATA_GATES[3]})
+    block.mos_row(interleave("ABBAABBA", {"A": ("VDD", "HALF", midp), "B": ("VDD", "HALF", midn)}),
+                  PMOS_Y, 4.0, {"VDD": PMOS_TRACKS[0], midp: PMOS_TRACKS[1], midn: PMOS_TRACKS[2]}, {"HALF": None},
+                  pmos=True, gate_bar=True)
+    segments = single("VBN", gt, 4, 73.0 / 4 + 1.337 / 4 - 1.337, 0.5, name + "g", True)
+    segments += matched(("VDD", "VDD"), (midp, midn), 6, 109.737 / 6 - 1.337, 0.5, name + "s", False)
+    segments += matched((midp, midn), (qp, qn), 5, 92.537 / 5 - 1.337, 0.5, name + "m", False)
+    block.band(segments)
+    block.band_lanes()
+    block.cap_size = 17.0
+    block.tail_count = 8
+    return block
+
+
+def selector(name, x0):
+    block = Block(name, x0)
+    gt, midp, midn, sa, sb = local(name, "gt", "midp", "midn", "sa", "sb")
+    st = "st"
+    block.columns(["VSS", "VBN", st, sa, "q1_p", "q1_n", "ckp", gt, "ckn", "q2_p", "q2_n", sb, "Y_P", "Y_N", "HALF", midp, midn, "VDD"], x0 + 1.0)
+    block.tail_nets, block.tail_slots = (st, gt), []
+    block.mos_row(interleave("ABBA" * 5, {"A": (st, "ckp", sa), "B": (st, "ckn", sb)}),
+                  CLOCK_Y, 4.0, {st: CLOCK_TRACKS[0], sa: CLOCK_TRACKS[1], sb: CLOCK_TRACKS[2]},
+                  {"ckp": CLOCK_GATES[0], "ckn": CLOCK_GATES[1]})
+    block.mos_row(interleave("ABBACDDCABBACDDC", {"A": (sa, "q1_p", "Y_N"), "B": (sa, "q1_n", "Y_P"),
+                                                  "C": (sb, "q2_p", "Y_N"), "D": (sb, "q2_n", "Y_P")}),
+                  DATA_Y, 4.0, {sa: DATA_TRACKS[0], sb: DATA_TRACKS[1], "Y_N": DATA_TRACKS[2], "Y_P": DATA_TRACKS[3]},
+                  {"q1_p": DATA_GATES[0], "q1_n": DATA_GATES[1], "q2_p": DATA_GATES[2], "q2_n": DATA_GATES[3]})
+    block.mos_row(interleave("ABBA" * 3, {"A": ("VDD", "HALF", midp), "B": ("VDD", "HALF", midn)}),
+                  PMOS_Y, 4.0, {"VDD": PMOS_TRACKS[0], midp: PMOS_TRACKS[1], midn: PMOS_TRACKS[2]}, {"HALF": None},
+                  pmos=True, gate_bar=True)
+    segments = single("VBN", gt, 4, 73.0 / 4 + 1.337 / 4 - 1.337, 0.5, name + "g", True)
+    segments += matched(("VDD", "VDD"), (midp, midn), 4, 74.537 / 4 - 1.337, 0.5, name + "s", False)
+    segments += matched((midp, midn), ("Y_P", "Y_N"), 3, 61.637 / 3 - 1.337, 0.5, name + "m", False)
+    block.band(segments)
+    block.band_lanes()
+    block.cap_size = 14.0
+    block.tail_count = 12
+    return block
+
+
+def clock_buffer(name, x0, units=16):
+    block = Block(name, x0)
+    st, gt, cmid, ctop, midp, midn = local(name, "st", "gt", "cmid", "ctop", "midp", "midn")
+    block.columns(["VSS", "VBN", st, "CK_P", "ckn", gt, "ckp", "CK_N", "HALF", cmid, ctop, midp, midn, "VDD"], x0 + 1.0)
+    block.tail_nets, block.tail_slots = (st, gt), []
+    block.mos_row(interleave("ABBAAB", {"A": (st, "CK_P", "ckn"), "B": (st, "CK_N", "ckp")}),
+                  CLOCK_Y, 4.0, {st: CLOCK_TRACKS[0], "ckn": CLOCK_TRACKS[1], "ckp": CLOCK_TRACKS[2]},
+                  {"CK_P": CLOCK_GATES[0], "CK_N": CLOCK_GATES[1]})
+    block.mos_row(interleave("ABCCBAABCCBA", {"A": (ctop, "HALF", midp), "B": (ctop, "HALF", midn), "C": ("VDD", "HALF", cmid)}),
+                  PMOS_Y, 6.0, {"VDD": PMOS_TRACKS[0], cmid: PMOS_TRACKS[1], ctop: PMOS_TRACKS[2], midp: PMOS_TRACKS[3],
+                                midn: PMOS_TRACKS[4]}, {"HALF": None}, pmos=True, gate_bar=True)
+    k = 24 / units
+    segments = single("VBN", gt, 4, 73.0 / 4 + 1.337 / 4 - 1.337, 0.5, name + "g", True)
+    segments += single("VDD", cmid, 2, 17.937 * k / 2 - 1.337, 0.5, name + "c", False)
+    segments += single(cmid, ctop, 2, 0.99 * (10.337 * k - 0.06 / (units * 50e-6 * 13.46)) - 1.30, 1.0, name + "t", False)
+    segments += matched((ctop, ctop), (midp, midn), 2, 25.337 * k / 2 - 1.337, 0.5, name + "s", False)
+    segments += matched((midp, midn), ("ckp", "ckn"), 3, 0.66 * 14.837 * k - 1.30, 1.0, name + "m", False)
+    block.band(segments)
+    block.band_lanes()
+    block.cap_size = 14.0
+    block.tail_count = units
+    return block
+
+
+def build():
+    x = 2.0
+    blocks = []
+    l1 = latch("l1", x, ("D1_P", "D1_N"), ("ckn", "ckp"), ("q1_p", "q1_n"))
+    blocks.append(l1)
+    sel = selector("sel", l1.right + 2.5)
+    blocks.append(sel)
+    ck = clock_buffer("ck", sel.right + 2.5)
+    blocks.append(ck)
+    l2s = latch("l2s", ck.right + 2.5, ("m2_p", "m2_n"), ("ckp", "ckn"), ("q2_p", "q2_n"))
+    blocks.append(l2s)
+    l2m = latch("l2m", l2s.right + 2.5, ("D2_P", "D2_N"), ("ckn", "ckp"), ("m2_p", "m2_n"))
+    blocks.append(l2m)
+    width = l2m.right + 2.0
+
+    # tails, supplies and ties
+    tail_row(blocks, [block.tail_count for block in blocks], 1.0, width - 1.0)
+    box("m1", 0.0, VSS_STRAP[0], width, VSS_STRAP[1])
+    box("m2", 0.0, VSS_STRAP[0], width, VSS_STRAP[1])
+    box("m1", 0.0, VDD_STRAP[0], width, VDD_STRAP[1])
+    box("m2", 0.0, VDD_STRAP[0], width, VDD_STRAP[1])
+    box("nwell", 0.0, PMOS_Y - 0.6, width, VDD_STRAP[1] + 0.1)
+    tie = 1.0
+    while tie + 1.0 < width - 0.5:
+        place("ptap1", tie, 0.5, w="1u", l="1u")
+        place("ntap1", tie, 58.1, w="1u", l="1u")
+        tie += 3.2
+    step = 0.6
+    x = 0.4
+    while x < width - 0.4:
+        for y in (0.5, 1.5):
+            via(1, x, y)
+        for y in (58.1, 59.1):
+            via(1, x, y)
+        x += step
+
+    # risers and the lines between blocks
+    edge = {"CK_P": 0.3, "CK_N": 0.3, "Y_P": 0.3, "Y_N": 0.3}
+    for block in blocks:
+        extra = {}
+        for net in block.riser:
+            bare = net.split(":")[-1]
+            if net in M4:
+                extra.setdefault(net, []).append((M4[net], 4))
+            if net == "VSS":
+                extra[net].append((1.0, 2))
+            if net == "VDD":
+                extra.setdefault(net, []).append((58.6, 2))
+            if net in edge:
+                extra.setdefault(net, []).append((edge[net], 3))
+            if bare == "gt":
+                extra.setdefault(net, []).append((ISLAND_Y, 4))
+        block.finish(extra)
+        block.cap(block.cap_size, block.name + ":gt")
+    reach = {}
+    for block in blocks:
+        for net, x in block.riser.items():
+            if net in M4:
+                reach.setdefault(net, []).append(x)
+    for net in ("VBN", "HALF", "D1_P", "D1_N"):
+        reach[net].append(0.2)
+    for net in ("D2_P", "D2_N"):
+        reach[net].append(width - 0.2)
+    reach["VSS"] += [0.2, width - 0.2]
+    for net, xs in reach.items():
+        hwire("m4", min(xs) - 0.145, max(xs) + 0.145, M4[net], 0.5 if net == "VSS" else 0.3)
+
+    # labels
+    label("m2", 1.0, 1.0, "VSS")
+    label("m2", 1.0, 58.6, "VDD")
+    for net in ("VBN", "HALF", "D1_P", "D1_N"):
+        label("m4", 0.3, M4[net], net)
+    for net in ("D2_P", "D2_N"):
+        label("m4", width - 0.3, M4[net], net)
+    for net in ("CK_P", "CK_N"):
+        label("m3", ck.riser[net], 0.4, net)
+    for net in ("Y_P", "Y_N"):
+        label("m3", sel.riser[net], 0.4, net)
+    for net in ("ckp", "ckn", "q1_p", "q1_n", "q2_p", "q2_n", "m2_p", "m2_n"):
+        label("m4", reach[net][0], M4[net], net)
+    label("m2", sel.riser["st"], TAIL_TRACK, "st")
+    return width
+
+
+width = build()
+os.makedirs(os.path.dirname(GDS) or ".", exist_ok=True)
+layout.write(GDS)
+bbox = top.dbbox()
+print("mcml_mux2: %.2f x %.2f um, %.0f um2" % (bbox.width(), bbox.height(), bbox.width() * bbox.height()))

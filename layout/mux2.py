@@ -74,13 +74,13 @@ VSS_STRAP = (0.0, 2.0)
 TAIL_Y, TAIL_W = 3.0, 4.0
 TAIL_TRACK = 6.2
 CLOCK_Y = 9.0
-CLOCK_TRACKS = [9.5, 10.3, 11.1, 11.9, 12.6]
-CLOCK_GATES = [14.2, 14.9]
+CLOCK_TRACKS = [9.5, 11.0, 12.5]
+CLOCK_GATES = [13.9, 15.5]
 DATA_Y = 16.0
-DATA_TRACKS = [16.5, 17.3, 18.1, 18.9, 19.6]
-DATA_GATES = [21.0, 21.6, 22.2, 22.8]
-LOW_LANES = [25.7, 25.0, 24.3, 23.6]
-BAND_Y = 26.9
+DATA_TRACKS = [16.5, 17.5, 18.5, 19.5]
+DATA_GATES = [21.0, 21.7, 22.4, 23.1]
+LOW_LANES = [26.0, 25.3, 24.6, 23.9]
+BAND_Y = 27.2
 HIGH_LANES = [47.0, 47.7, 48.4, 49.1]
 PMOS_Y = 50.0
 PMOS_TRACKS = [50.5, 51.3, 52.1, 52.9, 53.6, 54.4, 55.2]
@@ -89,8 +89,8 @@ CAP_Y = 28.1
 ISLAND_Y = 25.0
 
 # global Metal4 lines
-M4 = {"VBN": 4.4, "ckp": 10.2, "ckn": 11.0, "q1_p": 16.6, "q1_n": 17.4, "m2_p": 16.6, "m2_n": 17.4,
-      "q2_p": 18.2, "q2_n": 19.0, "D1_P": 19.8, "D1_N": 20.6, "D2_P": 19.8, "D2_N": 20.6,
+M4 = {"VBN": 4.0, "ckp": 6.2, "q1_p": 8.4, "m2_p": 8.4, "q2_p": 10.6, "D1_P": 12.8, "D2_P": 12.8,
+      "ckn": 15.0, "q1_n": 17.2, "m2_n": 17.2, "q2_n": 19.4, "D1_N": 21.6, "D2_N": 21.6,
       "VSS": 36.0, "HALF": 56.8}
 
 UNIT_PITCH = 1.2
@@ -105,6 +105,19 @@ def gate_head(poly, y_top, length):
     box("m1", poly - 0.13, y_top + 0.22, poly + 0.13, y_top + 0.48)
 
 
+def mos(x, y0, width, length, fingers, pmos=False, join=True):
+    """A multi-finger device with a contacted head on every finger, the heads joined in Metal1."""
+    model = "sg13_lv_pmos" if pmos else "sg13_lv_nmos"
+    place("pmos" if pmos else "nmos", x, y0, w="%gu" % (width * fingers), l="%gu" % length, ng=fingers, model=model)
+    pitch = length + 0.38
+    heads = [x + 0.34 + length / 2 + index * pitch for index in range(fingers)]
+    for poly in heads:
+        gate_head(poly, y0 + width, length)
+    if join:
+        hwire("m1", heads[0] - 0.13, heads[-1] + 0.13, y0 + width + 0.35, 0.26)
+    return heads
+
+
 class Block:
     def __init__(self, name, x0):
         self.name, self.x0 = name, x0
@@ -115,37 +128,35 @@ class Block:
     def reach(self, net, y, x_lo, x_hi, layer="m2"):
         self.points.setdefault(net, []).append((y, x_lo, x_hi, layer))
 
-    def mos_row(self, units, y0, width, tracks, gates, pmos=False, length=0.13, gate_bar=False):
-        """One row of single-finger devices: units are (left net, gate net, right net)."""
-        model = "sg13_lv_pmos" if pmos else "sg13_lv_nmos"
-        strips = {}
-        pads = {}
-        for index, (left, gate, right) in enumerate(units):
-            x = self.x0 + index * UNIT_PITCH
-            place("pmos" if pmos else "nmos", x, y0, w="%gu" % width, l="%gu" % length, ng=1, model=model)
-            poly = x + 0.34 + length / 2
-            gate_head(poly, y0 + width, length)
-            for net, sx in ((left, x + 0.15), (right, x + length + 0.53)):
-                strips.setdefault(net, []).append(sx)
-            pads.setdefault(gate, []).append(poly)
-            self.right = max(self.right, x + length + 0.68)
+    def mos_row(self, devices, y0, width, tracks, gates, pmos=False, gate_bar=False):
+        """Multi-finger devices side by side: (source net, gate net, drain net, fingers), each finger width um wide."""
+        x = self.x0
+        strips, pads = {}, {}
+        for source, gate, drain, fingers in devices:
+            heads = mos(x, y0, width, 0.13, fingers, pmos)
+            for index in range(fingers + 1):
+                strips.setdefault(drain if index % 2 else source, []).append(x + 0.15 + index * 0.51)
+            pads.setdefault(gate, []).append(heads)
+            end = x + fingers * 0.51 + 0.30
+            self.right = max(self.right, end)
+            x = end + 0.36
         for net, xs in strips.items():
             for sx in xs:
                 via(1, sx, tracks[net])
             self.reach(net, tracks[net], min(xs), max(xs))
-        for net, xs in pads.items():
+        y = y0 + width + 0.35
+        for net, groups in pads.items():
             if gate_bar:
-                y = y0 + width + 0.35
-                hwire("m1", min(xs) - 0.13, max(xs) + 0.13, y, 0.26)
-                self.reach(net, y, min(xs), max(xs), "m1")
+                self.reach(net, y, groups[0][0], groups[-1][-1], "m1")
+                hwire("m1", groups[0][0] - 0.13, groups[-1][-1] + 0.13, y, 0.26)
                 continue
-            for px in xs:
-                vwire("m1", px, y0 + width + 0.22, gates[net] + 0.145, 0.26)
-                via(1, px, gates[net])
-            self.reach(net, gates[net], min(xs), max(xs))
+            for heads in groups:
+                middle = heads[len(heads) // 2]
+                vwire("m1", middle, y - 0.13, gates[net] + 0.145, 0.29)
+                via(1, middle, gates[net])
+            self.reach(net, gates[net], groups[0][len(groups[0]) // 2], groups[-1][len(groups[-1]) // 2])
         if pmos:
-            x1, x2 = self.x0 - 0.31, self.x0 + len(units) * UNIT_PITCH - UNIT_PITCH + length + 0.68 + 0.31
-            box("psd", x1 + 0.13, y0 - 0.3, x2 - 0.13, y0 + width + 0.6)
+            box("psd", self.x0 - 0.18, y0 - 0.3, x - 0.36 + 0.18, y0 + width + 0.6)
 
     def band(self, segments):
         """Straight rsil segments side by side: (width, length, bottom net, top net)."""
@@ -171,11 +182,11 @@ class Block:
                 y = lanes[lane]
                 for item in items:
                     if downward:
-                        vwire("m1", item, y - 0.145, BAND_Y - 0.07, 0.26)
+                        vwire("m1", item, y - 0.145, BAND_Y - 0.07, 0.29)
                         via(1, item, y)
                     else:
                         centre, head = item
-                        vwire("m1", centre, head + 0.07, y + 0.145, 0.26)
+                        vwire("m1", centre, head + 0.07, y + 0.145, 0.29)
                         via(1, centre, y)
                 xs = [item if downward else item[0] for item in items]
                 if len(xs) > 1 or net in self.riser:
@@ -191,7 +202,8 @@ class Block:
 
     def columns(self, nets, start):
         for index, net in enumerate(nets):
-            self.riser[net] = snap(start + 0.7 * index)
+            self.riser[net] = snap(start + 1.0 * index)
+        self.right = max(self.right, max(self.riser.values()) + 0.6)
 
     def finish(self, extra):
         """Risers on Metal3 from every point of a net to its Metal4 line or the cell's edges."""
@@ -229,37 +241,34 @@ class Block:
             via(4, snap(centre + step * size / 6), M4["VSS"])
 
 
-def tail_row(blocks, units, x_start, x_end):
-    """Every tail unit of the cell in one row, each block's under its own centre, dummies between."""
-    slots = int((x_end - x_start - 1.18) / TAIL_PITCH) + 1
-    owner = [None] * slots
-    for block, count in zip(blocks, units):
-        centre = (block.x0 + block.right) / 2
-        first = int(round((centre - x_start) / TAIL_PITCH - count / 2))
-        for slot in range(first, first + count):
-            owner[slot] = block
-    for slot, block in enumerate(owner):
-        x = x_start + slot * TAIL_PITCH
-        place("nmos", x, TAIL_Y, w="4u", l="0.5u", ng=1, model="sg13_lv_nmos")
-        poly = x + 0.59
-        gate_head(poly, TAIL_Y + TAIL_W, 0.5)
-        vwire("m1", x + 0.15, VSS_STRAP[1] - 0.1, TAIL_Y + 0.3, 0.16)
-        if block is None:
-            vwire("m1", x + 1.03, VSS_STRAP[1] - 0.1, TAIL_Y + 0.3, 0.16)
-            box("m1", x + 0.07, TAIL_Y + TAIL_W - 0.3, poly + 0.13, TAIL_Y + TAIL_W + 0.48)
-            continue
-        via(1, x + 1.03, TAIL_TRACK)
-        block.tail_slots.append(x)
+def tail_row(blocks):
+    """Each block's tail as one array under its centre, with a shorted dummy finger at both ends."""
+    pitch = 0.88
     for block in blocks:
-        xs = block.tail_slots
+        fingers = block.tail_count + 2
+        x = snap((block.x0 + block.right) / 2 - (fingers * pitch + 0.30) / 2)
+        heads = mos(x, TAIL_Y, TAIL_W, 0.5, fingers, join=False)
+        strips = [x + 0.15 + index * pitch for index in range(fingers + 1)]
+        for index, sx in enumerate(strips):
+            if index in (0, fingers) or index % 2:
+                vwire("m1", sx, VSS_STRAP[1] - 0.1, TAIL_Y + 0.3, 0.16)
+            else:
+                via(1, sx, TAIL_TRACK)
+        top = TAIL_Y + TAIL_W
+        box("m1", strips[0] - 0.08, top - 0.3, heads[0] + 0.13, top + 0.48)
+        box("m1", heads[-1] - 0.13, top - 0.3, strips[-1] + 0.08, top + 0.48)
+        hwire("m1", heads[1] - 0.13, heads[-2] + 0.13, top + 0.35, 0.26)
         tail_net, gate_net = block.tail_nets
-        block.reach(tail_net, TAIL_TRACK, xs[0] + 1.03, xs[-1] + 1.03)
-        block.reach(gate_net, TAIL_Y + TAIL_W + 0.35, xs[0] + 0.59, xs[-1] + 0.59, "m1")
-    return x_start + slots * TAIL_PITCH
+        block.reach(tail_net, TAIL_TRACK, strips[2], strips[-3])
+        block.reach(gate_net, top + 0.35, heads[1], heads[-2], "m1")
+        for net in block.tail_nets:
+            assert strips[1] < block.riser[net] < strips[-2], (block.name, net)
 
 
-def interleave(pattern, kinds):
-    return [kinds[letter] for letter in pattern]
+def common_centroid(a, b, fingers):
+    """A matched pair as A B B A, each device in two halves (with an odd count the halves differ by one finger)."""
+    big, small = (fingers + 1) // 2, fingers // 2
+    return [a + (big,), b + (small,), b + (big,), a + (small,)]
 
 
 def chain(nodes, length, width, start_low):
@@ -293,15 +302,15 @@ def latch(name, x0, d, ck, q):
     block = Block(name, x0)
     tt, sd, sh, gt, midp, midn = local(name, "tt", "sd", "sh", "gt", "midp", "midn")
     qp, qn = q
-    block.columns(["VSS", "VBN", tt, sd, d[0], ck[0], qp, gt, qn, ck[1], d[1], sh, "HALF", midp, midn, "VDD"], x0 + 1.0)
-    block.tail_nets, block.tail_slots = (tt, gt), []
-    block.mos_row(interleave("ABBAABBAABBAAB", {"A": (tt, ck[0], sd), "B": (tt, ck[1], sh)}),
-                  CLOCK_Y, 4.0, {tt: CLOCK_TRACKS[0], sd: CLOCK_TRACKS[1], sh: CLOCK_TRACKS[2]},
+    block.columns(["VSS", "VBN", ck[0], "VDD", sd, d[0], tt, gt, "HALF", d[1], sh, midp, midn, qp, ck[1], qn], x0 + 1.0)
+    block.tail_nets = (tt, gt)
+    block.mos_row(common_centroid((tt, ck[0], sd), (tt, ck[1], sh), 7),
+                  CLOCK_Y, 4.0, {sd: CLOCK_TRACKS[0], tt: CLOCK_TRACKS[1], sh: CLOCK_TRACKS[2]},
                   {ck[0]: CLOCK_GATES[0], ck[1]: CLOCK_GATES[1]})
-    block.mos_row(interleave("CDABBAABBAABDC", {"A": (sd, d[0], qn), "B": (sd, d[1], qp), "C": (sh, qp, qn), "D": (sh, qn, qp)}),
-                  DATA_Y, 4.0, {sd: DATA_TRACKS[0], sh: DATA_TRACKS[1], qn: DATA_TRACKS[2], qp: DATA_TRACKS[3]},
-                  {d[0]: DATA_GATES[0], d[1]: DATA_GATES[1], qp: DATA_GATES[2], qn: DATA_GATES[3]})
-    block.mos_row(interleave("ABBAABBA", {"A": ("VDD", "HALF", midp), "B": ("VDD", "HALF", midn)}),
+    block.mos_row([(sh, qp, qn, 1), (sh, qn, qp, 1)] + common_centroid((sd, d[0], qn), (sd, d[1], qp), 5) + [(sh, qn, qp, 1), (sh, qp, qn, 1)],
+                  DATA_Y, 4.0, {qn: DATA_TRACKS[0], sd: DATA_TRACKS[1], sh: DATA_TRACKS[2], qp: DATA_TRACKS[3]},
+                  {qp: DATA_GATES[0], d[0]: DATA_GATES[1], d[1]: DATA_GATES[2], qn: DATA_GATES[3]})
+    block.mos_row(common_centroid(("VDD", "HALF", midp), ("VDD", "HALF", midn), 4),
                   PMOS_Y, 4.0, {"VDD": PMOS_TRACKS[0], midp: PMOS_TRACKS[1], midn: PMOS_TRACKS[2]}, {"HALF": None},
                   pmos=True, gate_bar=True)
     segments = single("VBN", gt, 4, 73.0 / 4 + 1.337 / 4 - 1.337, 0.5, name + "g", True)
@@ -311,6 +320,7 @@ def latch(name, x0, d, ck, q):
     block.band_lanes()
     block.cap_size = 17.0
     block.tail_count = 8
+    block.right = max(block.right, x0 + 10 * 0.88 + 0.3)
     return block
 
 
@@ -318,16 +328,15 @@ def selector(name, x0):
     block = Block(name, x0)
     gt, midp, midn, sa, sb = local(name, "gt", "midp", "midn", "sa", "sb")
     st = "st"
-    block.columns(["VSS", "VBN", st, sa, "q1_p", "q1_n", "ckp", gt, "ckn", "q2_p", "q2_n", sb, "Y_P", "Y_N", "HALF", midp, midn, "VDD"], x0 + 1.0)
-    block.tail_nets, block.tail_slots = (st, gt), []
-    block.mos_row(interleave("ABBA" * 5, {"A": (st, "ckp", sa), "B": (st, "ckn", sb)}),
-                  CLOCK_Y, 4.0, {st: CLOCK_TRACKS[0], sa: CLOCK_TRACKS[1], sb: CLOCK_TRACKS[2]},
+    block.columns(["VSS", "VBN", "q1_p", "VDD", "ckp", sa, st, gt, "q2_p", midp, midn, "q1_n", sb, "Y_P", "ckn", "Y_N", "q2_n", "HALF"], x0 + 1.0)
+    block.tail_nets = (st, gt)
+    block.mos_row(common_centroid((st, "ckp", sa), (st, "ckn", sb), 10),
+                  CLOCK_Y, 4.0, {sa: CLOCK_TRACKS[0], st: CLOCK_TRACKS[1], sb: CLOCK_TRACKS[2]},
                   {"ckp": CLOCK_GATES[0], "ckn": CLOCK_GATES[1]})
-    block.mos_row(interleave("ABBACDDCABBACDDC", {"A": (sa, "q1_p", "Y_N"), "B": (sa, "q1_n", "Y_P"),
-                                                  "C": (sb, "q2_p", "Y_N"), "D": (sb, "q2_n", "Y_P")}),
-                  DATA_Y, 4.0, {sa: DATA_TRACKS[0], sb: DATA_TRACKS[1], "Y_N": DATA_TRACKS[2], "Y_P": DATA_TRACKS[3]},
-                  {"q1_p": DATA_GATES[0], "q1_n": DATA_GATES[1], "q2_p": DATA_GATES[2], "q2_n": DATA_GATES[3]})
-    block.mos_row(interleave("ABBA" * 3, {"A": ("VDD", "HALF", midp), "B": ("VDD", "HALF", midn)}),
+    block.mos_row(common_centroid((sa, "q1_p", "Y_N"), (sa, "q1_n", "Y_P"), 4) + common_centroid((sb, "q2_p", "Y_N"), (sb, "q2_n", "Y_P"), 4),
+                  DATA_Y, 4.0, {"Y_N": DATA_TRACKS[0], sa: DATA_TRACKS[1], sb: DATA_TRACKS[2], "Y_P": DATA_TRACKS[3]},
+                  {"q1_p": DATA_GATES[0], "q2_p": DATA_GATES[1], "q1_n": DATA_GATES[2], "q2_n": DATA_GATES[3]})
+    block.mos_row(common_centroid(("VDD", "HALF", midp), ("VDD", "HALF", midn), 6),
                   PMOS_Y, 4.0, {"VDD": PMOS_TRACKS[0], midp: PMOS_TRACKS[1], midn: PMOS_TRACKS[2]}, {"HALF": None},
                   pmos=True, gate_bar=True)
     segments = single("VBN", gt, 4, 73.0 / 4 + 1.337 / 4 - 1.337, 0.5, name + "g", True)
@@ -337,18 +346,20 @@ def selector(name, x0):
     block.band_lanes()
     block.cap_size = 14.0
     block.tail_count = 12
+    block.right = max(block.right, x0 + 14 * 0.88 + 0.3)
     return block
 
 
 def clock_buffer(name, x0, units=16):
     block = Block(name, x0)
     st, gt, cmid, ctop, midp, midn = local(name, "st", "gt", "cmid", "ctop", "midp", "midn")
-    block.columns(["VSS", "VBN", st, "CK_P", "ckn", gt, "ckp", "CK_N", "HALF", cmid, ctop, midp, midn, "VDD"], x0 + 1.0)
-    block.tail_nets, block.tail_slots = (st, gt), []
-    block.mos_row(interleave("ABBAAB", {"A": (st, "CK_P", "ckn"), "B": (st, "CK_N", "ckp")}),
-                  CLOCK_Y, 4.0, {st: CLOCK_TRACKS[0], "ckn": CLOCK_TRACKS[1], "ckp": CLOCK_TRACKS[2]},
+    block.columns(["VSS", "VBN", "CK_P", "VDD", cmid, st, ctop, gt, "CK_N", midp, midn, "ckp", "HALF", "ckn"], x0 + 1.0)
+    block.tail_nets = (st, gt)
+    block.mos_row(common_centroid((st, "CK_P", "ckn"), (st, "CK_N", "ckp"), 3),
+                  CLOCK_Y, 4.0, {"ckn": CLOCK_TRACKS[0], st: CLOCK_TRACKS[1], "ckp": CLOCK_TRACKS[2]},
                   {"CK_P": CLOCK_GATES[0], "CK_N": CLOCK_GATES[1]})
-    block.mos_row(interleave("ABCCBAABCCBA", {"A": (ctop, "HALF", midp), "B": (ctop, "HALF", midn), "C": ("VDD", "HALF", cmid)}),
+    block.mos_row([(ctop, "HALF", midp, 2), (ctop, "HALF", midn, 2), ("VDD", "HALF", cmid, 2),
+                   ("VDD", "HALF", cmid, 2), (ctop, "HALF", midn, 2), (ctop, "HALF", midp, 2)],
                   PMOS_Y, 6.0, {"VDD": PMOS_TRACKS[0], cmid: PMOS_TRACKS[1], ctop: PMOS_TRACKS[2], midp: PMOS_TRACKS[3],
                                 midn: PMOS_TRACKS[4]}, {"HALF": None}, pmos=True, gate_bar=True)
     k = 24 / units
@@ -361,6 +372,7 @@ def clock_buffer(name, x0, units=16):
     block.band_lanes()
     block.cap_size = 14.0
     block.tail_count = units
+    block.right = max(block.right, x0 + (units + 2) * 0.88 + 0.3)
     return block
 
 
@@ -380,7 +392,7 @@ def build():
     width = l2m.right + 2.0
 
     # tails, supplies and ties
-    tail_row(blocks, [block.tail_count for block in blocks], 1.0, width - 1.0)
+    tail_row(blocks)
     box("m1", 0.0, VSS_STRAP[0], width, VSS_STRAP[1])
     box("m2", 0.0, VSS_STRAP[0], width, VSS_STRAP[1])
     box("m1", 0.0, VDD_STRAP[0], width, VDD_STRAP[1])

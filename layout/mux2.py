@@ -465,3 +465,22 @@ os.makedirs(os.path.dirname(GDS) or ".", exist_ok=True)
 layout.write(GDS)
 bbox = top.dbbox()
 print("mcml_mux2: %.2f x %.2f um, %.0f um2" % (bbox.width(), bbox.height(), bbox.width() * bbox.height()))
+
+if PNG:
+    # the pcells' own layers hide the wiring, so the picture shows the drawing layers that matter
+    view = pya.LayoutView()
+    view.load_layout(GDS, False)
+    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+    shown = {LAYER[name] for name in ("active", "poly", "m1", "m2", "m3", "m4", "m5", "tm1", "nwell")} | {(24, 0), (36, 0)}
+    item = view.begin_layers()
+    while not item.at_end():
+        props = item.current()
+        props.visible = (props.source_layer, props.source_datatype) in shown
+        view.set_layer_properties(item, props)
+        item.next()
+    view.max_hier()
+    view.zoom_fit()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.save_image(PNG, 1400, 760)

@@ -93,6 +93,7 @@ M4 = {"VBN": 4.0, "ckp": 6.2, "q1_p": 8.4, "m2_p": 8.4, "q2_p": 10.6, "D1_P": 12
       "ckn": 15.0, "q1_n": 17.2, "m2_n": 17.2, "q2_n": 19.4, "D1_N": 21.6, "D2_N": 21.6,
       "VSS": 36.0, "HALF": 56.8}
 
+SUPPLIES = ("VDD", "VSS")
 UNIT_PITCH = 1.2
 TAIL_PITCH = 1.6
 
@@ -208,25 +209,29 @@ class Block:
     def finish(self, extra):
         """Risers on Metal3 from every point of a net to its Metal4 line or the cell's edges."""
         for net, x in self.riser.items():
+            wide = net in SUPPLIES
+            spread = (-0.41, 0.0, 0.41) if wide else (0.0,)
             ys = []
             for y, lo, hi, layer in self.points.get(net, []):
                 if layer == "m1":
                     hwire("m1", min(lo, x), max(hi, x), y, 0.26)
                     stack(x, y, 1, 3)
                 else:
-                    hwire("m2", min(lo, x), max(hi, x), y, 0.3)
-                    via(2, x, y)
+                    hwire("m2", min(lo, x - 0.6 * wide), max(hi, x + 0.6 * wide), y, 0.6 if wide else 0.3)
+                    for dx in spread:
+                        via(2, x + dx, y)
                 ys.append(y)
             for y, level in extra.get(net, []):
                 if level == 4 and y == ISLAND_Y:
                     continue
-                if level == 4:
-                    via(3, x, y)
-                elif level == 2:
-                    via(2, x, y)
+                for dx in spread:
+                    if level == 4:
+                        via(3, x + dx, y)
+                    elif level == 2:
+                        via(2, x + dx, y)
                 ys.append(y)
             if len(ys) > 1:
-                vwire("m3", x, min(ys) - 0.145, max(ys) + 0.145, 0.3)
+                vwire("m3", x, min(ys) - 0.145, max(ys) + 0.145, 1.2 if wide else 0.3)
 
     def cap(self, size, gate_net):
         centre = (self.x0 + self.right) / 2
@@ -395,8 +400,9 @@ def build():
     tail_row(blocks)
     box("m1", 0.0, VSS_STRAP[0], width, VSS_STRAP[1])
     box("m2", 0.0, VSS_STRAP[0], width, VSS_STRAP[1])
-    box("m1", 0.0, VDD_STRAP[0], width, VDD_STRAP[1])
-    box("m2", 0.0, VDD_STRAP[0], width, VDD_STRAP[1])
+    box("m4", 0.0, VSS_STRAP[0], width, VSS_STRAP[1])
+    for layer in ("m1", "m2", "m3", "m4"):
+        box(layer, 0.0, VDD_STRAP[0], width, VDD_STRAP[1])
     box("nwell", 0.0, PMOS_Y - 0.6, width, VDD_STRAP[1] + 0.1)
     tie = 1.0
     while tie + 1.0 < width - 0.5:
@@ -409,7 +415,8 @@ def build():
         for y in (0.5, 1.5):
             via(1, x, y)
         for y in (58.1, 59.1):
-            via(1, x, y)
+            for level in (1, 2, 3):
+                via(level, x, y)
         x += step
 
     # risers and the lines between blocks
@@ -421,7 +428,7 @@ def build():
             if net in M4:
                 extra.setdefault(net, []).append((M4[net], 4))
             if net == "VSS":
-                extra[net].append((1.0, 2))
+                extra[net] += [(1.0, 2), (1.0, 4)]
             if net == "VDD":
                 extra.setdefault(net, []).append((58.6, 2))
             if net in edge:

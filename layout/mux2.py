@@ -89,8 +89,8 @@ CAP_Y = 28.1
 ISLAND_Y = 25.0
 
 # global Metal4 lines
-M4 = {"VBN": 4.0, "ckp": 6.2, "q1_p": 8.4, "m2_p": 8.4, "q2_p": 10.6, "D1_P": 12.8, "D2_P": 12.8,
-      "ckn": 15.0, "q1_n": 17.2, "m2_n": 17.2, "q2_n": 19.4, "D1_N": 21.6, "D2_N": 21.6,
+M4 = {"VBN": 4.0, "q1_p": 5.7, "m2_p": 5.7, "q2_p": 7.8, "ckp": 9.9, "ckn": 12.1, "q2_n": 14.2,
+      "q1_n": 16.3, "m2_n": 16.3, "D1_P": 18.4, "D2_P": 18.4, "D1_N": 20.5, "D2_N": 20.5,
       "VSS": 36.0, "HALF": 56.8}
 
 SUPPLIES = ("VDD", "VSS")
@@ -361,7 +361,7 @@ def clock_buffer(name, x0, units=16):
     block.columns(["VSS", "VBN", "CK_P", "VDD", cmid, st, ctop, gt, "CK_N", midp, midn, "ckp", "HALF", "ckn"], x0 + 1.0)
     block.tail_nets = (st, gt)
     block.mos_row(common_centroid((st, "CK_P", "ckn"), (st, "CK_N", "ckp"), 3),
-                  CLOCK_Y, 4.0, {"ckn": CLOCK_TRACKS[0], st: CLOCK_TRACKS[1], "ckp": CLOCK_TRACKS[2]},
+                  CLOCK_Y, 4.0, {"ckp": CLOCK_TRACKS[0], st: CLOCK_TRACKS[1], "ckn": CLOCK_TRACKS[2]},
                   {"CK_P": CLOCK_GATES[0], "CK_N": CLOCK_GATES[1]})
     block.mos_row([(ctop, "HALF", midp, 2), (ctop, "HALF", midn, 2), ("VDD", "HALF", cmid, 2),
                    ("VDD", "HALF", cmid, 2), (ctop, "HALF", midn, 2), (ctop, "HALF", midp, 2)],

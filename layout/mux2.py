@@ -125,6 +125,8 @@ class Block:
         self.points = {}    # net -> [(y, x_lo, x_hi, layer)] to reach from its riser
         self.riser = {}
         self.right = x0
+        self.wide = set()
+        self.low_lanes, self.high_lanes, self.margin = LOW_LANES, HIGH_LANES, 0.6
 
     def reach(self, net, y, x_lo, x_hi, layer="m2"):
         self.points.setdefault(net, []).append((y, x_lo, x_hi, layer))
@@ -166,62 +168,66 @@ class Block:
         for width, length, bottom, top_net in segments:
             place("rsil", x, BAND_Y, w="%gu" % width, l="%gu" % snap(length))
             centre = x + width / 2
-            low.setdefault(bottom, []).append(centre)
-            high.setdefault(top_net, []).append((centre, BAND_Y + snap(length)))
+            low.setdefault(bottom, []).append((centre, BAND_Y, width))
+            high.setdefault(top_net, []).append((centre, BAND_Y + snap(length), width))
             self.right = max(self.right, x + width)
             x += width + 0.3
         box("extblock", self.x0 - 0.18, BAND_Y - 0.53, x - 0.3 + 0.18, BAND_Y + 20.0)
         self.low_pins, self.high_pins = low, high
 
     def band_lanes(self):
-        for pins, lanes, downward in ((self.low_pins, LOW_LANES, True), (self.high_pins, HIGH_LANES, False)):
+        for pins, lanes, downward in ((self.low_pins, self.low_lanes, True), (self.high_pins, self.high_lanes, False)):
             taken = [[] for _ in lanes]
             for net, items in sorted(pins.items(), key=lambda item: self.span(item[0], item[1])[0]):
                 lo, hi = self.span(net, items)
-                lane = next(i for i, used in enumerate(taken) if all(hi + 0.6 < a or lo - 0.6 > b for a, b in used))
+                lane = next(i for i, used in enumerate(taken)
+                            if all(hi + self.margin < a or lo - self.margin > b for a, b in used))
                 taken[lane].append((lo, hi))
                 y = lanes[lane]
-                for item in items:
+                for centre, head, width in items:
+                    offsets = (-0.25, 0.25) if width >= 1.0 else (0.0,)
                     if downward:
-                        vwire("m1", item, y - 0.145, BAND_Y - 0.07, 0.29)
-                        via(1, item, y)
+                        vwire("m1", centre, y - 0.145, head - 0.07, 0.29 + 0.61 * (width >= 1.0))
                     else:
-                        centre, head = item
-                        vwire("m1", centre, head + 0.07, y + 0.145, 0.29)
-                        via(1, centre, y)
-                xs = [item if downward else item[0] for item in items]
-                if len(xs) > 1 or net in self.riser:
-                    hwire("m2", lo, hi, y, 0.3)
+                        vwire("m1", centre, head + 0.07, y + 0.145, 0.29 + 0.61 * (width >= 1.0))
+                    for dx in offsets:
+                        via(1, centre + dx, y)
+                if len(items) > 1 or net in self.riser:
+                    wide = net in self.wide
+                    hwire("m2", lo - 0.4 * wide, hi + 0.4 * wide, y, 0.6 if wide else 0.3)
                 if net in self.riser:
                     self.reach(net, y, lo, hi)
 
     def span(self, net, items):
-        xs = [item if isinstance(item, float) else item[0] for item in items]
+        xs = [item[0] for item in items]
         if net in self.riser:
             xs.append(self.riser[net])
         return min(xs), max(xs)
 
     def columns(self, nets, start):
         for index, net in enumerate(nets):
-            self.riser[net] = snap(start + 1.0 * index)
+            if net:
+                self.riser[net] = snap(start + 1.0 * index)
         self.right = max(self.right, max(self.riser.values()) + 0.6)
 
     def finish(self, extra):
         """Risers on Metal3 from every point of a net to its Metal4 line or the cell's edges."""
         for net, x in self.riser.items():
-            wide = net in SUPPLIES
-            spread = (-0.41, 0.0, 0.41) if wide else (0.0,)
+            supply, wide = net in SUPPLIES, net in SUPPLIES or net in self.wide
+            spread = (-0.41, 0.0, 0.41) if supply else (-0.205, 0.205) if wide else (0.0,)
+            reach = 0.6 if supply else 0.35 if wide else 0.0
             ys = []
             for y, lo, hi, layer in self.points.get(net, []):
                 if layer == "m1":
                     hwire("m1", min(lo, x), max(hi, x), y, 0.26)
                     stack(x, y, 1, 3)
                 else:
-                    hwire("m2", min(lo, x - 0.6 * wide), max(hi, x + 0.6 * wide), y, 0.6 if wide else 0.3)
+                    hwire("m2", min(lo, x - reach), max(hi, x + reach), y, 0.6 if wide else 0.3)
                     for dx in spread:
                         via(2, x + dx, y)
                 ys.append(y)
             for y, level in extra.get(net, []):
+                ys.append(y)
                 if level == 4 and y == ISLAND_Y:
                     continue
                 for dx in spread:
@@ -229,9 +235,8 @@ class Block:
                         via(3, x + dx, y)
                     elif level == 2:
                         via(2, x + dx, y)
-                ys.append(y)
             if len(ys) > 1:
-                vwire("m3", x, min(ys) - 0.145, max(ys) + 0.145, 1.2 if wide else 0.3)
+                vwire("m3", x, min(ys) - 0.145, max(ys) + 0.145, 2 * reach if wide else 0.3)
 
     def cap(self, size, gate_net):
         centre = (self.x0 + self.right) / 2
@@ -358,21 +363,23 @@ def selector(name, x0):
 def clock_buffer(name, x0, units=16):
     block = Block(name, x0)
     st, gt, cmid, ctop, midp, midn = local(name, "st", "gt", "cmid", "ctop", "midp", "midn")
-    block.columns(["VSS", "VBN", "CK_P", "VDD", cmid, st, ctop, gt, "CK_N", midp, midn, "ckp", "HALF", "ckn"], x0 + 1.0)
+    block.columns(["VSS", "VBN", "CK_P", "VDD", None, cmid, st, ctop, gt, "CK_N", midp, midn, "ckp", "HALF", "ckn"], x0 + 1.0)
     block.tail_nets = (st, gt)
+    block.low_lanes, block.high_lanes, block.margin = [26.0, 25.0, 24.0, 23.0, 22.0], [45.9, 46.9, 47.9, 48.9], 1.2
     block.mos_row(common_centroid((st, "CK_P", "ckn"), (st, "CK_N", "ckp"), 3),
                   CLOCK_Y, 4.0, {"ckp": CLOCK_TRACKS[0], st: CLOCK_TRACKS[1], "ckn": CLOCK_TRACKS[2]},
                   {"CK_P": CLOCK_GATES[0], "CK_N": CLOCK_GATES[1]})
     block.mos_row([(ctop, "HALF", midp, 2), (ctop, "HALF", midn, 2), ("VDD", "HALF", cmid, 2),
                    ("VDD", "HALF", cmid, 2), (ctop, "HALF", midn, 2), (ctop, "HALF", midp, 2)],
-                  PMOS_Y, 6.0, {"VDD": PMOS_TRACKS[0], cmid: PMOS_TRACKS[1], ctop: PMOS_TRACKS[2], midp: PMOS_TRACKS[3],
-                                midn: PMOS_TRACKS[4]}, {"HALF": None}, pmos=True, gate_bar=True)
+                  PMOS_Y, 6.0, {"VDD": 50.5, cmid: 51.5, ctop: 52.5, midp: 53.5, midn: 54.5}, {"HALF": None},
+                  pmos=True, gate_bar=True)
     k = 24 / units
     segments = single("VBN", gt, 4, 73.0 / 4 + 1.337 / 4 - 1.337, 0.5, name + "g", True)
     segments += single("VDD", cmid, 2, 17.937 * k / 2 - 1.337, 0.5, name + "c", False)
     segments += single(cmid, ctop, 2, 0.99 * (10.337 * k - 0.06 / (units * 50e-6 * 13.46)) - 1.30, 1.0, name + "t", False)
     segments += matched((ctop, ctop), (midp, midn), 2, 25.337 * k / 2 - 1.337, 0.5, name + "s", False)
     segments += matched((midp, midn), ("ckp", "ckn"), 3, 0.66 * 14.837 * k - 1.30, 1.0, name + "m", False)
+    block.wide = {net for segment in segments for net in segment[2:] if not net.startswith(name + "g")} - {"VBN", gt} | {st}
     block.band(segments)
     block.band_lanes()
     block.cap_size = 14.0

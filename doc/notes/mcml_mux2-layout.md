@@ -1,0 +1,72 @@
+# mcml_mux2: the drawn cell
+
+layout/mux2.py draws mcml_mux2 with its clock buffer in klayout.db from the kit's PCells, and
+`make layout` writes build/layout/mcml_mux2.gds. The cell is 112.20 um wide and 59.70 um high
+(6698 um2). signoff/mcml_mux2.toml judges it with DRC, LVS and the extracted netlist.
+
+## Floorplan
+
+Five blocks stand side by side, from left to right the D1 master latch (xl1), the selector, the
+clock buffer, the D2 slave (xl2s) and the D2 master (xl2m). Every block has the same rows, from the
+bottom up:
+
+| row | contents |
+|---|---|
+| VSS strap, 0 to 2 um | Metal1, Metal2 and Metal4, substrate ties every 3.2 um |
+| tails, 3 to 7 um | the block's tail as one array of 0.5 um fingers, a shorted dummy finger at each end |
+| clock row, 9 to 13 um | the clock pair (the buffer's input pair in the buffer block) |
+| data row, 16 to 20 um | the data and hold pairs (the selector's input pairs) |
+| resistor band, 27 to 47 um | the rsil segments of the loads and the gate filter, the filter's cap_cmim over them |
+| PMOS row, 50 to 54 um (56 um in the buffer) | the HALF bypass devices |
+| VDD strap, 57.6 to 59.6 um | Metal1 to Metal4 over a row of n-well ties |
+
+Each matched pair is drawn as A B B A, each device in two multi-finger halves, and the two sides of
+every load are interleaved segment by segment. With an odd finger count (latch data pair 5, latch
+clock pair 7, buffer input pair 3) the halves differ by one finger, so the centroids of the two
+devices lie one finger pitch (0.51 um) apart.
+
+Metal2 tracks run over the rows, one for each net of the row. Metal3 risers join a net's tracks
+within its block, and Metal4 lines join the blocks. The clock spine (ckp and ckn) runs over the
+clock rows from xl1 to xl2m with the buffer's outputs at x = 59.1 and 61.1 um. The clock pairs sit
+at about 12, 34, 77 and 100 um, so the taps are not equally far from the buffer. The spine is 0.3 um
+of Metal4, about 15 ohm over 50 um, so the difference in arrival is well under 1 ps. The latch
+output pairs, the data inputs and the spine run as mirror pairs about the clock row, at least 2 um
+apart, to keep the coupling between the two sides of a pair small.
+
+The filter capacitors sit over the resistor bands. Their bottom plates reach VSS through a Metal4
+line at 36 um, and each top plate reaches its tail gate through a TopMetal1 tab and a Metal5 island
+below the band. The buffer's current paths (common-mode node, loads, tail top and outputs, up to
+1.3 mA at fast) run on 0.6 um tracks and lanes with two vias at each landing and 0.9 um stubs at its
+1 um segments. The supply risers are 1.2 um wide with three vias at each landing.
+
+## Ports
+
+| port | layer | place |
+|---|---|---|
+| VDD | Metal2 | top strap |
+| VSS | Metal2 | bottom strap |
+| HALF, VBN, D1_P, D1_N | Metal4 | left edge |
+| D2_P, D2_N | Metal4 | right edge |
+| CK_P, CK_N | Metal3 | bottom edge, under the buffer |
+| Y_P, Y_N | Metal3 | bottom edge, under the selector |
+
+The nets that benches probe are labelled in the top cell as well: ckp, ckn, q1_p, q1_n, q2_p, q2_n,
+m2_p, m2_n (Metal4) and st, the selector's tail top (Metal2).
+
+## Extracted wiring
+
+Wiring capacitance of each net in the extracted netlist (`signoff extract signoff/mcml_mux2.toml`,
+capacitance only), summed over every coupling capacitor of the net, against the estimates that the
+schematic carried until this layout:
+
+| net | extracted (fF) | of which to VSS (fF) | estimate (fF) |
+|---|---|---|---|
+| ckp | 29.9 | 9.7 | 8 |
+| ckn | 28.6 | 9.7 | 8 |
+| q1_p, q1_n | 16.1, 16.3 | 3.4, 4.4 | 3 |
+| q2_p, q2_n | 19.2, 18.5 | 3.7, 5.5 | 3 |
+| m2_p, m2_n | 19.0, 17.2 | 3.9, 4.6 | 3 |
+| Y_P, Y_N | 8.9, 9.7 | 1.3, 1.8 | none in the cell |
+
+The spine is about 100 um long and every latch output runs 20 to 50 um between blocks, so the
+estimates were low by three to six times. Of the spine's figure, 4.9 fF lies between ckp and ckn, and 1.6 fF lies between q1_p and q1_n.

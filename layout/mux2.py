@@ -485,11 +485,14 @@ if PNG:
     view = pya.LayoutView()
     view.load_layout(GDS, False)
     view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
-    shown = {LAYER[name] for name in ("active", "poly", "m1", "m2", "m3", "m4", "m5", "tm1", "nwell")} | {(24, 0), (36, 0)}
+    shown = {LAYER[name] for name in ("active", "poly", "m1", "m2", "m3", "m4", "nwell")} | {(24, 0), (36, 0)}
     item = view.begin_layers()
     while not item.at_end():
         props = item.current()
         props.visible = (props.source_layer, props.source_datatype) in shown
+        if (props.source_layer, props.source_datatype) == (36, 0):
+            props.dither_pattern = 1
+            props.width = 2
         view.set_layer_properties(item, props)
         item.next()
     view.max_hier()

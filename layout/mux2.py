@@ -120,8 +120,8 @@ def mos(x, y0, width, length, fingers, pmos=False, join=True):
 
 
 class Block:
-    def __init__(self, name, x0):
-        self.name, self.x0 = name, x0
+    def __init__(self, name, x0, flip=False):
+        self.name, self.x0, self.flip = name, x0, flip
         self.points = {}    # net -> [(y, x_lo, x_hi, layer)] to reach from its riser
         self.riser = {}
         self.right = x0
@@ -133,7 +133,10 @@ class Block:
 
     def mos_row(self, devices, y0, width, tracks, gates, pmos=False, gate_bar=False):
         """Multi-finger devices side by side: (source net, gate net, drain net, fingers), each finger width um wide."""
-        x = self.x0
+        width_all = sum(fingers * 0.51 + 0.30 for *_, fingers in devices) + 0.36 * (len(devices) - 1)
+        if self.flip:
+            devices = devices[::-1]
+        x = start = snap(self.right - width_all) if self.flip else self.x0
         strips, pads = {}, {}
         for source, gate, drain, fingers in devices:
             heads = mos(x, y0, width, 0.13, fingers, pmos)
@@ -159,20 +162,28 @@ class Block:
                 via(1, middle, gates[net])
             self.reach(net, gates[net], groups[0][len(groups[0]) // 2], groups[-1][len(groups[-1]) // 2])
         if pmos:
-            box("psd", self.x0 - 0.18, y0 - 0.3, x - 0.36 + 0.18, y0 + width + 0.6)
+            box("psd", start - 0.18, y0 - 0.3, x - 0.36 + 0.18, y0 + width + 0.6)
 
-    def band(self, segments):
-        """Straight rsil segments side by side: (width, length, bottom net, top net)."""
-        x = self.x0
+    def plan(self, columns, segments, tail_count):
+        """The block's width, its riser columns and its resistor band, mirrored when the block is flipped."""
+        band = sum(width + 0.3 for width, *_ in segments) - 0.3
+        self.tail_count = tail_count
+        self.right = self.x0 + max(band, len(columns) + 0.6, (tail_count + 2) * 0.88 + 0.3)
+        place_at = (lambda offset: self.right - offset) if self.flip else (lambda offset: self.x0 + offset)
+        for index, net in enumerate(columns):
+            if net:
+                self.riser[net] = snap(place_at(1.0 + index))
+        offset = 0.0
         low, high = {}, {}
         for width, length, bottom, top_net in segments:
+            x = snap(place_at(offset + width) if self.flip else place_at(offset))
             place("rsil", x, BAND_Y, w="%gu" % width, l="%gu" % snap(length))
             centre = x + width / 2
             low.setdefault(bottom, []).append((centre, BAND_Y, width))
             high.setdefault(top_net, []).append((centre, BAND_Y + snap(length), width))
-            self.right = max(self.right, x + width)
-            x += width + 0.3
-        box("extblock", self.x0 - 0.18, BAND_Y - 0.53, x - 0.3 + 0.18, BAND_Y + 20.0)
+            offset += width + 0.3
+        left = self.right - band if self.flip else self.x0
+        box("extblock", left - 0.18, BAND_Y - 0.53, left + band + 0.18, BAND_Y + 20.0)
         self.low_pins, self.high_pins = low, high
 
     def band_lanes(self):
@@ -203,12 +214,6 @@ class Block:
         if net in self.riser:
             xs.append(self.riser[net])
         return min(xs), max(xs)
-
-    def columns(self, nets, start):
-        for index, net in enumerate(nets):
-            if net:
-                self.riser[net] = snap(start + 1.0 * index)
-        self.right = max(self.right, max(self.riser.values()) + 0.6)
 
     def finish(self, extra):
         """Risers on Metal3 from every point of a net to its Metal4 line or the cell's edges."""
@@ -307,12 +312,15 @@ def local(name, *nets):
     return [name + ":" + net for net in nets]
 
 
-def latch(name, x0, d, ck, q):
-    """mcml_latch at 8 units: d, ck and q are (p, n) net pairs of the cell."""
-    block = Block(name, x0)
+def latch(name, x0, d, ck, q, flip=False, outer=1):
+    """mcml_latch at 8 units: d, ck and q are (p, n) net pairs of the cell; ck[outer] taps the spine's end."""
+    block = Block(name, x0, flip)
     tt, sd, sh, gt, midp, midn = local(name, "tt", "sd", "sh", "gt", "midp", "midn")
     qp, qn = q
-    block.columns(["VSS", "VBN", ck[0], "VDD", sd, d[0], tt, gt, "HALF", d[1], sh, midp, midn, qp, ck[1], qn], x0 + 1.0)
+    segments = single("VBN", gt, 4, 73.0 / 4 + 1.337 / 4 - 1.337, 0.5, name + "g", True)
+    segments += matched(("VDD", "VDD"), (midp, midn), 6, 109.737 / 6 - 1.337, 0.5, name + "s", False)
+    segments += matched((midp, midn), (qp, qn), 5, 92.537 / 5 - 1.337, 0.5, name + "m", False)
+    block.plan(["VSS", "VBN", ck[1 - outer], "VDD", sd, d[0], tt, gt, ck[outer], d[1], sh, midp, midn, qp, "HALF", qn], segments, 8)
     block.tail_nets = (tt, gt)
     block.mos_row(common_centroid((tt, ck[0], sd), (tt, ck[1], sh), 7),
                   CLOCK_Y, 4.0, {sd: CLOCK_TRACKS[0], tt: CLOCK_TRACKS[1], sh: CLOCK_TRACKS[2]},
@@ -323,22 +331,20 @@ def latch(name, x0, d, ck, q):
     block.mos_row(common_centroid(("VDD", "HALF", midp), ("VDD", "HALF", midn), 4),
                   PMOS_Y, 4.0, {"VDD": PMOS_TRACKS[0], midp: PMOS_TRACKS[1], midn: PMOS_TRACKS[2]}, {"HALF": None},
                   pmos=True, gate_bar=True)
-    segments = single("VBN", gt, 4, 73.0 / 4 + 1.337 / 4 - 1.337, 0.5, name + "g", True)
-    segments += matched(("VDD", "VDD"), (midp, midn), 6, 109.737 / 6 - 1.337, 0.5, name + "s", False)
-    segments += matched((midp, midn), (qp, qn), 5, 92.537 / 5 - 1.337, 0.5, name + "m", False)
-    block.band(segments)
     block.band_lanes()
     block.cap_size = 17.0
-    block.tail_count = 8
-    block.right = max(block.right, x0 + 10 * 0.88 + 0.3)
     return block
 
 
-def selector(name, x0):
-    block = Block(name, x0)
+def selector(name, x0, flip=False):
+    block = Block(name, x0, flip)
     gt, midp, midn, sa, sb = local(name, "gt", "midp", "midn", "sa", "sb")
     st = "st"
-    block.columns(["VSS", "VBN", "q1_p", "VDD", "ckp", sa, st, gt, "q2_p", midp, midn, "q1_n", sb, "Y_P", "ckn", "Y_N", "q2_n", "HALF"], x0 + 1.0)
+    segments = single("VBN", gt, 4, 73.0 / 4 + 1.337 / 4 - 1.337, 0.5, name + "g", True)
+    segments += matched(("VDD", "VDD"), (midp, midn), 4, 74.537 / 4 - 1.337, 0.5, name + "s", False)
+    segments += matched((midp, midn), ("Y_P", "Y_N"), 3, 61.637 / 3 - 1.337, 0.5, name + "m", False)
+    block.plan(["VSS", "VBN", "q1_p", "VDD", "ckp", sa, st, gt, "q2_p", midp, "ckn", "q1_n", sb, "Y_P", midn, "Y_N", "q2_n", "HALF"],
+               segments, 12)
     block.tail_nets = (st, gt)
     block.mos_row(common_centroid((st, "ckp", sa), (st, "ckn", sb), 10),
                   CLOCK_Y, 4.0, {sa: CLOCK_TRACKS[0], st: CLOCK_TRACKS[1], sb: CLOCK_TRACKS[2]},
@@ -349,21 +355,22 @@ def selector(name, x0):
     block.mos_row(common_centroid(("VDD", "HALF", midp), ("VDD", "HALF", midn), 6),
                   PMOS_Y, 4.0, {"VDD": PMOS_TRACKS[0], midp: PMOS_TRACKS[1], midn: PMOS_TRACKS[2]}, {"HALF": None},
                   pmos=True, gate_bar=True)
-    segments = single("VBN", gt, 4, 73.0 / 4 + 1.337 / 4 - 1.337, 0.5, name + "g", True)
-    segments += matched(("VDD", "VDD"), (midp, midn), 4, 74.537 / 4 - 1.337, 0.5, name + "s", False)
-    segments += matched((midp, midn), ("Y_P", "Y_N"), 3, 61.637 / 3 - 1.337, 0.5, name + "m", False)
-    block.band(segments)
     block.band_lanes()
     block.cap_size = 14.0
-    block.tail_count = 12
-    block.right = max(block.right, x0 + 14 * 0.88 + 0.3)
     return block
 
 
 def clock_buffer(name, x0, units=16):
     block = Block(name, x0)
     st, gt, cmid, ctop, midp, midn = local(name, "st", "gt", "cmid", "ctop", "midp", "midn")
-    block.columns(["VSS", "VBN", "CK_P", "VDD", None, cmid, st, ctop, gt, "CK_N", midp, midn, "ckp", "HALF", "ckn"], x0 + 1.0)
+    k = 24 / units
+    segments = single("VBN", gt, 4, 73.0 / 4 + 1.337 / 4 - 1.337, 0.5, name + "g", True)
+    segments += single("VDD", cmid, 2, 17.937 * k / 2 - 1.337, 0.5, name + "c", False)
+    segments += single(cmid, ctop, 2, 0.99 * (10.337 * k - 0.06 / (units * 50e-6 * 13.46)) - 1.30, 1.0, name + "t", False)
+    segments += matched((ctop, ctop), (midp, midn), 2, 25.337 * k / 2 - 1.337, 0.5, name + "s", False)
+    segments += matched((midp, midn), ("ckp", "ckn"), 3, 0.66 * 14.837 * k - 1.30, 1.0, name + "m", False)
+    block.wide = {net for segment in segments for net in segment[2:] if not net.startswith(name + "g")} - {"VBN", gt} | {st}
+    block.plan(["VSS", "VBN", "CK_P", "VDD", None, cmid, st, "ckp", gt, "ckn", midp, midn, ctop, "HALF", "CK_N"], segments, units)
     block.tail_nets = (st, gt)
     block.low_lanes, block.high_lanes, block.margin = [26.0, 25.0, 24.0, 23.0, 22.0], [45.9, 46.9, 47.9, 48.9], 1.2
     block.mos_row(common_centroid((st, "CK_P", "ckn"), (st, "CK_N", "ckp"), 3),
@@ -373,33 +380,23 @@ def clock_buffer(name, x0, units=16):
                    ("VDD", "HALF", cmid, 2), (ctop, "HALF", midn, 2), (ctop, "HALF", midp, 2)],
                   PMOS_Y, 6.0, {"VDD": 50.5, cmid: 51.5, ctop: 52.5, midp: 53.5, midn: 54.5}, {"HALF": None},
                   pmos=True, gate_bar=True)
-    k = 24 / units
-    segments = single("VBN", gt, 4, 73.0 / 4 + 1.337 / 4 - 1.337, 0.5, name + "g", True)
-    segments += single("VDD", cmid, 2, 17.937 * k / 2 - 1.337, 0.5, name + "c", False)
-    segments += single(cmid, ctop, 2, 0.99 * (10.337 * k - 0.06 / (units * 50e-6 * 13.46)) - 1.30, 1.0, name + "t", False)
-    segments += matched((ctop, ctop), (midp, midn), 2, 25.337 * k / 2 - 1.337, 0.5, name + "s", False)
-    segments += matched((midp, midn), ("ckp", "ckn"), 3, 0.66 * 14.837 * k - 1.30, 1.0, name + "m", False)
-    block.wide = {net for segment in segments for net in segment[2:] if not net.startswith(name + "g")} - {"VBN", gt} | {st}
-    block.band(segments)
     block.band_lanes()
     block.cap_size = 14.0
-    block.tail_count = units
-    block.right = max(block.right, x0 + (units + 2) * 0.88 + 0.3)
     return block
 
 
 def build():
     x = 2.0
     blocks = []
-    l1 = latch("l1", x, ("D1_P", "D1_N"), ("ckn", "ckp"), ("q1_p", "q1_n"))
+    l1 = latch("l1", x, ("D1_P", "D1_N"), ("ckn", "ckp"), ("q1_p", "q1_n"), flip=True)
     blocks.append(l1)
-    sel = selector("sel", l1.right + 2.5)
+    sel = selector("sel", l1.right + 2.5, flip=True)
     blocks.append(sel)
     ck = clock_buffer("ck", sel.right + 2.5)
     blocks.append(ck)
     l2s = latch("l2s", ck.right + 2.5, ("m2_p", "m2_n"), ("ckp", "ckn"), ("q2_p", "q2_n"))
     blocks.append(l2s)
-    l2m = latch("l2m", l2s.right + 2.5, ("D2_P", "D2_N"), ("ckn", "ckp"), ("m2_p", "m2_n"))
+    l2m = latch("l2m", l2s.right + 2.5, ("D2_P", "D2_N"), ("ckn", "ckp"), ("m2_p", "m2_n"), outer=0)
     blocks.append(l2m)
     width = l2m.right + 2.0
 

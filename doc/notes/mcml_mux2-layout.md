@@ -26,12 +26,13 @@ clock pair 7, buffer input pair 3) the halves differ by one finger, so the centr
 devices lie one finger pitch (0.51 um) apart.
 
 Metal2 tracks run over the rows, one for each net of the row. Metal3 risers join a net's tracks
-within its block, and Metal4 lines join the blocks. The clock spine (ckp and ckn) runs over the
-clock rows from xl1 to xl2m with the buffer's outputs at x = 59.1 and 61.1 um. The clock pairs sit
-at about 12, 34, 77 and 100 um, so the taps are not equally far from the buffer. The spine is 0.3 um
-of Metal4, about 15 ohm over 50 um, so the difference in arrival is well under 1 ps. The latch
-output pairs, the data inputs and the spine run as mirror pairs about the clock row, at least 2 um
-apart, to keep the coupling between the two sides of a pair small.
+within its block, and Metal4 lines join the blocks. The two blocks left of the buffer are drawn
+mirrored, so every clock row sits on the side of its block nearer the buffer. The buffer's outputs
+leave at its centre (x = 54.1 and 56.1 um), and the clock pairs sit 17.7 um (selector) and 16.3 um
+(xl2s) from that point, then 37.3 um (xl1) and 39.3 um (xl2m). ckp and ckn each run 79.2 um of
+0.3 um Metal4 over the clock rows, which is about 25 ohm, so the taps differ in arrival by well
+under 1 ps. The latch output pairs, the data inputs and the spine run as mirror pairs about the
+clock row, at least 2 um apart, to keep the coupling between the two sides of a pair small.
 
 The filter capacitors sit over the resistor bands. Their bottom plates reach VSS through a Metal4
 line at 36 um, and each top plate reaches its tail gate through a TopMetal1 tab and a Metal5 island
@@ -61,12 +62,34 @@ schematic carried until this layout:
 
 | net | extracted (fF) | of which to VSS (fF) | estimate (fF) |
 |---|---|---|---|
-| ckp | 29.9 | 9.7 | 8 |
-| ckn | 28.6 | 9.7 | 8 |
-| q1_p, q1_n | 16.1, 16.3 | 3.4, 4.4 | 3 |
-| q2_p, q2_n | 19.2, 18.5 | 3.7, 5.5 | 3 |
-| m2_p, m2_n | 19.0, 17.2 | 3.9, 4.6 | 3 |
-| Y_P, Y_N | 8.9, 9.7 | 1.3, 1.8 | none in the cell |
+| ckp | 29.9 | 8.3 | 8 |
+| ckn | 27.4 | 9.2 | 8 |
+| q1_p, q1_n | 18.1, 17.2 | 3.9, 4.7 | 3 |
+| q2_p, q2_n | 19.3, 20.0 | 3.9, 6.0 | 3 |
+| m2_p, m2_n | 18.8, 17.0 | 4.1, 4.8 | 3 |
+| Y_P, Y_N | 8.8, 9.5 | 1.3, 1.9 | none in the cell |
 
-The spine is about 100 um long and every latch output runs 20 to 50 um between blocks, so the
-estimates were low by three to six times. Of the spine's figure, 4.9 fF lies between ckp and ckn, and 1.6 fF lies between q1_p and q1_n.
+The spine is 79 um long and every latch output runs 20 to 50 um between blocks, so the estimates
+were low by three to six times. Of the spine's figure, 4.3 fF lies between ckp and ckn, and about
+2 fF lies between the two sides of each latch output. The whole cell has 744.7 fF of wiring
+(signoff's figure mcml_mux2.wiring_fF).
+
+## The extracted cell in the 2:1 bench
+
+benches/mux2.sp was run on the extracted netlist in place of the three cell files, with
+`.options klu`, at every corner (a copy of the deck under build/, `tools/ngrun.py`), and on the
+schematic without the wire estimates. Bits were compared with `python -m lane.bitcheck mux2_out.txt
+--ui 400e-12`. The delay is the mean shift of the output's zero crossings, and the spread is the
+range of those crossings within the bit (data-dependent jitter).
+
+| corner | errors, extracted | output swing (V), extracted / schematic | selector tail top (V), extracted / schematic | delay added (ps) | crossing spread (ps), schematic / extracted |
+|---|---|---|---|---|---|
+| typ | 0 of 149 | 1.166 / 1.165 | 0.300 / 0.306 | 20.6 | 9.6 / 15.3 |
+| slow | 0 of 149 | 1.176 / 1.178 | 0.265 / 0.270 | 29.7 | 14.9 / 21.0 |
+| slow_cold | 0 of 149 | 1.169 / 1.169 | 0.166 / 0.173 | 20.0 | 6.4 / 11.7 |
+| fast | 0 of 149 | 1.141 / 1.141 | 0.356 / 0.360 | 14.0 | 6.8 / 9.8 |
+| fast_hot | 0 of 149 | 1.210 / 1.218 | 0.436 / 0.439 | 21.7 | 16.5 / 22.0 |
+
+Against the schematic that still carried the wire estimates, the extracted cell is 18.7 ps later at
+typ. The supply current stays within 0.3 % of the schematic's (3.84 mA at fast). benches/mux2half.sp
+on the extracted cell at slow (HALF = 1, 1.25 Gb/s) gave 0 errors in 155 bits and 1.159 V of swing.

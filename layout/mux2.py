@@ -1,5 +1,4 @@
 import os
-import sys
 
 import pya
 
@@ -50,7 +49,7 @@ def label(layer, x, y, text):
 def place(name, x, y, **params):
     key = (name, tuple(sorted(params.items())))
     if key not in variants:
-        variants[key] = layout.create_cell(name, "SG13_dev", {k: v for k, v in params.items()})
+        variants[key] = layout.create_cell(name, "SG13_dev", dict(params))
     top.insert(pya.CellInstArray(variants[key].cell_index(), pya.Trans(pya.Point(dbu(x), dbu(y)))))
 
 
@@ -83,7 +82,7 @@ LOW_LANES = [26.0, 25.3, 24.6, 23.9]
 BAND_Y = 27.2
 HIGH_LANES = [47.0, 47.7, 48.4, 49.1]
 PMOS_Y = 50.0
-PMOS_TRACKS = [50.5, 51.3, 52.1, 52.9, 53.6, 54.4, 55.2]
+PMOS_TRACKS = [50.5, 51.3, 52.1]
 VDD_STRAP = (57.6, 59.6)
 CAP_Y = 28.1
 ISLAND_Y = 25.0
@@ -94,8 +93,6 @@ M4 = {"VBN": 4.0, "q1_p": 5.7, "m2_p": 5.7, "q2_p": 7.8, "ckp": 9.9, "ckn": 12.1
       "VSS": 36.0, "HALF": 56.8}
 
 SUPPLIES = ("VDD", "VSS")
-UNIT_PITCH = 1.2
-TAIL_PITCH = 1.6
 
 
 def gate_head(poly, y_top, length):
@@ -269,13 +266,13 @@ def tail_row(blocks):
                 vwire("m1", sx, VSS_STRAP[1] - 0.1, TAIL_Y + 0.3, 0.16)
             else:
                 via(1, sx, TAIL_TRACK)
-        top = TAIL_Y + TAIL_W
-        box("m1", strips[0] - 0.08, top - 0.3, heads[0] + 0.13, top + 0.48)
-        box("m1", heads[-1] - 0.13, top - 0.3, strips[-1] + 0.08, top + 0.48)
-        hwire("m1", heads[1] - 0.13, heads[-2] + 0.13, top + 0.35, 0.26)
+        edge = TAIL_Y + TAIL_W
+        box("m1", strips[0] - 0.08, edge - 0.3, heads[0] + 0.13, edge + 0.48)
+        box("m1", heads[-1] - 0.13, edge - 0.3, strips[-1] + 0.08, edge + 0.48)
+        hwire("m1", heads[1] - 0.13, heads[-2] + 0.13, edge + 0.35, 0.26)
         tail_net, gate_net = block.tail_nets
         block.reach(tail_net, TAIL_TRACK, strips[2], strips[-3])
-        block.reach(gate_net, top + 0.35, heads[1], heads[-2], "m1")
+        block.reach(gate_net, edge + 0.35, heads[1], heads[-2], "m1")
         for net in block.tail_nets:
             assert strips[1] < block.riser[net] < strips[-2], (block.name, net)
 
@@ -329,7 +326,7 @@ def latch(name, x0, d, ck, q, flip=False, outer=1):
                   DATA_Y, 4.0, {qn: DATA_TRACKS[0], sd: DATA_TRACKS[1], sh: DATA_TRACKS[2], qp: DATA_TRACKS[3]},
                   {qp: DATA_GATES[0], d[0]: DATA_GATES[1], d[1]: DATA_GATES[2], qn: DATA_GATES[3]})
     block.mos_row(common_centroid(("VDD", "HALF", midp), ("VDD", "HALF", midn), 4),
-                  PMOS_Y, 4.0, {"VDD": PMOS_TRACKS[0], midp: PMOS_TRACKS[1], midn: PMOS_TRACKS[2]}, {"HALF": None},
+                  PMOS_Y, 4.0, {"VDD": PMOS_TRACKS[0], midp: PMOS_TRACKS[1], midn: PMOS_TRACKS[2]}, {},
                   pmos=True, gate_bar=True)
     block.band_lanes()
     block.cap_size = 17.0
@@ -353,7 +350,7 @@ def selector(name, x0, flip=False):
                   DATA_Y, 4.0, {"Y_N": DATA_TRACKS[0], sa: DATA_TRACKS[1], sb: DATA_TRACKS[2], "Y_P": DATA_TRACKS[3]},
                   {"q1_p": DATA_GATES[0], "q2_p": DATA_GATES[1], "q1_n": DATA_GATES[2], "q2_n": DATA_GATES[3]})
     block.mos_row(common_centroid(("VDD", "HALF", midp), ("VDD", "HALF", midn), 6),
-                  PMOS_Y, 4.0, {"VDD": PMOS_TRACKS[0], midp: PMOS_TRACKS[1], midn: PMOS_TRACKS[2]}, {"HALF": None},
+                  PMOS_Y, 4.0, {"VDD": PMOS_TRACKS[0], midp: PMOS_TRACKS[1], midn: PMOS_TRACKS[2]}, {},
                   pmos=True, gate_bar=True)
     block.band_lanes()
     block.cap_size = 14.0
@@ -378,7 +375,7 @@ def clock_buffer(name, x0, units=16):
                   {"CK_P": CLOCK_GATES[0], "CK_N": CLOCK_GATES[1]})
     block.mos_row([(ctop, "HALF", midp, 2), (ctop, "HALF", midn, 2), ("VDD", "HALF", cmid, 2),
                    ("VDD", "HALF", cmid, 2), (ctop, "HALF", midn, 2), (ctop, "HALF", midp, 2)],
-                  PMOS_Y, 6.0, {"VDD": 50.5, cmid: 51.5, ctop: 52.5, midp: 53.5, midn: 54.5}, {"HALF": None},
+                  PMOS_Y, 6.0, {"VDD": 50.5, cmid: 51.5, ctop: 52.5, midp: 53.5, midn: 54.5}, {},
                   pmos=True, gate_bar=True)
     block.band_lanes()
     block.cap_size = 14.0
@@ -386,9 +383,8 @@ def clock_buffer(name, x0, units=16):
 
 
 def build():
-    x = 2.0
     blocks = []
-    l1 = latch("l1", x, ("D1_P", "D1_N"), ("ckn", "ckp"), ("q1_p", "q1_n"), flip=True)
+    l1 = latch("l1", 2.0, ("D1_P", "D1_N"), ("ckn", "ckp"), ("q1_p", "q1_n"), flip=True)
     blocks.append(l1)
     sel = selector("sel", l1.right + 2.5, flip=True)
     blocks.append(sel)

@@ -15,7 +15,7 @@ bottom up:
 | VSS strap, 0 to 2 um | Metal1, Metal2 and Metal4, substrate ties every 3.2 um |
 | tails, 3 to 7 um | the block's tail as one array of 0.5 um fingers, a shorted dummy finger at each end |
 | clock row, 9 to 13 um | the clock pair (the buffer's input pair in the buffer block) |
-| data row, 16 to 20 um | the data and hold pairs (the selector's input pairs) |
+| data row, 16 to 20 um | the data and hold pairs (the selector's input pairs, nothing in the buffer) |
 | resistor band, 27 to 47 um | the rsil segments of the loads and the gate filter, the filter's cap_cmim over them |
 | PMOS row, 50 to 54 um (56 um in the buffer) | the HALF bypass devices |
 | VDD strap, 57.6 to 59.6 um | Metal1 to Metal4 over a row of n-well ties |
@@ -31,8 +31,8 @@ mirrored, so every clock row sits on the side of its block nearer the buffer. Th
 leave at its centre (x = 54.1 and 56.1 um), and the clock pairs sit 17.7 um (selector) and 16.3 um
 (xl2s) from that point, then 37.3 um (xl1) and 39.3 um (xl2m). ckp and ckn each run 79.2 um of
 0.3 um Metal4 over the clock rows, which is about 25 ohm, so the taps differ in arrival by well
-under 1 ps. The latch output pairs, the data inputs and the spine run as mirror pairs about the
-clock row, at least 2 um apart, to keep the coupling between the two sides of a pair small.
+under 1 ps. The latch output lines and the spine run as mirror pairs about the clock row, their
+centres at least 2.2 um apart, to keep the coupling between the two sides of a pair small.
 
 The filter capacitors sit over the resistor bands. Their bottom plates reach VSS through a Metal4
 line at 36 um, and each top plate reaches its tail gate through a TopMetal1 tab and a Metal5 island

@@ -84,3 +84,9 @@ logic-synth:
 # every block bench once at the crossed corners, outside CI: make crossed CROSSED_ARGS="--bench deskew"
 crossed: venv
 	$(PYTHON) tools/crossed.py $(CROSSED_ARGS)
+
+# peak current of every rsil in short fast-corner lane runs at both rates against the kit's rating,
+# outside CI: the table of the datasheet's section on resistor current
+.PHONY: rsil-table
+rsil-table: venv
+	$(PYTHON) tools/rsil_current.py --corner fast --table build/rsil_table.md

@@ -90,21 +90,40 @@ def test_peaks_known_answer():
         rsil_current.peaks([])
 
 
-def placement(path, peak, width=0.5):
-    return Placement(path, "cell", "xr", width, 1.0, forward_ma=peak, reverse_ma=peak / 2)
+def placement(path, peak, width=0.5, label="peak"):
+    return Placement(path, "cell", "xr", width, 1.0, forward_ma=peak, reverse_ma=peak / 2, by_mode={label: peak})
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_rows_pick_the_largest_in_both_orders(order):
     placements = [placement("x1.xr", 0.4), placement("x2.xr", 0.9), placement("x3.xr", 0.7)][::order]
-    [(worst, count)] = rsil_current.worst_rows(placements)
-    assert worst.path == "x2.xr" and count == 3
+    [(worst, count, modes)] = rsil_current.worst_rows(placements)
+    assert worst.path == "x2.xr" and count == 3 and modes == {"peak": 0.9}
 
 
 def test_rows_split_by_width_and_rating_scales_with_width_and_m():
     rows = rsil_current.worst_rows([placement("x1.xr", 0.4), placement("x2.xr", 0.9, width=1.0)])
-    assert [worst.path for worst, _ in rows] == ["x1.xr", "x2.xr"]
+    assert [worst.path for worst, _, _ in rows] == ["x1.xr", "x2.xr"]
     assert Placement("x", "c", "xr", 0.75, 2.0).rating_ma == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_merged_runs_keep_each_run_and_the_largest(order):
+    full = [placement("x1.xr", 0.9, label="full"), placement("x2.xr", 0.3, label="full")]
+    half = [placement("x1.xr", 0.4, label="half"), placement("x2.xr", 0.6, label="half")]
+    merged = {item.path: item for item in rsil_current.merge([full, half][::order])}
+    assert merged["x1.xr"].peak_ma == 0.9 and merged["x2.xr"].peak_ma == 0.6
+    assert merged["x2.xr"].by_mode == {"full": 0.3, "half": 0.6}
+    text = rsil_current.table(list(merged.values()), "fast")
+    row = [cell.strip() for cell in text.splitlines()[2].split("|")[1:-1]]
+    labels = ["full", "half"][::order]
+    assert text.splitlines()[0].count(" at fast, mA") == 2 and text.splitlines()[0].index(labels[0]) < text.splitlines()[0].index(labels[1])
+    assert row[4] == "x1.xr" and row[5:7] == [f"{0.9 if label == 'full' else 0.6:.3f}" for label in labels]
+
+
+def test_runs_with_different_placements_fail():
+    with pytest.raises(MeasureError):
+        rsil_current.merge([[placement("x1.xr", 0.9)], [placement("x2.xr", 0.9)]])
 
 
 def test_missing_peak_fails():

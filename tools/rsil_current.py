@@ -14,7 +14,8 @@ import resource
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -25,7 +26,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "tools")]
 import ngrun  # noqa: E402
 KIT_RESISTORS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models/resistors_mod.lib"
 RATING_PER_UM = 2e-3
-LANE_STOP = 16e-9
+LANE_STOP = 24e-9
 DESKEW_CODE = 8
 PROBE = "vrsil"
 RAW = "rsil_currents.raw"
@@ -49,6 +50,7 @@ class Placement:
     probe: str = ""
     forward_ma: float = float("nan")
     reverse_ma: float = float("nan")
+    by_mode: dict = field(default_factory=dict)
 
     @property
     def peak_ma(self):
@@ -280,7 +282,7 @@ def peaks(current):
     return max(0.0, current.max()), max(0.0, -current.min())
 
 
-def measure(folder, deck, environment):
+def measure(folder, deck, environment, label="peak"):
     """Every rsil placement of folder/deck with its peak currents, from two ngspice passes."""
     body, analysis, lines = probe_deck(folder, deck)
     stem = Path(deck).stem
@@ -301,44 +303,72 @@ def measure(folder, deck, environment):
             raise MeasureError(f"{RAW} has no current of {placement.probe}")
         forward, reverse = peaks(values[:, column])
         placement.forward_ma, placement.reverse_ma = forward * 1e3, reverse * 1e3
+        placement.by_mode = {label: placement.peak_ma}
     return placements
 
 
 # table
 
+def merge(runs):
+    """Placements of several runs of one deck, each with its largest currents over the runs."""
+    merged = {}
+    for placements in runs:
+        paths = {placement.path for placement in placements}
+        if merged and paths != set(merged):
+            raise MeasureError(f"the runs hold different rsil placements: {sorted(paths ^ set(merged))[:3]}")
+        for placement in placements:
+            into = merged.setdefault(placement.path, Placement(placement.path, placement.cell, placement.instance,
+                                                                placement.width_um, placement.multiplier, placement.probe, 0.0, 0.0))
+            into.forward_ma = max(into.forward_ma, placement.forward_ma)
+            into.reverse_ma = max(into.reverse_ma, placement.reverse_ma)
+            into.by_mode |= placement.by_mode
+    return list(merged.values())
+
+
 def worst_rows(placements):
-    """One row for each rsil line and width: the placement with the largest peak, and the count."""
+    """One row for each rsil line and width: the placement with the largest peak, the count, and the
+    largest peak of each run over the row's placements."""
     rows = {}
     for placement in placements:
-        if not np.isfinite(placement.peak_ma):
+        if not np.isfinite(placement.peak_ma) or not placement.by_mode:
             raise MeasureError(f"rsil {placement.path} has no peak current")
         key = (placement.cell, placement.instance, placement.width_um, placement.multiplier)
-        worst, count = rows.get(key, (placement, 0))
-        rows[key] = (placement if placement.peak_ma > worst.peak_ma else worst, count + 1)
-    return [(worst, count) for worst, count in rows.values()]
+        worst, count, modes = rows.get(key, (placement, 0, {}))
+        for label, peak in placement.by_mode.items():
+            modes[label] = max(modes.get(label, 0.0), peak)
+        rows[key] = (placement if placement.peak_ma > worst.peak_ma else worst, count + 1, modes)
+    return list(rows.values())
 
 
 def table(placements, corner):
+    rows = worst_rows(placements)
+    labels = list(rows[0][2])
+    heads = " | ".join(f"{label} at {corner}, mA" for label in labels)
     lines = [
-        f"| cell | instance | width, um | placements | worst placement | peak at {corner}, mA | rating, mA | use, % | result |",
-        "|---|---|---|---|---|---|---|---|---|",
+        f"| cell | instance | width, um | placements | worst placement | {heads} | rating, mA | use, % | result |",
+        "|---|---|---|---|---|" + "---|" * len(labels) + "---|---|---|",
     ]
-    for worst, count in worst_rows(placements):
+    for worst, count, modes in rows:
+        if list(modes) != labels:
+            raise MeasureError(f"rsil {worst.path} lacks a run")
         use = 100 * worst.peak_ma / worst.rating_ma
         width = f"{worst.width_um:g}" + (f" x {worst.multiplier:g}" if worst.multiplier != 1 else "")
-        lines.append(f"| {worst.cell} | {worst.instance} | {width} | {count} | {worst.path} | {worst.peak_ma:.3f} "
+        peaks = " | ".join(f"{modes[label]:.3f}" for label in labels)
+        lines.append(f"| {worst.cell} | {worst.instance} | {width} | {count} | {worst.path} | {peaks} "
                      f"| {worst.rating_ma:.2f} | {use:.0f} | {'pass' if worst.peak_ma <= worst.rating_ma else 'over'} |")
     return "\n".join(lines) + "\n"
 
 
 def write_results(folder, placements, corner):
+    labels = list(placements[0].by_mode)
     with open(folder / "rsil_current.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["path", "cell", "instance", "width_um", "m", "forward_ma", "reverse_ma", "peak_ma", "rating_ma"])
+        writer.writerow(["path", "cell", "instance", "width_um", "m", "forward_ma", "reverse_ma", "peak_ma", "rating_ma"]
+                        + [f"{label} peak_ma" for label in labels])
         for placement in placements:
             writer.writerow([placement.path, placement.cell, placement.instance, placement.width_um, placement.multiplier,
                              f"{placement.forward_ma:.5f}", f"{placement.reverse_ma:.5f}", f"{placement.peak_ma:.5f}",
-                             f"{placement.rating_ma:.4f}"])
+                             f"{placement.rating_ma:.4f}"] + [f"{placement.by_mode[label]:.5f}" for label in labels])
     text = table(placements, corner)
     (folder / "rsil_table.md").write_text(text)
     return text
@@ -369,11 +399,16 @@ def measure_lane(folder, corner, stop, deskew_code, environment, half=False):
     for ramp in lane_run.OP_RAMPS:
         deck = lane_folder(folder, corner, stop, deskew_code, ramp, half)
         try:
-            return measure(folder, deck, environment)
+            return measure(folder, deck, environment, "HALF = 1" if half else "full rate")
         except OperatingPointError as error:
             failed = error
             (folder / "lane_probe.log").rename(folder / f"lane_probe-op-{ramp[0] * 1e12:.0f}ps-{ramp[1] * 1e9:.0f}ns.log")
     raise failed
+
+
+def environment(folder):
+    ngrun.spiceinit(folder)
+    return os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
 
 
 def main(argv=None):
@@ -382,26 +417,33 @@ def main(argv=None):
     parser.add_argument("--deck", help="a plain deck instead of the lane, its title line first and its analysis in .control")
     parser.add_argument("--stop", type=float, default=LANE_STOP, help="end of the lane's transient, s")
     parser.add_argument("--deskew-code", type=int, default=DESKEW_CODE)
-    parser.add_argument("--half", action="store_true", help="the lane with HALF high on both dies, on the same input clocks")
-    parser.add_argument("--dir", help="run folder (default build/run/rsil-CORNER, rsil-half-CORNER with --half)")
+    parser.add_argument("--modes", default="full,half", help="lane runs: full, half (HALF high on both dies, on the same input clocks) or both")
+    parser.add_argument("--dir", help="run folder (default build/run/rsil-CORNER)")
     parser.add_argument("--table", help="also write the markdown table here")
     args = parser.parse_args(argv)
     if args.corner not in ngrun.corners():
         print(f"rsil_current: no corner {args.corner}", file=sys.stderr)
         return 2
 
-    name = Path(args.deck).stem if args.deck else "rsil-half" if args.half else "rsil"
+    modes = [mode for mode in args.modes.split(",") if mode]
+    if not args.deck and (not modes or set(modes) - {"full", "half"}):
+        print(f"rsil_current: modes are full and half, not {args.modes}", file=sys.stderr)
+        return 2
+    name = Path(args.deck).stem if args.deck else "rsil"
     folder = Path(args.dir or ROOT / "build/run" / f"{name}-{args.corner}").resolve()
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    ngrun.spiceinit(folder)
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
     try:
         if args.deck:
-            placements = measure(folder, ngrun.prepare(args.deck, args.corner, folder).name, environment)
+            placements = measure(folder, ngrun.prepare(args.deck, args.corner, folder).name, environment(folder))
         else:
-            placements = measure_lane(folder, args.corner, args.stop, args.deskew_code, environment, args.half)
+            for mode in modes:
+                (folder / mode).mkdir()
+            with ThreadPoolExecutor(len(modes)) as pool:
+                runs = pool.map(lambda mode: measure_lane(folder / mode, args.corner, args.stop, args.deskew_code,
+                                                          environment(folder / mode), mode == "half"), modes)
+                placements = merge(list(runs))
         text = write_results(folder, placements, args.corner)
     except (MeasureError, OSError, ValueError) as error:
         print(f"rsil_current: {error}", file=sys.stderr)

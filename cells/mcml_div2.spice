@@ -7,8 +7,8 @@
 * loads
 xrsp VDD midp VSS rsil w=0.5u l=108.4u $ 1493 ohm, bypassed unless HALF = 1, then the load is 2750 ohm
 xrsn VDD midn VSS rsil w=0.5u l=108.4u $ same as xrsp
-xrmp midp Q_P VSS rsil w=0.5u l=91.2u $ 1257 ohm, with the bypass on-resistance 1375 ohm = 11k/8
-xrmn midn Q_N VSS rsil w=0.5u l=91.2u $ same as xrmp
+xrmp midp Q_P VSS rsil w=0.7u l=126.8u $ 1246 ohm as at 0.5 um, wide for the reset current (1.14 mA at fast)
+xrmn midn Q_N VSS rsil w=0.7u l=126.8u $ same as xrmp
 xbyp VDD HALF midp VDD sg13_lv_pmos w=16u l=0.13u ng=4 $ about 120 ohm, small against the load at every corner
 xbyn VDD HALF midn VDD sg13_lv_pmos w=16u l=0.13u ng=4 $ same as xbyp
 

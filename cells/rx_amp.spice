@@ -5,8 +5,8 @@ XRvb VBN vb VSS rsil w=0.5u l=71u $ 1 kohm, about 3 ns with the DAC and tail gat
 XCvb vb VSS cap_cmim w=10u l=10u $ 150 fF against kickback from the pair
 
 * loads, the upper segment bypassed at full speed
-XRp Y_P mid_p VSS rsil w=0.5u l=38u $ 525 ohm, with the bypass 550 ohm for 20 units
-XRn Y_N mid_n VSS rsil w=0.5u l=38u $ 525 ohm, with the bypass 550 ohm for 20 units
+XRp Y_P mid_p VSS rsil w=0.9u l=68.28u $ 530 ohm as at 0.5 um, with the bypass 550 ohm for 20 units, 1.45 mA at fast
+XRn Y_N mid_n VSS rsil w=0.9u l=68.28u $ 530 ohm as at 0.5 um, with the bypass 550 ohm for 20 units, 1.45 mA at fast
 XRsegp mid_p VDD VSS rsil w=0.5u l=41u $ 575 ohm, makes 1100 ohm at half current
 XRsegn mid_n VDD VSS rsil w=0.5u l=41u $ 575 ohm, makes 1100 ohm at half current
 XMbyp mid_p HALF VDD VDD sg13_lv_pmos w=80u l=0.13u ng=16 $ about 25 ohm on, counted in the 550 ohm

@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Peak current of every rsil in a run against the kit's rating of 2 mA for each um of width.
-
-Every rsil instance line gets a 0 V source in series at its first terminal, so the source's branch
-current is the resistor's current from terminal 1 to terminal 2. A first ngspice pass lists the
-flattened deck, which names every placement, its drawn width and its probe; the second runs the
-deck's analysis and saves the probes alone.
-"""
+"""Peak current of every rsil in a run against the kit's rating of 2 mA for each um of width."""
 import argparse
 import csv
 import os
@@ -24,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "tools")]
 
 import ngrun  # noqa: E402
+
 KIT_RESISTORS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models/resistors_mod.lib"
 RATING_PER_UM = 2e-3
 LANE_STOP = 24e-9
@@ -72,7 +67,7 @@ class OperatingPointError(MeasureError):
 # netlist rewriting
 
 def logical_lines(text):
-    """(first physical line index, joined text) of every line, continuations folded in."""
+    """The physical lines, and (first index, joined text, count) of every line with its continuations."""
     lines = text.split("\n")
     joined = []
     for index, line in enumerate(lines):
@@ -103,7 +98,10 @@ def rsil_nodes(line):
 
 
 def probe_text(text, lines, top):
-    """The netlist with a probe in front of every rsil; appends an entry to lines for each probe."""
+    """The netlist with a probe in front of every rsil; appends an entry to lines for each probe.
+
+    The probe is a 0 V source into terminal 1, so its branch current flows from terminal 1 to 2.
+    """
     physical, logical = logical_lines(text)
     out = []
     scopes = []
@@ -118,11 +116,11 @@ def probe_text(text, lines, top):
         if not found:
             out += physical[index:index + count]
             continue
-        name, (first, second, body), rest = found
+        name, (first, second, bulk), rest = found
         number = len(lines)
         lines.append(Line("/".join(scopes) or top, name.lower()))
         out.append(f"{PROBE}{number} {first} rsilprobe{number} 0")
-        out.append(f"{name} rsilprobe{number} {second} {body} rsil {rest}".rstrip())
+        out.append(f"{name} rsilprobe{number} {second} {bulk} rsil {rest}".rstrip())
     return "\n".join(out)
 
 

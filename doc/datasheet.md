@@ -522,6 +522,150 @@ left at most 1.98 mV after trim, from at most 6.2 mV before. The dividers once s
 fast_hot when clocked from the trees' taps. Their latches now have twice the hold pair, and they
 divide at every corner at both rates (doc/notes/mcml_div2-fast-hot.md).
 
+## Resistor current
+
+The kit rates rsil at 2 mA for each um of drawn width. Every rsil of the lane must stay within that
+at the fast corner, where the bias sets the largest unit current (about 80 uA a unit against 50 uA at
+typ), counting the peak current of a switched leg. A CML load carries its whole tail for half of each
+period, and a common-mode resistor carries a whole tail. Gate-filter resistors carry no DC.
+
+`make rsil-table` runs tools/rsil_current.py, which puts a 0 V source in series with every rsil of
+the lane deck (benches/lane.sp with cells/ and the other lanes' clock loads) and runs the deck twice
+at fast, at full rate and with HALF high on both dies on the same input clocks, each for 24 ns after
+the operating point. HALF = 1 opens the bypasses, so a segment resistor then carries its leg's whole
+current, which is half the full-rate tail. The deskew code is 8 and the offset code 0, because
+neither moves an rsil current. Data reach the near die's mux tree at about 14 ns, and by 24 ns every
+data leg has carried its tail both ways except one 4-unit latch of a second-stage demux12 (xdemux2a's
+even slave), whose row is set by the 8-unit latches. The replica 2:1 cell's latches hold one state by
+design, and the divider latches carry their largest current while RST holds them (1.5 times a latch
+tail on top of their own).
+
+Each row is one rsil line of a cell, with the largest peak over its placements and the placement
+where it occurs. The width is the drawn width that the flattened deck gives the device. A row is
+over when its peak exceeds the rating.
+
+| cell | instance | width, um | placements | worst placement | full rate at fast, mA | HALF = 1 at fast, mA | rating, mA | use, % | result |
+|---|---|---|---|---|---|---|---|---|---|
+| bias | xsx | 0.5 | 2 | xbias_n.xsx | 0.001 | 0.073 | 1.00 | 7 | pass |
+| bias | xs1 | 0.5 | 2 | xbias_n.xs1 | 0.146 | 0.074 | 1.00 | 15 | pass |
+| bias | xs2 | 0.5 | 2 | xbias_n.xs2 | 0.146 | 0.074 | 1.00 | 15 | pass |
+| bias | xs3 | 0.5 | 2 | xbias_n.xs3 | 0.146 | 0.074 | 1.00 | 15 | pass |
+| bias | xs4a | 0.5 | 2 | xbias_n.xs4a | 0.146 | 0.074 | 1.00 | 15 | pass |
+| bias | xsya | 0.5 | 2 | xbias_n.xsya | 0.054 | 0.074 | 1.00 | 7 | pass |
+| bias | xs4b | 0.5 | 2 | xbias_n.xs4b | 0.146 | 0.074 | 1.00 | 15 | pass |
+| bias | xsyb | 0.5 | 2 | xbias_n.xsyb | 0.075 | 0.074 | 1.00 | 7 | pass |
+| bias | xrz | 8 | 2 | xbias_f.xrz | 0.039 | 0.038 | 16.00 | 0 | pass |
+| clk_rx_in | xrg | 0.5 | 2 | xckin_i.xrg | 0.007 | 0.005 | 1.00 | 1 | pass |
+| clk_rx_in | xbiasp | 0.5 | 2 | xckin_i.xbiasp | 0.189 | 0.199 | 1.00 | 20 | pass |
+| clk_rx_in | xbiasn | 0.5 | 2 | xckin_i.xbiasn | 0.191 | 0.197 | 1.00 | 20 | pass |
+| clk_rx_in | xcmload | 0.5 | 2 | xckin_q.xcmload | 0.175 | 0.093 | 1.00 | 17 | pass |
+| clk_rx_in | xload1p | 0.5 | 2 | xckin_q.xload1p | 0.607 | 0.343 | 1.00 | 61 | pass |
+| clk_rx_in | xload1n | 0.5 | 2 | xckin_i.xload1n | 0.605 | 0.343 | 1.00 | 61 | pass |
+| clk_rx_in | xload2p | 0.5 | 2 | xckin_i.xload2p | 0.614 | 0.312 | 1.00 | 61 | pass |
+| clk_rx_in | xload2n | 0.5 | 2 | xckin_q.xload2n | 0.615 | 0.312 | 1.00 | 62 | pass |
+| tx_itree | xrg | 0.5 | 1 | xitree.xrg | 0.011 | 0.009 | 1.00 | 1 | pass |
+| tx_itree/itree_stage | xsegp | 0.5 | 3 | xitree.xleft.xsegp | 0.133 | 0.605 | 1.00 | 60 | pass |
+| tx_itree/itree_stage | xsegn | 0.5 | 3 | xitree.xroot.xsegn | 0.130 | 0.558 | 1.00 | 56 | pass |
+| tx_itree/itree_stage | xloadp | 0.8 | 3 | xitree.xroot.xloadp | 1.275 | 0.605 | 1.60 | 80 | pass |
+| tx_itree/itree_stage | xloadn | 0.8 | 3 | xitree.xroot.xloadn | 1.252 | 0.560 | 1.60 | 78 | pass |
+| mcml_ckbuf | xrcs | 0.5 | 9 | xrank1b.xckbuf.xrcs | 0.247 | 0.622 | 1.00 | 62 | pass |
+| mcml_ckbuf | xrcm | 0.5 | 9 | xrank1a.xckbuf.xrcm | 1.251 | 0.623 | 1.00 | 125 | over |
+| mcml_ckbuf | xrsp | 0.5 | 9 | xreplica.xckbuf.xrsp | 0.231 | 0.623 | 1.00 | 62 | pass |
+| mcml_ckbuf | xrsn | 0.5 | 9 | xrank2.xckbuf.xrsn | 0.238 | 0.623 | 1.00 | 62 | pass |
+| mcml_ckbuf | xrmp | 0.5 | 9 | xreplica.xckbuf.xrmp | 1.233 | 0.623 | 1.00 | 123 | over |
+| mcml_ckbuf | xrmn | 0.5 | 9 | xrank1b.xckbuf.xrmn | 1.265 | 0.623 | 1.00 | 126 | over |
+| mcml_ckbuf | xrg | 0.5 | 9 | xdemux2a.xckbuf.xrg | 0.020 | 0.013 | 1.00 | 2 | pass |
+| mcml_div2/divider_latch | xrsp | 0.5 | 4 | xdiv_n.xlb.xrsp | 0.097 | 0.588 | 1.00 | 59 | pass |
+| mcml_div2/divider_latch | xrsn | 0.5 | 4 | xdiv_n.xla.xrsn | 0.052 | 0.309 | 1.00 | 31 | pass |
+| mcml_div2/divider_latch | xrmp | 0.7 | 4 | xdiv_n.xlb.xrmp | 1.143 | 0.589 | 1.40 | 82 | pass |
+| mcml_div2/divider_latch | xrmn | 0.7 | 4 | xdiv_n.xla.xrmn | 0.629 | 0.310 | 1.40 | 45 | pass |
+| mcml_div2/divider_latch | xrg | 0.5 | 4 | xdiv_n.xlb.xrg | 0.012 | 0.010 | 1.00 | 1 | pass |
+| mcml_div2 | xrg | 0.5 | 2 | xdiv_n.xrg | 0.050 | 0.048 | 1.00 | 5 | pass |
+| tx_ck625tree | xrg | 0.5 | 1 | xc625.xrg | 0.015 | 0.014 | 1.00 | 1 | pass |
+| tx_ck625tree/ck625_stage | xsegp | 0.5 | 3 | xc625.xleft.xsegp | 0.162 | 0.742 | 1.00 | 74 | pass |
+| tx_ck625tree/ck625_stage | xsegn | 0.5 | 3 | xc625.xleft.xsegn | 0.167 | 0.796 | 1.00 | 80 | pass |
+| tx_ck625tree/ck625_stage | xloadp | 0.8 | 1 | xc625.xroot.xloadp | 1.252 | 0.617 | 1.60 | 78 | pass |
+| tx_ck625tree/ck625_stage | xloadn | 0.8 | 1 | xc625.xroot.xloadn | 1.296 | 0.640 | 1.60 | 81 | pass |
+| tx_ck625tree/ck625_stage | xloadp | 1 | 2 | xc625.xleft.xloadp | 1.562 | 0.742 | 2.00 | 78 | pass |
+| tx_ck625tree/ck625_stage | xloadn | 1 | 2 | xc625.xleft.xloadn | 1.605 | 0.796 | 2.00 | 80 | pass |
+| ckload | xrg | 0.5 | 42 | xle1.xb.xrg | 0.022 | 0.016 | 1.00 | 2 | pass |
+| mcml_latch | xrsp | 0.5 | 24 | xrank1a.xl1.xrsp | 0.058 | 0.357 | 1.00 | 36 | pass |
+| mcml_latch | xrsn | 0.5 | 24 | xrank1b.xl1.xrsn | 0.058 | 0.356 | 1.00 | 36 | pass |
+| mcml_latch | xrmp | 0.5 | 24 | xrank1b.xl1.xrmp | 0.697 | 0.366 | 1.00 | 70 | pass |
+| mcml_latch | xrmn | 0.5 | 24 | xrank1a.xl1.xrmn | 0.698 | 0.364 | 1.00 | 70 | pass |
+| mcml_latch | xrg | 0.5 | 24 | xdemux2a.xmaster_o.xrg | 0.006 | 0.006 | 1.00 | 1 | pass |
+| mcml_mux2 | xrsp | 0.5 | 4 | xrank1a.xrsp | 0.076 | 0.482 | 1.00 | 48 | pass |
+| mcml_mux2 | xrsn | 0.5 | 4 | xrank2.xrsn | 0.075 | 0.466 | 1.00 | 47 | pass |
+| mcml_mux2 | xrmp | 0.5 | 4 | xrank1a.xrmp | 0.942 | 0.484 | 1.00 | 94 | pass |
+| mcml_mux2 | xrmn | 0.5 | 4 | xrank1b.xrmn | 0.931 | 0.466 | 1.00 | 93 | pass |
+| mcml_mux2 | xrg | 0.5 | 4 | xrank2.xrg | 0.005 | 0.006 | 1.00 | 1 | pass |
+| cml_predrv | xrtp | 2 | 2 | xpredrv_c.xrtp | 0.267 | 0.945 | 4.00 | 24 | pass |
+| cml_predrv | xrtn | 2 | 2 | xpredrv.xrtn | 0.263 | 0.910 | 4.00 | 23 | pass |
+| cml_predrv | xrbp | 2 | 2 | xpredrv_c.xrbp | 1.851 | 0.945 | 4.00 | 46 | pass |
+| cml_predrv | xrbn | 2 | 2 | xpredrv_c.xrbn | 1.825 | 0.910 | 4.00 | 46 | pass |
+| cml_predrv | xrg | 0.5 | 2 | xpredrv.xrg | 0.006 | 0.008 | 1.00 | 1 | pass |
+| cml_driver | xrp | 10 | 2 | xdriver_c.xrp | 8.344 | 4.480 | 20.00 | 42 | pass |
+| cml_driver | xrn | 10 | 2 | xdriver_c.xrn | 8.264 | 4.361 | 20.00 | 41 | pass |
+| cml_driver | xrg | 1 | 2 | xdriver.xrg | 0.033 | 0.036 | 2.00 | 2 | pass |
+| tx_qbranch | xrg | 0.5 | 1 | xqbranch.xrg | 0.009 | 0.008 | 1.00 | 1 | pass |
+| tx_qbranch/qbranch_stage | xsegp | 0.5 | 2 | xqbranch.xroot.xsegp | 0.129 | 0.559 | 1.00 | 56 | pass |
+| tx_qbranch/qbranch_stage | xsegn | 0.5 | 2 | xqbranch.xbranch.xsegn | 0.132 | 0.606 | 1.00 | 61 | pass |
+| tx_qbranch/qbranch_stage | xloadp | 0.8 | 2 | xqbranch.xroot.xloadp | 1.244 | 0.560 | 1.60 | 78 | pass |
+| tx_qbranch/qbranch_stage | xloadn | 0.8 | 2 | xqbranch.xbranch.xloadn | 1.266 | 0.607 | 1.60 | 79 | pass |
+| fclk_amp | xrg | 0.5 | 1 | xfclk.xrg | 0.005 | 0.004 | 1.00 | 1 | pass |
+| fclk_amp | xrs1p | 1 | 1 | xfclk.xrs1p | 0.160 | 0.793 | 2.00 | 40 | pass |
+| fclk_amp | xrs1n | 1 | 1 | xfclk.xrs1n | 0.158 | 0.786 | 2.00 | 39 | pass |
+| fclk_amp | xrl1p | 1 | 1 | xfclk.xrl1p | 1.800 | 0.793 | 2.00 | 90 | pass |
+| fclk_amp | xrl1n | 1 | 1 | xfclk.xrl1n | 1.780 | 0.786 | 2.00 | 89 | pass |
+| rx_ck1250tree | xrg | 0.5 | 1 | xrtree.xrg | 0.016 | 0.015 | 1.00 | 2 | pass |
+| rx_ck1250tree/rtree_stage | xsegp | 0.5 | 3 | xrtree.xroot.xsegp | 0.158 | 0.756 | 1.00 | 76 | pass |
+| rx_ck1250tree/rtree_stage | xsegn | 0.5 | 3 | xrtree.xroot.xsegn | 0.158 | 0.760 | 1.00 | 76 | pass |
+| rx_ck1250tree/rtree_stage | xloadp | 1 | 3 | xrtree.xroot.xloadp | 1.525 | 0.757 | 2.00 | 76 | pass |
+| rx_ck1250tree/rtree_stage | xloadn | 1 | 3 | xrtree.xroot.xloadn | 1.525 | 0.760 | 2.00 | 76 | pass |
+| rx_amp | xrvb | 0.5 | 1 | xrxamp.xrvb | 0.005 | 0.003 | 1.00 | 1 | pass |
+| rx_amp | xrp | 0.9 | 1 | xrxamp.xrp | 1.444 | 0.669 | 1.80 | 80 | pass |
+| rx_amp | xrn | 0.9 | 1 | xrxamp.xrn | 1.416 | 0.623 | 1.80 | 79 | pass |
+| rx_amp | xrsegp | 0.5 | 1 | xrxamp.xrsegp | 0.063 | 0.658 | 1.00 | 66 | pass |
+| rx_amp | xrsegn | 0.5 | 1 | xrxamp.xrsegn | 0.062 | 0.618 | 1.00 | 62 | pass |
+| rx_replica | xrg | 0.5 | 1 | xfarrep.xrg | 0.012 | 0.010 | 1.00 | 1 | pass |
+| rx_replica/rep_stage | xsegp | 0.5 | 3 | xfarrep.xbuf.xsegp | 0.061 | 0.233 | 1.00 | 23 | pass |
+| rx_replica/rep_stage | xsegn | 0.5 | 3 | xfarrep.xbuf.xsegn | 0.061 | 0.233 | 1.00 | 23 | pass |
+| rx_replica/rep_stage | xloadp | 0.5 | 3 | xfarrep.xbuf.xloadp | 0.463 | 0.233 | 1.00 | 46 | pass |
+| rx_replica/rep_stage | xloadn | 0.5 | 3 | xfarrep.xbuf.xloadn | 0.462 | 0.233 | 1.00 | 46 | pass |
+
+The table comes from `make rsil-table` on commit 3ed00eb (schematic), which took 663 CPU s
+(two ngspice runs of about 5.5 CPU minutes each). Before that commit 43 of the 388 placements were
+over: the loads of every clock-tree stage, rx_amp's loads and the divider latches' main loads (see
+the note "rsil loads over the kit's current rating at fast"). They were widened at the same
+resistance. mcml_ckbuf's
+common-mode resistor xrcm and main loads xrmp and xrmn, in every 16-unit buffer, are still over by
+up to 26 % and are resized with the 2:1 cell's layout. The 2:1 cell's own loads run at 94 % of
+their rating.
+
+The widened loads add capacitance at the cells' outputs. The block benches before (commit dbfc2cc)
+and after (commit 3ed00eb), both schematic:
+
+| figure | bench | typ before | typ after | fast before | fast after |
+|---|---|---|---|---|---|
+| I tree skew / slew / delay, ps | benches/clktree.sp | 1.16 / 148.4 / 132.8 | 1.15 / 150.0 / 134.5 | 0.69 / 113.3 / 100.3 | 0.69 / 114.5 / 101.6 |
+| Q branch against the I tree, ps | benches/clktree.sp | 1.47 | 1.42 | 0.27 | 0.24 |
+| CK625 tree skew / slew, ps | benches/clktree.sp | 1.30 / 201.0 | 1.32 / 203.7 | 0.98 / 150.5 | 0.95 / 152.2 |
+| CK1250r tree skew / slew, ps | benches/clktree.sp | 0.87 / 129.2 | 0.89 / 131.4 | 0.56 / 97.2 | 0.60 / 98.7 |
+| clock trees' supply current, mA | benches/clktree.sp | 19.91 | 19.90 | 27.75 | 27.75 |
+| rank 1 to rank 2 setup / hold, ps | benches/muxtree.sp | 460 / 330 | 457 / 333 | 544 / 250 | 541 / 253 |
+| CK1250r input to divider tap / divider tap to leaf, ps | benches/ck1250tree_taps.sp | 47.2 / 67.7 | 48.2 / 69.0 | 36.1 / 50.2 | 36.7 / 51.0 |
+| deskew range / largest step, ps | benches/deskew.sp | 168.1 / 12.08 | 168.1 / 12.09 | 138.2 / 10.07 | 138.2 / 10.07 |
+| CK1250r tree delay in the deskew bench, ps | benches/deskew.sp | 108.3 | 110.5 | 80.9 | 82.4 |
+| rx_amp gain, dB / bandwidth, GHz | benches/rxamp.sp | 7.21 / 2.60 | 7.21 / 2.56 | 6.78 / 3.02 | 6.76 / 2.98 |
+| rx_amp bandwidth at HALF = 1, GHz | benches/rxamp.sp | 1.46 | 1.41 | 1.83 | 1.77 |
+| rx_amp trim range each way, mV / output CM, V | benches/rxamp.sp | 77.4 / 0.916 | 77.4 / 0.916 | 81.3 / 0.983 | 81.3 / 0.983 |
+| offset trim range each way, mV | benches/rxoffset.sp | 77.37 | 77.37 | 81.29 | 81.29 |
+| divider QA delay, ps / QA swing, V | benches/div2.sp | 149.6 / 1.059 | 151.8 / 1.059 | 114.7 / 1.060 | 116.2 / 1.058 |
+| divider free run on a balanced clock, MHz | benches/div2.sp | 1515 | 1471 | 2028 | 1973 |
+
+The divider also divides at fast_hot after the change (QA delay 161.5 ps before, 163.9 ps after).
+The CK1250r tree's taps moved by about 1 ps at every corner run, fast_hot included.
+
 ## Corners
 
 The five corners of the sign-off run are locked (signoff/spalatch.limits.toml): typ (tt, 1.20 V,

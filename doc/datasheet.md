@@ -633,8 +633,8 @@ over when its peak exceeds the rating.
 | rx_replica/rep_stage | xloadp | 0.5 | 3 | xfarrep.xbuf.xloadp | 0.463 | 0.233 | 1.00 | 46 | pass |
 | rx_replica/rep_stage | xloadn | 0.5 | 3 | xfarrep.xbuf.xloadn | 0.462 | 0.233 | 1.00 | 46 | pass |
 
-The table comes from `make rsil-table` on commit 3ed00eb (schematic), which took 663 CPU s
-(two ngspice runs of about 5.5 CPU minutes each). Before that commit 43 of the 388 placements were
+The table comes from `make rsil-table` on commit 3ed00eb (schematic), which took 663 CPU s in two
+ngspice runs at once. A second run on the same commit gave the same table in 620 CPU s. Before that commit 43 of the 388 placements were
 over: the loads of every clock-tree stage, rx_amp's loads and the divider latches' main loads (see
 the note "rsil loads over the kit's current rating at fast"). They were widened at the same
 resistance. mcml_ckbuf's
@@ -662,9 +662,13 @@ and after (commit 3ed00eb), both schematic:
 | offset trim range each way, mV | benches/rxoffset.sp | 77.37 | 77.37 | 81.29 | 81.29 |
 | divider QA delay, ps / QA swing, V | benches/div2.sp | 149.6 / 1.059 | 151.8 / 1.059 | 114.7 / 1.060 | 116.2 / 1.058 |
 | divider free run on a balanced clock, MHz | benches/div2.sp | 1515 | 1471 | 2028 | 1973 |
+| trained code / clock against the replica eye centre, ps, full rate | benches/farclk.sp | 4 / -1.5 | 4 / -0.2 | 3 / -1.0 | 3 / -0.1 |
+| the same at half rate | benches/farclk.sp | 4 / -0.6 | 4 / 2.9 | 3 / 1.7 | 3 / 4.4 |
 
 The divider also divides at fast_hot after the change (QA delay 161.5 ps before, 163.9 ps after).
-The CK1250r tree's taps moved by about 1 ps at every corner run, fast_hot included.
+The CK1250r tree's taps moved by about 1 ps at every corner run, fast_hot included. rx_replica's
+stages were not widened (0.46 mA at most), so the tree is now about 2 ps slower than its copy in the
+replica path. The centring figures above include that.
 
 ## Corners
 

@@ -95,3 +95,9 @@ crossed: venv
 # the drawn 2:1 cell, build/layout/mcml_mux2.gds; MUX2_PNG=doc/plots/mcml_mux2_layout.png also draws its picture
 layout:
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout MUX2_PNG=$(MUX2_PNG) klayout -zz -r layout/mux2.py
+
+# peak current of every rsil in short fast-corner lane runs at both rates against the kit's rating,
+# outside CI: the table of the datasheet's section on resistor current
+.PHONY: rsil-table
+rsil-table: venv
+	$(PYTHON) tools/rsil_current.py --corner fast --table build/rsil_table.md

@@ -92,6 +92,10 @@ crossed: venv
 
 .PHONY: layout
 
-# the drawn 2:1 cell, build/layout/mcml_mux2.gds; MUX2_PNG=doc/plots/mcml_mux2_layout.png also draws its picture
+# the drawn 2:1 cell, build/layout/mcml_mux2.gds, its extraction and the same with parallel fingers merged
+# (build/extracted/mcml_mux2_merged.spice); MUX2_PNG=doc/plots/mcml_mux2_layout.png also draws its picture
 layout:
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout MUX2_PNG=$(MUX2_PNG) klayout -zz -r layout/mux2.py
+	grep -v '^extracted = ' signoff/mcml_mux2.toml > build/mcml_mux2_magic.toml
+	signoff extract build/mcml_mux2_magic.toml
+	python3 tools/merge_fingers.py build/extracted/mcml_mux2.spice build/extracted/mcml_mux2_merged.spice

@@ -90,12 +90,17 @@ logic-synth:
 crossed: venv
 	$(PYTHON) tools/crossed.py $(CROSSED_ARGS)
 
-.PHONY: layout
+.PHONY: layout layout-gds
 
-# the drawn 2:1 cell, build/layout/mcml_mux2.gds, its extraction and the same with parallel fingers merged
-# (build/extracted/mcml_mux2_merged.spice); MUX2_PNG=doc/plots/mcml_mux2_layout.png also draws its picture
-layout:
-	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout MUX2_PNG=$(MUX2_PNG) klayout -zz -r layout/mux2.py
+# the drawn 2:1 cell, its extraction and the same with parallel fingers merged (build/extracted/mcml_mux2_merged.spice)
+# signoff extract refuses a configuration whose extracted netlist is not there yet, so on a fresh
+# build it reads a copy without that key
+layout: layout-gds
+	mkdir -p build
 	grep -v '^extracted = ' signoff/mcml_mux2.toml > build/mcml_mux2_magic.toml
 	signoff extract build/mcml_mux2_magic.toml
 	python3 tools/merge_fingers.py build/extracted/mcml_mux2.spice build/extracted/mcml_mux2_merged.spice
+
+# build/layout/mcml_mux2.gds alone; MUX2_PNG=doc/plots/mcml_mux2_layout.png also draws its picture
+layout-gds:
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout MUX2_PNG=$(MUX2_PNG) klayout -zz -r layout/mux2.py

@@ -97,6 +97,7 @@ crossed: venv
 # build it reads a copy without that key
 layout: layout-gds
 	mkdir -p build
+	rm -f build/extracted/mcml_mux2_merged.spice
 	grep -v '^extracted = ' signoff/mcml_mux2.toml > build/mcml_mux2_magic.toml
 	signoff extract build/mcml_mux2_magic.toml
 	python3 tools/merge_fingers.py build/extracted/mcml_mux2.spice build/extracted/mcml_mux2_merged.spice

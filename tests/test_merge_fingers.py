@@ -109,6 +109,7 @@ def test_empty_input_fails():
 
 def test_missing_file_fails(tmp_path, capsys):
     out = tmp_path / "merged.spice"
+    out.write_text("stale\n")
     assert merge_fingers.main([str(tmp_path / "nothing.spice"), str(out)]) == 1
     assert "no such file" in capsys.readouterr().err
     assert not out.exists()

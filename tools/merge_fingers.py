@@ -20,10 +20,10 @@ class MergeError(Exception):
     pass
 
 
-def parse_number(text):
+def parse_number(text, where="input"):
     match = NUMBER.match(text)
     if not match:
-        raise MergeError(f"not a number: {text!r}")
+        raise MergeError(f"{where}: not a number: {text!r}")
     value = float(match.group(1))
     suffix = (match.group(2) or "").lower()
     return value * SCALES.get(suffix, 1.0)
@@ -49,8 +49,6 @@ class Mos:
 
     @property
     def width(self):
-        if "w" not in self.params:
-            raise MergeError(f"{self.name} has no w")
         return parse_number(self.params["w"])
 
     def group_key(self):
@@ -75,7 +73,7 @@ def split_params(tokens, where):
 
 
 def logical_lines(text):
-    """Yield (first line number, physical lines, joined text), joining '+' continuations."""
+    """Yield (first line number, physical lines) with '+' continuations kept with their line."""
     block, start = [], 0
     for number, line in enumerate(text.splitlines(), 1):
         if line.startswith("+"):
@@ -115,7 +113,7 @@ def parse(text):
         elif first[0] in "cr":
             if len(tokens) != 4:
                 raise MergeError(f"{where}: expected NAME NODE NODE VALUE: {line!r}")
-            parse_number(tokens[3])
+            parse_number(tokens[3], where)
         elif first[0] == "x":
             positional = [token for token in tokens if "=" not in token]
             if positional != tokens[: len(positional)]:
@@ -127,14 +125,13 @@ def parse(text):
             if model.lower() in MOS_MODELS:
                 if len(positional) != 6:
                     raise MergeError(f"{where}: MOS needs four nodes: {line!r}")
-                mos = Mos(positional[0], *positional[1:5], model, params, len(items))
-                for key in JUNCTION:
-                    if key not in mos.params:
-                        raise MergeError(f"{where}: {mos.name} has no {key}")
-                    parse_number(mos.params[key])
-                mos.width
-                mos.m
-                items.append(("mos", mos))
+                for key in JUNCTION + ("w",):
+                    if key not in params:
+                        raise MergeError(f"{where}: {positional[0]} has no {key}")
+                for key in JUNCTION + ("w", "m"):
+                    if key in params:
+                        parse_number(params[key], where)
+                items.append(("mos", Mos(positional[0], *positional[1:5], model, params, len(items))))
                 continue
         else:
             raise MergeError(f"{where}: cannot parse {line!r}")
@@ -225,6 +222,7 @@ def main(argv=None):
         text, before, after = merge(args.input.read_text())
     except MergeError as error:
         print(f"merge_fingers: {args.input}: {error}", file=sys.stderr)
+        args.output.unlink(missing_ok=True)
         return 1
     args.output.write_text(text)
     print(f"{args.output}: {before} MOS fingers merged into {after} instances")

@@ -682,8 +682,8 @@ The table comes from `make rsil-table` on commit 29e3040 (schematic cells, the 2
 as drawn), which took 671 CPU s in two ngspice runs at once, and no placement is over. Before the
 resizing 43 of the 388 placements were over: the loads of every clock-tree stage, rx_amp's loads, the
 divider latches' main loads and mcml_ckbuf's common-mode resistor and main loads. They were widened at
-the same resistance (the notes "rsil loads over the kit's current rating at fast" and "mcml_ckbuf's
-rsil current"). The 2:1 cell's selector loads run at 94 % of their rating, the closest of any.
+the same resistance (the notes "rsil loads over the kit's current rating at fast" and "mcml_ckbuf: rsil
+current density"). The 2:1 cell's selector loads run at 94 % of their rating, the closest of any.
 
 The widened loads add capacitance at the cells' outputs. The block benches before (commit dbfc2cc)
 and after (commit 3ed00eb), both schematic:

@@ -713,6 +713,49 @@ The CK1250r tree's taps moved by about 1 ps at every corner run, fast_hot includ
 stages were not widened (0.46 mA at most), so the tree is now about 2 ps slower than its copy in the
 replica path. The centring figures above include that.
 
+## The drawn 2:1 cell
+
+mcml_mux2, with its local clock buffer, is drawn by layout/mux2.py (klayout.db with the kit's PCells,
+`make layout`). It is 112.20 um by 59.70 um (6698 um2). Five blocks stand side by side: the D1
+master latch, the selector, the clock buffer, the D2 slave and the D2 master, so the buffer's two
+outputs reach the four clock pairs along a spine that is symmetric about the buffer. Each block has
+its tail as one array with a dummy finger at each end, its clock pair, its data pairs, a band of
+rsil segments with the gate filter's cap_cmim above it, and the HALF bypass devices, between a VSS
+strap at the bottom and a VDD strap at the top. Every differential pair is drawn as A B B A, and the
+two sides of every load are interleaved segment by segment.
+
+![mcml_mux2 as drawn](plots/mcml_mux2_layout.png)
+
+| port | layer | edge |
+|---|---|---|
+| VDD, VSS | Metal2 | top, bottom strap |
+| HALF, VBN, D1_P, D1_N | Metal4 | left |
+| D2_P, D2_N | Metal4 | right |
+| CK_P, CK_N | Metal3 | bottom, under the buffer |
+| Y_P, Y_N | Metal3 | bottom, under the selector |
+
+signoff/mcml_mux2.toml holds the cell to the kit's DRC deck, an LVS match and the cell_prbs row on
+its extraction (capacitance only, 744.7 fF of wiring in all). The simulated netlist is Magic's
+extraction with the parallel fingers of each device merged into one instance (`make layout`,
+tools/merge_fingers.py), which keeps every capacitor and cuts the cell from 236 MOS to 43. Every
+bench that uses mcml_mux2 in signoff/spalatch.toml (the lane's rank 1, rank 2 and replica, and
+mux2half) simulates that extraction, so the lane's eye, PRBS and energy figures come from the
+extracted cell. The wiring that the extraction found against the estimates that the schematic
+carried before:
+
+| net | extracted, fF | estimate, fF |
+|---|---|---|
+| clock spine ckp / ckn | 29.9 / 27.4 | 8 |
+| D1 master output q1_p / q1_n | 18.1 / 17.2 | 3 |
+| D2 slave output q2_p / q2_n | 19.3 / 20.0 | 3 |
+| D2 master output m2_p / m2_n | 18.8 / 17.0 | 3 |
+| output Y_P / Y_N | 8.8 / 9.5 | none |
+
+On benches/mux2.sp the extracted cell is 14 to 30 ps later than the schematic without wire loads
+and spreads its output crossings 3 to 6 ps more (note "mcml_mux2: the drawn cell"). The nets between
+cells are not in the extraction, so the lane deck gives the rank-1 to rank-2 nets, rank 2's output and
+the replica's output 10 fF of wire a leg.
+
 ## Corners
 
 The five corners of the sign-off run are locked (signoff/spalatch.limits.toml): typ (tt, 1.20 V,

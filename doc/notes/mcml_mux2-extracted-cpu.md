@@ -17,5 +17,5 @@ cell there would cost far more than the schematic does now.
 A first layout with every finger and every tail unit a separate device (and 59 dummy tail fingers)
 had 246 devices and cost 249 s at typ without KLU.
 
-The merged netlist of the note "mcml_mux2: merged fingers" holds 43 MOS a cell, with every capacitor of
+The merged netlist of the note "mcml_mux2: merged fingers in the extracted netlist" holds 43 MOS a cell, with every capacitor of
 Magic's extraction, and took 33.5 CPU s at typ on the mux2cell bench against 59.3 s unmerged.

@@ -17,6 +17,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from lane import prbs  # noqa: E402
 DECKS = ROOT / "model" / "decks"
 UI = 400e-12
 SPU = 16
@@ -27,6 +31,13 @@ SWING = 0.55
 # pulse launches, one line at a time so that each response has settled before the next
 PULSE_SLOT = {False: 4e-9, True: 7e-9}
 PULSE_FIRST = 1e-9
+
+# The victim's pattern after the pulses, for the front end's delay table, which keys each edge by
+# the run length before it up to FRONT_RUNS. The lead and FRONT_BITS hold every run length both ways.
+FRONT_LEAD = 4
+FRONT_BITS = {False: 64, True: 32}
+FRONT_GAP = 1e-9
+FRONT_RUNS = 3
 
 
 class ExtractionError(Exception):
@@ -206,14 +217,33 @@ def pulse_launch(index, half):
     return start + (ui / 2 if pulse_lines(half)[index] == "ck" else 0.0)
 
 
+def front_bits(half):
+    """The victim's pattern after its pulse: alternating lead bits, then the lane's PRBS7 from all ones."""
+    return [k % 2 for k in range(FRONT_LEAD)] + [int(bit) for bit in prbs.prbs7(FRONT_BITS[half])]
+
+
+def front_start(half):
+    """Launch of the victim's first pattern bit, on the grid of its pulse and past every pulse window."""
+    ui = 2 * UI if half else UI
+    first = pulse_launch(0, half) - ui
+    end = PULSE_FIRST + len(pulse_lines(half)) * PULSE_SLOT[half] + FRONT_GAP
+    return first + np.ceil((end - first) / ui - 1e-9) * ui
+
+
 def pulse_stimulus(folder, vdd, half):
     ui = 2 * UI if half else UI
     lines = pulse_lines(half)
-    stop = PULSE_FIRST + len(lines) * PULSE_SLOT[half]
+    start = front_start(half)
+    pattern = front_bits(half)
+    stop = start + (len(pattern) + 3) * ui
     text = [f"vhalf half 0 {vdd if half else 0}", f".tran 5p {stop:.4e} 0 {ui / 16:.4e}"]
     for index, name in enumerate(lines):
-        start = pulse_launch(index, half)
-        text += differential_source(name, [0, 1, 0], start - ui, ui, vdd)
+        launch = pulse_launch(index, half)
+        bits = [0, 1, 0]
+        if name == "v":
+            # the victim goes on into the front end's pattern
+            bits += [0] * int(round((start - launch) / ui - 2)) + pattern
+        text += differential_source(name, bits, launch - ui, ui, vdd)
     (folder / "pulse_stimulus.spice").write_text("\n".join(text) + "\n")
     return stop
 
@@ -266,6 +296,81 @@ def sample_pulse(time, volts, launch, offset, ui, spu=SPU, count=PULSE_UIS):
     return 0.5 * (np.interp(at, time, volts) - base)
 
 
+def comparator(time, volts, level, state):
+    """(times, new states) where a comparator with hysteresis changes state: it goes high when volts
+    rises past +level and low when it falls past -level, starting from state."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    times, states = [], []
+    for k in range(1, volts.size):
+        threshold = -level if state else level
+        if (volts[k] < threshold) if state else (volts[k] > threshold):
+            share = (threshold - volts[k - 1]) / (volts[k] - volts[k - 1])
+            times.append(time[k - 1] + share * (time[k] - time[k - 1]))
+            state = 1 - state
+            states.append(state)
+    return np.array(times), np.array(states, dtype=int)
+
+
+def circular_mean(times, cycle):
+    """Mean phase of times on a circle of length cycle, in (-cycle / 2, cycle / 2]."""
+    return float(np.angle(np.exp(2j * np.pi * np.asarray(times, float) / cycle).mean()) / (2 * np.pi) * cycle)
+
+
+def front_delays(time, pad, latch, bits, first_centre, ui, level, data_delay, begin, runs=FRONT_RUNS):
+    """Delay from the pad's comparator crossing to the latch input's zero crossing, by edge and history.
+
+    Bit n of bits is centred at first_centre + n ui on the pad. The comparator (hysteresis level, in
+    V at the pad) runs on the pad from the centre of bit begin until the last edge whose latch
+    crossing lies in the run. Each of its changes is an edge of the pattern, between bits m - 1 and
+    m, and is matched with the latch input's crossing of the same sense nearest data_delay after it.
+    Returns the mean delays in s, rising edges after 1 to runs (or more) zeros, then falling edges
+    after as many ones, the latch input's edge phase against the pad's bit boundaries less data_delay
+    (s, circular mean) and the rms of the delays about their means.
+    """
+    bits = np.asarray(bits, int)
+    last = min(int(np.floor((time[-1] - data_delay - ui - first_centre) / ui)), bits.size - 1)
+    if begin < runs or last - begin < 8:
+        raise ExtractionError(f"bits {begin} to {last} of {bits.size} do not fit the front end's window")
+    inside = (time >= first_centre + begin * ui) & (time <= first_centre + last * ui)
+    if not inside.any() or (pad[inside][0] > 0) != bool(bits[begin]):
+        raise ExtractionError(f"the pad does not hold bit {begin} of the pattern at its centre")
+    change_at, change_to = comparator(time[inside], pad[inside], level, int(bits[begin]))
+    boundary = np.floor((change_at - first_centre) / ui).astype(int) + 1
+    edges = [m for m in range(begin + 1, last + 1) if bits[m] != bits[m - 1]]
+    if list(boundary) != edges or np.any(change_to != bits[boundary]):
+        raise ExtractionError(f"the comparator at the pad changes {boundary.size} times where the pattern has "
+                              f"{len(edges)} edges, or not at them")
+
+    latch_at = {+1: crossings(time, latch, 0.0, +1), -1: crossings(time, latch, 0.0, -1)}
+    table = [[[] for _ in range(runs)] for _ in range(2)]
+    phases, used = [], set()
+    for at, state, m in zip(change_at, change_to, boundary):
+        sense = +1 if state else -1
+        near = latch_at[sense][np.abs(latch_at[sense] - at - data_delay) < ui / 2]
+        if near.size != 1 or (sense, float(near[0])) in used:
+            raise ExtractionError(f"{near.size} latch-input crossings match the pad's edge at {at * 1e9:.3f} ns")
+        used.add((sense, float(near[0])))
+        run = 1
+        while run < runs and bits[m - 1 - run] == bits[m - 1]:
+            run += 1
+        table[0 if state else 1][run - 1].append(near[0] - at)
+        phases.append(near[0] - data_delay - (first_centre + (m - 0.5) * ui))
+    if any(not cell for row in table for cell in row):
+        raise ExtractionError("the pattern leaves a run length of the front end's table without an edge")
+    means = np.array([[np.mean(cell) for cell in row] for row in table])
+    spread = np.sqrt(np.mean([(delay - means[d, r]) ** 2 for d in range(2) for r in range(runs) for delay in table[d][r]]))
+    return means.ravel(), circular_mean(phases, ui), float(spread)
+
+
+def front_end(folder, half, frame, data_delay, level):
+    """The front end's delay table, the latch input's edge phase and the table's rms error, in s,
+    from the pulse run's pattern."""
+    ui = 2 * UI if half else UI
+    time, columns = table(folder / f"pulse_{'half' if half else 'full'}.txt", ["rx", "rd"])
+    return front_delays(time, columns["rx"], columns["rd"], front_bits(half), front_start(half) + frame, ui,
+                        level, data_delay, FRONT_RUNS)
+
+
 def pulses(folder, environment, vdd, half):
     ui = 2 * UI if half else UI
     pulse_stimulus(folder, vdd, half)
@@ -288,7 +393,7 @@ def pulses(folder, environment, vdd, half):
         tail = np.abs(samples[-SPU:]).max()
         if tail > 0.02 * np.abs(result[f"pulse_victim{suffix}"]).max():
             raise ExtractionError(f"{name} has not settled within {PULSE_UIS} UI ({tail * 1e3:.1f} mV in its last UI)")
-    return result, {"data": data, "after_amplifier": data - amplifier}
+    return result, {"data": data, "after_amplifier": data - amplifier, "frame": offset}
 
 
 # input amplifier
@@ -544,6 +649,9 @@ def far_timing(half):
     return period, codes, segment, codes + 16 * segment + period
 
 
+# The data line carries the lane's PRBS7 through rx_amp and rx_replica to the first demux12, each
+# bit's centre tx_offset ahead of a clock edge at the near pads. It gives the front end's delay table
+# and the centring of each clock edge on its own master's bits.
 def farpath_stimulus(folder, vdd, half):
     period, codes, segment, stop = far_timing(half)
     ui = period / 2
@@ -602,11 +710,41 @@ def window_mean(at, delay, start, stop, least=2):
 
 
 def far_delays(time, columns, half):
-    """Deskew table (relative to code 0) and the clock's delay at code 8, in s."""
+    """Deskew table (relative to code 0) and the clock's delay at code 8, in s, and for every code the
+    delays to the rising and to the falling crossing at the first demux12 (rise, fall).
+
+    Each code's delay is the mean of the two edges of its first period, one each way at the demux12.
+    """
     period, codes, segment, stop = far_timing(half)
     at, delay = edge_delays(time, columns["pad_ck"], columns["pin_ck"], FAR_START - period / 4)
-    per_code = np.array([window_mean(at, delay, codes + c * segment, codes + c * segment + period) for c in range(16)])
-    return {"deskew": per_code - per_code[0], "clock": per_code[8]}
+    rise, fall = [], []
+    for code in range(16):
+        inside = (at >= codes + code * segment) & (at < codes + code * segment + period)
+        pins = at[inside] + delay[inside]
+        slopes = np.interp(pins + 5e-12, time, columns["pin_ck"]) - np.interp(pins - 5e-12, time, columns["pin_ck"])
+        if pins.size != 2 or slopes[0] * slopes[1] >= 0:
+            raise ExtractionError(f"code {code} has {pins.size} clock edges at the demux12, one each way needed")
+        rise.append(delay[inside][slopes > 0][0])
+        fall.append(delay[inside][slopes < 0][0])
+    rise, fall = np.array(rise), np.array(fall)
+    per_code = 0.5 * (rise + fall)
+    return {"deskew": per_code - per_code[0], "clock": per_code[8], "rise": rise, "fall": fall}
+
+
+def wrapped(value, cycle):
+    return np.asarray(value, float) - cycle * np.round(np.asarray(value, float) / cycle)
+
+
+def edge_centres(rise, fall, data_delay, latch_phase, tx_offset, ui):
+    """Each clock edge at the first demux12 against the eye centre at its latch input, in s (+ = late).
+
+    The forwarded clock leaves the near die tx_offset after a data bit's centre and reaches the latch
+    after its own delay (rise or fall, from the far-path run), and the data's edges reach the latch
+    input data_delay plus latch_phase after the pad's bit boundaries (pulse run's pattern). Both lines
+    see the same channel. The two edges sample alternate bits, each on its own master.
+    """
+    return (wrapped(tx_offset + np.asarray(rise) - data_delay - latch_phase, ui),
+            wrapped(tx_offset + np.asarray(fall) - data_delay - latch_phase, ui))
 
 
 def far_path(folder, environment, vdd, half):
@@ -920,16 +1058,28 @@ def parameter_text(corner, values, cpu_seconds):
         lines.append(f"{name} {number(values[name])}")
     for name in ("deskew_ps", "deskew_ps_half"):
         lines.append(f"{name} " + " ".join(f"{v:.2f}" for v in values[name]))
-    for name in ("far_clock_ps", "far_data_ps", "far_clock_ps_half", "far_data_ps_half", "tx_clock_offset_ps",
-                 "bias_settle_ns_near", "bias_settle_ns_far", "div_start_ns", "jitter_rms_ps", "noise_rms_mv"):
+    lines.append("# front_delay_ps: pad comparator crossing to the demux12 input's crossing, rising edges after 1, 2 and 3 or")
+    lines.append(f"# more zeros, then falling edges after as many ones; rms about the table {values['front_spread_ps']:.2f} ps"
+                 f" (full rate) and {values['front_spread_ps_half']:.2f} ps (half rate)")
+    for name in ("front_delay_ps", "front_delay_ps_half"):
+        lines.append(f"{name} " + " ".join(f"{v:.2f}" for v in values[name]))
+    lines.append("# centre_*: far-path runs, each clock edge against its own master's eye centre at the demux12 input")
+    lines.append("# for codes 0 to 15 (+ = clock late); the model does not read them")
+    for name in ("centre_rise_ps", "centre_fall_ps", "centre_half_rise_ps", "centre_half_fall_ps"):
+        lines.append(f"{name} " + " ".join(f"{v:.2f}" for v in values[name]))
+    for name in ("far_clock_ps", "far_data_ps", "far_clock_ps_half", "far_data_ps_half", "latch_centre_ps",
+                 "latch_centre_ps_half", "tx_clock_offset_ps", "bias_settle_ns_near", "bias_settle_ns_far",
+                 "div_start_ns", "jitter_rms_ps", "noise_rms_mv"):
         lines.append(f"{name} {number(values[name])}")
     return "\n".join(lines) + "\n"
 
 
 KEYS = ["pulse_victim", "pulse_agg1", "pulse_agg2", "pulse_clock", "pulse_victim_half", "pulse_agg1_half", "pulse_agg2_half",
-        "rx_gain", "dac_mv", "offset_sigma_mv", "latch_sens_mv", "latch_hyst_mv", "deskew_ps", "deskew_ps_half", "far_clock_ps",
-        "far_data_ps", "far_clock_ps_half", "far_data_ps_half", "tx_clock_offset_ps", "bias_settle_ns_near",
-        "bias_settle_ns_far", "div_start_ns", "jitter_rms_ps", "noise_rms_mv"]
+        "rx_gain", "dac_mv", "offset_sigma_mv", "latch_sens_mv", "latch_hyst_mv", "deskew_ps", "deskew_ps_half",
+        "front_delay_ps", "front_delay_ps_half", "front_spread_ps", "front_spread_ps_half", "centre_rise_ps",
+        "centre_fall_ps", "centre_half_rise_ps", "centre_half_fall_ps", "far_clock_ps",
+        "far_data_ps", "far_clock_ps_half", "far_data_ps_half", "latch_centre_ps", "latch_centre_ps_half",
+        "tx_clock_offset_ps", "bias_settle_ns_near", "bias_settle_ns_far", "div_start_ns", "jitter_rms_ps", "noise_rms_mv"]
 
 
 def check(values):
@@ -937,7 +1087,9 @@ def check(values):
     missing = [key for key in KEYS if key not in values]
     if missing:
         raise ExtractionError(f"no value for {', '.join(missing)}")
-    lengths = {"dac_mv": 32, "deskew_ps": 16, "deskew_ps_half": 16}
+    lengths = {"dac_mv": 32, "deskew_ps": 16, "deskew_ps_half": 16, "front_delay_ps": 2 * FRONT_RUNS,
+               "front_delay_ps_half": 2 * FRONT_RUNS, "centre_rise_ps": 16, "centre_fall_ps": 16,
+               "centre_half_rise_ps": 16, "centre_half_fall_ps": 16}
     for key in KEYS:
         value = np.atleast_1d(np.asarray(values[key], float))
         if not np.isfinite(value).all():
@@ -949,22 +1101,19 @@ def check(values):
 def extract(folder, header, netlist, vdd, environment, steps):
     values = {}
     path = None
+    frames = {}
     if "pulse" in steps:
         for half, suffix in ((False, ""), (True, "_half")):
             found, delays = pulses(folder, environment, vdd, half)
             values |= found
             values[f"far_data_ps{suffix}"] = delays["data"] * 1e12
+            frames[half] = (delays["frame"], delays["data"])
             if not half:
                 path = delays["after_amplifier"]
     if "amplifier" in steps:
         values |= amplifier(folder, environment)
     if "mismatch" in steps:
         values["offset_sigma_mv"] = offset_sigma(folder, environment, header)
-    if "far" in steps:
-        for half, suffix in ((False, ""), (True, "_half")):
-            found = far_path(folder, environment, vdd, half)
-            values[f"deskew_ps{suffix}"] = found["deskew"] * 1e12
-            values[f"far_clock_ps{suffix}"] = found["clock"] * 1e12
     if "sampler" in steps:
         if path is None:
             raise ExtractionError("the sampler run needs the pulse run before it for the data path's delay")
@@ -972,8 +1121,27 @@ def extract(folder, header, netlist, vdd, environment, steps):
         values["latch_sens_mv"] = sensitivity
         values["latch_hyst_mv"] = hysteresis
         values["div_start_ns"] = start * 1e9
+        if "amplifier" not in steps:
+            raise ExtractionError("the front end's table needs the amplifier's gain")
+        level = 1e-3 * hysteresis / values["rx_gain"]
+        for half, suffix in ((False, ""), (True, "_half")):
+            delays, phase, spread = front_end(folder, half, *frames[half], level)
+            values[f"front_delay_ps{suffix}"] = delays * 1e12
+            values[f"latch_centre_ps{suffix}"] = phase * 1e12
+            values[f"front_spread_ps{suffix}"] = spread * 1e12
     if "txclock" in steps:
         values["tx_clock_offset_ps"] = tx_clock(folder, environment) * 1e12
+    if "far" in steps:
+        for half, suffix in ((False, ""), (True, "_half")):
+            found = far_path(folder, environment, vdd, half)
+            values[f"deskew_ps{suffix}"] = found["deskew"] * 1e12
+            values[f"far_clock_ps{suffix}"] = found["clock"] * 1e12
+            if all(f"{key}{suffix}" in values for key in ("latch_centre_ps", "far_data_ps")) and "tx_clock_offset_ps" in values:
+                rise, fall = edge_centres(found["rise"], found["fall"], values[f"far_data_ps{suffix}"] * 1e-12,
+                                          values[f"latch_centre_ps{suffix}"] * 1e-12, values["tx_clock_offset_ps"] * 1e-12,
+                                          (2 if half else 1) * UI)
+                values[f"centre{suffix}_rise_ps"] = rise * 1e12
+                values[f"centre{suffix}_fall_ps"] = fall * 1e12
     if "bias" in steps:
         near, far = bias_settling(folder, environment, netlist)
         values["bias_settle_ns_near"], values["bias_settle_ns_far"] = near * 1e9, far * 1e9
@@ -981,7 +1149,7 @@ def extract(folder, header, netlist, vdd, environment, steps):
     return values
 
 
-STEPS = ("pulse", "amplifier", "mismatch", "sampler", "far", "txclock", "bias")
+STEPS = ("pulse", "amplifier", "mismatch", "sampler", "txclock", "far", "bias")
 
 
 def make(corner, folder, header=None, netlist=None):

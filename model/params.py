@@ -5,9 +5,11 @@ import numpy as np
 
 PULSES = ["pulse_victim", "pulse_agg1", "pulse_agg2", "pulse_clock",
           "pulse_victim_half", "pulse_agg1_half", "pulse_agg2_half"]
-COUNTS = {"dac_mv": 32, "deskew_ps": 16, "deskew_ps_half": 16}
+COUNTS = {"dac_mv": 32, "deskew_ps": 16, "deskew_ps_half": 16, "front_delay_ps": 6, "front_delay_ps_half": 6,
+          "centre_rise_ps": 16, "centre_fall_ps": 16, "centre_half_rise_ps": 16, "centre_half_fall_ps": 16}
 SINGLE = ["ui_ps", "spu", "rx_gain", "offset_sigma_mv", "latch_sens_mv", "latch_hyst_mv",
-          "far_clock_ps", "far_data_ps", "far_clock_ps_half", "far_data_ps_half", "tx_clock_offset_ps",
+          "far_clock_ps", "far_data_ps", "far_clock_ps_half", "far_data_ps_half", "latch_centre_ps",
+          "latch_centre_ps_half", "tx_clock_offset_ps",
           "bias_settle_ns_near", "bias_settle_ns_far", "div_start_ns", "jitter_rms_ps", "noise_rms_mv"]
 KEYS = ["corner", *PULSES, *COUNTS, *SINGLE]
 

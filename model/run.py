@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from lane import eye, prbs
-from model import bathtub, params, simulate
+from model import bathtub, latch, params, simulate
 
 ROOT = simulate.ROOT
 LOGIC = [ROOT / "rtl" / name for name in ("near_top.sv", "far_top.sv")]
@@ -39,17 +39,25 @@ def parameter_file(corner, folder, header, netlist):
         raise BenchError(f"extraction at {corner} failed: {error}") from None
 
 
-def model_eye(parameter_path, folder):
-    """Lane 3's pad waveform under the lane bench's pattern: (time in s, volts), 32 samples a UI.
-
-    The waveform starts EYE_START_UI after the first bit and holds EYE_PERIODS periods of PRBS7.
-    """
+def eye_run(parameter_path, folder, bits, deskew_code=8, offset_code=0, offsets=True):
+    """The eye testbench for bits after EYE_START_UI: lane 3's pad dump and its latch input's dump."""
     folder = Path(folder)
     # the eye testbench holds no logic, so Icarus runs it in less time than Verilator builds it
     runner = simulate.build([*simulate.MODEL, ROOT / "model/tb_eye.sv"], "tb_eye", folder, "icarus")
-    words = (EYE_START_UI + EYE_PERIODS * 127) // 8 + 4
-    simulate.run(runner, folder, [f"+params={parameter_path}", "+pad_dump=pad.txt", f"+pad_lane={EYE_LANE}",
-                                  f"+words={words}"], "eye.log")
+    words = (EYE_START_UI + bits) // 8 + 4
+    options = [f"+params={parameter_path}", "+pad_dump=pad.txt", "+latch_dump=latch.txt", f"+pad_lane={EYE_LANE}",
+               f"+words={words}", f"+deskew={deskew_code}", f"+offset_code={offset_code}"]
+    simulate.run(runner, folder, options + ([] if offsets else ["+no_offsets"]), "eye.log")
+
+
+def model_eye(parameter_path, folder, deskew_code=8, offset_code=0):
+    """Lane 3's pad waveform under the lane bench's pattern: (time in s, volts), 32 samples a UI.
+
+    The waveform starts EYE_START_UI after the first bit and holds EYE_PERIODS periods of PRBS7. The
+    pad does not depend on the codes, which set lane 3's latch input in the same run (eye/latch.txt).
+    """
+    folder = Path(folder)
+    eye_run(parameter_path, folder, EYE_PERIODS * 127, deskew_code, offset_code)
     data = np.loadtxt(folder / "pad.txt", ndmin=2)
     first, last = EYE_START_UI * PER_UI, (EYE_START_UI + EYE_PERIODS * 127) * PER_UI
     if data.shape[1] != 2 or data.shape[0] < last:
@@ -58,6 +66,33 @@ def model_eye(parameter_path, folder):
     np.savetxt(folder / "model_eye.txt", np.column_stack([time, volts]), fmt="%.6e",
                header=f"model pad waveform, lane {EYE_LANE}, PRBS7, {PER_UI} samples a UI: time_s volts")
     return time, volts
+
+
+def latch_window(folder, bits):
+    """Edges and samples of eye/latch.txt, and the bits of the window that the pad eye also takes."""
+    edges, samples = latch.read(Path(folder) / "latch.txt")
+    first = int(samples[:, 0].min()) + EYE_START_UI
+    return edges, samples, first, first + bits - 1
+
+
+def latch_margins(parameter_path, folder, deskew_code, bits=256, offset_code=0):
+    """The model's timing margins at the first demux12's latch input, in ps, for the lane's comparison.
+
+    parameter_path is the model's parameter file at the corner and folder the run folder (made if
+    needed). Lane 3 carries the lane bench's PRBS7 between PRBS15 neighbours, at deskew_code and with
+    offset_code (-31 to 31, the lane's trim) and no drawn offset, as the transistor lane has none.
+    bits is the number of bits compared, after the first EYE_START_UI. Each sample is taken at the far
+    clock's instant without jitter. Returns early_rise_ps, late_rise_ps, early_fall_ps and
+    late_fall_ps: for the samples of the clock's rising (falling) crossing, the smallest time from a
+    data edge that starts the sampled bit to the sample (early) and from the sample to the edge that
+    ends it (late). A margin is negative when the sample lies outside its bit.
+    """
+    if not 0 <= int(deskew_code) <= 15 or not -31 <= int(offset_code) <= 31 or int(bits) < 16:
+        raise BenchError(f"deskew code {deskew_code}, offset code {offset_code} or {bits} bits is out of range")
+    folder = Path(folder)
+    eye_run(Path(parameter_path).resolve(), folder, int(bits), int(deskew_code), int(offset_code), offsets=False)
+    edges, samples, first, last = latch_window(folder, int(bits))
+    return latch.margins(edges, samples, first, last)
 
 
 def eye_figures(values, time, volts):
@@ -112,6 +147,27 @@ def train(parameter_path, folder, values):
     return figures
 
 
+def latch_figures(values, folder, code):
+    """Timing at lane 3's latch input at the trained code, from the eye run's dump.
+
+    The margin is twice the distance from the trained clock to the nearer wall of the latch input's
+    bathtub at 1e-12 under the stated jitter, so a code that samples off centre gets less than the
+    whole opening. Each edge's centre is half its mean early margin less its mean late one, which is
+    where the mean of the data edges puts the eye centre (+ = clock late).
+    """
+    edges, samples, first, last = latch_window(folder, EYE_PERIODS * 127)
+    _, rising, early, late = latch.sample_margins(edges, samples, first, last)
+    before, after = latch.walls(early, late, values["jitter_rms_ps"])
+    ui = values["ui_ps"]
+    found = {"sampling_phase_ui": params.sampling_offset_ps(values, code) / ui,
+             "early_margin_ui": before / ui, "late_margin_ui": after / ui, "margin_ui": 2 * min(before, after) / ui}
+    for name, value in latch.margins(edges, samples, first, last).items():
+        found[f"latch_{name}"] = value
+    for edge, chosen in zip(latch.EDGES, (rising, ~rising)):
+        found[f"centre_{edge}_ps"] = 0.5 * (np.nanmean(early[chosen]) - np.nanmean(late[chosen]))
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
@@ -137,19 +193,18 @@ def main():
         if values["corner"] != args.corner:
             raise BenchError(f"{path} was made at {values['corner']}, not at {args.corner}")
 
-        time, volts = model_eye(path.resolve(), folder / "eye")
+        figures |= train(path.resolve(), folder / "train", values)
+        code = int(figures["deskew_code"])
+        time, volts = model_eye(path.resolve(), folder / "eye", code, int(figures[f"offset_code_{EYE_LANE}"]))
         found, (phases, rates) = eye_figures(values, time, volts)
         np.savetxt(folder / "eye" / "bathtub.txt", np.column_stack([phases, rates]), fmt="%.6e",
                    header="phase_ui error_rate")
         figures |= found
-        figures |= train(path.resolve(), folder / "train", values)
-
-        # The margin is taken at the trained clock: twice its distance to the nearer wall of the bathtub,
-        # so a code that samples off centre gets less than the whole opening.
-        at = params.sampling_offset_ps(values, int(figures["deskew_code"])) / values["ui_ps"]
-        early, late = bathtub.distances(phases, rates, at)
-        figures |= {"sampling_phase_ui": at, "early_margin_ui": early, "late_margin_ui": late,
-                    "margin_ui": 2 * min(early, late)}
+        figures |= latch_figures(values, folder / "eye", code)
+        # the far-path run at half rate, at the code that training chose
+        half_code = int(figures["deskew_code_half"])
+        figures["centre_half_rise_ps"] = values["centre_half_rise_ps"][half_code]
+        figures["centre_half_fall_ps"] = values["centre_half_fall_ps"][half_code]
     except (BenchError, simulate.SimulationError, params.ParameterError, ValueError, OSError) as error:
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")

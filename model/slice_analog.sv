@@ -27,8 +27,18 @@ module slice_analog (
   logic [7:0] rx_shift [LANES];
   real        offset_mv [LANES];
   real        victim_scale [LANES];
-  real        last_input [LANES];
-  bit         last_decision [LANES];
+
+  // front end: the pad's comparator, and the latch input's edges still ahead of the sampler, in UI
+  // of the line's bit count (bit n's centre at n)
+  localparam int QUEUE = 8;
+  bit         comparator [LANES];
+  bit         latch_input [LANES];
+  real        edge_at [LANES][QUEUE];
+  bit         edge_to [LANES][QUEUE];
+  int         edge_first [LANES];
+  int         edge_count [LANES];
+  string      latch_file;
+  int         latch_dump = 0;
 
   // time base
   int      tick_count = 0;
@@ -45,14 +55,8 @@ module slice_analog (
   realtime far_arm_time;
   int      far_count = 0;
 
-  // Cursors of every pulse at the sampling instant, and their slopes in V/ps, so that a decision
-  // needs no interpolation. They are taken again at the first decision after the mode or the deskew
-  // code has moved the instant. An event control on those ports missed changes in Verilator, which
-  // then sampled at a stale instant, so the far die compares them at every tick instead.
-  real cursor [4][HISTORY];
-  real slope [4][HISTORY];
-  int  cursors = 0;
-  int  cursor_key = -1;
+  // pulse length in UI, taken again when the line's mode changes
+  int cursors = 0;
 
   // seeded random numbers, the same in every simulator
   function automatic real uniform();
@@ -94,18 +98,21 @@ module slice_analog (
 
   // Both clock edges sample, so only the clock's place within one UI counts. The result is the
   // sampling instant against the data eye centre at the pad, in ps.
-  function automatic real sampling_offset_ps();
-    int  mode;
-    real offset;
+  function automatic real clock_delay_ps();
+    int mode;
     mode = far_mode();
-    offset = far_clock_ps[mode] + deskew_ps[mode][deskew_code] - deskew_ps[mode][8]
-           - far_data_ps[mode] + tx_clock_offset_ps;
-    return offset - mode_ui(mode) * $floor(offset / mode_ui(mode) + 0.5);
+    return far_clock_ps[mode] + deskew_ps[mode][deskew_code] - deskew_ps[mode][8] - far_data_ps[mode] + tx_clock_offset_ps;
   endfunction
 
-  // everything that sets the sampling instant
-  function automatic int instant_key();
-    return int'({near_half, far_half, deskew_code});
+  function automatic real sampling_offset_ps();
+    real offset;
+    offset = clock_delay_ps();
+    return offset - mode_ui(far_mode()) * $floor(offset / mode_ui(far_mode()) + 0.5);
+  endfunction
+
+  // the forwarded clock edge that samples bit n left the near die at the centre of bit n less this
+  function automatic int clock_bits_behind();
+    return $rtoi($floor(clock_delay_ps() / mode_ui(far_mode()) + 0.5));
   endfunction
 
   function automatic real trim_mv(int lane);
@@ -135,53 +142,128 @@ module slice_analog (
     return (n % HISTORY + HISTORY) % HISTORY;
   endfunction
 
-  task automatic take_cursors(int mode, real offset_ps);
-    real t, step;
-    t = offset_ps / mode_ui(mode);
-    step = 1.0 / spu;
-    cursors = 0;
+  function automatic int count_cursors(int mode);
+    int count;
+    count = 0;
     for (int kind = 0; kind < 4; kind++)
-      if ((pulse_length[kind][mode] + spu - 1) / spu > cursors) cursors = (pulse_length[kind][mode] + spu - 1) / spu;
-    if (cursors > HISTORY - 1) cursors = HISTORY - 1;
+      if ((pulse_length[kind][mode] + spu - 1) / spu > count) count = (pulse_length[kind][mode] + spu - 1) / spu;
+    if (count > HISTORY - 1) count = HISTORY - 1;
+    return (count + 1) * spu > MAX_SAMPLES ? MAX_SAMPLES / spu - 1 : count;
+  endfunction
 
-    for (int kind = 0; kind < 4; kind++)
-      for (int k = 0; k < cursors; k++) begin
-        cursor[kind][k] = pulse_at(kind, mode, t + k - 1);
-        slope[kind][k] = (pulse_at(kind, mode, t + k - 1 + step) - pulse_at(kind, mode, t + k - 1 - step))
-                       / (2.0 * step * mode_ui(mode));
-      end
-    cursor_key = instant_key();
-  endtask
+  // Symbols that weigh on a lane's window, cursor k weighing bit n + 1 - k: the victim, then its left
+  // and right neighbour. The window's pad voltages go in window_volts, spu steps from bit n's centre.
+  localparam int MAX_STEPS = 64;
+  real window_weight [3][HISTORY];
+  real window_volts [MAX_STEPS + 1];
+  int  window_kind [3];
 
-  // One decision on bit n: jitter moves the instant, offset, trim and noise add at the input.
-  // The path after rx_amp keeps its last decision until its input passes latch_hyst_mv, or
-  // latch_sens_mv on a bit whose input changed sign, where it is slow to turn.
-  // Cursor k weighs bit n + 1 - k.
-  function automatic bit decide(int lane, int n);
-    int  left, right, left_pulse, right_pulse, slot;
-    real jitter_ps, volts, input_volts, sampler_volts, band;
-    left = left_of(lane);
-    right = right_of(lane);
-    left_pulse = left_kind(lane);
-    right_pulse = right_kind(lane);
-    jitter_ps = jitter_rms_ps * gaussian();
-
-    volts = 0.0;
-    slot = slot_of(n + 1);
+  function automatic void window_symbols(int lane, int n);
+    int slot;
+    window_kind[0] = VICTIM;
+    window_kind[1] = left_kind(lane);
+    window_kind[2] = right_kind(lane);
     for (int k = 0; k < cursors; k++) begin
-      volts += victim_scale[lane] * (cursor[VICTIM][k] + jitter_ps * slope[VICTIM][k]) * symbol[lane][slot]
-             + (cursor[left_pulse][k] + jitter_ps * slope[left_pulse][k]) * symbol[left][slot]
-             + (cursor[right_pulse][k] + jitter_ps * slope[right_pulse][k]) * symbol[right][slot];
-      slot = slot == 0 ? HISTORY - 1 : slot - 1;
+      slot = slot_of(n + 1 - k);
+      window_weight[0][k] = victim_scale[lane] * symbol[lane][slot];
+      window_weight[1][k] = symbol[left_of(lane)][slot];
+      window_weight[2][k] = symbol[right_of(lane)][slot];
     end
+  endfunction
 
-    input_volts = volts + 1e-3 * (offset_mv[lane] + trim_mv(lane) + noise_rms_mv * gaussian());
-    sampler_volts = rx_gain * input_volts;
-    band = 1e-3 * ((sampler_volts > 0.0) != (last_input[lane] > 0.0) ? latch_sens_mv : latch_hyst_mv);
-    last_input[lane] = sampler_volts;
-    if (sampler_volts > band) last_decision[lane] = 1;
-    else if (sampler_volts < -band) last_decision[lane] = 0;
-    return last_decision[lane];
+  function automatic real window_step(int step);
+    int  mode, place;
+    real volts;
+    mode = line_mode();
+    volts = 0.0;
+    place = step;
+    for (int k = 0; k < cursors; k++) begin
+      volts += pulse[window_kind[0]][mode][place] * window_weight[0][k] + pulse[window_kind[1]][mode][place] * window_weight[1][k]
+             + pulse[window_kind[2]][mode][place] * window_weight[2][k];
+      place += spu;
+    end
+    return volts;
+  endfunction
+
+  // Delay of the latch input's edge behind the comparator, less the isolated bit's, in UI. The table
+  // holds rising edges after one, two and three or more equal bits, then falling edges.
+  function automatic real front_delay(int lane, int n, bit rising);
+    int run;
+    run = 1;
+    while (run < RUNS && symbol[lane][slot_of(n - run)] == symbol[lane][slot_of(n)]) run++;
+    return (front_delay_ps[far_mode()][(rising ? 0 : RUNS) + run - 1] - far_data_ps[far_mode()]) / mode_ui(far_mode());
+  endfunction
+
+  // The comparator on the pad from bit n's centre to the next, with offset, trim and noise at its
+  // input and latch_hyst_mv of hysteresis at rx_amp's output. Each change reaches the latch input
+  // after the front end's delay; an edge that would overtake the one before it is held behind it.
+  function automatic void front_edge(int lane, int n, real at);
+    int last;
+    comparator[lane] = !comparator[lane];
+    at += front_delay(lane, n, comparator[lane]);
+    last = (edge_first[lane] + edge_count[lane] - 1) % QUEUE;
+    if (edge_count[lane] > 0 && at < edge_at[lane][last]) at = edge_at[lane][last];
+    if (edge_count[lane] == QUEUE) $fatal(1, "lane %0d: the front end holds more than %0d edges", lane, QUEUE);
+    edge_at[lane][(edge_first[lane] + edge_count[lane]) % QUEUE] = at;
+    edge_to[lane][(edge_first[lane] + edge_count[lane]) % QUEUE] = comparator[lane];
+    edge_count[lane]++;
+    if (latch_dump != 0 && lane == dump_lane) $fwrite(latch_dump, "edge %0d %.3f %0d\n", n + 1, place_ps(at), comparator[lane]);
+  endfunction
+
+  function automatic bit past(int lane, real volts);
+    return comparator[lane] ? volts < -latch_hyst_mv : volts > latch_hyst_mv;
+  endfunction
+
+  // The window is read every fourth step, and in full only across a coarse step whose end lies past
+  // the threshold, which cuts the training's run time by about three; a pulse shorter than a coarse
+  // step that returns before its end is not seen. A trim or noise step between windows can put the
+  // input past the threshold at the window's start, where the comparator then changes.
+  function automatic void front_end(int lane, int n);
+    real input_mv, threshold;
+    int  coarse;
+    coarse = spu % 4 == 0 ? 4 : 1;
+    input_mv = offset_mv[lane] + trim_mv(lane) + noise_rms_mv * gaussian();
+    window_symbols(lane, n);
+    window_volts[0] = rx_gain * (1e3 * window_step(0) + input_mv);
+    if (past(lane, window_volts[0])) front_edge(lane, n, n);
+    for (int start = 0; start < spu; start += coarse) begin
+      window_volts[start + coarse] = rx_gain * (1e3 * window_step(start + coarse) + input_mv);
+      if (past(lane, window_volts[start + coarse])) begin
+        for (int step = start + 1; step < start + coarse; step++)
+          window_volts[step] = rx_gain * (1e3 * window_step(step) + input_mv);
+        for (int step = start + 1; step <= start + coarse; step++)
+          if (past(lane, window_volts[step])) begin
+            threshold = comparator[lane] ? -latch_hyst_mv : latch_hyst_mv;
+            front_edge(lane, n, n + (step - 1 + (threshold - window_volts[step - 1])
+                                     / (window_volts[step] - window_volts[step - 1])) / spu);
+          end
+      end
+    end
+  endfunction
+
+  // time in ps of a place in UI of the line's bit count, at a tick of the far die
+  function automatic real place_ps(real place);
+    return $realtime - (tick_count - place) * ui;
+  endfunction
+
+  // One decision on bit n: the latch input's state at the far clock's instant, which jitter moves.
+  // The dump gives each sample's instant without its jitter.
+  function automatic bit decide(int lane, int n);
+    real instant, jitter;
+    bit  rising;
+    front_end(lane, n);
+    instant = n + sampling_offset_ps() / ui;
+    jitter = jitter_rms_ps * gaussian() / ui;
+    while (edge_count[lane] > 0 && edge_at[lane][edge_first[lane]] <= instant + jitter) begin
+      latch_input[lane] = edge_to[lane][edge_first[lane]];
+      edge_first[lane] = (edge_first[lane] + 1) % QUEUE;
+      edge_count[lane]--;
+    end
+    if (latch_dump != 0 && lane == dump_lane) begin
+      rising = symbol[CLOCK_LANE][slot_of(n - clock_bits_behind())] > 0;
+      $fwrite(latch_dump, "sample %0d %.3f %0d %0d\n", n, place_ps(instant), rising, latch_input[lane]);
+    end
+    return latch_input[lane];
   endfunction
 
   // differential voltage at a lane's RX pad, t UI from the centre of bit n
@@ -272,7 +354,6 @@ module slice_analog (
     assert (!$isunknown(deskew_code) && !$isunknown(dac_coarse)) else $error("deskew_code or dac_coarse is unknown");
     foreach (offset_code[lane])
       assert (!far_lane_en[lane] || !$isunknown(offset_code[lane])) else $error("offset_code of lane %0d is unknown", lane);
-    if (cursor_key != instant_key()) take_cursors(line_mode(), sampling_offset_ps());
 
     for (int lane = 0; lane < LANES; lane++) begin
       decided = far_lane_en[lane] ? decide(lane, tick_count - LATENCY) : 1'b0;
@@ -302,8 +383,10 @@ module slice_analog (
     foreach (tx_shift[lane]) tx_shift[lane] = 0;
     foreach (rx_shift[lane]) rx_shift[lane] = 0;
     foreach (symbol[lane, n]) symbol[lane][n] = 0;
-    foreach (last_input[lane]) last_input[lane] = 0.0;
-    foreach (last_decision[lane]) last_decision[lane] = 0;
+    foreach (comparator[lane]) comparator[lane] = 0;
+    foreach (latch_input[lane]) latch_input[lane] = 0;
+    foreach (edge_first[lane]) edge_first[lane] = 0;
+    foreach (edge_count[lane]) edge_count[lane] = 0;
 
     if (!$value$plusargs("params=%s", parameter_file)) $fatal(1, "slice_analog needs +params=FILE");
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
@@ -318,18 +401,24 @@ module slice_analog (
       dump = $fopen(dump_file, "w");
       if (dump == 0) $fatal(1, "cannot write %s", dump_file);
     end
+    if ($value$plusargs("latch_dump=%s", latch_file)) begin
+      latch_dump = $fopen(latch_file, "w");
+      if (latch_dump == 0) $fatal(1, "cannot write %s", latch_file);
+    end
     assert (dump_lane >= 0 && dump_lane < LANES) else $fatal(1, "pad_lane must be 0 to 7");
 
     load(parameter_file);
     for (int lane = 0; lane < LANES; lane++) begin
       offset_mv[lane] = offset_sigma_mv * gaussian();
+      if ($test$plusargs("no_offsets")) offset_mv[lane] = 0.0;
       victim_scale[lane] = lane == closed_lane ? CLOSED_EYE : 1.0;
     end
-    take_cursors(line_mode(), sampling_offset_ps());
+    cursors = count_cursors(line_mode());
 
     // one tick a UI
     forever begin
       ui = mode_ui(line_mode());
+      cursors = count_cursors(line_mode());
       #(ui);
       tick_count++;
       near_die();
@@ -337,6 +426,9 @@ module slice_analog (
     end
   end
 
-  final if (dump != 0) $fclose(dump);
+  final begin
+    if (dump != 0) $fclose(dump);
+    if (latch_dump != 0) $fclose(latch_dump);
+  end
 
 endmodule

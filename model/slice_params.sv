@@ -5,7 +5,8 @@ package slice_params;
   localparam int MAX_SAMPLES = 1024;
   localparam int FULL = 0, HALF = 1;
   localparam int VICTIM = 0, AGGRESSOR1 = 1, AGGRESSOR2 = 2, CLOCK = 3;
-  localparam int KEYS = 27;
+  localparam int KEYS = 35;
+  localparam int RUNS = 3;
 
   string corner;
   real   ui_ps;
@@ -18,6 +19,8 @@ package slice_params;
   real   latch_sens_mv;
   real   latch_hyst_mv;
   real   deskew_ps [2][16];
+  real   front_delay_ps [2][2 * RUNS];
+  real   latch_centre_ps [2];
   real   far_clock_ps [2];
   real   far_data_ps [2];
   real   tx_clock_offset_ps;
@@ -32,7 +35,10 @@ package slice_params;
     "pulse_victim", "pulse_agg1", "pulse_agg2", "pulse_clock",
     "pulse_victim_half", "pulse_agg1_half", "pulse_agg2_half",
     "rx_gain", "dac_mv", "offset_sigma_mv", "latch_sens_mv", "latch_hyst_mv", "deskew_ps", "deskew_ps_half",
-    "far_clock_ps", "far_data_ps", "far_clock_ps_half", "far_data_ps_half", "tx_clock_offset_ps",
+    "front_delay_ps", "front_delay_ps_half", "centre_rise_ps", "centre_fall_ps", "centre_half_rise_ps",
+    "centre_half_fall_ps",
+    "far_clock_ps", "far_data_ps", "far_clock_ps_half", "far_data_ps_half", "latch_centre_ps", "latch_centre_ps_half",
+    "tx_clock_offset_ps",
     "bias_settle_ns_near", "bias_settle_ns_far", "div_start_ns", "jitter_rms_ps", "noise_rms_mv"};
 
   string path;
@@ -135,6 +141,12 @@ package slice_params;
       else if (key == "latch_hyst_mv") latch_hyst_mv = next_value(key);
       else if (key == "deskew_ps") for (int n = 0; n < 16; n++) deskew_ps[FULL][n] = next_value(key);
       else if (key == "deskew_ps_half") for (int n = 0; n < 16; n++) deskew_ps[HALF][n] = next_value(key);
+      else if (key == "front_delay_ps") for (int n = 0; n < 2 * RUNS; n++) front_delay_ps[FULL][n] = next_value(key);
+      else if (key == "front_delay_ps_half") for (int n = 0; n < 2 * RUNS; n++) front_delay_ps[HALF][n] = next_value(key);
+      else if (key == "centre_rise_ps" || key == "centre_fall_ps" || key == "centre_half_rise_ps" || key == "centre_half_fall_ps")
+        repeat (16) void'(next_value(key));
+      else if (key == "latch_centre_ps") latch_centre_ps[FULL] = next_value(key);
+      else if (key == "latch_centre_ps_half") latch_centre_ps[HALF] = next_value(key);
       else if (key == "far_clock_ps") far_clock_ps[FULL] = next_value(key);
       else if (key == "far_data_ps") far_data_ps[FULL] = next_value(key);
       else if (key == "far_clock_ps_half") far_clock_ps[HALF] = next_value(key);
@@ -152,7 +164,7 @@ package slice_params;
 
     // sanity of the values
     assert (ui_ps == 400.0) else $fatal(1, "%s: ui_ps must be 400, found %0g", path, ui_ps);
-    assert (spu >= 2) else $fatal(1, "%s: spu must be at least 2", path);
+    assert (spu >= 2 && spu <= 64) else $fatal(1, "%s: spu must be 2 to 64", path);
     for (int kind = 0; kind < 4; kind++)
       for (int mode = 0; mode < 2; mode++)
         if (!(kind == CLOCK && mode == HALF))
@@ -166,6 +178,9 @@ package slice_params;
         assert (deskew_ps[mode][n] >= deskew_ps[mode][n - 1]) else $fatal(1, "%s: deskew table falls at code %0d", path, n);
     assert (offset_sigma_mv >= 0.0 && latch_sens_mv >= 0.0 && latch_hyst_mv >= 0.0 && jitter_rms_ps >= 0.0 && noise_rms_mv >= 0.0)
       else $fatal(1, "%s: a sigma or sensitivity is negative", path);
+    for (int mode = 0; mode < 2; mode++)
+      for (int n = 0; n < 2 * RUNS; n++)
+        assert (front_delay_ps[mode][n] > 0.0) else $fatal(1, "%s: front end delay %0d is not positive", path, n);
     assert (bias_settle_ns_near >= 0.0 && bias_settle_ns_far >= 0.0 && div_start_ns >= 0.0)
       else $fatal(1, "%s: a settling time is negative", path);
 

@@ -37,7 +37,12 @@ module tb_eye;
   end
 
   initial begin
+    int code;
     void'($value$plusargs("words=%d", words));
+    // after the idle set-up's own time-zero values
+    #1ps;
+    if ($value$plusargs("deskew=%d", code)) deskew_code = 4'(code);
+    if ($value$plusargs("offset_code=%d", code)) offset_code[3] = code < 0 ? {1'b1, 5'(-code)} : {1'b0, 5'(code)};
     wake(0);
     repeat (words) @(posedge ck312);
     $finish;

@@ -87,10 +87,10 @@ module tb_selftest;
     // the sampling instant follows the deskew code
     deskew_code = 0;
     #10ns;
-    $display("victim_cursor_code0_mv = %.4f", 1e3 * analog.cursor[0][1]);
+    $display("sampling_offset_code0_ps = %.4f", analog.sampling_offset_ps());
     deskew_code = 15;
     #10ns;
-    $display("victim_cursor_code15_mv = %.4f", 1e3 * analog.cursor[0][1]);
+    $display("sampling_offset_code15_ps = %.4f", analog.sampling_offset_ps());
     deskew_code = 8;
 
     wake(1);

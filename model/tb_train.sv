@@ -132,6 +132,8 @@ module tb_train;
     // cold start: full rate, then half rate, both trained
     enter(MODE_FULL, 60000, "full-rate training");
     trained_at = $realtime;
+    $display("# full-rate search: highest windows %b at threshold %0d above, %b at %0d below",
+             far.search.best[0], far.search.best_threshold[0], far.search.best[1], far.search.best_threshold[1]);
     far_read(REG_FAIL_FULL, data);
     failed = data[7:0];
     near_bus(REG_LANE_ENABLE, {8'b0, ~failed});

@@ -12,6 +12,8 @@ module deskew_search
   input  logic [LANES-1:0] lane_ok,
   input  logic [LANES-1:0] word_bad,
   input  logic [5:0]       trim [LANES],
+  input  logic             follow,
+  input  logic [3:0]       follow_code,
   output logic [3:0]       deskew_code,
   output logic             coarse,
   output logic [5:0]       lane_code [LANES],
@@ -133,12 +135,19 @@ module deskew_search
   endfunction
 
   function automatic logic [5:0] windows_point(input logic [15:0] above, input logic [15:0] below, input logic half_rate);
-    return 6'(window_point(above, !half_rate)) + 6'(window_point(below, !half_rate)) + (half_rate ? 6'd2 : 6'd0);
+    return 6'(window_point(above, 1'b0)) + 6'(window_point(below, 1'b0)) + 6'd2;
   endfunction
 
   logic [5:0] point_sum, point_sum_next;
   assign point_sum = windows_point(best[0], best[1], half);
   assign point_sum_next = windows_point(best_next[0], best_next[1], half);
+
+  // At half rate every code passes, so the windows carry no centre. The replica matches both modes,
+  // so a half-rate search that follows a trained full-rate code ends on that code; its windows still
+  // judge the lanes.
+  function automatic logic [3:0] chosen(input logic [5:0] sum);
+    return half && follow ? follow_code : 4'(sum >> 2);
+  endfunction
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -174,7 +183,7 @@ module deskew_search
       end else if (stop && busy) begin
         // time-out: the last windows stand, or no lane passes
         state <= SEARCH_IDLE;
-        if (&best_valid) result <= 4'(point_sum >> 2);
+        if (&best_valid) result <= chosen(point_sum);
         else failed <= lane_ok;
       end else case (state)
         SEARCH_SETTLE:
@@ -218,7 +227,7 @@ module deskew_search
           end else if (common[0] != '0 && common[1] != '0
                        && common_count[0] <= 5'(DESKEW_FEW_CODES) && common_count[1] <= 5'(DESKEW_FEW_CODES)) begin
             state <= SEARCH_IDLE;
-            result <= 4'(point_sum_next >> 2);
+            result <= chosen(point_sum_next);
           end else if (!refining && (common[0] != '0 || common[1] != '0)
                        && 6'(threshold) + 6'(DESKEW_THRESHOLD_STEP) < 6'd32)
             threshold <= threshold + 5'(DESKEW_THRESHOLD_STEP);
@@ -227,7 +236,7 @@ module deskew_search
             refining <= 1'b1;
           end else begin
             state <= SEARCH_IDLE;
-            if (&valid_next) result <= 4'(point_sum_next >> 2);
+            if (&valid_next) result <= chosen(point_sum_next);
             else failed <= lane_ok;
           end
         end

@@ -171,6 +171,7 @@ module far_top
     .clk(clk), .rst_n(rst_n), .word_en(word_en), .half(half),
     .start(in_deskew && body_start), .stop(in_deskew && body_end),
     .lane_ok(lane_enable & ~offset_failed), .word_bad(bad7), .trim(cal_code),
+    .follow(trained[0]), .follow_code(deskew_set[0]),
     .deskew_code(search_code), .coarse(dac_coarse), .lane_code(search_lane_code),
     .busy(search_busy), .failed(deskew_failed)
   );

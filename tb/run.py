@@ -83,11 +83,14 @@ def shifted_params(text, changes):
 
 
 def clock_error(params, code):
-    """Far sampling instant against the eye centre at a deskew code, ps, wrapped into one UI."""
+    """Far sampling instant against the eye centre at the latch input at a deskew code, ps, wrapped
+    into one UI. The latch input's eye lies latch_centre_ps from the pad's, through the isolated
+    bit's delay."""
     try:
         ui = params["ui_ps"][0]
         table = params["deskew_ps"]
-        offset = params["far_clock_ps"][0] - params["far_data_ps"][0] + params["tx_clock_offset_ps"][0]
+        offset = (params["far_clock_ps"][0] - params["far_data_ps"][0] + params["tx_clock_offset_ps"][0]
+                  - params["latch_centre_ps"][0])
     except (KeyError, IndexError) as missing:
         raise BenchError(f"parameter file lacks {missing}")
     if len(table) != 16:

@@ -284,6 +284,118 @@ def test_far_delays_table():
     found = extract.far_delays(time, columns, half)
     assert found["deskew"][15] == pytest.approx(15 * step, abs=1e-12)
     assert found["clock"] == pytest.approx(600e-12 + 8 * step, abs=1e-12)
+    assert found["rise"][3] == pytest.approx(600e-12 + 3 * step, abs=1e-12)
+    assert found["fall"][3] == pytest.approx(600e-12 + 3 * step, abs=1e-12)
+
+
+def test_far_delays_keep_each_edge():
+    half = True
+    period, codes, segment, stop = extract.far_timing(half)
+    time = np.arange(0, stop, 2e-12)
+    source = square(time, period, extract.FAR_START)
+    edges = extract.crossings(time, source)
+    sink = -0.3 * np.ones_like(time)
+    # rising edges at the sink take 20 ps longer than falling ones
+    for k, at in enumerate(edges):
+        sink[time >= at + 900e-12 + (20e-12 if k % 2 == 0 else 0)] = 0.3 if k % 2 == 0 else -0.3
+    found = extract.far_delays(time, {"pad_ck": source, "pin_ck": sink}, half)
+    assert found["rise"] == pytest.approx(np.full(16, 920e-12), abs=1.5e-12)
+    assert found["fall"] == pytest.approx(np.full(16, 900e-12), abs=1.5e-12)
+    assert found["clock"] == pytest.approx(910e-12, abs=1.5e-12)
+
+
+def bit_wave(time, bits, first_centre, ui, delays=None, level=0.3, edge=40e-12):
+    """Bits of +-level centred at first_centre + n ui with linear edges; edge m (between bits m - 1 and m)
+    moved by delays(m)."""
+    volts = np.full(time.size, level if bits[0] else -level)
+    for m in range(1, len(bits)):
+        if bits[m] != bits[m - 1]:
+            at = first_centre + (m - 0.5) * ui + (delays(m) if delays else 0.0)
+            sense = 1 if bits[m] else -1
+            ramp = np.clip((time - at + edge / 2) / edge, 0, 1)
+            volts = np.where(time >= at - edge / 2, sense * level * (2 * ramp - 1), volts)
+    return volts
+
+
+def test_comparator_needs_the_hysteresis_passed():
+    time = np.linspace(0, 2e-9, 20001)
+    sine = np.sin(2 * np.pi * time / 1e-9)
+    at, to = extract.comparator(time, sine, 0.5, 0)
+    # high past +0.5 at 1/12 of the period, low past -0.5 at 7/12
+    assert at[:2] == pytest.approx([1e-9 / 12, 7e-9 / 12], abs=1e-13)
+    assert list(to[:3]) == [1, 0, 1]
+    at, to = extract.comparator(time, 0.4 * sine, 0.5, 1)
+    assert at.size == 0
+
+
+def run_lengths(bits, m, most=3):
+    run = 1
+    while run < most and bits[m - 1 - run] == bits[m - 1]:
+        run += 1
+    return run
+
+
+def test_front_delays_known_table():
+    ui, data = UI, 650e-12
+    bits = extract.front_bits(False)
+    # rising edges 600, 610, 620 ps after one, two, three or more zeros, falling ones 30 ps later
+    delay = {(rising, run): 600e-12 + 10e-12 * (run - 1) + (0 if rising else 30e-12) for rising in (True, False) for run in (1, 2, 3)}
+    first = 1e-9
+    time = np.arange(0, first + (len(bits) + 3) * ui, 1e-12)
+    pad = bit_wave(time, bits, first, ui)
+    latch = bit_wave(time, bits, first, ui, lambda m: delay[(bits[m] == 1, run_lengths(bits, m))] if m >= 3 else data)
+    # the comparator trips 1 ps after the zero crossing on the 15 mV/ps edges
+    delays, phase, spread = extract.front_delays(time, pad, latch, bits, first, ui, 0.015, data, 3)
+    expected = [delay[(rising, run)] - 1e-12 for rising in (True, False) for run in (1, 2, 3)]
+    assert delays == pytest.approx(expected, abs=0.05e-12)
+    assert spread < 0.1e-12
+    # the latch input's edges lie 600 to 650 ps behind the pad's, against 650 for the isolated bit
+    assert -50e-12 < phase < 0
+
+
+def test_front_delays_need_every_edge():
+    ui, data = UI, 650e-12
+    bits = extract.front_bits(False)
+    first = 1e-9
+    time = np.arange(0, first + (len(bits) + 3) * ui, 1e-12)
+    pad = bit_wave(time, bits, first, ui)
+    latch = bit_wave(time, bits, first, ui, lambda m: data)
+    # the latch input holds one bit across two edges (bits 10 to 12 are 0, 0, 1, 0 ... at the pattern's start)
+    edges = [m for m in range(20, len(bits)) if bits[m] != bits[m - 1]]
+    stuck = latch.copy()
+    window = (time > first + (edges[0] - 0.6) * ui + data) & (time < first + (edges[1] + 0.4) * ui + data)
+    stuck[window] = stuck[np.flatnonzero(window)[0]]
+    with pytest.raises(ExtractionError, match="latch-input crossings match"):
+        extract.front_delays(time, pad, stuck, bits, first, ui, 0.015, data, 3)
+    # a pad that misses an edge
+    with pytest.raises(ExtractionError, match="comparator at the pad"):
+        extract.front_delays(time, pad, latch, bits, first, ui, 0.35, data, 3)
+    # a pattern too short for every run length
+    short = [0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0]
+    time = np.arange(0, first + 18 * ui, 1e-12)
+    with pytest.raises(ExtractionError, match="without an edge"):
+        extract.front_delays(time, bit_wave(time, short, first, ui), bit_wave(time, short, first, ui, lambda m: data),
+                             short, first, ui, 0.015, data, 3)
+
+
+def test_pattern_holds_every_run_length():
+    for half in (False, True):
+        bits = extract.front_bits(half)
+        found = {(bits[m], run_lengths(bits, m)) for m in range(3, len(bits)) if bits[m] != bits[m - 1]}
+        assert len(found) == 6
+
+
+def test_edge_centres_signs_and_wrap():
+    ui = UI
+    # the clock leaves 10 ps late, the rising edge takes 710 ps and the falling 690 to the latch;
+    # the data takes 675 ps and its latch-input eye sits 5 ps early of the pad's
+    rise, fall = extract.edge_centres(np.array([710e-12]), np.array([690e-12]), 675e-12, -5e-12, 10e-12, ui)
+    assert rise[0] == pytest.approx(50e-12) and fall[0] == pytest.approx(30e-12)
+    # 300 ps late is 100 ps early against the next bit
+    rise, _ = extract.edge_centres(np.array([975e-12]), np.array([675e-12]), 675e-12, 0.0, 0.0, ui)
+    assert rise[0] == pytest.approx(-100e-12)
+    rise, _ = extract.edge_centres(np.array([975e-12]), np.array([675e-12]), 675e-12, 0.0, 0.0, 2 * ui)
+    assert rise[0] == pytest.approx(300e-12)
 
 
 def test_path_delay_of_a_pulse():
@@ -422,19 +534,27 @@ def test_parameter_file_round_trip():
         values[key] = np.linspace(0, 0.3, 128)
     values["dac_mv"] = np.arange(32) * 2.5
     values["deskew_ps"] = values["deskew_ps_half"] = np.arange(16) * 10.0
+    for key in ("centre_rise_ps", "centre_fall_ps", "centre_half_rise_ps", "centre_half_fall_ps"):
+        values[key] = np.arange(16) * 10.0 - 80
+    values["front_delay_ps"] = values["front_delay_ps_half"] = np.arange(6) + 600.0
     extract.check(values)
     text = extract.parameter_text("typ", values, 100)
     rows = {line.split()[0]: line.split()[1:] for line in text.splitlines() if line and not line.startswith("#")}
     assert rows["corner"] == ["typ"]
     assert rows["pulse_victim"][0] == "128" and len(rows["pulse_victim"]) == 129
     assert float(rows["dac_mv"][31]) == 77.5
-    assert set(rows) == set(extract.KEYS) | {"corner", "ui_ps", "spu"}
+    assert rows["front_delay_ps"] == ["600.00", "601.00", "602.00", "603.00", "604.00", "605.00"]
+    # the table's spread is a comment
+    assert set(rows) == set(extract.KEYS) - {"front_spread_ps", "front_spread_ps_half"} | {"corner", "ui_ps", "spu"}
 
 
 def test_check_rejects_missing_and_short_values():
     values = {key: 1.0 for key in extract.KEYS}
     values["dac_mv"] = np.zeros(32)
     values["deskew_ps"] = values["deskew_ps_half"] = np.zeros(16)
+    for key in ("centre_rise_ps", "centre_fall_ps", "centre_half_rise_ps", "centre_half_fall_ps"):
+        values[key] = np.zeros(16)
+    values["front_delay_ps"] = values["front_delay_ps_half"] = np.zeros(6)
     del values["noise_rms_mv"]
     with pytest.raises(ExtractionError, match="noise_rms_mv"):
         extract.check(values)

@@ -8,6 +8,7 @@ deskew_ps 0 16 32 48 64 80 96 112 128 144 160 176 192 208 224 240
 far_clock_ps 310
 far_data_ps 310
 tx_clock_offset_ps 0
+latch_centre_ps 0
 """
 
 
@@ -36,6 +37,7 @@ def test_uneven_table():
     PARAMS.replace("far_data_ps 310\n", ""),
     PARAMS.replace(" 240", ""),
     PARAMS.replace("ui_ps 400", "ui_ps"),
+    PARAMS.replace("latch_centre_ps 0\n", ""),
 ])
 def test_centre_needs_every_figure(broken):
     with pytest.raises(run.BenchError):
@@ -111,6 +113,8 @@ def test_clock_error_signs_and_wrap():
     assert run.clock_error(params, 4) == pytest.approx(-4)
     late = run.read_params(run.shifted_params(PARAMS, {"far_clock_ps": 250}))
     assert run.clock_error(late, 8) == pytest.approx(-150)
+    # a latch-input eye 20 ps late leaves the clock 20 ps less late against it
+    assert run.clock_error(run.read_params(run.shifted_params(PARAMS, {"latch_centre_ps": 20})), 8) == pytest.approx(-20)
 
 
 def test_dac_reach():

@@ -65,8 +65,8 @@ def test_verilator_matches_icarus(icarus, verilator):
     slow = figures(simulate.run(icarus[0], icarus[1], plusargs, "typ.log"))
     fast = figures(simulate.run(verilator[0], verilator[1], plusargs, "typ.log"))
     assert slow == fast
-    # the two codes sample different points of the pulse, so a stale instant shows
-    assert slow["victim_cursor_code0_mv"] != slow["victim_cursor_code15_mv"]
+    # the instant follows the code: params_typ.txt spans 161 ps
+    assert slow["sampling_offset_code15_ps"] - slow["sampling_offset_code0_ps"] == pytest.approx(161.0, abs=1e-3)
 
 
 def garble(tmp_path, old, new):

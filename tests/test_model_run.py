@@ -1,3 +1,4 @@
+import shutil
 import sys
 
 import pytest
@@ -42,3 +43,24 @@ def test_garbled_parameter_file_fails(monkeypatch, tmp_path, capsys):
 def test_file_of_another_corner_fails(monkeypatch, tmp_path, capsys):
     assert bench(monkeypatch, tmp_path, "--corner", "slow", "--params", str(KNOWN)) == 1
     assert "not at slow" in capsys.readouterr().err
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+@pytest.mark.parametrize("code, early, late", [
+    (8, 160.417, 187.5),    # sampled at the pad's bit centre
+    (0, 80.417, 267.5),     # 80 ps earlier
+])
+def test_latch_margins_of_the_known_pulse(tmp_path, code, early, late):
+    # Between 7/16 and 8/16 UI after a bit's centre the known pulse of the bit before it drops from
+    # 0.05 V to 0, so an edge crosses zero at 15/32 UI when that bit differs and at 91/192 UI when it
+    # is the same. Its front end delays the edge after a run of two or more by 50 ps more than the
+    # isolated bit, so the earliest sample follows such an edge, and the latest precedes the edge
+    # that ends a single bit.
+    found = run.latch_margins(KNOWN, tmp_path, code, bits=256)
+    assert found == pytest.approx({"early_rise_ps": early, "late_rise_ps": late,
+                                   "early_fall_ps": early, "late_fall_ps": late}, abs=0.05)
+
+
+def test_latch_margins_refuse_a_wrong_code(tmp_path):
+    with pytest.raises(run.BenchError, match="out of range"):
+        run.latch_margins(KNOWN, tmp_path, 16)

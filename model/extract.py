@@ -1123,7 +1123,8 @@ def extract(folder, header, netlist, vdd, environment, steps):
         values["div_start_ns"] = start * 1e9
         if "amplifier" not in steps:
             raise ExtractionError("the front end's table needs the amplifier's gain")
-        level = 1e-3 * hysteresis / values["rx_gain"]
+        # the latch input turns when the pad passes the dynamic band, as on a bit after an opposite one
+        level = 1e-3 * sensitivity / values["rx_gain"]
         for half, suffix in ((False, ""), (True, "_half")):
             delays, phase, spread = front_end(folder, half, *frames[half], level)
             values[f"front_delay_ps{suffix}"] = delays * 1e12

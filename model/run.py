@@ -201,8 +201,10 @@ def main():
                    header="phase_ui error_rate")
         figures |= found
         figures |= latch_figures(values, folder / "eye", code)
-        # the far-path run at half rate, at the code that training chose
+        # the block runs' clock edges against the latch input's eye at the trained codes
         half_code = int(figures["deskew_code_half"])
+        figures["block_centre_rise_ps"] = values["centre_rise_ps"][code]
+        figures["block_centre_fall_ps"] = values["centre_fall_ps"][code]
         figures["centre_half_rise_ps"] = values["centre_half_rise_ps"][half_code]
         figures["centre_half_fall_ps"] = values["centre_half_fall_ps"][half_code]
     except (BenchError, simulate.SimulationError, params.ParameterError, ValueError, OSError) as error:

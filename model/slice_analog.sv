@@ -32,6 +32,7 @@ module slice_analog (
   // of the line's bit count (bit n's centre at n)
   localparam int QUEUE = 8;
   bit         comparator [LANES];
+  real        band;
   bit         latch_input [LANES];
   real        edge_at [LANES][QUEUE];
   bit         edge_to [LANES][QUEUE];
@@ -171,6 +172,51 @@ module slice_analog (
     end
   endfunction
 
+  // For each mode, the largest size of each pulse's cursor over a window, and the smallest sum of the
+  // victim's two cursors that span a window, for bounds on a window's pad voltage.
+  real cursor_peak [4][2][HISTORY];
+  real pair_floor [2];
+
+  function automatic real magnitude(real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  function automatic void window_bounds();
+    for (int mode = 0; mode < 2; mode++) begin
+      pair_floor[mode] = 1e9;
+      for (int step = 0; step <= spu; step++)
+        if (pulse[VICTIM][mode][step] + pulse[VICTIM][mode][spu + step] < pair_floor[mode])
+          pair_floor[mode] = pulse[VICTIM][mode][step] + pulse[VICTIM][mode][spu + step];
+      for (int kind = 0; kind < 4; kind++)
+        for (int k = 0; k < HISTORY && (k + 1) * spu < MAX_SAMPLES; k++) begin
+          cursor_peak[kind][mode][k] = 0.0;
+          for (int step = 0; step <= spu; step++)
+            if (magnitude(pulse[kind][mode][k * spu + step]) > cursor_peak[kind][mode][k])
+              cursor_peak[kind][mode][k] = magnitude(pulse[kind][mode][k * spu + step]);
+        end
+    end
+  endfunction
+
+  // True when the pad cannot carry the comparator's input past its threshold within the window: a
+  // steady bit that the comparator already holds, or a line too quiet to reach the threshold.
+  function automatic bit window_quiet(int lane, real input_mv);
+    int  mode;
+    bit  steady;
+    real spread, floor_mv;
+    mode = line_mode();
+    steady = victim_scale[lane] == 1.0 && window_weight[0][0] == window_weight[0][1] && window_weight[0][0] != 0.0
+             && comparator[lane] == (window_weight[0][0] > 0.0);
+    spread = 0.0;
+    for (int k = 0; k < cursors; k++)
+      spread += (steady && k < 2 ? 0.0 : magnitude(window_weight[0][k]) * cursor_peak[window_kind[0]][mode][k])
+              + magnitude(window_weight[1][k]) * cursor_peak[window_kind[1]][mode][k]
+              + magnitude(window_weight[2][k]) * cursor_peak[window_kind[2]][mode][k];
+    // the pad lies above floor_mv while the comparator is high, below -floor_mv while it is low
+    floor_mv = 1e3 * ((steady ? pair_floor[mode] : 0.0) - spread);
+    return comparator[lane] ? rx_gain * (floor_mv + input_mv) > -band
+         : rx_gain * (-floor_mv + input_mv) < band;
+  endfunction
+
   function automatic real window_step(int step);
     int  mode, place;
     real volts;
@@ -195,8 +241,10 @@ module slice_analog (
   endfunction
 
   // The comparator on the pad from bit n's centre to the next, with offset, trim and noise at its
-  // input and latch_hyst_mv of hysteresis at rx_amp's output. Each change reaches the latch input
-  // after the front end's delay; an edge that would overtake the one before it is held behind it.
+  // input. Its band at rx_amp's output is latch_sens_mv across a change of the victim's bit, which
+  // rx_replica needs to turn within a bit, and latch_hyst_mv, its static hysteresis, otherwise. Each
+  // change reaches the latch input after the front end's delay; an edge that would overtake the one
+  // before it is held behind it.
   function automatic void front_edge(int lane, int n, real at);
     int last;
     comparator[lane] = !comparator[lane];
@@ -211,7 +259,7 @@ module slice_analog (
   endfunction
 
   function automatic bit past(int lane, real volts);
-    return comparator[lane] ? volts < -latch_hyst_mv : volts > latch_hyst_mv;
+    return comparator[lane] ? volts < -band : volts > band;
   endfunction
 
   // The window is read every fourth step, and in full only across a coarse step whose end lies past
@@ -224,6 +272,8 @@ module slice_analog (
     coarse = spu % 4 == 0 ? 4 : 1;
     input_mv = offset_mv[lane] + trim_mv(lane) + noise_rms_mv * gaussian();
     window_symbols(lane, n);
+    band = window_weight[0][0] != window_weight[0][1] ? latch_sens_mv : latch_hyst_mv;
+    if (window_quiet(lane, input_mv)) return;
     window_volts[0] = rx_gain * (1e3 * window_step(0) + input_mv);
     if (past(lane, window_volts[0])) front_edge(lane, n, n);
     for (int start = 0; start < spu; start += coarse) begin
@@ -233,7 +283,7 @@ module slice_analog (
           window_volts[step] = rx_gain * (1e3 * window_step(step) + input_mv);
         for (int step = start + 1; step <= start + coarse; step++)
           if (past(lane, window_volts[step])) begin
-            threshold = comparator[lane] ? -latch_hyst_mv : latch_hyst_mv;
+            threshold = comparator[lane] ? -band : band;
             front_edge(lane, n, n + (step - 1 + (threshold - window_volts[step - 1])
                                      / (window_volts[step] - window_volts[step - 1])) / spu);
           end
@@ -414,6 +464,7 @@ module slice_analog (
       victim_scale[lane] = lane == closed_lane ? CLOSED_EYE : 1.0;
     end
     cursors = count_cursors(line_mode());
+    window_bounds();
 
     // one tick a UI
     forever begin

@@ -135,7 +135,7 @@ module deskew_search
   endfunction
 
   function automatic logic [5:0] windows_point(input logic [15:0] above, input logic [15:0] below, input logic half_rate);
-    return 6'(window_point(above, 1'b0)) + 6'(window_point(below, 1'b0)) + 6'd2;
+    return 6'(window_point(above, !half_rate)) + 6'(window_point(below, !half_rate)) + (half_rate ? 6'd2 : 6'd0);
   endfunction
 
   logic [5:0] point_sum, point_sum_next;

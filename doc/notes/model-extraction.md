@@ -11,13 +11,13 @@ with a message and a non-zero exit, and no value is ever filled in.
 
 | deck | what it holds | parameters |
 |---|---|---|
-| pulse.sp | four lines, each a mux2-like source, cml_predrv and cml_driver with their pads, the channel, far pads, the victim's data path (rx_amp, rx_replica where the netlist has one, a demux12) | pulse_victim, pulse_agg1, pulse_agg2, pulse_clock, the three half-rate pulses, far_data_ps and far_data_ps_half |
+| pulse.sp | four lines, each a mux2-like source, cml_predrv and cml_driver with their pads, the channel, far pads, the victim's data path (rx_amp, rx_replica where the netlist has one, a demux12); after the pulses the victim sends a pattern | pulse_victim, pulse_agg1, pulse_agg2, pulse_clock, the three half-rate pulses, far_data_ps and far_data_ps_half; with latch_hyst_mv and rx_gain, front_delay_ps, latch_centre_ps and their half-rate values |
 | rxdac.sp | bias, rx_amp with offset_dac behind the pads, its outputs unloaded | dac_mv |
 | rxamp.sp | the same with its next stage as load, code 0 | rx_gain, noise_rms_mv |
 | mismatch.sp | 32 rx_amp instances on the kit's mismatch models of the corner | offset_sigma_mv |
 | latch.sp | the data path after rx_amp (rx_replica where the netlist has one, then the first demux12) on a tree-like clock, an mcml_div2 on the same clock | latch_sens_mv, div_start_ns |
 | ramp.sp | the same data path and clock without the divider | latch_hyst_mv |
-| farpath.sp | channel, fclk_amp, deskew, rx_ck1250tree with its other loads and the first demux12 | deskew_ps, far_clock_ps, and the half-rate values |
+| farpath.sp | channel, fclk_amp, deskew, rx_ck1250tree with its other loads and the first demux12 | deskew_ps, far_clock_ps, and the half-rate values; with the front end's figures and tx_clock_offset_ps, centre_rise_ps, centre_fall_ps and their half-rate values |
 | txclock.sp | clock inputs, tx_itree, tx_qbranch, the rank-2 and replica mux2 cells, both drivers, channel | tx_clock_offset_ps |
 | bias.sp | both dies' bias blocks, each loaded by its die's tail units (counted from the netlist) | bias_settle_ns_near, bias_settle_ns_far |
 
@@ -73,6 +73,26 @@ victim pulse's two edges from the far pad to the demux12 input, so it is that of
 (at typ about 17 ps longer than on a 1010 pattern through rx_replica). The deskew code changes every 1.5 clock
 periods (one period at half rate), 200 ps before a source edge, and each code is the mean of the
 rising and falling edge of its first period.
+
+The front end's table comes from the victim's pattern after its pulses: four alternating bits, then
+the lane's PRBS7 from all ones, 64 bits at full rate and 32 at half rate, enough for every entry. A
+comparator with the sampler's hysteresis referred to the pad (latch_hyst_mv / rx_gain) runs on the
+far pad, and each of its changes is matched with the demux12 input's zero crossing of the same sense
+nearest far_data_ps after it. front_delay_ps is the mean delay from the comparator's change to that
+crossing, for rising edges after one, two and three or more zeros, then for falling edges after as
+many ones. The file's comment gives the rms of the delays about the table. latch_centre_ps is the
+circular mean of the demux12 input's crossings less far_data_ps against the pad's bit boundaries,
+so the eye at the latch input is centred latch_centre_ps after the pad's, in the model's frame.
+
+centre_rise_ps and centre_fall_ps give, for each deskew code, the first demux12's rising and falling
+clock crossing against the eye centre at its latch input, in ps (+ = clock late). The clock leaves the
+near die tx_clock_offset_ps after a data bit's centre and takes the far-path run's delay to that
+edge, and the data's edges reach the latch input far_data_ps plus latch_centre_ps after the pad's
+bit boundaries. Both lines see the same channel, so the figure is taken from the pad on. Each edge
+samples alternate bits on its own master, so a duty-cycle error of the clock path shows as a
+difference between the two. The model does not read these tables. The model bench prints the
+half-rate pair at the half-rate code that training chose (model.centre_half_rise_ps and
+model.centre_half_fall_ps).
 
 The bias settling time is the time from EN until VBN and the first lane's branch (behind its
 lane_gate) stay within 1 % of their final value. The load of each die is counted from the netlist of

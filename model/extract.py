@@ -319,8 +319,8 @@ def circular_mean(times, cycle):
 def front_delays(time, pad, latch, bits, first_centre, ui, level, data_delay, begin, runs=FRONT_RUNS):
     """Delay from the pad's comparator crossing to the latch input's zero crossing, by edge and history.
 
-    Bit n of bits is centred at first_centre + n ui on the pad. The comparator (hysteresis level, in
-    V at the pad) runs on the pad from the centre of bit begin until the last edge whose latch
+    Bit n of bits is centred at first_centre + n ui on the pad. The comparator (band level, in V at
+    the pad) runs on the pad from the centre of bit begin until the last edge whose latch
     crossing lies in the run. Each of its changes is an edge of the pattern, between bits m - 1 and
     m, and is matched with the latch input's crossing of the same sense nearest data_delay after it.
     Returns the mean delays in s, rising edges after 1 to runs (or more) zeros, then falling edges
@@ -649,9 +649,6 @@ def far_timing(half):
     return period, codes, segment, codes + 16 * segment + period
 
 
-# The data line carries the lane's PRBS7 through rx_amp and rx_replica to the first demux12, each
-# bit's centre tx_offset ahead of a clock edge at the near pads. It gives the front end's delay table
-# and the centring of each clock edge on its own master's bits.
 def farpath_stimulus(folder, vdd, half):
     period, codes, segment, stop = far_timing(half)
     ui = period / 2
@@ -700,13 +697,6 @@ def edge_delays(time, source, sink, start):
     if np.any(delay <= 0):
         raise ExtractionError("an edge leaves the path before it enters")
     return source_at[:count], delay
-
-
-def window_mean(at, delay, start, stop, least=2):
-    inside = (at >= start) & (at < stop)
-    if np.count_nonzero(inside) < least:
-        raise ExtractionError(f"fewer than {least} edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
-    return float(delay[inside].mean())
 
 
 def far_delays(time, columns, half):

@@ -121,10 +121,11 @@ module deskew_search
   end
 
   // At full rate the code is the mean of the early ends of the two sides' highest windows, rounded
-  // down. The eye that the search sees is flat from about its crossing centre to 120 ps after it, so
-  // the middle of a window near the top samples late. A window that reaches code 0 has no early end in
-  // reach and counts with its middle. At half rate the top is wider than the codes' reach and its
-  // window is set by ripple, so the mean of the two windows' middles is taken there.
+  // down. Near the top the latch input's eye is wider than the codes' reach and lies late of its
+  // crossing centre, so the middle of a window near the top samples late. A window that reaches code
+  // 0 has no early end in reach and counts with its middle. At half rate the top is wider than the
+  // codes' reach and its window is set by ripple, so the mean of the two windows' middles is taken
+  // there when no full-rate code is held.
   function automatic logic [4:0] window_point(input logic [15:0] map, input logic early);
     logic [3:0] lowest, highest;
     lowest = '0;

@@ -410,6 +410,9 @@ module logic_tb;
         reason = {reason, text, codes_loaded()};
         trainings(near_after, far_after);
         if (near_after != near_before || far_after != far_before) reason = {reason, "trained again; "};
+        // the half-rate set follows the full-rate code, which was trained first
+        if (far.deskew_set[1] != far.deskew_set[0])
+          reason = {reason, $sformatf("half-rate deskew code %0d, full-rate %0d; ", far.deskew_set[1], far.deskew_set[0])};
         report("half_speed", reason);
 
         // Lanes 2 and 4 stop switching and start again, then their tails are gated during data.

@@ -11,7 +11,7 @@ with a message and a non-zero exit, and no value is ever filled in.
 
 | deck | what it holds | parameters |
 |---|---|---|
-| pulse.sp | four lines, each a mux2-like source, cml_predrv and cml_driver with their pads, the channel, far pads, the victim's data path (rx_amp, rx_replica where the netlist has one, a demux12); after the pulses the victim sends a pattern | pulse_victim, pulse_agg1, pulse_agg2, pulse_clock, the three half-rate pulses, far_data_ps and far_data_ps_half; with latch_hyst_mv and rx_gain, front_delay_ps, latch_centre_ps and their half-rate values |
+| pulse.sp | four lines, each a mux2-like source, cml_predrv and cml_driver with their pads, the channel, far pads, the victim's data path (rx_amp, rx_replica where the netlist has one, a demux12); after the pulses the victim sends a pattern | pulse_victim, pulse_agg1, pulse_agg2, pulse_clock, the three half-rate pulses, far_data_ps and far_data_ps_half; with latch_sens_mv and rx_gain, front_delay_ps, latch_centre_ps and their half-rate values |
 | rxdac.sp | bias, rx_amp with offset_dac behind the pads, its outputs unloaded | dac_mv |
 | rxamp.sp | the same with its next stage as load, code 0 | rx_gain, noise_rms_mv |
 | mismatch.sp | 32 rx_amp instances on the kit's mismatch models of the corner | offset_sigma_mv |
@@ -76,7 +76,7 @@ rising and falling edge of its first period.
 
 The front end's table comes from the victim's pattern after its pulses: four alternating bits, then
 the lane's PRBS7 from all ones, 64 bits at full rate and 32 at half rate, enough for every entry. A
-comparator with the sampler's hysteresis referred to the pad (latch_hyst_mv / rx_gain) runs on the
+comparator with the sampler's dynamic band referred to the pad (latch_sens_mv / rx_gain) runs on the
 far pad, and each of its changes is matched with the demux12 input's zero crossing of the same sense
 nearest far_data_ps after it. front_delay_ps is the mean delay from the comparator's change to that
 crossing, for rising edges after one, two and three or more zeros, then for falling edges after as

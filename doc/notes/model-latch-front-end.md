@@ -8,12 +8,13 @@ R34, R43). The model now holds that front end, and its figures at the latch inpu
 ## The front end
 
 Each lane has a comparator on its pad voltage plus offset, trim and noise. It goes high when the input
-at rx_amp's output (rx_gain times the pad-referred input) rises past latch_hyst_mv and low when it
-falls past -latch_hyst_mv. Every change reaches the latch input after front_delay_ps less
-far_data_ps, taken from a table by the edge's sense and the run of equal bits before it (one, two,
-three or more). The sampler returns the latch input's state at the far clock's instant, which the
-deskew code and jitter move as before. The dynamic band latch_sens_mv no longer enters a decision; it
-stays in the parameter file for the budget and the pad bathtub's loss.
+at rx_amp's output (rx_gain times the pad-referred input) rises past a band and low when it falls
+past minus that band. The band is latch_sens_mv in a UI across which the victim's bit changes, the
+input that rx_replica needs to turn within a bit, and latch_hyst_mv, its static hysteresis, in every
+other UI, so a balanced line settles as before (model-sampler-hysteresis.md). Every change reaches
+the latch input after front_delay_ps less far_data_ps, taken from a table by the edge's sense and the
+run of equal bits before it (one, two, three or more). The sampler returns the latch input's state at
+the far clock's instant, which the deskew code and jitter move as before.
 
 The comparator reads the pad every fourth step of the pulse (spu / 4 a UI) and reads every step only
 across a coarse step whose end lies past its threshold. A window that no pulse can carry past the

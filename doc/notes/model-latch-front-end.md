@@ -51,3 +51,63 @@ In Verilator an assignment pattern of function results to a module's int array i
 function (`window_kind = '{VICTIM, left_kind(lane), right_kind(lane)}`) gave wrong pulse kinds, and
 the self-test's lanes carried errors on about a third of their bits, while Icarus was right. Three
 separate assignments fixed it.
+
+## Training on the latch input's eye
+
+The deskew search keeps rule C (logic-deskew-flat-eye.md, attempt 3): the mean of the early ends of
+the two sides' highest windows, rounded down. The eye at the latch input narrows about its crossing
+centre only at low thresholds, where it is far wider than the codes' reach. Near the top it lies
+late of that centre, as the pad's does, because a rising edge creeps to its top level long after it
+has crossed zero while a falling edge leaves the top at once. The search sees only the top.
+
+Every threshold that the search judged on the model (rule C with a display of each judgement, logic
+of this branch, parameter files made by model/extract.py in this branch at each corner, schematic):
+
+| threshold | typ, above and below | slow, above and below |
+|---|---|---|
+| 2 to 14 | every code | every code |
+| 17 | every code | codes 2 to 15 |
+| 20 | every code | codes 5 to 15, 4 to 15 |
+| 23 | every code, 1 to 15 | codes 12 to 15, 9 to 15 |
+| 24 | codes 5 to 15, 4 to 15 | none, 12 to 15 |
+| 25 | none | none |
+
+At typ the window collapses from all 16 codes to none within two thresholds (16 mV at the pad), and
+where it starts at 24 is set by a few mV of the top's ripple. At slow it shrinks over nine thresholds
+and its early end runs from code 2 to 12 while the crossing centre sits near code 7. No rule on the
+top windows alone finds the crossing centre at both corners: at typ it lies 0.7 codes after the
+early end of the top window, at slow 5 codes before it.
+
+| rule | typ | slow |
+|---|---|---|
+| C, early ends | 4 (-12.9, -13.0) | 12 (+74.9, +69.1) |
+| middles (band latch_hyst_mv) | 8 (+32.0, +33.5) | 11 (+59.7, +55.2) |
+| mean of C's point and the middles (band latch_hyst_mv) | | 9 (+30.1, +30.4) |
+| early ends plus four codes | 8 (+32.0, +33.5) | past code 15 |
+
+Each cell gives the full-rate code and, in parentheses, the rising and falling clock edge against
+the latch input's eye centre in ps from the far-path and pulse runs (centre_rise_ps, centre_fall_ps).
+Two rules were run on a build whose comparator band was latch_hyst_mv throughout, where C gave code 1
+at typ (-47 ps) and 7 at slow (+4.0, -0.6 ps). The band at latch_sens_mv across a bit change, which
+rx_replica needs to turn within a bit, moved C to the codes in the table. C gave code
+4 at fast_hot (-0.6, -0.6 ps) and 7 at slow_cold (+13.3, +5.0 ps). The lane of commit f7e0926 sampled
+75.2 ps late at slow on the code that C found on the earlier model, so the model's slow miss of the
+same size is expected on transistors too.
+
+A search that centres at every corner needs an edge of the eye within the codes' reach. The
+crossings lie half a UI (200 ps) from the centre and the reach is 172 ps at typ, so the search would
+have to move the sampling instant by about half a UI during the search, for example by forwarding
+the I clock instead of the Q clock from the near die while the deskew phase runs, which turns the
+windows into failing windows around the crossings. That is a change of the near die's cells and logic.
+
+## Half rate
+
+The half-rate search now ends on the full-rate code when the full-rate set is trained (an input of
+deskew_search driven by far_top), and still judges every lane at half rate. The far-path and pulse
+runs put the half-rate crossing centre 1.2 codes (typ), 1.4 (slow), 3.4 (fast_hot) and -0.2
+(slow_cold) above the full-rate one, interpolated between codes. With the half-rate code equal to the
+full-rate code that C finds, the half-rate edges sit -33.7 and -27.3 ps (typ, code 4), +65.7 and
++63.4 ps (slow, 12), -29.7 and -24.9 ps (fast_hot, 4) and +10.8 and -0.9 ps (slow_cold, 7) from
+their eye centre. One code more would give -16.5 and -20.3 ps at typ, but +25.2 ps at slow_cold. The
+half-rate tables come from the same single edge a code as the full-rate ones, and
+tx_clock_offset_ps is taken at full rate for both modes, which the half-rate figures inherit.

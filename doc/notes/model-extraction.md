@@ -123,6 +123,11 @@ jitter_rms_ps is stated (3 ps), not simulated, because ngspice's devices are sil
 | slow_cold | 154, before the ramp |
 | slow | 126 with the ramp in its own run |
 
+The front end's pattern after the pulses doubles the two pulse runs: 112 CPU s against 57 s without
+it, both at typ at the same time on the same loaded machine (commit 7b7556e and commit f7e0926).
+The whole extraction took 269 CPU s at typ and 244 s at slow under the model bench of commit 7b7556e,
+on a machine that other runs kept busy.
+
 The far-path runs take about a third of it, because the deskew chains and the tree need about 3,000
 time points for the 16 codes, and the pulse runs' transient operating point about a fifth. CPU time
 moves by up to 20 % with the load of the machine (signoff-cpu.md).

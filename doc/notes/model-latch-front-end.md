@@ -111,3 +111,33 @@ full-rate code that C finds, the half-rate edges sit -33.7 and -27.3 ps (typ, co
 their eye centre. One code more would give -16.5 and -20.3 ps at typ, but +25.2 ps at slow_cold. The
 half-rate tables come from the same single edge a code as the full-rate ones, and
 tx_clock_offset_ps is taken at full rate for both modes, which the half-rate figures inherit.
+
+## Results
+
+`make model CORNER=typ` and `make model CORNER=slow` on commit 7b7556e (its notes uncommitted), on the
+schematic cells; every figure comes from the model and its block runs, none from the transistor lane.
+
+| figure | typ | slow |
+|---|---|---|
+| deskew_code, deskew_code_half | 4, 4 | 12, 12 |
+| front_delay_ps, rising after 1, 2, 3+ | 659.8, 671.7, 673.4 | 849.7, 888.1, 891.5 |
+| front_delay_ps, falling after 1, 2, 3+ | 661.5, 672.0, 672.1 | 850.5, 887.5, 889.1 |
+| rms about the table, full and half rate (ps) | 2.69, 0.63 | 5.67, 2.23 |
+| latch_centre_ps | -3.5 | -0.2 |
+| centre_rise_ps, centre_fall_ps (model) | -13.0, -12.9 | +71.7, +71.9 |
+| block_centre_rise_ps, block_centre_fall_ps | -12.9, -13.0 | +74.9, +69.1 |
+| centre_half_rise_ps, centre_half_fall_ps | -33.7, -27.3 | +65.7, +63.4 |
+| latch margins, early and late, rising edge (ps) | 170.8, 196.8 | 237.3, 94.2 |
+| latch margins, early and late, falling edge (ps) | 170.4, 199.6 | 238.1, 96.7 |
+| margin_ui | 0.758 | 0.377 |
+| model_eye_height_mv, model_eye_width_ui | 522.9, 0.953 | 534.3, 0.938 |
+| wake_word_clocks | 28 | 31 |
+| train_cpu_s | 16.8 | 19.4 |
+| cpu_s (bench, with its block runs) | 336 | 315 |
+
+At slow the model's eye at the latch input spans 331 ps between its worst edges (0.83 UI), against
+0.72 UI in the lane of commit f7e0926, so the model's margin of 0.377 UI at code 12 is still above the
+0.24 UI that the lane's eye leaves at code 11 with the same jitter. The lane's crossings spread over
+112 ps there, the model's over about 70 ps. The front end's table holds 42 ps of that spread at slow
+and 14 ps at typ; crosstalk adds the rest in the model, and the lane has its driver's and its
+clock's effects on top.

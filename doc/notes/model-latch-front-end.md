@@ -14,7 +14,9 @@ input that rx_replica needs to turn within a bit, and latch_hyst_mv, its static 
 other UI, so a balanced line settles as before (model-sampler-hysteresis.md). Every change reaches
 the latch input after front_delay_ps less far_data_ps, taken from a table by the edge's sense and the
 run of equal bits before it (one, two, three or more). The sampler returns the latch input's state at
-the far clock's instant, which the deskew code and jitter move as before.
+the far clock's instant, which the deskew code and jitter move as before. The far-path run keeps the
+clock's polarity from pad to demux12 (typ), so the model's rising edge, the forwarded clock's rising
+crossing, is the demux12's rising crossing as well.
 
 The comparator reads the pad every fourth step of the pulse (spu / 4 a UI) and reads every step only
 across a coarse step whose end lies past its threshold. A window that no pulse can carry past the
@@ -46,6 +48,10 @@ edges of the pulse run's pattern, both referred to the pad (model-extraction.md)
 
 A window read at every step made training on the model take 101 CPU s in Verilator at typ, against
 4.6 s before. Coarse steps brought it to 21 s and the quiet windows to the figure in the results.
+The logic bench (`python -m tb.run`, 18 cases and the reset test, model/params/typ.txt) took 114.6
+CPU s on commit 90f5675 against 70.4 s on commit f7e0926, each on its own parameter file. Its C++
+built at -O1 took 124.6 s (71.6 s to build tb_train against about 43 s at -O0, 3.2 s against 16.8 s
+to train), so the bench stays at -O0.
 
 In Verilator an assignment pattern of function results to a module's int array inside an automatic
 function (`window_kind = '{VICTIM, left_kind(lane), right_kind(lane)}`) gave wrong pulse kinds, and
@@ -134,6 +140,12 @@ schematic cells; every figure comes from the model and its block runs, none from
 | wake_word_clocks | 28 | 31 |
 | train_cpu_s | 16.8 | 19.4 |
 | cpu_s (bench, with its block runs) | 336 | 315 |
+
+The model bench of commit f7e0926 (its logic and model, parameter files made by its own block runs,
+run from a copy of that commit on the same machine within the same half hour) gave codes 5 and 8 at typ and 11
+and 10 at slow, margin_ui 0.804 and 0.526, wake_word_clocks 28 and 31, train_cpu_s 3.9 and 4.7 and
+cpu_s 259 and 274, of which its block runs took 218 and 215 CPU s. The machine was loaded by other
+runs throughout, so the CPU figures move by tens of seconds from run to run.
 
 At slow the model's eye at the latch input spans 331 ps between its worst edges (0.83 UI), against
 0.72 UI in the lane of commit f7e0926, so the model's margin of 0.377 UI at code 12 is still above the

@@ -50,8 +50,8 @@ A window read at every step made training on the model take 101 CPU s in Verilat
 4.6 s before. Coarse steps brought it to 21 s and the quiet windows to the figure in the results.
 The logic bench (`python -m tb.run`, 18 cases and the reset test, model/params/typ.txt) took 114.6
 CPU s on commit 90f5675 against 70.4 s on commit f7e0926, each on its own parameter file. Its C++
-built at -O1 took 124.6 s (71.6 s to build tb_train against about 43 s at -O0, 3.2 s against 16.8 s
-to train), so the bench stays at -O0.
+built at -O1 took 124.6 s. At -O1 tb_train took 71.6 CPU s to build and 3.2 s to train at typ,
+against 16.8 s to train at -O0, so the benches stay at -O0.
 
 In Verilator an assignment pattern of function results to a module's int array inside an automatic
 function (`window_kind = '{VICTIM, left_kind(lane), right_kind(lane)}`) gave wrong pulse kinds, and

@@ -240,11 +240,8 @@ module slice_analog (
     return (front_delay_ps[far_mode()][(rising ? 0 : RUNS) + run - 1] - far_data_ps[far_mode()]) / mode_ui(far_mode());
   endfunction
 
-  // The comparator on the pad from bit n's centre to the next, with offset, trim and noise at its
-  // input. Its band at rx_amp's output is latch_sens_mv across a change of the victim's bit, which
-  // rx_replica needs to turn within a bit, and latch_hyst_mv, its static hysteresis, otherwise. Each
-  // change reaches the latch input after the front end's delay; an edge that would overtake the one
-  // before it is held behind it.
+  // One change of the comparator, queued for the latch input behind the front end's delay. An edge
+  // that would overtake the one before it is held behind it.
   function automatic void front_edge(int lane, int n, real at);
     int last;
     comparator[lane] = !comparator[lane];
@@ -262,10 +259,13 @@ module slice_analog (
     return comparator[lane] ? volts < -band : volts > band;
   endfunction
 
+  // The comparator on the pad from bit n's centre to the next, with offset, trim and noise at its
+  // input. Its band at rx_amp's output is latch_sens_mv across a change of the victim's bit, which
+  // rx_replica needs to turn within a bit, and latch_hyst_mv, its static hysteresis, otherwise.
   // The window is read every fourth step, and in full only across a coarse step whose end lies past
-  // the threshold, which cuts the training's run time by about three; a pulse shorter than a coarse
-  // step that returns before its end is not seen. A trim or noise step between windows can put the
-  // input past the threshold at the window's start, where the comparator then changes.
+  // the threshold, which cut training on the model from 101 to 21 CPU s at typ; a pulse shorter than a
+  // coarse step that returns before its end is not seen. A trim or noise step between windows can put
+  // the input past the threshold at the window's start, where the comparator then changes.
   function automatic void front_end(int lane, int n);
     real input_mv, threshold;
     int  coarse;

@@ -12,6 +12,8 @@ module deskew_search
   input  logic [LANES-1:0] lane_ok,
   input  logic [LANES-1:0] word_bad,
   input  logic [5:0]       trim [LANES],
+  input  logic             follow,
+  input  logic [3:0]       follow_code,
   output logic [3:0]       deskew_code,
   output logic             coarse,
   output logic [5:0]       lane_code [LANES],
@@ -119,10 +121,11 @@ module deskew_search
   end
 
   // At full rate the code is the mean of the early ends of the two sides' highest windows, rounded
-  // down. The eye that the search sees is flat from about its crossing centre to 120 ps after it, so
-  // the middle of a window near the top samples late. A window that reaches code 0 has no early end in
-  // reach and counts with its middle. At half rate the top is wider than the codes' reach and its
-  // window is set by ripple, so the mean of the two windows' middles is taken there.
+  // down. Near the top the latch input's eye is wider than the codes' reach and lies late of its
+  // crossing centre, so the middle of a window near the top samples late. A window that reaches code
+  // 0 has no early end in reach and counts with its middle. At half rate the top is wider than the
+  // codes' reach and its window is set by ripple, so the mean of the two windows' middles is taken
+  // there when no full-rate code is held.
   function automatic logic [4:0] window_point(input logic [15:0] map, input logic early);
     logic [3:0] lowest, highest;
     lowest = '0;
@@ -139,6 +142,13 @@ module deskew_search
   logic [5:0] point_sum, point_sum_next;
   assign point_sum = windows_point(best[0], best[1], half);
   assign point_sum_next = windows_point(best_next[0], best_next[1], half);
+
+  // At half rate every code passes, so the windows carry no centre. The replica matches both modes,
+  // so a half-rate search that follows a trained full-rate code ends on that code; its windows still
+  // judge the lanes.
+  function automatic logic [3:0] chosen(input logic [5:0] sum);
+    return half && follow ? follow_code : 4'(sum >> 2);
+  endfunction
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -174,7 +184,7 @@ module deskew_search
       end else if (stop && busy) begin
         // time-out: the last windows stand, or no lane passes
         state <= SEARCH_IDLE;
-        if (&best_valid) result <= 4'(point_sum >> 2);
+        if (&best_valid) result <= chosen(point_sum);
         else failed <= lane_ok;
       end else case (state)
         SEARCH_SETTLE:
@@ -218,7 +228,7 @@ module deskew_search
           end else if (common[0] != '0 && common[1] != '0
                        && common_count[0] <= 5'(DESKEW_FEW_CODES) && common_count[1] <= 5'(DESKEW_FEW_CODES)) begin
             state <= SEARCH_IDLE;
-            result <= 4'(point_sum_next >> 2);
+            result <= chosen(point_sum_next);
           end else if (!refining && (common[0] != '0 || common[1] != '0)
                        && 6'(threshold) + 6'(DESKEW_THRESHOLD_STEP) < 6'd32)
             threshold <= threshold + 5'(DESKEW_THRESHOLD_STEP);
@@ -227,7 +237,7 @@ module deskew_search
             refining <= 1'b1;
           end else begin
             state <= SEARCH_IDLE;
-            if (&valid_next) result <= 4'(point_sum_next >> 2);
+            if (&valid_next) result <= chosen(point_sum_next);
             else failed <= lane_ok;
           end
         end

@@ -190,6 +190,23 @@ def measure(folder, vdd):
     figures["tx_pad_errors"] = tx_pad_errors(time, analog["tx"], T_COMPARE, stop)
     figures["clock_offset_ps"] = clock_offset_ps(time, analog["tx"], analog["txck"], T_COMPARE, stop)
     figures["sampling_offset_ps"] = eye.phase_offset(time, analog["ra"], analog["rck"], UI, T_COMPARE, stop) * 1e12
+    figures |= latch_figures(folder / "lane_analog.txt")
+    return figures
+
+
+def latch_figures(path, start=T_COMPARE):
+    """The first demux12's two clock edges against the eyes of their own bits at the latch input, in ps.
+
+    Xmaster_e takes the bits at the rise of ckp - ckn and Xmaster_o those at its fall.
+    """
+    time, analog = waves.read(path, ["ra", "rck"])
+    found = eye.latch_timing(time, analog["ra"], analog["rck"], UI, start, time[-1] - UI)
+    figures = {"latch_eye_width_ps": found["width"] * 1e12}
+    for edge in ("rise", "fall"):
+        figures[f"latch_eye_width_{edge}_ps"] = found[edge]["width"] * 1e12
+        figures[f"centre_{edge}_ps"] = found[edge]["centre"] * 1e12
+        figures[f"margin_early_{edge}_ps"] = found[edge]["early"] * 1e12
+        figures[f"margin_late_{edge}_ps"] = found[edge]["late"] * 1e12
     return figures
 
 
@@ -220,6 +237,43 @@ def error_pct(model, transistor):
     if transistor <= 0:
         raise ValueError(f"the transistor eye figure is {transistor:g}, so the model has nothing to agree with")
     return 100 * abs(model - transistor) / transistor
+
+
+MARGINS = tuple(f"{side}_{edge}" for edge in ("rise", "fall") for side in ("early", "late"))
+
+
+def model_margins(found):
+    """The model's latch margins from what run_model returned."""
+    if "latch_margins" not in found:
+        raise ValueError("the model gave no latch margins, so the margins at the latch input have nothing to "
+                         "agree with (the transistor figures above stand)")
+    return found["latch_margins"]
+
+
+def compare_margins(figures, model):
+    """Each model margin's distance from the transistor margin, in percent of the transistor eye width at
+    the latch input, and the worst of the four."""
+    width = figures.get("latch_eye_width_ps", np.nan)
+    if not np.isfinite(width) or width <= 0:
+        raise ValueError(f"the transistor eye at the latch input is {width:g} ps wide, so the model has nothing to agree with")
+    if not isinstance(model, dict):
+        raise ValueError("the model's latch margins are not a table of named figures")
+    compared = {}
+    for name in MARGINS:
+        if f"{name}_ps" not in model:
+            raise ValueError(f"the model's latch margins hold no {name}_ps")
+        if f"margin_{name}_ps" not in figures:
+            raise ValueError(f"the transistor figures hold no margin_{name}_ps")
+        try:
+            ours, theirs = float(figures[f"margin_{name}_ps"]), float(model[f"{name}_ps"])
+        except (TypeError, ValueError):
+            raise ValueError(f"the {name} margin is not a number") from None
+        if not (np.isfinite(ours) and np.isfinite(theirs)):
+            raise ValueError(f"the {name} margin is not a number")
+        compared[f"model_margin_{name}_ps"] = theirs
+        compared[f"margin_{name}_err_pct"] = 100 * abs(theirs - ours) / width
+    compared["margin_err_pct"] = max(compared[f"margin_{name}_err_pct"] for name in MARGINS)
+    return compared
 
 
 def run_model(folder, corner, header, netlist):
@@ -366,6 +420,7 @@ def main():
             figures |= measure(folder, vdd)
             figures |= compare_model(figures, model_time, model_volts)
             figures |= retiming_margins(folder, vdd)
+            figures |= compare_margins(figures, model_margins(found))
     except (RuntimeError, ValueError, OSError, model_params.ParameterError, model_simulate.SimulationError) as error:
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")

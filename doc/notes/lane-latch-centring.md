@@ -1,0 +1,53 @@
+# Centring and margins at the first demux12's latch input
+
+The first demux12 has two master latches on opposite edges of its internal clock. Xmaster_e is
+transparent while ckn is above ckp and takes its bit when ckp - ckn rises, and Xmaster_o takes its bit
+when ckp - ckn falls. The lane bench measures each edge against the eye of the bits that its own master
+takes, on ra (rx_replica's output, the latch input) and rck (xdemux1.ckp - ckn) from lane_analog.txt,
+over the compare window (20.2 ns to one UI before the end of the run).
+
+The data crossings are placed on a bit grid at their circular mean, and each is given to its nearest
+bit boundary. Every edge of one kind samples the bit slot that the mean of its crossings falls in, so
+the rises take slots of one parity and the falls the other (the measurement fails otherwise). The eye of
+an edge opens at the latest crossing on the boundaries that start its slots and closes at the earliest
+crossing on the boundaries that end them. The folded figure sampling_offset_ps is still printed, but it
+averages both edges, so a clock whose high and low phases differ reads as centred while each master
+samples off its own bits.
+
+| lane figure | definition |
+|---|---|
+| centre_rise_ps, centre_fall_ps | mean clock crossing against the middle of its own eye, positive when the clock is late |
+| margin_early_rise_ps, margin_early_fall_ps | least time from a data crossing that opens the sampled bit to the clock crossing |
+| margin_late_rise_ps, margin_late_fall_ps | least time from the clock crossing to the data crossing that closes the sampled bit |
+| latch_eye_width_ps | UI less the spread of every data crossing at the latch input |
+| latch_eye_width_rise_ps, latch_eye_width_fall_ps | width of each edge's own eye |
+| margin_early_rise_err_pct and the three others | model margin less transistor margin, absolute, in percent of latch_eye_width_ps |
+| margin_err_pct | the worst of the four |
+
+Which edge feeds which master was checked on the typ run's waveforms. The sign of ra at every rising
+crossing of rck (131 in the window) matches qe 200 to 600 ps later every time and matches qo for half of
+them, and the falling crossings match qo in the same way. Crossing times are interpolated linearly
+between the time points that ngspice writes (13 ps apart at the median, at most 20 ps). A cubic spline
+through the same points moves the crossings of ra by at most 0.6 ps and those of rck by at most 0.3 ps.
+
+## Results
+
+Schematic lane, `make lane CORNER=...` (build/run/lane-CORNER) on the cells and decks of commit
+f7e0926, at the codes that training on the model chose. The measurement takes 0.05 CPU seconds.
+
+| figure, ps | typ |
+|---|---|
+| deskew code, offset code | 5, +1 |
+| sampling_offset_ps (both edges folded) | 9.2 |
+| centre_rise_ps / centre_fall_ps | 9.9 / 9.1 |
+| margin_early_rise_ps / margin_late_rise_ps | 191.8 / 173.8 |
+| margin_early_fall_ps / margin_late_fall_ps | 191.6 / 174.0 |
+| latch_eye_width_ps | 365.9 |
+| latch_eye_width_rise_ps / latch_eye_width_fall_ps | 366.3 / 367.0 |
+
+## Agreement with the model
+
+The margins are compared with the model's once run_model returns its own under the key
+latch_margins (early_rise_ps, late_rise_ps, early_fall_ps and late_fall_ps, for the same pattern and
+codes). Until then the lane bench prints every transistor figure and then exits with an error, because
+a comparison that can't run must fail.

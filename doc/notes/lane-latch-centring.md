@@ -33,30 +33,33 @@ through the same points moves the crossings of ra by at most 0.6 ps and those of
 ## Results
 
 Schematic lane, `make lane CORNER=...` (build/run/lane-CORNER) on the cells and decks of commit
-f7e0926, at the codes that training on the model chose. The measurement takes 0.05 CPU seconds.
+f7e0926, at the codes that training on the model chose. A run took 1,549 (slow) to 1,679 (fast_hot)
+CPU seconds, of which the model took 261 to 308, and the new measurement takes 0.05 CPU seconds.
 
-| figure, ps | typ | slow |
-|---|---|---|
-| deskew code, offset code | 5, +1 | 11, 0 |
-| sampling_offset_ps (both edges folded) | 9.2 | 75.2 |
-| centre_rise_ps / centre_fall_ps | 9.9 / 9.1 | 77.3 / 76.6 |
-| margin_early_rise_ps / margin_late_rise_ps | 191.8 / 173.8 | 219.2 / 68.0 |
-| margin_early_fall_ps / margin_late_fall_ps | 191.6 / 174.0 | 231.2 / 78.3 |
-| latch_eye_width_ps | 365.9 | 285.7 |
-| latch_eye_width_rise_ps / latch_eye_width_fall_ps | 366.3 / 367.0 | 285.7 / 310.3 |
+| figure, ps | typ | slow | fast_hot |
+|---|---|---|---|
+| deskew code, offset code | 5, +1 | 11, 0 | 7, +1 |
+| sampling_offset_ps (both edges folded) | 9.2 | 75.2 | 42.1 |
+| centre_rise_ps / centre_fall_ps | 9.9 / 9.1 | 77.3 / 76.6 | 43.4 / 40.7 |
+| margin_early_rise_ps / margin_late_rise_ps | 191.8 / 173.8 | 219.2 / 68.0 | 217.4 / 132.3 |
+| margin_early_fall_ps / margin_late_fall_ps | 191.6 / 174.0 | 231.2 / 78.3 | 216.3 / 136.9 |
+| latch_eye_width_ps | 365.9 | 285.7 | 349.2 |
+| latch_eye_width_rise_ps / latch_eye_width_fall_ps | 366.3 / 367.0 | 285.7 / 310.3 | 349.6 / 354.9 |
 
-The two edges sit within 1 ps of each other against their own eye centres at typ and at slow, so
-the clock's duty cycle adds nothing there. At slow both are 77 ps late, against the 20 ps that the
-centring row allows. That is the trained code's failure of item R33 in the design review.
+The clock at the latch is high for 399.8 to 400.4 ps on average at the three corners, so its duty
+cycle adds nothing. The two edges sit within 1 ps of each other against their own eye centres at typ
+and slow and 2.7 ps apart at fast_hot, where the difference comes from the data. At slow both edges
+are 77 ps late and at fast_hot 41 to 43 ps late, against the 20 ps that the centring row allows. That
+is the trained code's failure of item R33 in the design review.
 
-The two eyes at slow differ by 25 ps in width. The window holds about two periods of PRBS7, and
-because the period is odd every pattern position crosses once on a boundary that opens the rise's
-bits and once on one that closes them. The same position crosses 7.9 ps later on average where it
-opens the rise's bits, so those bits are shorter, and 7.8 ps of that is already at the TX pad (-0.2 and
--0.1 ps at typ). Between positions the difference runs from -34 to +51 ps at the latch input and from
--22 to +40 ps at the TX pad. Each position is seen only twice, in different places of the 8-bit word
-and under different aggressor bits, so the width difference beyond the 8 ps from the transmitter is
-not shown to be systematic.
+The two eyes at slow differ by 25 ps in width. The window holds about two periods of PRBS7, and because
+the period is odd every pattern position crosses once on a boundary that opens the rise's bits and once
+on one that closes them. The same position crosses 7.9 ps later on average where it opens the rise's
+bits, so those bits are shorter, and 7.8 ps of that is already at the TX pad (-0.2 and -0.1 ps at typ,
+3.0 and 3.0 ps at fast_hot). Between positions the difference runs from -34 to +51 ps at the latch
+input and from -22 to +40 ps at the TX pad. Each position is seen only twice, in different places of
+the 8-bit word and under different aggressor bits, so the width difference beyond the 8 ps from the
+transmitter is not shown to be systematic.
 
 ## Agreement with the model
 

@@ -284,7 +284,8 @@ def compare_margins(figures, model):
 def run_model(folder, corner, header, netlist):
     """Block runs at the corner, the model's pad eye of lane 3 and training with the logic, in folder.
 
-    Returns the training figures and the pad waveform (time, volts).
+    Returns the training figures, with the model's latch margins at the trained codes under
+    latch_margins, and the pad waveform (time, volts).
     """
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     path = model_run.parameter_file(corner, folder, header, netlist).resolve()
@@ -293,6 +294,8 @@ def run_model(folder, corner, header, netlist):
         raise ValueError(f"{path} was made at {values['corner']}, not at {corner}")
     time, volts = model_run.model_eye(path, folder / "eye")
     found = model_run.train(path, folder / "train", values)
+    deskew, offset = logic_codes(found)
+    found["latch_margins"] = model_run.latch_margins(path, folder / "latch", deskew, WORDS_COMPARED * 8, offset)
     found["model_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     return found, time, volts
 

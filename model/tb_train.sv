@@ -109,6 +109,12 @@ module tb_train;
       last_line = trace_line;
     end
 
+  // each threshold's shared windows as the search judges them
+  always @(posedge far.search.clk)
+    if (far.search.word_en && far.search.state == 2'd3 && !far.search.start && !far.search.stop)
+      $display("# window %0d %0d %b %b", far.search.half, far.search.threshold,
+               far.search.common[0], far.search.common[1]);
+
   realtime trained_at;
   int      settle;
   int      wake_full, wake_half, wake_back;

@@ -319,6 +319,12 @@ module logic_tb;
   integer random_seed = 7;
   integer expect_code = 8;
 
+  // each threshold's shared windows as the search judges them
+  always @(posedge far.search.clk)
+    if (far.search.word_en && far.search.state == 2'd3 && !far.search.start && !far.search.stop)
+      $display("# window %0d %0d %b %b", far.search.half, far.search.threshold,
+               far.search.common[0], far.search.common[1]);
+
   initial begin
     string reason, text;
     logic ok;

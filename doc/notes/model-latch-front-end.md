@@ -61,7 +61,8 @@ separate assignments fixed it.
 ## Training on the latch input's eye
 
 The deskew search keeps rule C (logic-deskew-flat-eye.md, attempt 3): the mean of the early ends of
-the two sides' highest windows, rounded down. The eye at the latch input narrows about its crossing
+the two sides' highest windows, rounded down. This is centring attempt 1; attempts 2 and 3 follow
+the section on half rate. The eye at the latch input narrows about its crossing
 centre only at low thresholds, where it is far wider than the codes' reach. Near the top it lies
 late of that centre, as the pad's does, because a rising edge creeps to its top level long after it
 has crossed zero while a falling edge leaves the top at once. The search sees only the top.
@@ -117,6 +118,83 @@ full-rate code that C finds, the half-rate edges sit -33.7 and -27.3 ps (typ, co
 their eye centre. One code more would give -16.5 and -20.3 ps at typ, but +25.2 ps at slow_cold. The
 half-rate tables come from the same single edge a code as the full-rate ones, and
 tx_clock_offset_ps is taken at full rate for both modes, which the half-rate figures inherit.
+
+## Centring on the crossings, attempts 2 and 3
+
+Both attempts were judged on the same runs. `make model CORNER=...` at typ, slow, slow_cold and
+fast_hot on commit 350a8ad (rule C, and tb_train printing every window that the search judges) gave
+the parameter files, the windows and C's figures. All figures come from the model and its block runs
+on the schematic cells, none from the transistor lane. Each cell gives the full-rate code and the
+rising and falling edge against the latch input's eye centre (centre_rise_ps, centre_fall_ps).
+
+| corner | crossing centre, code | C (attempt 1) | C, half rate | attempt 2 | attempt 3 | attempt 3, half rate |
+|---|---|---|---|---|---|---|
+| typ | 5.0 | 4 (-11.0, -11.0) | 4 (-29.2, -27.3) | C's code | 5 (+0.5, +0.6) | 6 (-0.9, +3.1) |
+| slow | 6.6 | 10 (+45.7, +45.9) | 10 (+31.8, +33.2) | 2 (-68) | 7 (+3.4, +3.6) | 8 (+2.2, -0.4) |
+| slow_cold | 6.2 | 7 (+10.9, +11.0) | 7 (+14.5, +4.1) | 0 (-98) | 6 (-6.0, -5.8) | 6 (-6.4, -8.9) |
+| fast_hot | 3.9 | 4 (+1.1, +1.2) | 4 (-24.5, -21.3) | C's code | 4 (+1.1, +1.2) | 6 (-2.7, -0.2) |
+| logic bench, main run | 5 | 4 | | C's code | 5 | 6 |
+| eye_shift_plus60 | 3 | 2 | | C's code | 3 | |
+| eye_shift_minus60 | 13 | 12 | | 14 | 13 | |
+
+The crossing centre is interpolated in the block runs' centring table (the logic bench's cases use
+the code nearest their clock_error). Attempt 2's single figure is the mean of both edges from the
+same table.
+
+### Attempt 2: the early ends extrapolated
+
+The early end of each side's window was taken at every threshold where it lies inside the reach
+(codes 1 to 15), a line was drawn through the two lowest such thresholds and carried down to
+threshold 0, and the two sides' estimates of the data crossing were averaged. The code is that
+crossing plus half a UI, taken as 17.4 codes from the typ deskew table because the logic has no other
+measure of a code. The rule was replayed on the windows that the search printed. The thresholds
+that the search visits do not depend on the rule, so the replay gives the code that the rule would
+choose. It was not built into the logic.
+
+At typ, fast_hot and in two of the logic bench's runs only one threshold (24) has an early end inside
+the reach, so there is nothing to extrapolate and C's code stands. At slow the line through
+thresholds 17 and 20 (codes 2 and 5) puts the crossing 15 codes before code 0, where the rising
+edge steepens towards zero, and the code lands 68 ps early. At slow_cold the only two points are
+the top's (23 and 24), which give a slope of the ripple and not of the edge. The rule was dropped.
+
+The windows themselves show why no rule on them can work. With the typ eye 60 ps early
+(eye_shift_minus60), the early ends run 2, 4 and 3, 9 and 8, and 13 and 12 at thresholds 17, 20,
+23 and 24, and the crossing centre is at code 13. At slow they run 2, 5, and 11 and 9 at 17, 20 and
+23, and the crossing centre is at code 6.6. The windows differ by two codes and one threshold at the
+top, while the centres differ by six codes. The slow eye's late crossings lie nearer its top because
+its crossings spread over 66 ps against 30 ps at typ, and the late side of the eye is past code 15 in
+both cases.
+
+### Attempt 3: a crossing search with the clock moved by a quarter period
+
+A search sees the crossings when the sampling instant is moved by half a UI while it runs. Both of
+the demux12's clock edges sample, so a quarter of the clock period either way does it, at both
+rates. Then every lane passes on the codes whose instant lies before every crossing of its line or
+after every one, and fails on those among the crossings. The middle of the failing run shared by the
+lanes is where the clock sits at the crossings' midpoint, so the same code without the shift is at
+the eye centre. The latch input's edges in the model's eye runs show how near that midpoint lies to
+the crossings' mean, which the row measures: the midpoint of the earliest and latest crossing lies
+0.5 to 0.9 ps from the mean at typ, slow, slow_cold and fast_hot.
+
+The model's cells have no such shift, so attempt 3 ran on a copy of commit 350a8ad with four changes
+that were not committed. The model's sampler moved half a UI earlier while dac_coarse was asserted
+(the search's phase). The search judged one threshold, 0, and ended on the middle of the failing run
+of the common windows, rounded down. It waited 12 words instead of 2 at code 0, because with 2 the
+first code of every pass failed on every lane at every corner after the jump from code 15 (or 8)
+across the crossings. The half-rate search no longer ended on the full-rate code.
+`python -m model.run --corner CORNER --params FILE` on each corner's parameter file gave the figures
+in the table, with margin_ui rising from 0.768 to 0.822 at typ and from 0.508 to 0.719 at slow. The
+logic bench (`python -m tb.run`, the same copy) passed 17 of 18 cases. It found codes 13 and 3 in the
+two eye-shift runs, exactly their centre codes, and missed half_speed only, whose check expects the
+half-rate code to equal the full-rate one (6 against 5 in that run).
+
+Attempt 3 meets the row at the four corners run, at both rates, with at most 9 ps from the centre.
+It needs a shift of the far clock by a quarter period during the deskew phase that the cells do not
+have, for example the near die forwarding its I clock instead of its Q clock, or a switched delay in
+the far die's clock path. A switched delay would move with the corner, while the quarter period is
+exact as far as the clock's quadrature is, and any error of the shift adds to the centring error one
+for one. It also needs the failing run to lie between codes 0 and 15 with both ends inside. The logic
+keeps rule C until the cells provide the shift.
 
 ## Results
 

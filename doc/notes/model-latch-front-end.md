@@ -121,8 +121,8 @@ tx_clock_offset_ps is taken at full rate for both modes, which the half-rate fig
 
 ## Centring on the crossings, attempts 2 and 3
 
-Both attempts were judged on the same runs. `make model CORNER=...` at typ, slow, slow_cold and
-fast_hot on commit 350a8ad (rule C, and tb_train printing every window that the search judges) gave
+Both attempts were judged on the same runs. `make model CORNER=...` at typ, slow, slow_cold,
+fast_hot and fast on commit 350a8ad (rule C, and tb_train printing every window that the search judges) gave
 the parameter files, the windows and C's figures. All figures come from the model and its block runs
 on the schematic cells, none from the transistor lane. Each cell gives the full-rate code and the
 rising and falling edge against the latch input's eye centre (centre_rise_ps, centre_fall_ps).
@@ -133,6 +133,7 @@ rising and falling edge against the latch input's eye centre (centre_rise_ps, ce
 | slow | 6.6 | 10 (+45.7, +45.9) | 10 (+31.8, +33.2) | 2 (-68) | 7 (+3.4, +3.6) | 8 (+2.2, -0.4) |
 | slow_cold | 6.2 | 7 (+10.9, +11.0) | 7 (+14.5, +4.1) | 0 (-98) | 6 (-6.0, -5.8) | 6 (-6.4, -8.9) |
 | fast_hot | 3.9 | 4 (+1.1, +1.2) | 4 (-24.5, -21.3) | C's code | 4 (+1.1, +1.2) | 6 (-2.7, -0.2) |
+| fast | 3.8 | 4 (+1.4, +1.5) | 4 (-0.7, -0.1) | C's code | 4 (+1.4, +1.5) | 3 (-7.1, -4.4) |
 | logic bench, main run | 5 | 4 | | C's code | 5 | 6 |
 | eye_shift_plus60 | 3 | 2 | | C's code | 3 | |
 | eye_shift_minus60 | 13 | 12 | | 14 | 13 | |
@@ -151,7 +152,7 @@ measure of a code. The rule was replayed on the windows that the search printed.
 that the search visits do not depend on the rule, so the replay gives the code that the rule would
 choose. It was not built into the logic.
 
-At typ, fast_hot and in two of the logic bench's runs only one threshold (24) has an early end inside
+At typ, fast_hot, fast and in two of the logic bench's runs only one threshold (24) has an early end inside
 the reach, so there is nothing to extrapolate and C's code stands. At slow the line through
 thresholds 17 and 20 (codes 2 and 5) puts the crossing 15 codes before code 0, where the rising
 edge steepens towards zero, and the code lands 68 ps early. At slow_cold the only two points are
@@ -174,7 +175,7 @@ after every one, and fails on those among the crossings. The middle of the faili
 lanes is where the clock sits at the crossings' midpoint, so the same code without the shift is at
 the eye centre. The latch input's edges in the model's eye runs show how near that midpoint lies to
 the crossings' mean, which the row measures: the midpoint of the earliest and latest crossing lies
-0.5 to 0.9 ps from the mean at typ, slow, slow_cold and fast_hot.
+0.5 to 0.9 ps from the mean at every corner.
 
 The model's cells have no such shift, so attempt 3 ran on a copy of commit 350a8ad with four changes
 that were not committed. The model's sampler moved half a UI earlier while dac_coarse was asserted
@@ -188,7 +189,7 @@ logic bench (`python -m tb.run`, the same copy) passed 17 of 18 cases. It found 
 two eye-shift runs, exactly their centre codes, and missed half_speed only, whose check expects the
 half-rate code to equal the full-rate one (6 against 5 in that run).
 
-Attempt 3 meets the row at the four corners run, at both rates, with at most 9 ps from the centre.
+Attempt 3 meets the row at all five corners, at both rates, with at most 9 ps from the centre.
 It needs a shift of the far clock by a quarter period during the deskew phase that the cells do not
 have, for example the near die forwarding its I clock instead of its Q clock, or a switched delay in
 the far die's clock path. A switched delay would move with the corner, while the quarter period is

@@ -162,9 +162,9 @@ The windows themselves show why no rule on them can work. With the typ eye 60 ps
 (eye_shift_minus60), the early ends run 2, 4 and 3, 9 and 8, and 13 and 12 at thresholds 17, 20,
 23 and 24, and the crossing centre is at code 13. At slow they run 2, 5, and 11 and 9 at 17, 20 and
 23, and the crossing centre is at code 6.6. The windows differ by two codes and one threshold at the
-top, while the centres differ by six codes. The slow eye's late crossings lie nearer its top because
-its crossings spread over 66 ps against 30 ps at typ, and the late side of the eye is past code 15 in
-both cases.
+top, while the centres differ by six codes. At slow the crossings spread over 66 ps against 30 ps at
+typ and the rising edge takes longer to reach the top, so the top starts further after the crossing
+centre. The late side of the eye, which would tell the two apart, lies past code 15 in both cases.
 
 ### Attempt 3: a crossing search with the clock moved by a quarter period
 
@@ -174,13 +174,13 @@ rates. Then every lane passes on the codes whose instant lies before every cross
 after every one, and fails on those among the crossings. The middle of the failing run shared by the
 lanes is where the clock sits at the crossings' midpoint, so the same code without the shift is at
 the eye centre. The latch input's edges in the model's eye runs show how near that midpoint lies to
-the crossings' mean, which the row measures: the midpoint of the earliest and latest crossing lies
-0.5 to 0.9 ps from the mean at every corner.
+the crossings' mean, which the row measures. The midpoint of the earliest and latest crossing lies
+0.5 to 0.9 ps from the mean at every corner (C's codes).
 
 The model's cells have no such shift, so attempt 3 ran on a copy of commit 350a8ad with four changes
 that were not committed. The model's sampler moved half a UI earlier while dac_coarse was asserted
-(the search's phase). The search judged one threshold, 0, and ended on the middle of the failing run
-of the common windows, rounded down. It waited 12 words instead of 2 at code 0, because with 2 the
+(the search's phase). The search judged both sides at threshold 0 only and ended on the middle of the
+failing run of the common windows, rounded down. It waited 12 words instead of 2 at code 0, because with 2 the
 first code of every pass failed on every lane at every corner after the jump from code 15 (or 8)
 across the crossings. The half-rate search no longer ended on the full-rate code.
 `python -m model.run --corner CORNER --params FILE` on each corner's parameter file gave the figures
@@ -189,8 +189,8 @@ logic bench (`python -m tb.run`, the same copy) passed 17 of 18 cases. It found 
 two eye-shift runs, exactly their centre codes, and missed half_speed only, whose check expects the
 half-rate code to equal the full-rate one (6 against 5 in that run).
 
-Attempt 3 meets the row at all five corners, at both rates, with at most 9 ps from the centre.
-It needs a shift of the far clock by a quarter period during the deskew phase that the cells do not
+On the model copy, whose shift is exactly half a UI, attempt 3 meets the row at all five corners and
+at both rates, with every edge within 9 ps of its centre. It needs a shift of the far clock by a quarter period during the deskew phase that the cells do not
 have, for example the near die forwarding its I clock instead of its Q clock, or a switched delay in
 the far die's clock path. A switched delay would move with the corner, while the quarter period is
 exact as far as the clock's quadrature is, and any error of the shift adds to the centring error one

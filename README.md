@@ -97,25 +97,31 @@ make test            # the project's tests
 `make lane CORNER=slow` runs another corner, `make bench NGSPICE_DECK=benches/deskew.sp CORNER=fast`
 runs one block bench, `make logic` runs the logic bench around the model, `make model CORNER=typ` the
 block runs and the model, and `make crossed` the block benches at the crossed corners
-(doc/crossed_corners.md). `make lane-standin` runs the lane deck on behavioural stand-ins of every
-block (standin/), a check of the bench itself that is never signed off; it stops at present at the
-lane's word clock check.
+(doc/crossed_corners.md). `make layout` draws the 2:1 cell (build/layout/mcml_mux2.gds), extracts it
+and merges its parallel fingers for simulation, `make rsil-table` measures every rsil's peak current
+at the fast corner against the kit's rating, and `make farclk CORNER=slow` runs the far clock bench,
+which picks its own best deskew code and shows only that the range reaches the eye centre.
+`make lane-standin` runs the lane deck on behavioural stand-ins of every block (standin/), a check of
+the bench itself that is never signed off; it stops at present at the lane's word clock check.
 
 ## Sign-off
 
-`signoff run signoff/spalatch.toml` runs every bench of the configuration at the five corners of the
-locked limits and holds each figure to the specification. Its last line is the verdict, and only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending` with its reason. CI (`.ci/run`) builds everything from source, runs the tests and the
-sign-off, prints the sign-off run's CPU minutes, and prints `signoff/pending`.
+`signoff` is the project's sign-off command, and the project needs it installed. Two configurations
+are signed off: `signoff/mcml_mux2.toml` holds the drawn 2:1 cell to the kit's DRC deck, an LVS match
+and its PRBS row on the extracted netlist, and `signoff/spalatch.toml` runs every bench of the slice at
+the five corners of the locked limits and holds each figure to the specification. The last line of
+`signoff run` is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is listed in `signoff/pending` with its reason. CI (`.ci/run`) builds everything
+from source, runs the tests, draws and extracts the 2:1 cell, runs `signoff run` on each configuration,
+prints the CPU minutes of each and their sum, and prints `signoff/pending`.
 
-The configuration plants five deliberate test bugs (tests/faults/), each a patch applied to a copy of
+The configurations plant six deliberate test bugs (tests/faults/), each a patch applied to a copy of
 the project: MODE left out of the register reset (the reset test must count unknown outputs), the far
 realign flag no longer set by EN low (the logic bench), the bias block's hold capacitor drawn ten
 times too large (the model's wake row), its start-up follower drawn at a tenth of its width and the
-lane switch drawn at a tenth of its width (the bias bench's lane settling row). The run caught four.
-The start-up follower is not caught, because the trim boost finishes the charge, and is listed in
-`signoff/pending`.
+lane switch drawn at a tenth of its width (the bias bench's lane settling row), and in the 2:1 cell's
+layout the slave latch's clock pair crossed at the spine (LVS). The start-up follower is not caught,
+because the trim boost finishes the charge, and is listed in `signoff/pending`.
 
 ## Layout of the repository
 
@@ -123,6 +129,7 @@ The start-up follower is not caught, because the trim boost finishes the charge,
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block |
 | channel/ | channel generator, the generated ladder, its pulse-response code |
+| layout/ | the klayout.db script that draws the 2:1 cell |
 | benches/ | plain ngspice decks: the lane and the block benches |
 | lane/ | the lane bench's stimulus, bit compare, eye and energy measurements |
 | rtl/ | the logic of both dies, synthesisable SystemVerilog |
@@ -131,5 +138,5 @@ The start-up follower is not caught, because the trim boost finishes the charge,
 | standin/ | behavioural stand-ins of the blocks, for `make lane-standin` only |
 | signoff/ | sign-off configuration, locked limits, open items |
 | tests/ | tests of the measurement code, the channel and the runners; tests/cases holds their inputs, tests/faults the deliberate test bugs |
-| tools/ | ngspice runner for one deck at one corner, and the crossed-corner runner |
+| tools/ | ngspice runner for one deck at one corner, the crossed-corner runner, the rsil current table and the finger merge of the extracted cell |
 | doc/ | datasheet, design review, channel, crossed corners, design notes, plots |

@@ -410,6 +410,7 @@ def simulate(folder, deck, environment):
     trouble = re.findall(r"(?m)^.*(?:\bError\b|\berror:|Timestep too small|simulation\(s\) aborted|Unable to open).*$", log)
     if done.returncode != 0 or trouble:
         raise RuntimeError(f"ngspice failed in {folder}/{deck}: {(trouble or [f'exit {done.returncode}'])[0].strip()[:200]}")
+    return log
 
 
 def main():

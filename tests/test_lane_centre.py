@@ -2,12 +2,12 @@ import numpy as np
 import pytest
 
 from lane import eye, prbs, run
+from test_lane_margins import steps
 
 UI = 400e-12
 PS = 1e-12
 START = 1e-9
 STEP = 2e-12
-EDGE = 20e-12
 BITS = np.resize(prbs.prbs7(127), 300)
 TIME = np.arange(0, START + (BITS.size + 1) * UI, STEP)
 WINDOW = (3e-9, TIME[-1] - 3e-9)
@@ -15,14 +15,7 @@ WINDOW = (3e-9, TIME[-1] - 3e-9)
 
 def levels(at, values, first):
     """Linear 20 ps edges from one level to the next, each crossing midway exactly at its time."""
-    points_t, points_v = [0.0], [first]
-    level = first
-    for t, value in zip(at, values):
-        if value != level:
-            points_t += [t - EDGE / 2, t + EDGE / 2]
-            points_v += [level, value]
-            level = value
-    return np.interp(TIME, points_t, points_v)
+    return steps(at, values, first, TIME)
 
 
 def data(even=0.0, odd=0.0, isi_even=0.0, isi_odd=0.0):

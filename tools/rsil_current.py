@@ -178,15 +178,14 @@ def kit_width_offset(path=KIT_RESISTORS):
 
 
 def simulate(folder, deck, environment):
-    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{Path(deck).stem}.log").write_text(log)
-    if "Transient op failed" in log:
-        raise OperatingPointError(f"the operating point's ramp failed in {folder}/{deck}")
-    trouble = re.findall(r"(?m)^.*(?:\bError\b|\berror:|Timestep too small|simulation\(s\) aborted|Unable to open).*$", log)
-    if done.returncode != 0 or trouble:
-        raise MeasureError(f"ngspice failed in {folder}/{deck}: {(trouble or [f'exit {done.returncode}'])[0].strip()[:200]}")
-    return log
+    from lane import run as lane_run
+
+    try:
+        return lane_run.simulate(folder, deck, environment)
+    except lane_run.OperatingPointError as error:
+        raise OperatingPointError(str(error)) from error
+    except RuntimeError as error:
+        raise MeasureError(str(error)) from error
 
 
 def read_listing(log):

@@ -5,10 +5,8 @@ xsegp VDD midp VSS rsil w=0.5u l={(12400/units-18)/13.46*1e-6} $ opened by HALF 
 xsegn VDD midn VSS rsil w=0.5u l={(12400/units-18)/13.46*1e-6} $ same as xsegp
 xbyp VDD HALF midp VDD sg13_lv_pmos w={1.5e-6*units} l=0.13u ng={units/4} $ on-resistance about 1400/units ohm, taken off xloadp
 xbyn VDD HALF midn VDD sg13_lv_pmos w={1.5e-6*units} l=0.13u ng={units/4} $ same as xbyp
-* Each load carries its whole tail half of every period, about 80 uA a unit at fast, so it is 0.05 um
-* wide a unit against the rating of 2 mA/um. Its heads are 9 ohm um / w a pair.
-xloadp midp Y_N VSS rsil w={0.05e-6*units} l={(9600-180)/units*(0.05*units+0.02)/7*1e-6} $ 9600/units ohm, with the bypass 11k/units for 0.55 V
-xloadn midn Y_P VSS rsil w={0.05e-6*units} l={(9600-180)/units*(0.05*units+0.02)/7*1e-6} $ same as xloadp
+xloadp midp Y_N VSS rsil w=0.5u l={(9600/units-18)/13.46*1e-6} $ with the bypass 11k/units for 0.55 V
+xloadn midn Y_P VSS rsil w=0.5u l={(9600/units-18)/13.46*1e-6} $ same as xloadp
 xinp Y_N A_P tail VSS sg13_lv_nmos w={1e-6*units} l=0.13u ng={units/4} $ 1 um per unit switches on 0.4 V
 xinn Y_P A_N tail VSS sg13_lv_nmos w={1e-6*units} l=0.13u ng={units/4} $ same as xinp
 xtail tail GATE VSS VSS sg13_lv_nmos w=4u l=0.5u m={units} $ unit devices

@@ -385,8 +385,13 @@ from the schematic.
      - The centring rows read the trained code: the lane's sampling offset at full rate and the
        far path's transistor run at the trained half-rate code. The code rows read the trained
        codes, and ``benches/farclk.sp`` stays for design work.
-     - Not built yet: the centring rows on the lane at every corner, for each clock edge (R42),
-       within 20 ps at full and half rate, with the trained codes in 2 to 13.
+     - Rows ``centring_rise`` and ``centring_fall`` (the lane at the trained code, each clock edge
+       against its own master's eye at the latch input), ``centring_half_rise`` and
+       ``centring_half_fall`` (the far path's block runs at the trained half-rate code) and
+       ``centring_code`` and ``centring_code_half`` (the trained codes). The code rows are met; the
+       centring rows miss at slow (+70 and +58 ps in the lane) and at half rate at typ, slow and
+       fast_hot, and stand in ``signoff/pending`` after three recorded attempts (the note on the
+       model's latch front end). ``benches/farclk.sp`` left the sign-off run (``make farclk``).
    * - R34
      - The model decides on the pad eye. At the first demux12's latch input (``rx_replica``'s
        output) the eye at slow spreads its crossings over 112 ps (35 ps at typ) and is 0.72 UI open
@@ -396,8 +401,9 @@ from the schematic.
      - serious
      - The model's sampler sees the eye at the latch input, with the front end's data-dependent
        delay measured at the corner, and training searches that eye.
-     - Not built yet: the margin-agreement rows (the lane's early and late margins at the trained
-       code against the model's, for each clock edge, R44), and the timing margin from that model.
+     - Rows ``margin_early_rise_agree`` to ``margin_late_fall_agree`` (worst 16.5 % at slow against
+       20 %), and ``timing_margin`` from the model of the latch-input eye (0.52 UI at slow, where the
+       pad-eye model gave 0.53).
    * - R35
      - The common-mode rsil of ``mcml_ckbuf`` is 0.5 um wide and carries the whole buffer tail,
        0.80 mA at typ and about 1.12 mA at fast, where the kit's PCell is rated at 2 mA/um (1.0 mA).
@@ -406,8 +412,10 @@ from the schematic.
      - serious
      - Every rsil within 2 mA/um with its peak current at fast, at the same resistance, before the
        cell is drawn.
-     - Not built yet: the rsil table in the datasheet (each rsil's peak current at fast against its
-       rating), from a fast-corner run.
+     - The datasheet's resistor current table (``make rsil-table``, the lane deck at fast at both
+       rates). mcml_ckbuf and the 2:1 cell are within the rating. rx_ck1250tree's loads stay over it
+       (1.53 mA in 0.5 um), because widening them moved the deskew's largest step past 16 ps; listed
+       in ``signoff/pending``.
    * - R36
      - ``mcml_mux2`` puts no load on Y, and the lane deck none on the rank-1 to rank-2 nets, rank
        2's output or the replica's output. A cell with its resistors and filter caps is at least
@@ -415,8 +423,8 @@ from the schematic.
        only the cell's own wiring.
      - minor
      - About 10 fF a leg on those nets in the lane deck, as the 2:1 cell's bench loads Y.
-     - Not built yet: the wire loads in the lane deck, then the retiming rows ``rank1_setup`` to
-       ``rank2_hold`` on the lane, and on the extracted cell.
+     - 10 fF a leg in the lane deck on those nets, and the retiming rows ``rank1_setup`` to
+       ``rank2_hold`` on the lane with the extracted cell (at least 267 ps at every corner).
    * - R37
      - The long rsil resistors are written as single devices of 60 to 218 um, lengthened by
        1.337 um for each contact head of a fold. The kit's rsil PCell has no bend parameter, so a
@@ -426,7 +434,8 @@ from the schematic.
      - minor
      - Each folded resistor is written as series rsil instances of the drawn segment, at the same
        total resistance.
-     - Not built yet: LVS of the drawn ``mcml_mux2`` and the lane on the extracted cell.
+     - LVS of the drawn ``mcml_mux2`` in ``signoff/mcml_mux2.toml`` (match), and the lane on its
+       extraction.
    * - R38
      - The idle figure is the mean over 0.8 to 4 ns after an operating point with EN low. It was
        0.331 mW after a 1 us ramp and 0.435 mW after a 200 ns ramp. ``lane_gate`` ran its inverter
@@ -439,7 +448,7 @@ from the schematic.
        (``power_ramp_a_mw``, ``power_ramp_b_mw``), the worst as ``power_mw`` for the ``idle_power``
        row, and their spread as ``power_spread_pct``: 0.3198 and 0.3204 mW, 0.20 % apart, against
        0.435 and 0.534 mW (22.7 %) with the old cell (``signoff sim`` at fast_hot, see the note on
-       the idle drive). A row holding the spread within 5 % is not in the configuration yet.
+       the idle drive). Row ``idle_ramps_agree`` holds the spread within 5 %.
    * - R39
      - This table still said "not built yet" for R2 to R6, whose runs now pass.
      - minor
@@ -467,7 +476,9 @@ from the schematic.
      - The half-rate code follows from the full-rate code (the replica matches both modes, and the
        two modes' centres lie within one code at every corner), or a search reaches the half-rate
        eye's edges. The row stays at 20 ps.
-     - Not built yet: the half-rate centring row on the trained half-rate code at every corner.
+     - Rows ``centring_half_rise`` and ``centring_half_fall``. The half-rate code follows the
+       full-rate one, and the far path's block runs put the half-rate centre one to three codes
+       above it at typ, slow and fast_hot, so the rows miss there and are listed.
    * - R42
      - demux12's two master latches sample on opposite edges of its internal clock. One figure for
        both hides duty-cycle error: a clock high for 370 ps and low for 430 ps whose mean crossing
@@ -475,7 +486,8 @@ from the schematic.
      - serious
      - Each edge is measured against the eye of its own master's bits, each within 20 ps, in both
        modes.
-     - Not built yet: the centring rows for the rising and the falling edge apart.
+     - Rows ``centring_rise``, ``centring_fall``, ``centring_half_rise`` and
+       ``centring_half_fall``; the lane's clock is high for 399.8 to 400.4 ps on average.
    * - R43
      - A small-signal response cannot stand for the front end. ``rx_replica`` limits and has
        hysteresis from its cross-coupled inverters, which is why offset calibration presets the
@@ -485,7 +497,7 @@ from the schematic.
      - serious
      - The model's front end is a comparator with the measured hysteresis on the pad signal plus
        trim, followed by a delay that depends on the bits before it, both measured at the corner.
-     - Not built yet: the margin-agreement rows.
+     - The margin-agreement rows, with the model's comparator and run-length delay table.
    * - R44
      - Holding each margin within 20 % of its own value is tighter than a deskew step where the
        margin is small. At slow the late margin after jitter is about 47 ps, so 20 % is 9.4 ps,
@@ -493,7 +505,8 @@ from the schematic.
      - minor
      - Each margin's difference is held within 20 % of the transistor eye width at the latch
        input, the specification's measure of eye width.
-     - Not built yet: the margin-agreement rows.
+     - The margin-agreement rows, each difference in percent of the lane's eye width at the latch
+       input.
    * - R45
      - The CPU baseline moves with the machine's load. The same sign-off run took 145.0 and 146.2
        CPU minutes in the project's runs and 135.3 in the review's, which leaves 5 to 15 of the 150
@@ -502,5 +515,5 @@ from the schematic.
      - minor
      - Each new item's CPU is measured before it is built, the far clock centring bench leaves the
        run, and CI on two cores stays within 100 minutes.
-     - CI prints the CPU minutes of every configuration's sign-off run and their sum. The two-core
-       wall time is not recorded yet.
+     - CI prints the CPU minutes of every configuration's sign-off run and their sum, over 150 in
+       the run of this change (doc/notes/signoff-cpu.md). The two-core wall time is not recorded.

@@ -27,61 +27,70 @@ far die
 
 ## Results
 
-Figures are schematic simulations with estimated wire loads, or model runs with parameters from block
-runs at the same corner; no block is drawn yet, so none comes from an extracted layout. Unless a row
-names another run, every figure comes from the sign-off run of `signoff/spalatch.toml` made by
-`.ci/run` in a fresh clone of commit bade9a4 with an empty HOME, which ended in SIGNOFF OPEN with
-only the flow's rows and one fault open. What it did not meet is listed in `signoff/pending`.
+The 2:1 cell is drawn (layout/mux2.py) and every bench that uses it simulates its extraction, so the
+lane's PRBS, eye, energy and retiming figures come from the schematic of every other block with the
+extracted 2:1 cell (source "extracted cell" below). Other figures are schematic simulations with
+estimated wire loads, or model runs with parameters from block runs at the same corner. Unless a row
+names another run, every figure comes from the sign-off runs made by `.ci/run` in a fresh clone of
+commit RUNCOMMIT with an empty HOME: `signoff/mcml_mux2.toml` ended in SIGNOFF PASS and
+`signoff/spalatch.toml` in SIGNOFF OPEN. What the latter did not meet is listed in `signoff/pending`.
 
 | row | limit | typ | slow | slow_cold | fast | fast_hot | source |
 |---|---|---|---|---|---|---|---|
-| PRBS7 errors through the channel, both aggressors switching (bits compared) | 0 | 0 (256) | 0 (256) | 0 (256) | 0 (256) | 0 (256) | schematic |
-| eye height at the RX pad, mV | >= 250 at slow | 536 | 543 | 523 | 516 | 570 | schematic |
-| eye width at the RX pad, UI | >= 0.6 at slow | 0.970 | 0.875 | 0.975 | 0.973 | 0.945 | schematic |
-| energy, one data lane and the whole clock path, pJ/bit | <= 30 at typ | 25.94 | 17.40 | 25.63 | 38.17 | 26.80 | schematic |
-| model against transistors, eye height / width error, % | <= 20 | 2.5 / 1.8 | 1.5 / 7.1 | 2.8 / 2.1 | 1.6 / 1.3 | 1.9 / 0.3 | model and schematic |
-| driver swing at the driver pad, mVppd | >= 500 at slow | | 577 | | | | schematic |
-| offset after trim, 30 mismatch samples, mV | <= 10 | 1.93 | | | | | schematic |
-| offset before trim, 30 samples, mV (stretch) | <= 40 | 6.79 | | | | | schematic |
+| PRBS7 errors through the channel, both aggressors switching (bits compared) | 0 | 0 (256) | 0 (256) | 0 (256) | 0 (256) | 0 (256) | extracted cell |
+| eye height at the RX pad, mV | >= 250 at slow | 535.8 | 536.0 | 521.7 | 516.3 | 568.7 | extracted cell |
+| eye width at the RX pad, UI | >= 0.6 at slow | 0.958 | 0.898 | 0.963 | 0.968 | 0.933 | extracted cell |
+| energy, one data lane and the whole clock path, pJ/bit | <= 30 at typ | 25.92 | 17.38 | 25.61 | 38.15 | 26.78 | extracted cell |
+| model against transistors, eye height / width error, % | <= 20 | 2.4 / 0.5 | 0.3 / 4.5 | 2.5 / 0.8 | 1.6 / 0.8 | 1.7 / 1.6 | model and extracted cell |
+| driver swing at the driver pad, settled levels, mVppd | >= 500 at slow | | 556.2 | | | | schematic |
+| offset after trim, 30 mismatch samples, mV | <= 10 | 1.96 | | | | | schematic |
+| offset before trim, 30 samples, mV (stretch) | <= 40 | 7.17 | | | | | schematic |
 | offset trim range each way, mV | >= 40 | 77.4 | 77.5 | 74.7 | 81.3 | 85.7 | schematic |
-| deskew range, ps | >= 120 | 168.1 | 200.9 | 224.0 | 138.2 | 127.8 | schematic |
-| largest / smallest deskew step, ps | <= 16 / >= 1 | 12.1 / 10.6 | 14.5 / 12.0 | 15.5 / 14.3 | 10.1 / 8.0 | 9.1 / 7.7 | schematic |
-| idle power, EN low, clocks running, mW | <= 1.5 at fast_hot | | | | | 0.435 | schematic |
-| 2:1 cell at half tail, 1.25 Gb/s, errors (bits) | 0 (>= 127) | 0 (156) | 0 (156) | 0 (156) | 0 (155) | 0 (156) | schematic |
-| wake from idle to error-free words, word clocks | <= 32 | 28 | 31 | 28 | 27 | 30 | model |
-| timing margin at 1e-12, UI (stretch) | >= 0.3 | 0.80 | 0.53 | 0.77 | 0.83 | 0.72 | model, 3 ps rms jitter stated, noise from .noise |
+| deskew range, ps | >= 120 | 168.1 | 200.9 | 224.7 | 138.2 | 127.8 | schematic |
+| largest / smallest deskew step, ps | <= 16 / >= 1 | 12.1 / 10.6 | 15.2 / 11.9 | 17.3 / 13.0 | 10.1 / 8.0 | 9.1 / 7.7 | schematic |
+| idle power, EN low, clocks running, mW | <= 1.5 at fast_hot | | | | | 0.323 | schematic |
+| drawn 2:1 cell at full tail, PRBS7 at 2.5 Gb/s, errors (bits) | 0 (>= 127) | 0 (139) | 0 (139) | 0 (139) | 0 (139) | 0 (139) | extracted cell, signoff/mcml_mux2.toml |
+| 2:1 cell at half tail, 1.25 Gb/s, errors (bits) | 0 (>= 127) | 0 (156) | 0 (155) | 0 (156) | 0 (156) | 0 (156) | extracted cell |
+| wake from idle to error-free words, word clocks | <= 32 | 28 | 31 | 28 | 27 | 31 | model |
+| timing margin at 1e-12, UI (stretch) | >= 0.3 | 0.77 | 0.52 | 0.74 | 0.85 | 0.82 | model of the latch-input eye, 3 ps rms jitter stated, noise from .noise |
 | logic bench failures (cases) | 0 (>= 7) | 0 (18) | | | | | model, Verilator, model/params/typ.txt |
 | outputs unknown after reset | 0 | 0 | | | | | the same run, Icarus reset test |
 | routed logic: violations, setup and hold slack | | | | | | | the flow is not built yet |
 
-The project's own rows, held at every corner. The retiming margins are measured on the lane deck's
-own waveforms (lane/margins.py) with the definitions of the block benches, which stay for design work.
+The project's own rows, held at every corner. The retiming margins and the centring are measured on
+the lane deck's own waveforms (lane/margins.py, lane/eye.py). The centring rows read each clock edge
+of the first demux12 against the eye of its own master's bits at the latch input (rx_replica's
+output), at the code that training chose on the model.
 
 | row | limit | typ | slow | slow_cold | fast | fast_hot | source |
 |---|---|---|---|---|---|---|---|
-| setup / hold at rank 2's latches, ps | >= 100 | 465 / 325 | 342 / 431 | 484 / 304 | 547 / 245 | 437 / 347 | schematic, lane |
-| setup / hold at rank 1's latches, ps | >= 100 | 1116 / 461 | 914 / 654 | 919 / 645 | 1251 / 336 | 1240 / 349 | schematic, lane |
-| setup / hold at the second-stage demux12, ps | >= 100 | 383 / 389 | 522 / 211 | 497 / 270 | 287 / 499 | 323 / 447 | schematic, lane |
-| setup / hold at des4to8 and its retiming, ps | >= 100 | 220 / 192 | 145 / 303 | 287 / 121 | 277 / 238 | 178 / 264 | schematic, lane |
-| far word order errors (bits checked) | 0 | 0 (249) | 0 (249) | 0 (249) | 0 (249) | 0 (249) | schematic, lane |
-| deskew code chosen, full / half rate | 2 to 13 | 4 / 4 | 6 / 6 | 6 / 5 | 3 / 3 | 2 / 3 | schematic, benches/farclk.sp |
-| far clock against the eye centre, full / half rate, ps | within 20 | -1.5 / -0.6 | +5.9 / +5.7 | +0.7 / -6.3 | -1.0 / +1.7 | -2.0 / -2.9 | the same bench |
+| setup / hold at rank 2's latches, ps | >= 100 | 430 / 355 | 293 / 478 | 452 / 333 | 523 / 267 | 399 / 381 | extracted cell, lane |
+| setup / hold at rank 1's latches, ps | >= 100 | 1120 / 457 | 922 / 647 | 920 / 644 | 1252 / 336 | 1246 / 344 | extracted cell, lane |
+| setup / hold at the second-stage demux12, ps | >= 100 | 386 / 387 | 529 / 205 | 503 / 266 | 289 / 497 | 326 / 444 | extracted cell, lane |
+| setup / hold at des4to8 and its retiming, ps | >= 100 | 222 / 190 | 148 / 298 | 289 / 118 | 279 / 236 | 178 / 263 | extracted cell, lane |
+| far word order errors (bits checked) | 0 | 0 (249) | 0 (249) | 0 (249) | 0 (249) | 0 (249) | extracted cell, lane |
+| deskew code that training chose, full / half rate | 2 to 13 | 4 / 4 | 10 / 10 | 7 / 7 | 4 / 4 | 4 / 4 | model |
+| rising / falling clock edge against its eye centre at the latch input, full rate, ps | within 20 | +4.2 / -1.3 | **+69.9 / +57.7** | **+21.5** / +17.9 | +10.2 / +11.0 | +19.6 / +16.4 | extracted cell, lane |
+| the same at half rate, on the far path's block runs, ps | within 20 | **-29.1 / -27.2** | **+29.3 / +30.6** | +14.5 / +4.2 | -1.0 / -0.5 | **-24.6 / -21.4** | schematic block runs |
+| model against transistors, early / late timing margin at the latch input, worst edge, % of the eye width | <= 20 | 3.0 / 4.7 | 1.3 / 16.5 | 2.3 / 3.7 | 2.1 / 3.1 | 1.9 / 10.3 | model and extracted cell |
+| eye width at the latch input, rising / falling edge's bits, ps | | 362 / 367 | 285 / 308 | 349 / 353 | 382 / 380 | 337 / 354 | extracted cell, lane |
+| idle power after a 200 ns and a 50 ns operating-point ramp, spread, % | <= 5 at fast_hot | | | | | 0.45 | schematic |
 | bias settling after EN, worst of both dies, modes and lane branches, ns | <= 30 | 17.8 | 26.8 | 21.0 | 13.9 | 28.4 | schematic |
 
-The lane bench makes the same block runs and model run as the model bench at its corner, trains the
-slice with the logic on the model, and runs the transistor deck on the deskew code and lane 3's
-offset code that the logic found (deskew codes 5, 11, 6, 5 and 7 and offset codes +1, 0, +1, +1 and
-+1 at typ, slow, slow_cold, fast and fast_hot). At those codes the far clock sits 9.2, 75.2, -1.1,
-16.9 and 42.0 ps from the transistor eye centre at the first demux12; the search takes the early end
-of the top window of the model's flat-topped pad eye (doc/notes/logic-deskew-flat-eye.md). A
-transient run proves no low error rate: ngspice's devices are silent in transient, and the count of
-bits compared is given with every error figure.
+Figures in bold miss their row and stand in `signoff/pending`. Training searches the eye that the
+latch sees on the model, but the search's windows near the eye's top lie late of the crossing centre,
+by about one code at typ and four at slow, and the half-rate code follows the full-rate one while the
+half-rate centre lies one to three codes above it. Three attempts are recorded in
+doc/notes/model-latch-front-end.md; the third, a crossing search with the forwarded clock moved by a
+quarter period during the deskew phase, met the rows at every corner and both rates on a copy of the
+model, and needs a clock select on the near die that the cells do not have yet. A transient run
+proves no low error rate: ngspice's devices are silent in transient, and the count of bits compared is
+given with every error figure.
 
-The lane deck starts from an operating point ramped over 200 ns and costs about 3 CPU s a simulated
-bit (about 2,170 MOS devices). With its block runs and the model, the lane bench took 15.8 to 18.1
-CPU minutes a corner. CI prints the sign-off run's CPU minutes: 145.0 (8610 s user, 92 s system,
-33 minutes on 8 cores) in the run of commit bade9a4 (doc/notes/signoff-cpu.md). The idle power rose
-from 0.331 mW, with the 1 us ramp, to 0.435 mW with the 200 ns ramp; the cause was not traced.
+The lane deck holds about 2,170 MOS devices and the four extracted 2:1 cells, and starts from an
+operating point ramped over 200 ns. With its block runs and the model, the lane bench took LANECPU
+CPU minutes a corner in the run named above, and the sign-off runs took SIGNOFFCPU CPU minutes in all
+(doc/notes/signoff-cpu.md), over the 150 aimed at; the two-core run of `.ci/run` was not made.
 
 ## Running it
 

@@ -8,10 +8,10 @@ forwarded clock, after a 4-bit deskew, and deserialises it back to words on its 
 Logic on each die trains the slice: it trims every receiver's offset, centres the forwarded clock in
 the eye, aligns the words, and keeps one set of codes for each of the two line rates.
 
-Every circuit figure on this page comes from a schematic simulation with estimated wire loads, named
-by its bench and corner. No block is drawn yet, so no figure comes from an extracted layout. Figures
-marked model come from the real-number model (model/) with parameters from block runs at the named
-corner.
+Every circuit figure on this page comes from a simulation named by its bench and corner. The 2:1
+cell (mcml_mux2) is drawn, and every bench that uses it simulates its extraction. Every other block is
+a schematic with estimated wire loads. Figures marked model come from the real-number model (model/)
+with parameters from block runs at the named corner.
 
 ## Operation
 
@@ -357,9 +357,15 @@ sampling instant against the eye centre at the pad is
 
 far_clock_ps + deskew_ps[code] - deskew_ps[8] - far_data_ps + tx_clock_offset_ps, wrapped into one UI.
 
-The sampler decides on rx_gain (v + offset + trim + noise). Each lane keeps its last decision until
-that value passes latch_hyst_mv, or latch_sens_mv on a bit whose value has the opposite sign to the
-bit before. The lane's offset is drawn once from offset_sigma_mv at start.
+The front end stands for rx_amp and rx_replica, which limit and have hysteresis, so no small-signal
+response is used for them. A comparator on rx_gain (v + offset + trim + noise) goes high when that
+value rises past a band and low when it falls past minus the band: latch_sens_mv in a UI across which
+the lane's bit changes, latch_hyst_mv in every other UI. Each change reaches the first demux12's latch
+input front_delay_ps (less far_data_ps) later, from a table by the edge's sense and the run of equal
+bits before it (one, two, three or more), measured by a block run at the corner. The sampler returns
+the latch input's state at the far clock's instant, so the eye that training searches, the bathtub
+and the margins are those of the latch input. The lane's offset is drawn once from offset_sigma_mv
+at start.
 
 | item | convention |
 |---|---|
@@ -399,7 +405,11 @@ failed run or any miss in training stops the bench with a non-zero exit.
 | bathtub_opening_ui | width of the bathtub at 1e-12 |
 | jitter_rms_ps, noise_rms_mv, margin_loss_mv | the stated jitter and noise of the bathtub, and the residual offset (half the largest DAC step) plus the latch sensitivity referred to the pad, taken off every sample |
 | sampling_phase_ui | the trained clock against the pad eye centre |
-| early_margin_ui, late_margin_ui | how far the trained clock can move each way before 1e-12 |
+| early_margin_ui, late_margin_ui | how far the trained clock can move each way before 1e-12 at the latch input |
+| latch_early_rise_ps and the other three | the smallest time from the clock edge back to the edge that starts the sampled bit (early) and on to the edge that ends it (late), for the bits of the rising and the falling crossing, at the trained code without jitter |
+| centre_rise_ps, centre_fall_ps | each clock edge against its master's eye centre at the latch input, in the model |
+| block_centre_rise_ps, block_centre_fall_ps | the same from the far path's block runs at the trained code |
+| centre_half_rise_ps, centre_half_fall_ps | the same at half rate, at the trained half-rate code (rows centring_half_rise and centring_half_fall) |
 | margin_ui | twice the smaller of the two |
 | wake_full_word_clocks, wake_back_word_clocks | host word clocks (6.4 ns) from the mode write to the first word of an error-free run on every trained lane, at full rate |
 | wake_half_word_clocks | the same at half rate, in half-rate word clocks (12.8 ns) |
@@ -473,32 +483,43 @@ eye is measured at the RX pad against the sent bits, and the energy counts the f
 data lane and the clock path (bias blocks included) over the compared window. The deck runs with
 ngspice's default tolerances and KLU.
 
-| figure (lane bench, sign-off run of commit bade9a4, schematic) | typ | slow | slow_cold | fast | fast_hot |
+| figure (lane bench, sign-off run of commit RUNCOMMIT, extracted 2:1 cell) | typ | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|
 | PRBS7 errors (bits compared) | 0 (256) | 0 (256) | 0 (256) | 0 (256) | 0 (256) |
-| eye height at the RX pad, mV | 536.0 | 542.6 | 523.2 | 516.2 | 570.1 |
-| eye width at the RX pad, UI | 0.970 | 0.875 | 0.975 | 0.973 | 0.945 |
-| model against transistors, height / width, % | 2.5 / 1.8 | 1.5 / 7.1 | 2.8 / 2.1 | 1.6 / 1.3 | 1.9 / 0.3 |
-| energy, pJ/bit | 25.94 | 17.40 | 25.63 | 38.17 | 26.80 |
-| deskew code, offset code | 5, +1 | 11, 0 | 6, +1 | 5, +1 | 7, +1 |
-| clock against the eye centre at the first demux12, ps | 9.2 | 75.2 | -1.1 | 16.9 | 42.0 |
-| lane bench CPU minutes (block runs, model and deck) | 17.2 | 15.8 | 17.2 | 18.1 | 17.0 |
+| eye height at the RX pad, mV | 535.8 | 536.0 | 521.7 | 516.3 | 568.7 |
+| eye width at the RX pad, UI | 0.958 | 0.898 | 0.963 | 0.968 | 0.933 |
+| model against transistors, height / width, % | 2.4 / 0.5 | 0.3 / 4.5 | 2.5 / 0.8 | 1.6 / 0.8 | 1.7 / 1.6 |
+| energy, pJ/bit | 25.92 | 17.38 | 25.61 | 38.15 | 26.78 |
+| deskew code, offset code | 4, +2 | 10, +2 | 7, +1 | 4, 0 | 4, 0 |
+| eye width at the latch input, ps | 359 | 285 | 348 | 380 | 337 |
+| rising / falling clock edge against its eye centre at the latch input, ps | +4.2 / -1.3 | +69.9 / +57.7 | +21.5 / +17.9 | +10.2 / +11.0 | +19.6 / +16.4 |
+| early / late margin of the rising edge, transistors, ps | 183 / 178 | 212 / 75 | 195 / 154 | 199 / 180 | 185 / 149 |
+| the same, model, ps | 173 / 195 | 208 / 123 | 189 / 166 | 192 / 189 | 186 / 184 |
+| early / late margin of the falling edge, transistors, ps | 181 / 185 | 211 / 97 | 194 / 158 | 199 / 180 | 191 / 161 |
+| the same, model, ps | 172 / 198 | 209 / 126 | 186 / 167 | 191 / 192 | 185 / 186 |
+| worst margin difference, % of the latch-input eye width | 4.7 | 16.5 | 3.7 | 3.1 | 10.3 |
+| lane bench CPU minutes (block runs, model and deck) | 34.0 | 30.4 | 31.2 | 34.3 | 32.2 |
 
-Every column ran on the codes that the logic trained on the model at the same corner. The search
-takes the early end of the model eye's top window (doc/notes/logic-deskew-flat-eye.md), which lands
-within 17 ps of the transistor eye centre at typ, slow_cold and fast and 42 to 75 ps late at fast_hot
-and slow, where the eye is wide enough that no error follows. The eye figures are on the schematic
-2:1 cell; the specification binds them with the extracted cell, which is not drawn yet.
+Every column ran on the codes that the logic trained on the model at the same corner. The latch-input
+figures read rx_replica's output (the first demux12's input pair) against the demux12's own internal
+clock: its rising crossing samples the bits of the even master and its falling crossing those of the
+odd one. The search takes the early ends of the top windows of the latch-input eye that the model
+now holds. Those windows lie late of the eye's crossing centre by about one code at typ and four at
+slow, so the clock samples 58 to 70 ps late at slow, where the late margin is 75 ps, and the centring
+rows miss there (three attempts in doc/notes/model-latch-front-end.md). The CPU minutes are those of
+the sign-off run on 8 cores, where five lane decks ran at once.
 
 ![RX pad eye at slow](plots/rx_eye_slow.png)
 
 ## Idle
 
 `python -m lane.run --idle` runs the lane deck for 4 ns with EN low on both dies and the input clocks
-running. At fast_hot it drew 0.435 mW in all in the sign-off run of commit bade9a4 (schematic):
-0.190 mW near data lane, 0.118 mW near clock path, 0.069 mW far data lane and 0.058 mW far clock
-path. With the operating point ramped over 1 us (sign-off run of commit 52a6f4d) it drew 0.330 mW,
-the near data lane 0.105 mW of it; the cause of the difference was not traced.
+running, once after an operating point ramped over 200 ns and once after one ramped over 50 ns, and
+reports the larger power and the spread between the two. At fast_hot it drew IDLEFIG in the sign-off
+run of commit RUNCOMMIT (schematic). Each lane's VBN branch is held at VSS in idle by lane_gate's
+pull-down, whose inverter runs from VDD. Before that change the inverter ran from the emptied VBNI,
+the branch floated where the ramp left it, and the two ramps gave 0.435 and 0.534 mW
+(doc/notes/lane_gate-idle-drive.md).
 
 ## Block bench figures
 
@@ -510,7 +531,7 @@ the near data lane 0.105 mW of it; the cause of the difference was not traced.
 | ser8to4 to rank 1 setup / hold, ps | benches/ser8to4.sp | 1077 / 506 | 858 / 716 | 871 / 699 | 1221 / 371 | 1204 / 387 |
 | second-stage demux12 setup / hold, worst cell, ps (commit 203e687) | benches/demux.sp | 448 / 323 | 610 / 128 | 556 / 208 | 335 / 449 | 391 / 378 |
 | des4to8 setup / hold, worst flip-flop, ps (commit 203e687) | benches/des4to8.sp | 251 / 221 | 189 / 291 | 305 / 162 | 288 / 272 | 216 / 259 |
-| driver swing at the pad, mVppd | benches/driver.sp | | 580 | | | |
+| driver swing at the pad, settled levels / peak to peak, mVppd | benches/driver.sp | 536 / 559 | 556 / 577 | | | |
 | VBN dip at BAL release, mV | benches/driver.sp | 0.35 to 0.63 over the corners | | | | |
 | offset trim range each way, mV | benches/rxoffset.sp | 77.4 | 77.5 | 74.8 | 81.4 | 84.3 |
 | latch tail current at the clock crossing, share of settled | benches/latch_tail.sp | 0.945 | 0.955 | 0.915 | 0.943 | 0.960 |

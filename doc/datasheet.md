@@ -531,7 +531,7 @@ the branch floated where the ramp left it, and the two ramps gave 0.435 and 0.53
 | ser8to4 to rank 1 setup / hold, ps | benches/ser8to4.sp | 1077 / 506 | 858 / 716 | 871 / 699 | 1221 / 371 | 1204 / 387 |
 | second-stage demux12 setup / hold, worst cell, ps (commit 203e687) | benches/demux.sp | 448 / 323 | 610 / 128 | 556 / 208 | 335 / 449 | 391 / 378 |
 | des4to8 setup / hold, worst flip-flop, ps (commit 203e687) | benches/des4to8.sp | 251 / 221 | 189 / 291 | 305 / 162 | 288 / 272 | 216 / 259 |
-| driver swing at the pad, settled levels / peak to peak, mVppd | benches/driver.sp | 536 / 559 | 556 / 577 | | | |
+| driver swing at the pad, settled levels / peak to peak, mVppd | benches/driver.sp | | 556 / 577 | | | |
 | VBN dip at BAL release, mV | benches/driver.sp | 0.35 to 0.63 over the corners | | | | |
 | offset trim range each way, mV | benches/rxoffset.sp | 77.4 | 77.5 | 74.8 | 81.4 | 84.3 |
 | latch tail current at the clock crossing, share of settled | benches/latch_tail.sp | 0.945 | 0.955 | 0.915 | 0.943 | 0.960 |

@@ -132,3 +132,36 @@ These are `signoff sim signoff/spalatch.toml BENCH --corner CORNER` under `/usr/
 system CPU seconds on the shared machine. The idle bench's two ramps took 104 and 78 CPU s of
 ngspice. A 1 us ramp at 125 ps steps was tried in place of the 50 ns one and had not finished within
 the bench's 10 minutes.
+
+## The drawn cell and the latch-input model
+
+The sign-off run of commit 88446a4 (`.ci/run` in a fresh clone with an empty HOME, 8 cores) took
+289.4 CPU minutes in all: 3.2 for signoff/mcml_mux2.toml (DRC 16 s, LVS, extraction, five mux2cell
+corners of about 30 CPU s and the layout fault) and 286.2 for signoff/spalatch.toml, 78 minutes on 8
+cores. The run exceeds the 150 CPU minutes aimed at by almost a factor of two, and on a two-core
+machine the sign-off alone would take about 145 minutes, past CI's 120. The two-core run of
+`.ci/run` (`taskset -c 0,1`) was not made. Where the time went:
+
+| item | CPU minutes a corner, or in all | against the run of commit bade9a4 |
+|---|---|---|
+| lane bench | 30.4 to 34.3 a corner, 162 in all | 15.8 to 18.1 a corner |
+| of which the model's block runs, training and latch margins | 7.2 to 7.8 a corner | about 3 |
+| model bench | 6.6 to 8.4 a corner | about 3.5 |
+| fault bias_hold_cap (the model bench at five corners, one after another) | about 37 | about 17 |
+| far clock bench | 0 (left the run) | about 17 |
+| idle bench (two ramps) | about 3 | about 1.7 |
+
+Four things grew. The lane deck's transistor run took 1,824 to 2,059 CPU s of transient a corner,
+where it took about 800 to 900 s before: five decks ran at once on the shared 8-core machine, which
+inflated every figure (the same typ deck took 1,884 s with the machine nearly idle), and the series
+rsil segments that the drawn cell needs add about 20 % to the deck (note "mcml_mux2: the lane on
+the extracted cell"), against about 5 % for the merged extraction itself. The model's block runs
+doubled: the pulse run sends a data pattern after its pulses for the front end's delay table, and
+the latch margins take another eye run. The bias_hold_cap fault reruns the model bench at every
+corner in turn, so it sets 37 of the run's 78 minutes on 8 cores.
+
+Levers for the next attempt, none applied yet: one model extraction a corner shared by fewer
+benches is not allowed (benches share no results), so the extraction itself must shrink (the pulse
+pattern, the sampler's ramp); the wake fault can be aimed at a shorter model row only if the model
+row it moves comes from a cheaper bench; the rsil segments can be drawn longer and fewer.
+The figure stays listed in signoff/pending.

@@ -389,7 +389,7 @@ from the schematic.
        against its own master's eye at the latch input), ``centring_half_rise`` and
        ``centring_half_fall`` (the far path's block runs at the trained half-rate code) and
        ``centring_code`` and ``centring_code_half`` (the trained codes). The code rows are met; the
-       centring rows miss at slow (+70 and +58 ps in the lane) and at half rate at typ, slow and
+       centring rows miss at slow (+67 and +55 ps in the lane, run of commit accdbc8) and at half rate at typ, slow and
        fast_hot, and stand in ``signoff/pending`` after three recorded attempts (the note on the
        model's latch front end). ``benches/farclk.sp`` left the sign-off run (``make farclk``).
    * - R34
@@ -401,8 +401,8 @@ from the schematic.
      - serious
      - The model's sampler sees the eye at the latch input, with the front end's data-dependent
        delay measured at the corner, and training searches that eye.
-     - Rows ``margin_early_rise_agree`` to ``margin_late_fall_agree`` (worst 16.5 % at slow against
-       20 %), and ``timing_margin`` from the model of the latch-input eye (0.52 UI at slow, where the
+     - Rows ``margin_early_rise_agree`` to ``margin_late_fall_agree`` (worst 16.8 % at slow against
+       20 %), and ``timing_margin`` from the model of the latch-input eye (0.54 UI at slow, where the
        pad-eye model gave 0.53).
    * - R35
      - The common-mode rsil of ``mcml_ckbuf`` is 0.5 um wide and carries the whole buffer tail,

@@ -84,10 +84,10 @@ def main():
 
         settling = bias_run(folder / "bias", header, netlist)
         figures |= settling
+        text = merged(TYP_PARAMS.read_text(), settling)
         path = folder / "params.txt"
         path.write_text(f"# {' and '.join(BIAS_KEYS)} from the bias block run in {folder / 'bias'}, "
-                        f"the rest from {TYP_PARAMS.relative_to(run.ROOT)}\n"
-                        + merged(TYP_PARAMS.read_text(), settling))
+                        f"the rest from {TYP_PARAMS}\n" + text)
         values = params.read(path)
         if values["corner"] != CORNER:
             raise run.BenchError(f"{TYP_PARAMS} was made at {values['corner']}, not at {CORNER}")

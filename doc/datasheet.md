@@ -439,6 +439,13 @@ with the logic, commit a62c181 of the model's branch). The training plot shows t
 coarse thresholds of the deskew search among them) and the deskew code while both code sets are
 trained, then the wake and the mode switches.
 
+The `wake` command bench (model/wake.py) runs model/tb_train.sv at typ alone, on model/params/typ.txt
+with both dies' bias settling taken from a fresh bias block run on $SIGNOFF_NETLIST, for the row
+wake_typ and the fault bias_hold_cap. Under `signoff sim signoff/spalatch.toml wake --corner typ` on
+commit 6e6390d (extracted 2:1 cell, every other block on its schematic) it gave 28 word clocks with
+28.9 and 24.1 ns of near and far settling, and 43 word clocks with 118.7 and 116.3 ns when the
+hold-capacitor fault's patch was applied to a copy.
+
 ### Budget
 
 model/budget.py sums the same parameters as worst-case terms at 1e-12. At typ, on

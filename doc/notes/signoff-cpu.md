@@ -127,6 +127,7 @@ Each new run is measured before it joins the sign-off run.
 |---|---|---|
 | idle bench: idle power after a 200 ns and a 50 ns ramp in place of one 200 ns ramp (fast_hot, its only corner) | 103 | 187 |
 | driver bench: swing read from settled levels (slow) | 17 | 18 |
+| fault bias_hold_cap aimed at the wake bench's row wake_typ (typ only) in place of the model's wake row; the wake bench also joins the spec group at typ | about 2,200 (the model bench at five corners) | 90 to 96 for the fault, 83 to 90 for the bench (commit 6e6390d) |
 
 These are `signoff sim signoff/spalatch.toml BENCH --corner CORNER` under `/usr/bin/time`, user plus
 system CPU seconds on the shared machine. The idle bench's two ramps took 104 and 78 CPU s of

@@ -5,6 +5,10 @@ rank-2 mcml_mux2 in half-speed mode at 1.25 Gb/s
 .include $ROOT/cells/mcml_mux2.spice
 .include $ROOT/cells/cml_predrv.spice
 
+* The extracted cell's coupling capacitors make the default solver spend most of the run factoring
+* the matrix; KLU gives the same waveforms at a fifth of the CPU.
+.options klu
+
 vsup VDD 0 {vdd}
 ven EN 0 {vdd}
 vhalf HALF 0 {vdd}

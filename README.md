@@ -131,7 +131,8 @@ prints the CPU minutes of each and their sum, and prints `signoff/pending`.
 The configurations plant six deliberate test bugs (tests/faults/), each a patch applied to a copy of
 the project: MODE left out of the register reset (the reset test must count unknown outputs), the far
 realign flag no longer set by EN low (the logic bench), the bias block's hold capacitor drawn ten
-times too large (the model's wake row), its start-up follower drawn at a tenth of its width and the
+times too large (the model's wake at typ with the bias block run made again, row wake_typ of the
+short wake bench), its start-up follower drawn at a tenth of its width and the
 lane switch drawn at a tenth of its width (the bias bench's lane settling row), and in the 2:1 cell's
 layout the slave latch's clock pair crossed at the spine (LVS). The start-up follower is not caught,
 because the trim boost finishes the charge, and is listed in `signoff/pending`.

@@ -58,6 +58,12 @@ model-selftest: venv
 model: venv
 	$(PYTHON) -m model.run --corner $(CORNER)
 
+# the training testbench, built once for the benches that train on the model (each uses it only if
+# its sources are unchanged)
+.PHONY: model-tb
+model-tb: venv
+	$(PYTHON) -m model.run --build-only
+
 budget: venv
 	$(PYTHON) -m model.budget tests/cases/params_typ.txt
 

@@ -123,14 +123,19 @@ def settle_cycles(values, host_ps=6400.0, far_bus_ps=6200.0):
     return near, far
 
 
+def train_sources():
+    """The logic of both dies, the model and the training testbench."""
+    logic = [ROOT / line.strip() for line in (ROOT / "rtl/files.f").read_text().splitlines()
+             if line.strip() and not line.startswith("#")]
+    return [*simulate.MODEL, *logic, ROOT / "model/tb_train.sv"]
+
+
 def train(parameter_path, folder, values):
     """Cold training, a wake and a mode switch on the model with the logic; the figures it prints."""
     missing = [str(path.relative_to(ROOT)) for path in LOGIC if not path.exists()]
     if missing:
         raise BenchError(f"training not run: the logic is not in this tree ({', '.join(missing)})")
-    sources = [ROOT / line.strip() for line in (ROOT / "rtl/files.f").read_text().splitlines()
-               if line.strip() and not line.startswith("#")]
-    runner = simulate.build([*simulate.MODEL, *sources, ROOT / "model/tb_train.sv"], "tb_train", folder)
+    runner = simulate.build(train_sources(), "tb_train", folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     near, far = settle_cycles(values)
     text = simulate.run(runner, folder, [f"+params={parameter_path}", "+seed=1", "+trace=trace.txt",
@@ -173,7 +178,17 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
     parser.add_argument("--dir")
     parser.add_argument("--params", help="parameter file to use instead of extracting one at the corner")
+    parser.add_argument("--build-only", action="store_true",
+                        help="build the training testbench under build/verilator for the benches, and stop")
     args = parser.parse_args()
+
+    if args.build_only:
+        try:
+            print(f"training testbench: {simulate.prebuild(train_sources(), 'tb_train')}")
+        except (simulate.SimulationError, OSError) as error:
+            sys.stderr.write(f"model: {error}\n")
+            return 1
+        return 0
 
     if "SIGNOFF_DIR" in os.environ:
         folder = Path(os.environ["SIGNOFF_DIR"])

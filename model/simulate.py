@@ -1,7 +1,5 @@
 """Building and running the model's testbenches in Icarus or Verilator."""
-import fcntl
 import hashlib
-import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -9,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = [ROOT / "model/slice_params.sv", ROOT / "model/slice_analog.sv"]
 INCLUDE = [ROOT / "model", ROOT / "tb"]
-CACHE = ROOT / "build/verilator"
+PREBUILT = ROOT / "build/verilator"
 
 
 class SimulationError(RuntimeError):
@@ -34,45 +32,51 @@ def build_key(sources, top, cxx_opt):
     included = sorted(path for folder in INCLUDE for path in folder.iterdir()
                       if path.suffix in (".sv", ".svh", ".vh", ".v"))
     for path in [*map(Path, sources), *included]:
-        digest.update(f"\n{path.name}\n".encode())
+        name = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path.name
+        digest.update(f"\n{name}\n".encode())
         digest.update(path.read_bytes())
     return digest.hexdigest()[:20]
 
 
-def cached_verilator(sources, top, folder, cxx_opt):
-    """Build once for each distinct set of sources; a build of the same sources is reused.
-
-    Every bench that trains on the model compiles the same testbench, and each build takes about 40
-    CPU s, so the image is kept under build/verilator by the digest of its inputs. A lock lets
-    benches that run at once wait for one build instead of making their own.
-    """
-    key = build_key(sources, top, cxx_opt)
-    home = CACHE / key
-    CACHE.mkdir(parents=True, exist_ok=True)
+def prebuilt_image(sources, top, cxx_opt="-O0"):
+    """The image that `make model-tb` built from exactly these sources, or None."""
+    home = PREBUILT / build_key(sources, top, cxx_opt)
     image = home / "obj_dir" / top
-    with open(CACHE / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not (home / "built").is_file():
-            shutil.rmtree(home, ignore_errors=True)
-            scratch = CACHE / f"{key}.partial{os.getpid()}"
-            shutil.rmtree(scratch, ignore_errors=True)
-            scratch.mkdir()
-            done = subprocess.run(verilator_command(sources, top, scratch / "obj_dir", cxx_opt),
-                                  cwd=scratch, capture_output=True, text=True)
-            (scratch / "build-verilator.log").write_text(done.stdout + done.stderr)
-            if done.returncode != 0:
-                (folder / "build-verilator.log").write_text(done.stdout + done.stderr)
-                lines = [line for line in (done.stderr or done.stdout).splitlines() if "rror" in line]
-                raise SimulationError(f"verilator build of {top} failed: {(lines or ['see the build log'])[0][:300]}")
-            (scratch / "built").write_text(key + "\n")
-            scratch.rename(home)
-            note = f"built in {home}\n"
-        else:
-            note = f"reused the build in {home}, made from the same sources\n"
+    return image if (home / "built").is_file() and image.is_file() else None
+
+
+def compile_verilator(sources, top, folder, cxx_opt):
+    """Build into folder/obj_dir; returns the image."""
+    done = subprocess.run(verilator_command(sources, top, folder / "obj_dir", cxx_opt),
+                          cwd=folder, capture_output=True, text=True)
+    (folder / "build-verilator.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        lines = [line for line in (done.stderr or done.stdout).splitlines() if "rror" in line]
+        raise SimulationError(f"verilator build of {top} failed: {(lines or ['see the build log'])[0][:300]}")
+    image = folder / "obj_dir" / top
     if not image.is_file():
         raise SimulationError(f"verilator build of {top}: {image} is missing")
-    (folder / "build-verilator.log").write_text(note + (home / "build-verilator.log").read_text())
-    return [str(image)]
+    return image
+
+
+def prebuild(sources, top, cxx_opt="-O0"):
+    """Build ahead of the benches, under build/verilator by the digest of the inputs; returns the image.
+
+    Every bench that trains on the model compiles the same testbench, at about 40 CPU s a build. The
+    Makefile builds it once before the sign-off run, and a bench uses that image only when the digest of
+    its own sources finds it, so a changed source is always compiled again in the bench's folder.
+    """
+    sources = [str(Path(source).resolve()) for source in sources]
+    key = build_key(sources, top, cxx_opt)
+    home = PREBUILT / key
+    scratch = PREBUILT / f"{key}.partial"
+    shutil.rmtree(home, ignore_errors=True)
+    shutil.rmtree(scratch, ignore_errors=True)
+    scratch.mkdir(parents=True)
+    compile_verilator(sources, top, scratch, cxx_opt)
+    (scratch / "built").write_text(key + "\n")
+    scratch.rename(home)
+    return home / "obj_dir" / top
 
 
 def build(sources, top, folder, simulator="verilator", cxx_opt="-O0"):
@@ -81,7 +85,11 @@ def build(sources, top, folder, simulator="verilator", cxx_opt="-O0"):
     folder.mkdir(parents=True, exist_ok=True)
     sources = [str(Path(source).resolve()) for source in sources]
     if simulator == "verilator":
-        return cached_verilator(sources, top, folder, cxx_opt)
+        image = prebuilt_image(sources, top, cxx_opt)
+        if image is None:
+            return [str(compile_verilator(sources, top, folder, cxx_opt))]
+        (folder / "build-verilator.log").write_text(f"image {image}, built by make model-tb from the same sources\n")
+        return [str(image)]
     if simulator != "icarus":
         raise ValueError(f"unknown simulator {simulator}")
     image = folder / f"{top}.vvp"

@@ -111,7 +111,8 @@ make test            # the project's tests
 runs one block bench, `make logic` runs the logic bench around the model, `make model CORNER=typ` the
 block runs and the model, and `make crossed` the block benches at the crossed corners
 (doc/crossed_corners.md). `make layout` draws the 2:1 cell (build/layout/mcml_mux2.gds), extracts it
-and merges its parallel fingers for simulation, `make rsil-table` measures every rsil's peak current
+and merges its parallel fingers for simulation, `make model-tb` builds the training testbench once for the benches
+(each uses it only when its own sources are unchanged), `make rsil-table` measures every rsil's peak current
 at the fast corner against the kit's rating, and `make farclk CORNER=slow` runs the far clock bench,
 which picks its own best deskew code and shows only that the range reaches the eye centre.
 `make lane-standin` runs the lane deck on behavioural stand-ins of every block (standin/), a check of

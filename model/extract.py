@@ -99,8 +99,14 @@ def expand(text, library):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, deck, environment, fill=None):
-    """Run one deck of model/decks in folder, with $NAME fields filled in; return its log."""
+RUNS = []
+
+
+def simulate(folder, deck, environment, fill=None, label=None):
+    """Run one deck of model/decks in folder, with $NAME fields filled in; return its log.
+
+    Each run's CPU seconds and Newton iterations go into RUNS under label (the deck's name by default).
+    """
     text = (DECKS / deck).read_text().replace("$ROOT", str(ROOT))
     for name, value in (fill or {}).items():
         text = text.replace(f"${name}", value)
@@ -108,8 +114,13 @@ def simulate(folder, deck, environment, fill=None):
     if re.search(r"\$[A-Z]{2,}", text.replace("$ROOT", "")):
         raise ExtractionError(f"{deck}: a field is left unfilled")
     (folder / deck).write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = done.stdout + done.stderr
+    iterations = re.findall(r"(?m)^Total iterations = (\d+)", log)
+    RUNS.append((label or Path(deck).stem, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime,
+                 int(iterations[-1]) if iterations else None))
     (folder / f"{Path(deck).stem}.log").write_text(log)
     # A failed gmin or source stepping is only a note when a later step (source stepping, or the
     # transient op) then finds the operating point.
@@ -198,10 +209,23 @@ def pwl_bits(bits, start, ui, high, low, edge=EDGE):
     return " ".join(f"{t:.5e} {v:.4f}" for t, v in points)
 
 
-def differential_source(name, bits, start, ui, vdd, swing=SWING, edge=EDGE):
-    """Two PWL sources of a CML-like pair: the high leg at vdd, the low one swing under it."""
-    return [f"vs_{name}_p s_{name}_p 0 pwl({pwl_bits(bits, start, ui, vdd, vdd - swing, edge)})",
-            f"vs_{name}_n s_{name}_n 0 pwl({pwl_bits([1 - b for b in bits], start, ui, vdd, vdd - swing, edge)})"]
+def behavioural_pwl(points, scale=""):
+    """v=pwl(time, ...) of a behavioural source from PWL points as text, times first."""
+    words = points.split()
+    return f"v={scale}pwl(time, {', '.join(words)})"
+
+
+def differential_source(name, bits, start, ui, vdd, swing=SWING, edge=EDGE, behavioural=False):
+    """Two PWL sources of a CML-like pair: the high leg at vdd, the low one swing under it.
+
+    Behavioural legs set no breakpoints, so ngspice need not land on and restart after every corner.
+    """
+    legs = [("p", bits), ("n", [1 - b for b in bits])]
+    if behavioural:
+        return [f"bs_{name}_{leg} s_{name}_{leg} 0 {behavioural_pwl(pwl_bits(pattern, start, ui, vdd, vdd - swing, edge))}"
+                for leg, pattern in legs]
+    return [f"vs_{name}_{leg} s_{name}_{leg} 0 pwl({pwl_bits(pattern, start, ui, vdd, vdd - swing, edge)})"
+            for leg, pattern in legs]
 
 
 # pulse responses
@@ -374,7 +398,7 @@ def front_end(folder, half, frame, data_delay, level):
 def pulses(folder, environment, vdd, half):
     ui = 2 * UI if half else UI
     pulse_stimulus(folder, vdd, half)
-    simulate(folder, "pulse.sp", environment)
+    simulate(folder, "pulse.sp", environment, label=f"pulse {'half' if half else 'full'}")
     (folder / f"pulse_{'half' if half else 'full'}.txt").write_bytes((folder / "pulse.txt").read_bytes())
     time, columns = table(folder / "pulse.txt", ["tx", "rx", "rx2", "txck", "ra", "rd"])
     victim = pulse_launch(0, half)
@@ -467,18 +491,34 @@ DIVIDER_RELEASE = 2.25 * 2 * UI
 RAMP_MV = 64.0
 RAMP_LEG = 48e-9
 RAMP_LEAD = 4 * UI
+# The static run clips this many clock periods off each end of the triangle. Its slope and its
+# phase against the clock stay, so every decision near a trip point sees the input it saw on the
+# whole triangle, and the clipped ends still lie some 20 mV past the trip points.
+RAMP_CLIP = 9
 
 
-def latch_ramp(delay=0.0, start=None):
-    """Breakpoints (s, mV) of the slow triangle: from -RAMP_MV up to +RAMP_MV and back, each leg
-    RAMP_LEG long, as it reaches the latch. By default it starts where it follows the amplitude steps."""
+def latch_ramp(delay=0.0, start=None, span=RAMP_MV):
+    """Breakpoints (s, mV) of the slow triangle: from -span up to +span and back at a slope of
+    2 RAMP_MV each RAMP_LEG, as it reaches the latch. By default it starts where it follows the
+    amplitude steps."""
     if start is None:
         start = LATCH_START + delay + 4 * len(LATCH_MV) * UI + 2 * UI
-    return [(start, -RAMP_MV), (start + RAMP_LEG, RAMP_MV), (start + 2 * RAMP_LEG, -RAMP_MV)]
+    leg = RAMP_LEG * span / RAMP_MV
+    return [(start, -span), (start + leg, span), (start + 2 * leg, -span)]
 
 
-def clock_sources(vdd, delay):
+def clock_sources(vdd, delay, stop=None):
+    """The latch clock as pulse sources, or up to stop as behavioural sources of the same shape."""
     period = 2 * UI
+    if stop is not None:
+        begin = LATCH_START + delay - 30e-12
+        points = [(0.0, 0)]
+        for cycle in range(int(np.ceil((stop - begin) / period)) + 1):
+            at = begin + cycle * period
+            points += [(at, 0), (at + 60e-12, 1), (at + UI, 1), (at + UI + 60e-12, 0)]
+        high = " ".join(f"{t:.5e} {vdd - SWING + SWING * level:.4f}" for t, level in points)
+        low = " ".join(f"{t:.5e} {vdd - SWING * level:.4f}" for t, level in points)
+        return [f"bs_ck_p s_ck_p 0 {behavioural_pwl(high)}", f"bs_ck_n s_ck_n 0 {behavioural_pwl(low)}"]
     return [f"vs_ck_p s_ck_p 0 pulse({vdd - SWING} {vdd} {LATCH_START + delay - 30e-12:.4e} 60p 60p {UI - 60e-12:.4e} {period:.4e})",
             f"vs_ck_n s_ck_n 0 pulse({vdd} {vdd - SWING} {LATCH_START + delay - 30e-12:.4e} 60p 60p {UI - 60e-12:.4e} {period:.4e})"]
 
@@ -520,13 +560,15 @@ def latch_stimulus(folder, vdd, delay=0.0):
 def ramp_stimulus(folder, vdd, delay=0.0):
     """The same clock with the slow triangle alone, starting RAMP_LEAD after the first clock rise;
     returns the triangle's breakpoints at the latch."""
-    ramp = latch_ramp(delay, LATCH_START + delay + RAMP_LEAD)
+    span = RAMP_MV - RAMP_CLIP * 2 * UI * 2 * RAMP_MV / RAMP_LEG
+    ramp = latch_ramp(delay, LATCH_START + delay + RAMP_LEAD, span)
     common = vdd - 0.275
     sources = []
     for name, sign in (("p", 1), ("n", -1)):
         points = [(0.0, common + sign * 5e-4 * ramp[0][1])] + [(at - delay, common + sign * 5e-4 * mv) for at, mv in ramp]
         sources.append(f"vs_d_{name} s_d_{name} 0 pwl({pwl_text(points)})")
-    lines = [f".tran 20p {ramp[-1][0] + 2 * UI:.4e} 0 100p", *sources, *clock_sources(vdd, delay)]
+    stop = ramp[-1][0] + 2 * UI
+    lines = [f".tran 20p {stop:.4e} 0 100p", *sources, *clock_sources(vdd, delay, stop)]
     (folder / "ramp_stimulus.spice").write_text("\n".join(lines) + "\n")
     return ramp
 
@@ -739,7 +781,7 @@ def edge_centres(rise, fall, data_delay, latch_phase, tx_offset, ui):
 
 def far_path(folder, environment, vdd, half):
     farpath_stimulus(folder, vdd, half)
-    simulate(folder, "farpath.sp", environment)
+    simulate(folder, "farpath.sp", environment, label=f"farpath {'half' if half else 'full'}")
     mode = "half" if half else "full"
     (folder / f"farpath_{mode}.txt").write_bytes((folder / "farpath.txt").read_bytes())
     time, columns = table(folder / "farpath.txt", ["pad_ck", "pin_ck"])
@@ -1030,10 +1072,13 @@ def number(value):
     return f"{value:.6g}"
 
 
-def parameter_text(corner, values, cpu_seconds):
+def parameter_text(corner, values, cpu_seconds, runs=()):
     """The parameter file: one key a line, values separated by spaces."""
     lines = [f"# model/extract.py at corner {corner} from commit {commit()}, {cpu_seconds:.0f} CPU s of ngspice",
              f"# inputs {inputs_digest()}",
+             *([("# CPU s and Newton iterations of each block run: "
+                 + ", ".join(f"{label} {seconds:.1f}" + (f" ({count})" if count is not None else "") for label, seconds, count in runs))]
+               if runs else []),
              "# pulses: V at the RX pad for a +1 symbol (half the change from the low level), sample spu is the",
              "# centre of the data bit at the pad; pulse_clock is in the same frame, its bit starting at that centre",
              "# dac_mv, offset_sigma_mv and noise_rms_mv are referred to the pad, latch_sens_mv and latch_hyst_mv to the sampler input",
@@ -1154,10 +1199,11 @@ def make(corner, folder, header=None, netlist=None):
     header, netlist, vdd, environment = corner_inputs(corner, folder, header, netlist)
     link(folder, header, netlist)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    RUNS.clear()
     values = extract(folder, header, netlist, vdd, environment, STEPS)
     check(values)
     path = folder / "params.txt"
-    path.write_text(parameter_text(corner, values, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before))
+    path.write_text(parameter_text(corner, values, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before, RUNS))
     return path
 
 

@@ -234,7 +234,7 @@ def test_ramp_stimulus_starts_low_and_is_early_by_the_path(tmp_path):
         if line.startswith(("vs_d_p", "vs_d_n")):
             values = np.array(line.split("pwl(")[1].rstrip(")").split(), float)
             sources[line.split()[0]] = values[0::2], values[1::2]
-    for at, mv in [(0.0, -extract.RAMP_MV)] + [(at - delay, mv) for at, mv in ramp]:
+    for at, mv in [(0.0, ramp[0][1])] + [(at - delay, mv) for at, mv in ramp]:
         plus = np.interp(at, *sources["vs_d_p"])
         minus = np.interp(at, *sources["vs_d_n"])
         assert (plus - minus) * 1e3 == pytest.approx(mv, abs=1e-3)

@@ -31,6 +31,6 @@ set wr_vecnames
 option numdgt=7
 tran 50p $STOP 0 200p
 wrdata bias.txt v(vbn_n) v(vbn_f) v(lane_n) v(lane_f)
-rusage totcputime
+rusage totcputime totiter traniter
 .endc
 .end

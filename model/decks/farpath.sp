@@ -73,6 +73,6 @@ run
 let pad_ck = v(rxck_p) - v(rxck_n)
 let pin_ck = v(xdemux.ckp) - v(xdemux.ckn)
 wrdata farpath.txt pad_ck pin_ck
-rusage totcputime
+rusage totcputime totiter traniter
 .endc
 .end

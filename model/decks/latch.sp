@@ -47,6 +47,6 @@ let ck = v(xdemux.ckp) - v(xdemux.ckn)
 let qe = v(qe_p) - v(qe_n)
 let div = v(qa_p) - v(qa_n)
 wrdata latch.txt ck qe div
-rusage totcputime
+rusage totcputime totiter traniter
 .endc
 .end

@@ -40,6 +40,6 @@ run
 let ck = v(xdemux.ckp) - v(xdemux.ckn)
 let qe = v(qe_p) - v(qe_n)
 wrdata ramp.txt ck qe
-rusage totcputime
+rusage totcputime totiter traniter
 .endc
 .end

@@ -62,6 +62,6 @@ echo "rx_gain = $&dc_gain"
 noise v(y_p, y_n) vid dec 20 1meg 20g
 setplot noise2
 echo "onoise_total_v = $&onoise_total"
-rusage totcputime
+rusage totcputime totiter traniter
 .endc
 .end

@@ -49,6 +49,6 @@ option numdgt=7
 dc vid -0.16 0.16 10m vcode 0 31 1
 let out = v(y_p) - v(y_n)
 wrdata rxdac.txt out v(code)
-rusage totcputime
+rusage totcputime totiter traniter
 .endc
 .end

@@ -84,6 +84,6 @@ tran 5p 7.2n 0 25p
 let tx = v(tx_p) - v(tx_n)
 let txck = v(txck_p) - v(txck_n)
 wrdata txclock.txt tx txck
-rusage totcputime
+rusage totcputime totiter traniter
 .endc
 .end

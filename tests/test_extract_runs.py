@@ -1,0 +1,46 @@
+import numpy as np
+import pytest
+
+from model import extract, params
+
+
+def values():
+    found = {key: 1.0 for key in extract.KEYS}
+    for key in params.PULSES:
+        found[key] = np.linspace(0, 0.3, 128)
+    found["dac_mv"] = np.arange(32) * 2.5
+    found["deskew_ps"] = found["deskew_ps_half"] = np.arange(16) * 10.0
+    for key in ("centre_rise_ps", "centre_fall_ps", "centre_half_rise_ps", "centre_half_fall_ps"):
+        found[key] = np.arange(16) * 10.0 - 80
+    found["front_delay_ps"] = found["front_delay_ps_half"] = np.arange(6) + 600.0
+    return found
+
+
+def test_block_run_costs_are_a_comment(tmp_path):
+    runs = [("pulse full", 88.04, 17410), ("pulse half", 62.5, 12293), ("mismatch", 12.6, None)]
+    text = extract.parameter_text("typ", values(), 163.1, runs)
+    line = [line for line in text.splitlines() if line.startswith("# CPU s")]
+    assert line == ["# CPU s and Newton iterations of each block run: pulse full 88.0 (17410), pulse half 62.5 (12293), mismatch 12.6"]
+    path = tmp_path / "params.txt"
+    path.write_text(text)
+    assert params.read(path)["corner"] == "typ"
+
+
+def test_no_runs_no_comment():
+    assert "# CPU s" not in extract.parameter_text("typ", values(), 0)
+
+
+def test_clipped_ramp_is_the_whole_triangle_advanced_by_whole_clock_periods(tmp_path):
+    delay = 150e-12
+    clipped = extract.ramp_stimulus(tmp_path, 1.2, delay)
+    whole = extract.latch_ramp(delay, clipped[0][0])
+    shift = extract.RAMP_CLIP * 2 * extract.UI
+    at = lambda ramp, t: np.interp(t, [point[0] for point in ramp], [point[1] for point in ramp])
+    # the rising leg is advanced by the clip, the falling one by three times as much
+    rising = np.linspace(clipped[0][0], clipped[1][0], 499)
+    falling = np.linspace(clipped[1][0], clipped[2][0], 499)
+    assert np.allclose(at(clipped, rising), at(whole, rising + shift), atol=1e-9)
+    assert np.allclose(at(clipped, falling), at(whole, falling + 3 * shift), atol=1e-9)
+    assert (3 * shift / (2 * extract.UI)) % 1 == pytest.approx(0, abs=1e-9)
+    assert 40 < clipped[1][1] < extract.RAMP_MV
+    assert clipped[-1][0] - clipped[0][0] == pytest.approx(2 * extract.RAMP_LEG - 4 * shift, abs=1e-15)

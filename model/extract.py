@@ -209,23 +209,20 @@ def pwl_bits(bits, start, ui, high, low, edge=EDGE):
     return " ".join(f"{t:.5e} {v:.4f}" for t, v in points)
 
 
-def behavioural_pwl(points, scale=""):
-    """v=pwl(time, ...) of a behavioural source from PWL points as text, times first."""
-    words = points.split()
-    return f"v={scale}pwl(time, {', '.join(words)})"
+def behavioural_pwl(points):
+    """v=pwl(time, ...) of a behavioural source from PWL points as text, times first.
 
-
-def differential_source(name, bits, start, ui, vdd, swing=SWING, edge=EDGE, behavioural=False):
-    """Two PWL sources of a CML-like pair: the high leg at vdd, the low one swing under it.
-
-    Behavioural legs set no breakpoints, so ngspice need not land on and restart after every corner.
+    A behavioural source sets no breakpoints, so ngspice need not land on and restart after every
+    corner. The solver may then step across a corner and move an edge by a few ps, so it is used
+    only where the largest step stays below the edges or the edge timing does not enter the result.
     """
-    legs = [("p", bits), ("n", [1 - b for b in bits])]
-    if behavioural:
-        return [f"bs_{name}_{leg} s_{name}_{leg} 0 {behavioural_pwl(pwl_bits(pattern, start, ui, vdd, vdd - swing, edge))}"
-                for leg, pattern in legs]
-    return [f"vs_{name}_{leg} s_{name}_{leg} 0 pwl({pwl_bits(pattern, start, ui, vdd, vdd - swing, edge)})"
-            for leg, pattern in legs]
+    return f"v=pwl(time, {', '.join(points.split())})"
+
+
+def differential_source(name, bits, start, ui, vdd, swing=SWING, edge=EDGE):
+    """Two PWL sources of a CML-like pair: the high leg at vdd, the low one swing under it."""
+    return [f"vs_{name}_p s_{name}_p 0 pwl({pwl_bits(bits, start, ui, vdd, vdd - swing, edge)})",
+            f"vs_{name}_n s_{name}_n 0 pwl({pwl_bits([1 - b for b in bits], start, ui, vdd, vdd - swing, edge)})"]
 
 
 # pulse responses
@@ -552,8 +549,8 @@ def latch_stimulus(folder, vdd, delay=0.0):
     release = LATCH_START + delay + DIVIDER_RELEASE
     lines = [f".tran 20p {stop:.4e}",
              f"vrst rst 0 pwl(0 {vdd} {release - 50e-12:.5e} {vdd} {release + 50e-12:.5e} 0)",
-             f"vs_d_p s_d_p 0 pwl({pwl_text(points_p)})", f"vs_d_n s_d_n 0 pwl({pwl_text(points_n)})",
-             *clock_sources(vdd, delay)]
+             f"bs_d_p s_d_p 0 {behavioural_pwl(pwl_text(points_p))}", f"bs_d_n s_d_n 0 {behavioural_pwl(pwl_text(points_n))}",
+             *clock_sources(vdd, delay, stop)]
     (folder / "latch_stimulus.spice").write_text("\n".join(lines) + "\n")
 
 
@@ -830,7 +827,7 @@ LANES = 8
 UNIT = ("sg13_lv_nmos", 4e-6, 0.5e-6)
 CAP_PER_UM2 = 1.5e-15
 EN_AT = 5e-9
-BIAS_STOP = 400e-9
+BIAS_STOP = 200e-9
 
 
 def spice_number(text):

@@ -215,13 +215,13 @@ def test_latch_stimulus_ramp_is_differential_and_early_by_the_path(tmp_path):
     extract.latch_stimulus(tmp_path, 1.2, delay)
     sources = {}
     for line in (tmp_path / "latch_stimulus.spice").read_text().splitlines():
-        if line.startswith(("vs_d_p", "vs_d_n")):
-            values = np.array(line.split("pwl(")[1].rstrip(")").split(), float)
+        if line.startswith(("bs_d_p", "bs_d_n")):
+            values = np.array(line.split("pwl(time,")[1].rstrip(")").split(","), float)
             sources[line.split()[0]] = values[0::2], values[1::2]
     ramp = extract.latch_ramp(delay)
     for (at, mv), source_at in zip(ramp, (ramp[0][0] - delay, ramp[1][0] - delay, ramp[2][0] - delay)):
-        plus = np.interp(source_at, *sources["vs_d_p"])
-        minus = np.interp(source_at, *sources["vs_d_n"])
+        plus = np.interp(source_at, *sources["bs_d_p"])
+        minus = np.interp(source_at, *sources["bs_d_n"])
         assert (plus - minus) * 1e3 == pytest.approx(mv, abs=1e-3)
 
 

@@ -44,3 +44,22 @@ def test_clipped_ramp_is_the_whole_triangle_advanced_by_whole_clock_periods(tmp_
     assert (3 * shift / (2 * extract.UI)) % 1 == pytest.approx(0, abs=1e-9)
     assert 40 < clipped[1][1] < extract.RAMP_MV
     assert clipped[-1][0] - clipped[0][0] == pytest.approx(2 * extract.RAMP_LEG - 4 * shift, abs=1e-15)
+
+
+def test_behavioural_clock_has_the_pulse_sources_shape(tmp_path):
+    delay, stop = 150e-12, 12e-9
+    pulse = extract.clock_sources(1.2, delay)[0]
+    shape = pulse.split("pulse(")[1].rstrip(")").split()
+    low, high, begin = float(shape[0]), float(shape[1]), float(shape[2])
+    line = extract.clock_sources(1.2, delay, stop)[0]
+    values = np.array(line.split("pwl(time,")[1].rstrip(")").split(","), float)
+    times, volts = values[0::2], values[1::2]
+    assert np.all(np.diff(times) >= 0) and times[-1] >= stop
+    at = lambda t: np.interp(t, times, volts)
+    period = 2 * extract.UI
+    for cycle in range(3):
+        start = begin + cycle * period
+        assert at(start - 1e-12) == pytest.approx(low) and at(start + 30e-12) == pytest.approx(0.5 * (low + high))
+        assert at(start + 200e-12) == pytest.approx(high) and at(start + 600e-12) == pytest.approx(low)
+    minus = extract.clock_sources(1.2, delay, stop)[1]
+    assert np.allclose(np.array(minus.split("pwl(time,")[1].rstrip(")").split(","), float)[1::2], low + high - volts)

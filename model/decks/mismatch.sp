@@ -30,8 +30,8 @@ set wr_vecnames
 option numdgt=7
 * op by source stepping alone, in about half the iterations of gmin stepping here
 option noopiter gminsteps=0
-dc vid -0.06 0.06 2m
+dc vid -0.06 0.06 4m
 wrdata mismatch.txt $OUTPUTS
-rusage totcputime
+rusage totcputime totiter traniter
 .endc
 .end

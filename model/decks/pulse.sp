@@ -69,6 +69,6 @@ let txck = v(ck_p) - v(ck_n)
 let ra = v(ra_p) - v(ra_n)
 let rd = v(rd_p) - v(rd_n)
 wrdata pulse.txt tx rx rx2 txck ra rd
-rusage totcputime
+rusage totcputime totiter traniter
 .endc
 .end

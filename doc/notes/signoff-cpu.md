@@ -165,3 +165,75 @@ benches is not allowed (benches share no results), so the extraction itself must
 pattern, the sampler's ramp); the wake fault can be aimed at a shorter model row only if the model
 row it moves comes from a cheaper bench; the rsil segments can be drawn longer and fewer.
 The figure stays listed in signoff/pending.
+
+## Attempt 4: the model's block runs on the drawn cell
+
+model/extract.py took 422 CPU s at typ and 395 at slow on commit dac7757, against 117 and 126 in
+attempt 3. Every block run was measured on its own run of `python -m model.extract --corner C --out
+FILE` (schematic, one thread, two extractions at a time on the shared machine), before on dac7757
+and after on this branch. The CPU seconds before are user plus system time of each ngspice process,
+and after they come from the parameter file, whose third line now gives the CPU seconds and Newton
+iterations of each block run. Runs with the same deck and iterations took up to 40 % more or less
+CPU on the two sides, so the iterations are the better measure. The full-rate pulse and far-path
+decks are unchanged, and their iterations before are those after.
+
+| block run | typ before | typ after | slow before | slow after | iterations at typ | iterations at slow |
+|---|---|---|---|---|---|---|
+| pulse full | 94.6 | 68.9 | 88.1 | 87.1 | 17,239 | 16,590 |
+| pulse half | 66.2 | 56.7 | 63.0 | 44.8 | 12,293 | 12,033 |
+| rxdac | 6.7 | 6.1 | 5.4 | 3.0 | 3,862 | 3,453 |
+| rxamp | 5.8 | 5.9 | 4.0 | 3.1 | 1,563 | 1,251 |
+| mismatch | 19.9 | 14.6 | 13.1 | 10.6 | 315 to 255 | 309 to 249 |
+| latch | 49.0 | 31.7 | 48.8 | 21.1 | 13,417 to 9,115 | 12,523 to 8,659 |
+| ramp | 37.1 | 22.8 | 38.2 | 14.8 | 13,985 to 8,075 | 13,315 to 7,670 |
+| txclock | 14.7 | 14.8 | 12.4 | 8.4 | 2,771 | 2,178 |
+| farpath full | 61.3 | 72.5 | 56.4 | 43.3 | 11,896 | 11,216 |
+| farpath half | 57.2 | 64.8 | 56.4 | 41.8 | 12,165 | 11,286 |
+| bias | 9.2 | 6.6 | 9.1 | 4.0 | 4,511 to 2,511 | 4,197 to 2,197 |
+| all | 421.7 | 365.4 | 395.0 | 282.0 | 94,017 to 81,745 | 88,351 to 76,782 |
+
+Four changes were kept. Together they take 13 % of the iterations, about 40 CPU s an extraction
+at the cost per iteration of each run before, so about 6.5 CPU minutes of a sign-off run's ten
+extractions.
+
+- The static ramp (ramp.sp) clips nine clock periods off each end of its triangle, which now runs
+  from -44.8 to +44.8 mV at the old slope. The triangle is the old one advanced by 9 periods on
+  the rising leg and 27 on the falling one, so every decision meets an input that the old
+  triangle also gave at a clock edge. The clock is a behavioural source, which sets no
+  breakpoints.
+- The sensitivity run (latch.sp) takes its data and clock from behavioural sources. Its largest
+  step of 20 ps is half a data edge.
+- The mismatch sweep steps by 4 mV in place of 2 mV over the same span.
+- The bias run stops at 200 ns in place of 400 ns. The settling times read from the runs of
+  dac7757 cut at 150 ns were the same as at 400 ns at every corner, and at 100 ns the slow ones
+  moved by 0.2 ns.
+
+The parameter files of the two sides were compared key by key with tools/compare_params.py at all
+five corners (delays within 1 ps, levels and pulse samples within 0.5 mV, sigma, noise, gain,
+hysteresis and sensitivity within 2 %), and the model was trained on each file (`python -m
+model.run --corner C --params FILE`).
+
+These were tried and not kept:
+
+- The pulse runs' operating point on a 200 ns ramp in 0.25 ns steps (the lane deck's) and on a
+  500 ns ramp in 0.5 ns steps, at typ. The operating point took 3,000 to 3,600 iterations a run
+  against about 5,800 to 6,400, but entries of front_delay_ps_half that rest on one edge moved by 2.0
+  and 2.1 ps (note "Model extraction: single-edge entries of the half-rate front end table"). As
+  typ failed, the other corners were not run. The 100 ns ramp was not tried again.
+- The far-path clock as a behavioural source. With the deck's largest steps (50 and 100 ps) the
+  full-rate run took 10,369 iterations against 11,896, but the deskew table moved by 1.45 ps at full
+  rate and 8.2 ps at half rate, and far_clock_ps_half by 6.4 ps. With largest steps of 20 ps it
+  took 10,030 and 12,067 iterations, and far_clock_ps_half still moved by 8.7 ps (typ).
+- The mismatch sweep over -40 to +40 mV in 2 mV steps: sigma kept every digit, but source stepping
+  took longer from -40 mV, 381 iterations in all against 315.
+
+The rest is out of reach of a change that keeps the figures. The pattern after the pulses runs to
+3 UI past its last bit, and the front end's table reads up to 70.4 (typ) to 70.8 UI (slow_cold) of
+the 71 that the full-rate run holds and about 38 of 39 at half rate, so the runs can hardly stop
+earlier. A shorter pattern removes edges from entries that hold one
+each already, and a longer step than ui/16 moves the pulse samples, which are read at ui/16. In the
+far-path run a code change must fall 200 ps before a source edge, so a segment can only be a whole
+number of half periods, and one period is too short (note "Far clock bench: crossings read before
+the code had arrived"). Its operating point takes about 5 % of its iterations, and it could stop
+0.4 to 0.8 ns earlier, about 2 % of the run; neither was changed. The pulse and far-path runs hold
+about 70 % of the extraction.

@@ -211,7 +211,17 @@ extractions.
 The parameter files of the two sides were compared key by key with tools/compare_params.py at all
 five corners (delays within 1 ps, levels and pulse samples within 0.5 mV, sigma, noise, gain,
 hysteresis and sensitivity within 2 %), and the model was trained on each file (`python -m
-model.run --corner C --params FILE`).
+model.run --corner C --params FILE`). Every key held at every corner, and only four moved at all:
+
+| key | largest change over the five corners |
+|---|---|
+| latch_hyst_mv | 0.28 % (fast_hot) |
+| latch_sens_mv | 0.02 % (fast) |
+| div_start_ns | 0.50 ps (slow_cold) |
+| offset_sigma_mv | 0.0002 % |
+
+The trained codes (deskew_code, deskew_code_half, the 16 offset codes, the wake counts and the
+failure counts) were the same on both files at every corner.
 
 These were tried and not kept:
 

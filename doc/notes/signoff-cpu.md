@@ -173,8 +173,8 @@ attempt 3. Every block run was measured on its own run of `python -m model.extra
 FILE` (schematic, one thread, two extractions at a time on the shared machine), before on dac7757
 and after on this branch. The CPU seconds before are user plus system time of each ngspice process,
 and after they come from the parameter file, whose third line now gives the CPU seconds and Newton
-iterations of each block run. Runs with the same deck and iterations took up to 40 % more or less
-CPU on the two sides, so the iterations are the better measure. The full-rate pulse and far-path
+iterations of each block run. Runs with the same deck and iterations differed by up to 44 % in CPU
+between the two sides, so the iterations are the better measure. The full-rate pulse and far-path
 decks are unchanged, and their iterations before are those after.
 
 | block run | typ before | typ after | slow before | slow after | iterations at typ | iterations at slow |
@@ -240,10 +240,13 @@ These were tried and not kept:
 The rest is out of reach of a change that keeps the figures. The pattern after the pulses runs to
 3 UI past its last bit, and the front end's table reads up to 70.4 (typ) to 70.8 UI (slow_cold) of
 the 71 that the full-rate run holds and about 38 of 39 at half rate, so the runs can hardly stop
-earlier. A shorter pattern removes edges from entries that hold one
-each already, and a longer step than ui/16 moves the pulse samples, which are read at ui/16. In the
+earlier. A shorter pattern removes edges from entries that hold one each already. A longer step
+than ui/16, at which the pulse samples are read, was not tried, because the half-rate table moved
+by 2 ps under smaller changes of the run. In the
 far-path run a code change must fall 200 ps before a source edge, so a segment can only be a whole
 number of half periods, and one period is too short (note "Far clock bench: crossings read before
-the code had arrived"). Its operating point takes about 5 % of its iterations, and it could stop
-0.4 to 0.8 ns earlier, about 2 % of the run; neither was changed. The pulse and far-path runs hold
-about 70 % of the extraction.
+the code had arrived"). Its operating point takes about 5 % of its iterations. Cut short in steps
+of a quarter period, the stored waveforms of dac7757 gave the same table down to 0.2 ns (full rate)
+and 1.2 ns (half rate) before the present stop at the worst corner (slow), under 2 % of the runs.
+Neither was changed. The pulse and far-path runs hold
+about two thirds of the extraction's CPU time and iterations.

@@ -490,7 +490,7 @@ RAMP_LEG = 48e-9
 RAMP_LEAD = 4 * UI
 # The static run clips this many clock periods off each end of the triangle. Its slope and its
 # phase against the clock stay, so every decision near a trip point sees the input it saw on the
-# whole triangle, and the clipped ends still lie some 20 mV past the trip points.
+# whole triangle. The clipped ends lie 16 mV (slow_cold) to 26 mV (fast_hot) past the trip points.
 RAMP_CLIP = 9
 
 

@@ -171,7 +171,7 @@ The figure stays listed in signoff/pending.
 model/extract.py took 422 CPU s at typ and 395 at slow on commit dac7757, against 117 and 126 in
 attempt 3. Every block run was measured on its own run of `python -m model.extract --corner C --out
 FILE` (schematic, one thread, two extractions at a time on the shared machine), before on dac7757
-and after on this branch. The CPU seconds before are user plus system time of each ngspice process,
+and after on a31e20a, whose block runs are those of the branch's later commits. The CPU seconds before are user plus system time of each ngspice process,
 and after they come from the parameter file, whose third line now gives the CPU seconds and Newton
 iterations of each block run. Runs with the same deck and iterations differed by up to 44 % in CPU
 between the two sides, so the iterations are the better measure. The full-rate pulse and far-path

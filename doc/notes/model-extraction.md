@@ -52,8 +52,10 @@ decides either way near its threshold, is given its whole band.
 The clock is delayed by the data path's own delay after rx_amp, taken from the pulse run, so that the
 bits reach the latch centred on its clock.
 
-A second run (ramp.sp) drives a slow triangle at rx_amp's output, from -64 mV to +64 mV and back,
-each leg 48 ns long (about 2 mV between decisions), two clock periods after the clock starts. The trip
+A second run (ramp.sp) drives a slow triangle at rx_amp's output at a slope of 128 mV in 48 ns
+(about 2 mV between decisions), from -44.8 mV to +44.8 mV and back: the ends of the old -64 to +64 mV
+triangle are clipped by nine clock periods a leg, and the clipped ends still lie 16 mV (slow_cold) to
+26 mV (fast_hot) past the trip points. Its clock is a behavioural source, which sets no breakpoints. The trip
 point of each leg lies halfway between the last decision of the old sign and the first of the new,
 and latch_hyst_mv is half the distance between the two trip points, so an offset of the path drops
 out. Each leg must start on the old sign and change exactly once. latch_sens_mv is a dynamic figure
@@ -61,8 +63,9 @@ out. Each leg must start on the old sign and change exactly once. latch_sens_mv 
 must pass (rx_replica's cross-coupled inverters).
 
 The ramp run has no divider and takes steps of up to 100 ps, which moves latch_hyst_mv by about
-0.1 % against a triangle that follows the amplitude steps in one run. The sensitivity run stops one
-clock period after its last decision and is otherwise kept as it was, because latch_sens_mv jumps by
+0.1 % against a triangle that follows the amplitude steps in one run. The sensitivity run takes its
+data and clock from behavioural sources and stops one clock period after its last decision, and is
+otherwise kept as it was, because latch_sens_mv jumps by
 a step of the amplitude table when one decision near the threshold flips (18 % at slow_cold without
 the divider, and at fast_hot with 100 ps steps).
 

@@ -161,11 +161,8 @@ doubled: the pulse run sends a data pattern after its pulses for the front end's
 the latch margins take another eye run. The bias_hold_cap fault reruns the model bench at every
 corner in turn, so it sets 37 of the run's 78 minutes on 8 cores.
 
-Levers for the next attempt, none applied yet: one model extraction a corner shared by fewer
-benches is not allowed (benches share no results), so the extraction itself must shrink (the pulse
-pattern, the sampler's ramp); the wake fault can be aimed at a shorter model row only if the model
-row it moves comes from a cheaper bench; the rsil segments can be drawn longer and fewer.
-The figure stays listed in signoff/pending.
+Benches share no results, so one model extraction a corner cannot serve both the lane and the model
+bench, and the extraction itself must shrink. The sections below take the levers in turn.
 
 ## Attempt 4: the model's block runs on the drawn cell
 

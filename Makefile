@@ -94,13 +94,14 @@ crossed: venv
 
 # the drawn 2:1 cell, its extraction and the same with parallel fingers merged (build/extracted/mcml_mux2_merged.spice)
 # signoff extract refuses a configuration whose extracted netlist is not there yet, so on a fresh
-# build it reads a copy without that key
+# build it reads a copy without that key. Coupling capacitors under 0.1 fF are moved to VSS at both nets
+# to cut the lane deck's CPU time, and every net keeps its total
 layout: layout-gds
 	mkdir -p build
 	rm -f build/extracted/mcml_mux2_merged.spice
 	grep -v '^extracted = ' signoff/mcml_mux2.toml > build/mcml_mux2_magic.toml
 	signoff extract build/mcml_mux2_magic.toml
-	python3 tools/merge_fingers.py build/extracted/mcml_mux2.spice build/extracted/mcml_mux2_merged.spice
+	python3 tools/merge_fingers.py --ground-below 0.1f build/extracted/mcml_mux2.spice build/extracted/mcml_mux2_merged.spice
 
 # build/layout/mcml_mux2.gds alone; MUX2_PNG=doc/plots/mcml_mux2_layout.png also draws its picture
 layout-gds:

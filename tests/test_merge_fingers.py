@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from tools import merge_fingers
-from tools.merge_fingers import MergeError, merge, parse_number
+from tools.merge_fingers import MergeError, ground_small, merge, parse_number
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -143,3 +143,81 @@ def test_flipped_finger_first_sets_the_orientation():
     assert nodes[:3] == ["S", "G", "A"]
     assert parse_number(params["ad"]) == pytest.approx(3.22e-12 / 3, rel=1e-9)
     assert parse_number(params["as"]) == pytest.approx(2.42e-12 / 3, rel=1e-9)
+
+
+# grounding small coupling capacitors
+
+COUPLED = (".subckt cell A B C VSS\n"
+           "Cw0 A B 0.05f\n"
+           "Cw1 A VSS 1f\n"
+           "Cw2 B C 0.3f\n"
+           "Cw3 C B 0.2f\n"
+           "Cw4 VSS C 2f\n"
+           "X0 A B VSS rsil l=17.17u w=0.5u\n"
+           ".ends cell\n")
+
+
+def capacitors(text):
+    found = {}
+    for line in text.splitlines():
+        tokens = line.split()
+        if tokens and tokens[0].startswith("C"):
+            pair = tuple(sorted(tokens[1:3]))
+            assert pair not in found
+            found[pair] = parse_number(tokens[3])
+    return found
+
+
+def test_small_coupling_goes_to_ground_at_both_nets():
+    text, before, after = ground_small(COUPLED, 0.1e-15)
+    assert (before, after) == (5, 4)
+    found = capacitors(text)
+    assert found == pytest.approx({("A", "VSS"): 1.05e-15, ("B", "VSS"): 0.05e-15,
+                                   ("B", "C"): 0.5e-15, ("C", "VSS"): 2e-15}, rel=1e-9)
+    assert "X0 A B VSS rsil l=17.17u w=0.5u" in text
+
+
+def test_threshold_is_a_bound_not_a_factor():
+    found = capacitors(ground_small(COUPLED, 0.25e-15)[0])
+    # the pair B-C is summed (0.5 fF) only after each of its capacitors is judged alone
+    assert found == pytest.approx({("A", "VSS"): 1.05e-15, ("B", "VSS"): 0.55e-15,
+                                   ("C", "VSS"): 2.5e-15, ("B", "C"): 0.2e-15}, rel=1e-9)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_each_net_keeps_its_total(reverse):
+    lines = COUPLED.splitlines(keepends=True)
+    body = lines[1:-1]
+    if reverse:
+        body.reverse()
+    source = lines[0] + "".join(body) + lines[-1]
+    found = capacitors(ground_small(source, 1e-15)[0])
+    total = {net: sum(value for pair, value in found.items() if net in pair) for net in "ABC"}
+    assert total == pytest.approx({"A": 1.05e-15, "B": 0.55e-15, "C": 2.5e-15}, rel=1e-9)
+    assert ("B", "C") not in found
+
+
+def test_ground_not_a_port_fails():
+    with pytest.raises(MergeError, match="ground net"):
+        ground_small(COUPLED.replace(" VSS\n", " GND\n", 1), 0.1e-15)
+
+
+@pytest.mark.parametrize("line", ["Cw9 A A 1f\n", "Cw9 A B -1f\n", "Cw9 A B 1x\n"])
+def test_garbled_capacitor_fails(line):
+    with pytest.raises(MergeError):
+        ground_small(COUPLED.replace(".ends", line + ".ends"), 0.1e-15)
+
+
+def test_zero_threshold_fails():
+    with pytest.raises(MergeError, match="above zero"):
+        ground_small(COUPLED, 0.0)
+
+
+def test_command_grounds_after_merging(tmp_path, capsys):
+    out = tmp_path / "merged.spice"
+    assert merge_fingers.main([str(CASES / "fingers.spice"), str(out), "--ground-below", "0.5f"]) == 0
+    assert "2 capacitors replaced by 3" in capsys.readouterr().out
+    found = capacitors(out.read_text())
+    assert found == pytest.approx({("A", "VSS"): 0.26195e-15, ("B", "VSS"): 0.26195e-15,
+                                   ("S", "VSS"): 0.1106e-15}, rel=1e-9)
+    assert "m=3" in out.read_text()

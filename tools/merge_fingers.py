@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Merge the parallel MOS fingers of an extracted subcircuit into one instance with m."""
+"""Merge the parallel MOS fingers of an extracted subcircuit into one instance with m, and optionally
+move its smallest coupling capacitors to ground."""
 
 import argparse
 import math
@@ -184,6 +185,87 @@ def compare(before, after, what):
             raise MergeError(f"{what} of {key} changed from {old:.6g} to {new:.6g}")
 
 
+def capacitor(block):
+    tokens = join(block).split()
+    if tokens and tokens[0][0] in "cC" and len(tokens) == 4:
+        return tokens[1], tokens[2], parse_number(tokens[3])
+    return None
+
+
+def net_totals(capacitors, ground):
+    found = defaultdict(float)
+    for first, second, value in capacitors:
+        for net in (first, second):
+            if net != ground:
+                found[net] += value
+    return found
+
+
+def reduce_capacitors(items, below, ground):
+    """Every coupling capacitor under `below` farads goes to ground at both of its nets, and capacitors
+    on the same pair of nets are summed. Each net keeps its total capacitance.
+
+    Returns the new items and the capacitor counts before and after.
+    """
+    out, before, after = [], 0, 0
+    inside, ports, found, place = False, [], [], None
+    for kind, item in items:
+        if kind == "keep":
+            tokens = join(item).split()
+            first = tokens[0].lower() if tokens else ""
+            if first == ".subckt":
+                inside, ports, found, place = True, tokens[2:], [], None
+            elif first == ".ends" and inside:
+                if found:
+                    if ground not in ports:
+                        raise MergeError(f"ground net {ground} is not a port of the subcircuit")
+                    lines = reduced_lines(found, below, ground)
+                    out[place:place] = [("keep", [line]) for line in lines]
+                    before, after = before + len(found), after + len(lines)
+                inside = False
+            elif inside and capacitor(item):
+                first_net, second_net, value = capacitor(item)
+                if first_net == second_net:
+                    raise MergeError(f"capacitor {tokens[0]} has both ends on {first_net}")
+                if value < 0:
+                    raise MergeError(f"capacitor {tokens[0]} is negative")
+                if place is None:
+                    place = len(out)
+                found.append((first_net, second_net, value))
+                continue
+        out.append((kind, item))
+    return out, before, after
+
+
+def reduced_lines(capacitors, below, ground):
+    coupling, grounded = {}, {}
+    for first, second, value in capacitors:
+        if ground in (first, second):
+            net = second if first == ground else first
+            grounded[net] = grounded.get(net, 0.0) + value
+        elif value < below:
+            for net in (first, second):
+                grounded[net] = grounded.get(net, 0.0) + value
+        else:
+            pair = tuple(sorted((first, second)))
+            coupling[pair] = coupling.get(pair, 0.0) + value
+    kept = [(first, second, value) for (first, second), value in coupling.items()]
+    kept += [(net, ground, value) for net, value in grounded.items()]
+    compare(net_totals(capacitors, ground), net_totals(kept, ground), "capacitance")
+    return [f"Cr{index} {first} {second} {value:.6g}" for index, (first, second, value) in enumerate(kept)]
+
+
+def ground_small(text, below, ground="VSS"):
+    """Return the netlist text with reduce_capacitors applied, and the capacitor counts before and after."""
+    if below <= 0:
+        raise MergeError(f"threshold {below:g} is not above zero")
+    items, before, after = reduce_capacitors(parse(text), below, ground)
+    out = []
+    for kind, item in items:
+        out.extend(item if kind == "keep" else [mos_line(item)])
+    return "\n".join(out) + "\n", before, after
+
+
 def merge(text):
     """Return the merged netlist text, the finger count and the merged instance count."""
     if not text.strip():
@@ -214,18 +296,27 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("input", type=Path)
     parser.add_argument("output", type=Path)
+    parser.add_argument("--ground-below", default="0", help="ground coupling capacitors under this value (0.1f)")
+    parser.add_argument("--ground", default="VSS", help="the ground net of the subcircuit")
     args = parser.parse_args(argv)
 
     try:
         if not args.input.is_file():
             raise MergeError(f"no such file: {args.input}")
+        below = parse_number(args.ground_below, "--ground-below")
+        if below < 0:
+            raise MergeError("--ground-below is negative")
         text, before, after = merge(args.input.read_text())
+        if below > 0:
+            text, capacitors, reduced = ground_small(text, below, args.ground)
     except MergeError as error:
         print(f"merge_fingers: {args.input}: {error}", file=sys.stderr)
         args.output.unlink(missing_ok=True)
         return 1
     args.output.write_text(text)
     print(f"{args.output}: {before} MOS fingers merged into {after} instances")
+    if below > 0:
+        print(f"{args.output}: {capacitors} capacitors replaced by {reduced}, coupling under {below:g} F grounded")
     return 0
 
 

@@ -11,8 +11,8 @@ parameters, whose drain and source sit on the same two nets in either orientatio
 instance with m equal to their count. The instance takes the name and orientation of the first
 finger. Its ad, as, pd and ps are the per-finger means in that orientation, so a flipped finger's as
 counts towards ad, and the totals on each net stay as extracted because ngspice multiplies them by m.
-Resistors, capacitors, Rfloat ties and every other line are copied as written. The script stops on
-a line it cannot parse, on an empty or missing input, and when the total w*m of any model, gate,
+Resistors, Rfloat ties and every other line are copied as written, and so are the capacitors unless
+they are reduced (note "Lane deck: CPU of the transistor run"). The script stops on a line it cannot parse, on an empty or missing input, and when the total w*m of any model, gate,
 bulk and drain-source pair, or the junction area or perimeter on any net, differs from the input's.
 
 Note that `signoff extract` refuses a configuration whose `extracted` file does not exist yet, so

@@ -165,3 +165,14 @@ benches is not allowed (benches share no results), so the extraction itself must
 pattern, the sampler's ramp); the wake fault can be aimed at a shorter model row only if the model
 row it moves comes from a cheaper bench; the rsil segments can be drawn longer and fewer.
 The figure stays listed in signoff/pending.
+
+## The lane deck's capacitors and tolerances
+
+The lane deck's transistor run (benches/lane.sp) took 1,691 CPU s at typ and 1,592 s at slow in
+`signoff sim signoff/spalatch.toml lane` of commit dac7757, and the whole lane bench 2,188 and 2,085
+CPU s. The extracted 2:1 cell's coupling capacitors under 0.1 fF now go to ground in `make layout`,
+which keeps the lane's figures within 1 ps and 0.02 mV and saves about 3 % of the deck (1,637 CPU s at
+typ, 1,456 s at slow, ngspice alone on the same deck). A truncation tolerance of 14 took 20 % fewer
+iterations at typ but moved retiming margins by up to 2 ps, so the deck keeps the default. Both runs
+and their figures are in the note "Lane deck: CPU of the transistor run". The deck remains the largest
+item of the run, and the figure stays in signoff/pending.

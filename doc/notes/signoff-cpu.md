@@ -175,4 +175,4 @@ which keeps the lane's figures within 1 ps and 0.02 mV and saves about 3 % of th
 typ, 1,456 s at slow, ngspice alone on the same deck). A truncation tolerance of 14 took 20 % fewer
 iterations at typ but moved retiming margins by up to 2 ps, so the deck keeps the default. Both runs
 and their figures are in the note "Lane deck: CPU of the transistor run". The deck remains the largest
-item of the run, and the figure stays in signoff/pending.
+item of the run, and signoff_cpu stays in signoff/pending.

@@ -248,3 +248,17 @@ of a quarter period, the stored waveforms of dac7757 gave the same table down to
 and 1.2 ns (half rate) before the present stop at the worst corner (slow), under 2 % of the runs.
 Neither was changed. The pulse and far-path runs hold
 about two thirds of the extraction's CPU time and iterations.
+
+## The lane deck's capacitors and tolerances
+
+The lane deck's transistor run (benches/lane.sp) took 1,691 CPU s at typ and 1,592 s at slow in
+`signoff sim signoff/spalatch.toml lane` of commit dac7757, and the whole lane bench 2,188 and 2,085
+CPU s. The extracted 2:1 cell's coupling capacitors under 0.1 fF now go to ground in `make layout`,
+which keeps the lane's figures within 1 ps and 0.02 mV and saves about 3 % of the deck (1,637 CPU s at
+typ, 1,456 s at slow, ngspice alone on the same deck). A truncation tolerance of 14 (twice ngspice's default) took 20 % fewer
+iterations at typ and 13 % fewer at slow, and moved the retiming margins by up to 2.0 ps (des4to8's
+setup at slow, 150 ps against its 100 ps row), the latch margins by up to 1.7 ps and the eye height by
+0.9 mV. These are under 1.5 % of each figure and well inside the measurement's own grid of the
+centring rows, so the deck runs at trtol=14. Both runs
+and their figures are in the note "Lane deck: CPU of the transistor run". The deck remains the largest
+item of the run, and signoff_cpu stays in signoff/pending.

@@ -215,8 +215,8 @@ xload7 c7 q7 vdd_nb 0 sg13g2_inv_1
 * The transient operating point stalled at fast_hot with the last bias and divider cells (timestep too
 * small at the pads' ESD diodes). A gigaohm from every node to ground lets it through.
 .options klu rshunt=1e9
-* Twice the default truncation tolerance takes about a fifth fewer time points and iterations.
-* Newton's tolerances are unchanged, and the lane's figures stay within 1 ps and 1 mV (lane-deck-cpu.md).
+* Twice the default truncation tolerance takes about a fifth fewer iterations. Newton's tolerances are
+* unchanged, and the lane's margins move by 2 ps at most (lane-deck-cpu.md).
 .options trtol=14
 
 .control

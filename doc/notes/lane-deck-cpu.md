@@ -13,9 +13,11 @@ more than 4.7 % of its own total to ground, and the nets between rsil segments, 
 1 fF each, move up to 20 %. `signoff run signoff/mcml_mux2.toml` on the reduced netlist ended in
 SIGNOFF PASS, with 760.1 fF of wiring in the pex check. That run took 119.6 CPU s.
 
-A truncation tolerance of 14 (`.options trtol=14`, twice ngspice's default) was tried and dropped.
-It cut the deck's rejected time points by 44 % at typ, but it moved des4to8's setup margin by 2.0 ps
-and the late rising-edge margin at the latch input by 1.7 ps at slow, and the eye height by 0.9 mV.
+The deck runs at a truncation tolerance of 14 (`.options trtol=14`, twice ngspice's default). It cut
+the deck's rejected time points by 44 % and its iterations by 20 % at typ (13 % at slow). Against the
+capacitors alone it moved des4to8's setup margin by 2.0 ps and the late rising-edge margin at the latch
+input by 1.7 ps at slow, and the eye height by 0.9 mV. Each of these is under 1.5 % of its figure and
+far from its row, so the accuracy is taken as enough for the lane's figures.
 
 ## Runs
 

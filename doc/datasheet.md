@@ -768,7 +768,9 @@ two sides of every load are interleaved segment by segment.
 signoff/mcml_mux2.toml holds the cell to the kit's DRC deck, an LVS match and the cell_prbs row on
 its extraction (capacitance only, 744.7 fF of wiring in all). The simulated netlist is Magic's
 extraction with the parallel fingers of each device merged into one instance (`make layout`,
-tools/merge_fingers.py), which keeps every capacitor and cuts the cell from 236 MOS to 43. Every
+tools/merge_fingers.py), which cuts the cell from 236 MOS to 43. Coupling capacitors under 0.1 fF
+go to VSS at both of their nets (15.4 fF of the 744.7 fF), so each net keeps its total and the cell
+holds 711 capacitors in place of 1,563 (note "Lane deck: CPU of the transistor run"). Every
 bench that uses mcml_mux2 in signoff/spalatch.toml (the lane's rank 1, rank 2 and replica, and
 mux2half) simulates that extraction, so the lane's eye, PRBS and energy figures come from the
 extracted cell. The wiring that the extraction found against the estimates that the schematic

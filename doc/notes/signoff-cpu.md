@@ -254,11 +254,30 @@ about two thirds of the extraction's CPU time and iterations.
 The lane deck's transistor run (benches/lane.sp) took 1,691 CPU s at typ and 1,592 s at slow in
 `signoff sim signoff/spalatch.toml lane` of commit dac7757, and the whole lane bench 2,188 and 2,085
 CPU s. The extracted 2:1 cell's coupling capacitors under 0.1 fF now go to ground in `make layout`,
-which keeps the lane's figures within 1 ps and 0.02 mV and saves about 3 % of the deck (1,637 CPU s at
-typ, 1,456 s at slow, ngspice alone on the same deck). A truncation tolerance of 14 (twice ngspice's default) took 20 % fewer
-iterations at typ and 13 % fewer at slow, and moved the retiming margins by up to 2.0 ps (des4to8's
-setup at slow, 150 ps against its 100 ps row), the latch margins by up to 1.7 ps and the eye height by
-0.9 mV. These are under 1.5 % of each figure and well inside the measurement's own grid of the
-centring rows, so the deck runs at trtol=14. Both runs
-and their figures are in the note "Lane deck: CPU of the transistor run". The deck remains the largest
-item of the run, and signoff_cpu stays in signoff/pending.
+which keeps the lane's figures within 1 ps and 0.02 mV and saves about 3 % of the deck (1,637 CPU s
+at typ, 1,456 s at slow, ngspice alone on the same deck). A truncation tolerance of 14 (twice
+ngspice's default) took 20 % fewer iterations at typ and 13 % fewer at slow, and moved the retiming
+margins by up to 2.0 ps (des4to8's setup at slow, 150 ps against its 100 ps row), the latch margins
+by up to 1.7 ps and the eye height by 0.9 mV. These are under 1.5 % of each figure and a tenth of the
+centring rows' 20 ps, so the deck runs at trtol=14. Both runs and their figures are in the note
+"Lane deck: CPU of the transistor run".
+
+On 25 ns cuts of the deck of commit 88446a4 at typ (ngspice alone, iterations of the transient),
+the default took 8,814 iterations, trtol=14 7,178, trtol=14 with vntol=1e-5 7,143, and trtol=14 with
+reltol=2e-3 5,939. itl4=40 changed nothing, since the rejected steps are rejections of the
+truncation error, and method=gear (12,246) and a 40 ps largest step (9,180) took more. A looser
+reltol is the one solver lever left; its effect on the lane's figures has not been run.
+
+## Attempt 5: the benches around the lane, again
+
+| change | before | after |
+|---|---|---|
+| mux2half bench on KLU: its time went into factoring the matrix that the extraction's coupling capacitors fill (figures equal to the printed digit at typ and slow) | 240 (typ), about 300 (slow) | 53 (typ), 48 (slow) |
+| training testbench built once by `make model-tb` before the sign-off run, and used by every bench whose sources give the same digest; the C++ in one translation unit | 52 a bench, twelve benches a run | 33 once, then 0 |
+| fault bias_hold_cap aimed at the wake bench's row wake_typ (typ only) | about 2,200 (the model bench at five corners) | about 30 for the fault and 30 for the bench, with the prebuilt testbench |
+| deskew bench on KLU (tried, not kept: the smallest step moved from 10.58 to 9.57 ps at typ) | 93 | 81 |
+| bias bench on KLU (tried, not kept: no faster) | 31 | 36 |
+
+CPU seconds of one bench at one corner under `/usr/bin/time`, or of the step named, on the shared
+machine.
+

@@ -266,7 +266,13 @@ On 25 ns cuts of the deck of commit 88446a4 at typ (ngspice alone, iterations of
 the default took 8,814 iterations, trtol=14 7,178, trtol=14 with vntol=1e-5 7,143, and trtol=14 with
 reltol=2e-3 5,939. itl4=40 changed nothing, since the rejected steps are rejections of the
 truncation error, and method=gear (12,246) and a 40 ps largest step (9,180) took more. A looser
-reltol is the one solver lever left; its effect on the lane's figures has not been run.
+reltol is the one solver lever left. On the whole lane bench (reltol=2e-3 with trtol=14, branch
+reltol, `signoff sim signoff/spalatch.toml lane` at typ and slow) it took 21 % and 18 % fewer
+iterations than the deck of commit 007cc3d in its two-core CI run (30,946 against 38,947 at typ,
+29,829 against 36,392 at slow) and 235 and 196 CPU s less. Every figure stayed within 1.1 ps and
+0.7 mV except des4to8's setup at slow (+2.6 ps, 152.5 ps against its 100 ps row), and the trained
+codes were the same. It is not applied yet, because no whole CI run could be made on it in this
+session.
 
 ## Attempt 5: the benches around the lane, again
 

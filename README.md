@@ -31,29 +31,30 @@ The 2:1 cell is drawn (layout/mux2.py) and every bench that uses it simulates it
 lane's PRBS, eye, energy and retiming figures come from the schematic of every other block with the
 extracted 2:1 cell (source "extracted cell" below). Other figures are schematic simulations with
 estimated wire loads, or model runs with parameters from block runs at the same corner. Unless a row
-names another run, every figure comes from the sign-off runs made by `.ci/run` in a fresh clone of
-commit accdbc8 with an empty HOME. `signoff/mcml_mux2.toml` ended in SIGNOFF PASS there, and the spec
-group of `signoff/spalatch.toml` ended OPEN, every failure listed in `signoff/pending`; its fault group
-was still running when these tables were written, and it is the same as in the run of commit 88446a4,
-which caught four of the five faults and listed the fifth.
+names another run, every figure comes from the sign-off runs made by `taskset -c 0,1 bash .ci/run` in a
+fresh clone of commit 007cc3d with an empty HOME (two cores). `signoff/mcml_mux2.toml` ended in
+SIGNOFF PASS there, and `signoff/spalatch.toml` ended in SIGNOFF OPEN, every failure listed in
+`signoff/pending`: the flow's rows, the four centring rows and the start-up follower fault, which
+was not caught. The other five faults were caught.
 
 | row | limit | typ | slow | slow_cold | fast | fast_hot | source |
 |---|---|---|---|---|---|---|---|
 | PRBS7 errors through the channel, both aggressors switching (bits compared) | 0 | 0 (256) | 0 (256) | 0 (256) | 0 (256) | 0 (256) | extracted cell |
-| eye height at the RX pad, mV | >= 250 at slow | 535.8 | 536.6 | 521.6 | 516.2 | 568.7 | extracted cell |
-| eye width at the RX pad, UI | >= 0.6 at slow | 0.958 | 0.900 | 0.963 | 0.968 | 0.935 | extracted cell |
+| eye height at the RX pad, mV | >= 250 at slow | 535.7 | 535.7 | 521.5 | 516.3 | 569.4 | extracted cell |
+| eye width at the RX pad, UI | >= 0.6 at slow | 0.958 | 0.900 | 0.963 | 0.968 | 0.932 | extracted cell |
 | energy, one data lane and the whole clock path, pJ/bit | <= 30 at typ | 25.92 | 17.38 | 25.61 | 38.15 | 26.78 | extracted cell |
-| model against transistors, eye height / width error, % | <= 20 | 2.4 / 0.5 | 0.4 / 4.2 | 2.5 / 0.8 | 1.6 / 0.8 | 1.7 / 1.3 | model and extracted cell |
+| model against transistors, eye height / width error, % | <= 20 | 2.4 / 0.5 | 0.3 / 4.2 | 2.5 / 0.8 | 1.6 / 0.8 | 1.8 / 1.6 | model and extracted cell |
 | driver swing at the driver pad, settled levels, mVppd | >= 500 at slow |  | 556.2 |  |  |  | schematic |
 | offset after trim, 30 mismatch samples, mV | <= 10 | 1.96 |  |  |  |  | schematic |
 | offset before trim, 30 samples, mV (stretch) | <= 40 | 7.17 |  |  |  |  | schematic |
 | offset trim range each way, mV | >= 40 | 77.4 | 77.5 | 74.7 | 81.3 | 85.7 | schematic |
 | deskew range, ps | >= 120 | 168.1 | 200.9 | 224.0 | 138.2 | 127.8 | schematic |
 | largest / smallest deskew step, ps | <= 16 / >= 1 | 12.1 / 10.6 | 14.5 / 12.0 | 15.5 / 14.3 | 10.1 / 8.0 | 9.1 / 7.7 | schematic |
-| idle power, EN low, clocks running, mW | <= 1.5 at fast_hot |  |  |  |  | 0.323 | schematic |
+| idle power, EN low, clocks running, mW | <= 1.5 at fast_hot |  |  |  |  | 0.324 | schematic |
 | drawn 2:1 cell at full tail, PRBS7 at 2.5 Gb/s, errors (bits) | 0 (>= 127) | 0 (139) | 0 (139) | 0 (139) | 0 (139) | 0 (139) | extracted cell, signoff/mcml_mux2.toml |
 | 2:1 cell at half tail, 1.25 Gb/s, errors (bits) | 0 (>= 127) | 0 (156) | 0 (155) | 0 (156) | 0 (156) | 0 (156) | extracted cell |
 | wake from idle to error-free words, word clocks | <= 32 | 28 | 31 | 28 | 27 | 31 | model |
+| wake at typ with the bias block run made again (short wake bench), word clocks | <= 32 | 28 |  |  |  |  | model |
 | timing margin at 1e-12, UI (stretch) | >= 0.3 | 0.76 | 0.54 | 0.75 | 0.85 | 0.82 | model of the latch-input eye, 3 ps rms jitter stated, noise from .noise |
 | logic bench failures (cases) | 0 (>= 7) | 0 (18) | | | | | model, Verilator, model/params/typ.txt |
 | outputs unknown after reset | 0 | 0 | | | | | the same run, Icarus reset test |
@@ -66,17 +67,17 @@ output), at the code that training chose on the model.
 
 | row | limit | typ | slow | slow_cold | fast | fast_hot | source |
 |---|---|---|---|---|---|---|---|
-| setup / hold at rank 2's latches, ps | >= 100 | 430 / 355 | 293 / 478 | 452 / 333 | 524 / 267 | 400 / 380 | extracted cell, lane |
-| setup / hold at rank 1's latches, ps | >= 100 | 1120 / 457 | 921 / 647 | 919 / 644 | 1252 / 336 | 1245 / 344 | extracted cell, lane |
-| setup / hold at the second-stage demux12, ps | >= 100 | 387 / 386 | 531 / 204 | 503 / 265 | 290 / 496 | 327 / 443 | extracted cell, lane |
-| setup / hold at des4to8 and its retiming, ps | >= 100 | 223 / 189 | 149 / 298 | 290 / 118 | 278 / 237 | 179 / 262 | extracted cell, lane |
+| setup / hold at rank 2's latches, ps | >= 100 | 429 / 356 | 293 / 478 | 451 / 333 | 524 / 267 | 400 / 381 | extracted cell, lane |
+| setup / hold at rank 1's latches, ps | >= 100 | 1119 / 459 | 922 / 648 | 919 / 644 | 1251 / 337 | 1245 / 345 | extracted cell, lane |
+| setup / hold at the second-stage demux12, ps | >= 100 | 388 / 385 | 531 / 203 | 504 / 265 | 291 / 496 | 327 / 443 | extracted cell, lane |
+| setup / hold at des4to8 and its retiming, ps | >= 100 | 222 / 191 | 150 / 298 | 288 / 119 | 278 / 237 | 178 / 260 | extracted cell, lane |
 | far word order errors (bits checked) | 0 | 0 (249) | 0 (249) | 0 (249) | 0 (249) | 0 (249) | extracted cell, lane |
 | deskew code that training chose, full / half rate | 2 to 13 | 4 / 4 | 10 / 10 | 7 / 7 | 4 / 4 | 4 / 4 | model |
-| rising / falling clock edge against its eye centre at the latch input, full rate, ps | within 20 | +2.0 / -3.9 | **+66.9 / +55.0** | +18.8 / +15.4 | +8.9 / +9.7 | +17.5 / +14.2 | extracted cell, lane |
-| the same at half rate, on the far path's block runs, ps | within 20 | **-35.1 / -33.2** | **+22.3 / +23.9** | +15.1 / -1.6 | -6.0 / -0.1 | **-32.2 / -27.4** | schematic block runs |
-| model against transistors, early / late timing margin at the latch input, worst edge, % of the eye width | <= 20 | 3.0 / 4.8 | 1.3 / 16.8 | 2.3 / 3.6 | 2.1 / 3.0 | 2.0 / 10.2 | model and extracted cell |
-| eye width at the latch input, rising / falling edge's bits, ps |  | 361 / 367 | 285 / 308 | 349 / 353 | 382 / 380 | 337 / 354 | extracted cell, lane |
-| idle power after a 200 ns and a 50 ns operating-point ramp, spread, % | <= 5 at fast_hot |  |  |  |  | 0.45 | schematic |
+| rising / falling clock edge against its eye centre at the latch input, full rate, ps | within 20 | +1.8 / -3.8 | **+66.9 / +54.9** | +18.5 / +14.9 | +9.3 / +10.1 | +17.0 / +13.4 | extracted cell, lane |
+| the same at half rate, on the far path's block runs, ps | within 20 | **-35.1 / -33.2** | **+22.4 / +23.9** | +15.0 / -1.6 | -6.0 / -0.1 | **-32.2 / -27.4** | schematic block runs |
+| model against transistors, early / late timing margin at the latch input, worst edge, % of the eye width | <= 20 | 3.1 / 4.8 | 1.2 / 17.2 | 2.2 / 3.3 | 2.5 / 3.1 | 1.9 / 10.1 | model and extracted cell |
+| eye width at the latch input, rising / falling edge's bits, ps |  | 361 / 368 | 285 / 307 | 349 / 354 | 383 / 380 | 337 / 354 | extracted cell, lane |
+| idle power after a 200 ns and a 50 ns operating-point ramp, spread, % | <= 5 at fast_hot |  |  |  |  | 0.29 | schematic |
 | bias settling after EN, worst of both dies, modes and lane branches, ns | <= 30 | 17.8 | 26.8 | 21.0 | 13.9 | 28.4 | schematic |
 
 Figures in bold miss their row and stand in `signoff/pending`. Training searches the eye that the
@@ -90,11 +91,11 @@ proves no low error rate: ngspice's devices are silent in transient, and the cou
 given with every error figure.
 
 The lane deck holds about 2,170 MOS devices and the four extracted 2:1 cells, and starts from an
-operating point ramped over 200 ns. With its block runs and the model, the lane bench took 35.6 to
-37.3 CPU minutes a corner in the run of commit accdbc8, with five lanes and a second CI run sharing
-the machine. The sign-off runs of commit 88446a4 took 289.4 CPU minutes in all (78 minutes on 8
-cores), far over the 150 aimed at, and the two-core run of `.ci/run` was not made
-(doc/notes/signoff-cpu.md, listed in `signoff/pending`).
+operating point ramped over 200 ns. With its block runs and the model, the lane bench took 26.3 to
+31.5 CPU minutes a corner in the two-core run of commit 007cc3d. That run's sign-off took 215.0 CPU
+minutes in all (3.3 for the drawn cell, 211.6 for the slice), and the whole of `.ci/run` took 112
+minutes on two cores. Both are over what CI aims at (150 CPU minutes, 100 minutes on two cores), and
+the figure stays listed in `signoff/pending` (doc/notes/signoff-cpu.md).
 
 ## Running it
 

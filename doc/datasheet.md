@@ -487,25 +487,26 @@ dividers held in reset, so the bias blocks are settled at t = 0. RST is released
 clock first rises at 8.8 ns, and 32 words (256 bits) are compared from the first full word, searching
 the PRBS7 alignment and the eight bit orders that the far die's three 1:2 stages can start in. The
 eye is measured at the RX pad against the sent bits, and the energy counts the four supplies of the
-data lane and the clock path (bias blocks included) over the compared window. The deck runs with
-ngspice's default tolerances and KLU.
+data lane and the clock path (bias blocks included) over the compared window. The deck runs on
+KLU with ngspice's default tolerances except a truncation tolerance of 14, twice the default (note
+"Lane deck: CPU of the transistor run").
 
-| figure (lane bench, sign-off run of commit accdbc8, extracted 2:1 cell) | typ | slow | slow_cold | fast | fast_hot |
+| figure (lane bench, sign-off run of commit 007cc3d, extracted 2:1 cell) | typ | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|
 | PRBS7 errors (bits compared) | 0 (256) | 0 (256) | 0 (256) | 0 (256) | 0 (256) |
-| eye height at the RX pad, mV | 535.8 | 536.6 | 521.6 | 516.2 | 568.7 |
-| eye width at the RX pad, UI | 0.958 | 0.900 | 0.963 | 0.968 | 0.935 |
-| model against transistors, height / width, % | 2.4 / 0.5 | 0.4 / 4.2 | 2.5 / 0.8 | 1.6 / 0.8 | 1.7 / 1.3 |
+| eye height at the RX pad, mV | 535.7 | 535.7 | 521.5 | 516.3 | 569.4 |
+| eye width at the RX pad, UI | 0.958 | 0.900 | 0.963 | 0.968 | 0.932 |
+| model against transistors, height / width, % | 2.4 / 0.5 | 0.3 / 4.2 | 2.5 / 0.8 | 1.6 / 0.8 | 1.8 / 1.6 |
 | energy, pJ/bit | 25.92 | 17.38 | 25.61 | 38.15 | 26.78 |
 | deskew code, offset code | 4, +2 | 10, +2 | 7, +1 | 4, +0 | 4, +0 |
-| eye width at the latch input, ps | 359 | 285 | 348 | 380 | 337 |
-| rising / falling clock edge against its eye centre at the latch input, ps | +2.0 / -3.9 | +66.9 / +55.0 | +18.8 / +15.4 | +8.9 / +9.7 | +17.5 / +14.2 |
-| early / late margin of the rising edge, transistors, ps | 181 / 180 | 209 / 78 | 192 / 156 | 198 / 181 | 183 / 151 |
+| eye width at the latch input, ps | 360 | 285 | 349 | 380 | 337 |
+| rising / falling clock edge against its eye centre at the latch input, ps | +1.8 / -3.8 | +66.9 / +54.9 | +18.5 / +14.9 | +9.3 / +10.1 | +17.0 / +13.4 |
+| early / late margin of the rising edge, transistors, ps | 181 / 180 | 208 / 76 | 192 / 157 | 198 / 182 | 183 / 152 |
 | the same, model, ps | 170 / 197 | 205 / 125 | 186 / 169 | 190 / 191 | 184 / 186 |
-| early / late margin of the falling edge, transistors, ps | 178 / 188 | 208 / 100 | 192 / 160 | 198 / 182 | 189 / 163 |
+| early / late margin of the falling edge, transistors, ps | 179 / 187 | 209 / 100 | 191 / 161 | 199 / 181 | 189 / 164 |
 | the same, model, ps | 170 / 200 | 206 / 129 | 184 / 169 | 190 / 193 | 183 / 188 |
-| worst margin difference, % of the latch-input eye width | 4.8 | 16.8 | 3.6 | 3.0 | 10.2 |
-| lane bench CPU minutes (block runs, model and deck) | 36.6 | 36.4 | 35.6 | 37.3 | 36.3 |
+| worst margin difference, % of the latch-input eye width | 4.8 | 17.2 | 3.3 | 3.1 | 10.1 |
+| lane bench CPU minutes (block runs, model and deck) | 27.8 | 26.3 | 31.5 | 29.8 | 28.1 |
 
 Every column ran on the codes that the logic trained on the model at the same corner. The latch-input
 figures read rx_replica's output (the first demux12's input pair) against the demux12's own internal
@@ -514,7 +515,7 @@ odd one. The search takes the early ends of the top windows of the latch-input e
 now holds. Those windows lie late of the eye's crossing centre by about one code at typ and four at
 slow, so the clock samples 55 to 67 ps late at slow, where the late margin is 78 ps, and the centring
 rows miss there (three attempts in doc/notes/model-latch-front-end.md). The CPU minutes are those of
-the sign-off run on 8 cores, where five lane decks and a second run shared the machine.
+the two-core sign-off run (`taskset -c 0,1 bash .ci/run`), two benches at a time.
 
 ![RX pad eye at slow](plots/rx_eye_slow.png)
 
@@ -522,8 +523,8 @@ the sign-off run on 8 cores, where five lane decks and a second run shared the m
 
 `python -m lane.run --idle` runs the lane deck for 4 ns with EN low on both dies and the input clocks
 running, once after an operating point ramped over 200 ns and once after one ramped over 50 ns, and
-reports the larger power and the spread between the two. At fast_hot it drew 0.323 mW after the
-larger of the two, 0.45 % apart, in the sign-off run of commit accdbc8 (schematic). Each lane's VBN branch is held at VSS in idle by lane_gate's
+reports the larger power and the spread between the two. At fast_hot it drew 0.324 mW after the
+larger of the two, 0.29 % apart, in the sign-off run of commit 007cc3d (schematic). Each lane's VBN branch is held at VSS in idle by lane_gate's
 pull-down, whose inverter runs from VDD. Before that change the inverter ran from the emptied VBNI,
 the branch floated where the ramp left it, and the two ramps gave 0.435 and 0.534 mW
 (doc/notes/lane_gate-idle-drive.md).

@@ -287,3 +287,29 @@ session.
 CPU seconds of one bench at one corner under `/usr/bin/time`, or of the step named, on the shared
 machine.
 
+
+### The two-core run of commit 007cc3d
+
+`taskset -c 0,1 bash .ci/run` in a fresh clone of commit 007cc3d with an empty HOME ended green in
+112 minutes (6,731 s). The sign-off runs took 215.0 CPU minutes: 3.3 for signoff/mcml_mux2.toml and
+211.6 for signoff/spalatch.toml (107 minutes of wall time), against 289.4 in the run of commit
+88446a4. Where the time went, from the benches' own cpu_s figures:
+
+| item | CPU minutes |
+|---|---|
+| lane bench, five corners (26.3 to 31.5 a corner, of which about 6 are the block runs and the model) | 143.5 |
+| model bench, five corners (6.4 to 7.1 a corner) | 34.0 |
+| idle bench (two ramps) | 3.0 |
+| wake bench | 0.4 |
+| the rest: mux2half, deskew, rxoffset, bias, driver, logic and the faults | about 31 |
+
+Both figures miss what CI aims at (150 CPU minutes, 100 minutes on two cores), and the row stays
+in signoff/pending. The benches as they stand put a floor under the run. Five lane decks each
+evaluate about 2,000 PSP devices over some 39,000 Newton iterations, at about 27 ms an iteration,
+which comes to 1,100 to 1,250 CPU s a corner. Ten model extractions of 270 to 360 CPU s each come
+on top, because the lane and the model bench each measure the blocks at the corner and benches
+share no results. That is about 160 CPU minutes before any other bench. Three levers are measured
+and not applied. The looser reltol above saves about 17 CPU minutes. Plain resistors in place of the
+schematic cells' series rsil segments took about 20 % off the deck's load on a 25 ns cut. The
+pulse run's cheaper operating point needs a longer half-rate pattern first. Even with all three,
+the run would stay near 170 CPU minutes before the logic flow is added.

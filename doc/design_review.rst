@@ -389,9 +389,11 @@ from the schematic.
        against its own master's eye at the latch input), ``centring_half_rise`` and
        ``centring_half_fall`` (the far path's block runs at the trained half-rate code) and
        ``centring_code`` and ``centring_code_half`` (the trained codes). The code rows are met; the
-       centring rows miss at slow (+67 and +55 ps in the lane, run of commit accdbc8) and at half rate at typ, slow and
+       centring rows miss at slow (+67 and +55 ps in the lane, runs of commits accdbc8 and 007cc3d) and at half rate at typ, slow and
        fast_hot, and stand in ``signoff/pending`` after three recorded attempts (the note on the
-       model's latch front end). ``benches/farclk.sp`` left the sign-off run (``make farclk``).
+       model's latch front end). The clock select that the third attempt needs was reviewed and
+       has three blocking faults (doc/notes/centring-clock-select-review.md). ``benches/farclk.sp``
+       left the sign-off run (``make farclk``).
    * - R34
      - The model decides on the pad eye. At the first demux12's latch input (``rx_replica``'s
        output) the eye at slow spreads its crossings over 112 ps (35 ps at typ) and is 0.72 UI open
@@ -515,5 +517,6 @@ from the schematic.
      - minor
      - Each new item's CPU is measured before it is built, the far clock centring bench leaves the
        run, and CI on two cores stays within 100 minutes.
-     - CI prints the CPU minutes of every configuration's sign-off run and their sum, over 150 in
-       the run of this change (doc/notes/signoff-cpu.md). The two-core wall time is not recorded.
+     - CI prints the CPU minutes of every configuration's sign-off run and their sum. The two-core
+       run of commit 007cc3d took 215.0 CPU minutes in sign-off and 112 minutes in all, both over
+       their aims, and the figure stands in ``signoff/pending`` (doc/notes/signoff-cpu.md).

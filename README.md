@@ -35,7 +35,7 @@ names another run, every figure comes from the sign-off runs made by `taskset -c
 fresh clone of commit 007cc3d with an empty HOME (two cores). `signoff/mcml_mux2.toml` ended in
 SIGNOFF PASS there, and `signoff/spalatch.toml` ended in SIGNOFF OPEN, every failure listed in
 `signoff/pending`: the flow's rows, the four centring rows and the start-up follower fault, which
-was not caught. The other five faults were caught.
+was not caught. The slice's other four faults and the drawn cell's layout fault were caught.
 
 | row | limit | typ | slow | slow_cold | fast | fast_hot | source |
 |---|---|---|---|---|---|---|---|

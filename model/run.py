@@ -173,6 +173,23 @@ def latch_figures(values, folder, code):
     return found
 
 
+def report(figures, bench, error=None):
+    """Print the figures as signoff reads them and return the exit status.
+
+    After an error the figures found so far are printed and the error goes to standard error; a
+    run that ends well also prints its CPU seconds.
+    """
+    if error is None:
+        figures["cpu_s"] = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+                            + resource.getrusage(resource.RUSAGE_SELF).ru_utime)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if error is not None:
+        sys.stderr.write(f"{bench}: {error}\n")
+        return 1
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
@@ -223,15 +240,8 @@ def main():
         figures["centre_half_rise_ps"] = values["centre_half_rise_ps"][half_code]
         figures["centre_half_fall_ps"] = values["centre_half_fall_ps"][half_code]
     except (BenchError, simulate.SimulationError, params.ParameterError, ValueError, OSError) as error:
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
-        sys.stderr.write(f"model: {error}\n")
-        return 1
-
-    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return report(figures, "model", error)
+    return report(figures, "model")
 
 
 if __name__ == "__main__":

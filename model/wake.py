@@ -8,7 +8,6 @@ cells/, as model/extract.py does.
 import argparse
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -95,15 +94,8 @@ def main():
         figures["settle_cycles_near"], figures["settle_cycles_far"] = run.settle_cycles(values)
         figures |= run.train(path.resolve(), folder / "train", values)
     except (run.BenchError, simulate.SimulationError, params.ParameterError, ValueError, OSError) as error:
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
-        sys.stderr.write(f"wake: {error}\n")
-        return 1
-
-    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return run.report(figures, "wake", error)
+    return run.report(figures, "wake")
 
 
 if __name__ == "__main__":

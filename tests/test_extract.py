@@ -528,15 +528,8 @@ def test_subcircuit_without_end_fails():
 
 # the file
 
-def test_parameter_file_round_trip():
-    values = {key: 1.0 for key in extract.KEYS}
-    for key in ("pulse_victim", "pulse_agg1", "pulse_agg2", "pulse_clock", "pulse_victim_half", "pulse_agg1_half", "pulse_agg2_half"):
-        values[key] = np.linspace(0, 0.3, 128)
-    values["dac_mv"] = np.arange(32) * 2.5
-    values["deskew_ps"] = values["deskew_ps_half"] = np.arange(16) * 10.0
-    for key in ("centre_rise_ps", "centre_fall_ps", "centre_half_rise_ps", "centre_half_fall_ps"):
-        values[key] = np.arange(16) * 10.0 - 80
-    values["front_delay_ps"] = values["front_delay_ps_half"] = np.arange(6) + 600.0
+def test_parameter_file_round_trip(parameter_values):
+    values = parameter_values
     extract.check(values)
     text = extract.parameter_text("typ", values, 100)
     rows = {line.split()[0]: line.split()[1:] for line in text.splitlines() if line and not line.startswith("#")}

@@ -4,21 +4,9 @@ import pytest
 from model import extract, params
 
 
-def values():
-    found = {key: 1.0 for key in extract.KEYS}
-    for key in params.PULSES:
-        found[key] = np.linspace(0, 0.3, 128)
-    found["dac_mv"] = np.arange(32) * 2.5
-    found["deskew_ps"] = found["deskew_ps_half"] = np.arange(16) * 10.0
-    for key in ("centre_rise_ps", "centre_fall_ps", "centre_half_rise_ps", "centre_half_fall_ps"):
-        found[key] = np.arange(16) * 10.0 - 80
-    found["front_delay_ps"] = found["front_delay_ps_half"] = np.arange(6) + 600.0
-    return found
-
-
-def test_block_run_costs_are_a_comment(tmp_path):
+def test_block_run_costs_are_a_comment(tmp_path, parameter_values):
     runs = [("pulse full", 88.04, 17410), ("pulse half", 62.5, 12293), ("mismatch", 12.6, None)]
-    text = extract.parameter_text("typ", values(), 163.1, runs)
+    text = extract.parameter_text("typ", parameter_values, 163.1, runs)
     line = [line for line in text.splitlines() if line.startswith("# CPU s")]
     assert line == ["# CPU s and Newton iterations of each block run: pulse full 88.0 (17410), pulse half 62.5 (12293), mismatch 12.6"]
     path = tmp_path / "params.txt"
@@ -26,8 +14,8 @@ def test_block_run_costs_are_a_comment(tmp_path):
     assert params.read(path)["corner"] == "typ"
 
 
-def test_no_runs_no_comment():
-    assert "# CPU s" not in extract.parameter_text("typ", values(), 0)
+def test_no_runs_no_comment(parameter_values):
+    assert "# CPU s" not in extract.parameter_text("typ", parameter_values, 0)
 
 
 def test_clipped_ramp_is_the_whole_triangle_advanced_by_whole_clock_periods(tmp_path):

@@ -58,6 +58,16 @@ def bench(monkeypatch, tmp_path, **environment):
     return wake.main()
 
 
+BIAS_NETLIST = ".subckt bias IREF EN HALF VBN IB VDD VSS\n.ends bias\n"
+
+
+def typ_bench(monkeypatch, tmp_path, netlist_text=BIAS_NETLIST):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(netlist_text)
+    return bench(monkeypatch, tmp_path, SIGNOFF_CORNER="typ", SIGNOFF_HEADER=tmp_path / "header.spice",
+                 SIGNOFF_NETLIST=netlist)
+
+
 def test_other_corner_fails(monkeypatch, tmp_path, capsys):
     assert bench(monkeypatch, tmp_path, SIGNOFF_CORNER="slow") == 1
     assert "typ only" in capsys.readouterr().err
@@ -69,30 +79,21 @@ def test_signoff_run_without_netlist_fails(monkeypatch, tmp_path, capsys):
 
 
 def test_empty_netlist_fails(monkeypatch, tmp_path, capsys):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* The cells of bench wake\n")
-    assert bench(monkeypatch, tmp_path, SIGNOFF_CORNER="typ", SIGNOFF_HEADER=tmp_path / "header.spice",
-                 SIGNOFF_NETLIST=netlist) == 1
+    assert typ_bench(monkeypatch, tmp_path, "* The cells of bench wake\n") == 1
     assert "no subcircuit" in capsys.readouterr().err
 
 
 def test_bias_run_without_far_settling_fails(monkeypatch, tmp_path, capsys):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt bias IREF EN HALF VBN IB VDD VSS\n.ends bias\n")
     monkeypatch.setattr(wake, "bias_run", lambda *arguments: {"bias_settle_ns_near": 28.0})
     monkeypatch.setattr(run, "train", lambda *arguments: pytest.fail("training ran without the far settling"))
-    assert bench(monkeypatch, tmp_path, SIGNOFF_CORNER="typ", SIGNOFF_HEADER=tmp_path / "header.spice",
-                 SIGNOFF_NETLIST=netlist) == 1
+    assert typ_bench(monkeypatch, tmp_path) == 1
     assert "not bias_settle_ns_near and bias_settle_ns_far" in capsys.readouterr().err
 
 
 def test_missing_typ_parameters_fail(monkeypatch, tmp_path, capsys):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt bias IREF EN HALF VBN IB VDD VSS\n.ends bias\n")
     monkeypatch.setattr(wake, "bias_run", lambda *arguments: dict(SETTLING))
     monkeypatch.setattr(wake, "TYP_PARAMS", tmp_path / "missing.txt")
-    assert bench(monkeypatch, tmp_path, SIGNOFF_CORNER="typ", SIGNOFF_HEADER=tmp_path / "header.spice",
-                 SIGNOFF_NETLIST=netlist) == 1
+    assert typ_bench(monkeypatch, tmp_path) == 1
     assert "missing.txt" in capsys.readouterr().err
 
 

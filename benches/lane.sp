@@ -215,9 +215,9 @@ xload7 c7 q7 vdd_nb 0 sg13g2_inv_1
 * The transient operating point stalled at fast_hot with the last bias and divider cells (timestep too
 * small at the pads' ESD diodes). A gigaohm from every node to ground lets it through.
 .options klu rshunt=1e9
-* Twice the default truncation tolerance takes about a fifth fewer iterations. Newton's tolerances are
-* unchanged, and the lane's margins move by 2 ps at most (lane-deck-cpu.md).
-.options trtol=14
+* Twice the default truncation tolerance takes about a fifth fewer iterations, and a relative tolerance
+* of 2e-3 another fifth; together they move the lane's margins by 2.6 ps at most (lane-deck-cpu.md).
+.options trtol=14 reltol=2e-3
 
 .control
 set wr_singlescale

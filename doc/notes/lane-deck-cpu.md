@@ -76,3 +76,16 @@ that agree within 0.03 ps, so the shared machine's load alone moved those decks 
 The reduced capacitors save about 3 % of the deck (54 CPU s at typ, and 38 s at slow against the
 ramp that got through before) and take as many iterations as before, so the saving is in the load of each iteration. That is within the spread of the machine.
 The deck still costs about 1,450 to 1,650 CPU s a corner.
+
+## Relative tolerance
+
+The deck also runs at a relative tolerance of 2e-3 (`.options trtol=14 reltol=2e-3`). On the whole lane
+bench it took 21 % fewer Newton iterations at typ and 18 % fewer at slow than the deck at trtol=14 alone
+(branch reltol against the two-core CI run of commit 007cc3d), and at fast_hot 31,034 against 38,383
+(`signoff sim signoff/spalatch.toml lane --corner fast_hot` on the deck of commit 44d8fb0 with the option
+added, against the fast_hot lane of the CI run of commit 44d8fb0), 1,345 CPU s for the whole bench against
+1,640. The trained codes were the same at the three corners. The largest moves were in des4to8's setup
+margin (+2.6 ps at slow and at fast_hot, 152 and 181 ps against the 100 ps row) and the early rising-edge
+margin at the latch input (+1.0 ps at fast_hot). The eye height moved by 0.9 mV at most and the energy
+by 0.004 %. The idle bench, which runs the same deck, read 0.3235 mW with its two ramps 0.36 % apart at
+fast_hot, against 0.3237 mW and 0.29 % before, in 164 CPU s against 196.

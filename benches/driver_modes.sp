@@ -26,10 +26,7 @@ rbal BAL_SRC BAL 1k
 ren EN_SRC EN 1k
 
 * mcml_mux2-like source, PRBS7 (x^7 + x^6 + 1) at 1.25 Gb/s from 0.2 ns, 50 ohm legs, 40 ps edges
-vbit BIT 0 pwl(
-+ 0p 1 5800p 1 5840p 0 10600p 0 10640p 1 11400p 1 11440p 0 15400p 0 15440p 1 17000p 1
-+ 17040p 0 20200p 0 20240p 1 21000p 1 21040p 0 21800p 0 21840p 1 22600p 1 22640p 0 25000p 0
-+ 25040p 1 28200p 1 28240p 0 29800p 0 29840p 1 30600p 1 30640p 0)
+.include $ROOT/benches/driver_modes_bits.spice
 bsp SRC_P 0 v={vdd}-0.55*(1-v(BIT))
 bsn SRC_N 0 v={vdd}-0.55*v(BIT)
 rsp SRC_P A_P 50

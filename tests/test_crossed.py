@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -137,6 +138,12 @@ def test_a_run_error_is_read_on_its_own_line():
 
 
 # split copies against their benches
+def with_bits(text):
+    """The deck with its generated PRBS table written in place of the include line."""
+    return re.sub(r"(?m)^\.include \$ROOT/(\S+_bits\.spice)\n",
+                  lambda match: (ROOT / match.group(1)).read_text().split("\n", 1)[1], text)
+
+
 def unsplit(text):
     """A split copy with its one change taken back out, blank lines dropped."""
     lines = [line for line in text.splitlines()[1:] if line.strip()
@@ -147,8 +154,8 @@ def unsplit(text):
 
 @pytest.mark.parametrize("name", ["demux", "deskew", "rxoffset", "farclk"])
 def test_each_split_copy_is_its_present_bench_with_one_change(name):
-    bench = (ROOT / f"benches/{name}.sp").read_text()
-    copy = (ROOT / f"tests/cases/{name}_split.sp").read_text()
+    bench = with_bits((ROOT / f"benches/{name}.sp").read_text())
+    copy = with_bits((ROOT / f"tests/cases/{name}_split.sp").read_text())
     assert copy.splitlines()[0] == bench.splitlines()[0] + ", near and far supplies split"
     assert "vdd_near" in copy.lower()
     assert unsplit(copy) == "\n".join(line for line in bench.splitlines()[1:] if line.strip())

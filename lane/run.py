@@ -17,6 +17,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -59,6 +60,10 @@ IDLE_RAMPS = {"a": (2.5e-10, 2e-7), "b": (2.5e-10, 5e-8)}
 # code +1, where 0.25 ns converged. The last is the 1 us ramp that every corner has passed.
 OP_RAMPS = ((2.5e-10, 2e-7), (1.25e-10, 2e-7), (1.25e-10, 1e-6))
 OP_LINE = "optran 1 0 0 2.5e-10 2e-7 2e-7"
+
+# ngspice's batch progress, printed on standard error every PROGRESS_STEP of simulated time
+REFERENCE = re.compile(rb"Reference value :\s*(\S+)")
+PROGRESS_STEP = 10e-9
 
 
 def tx_word_bits(count):
@@ -354,8 +359,10 @@ def run_deck(folder, header, netlist, vdd, deskew_code, environment, **options):
     """
     for ramp in OP_RAMPS:
         prepare(folder, header, netlist, vdd, deskew_code, op_ramp=ramp, **options)
+        model_run.progress(f"lane: transistor deck at deskew code {deskew_code}, operating point ramped over "
+                           f"{ramp[1] * 1e9:g} ns in steps of {ramp[0] * 1e12:g} ps")
         try:
-            simulate(folder, "lane.sp", environment)
+            simulate(folder, "lane.sp", environment, options.get("stop", T_STOP))
             return ramp
         except OperatingPointError as error:
             failed = error
@@ -378,8 +385,9 @@ def run_idle(folder, header, netlist, vdd, environment):
     for name, ramp in IDLE_RAMPS.items():
         ramp_folder = folder / f"ramp_{name}"
         prepare(ramp_folder, header, netlist, vdd, 0, op_ramp=ramp, enable=False, stop=IDLE_STOP)
+        model_run.progress(f"lane: idle deck, operating point ramped over {ramp[1] * 1e9:g} ns")
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        simulate(ramp_folder, "lane.sp", environment)
+        simulate(ramp_folder, "lane.sp", environment, IDLE_STOP)
         cpu[f"cpu_ramp_{name}_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         powers[name] = idle_power(ramp_folder, vdd)
     return idle_figures(powers) | cpu
@@ -401,15 +409,58 @@ def idle_figures(powers):
     return figures
 
 
-def simulate(folder, deck, environment):
-    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True)
-    log = done.stdout + done.stderr
+def reference_time(line):
+    """The simulated time of one of ngspice's progress lines in s, or None for any other line."""
+    match = REFERENCE.search(line)
+    if match:
+        try:
+            return float(match.group(1))
+        except ValueError:
+            pass
+    return None
+
+
+def step_count(at):
+    """Whole PROGRESS_STEPs in a time, counted in ps so that 30 ns is exactly three."""
+    return round(at * 1e12) // round(PROGRESS_STEP * 1e12)
+
+
+def watch(stream, stop=None):
+    """Read ngspice's standard output to its end and return it, printing the simulated time as it goes.
+
+    A time that goes back starts a new analysis (the operating point's ramp comes before the run).
+    """
+    chunks, pending, shown = [], b"", None
+    while chunk := stream.read1(65536):
+        chunks.append(chunk)
+        lines = re.split(rb"[\r\n]", pending + chunk)
+        pending = lines.pop()
+        for line in lines:
+            at = reference_time(line)
+            if at is not None and (shown is None or at < shown or step_count(at) > step_count(shown)):
+                shown = at
+                model_run.progress(f"lane: {at * 1e9:.1f} ns simulated" + (f" of {stop * 1e9:.1f}" if stop else ""))
+    return b"".join(chunks)
+
+
+def simulate(folder, deck, environment, stop=None):
+    """ngspice on the deck in folder, its log beside it; stop is the run's end, for the progress lines."""
+    with subprocess.Popen(["ngspice", "-b", deck], cwd=folder, env=environment,
+                          stdout=subprocess.PIPE, stderr=subprocess.PIPE) as process:
+        errors = []
+        reader = threading.Thread(target=lambda: errors.append(process.stderr.read()))
+        reader.start()
+        output = watch(process.stdout, stop)
+        reader.join()
+        returncode = process.wait()
+    # the same text as a run captured in text mode, with every carriage return as a line end
+    log = (output + errors[0]).decode(errors="replace").replace("\r\n", "\n").replace("\r", "\n")
     (folder / f"{Path(deck).stem}.log").write_text(log)
     if "Transient op failed" in log:
         raise OperatingPointError(f"the operating point's ramp failed in {folder}/{deck}")
     trouble = re.findall(r"(?m)^.*(?:\bError\b|\berror:|Timestep too small|simulation\(s\) aborted|Unable to open).*$", log)
-    if done.returncode != 0 or trouble:
-        raise RuntimeError(f"ngspice failed in {folder}/{deck}: {(trouble or [f'exit {done.returncode}'])[0].strip()[:200]}")
+    if returncode != 0 or trouble:
+        raise RuntimeError(f"ngspice failed in {folder}/{deck}: {(trouble or [f'exit {returncode}'])[0].strip()[:200]}")
     return log
 
 

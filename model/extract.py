@@ -114,6 +114,7 @@ def simulate(folder, deck, environment, fill=None, label=None):
     if re.search(r"\$[A-Z]{2,}", text.replace("$ROOT", "")):
         raise ExtractionError(f"{deck}: a field is left unfilled")
     (folder / deck).write_text(text)
+    print(f"extract: {label or Path(deck).stem}", file=sys.stderr, flush=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

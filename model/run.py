@@ -29,10 +29,16 @@ class BenchError(RuntimeError):
     pass
 
 
+def progress(text):
+    """Print a stage as it starts on standard error, because signoff reads the figures from standard output."""
+    print(text, file=sys.stderr, flush=True)
+
+
 def parameter_file(corner, folder, header, netlist):
     """The parameter file for the corner, from the block runs at that corner (model/extract.py)."""
     from model import extract
 
+    progress(f"model: block runs at {corner}")
     try:
         return Path(extract.make(corner, folder / "extract", header, netlist))
     except extract.ExtractionError as error:
@@ -42,6 +48,7 @@ def parameter_file(corner, folder, header, netlist):
 def eye_run(parameter_path, folder, bits, deskew_code=8, offset_code=0, offsets=True):
     """The eye testbench for bits after EYE_START_UI: lane 3's pad dump and its latch input's dump."""
     folder = Path(folder)
+    progress(f"model: eye run, {bits} bits at deskew code {deskew_code}, offset code {offset_code}")
     # the eye testbench holds no logic, so Icarus runs it in less time than Verilator builds it
     runner = simulate.build([*simulate.MODEL, ROOT / "model/tb_eye.sv"], "tb_eye", folder, "icarus")
     words = (EYE_START_UI + bits) // 8 + 4
@@ -135,7 +142,9 @@ def train(parameter_path, folder, values):
     missing = [str(path.relative_to(ROOT)) for path in LOGIC if not path.exists()]
     if missing:
         raise BenchError(f"training not run: the logic is not in this tree ({', '.join(missing)})")
+    progress("model: building the training testbench")
     runner = simulate.build(train_sources(), "tb_train", folder)
+    progress("model: training on the model")
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     near, far = settle_cycles(values)
     text = simulate.run(runner, folder, [f"+params={parameter_path}", "+seed=1", "+trace=trace.txt",

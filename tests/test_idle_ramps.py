@@ -53,7 +53,7 @@ def fake_idle(monkeypatch, currents):
     """ngspice stand-in writing constant supply currents, one set for each ramp in turn."""
     decks = []
 
-    def simulate(folder, deck, environment):
+    def simulate(folder, deck, environment, stop=None):
         decks.append((folder / deck).read_text())
         time = np.linspace(0, run.IDLE_STOP, 401)
         lines = ["time " + " ".join(run.SUPPLIES)]
@@ -81,6 +81,6 @@ def test_run_idle_runs_each_ramp_in_its_own_folder(tmp_path, monkeypatch):
 
 def test_run_idle_fails_without_a_ramp_output(tmp_path, monkeypatch):
     fake_idle(monkeypatch, [[100e-6] * 4, [100e-6] * 4])
-    monkeypatch.setattr(run, "simulate", lambda folder, deck, environment: None)
+    monkeypatch.setattr(run, "simulate", lambda folder, deck, environment, stop=None: None)
     with pytest.raises(OSError):
         run.run_idle(tmp_path, "h", "n", 1.0, {})

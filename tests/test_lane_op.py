@@ -7,7 +7,7 @@ def fake_ngspice(tmp_path, monkeypatch, fails):
     """ngspice stand-in whose ramped operating point fails for the first `fails` runs."""
     calls = []
 
-    def simulate(folder, deck, environment):
+    def simulate(folder, deck, environment, stop=None):
         calls.append((folder / deck).read_text())
         (folder / "lane.log").write_text("log\n")
         if len(calls) <= fails:

@@ -61,7 +61,7 @@ IDLE_RAMPS = {"a": (2.5e-10, 2e-7), "b": (2.5e-10, 5e-8)}
 OP_RAMPS = ((2.5e-10, 2e-7), (1.25e-10, 2e-7), (1.25e-10, 1e-6))
 OP_LINE = "optran 1 0 0 2.5e-10 2e-7 2e-7"
 
-# ngspice's batch progress, printed on standard error every PROGRESS_STEP of simulated time
+# ngspice's progress lines, shown on standard error every PROGRESS_STEP of simulated time
 REFERENCE = re.compile(rb"Reference value :\s*(\S+)")
 PROGRESS_STEP = 10e-9
 
@@ -443,6 +443,14 @@ def watch(stream, stop=None):
     return b"".join(chunks)
 
 
+def keep_progress(folder):
+    """Take norefvalue out of the folder's start-up file, so that ngspice prints the progress lines that
+    watch() reads. signoff's own start-up file sets it, so a run under signoff shows no simulated time."""
+    path = folder / ".spiceinit"
+    lines = [line for line in path.read_text().splitlines() if line.split()[:2] != ["set", "norefvalue"]]
+    path.write_text("\n".join(lines) + "\n")
+
+
 def simulate(folder, deck, environment, stop=None):
     """ngspice on the deck in folder, its log beside it; stop is the run's end, for the progress lines."""
     with subprocess.Popen(["ngspice", "-b", deck], cwd=folder, env=environment,
@@ -490,6 +498,7 @@ def main():
         header, netlist = folder / "header.spice.in", folder / "cells.spice.in"
         vdd = corner["vdd"]
         ngrun.spiceinit(folder)
+        keep_progress(folder)
         environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2"}
 
     figures = {}

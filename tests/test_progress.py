@@ -99,3 +99,14 @@ def test_extraction_names_each_block_run_on_standard_error(tmp_path, monkeypatch
     extract.simulate(folder, "pulse.sp", environment)
     assert capsys.readouterr() == ("", "extract: pulse full\nextract: pulse\n")
     assert [entry[0] for entry in extract.RUNS] == ["pulse full", "pulse"]
+
+
+def test_hand_run_start_up_file_keeps_the_progress_lines(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset norefvalue\nset numdgt=10\nosdi /x/psp103.osdi\n")
+    run.keep_progress(tmp_path)
+    assert (tmp_path / ".spiceinit").read_text() == "set num_threads=1\nset numdgt=10\nosdi /x/psp103.osdi\n"
+
+
+def test_missing_start_up_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        run.keep_progress(tmp_path)

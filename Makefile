@@ -20,7 +20,8 @@ test: venv
 lane: venv
 	$(PYTHON) -m lane.run --corner $(CORNER)
 
-# the same deck on behavioural stand-ins of every block: a quick check of the bench, never signed off
+# the same deck on behavioural stand-ins of every block, a check of the bench and its measurements that
+# is never signed off (the codes still come from the block runs of cells/)
 lane-standin: venv
 	$(PYTHON) -m lane.run --corner $(CORNER) --standin all --dir build/run/lane-standin-$(CORNER)
 

@@ -1,4 +1,4 @@
-.subckt tx_qbranch A_P A_N Y_P Y_N HALF VBN VDD VSS
-bx x VSS v = tanh(10*(v(A_P)-v(A_N)))
-xy x Y_P Y_N VDD VSS sb_cml
+.subckt tx_qbranch CK_P CK_N REP_P REP_N HALF VBN VDD VSS
+bx x VSS v = tanh(10*(v(CK_P)-v(CK_N)))
+xy x REP_P REP_N VDD VSS sb_cml
 .ends tx_qbranch

@@ -2,8 +2,9 @@
 """Write the PRBS7 sources of the block benches, one include file beside each deck (NAME_bits.spice).
 
 Each source holds its first bit from time zero and changes level for bit k at start + k * period,
-with a straight edge from `before` ahead of that instant to `after` past it. Sources that the benches
-call seeded send the register's seed (seven ones) ahead of the PRBS7 stream.
+on a straight edge that begins before_ps ahead of that instant and ends after_ps past it. A seeded
+stream sends the register's seed (seven ones) ahead of the PRBS7 bits, as the cml2cmos, driver and
+ser8to4 benches expect. `python benches/gen_bench_bits.py` writes every file again.
 """
 import argparse
 import sys

@@ -428,7 +428,7 @@ def step_count(at):
 def watch(stream, stop=None):
     """Read ngspice's standard output to its end and return it, printing the simulated time as it goes.
 
-    A time that goes back starts a new analysis (the operating point's ramp comes before the run).
+    A time that goes back belongs to a new analysis, and its progress starts again.
     """
     chunks, pending, shown = [], b"", None
     while chunk := stream.read1(65536):
@@ -452,17 +452,17 @@ def keep_progress(folder):
 
 
 def simulate(folder, deck, environment, stop=None):
-    """ngspice on the deck in folder, its log beside it; stop is the run's end, for the progress lines."""
+    """Run ngspice on the deck in folder and write its log beside it. stop is the run's end, for the progress lines."""
     with subprocess.Popen(["ngspice", "-b", deck], cwd=folder, env=environment,
                           stdout=subprocess.PIPE, stderr=subprocess.PIPE) as process:
-        errors = []
-        reader = threading.Thread(target=lambda: errors.append(process.stderr.read()))
+        standard_error = []
+        reader = threading.Thread(target=lambda: standard_error.append(process.stderr.read()))
         reader.start()
         output = watch(process.stdout, stop)
         reader.join()
         returncode = process.wait()
     # the same text as a run captured in text mode, with every carriage return as a line end
-    log = (output + errors[0]).decode(errors="replace").replace("\r\n", "\n").replace("\r", "\n")
+    log = (output + standard_error[0]).decode(errors="replace").replace("\r\n", "\n").replace("\r", "\n")
     (folder / f"{Path(deck).stem}.log").write_text(log)
     if "Transient op failed" in log:
         raise OperatingPointError(f"the operating point's ramp failed in {folder}/{deck}")

@@ -34,3 +34,10 @@ The stand-in now latches and selects as the cell does. It takes every clock from
 the supply, because CKB leads CK and the outputs then changed about 60 ps ahead of the word clock's
 edge. tests/test_standin.py checks the phases on the stand-in alone, and that every stand-in has
 its cell's ports in the same order.
+
+## Present run
+
+`make lane-standin CORNER=typ` at commit e07f0aa ran to its end: no PRBS7 errors in 256 bits and
+no far word order errors in 249, in 1,196 CPU s (351 s of block runs for the codes, 846 s of the
+stand-in deck). Its timing figures describe the stand-ins, not the design. The second-stage demux12
+setup of -26 ps, for example, comes from a stand-in latch without clock-to-output delay.

@@ -169,65 +169,68 @@ xmt15d t15 l3b VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ minimum logic
 
 * switched units, a half step on each chain so that the chains stay aligned
 * Each added unit moves the edge a little less than the one before, so the units grow with the code.
+* A unit on the second node (bp, bn) moves the edge more than one of the same size on the first
+* (ap, an), by 7 % at the first units and 17 % at the last, so the even units are smaller and grow
+* more slowly.
 xcu1p ap u1p cap_cmim w=1.395u l=1.395u  $ graded so that the later, lighter steps match the first
 xsu1p u1p t1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
 xcu1n an u1n cap_cmim w=1.395u l=1.395u  $ graded so that the later, lighter steps match the first
 xsu1n u1n t1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu2p bp u2p cap_cmim w=1.385u l=1.385u  $ graded so that the later, lighter steps match the first
+xcu2p bp u2p cap_cmim w=1.345u l=1.345u  $ graded as the odd units, less the second node's extra weight
 xsu2p u2p t2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu2n bn u2n cap_cmim w=1.385u l=1.385u  $ graded so that the later, lighter steps match the first
+xcu2n bn u2n cap_cmim w=1.345u l=1.345u  $ graded as the odd units, less the second node's extra weight
 xsu2n u2n t2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu3p ap u3p cap_cmim w=1.420u l=1.420u  $ graded so that the later, lighter steps match the first
+xcu3p ap u3p cap_cmim w=1.425u l=1.425u  $ graded so that the later, lighter steps match the first
 xsu3p u3p t3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu3n an u3n cap_cmim w=1.420u l=1.420u  $ graded so that the later, lighter steps match the first
+xcu3n an u3n cap_cmim w=1.425u l=1.425u  $ graded so that the later, lighter steps match the first
 xsu3n u3n t3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu4p bp u4p cap_cmim w=1.405u l=1.405u  $ graded so that the later, lighter steps match the first
+xcu4p bp u4p cap_cmim w=1.365u l=1.365u  $ graded as the odd units, less the second node's extra weight
 xsu4p u4p h1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu4n bn u4n cap_cmim w=1.405u l=1.405u  $ graded so that the later, lighter steps match the first
+xcu4n bn u4n cap_cmim w=1.365u l=1.365u  $ graded as the odd units, less the second node's extra weight
 xsu4n u4n h1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu5p ap u5p cap_cmim w=1.445u l=1.445u  $ graded so that the later, lighter steps match the first
+xcu5p ap u5p cap_cmim w=1.460u l=1.460u  $ graded so that the later, lighter steps match the first
 xsu5p u5p t5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu5n an u5n cap_cmim w=1.445u l=1.445u  $ graded so that the later, lighter steps match the first
+xcu5n an u5n cap_cmim w=1.460u l=1.460u  $ graded so that the later, lighter steps match the first
 xsu5n u5n t5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu6p bp u6p cap_cmim w=1.420u l=1.420u  $ graded so that the later, lighter steps match the first
+xcu6p bp u6p cap_cmim w=1.375u l=1.375u  $ graded as the odd units, less the second node's extra weight
 xsu6p u6p t6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu6n bn u6n cap_cmim w=1.420u l=1.420u  $ graded so that the later, lighter steps match the first
+xcu6n bn u6n cap_cmim w=1.375u l=1.375u  $ graded as the odd units, less the second node's extra weight
 xsu6n u6n t6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu7p ap u7p cap_cmim w=1.475u l=1.475u  $ graded so that the later, lighter steps match the first
+xcu7p ap u7p cap_cmim w=1.490u l=1.490u  $ graded so that the later, lighter steps match the first
 xsu7p u7p t7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu7n an u7n cap_cmim w=1.475u l=1.475u  $ graded so that the later, lighter steps match the first
+xcu7n an u7n cap_cmim w=1.490u l=1.490u  $ graded so that the later, lighter steps match the first
 xsu7n u7n t7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu8p bp u8p cap_cmim w=1.440u l=1.440u  $ graded so that the later, lighter steps match the first
+xcu8p bp u8p cap_cmim w=1.385u l=1.385u  $ graded as the odd units, less the second node's extra weight
 xsu8p u8p DS3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu8n bn u8n cap_cmim w=1.440u l=1.440u  $ graded so that the later, lighter steps match the first
+xcu8n bn u8n cap_cmim w=1.385u l=1.385u  $ graded as the odd units, less the second node's extra weight
 xsu8n u8n DS3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu9p ap u9p cap_cmim w=1.510u l=1.510u  $ graded so that the later, lighter steps match the first
+xcu9p ap u9p cap_cmim w=1.515u l=1.515u  $ graded so that the later, lighter steps match the first
 xsu9p u9p t9 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu9n an u9n cap_cmim w=1.510u l=1.510u  $ graded so that the later, lighter steps match the first
+xcu9n an u9n cap_cmim w=1.515u l=1.515u  $ graded so that the later, lighter steps match the first
 xsu9n u9n t9 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu10p bp u10p cap_cmim w=1.460u l=1.460u  $ graded so that the later, lighter steps match the first
+xcu10p bp u10p cap_cmim w=1.400u l=1.400u  $ graded as the odd units, less the second node's extra weight
 xsu10p u10p t10 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu10n bn u10n cap_cmim w=1.460u l=1.460u  $ graded so that the later, lighter steps match the first
+xcu10n bn u10n cap_cmim w=1.400u l=1.400u  $ graded as the odd units, less the second node's extra weight
 xsu10n u10n t10 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu11p ap u11p cap_cmim w=1.545u l=1.545u  $ graded so that the later, lighter steps match the first
+xcu11p ap u11p cap_cmim w=1.540u l=1.540u  $ graded so that the later, lighter steps match the first
 xsu11p u11p t11 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu11n an u11n cap_cmim w=1.545u l=1.545u  $ graded so that the later, lighter steps match the first
+xcu11n an u11n cap_cmim w=1.540u l=1.540u  $ graded so that the later, lighter steps match the first
 xsu11n u11n t11 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu12p bp u12p cap_cmim w=1.485u l=1.485u  $ graded so that the later, lighter steps match the first
+xcu12p bp u12p cap_cmim w=1.415u l=1.415u  $ graded as the odd units, less the second node's extra weight
 xsu12p u12p h3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu12n bn u12n cap_cmim w=1.485u l=1.485u  $ graded so that the later, lighter steps match the first
+xcu12n bn u12n cap_cmim w=1.415u l=1.415u  $ graded as the odd units, less the second node's extra weight
 xsu12n u12n h3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
 xcu13p ap u13p cap_cmim w=1.580u l=1.580u  $ graded so that the later, lighter steps match the first
 xsu13p u13p t13 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
 xcu13n an u13n cap_cmim w=1.580u l=1.580u  $ graded so that the later, lighter steps match the first
 xsu13n u13n t13 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu14p bp u14p cap_cmim w=1.505u l=1.505u  $ graded so that the later, lighter steps match the first
+xcu14p bp u14p cap_cmim w=1.440u l=1.440u  $ graded as the odd units, less the second node's extra weight
 xsu14p u14p t14 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu14n bn u14n cap_cmim w=1.505u l=1.505u  $ graded so that the later, lighter steps match the first
+xcu14n bn u14n cap_cmim w=1.440u l=1.440u  $ graded as the odd units, less the second node's extra weight
 xsu14n u14n t14 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu15p ap u15p cap_cmim w=1.620u l=1.620u  $ graded so that the later, lighter steps match the first
+xcu15p ap u15p cap_cmim w=1.605u l=1.605u  $ graded so that the later, lighter steps match the first
 xsu15p u15p t15 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
-xcu15n an u15n cap_cmim w=1.620u l=1.620u  $ graded so that the later, lighter steps match the first
+xcu15n an u15n cap_cmim w=1.605u l=1.605u  $ graded so that the later, lighter steps match the first
 xsu15n u15n t15 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small drain, so little of the unit is left when off
 
 * output wire to the tree

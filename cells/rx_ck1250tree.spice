@@ -5,8 +5,15 @@ xsegp VDD midp VSS rsil w=0.5u l={(12400/units-18)/13.46*1e-6} $ opened by HALF 
 xsegn VDD midn VSS rsil w=0.5u l={(12400/units-18)/13.46*1e-6} $ same as xsegp
 xbyp VDD HALF midp VDD sg13_lv_pmos w={1.5e-6*units} l=0.13u ng={units/4} $ on-resistance about 1400/units ohm, taken off xloadp
 xbyn VDD HALF midn VDD sg13_lv_pmos w={1.5e-6*units} l=0.13u ng={units/4} $ same as xbyp
-xloadp midp Y_N VSS rsil w=0.5u l={(9600/units-18)/13.46*1e-6} $ with the bypass 11k/units for 0.55 V
-xloadn midn Y_P VSS rsil w=0.5u l={(9600/units-18)/13.46*1e-6} $ same as xloadp
+* Each load carries its whole tail half of every period, 1.53 mA at fast at 20 units, so it is 0.04 um
+* wide a unit against the rating of 2 mA/um. It is drawn as three straight segments in series, each
+* with heads of 9 ohm um / w a pair.
+xloadp1 midp lp1 VSS rsil w={0.04e-6*units} l={(9600-675)/units*(0.04*units+0.02)/21*1e-6} $ 9600/units ohm in three, with the bypass 11k/units for 0.55 V
+xloadp2 lp1 lp2 VSS rsil w={0.04e-6*units} l={(9600-675)/units*(0.04*units+0.02)/21*1e-6}
+xloadp3 lp2 Y_N VSS rsil w={0.04e-6*units} l={(9600-675)/units*(0.04*units+0.02)/21*1e-6}
+xloadn1 midn ln1 VSS rsil w={0.04e-6*units} l={(9600-675)/units*(0.04*units+0.02)/21*1e-6} $ same as xloadp
+xloadn2 ln1 ln2 VSS rsil w={0.04e-6*units} l={(9600-675)/units*(0.04*units+0.02)/21*1e-6}
+xloadn3 ln2 Y_P VSS rsil w={0.04e-6*units} l={(9600-675)/units*(0.04*units+0.02)/21*1e-6}
 xinp Y_N A_P tail VSS sg13_lv_nmos w={1e-6*units} l=0.13u ng={units/4} $ 1 um per unit switches on 0.4 V
 xinn Y_P A_N tail VSS sg13_lv_nmos w={1e-6*units} l=0.13u ng={units/4} $ same as xinp
 xtail tail GATE VSS VSS sg13_lv_nmos w=4u l=0.5u m={units} $ unit devices

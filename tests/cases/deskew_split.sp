@@ -21,8 +21,10 @@ xbias IREF EN HALF VBN IBDUMMY VDD VSS bias
 xibload IBDUMMY IBDUMMY VDD VDD sg13_lv_pmos w=2u l=0.5u
 
 * 1.25 GHz clock, 300 mVppd, 50 ps edges, 50 ohm legs as from the driver
-vckp sp 0 PWL(0 {vcm} 25p {vcm+va} 375p {vcm+va} 425p {vcm-va} 775p {vcm-va} 825p {vcm+va} r=25p)
-vckn sn 0 PWL(0 {vcm} 25p {vcm-va} 375p {vcm-va} 425p {vcm+va} 775p {vcm+va} 825p {vcm-va} r=25p)
+* The clock starts high. From a balanced input the operating point can leave the deskew's cross-coupled
+* chains midway, and a run that started there still read 2 ps off at slow two periods later.
+vckp sp 0 PWL(0 {vcm+va} 25p {vcm+va} 375p {vcm+va} 425p {vcm-va} 775p {vcm-va} 825p {vcm+va} r=25p)
+vckn sn 0 PWL(0 {vcm-va} 25p {vcm-va} 375p {vcm-va} 425p {vcm+va} 775p {vcm+va} 825p {vcm-va} r=25p)
 rckp sp INP 50
 rckn sn INN 50
 xpadp INP VDD VSS pad_esd
@@ -72,14 +74,17 @@ while code < 16
   alter vds1 = supply*(floor(code/2) - 2*floor(code/4))
   alter vds2 = supply*(floor(code/4) - 2*floor(code/8))
   alter vds3 = supply*floor(code/8)
-  tran 4p 2.8n 0 10p
+  tran 4p 5.8n 0 10p
   let vin = v(inp) - v(inn)
   let vout = v(yp) - v(yn)
 
-  * the input's rising edge at 1.6 ns and falling edge at 2.0 ns, after two periods of settling
-  * td is 100 ps ahead of the rising edge, so that a time point cannot step over it
-  meas tran tinr when vin=0 rise=1 td=1.5n
-  meas tran tinf when vin=0 fall=1 td=1.5n
+  * the input's falling edge at 4.4 ns and rising edge at 4.8 ns
+  * The deskew's bias lines drift under the clock's kicks for about 5 ns from the start, most at high
+  * codes, so the edges are measured late. Each delay must stay under one period (800 ps), or the
+  * output edge found belongs to the input edge before.
+  * td is 100 ps ahead of the falling edge, so that a time point cannot step over it
+  meas tran tinr when vin=0 rise=1 td=4.3n
+  meas tran tinf when vin=0 fall=1 td=4.3n
   meas tran toutr when vout=0 rise=1 td=$&tinr
   meas tran toutf when vout=0 fall=1 td=$&tinf
   let rise[code] = toutr - tinr

@@ -1,0 +1,99 @@
+# rx_ck1250tree: loads at the rsil rating, and the deskew step
+
+The far CK1250r tree's stage loads (xloadp, xloadn) each carry a whole 20-unit tail for half of every
+period. At fast that is 1.53 mA, and they were drawn 0.5 um wide, where the kit rates rsil at
+1.0 mA. They are now 0.04 um wide a unit (0.8 um at 20 units, rated 1.6 mA) at the same resistance,
+written as three straight segments in series (xloadp1 to xloadp3, 17.43 um each), as the other
+cells write folded resistors. Every other rsil of the far clock path was already within its rating
+at fast (fclk_amp's loads at 90 %, the tree's segment resistors at 76 %), and the deskew has rppd
+only.
+
+The figures come from tools/rsil_current.py on the lane deck at fast, 24 ns after the operating
+point, schematic cells. The run after the change (`tools/rsil_current.py --corner fast --modes full`)
+took 318 CPU s and found none of the lane's 1,055 rsil placements over its rating, the tree's loads
+being the highest at 95 %. The HALF = 1 run was not repeated, because at HALF = 1 the loads carry
+half as much and the segment resistors, which were not changed, peak there (0.76 mA in 0.5 um).
+
+| resistor | width, um | peak at fast, mA | rating, mA | use | run |
+|---|---|---|---|---|---|
+| rtree_stage xloadp, xloadn, before | 0.5 | 1.526 | 1.00 | 153 % | datasheet table, commit accdbc8 |
+| rtree_stage xloadp1 to 3, xloadn1 to 3, after | 0.8 | 1.524 | 1.60 | 95 % | full rate only, commit 72764be |
+
+## The deskew step
+
+The earlier attempt (note "rx_ck1250tree: load width against the deskew step") found the largest
+step past the 16 ps row at slow and slow_cold with wider loads. Two causes sat in the bench rather
+than in the load, and one in the deskew.
+
+The bench started each code's run from a balanced input. That operating point has more than one
+solution, and with the 0.8 um loads at code 3 (slow) it settled with both cross-coupled chains
+midway (rp and rn at 0.54 V, the output at 0 V) instead of on one side. Against the run with the
+0.5 um loads, which started on one side, the output then crossed 2.4 ps late at the measured rising
+edge and 1.4 ps late at the falling edge 400 ps later, while at code 2, where both runs started on
+one side, the two agreed within 0.2 ps. The steps at slow came out between 11.1 and 15.8 ps in no
+order. The clock now starts high, which gives one operating point.
+
+The deskew's bias lines (IB, vnb) take the clock's kicks at every edge and drift for about 5 ns
+after the start. At slow, code 15 (0.8 um loads, clock starting high) read 753.2 ps on the edges at
+1.6 and 2.0 ns, 758.0 ps on those at 4.4 and 4.8 ns and 758.6 ps after 11 ns, while vnb's mean fell
+by about 4 mV. Code 0 moved by 1.8 ps and had settled by 4 ns. The early window therefore read
+the range about 7 ps short at slow and the steps short at high codes. The bench now measures each
+code on its edges at 4.4 and 4.8 ns, in a transient of 5.8 ns.
+
+Measured late, the deskew of main missed the row in its own right: the largest step at slow_cold
+was 16.09 ps with the 0.5 um loads and the same with the 0.8 um loads. A unit on the second node
+(bp, bn) moved the edge 7 % (first units) to 17 % (last units) more than one of the same capacitance
+on the first node (ap, an), so the even steps ran 0.5 to 1.5 ps above the odd ones at the locked
+corners. The even units are now smaller, and every unit was resized in two passes so that the steps
+at slow_cold sit at 14.8 ps. The range at fast_hot falls from 130.3 to 126.1 ps, above the 120 ps row.
+
+## Figures
+
+Schematic runs with estimated wire loads. "Main" is commit 44d8fb0 with its own bench (edges at 1.6
+and 2.0 ns, balanced start), `signoff sim signoff/spalatch.toml deskew --corner C`. "Late" is the
+same sign-off deck of 44d8fb0's cells with the 0.8 um loads, run by hand with the clock starting high
+and the edges at 4.8 and 5.2 ns of a 6 ns transient. "After" is commit 15bdb2a (this change) with its
+bench, `signoff sim signoff/spalatch.toml deskew --corner C`, and ss_high_cold comes from
+`make crossed CROSSED_ARGS="--bench deskew"` on commit 72764be (same cells and bench).
+
+| corner | main: range, largest, smallest step (ps) | late, 0.8 um loads, old units | after |
+|---|---|---|---|
+| typ | 168.13, 12.09, 10.57 | 172.45, 12.55, 10.73 | 167.00, 11.82, 10.61 |
+| slow | 200.92, 14.54, 12.04 | 207.37, 15.09, 12.33 | 201.23, 14.33, 12.20 |
+| slow_cold | 224.00, 15.50, 14.34 | 229.07, 16.09, 14.61 | 221.85, 14.86, 14.72 |
+| fast | 138.18, 10.07, 8.02 | 140.42, 10.34, 8.06 | 135.76, 9.96, 8.05 |
+| fast_hot | 127.76, 9.12, 7.74 | 130.25, 9.44, 7.82 | 126.06, 8.69, 7.82 |
+| ss_high_cold | 206.5, 17.08, 10.44 (Crossed corners, Failing cases; not rerun) | 211.11, 15.58, 11.75 | 204.05, 14.67, 11.71 |
+
+The other crossed corners of the deskew bench, from the same `make crossed` run (690 CPU s for the
+six corners, one run at a time), against those listed in "Crossed corners" (older cells of main,
+with the bench's early window and balanced start):
+
+| corner | before: range, largest, smallest step (ps) | after |
+|---|---|---|
+| ff_low_hot | 131.5, 9.18, 8.09 | 130.34, 8.91, 8.29 |
+| ss_bcs | 163.4, 11.51, 10.20 | 161.64, 11.18, 10.30 |
+| ff_wcs | 180.4, 15.47, 8.41 | 176.95, 13.18, 10.28 |
+| sf | 166.0, 13.66, 8.24 | 162.14, 11.21, 10.53 |
+| fs | 166.2, 13.01, 7.95 | 164.38, 11.58, 10.51 |
+
+The split-supply copy (deskew_split) was not run at its four corners.
+
+With only the loads widened and the bench of main, the run gave 224.00, 15.51 and 14.33 ps at
+slow_cold and 203.22, 15.76 and 11.05 ps at slow, the second being the balanced start above. The
+late run of main's own cells (0.5 um loads) at slow_cold gave 229.08, 16.09 and 14.61 ps. The
+late run at ss_high_cold has none of the three codes (8, 11 and 12) that stood off the staircase in
+the crossed run, which fits a start-up cause there too.
+
+The new window still reads code 15 about 0.6 ps early at slow against a run of 11 ns, so the range
+is read about 0.6 ps short and the steps within 0.1 ps. The sign-off runs of the bench took 113 to
+138 CPU s at slow, slow_cold, typ and fast_hot and 47 s at fast, 562 CPU s for the five corners,
+against 66 to 78 s each and 350 s in all on main.
+
+A bench that swept the codes in one 29.7 ns run, each code held for 1.6 ns, cost 51 CPU s at
+slow_cold but read the odd codes about 1 ps late and the even codes about 1 ps early at slow_cold
+(0.4 to 0.8 ps at fast_hot), with the same result for code changes 700 and 900 ps after the
+measured edge. The cause was not traced, and that bench was not used.
+
+The bias bench models the tree's tail gates and the deskew's reference input without these cells,
+so it sees none of the changes and was not rerun.

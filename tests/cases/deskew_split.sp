@@ -34,10 +34,14 @@ xpadn INN VDD VSS pad_esd
 ib IB VSS {20u*iref_scale}
 rib IB VSS 1meg
 
-vds0 DS0 0 0
-vds1 DS1 0 0
-vds2 DS2 0 0
-vds3 DS3 0 0
+* deskew code, a binary count from 0 to 15 in one run, each code held 3.2 ns
+* A code changes 900 ps after the last input edge it is measured on, when that edge has left the
+* deskew at every corner. Its own edges come 1.9 ns after the change, because a change disturbs the
+* delay for about 0.7 ns (with 1.6 ns holds the odd codes read 1 ps late at slow_cold).
+vds0 DS0 0 PULSE(0 {vdd} 5.69n 20p 20p 3.18n 6.4n)
+vds1 DS1 0 PULSE(0 {vdd} 8.89n 20p 20p 6.38n 12.8n)
+vds2 DS2 0 PULSE(0 {vdd} 15.29n 20p 20p 12.78n 25.6n)
+vds3 DS3 0 PULSE(0 {vdd} 28.09n 20p 20p 25.58n 51.2n)
 
 xamp INP INN AP AN HALF VBN VDD VSS fclk_amp
 xdsk AP AN DS0 DS1 DS2 DS3 IB YP YN EN VDD VSS deskew
@@ -68,36 +72,34 @@ let supply = @vsup[dc]
 let rise = vector(16)
 let fall = vector(16)
 let root = vector(3)
+tran 4p 53.7n 0 10p
+let vin = v(inp) - v(inn)
+let vout = v(yp) - v(yn)
+
+* each code's falling input edge at 4.4 ns + 3.2 ns * code and its rising edge 400 ps later
+* The deskew's bias lines drift under the clock's kicks for about 5 ns from the start, most at high
+* codes, so code 0 is measured after 4.4 ns and every later code follows its neighbour's settled
+* state. Each delay must stay under one period (800 ps), or the output edge found belongs to the
+* input edge before.
+* td is 100 ps ahead of the falling edge, so that a time point cannot step over it
 let code = 0
 while code < 16
-  alter vds0 = supply*(code - 2*floor(code/2))
-  alter vds1 = supply*(floor(code/2) - 2*floor(code/4))
-  alter vds2 = supply*(floor(code/4) - 2*floor(code/8))
-  alter vds3 = supply*floor(code/8)
-  tran 4p 5.8n 0 10p
-  let vin = v(inp) - v(inn)
-  let vout = v(yp) - v(yn)
-
-  * the input's falling edge at 4.4 ns and rising edge at 4.8 ns
-  * The deskew's bias lines drift under the clock's kicks for about 5 ns from the start, most at high
-  * codes, so the edges are measured late. Each delay must stay under one period (800 ps), or the
-  * output edge found belongs to the input edge before.
-  * td is 100 ps ahead of the falling edge, so that a time point cannot step over it
-  meas tran tinr when vin=0 rise=1 td=4.3n
-  meas tran tinf when vin=0 fall=1 td=4.3n
-  meas tran toutr when vout=0 rise=1 td=$&tinr
+  let window = 4.3e-9 + 3.2e-9*code
+  meas tran tinf when vin=0 fall=1 td=$&window
+  meas tran tinr when vin=0 rise=1 td=$&window
   meas tran toutf when vout=0 fall=1 td=$&tinf
+  meas tran toutr when vout=0 rise=1 td=$&tinr
   let rise[code] = toutr - tinr
   let fall[code] = toutf - tinf
-  destroy all
   let code = code + 1
 end
+destroy all
 
 * tree root at mid code: its tail current through the edges and the delay to a leaf
-alter vds0 = 0
-alter vds1 = 0
-alter vds2 = 0
-alter vds3 = supply
+alter @vds0[pulse] = [ 0 0 0 20p 20p 1n 2n ]
+alter @vds1[pulse] = [ 0 0 0 20p 20p 1n 2n ]
+alter @vds2[pulse] = [ 0 0 0 20p 20p 1n 2n ]
+alter @vds3[pulse] = [ $&supply $&supply 0 20p 20p 1n 2n ]
 save inp inn yp yn l0p l0n @n.xtree.xroot.xtail.nsg13_lv_nmos[ids]
 * this run keeps 4 ps steps, because the tail's dip is a minimum and reads smaller on coarser steps
 tran 4p 2.8n

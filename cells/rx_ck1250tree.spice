@@ -11,7 +11,7 @@ xbyn VDD HALF midn VDD sg13_lv_pmos w={1.5e-6*units} l=0.13u ng={units/4} $ same
 xloadp1 midp lp1 VSS rsil w={0.04e-6*units} l={(9600-675)/units*(0.04*units+0.02)/21*1e-6} $ 9600/units ohm in three, with the bypass 11k/units for 0.55 V
 xloadp2 lp1 lp2 VSS rsil w={0.04e-6*units} l={(9600-675)/units*(0.04*units+0.02)/21*1e-6}
 xloadp3 lp2 Y_N VSS rsil w={0.04e-6*units} l={(9600-675)/units*(0.04*units+0.02)/21*1e-6}
-xloadn1 midn ln1 VSS rsil w={0.04e-6*units} l={(9600-675)/units*(0.04*units+0.02)/21*1e-6} $ same as xloadp
+xloadn1 midn ln1 VSS rsil w={0.04e-6*units} l={(9600-675)/units*(0.04*units+0.02)/21*1e-6} $ same as xloadp1
 xloadn2 ln1 ln2 VSS rsil w={0.04e-6*units} l={(9600-675)/units*(0.04*units+0.02)/21*1e-6}
 xloadn3 ln2 Y_P VSS rsil w={0.04e-6*units} l={(9600-675)/units*(0.04*units+0.02)/21*1e-6}
 xinp Y_N A_P tail VSS sg13_lv_nmos w={1e-6*units} l=0.13u ng={units/4} $ 1 um per unit switches on 0.4 V

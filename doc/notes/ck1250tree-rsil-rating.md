@@ -37,33 +37,46 @@ The deskew's bias lines (IB, vnb) take the clock's kicks at every edge and drift
 after the start. At slow, code 15 (0.8 um loads, clock starting high) read 753.2 ps on the edges at
 1.6 and 2.0 ns, 758.0 ps on those at 4.4 and 4.8 ns and 758.6 ps after 11 ns, while vnb's mean fell
 by about 4 mV. Code 0 moved by 1.8 ps and had settled by 4 ns. The early window therefore read
-the range about 7 ps short at slow and the steps short at high codes. The bench now measures each
-code on its edges at 4.4 and 4.8 ns, in a transient of 5.8 ns.
+the range about 7 ps short at slow and the steps short at high codes.
+
+The bench now sweeps the codes in one transient of 53.7 ns. Code 0 is measured on its edges at 4.4
+and 4.8 ns, and each later code is held for 3.2 ns and measured on the edges 1.9 and 2.3 ns after it
+is set, so it starts from its neighbour's settled bias. A code change disturbs the delay for about
+0.7 ns: with 1.6 ns holds (edges 300 ps after the change) the odd codes read about 1 ps late and the
+even codes 1 ps early at slow_cold, with 2.4 ns holds 0.3 ps, and with 3.2 ns holds the delays
+agree within 0.1 ps with separate runs of each code (5.8 ns each, edges at 4.4 and 4.8 ns) up to
+code 12 and read codes 13 and 15 by 0.3 and 0.5 ps later, about what the separate runs leave
+unsettled.
 
 Measured late, the deskew of main missed the row in its own right: the largest step at slow_cold
 was 16.09 ps with the 0.5 um loads and the same with the 0.8 um loads. A unit on the second node
 (bp, bn) moved the edge 7 % (first units) to 17 % (last units) more than one of the same capacitance
 on the first node (ap, an), so the even steps ran 0.5 to 1.5 ps above the odd ones at the locked
 corners. The even units are now smaller, and every unit was resized in two passes so that the steps
-at slow_cold sit at 14.8 ps. The range at fast_hot falls from 130.3 to 126.1 ps, above the 120 ps row.
+at slow_cold sit at 14.8 ps in separate runs of each code (14.6 to 15.1 ps in the sweep below). The
+range at fast_hot falls from 130.3 to 126.2 ps, above the 120 ps row.
 
 ## Figures
 
 Schematic runs with estimated wire loads. "Main" is commit 44d8fb0 with its own bench (edges at 1.6
 and 2.0 ns, balanced start), `signoff sim signoff/spalatch.toml deskew --corner C`. "Late" is the
 same sign-off deck of 44d8fb0's cells with the 0.8 um loads, run by hand with the clock starting high
-and the edges at 4.8 and 5.2 ns of a 6 ns transient. "After" is commit 15bdb2a (this change) with its
-bench, `signoff sim signoff/spalatch.toml deskew --corner C`, and ss_high_cold comes from
-`make crossed CROSSED_ARGS="--bench deskew"` on commit 72764be (same cells and bench).
+and the edges at 4.8 and 5.2 ns of a 6 ns transient for each code. "Separate" is commit 15bdb2a (the
+new cells, a 5.8 ns run for each code) and "after" commit 6f92860 (the same cells, the sweep in one
+run), both `signoff sim signoff/spalatch.toml deskew --corner C`, with ss_high_cold from
+`make crossed CROSSED_ARGS="--bench deskew"` on the same cells and bench.
 
-| corner | main: range, largest, smallest step (ps) | late, 0.8 um loads, old units | after |
-|---|---|---|---|
-| typ | 168.13, 12.09, 10.57 | 172.45, 12.55, 10.73 | 167.00, 11.82, 10.61 |
-| slow | 200.92, 14.54, 12.04 | 207.37, 15.09, 12.33 | 201.23, 14.33, 12.20 |
-| slow_cold | 224.00, 15.50, 14.34 | 229.07, 16.09, 14.61 | 221.85, 14.86, 14.72 |
-| fast | 138.18, 10.07, 8.02 | 140.42, 10.34, 8.06 | 135.76, 9.96, 8.05 |
-| fast_hot | 127.76, 9.12, 7.74 | 130.25, 9.44, 7.82 | 126.06, 8.69, 7.82 |
-| ss_high_cold | 206.5, 17.08, 10.44 (Crossed corners, Failing cases; not rerun) | 211.11, 15.58, 11.75 | 204.05, 14.67, 11.71 |
+| corner | main | late, 0.8 um loads, old units | separate | after |
+|---|---|---|---|---|
+| typ | 168.13, 12.09, 10.57 | 172.45, 12.55, 10.73 | 167.00, 11.82, 10.61 | 167.16, 11.76, 10.75 |
+| slow | 200.92, 14.54, 12.04 | 207.37, 15.09, 12.33 | 201.23, 14.33, 12.20 | 201.63, 14.20, 12.43 |
+| slow_cold | 224.00, 15.50, 14.34 | 229.07, 16.09, 14.61 | 221.85, 14.86, 14.72 | 222.37, 15.06, 14.65 |
+| fast | 138.18, 10.07, 8.02 | 140.42, 10.34, 8.06 | 135.76, 9.96, 8.05 | 135.76, 9.54, 8.06 |
+| fast_hot | 127.76, 9.12, 7.74 | 130.25, 9.44, 7.82 | 126.06, 8.69, 7.82 | 126.20, 8.78, 7.83 |
+| ss_high_cold | 206.5, 17.08, 10.44 | 211.11, 15.58, 11.75 | 204.05, 14.67, 11.71 | SHC_AFTER |
+
+Each entry is the range, the largest and the smallest step, in ps. The main figure at ss_high_cold
+is the one listed in "Crossed corners" (Failing cases), on older cells of main, and was not rerun.
 
 The other crossed corners of the deskew bench, from the same `make crossed` run (690 CPU s for the
 six corners, one run at a time), against those listed in "Crossed corners" (older cells of main,
@@ -85,15 +98,9 @@ late run of main's own cells (0.5 um loads) at slow_cold gave 229.08, 16.09 and 
 late run at ss_high_cold has none of the three codes (8, 11 and 12) that stood off the staircase in
 the crossed run, which fits a start-up cause there too.
 
-The new window still reads code 15 about 0.6 ps early at slow against a run of 11 ns, so the range
-is read about 0.6 ps short and the steps within 0.1 ps. The sign-off runs of the bench took 113 to
-138 CPU s at slow, slow_cold, typ and fast_hot and 47 s at fast, 562 CPU s for the five corners,
-against 66 to 78 s each and 350 s in all on main.
-
-A bench that swept the codes in one 29.7 ns run, each code held for 1.6 ns, cost 51 CPU s at
-slow_cold but read the odd codes about 1 ps late and the even codes about 1 ps early at slow_cold
-(0.4 to 0.8 ps at fast_hot), with the same result for code changes 700 and 900 ps after the
-measured edge. The cause was not traced, and that bench was not used.
+The sign-off runs of the sweep took 66 to 92 CPU s a corner, 378 CPU s for the five corners,
+against 350 s (66 to 78 s a corner) for the bench of main and 562 s (47 to 138 s) for separate
+5.8 ns runs of each code.
 
 The bias bench models the tree's tail gates and the deskew's reference input without these cells,
 so it sees none of the changes and was not rerun.

@@ -9,15 +9,16 @@ at fast (fclk_amp's loads at 90 %, the tree's segment resistors at 76 %), and th
 only.
 
 The figures come from tools/rsil_current.py on the lane deck at fast, 24 ns after the operating
-point, schematic cells. The run after the change (`tools/rsil_current.py --corner fast --modes full`)
-took 318 CPU s and found none of the lane's 1,055 rsil placements over its rating, the tree's loads
-being the highest at 95 %. The HALF = 1 run was not repeated, because at HALF = 1 the loads carry
-half as much and the segment resistors, which were not changed, peak there (0.76 mA in 0.5 um).
+point, schematic cells, run after the change once at full rate (`tools/rsil_current.py --corner fast
+--modes full`, 318 CPU s) and once with HALF = 1 (`--modes half`, 299 CPU s). Neither found any of
+the lane's 1,055 rsil placements over its rating. The tree's loads are the highest at full rate
+(95 %), and with HALF = 1 they carry 0.76 mA (48 %) and the tree's segment resistors 0.76 mA in
+0.5 um (76 %).
 
 | resistor | width, um | peak at fast, mA | rating, mA | use | run |
 |---|---|---|---|---|---|
 | rtree_stage xloadp, xloadn, before | 0.5 | 1.526 | 1.00 | 153 % | datasheet table, commit accdbc8 |
-| rtree_stage xloadp1 to 3, xloadn1 to 3, after | 0.8 | 1.524 | 1.60 | 95 % | full rate only, commit 72764be |
+| rtree_stage xloadp1 to 3, xloadn1 to 3, after | 0.8 | 1.524 | 1.60 | 95 % | commit 72764be |
 
 ## The deskew step
 
@@ -45,8 +46,8 @@ is set, so it starts from its neighbour's settled bias. A code change disturbs t
 0.7 ns: with 1.6 ns holds (edges 300 ps after the change) the odd codes read about 1 ps late and the
 even codes 1 ps early at slow_cold, with 2.4 ns holds 0.3 ps, and with 3.2 ns holds the delays
 agree within 0.1 ps with separate runs of each code (5.8 ns each, edges at 4.4 and 4.8 ns) up to
-code 12 and read codes 13 and 15 by 0.3 and 0.5 ps later, about what the separate runs leave
-unsettled.
+code 12 and read codes 13 and 15 by 0.3 and 0.5 ps later, about what the separate runs were
+found to leave unsettled at slow.
 
 Measured late, the deskew of main missed the row in its own right: the largest step at slow_cold
 was 16.09 ps with the 0.5 um loads and the same with the 0.8 um loads. A unit on the second node
@@ -73,24 +74,30 @@ run), both `signoff sim signoff/spalatch.toml deskew --corner C`, with ss_high_c
 | slow_cold | 224.00, 15.50, 14.34 | 229.07, 16.09, 14.61 | 221.85, 14.86, 14.72 | 222.37, 15.06, 14.65 |
 | fast | 138.18, 10.07, 8.02 | 140.42, 10.34, 8.06 | 135.76, 9.96, 8.05 | 135.76, 9.54, 8.06 |
 | fast_hot | 127.76, 9.12, 7.74 | 130.25, 9.44, 7.82 | 126.06, 8.69, 7.82 | 126.20, 8.78, 7.83 |
-| ss_high_cold | 206.5, 17.08, 10.44 | 211.11, 15.58, 11.75 | 204.05, 14.67, 11.71 | SHC_AFTER |
+| ss_high_cold | 206.5, 17.08, 10.44 | 211.11, 15.58, 11.75 | 204.05, 14.67, 11.71 | 204.33, 14.58, 11.96 |
 
 Each entry is the range, the largest and the smallest step, in ps. The main figure at ss_high_cold
 is the one listed in "Crossed corners" (Failing cases), on older cells of main, and was not rerun.
 
-The other crossed corners of the deskew bench, from the same `make crossed` run (690 CPU s for the
-six corners, one run at a time), against those listed in "Crossed corners" (older cells of main,
-with the bench's early window and balanced start):
+The other crossed corners, from `make crossed CROSSED_ARGS="--bench deskew --jobs 2"` (470 CPU s for
+the six corners with ss_high_cold) and the split-supply copy of the bench (`--bench deskew_split`,
+78 CPU s a corner), on the cells and bench of 6f92860, against those listed in "Crossed corners"
+(older cells of main, the bench's early window and balanced start):
 
-| corner | before: range, largest, smallest step (ps) | after |
+| corner | before | after |
 |---|---|---|
-| ff_low_hot | 131.5, 9.18, 8.09 | 130.34, 8.91, 8.29 |
-| ss_bcs | 163.4, 11.51, 10.20 | 161.64, 11.18, 10.30 |
-| ff_wcs | 180.4, 15.47, 8.41 | 176.95, 13.18, 10.28 |
-| sf | 166.0, 13.66, 8.24 | 162.14, 11.21, 10.53 |
-| fs | 166.2, 13.01, 7.95 | 164.38, 11.58, 10.51 |
+| ff_low_hot | 131.5, 9.18, 8.09 | 130.46, 9.04, 8.29 |
+| ss_bcs | 163.4, 11.51, 10.20 | 161.78, 11.11, 10.27 |
+| ff_wcs | 180.4, 15.47, 8.41 | 177.16, 13.06, 10.48 |
+| sf | 166.0, 13.66, 8.24 | 162.36, 11.12, 10.60 |
+| fs | 166.2, 13.01, 7.95 | 164.58, 11.49, 10.64 |
+| split_hl_slow_cold | 221.0, 15.17, 14.03 | 222.88, 15.21, 14.55 |
+| split_lh_slow_cold | 203.9, 14.94, 11.69 | 204.28, 14.62, 11.97 |
+| split_hl_fast_hot | 137.0, 11.82, 6.49 | 133.35, 9.47, 8.48 |
+| split_lh_fast_hot | 127.2, 9.12, 7.68 | 125.64, 8.70, 7.76 |
 
-The split-supply copy (deskew_split) was not run at its four corners.
+The largest step anywhere is now 15.21 ps, at split_hl_slow_cold, and the smallest range 125.6 ps,
+at split_lh_fast_hot.
 
 With only the loads widened and the bench of main, the run gave 224.00, 15.51 and 14.33 ps at
 slow_cold and 203.22, 15.76 and 11.05 ps at slow, the second being the balanced start above. The

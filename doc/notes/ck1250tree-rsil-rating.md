@@ -113,9 +113,9 @@ The wider loads add 0.5 to 1.2 ps to the tree's delay from the deskew output to 
 bench (code 8, 104.5 ps at slow_cold and 116.3 ps at fast_hot against 104.0 and 115.1 ps on main),
 and the pad-to-leaf delay at code 8 is 1.0 to 4.8 ps shorter than on main. With the new units the
 deskew at code 8 is 1.7 to 3.2 ps faster than with the old ones (late runs against separate runs,
-the same 0.8 um loads), because the even units 2 to 8 are smaller. rx_replica's deskew copy, whose units are
-the means of the deskew's odd units 1 to 7 and even units 2 to 8 (1.435 and 1.41 um, now 1.4425 and
-1.3675 um), was not changed.
+the same 0.8 um loads), because the even units 2 to 8 are smaller. rx_replica's deskew copy, whose
+units are the means of the deskew's odd units 1 to 7 and even units 2 to 8 (1.435 and 1.41 um, now
+1.4425 and 1.3675 um), was not changed.
 
 The bias bench models the tree's tail gates and the deskew's reference input without these cells,
 so it sees none of the changes and was not rerun.

@@ -68,19 +68,19 @@ xmxdp op on VDD VDD sg13_lv_pmos w=0.15u l=0.13u  $ minimum, weak as in the desk
 xmxdn op on VSS VSS sg13_lv_nmos w=0.15u l=0.26u  $ long, as weak against its driver as in the deskew
 
 * mid code: on each node one unit switched on and one off, a quarter of the deskew's eight
-xcu1p ap u1p cap_cmim w=1.435u l=1.435u  $ mean of the deskew's units 1, 3, 5 and 7
+xcu1p ap u1p cap_cmim w=1.44u l=1.44u  $ mean of the deskew's units 1, 3, 5 and 7
 xsu1p u1p VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ on, as the deskew's switch
-xcu9p ap u9p cap_cmim w=1.45u l=1.45u  $ deskew unit
+xcu9p ap u9p cap_cmim w=1.515u l=1.515u  $ deskew unit
 xsu9p u9p VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ off, as the deskew's switch
-xcu1n an u1n cap_cmim w=1.435u l=1.435u  $ mean of the deskew's units 1, 3, 5 and 7
+xcu1n an u1n cap_cmim w=1.44u l=1.44u  $ mean of the deskew's units 1, 3, 5 and 7
 xsu1n u1n VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ on, as the deskew's switch
-xcu9n an u9n cap_cmim w=1.45u l=1.45u  $ deskew unit
+xcu9n an u9n cap_cmim w=1.515u l=1.515u  $ deskew unit
 xsu9n u9n VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ off, as the deskew's switch
-xcu2p bp u2p cap_cmim w=1.41u l=1.41u  $ mean of the deskew's units 2, 4, 6 and 8
+xcu2p bp u2p cap_cmim w=1.37u l=1.37u  $ mean of the deskew's units 2, 4, 6 and 8
 xsu2p u2p VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ on, as the deskew's switch
 xcu10p bp u10p cap_cmim w=1.40u l=1.40u  $ deskew unit
 xsu10p u10p VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ off, as the deskew's switch
-xcu2n bn u2n cap_cmim w=1.41u l=1.41u  $ mean of the deskew's units 2, 4, 6 and 8
+xcu2n bn u2n cap_cmim w=1.37u l=1.37u  $ mean of the deskew's units 2, 4, 6 and 8
 xsu2n u2n VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ on, as the deskew's switch
 xcu10n bn u10n cap_cmim w=1.40u l=1.40u  $ deskew unit
 xsu10n u10n VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ off, as the deskew's switch

@@ -9,7 +9,7 @@ XRn VDD PAD_N VSS rsil w=10u l=70u $ 50 ohm, 0.54 mA/um at 5.4 mA
 XMinp PAD_N A_P COM VSS sg13_lv_nmos w=96u l=0.13u ng=16 $ keeps the tail above 0.25 V at 6 mA, slow_cold
 XMinn PAD_P A_N COM VSS sg13_lv_nmos w=96u l=0.13u ng=16 $ keeps the tail above 0.25 V at 6 mA, slow_cold
 
-* tail, 108 units
+* tail, 100 units
 XMt COM TAIL VSS VSS sg13_lv_nmos w=4u l=0.5u m=100 $ 5 mA, trimmed from 120 units for the energy limit
 
 * Filter the tail gate locally. Without it the predriver and driver close a common-mode loop

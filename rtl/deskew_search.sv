@@ -21,15 +21,42 @@ module deskew_search
   output logic [LANES-1:0] failed
 );
 
-  typedef enum logic [1:0] {SEARCH_IDLE, SEARCH_SETTLE, SEARCH_COUNT, SEARCH_JUDGE} state_t;
+  typedef enum logic [2:0] {SEARCH_IDLE, SEARCH_SETTLE, SEARCH_COUNT, SEARCH_JUDGE, SEARCH_WAIT, SEARCH_FINISH} state_t;
+  typedef enum logic [1:0] {WALK_NONE, WALK_VOTE, WALK_COMMON} walk_t;
+
+  // a window of codes, gathered one code at a time from code 0 up
+  typedef struct packed {
+    logic       any;
+    logic       at_zero;
+    logic [3:0] lowest;
+    logic [3:0] highest;
+    logic [4:0] width;
+  } window_t;
+
+  function automatic window_t window_add(input window_t window, input logic hit, input logic [3:0] code);
+    window_t next;
+    next = code == 4'd0 ? '0 : window;
+    if (hit) begin
+      if (!next.any) next.lowest = code;
+      next.any = 1'b1;
+      next.at_zero = next.at_zero || code == 4'd0;
+      next.highest = code;
+      next.width = next.width + 5'd1;
+    end
+    return next;
+  endfunction
 
   state_t           state;
+  walk_t            walk;
+  logic [3:0]       walk_code;
   logic [4:0]       threshold;
   logic             side, first;
   logic [3:0]       point, count;
   logic [LANES-1:0] pass;
   logic [15:0]      pass_map [2][LANES];
-  logic [15:0]      best [2];
+  logic [LANES-1:0] any_both, hits;
+  window_t          found [2];
+  window_t          best [2];
   logic [1:0]       best_valid;
   logic [4:0]       best_threshold [2];
   logic [5:0]       ceiling [2];
@@ -53,71 +80,60 @@ module deskew_search
       lane_code[lane] = level < 0 ? {1'b1, 5'(-level)} : {1'b0, 5'(level)};
     end
 
-  // judging one threshold: lanes left out, then the window that the others share
-  logic [LANES-1:0] no_window, disjoint, kept;
-  logic [15:0]      both [LANES];
-  logic [15:0]      majority;
-  logic [15:0]      common [2];
-  logic [4:0]       common_count [2];
-  logic [3:0]       windowed;
+  // lanes still in the search, and the code just counted
+  logic [LANES-1:0] active, passed, first_column;
+  logic             code_passed;
+  logic             last_point;
+
+  assign active = lane_ok & ~failed;
+  assign passed = pass & ~word_bad;
+  assign code_passed = active != '0 && (passed | ~active) == '1;
+  assign last_point = state == SEARCH_COUNT && count == 4'(DESKEW_COUNT_WORDS - 1) && point == 4'd15;
+
+  // The first threshold also judges the lanes, so its pass maps are kept and walked code by code
+  // once both sides are in: first the majority vote, then each side's window over the lanes that
+  // are left. The walks run on every clock while the next threshold settles and counts, and a
+  // first threshold that ends the search stops that count once its judgement is in.
+  logic [LANES-1:0] both, hits_next;
+  logic [3:0]       windowed, votes;
+  logic             majority;
+  logic [1:0]       walk_passed;
+  window_t          walk_window [2];
 
   always_comb begin
     windowed = '0;
+    votes = '0;
     for (int lane = 0; lane < LANES; lane++) begin
-      both[lane] = pass_map[0][lane] & pass_map[1][lane];
-      no_window[lane] = lane_ok[lane] && !failed[lane] && both[lane] == '0;
-      if (lane_ok[lane] && !failed[lane] && !no_window[lane]) windowed = windowed + 4'd1;
+      windowed = windowed + 4'(active[lane] & any_both[lane]);
+      both[lane] = active[lane] & pass_map[0][lane][0] & pass_map[1][lane][0];
+      votes = votes + 4'(both[lane]);
     end
+    majority = {votes, 1'b0} > {1'b0, windowed};
+    hits_next = hits | (majority ? both : '0);
 
-    for (int k = 0; k < 16; k++) begin
-      logic [3:0] votes;
-      votes = '0;
-      for (int lane = 0; lane < LANES; lane++)
-        if (lane_ok[lane] && !failed[lane]) votes = votes + 4'(both[lane][k]);
-      majority[k] = {votes, 1'b0} > {1'b0, windowed};
-    end
-
-    for (int lane = 0; lane < LANES; lane++) begin
-      disjoint[lane] = first && lane_ok[lane] && !failed[lane] && !no_window[lane] && (both[lane] & majority) == '0;
-      kept[lane] = lane_ok[lane] && !failed[lane] && !(first && (no_window[lane] || disjoint[lane]));
-    end
+    for (int lane = 0; lane < LANES; lane++) first_column[lane] = pass_map[0][lane][0];
 
     for (int s = 0; s < 2; s++) begin
-      common[s] = kept == '0 ? '0 : '1;
-      for (int lane = 0; lane < LANES; lane++)
-        if (kept[lane]) common[s] = common[s] & pass_map[s][lane];
-      common_count[s] = '0;
-      for (int k = 0; k < 16; k++) common_count[s] = common_count[s] + 5'(common[s][k]);
+      logic [LANES-1:0] column;
+      for (int lane = 0; lane < LANES; lane++) column[lane] = pass_map[s][lane][0];
+      walk_passed[s] = active != '0 && (column | ~active) == '1;
+      walk_window[s] = window_add(best[s], walk_passed[s], walk_code);
     end
   end
 
-  // each side's highest window and lowest threshold without one, this threshold included
-  logic [1:0]  valid_next;
-  logic [15:0] best_next [2];
-  logic [4:0]  top_next [2];
-  logic [5:0]  ceiling_next [2];
-  logic        refine_found;
-  logic [4:0]  refine_threshold;
+  // each side's highest window and lowest threshold without one, as committed after the count
+  logic       refine_found;
+  logic [4:0] refine_threshold;
 
   always_comb begin
     refine_found = 1'b0;
     refine_threshold = '1;
-    for (int s = 0; s < 2; s++) begin
-      valid_next[s] = best_valid[s] || common[s] != '0;
-      if (common[s] != '0 && (!best_valid[s] || threshold >= best_threshold[s])) begin
-        best_next[s] = common[s];
-        top_next[s] = threshold;
-      end else begin
-        best_next[s] = best[s];
-        top_next[s] = best_threshold[s];
-      end
-      ceiling_next[s] = common[s] == '0 && 6'(threshold) < ceiling[s] ? 6'(threshold) : ceiling[s];
-      if (valid_next[s] && 6'(top_next[s]) + 6'd1 < ceiling_next[s]
-          && (!refine_found || top_next[s] + 5'd1 < refine_threshold)) begin
+    for (int s = 0; s < 2; s++)
+      if (best_valid[s] && 6'(best_threshold[s]) + 6'd1 < ceiling[s]
+          && (!refine_found || best_threshold[s] + 5'd1 < refine_threshold)) begin
         refine_found = 1'b1;
-        refine_threshold = top_next[s] + 5'd1;
+        refine_threshold = best_threshold[s] + 5'd1;
       end
-    end
   end
 
   // At full rate the code is the mean of the early ends of the two sides' highest windows, rounded
@@ -126,67 +142,101 @@ module deskew_search
   // 0 has no early end in reach and counts with its middle. At half rate the top is wider than the
   // codes' reach and its window is set by ripple, so the mean of the two windows' middles is taken
   // there when no full-rate code is held.
-  function automatic logic [4:0] window_point(input logic [15:0] map, input logic early);
-    logic [3:0] lowest, highest;
-    lowest = '0;
-    highest = '0;
-    for (int k = 15; k >= 0; k--) if (map[k]) lowest = 4'(k);
-    for (int k = 0; k < 16; k++) if (map[k]) highest = 4'(k);
-    return early && !map[0] ? {lowest, 1'b0} : 5'(lowest) + 5'(highest);
+  function automatic logic [4:0] window_point(input logic [3:0] lowest, input logic [3:0] highest, input logic at_zero,
+                                             input logic early);
+    return early && !at_zero ? {lowest, 1'b0} : 5'(lowest) + 5'(highest);
   endfunction
 
-  function automatic logic [5:0] windows_point(input logic [15:0] above, input logic [15:0] below, input logic half_rate);
-    return 6'(window_point(above, !half_rate)) + 6'(window_point(below, !half_rate)) + (half_rate ? 6'd2 : 6'd0);
-  endfunction
-
-  logic [5:0] point_sum, point_sum_next;
-  assign point_sum = windows_point(best[0], best[1], half);
-  assign point_sum_next = windows_point(best_next[0], best_next[1], half);
+  logic [5:0] point_sum;
+  assign point_sum = 6'(window_point(best[0].lowest, best[0].highest, best[0].at_zero, !half))
+                   + 6'(window_point(best[1].lowest, best[1].highest, best[1].at_zero, !half)) + (half ? 6'd2 : 6'd0);
 
   // At half rate every code passes, so the windows carry no centre. The replica matches both modes,
   // so a half-rate search that follows a trained full-rate code ends on that code; its windows still
   // judge the lanes.
-  function automatic logic [3:0] chosen(input logic [5:0] sum);
-    return half && follow ? follow_code : 4'(sum >> 2);
-  endfunction
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) result <= 4'd8;
+    else if (state == SEARCH_FINISH) result <= half && follow ? follow_code : 4'(point_sum >> 2);
+
+  // pass maps of the first threshold, shifted in a code at a time and rotated by the walks
+  logic [1:0] map_shift;
+  logic       map_write;
+
+  assign map_write = word_en && first && state == SEARCH_COUNT && count == 4'(DESKEW_COUNT_WORDS - 1);
+  assign map_shift = {walk != WALK_NONE || map_write && side, walk != WALK_NONE || map_write};
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      for (int s = 0; s < 2; s++)
+        for (int lane = 0; lane < LANES; lane++) pass_map[s][lane] <= '0;
+    end else
+      for (int s = 0; s < 2; s++)
+        if (map_shift[s])
+          for (int lane = 0; lane < LANES; lane++)
+            pass_map[s][lane] <= {walk == WALK_NONE && side == 1'(s) ? passed[lane] : pass_map[s][lane][0],
+                                  pass_map[s][lane][15:1]};
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state <= SEARCH_IDLE;
+      walk <= WALK_NONE;
+      walk_code <= '0;
       threshold <= '0;
       side <= 1'b0;
       first <= 1'b0;
       point <= '0;
       count <= '0;
       pass <= '0;
+      any_both <= '0;
+      hits <= '0;
       best_valid <= '0;
       refining <= 1'b0;
-      result <= 4'd8;
       failed <= '0;
       for (int s = 0; s < 2; s++) begin
+        found[s] <= '0;
         best[s] <= '0;
         best_threshold[s] <= '0;
         ceiling[s] <= '0;
-        for (int lane = 0; lane < LANES; lane++) pass_map[s][lane] <= '0;
       end
-    end else if (word_en) begin
-      if (start) begin
-        state <= SEARCH_SETTLE;
-        threshold <= 5'(DESKEW_FIRST_THRESHOLD);
-        side <= 1'b0;
-        first <= 1'b1;
-        point <= '0;
-        count <= '0;
-        best_valid <= '0;
-        refining <= 1'b0;
-        for (int s = 0; s < 2; s++) ceiling[s] <= 6'd32;
-        failed <= '0;
-      end else if (stop && busy) begin
-        // time-out: the last windows stand, or no lane passes
+    end else if (word_en && start) begin
+      state <= SEARCH_SETTLE;
+      walk <= WALK_NONE;
+      threshold <= 5'(DESKEW_FIRST_THRESHOLD);
+      side <= 1'b0;
+      first <= 1'b1;
+      point <= '0;
+      count <= '0;
+      any_both <= '0;
+      hits <= '0;
+      best_valid <= '0;
+      refining <= 1'b0;
+      for (int s = 0; s < 2; s++) ceiling[s] <= 6'd32;
+      failed <= '0;
+    end else if (word_en && stop && busy && (walk == WALK_NONE || state == SEARCH_JUDGE)) begin
+      // time-out: the last windows stand, or no lane passes
+      walk <= WALK_NONE;
+      if (&best_valid) state <= SEARCH_FINISH;
+      else begin
         state <= SEARCH_IDLE;
-        if (&best_valid) result <= chosen(point_sum);
-        else failed <= lane_ok;
-      end else case (state)
+        failed <= lane_ok;
+      end
+    end else begin
+      if (state == SEARCH_FINISH) state <= SEARCH_IDLE;
+
+      // commit the count between its last word and the judgement
+      if (state == SEARCH_JUDGE && !word_en && !first)
+        for (int s = 0; s < 2; s++) begin
+          if (found[s].any && (!best_valid[s] || threshold >= best_threshold[s])) begin
+            best[s] <= found[s];
+            best_threshold[s] <= threshold;
+          end
+          if (found[s].any) best_valid[s] <= 1'b1;
+          if (!found[s].any && 6'(threshold) < ceiling[s]) ceiling[s] <= 6'(threshold);
+        end
+
+      // a time-out after the first judgement waits for the walks that finish it
+      if (word_en && stop && busy) state <= SEARCH_WAIT;
+      else if (word_en) case (state)
         SEARCH_SETTLE:
           if (count == 4'(DESKEW_SETTLE_WORDS - 1)) begin
             state <= SEARCH_COUNT;
@@ -200,8 +250,8 @@ module deskew_search
             pass <= pass & ~word_bad;
           end else begin
             count <= '0;
-            for (int lane = 0; lane < LANES; lane++)
-              pass_map[side][lane][point] <= pass[lane] && !word_bad[lane];
+            if (first && side) any_both <= any_both | (passed & first_column);
+            if (!first) found[side] <= window_add(found[side], code_passed, point);
             point <= point + 4'd1;
             state <= SEARCH_SETTLE;
             if (point == 4'd15) begin
@@ -213,36 +263,61 @@ module deskew_search
         // Thresholds step outwards by DESKEW_THRESHOLD_STEP while either side has a window, then each
         // side is refined by one code above its highest window up to its lowest threshold without one.
         SEARCH_JUDGE: begin
-          first <= 1'b0;
           state <= SEARCH_SETTLE;
-          best_valid <= valid_next;
-          for (int s = 0; s < 2; s++) begin
-            best[s] <= best_next[s];
-            best_threshold[s] <= top_next[s];
-            ceiling[s] <= ceiling_next[s];
-          end
-          if (first) failed <= failed | (no_window & lane_ok) | disjoint;
-          if (first && (common[0] == '0 || common[1] == '0)) begin
-            state <= SEARCH_IDLE;
-            failed <= lane_ok;
-          end else if (common[0] != '0 && common[1] != '0
-                       && common_count[0] <= 5'(DESKEW_FEW_CODES) && common_count[1] <= 5'(DESKEW_FEW_CODES)) begin
-            state <= SEARCH_IDLE;
-            result <= chosen(point_sum_next);
-          end else if (!refining && (common[0] != '0 || common[1] != '0)
-                       && 6'(threshold) + 6'(DESKEW_THRESHOLD_STEP) < 6'd32)
+          if (first) begin
+            first <= 1'b0;
+            threshold <= threshold + 5'(DESKEW_THRESHOLD_STEP);
+          end else if (found[0].any && found[1].any
+                       && found[0].width <= 5'(DESKEW_FEW_CODES) && found[1].width <= 5'(DESKEW_FEW_CODES))
+            state <= SEARCH_FINISH;
+          else if (!refining && (found[0].any || found[1].any)
+                   && 6'(threshold) + 6'(DESKEW_THRESHOLD_STEP) < 6'd32)
             threshold <= threshold + 5'(DESKEW_THRESHOLD_STEP);
           else if (refine_found) begin
             threshold <= refine_threshold;
             refining <= 1'b1;
-          end else begin
+          end else if (&best_valid) state <= SEARCH_FINISH;
+          else begin
             state <= SEARCH_IDLE;
-            if (&valid_next) result <= chosen(point_sum_next);
-            else failed <= lane_ok;
+            failed <= lane_ok;
           end
         end
 
         default: ;
+      endcase
+
+      // the walks of the first threshold
+      case (walk)
+        WALK_VOTE: begin
+          hits <= hits_next;
+          walk_code <= walk_code + 4'd1;
+          if (walk_code == 4'd15) begin
+            walk <= WALK_COMMON;
+            failed <= failed | (lane_ok & ~hits_next);
+          end
+        end
+
+        WALK_COMMON: begin
+          for (int s = 0; s < 2; s++) best[s] <= walk_window[s];
+          walk_code <= walk_code + 4'd1;
+          if (walk_code == 4'd15) begin
+            walk <= WALK_NONE;
+            best_valid <= {walk_window[1].any, walk_window[0].any};
+            for (int s = 0; s < 2; s++) best_threshold[s] <= 5'(DESKEW_FIRST_THRESHOLD);
+            if (!walk_window[0].any || !walk_window[1].any) begin
+              state <= SEARCH_IDLE;
+              failed <= lane_ok;
+            end else if (state == SEARCH_WAIT || walk_window[0].width <= 5'(DESKEW_FEW_CODES)
+                         && walk_window[1].width <= 5'(DESKEW_FEW_CODES))
+              state <= SEARCH_FINISH;
+          end
+        end
+
+        default:
+          if (word_en && first && side && last_point) begin
+            walk <= WALK_VOTE;
+            walk_code <= '0;
+          end
       endcase
     end
 

@@ -113,10 +113,6 @@ module far_top
   logic [15:0]      error_gray [LANES];
 
   for (genvar lane = 0; lane < LANES; lane++) begin : lanes
-    logic mine;
-
-    assign mine = (phase == PHASE_OFFSET_EVEN) == (lane % 2 == 0);
-
     rx_gearbox gearbox (
       .clk(clk), .rst_n(rst_n), .en(far_en), .word_en(word_en), .rx_byte(rx_word[lane]),
       .search(search_enable), .force_realign(realign_now),
@@ -131,12 +127,6 @@ module far_top
     prbs_check check15 (
       .clk(clk), .rst_n(rst_n), .enable(word_en), .select15(1'b1),
       .word(word[lane]), .word_error(bad15[lane])
-    );
-
-    offset_cal calibration (
-      .clk(clk), .rst_n(rst_n), .word_en(word_en),
-      .start(in_offset && mine && body_start), .stop(in_offset && mine && body_end),
-      .word(word[lane]), .code(cal_code[lane]), .failed(cal_failed[lane])
     );
 
     // errored words in data, Gray-coded for the bus side
@@ -158,6 +148,37 @@ module far_top
     always_ff @(posedge clk or negedge run_count_n)
       if (!run_count_n) rx_valid[lane] <= 1'b0;
       else rx_valid[lane] <= word_en && aligned[lane] && phase == PHASE_DATA;
+  end
+
+  // Even and odd lanes calibrate in turn, so one calibration serves each pair. It shows the lane that
+  // it serves; the other lane's code and failure wait in held_code and held_failed.
+  for (genvar pair = 0; pair < LANES / 2; pair++) begin : pairs
+    logic       odd_phase, serving_odd, failed, held_failed;
+    logic [5:0] code, held_code;
+
+    assign odd_phase = phase == PHASE_OFFSET_ODD;
+
+    always_ff @(posedge clk or negedge rst_n)
+      if (!rst_n) begin
+        serving_odd <= 1'b0;
+        held_code <= '0;
+        held_failed <= 1'b0;
+      end else if (in_offset && body_start && serving_odd != odd_phase) begin
+        serving_odd <= odd_phase;
+        held_code <= code;
+        held_failed <= failed;
+      end
+
+    offset_cal calibration (
+      .clk(clk), .rst_n(rst_n), .word_en(word_en),
+      .start(in_offset && body_start), .stop(in_offset && body_end),
+      .word(word[2 * pair + int'(serving_odd)]), .code(code), .failed(failed)
+    );
+
+    assign cal_code[2 * pair] = serving_odd ? held_code : code;
+    assign cal_code[2 * pair + 1] = serving_odd ? code : held_code;
+    assign cal_failed[2 * pair] = serving_odd ? held_failed : failed;
+    assign cal_failed[2 * pair + 1] = serving_odd ? failed : held_failed;
   end
 
   assign offset_failed = cal_failed;

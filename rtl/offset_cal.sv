@@ -15,7 +15,6 @@ module offset_cal
 
   typedef enum logic [1:0] {CAL_IDLE, CAL_PRESET, CAL_SETTLE, CAL_VOTE} state_t;
 
-  localparam logic [9:0] HALF_VOTE = 10'd256;
   localparam logic [3:0] LAST_STEP = 4'd13;
 
   // The path after rx_amp has hysteresis, so every vote starts from a known side: the code is
@@ -25,33 +24,63 @@ module offset_cal
   logic [3:0]        step;
   logic [5:0]        count;
   logic [9:0]        ones, total, ones_low;
-  logic signed [6:0] value, low, high, middle, rising_trip;
+  logic signed [6:0] value, low, high, rising_trip;
   logic              falling, above, from_above;
   logic [4:0]        word_ones;
-  logic signed [6:0] applied, falling_trip;
-  logic signed [7:0] trip_sum;
-
-  always_comb begin
-    word_ones = '0;
-    for (int i = 0; i < 16; i++) word_ones = word_ones + 5'(word[i]);
-  end
-
-  assign total = ones + 10'(word_ones);
-  assign above = (total > HALF_VOTE) ^ falling;
+  logic signed [6:0] applied;
 
   // steps 0 and 8 to 13 come from above, the others from below
   assign from_above = step == 4'd0 || step >= 4'd8;
   assign applied = state == CAL_PRESET ? (from_above ? 7'sd31 : -7'sd31) : value;
   assign code = applied < 0 ? {1'b1, 5'(-applied)} : {1'b0, 5'(applied)};
 
-  // next bisection point, and the last code below the trip from above
-  always_comb begin
+  // A word stands for two clocks, because word_en alternates, and the state below changes only at
+  // word_en. The clock between holds the word's ones and the counts that the last word of a vote
+  // must reach, so a vote is judged by comparing five-bit counts.
+  logic [4:0]        need_above, need_near, need_far, need_falling;
+  logic signed [6:0] middle_low, middle_high, centre_low, centre_value;
+
+  function automatic logic [4:0] clamp(input logic signed [11:0] level);
+    return level < 0 ? 5'd0 : level > 12'sd17 ? 5'd17 : 5'(level);
+  endfunction
+
+  // the middle of the two trip points, a half rounded to even, stays on the DAC
+  function automatic logic signed [6:0] centre(input logic signed [6:0] rising, input logic signed [6:0] falling_code);
     logic signed [7:0] sum;
-    sum = above ? 8'(low) + 8'(value) : 8'(value) + 8'(high);
-    middle = 7'(sum >>> 1);
-    falling_trip = above ? low : value;
-    trip_sum = 8'(rising_trip) + 8'(falling_trip);
-  end
+    sum = 8'(rising) + 8'(falling_code);
+    return 7'((sum + 8'(sum[1] & sum[0])) >>> 1);
+  endfunction
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      word_ones <= '0;
+      need_above <= '0;
+      need_near <= '0;
+      need_far <= '0;
+      need_falling <= '0;
+      middle_low <= '0;
+      middle_high <= '0;
+      centre_low <= '0;
+      centre_value <= '0;
+    end else begin
+      logic signed [11:0] gap;
+      logic [4:0]         ones_now;
+      ones_now = '0;
+      for (int i = 0; i < 16; i++) ones_now = ones_now + 5'(word[i]);
+      gap = 12'(ones_low) - 12'(ones);
+      word_ones <= ones_now;
+      need_above <= clamp(12'sd257 - 12'(ones));
+      need_near <= clamp(gap - 12'sd255);
+      need_far <= clamp(gap + 12'sd256);
+      need_falling <= clamp(gap);
+      middle_low <= 7'((8'(low) + 8'(value)) >>> 1);
+      middle_high <= 7'((8'(value) + 8'(high)) >>> 1);
+      centre_low <= centre(rising_trip, low);
+      centre_value <= centre(rising_trip, value);
+    end
+
+  assign total = ones + 10'(word_ones);
+  assign above = (word_ones >= need_above) ^ falling;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -101,11 +130,11 @@ module offset_cal
                 value <= 7'sd31;
               end
               4'd1: begin
-                if ((ones_low > total ? ones_low - total : total - ones_low) < HALF_VOTE) begin
+                if (word_ones >= need_near && word_ones < need_far) begin
                   state <= CAL_IDLE;
                   failed <= 1'b1;
                 end
-                falling <= ones_low > total;
+                falling <= word_ones < need_falling;
                 low <= -7'sd31;
                 high <= 7'sd31;
                 value <= '0;
@@ -115,17 +144,16 @@ module offset_cal
               default: begin
                 if (above) high <= value;
                 else low <= value;
-                value <= middle;
+                value <= above ? middle_low : middle_high;
                 if (step == 4'd7) begin
                   rising_trip <= above ? value : high;
                   low <= -7'sd31;
                   high <= 7'sd31;
                   value <= '0;
                 end
-                // the middle of the two trip points, a half rounded to even, stays on the DAC
                 if (step == LAST_STEP) begin
                   state <= CAL_IDLE;
-                  value <= 7'((trip_sum + 8'(trip_sum[1] & trip_sum[0])) >>> 1);
+                  value <= above ? centre_low : centre_value;
                 end
               end
             endcase

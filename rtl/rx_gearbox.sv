@@ -18,17 +18,20 @@ module rx_gearbox
   // the oldest bit sits at bit 0 of the window
   logic [31:0] window;
   logic [15:0] match;
+  logic [7:0]  match_early;
   logic [3:0]  match_slip, candidate;
   logic        match_found, candidate_valid, realign;
   logic        realign_set_n;
   logic        confirmed;
   logic [3:0]  next_slip;
 
+  // The first eight slips lie a byte higher in the window of the clock before, so they are compared
+  // there, together with the last eight, and kept for a clock.
   always_comb begin
     match_slip = '0;
     match_found = 1'b0;
     for (int s = 0; s < 16; s++) begin
-      match[s] = window[s +: 16] == PREAMBLE;
+      match[s] = s < 8 ? match_early[s % 8] : window[s +: 16] == PREAMBLE;
       if (match[s]) begin
         match_slip = 4'(s);
         match_found = 1'b1;
@@ -39,8 +42,13 @@ module rx_gearbox
   assign aligned = !realign;
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) window <= '0;
-    else window <= {rx_byte, window[31:8]};
+    if (!rst_n) begin
+      window <= '0;
+      match_early <= '0;
+    end else begin
+      window <= {rx_byte, window[31:8]};
+      match_early <= match[15:8];
+    end
 
   // EN low sets realign without a clock, because the far clock stops with it. EN rises with the
   // clock still stopped, so the release meets no edge.
@@ -61,7 +69,17 @@ module rx_gearbox
       if (confirmed) realign <= 1'b0;
     end
 
-  // the word of the confirming match already comes from its own slip
+  // the word at the slip, shifted by the byte first
+  logic [30:0] shifted;
+
+  always_comb begin
+    shifted = window[30:0];
+    if (slip[3]) shifted = {8'b0, shifted[30:8]};
+    if (slip[2]) shifted = {4'b0, shifted[30:4]};
+    if (slip[1]) shifted = {2'b0, shifted[30:2]};
+    if (slip[0]) shifted = {1'b0, shifted[30:1]};
+  end
+
   assign confirmed = word_en && realign && search && match_found && candidate_valid && candidate == match_slip;
   assign next_slip = confirmed ? match_slip : slip;
 
@@ -69,8 +87,9 @@ module rx_gearbox
     if (!rst_n) slip <= '0;
     else slip <= next_slip;
 
+  // the word of the confirming match already comes from its own slip, and there it is the preamble
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) word <= '0;
-    else if (word_en) word <= window[{1'b0, next_slip} +: 16];
+    else if (word_en) word <= confirmed ? PREAMBLE : shifted[15:0];
 
 endmodule

@@ -6,15 +6,18 @@ module offset_cal_tb;
 
   localparam real STEP_MV = 2.5;
 
-  logic        clk = 1'b0, rst_n = 1'b0, start = 1'b0;
+  logic        clk = 1'b0, rst_n = 1'b0, start = 1'b0, word_en = 1'b0;
   logic [15:0] word;
   logic [5:0]  code;
   logic        failed;
 
   always #5 clk = !clk;
 
+  // one word every other clock, as on the far die
+  always @(posedge clk) word_en <= !word_en;
+
   offset_cal dut (
-    .clk(clk), .rst_n(rst_n), .word_en(1'b1), .start(start), .stop(1'b0),
+    .clk(clk), .rst_n(rst_n), .word_en(word_en), .start(start), .stop(1'b0),
     .word(word), .code(code), .failed(failed)
   );
 
@@ -27,7 +30,7 @@ module offset_cal_tb;
   endfunction
 
   // sixteen decisions a word on the code in force
-  always @(negedge clk) begin
+  always @(negedge clk) if (!word_en) begin
     real level;
     for (int k = 0; k < 16; k++) begin
       level = offset_mv + trim_mv(code) + noise_mv * $dist_normal(seed, 0, 1000) / 1000.0;
@@ -45,9 +48,11 @@ module offset_cal_tb;
     offset_mv = offset;
     hysteresis_mv = hysteresis;
     polarity = sign;
-    @(negedge clk) start = 1'b1;
+    @(negedge clk);
+    if (!word_en) @(negedge clk);
+    start = 1'b1;
     @(negedge clk) start = 1'b0;
-    repeat (OFFSET_WORDS - 2 * GUARD) @(posedge clk);
+    repeat (2 * (OFFSET_WORDS - 2 * GUARD)) @(posedge clk);
     residual = offset + trim_mv(code);
     runs++;
     if (failed == reachable || reachable && (residual > 1.01 * STEP_MV || residual < -1.01 * STEP_MV)) begin

@@ -85,11 +85,16 @@ logic-lint:
 	verilator --lint-only -Wall -f rtl/files.f --top-module near_top
 	verilator --lint-only -Wall -f rtl/files.f --top-module far_top
 
-# generic synthesis of both tops: no latch, and the cell counts
+# synthesis of both tops: no latch, then the cells and flip-flops mapped to the kit's slow Liberty
+SLOW_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+
 logic-synth:
+	@test -f "$(SLOW_LIBERTY)" || { echo "no slow Liberty at $(SLOW_LIBERTY)"; exit 1; }
 	mkdir -p build/run/synth
 	for top in near_top far_top; do \
-	  yosys -q -l build/run/synth/$$top.log -p "read_slang $$(tr '\n' ' ' < rtl/files.f) --top $$top; synth -top $$top; check -assert; select -assert-none t:\$$_DLATCH*; stat" || exit 1; \
+	  yosys -q -l build/run/synth/$$top.log -p "read_slang $$(tr '\n' ' ' < rtl/files.f) --top $$top; synth -top $$top -flatten; check -assert; select -assert-none t:\$$_DLATCH*; dfflibmap -liberty $(SLOW_LIBERTY); abc -liberty $(SLOW_LIBERTY); opt_clean; tee -q -o build/run/synth/$$top.stat stat -liberty $(SLOW_LIBERTY)" || exit 1; \
+	  awk -v top=$$top '$$NF == "cells" { cells = $$1 } $$NF ~ /^sg13g2_s?df/ { flops += $$1 } \
+	    END { if (!cells) exit 1; printf "%s: %d cells, %d flip-flops\n", top, cells, flops }' build/run/synth/$$top.stat || exit 1; \
 	done
 
 # every block bench once at the crossed corners, outside CI: make crossed CROSSED_ARGS="--bench deskew"

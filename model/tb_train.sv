@@ -109,11 +109,16 @@ module tb_train;
       last_line = trace_line;
     end
 
-  // each threshold's shared windows as the search judges them
+  // each threshold's shared windows as the search judges them, lowest and highest code a side
   always @(posedge far.search.clk)
-    if (far.search.word_en && far.search.state == 2'd3 && !far.search.start && !far.search.stop)
-      $display("# window %0d %0d %b %b", far.search.half, far.search.threshold,
-               far.search.common[0], far.search.common[1]);
+    if (far.search.word_en && far.search.state == 3'd3 && !far.search.first && !far.search.start && !far.search.stop)
+      $display("# window %0d %0d %0d-%0d %0d-%0d", far.search.half, far.search.threshold,
+               far.search.found_above.lowest, far.search.found_above.highest,
+               far.search.found_below.lowest, far.search.found_below.highest);
+    else if (far.search.walk == 2'd2 && far.search.walk_code == 4'd15)
+      $display("# window %0d %0d %0d-%0d %0d-%0d", far.search.half, DESKEW_FIRST_THRESHOLD,
+               far.search.walk_above.lowest, far.search.walk_above.highest,
+               far.search.walk_below.lowest, far.search.walk_below.highest);
 
   realtime trained_at;
   int      settle;
@@ -138,8 +143,9 @@ module tb_train;
     // cold start: full rate, then half rate, both trained
     enter(MODE_FULL, 60000, "full-rate training");
     trained_at = $realtime;
-    $display("# full-rate search: highest windows %b at threshold %0d above, %b at %0d below",
-             far.search.best[0], far.search.best_threshold[0], far.search.best[1], far.search.best_threshold[1]);
+    $display("# full-rate search: highest windows %0d-%0d at threshold %0d above, %0d-%0d at %0d below",
+             far.search.best_above.lowest, far.search.best_above.highest, far.search.best_threshold[0],
+             far.search.best_below.lowest, far.search.best_below.highest, far.search.best_threshold[1]);
     far_read(REG_FAIL_FULL, data);
     failed = data[7:0];
     near_bus(REG_LANE_ENABLE, {8'b0, ~failed});

@@ -55,8 +55,7 @@ module deskew_search
   logic [LANES-1:0] pass;
   logic [15:0]      pass_map [2][LANES];
   logic [LANES-1:0] any_both, hits;
-  window_t          found [2];
-  window_t          best [2];
+  window_t          found_above, found_below, best_above, best_below;
   logic [1:0]       best_valid;
   logic [4:0]       best_threshold [2];
   logic [5:0]       ceiling [2];
@@ -67,17 +66,29 @@ module deskew_search
   assign coarse = busy;
   assign deskew_code = busy ? point : result;
 
-  // coarse code a lane: the threshold, below or above, plus its own trim in coarse steps
+  // coarse code a lane: the threshold, below or above, plus its own trim in coarse steps (rounded
+  // half up), worked out in sign and magnitude
   always_comb
     for (int lane = 0; lane < LANES; lane++) begin
-      logic signed [6:0] fine, level, bias;
-      fine = trim[lane][5] ? -7'(trim[lane][4:0]) : 7'(trim[lane][4:0]);
-      bias = side ? -7'(threshold) : 7'(threshold);
-      fine = (fine + 7'sd2) >>> 2;
-      level = bias + fine;
-      if (level > 7'sd31) level = 7'sd31;
-      if (level < -7'sd31) level = -7'sd31;
-      lane_code[lane] = level < 0 ? {1'b1, 5'(-level)} : {1'b0, 5'(level)};
+      logic [3:0] fine;
+      logic       fine_below, below;
+      logic [5:0] sum, difference;
+      logic [4:0] level;
+      fine = 4'((6'(trim[lane][4:0]) + 6'd2 - 6'(trim[lane][5])) >> 2);
+      fine_below = trim[lane][5] && fine != '0;
+      sum = 6'(threshold) + 6'(fine);
+      difference = 6'(threshold) - 6'(fine);
+      if (fine_below == side || fine == '0) begin
+        level = sum > 6'd31 ? 5'd31 : 5'(sum);
+        below = side;
+      end else if (difference[5]) begin
+        level = 5'(-difference);
+        below = fine_below;
+      end else begin
+        level = 5'(difference);
+        below = side;
+      end
+      lane_code[lane] = {below && level != '0, level};
     end
 
   // lanes still in the search, and the code just counted
@@ -98,7 +109,7 @@ module deskew_search
   logic [3:0]       windowed, votes;
   logic             majority;
   logic [1:0]       walk_passed;
-  window_t          walk_window [2];
+  window_t          walk_above, walk_below;
 
   always_comb begin
     windowed = '0;
@@ -117,8 +128,9 @@ module deskew_search
       logic [LANES-1:0] column;
       for (int lane = 0; lane < LANES; lane++) column[lane] = pass_map[s][lane][0];
       walk_passed[s] = active != '0 && (column | ~active) == '1;
-      walk_window[s] = window_add(best[s], walk_passed[s], walk_code);
     end
+    walk_above = window_add(best_above, walk_passed[0], walk_code);
+    walk_below = window_add(best_below, walk_passed[1], walk_code);
   end
 
   // each side's highest window and lowest threshold without one, as committed after the count
@@ -148,8 +160,8 @@ module deskew_search
   endfunction
 
   logic [5:0] point_sum;
-  assign point_sum = 6'(window_point(best[0].lowest, best[0].highest, best[0].at_zero, !half))
-                   + 6'(window_point(best[1].lowest, best[1].highest, best[1].at_zero, !half)) + (half ? 6'd2 : 6'd0);
+  assign point_sum = 6'(window_point(best_above.lowest, best_above.highest, best_above.at_zero, !half))
+                   + 6'(window_point(best_below.lowest, best_below.highest, best_below.at_zero, !half)) + (half ? 6'd2 : 6'd0);
 
   // At half rate every code passes, so the windows carry no centre. The replica matches both modes,
   // so a half-rate search that follows a trained full-rate code ends on that code; its windows still
@@ -192,9 +204,11 @@ module deskew_search
       best_valid <= '0;
       refining <= 1'b0;
       failed <= '0;
+      found_above <= '0;
+      found_below <= '0;
+      best_above <= '0;
+      best_below <= '0;
       for (int s = 0; s < 2; s++) begin
-        found[s] <= '0;
-        best[s] <= '0;
         best_threshold[s] <= '0;
         ceiling[s] <= '0;
       end
@@ -224,15 +238,19 @@ module deskew_search
       if (state == SEARCH_FINISH) state <= SEARCH_IDLE;
 
       // commit the count between its last word and the judgement
-      if (state == SEARCH_JUDGE && !word_en && !first)
-        for (int s = 0; s < 2; s++) begin
-          if (found[s].any && (!best_valid[s] || threshold >= best_threshold[s])) begin
-            best[s] <= found[s];
-            best_threshold[s] <= threshold;
-          end
-          if (found[s].any) best_valid[s] <= 1'b1;
-          if (!found[s].any && 6'(threshold) < ceiling[s]) ceiling[s] <= 6'(threshold);
+      if (state == SEARCH_JUDGE && !word_en && !first) begin
+        if (found_above.any && (!best_valid[0] || threshold >= best_threshold[0])) begin
+          best_above <= found_above;
+          best_threshold[0] <= threshold;
         end
+        if (found_below.any && (!best_valid[1] || threshold >= best_threshold[1])) begin
+          best_below <= found_below;
+          best_threshold[1] <= threshold;
+        end
+        best_valid <= best_valid | {found_below.any, found_above.any};
+        if (!found_above.any && 6'(threshold) < ceiling[0]) ceiling[0] <= 6'(threshold);
+        if (!found_below.any && 6'(threshold) < ceiling[1]) ceiling[1] <= 6'(threshold);
+      end
 
       // a time-out after the first judgement waits for the walks that finish it
       if (word_en && stop && busy) state <= SEARCH_WAIT;
@@ -251,7 +269,8 @@ module deskew_search
           end else begin
             count <= '0;
             if (first && side) any_both <= any_both | (passed & first_column);
-            if (!first) found[side] <= window_add(found[side], code_passed, point);
+            if (!first && !side) found_above <= window_add(found_above, code_passed, point);
+            if (!first && side) found_below <= window_add(found_below, code_passed, point);
             point <= point + 4'd1;
             state <= SEARCH_SETTLE;
             if (point == 4'd15) begin
@@ -267,10 +286,10 @@ module deskew_search
           if (first) begin
             first <= 1'b0;
             threshold <= threshold + 5'(DESKEW_THRESHOLD_STEP);
-          end else if (found[0].any && found[1].any
-                       && found[0].width <= 5'(DESKEW_FEW_CODES) && found[1].width <= 5'(DESKEW_FEW_CODES))
+          end else if (found_above.any && found_below.any
+                       && found_above.width <= 5'(DESKEW_FEW_CODES) && found_below.width <= 5'(DESKEW_FEW_CODES))
             state <= SEARCH_FINISH;
-          else if (!refining && (found[0].any || found[1].any)
+          else if (!refining && (found_above.any || found_below.any)
                    && 6'(threshold) + 6'(DESKEW_THRESHOLD_STEP) < 6'd32)
             threshold <= threshold + 5'(DESKEW_THRESHOLD_STEP);
           else if (refine_found) begin
@@ -298,17 +317,18 @@ module deskew_search
         end
 
         WALK_COMMON: begin
-          for (int s = 0; s < 2; s++) best[s] <= walk_window[s];
+          best_above <= walk_above;
+          best_below <= walk_below;
           walk_code <= walk_code + 4'd1;
           if (walk_code == 4'd15) begin
             walk <= WALK_NONE;
-            best_valid <= {walk_window[1].any, walk_window[0].any};
+            best_valid <= {walk_below.any, walk_above.any};
             for (int s = 0; s < 2; s++) best_threshold[s] <= 5'(DESKEW_FIRST_THRESHOLD);
-            if (!walk_window[0].any || !walk_window[1].any) begin
+            if (!walk_above.any || !walk_below.any) begin
               state <= SEARCH_IDLE;
               failed <= lane_ok;
-            end else if (state == SEARCH_WAIT || walk_window[0].width <= 5'(DESKEW_FEW_CODES)
-                         && walk_window[1].width <= 5'(DESKEW_FEW_CODES))
+            end else if (state == SEARCH_WAIT || walk_above.width <= 5'(DESKEW_FEW_CODES)
+                         && walk_below.width <= 5'(DESKEW_FEW_CODES))
               state <= SEARCH_FINISH;
           end
         end

@@ -40,6 +40,9 @@ module offset_cal
   logic [4:0]        need_above, need_near, need_far, need_falling;
   logic signed [6:0] middle_low, middle_high, centre_low, centre_value;
 
+  assign middle_low = 7'((8'(low) + 8'(value)) >>> 1);
+  assign middle_high = 7'((8'(value) + 8'(high)) >>> 1);
+
   function automatic logic [4:0] clamp(input logic signed [11:0] level);
     return level < 0 ? 5'd0 : level > 12'sd17 ? 5'd17 : 5'(level);
   endfunction
@@ -58,8 +61,6 @@ module offset_cal
       need_near <= '0;
       need_far <= '0;
       need_falling <= '0;
-      middle_low <= '0;
-      middle_high <= '0;
       centre_low <= '0;
       centre_value <= '0;
     end else begin
@@ -73,8 +74,6 @@ module offset_cal
       need_near <= clamp(gap - 12'sd255);
       need_far <= clamp(gap + 12'sd256);
       need_falling <= clamp(gap);
-      middle_low <= 7'((8'(low) + 8'(value)) >>> 1);
-      middle_high <= 7'((8'(value) + 8'(high)) >>> 1);
       centre_low <= centre(rising_trip, low);
       centre_value <= centre(rising_trip, value);
     end

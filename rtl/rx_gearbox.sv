@@ -70,15 +70,15 @@ module rx_gearbox
     end
 
   // the word at the slip, shifted by the byte first
-  logic [30:0] shifted;
+  logic [22:0] by_eight;
+  logic [18:0] by_four;
+  logic [16:0] by_two;
+  logic [15:0] shifted;
 
-  always_comb begin
-    shifted = window[30:0];
-    if (slip[3]) shifted = {8'b0, shifted[30:8]};
-    if (slip[2]) shifted = {4'b0, shifted[30:4]};
-    if (slip[1]) shifted = {2'b0, shifted[30:2]};
-    if (slip[0]) shifted = {1'b0, shifted[30:1]};
-  end
+  assign by_eight = slip[3] ? window[30:8] : window[22:0];
+  assign by_four = slip[2] ? by_eight[22:4] : by_eight[18:0];
+  assign by_two = slip[1] ? by_four[18:2] : by_four[16:0];
+  assign shifted = slip[0] ? by_two[16:1] : by_two[15:0];
 
   assign confirmed = word_en && realign && search && match_found && candidate_valid && candidate == match_slip;
   assign next_slip = confirmed ? match_slip : slip;
@@ -90,6 +90,6 @@ module rx_gearbox
   // the word of the confirming match already comes from its own slip, and there it is the preamble
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) word <= '0;
-    else if (word_en) word <= confirmed ? PREAMBLE : shifted[15:0];
+    else if (word_en) word <= confirmed ? PREAMBLE : shifted;
 
 endmodule

@@ -27,40 +27,55 @@ module train_seq
       default: length = 12'hFFF;
     endcase
 
-  // the far die takes samples only between the opening and the closing guard of a phase
-  assign sampling = training && phase != PHASE_DATA && count >= 12'(GUARD) && count < length - 12'(GUARD);
-  assign body_start = word_en && training && phase != PHASE_DATA && count == 12'(GUARD);
-  assign body_end = word_en && training && phase != PHASE_DATA && count == length - 12'(GUARD);
+  // The far die takes samples only between the opening and the closing guard of a phase. Whether
+  // the count stands on either guard or between them is registered with the count, so the phase's
+  // start and end reach the blocks straight from a register.
+  logic opening, closing, in_body, opening_next, closing_next;
+
+  assign sampling = training && phase != PHASE_DATA && in_body;
+  assign body_start = word_en && training && phase != PHASE_DATA && opening;
+  assign body_end = word_en && training && phase != PHASE_DATA && closing;
+
+  assign opening_next = count == 12'(GUARD - 1);
+  assign closing_next = count == length - 12'(GUARD + 1);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       phase <= PHASE_IDLE;
       count <= '0;
       training <= 1'b0;
-    end else if (stop) begin
-      phase <= PHASE_IDLE;
+      opening <= 1'b0;
+      closing <= 1'b0;
+      in_body <= 1'b0;
+    end else if (stop || start_train || start_wake) begin
+      if (stop) phase <= PHASE_IDLE;
+      else if (start_train) phase <= PHASE_OFFSET_EVEN;
+      else phase <= PHASE_PREAMBLE;
       count <= '0;
-      training <= 1'b0;
-    end else if (start_train) begin
-      phase <= PHASE_OFFSET_EVEN;
-      count <= '0;
-      training <= 1'b1;
-    end else if (start_wake) begin
-      phase <= PHASE_PREAMBLE;
-      count <= '0;
-      training <= 1'b0;
+      training <= !stop && start_train;
+      opening <= 1'b0;
+      closing <= 1'b0;
+      in_body <= 1'b0;
     end else if (word_en && phase != PHASE_IDLE) begin
       if (phase == PHASE_DATA) begin
         if (count != 12'hFFF) count <= count + 12'd1;
       end else if (count == length - 12'd1) begin
         count <= '0;
+        opening <= 1'b0;
+        closing <= 1'b0;
+        in_body <= 1'b0;
         case (phase)
           PHASE_OFFSET_EVEN: phase <= PHASE_OFFSET_ODD;
           PHASE_OFFSET_ODD: phase <= PHASE_DESKEW;
           PHASE_DESKEW: phase <= PHASE_PREAMBLE;
           default: phase <= PHASE_DATA;
         endcase
-      end else count <= count + 12'd1;
+      end else begin
+        count <= count + 12'd1;
+        opening <= opening_next;
+        closing <= closing_next;
+        in_body <= opening_next || in_body && !closing_next;
+      end
     end
 
 endmodule

@@ -319,11 +319,16 @@ module logic_tb;
   integer random_seed = 7;
   integer expect_code = 8;
 
-  // each threshold's shared windows as the search judges them
+  // each threshold's shared windows as the search judges them, lowest and highest code a side
   always @(posedge far.search.clk)
-    if (far.search.word_en && far.search.state == 2'd3 && !far.search.start && !far.search.stop)
-      $display("# window %0d %0d %b %b", far.search.half, far.search.threshold,
-               far.search.common[0], far.search.common[1]);
+    if (far.search.word_en && far.search.state == 3'd3 && !far.search.first && !far.search.start && !far.search.stop)
+      $display("# window %0d %0d %0d-%0d %0d-%0d", far.search.half, far.search.threshold,
+               far.search.found_above.lowest, far.search.found_above.highest,
+               far.search.found_below.lowest, far.search.found_below.highest);
+    else if (far.search.walk == 2'd2 && far.search.walk_code == 4'd15)
+      $display("# window %0d %0d %0d-%0d %0d-%0d", far.search.half, DESKEW_FIRST_THRESHOLD,
+               far.search.walk_above.lowest, far.search.walk_above.highest,
+               far.search.walk_below.lowest, far.search.walk_below.highest);
 
   initial begin
     string reason, text;

@@ -91,14 +91,15 @@ module deskew_search
       lane_code[lane] = {below && level != '0, level};
     end
 
-  // lanes still in the search, and the code just counted
-  logic [LANES-1:0] active, passed, first_column;
+  // Lanes still in the search. lane_ok stands while training runs (the host cannot change the lane
+  // enable then, and the calibration is over), so it is taken at the start and narrowed by the
+  // first judgement.
+  logic [LANES-1:0] kept, passed, first_column;
   logic             code_passed;
   logic             last_point;
 
-  assign active = lane_ok & ~failed;
   assign passed = pass & ~word_bad;
-  assign code_passed = active != '0 && (passed | ~active) == '1;
+  assign code_passed = kept != '0 && (passed | ~kept) == '1;
   assign last_point = state == SEARCH_COUNT && count == 4'(DESKEW_COUNT_WORDS - 1) && point == 4'd15;
 
   // The first threshold also judges the lanes, so its pass maps are kept and walked code by code
@@ -115,8 +116,8 @@ module deskew_search
     windowed = '0;
     votes = '0;
     for (int lane = 0; lane < LANES; lane++) begin
-      windowed = windowed + 4'(active[lane] & any_both[lane]);
-      both[lane] = active[lane] & pass_map[0][lane][0] & pass_map[1][lane][0];
+      windowed = windowed + 4'(kept[lane] & any_both[lane]);
+      both[lane] = kept[lane] & pass_map[0][lane][0] & pass_map[1][lane][0];
       votes = votes + 4'(both[lane]);
     end
     majority = {votes, 1'b0} > {1'b0, windowed};
@@ -127,7 +128,7 @@ module deskew_search
     for (int s = 0; s < 2; s++) begin
       logic [LANES-1:0] column;
       for (int lane = 0; lane < LANES; lane++) column[lane] = pass_map[s][lane][0];
-      walk_passed[s] = active != '0 && (column | ~active) == '1;
+      walk_passed[s] = kept != '0 && (column | ~kept) == '1;
     end
     walk_above = window_add(best_above, walk_passed[0], walk_code);
     walk_below = window_add(best_below, walk_passed[1], walk_code);
@@ -166,9 +167,21 @@ module deskew_search
   // At half rate every code passes, so the windows carry no centre. The replica matches both modes,
   // so a half-rate search that follows a trained full-rate code ends on that code; its windows still
   // judge the lanes.
+  logic [3:0] chosen, fallback;
+  logic       fallback_valid;
+
+  assign chosen = half && follow ? follow_code : 4'(point_sum >> 2);
+
+  // a time-out takes the windows as they stood a clock before, so one on the judging word leaves out
+  // the count just committed
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) result <= 4'd8;
-    else if (state == SEARCH_FINISH) result <= half && follow ? follow_code : 4'(point_sum >> 2);
+    if (!rst_n) begin
+      fallback <= 4'd8;
+      fallback_valid <= 1'b0;
+    end else begin
+      fallback <= chosen;
+      fallback_valid <= &best_valid;
+    end
 
   // pass maps of the first threshold, shifted in a code at a time and rotated by the walks
   logic [1:0] map_shift;
@@ -201,8 +214,10 @@ module deskew_search
       pass <= '0;
       any_both <= '0;
       hits <= '0;
+      kept <= '0;
       best_valid <= '0;
       refining <= 1'b0;
+      result <= 4'd8;
       failed <= '0;
       found_above <= '0;
       found_below <= '0;
@@ -222,6 +237,7 @@ module deskew_search
       count <= '0;
       any_both <= '0;
       hits <= '0;
+      kept <= lane_ok;
       best_valid <= '0;
       refining <= 1'b0;
       for (int s = 0; s < 2; s++) ceiling[s] <= 6'd32;
@@ -229,13 +245,14 @@ module deskew_search
     end else if (word_en && stop && busy && (walk == WALK_NONE || state == SEARCH_JUDGE)) begin
       // time-out: the last windows stand, or no lane passes
       walk <= WALK_NONE;
-      if (&best_valid) state <= SEARCH_FINISH;
-      else begin
-        state <= SEARCH_IDLE;
-        failed <= lane_ok;
-      end
+      state <= SEARCH_IDLE;
+      if (fallback_valid) result <= fallback;
+      else failed <= lane_ok;
     end else begin
-      if (state == SEARCH_FINISH) state <= SEARCH_IDLE;
+      if (state == SEARCH_FINISH) begin
+        state <= SEARCH_IDLE;
+        result <= chosen;
+      end
 
       // commit the count between its last word and the judgement
       if (state == SEARCH_JUDGE && !word_en && !first) begin
@@ -313,6 +330,7 @@ module deskew_search
           if (walk_code == 4'd15) begin
             walk <= WALK_COMMON;
             failed <= failed | (lane_ok & ~hits_next);
+            kept <= kept & hits_next;
           end
         end
 

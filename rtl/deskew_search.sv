@@ -187,7 +187,11 @@ module deskew_search
   logic [1:0] map_shift;
   logic       map_write;
 
-  assign map_write = word_en && first && state == SEARCH_COUNT && count == 4'(DESKEW_COUNT_WORDS - 1);
+  // the count and the state move only at word_en, so the write is known a clock ahead
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) map_write <= 1'b0;
+    else map_write <= !word_en && first && state == SEARCH_COUNT && count == 4'(DESKEW_COUNT_WORDS - 1);
+
   assign map_shift = {walk != WALK_NONE || map_write && side, walk != WALK_NONE || map_write};
 
   always_ff @(posedge clk or negedge rst_n)

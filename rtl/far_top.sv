@@ -119,15 +119,27 @@ module far_top
       .word(word[lane]), .aligned(aligned[lane]), .slip(slip[lane])
     );
 
+    logic error7, error15;
+
     prbs_check check7 (
       .clk(clk), .rst_n(rst_n), .enable(word_en), .select15(1'b0),
-      .word(word[lane]), .word_error(bad7[lane])
+      .word(word[lane]), .word_error(error7)
     );
 
     prbs_check check15 (
       .clk(clk), .rst_n(rst_n), .enable(word_en), .select15(1'b1),
-      .word(word[lane]), .word_error(bad15[lane])
+      .word(word[lane]), .word_error(error15)
     );
+
+    // a word and the checkers' history change only at word_en, so the flags of the off clock are the word's
+    always_ff @(posedge clk or negedge rst_n)
+      if (!rst_n) begin
+        bad7[lane] <= 1'b0;
+        bad15[lane] <= 1'b0;
+      end else begin
+        bad7[lane] <= error7;
+        bad15[lane] <= error15;
+      end
 
     // errored words in data, Gray-coded for the bus side
     always_ff @(posedge clk or negedge rst_n)

@@ -28,9 +28,9 @@ module train_seq
     endcase
 
   // The far die takes samples only between the opening and the closing guard of a phase. Whether
-  // the count stands on either guard or between them is registered with the count, so the phase's
-  // start and end reach the blocks straight from a register.
-  logic opening, closing, in_body, opening_next, closing_next;
+  // the count stands on either guard, between them or on the phase's last word is registered with
+  // the count, so these reach the blocks straight from a register.
+  logic opening, closing, in_body, ending, opening_next, closing_next;
 
   assign sampling = training && phase != PHASE_DATA && in_body;
   assign body_start = word_en && training && phase != PHASE_DATA && opening;
@@ -47,6 +47,7 @@ module train_seq
       opening <= 1'b0;
       closing <= 1'b0;
       in_body <= 1'b0;
+      ending <= 1'b0;
     end else if (stop || start_train || start_wake) begin
       if (stop) phase <= PHASE_IDLE;
       else if (start_train) phase <= PHASE_OFFSET_EVEN;
@@ -56,14 +57,16 @@ module train_seq
       opening <= 1'b0;
       closing <= 1'b0;
       in_body <= 1'b0;
+      ending <= 1'b0;
     end else if (word_en && phase != PHASE_IDLE) begin
       if (phase == PHASE_DATA) begin
         if (count != 12'hFFF) count <= count + 12'd1;
-      end else if (count == length - 12'd1) begin
+      end else if (ending) begin
         count <= '0;
         opening <= 1'b0;
         closing <= 1'b0;
         in_body <= 1'b0;
+        ending <= 1'b0;
         case (phase)
           PHASE_OFFSET_EVEN: phase <= PHASE_OFFSET_ODD;
           PHASE_OFFSET_ODD: phase <= PHASE_DESKEW;
@@ -75,6 +78,7 @@ module train_seq
         opening <= opening_next;
         closing <= closing_next;
         in_body <= opening_next || in_body && !closing_next;
+        ending <= count == length - 12'd2;
       end
     end
 

@@ -43,8 +43,10 @@ module offset_cal
   assign middle_low = 7'((8'(low) + 8'(value)) >>> 1);
   assign middle_high = 7'((8'(value) + 8'(high)) >>> 1);
 
-  function automatic logic [4:0] clamp(input logic signed [11:0] level);
-    return level < 0 ? 5'd0 : level > 12'sd17 ? 5'd17 : 5'(level);
+  // level plus offset held to 0 to 17, compared on the level itself so that no second carry chain
+  // follows the first
+  function automatic logic [4:0] clamp(input logic signed [11:0] level, input logic signed [11:0] offset);
+    return level < -offset ? 5'd0 : level > 12'sd17 - offset ? 5'd17 : 5'(level[4:0] + offset[4:0]);
   endfunction
 
   // the middle of the two trip points, a half rounded to even, stays on the DAC
@@ -70,10 +72,10 @@ module offset_cal
       for (int i = 0; i < 16; i++) ones_now = ones_now + 5'(word[i]);
       gap = 12'(ones_low) - 12'(ones);
       word_ones <= ones_now;
-      need_above <= clamp(12'sd257 - 12'(ones));
-      need_near <= clamp(gap - 12'sd255);
-      need_far <= clamp(gap + 12'sd256);
-      need_falling <= clamp(gap);
+      need_above <= ones > 10'd257 ? 5'd0 : ones < 10'd240 ? 5'd17 : 5'd1 - ones[4:0];
+      need_near <= clamp(gap, -12'sd255);
+      need_far <= clamp(gap, 12'sd256);
+      need_falling <= clamp(gap, 12'sd0);
       centre_low <= centre(rising_trip, low);
       centre_value <= centre(rising_trip, value);
     end

@@ -4,20 +4,21 @@ A trial of the kit's stock flow on far_top of commit f7e0926 counted 19,966 cell
 left -6.6 ns of setup slack after placement at slow, on deskew_search's result and failed registers
 (design review, R40). The search judged a whole threshold in one pass: sixteen majority votes over
 eight lanes, two shared windows with their popcounts and four priority encoders, all between two
-word clocks. The far die's logic has been made shallower and smaller without changing what it does.
+word clocks. The far die's logic has been made shallower and smaller without changing what it does,
+except in the one case given under What moved.
 
 ## Counts
 
 Cells are counted after `synth -flatten`, `dfflibmap` and `abc` on the kit's slow Liberty
-(sg13g2_stdcell, 1.08 V, 125 C), as `make logic-synth` prints them. The stock flow maps with its own
-speed script against the 3.2 ns clock and buffers as it goes, so it counts more cells from the same
-RTL. That count is given as well (yosys with the flow's abc_speed.script, -D 3200, buf_4 driver and
-6 fF load).
+(sg13g2_stdcell, 1.08 V, 125 C), as `make logic-synth` prints them, this change at commit f3819ce.
+The stock flow maps with its own speed script against the 3.2 ns clock and buffers as it goes, so it
+counts more cells from the same RTL. That count is given as well (yosys with the flow's
+abc_speed.script, -D 3200, a buf_4 driver and a 6 fF load).
 
 | die | commit 44d8fb0, cells | flip-flops | speed mapping | this change, cells | flip-flops | speed mapping |
 |---|---|---|---|---|---|---|
 | far_top | 15,485 | 2,719 | 20,305 | 12,070 | 2,808 | 15,340 |
-| near_top | 3,302 | 833 | | 3,274 | 834 | 3,376 |
+| near_top | 3,302 | 833 | 3,326 | 3,274 | 834 | 3,376 |
 
 Per module, synthesised with the hierarchy kept (the sums are larger than the flat counts, because
 flattening shares the two PRBS checkers' history and folds their constant pattern select):
@@ -25,14 +26,15 @@ flattening shares the two PRBS checkers' history and folds their constant patter
 | module (far die) | instances | cells each before | flip-flops | cells each after | flip-flops |
 |---|---|---|---|---|---|
 | deskew_search | 1 | 3,972 | 350 | 2,255 | 415 |
-| offset_cal | 8, now 4 | 560 | 62 | 728 | 101 |
+| offset_cal | 8, now 4 | 560 | 62 | 722 | 101 |
 | rx_gearbox | 8 | 367 | 58 | 304 | 66 |
 | prbs_check | 16 | 135 | 15 | 135 | 15 |
-| far_top's own logic | 1 | 2,489 | 1,242 | 2,921 | 1,290 |
+| far_top's own logic | 1 | 2,489 | 1,242 | 2,924 | 1,290 |
 | regs, train_seq, mode_ctrl | 1 each | 719 | 47 | 722 | 51 |
 
 The largest register arrays before the change were the bus-side synchronisers (about 660
-flip-flops: error counts 256, offset codes 192, reasons and slips 64 each), offset_cal's state (8 x 62),
+flip-flops, of which the error counts take 256, the offset codes 192, and the reasons and the slips
+64 each), offset_cal's state (8 x 62),
 the gearboxes' windows and words (8 x 48), the pass maps (2 x 8 x 16), the error counters with their
 Gray copies (256) and rx_data (128). The widest logic was the search's judgement, offset_cal's
 16-bit popcount, 10-bit accumulator, absolute difference and bisection adders in each of eight lanes,
@@ -60,10 +62,10 @@ Each lane's coarse code is formed in sign and magnitude.
 ### Offset calibration
 
 Even and odd lanes calibrate in turn, so one calibration now serves each pair of lanes
-and holds the other lane's code and failure. The vote is judged on five-bit counts: on the clock
-between a vote's last two words the word's ones and the counts that its last word must reach (above
-half, within 256 of the first vote, below it) are registered, as are the two candidate centres of the
-last step. This relies on word_en alternating, as it does on the far die, and tb/offset_cal_tb.sv now
+and holds the other lane's code and failure. The vote is judged on five-bit counts. On the clock
+between a vote's last two words the word's ones are registered, together with the counts that the
+last word must reach to put the vote above half, within 256 of the first vote or below it, and the
+two candidate centres of the last step. This relies on word_en alternating, as it does on the far die, and tb/offset_cal_tb.sv now
 drives it so.
 
 ### Receive gearbox
@@ -87,7 +89,8 @@ operands that the RTL holds for two, and are used at the next word clock.
 With model/params/typ.txt, `make logic` passes the same 18 cases with the same wake counts (26, 26
 and 27 word clocks) and no unknown output after reset, and `python -m model.run --corner typ --params
 model/params/typ.txt` prints the same figures as commit 44d8fb0, including deskew_code 4,
-deskew_code_half 4, every offset code and wake_word_clocks 28 (both runs at commit 5d51ca1, model).
+deskew_code_half 4, every offset code and wake_word_clocks 28 (both runs at commits 5d51ca1 and
+f3819ce, model).
 Four side-by-side benches of the old and new modules under random inputs, kept outside the
 repository, gave no difference: deskew_search over 6,000 searches with random eyes, lane sets,
 trims and time-outs (65 of them on a judging word), offset_cal over 3.2 million clocks, rx_gearbox
@@ -101,17 +104,42 @@ even lanes' calibration differs, and nothing samples them then.
 
 ## Timing estimate
 
-The flow itself was not run. The estimate maps far_top with the flow's speed script, places it with
-OpenROAD (40 % utilisation, density 0.6, timing-driven global placement), estimates wires from the
-placement and runs repair_design and repair_timing at the slow corner with ideal clocks, fck312 at
-3.2 ns, bus_clk at 6.4 ns (asynchronous) and a 5 % late derate.
+The flow itself was not run. Two estimates were made with OpenROAD's timer (OpenSTA) on the slow
+Liberty, each on the die's netlist mapped with the flow's speed script.
 
-| far_top | worst setup slack, ns | total, ns | failing endpoints |
+The first shows the depth of the logic alone. The netlist is not placed, so wires carry no load, and
+repair_design (fanout at most 8) and repair_timing are run with ideal clocks, the fast clock (fck312,
+ck312) at 3.2 ns, the bus clock (bus_clk, host_clk) at 6.4 ns and asynchronous to it, and a 5 % late
+derate.
+
+| die, commit | worst setup slack, ns | total, ns | failing endpoints | longest path |
+|---|---|---|---|---|
+| far_top, 44d8fb0 | -6.08 | -1,283 | more than 400 | search.pass_map to search.result, 9.09 ns |
+| far_top, f3819ce | -0.17 | -3.7 | 44 | search.kept to deskew_failed, 3.13 ns |
+| near_top, f3819ce | 0.00 | 0 | 0 | |
+
+At f3819ce the failing endpoints are the search's failed, kept and threshold registers (the end of
+the majority walk and the judgement), offset_cal's value and need_near, the schedule's count and one
+error counter. Each misses by at most 0.17 ns.
+
+The second estimate maps each die with the flow's speed script, places it with
+OpenROAD (40 % utilisation, density 0.6, timing-driven global placement), estimates wires from the
+placement and runs repair_design and repair_timing with the same clocks and derate.
+
+| die, commit | worst setup slack, ns | total, ns | failing endpoints |
 |---|---|---|---|
-| commit 44d8fb0 | -8.36 | -6,099 | 1,490 |
-| this change | | | |
+| far_top, 44d8fb0 | -8.36 | -6,099 | 1,490 |
+| far_top, 5d51ca1 | -1.03 | -533 | 1,058 |
+| far_top, f3819ce | -1.76 | -561 | 1,063 |
+| near_top, 44d8fb0 | 0.00 | 0 | 0 |
+| near_top, f3819ce | 0.00 | 0 | 0 |
 
 On commit 44d8fb0 the estimate is 1.8 ns worse than the stock flow's trial (-6.6 ns), so it is
-pessimistic. The remaining failing paths are spread over offset_cal's vote arithmetic, the PRBS
-checkers, the gearboxes' match logic, the error counters and the schedule's count, each about 3.5
-to 4 ns long in the estimate, much of it in buffer trees of high fanout (word_en, the pair select).
+pessimistic, and it moves by some tenths of a nanosecond between runs of nearly the same netlist: the
+worst path at f3819ce ends in one gate that drives a long wire for 1.5 ns. The far die does not close
+in it yet. Its failing paths are spread over offset_cal's vote arithmetic and popcount, the PRBS
+checkers, the search's windows, the gearboxes' match logic, the error counters and the schedule's
+count, each 3.5 to 4.2 ns long in the estimate, of which 1 to 1.5 ns is buffer trees on nets of high
+fanout (word_en, the pair select, the search's state). Whether the stock flow closes them is for its
+own run to show. Each placed far_top estimate cost 150 to 250 CPU s and each unplaced one about 20 s;
+near_top took about 6 s in either.

@@ -1,4 +1,5 @@
 import sys
+import shutil
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -22,3 +23,19 @@ def parameter_values():
         found[key] = np.arange(16) * 10.0 - 80
     found["front_delay_ps"] = found["front_delay_ps_half"] = np.arange(6) + 600.0
     return found
+
+
+def _tool(name):
+    if shutil.which(name) is None:
+        pytest.fail(f"{name} is not installed, so this test cannot run")
+
+
+@pytest.fixture
+def icarus():
+    _tool("iverilog")
+    _tool("vvp")
+
+
+@pytest.fixture
+def verilator():
+    _tool("verilator")

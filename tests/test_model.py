@@ -1,4 +1,3 @@
-import shutil
 
 import numpy as np
 import pytest
@@ -10,8 +9,8 @@ CASES = simulate.ROOT / "tests/cases"
 SELFTEST = [*simulate.MODEL, simulate.ROOT / "model/tb_selftest.sv"]
 UI = 400e-12
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
-needs_verilator = pytest.mark.skipif(shutil.which("verilator") is None, reason="Verilator is not installed")
+needs_icarus = pytest.mark.usefixtures("icarus")
+needs_verilator = pytest.mark.usefixtures("verilator")
 
 
 @pytest.fixture(scope="module")

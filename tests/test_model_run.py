@@ -1,4 +1,3 @@
-import shutil
 import sys
 
 import pytest
@@ -45,7 +44,7 @@ def test_file_of_another_corner_fails(monkeypatch, tmp_path, capsys):
     assert "not at slow" in capsys.readouterr().err
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+@pytest.mark.usefixtures("icarus")
 @pytest.mark.parametrize("code, early, late", [
     (8, 160.417, 187.5),    # sampled at the pad's bit centre
     (0, 80.417, 267.5),     # 80 ps earlier

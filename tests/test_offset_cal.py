@@ -1,5 +1,4 @@
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -9,7 +8,7 @@ from tb import run
 ROOT = run.ROOT
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+@pytest.mark.usefixtures("icarus")
 def test_offset_cal_centres_between_the_trip_points(tmp_path):
     sources = [ROOT / "rtl/spalatch_pkg.sv", ROOT / "rtl/offset_cal.sv", ROOT / "tb/offset_cal_tb.sv"]
     subprocess.run(["iverilog", "-g2012", "-s", "offset_cal_tb", "-o", "tb.vvp", *map(str, sources)],

@@ -1,10 +1,9 @@
-import shutil
 
 import pytest
 
 from model import simulate
 
-needs_verilator = pytest.mark.skipif(shutil.which("verilator") is None, reason="Verilator is not installed")
+needs_verilator = pytest.mark.usefixtures("verilator")
 
 
 def small_bench(folder, text="module tiny; initial begin $display(\"tiny = 1\"); $finish; end endmodule\n"):

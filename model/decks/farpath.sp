@@ -65,6 +65,10 @@ cqe_n qe_n 0 25f $ second-stage demux12 data pair and wire, estimate
 cqo_p qo_p 0 25f $ second-stage demux12 data pair and wire, estimate
 cqo_n qo_n 0 25f $ second-stage demux12 data pair and wire, estimate
 
+* With the far tree's loads in three segments, every way to the operating point failed at slow_cold in
+* half rate. A gigaohm from every node to ground lets it through, as in the lane deck.
+.options rshunt=1e9
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -117,7 +117,11 @@ and merges its parallel fingers for simulation, `make model-tb` builds the train
 at the fast corner against the kit's rating, and `make farclk CORNER=slow` runs the far clock bench,
 which picks its own best deskew code and shows only that the range reaches the eye centre.
 `make lane-standin` runs the lane deck on behavioural stand-ins of every block (standin/), a check of
-the bench itself that is never signed off; it stops at present at the lane's word clock check.
+the bench itself that is never signed off (about 20 minutes at typ, because the kit's flip-flops and
+the clock loads stay on transistors). `make lane` prints each stage on standard error as it starts
+(the block runs, training on the model, the model's eye runs and the transistor deck with its
+simulated time), and its figures on standard output. `make logic-synth` maps each die's logic to the
+kit's cells and prints the cell and flip-flop counts.
 
 ## Sign-off
 
@@ -130,13 +134,14 @@ everything that failed is listed in `signoff/pending` with its reason. CI (`.ci/
 from source, runs the tests, draws and extracts the 2:1 cell, runs `signoff run` on each configuration,
 prints the CPU minutes of each and their sum, and prints `signoff/pending`.
 
-The configurations plant six deliberate test bugs (tests/faults/), each a patch applied to a copy of
-the project: MODE left out of the register reset (the reset test must count unknown outputs), the far
-realign flag no longer set by EN low (the logic bench), the bias block's hold capacitor drawn ten
+The configurations plant seven deliberate test bugs (tests/faults/), each a patch applied to a copy
+of the project: MODE left out of the register reset (the reset test must count unknown outputs), the
+far realign flag no longer set by EN low (the logic bench), the bias block's hold capacitor drawn ten
 times too large (the model's wake at typ with the bias block run made again, row wake_typ of the
-short wake bench), its start-up follower drawn at a tenth of its width and the
-lane switch drawn at a tenth of its width (the bias bench's lane settling row), and in the 2:1 cell's
-layout the slave latch's clock pair crossed at the spine (LVS). The start-up follower is not caught,
+short wake bench), its start-up follower drawn at a tenth of its width and the lane switch drawn at
+a tenth of its width (the bias bench's lane settling row), the driver's tail drawn at m=10 for m=100
+(the driver swing row at slow), and in the 2:1 cell's layout the slave latch's clock pair crossed at
+the spine (LVS). The start-up follower is not caught,
 because the trim boost finishes the charge, and is listed in `signoff/pending`.
 
 ## Layout of the repository

@@ -158,18 +158,18 @@ earlier benches the bias, deskew and driver figures differed from those below by
 | rxoffset_split | split_lh_slow_cold | code 1, residual_mv 1.413, raw_mv 3.438, trim_range_mv 76.42 | works |
 | rxoffset_split | split_hl_fast_hot | code 1, residual_mv 1.681, raw_mv 3.969, trim_range_mv 87.01 | works |
 | rxoffset_split | split_lh_fast_hot | code 1, residual_mv 1.55, raw_mv 3.859, trim_range_mv 89.35 | works |
-| deskew | slow_cold | range_ps 224, max_step_ps 15.5, min_step_ps 14.34, delay_code0_ps 538.8 | works |
-| deskew | fast_hot | range_ps 127.8, max_step_ps 9.123, min_step_ps 7.744, delay_code0_ps 372.5 | works |
-| deskew | ff_low_hot | range_ps 131.5, max_step_ps 9.18, min_step_ps 8.088, delay_code0_ps 399.8 | works |
-| deskew | ss_bcs | range_ps 163.4, max_step_ps 11.51, min_step_ps 10.2, delay_code0_ps 519.5 | works |
-| deskew | ff_wcs | range_ps 180.4, max_step_ps 15.47, min_step_ps 8.409, delay_code0_ps 389.5 | works |
-| deskew | sf | range_ps 166, max_step_ps 13.66, min_step_ps 8.241, delay_code0_ps 468.1 | works |
-| deskew | fs | range_ps 166.2, max_step_ps 13.01, min_step_ps 7.952, delay_code0_ps 470.2 | works |
-| deskew | ss_high_cold | range_ps 206.5, max_step_ps 17.08, min_step_ps 10.44, delay_code0_ps 476.4 | fails |
-| deskew_split | split_hl_slow_cold | range_ps 221, max_step_ps 15.17, min_step_ps 14.03, delay_code0_ps 539.7 | works |
-| deskew_split | split_lh_slow_cold | range_ps 203.9, max_step_ps 14.94, min_step_ps 11.69, delay_code0_ps 476.2 | works |
-| deskew_split | split_hl_fast_hot | range_ps 137, max_step_ps 11.82, min_step_ps 6.494, delay_code0_ps 403 | works |
-| deskew_split | split_lh_fast_hot | range_ps 127.2, max_step_ps 9.116, min_step_ps 7.676, delay_code0_ps 372.3 | works |
+| deskew | slow_cold | range_ps 222.4, max_step_ps 15.06, min_step_ps 14.65 | works |
+| deskew | fast_hot | range_ps 126.2, max_step_ps 8.78, min_step_ps 7.83 | works |
+| deskew | ff_low_hot | range_ps 130.5, max_step_ps 9.035, min_step_ps 8.295, delay_code0_ps 400.6 | works |
+| deskew | ss_bcs | range_ps 161.8, max_step_ps 11.11, min_step_ps 10.27, delay_code0_ps 518.8 | works |
+| deskew | ff_wcs | range_ps 177.2, max_step_ps 13.06, min_step_ps 10.48, delay_code0_ps 391 | works |
+| deskew | sf | range_ps 162.4, max_step_ps 11.12, min_step_ps 10.6, delay_code0_ps 469 | works |
+| deskew | fs | range_ps 164.6, max_step_ps 11.49, min_step_ps 10.64, delay_code0_ps 469.2 | works |
+| deskew | ss_high_cold | range_ps 204.3, max_step_ps 14.58, min_step_ps 11.96, delay_code0_ps 477.9 | works |
+| deskew_split | split_hl_slow_cold | range_ps 222.9, max_step_ps 15.21, min_step_ps 14.55, delay_code0_ps 540.2 | works |
+| deskew_split | split_lh_slow_cold | range_ps 204.3, max_step_ps 14.62, min_step_ps 11.97, delay_code0_ps 477.7 | works |
+| deskew_split | split_hl_fast_hot | range_ps 133.4, max_step_ps 9.475, min_step_ps 8.485, delay_code0_ps 403.8 | works |
+| deskew_split | split_lh_fast_hot | range_ps 125.6, max_step_ps 8.695, min_step_ps 7.761, delay_code0_ps 371.6 | works |
 | demux | ff_low_hot | setup_ps 449.5, hold_ps 317.7, first_setup_ps 186.8, first_hold_ps 192.3 | works |
 | demux | ss_bcs | setup_ps 632.6, hold_ps 128.3, first_setup_ps 186.7, first_hold_ps 181.4 | works |
 | demux | ff_wcs | setup_ps 329.5, hold_ps 446.5, first_setup_ps 191.3, first_hold_ps 194.4 | works |
@@ -205,8 +205,8 @@ earlier benches the bias, deskew and driver figures differed from those below by
 | farclk_split | split_lh_fast_hot | code 2, offset_ps -1.245, code_half 3, offset_half_ps -0.5205, replica_eye_mv 571.8, replica_eye_half_mv 613.3 | works |
 
 Every other run works. The smallest margins against a row are the driver's swing of 541.6 mVppd at
-ff_wcs (row 500 mVppd, bound at slow only), the deskew's largest step of 15.5 ps at ff_wcs and at
-slow_cold and 15.2 ps at split_hl_slow_cold (row 16 ps), des4to8's setup of 117 ps at fs in its
+ff_wcs (row 500 mVppd, bound at slow only), the deskew's largest step of 15.06 ps at
+slow_cold and 15.21 ps at split_hl_slow_cold (row 16 ps), des4to8's setup of 117 ps at fs in its
 block bench (ideal clocks; the lane measures 145 ps at the locked slow corner), and the second-stage
 demux12 hold of 128 ps at ss_bcs (row 100 ps). The centring code at full rate is 2 at
 split_lh_fast_hot, the lowest that its row allows, as at the locked fast_hot corner.
@@ -218,7 +218,6 @@ split_lh_fast_hot, the lowest that its row allows, as at the locked fast_hot cor
 | bias, fs | all eight settling times, 31.3 to 35.6 ns | 30 ns (bias_settle and siblings) | fast_hot 28.3 ns worst | VBN overshoots by 5 to 25 % after EN and decays with about 18 ns |
 | bias, ff_low_hot | settle_ns 33.2, settle_lane_ns 33.4, settle_far_ns 32.4, settle_far_lane_ns 32.6 | 30 ns | fast_hot 28.3 ns worst | VBN overshoots by 10 % (far die 14 %) after EN and only the amplifier pulls it back |
 | bias, ss_bcs | settle_half_ns 30.04, settle_lane_half_ns 30.36 | 30 ns | slow 26.8 ns worst | not traced |
-| deskew, ss_high_cold | max_step_ps 17.08 | 16 ps (deskew_step) | split_lh_slow_cold 14.94 ps, slow_cold 15.50 ps | three codes (8, 11 and 12) off the even staircase, not traced |
 
 The bias cases are in doc/notes/bias-settling-crossed-corners.md. At ff_low_hot and fs (runs of a
 copy of the bench that writes the waveforms) the overshoot follows the reference string, whose current runs about a third high for the first few
@@ -229,14 +228,16 @@ would need the lane, idle and bias benches again at every locked corner.
 The bias case of the earlier crossed run, 33.9 ns from power-up at ss_bcs, is gone on the present
 block, which settles there in 13.2 ns from power-up and misses only the two half-rate rows of the near die, by 0.04 and 0.36 ns.
 
-At ss_high_cold the deskew's steps match those of its split twin (the same far die with the line's
-common mode at 0.99 V instead of 1.11 V) to 0.2 ps except at codes 8, 11 and 12, where they are
-16.0, 10.4 and 17.1 ps against 14.3, 12.6 and 14.6 ps. On the bench of ec8ed68 (4 ps steps), a run
-of codes 6 to 13 with a 1 ps time step gave the same delays within 0.1 ps, so the time step is not
-the cause. At codes 7, 8, 10, 11 and 12
-the operating point leaves every switched-off unit's lower plate within 2 nV of 0 V at both
-corners, so the difference does not come from the start either. The cell was not changed. The
-earlier run on the cells before main's last bias change gave 15.05 ps here.
+The deskew and deskew_split rows are later runs, on the far clock tree with its loads at the rsil
+rating and the regraded deskew units of commit 470744a, with the deskew bench that starts its clock
+high and sweeps the codes in one run after the bias has settled (note "rx_ck1250tree: loads at the
+rsil rating, and the deskew step"). The crossed rows come from `make crossed CROSSED_ARGS="--bench
+deskew"` and its split twin, and the slow_cold and fast_hot rows from `signoff sim
+signoff/spalatch.toml deskew` at commit 6f92860 of the same branch. The earlier failure at
+ss_high_cold (17.08 ps at codes 8, 11 and 12) came from the bench's balanced start, which left the
+deskew's cross-coupled chains midway at some codes, and from the measurement before the deskew's
+bias had settled. On the new bench the largest step is 14.58 ps there and 15.21 ps at
+split_hl_slow_cold.
 
 ## Runs that did not run
 

@@ -1,5 +1,9 @@
 # rx_ck1250tree: load width against the deskew step
 
+Superseded by the note "rx_ck1250tree: loads at the rsil rating, and the deskew step". The spread
+read here came from the deskew bench's balanced start and its measurement before the bias had
+settled. The loads are now at 0.8 um and the deskew units regraded.
+
 The far CK1250r tree's loads carry a whole 20-unit tail half of every period, 1.53 mA at fast, in
 rsil 0.5 um wide, where the kit rates 1.0 mA. They were widened at the same resistance to 1.0 um
 with the other clock-tree loads. The sign-off run of commit 88446a4 then read the deskew's largest

@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CORNER ?= typ
 NGSPICE_DECK ?= benches/channel.sp
 
-.PHONY: all venv test lane lane-standin bench channel channel-check plots signoff clean crossed
+.PHONY: all venv test flow lane lane-standin bench channel channel-check plots signoff clean crossed
 
 all: venv channel-check test
 
@@ -84,6 +84,11 @@ logic-standin: venv
 logic-lint:
 	verilator --lint-only -Wall -f rtl/files.f --top-module near_top
 	verilator --lint-only -Wall -f rtl/files.f --top-module far_top
+
+# both dies' logic through the stock flow (build/flow/), one die or fewer steps with
+# FLOW_ARGS="--die near_top --through place"
+flow: venv
+	$(PYTHON) -m flow.run $(FLOW_ARGS)
 
 # generic synthesis of both tops: no latch, and the cell counts
 logic-synth:

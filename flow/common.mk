@@ -1,0 +1,36 @@
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
+
+export PLATFORM = ihp-sg13g2
+export DESIGN_NICKNAME = $(DESIGN_NAME)
+
+# synthesis
+export VERILOG_FILES = $(addprefix $(PROJECT_DIR)/,$(shell cat $(PROJECT_DIR)/rtl/files.f))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(FLOW_DIR)/$(DESIGN_NAME)/constraint.sdc
+
+# the cts stage erases SDC_FILE, and post_cts.tcl reads the SDC again
+export SPALATCH_SDC = $(SDC_FILE)
+
+# corners
+export CORNERS = slow fast
+export HOLD_SLACK_MARGIN = 0.05
+
+# floorplan and placement
+export CORE_UTILIZATION ?= 40
+export PLACE_DENSITY ?= 0.60
+export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# clock tree: the Liberty fanout limit of 8 binds the tree too
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
+
+# routing: fillers without decaps, placed ahead of the detailed router
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/fill.tcl
+
+# per-corner worst slack after the final report
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corners.tcl

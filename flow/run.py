@@ -139,7 +139,7 @@ def main(argv=None):
     parser.add_argument("--keep", action="store_true", help="start from the work folder's results")
     args = parser.parse_args(argv)
 
-    cores = len(os.sched_getaffinity(0))
+    cores = int(subprocess.run(["nproc"], capture_output=True, text=True, check=True).stdout)
     steps = STEPS[:STEPS.index(args.through) + 1]
     slacks = []
     violations = 0

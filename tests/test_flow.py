@@ -102,6 +102,16 @@ def test_finished_flow_prints_its_figures(tmp_path, monkeypatch, capsys):
     assert printed["near_top_core_area_um2"] == "184114"
 
 
+def test_placement_run_prints_its_slack(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("FLOW_HOME", str(fake_flow(tmp_path, "@true")))
+    die = finished_die(tmp_path, "far_top")
+    shutil.copy(CASES / "place.json", die.logs / "3_5_place_dp.json")
+    assert run.main(["--die", "far_top", "--through", "place", "--work", str(tmp_path), "--keep"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["far_top_place_setup_slack_ns"] == "-7.989"
+    assert "setup_slack_ns" not in printed
+
+
 def test_crashed_step_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("FLOW_HOME", str(fake_flow(tmp_path, "@exit 2")))
     assert run.main(["--die", "near_top", "--work", str(tmp_path)]) == 1

@@ -1,0 +1,101 @@
+# Flow: the stock OpenROAD flow on the logic
+
+flow/run.py takes each die's logic (rtl/files.f) through the kit's stock flow, from synthesis with the
+slang front end to the final report, and reads the flow's own reports. Each die has its own config.mk
+and SDC under flow/, and both include flow/common.mk. The work folders are build/flow/DIE.
+
+## Settings
+
+| setting | value | reason |
+|---|---|---|
+| CORNERS | slow fast | the flow repairs both corners, not the typical one |
+| HOLD_SLACK_MARGIN | 0.05 ns | |
+| CORE_UTILIZATION, PLACE_DENSITY | 40, 0.60 | 60 and 0.70 gave more first-pass violations, 35 and 0.45 too |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT | 1, 1 | cut pin access from 156 to 41 CPU seconds |
+| PLACE_PINS_ARGS | -exclude left:* -exclude right:* | see the pin violation below |
+| MAKE_TRACKS (flow/tracks.tcl) | 0.48 um in x, 0.42 um in y on Metal1 to Metal5 | the platform's tracks miss the cells' grid |
+| FASTROUTE_TCL (flow/fastroute.tcl) | layer adjustment 0.3 | |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | the Liberty fanout limit of 8 binds the tree |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | the SDC is read again once the tree is built, so port budgets follow it, then timing is repaired |
+| SKIP_INCREMENTAL_REPAIR, REPORT_CLOCK_SKEW | 1, 0 | global routing found nothing to repair in the first trial |
+| FILL_CELLS, PRE_DETAIL_ROUTE_TCL | sg13g2_fill_1 sg13g2_fill_2, flow/fill.tcl | no decaps, placed ahead of the detailed router |
+| POST_FINAL_REPORT_TCL | flow/corners.tcl | worst setup and hold slack at each corner, in 6_corners.rpt |
+
+The SDC holds the clocks at their periods (host_clk 6.4 ns, ck312 and fck312 3.2 ns, the far bus_clk
+6.2 ns as the logic bench runs it), a 5 % derate early and late on cells and nets, and 30 % of each
+period outside the ports, counted from the clock's mean arrival at its registers. Every crossing
+between a die's two clocks is held to 3.2 ns without clock latency and has no hold check. Only the
+resets of the fast domain are false paths, because the RTL releases them only while that clock is
+stopped.
+
+## Figures
+
+The script prints `name = number` lines. route_violations is the detailed router's DRC count plus
+the antenna checker's violating nets, summed over the dies, and setup_slack_ns and hold_slack_ns are
+the worst over both dies and both corners. Each die adds its cells after synthesis, flip-flops, core
+area, its slack at each corner and the CPU seconds of each step (user plus system of the flow's
+processes).
+
+Every figure below comes from the flow on the synthesised netlist of commit 44d8fb0's RTL, with
+parasitics from the flow's own extraction after routing (placement estimates where the run stopped at
+placement). Runs were pinned to cores 4 to 7 of a machine that other jobs shared, which inflates CPU
+seconds by an unknown amount.
+
+### near_top
+
+| run | settings | route violations | setup slow / fast (ns) | hold slow / fast (ns) |
+|---|---|---|---|---|
+| trial 1 | first settings, no cell padding, pins on all edges | 0 after 31 passes | 0.623 / 1.972 | 0.273 / 0.114 |
+| trial C | cell padding, pins north and south, no repair after global routing | 0 after 4 passes | 0.675 / 1.929 | 0.270 / 0.114 |
+| final | as trial C, no IR drop analysis | 0 after 4 passes | 0.675 / 1.929 | 0.270 / 0.114 |
+
+near_top has 3,470 cells after synthesis, 833 of them flip-flops, in a core of 184,114 um2.
+
+| step | trial 1, CPU s (4 cores) | trial C, CPU s (2 cores) | final, CPU s (2 cores) |
+|---|---|---|---|
+| synthesis | 20.9 | 19.0 | 20.3 |
+| floorplan | 21.7 | 18.4 | 19.6 |
+| placement | 148.9 | 121.2 | 80.8 |
+| clock tree | 30.5 | 25.9 | 26.1 |
+| routing | 1,379.6 | 844.4 | 867.9 |
+| final report | 31.9 | not recorded | 32.4 |
+| total | 1,633.5 | | 1,047.1 |
+
+Trial 1's figures come from the script, trial C's from /usr/bin/time around each make step. The
+detailed router takes most of the flow. In trial 1 its pin access took 156 CPU seconds, its first
+three passes 268, 229 and 197, and 27 more passes of 3 to 5 seconds each chased one violation. In
+trial C pin access took 41 seconds and the first four passes 233, 239, 167 and 56. Global routing
+took 149 CPU seconds in trial 1 and 70 in trial C without its repair.
+
+### far_top
+
+far_top on commit 44d8fb0's RTL has 20,499 cells after synthesis, 2,719 of them flip-flops, and was
+run through placement only (`python -m flow.run --die far_top --through place`), in 21 and 14
+minutes of wall time.
+
+| run | synthesis | floorplan | placement | total CPU s | setup slack after placement (ns) |
+|---|---|---|---|---|---|
+| first settings, 4 cores | 109.3 | 192.1 | 423.5 | 724.9 | -7.806 |
+| final settings, 2 cores | 114.3 | 203.2 | 343.5 | 661.1 | -7.989 |
+
+In the final run the worst path starts at registers.lane_enable[5] and ends at search.failed[2]
+through deskew_search, a bus_clk to fck312 crossing held to 3.2 ns (-7.99 ns). The bus_clk group
+misses by 1.19 ns from error_sync[47] to bus_read_data[0], through the Gray-to-binary conversion of
+the error counts and the register read. The floorplan step, mostly its timing repair against
+-13.6 ns on wire-load estimates, took 192 to 203 CPU seconds.
+
+## Failures
+
+- The first near_top route left one Metal3 spacing violation between VDD and ck312 at the east edge
+  for 27 passes. The platform's ring lies on TopMetal1 within 1.3 um of the die edge, and its via
+  stacks to every Metal1 rail carry Metal3 pads. The pin placer had put ck312 on Metal3 beside one of
+  them. Pins now go on the north and south edges, where the ring has no stacks.
+- A denser placement (CORE_UTILIZATION 60, PLACE_DENSITY 0.70) raised the first pass from 1,052 to
+  1,562 violations and took longer per pass, and a sparser one (35, 0.45) gave 1,385. Both trials
+  were stopped after two passes.
+- Placing the fillers after routing instead of before it gave the same violation counts pass for
+  pass, so the fillers cost the router nothing.
+- far_top misses setup by 7.8 ns at placement, on the deskew search and the far register read path.
+  The deskew search is being made sequential in the RTL. Until far_top is rebuilt and near 10,000
+  cells, a run of both dies does not finish in a CI run, so flow_route, flow_setup and flow_hold stay
+  on the pending list.

@@ -67,6 +67,11 @@ three passes 268, 229 and 197, and 27 more passes of 3 to 5 seconds each chased 
 trial C pin access took 41 seconds and the first four passes 233, 239, 167 and 56. Global routing
 took 149 CPU seconds in trial 1 and 70 in trial C without its repair.
 
+near_top alone costs 17.5 CPU minutes, 13 of them in the detailed router, whose passes take about 4
+CPU minutes each on 4,055 nets. Congestion does not explain it, because global routing fills only a
+quarter of Metal2 and Metal3 and almost none of Metal4 and Metal5. Thread counts, the router's layer
+range and its pin-access options were not tried.
+
 ### far_top
 
 far_top on commit 44d8fb0's RTL has 20,499 cells after synthesis, 2,719 of them flip-flops, and was
@@ -91,11 +96,12 @@ the error counts and the register read. The floorplan step, mostly its timing re
   stacks to every Metal1 rail carry Metal3 pads. The pin placer had put ck312 on Metal3 beside one of
   them. Pins now go on the north and south edges, where the ring has no stacks.
 - A denser placement (CORE_UTILIZATION 60, PLACE_DENSITY 0.70) raised the first pass from 1,052 to
-  1,562 violations and took longer per pass, and a sparser one (35, 0.45) gave 1,385. Both trials
-  were stopped after two passes.
+  1,562 violations and took longer per pass, and a sparser one (35, 0.45) gave 1,385. Those trials
+  were stopped after one or two passes.
 - Placing the fillers after routing instead of before it gave the same violation counts pass for
   pass, so the fillers cost the router nothing.
-- far_top misses setup by 7.8 ns at placement, on the deskew search and the far register read path.
-  The deskew search is being made sequential in the RTL. Until far_top is rebuilt and near 10,000
-  cells, a run of both dies does not finish in a CI run, so flow_route, flow_setup and flow_hold stay
-  on the pending list.
+- far_top misses setup by 8.0 ns at placement, on the deskew search and the far register read path.
+  The deskew search is being made sequential in the RTL. The review's trial of the whole flow on this
+  far_top had not finished detailed routing after 50 minutes, so the flow bench, which runs both
+  dies, spends its 60 minutes and fails until far_top is rebuilt at about 10,000 cells. The bench's
+  minutes cover near_top (14 minutes on two cores) and a far_top of three times its cost.

@@ -39,6 +39,8 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 # routing: fillers without decaps, placed ahead of the detailed router
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/fill.tcl
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL = $(FLOW_DIR)/antenna.tcl
 
 # timing is repaired once, after the tree, so global routing skips its own repair
 export SKIP_INCREMENTAL_REPAIR = 1

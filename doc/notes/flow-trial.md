@@ -19,6 +19,7 @@ and SDC under flow/, and both include flow/common.mk. The work folders are build
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | the SDC is read again once the tree is built, so port budgets follow it, then timing is repaired |
 | SKIP_INCREMENTAL_REPAIR, REPORT_CLOCK_SKEW | 1, 0 | global routing found nothing to repair in the first trial |
 | FILL_CELLS, PRE_DETAIL_ROUTE_TCL | sg13g2_fill_1 sg13g2_fill_2, flow/fill.tcl | no decaps, placed ahead of the detailed router |
+| SKIP_ANTENNA_REPAIR_POST_DRT, POST_DETAIL_ROUTE_TCL | 1, flow/antenna.tcl | the fillers come out for each antenna repair after routing (see below) |
 | POST_FINAL_REPORT_TCL | flow/corners.tcl | worst setup and hold slack at each corner, in 6_corners.rpt |
 
 The SDC holds the clocks at their periods (host_clk 6.4 ns, ck312 and fck312 3.2 ns, the far bus_clk
@@ -100,6 +101,13 @@ the error counts and the register read. The floorplan step, mostly its timing re
   were stopped after one or two passes.
 - Placing the fillers after routing instead of before it gave the same violation counts pass for
   pass, so the fillers cost the router nothing.
+- Trial E (trial C's settings with GPL_TIMING_DRIVEN and GPL_ROUTABILITY_DRIVEN at 0) cost more, not
+  less: 198 CPU seconds of placement against 81, and 881 in the detailed router against 710. Its
+  route then crashed. The router left one antenna violation, the flow's own repair inserted a diode
+  and its detailed placement found no free site (DPL-0036), because the fillers, placed before
+  routing, fill every site. The flow's repair after routing is now skipped, and flow/antenna.tcl
+  removes the fillers, repairs, puts the fillers back and routes again, up to
+  MAX_REPAIR_ANTENNAS_ITER_DRT times.
 - far_top misses setup by 8.0 ns at placement, on the deskew search and the far register read path.
   The deskew search is being made sequential in the RTL. The review's trial of the whole flow on this
   far_top had not finished detailed routing after 50 minutes, so the flow bench, which runs both

@@ -74,15 +74,19 @@ def worst(slacks):
 
 
 def metric(text, suffix, what):
-    """The one value in a flow metrics file whose key ends in suffix."""
+    """The value of the one metric whose key ends in suffix."""
     try:
-        metrics = json.loads(text)
+        if not isinstance(json.loads(text), dict):
+            raise FlowError(f"{what}: the metrics file holds no object")
+        pairs = json.loads(text, object_pairs_hook=list)
     except json.JSONDecodeError:
         raise FlowError(f"{what}: the metrics file is not JSON")
-    values = [value for key, value in metrics.items() if key.endswith(suffix)]
-    if len(values) != 1:
-        raise FlowError(f"{what}: {len(values)} metrics end in {suffix}")
-    return number(values[0], what)
+
+    # the router writes a metric again after each antenna repair, and its last value is the result
+    found = {key: value for key, value in pairs if key.endswith(suffix)}
+    if len(found) != 1:
+        raise FlowError(f"{what}: {len(found)} metrics end in {suffix}")
+    return number(*found.values(), what)
 
 
 class Die:

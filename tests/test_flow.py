@@ -44,6 +44,13 @@ def test_core_area_and_route_metrics():
     assert run.metric(case("route.json"), "route__drc_errors", "drc") == 3
 
 
+@pytest.mark.parametrize("first, last", [(1, 0), (0, 1)])
+def test_repeated_metric_takes_its_last_value(first, last):
+    text = (f'{{"detailedroute__antenna__violating__nets": {first},'
+            f' "detailedroute__antenna__violating__nets": {last}}}')
+    assert run.metric(text, "__antenna__violating__nets", "antenna") == last
+
+
 @pytest.mark.parametrize("text", [
     "corner slow setup_slack 0.4770 hold_slack 0.3125\n",
     "corner slow setup_slack 0.4770 hold_slack 0.3125\ncorner fast setup_slack nan hold_slack 0.1\n",
@@ -56,7 +63,7 @@ def test_garbled_corner_report_fails(text):
         run.corner_slacks(text)
 
 
-@pytest.mark.parametrize("text", ["{", "{}", '{"finish__design__core__area": "big"}'])
+@pytest.mark.parametrize("text", ["{", "{}", "[]", '[["finish__design__core__area", 1, 2]]', '{"finish__design__core__area": "big"}'])
 def test_garbled_metrics_fail(text):
     with pytest.raises(run.FlowError):
         run.metric(text, "__design__core__area", "core area")

@@ -48,27 +48,28 @@ seconds by an unknown amount.
 |---|---|---|---|---|
 | trial 1 | first settings, no cell padding, pins on all edges | 0 after 31 passes | 0.623 / 1.972 | 0.273 / 0.114 |
 | trial C | cell padding, pins north and south, no repair after global routing | 0 after 4 passes | 0.675 / 1.929 | 0.270 / 0.114 |
-| final | as trial C, no IR drop analysis | 0 after 4 passes | 0.675 / 1.929 | 0.270 / 0.114 |
+| final | as trial C, no IR drop analysis, antenna repair by flow/antenna.tcl | 0 after 4 passes | 0.675 / 1.929 | 0.270 / 0.114 |
 
 near_top has 3,470 cells after synthesis, 833 of them flip-flops, in a core of 184,114 um2.
 
 | step | trial 1, CPU s (4 cores) | trial C, CPU s (2 cores) | final, CPU s (2 cores) |
 |---|---|---|---|
-| synthesis | 20.9 | 19.0 | 20.3 |
-| floorplan | 21.7 | 18.4 | 19.6 |
-| placement | 148.9 | 121.2 | 80.8 |
-| clock tree | 30.5 | 25.9 | 26.1 |
-| routing | 1,379.6 | 844.4 | 867.9 |
-| final report | 31.9 | not recorded | 32.4 |
-| total | 1,633.5 | | 1,047.1 |
+| synthesis | 20.9 | 19.0 | 21.2 |
+| floorplan | 21.7 | 18.4 | 20.2 |
+| placement | 148.9 | 121.2 | 84.9 |
+| clock tree | 30.5 | 25.9 | 37.0 |
+| routing | 1,379.6 | 844.4 | 846.6 |
+| final report | 31.9 | not recorded | 26.4 |
+| total | 1,633.5 | | 1,036.2 |
 
-Trial 1's figures come from the script, trial C's from /usr/bin/time around each make step. The
+Trial 1's and the final figures come from the script, trial C's from /usr/bin/time around each make
+step. The final settings without flow/antenna.tcl gave the same results for 1,047.1 CPU seconds. The
 detailed router takes most of the flow. In trial 1 its pin access took 156 CPU seconds, its first
 three passes 268, 229 and 197, and 27 more passes of 3 to 5 seconds each chased one violation. In
 trial C pin access took 41 seconds and the first four passes 233, 239, 167 and 56. Global routing
 took 149 CPU seconds in trial 1 and 70 in trial C without its repair.
 
-near_top alone costs 17.5 CPU minutes, 13 of them in the detailed router, whose passes take about 4
+near_top alone costs 17.3 CPU minutes, 12 of them in the detailed router, whose passes take about 4
 CPU minutes each on 4,055 nets. Congestion does not explain it, because global routing fills only a
 quarter of Metal2 and Metal3 and almost none of Metal4 and Metal5. Thread counts, the router's layer
 range and its pin-access options were not tried.
@@ -107,7 +108,8 @@ the error counts and the register read. The floorplan step, mostly its timing re
   and its detailed placement found no free site (DPL-0036), because the fillers, placed before
   routing, fill every site. The flow's repair after routing is now skipped, and flow/antenna.tcl
   removes the fillers, repairs, puts the fillers back and routes again, up to
-  MAX_REPAIR_ANTENNAS_ITER_DRT times.
+  MAX_REPAIR_ANTENNAS_ITER_DRT times. On trial E's global route it inserted one diode, and the second
+  route cleared 3 violations in 2 passes (119 seconds of wall time) and left no antenna violation.
 - far_top misses setup by 8.0 ns at placement, on the deskew search and the far register read path.
   The deskew search is being made sequential in the RTL. The review's trial of the whole flow on this
   far_top had not finished detailed routing after 50 minutes, so the flow bench, which runs both

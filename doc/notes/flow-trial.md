@@ -111,7 +111,8 @@ the error counts and the register read. The floorplan step, mostly its timing re
   MAX_REPAIR_ANTENNAS_ITER_DRT times. On trial E's global route it inserted one diode, and the second
   route cleared 3 violations in 2 passes (119 seconds of wall time) and left no antenna violation.
 - far_top misses setup by 8.0 ns at placement, on the deskew search and the far register read path.
-  The deskew search is being made sequential in the RTL. The review's trial of the whole flow on this
-  far_top had not finished detailed routing after 50 minutes, so the flow bench, which runs both
-  dies, spends its 60 minutes and fails until far_top is rebuilt at about 10,000 cells. The bench's
-  minutes cover near_top (14 minutes on two cores) and a far_top of three times its cost.
+  The deskew search is being made sequential in the RTL. The design review's trial of the whole flow
+  on this far_top (R40) had not finished detailed routing after 50 minutes, so the flow bench, which
+  runs both dies, spends its 60 minutes and fails until far_top is rebuilt at about 10,000 cells. The
+  bench's minutes cover near_top (14 minutes on two cores) and an estimate of three times that for
+  such a far_top, which has not been run.

@@ -91,6 +91,15 @@ misses by 1.19 ns from error_sync[47] to bus_read_data[0], through the Gray-to-b
 the error counts and the register read. The floorplan step, mostly its timing repair against
 -13.6 ns on wire-load estimates, took 192 to 203 CPU seconds.
 
+far_top on main's RTL at commit 4086a29, after the search was made sequential, was run the same way
+(final settings, 4 cores, this branch's flow/ beside a copy of that commit's rtl/). It has 15,562
+cells after synthesis, 2,808 of them flip-flops, in a core of 674,057 um2, and took 74.9, 72.9 and
+483.6 CPU seconds for synthesis, floorplan and placement (631.4 in all). Its worst setup slack after
+placement is -1.50 ns at slow, from calibration.value to the offset_code outputs, whose budget
+outside is 30 % of 3.2 ns. The bus_clk group misses by 1.27 ns from bus_address to bus_read_data,
+a path through the register read that spends 60 % of 6.2 ns outside, and far_half to far_lane_en
+misses the crossing bound by 0.44 ns. Timing repair after the clock tree has not been run on it.
+
 ## Failures
 
 - The first near_top route left one Metal3 spacing violation between VDD and ck312 at the east edge

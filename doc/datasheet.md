@@ -125,9 +125,10 @@ the root sees CML levels.
 
 The figures come from benches/farclk.sp (schematic, sign-off run of commit bade9a4), which steps the
 code through 0 to 15 against the replica path, reads four clock crossings from 1.0 ns (1.5 ns at half
-rate) after each step, and takes the code nearest the eye centre. The deskew spans 168 ps at typ and
-128 to 224 ps over the corners, with steps of 7.7 to 15.5 ps (benches/deskew.sp, schematic, the same
-run). The logic's own search, on the model, chooses the codes that the lane runs on (README).
+rate) after each step, and takes the code nearest the eye centre. The deskew spans 167 ps at typ and
+126 to 222 ps over the corners, with steps of 7.8 to 15.1 ps (benches/deskew.sp, schematic,
+`signoff sim` at each corner on commit 6f92860 of the far-tree change, whose cells are those of this
+release). The logic's own search, on the model, chooses the codes that the lane runs on (README).
 
 ## Blocks
 
@@ -576,146 +577,150 @@ over when its peak exceeds the rating.
 | cell | instance | width, um | placements | worst placement | full rate at fast, mA | HALF = 1 at fast, mA | rating, mA | use, % | result |
 |---|---|---|---|---|---|---|---|---|---|
 | bias | xsx | 0.5 | 2 | xbias_n.xsx | 0.001 | 0.073 | 1.00 | 7 | pass |
-| bias | xs1 | 0.5 | 2 | xbias_f.xs1 | 0.153 | 0.073 | 1.00 | 15 | pass |
+| bias | xs1 | 0.5 | 2 | xbias_n.xs1 | 0.146 | 0.098 | 1.00 | 15 | pass |
 | bias | xs2 | 0.5 | 2 | xbias_n.xs2 | 0.146 | 0.074 | 1.00 | 15 | pass |
 | bias | xs3 | 0.5 | 2 | xbias_n.xs3 | 0.146 | 0.074 | 1.00 | 15 | pass |
-| bias | xs4a | 0.5 | 2 | xbias_n.xs4a | 0.146 | 0.074 | 1.00 | 15 | pass |
-| bias | xsya | 0.5 | 2 | xbias_n.xsya | 0.055 | 0.074 | 1.00 | 7 | pass |
-| bias | xs4b | 0.5 | 2 | xbias_f.xs4b | 0.148 | 0.074 | 1.00 | 15 | pass |
-| bias | xsyb | 0.5 | 2 | xbias_n.xsyb | 0.075 | 0.074 | 1.00 | 7 | pass |
-| bias | xrz | 8 | 2 | xbias_n.xrz | 0.080 | 0.038 | 16.00 | 1 | pass |
-| clk_rx_in | xrg | 0.5 | 2 | xckin_i.xrg | 0.007 | 0.005 | 1.00 | 1 | pass |
-| clk_rx_in | xbiasp | 0.5 | 2 | xckin_i.xbiasp | 0.191 | 0.202 | 1.00 | 20 | pass |
-| clk_rx_in | xbiasn | 0.5 | 2 | xckin_i.xbiasn | 0.190 | 0.201 | 1.00 | 20 | pass |
-| clk_rx_in | xcmload | 0.5 | 2 | xckin_q.xcmload | 0.175 | 0.093 | 1.00 | 17 | pass |
+| bias | xs4a | 0.5 | 2 | xbias_n.xs4a | 0.146 | 0.079 | 1.00 | 15 | pass |
+| bias | xsya | 0.5 | 2 | xbias_f.xsya | 0.054 | 0.088 | 1.00 | 9 | pass |
+| bias | xs4b | 0.5 | 2 | xbias_n.xs4b | 0.146 | 0.089 | 1.00 | 15 | pass |
+| bias | xsyb | 0.5 | 2 | xbias_n.xsyb | 0.075 | 0.087 | 1.00 | 9 | pass |
+| bias | xrz | 8 | 2 | xbias_f.xrz | 0.039 | 0.141 | 16.00 | 1 | pass |
+| clk_rx_in | xrg | 0.5 | 2 | xckin_i.xrg | 0.007 | 0.008 | 1.00 | 1 | pass |
+| clk_rx_in | xbiasp | 0.5 | 2 | xckin_q.xbiasp | 0.196 | 0.203 | 1.00 | 20 | pass |
+| clk_rx_in | xbiasn | 0.5 | 2 | xckin_q.xbiasn | 0.200 | 0.199 | 1.00 | 20 | pass |
+| clk_rx_in | xcmload | 0.5 | 2 | xckin_q.xcmload | 0.175 | 0.096 | 1.00 | 17 | pass |
 | clk_rx_in | xload1p | 0.5 | 2 | xckin_q.xload1p | 0.607 | 0.343 | 1.00 | 61 | pass |
-| clk_rx_in | xload1n | 0.5 | 2 | xckin_i.xload1n | 0.605 | 0.343 | 1.00 | 61 | pass |
-| clk_rx_in | xload2p | 0.5 | 2 | xckin_i.xload2p | 0.614 | 0.312 | 1.00 | 61 | pass |
-| clk_rx_in | xload2n | 0.5 | 2 | xckin_q.xload2n | 0.615 | 0.312 | 1.00 | 62 | pass |
-| tx_itree | xrg | 0.5 | 1 | xitree.xrg | 0.011 | 0.008 | 1.00 | 1 | pass |
+| clk_rx_in | xload1n | 0.5 | 2 | xckin_i.xload1n | 0.606 | 0.343 | 1.00 | 61 | pass |
+| clk_rx_in | xload2p | 0.5 | 2 | xckin_i.xload2p | 0.614 | 0.310 | 1.00 | 61 | pass |
+| clk_rx_in | xload2n | 0.5 | 2 | xckin_q.xload2n | 0.615 | 0.311 | 1.00 | 62 | pass |
+| tx_itree | xrg | 0.5 | 1 | xitree.xrg | 0.011 | 0.009 | 1.00 | 1 | pass |
 | tx_itree/itree_stage | xsegp | 0.5 | 3 | xitree.xleft.xsegp | 0.133 | 0.605 | 1.00 | 60 | pass |
 | tx_itree/itree_stage | xsegn | 0.5 | 3 | xitree.xroot.xsegn | 0.130 | 0.557 | 1.00 | 56 | pass |
 | tx_itree/itree_stage | xloadp | 0.8 | 3 | xitree.xroot.xloadp | 1.275 | 0.605 | 1.60 | 80 | pass |
-| tx_itree/itree_stage | xloadn | 0.8 | 3 | xitree.xroot.xloadn | 1.252 | 0.560 | 1.60 | 78 | pass |
-| mcml_ckbuf | xrcs1 | 0.5 | 9 | xrank1b.xckbuf.xrcs1 | 0.246 | 0.624 | 1.00 | 62 | pass |
-| mcml_ckbuf | xrcs2 | 0.5 | 9 | xrank1b.xckbuf.xrcs2 | 0.246 | 0.624 | 1.00 | 62 | pass |
-| mcml_ckbuf | xrcm1 | 1 | 9 | xrank1b.xckbuf.xrcm1 | 1.256 | 0.624 | 2.00 | 63 | pass |
-| mcml_ckbuf | xrcm2 | 1 | 9 | xrank1b.xckbuf.xrcm2 | 1.256 | 0.625 | 2.00 | 63 | pass |
+| tx_itree/itree_stage | xloadn | 0.8 | 3 | xitree.xroot.xloadn | 1.252 | 0.559 | 1.60 | 78 | pass |
+| mcml_ckbuf | xrcs1 | 0.5 | 9 | xrank1b.xckbuf.xrcs1 | 0.246 | 0.623 | 1.00 | 62 | pass |
+| mcml_ckbuf | xrcs2 | 0.5 | 9 | xrank1b.xckbuf.xrcs2 | 0.246 | 0.623 | 1.00 | 62 | pass |
+| mcml_ckbuf | xrcm1 | 1 | 9 | xrank1b.xckbuf.xrcm1 | 1.254 | 0.624 | 2.00 | 63 | pass |
+| mcml_ckbuf | xrcm2 | 1 | 9 | xrank1b.xckbuf.xrcm2 | 1.254 | 0.624 | 2.00 | 63 | pass |
 | mcml_ckbuf | xrsp1 | 0.5 | 9 | xreplica.xckbuf.xrsp1 | 0.231 | 0.623 | 1.00 | 62 | pass |
 | mcml_ckbuf | xrsp2 | 0.5 | 9 | xreplica.xckbuf.xrsp2 | 0.231 | 0.623 | 1.00 | 62 | pass |
-| mcml_ckbuf | xrsn1 | 0.5 | 9 | xrank2.xckbuf.xrsn1 | 0.238 | 0.624 | 1.00 | 62 | pass |
+| mcml_ckbuf | xrsn1 | 0.5 | 9 | xrank2.xckbuf.xrsn1 | 0.237 | 0.624 | 1.00 | 62 | pass |
 | mcml_ckbuf | xrsn2 | 0.5 | 9 | xrank2.xckbuf.xrsn2 | 0.238 | 0.624 | 1.00 | 62 | pass |
 | mcml_ckbuf | xrmp1 | 1 | 9 | xreplica.xckbuf.xrmp1 | 1.233 | 0.623 | 2.00 | 62 | pass |
 | mcml_ckbuf | xrmp2 | 1 | 9 | xreplica.xckbuf.xrmp2 | 1.233 | 0.623 | 2.00 | 62 | pass |
 | mcml_ckbuf | xrmp3 | 1 | 9 | xreplica.xckbuf.xrmp3 | 1.233 | 0.623 | 2.00 | 62 | pass |
-| mcml_ckbuf | xrmn1 | 1 | 9 | xrank1a.xckbuf.xrmn1 | 1.264 | 0.624 | 2.00 | 63 | pass |
+| mcml_ckbuf | xrmn1 | 1 | 9 | xrank1a.xckbuf.xrmn1 | 1.265 | 0.624 | 2.00 | 63 | pass |
 | mcml_ckbuf | xrmn2 | 1 | 9 | xrank1a.xckbuf.xrmn2 | 1.265 | 0.624 | 2.00 | 63 | pass |
 | mcml_ckbuf | xrmn3 | 1 | 9 | xrank1a.xckbuf.xrmn3 | 1.266 | 0.624 | 2.00 | 63 | pass |
-| mcml_ckbuf | xrg1 | 0.5 | 9 | xdemux2a.xckbuf.xrg1 | 0.019 | 0.013 | 1.00 | 2 | pass |
-| mcml_ckbuf | xrg2 | 0.5 | 9 | xdemux2a.xckbuf.xrg2 | 0.020 | 0.013 | 1.00 | 2 | pass |
-| mcml_ckbuf | xrg3 | 0.5 | 9 | xdemux2a.xckbuf.xrg3 | 0.020 | 0.014 | 1.00 | 2 | pass |
-| mcml_ckbuf | xrg4 | 0.5 | 9 | xdemux2a.xckbuf.xrg4 | 0.020 | 0.014 | 1.00 | 2 | pass |
-| mcml_div2/divider_latch | xrsp | 0.5 | 4 | xdiv_n.xlb.xrsp | 0.097 | 0.588 | 1.00 | 59 | pass |
-| mcml_div2/divider_latch | xrsn | 0.5 | 4 | xdiv_n.xla.xrsn | 0.052 | 0.309 | 1.00 | 31 | pass |
-| mcml_div2/divider_latch | xrmp | 0.7 | 4 | xdiv_n.xlb.xrmp | 1.143 | 0.588 | 1.40 | 82 | pass |
-| mcml_div2/divider_latch | xrmn | 0.7 | 4 | xdiv_n.xla.xrmn | 0.629 | 0.309 | 1.40 | 45 | pass |
-| mcml_div2/divider_latch | xrg | 0.5 | 4 | xdiv_n.xlb.xrg | 0.011 | 0.010 | 1.00 | 1 | pass |
+| mcml_ckbuf | xrg1 | 0.5 | 9 | xdemux2a.xckbuf.xrg1 | 0.018 | 0.013 | 1.00 | 2 | pass |
+| mcml_ckbuf | xrg2 | 0.5 | 9 | xdemux2a.xckbuf.xrg2 | 0.018 | 0.013 | 1.00 | 2 | pass |
+| mcml_ckbuf | xrg3 | 0.5 | 9 | xdemux2a.xckbuf.xrg3 | 0.018 | 0.013 | 1.00 | 2 | pass |
+| mcml_ckbuf | xrg4 | 0.5 | 9 | xdemux2a.xckbuf.xrg4 | 0.019 | 0.013 | 1.00 | 2 | pass |
+| mcml_div2/divider_latch | xrsp | 0.5 | 4 | xdiv_f.xlb.xrsp | 0.097 | 0.599 | 1.00 | 60 | pass |
+| mcml_div2/divider_latch | xrsn | 0.5 | 4 | xdiv_f.xla.xrsn | 0.052 | 0.311 | 1.00 | 31 | pass |
+| mcml_div2/divider_latch | xrmp | 0.7 | 4 | xdiv_n.xlb.xrmp | 1.143 | 0.607 | 1.40 | 82 | pass |
+| mcml_div2/divider_latch | xrmn | 0.7 | 4 | xdiv_n.xla.xrmn | 0.629 | 0.319 | 1.40 | 45 | pass |
+| mcml_div2/divider_latch | xrg | 0.5 | 4 | xdiv_n.xlb.xrg | 0.012 | 0.010 | 1.00 | 1 | pass |
 | mcml_div2 | xrg | 0.5 | 2 | xdiv_n.xrg | 0.050 | 0.048 | 1.00 | 5 | pass |
 | tx_ck625tree | xrg | 0.5 | 1 | xc625.xrg | 0.015 | 0.014 | 1.00 | 1 | pass |
 | tx_ck625tree/ck625_stage | xsegp | 0.5 | 3 | xc625.xleft.xsegp | 0.162 | 0.741 | 1.00 | 74 | pass |
 | tx_ck625tree/ck625_stage | xsegn | 0.5 | 3 | xc625.xleft.xsegn | 0.167 | 0.796 | 1.00 | 80 | pass |
-| tx_ck625tree/ck625_stage | xloadp | 0.8 | 1 | xc625.xroot.xloadp | 1.252 | 0.617 | 1.60 | 78 | pass |
+| tx_ck625tree/ck625_stage | xloadp | 0.8 | 1 | xc625.xroot.xloadp | 1.251 | 0.617 | 1.60 | 78 | pass |
 | tx_ck625tree/ck625_stage | xloadn | 0.8 | 1 | xc625.xroot.xloadn | 1.296 | 0.640 | 1.60 | 81 | pass |
-| tx_ck625tree/ck625_stage | xloadp | 1 | 2 | xc625.xleft.xloadp | 1.562 | 0.741 | 2.00 | 78 | pass |
+| tx_ck625tree/ck625_stage | xloadp | 1 | 2 | xc625.xleft.xloadp | 1.561 | 0.741 | 2.00 | 78 | pass |
 | tx_ck625tree/ck625_stage | xloadn | 1 | 2 | xc625.xleft.xloadn | 1.605 | 0.796 | 2.00 | 80 | pass |
-| ckload | xrg | 0.5 | 42 | xle1.xb.xrg | 0.023 | 0.017 | 1.00 | 2 | pass |
-| mcml_latch | xrsp1 | 0.5 | 24 | xrank1a.xl2m.xrsp1 | 0.059 | 0.359 | 1.00 | 36 | pass |
-| mcml_latch | xrsp2 | 0.5 | 24 | xrank1a.xl2m.xrsp2 | 0.057 | 0.359 | 1.00 | 36 | pass |
-| mcml_latch | xrsp3 | 0.5 | 24 | xrank1b.xl1.xrsp3 | 0.057 | 0.359 | 1.00 | 36 | pass |
-| mcml_latch | xrsp4 | 0.5 | 24 | xrank1b.xl1.xrsp4 | 0.057 | 0.360 | 1.00 | 36 | pass |
-| mcml_latch | xrsp5 | 0.5 | 24 | xrank1b.xl1.xrsp5 | 0.057 | 0.360 | 1.00 | 36 | pass |
-| mcml_latch | xrsp6 | 0.5 | 24 | xrank1b.xl1.xrsp6 | 0.057 | 0.361 | 1.00 | 36 | pass |
-| mcml_latch | xrsn1 | 0.5 | 24 | xrank1b.xl1.xrsn1 | 0.058 | 0.358 | 1.00 | 36 | pass |
-| mcml_latch | xrsn2 | 0.5 | 24 | xrank1b.xl1.xrsn2 | 0.057 | 0.358 | 1.00 | 36 | pass |
+| ckload | xrg | 0.5 | 42 | xle1.xb.xrg | 0.021 | 0.016 | 1.00 | 2 | pass |
+| mcml_latch | xrsp1 | 0.5 | 24 | xrank1a.xl1.xrsp1 | 0.057 | 0.360 | 1.00 | 36 | pass |
+| mcml_latch | xrsp2 | 0.5 | 24 | xrank1a.xl1.xrsp2 | 0.057 | 0.360 | 1.00 | 36 | pass |
+| mcml_latch | xrsp3 | 0.5 | 24 | xrank1a.xl1.xrsp3 | 0.057 | 0.360 | 1.00 | 36 | pass |
+| mcml_latch | xrsp4 | 0.5 | 24 | xrank1a.xl1.xrsp4 | 0.057 | 0.360 | 1.00 | 36 | pass |
+| mcml_latch | xrsp5 | 0.5 | 24 | xrank1a.xl1.xrsp5 | 0.057 | 0.360 | 1.00 | 36 | pass |
+| mcml_latch | xrsp6 | 0.5 | 24 | xrank1a.xl2m.xrsp6 | 0.057 | 0.360 | 1.00 | 36 | pass |
+| mcml_latch | xrsn1 | 0.5 | 24 | xrank1b.xl1.xrsn1 | 0.057 | 0.357 | 1.00 | 36 | pass |
+| mcml_latch | xrsn2 | 0.5 | 24 | xrank1b.xl1.xrsn2 | 0.057 | 0.357 | 1.00 | 36 | pass |
 | mcml_latch | xrsn3 | 0.5 | 24 | xrank1b.xl1.xrsn3 | 0.057 | 0.358 | 1.00 | 36 | pass |
-| mcml_latch | xrsn4 | 0.5 | 24 | xrank1b.xl1.xrsn4 | 0.057 | 0.357 | 1.00 | 36 | pass |
-| mcml_latch | xrsn5 | 0.5 | 24 | xrank1a.xl1.xrsn5 | 0.057 | 0.357 | 1.00 | 36 | pass |
-| mcml_latch | xrsn6 | 0.5 | 24 | xrank1a.xl1.xrsn6 | 0.057 | 0.356 | 1.00 | 36 | pass |
-| mcml_latch | xrmp1 | 0.5 | 24 | xrank1b.xl1.xrmp1 | 0.700 | 0.367 | 1.00 | 70 | pass |
-| mcml_latch | xrmp2 | 0.5 | 24 | xrank1b.xl1.xrmp2 | 0.700 | 0.369 | 1.00 | 70 | pass |
-| mcml_latch | xrmp3 | 0.5 | 24 | xrank1b.xl1.xrmp3 | 0.700 | 0.372 | 1.00 | 70 | pass |
-| mcml_latch | xrmp4 | 0.5 | 24 | xrank1b.xl1.xrmp4 | 0.700 | 0.375 | 1.00 | 70 | pass |
-| mcml_latch | xrmp5 | 0.5 | 24 | xrank1b.xl1.xrmp5 | 0.701 | 0.378 | 1.00 | 70 | pass |
-| mcml_latch | xrmn1 | 0.5 | 24 | xrank1a.xl1.xrmn1 | 0.701 | 0.365 | 1.00 | 70 | pass |
-| mcml_latch | xrmn2 | 0.5 | 24 | xrank1a.xl1.xrmn2 | 0.701 | 0.367 | 1.00 | 70 | pass |
-| mcml_latch | xrmn3 | 0.5 | 24 | xrank1a.xl1.xrmn3 | 0.702 | 0.370 | 1.00 | 70 | pass |
-| mcml_latch | xrmn4 | 0.5 | 24 | xrank1a.xl1.xrmn4 | 0.702 | 0.372 | 1.00 | 70 | pass |
-| mcml_latch | xrmn5 | 0.5 | 24 | xrank1a.xl1.xrmn5 | 0.702 | 0.374 | 1.00 | 70 | pass |
-| mcml_latch | xrg1 | 0.5 | 24 | xdemux2a.xmaster_o.xrg1 | 0.006 | 0.006 | 1.00 | 1 | pass |
-| mcml_latch | xrg2 | 0.5 | 24 | xdemux2a.xmaster_o.xrg2 | 0.006 | 0.006 | 1.00 | 1 | pass |
-| mcml_latch | xrg3 | 0.5 | 24 | xdemux2a.xmaster_o.xrg3 | 0.006 | 0.006 | 1.00 | 1 | pass |
+| mcml_latch | xrsn4 | 0.5 | 24 | xrank1b.xl1.xrsn4 | 0.057 | 0.358 | 1.00 | 36 | pass |
+| mcml_latch | xrsn5 | 0.5 | 24 | xrank1b.xl1.xrsn5 | 0.057 | 0.358 | 1.00 | 36 | pass |
+| mcml_latch | xrsn6 | 0.5 | 24 | xrank1b.xl1.xrsn6 | 0.057 | 0.359 | 1.00 | 36 | pass |
+| mcml_latch | xrmp1 | 0.5 | 24 | xrank1a.xl1.xrmp1 | 0.698 | 0.368 | 1.00 | 70 | pass |
+| mcml_latch | xrmp2 | 0.5 | 24 | xrank1a.xl1.xrmp2 | 0.698 | 0.369 | 1.00 | 70 | pass |
+| mcml_latch | xrmp3 | 0.5 | 24 | xrank1a.xl1.xrmp3 | 0.698 | 0.371 | 1.00 | 70 | pass |
+| mcml_latch | xrmp4 | 0.5 | 24 | xrank1b.xl1.xrmp4 | 0.699 | 0.374 | 1.00 | 70 | pass |
+| mcml_latch | xrmp5 | 0.5 | 24 | xrank1b.xl1.xrmp5 | 0.700 | 0.377 | 1.00 | 70 | pass |
+| mcml_latch | xrmn1 | 0.5 | 24 | xrank1b.xl1.xrmn1 | 0.700 | 0.364 | 1.00 | 70 | pass |
+| mcml_latch | xrmn2 | 0.5 | 24 | xrank1b.xl1.xrmn2 | 0.700 | 0.367 | 1.00 | 70 | pass |
+| mcml_latch | xrmn3 | 0.5 | 24 | xrank1b.xl1.xrmn3 | 0.700 | 0.370 | 1.00 | 70 | pass |
+| mcml_latch | xrmn4 | 0.5 | 24 | xrank1b.xl1.xrmn4 | 0.700 | 0.373 | 1.00 | 70 | pass |
+| mcml_latch | xrmn5 | 0.5 | 24 | xrank1a.xl1.xrmn5 | 0.702 | 0.377 | 1.00 | 70 | pass |
+| mcml_latch | xrg1 | 0.5 | 24 | xdemux2b.xmaster_e.xrg1 | 0.006 | 0.006 | 1.00 | 1 | pass |
+| mcml_latch | xrg2 | 0.5 | 24 | xdemux2b.xmaster_e.xrg2 | 0.006 | 0.006 | 1.00 | 1 | pass |
+| mcml_latch | xrg3 | 0.5 | 24 | xdemux2b.xmaster_e.xrg3 | 0.006 | 0.006 | 1.00 | 1 | pass |
 | mcml_latch | xrg4 | 0.5 | 24 | xdemux2b.xmaster_e.xrg4 | 0.006 | 0.006 | 1.00 | 1 | pass |
-| mcml_mux2 | xrsp1 | 0.5 | 4 | xrank1a.xrsp1 | 0.082 | 0.479 | 1.00 | 48 | pass |
-| mcml_mux2 | xrsp2 | 0.5 | 4 | xrank1a.xrsp2 | 0.076 | 0.479 | 1.00 | 48 | pass |
-| mcml_mux2 | xrsp3 | 0.5 | 4 | xrank1a.xrsp3 | 0.076 | 0.479 | 1.00 | 48 | pass |
-| mcml_mux2 | xrsp4 | 0.5 | 4 | xrank1a.xrsp4 | 0.076 | 0.479 | 1.00 | 48 | pass |
-| mcml_mux2 | xrsn1 | 0.5 | 4 | xrank2.xrsn1 | 0.075 | 0.465 | 1.00 | 46 | pass |
-| mcml_mux2 | xrsn2 | 0.5 | 4 | xrank2.xrsn2 | 0.075 | 0.465 | 1.00 | 46 | pass |
-| mcml_mux2 | xrsn3 | 0.5 | 4 | xrank2.xrsn3 | 0.075 | 0.465 | 1.00 | 46 | pass |
-| mcml_mux2 | xrsn4 | 0.5 | 4 | xrank2.xrsn4 | 0.075 | 0.465 | 1.00 | 46 | pass |
-| mcml_mux2 | xrmp1 | 0.5 | 4 | xrank1a.xrmp1 | 0.942 | 0.480 | 1.00 | 94 | pass |
-| mcml_mux2 | xrmp2 | 0.5 | 4 | xrank1a.xrmp2 | 0.942 | 0.480 | 1.00 | 94 | pass |
-| mcml_mux2 | xrmp3 | 0.5 | 4 | xrank1a.xrmp3 | 0.942 | 0.481 | 1.00 | 94 | pass |
-| mcml_mux2 | xrmn1 | 0.5 | 4 | xrank1b.xrmn1 | 0.930 | 0.465 | 1.00 | 93 | pass |
-| mcml_mux2 | xrmn2 | 0.5 | 4 | xrank1b.xrmn2 | 0.930 | 0.465 | 1.00 | 93 | pass |
-| mcml_mux2 | xrmn3 | 0.5 | 4 | xrank1b.xrmn3 | 0.930 | 0.465 | 1.00 | 93 | pass |
+| mcml_mux2 | xrsp1 | 0.5 | 4 | xrank1a.xrsp1 | 0.075 | 0.479 | 1.00 | 48 | pass |
+| mcml_mux2 | xrsp2 | 0.5 | 4 | xrank1a.xrsp2 | 0.075 | 0.479 | 1.00 | 48 | pass |
+| mcml_mux2 | xrsp3 | 0.5 | 4 | xrank1a.xrsp3 | 0.075 | 0.479 | 1.00 | 48 | pass |
+| mcml_mux2 | xrsp4 | 0.5 | 4 | xrank1a.xrsp4 | 0.075 | 0.479 | 1.00 | 48 | pass |
+| mcml_mux2 | xrsn1 | 0.5 | 4 | xrank2.xrsn1 | 0.074 | 0.465 | 1.00 | 46 | pass |
+| mcml_mux2 | xrsn2 | 0.5 | 4 | xrank2.xrsn2 | 0.074 | 0.465 | 1.00 | 46 | pass |
+| mcml_mux2 | xrsn3 | 0.5 | 4 | xrank2.xrsn3 | 0.074 | 0.465 | 1.00 | 46 | pass |
+| mcml_mux2 | xrsn4 | 0.5 | 4 | xrank2.xrsn4 | 0.074 | 0.465 | 1.00 | 46 | pass |
+| mcml_mux2 | xrmp1 | 0.5 | 4 | xrank1a.xrmp1 | 0.941 | 0.480 | 1.00 | 94 | pass |
+| mcml_mux2 | xrmp2 | 0.5 | 4 | xrank1a.xrmp2 | 0.941 | 0.480 | 1.00 | 94 | pass |
+| mcml_mux2 | xrmp3 | 0.5 | 4 | xrank1a.xrmp3 | 0.941 | 0.481 | 1.00 | 94 | pass |
+| mcml_mux2 | xrmn1 | 0.5 | 4 | xrank1b.xrmn1 | 0.929 | 0.465 | 1.00 | 93 | pass |
+| mcml_mux2 | xrmn2 | 0.5 | 4 | xrank1b.xrmn2 | 0.929 | 0.465 | 1.00 | 93 | pass |
+| mcml_mux2 | xrmn3 | 0.5 | 4 | xrank1b.xrmn3 | 0.929 | 0.465 | 1.00 | 93 | pass |
 | mcml_mux2 | xrg1 | 0.5 | 4 | xrank2.xrg1 | 0.005 | 0.006 | 1.00 | 1 | pass |
 | mcml_mux2 | xrg2 | 0.5 | 4 | xrank2.xrg2 | 0.005 | 0.006 | 1.00 | 1 | pass |
 | mcml_mux2 | xrg3 | 0.5 | 4 | xrank2.xrg3 | 0.005 | 0.006 | 1.00 | 1 | pass |
 | mcml_mux2 | xrg4 | 0.5 | 4 | xrank2.xrg4 | 0.005 | 0.006 | 1.00 | 1 | pass |
-| cml_predrv | xrtp | 2 | 2 | xpredrv_c.xrtp | 0.267 | 0.946 | 4.00 | 24 | pass |
+| cml_predrv | xrtp | 2 | 2 | xpredrv.xrtp | 0.267 | 0.981 | 4.00 | 25 | pass |
 | cml_predrv | xrtn | 2 | 2 | xpredrv.xrtn | 0.263 | 0.911 | 4.00 | 23 | pass |
-| cml_predrv | xrbp | 2 | 2 | xpredrv_c.xrbp | 1.853 | 0.946 | 4.00 | 46 | pass |
+| cml_predrv | xrbp | 2 | 2 | xpredrv_c.xrbp | 1.853 | 0.947 | 4.00 | 46 | pass |
 | cml_predrv | xrbn | 2 | 2 | xpredrv_c.xrbn | 1.827 | 0.912 | 4.00 | 46 | pass |
 | cml_predrv | xrg | 0.5 | 2 | xpredrv.xrg | 0.006 | 0.008 | 1.00 | 1 | pass |
-| cml_driver | xrp | 10 | 2 | xdriver_c.xrp | 8.343 | 4.478 | 20.00 | 42 | pass |
-| cml_driver | xrn | 10 | 2 | xdriver_c.xrn | 8.258 | 4.361 | 20.00 | 41 | pass |
+| cml_driver | xrp | 10 | 2 | xdriver_c.xrp | 8.342 | 4.471 | 20.00 | 42 | pass |
+| cml_driver | xrn | 10 | 2 | xdriver_c.xrn | 8.276 | 4.336 | 20.00 | 41 | pass |
 | cml_driver | xrg | 1 | 2 | xdriver.xrg | 0.033 | 0.035 | 2.00 | 2 | pass |
 | tx_qbranch | xrg | 0.5 | 1 | xqbranch.xrg | 0.009 | 0.008 | 1.00 | 1 | pass |
-| tx_qbranch/qbranch_stage | xsegp | 0.5 | 2 | xqbranch.xroot.xsegp | 0.129 | 0.559 | 1.00 | 56 | pass |
+| tx_qbranch/qbranch_stage | xsegp | 0.5 | 2 | xqbranch.xroot.xsegp | 0.129 | 0.556 | 1.00 | 56 | pass |
 | tx_qbranch/qbranch_stage | xsegn | 0.5 | 2 | xqbranch.xbranch.xsegn | 0.132 | 0.606 | 1.00 | 61 | pass |
-| tx_qbranch/qbranch_stage | xloadp | 0.8 | 2 | xqbranch.xroot.xloadp | 1.244 | 0.561 | 1.60 | 78 | pass |
-| tx_qbranch/qbranch_stage | xloadn | 0.8 | 2 | xqbranch.xbranch.xloadn | 1.266 | 0.607 | 1.60 | 79 | pass |
-| fclk_amp | xrg | 0.5 | 1 | xfclk.xrg | 0.006 | 0.004 | 1.00 | 1 | pass |
+| tx_qbranch/qbranch_stage | xloadp | 0.8 | 2 | xqbranch.xroot.xloadp | 1.243 | 0.558 | 1.60 | 78 | pass |
+| tx_qbranch/qbranch_stage | xloadn | 0.8 | 2 | xqbranch.xbranch.xloadn | 1.265 | 0.607 | 1.60 | 79 | pass |
+| fclk_amp | xrg | 0.5 | 1 | xfclk.xrg | 0.005 | 0.008 | 1.00 | 1 | pass |
 | fclk_amp | xrs1p | 1 | 1 | xfclk.xrs1p | 0.160 | 0.793 | 2.00 | 40 | pass |
-| fclk_amp | xrs1n | 1 | 1 | xfclk.xrs1n | 0.158 | 0.786 | 2.00 | 39 | pass |
-| fclk_amp | xrl1p | 1 | 1 | xfclk.xrl1p | 1.800 | 0.793 | 2.00 | 90 | pass |
-| fclk_amp | xrl1n | 1 | 1 | xfclk.xrl1n | 1.780 | 0.787 | 2.00 | 89 | pass |
+| fclk_amp | xrs1n | 1 | 1 | xfclk.xrs1n | 0.158 | 0.785 | 2.00 | 39 | pass |
+| fclk_amp | xrl1p | 1 | 1 | xfclk.xrl1p | 1.799 | 0.793 | 2.00 | 90 | pass |
+| fclk_amp | xrl1n | 1 | 1 | xfclk.xrl1n | 1.782 | 0.786 | 2.00 | 89 | pass |
 | rx_ck1250tree | xrg | 0.5 | 1 | xrtree.xrg | 0.016 | 0.015 | 1.00 | 2 | pass |
-| rx_ck1250tree/rtree_stage | xsegp | 0.5 | 3 | xrtree.xroot.xsegp | 0.164 | 0.756 | 1.00 | 76 | pass |
+| rx_ck1250tree/rtree_stage | xsegp | 0.5 | 3 | xrtree.xroot.xsegp | 0.158 | 0.775 | 1.00 | 78 | pass |
 | rx_ck1250tree/rtree_stage | xsegn | 0.5 | 3 | xrtree.xleft.xsegn | 0.158 | 0.760 | 1.00 | 76 | pass |
-| rx_ck1250tree/rtree_stage | xloadp | 0.5 | 3 | xrtree.xroot.xloadp | 1.526 | 0.757 | 1.00 | 153 | over |
-| rx_ck1250tree/rtree_stage | xloadn | 0.5 | 3 | xrtree.xroot.xloadn | 1.526 | 0.761 | 1.00 | 153 | over |
-| rx_amp | xrvb | 0.5 | 1 | xrxamp.xrvb | 0.005 | 0.003 | 1.00 | 1 | pass |
-| rx_amp | xrp | 0.9 | 1 | xrxamp.xrp | 1.445 | 0.669 | 1.80 | 80 | pass |
-| rx_amp | xrn | 0.9 | 1 | xrxamp.xrn | 1.416 | 0.623 | 1.80 | 79 | pass |
-| rx_amp | xrsegp | 0.5 | 1 | xrxamp.xrsegp | 0.063 | 0.658 | 1.00 | 66 | pass |
-| rx_amp | xrsegn | 0.5 | 1 | xrxamp.xrsegn | 0.062 | 0.618 | 1.00 | 62 | pass |
+| rx_ck1250tree/rtree_stage | xloadp1 | 0.8 | 3 | xrtree.xroot.xloadp1 | 1.523 | 0.761 | 1.60 | 95 | pass |
+| rx_ck1250tree/rtree_stage | xloadp2 | 0.8 | 3 | xrtree.xroot.xloadp2 | 1.524 | 0.756 | 1.60 | 95 | pass |
+| rx_ck1250tree/rtree_stage | xloadp3 | 0.8 | 3 | xrtree.xroot.xloadp3 | 1.524 | 0.756 | 1.60 | 95 | pass |
+| rx_ck1250tree/rtree_stage | xloadn1 | 0.8 | 3 | xrtree.xroot.xloadn1 | 1.523 | 0.760 | 1.60 | 95 | pass |
+| rx_ck1250tree/rtree_stage | xloadn2 | 0.8 | 3 | xrtree.xroot.xloadn2 | 1.523 | 0.760 | 1.60 | 95 | pass |
+| rx_ck1250tree/rtree_stage | xloadn3 | 0.8 | 3 | xrtree.xroot.xloadn3 | 1.523 | 0.760 | 1.60 | 95 | pass |
+| rx_amp | xrvb | 0.5 | 1 | xrxamp.xrvb | 0.005 | 0.006 | 1.00 | 1 | pass |
+| rx_amp | xrp | 0.9 | 1 | xrxamp.xrp | 1.447 | 0.671 | 1.80 | 80 | pass |
+| rx_amp | xrn | 0.9 | 1 | xrxamp.xrn | 1.416 | 0.624 | 1.80 | 79 | pass |
+| rx_amp | xrsegp | 0.5 | 1 | xrxamp.xrsegp | 0.063 | 0.660 | 1.00 | 66 | pass |
+| rx_amp | xrsegn | 0.5 | 1 | xrxamp.xrsegn | 0.062 | 0.619 | 1.00 | 62 | pass |
 | rx_replica | xrg | 0.5 | 1 | xfarrep.xrg | 0.012 | 0.010 | 1.00 | 1 | pass |
 | rx_replica/rep_stage | xsegp | 0.5 | 3 | xfarrep.xbuf.xsegp | 0.061 | 0.233 | 1.00 | 23 | pass |
-| rx_replica/rep_stage | xsegn | 0.5 | 3 | xfarrep.xbuf.xsegn | 0.062 | 0.233 | 1.00 | 23 | pass |
+| rx_replica/rep_stage | xsegn | 0.5 | 3 | xfarrep.xbuf.xsegn | 0.061 | 0.253 | 1.00 | 25 | pass |
 | rx_replica/rep_stage | xloadp | 0.5 | 3 | xfarrep.xbuf.xloadp | 0.463 | 0.233 | 1.00 | 46 | pass |
-| rx_replica/rep_stage | xloadn | 0.5 | 3 | xfarrep.xbuf.xloadn | 0.462 | 0.233 | 1.00 | 46 | pass |
+| rx_replica/rep_stage | xloadn | 0.5 | 3 | xfarrep.xbuf.xloadn | 0.462 | 0.247 | 1.00 | 46 | pass |
 
-The table comes from `make rsil-table` on the cells of commit accdbc8 (schematic cells, the 2:1
-cell's hierarchy as drawn), which took 868 CPU s in two ngspice runs at once. Before the resizing
-43 of the 388 placements were over: the loads of every clock-tree stage, rx_amp's loads, the divider
-latches' main loads and mcml_ckbuf's common-mode resistor and main loads. They were widened at the
-same resistance (the notes "rsil loads over the kit's current rating at fast" and "mcml_ckbuf: rsil
-current density"), except rx_ck1250tree's loads. Those carry 1.53 mA in 0.5 um, 153 % of the
-rating, and are listed open in signoff/pending: widened to 1.0 um or 0.8 um they moved the deskew's
-largest step past the 16 ps row at slow_cold or slow (note "rx_ck1250tree: load width against the
-deskew step"). The 2:1 cell's selector loads run at 94 % of their rating.
+The table comes from `make rsil-table` on the cells of commit bacf3d7 (schematic cells, the 2:1
+cell's hierarchy as drawn), which took 600 CPU s in two ngspice runs. No placement is over its
+rating, and the largest use is 95 % in rx_ck1250tree's loads, which carry 1.52 mA in 0.8 um,
+written as three segments in series (note "rx_ck1250tree: loads at the rsil rating, and the deskew
+step"). Before the resizing 43 of the 388 placements were over: the loads of every clock-tree stage,
+rx_amp's loads, the divider latches' main loads and mcml_ckbuf's common-mode resistor and main loads.
+They were widened at the same resistance (the notes "rsil loads over the kit's current rating at
+fast" and "mcml_ckbuf: rsil current density"). The 2:1 cell's selector loads run at 94 % of their
+rating.
 
 The widened loads add capacitance at the cells' outputs. The block benches before (commit dbfc2cc)
 and after (commit 3ed00eb), both schematic:
@@ -742,8 +747,9 @@ and after (commit 3ed00eb), both schematic:
 
 The divider also divides at fast_hot after the change (QA delay 161.5 ps before, 163.9 ps after).
 The CK1250r tree's taps moved by about 1 ps at every corner run, fast_hot included. The figures of
-the CK1250r tree, the deskew and farclk in the table are those of the widened tree, whose loads went
-back to 0.5 um afterwards, so the far clock tree and its copy in rx_replica are again alike.
+the CK1250r tree, the deskew and farclk in the table are those of a tree widened to 1.0 um, which was
+not kept. The tree now has 0.8 um loads with the deskew's units regraded, and its deskew figures are
+given under Far clock and data paths.
 
 ## The drawn 2:1 cell
 

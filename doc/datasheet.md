@@ -127,8 +127,7 @@ The figures come from benches/farclk.sp (schematic, sign-off run of commit bade9
 code through 0 to 15 against the replica path, reads four clock crossings from 1.0 ns (1.5 ns at half
 rate) after each step, and takes the code nearest the eye centre. The deskew spans 167 ps at typ and
 126 to 222 ps over the corners, with steps of 7.8 to 15.1 ps (benches/deskew.sp, schematic,
-`signoff sim` at each corner on commit 6f92860 of the far-tree change, whose cells are those of this
-release). The logic's own search, on the model, chooses the codes that the lane runs on (README).
+`signoff sim` at each corner on commit 6f92860 of the far-tree change). The logic's own search, on the model, chooses the codes that the lane runs on (README).
 
 ## Blocks
 

@@ -120,8 +120,12 @@ misses the crossing bound by 0.44 ns. Timing repair after the clock tree has not
   MAX_REPAIR_ANTENNAS_ITER_DRT times. On trial E's global route it inserted one diode, and the second
   route cleared 3 violations in 2 passes (119 seconds of wall time) and left no antenna violation.
 - far_top misses setup by 8.0 ns at placement, on the deskew search and the far register read path.
-  The deskew search is being made sequential in the RTL. The design review's trial of the whole flow
-  on this far_top (R40) had not finished detailed routing after 50 minutes, so the flow bench, which
-  runs both dies, spends its 60 minutes and fails until far_top is rebuilt at about 10,000 cells. The
-  bench's minutes cover near_top (14 minutes on two cores) and an estimate of three times that for
-  such a far_top, which has not been run.
+  With the sequential deskew search (note "Logic: cells and depth of the far die's logic") it
+  synthesises to 15,562 cells in the flow's mapping and still misses by 1.50 ns at placement at slow,
+  from the calibration's value to the offset_code outputs. The bus read path (bus_address to
+  bus_read_data) is a combinational register read and misses by 1.19 to 1.27 ns with 60 % of the
+  6.2 ns bus period outside the die, and far_half drives far_lane_en across the two clock domains
+  (-0.44 ns). The design review's trial of the whole flow on the earlier far_top (R40) had not
+  finished detailed routing after 50 minutes. The flow bench is therefore not yet in
+  signoff/spalatch.toml: it would spend its time-out on far_top and add about 17 CPU minutes for
+  near_top to a sign-off run that is already over its CPU budget. Its rows stand in signoff/pending.

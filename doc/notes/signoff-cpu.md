@@ -313,3 +313,35 @@ and not applied. The looser reltol above saves about 17 CPU minutes. Plain resis
 schematic cells' series rsil segments took about 20 % off the deck's load on a 25 ns cut. The
 pulse run's cheaper operating point needs a longer half-rate pattern first. Even with all three,
 the run would stay near 170 CPU minutes before the logic flow is added.
+
+## Attempt 6: the lane deck's relative tolerance
+
+The lane deck runs at reltol=2e-3 on top of trtol=14 (note "Lane deck: CPU of the transistor run",
+section Relative tolerance). `taskset -c 0,1 bash .ci/run` in a fresh clone of commit 328d757 with an
+empty HOME ended green in 93 minutes (10:41 to 12:14 UTC, 5,586 s), while other jobs ran on the
+machine's other six cores. The sign-off runs took 176.4 CPU minutes: 2.4 for signoff/mcml_mux2.toml
+and 173.9 for signoff/spalatch.toml (5,281 s of wall time).
+
+| item | CPU minutes | in the two-core run of commit 007cc3d |
+|---|---|---|
+| lane bench, five corners (20.8 to 24.9 a corner) | 113.2 | 143.5 |
+| of which the transient decks | 84.1 | about 114 |
+| of which the block runs, training and the model's margins | 29.1 | about 30 |
+| model bench, five corners (5.1 to 5.9 a corner) | 28.1 | 34.0 |
+| idle bench (two ramps) | 3.0 | 3.0 |
+| wake bench | 0.4 | 0.4 |
+| the rest: mux2half, deskew, rxoffset, bias, driver, logic and the faults | 29.3 | about 31 |
+
+The decks took 29,829 to 33,287 Newton iterations of transient against 36,392 to 38,947 before.
+The two-core wall time is now within the 100 minutes aimed at. The CPU figure is not: the five lane
+decks and the ten model extractions (each about 270 to 350 CPU s, because benches share no results)
+come to about 140 CPU minutes before any other bench, and the logic flow has still to join the run
+(near_top alone took 17 CPU minutes in the flow's trial, note "Flow: the stock OpenROAD flow on the
+logic"). A looser tolerance is the last solver lever measured on the deck: abstol=1e-10 on a 25 ns
+cut at typ took 7,076 iterations against 7,181, and reltol=2e-3 with it 5,905 against 5,958 for
+reltol alone. A profile of an 8 ns cut at typ (perf, one thread) put 48 % of the time in the PSP
+model's evaluation, 14 % in the maths library that it calls, 5 % in the rsil model (R3_CMC) and the
+rest in ngspice itself, so the deck's cost is the 1,650 PSP devices that every Newton iteration
+evaluates. Reaching 150 CPU minutes with the flow would take a change of what the sign-off run
+simulates, for example one model extraction serving both the lane and the model bench, which the
+sign-off command does not allow, and the figure stays in signoff/pending.

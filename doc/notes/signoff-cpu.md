@@ -341,7 +341,7 @@ logic"). A looser tolerance is the last solver lever measured on the deck: absto
 cut at typ took 7,076 iterations against 7,181, and reltol=2e-3 with it 5,905 against 5,958 for
 reltol alone. A profile of an 8 ns cut at typ (perf, one thread) put 48 % of the time in the PSP
 model's evaluation, 14 % in the maths library that it calls, 5 % in the rsil model (R3_CMC) and the
-rest in ngspice itself, so the deck's cost is the some 1,950 PSP devices that every Newton iteration
-evaluates. Reaching 150 CPU minutes with the flow would take a change of what the sign-off run
+rest in ngspice itself, so the deck's cost lies in its 1,950 or so PSP devices, which every Newton
+iteration evaluates. Reaching 150 CPU minutes with the flow would take a change of what the sign-off run
 simulates, for example one model extraction serving both the lane and the model bench, which the
 sign-off command does not allow, and the figure stays in signoff/pending.

@@ -339,6 +339,28 @@ hysteresis) and trained the other six. The reset test counts zero unknown output
 Before the search took the early ends of its
 windows at full rate, both eye-shift cases missed (codes 8 for 3 and 15 for 13).
 
+### Implementation
+
+`make logic-synth` maps both tops to the kit's standard cells (Yosys with read_slang, `synth
+-flatten`, `dfflibmap` and `abc` on the slow Liberty, 1.08 V and 125 C). The stock flow maps with its
+own speed script against the 3.2 ns clock and buffers as it goes, so it counts more cells from the
+same RTL. Counts from `make logic-synth` at commit f3819ce and from the flow's synthesis
+(doc/notes/logic-cell-count.md, doc/notes/flow-trial.md):
+
+| die | cells | flip-flops | cells in the flow's mapping |
+|---|---|---|---|
+| near_top | 3,274 | 834 | 3,470 |
+| far_top | 12,070 | 2,808 | 15,562 |
+
+`make flow` takes each die through the stock OpenROAD flow on ihp-sg13g2 (flow/run.py, a config.mk and
+an SDC for each die) at its slow and fast corners with a 5 % derate, and prints the route violations
+and the worst setup and hold slack. near_top closes: 0 route violations, setup slack +0.675 ns at slow
+and hold slack +0.114 ns at fast, in a core of 184,114 um2, for 17.3 CPU minutes on two cores (1,036
+CPU s, 847 of them in the detailed router; RTL of commit 44d8fb0, which differs from the present only
+on the far die). far_top misses setup by 1.50 ns after placement at slow, from the offset
+calibration's value to the offset_code outputs, and was not routed. The flow is therefore not yet
+part of the sign-off run, and its rows stand in signoff/pending.
+
 ## Model
 
 The model runs one tick a UI (400 ps, or 800 ps while near_half is 1). At each tick the near die

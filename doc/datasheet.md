@@ -356,8 +356,8 @@ same RTL. Counts from `make logic-synth` at commit f3819ce and from the flow's s
 an SDC for each die) at its slow and fast corners with a 5 % derate, and prints the route violations
 and the worst setup and hold slack. near_top closes: 0 route violations, setup slack +0.675 ns at slow
 and hold slack +0.114 ns at fast, in a core of 184,114 um2, for 17.3 CPU minutes on two cores (1,036
-CPU s, 847 of them in the detailed router; RTL of commit 44d8fb0, which differs from the present only
-on the far die). far_top misses setup by 1.50 ns after placement at slow, from the offset
+CPU s, 847 of them in the detailed router, on the RTL of commit 44d8fb0, before the sequential
+search). far_top misses setup by 1.50 ns after placement at slow, from the offset
 calibration's value to the offset_code outputs, and was not routed. The flow is therefore not yet
 part of the sign-off run, and its rows stand in signoff/pending.
 

@@ -58,7 +58,8 @@ was not caught. The slice's other four faults and the drawn cell's layout fault 
 | timing margin at 1e-12, UI (stretch) | >= 0.3 | 0.76 | 0.54 | 0.75 | 0.85 | 0.82 | model of the latch-input eye, 3 ps rms jitter stated, noise from .noise |
 | logic bench failures (cases) | 0 (>= 7) | 0 (18) | | | | | model, Verilator, model/params/typ.txt |
 | outputs unknown after reset | 0 | 0 | | | | | the same run, Icarus reset test |
-| routed logic: violations, setup and hold slack | | | | | | | the flow is not built yet |
+| routed logic, near_top: violations, setup slack at slow, hold slack at fast | 0, >= 0, >= 0 | 0, +0.675 ns, +0.114 ns | | | | | stock flow, `make flow` on the RTL of commit 44d8fb0, outside the sign-off run |
+| routed logic, far_top | 0, >= 0, >= 0 | setup -1.50 ns after placement, not routed | | | | | the same, on the present RTL; missed, in `signoff/pending` |
 
 The project's own rows, held at every corner. The retiming margins and the centring are measured on
 the lane deck's own waveforms (lane/margins.py, lane/eye.py). The centring rows read each clock edge
@@ -116,6 +117,7 @@ and merges its parallel fingers for simulation, `make model-tb` builds the train
 (each uses it only when its own sources are unchanged), `make rsil-table` measures every rsil's peak current
 at the fast corner against the kit's rating, and `make farclk CORNER=slow` runs the far clock bench,
 which picks its own best deskew code and shows only that the range reaches the eye centre.
+`make flow` takes each die's logic through the stock OpenROAD flow (flow/, build/flow/), and
 `make lane-standin` runs the lane deck on behavioural stand-ins of every block (standin/), a check of
 the bench itself that is never signed off (about 20 minutes at typ, because the kit's flip-flops and
 the clock loads stay on transistors). `make lane` prints each stage on standard error as it starts

@@ -157,6 +157,7 @@ because the trim boost finishes the charge, and is listed in `signoff/pending`.
 | lane/ | the lane bench's stimulus, bit compare, eye and energy measurements |
 | rtl/ | the logic of both dies, synthesisable SystemVerilog |
 | tb/ | the logic bench around the model, and the reset test |
+| flow/ | the stock OpenROAD flow script, each die's config.mk and SDC, and the flow's hook scripts |
 | model/ | the real-number model, its parameter extraction, budget and bench |
 | standin/ | behavioural stand-ins of the blocks, for `make lane-standin` only |
 | signoff/ | sign-off configuration, locked limits, open items |

@@ -415,9 +415,9 @@ from the schematic.
      - Every rsil within 2 mA/um with its peak current at fast, at the same resistance, before the
        cell is drawn.
      - The datasheet's resistor current table (``make rsil-table``, the lane deck at fast at both
-       rates). mcml_ckbuf and the 2:1 cell are within the rating. rx_ck1250tree's loads stay over it
-       (1.53 mA in 0.5 um), because widening them moved the deskew's largest step past 16 ps; listed
-       in ``signoff/pending``.
+       rates, on the cells of commit bacf3d7). No rsil is over its rating. rx_ck1250tree's loads
+       carry 1.52 mA in 0.8 um (95 %), and the deskew units were regraded so that the largest step
+       stays under 16 ps (deskew bench at the five corners and the crossed ones).
    * - R36
      - ``mcml_mux2`` puts no load on Y, and the lane deck none on the rank-1 to rank-2 nets, rank
        2's output or the replica's output. A cell with its resistors and filter caps is at least
@@ -466,8 +466,11 @@ from the schematic.
        CI machine's 120 minutes.
      - serious
      - The search is sequential or pipelined, and each die's logic is counted before the flow.
-     - Not built yet: rows ``flow_setup``, ``flow_hold`` and ``flow_route`` (no negative slack at
-       slow and fast with a 5 % derate), and the flow's CPU minutes printed by CI.
+     - Rows ``flow_setup``, ``flow_hold`` and ``flow_route``. The search walks its pass maps a code
+       a clock and far_top maps to 12,070 cells (``make logic-synth``). ``make flow`` closes
+       near_top (0 violations, +0.675 ns setup at slow, +0.114 ns hold at fast, 17 CPU minutes), but
+       far_top still misses setup by 1.50 ns after placement, so the flow bench is not yet in the
+       sign-off run and the rows stand in ``signoff/pending``.
    * - R41
      - At half rate every code passes (an 800 ps UI against a 168 ps range), so the search's
        half-rate code stayed at 8 in the logic bench while the full-rate centre moved to codes 5, 3
@@ -518,5 +521,5 @@ from the schematic.
      - Each new item's CPU is measured before it is built, the far clock centring bench leaves the
        run, and CI on two cores stays within 100 minutes.
      - CI prints the CPU minutes of every configuration's sign-off run and their sum. The two-core
-       run of commit 007cc3d took 215.0 CPU minutes in sign-off and 112 minutes in all, both over
-       their aims, and the figure stands in ``signoff/pending`` (doc/notes/signoff-cpu.md).
+       run of commit 328d757 took 93 minutes in all, within the aim, and 176.4 CPU minutes in
+       sign-off, over it; the CPU figure stands in ``signoff/pending`` (doc/notes/signoff-cpu.md).

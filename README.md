@@ -92,11 +92,12 @@ proves no low error rate: ngspice's devices are silent in transient, and the cou
 given with every error figure.
 
 The lane deck holds about 2,170 MOS devices and the four extracted 2:1 cells, and starts from an
-operating point ramped over 200 ns. With its block runs and the model, the lane bench took 26.3 to
-31.5 CPU minutes a corner in the two-core run of commit 007cc3d. That run's sign-off took 215.0 CPU
-minutes in all (3.3 for the drawn cell, 211.6 for the slice), and the whole of `.ci/run` took 112
-minutes on two cores. Both are over what CI aims at (150 CPU minutes, 100 minutes on two cores), and
-the figure stays listed in `signoff/pending` (doc/notes/signoff-cpu.md).
+operating point ramped over 200 ns. In the two-core run of commit 328d757 (`taskset -c 0,1 bash
+.ci/run` in a fresh clone with an empty HOME) the lane bench took 20.8 to 24.9 CPU minutes a corner
+with its block runs and the model, the sign-off runs took 176.4 CPU minutes in all (2.4 for the
+drawn cell, 173.9 for the slice), and the whole of `.ci/run` took 93 minutes. The wall time is within
+the 100 minutes that CI aims at on two cores. The CPU figure is over the 150 minutes aimed at and
+stays listed in `signoff/pending` (doc/notes/signoff-cpu.md).
 
 ## Running it
 

@@ -63,12 +63,10 @@ The figures come from benches/muxtree.sp on the schematic, with the I edge taken
 pins and the margins behind rank 2's own clock buffer. Setup and hold at rank 1's latches from
 ser8to4 are at least 371 ps at every corner (benches/ser8to4.sp, schematic).
 
-The plan took CK625 from QB, 400 ps after rank 2's capture edge, on the reckoning that the CML path
-after the divider adds about 55 ps. It adds about 400 ps at typ (68 ps in the divider's clock buffer
-and latch, 215 ps from the tree's root to its leaves, 115 ps in rank 1's clock buffer and selector), so QB moved
-rank 1's change onto the next capture edge and left 44 ps of setup at typ. QA is used instead. The
-path delay spreads with the corner (270 ps at fast, 480 ps at slow), where a clock phase would not,
-but the margins stay above 230 ps.
+CK625 comes from the divider's QA. The CML path after the divider adds about 400 ps at typ (68 ps in
+the divider's clock buffer and latch, 215 ps from the tree's root to its leaves, 115 ps in rank 1's
+clock buffer and selector), and 270 ps at fast and 480 ps at slow, so rank 1 changes well clear of
+rank 2's capture edge and the margins stay above 230 ps (doc/notes/tx_ck625tree-divider-phase.md).
 
 ### Far die
 
@@ -336,8 +334,6 @@ eye_shift_minus60 at 14 with the centre at 13; the half-rate code was 8 in all t
 counted 28 word clocks from EN to error-free words, 18 or 19 of them from the first word clock edge.
 offset_unreachable failed lanes 0 and 4 (-124.9 and 72.2 mV, beyond 77.4 mV less the path's
 hysteresis) and trained the other six. The reset test counts zero unknown outputs after reset.
-Before the search took the early ends of its
-windows at full rate, both eye-shift cases missed (codes 8 for 3 and 15 for 13).
 
 ### Implementation
 
@@ -547,8 +543,7 @@ the two-core sign-off run (`taskset -c 0,1 bash .ci/run`), two benches at a time
 running, once after an operating point ramped over 200 ns and once after one ramped over 50 ns, and
 reports the larger power and the spread between the two. At fast_hot it drew 0.324 mW after the
 larger of the two, 0.29 % apart, in the sign-off run of commit 007cc3d (schematic). Each lane's VBN branch is held at VSS in idle by lane_gate's
-pull-down, whose inverter runs from VDD. Before that change the inverter ran from the emptied VBNI,
-the branch floated where the ramp left it, and the two ramps gave 0.435 and 0.534 mW
+pull-down, whose inverter runs from VDD, so no node floats in idle and the two ramps agree
 (doc/notes/lane_gate-idle-drive.md).
 
 ## Block bench figures
@@ -569,9 +564,9 @@ the branch floated where the ramp left it, and the two ramps gave 0.435 and 0.53
 
 All are schematic runs of the named bench. The sign-off rows for the retiming boundaries are measured
 in the lane instead (README). The offset bench's 30 fixed-seed mismatch samples at typ
-left at most 1.98 mV after trim, from at most 6.2 mV before. The dividers once stopped dividing at
-fast_hot when clocked from the trees' taps. Their latches now have twice the hold pair, and they
-divide at every corner at both rates (doc/notes/mcml_div2-fast-hot.md).
+left at most 1.98 mV after trim, from at most 6.2 mV before. The divider latches have twice the hold pair,
+so they divide at every corner at both rates when clocked from the trees' taps
+(doc/notes/mcml_div2-fast-hot.md).
 
 ## Resistor current
 
@@ -737,10 +732,9 @@ The table comes from `make rsil-table` on the cells of commit bacf3d7 (schematic
 cell's hierarchy as drawn), which took 600 CPU s in two ngspice runs. No placement is over its
 rating, and the largest use is 95 % in rx_ck1250tree's loads, which carry 1.52 mA in 0.8 um,
 written as three segments in series (note "rx_ck1250tree: loads at the rsil rating, and the deskew
-step"). Before the resizing 43 of the 388 placements were over: the loads of every clock-tree stage,
-rx_amp's loads, the divider latches' main loads and mcml_ckbuf's common-mode resistor and main loads.
-They were widened at the same resistance (the notes "rsil loads over the kit's current rating at
-fast" and "mcml_ckbuf: rsil current density"). The 2:1 cell's selector loads run at 94 % of their
+step"). The clock trees', rx_amp's, the divider latches' and mcml_ckbuf's loads are widened to their
+rating at the same resistance (the notes "rsil loads over the kit's current rating at fast" and
+"mcml_ckbuf: rsil current density"). The 2:1 cell's selector loads run at 94 % of their
 rating.
 
 The widened loads add capacitance at the cells' outputs. The block benches before (commit dbfc2cc)

@@ -31,31 +31,32 @@ The 2:1 cell is drawn (layout/mux2.py) and every bench that uses it simulates it
 lane's PRBS, eye, energy and retiming figures come from the schematic of every other block with the
 extracted 2:1 cell (source "extracted cell" below). Other figures are schematic simulations with
 estimated wire loads, or model runs with parameters from block runs at the same corner. Unless a row
-names another run, every figure comes from the sign-off runs made by `taskset -c 0,1 bash .ci/run` in a
-fresh clone of commit 007cc3d with an empty HOME (two cores). `signoff/mcml_mux2.toml` ended in
+names another run, every figure comes from the sign-off runs made by `taskset -c 2-7 bash .ci/run` in
+a fresh clone of commit 591dd4c with an empty HOME (six cores). `signoff/mcml_mux2.toml` ended in
 SIGNOFF PASS there, and `signoff/spalatch.toml` ended in SIGNOFF OPEN, every failure listed in
-`signoff/pending`: the flow's rows, the four centring rows and the start-up follower fault, which
-was not caught. The slice's other four faults and the drawn cell's layout fault were caught.
+`signoff/pending`: the flow's rows (the flow bench is not yet in the run), the four centring rows and
+the start-up follower fault, which was not caught. The slice's other five faults and the drawn cell's
+layout fault were caught.
 
 | row | limit | typ | slow | slow_cold | fast | fast_hot | source |
 |---|---|---|---|---|---|---|---|
 | PRBS7 errors through the channel, both aggressors switching (bits compared) | 0 | 0 (256) | 0 (256) | 0 (256) | 0 (256) | 0 (256) | extracted cell |
-| eye height at the RX pad, mV | >= 250 at slow | 535.7 | 535.7 | 521.5 | 516.3 | 569.4 | extracted cell |
-| eye width at the RX pad, UI | >= 0.6 at slow | 0.958 | 0.900 | 0.963 | 0.968 | 0.932 | extracted cell |
+| eye height at the RX pad, mV | >= 250 at slow | 535.6 | 536.9 | 521.0 | 516.3 | 570.0 | extracted cell |
+| eye width at the RX pad, UI | >= 0.6 at slow | 0.958 | 0.897 | 0.965 | 0.968 | 0.932 | extracted cell |
 | energy, one data lane and the whole clock path, pJ/bit | <= 30 at typ | 25.92 | 17.38 | 25.61 | 38.15 | 26.78 | extracted cell |
-| model against transistors, eye height / width error, % | <= 20 | 2.4 / 0.5 | 0.3 / 4.2 | 2.5 / 0.8 | 1.6 / 0.8 | 1.8 / 1.6 | model and extracted cell |
+| model against transistors, eye height / width error, % | <= 20 | 2.4 / 0.5 | 0.5 / 4.5 | 2.4 / 1.0 | 1.6 / 0.8 | 1.9 / 1.6 | model and extracted cell |
 | driver swing at the driver pad, settled levels, mVppd | >= 500 at slow |  | 556.2 |  |  |  | schematic |
 | offset after trim, 30 mismatch samples, mV | <= 10 | 1.96 |  |  |  |  | schematic |
 | offset before trim, 30 samples, mV (stretch) | <= 40 | 7.17 |  |  |  |  | schematic |
 | offset trim range each way, mV | >= 40 | 77.4 | 77.5 | 74.7 | 81.3 | 85.7 | schematic |
-| deskew range, ps | >= 120 | 168.1 | 200.9 | 224.0 | 138.2 | 127.8 | schematic |
-| largest / smallest deskew step, ps | <= 16 / >= 1 | 12.1 / 10.6 | 14.5 / 12.0 | 15.5 / 14.3 | 10.1 / 8.0 | 9.1 / 7.7 | schematic |
-| idle power, EN low, clocks running, mW | <= 1.5 at fast_hot |  |  |  |  | 0.324 | schematic |
+| deskew range, ps | >= 120 | 167.2 | 201.6 | 222.4 | 135.8 | 126.2 | schematic |
+| largest / smallest deskew step, ps | <= 16 / >= 1 | 11.8 / 10.8 | 14.2 / 12.4 | 15.1 / 14.6 | 9.5 / 8.1 | 8.8 / 7.8 | schematic |
+| idle power, EN low, clocks running, mW | <= 1.5 at fast_hot |  |  |  |  | 0.323 | schematic |
 | drawn 2:1 cell at full tail, PRBS7 at 2.5 Gb/s, errors (bits) | 0 (>= 127) | 0 (139) | 0 (139) | 0 (139) | 0 (139) | 0 (139) | extracted cell, signoff/mcml_mux2.toml |
 | 2:1 cell at half tail, 1.25 Gb/s, errors (bits) | 0 (>= 127) | 0 (156) | 0 (155) | 0 (156) | 0 (156) | 0 (156) | extracted cell |
 | wake from idle to error-free words, word clocks | <= 32 | 28 | 31 | 28 | 27 | 31 | model |
 | wake at typ with the bias block run made again (short wake bench), word clocks | <= 32 | 28 |  |  |  |  | model |
-| timing margin at 1e-12, UI (stretch) | >= 0.3 | 0.76 | 0.54 | 0.75 | 0.85 | 0.82 | model of the latch-input eye, 3 ps rms jitter stated, noise from .noise |
+| timing margin at 1e-12, UI (stretch) | >= 0.3 | 0.77 | 0.54 | 0.74 | 0.85 | 0.83 | model of the latch-input eye, 3 ps rms jitter stated, noise from .noise |
 | logic bench failures (cases) | 0 (>= 7) | 0 (18) | | | | | model, Verilator, model/params/typ.txt |
 | outputs unknown after reset | 0 | 0 | | | | | the same run, Icarus reset test |
 | routed logic, near_top: violations, setup slack at slow, hold slack at fast | 0, >= 0, >= 0 | 0, +0.675 ns, +0.114 ns | | | | | stock flow, `make flow` on the RTL of commit 44d8fb0, outside the sign-off run |
@@ -68,17 +69,17 @@ output), at the code that training chose on the model.
 
 | row | limit | typ | slow | slow_cold | fast | fast_hot | source |
 |---|---|---|---|---|---|---|---|
-| setup / hold at rank 2's latches, ps | >= 100 | 429 / 356 | 293 / 478 | 451 / 333 | 524 / 267 | 400 / 381 | extracted cell, lane |
-| setup / hold at rank 1's latches, ps | >= 100 | 1119 / 459 | 922 / 648 | 919 / 644 | 1251 / 337 | 1245 / 345 | extracted cell, lane |
-| setup / hold at the second-stage demux12, ps | >= 100 | 388 / 385 | 531 / 203 | 504 / 265 | 291 / 496 | 327 / 443 | extracted cell, lane |
-| setup / hold at des4to8 and its retiming, ps | >= 100 | 222 / 191 | 150 / 298 | 288 / 119 | 278 / 237 | 178 / 260 | extracted cell, lane |
+| setup / hold at rank 2's latches, ps | >= 100 | 430 / 356 | 293 / 478 | 452 / 333 | 523 / 267 | 400 / 381 | extracted cell, lane |
+| setup / hold at rank 1's latches, ps | >= 100 | 1119 / 459 | 921 / 647 | 919 / 644 | 1251 / 338 | 1245 / 346 | extracted cell, lane |
+| setup / hold at the second-stage demux12, ps | >= 100 | 389 / 385 | 531 / 205 | 504 / 265 | 292 / 495 | 327 / 443 | extracted cell, lane |
+| setup / hold at des4to8 and its retiming, ps | >= 100 | 223 / 191 | 153 / 297 | 290 / 119 | 280 / 238 | 181 / 263 | extracted cell, lane |
 | far word order errors (bits checked) | 0 | 0 (249) | 0 (249) | 0 (249) | 0 (249) | 0 (249) | extracted cell, lane |
 | deskew code that training chose, full / half rate | 2 to 13 | 4 / 4 | 10 / 10 | 7 / 7 | 4 / 4 | 4 / 4 | model |
-| rising / falling clock edge against its eye centre at the latch input, full rate, ps | within 20 | +1.8 / -3.8 | **+66.9 / +54.9** | +18.5 / +14.9 | +9.3 / +10.1 | +17.0 / +13.4 | extracted cell, lane |
-| the same at half rate, on the far path's block runs, ps | within 20 | **-35.1 / -33.2** | **+22.4 / +23.9** | +15.0 / -1.6 | -6.0 / -0.1 | **-32.2 / -27.4** | schematic block runs |
-| model against transistors, early / late timing margin at the latch input, worst edge, % of the eye width | <= 20 | 3.1 / 4.8 | 1.2 / 17.2 | 2.2 / 3.3 | 2.5 / 3.1 | 1.9 / 10.1 | model and extracted cell |
-| eye width at the latch input, rising / falling edge's bits, ps |  | 361 / 368 | 285 / 307 | 349 / 354 | 383 / 380 | 337 / 354 | extracted cell, lane |
-| idle power after a 200 ns and a 50 ns operating-point ramp, spread, % | <= 5 at fast_hot |  |  |  |  | 0.29 | schematic |
+| rising / falling clock edge against its eye centre at the latch input, full rate, ps | within 20 | +3.5 / -1.8 | **+65.6 / +53.6** | **+20.4 / +17.1** | +11.2 / +12.2 | +19.2 / +15.4 | extracted cell, lane |
+| the same at half rate, on the far path's block runs, ps | within 20 | **-31.0 / -24.1** | **+26.2 / +25.6** | +9.1 / +12.7 | -2.2 / +0.1 | **-25.0 / -22.7** | schematic block runs |
+| model against transistors, early / late timing margin at the latch input, worst edge, % of the eye width | <= 20 | 3.3 / 4.9 | 1.3 / 17.0 | 2.6 / 3.6 | 2.6 / 3.6 | 2.0 / 10.0 | model and extracted cell |
+| eye width at the latch input, rising / falling edge's bits, ps |  | 362 / 368 | 286 / 309 | 350 / 355 | 383 / 379 | 338 / 354 | extracted cell, lane |
+| idle power after a 200 ns and a 50 ns operating-point ramp, spread, % | <= 5 at fast_hot |  |  |  |  | 0.24 | schematic |
 | bias settling after EN, worst of both dies, modes and lane branches, ns | <= 30 | 17.8 | 26.8 | 21.0 | 13.9 | 28.4 | schematic |
 
 Figures in bold miss their row and stand in `signoff/pending`. Training searches the eye that the

@@ -506,34 +506,34 @@ clock first rises at 8.8 ns, and 32 words (256 bits) are compared from the first
 the PRBS7 alignment and the eight bit orders that the far die's three 1:2 stages can start in. The
 eye is measured at the RX pad against the sent bits, and the energy counts the four supplies of the
 data lane and the clock path (bias blocks included) over the compared window. The deck runs on
-KLU with ngspice's default tolerances except a truncation tolerance of 14, twice the default (note
-"Lane deck: CPU of the transistor run").
+KLU with ngspice's default tolerances except a truncation tolerance of 14 and a relative tolerance
+of 2e-3, twice the defaults (note "Lane deck: CPU of the transistor run"). The bench's CPU minutes
+below ran with a two-core CI run of the same commit on the machine's other cores.
 
-| figure (lane bench, sign-off run of commit 007cc3d, extracted 2:1 cell) | typ | slow | slow_cold | fast | fast_hot |
+| figure (lane bench, sign-off run of commit 591dd4c on six cores, extracted 2:1 cell) | typ | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|
 | PRBS7 errors (bits compared) | 0 (256) | 0 (256) | 0 (256) | 0 (256) | 0 (256) |
-| eye height at the RX pad, mV | 535.7 | 535.7 | 521.5 | 516.3 | 569.4 |
-| eye width at the RX pad, UI | 0.958 | 0.900 | 0.963 | 0.968 | 0.932 |
-| model against transistors, height / width, % | 2.4 / 0.5 | 0.3 / 4.2 | 2.5 / 0.8 | 1.6 / 0.8 | 1.8 / 1.6 |
+| eye height at the RX pad, mV | 535.6 | 536.9 | 521.0 | 516.3 | 570.0 |
+| eye width at the RX pad, UI | 0.958 | 0.897 | 0.965 | 0.968 | 0.932 |
+| model against transistors, height / width, % | 2.4 / 0.5 | 0.5 / 4.5 | 2.4 / 1.0 | 1.6 / 0.8 | 1.9 / 1.6 |
 | energy, pJ/bit | 25.92 | 17.38 | 25.61 | 38.15 | 26.78 |
 | deskew code, offset code | 4, +2 | 10, +2 | 7, +1 | 4, +0 | 4, +0 |
-| eye width at the latch input, ps | 360 | 285 | 349 | 380 | 337 |
-| rising / falling clock edge against its eye centre at the latch input, ps | +1.8 / -3.8 | +66.9 / +54.9 | +18.5 / +14.9 | +9.3 / +10.1 | +17.0 / +13.4 |
-| early / late margin of the rising edge, transistors, ps | 181 / 180 | 208 / 76 | 192 / 157 | 198 / 182 | 183 / 152 |
-| the same, model, ps | 170 / 197 | 205 / 125 | 186 / 169 | 190 / 191 | 184 / 186 |
-| early / late margin of the falling edge, transistors, ps | 179 / 187 | 209 / 100 | 191 / 161 | 199 / 181 | 189 / 164 |
-| the same, model, ps | 170 / 200 | 206 / 129 | 184 / 169 | 190 / 193 | 183 / 188 |
-| worst margin difference, % of the latch-input eye width | 4.8 | 17.2 | 3.3 | 3.1 | 10.1 |
-| lane bench CPU minutes (block runs, model and deck) | 27.8 | 26.3 | 31.5 | 29.8 | 28.1 |
+| eye width at the latch input, ps | 360 | 286 | 350 | 379 | 338 |
+| rising / falling clock edge against its eye centre at the latch input, ps | +3.5 / -1.8 | +65.6 / +53.6 | +20.4 / +17.1 | +11.2 / +12.2 | +19.2 / +15.4 |
+| early / late margin of the rising edge, transistors, ps | 183 / 178 | 209 / 78 | 196 / 155 | 202 / 180 | 187 / 150 |
+| the same, model, ps | 172 / 195 | 205 / 126 | 188 / 167 | 192 / 189 | 186 / 184 |
+| early / late margin of the falling edge, transistors, ps | 181 / 186 | 208 / 102 | 195 / 160 | 201 / 178 | 191 / 162 |
+| the same, model, ps | 171 / 199 | 206 / 130 | 186 / 168 | 192 / 191 | 184 / 186 |
+| worst margin difference, % of the latch-input eye width | 4.9 | 17.0 | 3.6 | 3.6 | 10.0 |
+| lane bench CPU minutes (block runs, model and deck) | 25.7 | 25.1 | 25.8 | 27.1 | 25.6 |
 
 Every column ran on the codes that the logic trained on the model at the same corner. The latch-input
 figures read rx_replica's output (the first demux12's input pair) against the demux12's own internal
 clock: its rising crossing samples the bits of the even master and its falling crossing those of the
 odd one. The search takes the early ends of the top windows of the latch-input eye that the model
 now holds. Those windows lie late of the eye's crossing centre by about one code at typ and four at
-slow, so the clock samples 55 to 67 ps late at slow, where the late margin is 78 ps, and the centring
-rows miss there (three attempts in doc/notes/model-latch-front-end.md). The CPU minutes are those of
-the two-core sign-off run (`taskset -c 0,1 bash .ci/run`), two benches at a time.
+slow, so the clock samples 54 to 66 ps late at slow, where the late margin is 78 ps, and the centring
+rows miss there, and by 0.4 ps at slow_cold (three attempts in doc/notes/model-latch-front-end.md).
 
 ![RX pad eye at slow](plots/rx_eye_slow.png)
 
@@ -541,8 +541,8 @@ the two-core sign-off run (`taskset -c 0,1 bash .ci/run`), two benches at a time
 
 `python -m lane.run --idle` runs the lane deck for 4 ns with EN low on both dies and the input clocks
 running, once after an operating point ramped over 200 ns and once after one ramped over 50 ns, and
-reports the larger power and the spread between the two. At fast_hot it drew 0.324 mW after the
-larger of the two, 0.29 % apart, in the sign-off run of commit 007cc3d (schematic). Each lane's VBN branch is held at VSS in idle by lane_gate's
+reports the larger power and the spread between the two. At fast_hot it drew 0.323 mW after the
+larger of the two, 0.24 % apart, in the sign-off run of commit 591dd4c (schematic). Each lane's VBN branch is held at VSS in idle by lane_gate's
 pull-down, whose inverter runs from VDD, so no node floats in idle and the two ramps agree
 (doc/notes/lane_gate-idle-drive.md).
 

@@ -345,3 +345,12 @@ rest in ngspice itself, so the deck's cost lies in its 1,950 or so PSP devices, 
 iteration evaluates. Reaching 150 CPU minutes with the flow would take a change of what the sign-off run
 simulates, for example one model extraction serving both the lane and the model bench, which the
 sign-off command does not allow, and the figure stays in signoff/pending.
+
+The same command on commit 591dd4c, which adds the far tree at its rsil rating, the sequential
+deskew search, the flow script (not in the sign-off run) and the driver fault, ended green in 96
+minutes (12:30 to 14:07 UTC), while a six-core run of the same commit used the other cores. Its
+sign-off runs took 180.4 CPU minutes (3.0 for the drawn cell, 177.4 for the slice), the lane bench
+22.1 to 25.7 CPU minutes a corner, and the faults group 365 s of wall time with the new driver fault.
+The six-core run beside it took 199.3 CPU minutes in sign-off and 45 minutes in all, its CPU raised
+by the two runs sharing the machine.
+

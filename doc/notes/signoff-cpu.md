@@ -351,6 +351,6 @@ deskew search, the flow script (not in the sign-off run) and the driver fault, e
 minutes (12:30 to 14:07 UTC), while a six-core run of the same commit used the other cores. Its
 sign-off runs took 180.4 CPU minutes (3.0 for the drawn cell, 177.4 for the slice), the lane bench
 22.1 to 25.7 CPU minutes a corner, and the faults group 365 s of wall time with the new driver fault.
-The six-core run beside it took 199.3 CPU minutes in sign-off and 45 minutes in all, its CPU raised
+The six-core run beside it took 199.3 CPU minutes in sign-off and 42 minutes in all, its CPU raised
 by the two runs sharing the machine.
 

@@ -194,10 +194,9 @@ foreach signal Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7
   end
 end
 
-* Words are read 100 ps before each word clock rise. Serial place p of a word sits in register
-* 4 half + 2 even_odd + early_late, with each of the three 1:2 stages free to start on either phase,
-* as in the lane. Every order is checked against the PRBS7 recurrence b(n) = b(n-6) xor b(n-7), and
-* the best one counts.
+* Words are read 100 ps before each word clock rise. Register bit k is serial bit k of its word, bit 0
+* first, as rx_gearbox takes it. The PRBS7 recurrence b(n) = b(n-6) xor b(n-7) holds at any start of
+* the stream, so a shift passes and any other order fails.
 meas tran first_word when word_clock=half rise=1 from=20n
 let words = 0
 let bits = 0 * vector(8 * 13)
@@ -211,40 +210,13 @@ while words < 13
   end
   let words = words + 1
 end
-let order_errors = 1e3
-let order_index = -1
-let o = 0
-while o < 8
-  let first = floor(o / 4)
-  let second = floor(o / 2) - 2 * floor(o / 4)
-  let halves = o - 2 * floor(o / 2)
-  let stream = 0 * vector(8 * words)
-  let n = 0
-  while n < words
-    let place = 0
-    while place < 8
-      let quarter = place - 4 * floor(place / 4)
-      let upper = abs(floor(place / 4) - halves)
-      let even_odd = abs(quarter - 2 * floor(quarter / 2) - first)
-      let early_late = abs(floor(quarter / 2) - second)
-      let stream[8 * n + place] = bits[8 * n + 4 * upper + 2 * even_odd + early_late]
-      let place = place + 1
-    end
-    let n = n + 1
+let order_errors = 0
+let i = 7
+while i < 8 * words
+  if bits[i] <> abs(bits[i - 6] - bits[i - 7])
+    let order_errors = order_errors + 1
   end
-  let wrong = 0
-  let i = 7
-  while i < 8 * words
-    if stream[i] <> abs(stream[i - 6] - stream[i - 7])
-      let wrong = wrong + 1
-    end
-    let i = i + 1
-  end
-  if wrong < order_errors
-    let order_errors = wrong
-    let order_index = o
-  end
-  let o = o + 1
+  let i = i + 1
 end
 let checked_bits = 8 * words - 7
 
@@ -269,7 +241,6 @@ echo "hold_word_ps = $&hold_word_ps"
 echo "setup_ps = $&setup_ps"
 echo "hold_ps = $&hold_ps"
 echo "order_errors = $&order_errors"
-echo "order_index = $&order_index"
 echo "checked_bits = $&checked_bits"
 echo "retime_des_ua = $&retime_des_ua"
 wrdata des4to8_nodes.txt v(LA0_P) v(FCK) v(xdes.phase_high) v(S0) v(S1) v(S2B) v(S3B) v(R2) v(R3)

@@ -183,20 +183,18 @@ def latch_pins(time, signals, clock, edge, half, start, stop):
     return setup, hold
 
 
-def order_errors(words, orders):
-    """Fewest PRBS7 recurrence errors, b(n) = b(n-6) xor b(n-7), over the bit orders the far die can take."""
+def order_errors(words):
+    """PRBS7 recurrence errors, b(n) = b(n-6) xor b(n-7), of the registers read in serial order.
+
+    Register bit k is serial bit k of its word, bit 0 first, as rx_gearbox takes it. The recurrence
+    holds at any start of the stream, so only a shift of the serial stream is allowed.
+    """
     words = np.asarray(words)
     if words.ndim != 2 or words.shape[1] != 8 or words.shape[0] < 2:
         raise MarginError("the received words are not a table of at least two eight-bit words")
-    best = None
-    for index, order in enumerate(orders):
-        stream = words[:, order].reshape(-1).astype(np.int8)
-        wrong = int(np.count_nonzero(stream[7:] != stream[1:-6] ^ stream[:-7]))
-        if best is None or wrong < best[0]:
-            best = (wrong, index)
-    if best is None:
-        raise MarginError("no bit orders to check")
-    return best[0], best[1], words.size - 7
+    stream = words.reshape(-1).astype(np.int8)
+    wrong = int(np.count_nonzero(stream[7:] != stream[1:-6] ^ stream[:-7]))
+    return wrong, stream.size - 7
 
 
 def word_samples(time, clock, registers, half, start, count):
@@ -213,7 +211,7 @@ def read_words(time, clock, registers, half, start, count):
     return (word_samples(time, clock, registers, half, start, count) > half).astype(np.int8)
 
 
-def measure(path, vdd, words, orders, first_edge, word, start, words_compared):
+def measure(path, vdd, words, first_edge, word, start, words_compared):
     """The lane's margin figures from lane_margins.txt, in ps, and the word order errors."""
     time, columns = waves.read(path, COLUMNS)
     stop = time[-1] - word
@@ -254,6 +252,6 @@ def measure(path, vdd, words, orders, first_edge, word, start, words_compared):
     figures["des4to8_hold_ps"] = min(hold for _, hold in parts.values()) * 1e12
 
     read = read_words(time, word_clock, registers.values(), half, start, words_compared)
-    errors, index, checked = order_errors(read, orders)
-    figures |= {"des4to8_order_errors": errors, "des4to8_order_index": index, "des4to8_checked_bits": checked}
+    errors, checked = order_errors(read)
+    figures |= {"des4to8_order_errors": errors, "des4to8_checked_bits": checked}
     return figures

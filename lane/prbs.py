@@ -50,17 +50,5 @@ def compare(received, period_bits, least=None):
     return errors[offset], int(received.size), offset
 
 
-def best(streams, period_bits):
-    """The candidate stream (a bit order the circuit may come up in) that compares with fewest errors.
-
-    Returns (index, errors, bits, offset).
-    """
-    if not streams:
-        raise ValueError("no candidate streams")
-    results = [compare(stream, period_bits) for stream in streams]
-    index = min(range(len(results)), key=lambda n: results[n][0])
-    return (index, *results[index])
-
-
 def _order(period):
     return max(1, int(period).bit_length())

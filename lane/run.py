@@ -11,7 +11,6 @@ from cells/; `--standin a,b` swaps those blocks for their behavioural stand-ins 
 once after each of two operating-point ramps.
 """
 import argparse
-import itertools
 import os
 import re
 import resource
@@ -132,25 +131,6 @@ def check_word_clock(time, clock, vdd):
         raise ValueError(f"the near word clock is {late[np.argmax(np.abs(late))] * 1e9:.2f} ns off the word sources' timing")
 
 
-def rx_orders():
-    """The bit orders the far die can come up in: each of its three 1:2 stages may start on either phase.
-
-    Serial place p of a word goes to register Q[index]; the first stage splits even and odd places,
-    the second stage splits those again, and des4to8 takes the first and second half of the word.
-    """
-    orders = []
-    for first, second, halves in itertools.product((0, 1), repeat=3):
-        order = []
-        for place in range(8):
-            half = (place // 4) ^ halves
-            quarter = place % 4
-            even_odd = (quarter % 2) ^ first
-            early_late = (quarter // 2) ^ second
-            order.append(4 * half + 2 * even_odd + early_late)
-        orders.append(order)
-    return orders
-
-
 def received_words(time, columns, vdd, start):
     """Word registers read as lane/margins.py reads them, with the count of mid-level samples."""
     registers = [columns[f"v(q{k})"] for k in range(8)]
@@ -160,9 +140,10 @@ def received_words(time, columns, vdd, start):
 
 
 def compare_words(words, undecided):
-    streams = [words[:, order].reshape(-1) for order in rx_orders()]
-    index, errors, bits, _ = prbs.best(streams, PERIOD)
-    return errors + undecided, bits, index
+    """Errors of the word registers against PRBS7, read as rx_gearbox reads them: register bit k is
+    serial bit k of its byte, bit 0 first. The stream may start at any bit, and no other order counts."""
+    errors, bits, _ = prbs.compare(np.asarray(words).reshape(-1), PERIOD)
+    return errors + undecided, bits
 
 
 def tx_pad_errors(time, tx, start, stop):
@@ -185,10 +166,9 @@ def measure(folder, vdd):
     word_time, word_columns = waves.read(folder / "lane_words.txt", ["v(fck312)", "v(ck312)", *(f"v(q{k})" for k in range(8))])
     check_word_clock(word_time, word_columns["v(ck312)"], vdd)
     words, undecided = received_words(word_time, word_columns, vdd, T_COMPARE)
-    errors, bits, order = compare_words(words, undecided)
+    errors, bits = compare_words(words, undecided)
     figures["prbs7_errors"] = errors
     figures["prbs7_bits"] = bits
-    figures["rx_bit_order"] = order
     stop = time[-1] - UI
     height, width = eye.measure(time, analog["rx"], PERIOD, UI, T_COMPARE, stop)
     figures["eye_height_mv"] = height * 1e3
@@ -222,8 +202,8 @@ def latch_figures(path, start=T_COMPARE):
 
 def retiming_margins(folder, vdd):
     """Setup and hold at the four retiming boundaries and the far word order, as the block benches define them."""
-    return margins.measure(folder / "lane_margins.txt", vdd, tx_word_bits(WORDS_SENT), rx_orders(),
-                           T_FIRST_WORD_EDGE, WORD, T_COMPARE, WORDS_COMPARED)
+    return margins.measure(folder / "lane_margins.txt", vdd, tx_word_bits(WORDS_SENT), T_FIRST_WORD_EDGE, WORD,
+                           T_COMPARE, WORDS_COMPARED)
 
 
 def logic_codes(found, lane=model_run.EYE_LANE):

@@ -8,8 +8,7 @@ import ngspice_run
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches/des4to8.sp"
 
-# register of each serial place for the first of the far die's bit orders
-NATURAL = [0, 2, 1, 3, 4, 6, 5, 7]
+SERIAL = list(range(8))
 
 
 def measurement():
@@ -47,7 +46,7 @@ def levels(times, bits, edge=20e-12):
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(low_setup, high_setup, des_setup, word_setup, order=NATURAL, clock=True):
+def deck(low_setup, high_setup, des_setup, word_setup, order=SERIAL, clock=True, start=0):
     # CK625r_a rises at 10 ns + k 1.6 ns, the des4to8 phase crosses at 10.2 ns + k 1.6 ns and the word
     # clock rises at 10.4 ns + k 3.2 ns. Every input toggles once a period, each a set time before
     # the edge that closes its latch. One S0 change comes 100 ps late.
@@ -75,7 +74,7 @@ def deck(low_setup, high_setup, des_setup, word_setup, order=NATURAL, clock=True
         f"vs0 S0 0 {toggling(late)}",
         f"vs1 S1 0 {toggling([t - des_setup for t in phases])}",
     ]
-    stream = prbs.prbs7(8 * len(words))
+    stream = prbs.prbs7(8 * len(words) + start)[start:]
     for register in range(8):
         place = order.index(register)
         bits = [int(stream[8 * n + place]) for n in range(len(words))]
@@ -106,17 +105,19 @@ def test_words_in_order(tmp_path):
     failed, figures = run(tmp_path, deck(300e-12, 300e-12, 400e-12, 600e-12))
     assert not failed
     assert figures["order_errors"] == 0
-    assert figures["order_index"] == 0
     assert figures["checked_bits"] == 8 * 13 - 7
 
 
-def test_words_in_another_start_order(tmp_path):
-    # first stage on the other phase and des4to8 on the other half (index 5 of the eight)
-    order = [6, 4, 7, 5, 2, 0, 3, 1]
-    failed, figures = run(tmp_path, deck(300e-12, 300e-12, 400e-12, 600e-12, order=order))
+def test_words_from_a_later_start(tmp_path):
+    failed, figures = run(tmp_path, deck(300e-12, 300e-12, 400e-12, 600e-12, start=3))
     assert not failed
     assert figures["order_errors"] == 0
-    assert figures["order_index"] == 5
+
+
+def test_bits_1_and_2_exchanged_are_counted(tmp_path):
+    failed, figures = run(tmp_path, deck(300e-12, 300e-12, 400e-12, 600e-12, order=[0, 2, 1, 3, 4, 6, 5, 7]))
+    assert not failed
+    assert figures["order_errors"] > 10
 
 
 def test_garbled_words_are_counted(tmp_path):

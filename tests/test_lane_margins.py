@@ -187,21 +187,41 @@ def test_latch_pins_worst_signal_counts_in_both_orders():
         assert hold * 1e12 == pytest.approx(1100, abs=1)
 
 
-def test_words_in_every_order_and_a_flipped_bit():
-    stream = np.resize(run.PERIOD, 8 * 32)
-    for index, order in enumerate(run.rx_orders()):
-        words = np.zeros((32, 8), dtype=np.int8)
-        for place, register in enumerate(order):
-            words[:, register] = stream[place::8]
-        errors, found, checked = margins.order_errors(words, run.rx_orders())
-        assert (errors, found, checked) == (0, index, 8 * 32 - 7)
+def serial_words(count=32, offset=0, order=range(8)):
+    stream = np.resize(np.roll(run.PERIOD, -offset), 8 * count)
+    words = np.zeros((count, 8), dtype=np.int8)
+    for place, register in enumerate(order):
+        words[:, register] = stream[place::8]
+    return words
+
+
+@pytest.mark.parametrize("offset", [0, 1, 3, 4, 50])
+def test_serial_words_at_any_start(offset):
+    assert margins.order_errors(serial_words(offset=offset)) == (0, 8 * 32 - 7)
+
+
+def test_flipped_bit_counts_three_times():
+    words = serial_words()
     words[10, 3] ^= 1
-    assert margins.order_errors(words, run.rx_orders())[0] == 3
+    assert margins.order_errors(words)[0] == 3
+
+
+@pytest.mark.parametrize("order", [[0, 2, 1, 3, 4, 6, 5, 7], [0, 2, 1, 3, 4, 5, 6, 7], [4, 5, 6, 7, 0, 1, 2, 3],
+                                   [7, 6, 5, 4, 3, 2, 1, 0]])
+def test_words_out_of_serial_order_fail(order):
+    assert margins.order_errors(serial_words(order=order))[0] >= 20
+
+
+def test_too_few_words_fail():
+    with pytest.raises(margins.MarginError):
+        margins.order_errors(serial_words(count=1))
+    with pytest.raises(margins.MarginError):
+        margins.order_errors(serial_words()[:, :7])
 
 
 # the whole measurement on a table as benches/lane.sp writes it
 
-def lane_table(path, order_index=5, word_setup=600e-12):
+def lane_table(path, order=range(8), word_setup=600e-12):
     data, clock = rank2_signals(300e-12, 500e-12)
     columns = {"r1a": data["r1a"], "r1b": data["r1b"], "ck_rank2": clock}
     outputs, word_clock, clock, words = rank1_signals(100e-12, 50e-12)
@@ -219,7 +239,7 @@ def lane_table(path, order_index=5, word_setup=600e-12):
     columns["ck_far"] = square(10.4e-9, 3.2e-9, 0.0, VDD)
     rises = grid(10.4e-9, 3.2e-9, 40)
     stream = np.resize(np.roll(run.PERIOD, -17), 8 * rises.size)
-    for place, register in enumerate(run.rx_orders()[order_index]):
+    for place, register in enumerate(order):
         bits = stream[place::8]
         columns[f"pin_q{register}"] = steps(rises - word_setup, VDD * bits, VDD * bits[0])
 
@@ -230,8 +250,8 @@ def lane_table(path, order_index=5, word_setup=600e-12):
 
 
 def measure(path):
-    return margins.measure(path, VDD, run.tx_word_bits(run.WORDS_SENT), run.rx_orders(), run.T_FIRST_WORD_EDGE,
-                           run.WORD, run.T_COMPARE, run.WORDS_COMPARED)
+    return margins.measure(path, VDD, run.tx_word_bits(run.WORDS_SENT), run.T_FIRST_WORD_EDGE, run.WORD,
+                           run.T_COMPARE, run.WORDS_COMPARED)
 
 
 def test_lane_table_known_figures(tmp_path):
@@ -250,8 +270,12 @@ def test_lane_table_known_figures(tmp_path):
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, abs=1), name
     assert figures["des4to8_order_errors"] == 0
-    assert figures["des4to8_order_index"] == 5
     assert figures["des4to8_checked_bits"] == 8 * run.WORDS_COMPARED - 7
+
+
+def test_lane_table_with_bits_1_and_2_exchanged_fails(tmp_path):
+    lane_table(tmp_path / "lane_margins.txt", order=[0, 2, 1, 3, 4, 6, 5, 7])
+    assert measure(tmp_path / "lane_margins.txt")["des4to8_order_errors"] >= 20
 
 
 def test_lane_table_without_a_column_fails(tmp_path):

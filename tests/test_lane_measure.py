@@ -1,13 +1,23 @@
 import numpy as np
 import pytest
 
-from lane import prbs, run
+from lane import run
 
 VDD = 1.2
 
 
+SERIAL = list(range(8))
+
+# the orders that the lane once accepted, the first being the circuit's own before des4to8's inputs
+# were wired in serial order
+SCRAMBLED = [
+    [0, 2, 1, 3, 4, 6, 5, 7], [4, 6, 5, 7, 0, 2, 1, 3], [1, 3, 0, 2, 5, 7, 4, 6], [5, 7, 4, 6, 1, 3, 0, 2],
+    [2, 0, 3, 1, 6, 4, 7, 5], [6, 4, 7, 5, 2, 0, 3, 1], [3, 1, 2, 0, 7, 5, 6, 4], [7, 5, 6, 4, 3, 1, 2, 0],
+]
+
+
 def words_in_order(order, count=40, offset=17):
-    """Words as the far die's registers would hold them when the serial stream comes up in this order."""
+    """Words as the far die's registers would hold them, serial place p of each word in register order[p]."""
     stream = np.resize(np.roll(run.PERIOD, -offset), 8 * count)
     words = np.zeros((count, 8), dtype=np.int8)
     for place, register in enumerate(order):
@@ -15,21 +25,30 @@ def words_in_order(order, count=40, offset=17):
     return words
 
 
-@pytest.mark.parametrize("index", range(8))
-def test_every_bit_order_is_found(index):
-    order = run.rx_orders()[index]
-    errors, bits, found = run.compare_words(words_in_order(order), 0)
-    assert (errors, bits, found) == (0, 320, index)
+@pytest.mark.parametrize("offset", [0, 1, 2, 4, 7, 17, 126])
+def test_serial_order_at_any_start(offset):
+    assert run.compare_words(words_in_order(SERIAL, offset=offset), 0) == (0, 320)
 
 
-def test_orders_are_distinct_permutations():
-    orders = run.rx_orders()
-    assert len({tuple(order) for order in orders}) == 8
-    assert all(sorted(order) == list(range(8)) for order in orders)
+@pytest.mark.parametrize("order", SCRAMBLED)
+def test_every_other_order_fails(order):
+    errors, bits = run.compare_words(words_in_order(order), 0)
+    assert bits == 320
+    assert errors >= 40
+
+
+def test_bits_1_and_2_exchanged_fail():
+    words = words_in_order(SERIAL)[:, [0, 2, 1, 3, 4, 5, 6, 7]]
+    assert run.compare_words(words, 0)[0] >= 20
+
+
+def test_halves_exchanged_fail():
+    words = words_in_order(SERIAL)[:, [4, 5, 6, 7, 0, 1, 2, 3]]
+    assert run.compare_words(words, 0)[0] >= 40
 
 
 def test_flipped_and_undecided_bits_count():
-    words = words_in_order(run.rx_orders()[3])
+    words = words_in_order(SERIAL)
     words[5, 2] ^= 1
     words[20, 7] ^= 1
     assert run.compare_words(words, 1)[0] == 3
@@ -48,7 +67,7 @@ def clock_and_registers(words, period=3.2e-9, first=10e-9, step=10e-12):
 
 
 def test_registers_are_read_before_each_edge():
-    words = words_in_order(run.rx_orders()[0], count=run.WORDS_COMPARED + 4)
+    words = words_in_order(SERIAL, count=run.WORDS_COMPARED + 4)
     time, columns = clock_and_registers(words)
     read, undecided = run.received_words(time, columns, VDD, 11e-9)
     assert undecided == 0
@@ -56,14 +75,14 @@ def test_registers_are_read_before_each_edge():
 
 
 def test_mid_level_register_is_undecided():
-    words = words_in_order(run.rx_orders()[0], count=run.WORDS_COMPARED + 4)
+    words = words_in_order(SERIAL, count=run.WORDS_COMPARED + 4)
     time, columns = clock_and_registers(words)
     columns["v(q4)"] = np.full(time.size, VDD / 2)
     assert run.received_words(time, columns, VDD, 11e-9)[1] == run.WORDS_COMPARED
 
 
 def test_too_few_word_clock_edges_fail():
-    words = words_in_order(run.rx_orders()[0], count=10)
+    words = words_in_order(SERIAL, count=10)
     time, columns = clock_and_registers(words)
     with pytest.raises(ValueError):
         run.received_words(time, columns, VDD, 11e-9)

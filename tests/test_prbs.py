@@ -36,15 +36,6 @@ def test_compare_inverted_stream_fails_everywhere():
     assert errors >= 100
 
 
-def test_best_takes_fewest_errors_in_either_order():
-    pattern = prbs.prbs7(127)
-    good = np.resize(pattern, 254)
-    swapped = good.reshape(-1, 2)[:, ::-1].reshape(-1)
-    assert prbs.best([good, swapped], pattern)[:2] == (0, 0)
-    index, errors, _, _ = prbs.best([swapped, good], pattern)
-    assert (index, errors) == (1, 0)
-
-
 @pytest.mark.parametrize("received", [[], [0, 1, 2, 1] * 20, [0.5] * 50, [0, 1] * 3])
 def test_compare_refuses_garbled_or_short(received):
     with pytest.raises(ValueError):

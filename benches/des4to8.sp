@@ -86,10 +86,10 @@ Xconv2 QOE_P QOE_N S2 S2B EN VDD 0 cml2cmos
 Xconv3 QOO_P QOO_N S3 S3B EN VDD 0 cml2cmos
 
 * QO cell's outputs onto CK625r_a, then des4to8 on the word clock from tree b
-* At each des4to8 sampling edge R3, S0, R2 and S1 hold four consecutive bits in that order, and this
-* wiring puts them where the lane's first bit order expects them.
+* At each des4to8 sampling edge R3, S0, R2 and S1 hold four consecutive bits in that order, so they go
+* to A0 to A3 and register bit k is serial bit k, as in the lane.
 Xretime S2B S3B LA0_P LA0_N R2 R3 VDDS 0 rx_retime
-Xdes R3 R2 S0 S1 FCK FCKB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDDS 0 des4to8
+Xdes R3 S0 R2 S1 FCK FCKB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDDS 0 des4to8
 cwire_s0 S0 0 6f $ wire estimate, 30 um
 cwire_s1 S1 0 6f $ wire estimate, 30 um
 cwire_s2 S2B 0 3f $ wire estimate, 15 um

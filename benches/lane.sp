@@ -190,7 +190,8 @@ xconv1 qeo_p qeo_n s1 s1b en vdd_rx 0 cml2cmos
 xconv2 qoe_p qoe_n s2 s2b en vdd_rx 0 cml2cmos
 xconv3 qoo_p qoo_n s3 s3b en vdd_rx 0 cml2cmos
 xretime s2b s3b ea0_p ea0_n r2 r3 vdd_rx 0 rx_retime
-xdes r3 r2 s0 s1 fck312 fck312b q0 q1 q2 q3 q4 q5 q6 q7 vdd_rx 0 des4to8
+* des4to8 inputs in serial order, so that far register bit k is serial bit k
+xdes r3 s0 r2 s1 fck312 fck312b q0 q1 q2 q3 q4 q5 q6 q7 vdd_rx 0 des4to8
 
 * far word register: eight flip-flop clock pins on fck312, a kit inverter each
 xfck0 fw0 fck312 vdd_nb 0 sg13g2_inv_1

@@ -253,8 +253,8 @@ are below. Figures are schematic runs of the named bench.
      - ``rx_retime``: two latches on CK625r_a retime the QO cell's bits, so des4to8 sees two groups
        800 ps apart (see K1 and the datasheet's clocking section).
      - Rows ``des4to8_setup``, ``des4to8_hold`` and ``des4to8_order`` on the lane deck's own
-       waveforms: at least 121 ps (hold at slow_cold) and no order error at every corner in the
-       sign-off run of commit bade9a4. The 50 ps at slow of an earlier run came from demux12's
+       waveforms: at least 121 ps (hold at slow_cold) in the sign-off run of commit bade9a4, and
+       the order row as R46. The 50 ps at slow of an earlier run came from demux12's
        output caps, which signoff's netlister had put on the second stage as well
        (``doc/notes/demux12-netlister-if.md``).
    * - R26
@@ -523,3 +523,9 @@ from the schematic.
      - CI prints the CPU minutes of every configuration's sign-off run and their sum. The two-core
        run of commit 328d757 took 93 minutes in all, within the aim, and 176.4 CPU minutes in
        sign-off, over it; the CPU figure stands in ``signoff/pending`` (doc/notes/signoff-cpu.md).
+   * - R46
+     - des4to8's inputs, wired R3, R2, S0, S1, put each far byte out of serial order, so no lane
+       aligned. The benches took the best of eight orders.
+     - serious
+     - Wired R3, S0, R2, S1.
+     - Rows ``prbs_corners`` and ``des4to8_order``, read in serial order.

@@ -410,6 +410,7 @@ module slice_analog (
       rx_shift[lane] = {decided, rx_shift[lane][7:1]};
     end
 
+    // register bit k is serial bit k of the word, bit 0 first, as des4to8's inputs are wired
     if (far_count % 8 == 0) begin
       foreach (rx_word[lane]) rx_word[lane] = rx_shift[lane];
       fck312 = 1;

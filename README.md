@@ -36,11 +36,14 @@ a fresh clone of commit 591dd4c with an empty HOME (six cores). `signoff/mcml_mu
 SIGNOFF PASS there, and `signoff/spalatch.toml` ended in SIGNOFF OPEN, every failure listed in
 `signoff/pending`: the flow's rows (the flow bench is not yet in the run), the four centring rows and
 the start-up follower fault, which was not caught. The slice's other five faults and the drawn cell's
-layout fault were caught.
+layout fault were caught. The rows that name the lane run of commit a3dca50 come from `signoff sim
+signoff/spalatch.toml lane` at the five corners, with far register bit k read as serial bit k of its
+byte, as rx_gearbox takes it. Every other lane row moved by at most 0.8 ps, 0.3 mV and 0.003 UI in
+that run.
 
 | row | limit | typ | slow | slow_cold | fast | fast_hot | source |
 |---|---|---|---|---|---|---|---|
-| PRBS7 errors through the channel, both aggressors switching (bits compared) | 0 | 0 (256) | 0 (256) | 0 (256) | 0 (256) | 0 (256) | extracted cell |
+| PRBS7 errors through the channel, both aggressors switching (bits compared) | 0 | 0 (256) | 0 (256) | 0 (256) | 0 (256) | 0 (256) | extracted cell, lane run of commit a3dca50 |
 | eye height at the RX pad, mV | >= 250 at slow | 535.6 | 536.9 | 521.0 | 516.3 | 570.0 | extracted cell |
 | eye width at the RX pad, UI | >= 0.6 at slow | 0.958 | 0.897 | 0.965 | 0.968 | 0.932 | extracted cell |
 | energy, one data lane and the whole clock path, pJ/bit | <= 30 at typ | 25.92 | 17.38 | 25.61 | 38.15 | 26.78 | extracted cell |
@@ -72,8 +75,8 @@ output), at the code that training chose on the model.
 | setup / hold at rank 2's latches, ps | >= 100 | 430 / 356 | 293 / 478 | 452 / 333 | 523 / 267 | 400 / 381 | extracted cell, lane |
 | setup / hold at rank 1's latches, ps | >= 100 | 1119 / 459 | 921 / 647 | 919 / 644 | 1251 / 338 | 1245 / 346 | extracted cell, lane |
 | setup / hold at the second-stage demux12, ps | >= 100 | 389 / 385 | 531 / 205 | 504 / 265 | 292 / 495 | 327 / 443 | extracted cell, lane |
-| setup / hold at des4to8 and its retiming, ps | >= 100 | 223 / 191 | 153 / 297 | 290 / 119 | 280 / 238 | 181 / 263 | extracted cell, lane |
-| far word order errors (bits checked) | 0 | 0 (249) | 0 (249) | 0 (249) | 0 (249) | 0 (249) | extracted cell, lane |
+| setup / hold at des4to8 and its retiming, ps | >= 100 | 223 / 191 | 153 / 297 | 290 / 119 | 280 / 238 | 181 / 263 | extracted cell, lane run of commit a3dca50 |
+| far word order errors, register bit k read as serial bit k (bits checked) | 0 | 0 (249) | 0 (249) | 0 (249) | 0 (249) | 0 (249) | extracted cell, lane run of commit a3dca50 |
 | deskew code that training chose, full / half rate | 2 to 13 | 4 / 4 | 10 / 10 | 7 / 7 | 4 / 4 | 4 / 4 | model |
 | rising / falling clock edge against its eye centre at the latch input, full rate, ps | within 20 | +3.5 / -1.8 | **+65.6 / +53.6** | **+20.4 / +17.1** | +11.2 / +12.2 | +19.2 / +15.4 | extracted cell, lane |
 | the same at half rate, on the far path's block runs, ps | within 20 | **-31.0 / -24.1** | **+26.2 / +25.6** | +9.1 / +12.7 | -2.2 / +0.1 | **-25.0 / -22.7** | schematic block runs |

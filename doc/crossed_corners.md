@@ -82,8 +82,9 @@ run.
 ## Results
 
 Every run below is a schematic run with estimated wire loads, one run of the named deck at the named
-corner, made outside CI with ngspice 45 on one thread. The clktree, demux, demux_split, des4to8,
-farclk and farclk_split runs are on the cells and benches of main at bade9a4 (demux12's output caps
+corner, made outside CI with ngspice 45 on one thread. The des4to8 runs are on commit a3dca50,
+whose bench reads the word registers in serial order. The clktree, demux, demux_split, farclk and
+farclk_split runs are on the cells and benches of main at bade9a4 (demux12's output caps
 in demux12_hold, 25 fF on the second stage, and the centring bench reading its crossings past the
 clock path's latency). The other runs are on the cells of main at ec8ed68, which main's commits up
 to bade9a4 leave unchanged for those benches. The bias, deskew, deskew_split, driver and mux2half
@@ -184,11 +185,11 @@ earlier benches the bias, deskew and driver figures differed from those below by
 | muxtree | ff_wcs | crossings_checked 26, setup_ps 485.2, hold_ps 308.8, setup_pin_ps 425.5, hold_pin_ps 369.9 | works |
 | muxtree | sf | crossings_checked 26, setup_ps 387.2, hold_ps 395.9, setup_pin_ps 312.9, hold_pin_ps 470.4 | works |
 | muxtree | fs | crossings_checked 26, setup_ps 374.5, hold_ps 407.7, setup_pin_ps 297.7, hold_pin_ps 485.1 | works |
-| des4to8 | ff_low_hot | order_errors 0, checked_bits 97, setup_ps 160.8, hold_ps 309.5 | works |
-| des4to8 | ss_bcs | order_errors 0, checked_bits 97, setup_ps 177.6, hold_ps 300.8 | works |
-| des4to8 | ff_wcs | order_errors 0, checked_bits 97, setup_ps 198.2, hold_ps 271 | works |
-| des4to8 | sf | order_errors 0, checked_bits 97, setup_ps 127.7, hold_ps 344.2 | works |
-| des4to8 | fs | order_errors 0, checked_bits 97, setup_ps 117, hold_ps 337.1 | works |
+| des4to8 | ff_low_hot | order_errors 0, checked_bits 97, setup_ps 164.3, hold_ps 306.1 | works |
+| des4to8 | ss_bcs | order_errors 0, checked_bits 97, setup_ps 179.4, hold_ps 298.5 | works |
+| des4to8 | ff_wcs | order_errors 0, checked_bits 97, setup_ps 201.2, hold_ps 270.9 | works |
+| des4to8 | sf | order_errors 0, checked_bits 97, setup_ps 131.8, hold_ps 340.7 | works |
+| des4to8 | fs | order_errors 0, checked_bits 97, setup_ps 120.7, hold_ps 334.2 | works |
 | ser8to4 | ff_low_hot | errors 0, rank1_errors 0, bits 72, setup_ps 1131, hold_ps 459.3 | works |
 | ser8to4 | ss_bcs | errors 0, rank1_errors 0, bits 72, setup_ps 840.4, hold_ps 733.3 | works |
 | ser8to4 | ff_wcs | errors 0, rank1_errors 0, bits 72, setup_ps 1259, hold_ps 332.5 | works |
@@ -206,9 +207,9 @@ earlier benches the bias, deskew and driver figures differed from those below by
 
 Every other run works. The smallest margins against a row are the driver's swing of 541.6 mVppd at
 ff_wcs (row 500 mVppd, bound at slow only), the deskew's largest step of 15.06 ps at
-slow_cold and 15.21 ps at split_hl_slow_cold (row 16 ps), des4to8's setup of 117 ps at fs in its
-block bench (ideal clocks; the lane measures 145 ps at the locked slow corner), and the second-stage
-demux12 hold of 128 ps at ss_bcs (row 100 ps). The centring code at full rate is 2 at
+slow_cold and 15.21 ps at split_hl_slow_cold (row 16 ps), des4to8's setup of 120.7 ps at fs in its
+block bench (ideal clocks; the lane of commit a3dca50 measures 153 ps at the locked slow corner), and
+the second-stage demux12 hold of 128 ps at ss_bcs (row 100 ps). The centring code at full rate is 2 at
 split_lh_fast_hot, the lowest that its row allows, as at the locked fast_hot corner.
 
 ## Failing cases

@@ -75,22 +75,26 @@ QE cell is clocked from tree a (CK625r_a) and the QO cell from tree b (CK625r_b)
 convert their outputs. The QO cell's two bits then pass through rx_retime, two CMOS latches on
 CK625r_a: the QOE bit passes while CK625r_a is low and the QOO bit while it is high, so each latch
 opens on the edge after its input changes and closes 800 ps later. des4to8 therefore sees two groups
-of changes 800 ps apart, with its inputs wired A0 = retimed QOO, A1 = retimed QOE, A2 = QEE,
-A3 = QEO. The far word clock is taken from tree b's word tap and divided by a kit flip-flop on its
-falling edge, so its edges fall between the two groups.
+of changes 800 ps apart. Its inputs are wired in the order of the serial bits, A0 = retimed QOO,
+A1 = QEE, A2 = retimed QOE, A3 = QEO, so far register bit k is serial bit k of its byte (bit 0
+first), as rx_gearbox takes it. The far word clock is taken from tree b's word tap and divided by a
+kit flip-flop on its falling edge, so its edges fall between the two groups.
 
 | corner | retiming latch setup / hold, ps | des4to8 input setup / hold, ps | word register setup / hold, ps | word order errors (97 bits) |
 |---|---|---|---|---|
-| typ | 778 / 806 | 251 / 221 | 1373 / 1798 | 0 |
-| slow | 605 / 973 | 189 / 291 | 1278 / 1884 | 0 |
-| slow_cold | 734 / 833 | 305 / 162 | 1296 / 1866 | 0 |
-| fast | 893 / 696 | 289 / 272 | 1431 / 1749 | 0 |
-| fast_hot | 796 / 788 | 216 / 259 | 1412 / 1768 | 0 |
+| typ | 724 / 861 | 199 / 258 | 1373 / 1798 | 0 |
+| slow | 520 / 1054 | 102 / 375 | 1278 / 1884 | **11** |
+| slow_cold | 679 / 889 | 251 / 214 | 1295 / 1866 | 0 |
+| fast | 859 / 730 | 257 / 271 | 1431 / 1750 | 0 |
+| fast_hot | 741 / 844 | 164 / 298 | 1411 / 1768 | 0 |
 
-The figures come from benches/des4to8.sp on the schematic with the cells of commit 203e687 (the
-half-size second stage), before the second stage took its 25 fF output caps (demux12_hold, commit
-4f9641f); the bench was not run again on them, and the lane's own figures are in the README. The second-stage demux12 cells keep at least 128 ps of setup and hold at
-every corner in benches/demux.sp on the same cells. Both benches drive the divider and the first
+The figures come from benches/des4to8.sp on the schematic of commit a3dca50, one `make bench` run
+at each corner. The order errors count breaks of the PRBS7 recurrence with register bit k read as
+serial bit k. At slow the bench loses 4 of 104 bits, every one in register bit 7, because A3
+changes within 3 ps of the word clock's edges with the bench's 10 fF on the word clock. This is not
+mended and stands in `signoff/pending`. The lane's own figures are in the README. The second-stage
+demux12 cells keep at least 128 ps of setup and hold at every corner in benches/demux.sp on the
+cells of commit 203e687. Both benches drive the divider and the first
 stage from ideal sources. In the lane the divider takes its clock from the DIV tap at the root of
 rx_ck1250tree, 68 to 91 ps ahead of leaf 0 (benches/ck1250tree_taps.sp), so the second stage's hold
 there is larger by about as much. The sign-off rows are therefore measured on the lane's own
@@ -502,8 +506,8 @@ the transistor run it measures the model's pad eye for the same PRBS7 exactly as
 and prints their differences. The deck starts from its operating point,
 found by ngspice's transient operating point with the clocks parked at their common mode and both
 dividers held in reset, so the bias blocks are settled at t = 0. RST is released at 3.1 ns, the word
-clock first rises at 8.8 ns, and 32 words (256 bits) are compared from the first full word, searching
-the PRBS7 alignment and the eight bit orders that the far die's three 1:2 stages can start in. The
+clock first rises at 8.8 ns, and 32 words (256 bits) are compared from the first full word. Register
+bit k is read as serial bit k of its word, and only the PRBS7 alignment is searched. The
 eye is measured at the RX pad against the sent bits, and the energy counts the four supplies of the
 data lane and the clock path (bias blocks included) over the compared window. The deck runs on
 KLU with ngspice's default tolerances except a truncation tolerance of 14 and a relative tolerance
@@ -527,7 +531,10 @@ below ran with a two-core CI run of the same commit on the machine's other cores
 | worst margin difference, % of the latch-input eye width | 4.9 | 17.0 | 3.6 | 3.6 | 10.0 |
 | lane bench CPU minutes (block runs, model and deck) | 25.7 | 25.1 | 25.8 | 27.1 | 25.6 |
 
-Every column ran on the codes that the logic trained on the model at the same corner. The latch-input
+The PRBS7 row comes from the lane run of commit a3dca50 (`signoff sim signoff/spalatch.toml lane` at
+the five corners), which reads far register bit k as serial bit k. Every other row moved by at most
+0.8 ps and 0.3 mV in that run. Every column ran on the codes that the logic trained on the model at
+the same corner. The latch-input
 figures read rx_replica's output (the first demux12's input pair) against the demux12's own internal
 clock: its rising crossing samples the bits of the even master and its falling crossing those of the
 odd one. The search takes the early ends of the top windows of the latch-input eye that the model
@@ -555,7 +562,7 @@ pull-down, whose inverter runs from VDD, so no node floats in idle and the two r
 | rank 1 to rank 2 setup / hold at rank 2's latches, ps | benches/muxtree.sp | 483 / 310 | 376 / 411 | 494 / 296 | 564 / 233 | 463 / 326 |
 | ser8to4 to rank 1 setup / hold, ps | benches/ser8to4.sp | 1077 / 506 | 858 / 716 | 871 / 699 | 1221 / 371 | 1204 / 387 |
 | second-stage demux12 setup / hold, worst cell, ps (commit 203e687) | benches/demux.sp | 448 / 323 | 610 / 128 | 556 / 208 | 335 / 449 | 391 / 378 |
-| des4to8 setup / hold, worst flip-flop, ps (commit 203e687) | benches/des4to8.sp | 251 / 221 | 189 / 291 | 305 / 162 | 288 / 272 | 216 / 259 |
+| des4to8 setup / hold, worst flip-flop, ps (commit a3dca50) | benches/des4to8.sp | 199 / 258 | 102 / 375 | 251 / 214 | 257 / 271 | 164 / 298 |
 | driver swing at the pad, settled levels / peak to peak, mVppd | benches/driver.sp | | 556 / 577 | | | |
 | VBN dip at BAL release, mV | benches/driver.sp | 0.35 to 0.63 over the corners | | | | |
 | offset trim range each way, mV | benches/rxoffset.sp | 77.4 | 77.5 | 74.8 | 81.4 | 84.3 |

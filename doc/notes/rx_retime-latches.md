@@ -25,5 +25,6 @@ is divided from tree b, whose edges fall between the two groups of changes.
 
 The margins are taken at the latch pins: the retiming latches against the CK625r_a edge that closes
 them, des4to8's inputs against both edges of its internal sampling phase, and its outputs against the
-word clock's rise. With the inputs wired R3, R2, S0, S1 to A0 to A3, the words come out in the first
-of the far die's eight bit orders, as counted in the lane.
+word clock's rise. The order errors above were counted on the best of eight bit orders, which hid
+that these inputs, wired R3, R2, S0, S1 to A0 to A3, put the bytes out of serial order. They are
+now wired R3, S0, R2, S1 (des4to8-word-order.md).

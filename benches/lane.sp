@@ -258,10 +258,15 @@ let ck_demux2a = v(xdemux2a.ckp) - v(xdemux2a.ckn)
 let ck_demux2b = v(xdemux2b.ckp) - v(xdemux2b.ckn)
 let ck_retime = v(ea0_p)
 let ck_des = v(xdes.phase_high)
+let ck_des_low = v(xdes.phase_low)
 let ck_far = v(fck312)
-foreach pin s2b s3b r3 r2 s0 s1 q0 q1 q2 q3 q4 q5 q6 q7
+foreach pin s2b s3b q0 q1 q2 q3 q4 q5 q6 q7
   let pin_$pin = v($pin)
 end
-wrdata lane_margins.txt r1a r1b ck_rank2 o0 o1 o2 o3 ck_rank1 ck_near qe qo ck_demux2a ck_demux2b ck_retime ck_des ck_far pin_s2b pin_s3b pin_r3 pin_r2 pin_s0 pin_s1 pin_q0 pin_q1 pin_q2 pin_q3 pin_q4 pin_q5 pin_q6 pin_q7
+let pin_a0 = v(r3)
+let pin_a1 = v(s0)
+let pin_a2 = v(r2)
+let pin_a3 = v(s1)
+wrdata lane_margins.txt r1a r1b ck_rank2 o0 o1 o2 o3 ck_rank1 ck_near qe qo ck_demux2a ck_demux2b ck_retime ck_des ck_des_low ck_far pin_s2b pin_s3b pin_a0 pin_a1 pin_a2 pin_a3 pin_q0 pin_q1 pin_q2 pin_q3 pin_q4 pin_q5 pin_q6 pin_q7
 .endc
 .end

@@ -12,7 +12,7 @@ from lane import waves
 RANK2 = ("r1a", "r1b", "ck_rank2")
 RANK1 = ("o0", "o1", "o2", "o3", "ck_rank1", "ck_near")
 DEMUX2 = ("qe", "qo", "ck_demux2a", "ck_demux2b")
-DES4TO8 = ("ck_retime", "ck_des", "ck_far", *(f"pin_{name}" for name in ("s2b", "s3b", "r3", "r2", "s0", "s1")),
+DES4TO8 = ("ck_retime", "ck_des", "ck_des_low", "ck_far", "pin_s2b", "pin_s3b", *(f"pin_a{k}" for k in range(4)),
            *(f"pin_q{k}" for k in range(8)))
 COLUMNS = RANK2 + RANK1 + DEMUX2 + DES4TO8
 
@@ -21,6 +21,7 @@ DEMUX_GUARD = 50e-12
 DEMUX_LEAST_EDGES = 10
 DEMUX_MOST_EDGES = 400
 WORD_READ_LEAD = 100e-12
+PHASE_SPAN = 400e-12
 
 
 class MarginError(ValueError):
@@ -183,6 +184,52 @@ def latch_pins(time, signals, clock, edge, half, start, stop):
     return setup, hold
 
 
+def sampling_windows(time, word_clock, phases, half, span=PHASE_SPAN):
+    """des4to8's sampling windows as (opens, closes): each word clock edge with the crossing of each
+    internal phase within span of it, from the earliest of them to the latest.
+
+    A transmission-gate latch decides between its two phases' crossings, and a falling input can be
+    lost well before them, so the word clock's own edge bounds the window as well.
+    """
+    edges = crossings(time, word_clock, half)
+    edges = edges[(edges >= time[0] + span) & (edges <= time[-1] - span)]
+    if edges.size < 2:
+        raise MarginError("the far word clock has fewer than two edges")
+    phase_edges = [crossings(time, phase, half) for phase in phases]
+    opens, closes = np.empty(edges.size), np.empty(edges.size)
+    for index, edge in enumerate(edges):
+        found = [edge]
+        for number, crossed in enumerate(phase_edges):
+            near = crossed[np.abs(crossed - edge) <= span]
+            if near.size != 1:
+                raise MarginError(f"internal phase {number} crosses {near.size} times within "
+                                  f"{span * 1e12:.0f} ps of the word clock edge at {edge * 1e9:.3f} ns")
+            found.append(near[0])
+        opens[index], closes[index] = min(found), max(found)
+    return opens, closes
+
+
+def window_pins(time, signals, opens, closes, half, start, stop):
+    """Each signal's (setup, hold) against the sampling windows: setup from a change to the opening of
+    the first window that has not closed before it, hold from the close of the last window that opened
+    before it. A change inside a window is negative on both sides."""
+    found = {}
+    for name, values in signals.items():
+        changes = window(crossings(time, values, half), start, stop)
+        if changes.size == 0:
+            raise MarginError(f"{name} does not change in the compare window")
+        setup = hold = np.inf
+        for at in changes:
+            later = np.flatnonzero(closes >= at)
+            earlier = np.flatnonzero(opens <= at)
+            if later.size == 0 or earlier.size == 0:
+                raise MarginError(f"no sampling window around {name}'s change at {at * 1e9:.3f} ns")
+            setup = min(setup, opens[later[0]] - at)
+            hold = min(hold, at - closes[earlier[-1]])
+        found[name] = (setup, hold)
+    return found
+
+
 def order_errors(words):
     """PRBS7 recurrence errors, b(n) = b(n-6) xor b(n-7), of the registers read in serial order.
 
@@ -239,10 +286,14 @@ def measure(path, vdd, words, first_edge, word, start, words_compared):
     parts = {
         "retime_low": latch_pins(time, {"s2b": columns["pin_s2b"]}, clock_a, "rise", half, start, stop),
         "retime_high": latch_pins(time, {"s3b": columns["pin_s3b"]}, clock_a, "fall", half, start, stop),
-        "des": latch_pins(time, {name: columns[f"pin_{name}"] for name in ("r3", "r2", "s0", "s1")},
-                          columns["ck_des"], "cross", half, start, stop),
         "word": latch_pins(time, registers, word_clock, "rise", half, start, stop),
     }
+    opens, closes = sampling_windows(time, word_clock, (columns["ck_des"], columns["ck_des_low"]), half)
+    pins = window_pins(time, {f"a{k}": columns[f"pin_a{k}"] for k in range(4)}, opens, closes, half, start, stop)
+    for pin, (setup, hold) in pins.items():
+        figures[f"des4to8_setup_{pin}_ps"] = setup * 1e12
+        figures[f"des4to8_hold_{pin}_ps"] = hold * 1e12
+    parts["des"] = (min(setup for setup, _ in pins.values()), min(hold for _, hold in pins.values()))
     figures["des4to8_setup_retime_ps"] = min(parts["retime_low"][0], parts["retime_high"][0]) * 1e12
     figures["des4to8_hold_retime_ps"] = min(parts["retime_low"][1], parts["retime_high"][1]) * 1e12
     for part in ("des", "word"):

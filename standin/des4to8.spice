@@ -3,8 +3,9 @@ x0 A0 CK CKB Q0 Q4 VDD VSS sb_des2
 x1 A1 CK CKB Q1 Q5 VDD VSS sb_des2
 x2 A2 CK CKB Q2 Q6 VDD VSS sb_des2
 x3 A3 CK CKB Q3 Q7 VDD VSS sb_des2
-* the sampling phase as the transistor cell's phase_high node, for the lane's margin measurement
+* the sampling phases as the transistor cell's phase nodes, for the lane's margin measurement
 bphase phase_high VSS v = v(CK)
+bphase_low phase_low VSS v = v(CKB)
 .ends des4to8
 
 * the bit taken at CK falling and the one at CK rising, both out at CK rising

@@ -187,6 +187,89 @@ def test_latch_pins_worst_signal_counts_in_both_orders():
         assert hold * 1e12 == pytest.approx(1100, abs=1)
 
 
+# des4to8: its inputs against the sampling windows, from the word clock edge to the later phase
+
+def word_clock_and_phases(high_after=150e-12, low_after=140e-12):
+    clock = square(10e-9, 3.2e-9, 0.0, VDD)
+    high = square(10e-9 + high_after, 3.2e-9, 0.0, VDD)
+    low = square(10e-9 + low_after, 3.2e-9, VDD, 0.0)
+    return clock, (high, low)
+
+
+def test_sampling_windows_run_from_the_edge_to_the_later_phase():
+    clock, phases = word_clock_and_phases()
+    opens, closes = margins.sampling_windows(TIME, clock, phases, HALF)
+    cycles = (opens - 10e-9) / 1.6e-9
+    assert np.allclose(cycles, np.round(cycles), atol=1e-3)
+    assert np.allclose((closes - opens) * 1e12, 150, atol=0.5)
+
+
+def test_sampling_windows_open_at_a_phase_that_leads_the_edge():
+    clock, phases = word_clock_and_phases(high_after=-100e-12, low_after=50e-12)
+    opens, closes = margins.sampling_windows(TIME, clock, phases, HALF)
+    cycles = (opens - 9.9e-9) / 1.6e-9
+    assert np.allclose(cycles, np.round(cycles), atol=1e-3)
+    assert np.allclose((closes - opens) * 1e12, 150, atol=0.5)
+
+
+@pytest.mark.parametrize("lead, setup, hold", [(300e-12, 300, 1150), (-200e-12, 1400, 50), (-100e-12, -100, -50)])
+def test_window_pins_known_margins(lead, setup, hold):
+    clock, phases = word_clock_and_phases()
+    opens, closes = margins.sampling_windows(TIME, clock, phases, HALF)
+    data = toggling(grid(10e-9, 1.6e-9, 100) - lead, 0.0, VDD)
+    found = margins.window_pins(TIME, {"a3": data}, opens, closes, HALF, 20e-9, 120e-9)
+    assert found["a3"][0] * 1e12 == pytest.approx(setup, abs=1)
+    assert found["a3"][1] * 1e12 == pytest.approx(hold, abs=1)
+
+
+def test_window_pins_keep_each_pin_in_both_orders():
+    clock, phases = word_clock_and_phases()
+    opens, closes = margins.sampling_windows(TIME, clock, phases, HALF)
+    early = toggling(grid(10e-9, 1.6e-9, 100) - 500e-12, 0.0, VDD)
+    late = toggling(grid(10e-9, 1.6e-9, 100) - 200e-12, 0.0, VDD)
+    for signals in ({"a0": early, "a1": late}, {"a1": late, "a0": early}):
+        found = margins.window_pins(TIME, signals, opens, closes, HALF, 20e-9, 120e-9)
+        assert found["a0"][0] * 1e12 == pytest.approx(500, abs=1)
+        assert found["a1"][0] * 1e12 == pytest.approx(200, abs=1)
+        assert found["a0"][1] * 1e12 == pytest.approx(950, abs=1)
+        assert found["a1"][1] * 1e12 == pytest.approx(1250, abs=1)
+
+
+def test_sampling_windows_with_a_stopped_phase_fail():
+    clock, (high, _) = word_clock_and_phases()
+    with pytest.raises(margins.MarginError, match="phase 1"):
+        margins.sampling_windows(TIME, clock, (high, np.zeros_like(TIME)), HALF)
+
+
+def test_sampling_windows_with_a_glitching_phase_fail():
+    clock, (high, low) = word_clock_and_phases()
+    glitch = (TIME > 50.05e-9) & (TIME < 50.08e-9)
+    low = np.where(glitch, VDD - low, low)
+    with pytest.raises(margins.MarginError, match="crosses"):
+        margins.sampling_windows(TIME, clock, (high, low), HALF)
+
+
+def test_sampling_windows_without_a_word_clock_fail():
+    _, phases = word_clock_and_phases()
+    with pytest.raises(margins.MarginError):
+        margins.sampling_windows(TIME, np.zeros_like(TIME), phases, HALF)
+
+
+def test_sampling_windows_with_a_garbled_value_fail():
+    clock, (high, low) = word_clock_and_phases()
+    high = high.copy()
+    high[9000] = np.nan
+    with pytest.raises(margins.MarginError):
+        margins.sampling_windows(TIME, clock, (high, low), HALF)
+
+
+def test_window_pins_quiet_input_fails():
+    clock, phases = word_clock_and_phases()
+    opens, closes = margins.sampling_windows(TIME, clock, phases, HALF)
+    with pytest.raises(margins.MarginError, match="a2"):
+        margins.window_pins(TIME, {"a2": np.zeros_like(TIME)}, opens, closes, HALF, 20e-9, 120e-9)
+
+
 def serial_words(count=32, offset=0, order=range(8)):
     stream = np.resize(np.roll(run.PERIOD, -offset), 8 * count)
     words = np.zeros((count, 8), dtype=np.int8)
@@ -234,8 +317,9 @@ def lane_table(path, order=range(8), word_setup=600e-12):
     columns["pin_s2b"] = toggling(grid(10e-9, 1.6e-9, 100) - 450e-12, 0.0, VDD)
     columns["pin_s3b"] = toggling(grid(10.8e-9, 1.6e-9, 100) - 700e-12, 0.0, VDD)
     columns["ck_des"] = square(10.2e-9, 3.2e-9, 0.0, VDD)
-    for name, lead in (("r3", 400e-12), ("r2", 450e-12), ("s0", 400e-12), ("s1", 400e-12)):
-        columns[f"pin_{name}"] = toggling(grid(10.2e-9, 1.6e-9, 100) - lead, 0.0, VDD)
+    columns["ck_des_low"] = square(10.5e-9, 3.2e-9, VDD, 0.0)
+    for pin, lead in enumerate((400e-12, 450e-12, 420e-12, 380e-12)):
+        columns[f"pin_a{pin}"] = toggling(grid(10.2e-9, 1.6e-9, 100) - lead, 0.0, VDD)
     columns["ck_far"] = square(10.4e-9, 3.2e-9, 0.0, VDD)
     rises = grid(10.4e-9, 3.2e-9, 40)
     stream = np.resize(np.roll(run.PERIOD, -17), 8 * rises.size)
@@ -263,9 +347,11 @@ def test_lane_table_known_figures(tmp_path):
         "demux2_setup_e_ps": 100, "demux2_hold_e_ps": 550, "demux2_setup_o_ps": 600, "demux2_hold_o_ps": 200,
         "demux2_setup_ps": 100, "demux2_hold_ps": 200,
         "des4to8_setup_retime_ps": 450, "des4to8_hold_retime_ps": 900,
-        "des4to8_setup_des_ps": 400, "des4to8_hold_des_ps": 1150,
+        "des4to8_setup_a0_ps": 400, "des4to8_hold_a0_ps": 900, "des4to8_setup_a1_ps": 450, "des4to8_hold_a1_ps": 850,
+        "des4to8_setup_a2_ps": 420, "des4to8_hold_a2_ps": 880, "des4to8_setup_a3_ps": 380, "des4to8_hold_a3_ps": 920,
+        "des4to8_setup_des_ps": 380, "des4to8_hold_des_ps": 850,
         "des4to8_setup_word_ps": 600, "des4to8_hold_word_ps": 2600,
-        "des4to8_setup_ps": 400, "des4to8_hold_ps": 900,
+        "des4to8_setup_ps": 380, "des4to8_hold_ps": 850,
     }
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, abs=1), name

@@ -15,28 +15,14 @@ far-die retiming and des4to8 behind the second-stage demux12 cells, setup and ho
 * CK1250r phase that centres the first-stage sampling at typ
 .param t_ck=0.17n
 
-vsup VDD 0 {vdd}
-vdes VDDS 0 {vdd}
-vaux VDD_AUX 0 {vdd}
-ven EN 0 {vdd}
-vhalf HALF 0 0
+* reset release of the divider, while CK is low, and of the word flip-flop
+.param t_reset=3.05n t_release=8n
 
-* bias from the reference current
-iref IREF 0 {50u*iref_scale}
-rref IREF 0 1meg
-Xbias IREF EN HALF VBN IB VDD 0 bias
-rib VDD IB 10k
+vhalf HALF 0 0
+.include $ROOT/benches/des4to8_far.spice
 
 * PRBS7 (x^7 + x^6 + 1, seed 1111111), bit n from n*400 ps, 80 ps edges
 .include $ROOT/benches/des4to8_bits.spice
-
-* rx_amp output, 0.55 V differential from 458 ohm legs
-bline_p src_p 0 v={vdd}-0.275+0.275*v(bits)
-bline_n src_n 0 v={vdd}-0.275-0.275*v(bits)
-rleg_p src_p RA_P 458
-rleg_n src_n RA_N 458
-cra_p RA_P 0 20f $ rx_amp output and wire, estimate
-cra_n RA_N 0 20f $ rx_amp output and wire, estimate
 
 * CK1250r from two tree leaves (458 ohm legs, 40 ps edges)
 vphase phase 0 pulse(-1 1 {t_ck} 40p 40p 360p 800p)
@@ -46,56 +32,6 @@ rck_p ck_src_p CK_P 458
 rck_n ck_src_n CK_N 458
 rdiv_p ck_src_p DIV_P 458
 rdiv_n ck_src_n DIV_N 458
-
-* divider, reset released at 3.05 ns while CK is low
-vrst RST 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)
-Xdiv DIV_P DIV_N CKA_P CKA_N CKB_P CKB_N RST HALF VBN VDD 0 mcml_div2
-
-* CMOS trees, leaf 0 of each to this lane, the other seven lanes as clock-input loads
-Xtree CKA_P CKA_N CKB_P CKB_N
-+ LA0_P LA0_N LA1_P LA1_N LA2_P LA2_N LA3_P LA3_N LA4_P LA4_N LA5_P LA5_N LA6_P LA6_N LA7_P LA7_N
-+ LB0_P LB0_N LB1_P LB1_N LB2_P LB2_N LB3_P LB3_N LB4_P LB4_N LB5_P LB5_N LB6_P LB6_N LB7_P LB7_N
-+ WD_P WD_N EN VDD 0 rx_ck625tree
-Xleaf1 LA1_P LA1_N LB1_P LB1_N VBN VDD 0 ckload2 units=8
-Xleaf2 LA2_P LA2_N LB2_P LB2_N VBN VDD 0 ckload2 units=8
-Xleaf3 LA3_P LA3_N LB3_P LB3_N VBN VDD 0 ckload2 units=8
-Xleaf4 LA4_P LA4_N LB4_P LB4_N VBN VDD 0 ckload2 units=8
-Xleaf5 LA5_P LA5_N LB5_P LB5_N VBN VDD 0 ckload2 units=8
-Xleaf6 LA6_P LA6_N LB6_P LB6_N VBN VDD 0 ckload2 units=8
-Xleaf7 LA7_P LA7_N LB7_P LB7_N VBN VDD 0 ckload2 units=8
-
-* word clock, tree b divided by a kit flip-flop, as in the lane
-vrstb rstb_src 0 pwl(0 0 8n 0 8.1n {vdd})
-rrstb rstb_src RSTB 1k
-Xword FCK FCKB WD_N FCKB RSTB VDD 0 sg13g2_dfrbp_1
-cfck FCK 0 10f $ wire estimate
-cfckb FCKB 0 5f $ wire estimate
-
-* demux12 first and second stage
-Xfirst RA_P RA_N CK_P CK_N QE_P QE_N QO_P QO_N HALF VBN VDD 0 demux12
-Xfirst_hold QE_P QE_N QO_P QO_N 0 demux12_hold
-Xsecond_e QE_P QE_N LA0_P LA0_N QEE_P QEE_N QEO_P QEO_N HALF VBN VDD 0 demux12 units=4 ckunits=8
-Xsecond_e_hold QEE_P QEE_N QEO_P QEO_N 0 demux12_hold side=4.08u
-Xsecond_o QO_P QO_N LB0_P LB0_N QOE_P QOE_N QOO_P QOO_N HALF VBN VDD 0 demux12 units=4 ckunits=8
-Xsecond_o_hold QOE_P QOE_N QOO_P QOO_N 0 demux12_hold side=4.08u
-
-* converters
-Xconv0 QEE_P QEE_N S0 S0B EN VDD 0 cml2cmos
-Xconv1 QEO_P QEO_N S1 S1B EN VDD 0 cml2cmos
-Xconv2 QOE_P QOE_N S2 S2B EN VDD 0 cml2cmos
-Xconv3 QOO_P QOO_N S3 S3B EN VDD 0 cml2cmos
-
-* QO cell's outputs onto CK625r_a, then des4to8 on the word clock from tree b
-* At each des4to8 sampling edge R3, S0, R2 and S1 hold four consecutive bits in that order, so they go
-* to A0 to A3 and register bit k is serial bit k, as in the lane.
-Xretime S2B S3B LA0_P LA0_N R2 R3 VDDS 0 rx_retime
-Xdes R3 S0 R2 S1 FCK FCKB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDDS 0 des4to8
-cwire_s0 S0 0 6f $ wire estimate, 30 um
-cwire_s1 S1 0 6f $ wire estimate, 30 um
-cwire_s2 S2B 0 3f $ wire estimate, 15 um
-cwire_s3 S3B 0 3f $ wire estimate, 15 um
-cwire_r2 R2 0 3f $ wire estimate, 15 um
-cwire_r3 R3 0 3f $ wire estimate, 15 um
 
 * far word register inputs, as in the lane
 xload0 C0 Q0 VDD_AUX 0 sg13g2_inv_1

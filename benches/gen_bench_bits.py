@@ -94,6 +94,7 @@ def tables():
                           edges(4000, 1600, 0, 60, 3), "0.000n", 6),
         "benches/demux.sp": Table([Source("vbits bits 0", plain(177), "1", "-1")], edges(0, 400, 40, 40, 3), "0.000n", 8),
         "benches/des4to8.sp": Table([Source("vbits bits 0", plain(177), "1", "-1")], edges(0, 400, 40, 40, 3), "0.000n", 8),
+        "benches/des4to8_half.sp": Table([Source("vbits bits 0", plain(140), "1", "-1")], edges(0, 800, 40, 40, 3), "0.000n", 8),
         "benches/driver.sp": Table([Source("vbit BIT 0", seeded(148), "1", "0")], edges(200, 400, 0, 40, "p"), "0p", 10),
         "benches/driver_modes.sp": Table([Source("vbit BIT 0", seeded(40), "1", "0")], edges(200, 800, 0, 40, "p"), "0p", 10),
         "benches/farclk.sp": Table(differential("vdata_p data_p_src 0", "vdata_n data_n_src 0", plain(121), "{vdd}", "{vdd-sw}"),

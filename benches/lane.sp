@@ -4,6 +4,9 @@
 .include stdcells.spice
 .include $ROOT/benches/lane_loads.spice
 .include $ROOT/channel/channel.spice
+* Full-rate HALF and Q delay. A half-rate stimulus.spice sets both again, and the last .param of a
+* name is the one that counts, so these must stay ahead of its .include.
+.param half_mode=0 t_q=200p
 .include stimulus.spice
 
 * supplies, one per counted domain
@@ -18,7 +21,7 @@ vnb vdd_nb 0 {vdd}
 * and the clocks parked, so the bias has settled before the first edge.
 ven en_src 0 {enable*vdd}
 ren en_src en 1k
-vhalf half 0 0
+vhalf half 0 {half_mode*vdd}
 vbal bal 0 0
 vrst rst_src 0 pwl(0 {vdd} {t_reset} {vdd} {t_reset+100p} 0)
 rrst rst_src rst 1k
@@ -37,14 +40,14 @@ iref_f iref_far 0 {50u*iref_scale}
 rref_f iref_far 0 1meg
 cref_f iref_far 0 1p
 
-* I and Q at 1.25 GHz, Q 200 ps late, 50 ohm a leg, 40 ps edges (10 to 90 %)
+* I and Q at 1.25 GHz (625 MHz at half rate), Q half a UI late, 50 ohm a leg, 40 ps edges (10 to 90 %)
 * Each leg starts at the common mode, so clk_rx_in's input coupling needs no settling. The edges are
 * smooth functions of time rather than pulses, because every corner of a pulse or PWL source is a
 * breakpoint that restarts the solver's step control.
 bip ip_src 0 v = v(ramp)*({vcm_ck} + {vsw_ck}*(time > {t_ck} ? 1 : 0)*tanh({k_ck}*sin({w_ck}*(time - {t_ck})))/tanh({k_ck}))
 bin in_src 0 v = v(ramp)*({vcm_ck} - {vsw_ck}*(time > {t_ck} ? 1 : 0)*tanh({k_ck}*sin({w_ck}*(time - {t_ck})))/tanh({k_ck}))
-bqp qp_src 0 v = v(ramp)*({vcm_ck} + {vsw_ck}*(time > {t_ck+200p} ? 1 : 0)*tanh({k_ck}*sin({w_ck}*(time - {t_ck+200p})))/tanh({k_ck}))
-bqn qn_src 0 v = v(ramp)*({vcm_ck} - {vsw_ck}*(time > {t_ck+200p} ? 1 : 0)*tanh({k_ck}*sin({w_ck}*(time - {t_ck+200p})))/tanh({k_ck}))
+bqp qp_src 0 v = v(ramp)*({vcm_ck} + {vsw_ck}*(time > {t_ck+t_q} ? 1 : 0)*tanh({k_ck}*sin({w_ck}*(time - {t_ck+t_q})))/tanh({k_ck}))
+bqn qn_src 0 v = v(ramp)*({vcm_ck} - {vsw_ck}*(time > {t_ck+t_q} ? 1 : 0)*tanh({k_ck}*sin({w_ck}*(time - {t_ck+t_q})))/tanh({k_ck}))
 rip ip_src ck_i_p 50
 rin in_src ck_i_n 50
 rqp qp_src ck_q_p 50

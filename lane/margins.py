@@ -66,8 +66,9 @@ def window(edges, start, stop):
     return edges[(edges >= start) & (edges <= stop)]
 
 
-def rank2(time, data, clock, start, stop):
-    """Rank-1 output crossings against the rising edges of rank 2's internal clock, within 800 ps each side.
+def rank2(time, data, clock, start, stop, span=RANK2_SPAN):
+    """Rank-1 output crossings against the rising edges of rank 2's internal clock, within span (one I
+    period) each side.
 
     data holds the differential rank-1 outputs (r1a and r1b), clock is rank 2's clock behind its ckbuf.
     """
@@ -79,8 +80,9 @@ def rank2(time, data, clock, start, stop):
         if changes.size == 0:
             raise MarginError(f"{name} does not change in the compare window")
         for at in changes:
-            before = last_before(rises, at, at - RANK2_SPAN, f"rank-2 clock rise within 800 ps of the {name} change at")
-            after = first_after(rises, at, at + RANK2_SPAN, f"rank-2 clock rise within 800 ps of the {name} change at")
+            within = f"rank-2 clock rise within {span * 1e12:.0f} ps of the {name} change at"
+            before = last_before(rises, at, at - span, within)
+            after = first_after(rises, at, at + span, within)
             hold = min(hold, at - before)
             setup = min(setup, after - at)
     return setup, hold
@@ -258,8 +260,9 @@ def read_words(time, clock, registers, half, start, count):
     return (word_samples(time, clock, registers, half, start, count) > half).astype(np.int8)
 
 
-def measure(path, vdd, words, first_edge, word, start, words_compared):
-    """The lane's margin figures from lane_margins.txt, in ps, and the word order errors."""
+def measure(path, vdd, words, first_edge, word, start, words_compared, rank2_span=RANK2_SPAN):
+    """The lane's margin figures from lane_margins.txt, in ps, and the word order errors. rank2_span is
+    one period of rank 2's clock."""
     time, columns = waves.read(path, COLUMNS)
     stop = time[-1] - word
     if stop <= start:
@@ -267,7 +270,8 @@ def measure(path, vdd, words, first_edge, word, start, words_compared):
     half = vdd / 2
     figures = {}
 
-    setup, hold = rank2(time, {"r1a": columns["r1a"], "r1b": columns["r1b"]}, columns["ck_rank2"], start, stop)
+    setup, hold = rank2(time, {"r1a": columns["r1a"], "r1b": columns["r1b"]}, columns["ck_rank2"], start, stop,
+                        rank2_span)
     figures |= {"rank2_setup_ps": setup * 1e12, "rank2_hold_ps": hold * 1e12}
 
     outputs = [columns[f"o{k}"] for k in range(4)]

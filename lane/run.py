@@ -7,6 +7,9 @@ measured as the transistor eye is, and both eye figures are compared.
 Under signoff (SIGNOFF_DIR set) it works in that folder on $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
 Run by hand, `python -m lane.run --corner typ` takes the corner from the locked limits and the cells
 from cells/; `--standin a,b` swaps those blocks for their behavioural stand-ins in standin/.
+`--half-at slow,typ` goes on, at those corners, to run the deck in half-speed mode in the subfolder
+half, on the half-rate codes of the same training, and prints its PRBS and retiming figures prefixed
+half_.
 `--idle` runs the same deck for a few ns with EN low on both dies and prints the idle power instead,
 once after each of two operating-point ramps.
 """
@@ -17,6 +20,7 @@ import resource
 import subprocess
 import sys
 import threading
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -45,6 +49,48 @@ T_COMPARE = 20.2e-9
 WORDS_COMPARED = 32
 T_STOP = T_COMPARE + (WORDS_COMPARED + 1) * WORD
 WORDS_SENT = int(T_STOP / WORD) + 4
+
+
+@dataclass(frozen=True)
+class Rate:
+    """Stimulus timing of one data rate. clock_steepness is k_ck of the deck's clock sources, which
+    keeps their edges at 40 ps; aggressor_phase is the neighbours' first bit edge, and aggressor_swing
+    their drivers' swing a leg, halved with the tail in half-speed mode."""
+    ui: float
+    reset: float
+    release: float
+    first_word_edge: float
+    compare: float
+    words_compared: int
+    aggressor_phase: float
+    clock_steepness: float
+    aggressor_swing: float = 0.3
+    half_mode: int = 0
+
+    @property
+    def word(self):
+        return 8 * self.ui
+
+    @property
+    def stop(self):
+        return self.compare + (self.words_compared + 1) * self.word
+
+    @property
+    def words_sent(self):
+        return int(self.stop / self.word) + 4
+
+
+FULL = Rate(UI, T_RESET, T_RELEASE, T_FIRST_WORD_EDGE, T_COMPARE, WORDS_COMPARED, 150e-12, 7)
+
+# Half-speed mode, placed as at full rate from a half-rate run at slow with deskew code 10. The far
+# clock's first periods after the start are uneven, so RST is released later, at 6.06 ns, in the
+# second low phase of I that both dividers share. RESET_B of the word flip-flops follows midway
+# between two rising CK625 edges at the word flip-flop, and the near word clock first rises at 14.4 ns.
+# The compare window opens as many words after that edge as at full rate.
+HALF_FIRST_WORD_EDGE = 14.4e-9
+HALF = Rate(800e-12, 6.06e-9, 12.38e-9, HALF_FIRST_WORD_EDGE,
+            HALF_FIRST_WORD_EDGE + 2 * (T_COMPARE - T_FIRST_WORD_EDGE), 16, 300e-12, 14, aggressor_swing=0.15,
+            half_mode=1)
 
 # idle: EN low on both dies, the input clocks running for four periods after the first
 IDLE_STOP = 4e-9
@@ -84,34 +130,38 @@ def smooth_pwl(levels, times, span):
     return ", ".join(f"{t:.5e}, {v:.4f}" for t, v in points)
 
 
-def aggressor_pwl(bits, phase, vdd, swing=0.3, edge=40e-12):
+def aggressor_pwl(bits, phase, vdd, swing=0.3, edge=40e-12, ui=UI):
     """Leg voltages of a CML-like source with 50 ohm legs, edge from 10 to 90 %: the high leg at VDD,
     the low one swing under."""
     bits = np.asarray(bits)
-    times = phase + UI * np.arange(1, bits.size)
+    times = phase + ui * np.arange(1, bits.size)
     high, low = vdd, vdd - swing
     leg_p = smooth_pwl(np.where(bits == 1, high, low), times, edge / 0.59)
     leg_n = smooth_pwl(np.where(bits == 1, low, high), times, edge / 0.59)
     return leg_p, leg_n
 
 
-def stimulus(folder, vdd, deskew_code, offset_code=0, enable=True, stop=T_STOP):
-    """Word bits, neighbour lanes and codes as sources; the words change midway between word clock edges."""
-    words = tx_word_bits(WORDS_SENT)
-    lines = [
-        f".param t_reset={T_RESET:.4e} t_release={T_RELEASE:.4e} enable={int(enable)}",
-        f".param vcm_ck=0.6 vsw_ck=0.2 t_ck=25p w_ck={2 * np.pi / (2 * UI):.6e} k_ck=7",
-        f".tran 2p {stop:.4e} 0 {T_MAX_STEP:.4e}",
+def stimulus(folder, vdd, deskew_code, offset_code=0, enable=True, stop=None, rate=FULL):
+    """Word bits, neighbour lanes and codes as sources; the words change midway between word clock edges.
+
+    At full rate half_mode and t_q keep the deck's own values, so the full-rate text is as it always was.
+    """
+    words = tx_word_bits(rate.words_sent)
+    lines = [f".param half_mode=1 t_q={rate.ui / 2:.4e}"] if rate.half_mode else []
+    lines += [
+        f".param t_reset={rate.reset:.4e} t_release={rate.release:.4e} enable={int(enable)}",
+        f".param vcm_ck=0.6 vsw_ck=0.2 t_ck=25p w_ck={2 * np.pi / (2 * rate.ui):.6e} k_ck={rate.clock_steepness:g}",
+        f".tran 2p {rate.stop if stop is None else stop:.4e} 0 {T_MAX_STEP:.4e}",
     ]
-    changes = T_FIRST_WORD_EDGE + (np.arange(1, len(words)) - 0.5) * WORD
+    changes = rate.first_word_edge + (np.arange(1, len(words)) - 0.5) * rate.word
     for k in range(8):
         lines += [f"bword{k} wd{k} 0 v = v(ramp)*pwl(time, {smooth_pwl(vdd * words[:, k], changes, 50e-12)})", f"rword{k} wd{k} w{k} 200"]
 
-    bits = int(T_STOP / UI) + 2
+    bits = int(rate.stop / rate.ui) + 2
     aggressor_1 = prbs.prbs15(bits + 1000)[1000:]
     aggressor_2 = prbs.prbs15(bits + 9000)[9000:]
     for name, bits_of in (("agg1", aggressor_1), ("agg2", aggressor_2)):
-        leg_p, leg_n = aggressor_pwl(bits_of, 150e-12, vdd)
+        leg_p, leg_n = aggressor_pwl(bits_of, rate.aggressor_phase, vdd, swing=rate.aggressor_swing, ui=rate.ui)
         lines += [f"b{name}p {name}_p_src 0 v = v(ramp)*pwl(time, {leg_p})", f"b{name}n {name}_n_src 0 v = v(ramp)*pwl(time, {leg_n})"]
     lines += [f"vds{k} ds{k} 0 {vdd if deskew_code >> k & 1 else 0}" for k in range(4)]
     sign, magnitude = int(offset_code < 0), abs(offset_code)
@@ -120,21 +170,21 @@ def stimulus(folder, vdd, deskew_code, offset_code=0, enable=True, stop=T_STOP):
     (folder / "stimulus.spice").write_text("\n".join(lines) + "\n")
 
 
-def check_word_clock(time, clock, vdd):
+def check_word_clock(time, clock, vdd, rate=FULL):
     """The near word clock must rise within 0.8 ns of where the word sources expect it."""
     rising = time[np.flatnonzero((clock[:-1] < vdd / 2) & (clock[1:] >= vdd / 2))]
-    rising = rising[rising > T_RELEASE]
+    rising = rising[rising > rate.release]
     if rising.size < 4:
         raise ValueError("the near word clock does not run")
-    late = (rising - T_FIRST_WORD_EDGE + WORD / 2) % WORD - WORD / 2
+    late = (rising - rate.first_word_edge + rate.word / 2) % rate.word - rate.word / 2
     if np.abs(late).max() > 0.8e-9:
         raise ValueError(f"the near word clock is {late[np.argmax(np.abs(late))] * 1e9:.2f} ns off the word sources' timing")
 
 
-def received_words(time, columns, vdd, start):
+def received_words(time, columns, vdd, start, count=WORDS_COMPARED):
     """Word registers read as lane/margins.py reads them, with the count of mid-level samples."""
     registers = [columns[f"v(q{k})"] for k in range(8)]
-    samples = margins.word_samples(time, columns["v(fck312)"], registers, vdd / 2, start, WORDS_COMPARED)
+    samples = margins.word_samples(time, columns["v(fck312)"], registers, vdd / 2, start, count)
     undecided = int(np.count_nonzero((samples > 0.3 * vdd) & (samples < 0.7 * vdd)))
     return (samples > vdd / 2).astype(np.int8), undecided
 
@@ -160,15 +210,18 @@ def clock_offset_ps(time, tx, txck, start, stop):
     return eye.phase_offset(time, tx, txck, UI, start, stop) * 1e12
 
 
-def measure(folder, vdd):
-    figures = {}
-    time, analog = waves.read(folder / "lane_analog.txt", ["tx", "rx", "txck", "itx", "itxc", "irx", "irxc", "ra", "rck"])
-    word_time, word_columns = waves.read(folder / "lane_words.txt", ["v(fck312)", "v(ck312)", *(f"v(q{k})" for k in range(8))])
-    check_word_clock(word_time, word_columns["v(ck312)"], vdd)
-    words, undecided = received_words(word_time, word_columns, vdd, T_COMPARE)
+def word_figures(folder, vdd, rate=FULL):
+    """PRBS7 errors and bits compared at the far word registers."""
+    time, columns = waves.read(folder / "lane_words.txt", ["v(fck312)", "v(ck312)", *(f"v(q{k})" for k in range(8))])
+    check_word_clock(time, columns["v(ck312)"], vdd, rate)
+    words, undecided = received_words(time, columns, vdd, rate.compare, rate.words_compared)
     errors, bits = compare_words(words, undecided)
-    figures["prbs7_errors"] = errors
-    figures["prbs7_bits"] = bits
+    return {"prbs7_errors": errors, "prbs7_bits": bits}
+
+
+def measure(folder, vdd):
+    time, analog = waves.read(folder / "lane_analog.txt", ["tx", "rx", "txck", "itx", "itxc", "irx", "irxc", "ra", "rck"])
+    figures = word_figures(folder, vdd)
     stop = time[-1] - UI
     height, width = eye.measure(time, analog["rx"], PERIOD, UI, T_COMPARE, stop)
     figures["eye_height_mv"] = height * 1e3
@@ -200,15 +253,16 @@ def latch_figures(path, start=T_COMPARE):
     return figures
 
 
-def retiming_margins(folder, vdd):
+def retiming_margins(folder, vdd, rate=FULL):
     """Setup and hold at the four retiming boundaries and the far word order, as the block benches define them."""
-    return margins.measure(folder / "lane_margins.txt", vdd, tx_word_bits(WORDS_SENT), T_FIRST_WORD_EDGE, WORD,
-                           T_COMPARE, WORDS_COMPARED)
+    return margins.measure(folder / "lane_margins.txt", vdd, tx_word_bits(rate.words_sent), rate.first_word_edge,
+                           rate.word, rate.compare, rate.words_compared, rank2_span=2 * rate.ui)
 
 
-def logic_codes(found, lane=model_run.EYE_LANE):
-    """(deskew code, the lane's offset code) of the full-rate code set that training on the model found."""
-    names = ("deskew_code", f"offset_code_{lane}")
+def logic_codes(found, lane=model_run.EYE_LANE, half=False):
+    """(deskew code, the lane's offset code) of the full-rate or half-rate code set that training on the
+    model found."""
+    names = ("deskew_code_half", f"offset_code_half_{lane}") if half else ("deskew_code", f"offset_code_{lane}")
     missing = [name for name in names if name not in found]
     if missing:
         raise ValueError(f"training on the model gave no {', '.join(missing)}")
@@ -337,17 +391,35 @@ def run_deck(folder, header, netlist, vdd, deskew_code, environment, **options):
 
     Returns the (step, ramp time) that got through, in s.
     """
+    rate = options.get("rate", FULL)
+    stop = options.get("stop") or rate.stop
     for ramp in OP_RAMPS:
         prepare(folder, header, netlist, vdd, deskew_code, op_ramp=ramp, **options)
-        model_run.progress(f"lane: transistor deck at deskew code {deskew_code}, operating point ramped over "
-                           f"{ramp[1] * 1e9:g} ns in steps of {ramp[0] * 1e12:g} ps")
+        model_run.progress(f"lane: {'half-rate' if rate.half_mode else 'transistor'} deck at deskew code {deskew_code}, "
+                           f"operating point ramped over {ramp[1] * 1e9:g} ns in steps of {ramp[0] * 1e12:g} ps")
         try:
-            simulate(folder, "lane.sp", environment, options.get("stop", T_STOP))
+            simulate(folder, "lane.sp", environment, stop)
             return ramp
         except OperatingPointError as error:
             failed = error
             (folder / "lane.log").rename(folder / f"lane-op-{ramp[0] * 1e12:.0f}ps-{ramp[1] * 1e9:.0f}ns.log")
     raise failed
+
+
+def run_half(folder, header, netlist, vdd, found, environment, figures):
+    """The deck in half-speed mode on the half-rate codes of the training in found. Its figures go into
+    figures as they come, prefixed half_, so that a failure still shows those found before it."""
+    def add(items):
+        figures.update((f"half_{name}", value) for name, value in items.items())
+
+    deskew, offset = logic_codes(found, half=True)
+    add({"deskew_code": deskew, "offset_code": offset})
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    step, ramp = run_deck(folder, header, netlist, vdd, deskew, environment, offset_code=offset, rate=HALF)
+    add({"cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before,
+         "op_step_ps": step * 1e12, "op_ramp_ns": ramp * 1e9})
+    add(word_figures(folder, vdd, HALF))
+    add(retiming_margins(folder, vdd, HALF))
 
 
 def idle_power(folder, vdd):
@@ -458,8 +530,20 @@ def main():
     parser.add_argument("--dir")
     parser.add_argument("--standin", default="", help="blocks to replace by behavioural stand-ins, comma-separated")
     parser.add_argument("--idle", action="store_true", help="a short run with EN low on both dies, for the idle power")
+    parser.add_argument("--half-at", default="", metavar="CORNERS",
+                        help="corners, comma-separated, at which the half-rate deck runs after the full-rate one")
     args = parser.parse_args()
     standins = [name for name in args.standin.split(",") if name]
+
+    sys.path.insert(0, str(ROOT / "tools"))
+    import ngrun
+
+    half_at = [name for name in args.half_at.split(",") if name]
+    unknown = sorted(set(half_at) - set(ngrun.corners()))
+    if unknown:
+        parser.error(f"--half-at names {', '.join(unknown)}, which the locked limits do not hold")
+    if half_at and args.idle:
+        parser.error("--half-at does not go with --idle")
 
     if "SIGNOFF_DIR" in os.environ:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -467,9 +551,6 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
         environment = dict(os.environ)
     else:
-        sys.path.insert(0, str(ROOT / "tools"))
-        import ngrun
-
         corner = ngrun.corners()[args.corner]
         folder = Path(args.dir or ROOT / "build/run" / f"{'idle' if args.idle else 'lane'}-{args.corner}").resolve()
         folder.mkdir(parents=True, exist_ok=True)
@@ -497,6 +578,8 @@ def main():
             figures |= compare_model(figures, model_time, model_volts)
             figures |= retiming_margins(folder, vdd)
             figures |= compare_margins(figures, model_margins(found))
+            if args.corner in half_at:
+                run_half(folder / "half", header, netlist, vdd, found, environment, figures)
     except (RuntimeError, ValueError, OSError, model_params.ParameterError, model_simulate.SimulationError) as error:
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")

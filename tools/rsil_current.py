@@ -25,7 +25,7 @@ LANE_STOP = 24e-9
 DESKEW_CODE = 8
 PROBE = "vrsil"
 RAW = "rsil_currents.raw"
-HALF_LOW = "vhalf half 0 0"
+HALF_LOW = "vhalf half 0 {half_mode*vdd}"
 
 
 @dataclass

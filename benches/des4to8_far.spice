@@ -1,6 +1,6 @@
 * far die from the data legs and the first demux12 to des4to8, shared by benches/des4to8.sp and
 * benches/des4to8_half.sp
-* The deck sets HALF, t_reset and t_release, drives bits, CK_P, CK_N, DIV_P and DIV_N, and loads Q0 to Q7.
+* The deck sets HALF, t_reset and t_release and drives bits, CK_P, CK_N, DIV_P and DIV_N.
 
 vsup VDD 0 {vdd}
 vdes VDDS 0 {vdd}
@@ -59,14 +59,26 @@ Xconv1 QEO_P QEO_N S1 S1B EN VDD 0 cml2cmos
 Xconv2 QOE_P QOE_N S2 S2B EN VDD 0 cml2cmos
 Xconv3 QOO_P QOO_N S3 S3B EN VDD 0 cml2cmos
 
-* QO cell's outputs onto CK625r_a, then des4to8 on the word clock from tree b
-* At each des4to8 sampling edge R3, S0, R2 and S1 hold four consecutive bits in that order, so they go
+* retiming flip-flops on CK625r_a, then des4to8 on the word clock from tree b
+* At each des4to8 sampling edge R0, R2, R1 and R3 hold four consecutive bits in that order, so they go
 * to A0 to A3 and register bit k is serial bit k, as in the lane.
-Xretime S2B S3B LA0_P LA0_N R2 R3 VDDS 0 rx_retime
-Xdes R3 S0 R2 S1 FCK FCKB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDDS 0 des4to8
-cwire_s0 S0 0 6f $ wire estimate, 30 um
-cwire_s1 S1 0 6f $ wire estimate, 30 um
-cwire_s2 S2B 0 3f $ wire estimate, 15 um
-cwire_s3 S3B 0 3f $ wire estimate, 15 um
+Xretime S0 S1 S2 S3 LA0_P LA0_N R0 R1 R2 R3 VDDS 0 rx_retime
+Xdes R0 R2 R1 R3 FCK FCKB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDDS 0 des4to8
+cwire_s0 S0 0 3f $ wire estimate, 15 um
+cwire_s1 S1 0 3f $ wire estimate, 15 um
+cwire_s2 S2 0 3f $ wire estimate, 15 um
+cwire_s3 S3 0 3f $ wire estimate, 15 um
+cwire_r0 R0 0 3f $ wire estimate, 15 um
+cwire_r1 R1 0 3f $ wire estimate, 15 um
 cwire_r2 R2 0 3f $ wire estimate, 15 um
 cwire_r3 R3 0 3f $ wire estimate, 15 um
+
+* far word register on the word clock, reset with the word flip-flop
+xreg0 W0 W0B FCK Q0 RSTB VDD_AUX 0 sg13g2_dfrbp_1
+xreg1 W1 W1B FCK Q1 RSTB VDD_AUX 0 sg13g2_dfrbp_1
+xreg2 W2 W2B FCK Q2 RSTB VDD_AUX 0 sg13g2_dfrbp_1
+xreg3 W3 W3B FCK Q3 RSTB VDD_AUX 0 sg13g2_dfrbp_1
+xreg4 W4 W4B FCK Q4 RSTB VDD_AUX 0 sg13g2_dfrbp_1
+xreg5 W5 W5B FCK Q5 RSTB VDD_AUX 0 sg13g2_dfrbp_1
+xreg6 W6 W6B FCK Q6 RSTB VDD_AUX 0 sg13g2_dfrbp_1
+xreg7 W7 W7B FCK Q7 RSTB VDD_AUX 0 sg13g2_dfrbp_1

@@ -192,9 +192,9 @@ xconv0 qee_p qee_n s0 s0b en vdd_rx 0 cml2cmos
 xconv1 qeo_p qeo_n s1 s1b en vdd_rx 0 cml2cmos
 xconv2 qoe_p qoe_n s2 s2b en vdd_rx 0 cml2cmos
 xconv3 qoo_p qoo_n s3 s3b en vdd_rx 0 cml2cmos
-xretime s2b s3b ea0_p ea0_n r2 r3 vdd_rx 0 rx_retime
+xretime s0 s1 s2 s3 ea0_p ea0_n r0 r1 r2 r3 vdd_rx 0 rx_retime
 * des4to8 inputs in serial order, so that far register bit k is serial bit k
-xdes r3 s0 r2 s1 fck312 fck312b q0 q1 q2 q3 q4 q5 q6 q7 vdd_rx 0 des4to8
+xdes r0 r2 r1 r3 fck312 fck312b q0 q1 q2 q3 q4 q5 q6 q7 vdd_rx 0 des4to8
 
 * far word register: eight flip-flop clock pins on fck312, a kit inverter each
 xfck0 fw0 fck312 vdd_nb 0 sg13g2_inv_1
@@ -259,17 +259,17 @@ let qe = v(qe_p) - v(qe_n)
 let qo = v(qo_p) - v(qo_n)
 let ck_demux2a = v(xdemux2a.ckp) - v(xdemux2a.ckn)
 let ck_demux2b = v(xdemux2b.ckp) - v(xdemux2b.ckn)
-let ck_retime = v(ea0_p)
+let ck_retime = v(xretime.clk)
 let ck_des = v(xdes.phase_high)
 let ck_des_low = v(xdes.phase_low)
 let ck_far = v(fck312)
-foreach pin s2b s3b q0 q1 q2 q3 q4 q5 q6 q7
+foreach pin s0 s1 s2 s3 q0 q1 q2 q3 q4 q5 q6 q7
   let pin_$pin = v($pin)
 end
-let pin_a0 = v(r3)
-let pin_a1 = v(s0)
-let pin_a2 = v(r2)
-let pin_a3 = v(s1)
-wrdata lane_margins.txt r1a r1b ck_rank2 o0 o1 o2 o3 ck_rank1 ck_near qe qo ck_demux2a ck_demux2b ck_retime ck_des ck_des_low ck_far pin_s2b pin_s3b pin_a0 pin_a1 pin_a2 pin_a3 pin_q0 pin_q1 pin_q2 pin_q3 pin_q4 pin_q5 pin_q6 pin_q7
+let pin_a0 = v(r0)
+let pin_a1 = v(r2)
+let pin_a2 = v(r1)
+let pin_a3 = v(r3)
+wrdata lane_margins.txt r1a r1b ck_rank2 o0 o1 o2 o3 ck_rank1 ck_near qe qo ck_demux2a ck_demux2b ck_retime ck_des ck_des_low ck_far pin_s0 pin_s1 pin_s2 pin_s3 pin_a0 pin_a1 pin_a2 pin_a3 pin_q0 pin_q1 pin_q2 pin_q3 pin_q4 pin_q5 pin_q6 pin_q7
 .endc
 .end

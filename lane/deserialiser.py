@@ -1,4 +1,4 @@
-"""Far deserialiser figures from the table that benches/des4to8_half.sp writes, as the bench's post script.
+"""Far deserialiser figures from the table that benches/des4to8.sp and des4to8_half.sp write, as their post script.
 
 Margins are taken at the lane's pins and edges (lane/margins.py), and the words are read at the word
 register's outputs in serial order.
@@ -15,7 +15,8 @@ from lane import margins, waves
 
 PINS = [f"a{k}" for k in range(4)]
 REGISTER = [f"q{k}" for k in range(8)]
-COLUMNS = ("supply", "data_first", "ck_first", "ck_retime", "ck_far", "ck_des", "ck_des_low", "pin_s2b", "pin_s3b",
+COLUMNS = ("supply", "data_first", "ck_first", "ck_retime", "ck_far", "ck_des", "ck_des_low", "retime_des_current",
+           *(f"pin_s{k}" for k in range(4)),
            *(f"pin_{pin}" for pin in PINS), *(f"pin_{bit}" for bit in REGISTER), *(f"reg_{bit}" for bit in REGISTER))
 
 LEAST_CHANGES = 10
@@ -57,11 +58,13 @@ def measure(path, ui, start):
     setup, hold = margins.demux_cell(time, columns["data_first"], columns["ck_first"], start, stop, "first demux12")
     figures |= {"first_setup_ps": setup * 1e12, "first_hold_ps": hold * 1e12}
 
-    # retiming latches
-    low = margins.latch_pins(time, {"s2b": columns["pin_s2b"]}, columns["ck_retime"], "rise", half, start, stop)
-    high = margins.latch_pins(time, {"s3b": columns["pin_s3b"]}, columns["ck_retime"], "fall", half, start, stop)
-    figures["retime_setup_ps"] = min(low[0], high[0]) * 1e12
-    figures["retime_hold_ps"] = min(low[1], high[1]) * 1e12
+    # retiming flip-flops, S0 and S2 taken at the rise of their local clock, S1 and S3 at its fall
+    rise = margins.latch_pins(time, {name: columns[f"pin_{name}"] for name in ("s0", "s2")}, columns["ck_retime"], "rise",
+                              half, start, stop)
+    fall = margins.latch_pins(time, {name: columns[f"pin_{name}"] for name in ("s1", "s3")}, columns["ck_retime"], "fall",
+                              half, start, stop)
+    figures["retime_setup_ps"] = min(rise[0], fall[0]) * 1e12
+    figures["retime_hold_ps"] = min(rise[1], fall[1]) * 1e12
 
     # des4to8 inputs against its sampling windows
     opens, closes = margins.sampling_windows(time, word_clock, (columns["ck_des"], columns["ck_des_low"]), half)
@@ -79,7 +82,7 @@ def measure(path, ui, start):
 
     # The word register's inputs change only four to eight times in a hundred bits, so only the latch inputs are held
     # to a least count.
-    checked = {"s2b": columns["pin_s2b"], "s3b": columns["pin_s3b"]} | {pin: columns[f"pin_{pin}"] for pin in PINS}
+    checked = {name: columns[f"pin_{name}"] for name in ("s0", "s1", "s2", "s3", *PINS)}
     counts = {name: changes(time, values, half, start, stop) for name, values in checked.items()}
     fewest = min(counts, key=counts.get)
     if counts[fewest] < LEAST_CHANGES:
@@ -92,6 +95,9 @@ def measure(path, ui, start):
     if bits < LEAST_BITS:
         raise margins.MarginError(f"only {bits} bits can be checked, {LEAST_BITS} needed")
     figures |= {"word_errors": errors, "checked_bits": bits}
+
+    inside = (time >= start) & (time <= stop)
+    figures["retime_des_ua"] = np.trapezoid(columns["retime_des_current"][inside], time[inside]) / (time[inside][-1] - time[inside][0]) * 1e6
 
     for name, value in figures.items():
         if not math.isfinite(value):

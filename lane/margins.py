@@ -12,7 +12,7 @@ from lane import waves
 RANK2 = ("r1a", "r1b", "ck_rank2")
 RANK1 = ("o0", "o1", "o2", "o3", "ck_rank1", "ck_near")
 DEMUX2 = ("qe", "qo", "ck_demux2a", "ck_demux2b")
-DES4TO8 = ("ck_retime", "ck_des", "ck_des_low", "ck_far", "pin_s2b", "pin_s3b", *(f"pin_a{k}" for k in range(4)),
+DES4TO8 = ("ck_retime", "ck_des", "ck_des_low", "ck_far", *(f"pin_s{k}" for k in range(4)), *(f"pin_a{k}" for k in range(4)),
            *(f"pin_q{k}" for k in range(8)))
 COLUMNS = RANK2 + RANK1 + DEMUX2 + DES4TO8
 
@@ -288,8 +288,10 @@ def measure(path, vdd, words, first_edge, word, start, words_compared, rank2_spa
     word_clock = columns["ck_far"]
     registers = {f"q{k}": columns[f"pin_q{k}"] for k in range(8)}
     parts = {
-        "retime_low": latch_pins(time, {"s2b": columns["pin_s2b"]}, clock_a, "rise", half, start, stop),
-        "retime_high": latch_pins(time, {"s3b": columns["pin_s3b"]}, clock_a, "fall", half, start, stop),
+        "retime_rise": latch_pins(time, {name: columns[f"pin_{name}"] for name in ("s0", "s2")}, clock_a, "rise",
+                                  half, start, stop),
+        "retime_fall": latch_pins(time, {name: columns[f"pin_{name}"] for name in ("s1", "s3")}, clock_a, "fall",
+                                  half, start, stop),
         "word": latch_pins(time, registers, word_clock, "rise", half, start, stop),
     }
     opens, closes = sampling_windows(time, word_clock, (columns["ck_des"], columns["ck_des_low"]), half)
@@ -298,8 +300,8 @@ def measure(path, vdd, words, first_edge, word, start, words_compared, rank2_spa
         figures[f"des4to8_setup_{pin}_ps"] = setup * 1e12
         figures[f"des4to8_hold_{pin}_ps"] = hold * 1e12
     parts["des"] = (min(setup for setup, _ in pins.values()), min(hold for _, hold in pins.values()))
-    figures["des4to8_setup_retime_ps"] = min(parts["retime_low"][0], parts["retime_high"][0]) * 1e12
-    figures["des4to8_hold_retime_ps"] = min(parts["retime_low"][1], parts["retime_high"][1]) * 1e12
+    figures["des4to8_setup_retime_ps"] = min(parts["retime_rise"][0], parts["retime_fall"][0]) * 1e12
+    figures["des4to8_hold_retime_ps"] = min(parts["retime_rise"][1], parts["retime_fall"][1]) * 1e12
     for part in ("des", "word"):
         figures[f"des4to8_setup_{part}_ps"] = parts[part][0] * 1e12
         figures[f"des4to8_hold_{part}_ps"] = parts[part][1] * 1e12

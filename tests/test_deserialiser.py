@@ -52,8 +52,11 @@ def columns(des_leads=(400e-12, 450e-12, 420e-12, 380e-12), low_lead=450e-12, hi
     found["data_first"] = toggling(grid(FIRST_RISE - 300e-12, UI), -0.3, 0.3)
 
     found["ck_retime"] = square(10e-9, 4 * UI, 0.0, VDD)
-    found["pin_s2b"] = toggling(grid(10e-9, 4 * UI) - low_lead)
-    found["pin_s3b"] = toggling(grid(10e-9 + 2 * UI, 4 * UI) - high_lead)
+    found["retime_des_current"] = np.full_like(TIME, 100e-6)
+    found["pin_s0"] = toggling(grid(10e-9, 4 * UI) - low_lead)
+    found["pin_s2"] = toggling(grid(10e-9, 4 * UI) - low_lead - 100e-12)
+    found["pin_s1"] = toggling(grid(10e-9 + 2 * UI, 4 * UI) - high_lead)
+    found["pin_s3"] = toggling(grid(10e-9 + 2 * UI, 4 * UI) - high_lead - 100e-12)
 
     found["ck_far"] = square(FIRST_RISE, WORD, 0.0, VDD)
     found["ck_des"] = square(FIRST_RISE + 150e-12, WORD, 0.0, VDD)
@@ -90,7 +93,7 @@ def test_known_figures_in_both_orders(tmp_path, des_leads, low_lead, high_lead, 
     figures = measure(write(tmp_path / "des4to8_half.txt", columns(des_leads, low_lead, high_lead, word_leads)))
     expected = {
         "first_setup_ps": 300, "first_hold_ps": 500,
-        "retime_setup_ps": 450, "retime_hold_ps": 3200 - 700,
+        "retime_setup_ps": 450, "retime_hold_ps": 3200 - 800, "retime_des_ua": 100,
         "des4to8_setup_ps": 380 - 60, "des4to8_hold_ps": 3200 - 450 - 150,
         "word_setup_ps": 600, "word_hold_ps": 6400 - 900,
     }
@@ -190,8 +193,8 @@ def test_quiet_input_fails(tmp_path):
 
 def test_rarely_changing_input_fails(tmp_path):
     found = columns()
-    found["pin_s3b"] = toggling(grid(30e-9, 10 * WORD) - 700e-12)
-    with pytest.raises(margins.MarginError, match="s3b changes"):
+    found["pin_s3"] = toggling(grid(30e-9, 10 * WORD) - 700e-12)
+    with pytest.raises(margins.MarginError, match="s3 changes"):
         measure(write(tmp_path / "des4to8_half.txt", found))
 
 

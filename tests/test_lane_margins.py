@@ -314,8 +314,10 @@ def lane_table(path, order=range(8), word_setup=600e-12):
     columns["qo"], columns["ck_demux2b"] = demux_signals(600e-12)
 
     columns["ck_retime"] = square(10e-9, 1.6e-9, 0.0, VDD)
-    columns["pin_s2b"] = toggling(grid(10e-9, 1.6e-9, 100) - 450e-12, 0.0, VDD)
-    columns["pin_s3b"] = toggling(grid(10.8e-9, 1.6e-9, 100) - 700e-12, 0.0, VDD)
+    columns["pin_s0"] = toggling(grid(10e-9, 1.6e-9, 100) - 400e-12, 0.0, VDD)
+    columns["pin_s1"] = toggling(grid(10.8e-9, 1.6e-9, 100) - 800e-12, 0.0, VDD)
+    columns["pin_s2"] = toggling(grid(10e-9, 1.6e-9, 100) - 450e-12, 0.0, VDD)
+    columns["pin_s3"] = toggling(grid(10.8e-9, 1.6e-9, 100) - 700e-12, 0.0, VDD)
     columns["ck_des"] = square(10.2e-9, 3.2e-9, 0.0, VDD)
     columns["ck_des_low"] = square(10.5e-9, 3.2e-9, VDD, 0.0)
     for pin, lead in enumerate((400e-12, 450e-12, 420e-12, 380e-12)):
@@ -346,12 +348,12 @@ def test_lane_table_known_figures(tmp_path):
         "rank1_setup_ps": 100, "rank1_hold_ps": 1350,
         "demux2_setup_e_ps": 100, "demux2_hold_e_ps": 550, "demux2_setup_o_ps": 600, "demux2_hold_o_ps": 200,
         "demux2_setup_ps": 100, "demux2_hold_ps": 200,
-        "des4to8_setup_retime_ps": 450, "des4to8_hold_retime_ps": 900,
+        "des4to8_setup_retime_ps": 400, "des4to8_hold_retime_ps": 800,
         "des4to8_setup_a0_ps": 400, "des4to8_hold_a0_ps": 900, "des4to8_setup_a1_ps": 450, "des4to8_hold_a1_ps": 850,
         "des4to8_setup_a2_ps": 420, "des4to8_hold_a2_ps": 880, "des4to8_setup_a3_ps": 380, "des4to8_hold_a3_ps": 920,
         "des4to8_setup_des_ps": 380, "des4to8_hold_des_ps": 850,
         "des4to8_setup_word_ps": 600, "des4to8_hold_word_ps": 2600,
-        "des4to8_setup_ps": 380, "des4to8_hold_ps": 850,
+        "des4to8_setup_ps": 380, "des4to8_hold_ps": 800,
     }
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, abs=1), name

@@ -62,6 +62,8 @@ def table():
     return merged
 
 
+DESERIALISER = ("lane.deserialiser", "des4to8_far.txt")
+
 # farclk picks its own best code, so at the crossed corners it shows only that the range reaches the
 # centre; the sign-off rows read the codes that training chose
 CENTRING = [
@@ -79,9 +81,9 @@ BENCHES = {
         + [("overshoot_noload_pct", "<=", 10, "row bias_light_load")]},
     "latch_tail": {"deck": "benches/latch_tail.sp", "post": "latch", "checks": [
         ("q_swing_vppd", ">=", 0.5, "bench")]},
-    "mux2": {"deck": "benches/mux2.sp", "post": ("mux2_out.txt", 400e-12), "checks": [
+    "mux2": {"deck": "benches/mux2.sp", "post": ("lane.bitcheck", "mux2_out.txt", "--ui", "4e-10"), "checks": [
         ("errors", "<=", 0, "bench"), ("bits", ">=", 127, "bench")]},
-    "mux2half": {"deck": "benches/mux2half.sp", "post": ("mux2half_out.txt", 800e-12), "checks": [
+    "mux2half": {"deck": "benches/mux2half.sp", "post": ("lane.bitcheck", "mux2half_out.txt", "--ui", "8e-10"), "checks": [
         ("errors", "<=", 0, "row mux2_half"), ("bits", ">=", 127, "row mux2_half_bits")]},
     "div2": {"deck": "benches/div2.sp", "checks": [
         ("fout_mhz", ">=", 618.75, "bench"), ("fout_mhz", "<=", 631.25, "bench"),
@@ -112,9 +114,15 @@ BENCHES = {
         ("setup_ps", ">=", 100, "row demux2_setup"), ("hold_ps", ">=", 100, "row demux2_hold")]},
     "muxtree": {"deck": "benches/muxtree.sp", "checks": [
         ("crossings_checked", ">", 0, "bench"), ("setup_ps", ">=", 100, "row rank2_setup"), ("hold_ps", ">=", 100, "row rank2_hold")]},
-    "des4to8": {"deck": "benches/des4to8.sp", "checks": [
-        ("order_errors", "<=", 0, "row des4to8_order"), ("checked_bits", ">", 0, "bench"),
-        ("setup_ps", ">=", 100, "row des4to8_setup"), ("hold_ps", ">=", 100, "row des4to8_hold")]},
+    "des4to8": {"deck": "benches/des4to8.sp", "post": DESERIALISER + ("--ui", "4e-10", "--start", "16e-9"), "checks": [
+        ("word_errors", "<=", 0, "row des4to8_order"), ("checked_bits", ">", 0, "bench"),
+        ("des4to8_setup_ps", ">=", 100, "row des4to8_setup"), ("des4to8_hold_ps", ">=", 100, "row des4to8_hold"),
+        ("retime_setup_ps", ">=", 100, "row des4to8_setup"), ("retime_hold_ps", ">=", 100, "row des4to8_hold")]},
+    "des4to8_half": {"deck": "benches/des4to8_half.sp", "post": DESERIALISER + ("--ui", "8e-10", "--start", "17e-9"),
+                     "checks": [
+        ("word_errors", "<=", 0, "row des4to8_half_errors"), ("checked_bits", ">", 0, "bench"),
+        ("des4to8_setup_ps", ">=", 100, "row des4to8_half_setup"), ("des4to8_hold_ps", ">=", 100, "row des4to8_half_hold"),
+        ("retime_setup_ps", ">=", 100, "row des4to8_half_setup"), ("retime_hold_ps", ">=", 100, "row des4to8_half_hold")]},
     "ser8to4": {"deck": "benches/ser8to4.sp", "checks": [
         ("errors", "<=", 0, "bench"), ("rank1_errors", "<=", 0, "bench"), ("bits", ">", 0, "bench"),
         ("setup_ps", ">=", 100, "row rank1_setup"), ("hold_ps", ">=", 100, "row rank1_hold")]},
@@ -139,11 +147,11 @@ KEY = {
     "deskew": ["range_ps", "max_step_ps", "min_step_ps", "delay_code0_ps"],
     "demux": ["setup_ps", "hold_ps", "first_setup_ps", "first_hold_ps"],
     "muxtree": ["crossings_checked", "setup_ps", "hold_ps", "setup_pin_ps", "hold_pin_ps"],
-    "des4to8": ["order_errors", "checked_bits", "setup_ps", "hold_ps"],
+    "des4to8": ["word_errors", "checked_bits", "des4to8_setup_ps", "des4to8_hold_ps", "retime_setup_ps", "retime_hold_ps"],
     "ser8to4": ["errors", "rank1_errors", "bits", "setup_ps", "hold_ps"],
     "farclk": ["code", "offset_ps", "code_half", "offset_half_ps", "replica_eye_mv", "replica_eye_half_mv"],
 }
-KEY |= {"deskew_split": KEY["deskew"], "rxoffset_split": KEY["rxoffset"], "demux_split": KEY["demux"],
+KEY |= {"des4to8_half": KEY["des4to8"], "deskew_split": KEY["deskew"], "rxoffset_split": KEY["rxoffset"], "demux_split": KEY["demux"],
         "farclk_split": KEY["farclk"]}
 
 FIGURE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf)\s*$")
@@ -200,9 +208,8 @@ def post(bench, folder):
             return {"q_swing_vppd": latch_swing(folder / "latch_tail.txt")}, ""
         except (OSError, ValueError) as error:
             return {}, str(error)
-    table_name, ui = kind
-    done = subprocess.run([PYTHON, "-m", "lane.bitcheck", table_name, "--ui", repr(ui)], cwd=ROOT,
-                          env=os.environ | {"SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
+    done = subprocess.run([PYTHON, "-m", *kind], cwd=ROOT, env=os.environ | {"SIGNOFF_DIR": str(folder)},
+                          capture_output=True, text=True)
     return figures(done.stdout), done.stderr.strip()
 
 

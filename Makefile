@@ -18,7 +18,7 @@ test: venv
 
 # the lane on transistors at one corner
 lane: venv
-	$(PYTHON) -m lane.run --corner $(CORNER)
+	$(PYTHON) -m lane.run --corner $(CORNER) --half-at slow
 
 # the same deck on behavioural stand-ins of every block, a check of the bench and its measurements that
 # is never signed off (the codes still come from the block runs of cells/)

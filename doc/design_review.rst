@@ -250,13 +250,10 @@ are below. Figures are schematic runs of the named bench.
    * - R25
      - des4to8's one sampling phase sat at most 200 ps from a transition.
      - serious
-     - ``rx_retime``: two latches on CK625r_a retime the QO cell's bits, so des4to8 sees two groups
-       800 ps apart (see K1 and the datasheet's clocking section).
+     - ``rx_retime``: four flip-flops on CK625r_a, so des4to8 sees two groups 800 ps apart (R47,
+       see K1 and the datasheet's clocking section).
      - Rows ``des4to8_setup``, ``des4to8_hold`` and ``des4to8_order`` on the lane deck's own
-       waveforms: at least 121 ps (hold at slow_cold) in the sign-off run of commit bade9a4, and
-       the order row as R46. The 50 ps at slow of an earlier run came from demux12's
-       output caps, which signoff's netlister had put on the second stage as well
-       (``doc/notes/demux12-netlister-if.md``).
+       waveforms, and the half-rate rows of R47.
    * - R26
      - ``offset_dac`` steered its whole current into one output, so the output common mode fell
        0.10 V at full code (0.20 V in half speed) and starved the demux12 tails at slow_cold.
@@ -310,7 +307,8 @@ and the change.
 
 Change G moved every current-mode cell's EN and HALF gating into the bias block of each die and one
 switch a lane (``lane_gate``); ``cml2cmos`` gained EN. Change K is the clocking section of the
-datasheet, which takes the near CK625 from QA and retimes the far QO bits with latches.
+datasheet, which takes the near CK625 from QA and retimed the far QO bits with latches (flip-flops
+since R47).
 
 .. list-table::
    :header-rows: 1
@@ -527,5 +525,11 @@ from the schematic.
      - des4to8's inputs, wired R3, R2, S0, S1, put each far byte out of serial order, so no lane
        aligned. The benches took the best of eight orders.
      - serious
-     - Wired R3, S0, R2, S1.
+     - Wired in serial order (R0, R2, R1, R3 since R47).
      - Rows ``prbs_corners`` and ``des4to8_order``, read in serial order.
+   * - R47
+     - des4to8's A3 changed on the far word clock's edge at slow, at half rate inside its sampling
+       window: S0 and S1 reached it on CML timing.
+     - serious
+     - ``rx_retime``: four flip-flops on CK625r_a.
+     - Rows ``des4to8_setup``, ``des4to8_hold``, ``lane_half_*`` and ``des4to8_half_*``.

@@ -19,7 +19,7 @@ interposer (channel/channel.spice)
   victim, aggressor pair on each side, clock pair between VSS shields, 4 mm
 far die
   pad_esd -> rx_amp (offset_dac) -> rx_replica (copy of the far clock path) -> demux12 (CK1250r) -> QE, QO
-  QE -> demux12 (CK625r_a) ; QO -> demux12 (CK625r_b) -> cml2cmos x4 -> rx_retime (QO bits onto CK625r_a)
+  QE -> demux12 (CK625r_a) ; QO -> demux12 (CK625r_b) -> cml2cmos x4 -> rx_retime (4 flip-flops on CK625r_a)
       -> des4to8 -> rx_gearbox (RTL) -> word 16b
   pad_esd -> fclk_amp -> deskew (4b, CML out) -> rx_ck1250tree (CML, 8 lanes) -> mcml_div2 -> rx_ck625tree (CMOS)
   bias on each die: IREF -> VBN (every tail, EN and HALF) and IB (deskew, replicas); lane_gate a data lane
@@ -36,18 +36,17 @@ a fresh clone of commit 591dd4c with an empty HOME (six cores). `signoff/mcml_mu
 SIGNOFF PASS there, and `signoff/spalatch.toml` ended in SIGNOFF OPEN, every failure listed in
 `signoff/pending`: the flow's rows (the flow bench is not yet in the run), the four centring rows and
 the start-up follower fault, which was not caught. The slice's other five faults and the drawn cell's
-layout fault were caught. The rows that name the lane run of commit a3dca50 come from `signoff sim
-signoff/spalatch.toml lane` at the five corners, with far register bit k read as serial bit k of its
-byte, as rx_gearbox takes it. Every other lane row moved by at most 0.8 ps, 0.3 mV and 0.003 UI in
-that run.
+layout fault were caught. The rows that name the lane run of commit 5045265 come from `signoff sim
+signoff/spalatch.toml lane` at the five corners, which at slow also runs the deck in half-speed mode
+(HALF = 1 on both dies, I and Q at 625 MHz, 128 bits) on the half-rate codes of the same training.
 
 | row | limit | typ | slow | slow_cold | fast | fast_hot | source |
 |---|---|---|---|---|---|---|---|
-| PRBS7 errors through the channel, both aggressors switching (bits compared) | 0 | 0 (256) | 0 (256) | 0 (256) | 0 (256) | 0 (256) | extracted cell, lane run of commit a3dca50 |
-| eye height at the RX pad, mV | >= 250 at slow | 535.6 | 536.9 | 521.0 | 516.3 | 570.0 | extracted cell |
-| eye width at the RX pad, UI | >= 0.6 at slow | 0.958 | 0.897 | 0.965 | 0.968 | 0.932 | extracted cell |
-| energy, one data lane and the whole clock path, pJ/bit | <= 30 at typ | 25.92 | 17.38 | 25.61 | 38.15 | 26.78 | extracted cell |
-| model against transistors, eye height / width error, % | <= 20 | 2.4 / 0.5 | 0.5 / 4.5 | 2.4 / 1.0 | 1.6 / 0.8 | 1.9 / 1.6 | model and extracted cell |
+| PRBS7 errors through the channel, both aggressors switching (bits compared) | 0 | 0 (256) | 0 (256) | 0 (256) | 0 (256) | 0 (256) | extracted cell, lane run of commit 5045265 |
+| eye height at the RX pad, mV | >= 250 at slow | 535.6 | 536.7 | 521.1 | 516.3 | 570.2 | extracted cell, lane run of commit 5045265 |
+| eye width at the RX pad, UI | >= 0.6 at slow | 0.958 | 0.897 | 0.963 | 0.968 | 0.932 | extracted cell, lane run of commit 5045265 |
+| energy, one data lane and the whole clock path, pJ/bit | <= 30 at typ | 25.95 | 17.41 | 25.64 | 38.19 | 26.81 | extracted cell, lane run of commit 5045265 |
+| model against transistors, eye height / width error, % | <= 20 | 2.4 / 0.5 | 0.4 / 4.5 | 2.4 / 0.8 | 1.6 / 0.8 | 2.0 / 1.6 | model and extracted cell, lane run of commit 5045265 |
 | driver swing at the driver pad, settled levels, mVppd | >= 500 at slow |  | 556.2 |  |  |  | schematic |
 | offset after trim, 30 mismatch samples, mV | <= 10 | 1.96 |  |  |  |  | schematic |
 | offset before trim, 30 samples, mV (stretch) | <= 40 | 7.17 |  |  |  |  | schematic |
@@ -72,16 +71,20 @@ output), at the code that training chose on the model.
 
 | row | limit | typ | slow | slow_cold | fast | fast_hot | source |
 |---|---|---|---|---|---|---|---|
-| setup / hold at rank 2's latches, ps | >= 100 | 430 / 356 | 293 / 478 | 452 / 333 | 523 / 267 | 400 / 381 | extracted cell, lane |
-| setup / hold at rank 1's latches, ps | >= 100 | 1119 / 459 | 921 / 647 | 919 / 644 | 1251 / 338 | 1245 / 346 | extracted cell, lane |
-| setup / hold at the second-stage demux12, ps | >= 100 | 389 / 385 | 531 / 205 | 504 / 265 | 292 / 495 | 327 / 443 | extracted cell, lane |
-| setup / hold at des4to8 and its retiming, ps | >= 100 | 223 / 191 | 153 / 297 | 290 / 119 | 280 / 238 | 181 / 263 | extracted cell, lane run of commit a3dca50 |
-| far word order errors, register bit k read as serial bit k (bits checked) | 0 | 0 (249) | 0 (249) | 0 (249) | 0 (249) | 0 (249) | extracted cell, lane run of commit a3dca50 |
+| setup / hold at rank 2's latches, ps | >= 100 | 430 / 356 | 293 / 478 | 451 / 333 | 524 / 268 | 400 / 381 | extracted cell, lane run of commit 5045265 |
+| setup / hold at rank 1's latches, ps | >= 100 | 1118 / 459 | 921 / 648 | 919 / 645 | 1251 / 338 | 1245 / 346 | extracted cell, lane run of commit 5045265 |
+| setup / hold at the second-stage demux12, ps | >= 100 | 387 / 385 | 529 / 205 | 502 / 265 | 291 / 495 | 326 / 443 | extracted cell, lane run of commit 5045265 |
+| setup / hold at the retiming flip-flops, des4to8 (against its sampling window) and the word register, ps | >= 100 | 313 / 280 | 279 / 251 | 276 / 237 | 338 / 244 | 336 / 330 | extracted cell, lane run of commit 5045265 |
+| far word order errors, register bit k read as serial bit k (bits checked) | 0 | 0 (249) | 0 (249) | 0 (249) | 0 (249) | 0 (249) | extracted cell, lane run of commit 5045265 |
+| half rate: PRBS7 errors (bits compared) | 0 |  | 0 (128) |  |  |  | extracted cell, lane run of commit 5045265, HALF = 1 |
+| half rate: setup / hold at the retiming flip-flops, des4to8 and the word register, ps | >= 100 |  | 679 / 650 |  |  |  | extracted cell, lane run of commit 5045265, HALF = 1 |
+| far deserialiser at half rate: des4to8 input setup / hold, ps | >= 100 | 731 / 661 | 705 / 621 | 706 / 609 | 752 / 708 | 747 / 719 | benches/des4to8_half.sp, schematic, `signoff sim` on commit 5045265 |
+| the same: word register errors (bits checked) | 0 | 0 (105) | 0 (105) | 0 (105) | 0 (105) | 0 (105) | the same |
 | deskew code that training chose, full / half rate | 2 to 13 | 4 / 4 | 10 / 10 | 7 / 7 | 4 / 4 | 4 / 4 | model |
-| rising / falling clock edge against its eye centre at the latch input, full rate, ps | within 20 | +3.5 / -1.8 | **+65.6 / +53.6** | **+20.4 / +17.1** | +11.2 / +12.2 | +19.2 / +15.4 | extracted cell, lane |
+| rising / falling clock edge against its eye centre at the latch input, full rate, ps | within 20 | +3.4 / -1.7 | **+65.9 / +53.8** | **+20.5 / +17.3** | +11.2 / +12.4 | +19.4 / +15.7 | extracted cell, lane run of commit 5045265 |
 | the same at half rate, on the far path's block runs, ps | within 20 | **-31.0 / -24.1** | **+26.2 / +25.6** | +9.1 / +12.7 | -2.2 / +0.1 | **-25.0 / -22.7** | schematic block runs |
-| model against transistors, early / late timing margin at the latch input, worst edge, % of the eye width | <= 20 | 3.3 / 4.9 | 1.3 / 17.0 | 2.6 / 3.6 | 2.6 / 3.6 | 2.0 / 10.0 | model and extracted cell |
-| eye width at the latch input, rising / falling edge's bits, ps |  | 362 / 368 | 286 / 309 | 350 / 355 | 383 / 379 | 338 / 354 | extracted cell, lane |
+| model against transistors, early / late timing margin at the latch input, worst edge, % of the eye width | <= 20 | 3.3 / 4.8 | 1.3 / 17.1 | 2.7 / 3.9 | 2.6 / 3.8 | 2.3 / 10.1 | model and extracted cell, lane run of commit 5045265 |
+| eye width at the latch input, rising / falling edge's bits, ps |  | 362 / 368 | 286 / 309 | 349 / 355 | 383 / 379 | 337 / 354 | extracted cell, lane run of commit 5045265 |
 | idle power after a 200 ns and a 50 ns operating-point ramp, spread, % | <= 5 at fast_hot |  |  |  |  | 0.24 | schematic |
 | bias settling after EN, worst of both dies, modes and lane branches, ns | <= 30 | 17.8 | 26.8 | 21.0 | 13.9 | 28.4 | schematic |
 
@@ -95,7 +98,7 @@ model, and needs a clock select on the near die that the cells do not have yet. 
 proves no low error rate: ngspice's devices are silent in transient, and the count of bits compared is
 given with every error figure.
 
-The lane deck holds about 2,170 MOS devices and the four extracted 2:1 cells, and starts from an
+The lane deck holds about 2,240 MOS devices and the four extracted 2:1 cells, and starts from an
 operating point ramped over 200 ns. In the two-core run of commit 591dd4c (`taskset -c 0,1 bash
 .ci/run` in a fresh clone with an empty HOME, made beside the six-core run above) the lane bench took
 22.1 to 25.7 CPU minutes a corner with its block runs and the model, the sign-off runs took 180.4 CPU
@@ -114,7 +117,7 @@ make lane            # Python environment, then the transistor lane at the typic
 make test            # the project's tests
 ```
 
-`make lane CORNER=slow` runs another corner, `make bench NGSPICE_DECK=benches/deskew.sp CORNER=fast`
+`make lane CORNER=slow` runs another corner (at slow, as in the sign-off run, the half-rate deck follows the full-rate one), `make bench NGSPICE_DECK=benches/deskew.sp CORNER=fast`
 runs one block bench, `make logic` runs the logic bench around the model, `make model CORNER=typ` the
 block runs and the model, and `make crossed` the block benches at the crossed corners
 (doc/crossed_corners.md). `make layout` draws the 2:1 cell (build/layout/mcml_mux2.gds), extracts it

@@ -65,7 +65,8 @@ figure, and the bench's own sense elsewhere.
 | demux, demux_split | setup_ps and hold_ps >= 100 | demux2_setup, demux2_hold |
 | muxtree | setup_ps and hold_ps >= 100 | rank2_setup, rank2_hold |
 | ser8to4 | setup_ps and hold_ps >= 100, errors and rank1_errors = 0 | rank1_setup, rank1_hold, bench |
-| des4to8 | setup_ps and hold_ps >= 100, order_errors = 0 | des4to8_setup, des4to8_hold, des4to8_order |
+| des4to8 | des4to8_setup_ps, des4to8_hold_ps, retime_setup_ps and retime_hold_ps >= 100, word_errors = 0 (lane/deserialiser.py) | des4to8_setup, des4to8_hold, des4to8_order |
+| des4to8_half | the same at HALF = 1 | des4to8_half_setup, des4to8_half_hold, des4to8_half_errors |
 | bias | the eight settling times (near and far die, full and half rate, bias line and lane branch) <= 30 ns, overshoot_noload_pct <= 10 | bias_settle and its seven siblings, bias_light_load |
 | bias | settle_powerup_ns and settle_far_powerup_ns <= 30 | bench |
 | latch_tail | differential Q swing over the last 4 ns >= 0.5 V | bench |
@@ -82,8 +83,8 @@ run.
 ## Results
 
 Every run below is a schematic run with estimated wire loads, one run of the named deck at the named
-corner, made outside CI with ngspice 45 on one thread. The des4to8 runs are on commit a3dca50,
-whose bench reads the word registers in serial order. The clktree, demux, demux_split, farclk and
+corner, made outside CI with ngspice 45 on one thread. The des4to8 and des4to8_half runs are on commit
+5045265, with rx_retime's flip-flops and the word register of eight kit flip-flops. The clktree, demux, demux_split, farclk and
 farclk_split runs are on the cells and benches of main at bade9a4 (demux12's output caps
 in demux12_hold, 25 fF on the second stage, and the centring bench reading its crossings past the
 clock path's latency). The other runs are on the cells of main at ec8ed68, which main's commits up
@@ -185,11 +186,16 @@ earlier benches the bias, deskew and driver figures differed from those below by
 | muxtree | ff_wcs | crossings_checked 26, setup_ps 485.2, hold_ps 308.8, setup_pin_ps 425.5, hold_pin_ps 369.9 | works |
 | muxtree | sf | crossings_checked 26, setup_ps 387.2, hold_ps 395.9, setup_pin_ps 312.9, hold_pin_ps 470.4 | works |
 | muxtree | fs | crossings_checked 26, setup_ps 374.5, hold_ps 407.7, setup_pin_ps 297.7, hold_pin_ps 485.1 | works |
-| des4to8 | ff_low_hot | order_errors 0, checked_bits 97, setup_ps 164.3, hold_ps 306.1 | works |
-| des4to8 | ss_bcs | order_errors 0, checked_bits 97, setup_ps 179.4, hold_ps 298.5 | works |
-| des4to8 | ff_wcs | order_errors 0, checked_bits 97, setup_ps 201.2, hold_ps 270.9 | works |
-| des4to8 | sf | order_errors 0, checked_bits 97, setup_ps 131.8, hold_ps 340.7 | works |
-| des4to8 | fs | order_errors 0, checked_bits 97, setup_ps 120.7, hold_ps 334.2 | works |
+| des4to8 | ff_low_hot | word_errors 0, checked_bits 113, des4to8_setup_ps 341.4, des4to8_hold_ps 302.5, retime_setup_ps 799.4, retime_hold_ps 372.4 | works |
+| des4to8 | ss_bcs | word_errors 0, checked_bits 113, des4to8_setup_ps 301.4, des4to8_hold_ps 225.3, retime_setup_ps 735, retime_hold_ps 414.3 | works |
+| des4to8 | ff_wcs | word_errors 0, checked_bits 113, des4to8_setup_ps 349.4, des4to8_hold_ps 310.8, retime_setup_ps 875.6, retime_hold_ps 305.9 | works |
+| des4to8 | sf | word_errors 0, checked_bits 113, des4to8_setup_ps 329.6, des4to8_hold_ps 290.4, retime_setup_ps 736, retime_hold_ps 419.7 | works |
+| des4to8 | fs | word_errors 0, checked_bits 113, des4to8_setup_ps 317.1, des4to8_hold_ps 238.2, retime_setup_ps 717.2, retime_hold_ps 442.1 | works |
+| des4to8_half | ff_low_hot | word_errors 0, checked_bits 105, des4to8_setup_ps 738.8, des4to8_hold_ps 703.9, retime_setup_ps 1698, retime_hold_ps 671.8 | works |
+| des4to8_half | ss_bcs | word_errors 0, checked_bits 105, des4to8_setup_ps 703, des4to8_hold_ps 623.3, retime_setup_ps 1658, retime_hold_ps 696.2 | works |
+| des4to8_half | ff_wcs | word_errors 0, checked_bits 105, des4to8_setup_ps 752.3, des4to8_hold_ps 706.5, retime_setup_ps 1800, retime_hold_ps 565 | works |
+| des4to8_half | sf | word_errors 0, checked_bits 105, des4to8_setup_ps 728.8, des4to8_hold_ps 690.5, retime_setup_ps 1584, retime_hold_ps 764 | works |
+| des4to8_half | fs | word_errors 0, checked_bits 105, des4to8_setup_ps 716.8, des4to8_hold_ps 637, retime_setup_ps 1574, retime_hold_ps 789.3 | works |
 | ser8to4 | ff_low_hot | errors 0, rank1_errors 0, bits 72, setup_ps 1131, hold_ps 459.3 | works |
 | ser8to4 | ss_bcs | errors 0, rank1_errors 0, bits 72, setup_ps 840.4, hold_ps 733.3 | works |
 | ser8to4 | ff_wcs | errors 0, rank1_errors 0, bits 72, setup_ps 1259, hold_ps 332.5 | works |
@@ -207,8 +213,8 @@ earlier benches the bias, deskew and driver figures differed from those below by
 
 Every other run works. The smallest margins against a row are the driver's swing of 541.6 mVppd at
 ff_wcs (row 500 mVppd, bound at slow only), the deskew's largest step of 15.06 ps at
-slow_cold and 15.21 ps at split_hl_slow_cold (row 16 ps), des4to8's setup of 120.7 ps at fs in its
-block bench (ideal clocks; the lane of commit a3dca50 measures 153 ps at the locked slow corner), and
+slow_cold and 15.21 ps at split_hl_slow_cold (row 16 ps), des4to8's hold of 225.3 ps at ss_bcs
+against its sampling window (full rate, ideal clocks), and
 the second-stage demux12 hold of 128 ps at ss_bcs (row 100 ps). The centring code at full rate is 2 at
 split_lh_fast_hot, the lowest that its row allows, as at the locked fast_hot corner.
 

@@ -71,41 +71,45 @@ rank 2's capture edge and the margins stay above 230 ps (doc/notes/tx_ck625tree-
 ### Far die
 
 The first demux12 samples the data on both edges of CK1250r, so QE and QO change 400 ps apart. The
-QE cell is clocked from tree a (CK625r_a) and the QO cell from tree b (CK625r_b). Four cml2cmos
-convert their outputs. The QO cell's two bits then pass through rx_retime, two CMOS latches on
-CK625r_a: the QOE bit passes while CK625r_a is low and the QOO bit while it is high, so each latch
-opens on the edge after its input changes and closes 800 ps later. des4to8 therefore sees two groups
-of changes 800 ps apart. Its inputs are wired in the order of the serial bits, A0 = retimed QOO,
-A1 = QEE, A2 = retimed QOE, A3 = QEO, so far register bit k is serial bit k of its byte (bit 0
-first), as rx_gearbox takes it. The far word clock is taken from tree b's word tap and divided by a
-kit flip-flop on its falling edge, so its edges fall between the two groups.
+QE cell is clocked from tree a (CK625r_a) and the QO cell from tree b (CK625r_b), a quarter period
+later. Four cml2cmos convert their outputs, and rx_retime takes all four onto CK625r_a with CMOS
+flip-flops. Each QE bit is taken one period after the CK625r_a edge that launched it and each QO bit
+three quarters of a period after its launch, so the flip-flops keep at least 555 ps of setup at
+full rate however long the second stage and its converter take. R0 and R2 then change after
+CK625r_a's rise and R1 and R3 after its fall, two groups half a period apart on CMOS timing. The far
+word clock is taken from tree b's word tap and divided by a kit flip-flop, so its edges fall between
+the groups at every corner and in both modes. des4to8's inputs are wired in the order of the serial
+bits, A0 = R0 (QEE), A1 = R2 (QOE), A2 = R1 (QEO), A3 = R3 (QOO), so far register bit k is serial
+bit k of its byte (bit 0 first), as rx_gearbox takes it.
 
-| corner | retiming latch setup / hold, ps | des4to8 input setup / hold, ps | word register setup / hold, ps | word order errors (97 bits) |
-|---|---|---|---|---|
-| typ | 724 / 861 | 199 / 258 | 1373 / 1798 | 0 |
-| slow | 520 / 1054 | 102 / 375 | 1278 / 1884 | **11** |
-| slow_cold | 679 / 889 | 251 / 214 | 1295 / 1866 | 0 |
-| fast | 859 / 730 | 257 / 271 | 1431 / 1750 | 0 |
-| fast_hot | 741 / 844 | 164 / 298 | 1411 / 1768 | 0 |
+des4to8's transmission-gate latches decide between the word clock's edge and the later crossing of
+their two internal phases, so each input's setup is read against that edge and its hold against
+that crossing.
 
-The figures come from benches/des4to8.sp on the schematic of commit a3dca50, one `make bench` run
-at each corner. The order errors count breaks of the PRBS7 recurrence with register bit k read as
-serial bit k. At slow the bench loses 4 of 104 bits, every one in register bit 7, because A3
-changes within 3 ps of the word clock's edges with the bench's 10 fF on the word clock. This is not
-mended and stands in `signoff/pending`. The lane's own figures are in the README. The second-stage
-demux12 cells keep at least 128 ps of setup and hold at every corner in benches/demux.sp on the
-cells of commit 203e687. Both benches drive the divider and the first
-stage from ideal sources. In the lane the divider takes its clock from the DIV tap at the root of
-rx_ck1250tree, 68 to 91 ps ahead of leaf 0 (benches/ck1250tree_taps.sp), so the second stage's hold
-there is larger by about as much. The sign-off rows are therefore measured on the lane's own
-waveforms (lane/margins.py) with the block benches' definitions, and the README gives them.
+| corner | rate | retiming flip-flop setup / hold, ps | des4to8 input setup / hold, ps | word register setup / hold, ps | word errors (bits) |
+|---|---|---|---|---|---|
+| typ | full | 824 / 344 | 330 / 262 | 1380 / 1793 | 0 (113) |
+| slow | full | 657 / 491 | 303 / 223 | 1276 / 1889 | 0 (113) |
+| slow_cold | full | 811 / 329 | 303 / 211 | 1292 / 1875 | 0 (113) |
+| fast | full | 932 / 249 | 347 / 311 | 1432 / 1750 | 0 (113) |
+| fast_hot | full | 823 / 355 | 348 / 318 | 1408 / 1769 | 0 (113) |
+| typ | half | 1749 / 614 | 731 / 661 | 2979 / 3392 | 0 (105) |
+| slow | half | 1454 / 883 | 705 / 621 | 2875 / 3489 | 0 (105) |
+| slow_cold | half | 1762 / 563 | 706 / 609 | 2893 / 3475 | 0 (105) |
+| fast | half | 1939 / 439 | 752 / 708 | 3029 / 3351 | 0 (105) |
+| fast_hot | half | 1713 / 658 | 747 / 719 | 3007 / 3369 | 0 (105) |
 
-The plan retimed the QO cell's outputs with flip-flops on the two edges of CK625r_a. A flip-flop on
-the next edge after each change keeps the word's bit order, but the demux12 clock buffer, its slave
-latch and cml2cmos take about 360 ps of the 400 ps between the two cells' changes, so it had about
-40 ps of setup at typ. A flip-flop on the edge after that has 840 ps of setup, but it holds those two
-bits a whole 1.6 ns period longer than the QE bits, so each word mixes bits of two words. The latches
-keep the order and open late enough.
+The full-rate figures come from benches/des4to8.sp and the half-rate ones from benches/des4to8_half.sp
+(HALF = 1, behind rx_ck1250tree), schematic runs of commit 5045265, both with eight kit flip-flops
+on the word clock as the word register and measured by lane/deserialiser.py. The word errors count
+breaks of the PRBS7 recurrence at the register's outputs, bit k read as serial bit k. The half-rate
+bench is a sign-off bench at every corner, and the lane's own figures are in the README. The
+second-stage demux12 cells keep at least 128 ps of setup and hold at every corner in
+benches/demux.sp on the cells of commit 203e687. Both block benches drive the divider from ideal
+sources. In the lane the divider takes its clock from the DIV tap at the root of rx_ck1250tree, 68
+to 91 ps ahead of leaf 0 (benches/ck1250tree_taps.sp), so the second stage's hold there is larger by
+about as much. The sign-off rows are therefore measured on the lane's own waveforms
+(lane/margins.py) with the block benches' definitions.
 
 ### Far clock and data paths
 
@@ -151,7 +155,7 @@ rate) after each step, and takes the code nearest the eye centre. The deskew spa
 | demux12 | two master-slave latches on CK and CKB, own mcml_ckbuf; the second-stage cells run at half size (units=4, ckunits=8) | 2.47 first stage, 4.94 for all three cells | benches/demux.sp |
 | demux12_hold | output delay caps of a demux12, cap_cmim squares: 50 fF on the first stage, 25 fF on the second | | the lane |
 | cml2cmos | MCML to rail-to-rail, self-biased, EN | 0.26 static, 0.49 on a 1.25 GHz clock | benches/cml2cmos.sp |
-| rx_retime | two CMOS latches on CK625r_a for the QO cell's bits | 0.11 with des4to8 | benches/des4to8.sp |
+| rx_retime | four CMOS flip-flops on CK625r_a, one for each converter | 0.19 with des4to8 | benches/des4to8.sp |
 | des4to8 | static CMOS 1:2 with retiming onto one edge | | benches/des4to8.sp |
 | clk_rx_in | AC-coupled clock input buffer | 0.95 | benches/clktree.sp |
 | fclk_amp | forwarded-clock receiver | | benches/deskew.sp |
@@ -189,7 +193,7 @@ current-mode block takes VBN from its die's bias block, or from its lane's lane_
 | demux12 | D_P D_N CK_P CK_N QE_P QE_N QO_P QO_N HALF VBN VDD VSS |
 | demux12_hold | QE_P QE_N QO_P QO_N VSS (parameter side) |
 | cml2cmos | A_P A_N Y YB EN VDD VSS |
-| rx_retime | D2B D3B CK CKB Q2 Q3 VDD VSS |
+| rx_retime | D0 ... D3 CK CKB Q0 ... Q3 VDD VSS |
 | des4to8 | A0 ... A3 CK CKB Q0 ... Q7 VDD VSS |
 | clk_rx_in | IN_P IN_N Y_P Y_N VBN VDD VSS |
 | fclk_amp | IN_P IN_N Y_P Y_N HALF VBN VDD VSS |
@@ -512,35 +516,41 @@ eye is measured at the RX pad against the sent bits, and the energy counts the f
 data lane and the clock path (bias blocks included) over the compared window. The deck runs on
 KLU with ngspice's default tolerances except a truncation tolerance of 14 and a relative tolerance
 of 2e-3, twice the defaults (note "Lane deck: CPU of the transistor run"). The bench's CPU minutes
-below ran with a two-core CI run of the same commit on the machine's other cores.
+below ran with the other four corners and two block benches on the same eight-core machine.
 
-| figure (lane bench, sign-off run of commit 591dd4c on six cores, extracted 2:1 cell) | typ | slow | slow_cold | fast | fast_hot |
+At slow the bench goes on to run the deck in half-speed mode (`--half-at slow`): HALF high on both
+dies, I and Q at 625 MHz with Q 400 ps late, the neighbours at 800 ps a bit with half their swing, as
+their drivers' halved tails give, one word every 6.4 ns and 16 words (128 bits) compared, on the
+half-rate codes of the same training (deskew 10, offset 0 at slow). In the run below it counted no
+error in 128 bits, and the retiming flip-flops, des4to8 and the word register kept 679 ps of setup
+and 650 ps of hold. These are sign-off rows at slow (lane_half_*), and benches/des4to8_half.sp holds
+the far deserialiser at half rate at every corner.
+
+| figure (lane bench, `signoff sim` of commit 5045265, five corners at once, extracted 2:1 cell) | typ | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|
 | PRBS7 errors (bits compared) | 0 (256) | 0 (256) | 0 (256) | 0 (256) | 0 (256) |
-| eye height at the RX pad, mV | 535.6 | 536.9 | 521.0 | 516.3 | 570.0 |
-| eye width at the RX pad, UI | 0.958 | 0.897 | 0.965 | 0.968 | 0.932 |
-| model against transistors, height / width, % | 2.4 / 0.5 | 0.5 / 4.5 | 2.4 / 1.0 | 1.6 / 0.8 | 1.9 / 1.6 |
-| energy, pJ/bit | 25.92 | 17.38 | 25.61 | 38.15 | 26.78 |
+| eye height at the RX pad, mV | 535.6 | 536.7 | 521.1 | 516.3 | 570.2 |
+| eye width at the RX pad, UI | 0.958 | 0.897 | 0.963 | 0.968 | 0.932 |
+| model against transistors, height / width, % | 2.4 / 0.5 | 0.4 / 4.5 | 2.4 / 0.8 | 1.6 / 0.8 | 2.0 / 1.6 |
+| energy, pJ/bit | 25.95 | 17.41 | 25.64 | 38.19 | 26.81 |
 | deskew code, offset code | 4, +2 | 10, +2 | 7, +1 | 4, +0 | 4, +0 |
-| eye width at the latch input, ps | 360 | 286 | 350 | 379 | 338 |
-| rising / falling clock edge against its eye centre at the latch input, ps | +3.5 / -1.8 | +65.6 / +53.6 | +20.4 / +17.1 | +11.2 / +12.2 | +19.2 / +15.4 |
-| early / late margin of the rising edge, transistors, ps | 183 / 178 | 209 / 78 | 196 / 155 | 202 / 180 | 187 / 150 |
+| eye width at the latch input, ps | 360 | 286 | 349 | 379 | 337 |
+| rising / falling clock edge against its eye centre at the latch input, ps | +3.4 / -1.7 | +65.9 / +53.8 | +20.5 / +17.3 | +11.2 / +12.4 | +19.4 / +15.7 |
+| early / late margin of the rising edge, transistors, ps | 183 / 178 | 209 / 77 | 195 / 154 | 202 / 180 | 187 / 150 |
 | the same, model, ps | 172 / 195 | 205 / 126 | 188 / 167 | 192 / 189 | 186 / 184 |
-| early / late margin of the falling edge, transistors, ps | 181 / 186 | 208 / 102 | 195 / 160 | 201 / 178 | 191 / 162 |
+| early / late margin of the falling edge, transistors, ps | 182 / 186 | 209 / 101 | 195 / 160 | 201 / 177 | 192 / 162 |
 | the same, model, ps | 171 / 199 | 206 / 130 | 186 / 168 | 192 / 191 | 184 / 186 |
-| worst margin difference, % of the latch-input eye width | 4.9 | 17.0 | 3.6 | 3.6 | 10.0 |
-| lane bench CPU minutes (block runs, model and deck) | 25.7 | 25.1 | 25.8 | 27.1 | 25.6 |
+| worst margin difference, % of the latch-input eye width | 4.8 | 17.1 | 3.9 | 3.8 | 10.1 |
+| lane bench CPU minutes (block runs, model and deck; at slow both decks) | 12.3 | 21.1 | 12.5 | 13.3 | 12.3 |
 
-The PRBS7 row comes from the lane run of commit a3dca50 (`signoff sim signoff/spalatch.toml lane` at
-the five corners), which reads far register bit k as serial bit k. Every other row moved by at most
-0.8 ps and 0.3 mV in that run. Every column ran on the codes that the logic trained on the model at
-the same corner. The latch-input
+Far register bit k is read as serial bit k. Every column ran on the codes that the logic trained on
+the model at the same corner. The model's margins are those of the same training. The latch-input
 figures read rx_replica's output (the first demux12's input pair) against the demux12's own internal
 clock: its rising crossing samples the bits of the even master and its falling crossing those of the
 odd one. The search takes the early ends of the top windows of the latch-input eye that the model
 now holds. Those windows lie late of the eye's crossing centre by about one code at typ and four at
 slow, so the clock samples 54 to 66 ps late at slow, where the late margin is 78 ps, and the centring
-rows miss there, and by 0.4 ps at slow_cold (three attempts in doc/notes/model-latch-front-end.md).
+rows miss there, and by 0.5 ps at slow_cold (three attempts in doc/notes/model-latch-front-end.md).
 
 ![RX pad eye at slow](plots/rx_eye_slow.png)
 
@@ -562,7 +572,7 @@ pull-down, whose inverter runs from VDD, so no node floats in idle and the two r
 | rank 1 to rank 2 setup / hold at rank 2's latches, ps | benches/muxtree.sp | 483 / 310 | 376 / 411 | 494 / 296 | 564 / 233 | 463 / 326 |
 | ser8to4 to rank 1 setup / hold, ps | benches/ser8to4.sp | 1077 / 506 | 858 / 716 | 871 / 699 | 1221 / 371 | 1204 / 387 |
 | second-stage demux12 setup / hold, worst cell, ps (commit 203e687) | benches/demux.sp | 448 / 323 | 610 / 128 | 556 / 208 | 335 / 449 | 391 / 378 |
-| des4to8 setup / hold, worst flip-flop, ps (commit a3dca50) | benches/des4to8.sp | 199 / 258 | 102 / 375 | 251 / 214 | 257 / 271 | 164 / 298 |
+| des4to8 input setup / hold against its sampling window, full / half rate, ps (commit 5045265) | benches/des4to8.sp, des4to8_half.sp | 330 / 262, 731 / 661 | 303 / 223, 705 / 621 | 303 / 211, 706 / 609 | 347 / 311, 752 / 708 | 348 / 318, 747 / 719 |
 | driver swing at the pad, settled levels / peak to peak, mVppd | benches/driver.sp | | 556 / 577 | | | |
 | VBN dip at BAL release, mV | benches/driver.sp | 0.35 to 0.63 over the corners | | | | |
 | offset trim range each way, mV | benches/rxoffset.sp | 77.4 | 77.5 | 74.8 | 81.4 | 84.3 |

@@ -5,3 +5,7 @@ In the first version the two clock phases were made from CK and CKB by one inver
 The sweep has since left benches/des4to8.sp, which now drives des4to8 from the real second-stage
 demux12 cells, converters and retiming latches and measures the margins at its internal sampling
 phase instead (doc/notes/rx_retime-latches.md).
+
+The sign-off rows now read each input against the window from the word clock's edge to the later of
+the two phases' crossings, because a falling input is lost well before the phases cross at slow
+(des4to8-word-clock-edge.md).

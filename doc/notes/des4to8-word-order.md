@@ -37,3 +37,6 @@ the extracted 2:1 cell. The des4to8.sp columns are schematic runs of `make bench
 10 fF on the word clock (92 ps from the nearest edge at typ). In the lane after the fix, with the
 eight word flip-flops on that clock, A3 changes 2 ps from a word clock edge at slow and 108 to 204 ps
 at the other corners, with no error. That fault is not mended here and stands in signoff/pending.
+
+The fault at slow was mended by retiming all four bits with flip-flops, which rewired A0 to A3 as R0,
+R2, R1, R3 (des4to8-word-clock-edge.md).

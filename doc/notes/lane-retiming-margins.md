@@ -11,7 +11,7 @@ up but that is missing raises an error, so the lane bench then fails.
 | rank2_setup_ps, rank2_hold_ps | muxtree | r1a, r1b | xrank2 ckp - ckn | rises within 800 ps of each data crossing |
 | rank1_setup_ps, rank1_hold_ps | ser8to4 | o0 to o3 where the sent bit changes | xrank1a ckp - ckn | first rise after each ck312 edge, last rise before the crossing |
 | demux2_setup_ps, demux2_hold_ps | demux | qe, qo | xdemux2a and xdemux2b ckp - ckn | every crossing, 50 ps guards, worst of both cells |
-| des4to8_setup_ps, des4to8_hold_ps | des4to8 | s2b, s3b, r3, r2, s0, s1, q0 to q7 | ea0_p, xdes.phase_high, fck312 | as in the bench, worst of the three parts |
+| des4to8_setup_ps, des4to8_hold_ps | des4to8 | s0 to s3, des4to8's inputs a0 to a3, q0 to q7 | xretime.clk, fck312 with xdes.phase_high and phase_low, fck312 | s0 and s2 against the rise, s1 and s3 against the fall; each input against the window from the fck312 edge to the later phase crossing; q0 to q7 against the rise; worst of the three parts |
 | des4to8_order_errors | des4to8 | q0 to q7, 100 ps before each fck312 rise | | PRBS7 recurrence, register bit k read as serial bit k |
 
 The lane checks 249 bits for the word order (32 words) where the bench checks 97. The recurrence b(n)

@@ -28,3 +28,6 @@ them, des4to8's inputs against both edges of its internal sampling phase, and it
 word clock's rise. The order errors above were counted on the best of eight bit orders, which hid
 that these inputs, wired R3, R2, S0, S1 to A0 to A3, put the bytes out of serial order. They are
 now wired R3, S0, R2, S1 (des4to8-word-order.md).
+
+The latches have since been replaced by four flip-flops on CK625r_a, which retime the QE bits as
+well (des4to8-word-clock-edge.md).

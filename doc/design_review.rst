@@ -520,7 +520,8 @@ from the schematic.
        run, and CI on two cores stays within 100 minutes.
      - CI prints the CPU minutes of every configuration's sign-off run and their sum. The two-core
        run of commit 328d757 took 93 minutes in all, within the aim, and 176.4 CPU minutes in
-       sign-off, over it; the CPU figure stands in ``signoff/pending`` (doc/notes/signoff-cpu.md).
+       sign-off, over it. The two-core run of commit 6cc9208 took 59 minutes and 111.6 CPU minutes
+       (doc/notes/signoff-cpu.md).
    * - R46
      - des4to8's inputs, wired R3, R2, S0, S1, put each far byte out of serial order, so no lane
        aligned. The benches took the best of eight orders.

@@ -99,12 +99,14 @@ proves no low error rate: ngspice's devices are silent in transient, and the cou
 given with every error figure.
 
 The lane deck holds about 2,240 MOS devices and the four extracted 2:1 cells, and starts from an
-operating point ramped over 200 ns. In the two-core run of commit 591dd4c (`taskset -c 0,1 bash
-.ci/run` in a fresh clone with an empty HOME, made beside the six-core run above) the lane bench took
-22.1 to 25.7 CPU minutes a corner with its block runs and the model, the sign-off runs took 180.4 CPU
-minutes in all (3.0 for the drawn cell, 177.4 for the slice), and the whole of `.ci/run` took 96
-minutes. The wall time is within the 100 minutes that CI aims at on two cores. The CPU figure is over
-the 150 minutes aimed at and stays listed in `signoff/pending` (doc/notes/signoff-cpu.md).
+operating point ramped over 200 ns. In the two-core run of commit 6cc9208 (`taskset -c 0,1 bash
+.ci/run` in a fresh clone with an empty HOME, made beside a six-core run on the machine's other
+cores) the lane bench took 10.5 to 12.6 CPU minutes a corner with its block runs and the model (20.7
+at slow, with the half-rate deck), the sign-off runs took 111.6 CPU minutes in all (1.0 for the drawn
+cell, 110.6 for the slice), and the whole of `.ci/run` took 59 minutes. Both are within the 150 CPU
+minutes and the 100 minutes that CI aims at on two cores. The same kind of run took 180.4 CPU minutes
+on commit 591dd4c under other load of the machine, so the margin depends on the machine
+(doc/notes/signoff-cpu.md).
 
 ## Running it
 

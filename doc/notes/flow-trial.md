@@ -128,4 +128,4 @@ misses the crossing bound by 0.44 ns. Timing repair after the clock tree has not
   (-0.44 ns). The design review's trial of the whole flow on the earlier far_top (R40) had not
   finished detailed routing after 50 minutes. The flow bench is therefore not yet in
   signoff/spalatch.toml: it would spend its time-out on far_top and add about 17 CPU minutes for
-  near_top to a sign-off run that is already over its CPU budget. Its rows stand in signoff/pending.
+  near_top to a sign-off run that was then over its CPU budget. Its rows stand in signoff/pending.

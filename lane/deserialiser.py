@@ -58,27 +58,14 @@ def measure(path, ui, start):
     setup, hold = margins.demux_cell(time, columns["data_first"], columns["ck_first"], start, stop, "first demux12")
     figures |= {"first_setup_ps": setup * 1e12, "first_hold_ps": hold * 1e12}
 
-    # retiming flip-flops, S0 and S2 taken at the rise of their local clock, S1 and S3 at its fall
-    rise = margins.latch_pins(time, {name: columns[f"pin_{name}"] for name in ("s0", "s2")}, columns["ck_retime"], "rise",
-                              half, start, stop)
-    fall = margins.latch_pins(time, {name: columns[f"pin_{name}"] for name in ("s1", "s3")}, columns["ck_retime"], "fall",
-                              half, start, stop)
-    figures["retime_setup_ps"] = min(rise[0], fall[0]) * 1e12
-    figures["retime_hold_ps"] = min(rise[1], fall[1]) * 1e12
-
-    # des4to8 inputs against its sampling windows
-    opens, closes = margins.sampling_windows(time, word_clock, (columns["ck_des"], columns["ck_des_low"]), half)
-    pins = margins.window_pins(time, {pin: columns[f"pin_{pin}"] for pin in PINS}, opens, closes, half, start, stop)
+    retime, pins, register = margins.deserialiser_parts(time, columns, half, start, stop)
+    figures |= {"retime_setup_ps": retime[0] * 1e12, "retime_hold_ps": retime[1] * 1e12}
     for pin, (setup, hold) in pins.items():
         figures[f"des4to8_setup_{pin}_ps"] = setup * 1e12
         figures[f"des4to8_hold_{pin}_ps"] = hold * 1e12
     figures["des4to8_setup_ps"] = min(setup for setup, _ in pins.values()) * 1e12
     figures["des4to8_hold_ps"] = min(hold for _, hold in pins.values()) * 1e12
-
-    # word register inputs against the word clock's rise
-    inputs = {bit: columns[f"pin_{bit}"] for bit in REGISTER}
-    setup, hold = margins.latch_pins(time, inputs, word_clock, "rise", half, start, stop)
-    figures |= {"word_setup_ps": setup * 1e12, "word_hold_ps": hold * 1e12}
+    figures |= {"word_setup_ps": register[0] * 1e12, "word_hold_ps": register[1] * 1e12}
 
     # The word register's inputs change only four to eight times in a hundred bits, so only the latch inputs are held
     # to a least count.

@@ -232,6 +232,22 @@ def window_pins(time, signals, opens, closes, half, start, stop):
     return found
 
 
+def deserialiser_parts(time, columns, half, start, stop):
+    """Setup and hold of the far deserialiser from the columns that the lane deck and the des4to8 benches
+    write: the retiming flip-flops (S0 and S2 at the rise of their local clock, S1 and S3 at its fall),
+    each des4to8 input against its sampling windows, and the word register's inputs against the word
+    clock's rise. Returns (retime, pins, word), pins a table of each input's (setup, hold)."""
+    clock = columns["ck_retime"]
+    word_clock = columns["ck_far"]
+    rise = latch_pins(time, {name: columns[f"pin_{name}"] for name in ("s0", "s2")}, clock, "rise", half, start, stop)
+    fall = latch_pins(time, {name: columns[f"pin_{name}"] for name in ("s1", "s3")}, clock, "fall", half, start, stop)
+    retime = (min(rise[0], fall[0]), min(rise[1], fall[1]))
+    opens, closes = sampling_windows(time, word_clock, (columns["ck_des"], columns["ck_des_low"]), half)
+    pins = window_pins(time, {f"a{k}": columns[f"pin_a{k}"] for k in range(4)}, opens, closes, half, start, stop)
+    word = latch_pins(time, {f"q{k}": columns[f"pin_q{k}"] for k in range(8)}, word_clock, "rise", half, start, stop)
+    return retime, pins, word
+
+
 def order_errors(words):
     """PRBS7 recurrence errors, b(n) = b(n-6) xor b(n-7), of the registers read in serial order.
 
@@ -284,31 +300,19 @@ def measure(path, vdd, words, first_edge, word, start, words_compared, rank2_spa
     figures["demux2_setup_ps"] = min(figures["demux2_setup_e_ps"], figures["demux2_setup_o_ps"])
     figures["demux2_hold_ps"] = min(figures["demux2_hold_e_ps"], figures["demux2_hold_o_ps"])
 
-    clock_a = columns["ck_retime"]
-    word_clock = columns["ck_far"]
-    registers = {f"q{k}": columns[f"pin_q{k}"] for k in range(8)}
-    parts = {
-        "retime_rise": latch_pins(time, {name: columns[f"pin_{name}"] for name in ("s0", "s2")}, clock_a, "rise",
-                                  half, start, stop),
-        "retime_fall": latch_pins(time, {name: columns[f"pin_{name}"] for name in ("s1", "s3")}, clock_a, "fall",
-                                  half, start, stop),
-        "word": latch_pins(time, registers, word_clock, "rise", half, start, stop),
-    }
-    opens, closes = sampling_windows(time, word_clock, (columns["ck_des"], columns["ck_des_low"]), half)
-    pins = window_pins(time, {f"a{k}": columns[f"pin_a{k}"] for k in range(4)}, opens, closes, half, start, stop)
+    retime, pins, register = deserialiser_parts(time, columns, half, start, stop)
     for pin, (setup, hold) in pins.items():
         figures[f"des4to8_setup_{pin}_ps"] = setup * 1e12
         figures[f"des4to8_hold_{pin}_ps"] = hold * 1e12
-    parts["des"] = (min(setup for setup, _ in pins.values()), min(hold for _, hold in pins.values()))
-    figures["des4to8_setup_retime_ps"] = min(parts["retime_rise"][0], parts["retime_fall"][0]) * 1e12
-    figures["des4to8_hold_retime_ps"] = min(parts["retime_rise"][1], parts["retime_fall"][1]) * 1e12
-    for part in ("des", "word"):
-        figures[f"des4to8_setup_{part}_ps"] = parts[part][0] * 1e12
-        figures[f"des4to8_hold_{part}_ps"] = parts[part][1] * 1e12
+    des = (min(setup for setup, _ in pins.values()), min(hold for _, hold in pins.values()))
+    parts = {"retime": retime, "des": des, "word": register}
+    for part, (setup, hold) in parts.items():
+        figures[f"des4to8_setup_{part}_ps"] = setup * 1e12
+        figures[f"des4to8_hold_{part}_ps"] = hold * 1e12
     figures["des4to8_setup_ps"] = min(setup for setup, _ in parts.values()) * 1e12
     figures["des4to8_hold_ps"] = min(hold for _, hold in parts.values()) * 1e12
 
-    read = read_words(time, word_clock, registers.values(), half, start, words_compared)
+    read = read_words(time, columns["ck_far"], [columns[f"pin_q{k}"] for k in range(8)], half, start, words_compared)
     errors, checked = order_errors(read)
     figures |= {"des4to8_order_errors": errors, "des4to8_checked_bits": checked}
     return figures

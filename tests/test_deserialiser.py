@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from lane import deserialiser, margins, prbs
+import stepped
 
 VDD = 1.2
 UI = 800e-12
@@ -14,15 +15,7 @@ STREAM = prbs.prbs7(127)
 
 
 def steps(at, values, first, time=TIME):
-    """Levels that move to values[i] at at[i] over a 20 ps linear edge, crossing midway exactly at at[i]."""
-    points_t, points_v = [0.0], [first]
-    level = first
-    for t, value in zip(at, values):
-        if value != level:
-            points_t += [t - EDGE / 2, t + EDGE / 2]
-            points_v += [level, value]
-            level = value
-    return np.interp(time, points_t, points_v)
+    return stepped.steps(time, at, values, first, EDGE)
 
 
 def grid(first, period, stop=TIME[-1]):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from lane import eye, prbs, run
-from test_lane_margins import steps
+import stepped
 
 UI = 400e-12
 PS = 1e-12
@@ -15,7 +15,7 @@ WINDOW = (3e-9, TIME[-1] - 3e-9)
 
 def levels(at, values, first):
     """Linear 20 ps edges from one level to the next, each crossing midway exactly at its time."""
-    return steps(at, values, first, TIME)
+    return stepped.steps(TIME, at, values, first)
 
 
 def data(even=0.0, odd=0.0, isi_even=0.0, isi_odd=0.0):

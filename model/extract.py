@@ -102,12 +102,13 @@ def expand(text, library):
 RUNS = []
 
 
-def simulate(folder, deck, environment, fill=None, label=None):
-    """Run one deck of model/decks in folder, with $NAME fields filled in; return its log.
+def simulate(folder, deck, environment, fill=None, label=None, text=None):
+    """Run one deck of model/decks (or text, under the name deck) in folder, with $NAME fields filled
+    in; return its log.
 
     Each run's CPU seconds and Newton iterations go into RUNS under label (the deck's name by default).
     """
-    text = (DECKS / deck).read_text().replace("$ROOT", str(ROOT))
+    text = (text if text is not None else (DECKS / deck).read_text()).replace("$ROOT", str(ROOT))
     for name, value in (fill or {}).items():
         text = text.replace(f"${name}", value)
     text = expand(text, subcircuits((folder / "cells.spice").read_text()))

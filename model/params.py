@@ -107,3 +107,9 @@ def sampling_offset_ps(values, code, half=False):
     offset = (values["far_clock_ps" + suffix] + table[code] - table[8] - values["far_data_ps" + suffix]
               + values["tx_clock_offset_ps"])
     return offset - ui * np.floor(offset / ui + 0.5)
+
+
+def trim_mv(values, magnitude, negative, coarse=False):
+    """The offset that the model adds to a lane's input for a trim code, as slice_analog.sv's trim_mv."""
+    step = values["dac_mv"][magnitude] * (4.0 if coarse else 1.0)
+    return -step if negative else step

@@ -161,11 +161,9 @@ them was simulated in that reading; the runs named below are this project's.
        sees windows wider than the deskew range and ends off centre.
      - A coarse DAC range used only by the search, with the threshold stepped outwards until a few
        codes pass.
-     - ``rtl/deskew_search`` uses the coarse range (``dac_coarse``) and steps the threshold
-       outwards. On the model's flat-topped eye the middle of the top window sampled late and both
-       eye-shift cases missed; the search now takes the early ends of the top windows at full rate,
-       and the logic bench's ``eye_shift_plus60`` and ``eye_shift_minus60`` cases pass (codes 2 for
-       3 and 14 for 13, Verilator, ``model/params/typ.txt``, commit 3c53739).
+     - No cell took the coarse range (R48), and it is gone. ``rtl/deskew_search`` steps the offset
+       code itself, which leaves the eye wider than the deskew range at every threshold, so the
+       search returns code 7.
 
 Third review: the first lane
 ----------------------------
@@ -534,3 +532,8 @@ from the schematic.
      - serious
      - ``rx_retime``: four flip-flops on CK625r_a.
      - Rows ``des4to8_setup``, ``des4to8_hold``, ``lane_half_*`` and ``des4to8_half_*``.
+   * - R48
+     - ``dac_coarse`` reached no cell, so the search's coarse thresholds existed only in the model.
+     - minor
+     - Coarse range removed. A degenerated rx_amp cut its gain fourfold, which changed the eye.
+     - Row ``offset_threshold_agree``.

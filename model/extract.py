@@ -455,6 +455,7 @@ def amplifier(folder, environment):
     if found["rx_gain"] <= 0:
         raise ExtractionError("rx_amp gain is not positive")
     return {"rx_gain": found["rx_gain"], "dac_mv": dac_table(folder / "rxdac.txt"),
+            "dac_mv_half": dac_table(folder / "rxdac_half.txt"),
             "noise_rms_mv": 1e3 * found["onoise_total_v"] / found["rx_gain"]}
 
 
@@ -1080,14 +1081,16 @@ def parameter_text(corner, values, cpu_seconds, runs=()):
                if runs else []),
              "# pulses: V at the RX pad for a +1 symbol (half the change from the low level), sample spu is the",
              "# centre of the data bit at the pad; pulse_clock is in the same frame, its bit starting at that centre",
-             "# dac_mv, offset_sigma_mv and noise_rms_mv are referred to the pad, latch_sens_mv and latch_hyst_mv to the sampler input",
+             "# dac_mv (dac_mv_half in half-speed mode), offset_sigma_mv and noise_rms_mv are referred to the pad, latch_sens_mv",
+             "# and latch_hyst_mv to the sampler input",
              f"# {JITTER_NOTE}",
              f"corner {corner}", f"ui_ps {UI * 1e12:g}", f"spu {SPU}"]
     for name in ("pulse_victim", "pulse_agg1", "pulse_agg2", "pulse_clock", "pulse_victim_half", "pulse_agg1_half", "pulse_agg2_half"):
         samples = values[name]
         lines.append(f"{name} {len(samples)} " + " ".join(f"{v:.6f}" for v in samples))
     lines.append("rx_gain " + number(values["rx_gain"]))
-    lines.append("dac_mv " + " ".join(f"{v:.3f}" for v in values["dac_mv"]))
+    for name in ("dac_mv", "dac_mv_half"):
+        lines.append(f"{name} " + " ".join(f"{v:.3f}" for v in values[name]))
     for name in ("offset_sigma_mv", "latch_sens_mv", "latch_hyst_mv"):
         lines.append(f"{name} {number(values[name])}")
     for name in ("deskew_ps", "deskew_ps_half"):
@@ -1109,7 +1112,7 @@ def parameter_text(corner, values, cpu_seconds, runs=()):
 
 
 KEYS = ["pulse_victim", "pulse_agg1", "pulse_agg2", "pulse_clock", "pulse_victim_half", "pulse_agg1_half", "pulse_agg2_half",
-        "rx_gain", "dac_mv", "offset_sigma_mv", "latch_sens_mv", "latch_hyst_mv", "deskew_ps", "deskew_ps_half",
+        "rx_gain", "dac_mv", "dac_mv_half", "offset_sigma_mv", "latch_sens_mv", "latch_hyst_mv", "deskew_ps", "deskew_ps_half",
         "front_delay_ps", "front_delay_ps_half", "front_spread_ps", "front_spread_ps_half", "centre_rise_ps",
         "centre_fall_ps", "centre_half_rise_ps", "centre_half_fall_ps", "far_clock_ps",
         "far_data_ps", "far_clock_ps_half", "far_data_ps_half", "latch_centre_ps", "latch_centre_ps_half",
@@ -1121,7 +1124,7 @@ def check(values):
     missing = [key for key in KEYS if key not in values]
     if missing:
         raise ExtractionError(f"no value for {', '.join(missing)}")
-    lengths = {"dac_mv": 32, "deskew_ps": 16, "deskew_ps_half": 16, "front_delay_ps": 2 * FRONT_RUNS,
+    lengths = {"dac_mv": 32, "dac_mv_half": 32, "deskew_ps": 16, "deskew_ps_half": 16, "front_delay_ps": 2 * FRONT_RUNS,
                "front_delay_ps_half": 2 * FRONT_RUNS, "centre_rise_ps": 16, "centre_fall_ps": 16,
                "centre_half_rise_ps": 16, "centre_half_fall_ps": 16}
     for key in KEYS:

@@ -5,7 +5,7 @@ import numpy as np
 
 PULSES = ["pulse_victim", "pulse_agg1", "pulse_agg2", "pulse_clock",
           "pulse_victim_half", "pulse_agg1_half", "pulse_agg2_half"]
-COUNTS = {"dac_mv": 32, "deskew_ps": 16, "deskew_ps_half": 16, "front_delay_ps": 6, "front_delay_ps_half": 6,
+COUNTS = {"dac_mv": 32, "dac_mv_half": 32, "deskew_ps": 16, "deskew_ps_half": 16, "front_delay_ps": 6, "front_delay_ps_half": 6,
           "centre_rise_ps": 16, "centre_fall_ps": 16, "centre_half_rise_ps": 16, "centre_half_fall_ps": 16}
 SINGLE = ["ui_ps", "spu", "rx_gain", "offset_sigma_mv", "latch_sens_mv", "latch_hyst_mv",
           "far_clock_ps", "far_data_ps", "far_clock_ps_half", "far_data_ps_half", "latch_centre_ps",
@@ -70,7 +70,7 @@ def read(path):
     for key in PULSES:
         if values[key].size < 2 * values["spu"]:
             raise ParameterError(f"{path}: {key} holds less than two UI")
-    for key in ("dac_mv", "deskew_ps", "deskew_ps_half"):
+    for key in ("dac_mv", "dac_mv_half", "deskew_ps", "deskew_ps_half"):
         if np.any(np.diff(values[key]) < 0):
             raise ParameterError(f"{path}: {key} is not monotonic")
     if values["rx_gain"] <= 0:
@@ -109,7 +109,7 @@ def sampling_offset_ps(values, code, half=False):
     return offset - ui * np.floor(offset / ui + 0.5)
 
 
-def trim_mv(values, magnitude, negative, coarse=False):
+def trim_mv(values, magnitude, negative, half=False):
     """The offset that the model adds to a lane's input for a trim code, as slice_analog.sv's trim_mv."""
-    step = values["dac_mv"][magnitude] * (4.0 if coarse else 1.0)
+    step = values["dac_mv_half" if half else "dac_mv"][magnitude]
     return -step if negative else step

@@ -29,11 +29,10 @@ def training(folder, output):
     time = trace[:, 0] * 1e-3
     figure, (offsets, deskew) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=100)
     for lane in range(8):
-        offsets.step(time, trace[:, 5 + lane], where="post", linewidth=0.8, label=str(lane))
+        offsets.step(time, trace[:, 4 + lane], where="post", linewidth=0.8, label=str(lane))
     offsets.set_ylabel("offset code")
     offsets.legend(ncol=8, fontsize=7, title="lane", title_fontsize=7, loc="upper right")
     deskew.step(time, trace[:, 3], where="post", color="tab:red", linewidth=0.8, label="deskew code")
-    deskew.step(time, 15 * trace[:, 4], where="post", color="grey", linewidth=0.6, label="coarse DAC")
     deskew.step(time, 15 * trace[:, 1], where="post", color="tab:green", linewidth=0.6, label="far HALF")
     deskew.set_ylabel("code")
     deskew.set_xlabel("time (us)")

@@ -118,7 +118,7 @@ module slice_analog (
 
   function automatic real trim_mv(int lane);
     real step;
-    step = dac_mv[offset_code[lane][4:0]] * (dac_coarse ? 4.0 : 1.0);
+    step = dac_mv[far_mode()][offset_code[lane][4:0]];
     return offset_code[lane][5] ? -step : step;
   endfunction
 
@@ -401,7 +401,7 @@ module slice_analog (
       return;
     end
 
-    assert (!$isunknown(deskew_code) && !$isunknown(dac_coarse)) else $error("deskew_code or dac_coarse is unknown");
+    assert (!$isunknown(deskew_code)) else $error("deskew_code is unknown");
     foreach (offset_code[lane])
       assert (!far_lane_en[lane] || !$isunknown(offset_code[lane])) else $error("offset_code of lane %0d is unknown", lane);
 

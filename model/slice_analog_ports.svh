@@ -11,7 +11,6 @@
   input  logic       far_div_rst,
   input  logic [5:0] offset_code [8],
   input  logic [3:0] deskew_code,
-  input  logic       dac_coarse,
   output logic       fck312,
   output logic [7:0] rx_word [8],
   output logic       fclk_running

@@ -7,7 +7,6 @@
   logic [7:0] far_lane_en = 8'hff;
   logic [5:0] offset_code [8];
   logic [3:0] deskew_code = 8;
-  logic       dac_coarse = 0;
   logic       fck312;
   logic [7:0] rx_word [8];
   logic       fclk_running;

@@ -5,7 +5,7 @@ package slice_params;
   localparam int MAX_SAMPLES = 1024;
   localparam int FULL = 0, HALF = 1;
   localparam int VICTIM = 0, AGGRESSOR1 = 1, AGGRESSOR2 = 2, CLOCK = 3;
-  localparam int KEYS = 35;
+  localparam int KEYS = 36;
   localparam int RUNS = 3;
 
   string corner;
@@ -14,7 +14,7 @@ package slice_params;
   real   pulse [4][2][MAX_SAMPLES];
   int    pulse_length [4][2];
   real   rx_gain;
-  real   dac_mv [32];
+  real   dac_mv [2][32];
   real   offset_sigma_mv;
   real   latch_sens_mv;
   real   latch_hyst_mv;
@@ -34,7 +34,7 @@ package slice_params;
     "corner", "ui_ps", "spu",
     "pulse_victim", "pulse_agg1", "pulse_agg2", "pulse_clock",
     "pulse_victim_half", "pulse_agg1_half", "pulse_agg2_half",
-    "rx_gain", "dac_mv", "offset_sigma_mv", "latch_sens_mv", "latch_hyst_mv", "deskew_ps", "deskew_ps_half",
+    "rx_gain", "dac_mv", "dac_mv_half", "offset_sigma_mv", "latch_sens_mv", "latch_hyst_mv", "deskew_ps", "deskew_ps_half",
     "front_delay_ps", "front_delay_ps_half", "centre_rise_ps", "centre_fall_ps", "centre_half_rise_ps",
     "centre_half_fall_ps",
     "far_clock_ps", "far_data_ps", "far_clock_ps_half", "far_data_ps_half", "latch_centre_ps", "latch_centre_ps_half",
@@ -135,7 +135,8 @@ package slice_params;
       else if (key == "pulse_agg1_half") read_pulse(key, AGGRESSOR1, HALF);
       else if (key == "pulse_agg2_half") read_pulse(key, AGGRESSOR2, HALF);
       else if (key == "rx_gain") rx_gain = next_value(key);
-      else if (key == "dac_mv") for (int n = 0; n < 32; n++) dac_mv[n] = next_value(key);
+      else if (key == "dac_mv") for (int n = 0; n < 32; n++) dac_mv[FULL][n] = next_value(key);
+      else if (key == "dac_mv_half") for (int n = 0; n < 32; n++) dac_mv[HALF][n] = next_value(key);
       else if (key == "offset_sigma_mv") offset_sigma_mv = next_value(key);
       else if (key == "latch_sens_mv") latch_sens_mv = next_value(key);
       else if (key == "latch_hyst_mv") latch_hyst_mv = next_value(key);
@@ -171,8 +172,9 @@ package slice_params;
           assert (pulse_length[kind][mode] >= 2 * spu)
             else $fatal(1, "%s: %s pulse %0d holds less than two UI", path, mode == HALF ? "half-rate" : "full-rate", kind);
     assert (rx_gain > 0.0) else $fatal(1, "%s: rx_gain must be positive", path);
-    for (int n = 1; n < 32; n++)
-      assert (dac_mv[n] >= dac_mv[n - 1]) else $fatal(1, "%s: dac_mv falls at code %0d", path, n);
+    for (int mode = 0; mode < 2; mode++)
+      for (int n = 1; n < 32; n++)
+        assert (dac_mv[mode][n] >= dac_mv[mode][n - 1]) else $fatal(1, "%s: a trim table falls at code %0d", path, n);
     for (int mode = 0; mode < 2; mode++)
       for (int n = 1; n < 16; n++)
         assert (deskew_ps[mode][n] >= deskew_ps[mode][n - 1]) else $fatal(1, "%s: deskew table falls at code %0d", path, n);

@@ -103,7 +103,7 @@ module tb_train;
 
   always @(posedge host_clk)
     if (trace != 0) begin
-      trace_line = $sformatf("%0d %0d %0d %0d", far_half, far_en, deskew_code, dac_coarse);
+      trace_line = $sformatf("%0d %0d %0d", far_half, far_en, deskew_code);
       foreach (offset_code[lane]) trace_line = {trace_line, $sformatf(" %0d", signed_code(offset_code[lane]))};
       if (trace_line != last_line) $fdisplay(trace, "%.1f %s", $realtime * 1e-3, trace_line);
       last_line = trace_line;
@@ -129,7 +129,7 @@ module tb_train;
     string trace_file;
     if ($value$plusargs("trace=%s", trace_file)) begin
       trace = $fopen(trace_file, "w");
-      $fdisplay(trace, "# time_ns far_half far_en deskew_code dac_coarse offset_code_0 ... offset_code_7");
+      $fdisplay(trace, "# time_ns far_half far_en deskew_code offset_code_0 ... offset_code_7");
     end
     for (int lane = 0; lane < LANES; lane++) count[lane] = 8'(lane * 31);
     repeat (4) @(posedge host_clk);

@@ -15,7 +15,6 @@ module deskew_search
   input  logic             follow,
   input  logic [3:0]       follow_code,
   output logic [3:0]       deskew_code,
-  output logic             coarse,
   output logic [5:0]       lane_code [LANES],
   output logic             busy,
   output logic [LANES-1:0] failed
@@ -63,18 +62,17 @@ module deskew_search
   logic [3:0]       result;
 
   assign busy = state != SEARCH_IDLE;
-  assign coarse = busy;
   assign deskew_code = busy ? point : result;
 
-  // coarse code a lane: the threshold, below or above, plus its own trim in coarse steps (rounded
-  // half up), worked out in sign and magnitude
+  // offset code a lane: the threshold, below or above, plus its own trim, worked out in sign and
+  // magnitude
   always_comb
     for (int lane = 0; lane < LANES; lane++) begin
-      logic [3:0] fine;
+      logic [4:0] fine;
       logic       fine_below, below;
       logic [5:0] sum, difference;
       logic [4:0] level;
-      fine = 4'((6'(trim[lane][4:0]) + 6'd2 - 6'(trim[lane][5])) >> 2);
+      fine = trim[lane][4:0];
       fine_below = trim[lane][5] && fine != '0;
       sum = 6'(threshold) + 6'(fine);
       difference = 6'(threshold) - 6'(fine);

@@ -23,7 +23,6 @@ module far_top
   output logic             far_div_rst,
   output logic [5:0]       offset_code [LANES],
   output logic [3:0]       deskew_code,
-  output logic             dac_coarse,
   input  logic             fck312,
   input  logic [7:0]       rx_word [LANES],
   input  logic             fclk_running
@@ -205,7 +204,7 @@ module far_top
     .start(in_deskew && body_start), .stop(in_deskew && body_end),
     .lane_ok(lane_enable & ~offset_failed), .word_bad(bad7), .trim(cal_code),
     .follow(trained[0]), .follow_code(deskew_set[0]),
-    .deskew_code(search_code), .coarse(dac_coarse), .lane_code(search_lane_code),
+    .deskew_code(search_code), .lane_code(search_lane_code),
     .busy(search_busy), .failed(deskew_failed)
   );
 

@@ -25,7 +25,7 @@ package spalatch_pkg;
   // the near die reports a set trained only this far into data, so the far die is done first
   localparam int NEAR_DONE_WORDS = 64;
 
-  // deskew threshold steps, in coarse DAC codes
+  // deskew threshold steps, in offset codes
   localparam int DESKEW_FIRST_THRESHOLD = 2;
   localparam int DESKEW_THRESHOLD_STEP = 3;
   localparam int DESKEW_FEW_CODES = 5;

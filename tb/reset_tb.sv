@@ -23,7 +23,7 @@ module reset_tb;
   logic        tx_ready, near_en, near_half, near_div_rst;
   logic [7:0]  near_lane_en, bal;
   logic [7:0]  tx_word [LANES];
-  logic        far_en, far_half, far_div_rst, dac_coarse;
+  logic        far_en, far_half, far_div_rst;
   logic [7:0]  far_lane_en, rx_valid;
   logic [5:0]  offset_code [LANES];
   logic [3:0]  deskew_code;
@@ -42,7 +42,7 @@ module reset_tb;
     .bus_write(1'b0), .bus_address(status_address), .bus_write_data(16'h0000), .bus_read_data(far_read_data),
     .rx_data(rx_data), .rx_valid(rx_valid),
     .far_en(far_en), .far_half(far_half), .far_lane_en(far_lane_en), .far_div_rst(far_div_rst),
-    .offset_code(offset_code), .deskew_code(deskew_code), .dac_coarse(dac_coarse),
+    .offset_code(offset_code), .deskew_code(deskew_code),
     .fck312(fck312), .rx_word(rx_word), .fclk_running(fclk_running)
   );
 
@@ -72,7 +72,6 @@ module reset_tb;
     count("far.far_lane_en", 16'(far_lane_en), 8);
     count("far.far_div_rst", 16'(far_div_rst), 1);
     count("far.deskew_code", 16'(deskew_code), 4);
-    count("far.dac_coarse", 16'(dac_coarse), 1);
     for (int lane = 0; lane < LANES; lane++) begin
       count($sformatf("near.tx_word[%0d]", lane), 16'(tx_word[lane]), 8);
       count($sformatf("far.offset_code[%0d]", lane), 16'(offset_code[lane]), 6);

@@ -21,7 +21,7 @@
   logic [7:0]  near_lane_en, bal;
   logic [7:0]  tx_word [LANES];
   logic        ck312;
-  logic        far_en, far_half, far_div_rst, dac_coarse, fck312, fclk_running;
+  logic        far_en, far_half, far_div_rst, fck312, fclk_running;
   logic [7:0]  far_lane_en;
   logic [5:0]  offset_code [LANES];
   logic [3:0]  deskew_code;
@@ -44,7 +44,7 @@
     .bus_read_data(far_read_data),
     .rx_data(rx_data), .rx_valid(rx_valid),
     .far_en(far_en), .far_half(far_half), .far_lane_en(far_lane_en), .far_div_rst(far_div_rst),
-    .offset_code(offset_code), .deskew_code(deskew_code), .dac_coarse(dac_coarse),
+    .offset_code(offset_code), .deskew_code(deskew_code),
     .fck312(fck312), .rx_word(rx_word), .fclk_running(fclk_running)
   );
 
@@ -52,7 +52,7 @@
     .near_en(near_en), .near_half(near_half), .near_lane_en(near_lane_en), .bal(bal),
     .near_div_rst(near_div_rst), .tx_word(tx_word), .ck312(ck312),
     .far_en(far_en), .far_half(far_half), .far_lane_en(far_lane_en), .far_div_rst(far_div_rst),
-    .offset_code(offset_code), .deskew_code(deskew_code), .dac_coarse(dac_coarse),
+    .offset_code(offset_code), .deskew_code(deskew_code),
     .fck312(fck312), .rx_word(rx_word), .fclk_running(fclk_running)
   );
 

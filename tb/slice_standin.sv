@@ -100,7 +100,7 @@ module slice_analog (
   endfunction
 
   function automatic logic decide(input integer lane, input integer n);
-    real phase, level, amplitude, aggressor_left, aggressor_right, trim, code_step;
+    real phase, level, amplitude, aggressor_left, aggressor_right, trim;
     phase = clock_error_ps + deskew_ps[deskew_code] - deskew_ps[8] + jitter_rms_ps * $dist_normal(seed, 0, 1000) / 1000.0;
     while (phase > ui / 2) phase = phase - ui;
     while (phase < -ui / 2) phase = phase + ui;
@@ -110,8 +110,7 @@ module slice_analog (
     aggressor_left = lane == 0 ? ((n % 2) ? 1.0 : -1.0) : stream[lane-1][at(n)];
     aggressor_right = lane == 7 ? ((n % 2) ? 1.0 : -1.0) : stream[lane+1][at(n)];
     level = level + crosstalk * (near_half ? 0.5 : 1.0) * amplitude_mv * (aggressor_left + aggressor_right);
-    code_step = dac_coarse ? 10.0 : 2.5;
-    trim = code_step * offset_code[lane][4:0] * (offset_code[lane][5] ? -1.0 : 1.0);
+    trim = 2.5 * offset_code[lane][4:0] * (offset_code[lane][5] ? -1.0 : 1.0);
     level = level + offset_mv[lane] + trim + noise_rms_mv * $dist_normal(seed, 0, 1000) / 1000.0;
     if (!far_lane_en[lane]) return 1'b0;
     if (level < latch_sens_mv && level > -latch_sens_mv) return $dist_uniform(seed, 0, 1) == 1;

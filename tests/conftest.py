@@ -18,6 +18,7 @@ def parameter_values():
     for key in params.PULSES:
         found[key] = np.linspace(0, 0.3, 128)
     found["dac_mv"] = np.arange(32) * 2.5
+    found["dac_mv_half"] = np.arange(32) * 2.0
     found["deskew_ps"] = found["deskew_ps_half"] = np.arange(16) * 10.0
     for key in ("centre_rise_ps", "centre_fall_ps", "centre_half_rise_ps", "centre_half_fall_ps"):
         found[key] = np.arange(16) * 10.0 - 80

@@ -543,7 +543,7 @@ def test_parameter_file_round_trip(parameter_values):
 
 def test_check_rejects_missing_and_short_values():
     values = {key: 1.0 for key in extract.KEYS}
-    values["dac_mv"] = np.zeros(32)
+    values["dac_mv"] = values["dac_mv_half"] = np.zeros(32)
     values["deskew_ps"] = values["deskew_ps_half"] = np.zeros(16)
     for key in ("centre_rise_ps", "centre_fall_ps", "centre_half_rise_ps", "centre_half_fall_ps"):
         values[key] = np.zeros(16)

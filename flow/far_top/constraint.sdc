@@ -32,7 +32,7 @@ set_output_delay {*}$bus_outside -min 0 $bus_outputs
 
 # fclk_running comes from the forwarded clock's detector and crosses through clock_sync
 set lane_inputs [get_ports {rx_word* fclk_running}]
-set lane_outputs [get_ports {rx_data* rx_valid* far_lane_en* offset_code* deskew_code* dac_coarse}]
+set lane_outputs [get_ports {rx_data* rx_valid* far_lane_en* offset_code* deskew_code*}]
 set lane_outside [at_mean_arrival fck312]
 set_input_delay {*}$lane_outside -max [expr {0.3 * $fck312_period}] $lane_inputs
 set_input_delay {*}$lane_outside -min 0 $lane_inputs

@@ -1,10 +1,11 @@
-* rx_amp offset trim table, its outputs unloaded
+* rx_amp offset trim tables, full speed and half-speed mode, its outputs unloaded
 .include header.spice
 .include cells.spice
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
-vhalf half 0 0
+vhalf mode 0 0
+bhalf half 0 v = {vdd}*v(mode)
 
 * bias
 iref iref 0 {50u*iref_scale}
@@ -49,6 +50,12 @@ option numdgt=7
 dc vid -0.16 0.16 10m vcode 0 31 1
 let out = v(y_p) - v(y_n)
 wrdata rxdac.txt out v(code)
+
+* half-speed mode, bias and amplifier
+alter vhalf dc = 1
+dc vid -0.16 0.16 10m vcode 0 31 1
+let out = v(y_p) - v(y_n)
+wrdata rxdac_half.txt out v(code)
 rusage totcputime totiter traniter
 .endc
 .end

@@ -221,7 +221,7 @@ fck312 is stopped, and its asynchronous reset is released at power-up before tha
 | clock and reset | host_clk (156.25 MHz host word clock, also its bus clock), host_rst_n | bus_clk (far host bus clock), bus_rst_n |
 | host bus | bus_write, bus_address[5:0], bus_write_data[15:0], bus_read_data[15:0] | the same |
 | words | tx_data[8][16] in, tx_ready out | rx_data[8][16] out, rx_valid[7:0] out |
-| analog, controls | near_en, near_half, near_lane_en[7:0], bal[7:0], near_div_rst | far_en, far_half, far_lane_en[7:0], far_div_rst, offset_code[8][6], deskew_code[3:0], dac_coarse |
+| analog, controls | near_en, near_half, near_lane_en[7:0], bal[7:0], near_div_rst | far_en, far_half, far_lane_en[7:0], far_div_rst, offset_code[8][6], deskew_code[3:0] |
 | analog, clocks and data | tx_word[8][8] out, ck312 in | fck312 in, rx_word[8][8] in, fclk_running in |
 
 ### Modes
@@ -262,23 +262,25 @@ direction of the trim and fails the lane if the votes do not cross half. A six-s
 below finds the lowest code that turns the lane to ones, one from above the highest code that turns
 it to zeros, and the trim is the middle of the two, a half rounded to even.
 
-deskew_search sets the coarse DAC range to a threshold of 2 coarse codes above and below the lane's
-own trim and records for every lane which of the 16 codes pass 8 PRBS7 words without error. A lane
+deskew_search sets each lane's offset code to a threshold of 2 codes above and below the lane's own
+trim and records for every lane which of the 16 deskew codes pass 8 PRBS7 words without error. A lane
 with no passing code, or whose window misses the codes that most lanes pass, fails at the first
-threshold. The threshold then moves outwards in steps of 3 coarse codes while either side (above or
-below) keeps a window shared by the remaining lanes, and each side is then refined one code at a time
-above its highest window, up to its lowest threshold without one. The search also ends when both
-shared windows hold at most 5 codes.
+threshold. The threshold then moves outwards in steps of 3 codes, up to 31, while either side (above
+or below) keeps a window shared by the remaining lanes, and each side is then refined one code at a
+time above its highest window, up to its lowest threshold without one. The search also ends when
+both shared windows hold at most 5 codes.
 
-At full rate the code is the mean of the early ends of the two sides' highest windows, rounded down.
-The model's pad eye is flat within a few mV from about its crossing centre to 120 ps after it, and
-the sampler needs the bit settled before it follows a threshold near the top, so the top window
-opens near the centre and runs past the last code. Its middle samples late (47 to 102 ps at the
-first demux12 in the sign-off run of commit 52a6f4d) and its early end near the centre. A window that
-reaches code 0 has no early end in reach and counts with its middle. On an eye whose top is centred
-the early end would sample early by half the top window's width. At half rate the UI is 800 ps, the
-top is wider than the codes' reach and its window is set by ripple, so the mean of the two windows'
-middles is taken there (doc/notes/logic-deskew-flat-eye.md).
+At full rate the code is the mean of the early ends of the two sides' highest windows, rounded down,
+and a window that reaches code 0 counts with its middle. At half rate the mean of the two windows'
+middles is taken (doc/notes/logic-deskew-flat-eye.md). A half-rate search that follows a trained
+full-rate code ends on that code.
+
+On this receiver the search does not find the eye. The offset DAC reaches 75 to 86 mV at the pad at
+full rate (55 to 65 mV at half rate), and at those thresholds the latch-input eye is still wider than
+the deskew range. Every code passes at every threshold on the model at all five corners, so the
+search returns code 7 and only judges the lanes. The clock's place in the eye then rests on the
+replica path's match at mid code. A range that reaches the eye's top would need rx_amp's gain to
+fall by the same factor, which changes the eye that the search reads (doc/notes/deskew-coarse-range.md).
 
 rx_gearbox compares all 16 offsets of a 32-bit window with the preamble at every word and takes a
 slip after two matches at one offset in a row. Its realign flag is set by EN low, without a clock,
@@ -396,7 +398,7 @@ at start.
 | item | convention |
 |---|---|
 | pulse files | sample spu is the main cursor's centre, sample 0 one UI before it; one symbol is the driver's full differential level (half its peak-to-peak swing) |
-| trim | added to the input: +dac_mv[code] for sign bit 0, -dac_mv[code] for sign bit 1, so a higher signed code gives more ones; dac_coarse multiplies it by 4 |
+| trim | added to the input: +dac_mv[code] for sign bit 0, -dac_mv[code] for sign bit 1, so a higher signed code gives more ones; dac_mv_half in half-speed mode |
 | half rate | the _half pulses and far tables; the clock pair's half-rate pulse is made from pulse_clock as two 400 ps pulses at half swing |
 | ck312 | rises when the word is captured; tx_word set by the logic after that edge goes out in the next word |
 | rx_word | updated at the rising fck312 itself, before the edge, so a flip-flop on that edge takes the new word |
@@ -462,7 +464,7 @@ lane-codes branch merged, typ and fast on that branch's base).
 
 Both plots come from `make model CORNER=typ` and `make model-plots` (block runs at typ and the model
 with the logic, commit a62c181 of the model's branch). The training plot shows the offset codes (the
-coarse thresholds of the deskew search among them) and the deskew code while both code sets are
+deskew search's thresholds among them) and the deskew code while both code sets are
 trained, then the wake and the mode switches.
 
 The `wake` command bench (model/wake.py) runs model/tb_train.sv at typ alone, on model/params/typ.txt

@@ -57,7 +57,7 @@ when its judgement is in, at most 31 clocks after the old search stopped. The ju
 threshold is split over two clocks: the windows are committed on the clock after the last count, and
 the next threshold is chosen at the word clock, as before. A time-out takes the result from the
 windows of the clock before, so one that lands on a judging word leaves the last count out, as before.
-Each lane's coarse code is formed in sign and magnitude.
+Each lane's threshold code is formed in sign and magnitude.
 
 ### Offset calibration
 

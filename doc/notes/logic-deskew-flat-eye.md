@@ -1,5 +1,8 @@
 # Logic: the deskew search on the model's flat-topped eye
 
+The coarse range that this note's search used existed only in the model and is gone; the search now
+steps the offset code itself (deskew-coarse-range.md).
+
 The search steps a coarse offset-DAC threshold outwards until the windows of passing codes close.
 Up to attempt 3 it centred the clock on the window at the highest threshold where every lane still
 had one, which finds the vertical peak of the eye. On the model's eye at typ that peak is not at the

@@ -12,7 +12,7 @@ with a message and a non-zero exit, and no value is ever filled in.
 | deck | what it holds | parameters |
 |---|---|---|
 | pulse.sp | four lines, each a mux2-like source, cml_predrv and cml_driver with their pads, the channel, far pads, the victim's data path (rx_amp, rx_replica where the netlist has one, a demux12); after the pulses the victim sends a pattern | pulse_victim, pulse_agg1, pulse_agg2, pulse_clock, the three half-rate pulses, far_data_ps and far_data_ps_half; with latch_sens_mv and rx_gain, front_delay_ps, latch_centre_ps and their half-rate values |
-| rxdac.sp | bias, rx_amp with offset_dac behind the pads, its outputs unloaded | dac_mv |
+| rxdac.sp | bias, rx_amp with offset_dac behind the pads, its outputs unloaded, in both modes | dac_mv, dac_mv_half |
 | rxamp.sp | the same with its next stage as load, code 0 | rx_gain, noise_rms_mv |
 | mismatch.sp | 32 rx_amp instances on the kit's mismatch models of the corner | offset_sigma_mv |
 | latch.sp | the data path after rx_amp (rx_replica where the netlist has one, then the first demux12) on a tree-like clock, an mcml_div2 on the same clock | latch_sens_mv, div_start_ns |

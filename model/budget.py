@@ -27,7 +27,7 @@ def opening(values, suffix, t):
     """Worst-case half opening at the pad in V at phase t: main cursor less ISI, crosstalk, offset and latch."""
     victim = params.cursors(values, "pulse_victim" + suffix, t)
     main, isi = victim[1], np.abs(victim).sum() - abs(victim[1])
-    residual = np.diff(values["dac_mv"]).max() / 2 * 1e-3
+    residual = np.diff(values["dac_mv" + suffix]).max() / 2 * 1e-3
     latch = values["latch_sens_mv"] / values["rx_gain"] * 1e-3
     return main - isi - worst_crosstalk(values, suffix, t) - residual - latch
 
@@ -40,9 +40,9 @@ def budget(values, half=False):
         "main_mv": victim[1] * 1e3,
         "isi_mv": (np.abs(victim).sum() - abs(victim[1])) * 1e3,
         "crosstalk_mv": worst_crosstalk(values, suffix, 0.0) * 1e3,
-        "offset_residual_mv": np.diff(values["dac_mv"]).max() / 2,
+        "offset_residual_mv": np.diff(values["dac_mv" + suffix]).max() / 2,
         "offset_3sigma_mv": 3 * values["offset_sigma_mv"],
-        "trim_range_mv": values["dac_mv"][-1],
+        "trim_range_mv": values["dac_mv" + suffix][-1],
         "latch_input_mv": values["latch_sens_mv"] / values["rx_gain"],
         "noise_1e12_mv": Q_1E12 * values["noise_rms_mv"],
         "jitter_1e12_ui": Q_1E12 * values["jitter_rms_ps"] / ui,

@@ -18,7 +18,7 @@ package spalatch_pkg;
   localparam int DESKEW_SETTLE_WORDS = 2;
   localparam int DESKEW_COUNT_WORDS = 8;
   localparam int DESKEW_THRESHOLDS = 12;
-  localparam int DESKEW_WORDS = 2 * GUARD + DESKEW_THRESHOLDS * 32 * (DESKEW_SETTLE_WORDS + DESKEW_COUNT_WORDS) + 8;
+  localparam int DESKEW_WORDS = 2 * GUARD + DESKEW_THRESHOLDS * (32 * (DESKEW_SETTLE_WORDS + DESKEW_COUNT_WORDS) + 1) + 8;
   localparam int PREAMBLE_WORDS = 2 * GUARD + 16;
   localparam int WAKE_PREAMBLE_WORDS = 8;
 

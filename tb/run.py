@@ -162,6 +162,7 @@ def main(argv=None):
     parser.add_argument("--params", type=Path, help="model parameter file")
     parser.add_argument("--dir", type=Path, help="run folder")
     parser.add_argument("--only", help="comma-separated run names")
+    parser.add_argument("--skip", help="comma-separated run names left to another bench")
     # Verilator builds and runs the eighteen cases in about a tenth of Icarus's CPU time; the model's
     # self-test compares the two simulators
     parser.add_argument("--simulator", choices=("icarus", "verilator"), default="verilator",
@@ -188,9 +189,15 @@ def main(argv=None):
     params_text = params_file.read_text()
 
     runs = RUNS
+    names = [name for option in (args.only, args.skip) if option for name in option.split(",")]
+    unknown = sorted(set(names) - {entry[0] for entry in RUNS})
+    if unknown:
+        print(f"no run {', '.join(unknown)}", file=sys.stderr)
+        return 1
     if args.only:
-        names = args.only.split(",")
-        runs = [entry for entry in RUNS if entry[0] in names]
+        runs = [entry for entry in runs if entry[0] in args.only.split(",")]
+    if args.skip:
+        runs = [entry for entry in runs if entry[0] not in args.skip.split(",")]
 
     results, broken = [], []
     try:

@@ -136,3 +136,8 @@ def test_settle_cycles():
         run.settle_cycles(run.read_params("bias_settle_ns_near 500\nbias_settle_ns_far 80\n"))
     with pytest.raises(run.BenchError):
         run.settle_cycles(run.read_params("bias_settle_ns_far 80\n"))
+
+
+@pytest.mark.parametrize("option", ["--only", "--skip"])
+def test_an_unknown_run_name_fails(option, tmp_path):
+    assert run.main([option, "eye_shift_plus60,nosuchrun", "--dir", str(tmp_path)]) == 1

@@ -248,7 +248,7 @@ with a 16-word guard in which the far die takes no samples, so the far die may l
 |---|---|---|---|
 | offset, even lanes | 600 | BAL on even lanes, PRBS15 on odd lanes | offset_cal on even lanes |
 | offset, odd lanes | 600 | BAL on odd lanes, PRBS15 on even lanes | offset_cal on odd lanes |
-| deskew | 3240 | PRBS7 on every lane | deskew_search over the lanes that calibrated |
+| deskew | 3892 | PRBS7 on every lane | deskew_search over the lanes that calibrated |
 | preamble | 48 | the preamble word 0x06B7 | word alignment, lanes not aligned at the end fail |
 | data | | host words (or PRBS15, CONFIG bit 0) | words out with rx_valid |
 

@@ -59,7 +59,9 @@ signoff/spalatch.toml lane` at the five corners, which at slow also runs the dec
 | wake from idle to error-free words, word clocks | <= 32 | 28 | 31 | 28 | 27 | 31 | model |
 | wake at typ with the bias block run made again (short wake bench), word clocks | <= 32 | 28 |  |  |  |  | model |
 | timing margin at 1e-12, UI (stretch) | >= 0.3 | 0.77 | 0.54 | 0.74 | 0.85 | 0.83 | model of the latch-input eye, 3 ps rms jitter stated, noise from .noise |
-| logic bench failures (cases) | 0 (>= 7) | 0 (18) | | | | | model, Verilator, model/params/typ.txt |
+| logic bench failures (cases) | 0 (>= 7) | 0 (16) | | | | | model, Verilator, model/params/typ.txt |
+| logic bench, eye centre moved 60 ps either way: failures (cases) | 0 | **2 (2)** | | | | | the same, bench logic_eye |
+| model against transistors, rx_amp's threshold at offset codes +-31, both modes, worst, % | <= 5 | 0.15 | 0.15 | 0.18 | 0.18 | 0.24 | schematic, `signoff sim` bench rxthreshold on the sources of commit fd44ed0 |
 | outputs unknown after reset | 0 | 0 | | | | | the same run, Icarus reset test |
 | routed logic, near_top: violations, setup slack at slow, hold slack at fast | 0, >= 0, >= 0 | 0, +0.675 ns, +0.114 ns | | | | | stock flow, `make flow` on the RTL of commit 44d8fb0, outside the sign-off run |
 | routed logic, far_top | 0, >= 0, >= 0 | setup -1.50 ns after placement, not routed | | | | | the same, on the present RTL; missed, in `signoff/pending` |
@@ -80,21 +82,20 @@ output), at the code that training chose on the model.
 | half rate: setup / hold at the retiming flip-flops, des4to8 and the word register, ps | >= 100 |  | 679 / 650 |  |  |  | extracted cell, lane run of commit 5045265, HALF = 1 |
 | far deserialiser at half rate: des4to8 input setup / hold, ps | >= 100 | 731 / 661 | 705 / 621 | 706 / 609 | 752 / 708 | 747 / 719 | benches/des4to8_half.sp, schematic, `signoff sim` on commit 5045265 |
 | the same: word register errors (bits checked) | 0 | 0 (105) | 0 (105) | 0 (105) | 0 (105) | 0 (105) | the same |
-| deskew code that training chose, full / half rate | 2 to 13 | 4 / 4 | 10 / 10 | 7 / 7 | 4 / 4 | 4 / 4 | model |
-| rising / falling clock edge against its eye centre at the latch input, full rate, ps | within 20 | +3.4 / -1.7 | **+65.9 / +53.8** | **+20.5 / +17.3** | +11.2 / +12.4 | +19.4 / +15.7 | extracted cell, lane run of commit 5045265 |
-| the same at half rate, on the far path's block runs, ps | within 20 | **-31.0 / -24.1** | **+26.2 / +25.6** | +9.1 / +12.7 | -2.2 / +0.1 | **-25.0 / -22.7** | schematic block runs |
+| deskew code that training chose, full / half rate | 2 to 13 | 7 / 7 | 7 / 7 | 7 / 7 | 7 / 7 | 7 / 7 | model bench on the sources of commit fd44ed0 |
+| rising / falling clock edge against its eye centre at the latch input, full rate, ps | within 20 | **+37.5 / +32.2** | **+25.1** / +12.9 | **+20.5** / +17.3 | **+37.4 / +38.7** | **+43.3 / +39.8** | extracted cell, lane run of commit fd44ed0 |
+| the same at half rate, on the far path's block runs, ps | within 20 | +15.8 / +9.7 | -19.1 / **-20.5** | +9.1 / +12.7 | **+24.3 / +26.6** | -0.8 / +1.1 | schematic block runs, model bench on the sources of commit fd44ed0 |
 | model against transistors, early / late timing margin at the latch input, worst edge, % of the eye width | <= 20 | 3.3 / 4.8 | 1.3 / 17.1 | 2.7 / 3.9 | 2.6 / 3.8 | 2.3 / 10.1 | model and extracted cell, lane run of commit 5045265 |
 | eye width at the latch input, rising / falling edge's bits, ps |  | 362 / 368 | 286 / 309 | 349 / 355 | 383 / 379 | 337 / 354 | extracted cell, lane run of commit 5045265 |
 | idle power after a 200 ns and a 50 ns operating-point ramp, spread, % | <= 5 at fast_hot |  |  |  |  | 0.24 | schematic |
 | bias settling after EN, worst of both dies, modes and lane branches, ns | <= 30 | 17.8 | 26.8 | 21.0 | 13.9 | 28.4 | schematic |
 
-Figures in bold miss their row and stand in `signoff/pending`. Training searches the eye that the
-latch sees on the model, but the search's windows near the eye's top lie late of the crossing centre,
-by about one code at typ and four at slow, and the half-rate code follows the full-rate one while the
-half-rate centre lies one to three codes above it. Three attempts are recorded in
-doc/notes/model-latch-front-end.md; the third, a crossing search with the forwarded clock moved by a
-quarter period during the deskew phase, met the rows at every corner and both rates on a copy of the
-model, and needs a clock select on the near die that the cells do not have yet. A transient run
+Figures in bold miss their row and stand in `signoff/pending`. The offset DAC reaches 75 to 86 mV at
+the pad, where the latch-input eye is still wider than the deskew range, so the deskew search finds
+every code passing at every threshold and returns code 7 at every corner. The clock's place then rests
+on the replica path's match at mid code. A coarse offset range in rx_amp was tried and left out
+(doc/notes/deskew-coarse-range.md); earlier attempts on the search's rule are recorded in
+doc/notes/model-latch-front-end.md. A transient run
 proves no low error rate: ngspice's devices are silent in transient, and the count of bits compared is
 given with every error figure.
 

@@ -462,10 +462,11 @@ lane-codes branch merged, typ and fast on that branch's base).
 
 ![training at typ](plots/model_training.png)
 
-Both plots come from `make model CORNER=typ` and `make model-plots` (block runs at typ and the model
-with the logic, commit a62c181 of the model's branch). The training plot shows the offset codes (the
-deskew search's thresholds among them) and the deskew code while both code sets are
-trained, then the wake and the mode switches.
+Both plots come from `python -m model.run --corner typ` and `make model-plots` (schematic block runs
+at typ and the model with the logic, commit 63d8ab8, which trained deskew code 7 at both rates, a
+margin of 0.71 UI and a wake of 28 word clocks). The training plot shows the offset codes (the
+deskew search's thresholds of up to 31 codes among them, on the lane's own offset DAC) and the deskew
+code while both code sets are trained, then the wake and the mode switches.
 
 The `wake` command bench (model/wake.py) runs model/tb_train.sv at typ alone, on model/params/typ.txt
 with both dies' bias settling taken from a fresh bias block run on $SIGNOFF_NETLIST, for the row

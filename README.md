@@ -31,22 +31,23 @@ The 2:1 cell is drawn (layout/mux2.py) and every bench that uses it simulates it
 lane's PRBS, eye, energy and retiming figures come from the schematic of every other block with the
 extracted 2:1 cell (source "extracted cell" below). Other figures are schematic simulations with
 estimated wire loads, or model runs with parameters from block runs at the same corner. Unless a row
-names another run, every figure comes from the sign-off runs made by `taskset -c 2-7 bash .ci/run` in
-a fresh clone of commit 591dd4c with an empty HOME (six cores). `signoff/mcml_mux2.toml` ended in
-SIGNOFF PASS there, and `signoff/spalatch.toml` ended in SIGNOFF OPEN, every failure listed in
-`signoff/pending`: the flow's rows (the flow bench is not yet in the run), the four centring rows and
-the start-up follower fault, which was not caught. The slice's other five faults and the drawn cell's
-layout fault were caught. The rows that name the lane run of commit 5045265 come from `signoff sim
-signoff/spalatch.toml lane` at the five corners, which at slow also runs the deck in half-speed mode
-(HALF = 1 on both dies, I and Q at 625 MHz, 128 bits) on the half-rate codes of the same training.
+names another run, every figure comes from the sign-off runs made by `bash .ci/run` in a fresh clone
+of commit 449cfe0 with an empty HOME (eight cores, 115.2 CPU minutes of sign-off runs).
+`signoff/mcml_mux2.toml` ended in SIGNOFF PASS there, and `signoff/spalatch.toml` ended in SIGNOFF
+OPEN, every failure listed in `signoff/pending`: the flow's rows (the flow bench is not yet in the
+run), the four centring rows, the logic bench's two eye-shift cases and the start-up follower fault,
+which was not caught. The slice's other five faults and the drawn cell's layout fault were caught.
+The rows marked "lane run" come from that run's lane bench at the five corners, which at slow also
+runs the deck in half-speed mode (HALF = 1 on both dies, I and Q at 625 MHz, 128 bits) on the
+half-rate codes of the same training.
 
 | row | limit | typ | slow | slow_cold | fast | fast_hot | source |
 |---|---|---|---|---|---|---|---|
-| PRBS7 errors through the channel, both aggressors switching (bits compared) | 0 | 0 (256) | 0 (256) | 0 (256) | 0 (256) | 0 (256) | extracted cell, lane run of commit 5045265 |
-| eye height at the RX pad, mV | >= 250 at slow | 535.6 | 536.7 | 521.1 | 516.3 | 570.2 | extracted cell, lane run of commit 5045265 |
-| eye width at the RX pad, UI | >= 0.6 at slow | 0.958 | 0.897 | 0.963 | 0.968 | 0.932 | extracted cell, lane run of commit 5045265 |
-| energy, one data lane and the whole clock path, pJ/bit | <= 30 at typ | 25.95 | 17.41 | 25.64 | 38.19 | 26.81 | extracted cell, lane run of commit 5045265 |
-| model against transistors, eye height / width error, % | <= 20 | 2.4 / 0.5 | 0.4 / 4.5 | 2.4 / 0.8 | 1.6 / 0.8 | 2.0 / 1.6 | model and extracted cell, lane run of commit 5045265 |
+| PRBS7 errors through the channel, both aggressors switching (bits compared) | 0 | 0 (256) | 0 (256) | 0 (256) | 0 (256) | 0 (256) | extracted cell, lane run |
+| eye height at the RX pad, mV | >= 250 at slow | 535.6 | 536.3 | 521.1 | 516.3 | 569.8 | extracted cell, lane run |
+| eye width at the RX pad, UI | >= 0.6 at slow | 0.958 | 0.897 | 0.963 | 0.968 | 0.932 | extracted cell, lane run |
+| energy, one data lane and the whole clock path, pJ/bit | <= 30 at typ | 25.96 | 17.40 | 25.64 | 38.20 | 26.83 | extracted cell, lane run |
+| model against transistors, eye height / width error, % | <= 20 | 2.4 / 0.5 | 0.4 / 4.5 | 2.4 / 0.8 | 1.6 / 0.8 | 1.9 / 1.6 | model and extracted cell, lane run |
 | driver swing at the driver pad, settled levels, mVppd | >= 500 at slow |  | 556.2 |  |  |  | schematic |
 | offset after trim, 30 mismatch samples, mV | <= 10 | 1.96 |  |  |  |  | schematic |
 | offset before trim, 30 samples, mV (stretch) | <= 40 | 7.17 |  |  |  |  | schematic |
@@ -58,10 +59,10 @@ signoff/spalatch.toml lane` at the five corners, which at slow also runs the dec
 | 2:1 cell at half tail, 1.25 Gb/s, errors (bits) | 0 (>= 127) | 0 (156) | 0 (155) | 0 (156) | 0 (156) | 0 (156) | extracted cell |
 | wake from idle to error-free words, word clocks | <= 32 | 28 | 31 | 28 | 27 | 31 | model |
 | wake at typ with the bias block run made again (short wake bench), word clocks | <= 32 | 28 |  |  |  |  | model |
-| timing margin at 1e-12, UI (stretch) | >= 0.3 | 0.77 | 0.54 | 0.74 | 0.85 | 0.83 | model of the latch-input eye, 3 ps rms jitter stated, noise from .noise |
+| timing margin at 1e-12, UI (stretch) | >= 0.3 | 0.71 | 0.73 | 0.74 | 0.71 | 0.70 | model of the latch-input eye, 3 ps rms jitter stated, noise from .noise |
 | logic bench failures (cases) | 0 (>= 7) | 0 (16) | | | | | model, Verilator, model/params/typ.txt |
 | logic bench, eye centre moved 60 ps either way: failures (cases) | 0 | **2 (2)** | | | | | the same, bench logic_eye |
-| model against transistors, rx_amp's threshold at offset codes +-31, both modes, worst, % | <= 5 | 0.15 | 0.15 | 0.18 | 0.18 | 0.24 | schematic, `signoff sim` bench rxthreshold on the sources of commit fd44ed0 |
+| model against transistors, rx_amp's threshold at offset codes +-31, both modes, worst, % | <= 5 | 0.15 | 0.15 | 0.18 | 0.18 | 0.24 | schematic, bench rxthreshold |
 | outputs unknown after reset | 0 | 0 | | | | | the same run, Icarus reset test |
 | routed logic, near_top: violations, setup slack at slow, hold slack at fast | 0, >= 0, >= 0 | 0, +0.675 ns, +0.114 ns | | | | | stock flow, `make flow` on the RTL of commit 44d8fb0, outside the sign-off run |
 | routed logic, far_top | 0, >= 0, >= 0 | setup -1.50 ns after placement, not routed | | | | | the same, on the present RTL; missed, in `signoff/pending` |
@@ -73,21 +74,21 @@ output), at the code that training chose on the model.
 
 | row | limit | typ | slow | slow_cold | fast | fast_hot | source |
 |---|---|---|---|---|---|---|---|
-| setup / hold at rank 2's latches, ps | >= 100 | 430 / 356 | 293 / 478 | 451 / 333 | 524 / 268 | 400 / 381 | extracted cell, lane run of commit 5045265 |
-| setup / hold at rank 1's latches, ps | >= 100 | 1118 / 459 | 921 / 648 | 919 / 645 | 1251 / 338 | 1245 / 346 | extracted cell, lane run of commit 5045265 |
-| setup / hold at the second-stage demux12, ps | >= 100 | 387 / 385 | 529 / 205 | 502 / 265 | 291 / 495 | 326 / 443 | extracted cell, lane run of commit 5045265 |
-| setup / hold at the retiming flip-flops, des4to8 (against its sampling window) and the word register, ps | >= 100 | 313 / 280 | 279 / 251 | 276 / 237 | 338 / 244 | 336 / 330 | extracted cell, lane run of commit 5045265 |
-| far word order errors, register bit k read as serial bit k (bits checked) | 0 | 0 (249) | 0 (249) | 0 (249) | 0 (249) | 0 (249) | extracted cell, lane run of commit 5045265 |
-| half rate: PRBS7 errors (bits compared) | 0 |  | 0 (128) |  |  |  | extracted cell, lane run of commit 5045265, HALF = 1 |
-| half rate: setup / hold at the retiming flip-flops, des4to8 and the word register, ps | >= 100 |  | 679 / 650 |  |  |  | extracted cell, lane run of commit 5045265, HALF = 1 |
-| far deserialiser at half rate: des4to8 input setup / hold, ps | >= 100 | 731 / 661 | 705 / 621 | 706 / 609 | 752 / 708 | 747 / 719 | benches/des4to8_half.sp, schematic, `signoff sim` on commit 5045265 |
+| setup / hold at rank 2's latches, ps | >= 100 | 430 / 356 | 293 / 478 | 451 / 333 | 523 / 267 | 400 / 381 | extracted cell, lane run |
+| setup / hold at rank 1's latches, ps | >= 100 | 1118 / 459 | 922 / 648 | 919 / 645 | 1250 / 338 | 1244 / 346 | extracted cell, lane run |
+| setup / hold at the second-stage demux12, ps | >= 100 | 389 / 385 | 530 / 205 | 502 / 265 | 291 / 496 | 328 / 443 | extracted cell, lane run |
+| setup / hold at the retiming flip-flops, des4to8 (against its sampling window) and the word register, ps | >= 100 | 311 / 280 | 279 / 250 | 276 / 237 | 338 / 244 | 338 / 330 | extracted cell, lane run |
+| far word order errors, register bit k read as serial bit k (bits checked) | 0 | 0 (249) | 0 (249) | 0 (249) | 0 (249) | 0 (249) | extracted cell, lane run |
+| half rate: PRBS7 errors (bits compared) | 0 |  | 0 (128) |  |  |  | extracted cell, lane run, HALF = 1 |
+| half rate: setup / hold at the retiming flip-flops, des4to8 and the word register, ps | >= 100 |  | 678 / 650 |  |  |  | extracted cell, lane run, HALF = 1 |
+| far deserialiser at half rate: des4to8 input setup / hold, ps | >= 100 | 731 / 661 | 705 / 621 | 706 / 609 | 752 / 708 | 747 / 719 | benches/des4to8_half.sp, schematic |
 | the same: word register errors (bits checked) | 0 | 0 (105) | 0 (105) | 0 (105) | 0 (105) | 0 (105) | the same |
-| deskew code that training chose, full / half rate | 2 to 13 | 7 / 7 | 7 / 7 | 7 / 7 | 7 / 7 | 7 / 7 | model bench on the sources of commit fd44ed0 |
-| rising / falling clock edge against its eye centre at the latch input, full rate, ps | within 20 | **+37.5 / +32.2** | **+25.1** / +12.9 | **+20.5** / +17.3 | **+37.4 / +38.7** | **+43.3 / +39.8** | extracted cell, lane run of commit fd44ed0 |
-| the same at half rate, on the far path's block runs, ps | within 20 | +15.8 / +9.7 | -19.1 / **-20.5** | +9.1 / +12.7 | **+24.3 / +26.6** | -0.8 / +1.1 | schematic block runs, model bench on the sources of commit fd44ed0 |
-| model against transistors, early / late timing margin at the latch input, worst edge, % of the eye width | <= 20 | 3.3 / 4.8 | 1.3 / 17.1 | 2.7 / 3.9 | 2.6 / 3.8 | 2.3 / 10.1 | model and extracted cell, lane run of commit 5045265 |
-| eye width at the latch input, rising / falling edge's bits, ps |  | 362 / 368 | 286 / 309 | 349 / 355 | 383 / 379 | 337 / 354 | extracted cell, lane run of commit 5045265 |
-| idle power after a 200 ns and a 50 ns operating-point ramp, spread, % | <= 5 at fast_hot |  |  |  |  | 0.24 | schematic |
+| deskew code that training chose, full / half rate | 2 to 13 | 7 / 7 | 7 / 7 | 7 / 7 | 7 / 7 | 7 / 7 | model bench |
+| rising / falling clock edge against its eye centre at the latch input, full rate, ps | within 20 | **+37.5 / +32.2** | **+25.1** / +12.9 | **+20.5** / +17.3 | **+37.4 / +38.7** | **+43.3 / +39.8** | extracted cell, lane run |
+| the same at half rate, on the far path's block runs, ps | within 20 | +16.0 / +9.9 | **-21.7 / -23.1** | +9.1 / +12.7 | **+24.0 / +26.2** | -0.9 / +1.0 | schematic block runs, model bench |
+| model against transistors, early / late timing margin at the latch input, worst edge, % of the eye width | <= 20 | 3.0 / 5.0 | 1.0 / 17.5 | 2.7 / 3.9 | 2.0 / 3.4 | 1.8 / 9.6 | model and extracted cell, lane run |
+| eye width at the latch input, rising / falling edge's bits, ps |  | 360 / 367 | 284 / 308 | 349 / 355 | 381 / 378 | 337 / 353 | extracted cell, lane run |
+| idle power after a 200 ns and a 50 ns operating-point ramp, spread, % | <= 5 at fast_hot |  |  |  |  | 0.27 | schematic |
 | bias settling after EN, worst of both dies, modes and lane branches, ns | <= 30 | 17.8 | 26.8 | 21.0 | 13.9 | 28.4 | schematic |
 
 Figures in bold miss their row and stand in `signoff/pending`. The offset DAC reaches 75 to 86 mV at

@@ -317,8 +317,11 @@ and the reset test. `--simulator icarus` runs the same bench in Icarus, and `--s
 the model for the testbench's stand-in (Icarus only). `make logic-lint` runs Verilator's lint (-Wall) on both tops, and `make logic-synth`
 synthesises both with Yosys (read_slang) and fails on any latch.
 
-The bench's cases each print PASS or MISS, and a miss stays in the list. The run named below is
-`python -m tb.run` in Verilator on the model with model/params/typ.txt.
+The bench's cases each print PASS or MISS, and a miss stays in the list. The sign-off run holds the
+two eye-shift cases in a bench of their own, logic_eye (`python -m tb.run --only
+eye_shift_plus60,eye_shift_minus60`), and the other sixteen in the bench logic (`--skip` of the same
+two). The results below are those of both benches in the sign-off run of commit 449cfe0, in
+Verilator on the model with model/params/typ.txt.
 
 | case | what it checks | result |
 |---|---|---|
@@ -335,15 +338,15 @@ The bench's cases each print PASS or MISS, and a miss stays in the list. The run
 | failed_lane | a lane whose eye the model closes fails and is gated, the other seven carry data | PASS |
 | offset_unreachable | a lane beyond the DAC's reach fails calibration, the others train | PASS |
 | clock_held_off | the clock held off at start-up | PASS |
-| eye_shift_plus60, eye_shift_minus60 | the eye centre displaced by 60 ps each way ends within one step of it | PASS, PASS |
+| eye_shift_plus60, eye_shift_minus60 | the eye centre displaced by 60 ps each way ends within one step of it | MISS, MISS |
 | far_delay_20ns, 45ns, 70ns | far-die start delays | PASS |
 
-In this run (commit 3c53739, Verilator, model/params/typ.txt) the main run trained full-rate deskew
-code 5 with the eye centre at code 5, eye_shift_plus60 ended at code 2 with the centre at 3, and
-eye_shift_minus60 at 14 with the centre at 13; the half-rate code was 8 in all three. idle_wake
-counted 28 word clocks from EN to error-free words, 18 or 19 of them from the first word clock edge.
-offset_unreachable failed lanes 0 and 4 (-124.9 and 72.2 mV, beyond 77.4 mV less the path's
-hysteresis) and trained the other six. The reset test counts zero unknown outputs after reset.
+In this run the main run trained deskew code 7 at both rates. eye_shift_plus60 and
+eye_shift_minus60 also ended at code 7, with the centre at codes 3 and 13, and miss: every code passes
+at every threshold that the offset DAC reaches (Training schedule); the row logic_eye_shift stands
+in `signoff/pending`. idle_wake counted 27 word clocks from EN to error-free words, 18 or 19 of them
+from the first word clock edge. offset_unreachable drew lane 0 at -124.9 mV, beyond 1.15 times the DAC's
+reach of 77.3 mV, and passed: that lane failed calibration and the lanes well inside the reach trained. The reset test counts zero unknown outputs after reset.
 
 ### Implementation
 
@@ -519,41 +522,42 @@ eye is measured at the RX pad against the sent bits, and the energy counts the f
 data lane and the clock path (bias blocks included) over the compared window. The deck runs on
 KLU with ngspice's default tolerances except a truncation tolerance of 14 and a relative tolerance
 of 2e-3, twice the defaults (note "Lane deck: CPU of the transistor run"). The bench's CPU minutes
-below ran with the other four corners and two block benches on the same eight-core machine.
+below ran beside the sign-off run's other benches on the same eight-core machine.
 
 At slow the bench goes on to run the deck in half-speed mode (`--half-at slow`): HALF high on both
 dies, I and Q at 625 MHz with Q 400 ps late, the neighbours at 800 ps a bit with half their swing, as
 their drivers' halved tails give, one word every 6.4 ns and 16 words (128 bits) compared, on the
-half-rate codes of the same training (deskew 10, offset 0 at slow). In the run below it counted no
-error in 128 bits, and the retiming flip-flops, des4to8 and the word register kept 679 ps of setup
+half-rate codes of the same training (deskew 7, offset +2 at slow). In the run below it counted no
+error in 128 bits, and the retiming flip-flops, des4to8 and the word register kept 678 ps of setup
 and 650 ps of hold. These are sign-off rows at slow (lane_half_*), and benches/des4to8_half.sp holds
 the far deserialiser at half rate at every corner.
 
-| figure (lane bench, `signoff sim` of commit 5045265, five corners at once, extracted 2:1 cell) | typ | slow | slow_cold | fast | fast_hot |
+| figure (lane bench, sign-off run of commit 449cfe0, five corners, extracted 2:1 cell) | typ | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|
 | PRBS7 errors (bits compared) | 0 (256) | 0 (256) | 0 (256) | 0 (256) | 0 (256) |
-| eye height at the RX pad, mV | 535.6 | 536.7 | 521.1 | 516.3 | 570.2 |
+| eye height at the RX pad, mV | 535.6 | 536.3 | 521.1 | 516.3 | 569.8 |
 | eye width at the RX pad, UI | 0.958 | 0.897 | 0.963 | 0.968 | 0.932 |
-| model against transistors, height / width, % | 2.4 / 0.5 | 0.4 / 4.5 | 2.4 / 0.8 | 1.6 / 0.8 | 2.0 / 1.6 |
-| energy, pJ/bit | 25.95 | 17.41 | 25.64 | 38.19 | 26.81 |
-| deskew code, offset code | 4, +2 | 10, +2 | 7, +1 | 4, +0 | 4, +0 |
-| eye width at the latch input, ps | 360 | 286 | 349 | 379 | 337 |
-| rising / falling clock edge against its eye centre at the latch input, ps | +3.4 / -1.7 | +65.9 / +53.8 | +20.5 / +17.3 | +11.2 / +12.4 | +19.4 / +15.7 |
-| early / late margin of the rising edge, transistors, ps | 183 / 178 | 209 / 77 | 195 / 154 | 202 / 180 | 187 / 150 |
-| the same, model, ps | 172 / 195 | 205 / 126 | 188 / 167 | 192 / 189 | 186 / 184 |
-| early / late margin of the falling edge, transistors, ps | 182 / 186 | 209 / 101 | 195 / 160 | 201 / 177 | 192 / 162 |
-| the same, model, ps | 171 / 199 | 206 / 130 | 186 / 168 | 192 / 191 | 184 / 186 |
-| worst margin difference, % of the latch-input eye width | 4.8 | 17.1 | 3.9 | 3.8 | 10.1 |
-| lane bench CPU minutes (block runs, model and deck; at slow both decks) | 12.3 | 21.1 | 12.5 | 13.3 | 12.3 |
+| model against transistors, height / width, % | 2.4 / 0.5 | 0.4 / 4.5 | 2.4 / 0.8 | 1.6 / 0.8 | 1.9 / 1.6 |
+| energy, pJ/bit | 25.96 | 17.40 | 25.64 | 38.20 | 26.83 |
+| deskew code, offset code | 7, +2 | 7, +2 | 7, +1 | 7, +0 | 7, +0 |
+| eye width at the latch input, ps | 359 | 284 | 349 | 378 | 337 |
+| rising / falling clock edge against its eye centre at the latch input, ps | +37.5 / +32.2 | +25.1 / +12.9 | +20.5 / +17.3 | +37.4 / +38.7 | +43.3 / +39.8 |
+| early / late margin of the rising edge, transistors, ps | 216 / 143 | 167 / 117 | 195 / 154 | 227 / 153 | 211 / 126 |
+| the same, model, ps | 206 / 161 | 164 / 167 | 188 / 167 | 220 / 162 | 211 / 158 |
+| early / late margin of the falling edge, transistors, ps | 215 / 152 | 167 / 141 | 195 / 160 | 227 / 151 | 216 / 138 |
+| the same, model, ps | 205 / 165 | 165 / 170 | 186 / 168 | 219 / 164 | 210 / 161 |
+| worst margin difference, % of the latch-input eye width | 5.0 | 17.5 | 3.9 | 3.4 | 9.6 |
+| lane bench CPU minutes (block runs, model and deck; at slow both decks) | 11.6 | 19.5 | 11.6 | 12.2 | 11.6 |
 
 Far register bit k is read as serial bit k. Every column ran on the codes that the logic trained on
 the model at the same corner. The model's margins are those of the same training. The latch-input
 figures read rx_replica's output (the first demux12's input pair) against the demux12's own internal
 clock: its rising crossing samples the bits of the even master and its falling crossing those of the
-odd one. The search takes the early ends of the top windows of the latch-input eye that the model
-now holds. Those windows lie late of the eye's crossing centre by about one code at typ and four at
-slow, so the clock samples 54 to 66 ps late at slow, where the late margin is 78 ps, and the centring
-rows miss there, and by 0.5 ps at slow_cold (three attempts in doc/notes/model-latch-front-end.md).
+odd one. Every deskew code passes at every threshold that the offset DAC reaches, so the search
+returns code 7 at every corner (Training schedule), and the clock's place rests on the replica path's match
+at mid code: it samples 13 to 43 ps late. The rising edge's centring row misses at every corner, by
+0.5 ps at slow_cold and by up to 23.3 ps at fast_hot, and the falling edge's at typ, fast and
+fast_hot (doc/notes/deskew-coarse-range.md).
 
 ![RX pad eye at slow](plots/rx_eye_slow.png)
 

@@ -537,3 +537,9 @@ from the schematic.
      - minor
      - Coarse range removed. A degenerated rx_amp cut its gain fourfold, which changed the eye.
      - Row ``offset_threshold_agree``.
+   * - R49
+     - Deskew span and steps, and offset before trim, claimed more than their benches: deskew.sp
+       runs at HALF = 0 only; rxoffset.sp holds no rx_replica.
+     - minor
+     - Both named so; half-rate steps given from the far path's runs.
+     - Rows ``deskew_step`` and ``offset_before_trim``.

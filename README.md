@@ -49,23 +49,27 @@ half-rate codes of the same training.
 | energy, one data lane and the whole clock path, pJ/bit | <= 30 at typ | 25.96 | 17.40 | 25.64 | 38.20 | 26.83 | extracted cell, lane run |
 | model against transistors, eye height / width error, % | <= 20 | 2.4 / 0.5 | 0.4 / 4.5 | 2.4 / 0.8 | 1.6 / 0.8 | 1.9 / 1.6 | model and extracted cell, lane run |
 | driver swing at the driver pad, settled levels, mVppd | >= 500 at slow |  | 556.2 |  |  |  | schematic |
-| offset after trim, 30 mismatch samples, mV | <= 10 | 1.96 |  |  |  |  | schematic |
-| offset before trim, 30 samples, mV (stretch) | <= 40 | 7.17 |  |  |  |  | schematic |
+| rx_amp's input offset after trim, 30 mismatch samples, mV | <= 10 | 1.96 |  |  |  |  | schematic |
+| rx_amp's input offset before trim, without rx_replica's, 30 mismatch samples, mV (stretch) | <= 40 | 7.17 |  |  |  |  | schematic |
 | offset trim range each way, mV | >= 40 | 77.4 | 77.5 | 74.7 | 81.3 | 85.7 | schematic |
-| deskew range, ps | >= 120 | 167.2 | 201.6 | 222.4 | 135.8 | 126.2 | schematic |
-| largest / smallest deskew step, ps | <= 16 / >= 1 | 11.8 / 10.8 | 14.2 / 12.4 | 15.1 / 14.6 | 9.5 / 8.1 | 8.8 / 7.8 | schematic |
+| deskew range at full rate (HALF = 0), ps | >= 120 | 167.2 | 201.6 | 222.4 | 135.8 | 126.2 | schematic |
+| largest / smallest deskew step at full rate (HALF = 0), ps | <= 16 / >= 1 | 11.8 / 10.8 | 14.2 / 12.4 | 15.1 / 14.6 | 9.5 / 8.1 | 8.8 / 7.8 | schematic |
 | idle power, EN low, clocks running, mW | <= 1.5 at fast_hot |  |  |  |  | 0.323 | schematic |
 | drawn 2:1 cell at full tail, PRBS7 at 2.5 Gb/s, errors (bits) | 0 (>= 127) | 0 (139) | 0 (139) | 0 (139) | 0 (139) | 0 (139) | extracted cell, signoff/mcml_mux2.toml |
 | 2:1 cell at half tail, 1.25 Gb/s, errors (bits) | 0 (>= 127) | 0 (156) | 0 (155) | 0 (156) | 0 (156) | 0 (156) | extracted cell |
 | wake from idle to error-free words, word clocks | <= 32 | 28 | 31 | 28 | 27 | 31 | model |
 | wake at typ with the bias block run made again (short wake bench), word clocks | <= 32 | 28 |  |  |  |  | model |
 | timing margin at 1e-12, UI (stretch) | >= 0.3 | 0.71 | 0.73 | 0.74 | 0.71 | 0.70 | model of the latch-input eye, 3 ps rms jitter stated, noise from .noise |
+| model against transistors, rx_amp's threshold at offset codes +-31, both modes, worst, % | <= 5 | 0.15 | 0.15 | 0.18 | 0.18 | 0.24 | schematic, bench rxthreshold |
 | logic bench failures (cases) | 0 (>= 7) | 0 (16) | | | | | model, Verilator, model/params/typ.txt |
 | logic bench, eye centre moved 60 ps either way: failures (cases) | 0 | **2 (2)** | | | | | the same, bench logic_eye |
-| model against transistors, rx_amp's threshold at offset codes +-31, both modes, worst, % | <= 5 | 0.15 | 0.15 | 0.18 | 0.18 | 0.24 | schematic, bench rxthreshold |
 | outputs unknown after reset | 0 | 0 | | | | | the same run, Icarus reset test |
 | routed logic, near_top: violations, setup slack at slow, hold slack at fast | 0, >= 0, >= 0 | 0, +0.675 ns, +0.114 ns | | | | | stock flow, `make flow` on the RTL of commit 44d8fb0, outside the sign-off run |
 | routed logic, far_top | 0, >= 0, >= 0 | setup -1.50 ns after placement, not routed | | | | | the same, on the present RTL; missed, in `signoff/pending` |
+
+The offset rows come from benches/rxoffset.sp, which holds rx_amp with offset_dac and no rx_replica,
+and the deskew rows from benches/deskew.sp at full rate; the deskew's steps are larger at half rate
+(doc/datasheet.md, Far clock and data paths).
 
 The project's own rows, held at every corner. The retiming margins and the centring are measured on
 the lane deck's own waveforms (lane/margins.py, lane/eye.py). The centring rows read each clock edge

@@ -131,9 +131,13 @@ the root sees CML levels.
 
 The figures come from benches/farclk.sp (schematic, sign-off run of commit bade9a4), which steps the
 code through 0 to 15 against the replica path, reads four clock crossings from 1.0 ns (1.5 ns at half
-rate) after each step, and takes the code nearest the eye centre. The deskew spans 167 ps at typ and
-126 to 222 ps over the corners, with steps of 7.8 to 15.1 ps (benches/deskew.sp, schematic,
-`signoff sim` at each corner on commit 6f92860 of the far-tree change). The logic's own search, on the model, chooses the codes that the lane runs on (README).
+rate) after each step, and takes the code nearest the eye centre. At full rate (HALF = 0) the deskew
+spans 167 ps at typ and 126 to 222 ps over the corners, with steps of 7.8 to 15.1 ps (benches/deskew.sp,
+which runs at HALF = 0 only; schematic, sign-off run of commit 449cfe0). Its steps are larger at half
+rate: read at the first demux12's clock, the far path's half-rate block runs of the same sign-off run
+(model/extract.py) spanned 120 to 271 ps with largest steps of 12.1 to 25.6 ps, above 16 ps at typ,
+slow and slow_cold (18.0, 22.9 and 25.6 ps), where the full-rate runs of the same path gave 9.4 to
+17.0 ps. The logic's own search, on the model, chooses the codes that the lane runs on (README).
 
 ## Blocks
 
@@ -582,13 +586,16 @@ pull-down, whose inverter runs from VDD, so no node floats in idle and the two r
 | des4to8 input setup / hold against its sampling window, full / half rate, ps (commit 5045265) | benches/des4to8.sp, des4to8_half.sp | 330 / 262, 731 / 661 | 303 / 223, 705 / 621 | 303 / 211, 706 / 609 | 347 / 311, 752 / 708 | 348 / 318, 747 / 719 |
 | driver swing at the pad, settled levels / peak to peak, mVppd | benches/driver.sp | | 556 / 577 | | | |
 | VBN dip at BAL release, mV | benches/driver.sp | 0.35 to 0.63 over the corners | | | | |
-| offset trim range each way, mV | benches/rxoffset.sp | 77.4 | 77.5 | 74.8 | 81.4 | 84.3 |
+| offset trim range each way, mV (sign-off run of commit 449cfe0) | benches/rxoffset.sp | 77.4 | 77.5 | 74.7 | 81.3 | 85.7 |
 | latch tail current at the clock crossing, share of settled | benches/latch_tail.sp | 0.945 | 0.955 | 0.915 | 0.943 | 0.960 |
 | clock tree skew / slew, worst tree, ps | benches/clktree.sp | 1.4 / 201 | 2.0 / 274 | 1.7 / 191 | 1.0 / 150 | 1.4 / 219 |
 
 All are schematic runs of the named bench. The sign-off rows for the retiming boundaries are measured
-in the lane instead (README). The offset bench's 30 fixed-seed mismatch samples at typ
-left at most 1.98 mV after trim, from at most 6.2 mV before. The divider latches have twice the hold pair,
+in the lane instead (README). benches/rxoffset.sp holds rx_amp with offset_dac and no rx_replica. In
+the sign-off run of commit 449cfe0 its 30 fixed-seed mismatch samples at typ gave rx_amp an input
+offset of at most 7.17 mV before trim and left at most 1.96 mV after it. On the chip the trim cancels
+the offset of the whole path to the first demux12's latches, to which rx_replica's own offset,
+referred to the pad, adds; that offset is not in these figures. The divider latches have twice the hold pair,
 so they divide at every corner at both rates when clocked from the trees' taps
 (doc/notes/mcml_div2-fast-hot.md).
 
